@@ -1,0 +1,98 @@
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# ngspice often exits 0 after these
+FATAL = re.compile(r"^(error|.*\berror:|.*timestep too small|.*simulation\(s\) aborted|.*no such vector"
+                   r"|.*measure .* failed|.*could not find|.*unknown subckt)", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def compose(deck, header, netlist, includes=()):
+    title, _, body = deck.partition("\n")
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".include {pathlib.Path(path).resolve()}" for path in includes]
+    return "\n".join(lines) + "\n" + body
+
+
+def run(deck, workdir, header, netlist, includes=(), name="run"):
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    (workdir / f"{name}.sp").write_text(compose(deck, header, netlist, includes))
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if FATAL.match(line.strip())]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{workdir / name}.sp: exit {result.returncode}; "
+                              + "; ".join(bad[:5]))
+    return log
+
+
+def measures(log):
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def read_table(path):
+    # wrdata with wr_singlescale and wr_vecnames
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no waveform file")
+    with path.open() as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.shape[0] == 0 or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {len(names)} names against {data.shape[1]} columns")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def development_netlist(path):
+    # every block plus the kit's cell library, for runs outside signoff
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    parts = [(ROOT / "circuits" / f"{cell}.spice").read_text()
+             for cell in ("pll_pfd", "pll_cp", "pll_lf", "pll_vco", "pll_buf", "pll_div", "pll_bias")
+             if (ROOT / "circuits" / f"{cell}.spice").is_file()]
+    parts.append(f".include {pdk}/{KIT_CELLS}\n")
+    pathlib.Path(path).write_text("\n".join(parts))
+    return path
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run one bench deck with a corner header")
+    parser.add_argument("deck")
+    parser.add_argument("--dir", required=True)
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--include", action="append", default=[])
+    args = parser.parse_args()
+    if not args.header:
+        parser.error("no header: give --header or set SIGNOFF_HEADER")
+    workdir = pathlib.Path(args.dir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    netlist = args.netlist or development_netlist(workdir / "cells.spice")
+    log = run(pathlib.Path(args.deck).read_text(), workdir, pathlib.Path(args.header).resolve(),
+              pathlib.Path(netlist).resolve(), args.include)
+    for name, value in measures(log).items():
+        print(f"{name} = {value:g}")
+
+
+if __name__ == "__main__":
+    main()

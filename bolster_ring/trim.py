@@ -1,0 +1,121 @@
+import math
+
+from bolster_ring import loopgain
+
+FREF = 50e6
+SEARCH_CYCLES = 256
+TRIM_CYCLES = 2048
+BANDS = 8
+CODE_MIN, CODE_MAX, CODE_DEFAULT = 1, 63, 31
+I_UNIT = 4e-6
+VREF_LO, VREF_HI = 0.7, 1.1
+LOCK_WINDOW = (0.6, 1.2)
+
+# design point
+R2, C2, C3 = 8.3e3, 41e-12, 1.0e-12
+KVCO_OVER_N = 18.5e6
+FC_TARGET = 3e6
+
+
+def _design_d():
+    return TRIM_CYCLES * KVCO_OVER_N * (VREF_HI - VREF_LO) / FREF
+
+
+def _design_k():
+    ip = loopgain.pump_current(FC_TARGET, KVCO_OVER_N, R2, C2, C3)
+    return ip / I_UNIT * _design_d()
+
+
+# Round both to integers, since the controller holds them as constants.
+K_TARGET = round(_design_k())
+D_FLOOR = math.ceil(_design_d() / 4)
+
+
+def count(f_vco, n, cycles, fref=FREF):
+    if not math.isfinite(f_vco) or f_vco < 0:
+        raise ValueError(f"count: oscillator frequency must be finite and non-negative, got {f_vco!r}")
+    if n < 1 or cycles < 1 or not fref > 0:
+        raise ValueError(f"count: bad n={n!r}, cycles={cycles!r} or fref={fref!r}")
+    return math.floor(cycles * f_vco / (n * fref))
+
+
+def band_search(freq_at, n, fref=FREF):
+    steps = []
+
+    def counted(band):
+        value = count(freq_at(band), n, SEARCH_CYCLES, fref)
+        steps.append((band, value))
+        return value
+
+    # binary search, MSB first
+    band = 0
+    result = None
+    for bit in (4, 2, 1):
+        trial = band | bit
+        value = counted(trial)
+        if value < SEARCH_CYCLES:
+            band, result = trial, value
+
+    # Band 0 is never tried when every bit is cleared, so it is counted here.
+    if result is None:
+        result = counted(band)
+
+    # neighbour on the other side of the target
+    neighbour = band + 1 if result < SEARCH_CYCLES else band - 1
+    if 0 <= neighbour < BANDS:
+        other = counted(neighbour)
+        if abs(other - SEARCH_CYCLES) < abs(result - SEARCH_CYCLES):
+            band = neighbour
+    return band, steps
+
+
+def lock_point(count_lo, count_hi, vlo=VREF_LO, vhi=VREF_HI):
+    d = count_hi - count_lo
+    if d <= 0:
+        raise ValueError(f"lock_point: count_hi {count_hi} is not above count_lo {count_lo}")
+    return vlo + (vhi - vlo) * (TRIM_CYCLES - count_lo) / d
+
+
+def pump_code(d, k_target=K_TARGET, d_floor=D_FLOOR):
+    if d < d_floor:
+        return CODE_DEFAULT, True
+
+    # round half up, not to even
+    code = math.floor(k_target / d + 0.5)
+    clamped = min(max(code, CODE_MIN), CODE_MAX)
+    return clamped, clamped != code
+
+
+def calibrate(freq_at_lo, freq_at_hi, band, n, fref=FREF, k_target=K_TARGET, d_floor=D_FLOOR,
+              vlo=VREF_LO, vhi=VREF_HI):
+    def trim_counts(trial):
+        count_lo = count(freq_at_lo(trial), n, TRIM_CYCLES, fref)
+        count_hi = count(freq_at_hi(trial), n, TRIM_CYCLES, fref)
+        return count_lo, count_hi
+
+    def estimate(trial):
+        count_lo, count_hi = trim_counts(trial)
+        d = count_hi - count_lo
+        point = lock_point(count_lo, count_hi, vlo, vhi) if d >= d_floor else None
+        return {"band": trial, "count_lo": count_lo, "count_hi": count_hi, "d": d, "lock_point": point}
+
+    tried = [estimate(band)]
+    chosen = tried[0]
+    band_error = False
+
+    # A lock point outside the window steps one band toward it, once.
+    point = chosen["lock_point"]
+    if point is not None and not LOCK_WINDOW[0] <= point <= LOCK_WINDOW[1]:
+        neighbour = band + 1 if point > LOCK_WINDOW[1] else band - 1
+        if 0 <= neighbour < BANDS:
+            tried.append(estimate(neighbour))
+            stepped = tried[-1]["lock_point"]
+            if stepped is not None and LOCK_WINDOW[0] <= stepped <= LOCK_WINDOW[1]:
+                chosen = tried[-1]
+            else:
+                band_error = True
+        else:
+            band_error = True
+
+    code, cal_error = pump_code(chosen["d"], k_target, d_floor)
+    return {**chosen, "code": code, "cal_error": cal_error, "band_error": band_error, "tried": tried}

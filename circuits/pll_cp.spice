@@ -1,0 +1,156 @@
+.subckt pll_cp up upb dn dnb en preset0 preset1 code0 code1 code2 code3 code4 code5 iref vref_lo vref_mid vref_hi vctrl vdd vss
+* mode decode
+xinv_en en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
+xinv_p0 preset0 vss vss vdd vdd preset0b sky130_fd_sc_hd__inv_1
+xinv_p1 preset1 vss vss vdd vdd preset1b sky130_fd_sc_hd__inv_1
+xnor_loop preset0 preset1 vss vss vdd vdd sel_loop sky130_fd_sc_hd__nor2_1
+xnor_lo preset0b preset1 vss vss vdd vdd sel_lo sky130_fd_sc_hd__nor2_1
+xnor_mid preset0 preset1b vss vss vdd vdd sel_mid sky130_fd_sc_hd__nor2_1
+xnor_hi preset0b preset1b vss vss vdd vdd sel_hi sky130_fd_sc_hd__nor2_1
+xinv_loop sel_loop vss vss vdd vdd preset_on sky130_fd_sc_hd__inv_2
+xinv_lo sel_lo vss vss vdd vdd sel_lob sky130_fd_sc_hd__inv_1
+xinv_mid sel_mid vss vss vdd vdd sel_midb sky130_fd_sc_hd__inv_1
+xinv_hi sel_hi vss vss vdd vdd sel_hib sky130_fd_sc_hd__inv_1
+xnand_amp enb sel_loop vss vss vdd vdd amp_on sky130_fd_sc_hd__nand2_1
+xinv_amp amp_on vss vss vdd vdd amp_onb sky130_fd_sc_hd__inv_1
+xinv_code0 code0 vss vss vdd vdd code0b sky130_fd_sc_hd__inv_1
+xinv_code1 code1 vss vss vdd vdd code1b sky130_fd_sc_hd__inv_1
+xinv_code2 code2 vss vss vdd vdd code2b sky130_fd_sc_hd__inv_1
+xinv_code3 code3 vss vss vdd vdd code3b sky130_fd_sc_hd__inv_1
+xinv_code4 code4 vss vss vdd vdd code4b sky130_fd_sc_hd__inv_1
+xinv_code5 code5 vss vss vdd vdd code5b sky130_fd_sc_hd__inv_1
+
+* steering gates
+* en low opens all four switches; a preset parks both currents on the dump node
+xnand_upctrl up sel_loop en vss vss vdd vdd gate_upctrl sky130_fd_sc_hd__nand3_2
+xoai_updump upb preset_on en vss vss vdd vdd gate_updump sky130_fd_sc_hd__o21ai_2
+xnor_dnctrl dnb preset_on enb vss vss vdd vdd gate_dnctrl sky130_fd_sc_hd__nor3_2
+xaoi_dndump dn sel_loop enb vss vss vdd vdd gate_dndump sky130_fd_sc_hd__a21oi_2
+
+* bias lines
+* both lines stay biased in standby so that the pump and amplifier restart within a few ns
+xmiref iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 um long keeps the dn current flat against vctrl
+xmpline_gen pline iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpline pline pline vdd vdd sky130_fd_pr__pfet_01v8 w=11.86 l=2 ad=3.4394 as=3.4394 pd=24.3 ps=24.3 $ 1% narrow to centre the up/down match on 0.9 v
+
+* bit 0
+xmngate0_n iref code0 ngate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmngate0_p iref code0b ngate0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmngate0_off ngate0 code0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpgate0_n pline code0 pgate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpgate0_p pline code0b pgate0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpgate0_off pgate0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsink0 nsum ngate0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ binary weight in unit fingers
+xmsource0 psum pgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* bit 1
+xmngate1_n iref code1 ngate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmngate1_p iref code1b ngate1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmngate1_off ngate1 code1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpgate1_n pline code1 pgate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpgate1_p pline code1b pgate1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpgate1_off pgate1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsink1 nsum ngate1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmsource1 psum pgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+
+* bit 2
+xmngate2_n iref code2 ngate2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmngate2_p iref code2b ngate2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmngate2_off ngate2 code2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpgate2_n pline code2 pgate2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpgate2_p pline code2b pgate2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpgate2_off pgate2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsink2 nsum ngate2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmsource2 psum pgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+
+* bit 3
+xmngate3_n iref code3 ngate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmngate3_p iref code3b ngate3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmngate3_off ngate3 code3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpgate3_n pline code3 pgate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpgate3_p pline code3b pgate3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpgate3_off pgate3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsink3 nsum ngate3 vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xmsource3 psum pgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=2 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+
+* bit 4
+xmngate4_n iref code4 ngate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmngate4_p iref code4b ngate4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmngate4_off ngate4 code4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpgate4_n pline code4 pgate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpgate4_p pline code4b pgate4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpgate4_off pgate4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsink4 nsum ngate4 vss vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+xmsource4 psum pgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=2 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22
+
+* bit 5
+xmngate5_n iref code5 ngate5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmngate5_p iref code5b ngate5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmngate5_off ngate5 code5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpgate5_n pline code5 pgate5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpgate5_p pline code5b pgate5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpgate5_off pgate5 code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsink5 nsum ngate5 vss vss sky130_fd_pr__nfet_01v8 w=256 l=4 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86
+xmsource5 psum pgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
+
+* steering switches
+xmup_ctrl vctrl gate_upctrl psum vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmup_dump dump gate_updump psum vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmdn_ctrl vctrl gate_dnctrl nsum vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmdn_dump dump gate_dndump nsum vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* amplifier input select
+xmsel_loop_n vctrl sel_loop ain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsel_loop_p vctrl preset_on ain vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsel_lo_n vref_lo sel_lo ain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsel_lo_p vref_lo sel_lob ain vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsel_mid_n vref_mid sel_mid ain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsel_mid_p vref_mid sel_midb ain vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsel_hi_n vref_hi sel_hi ain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsel_hi_p vref_hi sel_hib ain vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* amplifier, nmos pair
+xmamp_ntail ntail_src iref vss vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38 $ 80 ua sets the slew into the filter
+xmamp_nsw ntail amp_on ntail_src vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmamp_nin nload ain ntail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ near weak inversion, works down to about 0.7 v
+xmamp_nfb dump dump ntail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmamp_pdiode nload nload vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.48
+xmamp_pmirror dump nload vdd vdd sky130_fd_pr__pfet_01v8 w=122.4 l=2 nf=10 ad=17.748 as=21.2976 pd=125.3 ps=150.36 $ 2% wide to centre the follower offset on 0.9 v
+
+* amplifier, pmos pair
+* pmos |vt| is near 1 v here, so this pair covers the low end of vctrl alone
+xmamp_ptail ptail_src pline vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.38
+xmamp_psw ptail amp_onb ptail_src vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmamp_pin pload ain ptail ptail sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ bulk on the tail removes body effect
+xmamp_pfb dump dump ptail ptail sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmamp_ndiode pload pload vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
+xmamp_nmirror dump pload vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
+xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf holds the dump node through a pump edge
+
+* preset drive
+xmdrive_n dump preset_on vctrl vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmdrive_p dump sel_loop vctrl vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ below 0.55 kohm over the window, small against r2
+
+* wire loads
+cw_enb enb vss 2f
+cw_sel_loop sel_loop vss 3f
+cw_preset_on preset_on vss 4f
+cw_amp_on amp_on vss 3f
+cw_amp_onb amp_onb vss 2f
+cw_gate_upctrl gate_upctrl vss 3f
+cw_gate_updump gate_updump vss 3f
+cw_gate_dnctrl gate_dnctrl vss 3f
+cw_gate_dndump gate_dndump vss 3f
+cw_iref iref vss 5f
+cw_pline pline vss 5f
+cw_ntail_src ntail_src vss 2f
+cw_ptail_src ptail_src vss 2f
+cw_nsum nsum vss 5f
+cw_psum psum vss 5f
+cw_ain ain vss 3f
+cw_ntail ntail vss 2f
+cw_nload nload vss 2f
+cw_ptail ptail vss 2f
+cw_pload pload vss 2f
+cw_dump dump vss 5f
+.ends

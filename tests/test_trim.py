@@ -1,0 +1,162 @@
+import pytest
+
+from bolster_ring import loopgain, trim
+
+FREF = 50e6
+
+
+def table(counts, n):
+    # half a count above each value so the floor lands on it exactly
+    return lambda band: (counts[band] + 0.5) * n * FREF / trim.SEARCH_CYCLES
+
+
+def ring(base_mhz, n_bands=8, step_mhz=80.0, gain=0.37):
+    def frequency(band, v):
+        return (base_mhz + step_mhz * band) * 1e6 * (1 + gain * (v - 0.9))
+    return (lambda band: frequency(band, trim.VREF_LO)), (lambda band: frequency(band, trim.VREF_HI))
+
+
+def test_count():
+    assert trim.count(1e9, 20, 256) == 256
+    assert trim.count(0.999e9, 20, 256) == 255
+    assert trim.count(600e6, 12, 2048) == 2048
+    assert trim.count(0.0, 12, 256) == 0
+    with pytest.raises(ValueError):
+        trim.count(float("nan"), 12, 256)
+
+
+# band search
+
+MONOTONIC = [200, 215, 231, 248, 262, 280, 300, 322]
+
+
+@pytest.mark.parametrize("counts, expected", [
+    (MONOTONIC, 4),
+    ([c - 40 for c in MONOTONIC], 6),
+    ([c + 50 for c in MONOTONIC], 0),
+    ([c - 100 for c in MONOTONIC], 7),
+    ([c + 60 for c in MONOTONIC], 0),
+])
+def test_band_search_targets(counts, expected):
+    band, _ = trim.band_search(table(counts, 18), 18)
+    assert band == expected
+
+
+def test_band_search_steps():
+    band, steps = trim.band_search(table(MONOTONIC, 18), 18)
+    assert steps == [(4, 262), (2, 231), (3, 248), (4, 262)]
+    assert band == 4
+
+
+def test_band_search_bottom_counts_band_zero():
+    counts = [c + 60 for c in MONOTONIC]
+    band, steps = trim.band_search(table(counts, 12), 12)
+    assert [step[0] for step in steps] == [4, 2, 1, 0]
+    assert band == 0
+
+
+def test_band_search_top_has_no_neighbour():
+    counts = [c - 100 for c in MONOTONIC]
+    band, steps = trim.band_search(table(counts, 20), 20)
+    assert [step[0] for step in steps] == [4, 6, 7]
+    assert band == 7
+
+
+def test_band_search_tie_keeps_search_result():
+    counts = [150, 170, 190, 210, 230, 246, 266, 290]
+    band, steps = trim.band_search(table(counts, 16), 16)
+    assert steps[-1] == (6, 266)
+    assert band == 5
+
+
+@pytest.mark.parametrize("below, above, expected", [
+    (250, 270, 3),
+    (240, 260, 4),
+    (255, 256, 4),
+    (253, 260, 3),
+])
+def test_band_search_nearer_count(below, above, expected):
+    counts = [180, 200, 220, below, above, 300, 320, 340]
+    band, _ = trim.band_search(table(counts, 14), 14)
+    assert band == expected
+
+
+# lock point and pump code
+
+def test_lock_point():
+    assert trim.lock_point(1900, 2200) == pytest.approx(0.7 + 0.4 * 148 / 300)
+    assert trim.lock_point(2048, 2348) == pytest.approx(0.7)
+    with pytest.raises(ValueError):
+        trim.lock_point(2000, 2000)
+
+
+def test_constants_follow_the_loop():
+    d = 2048 * 18.5e6 * 0.4 / FREF
+    ip = trim.K_TARGET / d * 4e-6
+    fc, _ = loopgain.unity_gain(ip, 18.5e6, 8.3e3, 41e-12, 1.0e-12)
+    assert fc == pytest.approx(3e6, rel=2e-3)
+    assert trim.D_FLOOR == 76
+
+
+def test_pump_code_design_point():
+    assert trim.pump_code(303) == (31, False)
+
+
+def test_pump_code_rounds_half_up():
+    assert trim.pump_code(4, k_target=10, d_floor=1) == (3, False)
+    assert trim.pump_code(4, k_target=9, d_floor=1) == (2, False)
+
+
+def test_pump_code_clamps():
+    assert trim.pump_code(100) == (63, True)
+    assert trim.pump_code(20000) == (1, True)
+    assert trim.K_TARGET == 9524
+    assert trim.pump_code(149) == (63, True)
+    assert trim.pump_code(150) == (63, False)
+    assert trim.pump_code(19048) == (1, False)
+    assert trim.pump_code(19049) == (1, True)
+
+
+def test_pump_code_floor():
+    assert trim.pump_code(trim.D_FLOOR - 1) == (31, True)
+    assert trim.pump_code(trim.D_FLOOR) == (63, True)
+    assert trim.pump_code(0) == (31, True)
+
+
+# whole calibration
+
+def test_calibrate_in_band():
+    low, high = ring(800)
+    result = trim.calibrate(low, high, 1, 18)
+    assert result["band"] == 1
+    assert result["lock_point"] == pytest.approx(0.961, abs=0.005)
+    assert result["code"] == round(trim.K_TARGET / result["d"])
+    assert not result["cal_error"] and not result["band_error"]
+
+
+def test_calibrate_steps_up_and_down():
+    low, high = ring(800)
+    up = trim.calibrate(low, high, 0, 18)
+    assert [tried["band"] for tried in up["tried"]] == [0, 1]
+    assert up["band"] == 1 and not up["band_error"]
+
+    down = trim.calibrate(low, high, 3, 18)
+    assert [tried["band"] for tried in down["tried"]] == [3, 2]
+    assert down["band"] == 2 and not down["band_error"]
+
+
+def test_calibrate_band_error():
+    low, high = ring(1000)
+    result = trim.calibrate(low, high, 7, 20)
+    assert result["band_error"] and result["band"] == 7
+
+    low, high = ring(400)
+    result = trim.calibrate(low, high, 7, 30)
+    assert [tried["band"] for tried in result["tried"]] == [7]
+    assert result["band_error"] and result["band"] == 7
+
+
+def test_calibrate_dead_oscillator():
+    result = trim.calibrate(lambda band: 0.0, lambda band: 0.0, 4, 20)
+    assert result["d"] == 0 and result["lock_point"] is None
+    assert result["code"] == 31 and result["cal_error"] and not result["band_error"]
