@@ -39,7 +39,7 @@ xload0 fb 0 0 vdd vdd fb_pfd sky130_fd_sc_hd__inv_1
 xload1 fb 0 0 vdd vdd fb_ctrl sky130_fd_sc_hd__inv_1
 cw_fb fb 0 10f
 
-.option method=trap
+.option method=trap klu
 .tran 20p {tstop} 0 20p
 
 * edge 1 is the first clk_div rise after rstb crosses vdd/2

@@ -63,15 +63,19 @@ xslip_in slip 0 0 vdd vdd slip_in sky130_fd_sc_hd__inv_1
 vstep step 0 pulse(0 1 {t_fine} 5p 5p 0 10p)
 rstep step 0 1k
 
-.ic v(xtop.vctrl)={vlock} v(xtop.xlf.nz)={vlock}
-.option method=trap
+.ic v(xtop.vctrl)={vlock} v(xtop.xlf.nz)={vlock} v(xtop.ring)=0
+
+* a 0.1 nA current tolerance avoids timestep-too-small stops at the kit flops' edges
+.option method=trap klu abstol=1e-10
 .tran 20p {t_stop} 0 20p
+.save v(ref) v(fb) v(clk_out) v(xtop.vctrl) i(vsense)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat v(ref) v(fb) v(clk_out) v(xtop.vctrl) i(vsense)
+rusage all
 quit
 .endc
 .end

@@ -53,6 +53,10 @@ cslip slip 0 10f
 .meas tran skew_ps param='max(abs(upb_fall-up_rise),abs(upb_rise-up_fall))*1e12'
 .meas tran dn_skew_ps param='max(abs(dnb_fall-dn_rise),abs(dnb_rise-dn_fall))*1e12'
 
+* supply power over cycles 3 and 4
+.meas tran ivdd avg i(vdd) from=52n to=92n
+.meas tran power_uw param='-ivdd*vdd*1e6'
+
 * slip after cycle 5, then the hold under rstb low
 .meas tran slip_v find v(slip) at={tcheck}
 .meas tran hold_up_v max v(up) from=111n to=150n

@@ -1,0 +1,72 @@
+import argparse
+import csv
+import pathlib
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from bolster_ring import measure, spice
+
+FREF = 50e6
+
+
+def tuning_curves(table_path, out_path, vdd, run):
+    with open(table_path) as handle:
+        rows = list(csv.reader(handle))
+    header, data = rows[0], np.array(rows[1:], dtype=float)
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for column, name in enumerate(header[1:], start=1):
+        axis.plot(data[:, 0], data[:, column], marker=".", label=name.replace("_mhz", ""))
+    axis.axvspan(0.6 * vdd / 1.8, 1.2 * vdd / 1.8, color="0.92", zorder=0)
+    axis.axhline(600, color="0.5", lw=0.8, ls="--")
+    axis.axhline(1000, color="0.5", lw=0.8, ls="--")
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("clk_out (MHz)")
+    axis.set_title(f"Tuning curves, schematic, {run}")
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out_path)
+    plt.close(figure)
+
+
+def lock_transient(data_path, out_path, vdd, run):
+    table = spice.read_table(data_path)
+    t = table["time"]
+    ref = measure.crossings(t, table["v(ref)"], vdd / 2)
+    fb = measure.crossings(t, table["v(fb)"], vdd / 2)
+    ref_times, errors = measure.phase_errors(ref, fb, 1 / FREF)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    top.plot(1e6 * ref_times, 1e12 * errors, marker=".", lw=0.8)
+    top.set_ylabel("fb - ref (ps)")
+    top.set_title(f"Lock transient, schematic, {run}")
+    top.grid(alpha=0.3)
+    keep = slice(None, None, max(1, t.size // 4000))
+    bottom.plot(1e6 * t[keep], table["v(xtop.vctrl)"][keep], lw=0.8)
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out_path)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="plots of the tt run of signoff")
+    parser.add_argument("runs", help="folder holding the vco and loop runs at tt")
+    parser.add_argument("out")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    args = parser.parse_args()
+    runs, out = pathlib.Path(args.runs), pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    tuning_curves(runs / "vco" / "tt" / "tuning.csv", out / "tuning_tt.png", args.vdd,
+                  "oscillator bench at tt")
+    lock_transient(runs / "loop" / "tt" / "loop" / "loop.dat", out / "lock_tt.png", args.vdd,
+                   "loop bench at tt")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,45 @@
+import numpy as np
+import pytest
+
+from bolster_ring import spice
+
+
+def test_measures_reads_names_and_values():
+    log = "Doing analysis\nf_mhz               =  1.000500e+03\nduty_pct = 50.2\nperiod = 9.99e-10 targ= 2e-08\n"
+    values = spice.measures(log)
+    assert values == {"f_mhz": 1000.5, "duty_pct": 50.2, "period": 9.99e-10}
+
+
+def test_fatal_lines():
+    for line in ("Error: measure  t1  when(WHEN) : out of interval",
+                 "power_mw = failed",
+                 "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07",
+                 "ngspice.exe: error: unknown subckt xdut"):
+        assert spice.FATAL.match(line), line
+    for line in ("f_mhz = 1000", "Warning: vdd: no DC value", "Note: Starting dynamic gmin stepping"):
+        assert not spice.FATAL.match(line), line
+
+
+def test_compose_places_includes_after_title(tmp_path):
+    deck = spice.compose("title\nv1 a 0 1\n.end\n", "h.spice", "n.spice")
+    lines = deck.splitlines()
+    assert lines[0] == "title"
+    assert lines[1:3] == [".include h.spice", ".include n.spice"]
+    assert lines[3] == "v1 a 0 1"
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "w.dat"
+    path.write_text(" time v(a) v(b)\n 0 1 2\n 1e-9 3 4\n")
+    table = spice.read_table(path)
+    assert np.allclose(table["time"], [0, 1e-9])
+    assert np.allclose(table["v(b)"], [2, 4])
+
+
+def test_read_table_rejects_missing_and_garbled(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(tmp_path / "none.dat")
+    path = tmp_path / "bad.dat"
+    path.write_text(" time v(a) v(b)\n 0 1\n 1 2\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(path)

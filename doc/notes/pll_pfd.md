@@ -7,3 +7,7 @@ The first slip samplers were clocked by ref and fb through three 200 ps delay bu
 ## Timestep too small at clock edges
 
 With the default current tolerance (abstol of 1 pA), some bench runs stopped with "timestep too small" at a reference edge, for example tdel_ns = 0.4375 and 0.25 at tt. A smaller or larger maximum step moved the failure to other delays rather than removing it. The bench now sets abstol to 0.1 nA, and every run since then has completed. The bench measures no current below a microampere, so the looser tolerance costs no accuracy there.
+
+## Sampling delay moved with the phase error
+
+The slip path was rebuilt as one TSPC flop, clocked by the earlier of ref_clk and fb_clk after a delay of about 1.4 ns, to cut the transistor count. The first delay stage was a NAND of ref_n and fb_n with two long-channel PMOS in parallel. At small phase errors both PMOS pulled up together and the delay fell from about 1.4 ns to 1.0 ns, which left a slip window below 0.21 ns at tt. The clocks are now combined by a NOR of minimum length, and the delay comes from the two inverters after it, each of whose slow edge is driven by one long-channel device (L = 1.43 um). The delay is then about 1.46 ns from ref_clk at every phase error, and the slip threshold lies at 0.44 ns of either sign at tt.
