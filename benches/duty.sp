@@ -14,13 +14,13 @@ ren en_src en 50
 xvco vctrl band0 band1 band2 en ring vdd 0 pll_vco
 xbuf ring en clk_out clk_div vdd 0 pll_buf
 
-* loads: output pad and the divider's prescaler input
+* loads: output pad and the divider itself, counting by 20 on its own supply
 cload clk_out 0 0.2p
-cdiv clk_div 0 10f
-xdiv clk_div 0 0 vdd vdd div_in sky130_fd_sc_hd__inv_2
-cdiv_in div_in 0 5f
+vdd_div vdd_div 0 {vdd}
+xdiv clk_div 0 0 vdd_div 0 vdd_div vdd_div fb vdd_div 0 pll_div
+cfb fb 0 10f
 
-.option method=trap
+.option method=trap klu
 .tran 10p 55n 0 10p
 
 * 12 periods once the bias has settled

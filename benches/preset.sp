@@ -13,11 +13,8 @@ xbias vdd iref vref_lo vref_mid vref_hi vdd 0 pll_bias
 xdut 0 vdd 0 vdd 0 preset0 preset1 vdd vdd vdd vdd vdd 0 iref
 + vref_lo vref_mid vref_hi vctrl vdd 0 pll_cp
 
-* loop filter
-xr2 vctrl c2top 0 sky130_fd_pr__res_high_po w=1.41 l=34.85
-xc2 c2top 0 sky130_fd_pr__cap_mim_m3_1 w=143.2 l=143.2
-xc3 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-.ic v(vctrl)=0 v(c2top)=0
+xlf vctrl 0 pll_lf
+.ic v(vctrl)=0 v(xlf.nz)=0
 
 .option method=trap
 .tran 1n 12u 0 2n
@@ -28,14 +25,14 @@ xc3 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 .meas tran mid_error_mv find par('1000*(v(vctrl)-v(vref_mid))') at=3u
 .meas tran lo_error_mv find par('1000*(v(vctrl)-v(vref_lo))') at=6u
 .meas tran hi_error_mv find par('1000*(v(vctrl)-v(vref_hi))') at=9u
-.meas tran mid_c2_error_mv find par('1000*(v(c2top)-v(vref_mid))') at=3u
-.meas tran lo_c2_error_mv find par('1000*(v(c2top)-v(vref_lo))') at=6u
-.meas tran hi_c2_error_mv find par('1000*(v(c2top)-v(vref_hi))') at=9u
+.meas tran mid_c2_error_mv find par('1000*(v(xlf.nz)-v(vref_mid))') at=3u
+.meas tran lo_c2_error_mv find par('1000*(v(xlf.nz)-v(vref_lo))') at=6u
+.meas tran hi_c2_error_mv find par('1000*(v(xlf.nz)-v(vref_hi))') at=9u
 
 * settling of c2 to within 5 mV, from the start of each phase
-.meas tran t_mid when par('v(c2top)-v(vref_mid)')=-0.005 rise=1
-.meas tran t_lo when par('v(c2top)-v(vref_lo)')=0.005 fall=1 td=3u
-.meas tran t_hi when par('v(c2top)-v(vref_hi)')=-0.005 rise=1 td=6u
+.meas tran t_mid when par('v(xlf.nz)-v(vref_mid)')=-0.005 rise=1
+.meas tran t_lo when par('v(xlf.nz)-v(vref_lo)')=0.005 fall=1 td=3u
+.meas tran t_hi when par('v(xlf.nz)-v(vref_hi)')=-0.005 rise=1 td=6u
 .meas tran settle_mid_us param='t_mid*1e6'
 .meas tran settle_lo_us param='(t_lo-3u)*1e6'
 .meas tran settle_hi_us param='(t_hi-6u)*1e6'

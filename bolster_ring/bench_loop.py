@@ -56,7 +56,7 @@ def loop_params(corner, n, trimmed):
     params["t_div"] = f"{t_div:.4e}"
     params["t_pfd"] = f"{t_div - PHASE_ERROR + 0.5 / FREF:.4e}"
     params["t_fine"] = f"{t_fine:.4e}"
-    params["t_stop"] = f"{t_fine + FINE_CYCLES / FREF + 1e-9:.4e}"
+    params["t_stop"] = f"{t_fine + (FINE_CYCLES + 1) / FREF + 1e-9:.4e}"
     return params, float(params["t_pfd"]), t_fine
 
 
@@ -75,7 +75,7 @@ def loop_figures(table, vdd, n, t_close, t_fine):
     fine_ref = ref_times[fine]
     fine_out = out[(out >= fine_ref[0]) & (out < fine_ref[-1])]
     window = (t >= fine_ref[0]) & (t <= fine_ref[-1])
-    current = -table["i(vsense)"][window]
+    current = table["i(vsense)"][window]
     energy = np.trapezoid(current, t[window]) * vdd
     return {
         "lock_us": 1e6 * (measure.lock_time(ref_times, errors, BAND) - t_close),

@@ -73,3 +73,39 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Jitter budget stated at ss_hot with the ring's figure of merit.
      - model bench jitter row at every corner
      - no, model not built
+   * - S1
+     - The preset amplifier was switched off with cp_en, which stays low through band search and trim, so vctrl floated near 0 V while the bands were counted and d fell below its floor.
+     - high
+     - The amplifier is on whenever a preset is selected, and cp_en gates only the two current sources.
+     - preset bench rows preset_mid, preset_lo and preset_hi (C2 within 5 mV after 3 us with cp_en low)
+     - yes
+   * - S2
+     - On a standby exit the PFD and pump were released one reference cycle after the divider, just as ref and fb arrive, so the detector could catch fb alone and hold dn for about 19 ns.
+     - high
+     - The divider is released on a rising reference edge and its first fb edge comes exactly N clk_div edges later. The PFD and pump are released on a falling reference edge. The loop bench starts this way.
+     - divider bench first_edge_count; controller sequence in the logic bench
+     - divider bench only, controller not built
+   * - S3
+     - A write of N or a standby request before lock left the loop on stale codes for good.
+     - medium
+     - Restart from the band search on every accepted N write and on a standby exit before calibration ended.
+     - logic bench scenarios
+     - no, controller not built
+   * - S4
+     - The range rows were taken at the ends of the 0.5 to 1.3 V window while the controller accepts lock points only within 0.6 to 1.2 V scaled by VDD/1.8.
+     - high
+     - The oscillator bench reports fmin_mhz and fmax_mhz at the accepted limits, 0.6 and 1.2 V scaled by VDD/1.8, and the overlap over the same span.
+     - oscillator bench rows range_low, range_high, band_overlap
+     - yes
+   * - S5
+     - The slip detector saw only a late fb, so a loop slipping with fb leading kept its lock flag.
+     - medium
+     - The detector samples the leading side 1.46 ns after the earlier of ref and fb, so slip rises for errors of either sign (0.44 ns at tt). The controller synchronises it.
+     - PFD bench at errors of both signs; logic bench slip scenarios
+     - PFD bench only, controller not built
+   * - S6
+     - Standby entered through the register could not be left through the register, because the register block's clock was gated.
+     - medium
+     - The standby bit's write path runs on the ungated clock, and the wake detector sees both the bit and standby_req.
+     - logic bench scenarios for entry and exit through each control
+     - no, controller not built

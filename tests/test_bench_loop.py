@@ -21,7 +21,7 @@ def synthetic_table(error_of_cycle, cycles=60, current=5e-3, step=5e-12):
     fb = square(t - np.vectorize(error_of_cycle)(np.clip(k, 0, None)), 1 / FREF, 0.25e-9, duty=0.2)
     out = square(t, 1 / (N * FREF), 0.25e-9)
     return {"time": t, "v(ref)": ref, "v(fb)": fb, "v(clk_out)": out,
-            "v(xtop.vctrl)": np.full_like(t, 0.9), "i(vsense)": np.full_like(t, -current)}
+            "v(xtop.vctrl)": np.full_like(t, 0.9), "i(vsense)": np.full_like(t, current)}
 
 
 def test_known_loop_figures():
