@@ -22,7 +22,7 @@ test: pytest signoff
 
 # tuning curves and lock transient at tt, from the last signoff run
 plots: setup
-	$(PYTHON) -m bolster_ring.plots build/signoff/pll doc/plots
+	$(PYTHON) -m bolster_ring.plots build/signoff/pll/spec doc/plots
 
 clean:
 	rm -rf build

@@ -1,8 +1,8 @@
 pll_div bench, divide ratio, first edge after reset and power
 .param fin_mhz=1000 nval=20
 .param tclk={1/(fin_mhz*1e6)}
-.param lead=0.5
-.param trel={(floor(5e-9/tclk)+1-lead)*tclk}
+.param advance=0.5
+.param trel={(floor(5e-9/tclk)+1-advance)*tclk}
 .param tstop={trel+(4*nval+4.3)*tclk}
 
 * n0 to n4 are the binary digits of nval
@@ -28,7 +28,7 @@ xdrv0 clk_in 0 0 vdd vdd clk_n sky130_fd_sc_hd__inv_2
 xdrv1 clk_n 0 0 vdd vdd clk_div sky130_fd_sc_hd__inv_2
 cw_clk_div clk_div 0 5f
 
-* release crosses vdd/2 at trel, lead periods ahead of a source clock edge
+* release crosses vdd/2 at trel, advance periods ahead of a source clock edge
 vrstb rstb_src 0 pwl(0 0 {trel-100p} 0 {trel+100p} {vdd})
 rrstb rstb_src rstb 50
 

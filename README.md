@@ -16,7 +16,28 @@ bolster-ring is a clock generator IP for SKY130 at 1.8 V. It is an integer-N cha
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet) and comes from one `signoff run signoff/pll.toml` on a clean clone. The bench that made each figure is named in the row. Rows of the specification that are not built yet are listed in `signoff/pending`.
+
+| row | limit | tt | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|
+| output range, lowest band at 0.6 V·VDD/1.8 | at most 600 MHz | 465.4 | 407.0 | 549.2 | vco |
+| output range, highest band at 1.2 V·VDD/1.8 | at least 1000 MHz | 1337.8 | 1108.4 | 1675.7 | vco |
+| smallest band overlap over the accepted lock window | at least 10% | 34.7 | -13.3 (missed) | 55.3 | vco |
+| largest band step at 0.9 V·VDD/1.8 | 21% (plan) | 17.3 | 17.1 | 17.8 | vco |
+| local slope against the 0.7 to 1.1 V chord | reported | 0.94 to 1.01 | 0.93 to 1.03 | 0.94 to 1.01 | vco |
+| output duty cycle, 20 mismatch samples at tt | 45 to 55% | 49.40 to 51.17 | | | duty |
+| lock from preset codes and a 2 ns phase error | at most 2 us | 0.59 | 0.97 | 0.37 | loop |
+| cycles held in lock with N output cycles each | at least 20 | 20 | 20 | 20 | loop |
+| reference spur | at most -35 dBc | -64.4 | -57.7 | -63.4 | loop |
+| power in lock at 1000 MHz | at most 14 mW at tt | 3.91 | 3.57 | 4.65 | loop |
+| static phase error (fb minus ref) | reported | -64.9 ps | -117.5 ps | -98.3 ps | loop |
+| C2 error after 3 us of preset with cp_en low (mid, lo, hi), project row | within 5 mV | -1.17, 0.74, -2.91 | -4.17, 1.94, -3.94 | -0.82, 0.26, -2.98 | preset |
+
+The loop bench chose band 6 and pump code 29 at tt (d = 324 counts, estimated lock point 0.790 V), band 7 and code 50 at ss_hot (d = 192, 0.733 V), and band 4 and code 21 at ff_cold (d = 451, 0.924 V). The first phase error after the release was 2.31, 2.48 and 2.10 ns. Power is that of pll_top with its 0.2 pF output load.
+
+The tuning curves and the lock transient at tt are in `doc/plots/` (tuning_tt.png and lock_tt.png, drawn by `bolster_ring/plots.py` from the same run).
+
+Loop bandwidth, phase margin, jitter and relock come from the discrete-time model, and standby power from the standby bench. Neither is built yet, so those rows are pending. The band overlap at ss_hot is missed and pending; `doc/notes/band-overlap.md` gives the cause and the options.
 
 ## Blocks
 
@@ -45,9 +66,14 @@ Sign-off is the `signoff` command, which this project needs on the machine (it i
 |---|---|---|
 | vco | command, `bolster_ring.bench_vco` | every band over vctrl 0.5 to 1.3 V in 50 mV steps on pll_vco with pll_buf and a divider load; range at the controller's accepted lock points (0.6 and 1.2 V scaled by VDD/1.8), overlap, largest band step, local slope against the trim chord |
 | duty | deck `benches/duty.sp` | ring and buffer at band 4 and vctrl 0.9·VDD/1.8, 20 mismatch samples |
+| preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V, as in band search and trim (project rows preset_mid, preset_lo, preset_hi) |
 | loop | command, `bolster_ring.bench_loop` | band search and trim on the ring's frequencies at the corner, then the whole transistor loop from the preset codes and vctrl with about 2 ns of phase error at N = 20: 50 reference cycles at 20 ps steps, then 20 cycles at 5 ps steps |
 
 The loop bench starts the divider 2 ns after a reference edge and releases the PFD reset and the pump on the falling reference edge that follows, as the controller will. Its lock time counts from that release. The last 20 reference cycles run at 5 ps steps because a pulse source in the bench places a breakpoint every 5 ps there. Power is the average supply power of pll_top over those cycles, with the 0.2 pF output load.
+
+One planted fault is listed in the configuration. `tests/faults/preset_amplifier_on_pump_enable.patch` lets the replica amplifier follow cp_en alone, and the preset rows must then fail. The other three faults of the specification come with the model, the controller and the layout.
+
+`benches/loop_behavioural.sp` closes the same loop with behavioural blocks (XSPICE gates and dividers, an ideal pump and oscillator) around the real filter values. It is the reference for block swaps and never stands in the product or in sign-off. At tt it locks to within 50 ps in 0.68 us.
 
 Block benches for design work are plain decks in `benches/` and run with `python -m bolster_ring.spice DECK --dir RUNDIR --header HEADER`, where HEADER is a corner header written by `signoff sim`.
 
