@@ -86,7 +86,7 @@ On a fresh machine with the project's tools (ngspice 45, signoff and the SKY130 
 | `make signoff` | makes the Python environment in `.venv` and runs `signoff run signoff/pll.toml` |
 | `make test` | the test command: pytest on the measurement, trim and loop-gain code, then `signoff run signoff/pll.toml` |
 
-CI runs `.ci/run`, which calls `make test`. A whole CI run on a clean clone took 1173 s (about 20 minutes) on 8 cores, of which the spec check, with the three corners run side by side, took about 17 minutes. The loop bench is the longest run, about 12 minutes of CPU time at tt (78,880 time points).
+CI runs `.ci/run`, which calls `make test`. A whole CI run on a clean clone took 1547 s (about 26 minutes) on 8 cores, with the three corners run side by side. The longest run is the oscillator sweep at ff_cold (136 points with the divider as load, about 25 minutes); the loop bench takes about 12 minutes of CPU time at tt (78,880 time points).
 
 `make plots` redraws `doc/plots/` from the last sign-off run at tt.
 
