@@ -26,6 +26,8 @@ vn4 n4_d 0 {n4*vdd}
 rb0 band0_d band0 1k
 rb1 band1_d band1 1k
 rb2 band2_d band2 1k
+rr0 0 range0 1k
+rr1 0 range1 1k
 rc0 code0_d code0 1k
 rc1 code1_d code1 1k
 rc2 code2_d code2 1k
@@ -53,7 +55,7 @@ vpfd pfd_d 0 pwl(0 0 {t_pfd} 0 {t_pfd+200p} {vdd})
 rpfd pfd_d pfd_rstb 1k
 rcp pfd_d cp_en 1k
 
-xtop ref clk_out fb slip band0 band1 band2 code0 code1 code2 code3 code4 code5
+xtop ref clk_out fb slip band0 band1 band2 range0 range1 code0 code1 code2 code3 code4 code5
 + n0 n1 n2 n3 n4 preset0 preset1 pfd_rstb cp_en vco_en buf_en div_rstb bias_en vdd_pll 0 pll_top
 cload clk_out 0 0.2p
 xfb_in fb 0 0 vdd vdd fb_in sky130_fd_sc_hd__inv_1

@@ -7,12 +7,14 @@ vctrl vctrl 0 {vctrl_v}
 vb0 band0 0 {b0*vdd}
 vb1 band1 0 {b1*vdd}
 vb2 band2 0 {b2*vdd}
+vr0 range0 0 0
+vr1 range1 0 0
 
 * the ring starts from its parked state when en rises
 ven en_src 0 pwl(0 0 1n 0 1.2n {vdd})
 ren en_src en 50
 
-xvco vctrl band0 band1 band2 en ring vdd 0 pll_vco
+xvco vctrl band0 band1 band2 range0 range1 en ring vdd 0 pll_vco
 xbuf ring en clk_out clk_div vdd 0 pll_buf
 
 * loads: output pad and the divider itself, counting by 20 on its own supply

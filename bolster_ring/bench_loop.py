@@ -1,11 +1,10 @@
 import functools
-import pathlib
-import re
 
 import numpy as np
 
 from bolster_ring import corner as corners
-from bolster_ring import measure, oscillator, spice, trim
+from bolster_ring import measure, oscillator, spice
+from bolster_ring.model import trim
 
 DECK = spice.ROOT / "benches" / "loop.sp"
 TOP = spice.ROOT / "circuits" / "pll_top.spice"
@@ -24,11 +23,7 @@ def bits(value, width):
 
 def loop_deck(params, template=None):
     text = template if template is not None else DECK.read_text()
-    line = ".param " + " ".join(f"{name}={value}" for name, value in params.items())
-    text, count = re.subn(r"^\.param n_div=.*$", line, text, flags=re.MULTILINE)
-    if count != 1:
-        raise ValueError(f"{DECK}: expected one '.param n_div=' line, found {count}")
-    return text
+    return spice.set_params(text, params, DECK)
 
 
 def preset_trim(corner, n, workdir):

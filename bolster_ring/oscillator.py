@@ -1,5 +1,4 @@
 import pathlib
-import re
 
 from bolster_ring import spice
 
@@ -9,12 +8,8 @@ BANDS = 8
 
 def point_deck(band, vctrl, template=None):
     text = template if template is not None else DECK.read_text()
-    bits = {f"b{bit}": (band >> bit) & 1 for bit in range(3)}
-    line = f".param vctrl_v={vctrl:.4f} " + " ".join(f"{name}={value}" for name, value in bits.items())
-    text, count = re.subn(r"^\.param vctrl_v=.*$", line, text, flags=re.MULTILINE)
-    if count != 1:
-        raise ValueError(f"{DECK}: expected one '.param vctrl_v=' line, found {count}")
-    return text
+    params = {"vctrl_v": f"{vctrl:.4f}"} | {f"b{bit}": (band >> bit) & 1 for bit in range(3)}
+    return spice.set_params(text, params, DECK)
 
 
 def measure_point(corner, band, vctrl, workdir):

@@ -19,6 +19,16 @@ class SimulationError(RuntimeError):
     pass
 
 
+def set_params(deck, params, source="deck"):
+    # replace the deck's one .param line that starts with the first name
+    first = next(iter(params))
+    line = ".param " + " ".join(f"{name}={value}" for name, value in params.items())
+    deck, count = re.subn(rf"^\.param {re.escape(first)}=.*$", line, deck, flags=re.MULTILINE)
+    if count != 1:
+        raise ValueError(f"{source}: expected one '.param {first}=' line, found {count}")
+    return deck
+
+
 def compose(deck, header, netlist, includes=()):
     title, _, body = deck.partition("\n")
     lines = [title, f".include {header}", f".include {netlist}"]

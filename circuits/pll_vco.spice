@@ -1,4 +1,4 @@
-.subckt pll_vco vctrl band0 band1 band2 en ring vdd vss
+.subckt pll_vco vctrl band0 band1 band2 range0 range1 en ring vdd vss
 * enable
 xen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from bolster_ring import loopgain
+from bolster_ring.model import loopgain
 
 R2, C2, C3 = 8.3e3, 41e-12, 1.0e-12
 KVCO_OVER_N = 18.5e6

@@ -1,6 +1,6 @@
 import pytest
 
-from bolster_ring import loopgain, trim
+from bolster_ring.model import loopgain, trim
 
 FREF = 50e6
 

@@ -1,11 +1,14 @@
 import math
 
-from bolster_ring import loopgain
+from bolster_ring.model import loopgain
 
 FREF = 50e6
 SEARCH_CYCLES = 256
 TRIM_CYCLES = 2048
 BANDS = 8
+RANGES = 4
+RANGE_BAND = BANDS - 1
+F_TOP = 1000e6
 CODE_MIN, CODE_MAX, CODE_DEFAULT = 1, 63, 31
 I_UNIT = 4e-6
 VREF_LO, VREF_HI = 0.7, 1.1
@@ -37,6 +40,23 @@ def count(f_vco, n, cycles, fref=FREF):
     if n < 1 or cycles < 1 or not fref > 0:
         raise ValueError(f"count: bad n={n!r}, cycles={cycles!r} or fref={fref!r}")
     return math.floor(cycles * f_vco / (n * fref))
+
+
+def range_target(n, fref=FREF):
+    # count of the top band at vref_hi that means F_TOP or more
+    return math.ceil(SEARCH_CYCLES * F_TOP / (n * fref))
+
+
+def range_search(freq_at, n, fref=FREF):
+    # lowest ring current whose top band reaches F_TOP at vref_hi
+    steps = []
+    target = range_target(n, fref)
+    for trial in range(RANGES):
+        value = count(freq_at(trial), n, SEARCH_CYCLES, fref)
+        steps.append((trial, value))
+        if value >= target:
+            return trial, steps
+    return RANGES - 1, steps
 
 
 def band_search(freq_at, n, fref=FREF):
