@@ -96,6 +96,20 @@ def lock_point(count_lo, count_hi, vlo=VREF_LO, vhi=VREF_HI):
     return vlo + (vhi - vlo) * (TRIM_CYCLES - count_lo) / d
 
 
+def lock_point_ok(count_lo, d):
+    # 0.6 V <= 0.7 V + 0.4 V (2048 - count_lo) / d <= 1.2 V, in whole numbers
+    offset = 4 * (TRIM_CYCLES - count_lo)
+    return -d <= offset <= 5 * d
+
+
+def nearest_preset(count_lo, d):
+    # lo below 0.8 V, mid below 1.0 V, hi above, in whole numbers
+    offset = 4 * (TRIM_CYCLES - count_lo)
+    if offset < d:
+        return "lo"
+    return "mid" if offset < 3 * d else "hi"
+
+
 def pump_code(d, k_target=K_TARGET, d_floor=D_FLOOR):
     if d < d_floor:
         return CODE_DEFAULT, True
