@@ -1,0 +1,123 @@
+import dataclasses
+import json
+import math
+
+import numpy as np
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def _array(name, values, shape=None):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ParameterError(f"{name}: not numeric ({error})") from None
+    if shape is not None and array.shape != shape:
+        raise ParameterError(f"{name}: shape {array.shape}, expected {shape}")
+    if not np.all(np.isfinite(array)):
+        raise ParameterError(f"{name}: holds a value that is not finite")
+    return array
+
+
+def _number(name, value, positive=True):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError(f"{name}: must be a finite number, got {value!r}")
+    if positive and value <= 0:
+        raise ParameterError(f"{name}: must be positive, got {value!r}")
+    return float(value)
+
+
+@dataclasses.dataclass(frozen=True)
+class Ring:
+    vctrl: np.ndarray  # V, rising
+    freq: np.ndarray   # Hz at the output, shape (ranges, bands, vctrl)
+
+    def __post_init__(self):
+        vctrl = _array("ring.vctrl", self.vctrl)
+        if vctrl.ndim != 1 or vctrl.size < 2 or np.any(np.diff(vctrl) <= 0):
+            raise ParameterError("ring.vctrl: needs two or more rising values")
+        freq = _array("ring.freq", self.freq)
+        if freq.ndim != 3 or freq.shape[2] != vctrl.size:
+            raise ParameterError(f"ring.freq: shape {freq.shape} does not fit {vctrl.size} control voltages")
+        if np.any(freq < 0):
+            raise ParameterError("ring.freq: negative frequency")
+        object.__setattr__(self, "vctrl", vctrl)
+        object.__setattr__(self, "freq", freq)
+
+    def frequency(self, range_, band, v):
+        return np.interp(v, self.vctrl, self.freq[range_, band])
+
+    def gain(self, range_, band, v, dv=0.025):
+        # local slope, Hz/V
+        return (self.frequency(range_, band, v + dv) - self.frequency(range_, band, v - dv)) / (2 * dv)
+
+
+@dataclasses.dataclass(frozen=True)
+class Pump:
+    codes: tuple       # pump codes measured
+    vctrl: np.ndarray  # V, rising
+    i_up: np.ndarray   # A into vctrl, shape (codes, vctrl)
+    i_dn: np.ndarray   # A out of vctrl, as a magnitude, shape (codes, vctrl)
+
+    def __post_init__(self):
+        codes = tuple(int(code) for code in self.codes)
+        vctrl = _array("pump.vctrl", self.vctrl)
+        if not codes or vctrl.ndim != 1 or vctrl.size < 1:
+            raise ParameterError("pump: needs at least one code and one control voltage")
+        shape = (len(codes), vctrl.size)
+        object.__setattr__(self, "codes", codes)
+        object.__setattr__(self, "vctrl", vctrl)
+        object.__setattr__(self, "i_up", _array("pump.i_up", self.i_up, shape))
+        object.__setattr__(self, "i_dn", _array("pump.i_dn", self.i_dn, shape))
+
+    def currents(self, code, v):
+        if code not in self.codes:
+            raise ParameterError(f"pump: code {code} was not measured (measured: {self.codes})")
+        row = self.codes.index(code)
+        return float(np.interp(v, self.vctrl, self.i_up[row])), float(np.interp(v, self.vctrl, self.i_dn[row]))
+
+
+@dataclasses.dataclass(frozen=True)
+class LoopParameters:
+    corner: str
+    vdd: float
+    fref: float
+    ring: Ring
+    pump: Pump
+    r2: float          # ohm
+    c2: float          # F
+    c3: float          # F, with every parasitic on vctrl
+    t_reset: float     # s that both pump halves stay on in each cycle
+    i_leak: float      # A into vctrl with the pump off (negative pulls vctrl down)
+    presets: tuple     # vref_lo, vref_mid, vref_hi in V
+    slip_window: float # s of phase error beyond which slip rises
+
+    def __post_init__(self):
+        for name in ("vdd", "fref", "r2", "c2", "c3", "t_reset", "slip_window"):
+            object.__setattr__(self, name, _number(name, getattr(self, name)))
+        object.__setattr__(self, "i_leak", _number("i_leak", self.i_leak, positive=False))
+        presets = tuple(_number("presets", value) for value in self.presets)
+        if len(presets) != 3 or not presets[0] < presets[1] < presets[2]:
+            raise ParameterError(f"presets: three rising voltages needed, got {self.presets!r}")
+        object.__setattr__(self, "presets", presets)
+        if not isinstance(self.ring, Ring) or not isinstance(self.pump, Pump):
+            raise ParameterError("ring and pump must be Ring and Pump")
+
+    def to_json(self):
+        data = dataclasses.asdict(self)
+        data["ring"] = {"vctrl": self.ring.vctrl.tolist(), "freq": self.ring.freq.tolist()}
+        data["pump"] = {"codes": list(self.pump.codes), "vctrl": self.pump.vctrl.tolist(),
+                        "i_up": self.pump.i_up.tolist(), "i_dn": self.pump.i_dn.tolist()}
+        return json.dumps(data, indent=1)
+
+    @classmethod
+    def from_json(cls, text, source="parameters"):
+        try:
+            data = json.loads(text)
+            ring = Ring(**data.pop("ring"))
+            pump = Pump(**data.pop("pump"))
+            return cls(ring=ring, pump=pump, **data)
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise ParameterError(f"{source}: not a parameter set ({error})") from None
