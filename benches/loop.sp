@@ -1,5 +1,5 @@
 bolster-ring closed loop on transistors
-.param n_div=20 b0=0 b1=0 b2=0 c0=1 c1=1 c2=1 c3=1 c4=1 c5=0 n0=0 n1=0 n2=1 n3=0 n4=1 vlock=0.9 t_div=42n t_pfd=50n t_fine=2.6u t_stop=3.0u
+.param n_div=20 b0=0 b1=0 b2=0 r0=0 r1=0 c0=1 c1=1 c2=1 c3=1 c4=1 c5=0 n0=0 n1=0 n2=1 n3=0 n4=1 p0=0 p1=1 vpreset=0.9 t_div=50.35n t_pfd=80.35n t_fine=2.6u t_stop=3.0u
 
 vdd vdd 0 {vdd}
 vsense vdd vdd_pll 0
@@ -8,10 +8,12 @@ vsense vdd vdd_pll 0
 vref ref_source 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
 rref ref_source ref 50
 
-* static codes through the controller's drive
+* codes held by the controller
 vb0 band0_d 0 {b0*vdd}
 vb1 band1_d 0 {b1*vdd}
 vb2 band2_d 0 {b2*vdd}
+vr0 range0_d 0 {r0*vdd}
+vr1 range1_d 0 {r1*vdd}
 vc0 code0_d 0 {c0*vdd}
 vc1 code1_d 0 {c1*vdd}
 vc2 code2_d 0 {c2*vdd}
@@ -26,8 +28,8 @@ vn4 n4_d 0 {n4*vdd}
 rb0 band0_d band0 1k
 rb1 band1_d band1 1k
 rb2 band2_d band2 1k
-rr0 0 range0 1k
-rr1 0 range1 1k
+rr0 range0_d range0 1k
+rr1 range1_d range1 1k
 rc0 code0_d code0 1k
 rc1 code1_d code1 1k
 rc2 code2_d code2 1k
@@ -40,15 +42,19 @@ rn2 n2_d n2 1k
 rn3 n3_d n3 1k
 rn4 n4_d n4 1k
 
-* enables, presets off
+* ring, buffer and bias on
 von on_d 0 {vdd}
 ren_vco on_d vco_en 1k
 ren_buf on_d buf_en 1k
 ren_bias on_d bias_en 1k
-rpreset0 preset0 0 1k
-rpreset1 preset1 0 1k
 
-* divider released after a reference edge, pfd and pump on the falling edge after it
+* release as the controller makes it
+* the preset holds vctrl until the pump takes over, the divider starts on a rising
+* reference edge and the detector and pump 1.5 cycles later on a falling one
+vp0 p0_d 0 pwl(0 {p0*vdd} {t_pfd} {p0*vdd} {t_pfd+200p} 0)
+vp1 p1_d 0 pwl(0 {p1*vdd} {t_pfd} {p1*vdd} {t_pfd+200p} 0)
+rp0 p0_d preset0 1k
+rp1 p1_d preset1 1k
 vdiv div_d 0 pwl(0 0 {t_div} 0 {t_div+200p} {vdd})
 rdiv div_d div_rstb 1k
 vpfd pfd_d 0 pwl(0 0 {t_pfd} 0 {t_pfd+200p} {vdd})
@@ -65,7 +71,8 @@ xslip_in slip 0 0 vdd vdd slip_in sky130_fd_sc_hd__inv_1
 vstep step 0 pulse(0 1 {t_fine} 5p 5p 0 10p)
 rstep step 0 1k
 
-.ic v(xtop.vctrl)={vlock} v(xtop.xlf.nz)={vlock} v(xtop.ring)=0
+* vctrl and c2 as the preset left them after 150 cycles
+.ic v(xtop.vctrl)={vpreset} v(xtop.xlf.nz)={vpreset} v(xtop.ring)=0
 
 * a 0.1 nA current tolerance avoids timestep-too-small stops at the kit flops' edges
 .option method=trap klu abstol=1e-10

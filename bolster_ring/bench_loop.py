@@ -1,5 +1,3 @@
-import functools
-
 import numpy as np
 
 from bolster_ring import corner as corners
@@ -11,10 +9,12 @@ TOP = spice.ROOT / "circuits" / "pll_top.spice"
 N_DIV = 20
 FREF = 50e6
 REF_DELAY = 10e-9
-PHASE_ERROR = 2e-9
+CLOCK_TO_OUT = 0.35e-9
+RELEASE_EDGE = 2
+SETTLE_CYCLES = 125
 FINE_CYCLES = 20
-SETTLE_CYCLES = 50
 BAND = 50e-12
+PRESET_BITS = {"lo": (1, 0), "mid": (0, 1), "hi": (1, 1)}
 
 
 def bits(value, width):
@@ -26,75 +26,95 @@ def loop_deck(params, template=None):
     return spice.set_params(text, params, DECK)
 
 
-def preset_trim(corner, n, workdir):
-    # the controller's band search and pump trim on the ring's own frequencies
-    lo, mid, hi = corner.presets()
+def controller_start(corner, n, workdir):
+    # the controller's range search, band search and trim on the ring's own frequencies
+    presets = corner.presets()
+    range_, range_steps = oscillator.choose_range(corner, n, workdir / "range")
+    table = oscillator.band_curves(corner, range_, range(trim.BANDS), presets, workdir / "bands")
+    lo, mid, hi = (lambda band, column=column: table[band, column] for column in range(3))
 
-    @functools.cache
-    def frequency(band, vctrl):
-        return 1e6 * oscillator.measure_point(corner, band, vctrl, workdir)["f_mhz"]
-
-    band, steps = trim.band_search(lambda b: frequency(b, mid), n)
-    result = trim.calibrate(lambda b: frequency(b, lo), lambda b: frequency(b, hi), band, n)
-    result["search"] = steps
+    band, steps = trim.band_search(mid, n)
+    result = trim.calibrate(lo, hi, band, n)
+    result["range"] = range_
+    result["search"] = range_steps + steps
+    result["preset"] = trim.nearest_preset(result["count_lo"], result["d"])
+    result["preset_v"] = dict(zip(("lo", "mid", "hi"), presets))[result["preset"]]
     return result
 
 
-def loop_params(corner, n, trimmed):
-    t_div = REF_DELAY + 100e-12 + 2 * (1 / FREF) + PHASE_ERROR
-    t_fine = (SETTLE_CYCLES + 3) / FREF
+def release_times():
+    # divider on a rising reference edge, detector and pump on the falling edge 1.5 cycles later
+    t_div = REF_DELAY + RELEASE_EDGE / FREF + CLOCK_TO_OUT
+    return t_div, t_div + 1.5 / FREF
+
+
+def loop_params(n, start):
+    t_div, t_close = release_times()
+    t_fine = t_close + (SETTLE_CYCLES + 0.5) / FREF
     params = {"n_div": n}
-    params.update({f"b{index}": bit for index, bit in enumerate(bits(trimmed["band"], 3))})
-    params.update({f"c{index}": bit for index, bit in enumerate(bits(trimmed["code"], 6))})
+    params.update({f"b{index}": bit for index, bit in enumerate(bits(start["band"], 3))})
+    params.update({f"r{index}": bit for index, bit in enumerate(bits(start["range"], 2))})
+    params.update({f"c{index}": bit for index, bit in enumerate(bits(start["code"], 6))})
     params.update({f"n{index}": bit for index, bit in enumerate(bits(n, 5))})
-    params["vlock"] = f"{trimmed['lock_point'] * corner.vdd / 1.8:.4f}"
-    params["t_div"] = f"{t_div:.4e}"
-    params["t_pfd"] = f"{t_div - PHASE_ERROR + 0.5 / FREF:.4e}"
-    params["t_fine"] = f"{t_fine:.4e}"
-    params["t_stop"] = f"{t_fine + (FINE_CYCLES + 1) / FREF + 1e-9:.4e}"
-    return params, float(params["t_pfd"]), t_fine
+    params["p0"], params["p1"] = PRESET_BITS[start["preset"]]
+    params["vpreset"] = f"{start['preset_v']:.4f}"
+    params["t_div"] = f"{t_div:.5e}"
+    params["t_pfd"] = f"{t_close:.5e}"
+    params["t_fine"] = f"{t_fine:.5e}"
+    params["t_stop"] = f"{t_fine + (FINE_CYCLES + 1) / FREF + 1e-9:.5e}"
+    return params, t_close, t_fine
+
+
+def phase_error_track(table, vdd):
+    # fb minus ref at every reference edge that has a partner
+    t = table["time"]
+    ref = measure.crossings(t, table["v(ref)"], vdd / 2)
+    fb = measure.crossings(t, table["v(fb)"], vdd / 2)
+    return measure.phase_errors(ref, fb, 1 / FREF)
 
 
 def loop_figures(table, vdd, n, t_close, t_fine):
     t = table["time"]
-    half = vdd / 2
-    ref = measure.crossings(t, table["v(ref)"], half)
-    fb = measure.crossings(t, table["v(fb)"], half)
-    out = measure.crossings(t, table["v(clk_out)"], half)
-    ref_times, errors = measure.phase_errors(ref, fb, 1 / FREF)
-    settled = measure.static_phase(errors)
+    ref_times, errors = phase_error_track(table, vdd)
+    out = measure.crossings(t, table["v(clk_out)"], vdd / 2)
 
+    # settling run
+    settling = (ref_times > t_close) & (ref_times < t_fine)
+    if np.count_nonzero(settling) < 20:
+        raise ValueError(f"only {np.count_nonzero(settling)} reference edges in the settling run")
+    lock = measure.lock_time(ref_times[settling], errors[settling], BAND)
+    settled = measure.static_phase(errors[settling])
+
+    # fine run
     fine = ref_times >= t_fine
     if np.count_nonzero(fine) < FINE_CYCLES:
         raise ValueError(f"only {np.count_nonzero(fine)} reference edges in the fine run")
     fine_ref = ref_times[fine]
     fine_out = out[(out >= fine_ref[0]) & (out < fine_ref[-1])]
     window = (t >= fine_ref[0]) & (t <= fine_ref[-1])
-    current = table["i(vsense)"][window]
-    energy = np.trapezoid(current, t[window]) * vdd
+    energy = np.trapezoid(table["i(vsense)"][window], t[window]) * vdd
     return {
-        "lock_us": 1e6 * (measure.lock_time(ref_times, errors, BAND) - t_close),
+        "lock_us": 1e6 * (lock - t_close),
         "held_cycles": measure.held_cycles(fine_ref, errors[fine], fine_out, n, settled, BAND),
         "spur_dbc": measure.spur_dbc(fine_out, n),
         "power_mw": 1e3 * energy / (fine_ref[-1] - fine_ref[0]),
         "static_phase_ps": 1e12 * settled,
-        "first_error_ns": 1e9 * errors[0],
+        "first_error_ns": 1e9 * errors[settling][0],
     }
 
 
 def main():
     corner = corners.from_environment()
-    trimmed = preset_trim(corner, N_DIV, corner.directory / "oscillator")
-    for band, count in trimmed["search"]:
-        print(f"search band {band}: {count} of {trim.SEARCH_CYCLES}")
-    if trimmed["cal_error"] or trimmed["band_error"]:
-        raise SystemExit(f"calibration failed: {trimmed}")
-    print(f"band = {trimmed['band']}")
-    print(f"code = {trimmed['code']}")
-    print(f"trim_d = {trimmed['d']}")
-    print(f"lock_point_v = {trimmed['lock_point']:.4f}")
+    start = controller_start(corner, N_DIV, corner.directory / "oscillator")
+    for step, count in start["search"]:
+        print(f"search step {step}: {count} of {trim.SEARCH_CYCLES}")
+    if start["cal_error"] or start["band_error"]:
+        raise SystemExit(f"calibration failed: {start}")
+    for name in ("range", "band", "code", "d", "preset"):
+        print(f"{name} = {start[name]}" if name != "preset" else f"preset_v = {start['preset_v']:.4f}")
+    print(f"lock_point_v = {start['lock_point']:.4f}")
 
-    params, t_close, t_fine = loop_params(corner, N_DIV, trimmed)
+    params, t_close, t_fine = loop_params(N_DIV, start)
     spice.run(loop_deck(params), corner.directory / "loop", corner.header, corner.netlist,
               includes=[TOP])
     table = spice.read_table(corner.directory / "loop" / "loop.dat")

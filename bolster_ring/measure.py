@@ -117,6 +117,14 @@ def _error_sequence(ref_times, errors):
     return ref_times, errors
 
 
+def tail_drift(errors, tail=10):
+    # fitted slope of the last errors, as the move over that many cycles
+    tail = _count("tail", tail, 2)
+    errors = _series("errors", errors, tail)
+    slope = np.polyfit(np.arange(tail), errors[-tail:], 1)[0]
+    return float(slope * tail)
+
+
 def lock_time(ref_times, errors, band=50e-12, tail=10):
     ref_times, errors = _error_sequence(ref_times, errors)
     band = _positive("band", band)
@@ -128,6 +136,10 @@ def lock_time(ref_times, errors, band=50e-12, tail=10):
     outside = np.abs(errors - settled) > band
     if np.any(outside[-tail:]):
         raise ValueError(f"lock_time: the last {tail} errors spread beyond {band:g} s, the run has not settled")
+    drift = tail_drift(errors, tail)
+    if abs(drift) > band / 5:
+        raise ValueError(f"lock_time: the last {tail} errors still drift by {drift:.3g} s over {tail} cycles, "
+                         f"more than a fifth of the {band:g} s band, so the run has not settled")
 
     last_outside = np.flatnonzero(outside)
     start = last_outside[-1] + 1 if last_outside.size else 0

@@ -8,9 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from bolster_ring import measure, spice
-
-FREF = 50e6
+from bolster_ring import bench_loop, spice
 
 
 def tuning_curves(table_path, out_path, vdd, run):
@@ -36,9 +34,7 @@ def tuning_curves(table_path, out_path, vdd, run):
 def lock_transient(data_path, out_path, vdd, run):
     table = spice.read_table(data_path)
     t = table["time"]
-    ref = measure.crossings(t, table["v(ref)"], vdd / 2)
-    fb = measure.crossings(t, table["v(fb)"], vdd / 2)
-    ref_times, errors = measure.phase_errors(ref, fb, 1 / FREF)
+    ref_times, errors = bench_loop.phase_error_track(table, vdd)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     top.plot(1e6 * ref_times, 1e12 * errors, marker=".", lw=0.8)
     top.set_ylabel("fb - ref (ps)")

@@ -61,3 +61,26 @@ def test_deck_parameters_replace_one_line():
     assert ".param n_div=12 b0=1" in deck
     with pytest.raises(ValueError):
         bench_loop.loop_deck({"n_div": 12}, "title\nr1 a 0 1\n")
+
+
+def test_release_follows_the_controller():
+    t_div, t_close = bench_loop.release_times()
+    # rising reference edges at 10 ns + k 20 ns, falling edges 10 ns later
+    assert (t_div - bench_loop.CLOCK_TO_OUT - 10e-9) % 20e-9 == pytest.approx(0.0, abs=1e-15)
+    assert t_close - t_div == pytest.approx(30e-9)
+    assert (t_close - bench_loop.CLOCK_TO_OUT) % 20e-9 == pytest.approx(0.0, abs=1e-15)
+
+
+def test_loop_params_carry_the_start():
+    start = {"range": 2, "band": 5, "code": 37, "preset": "hi", "preset_v": 1.1}
+    params, t_close, t_fine = bench_loop.loop_params(13, start)
+    assert [params[f"b{i}"] for i in range(3)] == [1, 0, 1]
+    assert [params[f"r{i}"] for i in range(2)] == [0, 1]
+    assert [params[f"c{i}"] for i in range(6)] == [1, 0, 1, 0, 0, 1]
+    assert [params[f"n{i}"] for i in range(5)] == [1, 0, 1, 1, 0]
+    assert (params["p0"], params["p1"]) == (1, 1)
+    assert float(params["vpreset"]) == pytest.approx(1.1)
+    assert t_fine - t_close == pytest.approx((bench_loop.SETTLE_CYCLES + 0.5) / FREF)
+    lo = bench_loop.loop_params(13, start | {"preset": "lo"})[0]
+    mid = bench_loop.loop_params(13, start | {"preset": "mid"})[0]
+    assert (lo["p0"], lo["p1"]) == (1, 0) and (mid["p0"], mid["p1"]) == (0, 1)

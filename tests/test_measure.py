@@ -105,6 +105,37 @@ def test_lock_time_ramp_is_not_settled():
         measure.lock_time(times, np.arange(100) * 20e-12)
 
 
+def tail_of_c2(count=60, settled=-108e-12, start=4.1e-9, tau=12.0):
+    # a slow exponential tail, about 3 ps a cycle after 55 cycles, as C2 still charges
+    k = np.arange(count)
+    return k * 20e-9, settled - start * np.exp(-k / tau)
+
+
+def test_decaying_ramp_is_refused():
+    times, errors = tail_of_c2()
+    assert np.ptp(errors[-10:]) < 50e-12
+    assert measure.tail_drift(errors) == pytest.approx(3.5e-11, rel=0.15)
+    with pytest.raises(ValueError, match="drift"):
+        measure.lock_time(times, errors)
+
+
+def test_slow_tail_within_a_fifth_is_accepted():
+    times, errors = tail_of_c2(count=120)
+    assert abs(measure.tail_drift(errors)) < 1e-11
+    measure.lock_time(times, errors)
+
+
+def test_tail_drift_sign_and_size():
+    rising = np.arange(10) * 1e-12
+    assert measure.tail_drift(rising) == pytest.approx(10e-12)
+    assert measure.tail_drift(-rising) == pytest.approx(-10e-12)
+    assert measure.tail_drift(np.concatenate((np.full(5, 9e-9), np.full(10, 3e-12)))) == pytest.approx(0.0)
+    with pytest.raises(ValueError):
+        measure.tail_drift(np.zeros(3))
+    with pytest.raises(ValueError):
+        measure.tail_drift(np.array([0.0] * 9 + [math.nan]))
+
+
 # held cycles
 
 def test_held_cycles_with_missing_edge():
