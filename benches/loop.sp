@@ -1,5 +1,5 @@
 bolster-ring closed loop on transistors
-.param n_div=20 b0=0 b1=0 b2=0 r0=0 r1=0 c0=1 c1=1 c2=1 c3=1 c4=1 c5=0 n0=0 n1=0 n2=1 n3=0 n4=1 p0=0 p1=1 vpreset=0.9 t_div=50.35n t_pfd=80.35n t_fine=2.6u t_stop=3.0u
+.param n_div=20 b0=0 b1=0 b2=0 r0=0 r1=0 c0=1 c1=1 c2=1 c3=1 c4=1 c5=0 n0=0 n1=0 n2=1 n3=0 n4=1 p0=0 p1=1 vpreset=0.9 t_div=50.35n t_pfd=80.35n t_stop=3.0u
 
 vdd vdd 0 {vdd}
 vsense vdd vdd_pll 0
@@ -66,10 +66,6 @@ xtop ref clk_out fb slip band0 band1 band2 range0 range1 code0 code1 code2 code3
 cload clk_out 0 0.2p
 xfb_in fb 0 0 vdd vdd fb_in sky130_fd_sc_hd__inv_1
 xslip_in slip 0 0 vdd vdd slip_in sky130_fd_sc_hd__inv_1
-
-* step clock: its corners are breakpoints, so the last reference cycles run at 5 ps steps
-vstep step 0 pulse(0 1 {t_fine} 5p 5p 0 10p)
-rstep step 0 1k
 
 * vctrl and c2 as the preset left them after 150 cycles
 .ic v(xtop.vctrl)={vpreset} v(xtop.xlf.nz)={vpreset} v(xtop.ring)=0

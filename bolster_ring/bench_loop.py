@@ -60,7 +60,6 @@ def loop_params(n, start):
     params["vpreset"] = f"{start['preset_v']:.4f}"
     params["t_div"] = f"{t_div:.5e}"
     params["t_pfd"] = f"{t_close:.5e}"
-    params["t_fine"] = f"{t_fine:.5e}"
     params["t_stop"] = f"{t_fine + (FINE_CYCLES + 1) / FREF + 1e-9:.5e}"
     return params, t_close, t_fine
 
