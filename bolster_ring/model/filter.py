@@ -1,0 +1,154 @@
+import dataclasses
+import math
+
+import numpy as np
+from scipy.linalg import expm
+
+
+@dataclasses.dataclass(frozen=True)
+class StateSpace:
+    a: np.ndarray  # (n, n)
+    b: np.ndarray  # (n,) per ampere into vctrl
+    c: np.ndarray  # (n,) vctrl from the state
+    d: float       # ohm, vctrl per ampere of the input
+
+
+def loop_filter(r2, c2, c3):
+    # x = (v_C2, v_C3), u = net current into vctrl, vctrl = v_C3
+    for name, value in (("r2", r2), ("c2", c2), ("c3", c3)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"loop_filter: {name} must be positive and finite, got {value!r}")
+    a = np.array([[-1 / (r2 * c2), 1 / (r2 * c2)],
+                  [1 / (r2 * c3), -1 / (r2 * c3)]])
+    return StateSpace(a, np.array([0.0, 1 / c3]), np.array([0.0, 1.0]), 0.0)
+
+
+def resistor_noise_input(r2, c2, c3):
+    # a voltage source in series with R2, positive towards C2
+    return np.array([1 / (r2 * c2), -1 / (r2 * c3)])
+
+
+def integrals(a, period):
+    # e^{AT}, the integral of e^{As} over [0, T] and its second integral, by one block exponential
+    n = a.shape[0]
+    block = np.zeros((3 * n, 3 * n))
+    block[:n, :n] = a
+    block[:n, n:2 * n] = np.eye(n)
+    block[n:2 * n, 2 * n:] = np.eye(n)
+    exponential = expm(block * period)
+    return exponential[:n, :n], exponential[:n, n:2 * n], exponential[:n, 2 * n:]
+
+
+def transition(a, b, period):
+    # zero-order hold over one period: Phi = e^{AT}, Gamma = int_0^T e^{As} ds B
+    phi, first, _ = integrals(a, period)
+    return phi, first @ b
+
+
+def phase_row(a, c, kvco_over_n, period):
+    # q^T = Kv C^T int_0^T e^{As} ds, in divided-output cycles per volt of state
+    _, first, _ = integrals(a, period)
+    return kvco_over_n * (c @ first)
+
+
+def current_step(r2, c2, c3, current, t):
+    # (v_C2, v_C3) from rest after a current step into vctrl
+    t = np.asarray(t, dtype=float)
+    total = c2 + c3
+    tau = r2 * c2 * c3 / total
+    difference = current * r2 * c2 / total * -np.expm1(-t / tau)
+    common = current * t / total
+    return common - c3 / total * difference, common + c2 / total * difference
+
+
+def _phi1(rate, t):
+    return t if rate == 0.0 else math.expm1(rate * t) / rate
+
+
+# affine dynamics x' = M x + m of a two-element state, through the eigenvalues of M, in plain floats for speed
+class Modes:
+    def __init__(self, m, output):
+        m = np.asarray(m, dtype=float)
+        if m.shape != (2, 2):
+            raise ValueError(f"Modes: needs a 2 by 2 matrix, got shape {m.shape}")
+        values, vectors = np.linalg.eig(m)
+        if np.any(np.abs(values.imag) > 1e-9 * np.max(np.abs(values))):
+            raise ValueError("Modes: complex eigenvalues are not supported")
+        values = values.real
+        vectors = vectors.real
+        scale = np.max(np.abs(values))
+
+        # An integrator's zero eigenvalue comes out as rounding noise; set it to zero exactly.
+        values = np.where(np.abs(values) < 1e-9 * scale, 0.0, values)
+        inverse = np.linalg.inv(vectors)
+        output = np.asarray(output, dtype=float)
+        self.rates = [float(value) for value in values]
+        self.projectors = [np.outer(vectors[:, i], inverse[i, :]).tolist() for i in range(2)]
+        self.output_rows = [(output @ np.outer(vectors[:, i], inverse[i, :])).tolist() for i in range(2)]
+
+    def trajectory(self, x0, drive):
+        return Trajectory(self, x0, drive)
+
+
+def _dot(row, vector):
+    return row[0] * vector[0] + row[1] * vector[1]
+
+
+# x(t) from x0 under a constant drive, and v(t) = c x(t) = constant + slope t + sum of weight e^{rate t}
+class Trajectory:
+    def __init__(self, modes, x0, drive):
+        self.modes = modes
+        self.x0 = x0
+        self.drive = drive
+        constant, slope, terms = 0.0, 0.0, []
+        for rate, row in zip(modes.rates, modes.output_rows):
+            start_v = _dot(row, x0)
+            forced_v = _dot(row, drive)
+            if rate == 0.0:
+                constant += start_v
+                slope += forced_v
+            else:
+                weight = start_v + forced_v / rate
+                constant -= forced_v / rate
+                terms.append((rate, weight))
+        self.constant, self.slope, self.terms = constant, slope, terms
+
+    def state(self, t):
+        x0, drive = self.x0, self.drive
+        first = second = 0.0
+        for rate, (row0, row1) in zip(self.modes.rates, self.modes.projectors):
+            growth, forcing = math.exp(rate * t), _phi1(rate, t)
+            first += growth * _dot(row0, x0) + forcing * _dot(row0, drive)
+            second += growth * _dot(row1, x0) + forcing * _dot(row1, drive)
+        return [first, second]
+
+    def voltage(self, t):
+        v = self.constant + self.slope * t
+        for rate, weight in self.terms:
+            v += weight * math.exp(rate * t)
+        return v
+
+    def area(self, t):
+        # integral of v over [0, t]
+        s = self.constant * t + 0.5 * self.slope * t * t
+        for rate, weight in self.terms:
+            s += weight * _phi1(rate, t)
+        return s
+
+    def extremum(self):
+        # the one time where dv/dt = 0, if there is one (None otherwise)
+        if len(self.terms) == 1:
+            rate, weight = self.terms[0]
+            if self.slope == 0.0 or weight == 0.0:
+                return None
+            ratio = -self.slope / (weight * rate)
+            return math.log(ratio) / rate if ratio > 0 else None
+        if len(self.terms) == 2 and self.slope == 0.0:
+            (rate1, weight1), (rate2, weight2) = self.terms
+            if weight1 == 0.0 or weight2 == 0.0 or rate1 == rate2:
+                return None
+            ratio = -(weight2 * rate2) / (weight1 * rate1)
+            return math.log(ratio) / (rate1 - rate2) if ratio > 0 else None
+        if not self.terms:
+            return None
+        raise ValueError("Trajectory: extremum needs at most two modes")

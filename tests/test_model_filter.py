@@ -1,0 +1,119 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.integrate import quad, solve_ivp
+from scipy.linalg import expm
+
+from bolster_ring.model import filter as loop_filter
+
+R2, C2, C3 = 8.3e3, 41e-12, 1.0e-12
+T = 20e-9
+TAU = R2 * C2 * C3 / (C2 + C3)
+
+
+def test_matrices():
+    network = loop_filter.loop_filter(R2, C2, C3)
+    assert network.a[0, 0] == pytest.approx(-1 / (R2 * C2))
+    assert network.a[0, 1] == pytest.approx(1 / (R2 * C2))
+    assert network.a[1, 0] == pytest.approx(1 / (R2 * C3))
+    assert network.a[1, 1] == pytest.approx(-1 / (R2 * C3))
+    assert network.b.tolist() == [0.0, 1 / C3]
+    assert network.c.tolist() == [0.0, 1.0]
+    assert network.d == 0.0
+
+
+def test_current_step_by_hand():
+    # 10 uA for 20 ns: 0.2 pC shared by 42 pF, and C3 above C2 by I R2 C2/(C2+C3) (1 - e^{-t/tau})
+    v2, v3 = loop_filter.current_step(R2, C2, C3, 10e-6, T)
+    common = 10e-6 * T / (C2 + C3)
+    difference = 10e-6 * R2 * C2 / (C2 + C3) * (1 - math.exp(-T / TAU))
+    assert v3 - v2 == pytest.approx(difference, rel=1e-12)
+    assert C2 * v2 + C3 * v3 == pytest.approx(10e-6 * T, rel=1e-12)
+    assert common == pytest.approx(4.7619e-3, rel=1e-4)
+    assert difference == pytest.approx(7.416e-2, rel=1e-3)
+
+
+def test_current_step_against_integration():
+    network = loop_filter.loop_filter(R2, C2, C3)
+    times = np.linspace(0, 5 * T, 11)
+    solution = solve_ivp(lambda t, x: network.a @ x + network.b * 25e-6, (0, times[-1]), [0.0, 0.0],
+                         t_eval=times, rtol=1e-10, atol=1e-14, method="Radau")
+    v2, v3 = loop_filter.current_step(R2, C2, C3, 25e-6, times)
+    np.testing.assert_allclose(solution.y[0], v2, atol=1e-9)
+    np.testing.assert_allclose(solution.y[1], v3, atol=1e-9)
+
+
+def test_transition_holds_the_step():
+    network = loop_filter.loop_filter(R2, C2, C3)
+    phi, gamma = loop_filter.transition(network.a, network.b, T)
+    np.testing.assert_allclose(gamma * 10e-6, loop_filter.current_step(R2, C2, C3, 10e-6, T), rtol=1e-10)
+
+    # equal voltages stay, a difference decays with tau
+    np.testing.assert_allclose(phi @ [0.9, 0.9], [0.9, 0.9], rtol=1e-12)
+    difference = phi @ [0.0, 1.0]
+    assert difference[1] - difference[0] == pytest.approx(math.exp(-T / TAU), rel=1e-9)
+
+
+def test_phase_row_by_hand():
+    network = loop_filter.loop_filter(R2, C2, C3)
+    kvco = 18.5e6
+    q = loop_filter.phase_row(network.a, network.c, kvco, T)
+
+    # common mode: Kv T per volt; C3 alone: v3 relaxes to C3/(C2+C3) of its step with tau
+    assert q @ [1.0, 1.0] == pytest.approx(kvco * T, rel=1e-10)
+    total = C2 + C3
+    by_hand = kvco * (C3 / total * T + C2 / total * TAU * (1 - math.exp(-T / TAU)))
+    assert q @ [0.0, 1.0] == pytest.approx(by_hand, rel=1e-10)
+
+
+def test_integrals():
+    network = loop_filter.loop_filter(R2, C2, C3)
+    phi, first, second = loop_filter.integrals(network.a, T)
+    np.testing.assert_allclose(phi, expm(network.a * T), rtol=1e-10)
+    for i in range(2):
+        for j in range(2):
+            value = quad(lambda s: expm(network.a * s)[i, j], 0, T, epsabs=1e-22)[0]
+            assert first[i, j] == pytest.approx(value, rel=1e-8, abs=1e-20)
+            value = quad(lambda s: (T - s) * expm(network.a * s)[i, j], 0, T, epsabs=1e-30)[0]
+            assert second[i, j] == pytest.approx(value, rel=1e-8, abs=1e-28)
+
+
+@pytest.mark.parametrize("amplifier", [False, True])
+def test_modes_follow_the_matrix_exponential(amplifier):
+    network = loop_filter.loop_filter(R2, C2, C3)
+    m = network.a - 1e-3 * np.outer(network.b, network.c) if amplifier else network.a
+    drive = network.b * 40e-6
+    modes = loop_filter.Modes(m, network.c)
+    path = modes.trajectory([0.3, 0.8], drive.tolist())
+    for t in (0.0, 1e-9, 7e-9, 30e-9):
+        block = np.zeros((3, 3))
+        block[:2, :2], block[:2, 2] = m, drive
+        expected = expm(block * t)[:2] @ [0.3, 0.8, 1.0]
+        np.testing.assert_allclose(path.state(t), expected, rtol=1e-9, atol=1e-12)
+        assert path.voltage(t) == pytest.approx(expected[1], rel=1e-9)
+    area = quad(path.voltage, 0, 30e-9, epsabs=1e-20)[0]
+    assert path.area(30e-9) == pytest.approx(area, rel=1e-9)
+
+
+def test_extremum():
+    network = loop_filter.loop_filter(R2, C2, C3)
+    modes = loop_filter.Modes(network.a, network.c)
+
+    # C3 above C2 and a pull-down: vctrl falls throughout
+    falling = modes.trajectory([0.9, 1.0], (network.b * -10e-6).tolist())
+    assert falling.extremum() is None
+
+    # C3 below C2 with a pull-down: vctrl first rises towards C2, then the pull-down wins
+    turning = modes.trajectory([0.9, 0.8], (network.b * -1e-6).tolist())
+    t = turning.extremum()
+    assert t is not None and t > 0
+    step = 1e-12
+    assert turning.voltage(t) >= turning.voltage(t - step)
+    assert turning.voltage(t) >= turning.voltage(t + step)
+
+
+@pytest.mark.parametrize("values", [(0.0, C2, C3), (R2, -C2, C3), (R2, C2, math.nan), (R2, C2, math.inf)])
+def test_bad_values(values):
+    with pytest.raises(ValueError):
+        loop_filter.loop_filter(*values)
