@@ -1,0 +1,106 @@
+import math
+
+import numpy as np
+import pytest
+
+from bolster_ring.model import discrete, linear, loopgain
+from bolster_ring.model import filter as loop_filter
+
+R2, C2, C3 = 8.3e3, 41e-12, 1.0e-12
+FREF = 50e6
+T = 1 / FREF
+KVCO_OVER_N = 18.5e6
+NETWORK = loop_filter.loop_filter(R2, C2, C3)
+
+
+def loop(i_up, i_dn=None, **changes):
+    return discrete.sampled_loop(NETWORK, T, KVCO_OVER_N, i_up, i_up if i_dn is None else i_dn, **changes)
+
+
+@pytest.mark.parametrize("fc_target", [2.25e6, 3e6, 3.75e6])
+def test_textbook_case_against_continuous_time(fc_target):
+    ip = loopgain.pump_current(fc_target, KVCO_OVER_N, R2, C2, C3)
+    fc_continuous, margin_continuous = loopgain.unity_gain(ip, KVCO_OVER_N, R2, C2, C3)
+    fc, margin = linear.crossover(loop(ip))
+    assert fc == pytest.approx(fc_continuous, rel=0.05)
+
+    # sampling costs phase, but no more than the 180 fc/fref rule
+    loss = margin_continuous - margin
+    assert 0 < loss <= loopgain.sampled_phase_loss(fc_continuous, FREF)
+
+
+def test_design_point():
+    fc, margin = linear.crossover(loop(126e-6))
+    assert fc == pytest.approx(3.07e6, rel=0.01)
+    assert margin == pytest.approx(68.5, abs=0.5)
+
+
+def test_gain_follows_the_named_current():
+    model = loop(150e-6, 100e-6)
+    assert linear.crossover(model, "up")[0] > linear.crossover(model, "dn")[0]
+    model = loop(100e-6, 150e-6)
+    assert linear.crossover(model, "up")[0] < linear.crossover(model, "dn")[0]
+
+
+@pytest.mark.parametrize("currents", [(130e-6, 120e-6), (120e-6, 130e-6)])
+def test_gain_takes_the_current_that_flows_at_rest(currents):
+    model = loop(*currents, t_reset=150e-12)
+    at_rest = "up" if model.tau_static > 0 else "dn"
+    assert at_rest == ("dn" if currents[0] > currents[1] else "up")
+    assert linear.open_loop_gain(model, 1e6) == linear.open_loop_gain(model, 1e6, at_rest)
+
+
+def test_closed_loop_poles_are_the_recursion():
+    # zeros of 1 + L(z) against the eigenvalues of one cycle of the linear model
+    model = loop(126e-6)
+    ip = model.i_dn
+    recursion = np.zeros((3, 3))
+    recursion[:2, :2] = model.phi - T * ip * np.outer(model.b, model.q)
+    recursion[:2, 2] = ip * model.b
+    recursion[2, :2] = -T * model.q
+    recursion[2, 2] = 1.0
+    for pole in np.linalg.eigvals(recursion):
+        frequency = np.log(pole) / (2j * np.pi * T)
+        z = np.exp(2j * np.pi * frequency * T)
+        size = model.phi.shape[0]
+        gain = T * ip * z * np.linalg.solve(z * np.eye(size) - model.phi, model.b) @ model.q / (z - 1)
+        assert abs(1 + gain) < 1e-6 * abs(gain)
+
+
+def test_transfer_functions_at_low_and_high_offset():
+    model = loop(126e-6)
+    n, f_out = 20, 20 * FREF
+    assert abs(linear.reference_to_output(model, 1e3, n)) == pytest.approx(n, rel=1e-3)
+    assert abs(linear.ring_to_output(model, 1e3)) < 1e-5
+    assert abs(linear.ring_to_output(model, 20e6)) == pytest.approx(1, abs=0.3)
+    assert abs(linear.reference_to_output(model, 20e6, n)) < 0.5 * n
+
+    # a slow current is cancelled by the pump: 2 pi N/Ip radians per ampere
+    assert abs(linear.pump_to_output(model, 1e3, f_out)) == pytest.approx(2 * math.pi * n / 126e-6, rel=1e-3)
+
+
+def test_transfer_functions_against_continuous_time_below_the_bandwidth():
+    model = loop(126e-6)
+    n, f_out = 20, 20 * FREF
+    f = np.array([30e3, 100e3, 300e3])
+    s = 2j * np.pi * f
+    gain = loopgain.open_loop_gain(f, 126e-6, KVCO_OVER_N, R2, C2, C3)
+    impedance = loopgain.filter_impedance(f, R2, C2, C3)
+    np.testing.assert_allclose(linear.reference_to_output(model, f, n), n * gain / (1 + gain), rtol=0.02)
+    np.testing.assert_allclose(linear.ring_to_output(model, f), 1 / (1 + gain), rtol=0.02)
+    pump = 2 * np.pi * n * KVCO_OVER_N * impedance / s / (1 + gain)
+    np.testing.assert_allclose(np.abs(linear.pump_to_output(model, f, f_out)), np.abs(pump), rtol=0.02)
+
+    # R2 noise reaches vctrl through C3 in series with R2 and C2, with the pump as an open circuit
+    resistor = loop_filter.resistor_noise_input(R2, C2, C3)
+    through = C2 / (C2 + C3) / (1 + s * R2 * C2 * C3 / (C2 + C3))
+    expected = 2 * np.pi * n * KVCO_OVER_N * through / s / (1 + gain)
+    np.testing.assert_allclose(np.abs(linear.resistor_to_output(model, f, f_out, resistor)), np.abs(expected),
+                               rtol=0.03)
+
+
+def test_no_crossing_fails():
+    with pytest.raises(ValueError):
+        linear.crossover(loop(1.0))
+    with pytest.raises(ValueError):
+        linear.open_loop_gain(loop(100e-6), 1e6, "both")
