@@ -78,6 +78,26 @@ class Pump:
         row = self.codes.index(code)
         return float(np.interp(v, self.vctrl, self.i_up[row])), float(np.interp(v, self.vctrl, self.i_dn[row]))
 
+    def estimate(self, code, v):
+        # (i_up, i_dn, estimated): a code that was not measured is interpolated between its measured
+        # neighbours, or scaled from the nearest measured code in proportion to the code
+        if code in self.codes:
+            return (*self.currents(code, v), False)
+        if code == 0:
+            return 0.0, 0.0, True
+        below = [c for c in self.codes if 0 < c < code]
+        above = [c for c in self.codes if c > code]
+        if below and above:
+            low, high = max(below), min(above)
+            weight = (code - low) / (high - low)
+            (up_low, dn_low), (up_high, dn_high) = self.currents(low, v), self.currents(high, v)
+            return up_low + weight * (up_high - up_low), dn_low + weight * (dn_high - dn_low), True
+        nearest = min((c for c in self.codes if c > 0), key=lambda c: abs(c - code), default=None)
+        if nearest is None:
+            raise ParameterError("pump: no measured code above 0 to scale from")
+        up, dn = self.currents(nearest, v)
+        return up * code / nearest, dn * code / nearest, True
+
 
 @dataclasses.dataclass(frozen=True)
 class LoopParameters:

@@ -1,0 +1,342 @@
+import bisect
+import dataclasses
+import math
+
+import numpy as np
+from scipy.optimize import brentq
+
+from bolster_ring.model import filter as loop_filter
+from bolster_ring.model.parameters import LoopParameters, ParameterError
+
+# The preset amplifier and the bias are not measured by a block bench, so these three are the plan's figures.
+PRESET_SLEW_ESTIMATE = 80e-6
+PRESET_GM_ESTIMATE = 1e-3
+BIAS_SETTLE_ESTIMATE = 2e-6
+
+BANDS = 8
+CODES = 64
+
+
+@dataclasses.dataclass
+class Controls:
+    range_: int = 0
+    band: int = 0
+    code: int = 31
+    preset: int = 0
+    pfd_rstb: bool = False
+    cp_en: bool = False
+    vco_en: bool = False
+    buf_en: bool = False
+    div_rstb: bool = False
+    bias_en: bool = False
+    n: int = 20
+
+
+@dataclasses.dataclass
+class Half:
+    fb: list
+    slip: bool
+
+
+class Curve:
+    # piecewise-linear in vctrl and flat outside the knots, as numpy.interp
+    def __init__(self, knots, values, scale=1.0, offset=0.0):
+        self.knots = [float(v) for v in knots]
+        values = [scale * float(f) + offset for f in values]
+        self.lines = [(values[0], 0.0, self.knots[0])]
+        for i in range(len(self.knots) - 1):
+            slope = (values[i + 1] - values[i]) / (self.knots[i + 1] - self.knots[i])
+            self.lines.append((values[i], slope, self.knots[i]))
+        self.lines.append((values[-1], 0.0, self.knots[-1]))
+
+    def interval(self, v):
+        return bisect.bisect_right(self.knots, v)
+
+    def __call__(self, v):
+        value, slope, reference = self.lines[self.interval(v)]
+        return value + slope * (v - reference)
+
+
+def _crossing(trajectory, level, start, stop):
+    return brentq(lambda t: trajectory.voltage(t) - level, start, stop, xtol=1e-18, rtol=1e-15)
+
+
+class Phase:
+    # ring cycles over [0, t] of one segment, exact for a piecewise-linear curve
+    def __init__(self, trajectory, curve, duration):
+        self.trajectory = trajectory
+        self.curve = curve
+        v_start, v_stop = trajectory.voltage(0.0), trajectory.voltage(duration)
+        extremum = trajectory.extremum()
+        inside = extremum is not None and 0.0 < extremum < duration
+        interval = curve.interval(v_start)
+        if not inside and interval == curve.interval(v_stop):
+            self.pieces = [(0.0, duration, 0.0, curve.lines[interval], 0.0)]
+            self.total = self._within(self.pieces[0], duration)
+            return
+
+        bounds = [0.0, duration]
+        if inside:
+            bounds.insert(1, extremum)
+
+        # split where vctrl crosses a knot
+        times = [0.0]
+        for start, stop in zip(bounds[:-1], bounds[1:]):
+            v_start, v_stop = trajectory.voltage(start), trajectory.voltage(stop)
+            low, high = sorted((v_start, v_stop))
+            knots = curve.knots[bisect.bisect_right(curve.knots, low):bisect.bisect_left(curve.knots, high)]
+            crossings = [_crossing(trajectory, v, start, stop) for v in knots]
+            times.extend(sorted(crossings))
+            times.append(stop)
+
+        self.pieces = []
+        total = 0.0
+        for start, stop in zip(times[:-1], times[1:]):
+            if stop <= start:
+                continue
+            line = curve.lines[curve.interval(trajectory.voltage(0.5 * (start + stop)))]
+            self.pieces.append((start, stop, total, line, trajectory.area(start)))
+            total = self._within(self.pieces[-1], stop)
+        self.total = total
+
+    def _within(self, piece, t):
+        start, _, before, (value, slope, reference), area_start = piece
+        return before + (value - slope * reference) * (t - start) + slope * (self.trajectory.area(t) - area_start)
+
+    def time_at(self, target):
+        # Newton inside the piece that holds the target, kept inside its bracket
+        for piece in self.pieces:
+            if self._within(piece, piece[1]) >= target:
+                break
+        start, stop, before, (value, slope, reference), _ = piece
+        low, high = start, stop
+        t = start + (target - before) / max(self.curve(self.trajectory.voltage(start)), 1.0)
+        for _ in range(60):
+            if not low <= t <= high:
+                t = 0.5 * (low + high)
+            miss = self._within(piece, t) - target
+            if miss > 0:
+                high = t
+            else:
+                low = t
+            rate = value + slope * (self.trajectory.voltage(t) - reference)
+            if rate <= 0:
+                t = 0.5 * (low + high)
+                continue
+            step = miss / rate
+            t -= step
+            if abs(step) < 1e-19 or high - low < 1e-19:
+                break
+        return min(max(t, start), stop)
+
+
+class Chip:
+    def __init__(self, params, restart_error=0.0, preset_gm=PRESET_GM_ESTIMATE,
+                 preset_slew=PRESET_SLEW_ESTIMATE, bias_settle=BIAS_SETTLE_ESTIMATE):
+        if not isinstance(params, LoopParameters):
+            raise ParameterError(f"Chip: needs LoopParameters, got {type(params).__name__}")
+        self.params = params
+        self.period = 1.0 / params.fref
+        self.restart_error = float(restart_error)
+        self.preset_gm = preset_gm
+        self.preset_slew = preset_slew
+        self.bias_halves = math.ceil(bias_settle / (0.5 * self.period) - 1e-9)
+
+        network = loop_filter.loop_filter(params.r2, params.c2, params.c3)
+        self.b = network.b.tolist()
+        self.open_modes = loop_filter.Modes(network.a, network.c)
+        self.preset_modes = loop_filter.Modes(network.a - preset_gm * np.outer(network.b, network.c), network.c)
+
+        # fault hooks
+        self.fb_dead = False
+        self.force_slip = False
+        self.frequency_offset = 0.0
+        self.frequency_scale = 1.0
+
+        self.x = [0.0, 0.0]
+        self.halves = 0
+        self.divider = 0.0
+        self.divider_running = False
+        self.bias_since = None
+        self.up = self.dn = False
+        self.up_time = self.dn_time = 0.0
+        self.reset_at = None
+        self.sample_at = None
+        self.slip = False
+        self.phase_error = None
+        self.errors = []
+        self.estimated_codes = set()
+        self.controls = Controls()
+        self._curves = {}
+        self._pumps = {}
+
+    def preload(self, v_c2, v_c3, controls):
+        # start with the bias settled, the filter charged and these controls already in force
+        self._check(controls)
+        self.x = [float(v_c2), float(v_c3)]
+        self.controls = dataclasses.replace(controls)
+        self.bias_since = self.halves - self.bias_halves if controls.bias_en else None
+        self.divider_running = controls.div_rstb
+
+    @property
+    def vctrl(self):
+        return float(self.x[1])
+
+    @property
+    def v_c2(self):
+        return float(self.x[0])
+
+    @property
+    def time(self):
+        return self.halves * 0.5 * self.period
+
+    @property
+    def bias_ready(self):
+        return self.bias_since is not None and self.halves - self.bias_since >= self.bias_halves
+
+    def _curve(self, range_, band):
+        key = (range_, band, self.frequency_scale, self.frequency_offset)
+        if key not in self._curves:
+            ring = self.params.ring
+            self._curves[key] = Curve(ring.vctrl, ring.freq[range_, band], self.frequency_scale, self.frequency_offset)
+        return self._curves[key]
+
+    def _pump(self, code):
+        if code not in self._pumps:
+            pump = self.params.pump
+            up, dn, estimated = zip(*(pump.estimate(code, v) for v in pump.vctrl))
+            if any(estimated):
+                self.estimated_codes.add(code)
+            self._pumps[code] = (Curve(pump.vctrl, up), Curve(pump.vctrl, dn))
+        return self._pumps[code]
+
+    def _check(self, controls):
+        ranges = self.params.ring.freq.shape[0]
+        limits = (("range_", ranges), ("band", BANDS), ("code", CODES), ("preset", 4), ("n", 32))
+        for name, limit in limits:
+            value = getattr(controls, name)
+            if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < limit:
+                raise ValueError(f"Controls.{name} = {value!r} is outside 0..{limit - 1}")
+        if controls.n < 2:
+            raise ValueError(f"Controls.n = {controls.n} is below 2")
+
+    def _apply(self, controls):
+        previous = self.controls
+        if controls != previous:
+            self._check(controls)
+            self.controls = dataclasses.replace(controls)
+        controls = self.controls
+        if controls.bias_en and not previous.bias_en:
+            self.bias_since = self.halves
+        if not controls.bias_en:
+            self.bias_since = None
+        if not controls.pfd_rstb:
+            self.up = self.dn = False
+            self.reset_at = self.sample_at = None
+            self.slip = False
+        self.curve = self._curve(controls.range_, controls.band)
+        self.ring_running = self.bias_ready and controls.vco_en and controls.buf_en
+        if not controls.div_rstb:
+            self.divider_running = False
+            self.divider = 0.0
+        elif not self.divider_running:
+            # the restart error delays the first count by that much ring phase
+            self.divider_running = True
+            self.divider = -self.restart_error * self.curve(self.vctrl)
+
+    def _drive(self):
+        controls = self.controls
+        current = self.params.i_leak
+        ready = self.bias_ready
+        if ready and controls.cp_en and (self.up or self.dn):
+            up, dn = self._pump(controls.code)
+            v = self.vctrl
+            current += (up(v) if self.up else 0.0) - (dn(v) if self.dn else 0.0)
+        if not (ready and controls.preset):
+            return self.open_modes, [b * current for b in self.b], None
+
+        # replica amplifier, linear within its slew limit
+        target = self.params.presets[controls.preset - 1]
+        demand = self.preset_gm * (target - self.vctrl)
+        if abs(demand) <= self.preset_slew:
+            return self.preset_modes, [b * (self.preset_gm * target + current) for b in self.b], None
+        slew = math.copysign(self.preset_slew, demand)
+        return self.open_modes, [b * (current + slew) for b in self.b], target - slew / self.preset_gm
+
+    # phase detector
+    def _ref_edge(self, t):
+        if not self.controls.pfd_rstb or self.reset_at is not None or self.up:
+            return
+        self.up = True
+        self.up_time = self.time + t
+        self._edge(t)
+
+    def _fb_edge(self, t):
+        if not self.controls.pfd_rstb or self.reset_at is not None or self.dn:
+            return
+        self.dn = True
+        self.dn_time = self.time + t
+        self._edge(t)
+
+    def _edge(self, t):
+        if self.up and self.dn:
+            self.reset_at = t + self.params.t_reset
+            self.phase_error = self.dn_time - self.up_time
+            self.errors.append((self.up_time, self.phase_error))
+        else:
+            self.sample_at = t + self.params.slip_window
+
+    def half(self, controls):
+        self._apply(controls)
+        end = 0.5 * self.period
+        rising = self.halves % 2 == 0
+        if rising:
+            self._ref_edge(0.0)
+        fb = []
+        counting = self.ring_running and self.divider_running
+        t = 0.0
+        while t < end:
+            pending = [time for time in (self.reset_at, self.sample_at) if time is not None and time < end]
+            event = min(pending, default=end)
+            modes, drive, boundary = self._drive()
+            trajectory = modes.trajectory(self.x, drive)
+            step = event - t
+
+            # slewing ends where the amplifier's demand falls to its limit
+            if boundary is not None and (trajectory.voltage(step) - boundary) * (self.vctrl - boundary) < 0:
+                step = _crossing(trajectory, boundary, 0.0, step)
+
+            full = step == event - t
+            edge = False
+            if counting and not self.fb_dead:
+                need = self.controls.n - self.divider
+                phase = Phase(trajectory, self.curve, step)
+                if phase.total < 0:
+                    raise ValueError("Chip: the ring frequency went negative (check frequency_offset)")
+                if need <= 0:
+                    step, edge = 0.0, True
+                elif phase.total >= need:
+                    step, edge = phase.time_at(need), True
+                else:
+                    self.divider += phase.total
+
+            self.x = trajectory.state(step)
+            t = event if full and not edge else t + step
+            if edge:
+                self.divider = 0.0
+                fb.append(t)
+                self._fb_edge(t)
+            if self.reset_at is not None and self.reset_at <= t:
+                self.up = self.dn = False
+                self.reset_at = None
+            if self.sample_at is not None and self.sample_at <= t:
+                self.slip = self.up != self.dn
+                self.sample_at = None
+
+        # pending detector events move to the next half's time base
+        if self.reset_at is not None:
+            self.reset_at -= end
+        if self.sample_at is not None:
+            self.sample_at -= end
+        self.halves += 1
+        return Half(fb, self.slip or self.force_slip)

@@ -1,0 +1,200 @@
+import dataclasses
+
+import pytest
+from cases import synthetic_loop
+
+from bolster_ring.model import chip as chip_model
+from bolster_ring.model.figures import lock_point
+from bolster_ring.model.chip import Chip, Controls
+from bolster_ring.model.parameters import ParameterError
+
+FREF = 50e6
+T = 1 / FREF
+HALF = T / 2
+RUNNING = Controls(range_=1, band=4, code=31, vco_en=True, buf_en=True, bias_en=True, n=16)
+
+
+def quiet_parameters():
+    return synthetic_loop.parameters(i_leak=0.0)
+
+
+LOCKED = lock_point(quiet_parameters().ring, 1, 4, 16 * FREF)
+
+
+def edges(chip, controls, halves):
+    times = []
+    for _ in range(halves):
+        start = chip.time
+        times.extend(start + t for t in chip.half(controls).fb)
+    return times
+
+
+# divider
+
+@pytest.mark.parametrize("restart_error", [0.0, 2.5e-9])
+def test_divider_release_on_a_rising_edge(restart_error):
+    params = quiet_parameters()
+    chip = Chip(params, restart_error=restart_error)
+    chip.preload(0.9, 0.9, RUNNING)
+    edges(chip, RUNNING, 4)
+    release = chip.time
+    period = 16 / float(params.ring.frequency(1, 4, 0.9))
+    times = edges(chip, dataclasses.replace(RUNNING, div_rstb=True), 12)
+    assert times[0] - release == pytest.approx(restart_error + period, abs=1e-15)
+    assert times[1] - times[0] == pytest.approx(period, abs=1e-15)
+
+
+def test_divider_held_or_ring_stopped_gives_no_fb():
+    chip = Chip(quiet_parameters())
+    chip.preload(0.9, 0.9, RUNNING)
+    assert edges(chip, RUNNING, 20) == []
+    for stopped in (dict(vco_en=False), dict(buf_en=False), dict(bias_en=False)):
+        chip = Chip(quiet_parameters())
+        chip.preload(0.9, 0.9, RUNNING)
+        assert edges(chip, dataclasses.replace(RUNNING, div_rstb=True, **stopped), 20) == []
+
+
+def test_fb_times_lie_within_their_half():
+    chip = Chip(quiet_parameters())
+    chip.preload(0.9, 0.9, RUNNING)
+    controls = dataclasses.replace(RUNNING, div_rstb=True)
+    for _ in range(40):
+        for t in chip.half(controls).fb:
+            assert 0 <= t < HALF
+
+
+# bias
+
+def test_nothing_runs_before_the_bias_settles():
+    chip = Chip(quiet_parameters())
+    controls = dataclasses.replace(RUNNING, div_rstb=True)
+    early = edges(chip, controls, 198)
+    assert early == [] and not chip.bias_ready
+    late = edges(chip, controls, 40)
+    assert late and late[0] >= 2e-6
+
+
+def test_bias_off_means_no_preset():
+    chip = Chip(quiet_parameters())
+    controls = dataclasses.replace(RUNNING, preset=2, bias_en=False)
+    edges(chip, controls, 200)
+    assert chip.vctrl == 0.0
+
+
+# preset amplifier and droop
+
+def test_preset_slews_then_settles():
+    params = synthetic_loop.parameters()
+    chip = Chip(params)
+    controls = dataclasses.replace(RUNNING, preset=2, vco_en=False, buf_en=False)
+    chip.preload(0.0, 0.0, controls)
+
+    # 50 ns into a step from 0 V the amplifier is at its limit
+    edges(chip, controls, 5)
+    stored = params.c2 * chip.v_c2 + params.c3 * chip.vctrl
+    assert stored == pytest.approx((chip_model.PRESET_SLEW_ESTIMATE + params.i_leak) * 50e-9, rel=0.01)
+
+    edges(chip, controls, 295)
+    assert chip.vctrl == pytest.approx(0.9, abs=1e-3)
+    assert chip.v_c2 == pytest.approx(0.9, abs=1e-3)
+
+
+def test_open_loop_droops_by_leakage():
+    params = synthetic_loop.parameters(i_leak=-2e-9)
+    chip = Chip(params)
+    chip.preload(0.9, 0.9, RUNNING)
+    edges(chip, RUNNING, 100)
+    stored = (params.c2 * chip.v_c2 + params.c3 * chip.vctrl) / (params.c2 + params.c3)
+    assert stored - 0.9 == pytest.approx(-2e-9 * 1e-6 / (params.c2 + params.c3), rel=1e-9)
+
+
+def test_pump_needs_its_enable():
+    chip, closed = closed_chip(3e-9, pump=False)
+    edges(chip, closed, 20)
+    assert chip.vctrl == LOCKED and chip.phase_error == pytest.approx(3e-9, abs=1e-15)
+
+
+# detector
+
+def closed_chip(restart_error, pump=True, params=None):
+    # divider released on a rising edge, detector and pump closed 1.5 cycles later
+    chip = Chip(params or quiet_parameters(), restart_error=restart_error)
+    chip.preload(LOCKED, LOCKED, RUNNING)
+    released = dataclasses.replace(RUNNING, div_rstb=True)
+    for _ in range(3):
+        chip.half(released)
+    return chip, dataclasses.replace(released, pfd_rstb=True, cp_en=pump)
+
+
+@pytest.mark.parametrize("restart_error, slip", [(1.3e-9, False), (1.5e-9, True), (-1.3e-9, False),
+                                                 (-1.5e-9, True)])
+def test_slip_follows_the_window(restart_error, slip):
+    chip, closed = closed_chip(restart_error, pump=False)
+    levels = [chip.half(closed).slip for _ in range(3)]
+    assert chip.errors[0][1] == pytest.approx(restart_error, abs=1e-15)
+    assert levels[-1] == slip
+
+
+@pytest.mark.parametrize("restart_error", [1e-9, -1e-9])
+def test_phase_error_sign(restart_error):
+    # positive when fb comes after ref, and the pump then raises vctrl
+    chip, closed = closed_chip(restart_error)
+    chip.half(closed)
+    chip.half(closed)
+    assert chip.errors[0][1] == pytest.approx(restart_error, rel=0.05)
+    assert (chip.vctrl - LOCKED) * restart_error > 0
+
+
+def test_dead_fb_slips_until_the_detector_is_reset():
+    chip, closed = closed_chip(0.0)
+    chip.fb_dead = True
+    assert [chip.half(closed).slip for _ in range(4)][-1]
+    assert not chip.half(dataclasses.replace(closed, pfd_rstb=False)).slip
+
+
+def test_forced_slip():
+    chip, closed = closed_chip(0.0)
+    chip.force_slip = True
+    assert chip.half(closed).slip
+
+
+# fault hooks
+
+def test_frequency_offset_moves_the_count():
+    counts = []
+    for offset in (0.0, 8e6):
+        chip = Chip(quiet_parameters())
+        chip.frequency_offset = offset
+        chip.preload(0.9, 0.9, RUNNING)
+        counts.append(len(edges(chip, dataclasses.replace(RUNNING, div_rstb=True), 1000)))
+    expected = 8e6 / 16 * 10e-6
+    assert counts[1] - counts[0] == pytest.approx(expected, abs=1)
+
+
+# interface
+
+@pytest.mark.parametrize("changes", [dict(band=8), dict(range_=4), dict(code=64), dict(preset=4), dict(n=1),
+                                     dict(band=-1), dict(code=3.0)])
+def test_controls_out_of_range(changes):
+    chip = Chip(quiet_parameters())
+    with pytest.raises(ValueError):
+        chip.half(dataclasses.replace(RUNNING, **changes))
+
+
+def test_needs_a_parameter_set():
+    with pytest.raises(ParameterError):
+        Chip({"r2": 8.3e3})
+
+
+def test_unmeasured_code_is_estimated():
+    params = synthetic_loop.parameters(pump=synthetic_loop.pump(codes=(16, 32)))
+    up, dn, estimated = params.pump.estimate(24, 0.9)
+    assert estimated and up == pytest.approx(4e-6 * 24 * 1.01) and dn == pytest.approx(4e-6 * 24 * 0.99)
+    up, _, _ = params.pump.estimate(48, 0.9)
+    assert up == pytest.approx(4e-6 * 48 * 1.01)
+    assert params.pump.estimate(32, 0.9) == (*params.pump.currents(32, 0.9), False)
+
+    chip, closed = closed_chip(1e-9, params=params)
+    for _ in range(4):
+        chip.half(dataclasses.replace(closed, code=24))
+    assert chip.estimated_codes == {24}

@@ -1,0 +1,82 @@
+import copy
+
+import numpy as np
+import pytest
+from cases import synthetic_loop
+from scipy.linalg import expm
+
+from bolster_ring.model import discrete, transient, trim
+from bolster_ring.model import filter as loop_filter
+from bolster_ring.model.chip import Chip
+from bolster_ring.model.figures import lock_point
+
+N = 16
+
+# (vctrl step in V, divider phase step in ring cycles) that walk the error through every case
+STEPS = {
+    (1.1, 0.9): [(0.0, -0.006), (-0.005, 0.003), (-0.003, 0.0), (0.005, -0.03), (0.0, 0.006)],
+    (0.9, 1.1): [(0.0, 0.006), (0.005, -0.003), (0.003, 0.0), (-0.005, 0.03), (0.0, -0.006)],
+}
+
+
+def locked(up_share, dn_share):
+    # the exact loop settled at N = 16 with unequal pump halves, stopped on a falling reference edge
+    params = synthetic_loop.parameters(pump=synthetic_loop.pump(up_share=up_share, dn_share=dn_share, slope=0.0))
+    calibration = trim.calibrate_ring(params.ring, params.presets, N)
+    range_, band, code = calibration["range_"], calibration["band"], calibration["code"]
+    v = lock_point(params.ring, range_, band, N * params.fref)
+    closed = transient.loop_controls(range_, band, code, N)
+    chip = Chip(params)
+    chip.preload(v, v, closed)
+    chip.divider = 0.5 * N
+    for _ in range(1201):
+        chip.half(closed)
+
+    # the linear model with the curve's own slope at the lock point
+    curve = chip.curve
+    slope = curve.lines[curve.interval(v)][1]
+    i_up, i_dn = params.pump.currents(code, v)
+    network = loop_filter.loop_filter(params.r2, params.c2, params.c3)
+    model = discrete.sampled_loop(network, 1 / params.fref, slope / N, i_up, i_dn, params.t_reset, params.i_leak)
+    swapped = discrete.sampled_loop(network, 1 / params.fref, slope / N, i_dn, i_up, params.t_reset, params.i_leak)
+    return chip, closed, model, swapped, network
+
+
+def trajectories(chip, closed, model, network, dv, dphase, cycles=30):
+    exact_chip = copy.deepcopy(chip)
+    exact_chip.x = [chip.x[0] + dv, chip.x[1] + dv]
+    exact_chip.divider += dphase
+    first = len(exact_chip.errors)
+    for _ in range(2 * cycles):
+        exact_chip.half(closed)
+    exact = np.array([error for _, error in exact_chip.errors[first:]])
+
+    # the step, carried half a cycle to the next reference edge, plus the first cycle's own charge
+    carried = expm(network.a * 0.5 * model.period) @ np.array([dv, dv])
+    x0 = carried + model.b * (discrete.charge(model, exact[0]) - discrete.charge(model, model.tau_static))
+    linear, _, cases = discrete.response(model, x0, exact[0], len(exact) - 1)
+    return exact, linear, cases
+
+
+@pytest.mark.parametrize("shares", list(STEPS))
+def test_exact_loop_follows_the_linear_model(shares):
+    chip, closed, model, swapped, network = locked(*shares)
+    assert chip.errors[-1][1] == pytest.approx(model.tau_static, abs=0.05e-12)
+    seen = set()
+    for dv, dphase in STEPS[shares]:
+        exact, linear, cases = trajectories(chip, closed, model, network, dv, dphase)
+        assert np.max(np.abs(exact - linear)) < 0.3e-12
+        seen.update(cases)
+
+        # the same steps with up and dn swapped in the linear model miss by far more
+        wrong = trajectories(chip, closed, swapped, network, dv, dphase)[1]
+        assert np.max(np.abs(exact - wrong)) > 20e-12
+    assert seen == {"A", "B", "C", "D"}
+
+
+def test_exact_loop_settles_to_the_static_phase_error():
+    for shares in STEPS:
+        chip, closed, model, _, _ = locked(*shares)
+        tail = np.array([error for _, error in chip.errors[-20:]])
+        assert np.ptp(tail) < 1e-15
+        assert np.sign(tail[-1]) == np.sign(shares[1] - shares[0])
