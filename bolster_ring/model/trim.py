@@ -153,3 +153,30 @@ def calibrate(freq_at_lo, freq_at_hi, band, n, fref=FREF, k_target=K_TARGET, d_f
 
     code, cal_error = pump_code(chosen["d"], k_target, d_floor)
     return {**chosen, "code": code, "cal_error": cal_error, "band_error": band_error, "tried": tried}
+
+
+DIVIDERS = range(12, 21)
+
+
+def calibrate_ring(ring, presets, n, fref=FREF):
+    # the controller's whole calibration on a ring's curves: range search at vref_hi in the top band,
+    # band search at vref_mid, then the trim at vref_lo and vref_hi
+    ranges = ring.freq.shape[0]
+    vlo, vmid, vhi = presets
+
+    def at(range_, band, v):
+        if not 0 <= range_ < ranges:
+            raise ValueError(f"calibrate_ring: the search reached range {range_} but the ring has {ranges}")
+        return float(ring.frequency(range_, band, v))
+
+    range_, range_steps = range_search(lambda trial: at(trial, RANGE_BAND, vhi), n, fref)
+    band, band_steps = band_search(lambda trial: at(range_, trial, vmid), n, fref)
+    result = calibrate(lambda trial: at(range_, trial, vlo), lambda trial: at(range_, trial, vhi), band, n, fref)
+    result.update(range_=range_, range_steps=range_steps, band_steps=band_steps)
+    if result["lock_point"] is not None:
+        result["preset"] = nearest_preset(result["count_lo"], result["d"])
+    return result
+
+
+def trim_codes(ring, presets, fref=FREF, dividers=DIVIDERS):
+    return {n: calibrate_ring(ring, presets, n, fref)["code"] for n in dividers}

@@ -1,0 +1,153 @@
+import json
+import math
+
+import numpy as np
+import pytest
+from cases import synthetic_loop
+
+from bolster_ring.model import figures, transient, trim
+from bolster_ring.model.parameters import LoopParameters, ParameterError
+
+DIVIDERS = list(trim.DIVIDERS)
+
+
+@pytest.fixture(scope="module")
+def result():
+    return figures.figures(synthetic_loop.parameters())
+
+
+# settling
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_of_a_known_decay(sign):
+    # 1 ns decaying by e every 10 cycles onto 5 ps is within 50 ps from cycle 30 on
+    k = np.arange(200)
+    errors = sign * 1e-9 * np.exp(-k / 10) + 5e-12
+    index, settled = transient.settling(errors)
+    assert index == 30
+    assert settled == pytest.approx(5e-12, abs=1e-15)
+
+
+def test_settling_refuses_a_drifting_tail():
+    errors = 100e-12 - 2e-12 * np.arange(100)
+    with pytest.raises(transient.Unsettled):
+        transient.settling(errors)
+    with pytest.raises(transient.Unsettled):
+        transient.settling(5e-12 + 0.02e-12 * np.arange(100), drift_limit=0.1e-12)
+
+
+@pytest.mark.parametrize("errors", [np.full(20, 1e-12), np.append(np.zeros(99), np.nan), np.zeros((60, 2))])
+def test_settling_refuses_short_or_garbled_input(errors):
+    with pytest.raises(transient.Unsettled):
+        transient.settling(errors)
+
+
+def test_calibration_time():
+    calibration = {"range_steps": [(0, 1), (1, 2)], "band_steps": [(4, 1), (2, 1), (3, 1), (4, 1)],
+                   "tried": [{}, {}]}
+    expected = 2e-6 + (6 * 256 + 4 * 2048) / 50e6
+    assert transient.calibration_time(calibration, 50e6) == pytest.approx(expected)
+
+
+# figures of the model bench
+
+def test_every_divider_has_its_figures(result):
+    assert result["source"] == "model"
+    assert list(result["per_n"]) == DIVIDERS
+    assert result["failed"] == {}
+    for row in result["per_n"].values():
+        assert 0.6 <= row["lock_point_v"] <= 1.2
+        assert not row["cal_error"] and not row["band_error"]
+        assert row["relock_us"] > 0 and row["cold_start_us"] > 100
+
+
+def test_bandwidth_and_margin_of_the_plan(result):
+    assert 2.9 < result["bw_min_mhz"] <= result["bw_max_mhz"] < 3.2
+    assert 67 < result["pm_min_deg"] < 70
+
+
+def test_relock_and_cold_start(result):
+    assert 0.5 < result["relock_us"] < 2
+    assert result["relock_n20_us"] <= result["relock_us"]
+    assert result["per_n"][result["relock_worst_n"]]["relock_us"] == result["relock_us"]
+    assert 100 < result["cold_start_us"] < 200
+    assert set(result["estimates"]) == {"relock_us", "cold_start_us"}
+
+    # 100 us of 1 nA out of 42 pF
+    for row in result["per_n"].values():
+        assert row["droop_mv"] == pytest.approx(-1e-9 * 100e-6 / 42e-12 * 1e3, rel=0.01)
+
+
+def test_codes_from_the_ring_alone(result):
+    codes = trim.trim_codes(synthetic_loop.ring(), (0.7, 0.9, 1.1))
+    assert codes == {n: row["code"] for n, row in result["per_n"].items()}
+
+
+@pytest.mark.parametrize("shares, sign", [((1.01, 0.99), -1), ((0.99, 1.01), 1)])
+def test_static_phase_error_follows_the_pump(shares, sign):
+    params = synthetic_loop.parameters(pump=synthetic_loop.pump(up_share=shares[0], dn_share=shares[1]),
+                                       i_leak=0.0)
+    loop = figures.sampled_loop_at(params, 16, 1, 4, 30, 0.75)
+    i_up, i_dn = params.pump.currents(30, 0.75)
+    assert loop.tau_static == pytest.approx(-(i_up - i_dn) * 150e-12 / (i_dn if sign < 0 else i_up))
+    assert np.sign(loop.tau_static) == sign
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_over_rows_in_both_orders(order):
+    rows = [{"bw_mhz": 2.5, "bw_other_mhz": 3.0, "pm_deg": 60.0, "pm_other_deg": 62.0},
+            {"bw_mhz": 3.5, "bw_other_mhz": 3.2, "pm_deg": 66.0, "pm_other_deg": 57.0}][::order]
+    assert figures.worst(rows) == (2.5, 3.5, 57.0)
+    assert all(math.isnan(value) for value in figures.worst(rows + [{"band": 3}]))
+
+
+def test_lock_point_of_a_curve():
+    ring = synthetic_loop.ring()
+    v = figures.lock_point(ring, 1, 4, 800e6)
+    assert float(ring.frequency(1, 4, v)) == pytest.approx(800e6, rel=1e-9)
+    assert figures.lock_point(ring, 1, 4, 5e9) is None
+
+
+# parameter sets
+
+def test_missing_pump_codes_are_named():
+    params = synthetic_loop.parameters(pump=synthetic_loop.pump(codes=(31, 32)))
+    with pytest.raises(ParameterError, match=r"codes \[30, 33\]"):
+        figures.figures(params)
+
+
+def test_a_ring_that_cannot_reach_every_divider_fails_its_rows():
+    slow = synthetic_loop.ring(scales=(0.5, 0.55, 0.6, 0.65))
+    params = synthetic_loop.parameters(ring=slow)
+    result = figures.figures(params, dividers=[12, 20])
+    assert 20 in result["failed"]
+    assert math.isnan(result["bw_min_mhz"]) and math.isnan(result["relock_us"])
+
+
+def test_round_trip_through_json():
+    params = synthetic_loop.parameters()
+    again = LoopParameters.from_json(params.to_json())
+    assert again.r2 == params.r2 and np.array_equal(again.ring.freq, params.ring.freq)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "nan", "shape", "presets", "text"])
+def test_damaged_parameter_sets_fail(damage):
+    data = json.loads(synthetic_loop.parameters().to_json())
+    if damage == "missing":
+        del data["c2"]
+    elif damage == "garbled":
+        data["r2"] = "8.3k"
+    elif damage == "nan":
+        data["ring"]["freq"][0][0][0] = float("nan")
+    elif damage == "shape":
+        data["pump"]["i_up"] = data["pump"]["i_up"][:-1]
+    elif damage == "presets":
+        data["presets"] = [0.9, 0.7, 1.1]
+    text = "{corner: tt" if damage == "text" else json.dumps(data)
+    with pytest.raises(ParameterError):
+        LoopParameters.from_json(text)
+
+
+def test_figures_need_a_parameter_set():
+    with pytest.raises(ParameterError):
+        figures.figures({"corner": "tt"})
