@@ -248,6 +248,8 @@ class Chip:
         controls = self.controls
         current = self.params.i_leak
         ready = self.bias_ready
+        # Pump currents are read at vctrl at the start of each segment, so their output resistance is
+        # followed between events and not within a pulse.
         if ready and controls.cp_en and (self.up or self.dn):
             up, dn = self._pump(controls.code)
             v = self.vctrl

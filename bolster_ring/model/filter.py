@@ -78,7 +78,7 @@ class Modes:
         vectors = vectors.real
         scale = np.max(np.abs(values))
 
-        # An integrator's zero eigenvalue comes out as rounding noise; set it to zero exactly.
+        # Set an eigenvalue within rounding of zero to zero, because the integrator's comes out as noise.
         values = np.where(np.abs(values) < 1e-9 * scale, 0.0, values)
         inverse = np.linalg.inv(vectors)
         output = np.asarray(output, dtype=float)

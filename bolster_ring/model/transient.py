@@ -38,8 +38,8 @@ def settling(errors, band=LOCK_BAND, tail=TAIL_CYCLES, drift_limit=None):
     last = errors[-tail:]
     settled = float(np.median(last))
 
-    # A tail that still drifts would hide a slow settling, so its fitted drift is bounded (a fifth of the band
-    # unless a limit is given).
+    # Bound the fitted drift of the tail, by a fifth of the band unless a limit is given, because a tail
+    # that still drifts would hide slow settling.
     drift = np.polyfit(np.arange(tail), last, 1)[0] * DRIFT_CYCLES
     if abs(drift) > (band / 5 if drift_limit is None else drift_limit):
         raise Unsettled(f"settling: the tail drifts {drift * 1e12:.1f} ps over {DRIFT_CYCLES} cycles")
@@ -84,8 +84,7 @@ def calibration_time(calibration, fref):
 
 def start_from_preset(params, closed, preset, hold_cycles=HOLD_CYCLES, restart_error=RESTART_ERROR_ESTIMATE,
                       v_start=None):
-    # the filter held at a preset (1 lo, 2 mid, 3 hi) from v_start, then the release; v_start defaults
-    # to vref_hi, where the last trim count leaves the filter
+    # hold a preset (1 lo, 2 mid, 3 hi) from v_start, which is vref_hi after the last trim count, then release
     hold = dataclasses.replace(closed, pfd_rstb=False, cp_en=False, div_rstb=False, preset=preset)
     v_start = params.presets[2] if v_start is None else v_start
     chip = Chip(params, restart_error=restart_error)
