@@ -51,8 +51,9 @@ def charge(loop, tau):
 
 
 def step(loop, x, tau):
-    # One cycle of the linearized model around equilibrium. x is the state deviation at the later edge
-    # of cycle k and tau the absolute error of that cycle, and both come back for cycle k+1 with the case.
+    # One cycle of the linearized model around equilibrium, after equations (34) and (35) of "Linearized
+    # Discrete-Time Models of Higher Order Charge-Pump PLLs", Section III. x is the state deviation at the
+    # later edge of cycle k and tau the absolute error of that cycle, and both come back for cycle k+1.
     period = loop.period
     lag_gain = loop.kvco_over_n * loop.d * loop.i_up * period
     lead_gain = loop.kvco_over_n * loop.d * loop.i_dn * period

@@ -90,9 +90,9 @@ def figures(params, dividers=trim.DIVIDERS):
             failed[n] = f"transient: {error}"
             continue
         row.update(cold_start_us=start["time"] * 1e6, lock_after_release_us=start["lock"]["lock_time"] * 1e6,
-                   first_error_ps=start["lock"]["errors"][0] * 1e12, relock_us=standby["time"] * 1e6,
-                   relock_first_error_ps=standby["lock"]["errors"][0] * 1e12, droop_mv=standby["droop"] * 1e3,
-                   settled_ps=standby["lock"]["settled"] * 1e12)
+                   first_error_ps=float(start["lock"]["errors"][0]) * 1e12, relock_us=standby["time"] * 1e6,
+                   relock_first_error_ps=float(standby["lock"]["errors"][0]) * 1e12,
+                   droop_mv=standby["droop"] * 1e3, settled_ps=standby["lock"]["settled"] * 1e12)
 
     bw_min, bw_max, pm_min = worst(list(rows.values()))
     relocks = {n: row["relock_us"] for n, row in rows.items() if "relock_us" in row}

@@ -1,0 +1,103 @@
+# Loop model
+
+The model describes the charge-pump loop once per reference cycle. Its parameters are a `LoopParameters` set measured at one corner: the ring's curves for every range and band, the pump's up and dn currents at the codes in use, R2, C2, C3, the detector's reset overlap, the leakage on vctrl, the three presets and the slip window. It has two forms that share the filter of `filter.py`. The linearized sampled model (`discrete.py`, `linear.py`) gives bandwidth, phase margin and the noise transfer functions. The exact model (`chip.py`) integrates the filter between detector events and finds every divided edge from the ring's phase integral on the measured curve. It runs cold start, standby and relock (`transient.py`), and it is the analog chip that the controller's testbench drives.
+
+## Sampled model
+
+The filter state is x = (v_C2, v_C3) and its input is the net current into vctrl, so vctrl = v_C3 and D = 0 for this filter. One reference period gives Φ = e^{AT}, Γ = ∫₀ᵀ e^{As} ds B for a current held over the cycle (leakage), and the phase row q^T = (Kv/N) C^T ∫₀ᵀ e^{As} ds in divided cycles per volt. The timing error τ is fb's edge minus ref's edge, so a positive τ means fb is late and up is on.
+
+The state is sampled at the later of the two edges of each cycle, just after that cycle's pump pulse, as in "Linearized Discrete-Time Models of Higher Order Charge-Pump PLLs", Section III. The pulse therefore enters through B:
+
+x(k+1) = Φ x(k) + B (Q(τ(k+1)) − Q(τ*)), τ(k+1) = τ(k) − T q^T x(k)
+
+where Q(τ) = i_up·τ for a lagging fb and i_dn·τ for a leading one, and x is the deviation from equilibrium. This is the update x(k+1) = Φx(k) + Γ·Ip·τ(k) of the specification with the pulse placed at the sampling instant. With D other than zero the four cases of the paper's equations (34) and (35) also differ in the timing update, and `discrete.step` keeps those factors.
+
+Every cycle both pump halves are on together for t_reset, and i_leak flows all the time. The charge balance Q(τ*) + (i_up − i_dn)·t_reset + i_leak·T = 0 sets the static phase error τ*, which is negative when up is the stronger half.
+
+The open-loop gain of the sampled loop is
+
+L(z) = T·Ip·q^T z (zI − Φ)^{-1} B / (z − 1),
+
+which is the impulse-invariant transform of the continuous-time gain Ip·Z(s)·Kv/(N·s). Bandwidth and phase margin are its unity-gain frequency and 180° plus its phase there, below fref/2.
+
+| function in `linear.py` | result |
+|---|---|
+| `open_loop_gain(loop, f, current)` | L at offset f, with the current that flows at equilibrium unless "up" or "dn" is named |
+| `crossover(loop, current)` | unity-gain frequency in Hz and phase margin in degrees |
+| `reference_to_output(loop, f, n)` | output phase per reference (or divider) phase, N·L/(1 + L) |
+| `ring_to_output(loop, f)` | output phase per free-running ring phase, 1/(1 + L) |
+| `pump_to_output(loop, f, f_out)` | output phase in rad per ampere of noise current into vctrl |
+| `resistor_to_output(loop, f, f_out, b)` | output phase in rad per volt in series with R2 (b from `filter.resistor_noise_input`) |
+
+The noise transfers hold the input over each reference cycle and are evaluated at the sampling instants, so they apply to offsets below fref/2.
+
+At the plan's design point (Ip 126 uA, Kv/N 18.5 MHz/V, R2 8.3 kΩ, C2 41 pF, C3 1 pF) the sampled loop crosses unity at 3.07 MHz with 68.5° of margin, against 3.01 MHz and 72.5° in continuous time (model, `tests/test_model_linear.py`). The sampling costs about 4°, which is less than the 10.8° of the 180°·fc/fref rule, because the pump's charge arrives at the sampling instant instead of being held over the cycle.
+
+## Exact model
+
+`chip.Chip` steps through each half reference period from event to event: reference edges, divided edges, the detector's reset after t_reset, its slip sample and the end of the preset amplifier's slew. Between events the filter input is constant, and the state follows from the eigenvalues of the filter matrix in closed form. The ring's phase is the integral of the measured curve over the exact vctrl(t), split where vctrl crosses a measured point, and a divided edge is placed where that phase reaches N by Newton's method.
+
+The pump currents are read at vctrl at the start of each segment. The ring curve is held flat outside its measured vctrl, as numpy.interp does, so a run that leaves the measured span is not trusted.
+
+For errors of up to about 130 ps around lock, with up 10% stronger than dn and the reverse, the exact model and the sampled model agree within 0.3 ps on every cycle, through all four timing cases. With i_up and i_dn swapped in the sampled model they differ by more than 20 ps (model, `tests/test_model_exact.py`).
+
+## Chip model for the controller's testbench
+
+`Chip(params).half(controls)` advances one half reference period (10 ns at 50 MHz). The first call starts at a rising reference edge and calls alternate between rising and falling halves. It returns `Half(fb, slip)`, where fb lists the times of fb's rising edges in seconds from the start of the half and slip is the detector's slip level at its end.
+
+| control | effect |
+|---|---|
+| `bias_en` | bias, pump reference and presets, ready 2 us after it rises (until then the ring is stopped and the pump and presets are off) |
+| `vco_en`, `buf_en` | the ring runs, and fb can come, only with both high |
+| `div_rstb` | low holds the divider, and after a release the first fb edge comes exactly N ring cycles later |
+| `preset` | 1, 2 or 3 drives vctrl towards vref_lo, vref_mid or vref_hi through the replica amplifier (80 uA slew, 1 mS), with the loop open |
+| `pfd_rstb` | low clears the detector and the slip level |
+| `cp_en` | the pump at `code`, on while the detector's up or dn is set |
+| `range_`, `band`, `code`, `n` | ring curve, pump currents and divider modulus |
+
+The slip level is sampled slip_window after the earlier of ref and fb and is high when exactly one of up and dn is still set then, that is when the error of either sign exceeded slip_window. With the loop open and no preset, vctrl droops by i_leak.
+
+| attribute | meaning |
+|---|---|
+| `vctrl`, `v_c2` | filter voltages in V |
+| `phase_error` | the last error seen by the detector in s, or None |
+| `errors` | every (reference time, error) pair since the start |
+| `estimated_codes` | pump codes that were interpolated because they were not measured |
+| `fb_dead` | fault hook: no fb edges at all |
+| `frequency_offset`, `frequency_scale` | fault hooks: the ring runs at scale·f(vctrl) + offset |
+| `force_slip` | fault hook: slip reads high |
+| `restart_error` | delay of the first count after a divider release, in s |
+
+A testbench call costs about 20 us in standby and 30 to 70 us with the ring running.
+
+## Figures of the model bench
+
+`figures.figures(params)` runs, for every N from 12 to 20, the controller's calibration (range search, band search with its neighbour, trim with its lock-point check and band step, pump code) on the ring's curves at the presets, as `trim.calibrate_ring` does. At the lock point of the chosen band it builds the sampled loop with the local Kvco and the pump currents there, and it runs the exact cold start and the relock after 100 us of standby. `trim.trim_codes(ring, presets)` gives the codes that the trim picks from the ring alone, so that the pump can be measured at those codes first.
+
+| key | meaning |
+|---|---|
+| `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg` | extremes over every N and both pump currents |
+| `relock_us` | relock to within 50 ps of the settled error after 100 us of standby, the slowest N |
+| `relock_n20_us`, `relock_worst_n` | the same at N = 20, and the N of the slowest relock |
+| `cold_start_us` | reset to lock within 50 ps, the slowest N |
+| `per_n` | range, band, code, lock point, Kvco, currents, static phase error, bandwidth and margin with each current, cold start, relock and droop |
+| `failed` | every N without a figure and the reason, which make the extremes NaN |
+| `estimates` | the figures that rest on the plan's numbers, and why |
+
+The relock starts with the ring enabled one reference cycle before the divider release and a restart error of 3 ns on the first count. The cold start counts the 2 us bias wait and every count window of the calibration back to back, then simulates the 150-cycle hold at the nearest preset from vref_hi, the release and the lock. Both are estimates until the controller's own timing is known.
+
+Figures of `figures()` on the synthetic parameter set `tests/cases/synthetic_loop.py` (model, not a corner):
+
+| N | band | code | lock point (V) | bandwidth (MHz) | margin (°) | static phase (ps) | relock (us) | cold start (us) |
+|---|---|---|---|---|---|---|---|---|
+| 12 | 1 | 32 | 0.957 | 3.03 | 68.6 | -2.5 | 0.84 | 118.4 |
+| 13 | 2 | 31 | 0.843 | 3.05 | 68.5 | -3.2 | 0.84 | 118.8 |
+| 14 | 2 | 33 | 1.047 | 3.03 | 68.6 | -2.0 | 0.84 | 118.7 |
+| 15 | 3 | 31 | 0.899 | 2.99 | 68.6 | -2.9 | 0.84 | 118.5 |
+| 16 | 4 | 30 | 0.747 | 3.06 | 68.5 | -3.8 | 0.84 | 118.3 |
+| 17 | 4 | 32 | 0.907 | 3.08 | 68.5 | -2.8 | 0.82 | 118.4 |
+| 18 | 4 | 33 | 1.066 | 3.01 | 68.6 | -1.9 | 0.84 | 118.7 |
+| 19 | 5 | 31 | 0.877 | 3.02 | 68.6 | -3.0 | 0.84 | 118.6 |
+| 20 | 5 | 33 | 1.018 | 3.06 | 68.5 | -2.2 | 0.84 | 118.8 |
+
+Over both pump currents the bandwidth spans 2.99 to 3.14 MHz and the lowest margin is 68.4°. The whole call takes about 3 s of CPU time. Run it with one OpenBLAS thread (OPENBLAS_NUM_THREADS=1), because its matrices are 2 by 2 and further threads only spin.
