@@ -59,6 +59,8 @@ def test_every_divider_has_its_figures(result):
         assert 0.6 <= row["lock_point_v"] <= 1.2
         assert not row["cal_error"] and not row["band_error"]
         assert row["relock_us"] > 0 and row["cold_start_us"] > 100
+        assert row["outside_measured_span"] == (row["vctrl_low_v"] < 0.5 or row["vctrl_high_v"] > 1.3)
+    assert result["outside_measured_span"] == [n for n, row in result["per_n"].items() if row["vctrl_high_v"] > 1.3]
 
 
 def test_bandwidth_and_margin_of_the_plan(result):

@@ -165,6 +165,8 @@ class Chip:
         self.slip = False
         self.phase_error = None
         self.errors = []
+        self.vctrl_low = math.inf
+        self.vctrl_high = -math.inf
         self.estimated_codes = set()
         self.controls = Controls()
         self._curves = {}
@@ -198,7 +200,8 @@ class Chip:
         key = (range_, band, self.frequency_scale, self.frequency_offset)
         if key not in self._curves:
             ring = self.params.ring
-            self._curves[key] = Curve(ring.vctrl, ring.freq[range_, band], self.frequency_scale, self.frequency_offset)
+            self._curves[key] = Curve(ring.vctrl, ring.freq[range_, band], self.frequency_scale,
+                                      self.frequency_offset)
         return self._curves[key]
 
     def _pump(self, code):
@@ -323,6 +326,8 @@ class Chip:
                     self.divider += phase.total
 
             self.x = trajectory.state(step)
+            self.vctrl_low = min(self.vctrl_low, self.x[1])
+            self.vctrl_high = max(self.vctrl_high, self.x[1])
             t = event if full and not edge else t + step
             if edge:
                 self.divider = 0.0

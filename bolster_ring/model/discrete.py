@@ -65,7 +65,8 @@ def step(loop, x, tau):
         tau_next = loop.tau_static + period * lagging
     else:
         tau_next = loop.tau_static + period * numerator
-    case = {(True, True): "A", (False, False): "B", (True, False): "C", (False, True): "D"}[(tau > 0, tau_next > 0)]
+    cases = {(True, True): "A", (False, False): "B", (True, False): "C", (False, True): "D"}
+    case = cases[(tau > 0, tau_next > 0)]
 
     x_next = loop.phi @ x + loop.b * (charge(loop, tau_next) - charge(loop, loop.tau_static))
     return x_next, tau_next, case

@@ -89,6 +89,13 @@ def figures(params, dividers=trim.DIVIDERS):
         except (ValueError, transient.Unsettled) as error:
             failed[n] = f"transient: {error}"
             continue
+
+        # The curves are held flat outside their measured vctrl, so a run that leaves that span is marked.
+        chip = start["chip"]
+        low = max(params.ring.vctrl[0], params.pump.vctrl[0])
+        high = min(params.ring.vctrl[-1], params.pump.vctrl[-1])
+        row.update(vctrl_low_v=chip.vctrl_low, vctrl_high_v=chip.vctrl_high,
+                   outside_measured_span=bool(chip.vctrl_low < low or chip.vctrl_high > high))
         row.update(cold_start_us=start["time"] * 1e6, lock_after_release_us=start["lock"]["lock_time"] * 1e6,
                    first_error_ps=float(start["lock"]["errors"][0]) * 1e12, relock_us=standby["time"] * 1e6,
                    relock_first_error_ps=float(standby["lock"]["errors"][0]) * 1e12,
@@ -115,6 +122,7 @@ def figures(params, dividers=trim.DIVIDERS):
                                 default=math.nan),
         "per_n": rows,
         "failed": failed,
+        "outside_measured_span": [n for n, row in rows.items() if row.get("outside_measured_span")],
         "estimates": dict(ESTIMATES),
     }
 

@@ -82,6 +82,7 @@ A testbench call costs about 20 us in standby and 30 to 70 us with the ring runn
 | `cold_start_us` | reset to lock within 50 ps, the slowest N |
 | `per_n` | range, band, code, lock point, Kvco, currents, static phase error, bandwidth and margin with each current, cold start, relock and droop |
 | `failed` | every N without a figure and the reason, which make the extremes NaN |
+| `outside_measured_span` | every N whose cold start or relock took vctrl outside the measured ring or pump curves |
 | `estimates` | the figures that rest on the plan's numbers, and why |
 
 The relock starts with the ring enabled one reference cycle before the divider release and a restart error of 3 ns on the first count. The cold start counts the 2 us bias wait and every count window of the calibration back to back, then simulates the 150-cycle hold at the nearest preset from vref_hi, the release and the lock. Both are estimates until the controller's own timing is known.
@@ -100,4 +101,4 @@ Figures of `figures()` on the synthetic parameter set `tests/cases/synthetic_loo
 | 19 | 5 | 31 | 0.877 | 3.02 | 68.6 | -3.0 | 0.84 | 118.6 |
 | 20 | 5 | 33 | 1.018 | 3.06 | 68.5 | -2.2 | 0.84 | 118.8 |
 
-Over both pump currents the bandwidth spans 2.99 to 3.14 MHz and the lowest margin is 68.4°. The whole call takes about 3 s of CPU time. Run it with one OpenBLAS thread (OPENBLAS_NUM_THREADS=1), because its matrices are 2 by 2 and further threads only spin.
+Over both pump currents the bandwidth spans 2.99 to 3.14 MHz and the lowest margin is 68.4°. During the first pump pulses after a release, vctrl rises by up to about 0.3 V above C2 (Ip·R2 charging C3), and at N = 14, 18 and 20 it reaches 1.34 to 1.39 V, beyond the synthetic curves' 1.3 V. Curves measured up to about 1.5 V would cover these pulses. The whole call takes about 3 s of CPU time. Run it with one OpenBLAS thread (OPENBLAS_NUM_THREADS=1), because its matrices are 2 by 2 and further threads only spin.
