@@ -153,3 +153,7 @@ def test_damaged_parameter_sets_fail(damage):
 def test_figures_need_a_parameter_set():
     with pytest.raises(ParameterError):
         figures.figures({"corner": "tt"})
+    ring = synthetic_loop.ring()
+    four_bands = type(ring)(ring.vctrl, ring.freq[:, :4])
+    with pytest.raises(ParameterError, match="4 bands"):
+        figures.figures(synthetic_loop.parameters(ring=four_bands))

@@ -53,6 +53,8 @@ def worst(rows):
 def figures(params, dividers=trim.DIVIDERS):
     if not isinstance(params, LoopParameters):
         raise ParameterError(f"figures: needs LoopParameters, got {type(params).__name__}")
+    if params.ring.freq.shape[1] != trim.BANDS:
+        raise ParameterError(f"figures: the ring has {params.ring.freq.shape[1]} bands, the controller {trim.BANDS}")
     codes = trim.trim_codes(params.ring, params.presets, params.fref, dividers)
     missing = sorted(set(codes.values()) - set(params.pump.codes))
     if missing:
