@@ -60,11 +60,26 @@ def test_closed_loop_poles_are_the_recursion():
     recursion[2, :2] = -T * model.q
     recursion[2, 2] = 1.0
     for pole in np.linalg.eigvals(recursion):
-        frequency = np.log(pole) / (2j * np.pi * T)
-        z = np.exp(2j * np.pi * frequency * T)
-        size = model.phi.shape[0]
-        gain = T * ip * z * np.linalg.solve(z * np.eye(size) - model.phi, model.b) @ model.q / (z - 1)
+        gain = linear.gain_at(model, pole, "dn")[0]
         assert abs(1 + gain) < 1e-6 * abs(gain)
+
+
+@pytest.mark.parametrize("current", ["up", "dn"])
+def test_closed_loop_poles_with_feedthrough(current):
+    # R2 and C2 alone, so D = R2 and the pulse moves the frequency while it lasts
+    network = loop_filter.StateSpace(np.zeros((1, 1)), np.array([1 / C2]), np.array([1.0]), R2)
+    model = discrete.sampled_loop(network, T, KVCO_OVER_N, 150e-6, 100e-6)
+    ip = model.i_up if current == "up" else model.i_dn
+    direct = KVCO_OVER_N * R2 * ip * T
+    phi, b, q = model.phi[0, 0], model.b[0], model.q[0]
+    if current == "up":
+        recursion = np.array([[phi - b * ip * T * q / (1 + direct), b * ip / (1 + direct)],
+                              [-T * q / (1 + direct), 1 / (1 + direct)]])
+    else:
+        recursion = np.array([[phi - b * ip * T * q, b * ip * (1 - direct)], [-T * q, 1 - direct]])
+    for pole in np.linalg.eigvals(recursion):
+        gain = linear.gain_at(model, pole, current)[0]
+        assert abs(1 + gain) < 1e-9 * max(1.0, abs(gain))
 
 
 def test_transfer_functions_at_low_and_high_offset():

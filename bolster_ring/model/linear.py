@@ -23,15 +23,21 @@ def _marginal(loop, current):
     return current
 
 
-def open_loop_gain(loop, f, current=None):
-    # L(z) of the sampled loop, with the pump current that flows at equilibrium unless one is named
+def gain_at(loop, z, current=None):
+    # L(z) of the sampled loop at any z, with the pump current that flows at equilibrium unless one is named
     current = _marginal(loop, current)
-    z = np.atleast_1d(_z(loop, f))
+    z = np.atleast_1d(np.asarray(z, dtype=complex))
     ip = loop.i_up if current == "up" else loop.i_dn
     direct = loop.kvco_over_n * loop.d * ip * loop.period
     charge_path = loop.period * ip * z * (_resolvent(loop, z, loop.b) @ loop.q)
+
+    # Through D, a lagging fb's own pulse moves that same edge, and a leading fb's pulse the next one.
     feedthrough = direct * z if current == "up" else direct
-    gain = (charge_path + feedthrough) / (z - 1)
+    return (charge_path + feedthrough) / (z - 1)
+
+
+def open_loop_gain(loop, f, current=None):
+    gain = gain_at(loop, _z(loop, f), current)
     return gain if np.ndim(f) else gain[0]
 
 
