@@ -23,6 +23,7 @@ which is the impulse-invariant transform of the continuous-time gain Ip·Z(s)·K
 | function in `linear.py` | result |
 |---|---|
 | `open_loop_gain(loop, f, current)` | L at offset f, with the current that flows at equilibrium unless "up" or "dn" is named |
+| `gain_at(loop, z, current)` | L at any z, for closed-loop poles |
 | `crossover(loop, current)` | unity-gain frequency in Hz and phase margin in degrees |
 | `reference_to_output(loop, f, n)` | output phase per reference (or divider) phase, N·L/(1 + L) |
 | `ring_to_output(loop, f)` | output phase per free-running ring phase, 1/(1 + L) |
