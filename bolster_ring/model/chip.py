@@ -8,9 +8,10 @@ from scipy.optimize import brentq
 from bolster_ring.model import filter as loop_filter
 from bolster_ring.model.parameters import LoopParameters, ParameterError
 
-# The preset amplifier and the bias are not measured by a block bench, so these three are the plan's figures.
+# The preset amplifier and the bias are not measured by a block bench. The slew and the bias time are the
+# plan's figures, and the amplifier's 100 ohm output resistance in closed loop is assumed.
 PRESET_SLEW_ESTIMATE = 80e-6
-PRESET_GM_ESTIMATE = 1e-3
+PRESET_GM_ESTIMATE = 10e-3
 BIAS_SETTLE_ESTIMATE = 2e-6
 
 BANDS = 8
@@ -263,7 +264,7 @@ class Chip:
         # replica amplifier, linear within its slew limit
         target = self.params.presets[controls.preset - 1]
         demand = self.preset_gm * (target - self.vctrl)
-        if abs(demand) <= self.preset_slew:
+        if abs(demand) <= self.preset_slew * (1 + 1e-9):
             return self.preset_modes, [b * (self.preset_gm * target + current) for b in self.b], None
         slew = math.copysign(self.preset_slew, demand)
         return self.open_modes, [b * (current + slew) for b in self.b], target - slew / self.preset_gm
@@ -308,8 +309,10 @@ class Chip:
             step = event - t
 
             # slewing ends where the amplifier's demand falls to its limit
-            if boundary is not None and (trajectory.voltage(step) - boundary) * (self.vctrl - boundary) < 0:
-                step = _crossing(trajectory, boundary, 0.0, step)
+            if boundary is not None:
+                before, after = trajectory.voltage(0.0) - boundary, trajectory.voltage(step) - boundary
+                if before * after < 0:
+                    step = _crossing(trajectory, boundary, 0.0, step)
 
             full = step == event - t
             edge = False

@@ -13,7 +13,8 @@ ESTIMATES = {
     "relock_us": "the restart error (3 ns) and the ring's lead of one reference cycle on the divider release "
                  "are the plan's figures, not measured",
     "cold_start_us": "count windows are placed back to back without the controller's own overhead, and the "
-                     "preset amplifier (80 uA slew, 1 mS) and the 2 us bias wait are the plan's figures",
+                     "preset amplifier (80 uA slew, 100 ohm assumed) and the 2 us bias wait are the plan's "
+                     "figures",
 }
 
 
@@ -54,7 +55,8 @@ def figures(params, dividers=trim.DIVIDERS):
     if not isinstance(params, LoopParameters):
         raise ParameterError(f"figures: needs LoopParameters, got {type(params).__name__}")
     if params.ring.freq.shape[1] != trim.BANDS:
-        raise ParameterError(f"figures: the ring has {params.ring.freq.shape[1]} bands, the controller {trim.BANDS}")
+        bands = params.ring.freq.shape[1]
+        raise ParameterError(f"figures: the ring has {bands} bands, the controller {trim.BANDS}")
     codes = trim.trim_codes(params.ring, params.presets, params.fref, dividers)
     missing = sorted(set(codes.values()) - set(params.pump.codes))
     if missing:

@@ -51,7 +51,7 @@ For errors of up to about 130 ps around lock, with up 10% stronger than dn and t
 | `bias_en` | bias, pump reference and presets, ready 2 us after it rises (until then the ring is stopped and the pump and presets are off) |
 | `vco_en`, `buf_en` | the ring runs, and fb can come, only with both high |
 | `div_rstb` | low holds the divider, and after a release the first fb edge comes exactly N ring cycles later |
-| `preset` | 1, 2 or 3 drives vctrl towards vref_lo, vref_mid or vref_hi through the replica amplifier (80 uA slew, 1 mS), with the loop open |
+| `preset` | 1, 2 or 3 drives vctrl towards vref_lo, vref_mid or vref_hi through the replica amplifier (80 uA slew and an assumed 100 ohm output resistance), with the loop open |
 | `pfd_rstb` | low clears the detector and the slip level |
 | `cp_en` | the pump at `code`, on while the detector's up or dn is set |
 | `range_`, `band`, `code`, `n` | ring curve, pump currents and divider modulus |
