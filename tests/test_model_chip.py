@@ -1,4 +1,5 @@
 import dataclasses
+import random
 
 import pytest
 from cases import synthetic_loop
@@ -150,6 +151,39 @@ def test_dead_fb_slips_until_the_detector_is_reset():
     chip.fb_dead = True
     assert [chip.half(closed).slip for _ in range(4)][-1]
     assert not chip.half(dataclasses.replace(closed, pfd_rstb=False)).slip
+
+
+def test_pump_stops_at_the_rails():
+    # with fb dead, up stays on and drives vctrl to the supply, and no further
+    chip, closed = closed_chip(0.0)
+    chip.fb_dead = True
+    for _ in range(2000):
+        chip.half(closed)
+    assert 1.8 - 0.02 < chip.vctrl <= 1.8
+    assert chip.v_c2 > 1.7
+
+    # the ring far too fast: dn pulls vctrl to ground
+    chip, closed = closed_chip(0.0)
+    chip.frequency_scale = 3.0
+    for _ in range(4000):
+        chip.half(closed)
+    assert -1e-3 < chip.vctrl < 0.02
+
+
+def test_random_controls_keep_vctrl_within_the_supply():
+    rng = random.Random(1)
+    chip = Chip(synthetic_loop.parameters(), restart_error=2e-9)
+    controls = Controls(range_=1, band=4, code=31, n=16, bias_en=True)
+    for _ in range(6000):
+        if rng.random() < 0.02:
+            name = rng.choice(["range_", "band", "code", "preset", "n", "pfd_rstb", "cp_en", "vco_en", "buf_en",
+                               "div_rstb", "bias_en"])
+            limits = {"range_": (0, 4), "band": (0, 8), "code": (0, 64), "preset": (0, 4), "n": (12, 21)}
+            value = rng.randrange(*limits[name]) if name in limits else not getattr(controls, name)
+            controls = dataclasses.replace(controls, **{name: value})
+        for t in chip.half(controls).fb:
+            assert 0 <= t < HALF
+    assert -0.01 < chip.vctrl_low and chip.vctrl_high <= 1.8
 
 
 def test_forced_slip():

@@ -13,6 +13,8 @@ from bolster_ring.model.parameters import LoopParameters, ParameterError
 PRESET_SLEW_ESTIMATE = 80e-6
 PRESET_GM_ESTIMATE = 10e-3
 BIAS_SETTLE_ESTIMATE = 2e-6
+RAIL_CONDUCTANCE = 10e-3
+BOUNDARY = 1e-9
 
 BANDS = 8
 CODES = 64
@@ -143,10 +145,9 @@ class Chip:
         self.preset_slew = preset_slew
         self.bias_halves = math.ceil(bias_settle / (0.5 * self.period) - 1e-9)
 
-        network = loop_filter.loop_filter(params.r2, params.c2, params.c3)
-        self.b = network.b.tolist()
-        self.open_modes = loop_filter.Modes(network.a, network.c)
-        self.preset_modes = loop_filter.Modes(network.a - preset_gm * np.outer(network.b, network.c), network.c)
+        self.network = loop_filter.loop_filter(params.r2, params.c2, params.c3)
+        self.b = self.network.b.tolist()
+        self._modes_by_conductance = {}
 
         # fault hooks
         self.fb_dead = False
@@ -248,26 +249,46 @@ class Chip:
             self.divider_running = True
             self.divider = -self.restart_error * self.curve(self.vctrl)
 
+    def _modes(self, conductance):
+        if conductance not in self._modes_by_conductance:
+            network = self.network
+            m = network.a - conductance * np.outer(network.b, network.c)
+            self._modes_by_conductance[conductance] = loop_filter.Modes(m, network.c)
+        return self._modes_by_conductance[conductance]
+
     def _drive(self):
+        # Every source is a current clip(g (target - vctrl), low, high): the preset amplifier, and the pump
+        # halves, which stop at the supply rails. Within its limits a source adds its conductance to the
+        # filter, beyond them it is a constant current, and the segment ends where that changes.
         controls = self.controls
-        current = self.params.i_leak
         ready = self.bias_ready
-        # Pump currents are read at vctrl at the start of each segment, so their output resistance is
-        # followed between events and not within a pulse.
+        v = self.vctrl
+        sources = []
         if ready and controls.cp_en and (self.up or self.dn):
             up, dn = self._pump(controls.code)
-            v = self.vctrl
-            current += (up(v) if self.up else 0.0) - (dn(v) if self.dn else 0.0)
-        if not (ready and controls.preset):
-            return self.open_modes, [b * current for b in self.b], None
+            if self.up:
+                sources.append((self.params.vdd, 0.0, up(v), RAIL_CONDUCTANCE))
+            if self.dn:
+                sources.append((0.0, -dn(v), 0.0, RAIL_CONDUCTANCE))
+        if ready and controls.preset:
+            target = self.params.presets[controls.preset - 1]
+            sources.append((target, -self.preset_slew, self.preset_slew, self.preset_gm))
 
-        # replica amplifier, linear within its slew limit
-        target = self.params.presets[controls.preset - 1]
-        demand = self.preset_gm * (target - self.vctrl)
-        if abs(demand) <= self.preset_slew * (1 + 1e-9):
-            return self.preset_modes, [b * (self.preset_gm * target + current) for b in self.b], None
-        slew = math.copysign(self.preset_slew, demand)
-        return self.open_modes, [b * (current + slew) for b in self.b], target - slew / self.preset_gm
+        # A source sitting on a limit takes the side that vctrl is moving into, to avoid stepping on the spot.
+        total = self.params.i_leak + sum(min(max(gm * (target - v), low), high) for target, low, high, gm in sources)
+        rising = total > (v - self.v_c2) / self.params.r2
+        current, conductance, boundaries = self.params.i_leak, 0.0, []
+        for target, low, high, gm in sources:
+            upper, lower = target - low / gm, target - high / gm
+            if v < lower - BOUNDARY or (abs(v - lower) <= BOUNDARY and not rising):
+                current += high
+            elif v > upper + BOUNDARY or (abs(v - upper) <= BOUNDARY and rising):
+                current += low
+            else:
+                current += gm * target
+                conductance += gm
+            boundaries.extend(value for value in (lower, upper) if abs(v - value) > BOUNDARY)
+        return self._modes(conductance), [b * current for b in self.b], boundaries
 
     # phase detector
     def _ref_edge(self, t):
@@ -304,15 +325,16 @@ class Chip:
         while t < end:
             pending = [time for time in (self.reset_at, self.sample_at) if time is not None and time < end]
             event = min(pending, default=end)
-            modes, drive, boundary = self._drive()
+            modes, drive, boundaries = self._drive()
             trajectory = modes.trajectory(self.x, drive)
             step = event - t
 
-            # slewing ends where the amplifier's demand falls to its limit
-            if boundary is not None:
-                before, after = trajectory.voltage(0.0) - boundary, trajectory.voltage(step) - boundary
-                if before * after < 0:
+            # a source that reaches or leaves its limit ends the segment
+            start, stop = trajectory.voltage(0.0), trajectory.voltage(step)
+            for boundary in boundaries:
+                if (start - boundary) * (stop - boundary) < 0:
                     step = _crossing(trajectory, boundary, 0.0, step)
+                    stop = trajectory.voltage(step)
 
             full = step == event - t
             edge = False

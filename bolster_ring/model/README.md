@@ -38,7 +38,7 @@ At the plan's design point (Ip 126 uA, Kv/N 18.5 MHz/V, R2 8.3 kΩ, C2 41 pF, C3
 
 `chip.Chip` steps through each half reference period from event to event: reference edges, divided edges, the detector's reset after t_reset, its slip sample and the end of the preset amplifier's slew. Between events the filter input is constant, and the state follows from the eigenvalues of the filter matrix in closed form. The ring's phase is the integral of the measured curve over the exact vctrl(t), split where vctrl crosses a measured point, and a divided edge is placed where that phase reaches N by Newton's method.
 
-The pump currents are read at vctrl at the start of each segment. The ring curve is held flat outside its measured vctrl, as numpy.interp does, so a run that leaves the measured span is not trusted.
+The pump currents are read at vctrl at the start of each segment. Each pump half and the preset amplifier is a current limited to its measured or planned value that turns into a conductance near its target (10 mS at the supply rails for the pump), so vctrl stays between ground and VDD when fb is lost or the ring is far off. The ring curve is held flat outside its measured vctrl, as numpy.interp does, so a run that leaves the measured span is not trusted.
 
 For errors of up to about 130 ps around lock, with up 10% stronger than dn and the reverse, the exact model and the sampled model agree within 0.3 ps on every cycle, through all four timing cases. With i_up and i_dn swapped in the sampled model they differ by more than 20 ps (model, `tests/test_model_exact.py`).
 
