@@ -195,3 +195,22 @@ def static_phase(errors, tail=10):
     tail = _count("tail", tail, 1)
     errors = _series("errors", errors, tail)
     return float(np.mean(errors[-tail:]))
+
+
+def step_error(times, errors, model_times, model_errors, period):
+    # largest gap between two phase-error tracks on the same reference edges, over the first error
+    times, errors = _error_sequence(times, errors)
+    model_times, model_errors = _error_sequence(model_times, model_errors)
+    period = _positive("period", period)
+    cycles = np.round(times / period)
+    model_cycles = np.round(model_times / period)
+    if np.any(np.abs(times / period - cycles) > 0.25) or np.any(np.abs(model_times / period - model_cycles) > 0.25):
+        raise ValueError("step_error: an edge lies more than a quarter period from a reference edge")
+    shared, index, model_index = np.intersect1d(cycles, model_cycles, return_indices=True)
+    if shared.size < 2 or shared[0] != cycles[0] or shared.size < 0.9 * cycles.size:
+        raise ValueError(f"step_error: the tracks share {shared.size} of {cycles.size} reference edges, "
+                         f"starting at cycle {shared[0] if shared.size else None} against {cycles[0]}")
+    first = errors[index[0]]
+    if first == 0:
+        raise ValueError("step_error: the first error is zero, so no share can be taken")
+    return float(np.max(np.abs(errors[index] - model_errors[model_index])) / abs(first))

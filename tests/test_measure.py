@@ -232,3 +232,39 @@ def test_edge_inputs_rejected():
         measure.static_phase([], tail=1)
     with pytest.raises(ValueError):
         measure.static_phase(np.zeros(5), tail=10)
+
+
+# model against transistors
+
+def test_step_error_known():
+    times = np.arange(30) * 20e-9
+    errors = 2e-9 * np.exp(-np.arange(30) / 5)
+    model = errors.copy()
+    model[7] += 0.3e-9
+    model[12] -= 0.1e-9
+    assert measure.step_error(times, errors, times, model, 20e-9) == pytest.approx(0.15)
+    assert measure.step_error(times, model, times, errors, 20e-9) == pytest.approx(0.3e-9 / 2e-9)
+
+
+def test_step_error_aligns_by_reference_edge():
+    times = 1e-9 + np.arange(30) * 20e-9
+    errors = -1e-9 * np.exp(-np.arange(30) / 5)
+    # the model's track starts earlier and is shifted by 0.2 ns in time, not in cycle
+    model_times = np.concatenate(([times[0] - 20e-9], times + 0.2e-9))
+    model_errors = np.concatenate(([5e-9], errors + 0.05e-9))
+    assert measure.step_error(times, errors, model_times, model_errors, 20e-9) == pytest.approx(0.05)
+
+
+def test_step_error_refuses_bad_tracks():
+    times = np.arange(30) * 20e-9
+    errors = np.linspace(1e-9, 0, 30)
+    with pytest.raises(ValueError):
+        measure.step_error(times, errors, times[10:], errors[10:], 20e-9)
+    with pytest.raises(ValueError):
+        measure.step_error(times, errors, times + 8e-9, errors, 20e-9)
+    with pytest.raises(ValueError):
+        measure.step_error(times, errors[:-1], times, errors, 20e-9)
+    with pytest.raises(ValueError):
+        measure.step_error(times, np.zeros(30), times, errors, 20e-9)
+    with pytest.raises(ValueError):
+        measure.step_error(times, errors, times, np.full(30, math.nan), 20e-9)
