@@ -6,7 +6,7 @@ import pytest
 from cases import synthetic_loop
 
 from bolster_ring.model import figures, transient, trim
-from bolster_ring.model.parameters import LoopParameters, ParameterError
+from bolster_ring.model.parameters import LoopParameters, ParameterError, Ring
 
 DIVIDERS = list(trim.DIVIDERS)
 
@@ -157,3 +157,19 @@ def test_figures_need_a_parameter_set():
     four_bands = type(ring)(ring.vctrl, ring.freq[:, :4])
     with pytest.raises(ParameterError, match="4 bands"):
         figures.figures(synthetic_loop.parameters(ring=four_bands))
+
+
+def test_unmeasured_curves_refuse_use():
+    freq = np.full((2, 8, 3), np.nan)
+    freq[1] = 1e9
+    freq[0, 7] = 0.8e9
+    ring = Ring([0.5, 0.9, 1.3], freq)
+    assert ring.frequency(0, 7, 0.9) == pytest.approx(0.8e9)
+    with pytest.raises(ParameterError, match="not measured"):
+        ring.frequency(0, 3, 0.9)
+    partly = freq.copy()
+    partly[0, 2, 1] = 1e9
+    with pytest.raises(ParameterError, match="partly"):
+        Ring([0.5, 0.9, 1.3], partly)
+    with pytest.raises(ParameterError):
+        Ring([0.5, 0.9, 1.3], np.where(np.isnan(freq), np.inf, freq))

@@ -202,7 +202,7 @@ class Chip:
         key = (range_, band, self.frequency_scale, self.frequency_offset)
         if key not in self._curves:
             ring = self.params.ring
-            self._curves[key] = Curve(ring.vctrl, ring.freq[range_, band], self.frequency_scale,
+            self._curves[key] = Curve(ring.vctrl, ring.curve(range_, band), self.frequency_scale,
                                       self.frequency_offset)
         return self._curves[key]
 

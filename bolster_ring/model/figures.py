@@ -21,7 +21,7 @@ ESTIMATES = {
 def lock_point(ring, range_, band, target):
     # vctrl where the measured curve gives the target frequency, or None outside the measured span
     v = ring.vctrl
-    miss = ring.freq[range_, band] - target
+    miss = ring.curve(range_, band) - target
     if miss[0] > 0 or miss[-1] < 0:
         return None
     return brentq(lambda value: float(ring.frequency(range_, band, value)) - target, v[0], v[-1], xtol=1e-9)

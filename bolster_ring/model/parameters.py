@@ -9,14 +9,15 @@ class ParameterError(ValueError):
     pass
 
 
-def _array(name, values, shape=None):
+def _array(name, values, shape=None, unmeasured=False):
     try:
         array = np.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
         raise ParameterError(f"{name}: not numeric ({error})") from None
     if shape is not None and array.shape != shape:
         raise ParameterError(f"{name}: shape {array.shape}, expected {shape}")
-    if not np.all(np.isfinite(array)):
+    allowed = np.isfinite(array) | (np.isnan(array) if unmeasured else False)
+    if not np.all(allowed):
         raise ParameterError(f"{name}: holds a value that is not finite")
     return array
 
@@ -32,22 +33,31 @@ def _number(name, value, positive=True):
 @dataclasses.dataclass(frozen=True)
 class Ring:
     vctrl: np.ndarray  # V, rising
-    freq: np.ndarray   # Hz at the output, shape (ranges, bands, vctrl)
+    freq: np.ndarray   # Hz at the output, shape (ranges, bands, vctrl), NaN where a curve was not measured
 
     def __post_init__(self):
         vctrl = _array("ring.vctrl", self.vctrl)
         if vctrl.ndim != 1 or vctrl.size < 2 or np.any(np.diff(vctrl) <= 0):
             raise ParameterError("ring.vctrl: needs two or more rising values")
-        freq = _array("ring.freq", self.freq)
+        freq = _array("ring.freq", self.freq, unmeasured=True)
         if freq.ndim != 3 or freq.shape[2] != vctrl.size:
             raise ParameterError(f"ring.freq: shape {freq.shape} does not fit {vctrl.size} control voltages")
         if np.any(freq < 0):
             raise ParameterError("ring.freq: negative frequency")
+        partial = np.isnan(freq).any(axis=2) & ~np.isnan(freq).all(axis=2)
+        if np.any(partial):
+            raise ParameterError(f"ring.freq: curve {tuple(np.argwhere(partial)[0])} is only partly measured")
         object.__setattr__(self, "vctrl", vctrl)
         object.__setattr__(self, "freq", freq)
 
+    def curve(self, range_, band):
+        curve = self.freq[range_, band]
+        if np.isnan(curve[0]):
+            raise ParameterError(f"ring: range {range_} band {band} was not measured")
+        return curve
+
     def frequency(self, range_, band, v):
-        return np.interp(v, self.vctrl, self.freq[range_, band])
+        return np.interp(v, self.vctrl, self.curve(range_, band))
 
     def gain(self, range_, band, v, dv=0.025):
         # local slope, Hz/V
