@@ -1,0 +1,16 @@
+from bolster_ring import crossings
+
+
+def test_judge_bounds_and_missing():
+    bounds = {"a": (1.0, 2.0), "b": (0, None), "c": (None, 0.2)}
+    assert crossings.judge({"a": 1.5, "b": 3.0, "c": -1.0}, bounds) == []
+    assert crossings.judge({"a": 2.5, "b": 3.0, "c": 0.1}, bounds) == ["a = 2.5"]
+    assert crossings.judge({"a": 0.5, "b": -1.0, "c": 0.3}, bounds) == ["a = 0.5", "b = -1", "c = 0.3"]
+    assert crossings.judge({"a": 1.5}, bounds) == ["b missing", "c missing"]
+
+
+def test_table_marks_misses():
+    text = crossings.table([("pll_div", "ss_cold", {"ratio": 20.0}, []),
+                            ("pll_cp", "ss_cold", {}, ["simulation failed: x"])])
+    assert "| pll_div | ss_cold | ratio 20 | held |" in text
+    assert "| pll_cp | ss_cold |  | simulation failed: x |" in text
