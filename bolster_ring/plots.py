@@ -54,6 +54,27 @@ def lock_transient(data_path, out_path, vdd, run):
     plt.close(figure)
 
 
+def phase_noise(budget, out_path, run):
+    from bolster_ring.model import noise
+
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    total = sum(budget.output.values())
+    for name, psd in budget.output.items():
+        axis.semilogx(budget.f, noise.dbc(psd), lw=1, label=f"{name} {1e12 * budget.jitter[name]:.2f} ps")
+    axis.semilogx(budget.f, noise.dbc(total), color="k", lw=1.5, label=f"total {1e12 * budget.total:.2f} ps")
+    axis.axvspan(*budget.band, color="0.94", zorder=0)
+    axis.set_xlim(budget.f[0], budget.f[-1])
+    axis.set_ylim(max(-200, float(np.min(noise.dbc(total))) - 20), float(np.max(noise.dbc(total))) + 10)
+    axis.set_xlabel("offset from the carrier (Hz)")
+    axis.set_ylabel("L(f) at clk_out (dBc/Hz)")
+    axis.set_title(f"Phase noise by source, model estimate, {run}", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out_path)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description="plots of the tt run of signoff")
     parser.add_argument("runs", help="folder holding the vco and loop runs at tt")
