@@ -210,9 +210,9 @@ def free_run(corner, workdir, structure, range_, band, vctrl, t_stop=FREE_RUN_ST
     probes = list(structure.nodes) + list(structure.gate_nets)
     deck = spice.set_params(ISF_DECK.read_text(), ring_params(range_, band, vctrl) | {
         "t_stop": f"{t_stop:.4e}", "t_step": f"{TIME_STEP:.3e}"}, ISF_DECK)
-    deck = with_tail(deck, [".control", "run", "set wr_singlescale", "set wr_vecnames",
-                            "wrdata free.dat " + " ".join(f"v({net})" for net in probes) + " i(vdd_ring)",
-                            "quit", ".endc"])
+    vectors = " ".join(f"v({net})" for net in probes) + " i(vdd_ring)"
+    deck = with_tail(deck, [".control", f"save {vectors}", "run", "set wr_singlescale", "set wr_vecnames",
+                            f"wrdata free.dat {vectors}", "quit", ".endc"])
     workdir = pathlib.Path(workdir) / name
     spice.run(deck, workdir, corner.header, corner.netlist)
     table = spice.read_table(workdir / "free.dat")
@@ -327,7 +327,7 @@ def measure_isf(corner, workdir, structure, range_, band, vctrl, period):
         "t_stop": f"{t_stop:.4e}", "t_step": f"{TIME_STEP:.3e}"}, ISF_DECK)
     first = structure.nodes[0]
     deck = with_tail(deck, kick_sources(schedule, structure.nodes) + [
-        ".control", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata kicks.dat v({first})",
+        ".control", f"save v({first})", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata kicks.dat v({first})",
         "quit", ".endc"])
     workdir = pathlib.Path(workdir) / "isf"
     spice.run(deck, workdir, corner.header, corner.netlist)
@@ -404,11 +404,12 @@ def frozen_deck(structure, free, range_, band, vctrl, phases, lines):
 
     # line voltage noise, the bias being the same at every point of the cycle
     for index, line in enumerate(lines):
-        tail += [f"noise v({line}) vctrl {NOISE_SWEEP} 1", "setplot previous", f"wrdata line{index}.dat all"]
+        tail += [f"noise v({line}) vctrl {NOISE_SWEEP} 1", "setplot previous", f"wrdata line{index}.dat all",
+                 "destroy all"]
     for first in range(len(lines)):
         for second in range(first + 1, len(lines)):
             tail += [f"noise v({lines[first]},{lines[second]}) vctrl {NOISE_SWEEP} 1", "setplot previous",
-                     f"wrdata pair{first}_{second}.dat all"]
+                     f"wrdata pair{first}_{second}.dat all", "destroy all"]
 
     probes = [f"v({line})" for line in lines] + [f"i(vsense{index})" for index in range(len(structure.nodes))]
     names = [f"line{index}" for index in range(len(lines))] + [f"node{index}" for index in range(len(structure.nodes))]
@@ -420,14 +421,15 @@ def frozen_deck(structure, free, range_, band, vctrl, phases, lines):
         for index in range(len(lines)):
             tail += [f"alter iline{index} acmag=1", "ac lin 1 1e3 1e3"]
             tail += [f"let {name} = real({probe})" for name, probe in zip(names, probes)]
-            tail += [f"wrdata point{point}_line{index}.dat {' '.join(names)}", f"alter iline{index} acmag=0"]
+            tail += [f"wrdata point{point}_line{index}.dat {' '.join(names)}", f"alter iline{index} acmag=0",
+                     "destroy all"]
         tail += ["alter vctrl acmag=1", "ac lin 1 1e3 1e3"]
         tail += [f"let {name} = real({probe})" for name, probe in zip(names, probes)]
-        tail += [f"wrdata point{point}_vctrl.dat {' '.join(names)}"]
+        tail += [f"wrdata point{point}_vctrl.dat {' '.join(names)}", "destroy all"]
 
         for index in range(len(structure.nodes)):
             tail += [f"noise v(sense{index}) vctrl {NOISE_SWEEP} 1", "setplot previous",
-                     f"wrdata point{point}_node{index}.dat all"]
+                     f"wrdata point{point}_node{index}.dat all", "destroy all"]
     tail += ["quit", ".endc"]
     return with_tail(deck, tail)
 
@@ -651,13 +653,16 @@ def divider_noise(corner, workdir, n=12, fin=1e9):
     if not values.get("slew", 0) > 0:
         raise spice.SimulationError(f"{workdir / 'divider_edge'}: no fb slew measured")
 
-    # the output inverter is held at its switching point through its input
+    # The output inverter is held at its switching point through its input, found on a slow ramp
+    # with the clock stopped, because a dc sweep of the whole divider's dynamic nodes converges slowly.
     half = corner.vdd / 2
     held = with_tail(base, [
-        "vhold xdut.fbb 0 dc 0",
+        f"vhold xdut.fbb 0 dc 0 pwl(0 {0.3 * corner.vdd:.4f} 2u {0.7 * corner.vdd:.4f})",
         ".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
-        f"dc vhold {0.3 * corner.vdd:.4f} {0.7 * corner.vdd:.4f} 0.005",
-        f"meas dc trip when v(fb)={half:.4f}",
+        "alter @vclk[pulse] = [ 0 0 0 50p 50p 1 2 ]",
+        "tran 2n 2u",
+        f"meas tran crossing when v(fb)={half:.4f}",
+        "meas tran trip find v(xdut.fbb) at=crossing",
         "set level = $&trip",
         "alter vhold dc=$level",
         "op", "print v(fb)",
@@ -665,7 +670,7 @@ def divider_noise(corner, workdir, n=12, fin=1e9):
         "quit", ".endc"])
     log = spice.run(held, workdir / "divider_noise", corner.header, corner.netlist)
     match = re.search(r"^v\(fb\)\s*=\s*(\S+)", log, re.MULTILINE)
-    if not match or abs(float(match.group(1)) - half) > 0.05 * corner.vdd:
+    if not match or abs(float(match.group(1)) - half) > 0.02 * corner.vdd:
         raise spice.SimulationError(f"{workdir / 'divider_noise'}: fb not held at its switching point")
     f, total, flicker = noise_contributions(workdir / "divider_noise" / "fb.dat")
     summed_total, summed_flicker = sum(total.values()), sum(flicker.values())
@@ -679,7 +684,7 @@ def divider_noise(corner, workdir, n=12, fin=1e9):
 
 # the budget at one operating point
 
-def source_spectra(f, ring, pump, divider, filter_values, temperature, t_on, fref=FREF):
+def source_spectra(f, ring, pump, divider, r2, temperature, t_on, fref=FREF):
     def on_grid(grid, values):
         positive = np.maximum(values, 1e-300)
         return np.exp(np.interp(np.log(f), np.log(grid), np.log(positive)))
@@ -689,7 +694,7 @@ def source_spectra(f, ring, pump, divider, filter_values, temperature, t_on, fre
     return {
         "vco_phase": ring.phase_psd(f),
         "pump_current": noise.pump_current_psd(f, pump.white["both"], pump_flicker, t_on, fref),
-        "r2_voltage": np.full(f.size, noise.resistor_voltage_psd(filter_values.r2, temperature)),
+        "r2_voltage": np.full(f.size, noise.resistor_voltage_psd(r2, temperature)),
         "reference_phase": np.full(f.size, noise.phase_psd_from_dbc(noise.REFERENCE_FLOOR_DBC)),
         "divider_phase": noise.sampled_edge_phase_psd(f, divider.sigma_white, timing_flicker, fref),
     }
@@ -713,6 +718,34 @@ def corner_temperature(header_path):
     if not match:
         raise ValueError(f"{header_path}: no .temp card")
     return float(match.group(1))
+
+
+@dataclasses.dataclass(frozen=True)
+class NoiseResult:
+    budget: noise.Budget
+    ring: RingNoise
+    pump: PumpNoise
+    divider: DividerNoise
+    cpu: dict
+
+
+def measure_budget(corner, workdir, range_, band, vctrl, code, loop, t_on, f=None):
+    # Every source measured at this lock point and shaped by the loop given, a model estimate.
+    # loop.open_loop_gain can be the sampled loop's gain; the pump current is loop.ip.
+    workdir = pathlib.Path(workdir)
+    f = np.logspace(3, 9, 121) if f is None else f
+    cpu = {}
+    start = cpu_seconds()
+    ring = ring_noise(corner, workdir, range_, band, vctrl)
+    cpu["ring"] = cpu_seconds() - start
+    start = cpu_seconds()
+    pump = pump_noise(corner, workdir, code, vctrl)
+    cpu["pump"] = cpu_seconds() - start
+    start = cpu_seconds()
+    divider = divider_noise(corner, workdir / "divider")
+    cpu["divider"] = cpu_seconds() - start
+    spectra = source_spectra(f, ring, pump, divider, loop.r2, corner_temperature(corner.header), t_on, loop.fref)
+    return NoiseResult(noise.budget(f, loop, **spectra), ring, pump, divider, cpu)
 
 
 def main():
@@ -777,7 +810,7 @@ def main():
     loop = noise.Loop(lambda f: loopgain.open_loop_gain(f, ip, kvco / n, *filter_values), n, ip, kvco,
                       *filter_values)
     f = np.logspace(3, 9, 121)
-    result = noise.budget(f, loop, **source_spectra(f, ring, pump, divider, filter_values, temperature, args.t_on))
+    result = noise.budget(f, loop, **source_spectra(f, ring, pump, divider, filter_values.r2, temperature, args.t_on))
     fc, margin = loopgain.unity_gain(ip, kvco / n, *filter_values)
 
     print(f"corner = {corner.name}, range {args.range_}, band {args.band}, vctrl {vctrl:.3f} V, N = {n}, code {code}")

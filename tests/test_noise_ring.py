@@ -255,3 +255,19 @@ def test_with_tail():
     assert devicenoise.with_tail("t\nr1 a 0 1\n.end\n", [".op"]) == "t\nr1 a 0 1\n.op\n.end\n"
     with pytest.raises(ValueError):
         devicenoise.with_tail("t\nr1 a 0 1\n", [".op"])
+
+
+def test_source_spectra_units():
+    f = np.array([1e4, 1e6, 1e8])
+    ring = devicenoise.RingNoise(1e9, 2e-3, f, {"a": np.full(3, 1e3)}, {"a": np.zeros(3)},
+                                 isf_of(np.zeros_like), 0.0)
+    pump = devicenoise.PumpNoise(f, {"both": 2e-23}, {"both": np.array([1e-18, 1e-20, 1e-22])},
+                                 {"both": 0.0, "up": 1e-4, "dn": -1e-4})
+    divider = devicenoise.DividerNoise(1e10, 1e-13, f, np.zeros(3))
+    spectra = devicenoise.source_spectra(f, ring, pump, divider, 8e3, 26.85, 200e-12)
+    assert spectra["vco_phase"] == pytest.approx(1e3 / (2 * np.pi * f) ** 2)
+    duty = 200e-12 * 50e6
+    assert spectra["pump_current"] == pytest.approx(duty * 2e-23 + duty**2 * np.array([1e-18, 1e-20, 1e-22]))
+    assert spectra["r2_voltage"] == pytest.approx(np.full(3, 4 * 1.380649e-23 * 300 * 8e3))
+    assert spectra["reference_phase"] == pytest.approx(np.full(3, 2e-15))
+    assert spectra["divider_phase"] == pytest.approx(np.full(3, (2 * np.pi * 50e6) ** 2 * 2e-26 / 50e6))
