@@ -843,7 +843,8 @@ def main():
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     if args.plot:
-        plots.phase_noise(result, args.plot, f"noise budget at {corner.name}, band {args.band}")
+        plots.phase_noise(result, args.plot, f"devicenoise at {corner.name}, band {args.band}, "
+                          f"{ring.frequency / 1e6:.0f} MHz, schematic blocks")
 
 
 if __name__ == "__main__":

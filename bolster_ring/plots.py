@@ -67,7 +67,7 @@ def phase_noise(budget, out_path, run):
     axis.set_ylim(max(-200, float(np.min(noise.dbc(total))) - 20), float(np.max(noise.dbc(total))) + 10)
     axis.set_xlabel("offset from the carrier (Hz)")
     axis.set_ylabel("L(f) at clk_out (dBc/Hz)")
-    axis.set_title(f"Phase noise by source, model estimate, {run}", fontsize=9)
+    axis.set_title(f"Phase noise by source, model estimate\n{run}", fontsize=9)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3, which="both")
     figure.tight_layout()
