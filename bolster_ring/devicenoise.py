@@ -113,7 +113,10 @@ def flatten(cells, cell, nets, prefix):
     mapping = dict(zip(ports, nets))
 
     def net(name):
-        return mapping.get(name.lower(), f"{prefix}.{name.lower()}")
+        name = name.lower()
+        if name in ("0", "gnd"):
+            return "0"
+        return mapping.get(name, f"{prefix}.{name}")
 
     devices = []
     for words in body:
@@ -143,9 +146,6 @@ class RingStructure:
     nodes: tuple        # bench names of the ring nodes, in ring order
     owner: dict         # device path -> index of the ring node it drives
     gate_nets: tuple    # gates of ring devices that are not ring nodes or fixed levels
-
-    def is_stage(self, path):
-        return path in self.owner
 
 
 def ring_structure(netlist_text, deck_text):
@@ -251,7 +251,7 @@ def kick_sources(schedule, nodes, charge=KICK_CHARGE, width=KICK_WIDTH, edge=KIC
 
 
 def kick_shifts(edges, kick_times, period, settle=KICK_SETTLE, degree=DRIFT_DEGREE):
-    # edges fitted as a slow drift plus one step for every kick; edges just after a kick are left out
+    # edges fitted as a slow drift plus one step for every kick, leaving out edges just after a kick
     edges = np.asarray(edges, dtype=float)
     kick_times = np.asarray(kick_times, dtype=float)
     if edges.size < 2 or np.any(np.diff(edges) <= 0):
@@ -327,8 +327,8 @@ def measure_isf(corner, workdir, structure, range_, band, vctrl, period):
         "t_stop": f"{t_stop:.4e}", "t_step": f"{TIME_STEP:.3e}"}, ISF_DECK)
     first = structure.nodes[0]
     deck = with_tail(deck, kick_sources(schedule, structure.nodes) + [
-        ".control", f"save v({first})", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata kicks.dat v({first})",
-        "quit", ".endc"])
+        ".control", f"save v({first})", "run", "set wr_singlescale", "set wr_vecnames",
+        f"wrdata kicks.dat v({first})", "quit", ".endc"])
     workdir = pathlib.Path(workdir) / "isf"
     spice.run(deck, workdir, corner.header, corner.netlist)
     return read_isf(workdir / "kicks.dat", first, corner.vdd, schedule, period, len(structure.nodes))
@@ -416,7 +416,7 @@ def frozen_deck(structure, free, range_, band, vctrl, phases, lines):
     for point in range(len(phases)):
         tail += [f"alter vhold{index} dc={voltages[point, index]:.5f}" for index in range(len(structure.nodes))]
 
-        # slopes at 1 kHz, one excitation at a time; vctrl carries the ac input of .noise otherwise
+        # slopes at 1 kHz, one source at a time, with the ac input of .noise on vctrl turned off
         tail += ["alter vctrl acmag=0"]
         for index in range(len(lines)):
             tail += [f"alter iline{index} acmag=1", "ac lin 1 1e3 1e3"]
@@ -781,7 +781,7 @@ def main():
         args.band = min(bands, key=lambda band: abs(bands[band] - trim.F_TOP))
         for band, frequency in bands.items():
             print(f"band {band}: {frequency / 1e6:.1f} MHz")
-    cpu["band choice"] = cpu_seconds() - start
+    cpu["band_choice"] = cpu_seconds() - start
 
     start = cpu_seconds()
     filter_values = loopfilter.filter_values(corner, workdir / "filter", vctrl, args.range_, args.band)
@@ -813,7 +813,8 @@ def main():
     result = noise.budget(f, loop, **source_spectra(f, ring, pump, divider, filter_values.r2, temperature, args.t_on))
     fc, margin = loopgain.unity_gain(ip, kvco / n, *filter_values)
 
-    print(f"corner = {corner.name}, range {args.range_}, band {args.band}, vctrl {vctrl:.3f} V, N = {n}, code {code}")
+    print(f"lock point: corner {corner.name}, range {args.range_}, band {args.band}, vctrl {vctrl:.3f} V, "
+          f"N {n}, pump code {code}")
     print(f"r2_kohm = {filter_values.r2 / 1e3:.3f}")
     print(f"c2_pf = {filter_values.c2 * 1e12:.3f}")
     print(f"c3_pf = {filter_values.c3 * 1e12:.4f}")
@@ -823,16 +824,19 @@ def main():
     print(f"kvco_from_isf_mhz_per_v = {ring.isf_gain / 1e6:.1f}")
     print(f"pump_up_ua = {pump.current['up'] * 1e6:.2f}")
     print(f"pump_dn_ua = {-pump.current['dn'] * 1e6:.2f}")
-    print(f"loop_fc_mhz = {fc / 1e6:.3f} (continuous time)")
-    print(f"loop_margin_deg = {margin:.1f} (continuous time)")
+    print("loop shaped by the continuous-time open-loop gain")
+    print(f"loop_fc_mhz = {fc / 1e6:.3f}")
+    print(f"loop_margin_deg = {margin:.1f}")
     print(f"isf_fit_residual_fs = {ring.isf.residual * 1e15:.1f}")
     for node, name in enumerate(RING_NODES):
         print(f"isf_{name}: rms {ring.isf.rms(node):.4g} rad/C, dc {ring.isf.dc(node):.4g} rad/C")
-    print(f"ring_fom_dbc = {ring.figure_of_merit():.1f} at 1 MHz (plan budget -152)")
+    print("ring figure of merit at 1 MHz, against -152 dBc/Hz in the plan's jitter budget")
+    print(f"ring_fom_dbc = {ring.figure_of_merit():.1f}")
     print(f"ring_fom_white_dbc = {ring.figure_of_merit(white_only=True):.1f}")
-    for offset in (1e5, 1e6, 1e7):
-        print(f"ring_l_{offset / 1e6:g}mhz_dbc = {noise.dbc(ring.phase_psd(np.array([offset])))[0]:.1f}")
-    print(f"divider_edge_fs = {divider.sigma_white * 1e15:.1f}, slew {divider.slew / 1e9:.2f} V/ns")
+    for offset, label in ((1e5, "100khz"), (1e6, "1mhz"), (1e7, "10mhz")):
+        print(f"ring_l_{label}_dbc = {noise.dbc(ring.phase_psd(np.array([offset])))[0]:.1f}")
+    print(f"divider_edge_fs = {divider.sigma_white * 1e15:.1f}")
+    print(f"divider_slew_v_per_ns = {divider.slew / 1e9:.2f}")
     for line in result.lines():
         print(line)
 
