@@ -684,16 +684,21 @@ def divider_noise(corner, workdir, n=12, fin=1e9):
 
 # the budget at one operating point
 
-def source_spectra(f, ring, pump, divider, r2, temperature, t_on, fref=FREF):
+def source_spectra(f, ring, pump, divider, r2, temperature, t_on, fref=FREF, static_phase=0.0):
+    # static_phase is fb minus ref, so a late fb keeps the up half on alone for that long
     def on_grid(grid, values):
         positive = np.maximum(values, 1e-300)
         return np.exp(np.interp(np.log(f), np.log(grid), np.log(positive)))
 
-    pump_flicker = on_grid(pump.f, pump.flicker["both"])
+    pump_current = noise.pump_current_psd(f, pump.white["both"], on_grid(pump.f, pump.flicker["both"]), t_on, fref)
+    if static_phase != 0:
+        half = "up" if static_phase > 0 else "dn"
+        pump_current = pump_current + noise.pump_current_psd(
+            f, pump.white[half], on_grid(pump.f, pump.flicker[half]), abs(static_phase), fref)
     timing_flicker = on_grid(divider.f, divider.timing_flicker)
     return {
         "vco_phase": ring.phase_psd(f),
-        "pump_current": noise.pump_current_psd(f, pump.white["both"], pump_flicker, t_on, fref),
+        "pump_current": pump_current,
         "r2_voltage": np.full(f.size, noise.resistor_voltage_psd(r2, temperature)),
         "reference_phase": np.full(f.size, noise.phase_psd_from_dbc(noise.REFERENCE_FLOOR_DBC)),
         "divider_phase": noise.sampled_edge_phase_psd(f, divider.sigma_white, timing_flicker, fref),
@@ -729,7 +734,7 @@ class NoiseResult:
     cpu: dict
 
 
-def measure_budget(corner, workdir, range_, band, vctrl, code, loop, t_on, f=None):
+def measure_budget(corner, workdir, range_, band, vctrl, code, loop, t_on, static_phase=0.0, f=None):
     # Every source measured at this lock point and shaped by the loop given, a model estimate.
     # loop.open_loop_gain can be the sampled loop's gain; the pump current is loop.ip.
     workdir = pathlib.Path(workdir)
@@ -744,7 +749,8 @@ def measure_budget(corner, workdir, range_, band, vctrl, code, loop, t_on, f=Non
     start = cpu_seconds()
     divider = divider_noise(corner, workdir / "divider")
     cpu["divider"] = cpu_seconds() - start
-    spectra = source_spectra(f, ring, pump, divider, loop.r2, corner_temperature(corner.header), t_on, loop.fref)
+    spectra = source_spectra(f, ring, pump, divider, loop.r2, corner_temperature(corner.header), t_on, loop.fref,
+                             static_phase)
     return NoiseResult(noise.budget(f, loop, **spectra), ring, pump, divider, cpu)
 
 
@@ -760,6 +766,7 @@ def main():
     parser.add_argument("--band", type=int, help="the band nearest 1000 MHz at the lock point if left out")
     parser.add_argument("--vctrl", type=float, help="lock point, 0.9 V scaled by VDD/1.8 if left out")
     parser.add_argument("--t-on", type=float, default=150e-12, help="pump overlap each cycle, s")
+    parser.add_argument("--static-phase", type=float, default=0.0, help="fb minus ref in lock, s")
     parser.add_argument("--plot", help="PNG of the phase noise by source")
     args = parser.parse_args()
     if args.corner:
@@ -810,7 +817,9 @@ def main():
     loop = noise.Loop(lambda f: loopgain.open_loop_gain(f, ip, kvco / n, *filter_values), n, ip, kvco,
                       *filter_values)
     f = np.logspace(3, 9, 121)
-    result = noise.budget(f, loop, **source_spectra(f, ring, pump, divider, filter_values.r2, temperature, args.t_on))
+    spectra = source_spectra(f, ring, pump, divider, filter_values.r2, temperature, args.t_on, FREF,
+                             args.static_phase)
+    result = noise.budget(f, loop, **spectra)
     fc, margin = loopgain.unity_gain(ip, kvco / n, *filter_values)
 
     print(f"lock point: corner {corner.name}, range {args.range_}, band {args.band}, vctrl {vctrl:.3f} V, "

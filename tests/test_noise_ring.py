@@ -261,7 +261,8 @@ def test_source_spectra_units():
     f = np.array([1e4, 1e6, 1e8])
     ring = devicenoise.RingNoise(1e9, 2e-3, f, {"a": np.full(3, 1e3)}, {"a": np.zeros(3)},
                                  isf_of(np.zeros_like), 0.0)
-    pump = devicenoise.PumpNoise(f, {"both": 2e-23}, {"both": np.array([1e-18, 1e-20, 1e-22])},
+    pump = devicenoise.PumpNoise(f, {"both": 2e-23, "up": 1e-23, "dn": 3e-23},
+                                 {"both": np.array([1e-18, 1e-20, 1e-22]), "up": np.zeros(3), "dn": np.zeros(3)},
                                  {"both": 0.0, "up": 1e-4, "dn": -1e-4})
     divider = devicenoise.DividerNoise(1e10, 1e-13, f, np.zeros(3))
     spectra = devicenoise.source_spectra(f, ring, pump, divider, 8e3, 26.85, 200e-12)
@@ -271,3 +272,10 @@ def test_source_spectra_units():
     assert spectra["r2_voltage"] == pytest.approx(np.full(3, 4 * 1.380649e-23 * 300 * 8e3))
     assert spectra["reference_phase"] == pytest.approx(np.full(3, 2e-15))
     assert spectra["divider_phase"] == pytest.approx(np.full(3, (2 * np.pi * 50e6) ** 2 * 2e-26 / 50e6))
+
+    # an early fb leaves the down half on alone for the static error
+    early = devicenoise.source_spectra(f, ring, pump, divider, 8e3, 26.85, 200e-12, static_phase=-100e-12)
+    late = devicenoise.source_spectra(f, ring, pump, divider, 8e3, 26.85, 200e-12, static_phase=100e-12)
+    extra = 100e-12 * 50e6
+    assert early["pump_current"] - spectra["pump_current"] == pytest.approx(np.full(3, extra * 3e-23))
+    assert late["pump_current"] - spectra["pump_current"] == pytest.approx(np.full(3, extra * 1e-23))

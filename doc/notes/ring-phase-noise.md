@@ -14,7 +14,7 @@ The other sources are as follows.
 
 | source | measurement | assumption |
 |---|---|---|
-| pump | `.noise` on pll_bias and pll_cp with both halves on (`benches/pump_noise.sp`) | on for the reset overlap each cycle, 150 ps here, so t_on/T of its white and (t_on/T)² of its flicker density |
+| pump | `.noise` on pll_bias and pll_cp with both halves on, and with each half alone (`benches/pump_noise.sp`) | on for the reset overlap each cycle, 150 ps here, so t_on/T of its white and (t_on/T)² of its flicker density, and one half alone for any static phase error |
 | R2 | 4kTR2 with R2 from the filter fit | |
 | divider | `.noise` of fb with its output inverter held at its switching point, divided by the fb slew (`benches/div_edge.sp`) | white part folded at 50 MHz, the whole white band integrated, so it reads high |
 | reference | none | a flat -150 dBc/Hz, an ordinary 50 MHz crystal oscillator's floor |
