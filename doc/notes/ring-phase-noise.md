@@ -21,7 +21,7 @@ The other sources are as follows.
 
 R2, C2 and C3 come from `bolster_ring.loopfilter`, a fit of the admittance of vctrl in pll_top (`benches/loopfilter.sp`) with the pump enabled and idle, the detector held in reset and the ring biased. C3 therefore includes the pump's output, the replica amplifier's input, the V-to-I input and the wire loads. The fit runs from 10 kHz to 100 MHz, and its worst relative misfit is 7.8% at tt and 9.2% at ff_cold. A misfit above 15% fails the measurement.
 
-The detector's own edge noise and the output buffer's noise are not included. The loop is shaped here by `loopgain.open_loop_gain` (continuous time), with Kvco from the free runs and the pump current from the pump bench. The sampled-loop gain of the model can be passed in its place.
+The detector's own edge noise and the output buffer's noise are not included. The loop is shaped here by `loopgain.open_loop_gain` (continuous time), with Kvco from the free runs and the up current read in the pump noise deck. The sampled-loop gain of the model can be passed in its place.
 
 ## Results
 
