@@ -1,0 +1,834 @@
+module pll_ctrl (
+  input  logic       clk_ref_i,
+  input  logic       rst_ni,
+  input  logic       fb_i,
+  input  logic       slip_i,
+  input  logic       standby_req_i,
+
+  input  logic       reg_we_i,
+  input  logic [2:0] reg_addr_i,
+  input  logic [7:0] reg_wdata_i,
+  output logic [7:0] reg_rdata_o,
+
+  output logic [2:0] band_o,
+  output logic [1:0] range_o,
+  output logic [5:0] code_o,
+  output logic [4:0] n_o,
+  output logic [1:0] preset_o,
+  output logic       pfd_rstb_o,
+  output logic       cp_en_o,
+  output logic       vco_en_o,
+  output logic       buf_en_o,
+  output logic       div_rstb_o,
+  output logic       bias_en_o,
+
+  output logic       lock_o,
+  output logic       cal_error_o,
+  output logic       band_error_o
+);
+
+  `include "pll_ctrl_constants.svh"
+
+  // sequence timing in reference cycles
+  localparam int unsigned BiasCycles       = 100;
+  localparam int unsigned SettleCycles     = 150;
+  localparam int unsigned HoldCycles       = 150;
+  localparam int unsigned RingStartCycles  = 2;
+  localparam int unsigned LockCycles       = 64;
+  localparam int unsigned LockWindows      = 4;
+  localparam int unsigned LockSlips        = 8;
+  localparam int unsigned SlipIgnoreCycles = 8;
+
+  // 14 bits hold a 2048-cycle count of fb up to 400 MHz
+  localparam int unsigned CountBits = 14;
+  localparam int unsigned TimerBits = $clog2(TrimCycles);
+  localparam int unsigned WideBits  = CountBits + 6;
+  localparam int unsigned AccBits   = $clog2(2 * KTarget + 2 ** CountBits) + 1;
+
+  localparam logic [2:0] AddrN       = 3'd0;
+  localparam logic [2:0] AddrBand    = 3'd1;
+  localparam logic [2:0] AddrRange   = 3'd2;
+  localparam logic [2:0] AddrCode    = 3'd3;
+  localparam logic [2:0] AddrStandby = 3'd4;
+  localparam logic [2:0] AddrStatus  = 3'd5;
+
+  localparam logic [1:0] PresetLoop = 2'b00;
+  localparam logic [1:0] PresetLo   = 2'b01;
+  localparam logic [1:0] PresetMid  = 2'b10;
+  localparam logic [1:0] PresetHi   = 2'b11;
+
+  typedef enum logic [3:0] {
+    StBias,
+    StRange,
+    StBand,
+    StTrimLo,
+    StTrimHi,
+    StCode,
+    StHold,
+    StRelease,
+    StTrack,
+    StStandby,
+    StWake
+  } state_e;
+
+  typedef enum logic [1:0] {
+    MeasIdle,
+    MeasSettle,
+    MeasCount
+  } meas_e;
+
+  typedef enum logic [1:0] {
+    BandBits,
+    BandZero,
+    BandNeighbour
+  } band_step_e;
+
+  state_e state_q, state_d;
+  logic   clock_enable;
+
+  // wake detector
+  logic standby_req_meta_q, standby_req_q;
+  logic standby_bit_q;
+  logic standby_active, in_standby;
+
+  always_ff @(posedge clk_ref_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      standby_req_meta_q <= 1'b0;
+      standby_req_q      <= 1'b0;
+    end else begin
+      standby_req_meta_q <= standby_req_i;
+      standby_req_q      <= standby_req_meta_q;
+    end
+  end
+
+  assign standby_active = standby_req_q | standby_bit_q;
+  assign in_standby     = standby_active | (state_q == StStandby);
+
+  // The sequencer parks in StStandby before its clock stops, so every output is already safe.
+  assign clock_enable = !(standby_active && state_q == StStandby);
+
+  // bias start-up
+  logic                          bias_en_q, bias_ready_q;
+  logic [$clog2(BiasCycles)-1:0] bias_count_q;
+
+  always_ff @(posedge clk_ref_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      bias_en_q    <= 1'b0;
+      bias_ready_q <= 1'b0;
+      bias_count_q <= '0;
+    end else begin
+      bias_en_q <= 1'b1;
+      if (bias_en_q && !bias_ready_q) begin
+        bias_count_q <= bias_count_q + 1'b1;
+        bias_ready_q <= (bias_count_q == BiasCycles - 1);
+      end
+    end
+  end
+
+  // register write path, on the free clock
+  logic [4:0] n_q;
+  logic [2:0] band_q;
+  logic [1:0] range_q;
+  logic [5:0] code_q;
+  logic       n_refused_q, recalibrate_q;
+
+  logic       n_write, n_accept, band_write, range_write, code_write, standby_write;
+  logic       seq_band_load, seq_range_load, seq_code_load, search_start;
+  logic [2:0] seq_band;
+  logic [1:0] seq_range;
+  logic [5:0] seq_code;
+
+  assign n_write       = reg_we_i && reg_addr_i == AddrN;
+  assign n_accept      = n_write && reg_wdata_i >= NMin && reg_wdata_i <= NMax;
+  assign band_write    = reg_we_i && reg_addr_i == AddrBand;
+  assign range_write   = reg_we_i && reg_addr_i == AddrRange;
+  assign code_write    = reg_we_i && reg_addr_i == AddrCode;
+  assign standby_write = reg_we_i && reg_addr_i == AddrStandby;
+
+  always_ff @(posedge clk_ref_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      n_q           <= 5'(NMax);
+      band_q        <= '0;
+      range_q       <= '0;
+      code_q        <= 6'(CodeDefault);
+      standby_bit_q <= 1'b0;
+      n_refused_q   <= 1'b0;
+      recalibrate_q <= 1'b0;
+    end else begin
+      if (n_write) begin
+        n_refused_q <= !n_accept;
+        if (n_accept) begin
+          n_q <= reg_wdata_i[4:0];
+        end
+      end
+
+      if (band_write) begin
+        band_q <= reg_wdata_i[2:0];
+      end else if (seq_band_load) begin
+        band_q <= seq_band;
+      end
+
+      if (range_write) begin
+        range_q <= reg_wdata_i[1:0];
+      end else if (seq_range_load) begin
+        range_q <= seq_range;
+      end
+
+      if (code_write) begin
+        code_q <= reg_wdata_i[5:0];
+      end else if (seq_code_load) begin
+        code_q <= seq_code;
+      end
+
+      if (standby_write) begin
+        standby_bit_q <= reg_wdata_i[0];
+      end
+
+      // Every accepted N restarts the search, and a code written in standby voids the fast relock.
+      if (n_accept || (in_standby && (band_write || range_write || code_write))) begin
+        recalibrate_q <= 1'b1;
+      end else if (search_start) begin
+        recalibrate_q <= 1'b0;
+      end
+    end
+  end
+
+  // fb count
+  logic [CountBits-1:0] fb_gray, fb_gray_meta_q, fb_gray_sync_q, fb_count;
+
+  pll_ctrl_gray_counter #(
+    .Width (CountBits)
+  ) u_fb_counter (
+    .clk_i  (fb_i),
+    .rst_ni (rst_ni),
+    .gray_o (fb_gray)
+  );
+
+  // Sample on the falling edge, away from the fb edges of a locked loop, so a window reads exactly.
+  always_ff @(negedge clk_ref_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      fb_gray_meta_q <= '0;
+      fb_gray_sync_q <= '0;
+    end else if (clock_enable) begin
+      fb_gray_meta_q <= fb_gray;
+      fb_gray_sync_q <= fb_gray_meta_q;
+    end
+  end
+
+  always_comb begin
+    fb_count[CountBits-1] = fb_gray_sync_q[CountBits-1];
+    for (int i = CountBits - 2; i >= 0; i--) begin
+      fb_count[i] = fb_count[i+1] ^ fb_gray_sync_q[i];
+    end
+  end
+
+  // slip synchroniser
+  logic slip_meta_q, slip_q, slip_clear;
+
+  assign slip_clear = (state_q == StWake) || (state_q == StRelease);
+
+  always_ff @(posedge clk_ref_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      slip_meta_q <= 1'b0;
+      slip_q      <= 1'b0;
+    end else if (clock_enable) begin
+      slip_meta_q <= slip_i && !slip_clear;
+      slip_q      <= slip_meta_q && !slip_clear;
+    end
+  end
+
+  // sequencer state
+  meas_e                      meas_q, meas_d;
+  logic                       meas_long_q, meas_long_d;
+  logic [TimerBits-1:0]       timer_q, timer_d;
+  logic [CountBits-1:0]       start_q, start_d;
+  logic [1:0]                 range_trial_q, range_trial_d;
+  band_step_e                 band_step_q, band_step_d;
+  logic [2:0]                 search_band_q, search_band_d;
+  logic [2:0]                 search_bit_q, search_bit_d;
+  logic                       search_found_q, search_found_d;
+  logic [CountBits-1:0]       search_result_q, search_result_d;
+  logic [2:0]                 trial_band_q, trial_band_d;
+  logic                       trim_stepped_q, trim_stepped_d;
+  logic [CountBits-1:0]       count_lo_q, count_lo_d;
+  logic [2:0]                 chosen_band_q, chosen_band_d;
+  logic [CountBits-1:0]       chosen_lo_q, chosen_lo_d;
+  logic signed [CountBits:0]  chosen_d_q, chosen_d_d;
+  logic [AccBits-1:0]         acc_q, acc_d;
+  logic [6:0]                 quotient_q, quotient_d;
+  logic [2:0]                 streak_q, streak_d;
+  logic [3:0]                 slip_count_q, slip_count_d;
+  logic [3:0]                 slip_ignore_q, slip_ignore_d;
+  logic                       fast_q, fast_d;
+  logic                       window_open_q, window_open_d;
+  logic                       lock_q, lock_d;
+  logic                       cal_error_q, cal_error_d;
+  logic                       band_error_q, band_error_d;
+  logic                       calibrated_q, calibrated_d;
+  logic                       ring_en_q, ring_en_d;
+  logic                       div_run_q, div_run_d;
+  logic                       close_q, close_d;
+  logic [1:0]                 preset_q, preset_d;
+
+  // sequencer
+  logic [CountBits-1:0]      window_count;
+  logic                      meas_done, start_measure, start_long, restart;
+  logic                      neighbour_ready, trim_begin, code_begin;
+  logic [2:0]                trim_begin_band, found_band;
+  logic                      found;
+  logic [CountBits-1:0]      found_result;
+  logic signed [CountBits:0] trim_d;
+  logic signed [WideBits-1:0] offset, chosen_offset, chord_d;
+  logic                      lock_point_ok, step_up, counted_slip;
+  logic [4:0]                slips;
+  logic signed [CountBits:0] lock_error;
+
+  function automatic logic [CountBits-1:0] distance(input logic [CountBits-1:0] count);
+    distance = (count >= SearchCycles) ? count - SearchCycles : SearchCycles - count;
+  endfunction
+
+  assign window_count = fb_count - start_q;
+
+  always_comb begin
+    state_d         = state_q;
+    meas_d          = meas_q;
+    meas_long_d     = meas_long_q;
+    timer_d         = timer_q;
+    start_d         = start_q;
+    range_trial_d   = range_trial_q;
+    band_step_d     = band_step_q;
+    search_band_d   = search_band_q;
+    search_bit_d    = search_bit_q;
+    search_found_d  = search_found_q;
+    search_result_d = search_result_q;
+    trial_band_d    = trial_band_q;
+    trim_stepped_d  = trim_stepped_q;
+    count_lo_d      = count_lo_q;
+    chosen_band_d   = chosen_band_q;
+    chosen_lo_d     = chosen_lo_q;
+    chosen_d_d      = chosen_d_q;
+    acc_d           = acc_q;
+    quotient_d      = quotient_q;
+    streak_d        = streak_q;
+    slip_count_d    = slip_count_q;
+    slip_ignore_d   = slip_ignore_q;
+    fast_d          = fast_q;
+    window_open_d   = window_open_q;
+    lock_d          = lock_q;
+    cal_error_d     = cal_error_q;
+    band_error_d    = band_error_q;
+    calibrated_d    = calibrated_q;
+    ring_en_d       = ring_en_q;
+    div_run_d       = div_run_q;
+    close_d         = close_q;
+    preset_d        = preset_q;
+
+    seq_band_load   = 1'b0;
+    seq_band        = band_q;
+    seq_range_load  = 1'b0;
+    seq_range       = range_q;
+    seq_code_load   = 1'b0;
+    seq_code        = code_q;
+    search_start    = 1'b0;
+
+    meas_done       = 1'b0;
+    start_measure   = 1'b0;
+    start_long      = 1'b0;
+    restart         = 1'b0;
+    neighbour_ready = 1'b0;
+    trim_begin      = 1'b0;
+    trim_begin_band = chosen_band_q;
+    code_begin      = 1'b0;
+    found           = search_found_q;
+    found_band      = search_band_q;
+    found_result    = search_result_q;
+    counted_slip    = 1'b0;
+    slips           = '0;
+    lock_error      = '0;
+
+    // trim arithmetic
+    trim_d        = $signed({1'b0, window_count}) - $signed({1'b0, count_lo_q});
+    offset        = ChordScale * ($signed(WideBits'(TrimCycles)) - $signed({1'b0, count_lo_q}));
+    chord_d       = WideBits'(trim_d);
+    lock_point_ok = (trim_d >= $signed(DFloor)) && (offset >= LockLowMultiple * chord_d) &&
+                    (offset <= LockHighMultiple * chord_d);
+    step_up       = offset > LockHighMultiple * chord_d;
+    chosen_offset = ChordScale * ($signed(WideBits'(TrimCycles)) - $signed({1'b0, chosen_lo_q}));
+
+    // settle, then count one window
+    unique case (meas_q)
+      MeasSettle: begin
+        if (timer_q == '0) begin
+          meas_d  = MeasCount;
+          timer_d = meas_long_q ? TimerBits'(TrimCycles - 1) : TimerBits'(SearchCycles - 1);
+          start_d = fb_count;
+        end else begin
+          timer_d = timer_q - 1'b1;
+        end
+      end
+      MeasCount: begin
+        if (timer_q == '0) begin
+          meas_done = 1'b1;
+          meas_d    = MeasIdle;
+        end else begin
+          timer_d = timer_q - 1'b1;
+        end
+      end
+      default: ;
+    endcase
+
+    if (standby_active && state_q != StStandby) begin
+      // standby entry
+      state_d   = StStandby;
+      meas_d    = MeasIdle;
+      ring_en_d = 1'b0;
+      div_run_d = 1'b0;
+      close_d   = 1'b0;
+      preset_d  = PresetLoop;
+      lock_d    = 1'b0;
+    end else if (state_q == StStandby) begin
+      if (!standby_active) begin
+        if (recalibrate_q || !calibrated_q) begin
+          restart = 1'b1;
+        end else begin
+          state_d   = StWake;
+          ring_en_d = 1'b1;
+          timer_d   = TimerBits'(RingStartCycles - 1);
+        end
+      end
+    end else if (recalibrate_q) begin
+      restart = 1'b1;
+    end else begin
+      unique case (state_q)
+        StBias: begin
+          if (bias_ready_q) begin
+            state_d        = StRange;
+            ring_en_d      = 1'b1;
+            div_run_d      = 1'b1;
+            preset_d       = PresetHi;
+            range_trial_d  = '0;
+            seq_range_load = 1'b1;
+            seq_range      = '0;
+            seq_band_load  = 1'b1;
+            seq_band       = 3'(RangeBand);
+            start_measure  = 1'b1;
+          end
+        end
+
+        StRange: begin
+          if (meas_done) begin
+            if (window_count >= range_target(n_q) || range_trial_q == 2'(Ranges - 1)) begin
+              state_d        = StBand;
+              preset_d       = PresetMid;
+              band_step_d    = BandBits;
+              search_band_d  = '0;
+              search_bit_d   = 3'b100;
+              search_found_d = 1'b0;
+              trial_band_d   = 3'b100;
+              seq_band_load  = 1'b1;
+              seq_band       = 3'b100;
+            end else begin
+              range_trial_d  = range_trial_q + 1'b1;
+              seq_range_load = 1'b1;
+              seq_range      = range_trial_q + 1'b1;
+            end
+            start_measure = 1'b1;
+          end
+        end
+
+        StBand: begin
+          if (meas_done) begin
+            unique case (band_step_q)
+              BandBits: begin
+                if (window_count < SearchCycles) begin
+                  found        = 1'b1;
+                  found_band   = trial_band_q;
+                  found_result = window_count;
+                end
+                if (search_bit_q != 3'b001) begin
+                  search_bit_d  = search_bit_q >> 1;
+                  trial_band_d  = found_band | (search_bit_q >> 1);
+                  seq_band_load = 1'b1;
+                  seq_band      = found_band | (search_bit_q >> 1);
+                  start_measure = 1'b1;
+                end else if (!found) begin
+                  // band 0 is never tried by the bits, so count it here
+                  band_step_d   = BandZero;
+                  trial_band_d  = found_band;
+                  seq_band_load = 1'b1;
+                  seq_band      = found_band;
+                  start_measure = 1'b1;
+                end else begin
+                  neighbour_ready = 1'b1;
+                end
+              end
+              BandZero: begin
+                found           = 1'b1;
+                found_result    = window_count;
+                neighbour_ready = 1'b1;
+              end
+              default: begin
+                trim_begin      = 1'b1;
+                trim_begin_band = (distance(window_count) < distance(search_result_q)) ?
+                                  trial_band_q : search_band_q;
+              end
+            endcase
+
+            search_found_d  = found;
+            search_band_d   = found_band;
+            search_result_d = found_result;
+
+            // neighbour on the other side of the target
+            if (neighbour_ready) begin
+              if (found_result < SearchCycles && found_band != 3'(Bands - 1)) begin
+                band_step_d   = BandNeighbour;
+                trial_band_d  = found_band + 1'b1;
+                seq_band_load = 1'b1;
+                seq_band      = found_band + 1'b1;
+                start_measure = 1'b1;
+              end else if (found_result >= SearchCycles && found_band != '0) begin
+                band_step_d   = BandNeighbour;
+                trial_band_d  = found_band - 1'b1;
+                seq_band_load = 1'b1;
+                seq_band      = found_band - 1'b1;
+                start_measure = 1'b1;
+              end else begin
+                trim_begin      = 1'b1;
+                trim_begin_band = found_band;
+              end
+            end
+          end
+        end
+
+        StTrimLo: begin
+          if (meas_done) begin
+            state_d       = StTrimHi;
+            count_lo_d    = window_count;
+            preset_d      = PresetHi;
+            start_measure = 1'b1;
+            start_long    = 1'b1;
+          end
+        end
+
+        StTrimHi: begin
+          if (meas_done) begin
+            if (!trim_stepped_q) begin
+              chosen_band_d = trial_band_q;
+              chosen_lo_d   = count_lo_q;
+              chosen_d_d    = trim_d;
+              if (trim_d >= $signed(DFloor) && !lock_point_ok) begin
+                // one band toward the lock point
+                if (step_up ? trial_band_q != 3'(Bands - 1) : trial_band_q != '0) begin
+                  state_d        = StTrimLo;
+                  trim_stepped_d = 1'b1;
+                  trial_band_d   = step_up ? trial_band_q + 1'b1 : trial_band_q - 1'b1;
+                  seq_band_load  = 1'b1;
+                  seq_band       = step_up ? trial_band_q + 1'b1 : trial_band_q - 1'b1;
+                  preset_d       = PresetLo;
+                  start_measure  = 1'b1;
+                  start_long     = 1'b1;
+                end else begin
+                  band_error_d = 1'b1;
+                  code_begin   = 1'b1;
+                end
+              end else begin
+                code_begin = 1'b1;
+              end
+            end else begin
+              if (lock_point_ok) begin
+                chosen_band_d = trial_band_q;
+                chosen_lo_d   = count_lo_q;
+                chosen_d_d    = trim_d;
+              end else begin
+                band_error_d  = 1'b1;
+                seq_band_load = 1'b1;
+                seq_band      = chosen_band_q;
+              end
+              code_begin = 1'b1;
+            end
+          end
+        end
+
+        StCode: begin
+          // round(KTarget / d) as the count of 2d that fit in 2 KTarget + d
+          if (chosen_d_q < $signed(DFloor)) begin
+            cal_error_d   = 1'b1;
+            seq_code_load = 1'b1;
+            seq_code      = 6'(CodeDefault);
+            state_d       = StHold;
+          end else if (acc_q >= AccBits'(2 * chosen_d_q) && quotient_q <= 7'(CodeMax)) begin
+            acc_d      = acc_q - AccBits'(2 * chosen_d_q);
+            quotient_d = quotient_q + 1'b1;
+          end else begin
+            seq_code_load = 1'b1;
+            state_d       = StHold;
+            if (quotient_q < 7'(CodeMin)) begin
+              cal_error_d = 1'b1;
+              seq_code    = 6'(CodeMin);
+            end else if (quotient_q > 7'(CodeMax)) begin
+              cal_error_d = 1'b1;
+              seq_code    = 6'(CodeMax);
+            end else begin
+              seq_code = quotient_q[5:0];
+            end
+          end
+
+          // Nearest preset, with the divider held in reset. The hold counts one cycle more because
+          // the preset reaches the pump on the falling edge after this one.
+          if (state_d == StHold) begin
+            div_run_d = 1'b0;
+            timer_d   = TimerBits'(HoldCycles);
+            if (chosen_offset < PresetLoMultiple * WideBits'(chosen_d_q)) begin
+              preset_d = PresetLo;
+            end else if (chosen_offset < PresetMidMultiple * WideBits'(chosen_d_q)) begin
+              preset_d = PresetMid;
+            end else begin
+              preset_d = PresetHi;
+            end
+          end
+        end
+
+        StHold: begin
+          if (timer_q == '0) begin
+            state_d   = StRelease;
+            div_run_d = 1'b1;
+          end else begin
+            timer_d = timer_q - 1'b1;
+          end
+        end
+
+        StWake: begin
+          if (timer_q == '0) begin
+            state_d   = StRelease;
+            div_run_d = 1'b1;
+            fast_d    = 1'b1;
+          end else begin
+            timer_d = timer_q - 1'b1;
+          end
+        end
+
+        // The divider was released on the last rising edge, and the loop closes on the next falling one.
+        StRelease: begin
+          state_d       = StTrack;
+          close_d       = 1'b1;
+          preset_d      = PresetLoop;
+          calibrated_d  = 1'b1;
+          timer_d       = TimerBits'(1);
+          window_open_d = 1'b0;
+          streak_d      = '0;
+          slip_count_d  = '0;
+          // the synchroniser's two cycles are ignored as well
+          slip_ignore_d = fast_q ? 4'(SlipIgnoreCycles + 2) : '0;
+        end
+
+        StTrack: begin
+          if (slip_ignore_q != '0) begin
+            slip_ignore_d = slip_ignore_q - 1'b1;
+          end
+          counted_slip = slip_q && slip_ignore_q == '0;
+          slips        = slip_count_q + counted_slip;
+          if (slips >= LockSlips) begin
+            lock_d   = 1'b0;
+            streak_d = '0;
+          end
+          slip_count_d = (slips >= LockSlips) ? 4'(LockSlips) : slips[3:0];
+
+          if (!window_open_q) begin
+            // The first window opens on the sample of the falling edge that closes the loop,
+            // which reaches fb_count two cycles later, so the divider's first fb edge is left out.
+            if (timer_q == '0) begin
+              window_open_d = 1'b1;
+              timer_d       = TimerBits'(LockCycles - 1);
+              start_d       = fb_count;
+              slip_count_d  = '0;
+            end else begin
+              timer_d = timer_q - 1'b1;
+            end
+          end else if (timer_q == '0) begin
+            // end of a lock window
+            lock_error   = $signed({1'b0, window_count}) - $signed((CountBits + 1)'(LockCycles));
+            timer_d      = TimerBits'(LockCycles - 1);
+            start_d      = fb_count;
+            slip_count_d = '0;
+            if (lock_d) begin
+              if (lock_error >= 2 || lock_error <= -2) begin
+                lock_d   = 1'b0;
+                streak_d = '0;
+              end
+            end else if (lock_error == 0 && slips == '0) begin
+              streak_d = streak_q + 1'b1;
+              if (streak_q + 1 >= (fast_q ? 1 : LockWindows)) begin
+                lock_d   = 1'b1;
+                fast_d   = 1'b0;
+                streak_d = '0;
+              end
+            end else begin
+              streak_d = '0;
+            end
+          end else begin
+            timer_d = timer_q - 1'b1;
+          end
+        end
+
+        default: ;
+      endcase
+    end
+
+    if (trim_begin) begin
+      state_d        = StTrimLo;
+      trim_stepped_d = 1'b0;
+      trial_band_d   = trim_begin_band;
+      seq_band_load  = 1'b1;
+      seq_band       = trim_begin_band;
+      preset_d       = PresetLo;
+      start_measure  = 1'b1;
+      start_long     = 1'b1;
+    end
+
+    if (code_begin) begin
+      state_d    = StCode;
+      acc_d      = AccBits'(2 * KTarget) + AccBits'(chosen_d_d);
+      quotient_d = '0;
+    end
+
+    if (start_measure) begin
+      meas_d      = MeasSettle;
+      meas_long_d = start_long;
+      timer_d     = TimerBits'(SettleCycles - 1);
+    end
+
+    if (restart) begin
+      state_d      = StBias;
+      search_start = 1'b1;
+      meas_d       = MeasIdle;
+      close_d      = 1'b0;
+      preset_d     = PresetLoop;
+      lock_d       = 1'b0;
+      fast_d       = 1'b0;
+      cal_error_d  = 1'b0;
+      band_error_d = 1'b0;
+      calibrated_d = 1'b0;
+    end
+
+    if (!clock_enable) begin
+      seq_band_load  = 1'b0;
+      seq_range_load = 1'b0;
+      seq_code_load  = 1'b0;
+      search_start   = 1'b0;
+    end
+  end
+
+  always_ff @(posedge clk_ref_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q         <= StBias;
+      meas_q          <= MeasIdle;
+      meas_long_q     <= 1'b0;
+      timer_q         <= '0;
+      start_q         <= '0;
+      range_trial_q   <= '0;
+      band_step_q     <= BandBits;
+      search_band_q   <= '0;
+      search_bit_q    <= '0;
+      search_found_q  <= 1'b0;
+      search_result_q <= '0;
+      trial_band_q    <= '0;
+      trim_stepped_q  <= 1'b0;
+      count_lo_q      <= '0;
+      chosen_band_q   <= '0;
+      chosen_lo_q     <= '0;
+      chosen_d_q      <= '0;
+      acc_q           <= '0;
+      quotient_q      <= '0;
+      streak_q        <= '0;
+      slip_count_q    <= '0;
+      slip_ignore_q   <= '0;
+      fast_q          <= 1'b0;
+      window_open_q   <= 1'b0;
+      lock_q          <= 1'b0;
+      cal_error_q     <= 1'b0;
+      band_error_q    <= 1'b0;
+      calibrated_q    <= 1'b0;
+      ring_en_q       <= 1'b0;
+      div_run_q       <= 1'b0;
+      close_q         <= 1'b0;
+      preset_q        <= PresetLoop;
+    end else if (clock_enable) begin
+      state_q         <= state_d;
+      meas_q          <= meas_d;
+      meas_long_q     <= meas_long_d;
+      timer_q         <= timer_d;
+      start_q         <= start_d;
+      range_trial_q   <= range_trial_d;
+      band_step_q     <= band_step_d;
+      search_band_q   <= search_band_d;
+      search_bit_q    <= search_bit_d;
+      search_found_q  <= search_found_d;
+      search_result_q <= search_result_d;
+      trial_band_q    <= trial_band_d;
+      trim_stepped_q  <= trim_stepped_d;
+      count_lo_q      <= count_lo_d;
+      chosen_band_q   <= chosen_band_d;
+      chosen_lo_q     <= chosen_lo_d;
+      chosen_d_q      <= chosen_d_d;
+      acc_q           <= acc_d;
+      quotient_q      <= quotient_d;
+      streak_q        <= streak_d;
+      slip_count_q    <= slip_count_d;
+      slip_ignore_q   <= slip_ignore_d;
+      fast_q          <= fast_d;
+      window_open_q   <= window_open_d;
+      lock_q          <= lock_d;
+      cal_error_q     <= cal_error_d;
+      band_error_q    <= band_error_d;
+      calibrated_q    <= calibrated_d;
+      ring_en_q       <= ring_en_d;
+      div_run_q       <= div_run_d;
+      close_q         <= close_d;
+      preset_q        <= preset_d;
+    end
+  end
+
+  // Falling-edge outputs stay on the free clock, so the pump and the PFD turn off on the
+  // falling edge after standby entry although the sequencer's clock has stopped by then.
+  logic       loop_closed_q;
+  logic [1:0] preset_out_q;
+
+  always_ff @(negedge clk_ref_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      loop_closed_q <= 1'b0;
+      preset_out_q  <= PresetLoop;
+    end else begin
+      loop_closed_q <= close_q;
+      preset_out_q  <= preset_q;
+    end
+  end
+
+  // register read
+  always_comb begin
+    unique case (reg_addr_i)
+      AddrN:       reg_rdata_o = {3'b000, n_q};
+      AddrBand:    reg_rdata_o = {5'b00000, band_q};
+      AddrRange:   reg_rdata_o = {6'b000000, range_q};
+      AddrCode:    reg_rdata_o = {2'b00, code_q};
+      AddrStandby: reg_rdata_o = {7'b0000000, standby_bit_q};
+      AddrStatus:  reg_rdata_o = {4'b0000, n_refused_q, band_error_q, cal_error_q, lock_q};
+      default:     reg_rdata_o = '0;
+    endcase
+  end
+
+  assign band_o       = band_q;
+  assign range_o      = range_q;
+  assign code_o       = code_q;
+  assign n_o          = n_q;
+  assign preset_o     = preset_out_q;
+  assign pfd_rstb_o   = loop_closed_q;
+  assign cp_en_o      = loop_closed_q;
+  assign vco_en_o     = ring_en_q;
+  assign buf_en_o     = ring_en_q;
+  assign div_rstb_o   = div_run_q;
+  assign bias_en_o    = bias_en_q;
+  assign lock_o       = lock_q;
+  assign cal_error_o  = cal_error_q;
+  assign band_error_o = band_error_q;
+
+endmodule
