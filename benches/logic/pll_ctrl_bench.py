@@ -1,0 +1,927 @@
+import dataclasses
+import json
+import math
+import os
+import pathlib
+import traceback
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, Event, ReadOnly, RisingEdge, FallingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from bolster_ring.model import chip as chip_model
+from bolster_ring.model import trim
+from bolster_ring.model.parameters import LoopParameters, Ring
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases"
+
+PERIOD_NS = 20
+FB_PULSE_PS = 1000
+SLIP_SETUP_PS = 500
+
+ADDR_N, ADDR_BAND, ADDR_RANGE, ADDR_CODE, ADDR_STANDBY, ADDR_STATUS = range(6)
+LOOP, LO, MID, HI = range(4)
+PRESET = {"lo": LO, "mid": MID, "hi": HI}
+STATES = ("bias", "range", "band", "trim_lo", "trim_hi", "code", "hold", "release", "track", "standby", "wake")
+STATE = {name: index for index, name in enumerate(STATES)}
+MEAS_COUNT = 2
+
+BIAS_CYCLES = 100
+HOLD_CYCLES = 150
+RING_START_CYCLES = 2
+LOCK_CYCLES = 64
+SLIP_IGNORE_CYCLES = 8
+
+# budgets in reference cycles, well above the longest legal sequence
+CALIBRATION_LIMIT = 16000
+LOCK_LIMIT = 20 * LOCK_CYCLES
+
+OUTPUTS = ("band_o", "range_o", "code_o", "n_o", "preset_o", "pfd_rstb_o", "cp_en_o", "vco_en_o",
+           "buf_en_o", "div_rstb_o", "bias_en_o", "lock_o", "cal_error_o", "band_error_o", "state_q")
+
+
+@dataclasses.dataclass(frozen=True, slots=True)
+class Sample:
+    half: int
+    rising: bool
+    band: int
+    range_: int
+    code: int
+    n: int
+    preset: int
+    pfd_rstb: int
+    cp_en: int
+    vco_en: int
+    buf_en: int
+    div_rstb: int
+    bias_en: int
+    lock: int
+    cal_error: int
+    band_error: int
+    state: int
+    time_ps: int
+
+
+def value_of(handle):
+    value = handle.value
+    return int(value) if value.is_resolvable else -1
+
+
+def parameter_set(corner):
+    # the corner's own set once block simulations have written it, else the synthetic one
+    for name in (f"chip_{corner}.json", f"chip_synthetic_{corner}.json"):
+        path = CASES / name
+        if path.is_file():
+            return LoopParameters.from_json(path.read_text(), str(path)), name
+    raise FileNotFoundError(f"no chip parameter set for {corner} in {CASES}")
+
+
+def with_ring(params, freq):
+    return dataclasses.replace(params, ring=Ring(vctrl=params.ring.vctrl, freq=freq))
+
+
+def flat_ring(params):
+    # Kvco/f of 0.02 per volt gives d of about 16, far below D_FLOOR
+    freq = np.array(params.ring.freq)
+    centre = np.interp(params.presets[1], params.ring.vctrl, np.arange(len(params.ring.vctrl)))
+    middle = freq[:, :, int(round(centre))][:, :, None]
+    tuning = 1 + 0.02 * (params.ring.vctrl - params.presets[1])[None, None, :]
+    return with_ring(params, middle * tuning)
+
+
+def bent_bands(params, range_, lower, upper, lower_points, upper_points):
+    # two bands redrawn through given frequencies at vref_lo, vref_mid and vref_hi
+    freq = np.array(params.ring.freq)
+    lo, mid, hi = params.presets
+    v = params.ring.vctrl
+    span = [v[0], lo, mid, hi, v[-1]]
+    for band, points in ((lower, lower_points), (upper, upper_points)):
+        f_lo, f_mid, f_hi = points
+        ends = [f_lo - (f_mid - f_lo) * (lo - v[0]) / (mid - lo), f_lo, f_mid, f_hi,
+                f_hi + (f_hi - f_mid) * (v[-1] - hi) / (hi - mid)]
+        freq[range_, band] = np.interp(v, span, ends)
+    return with_ring(params, freq)
+
+
+class Bench:
+    def __init__(self, dut, name, params, n):
+        self.dut = dut
+        self.name = name
+        self.params = params
+        self.n = n
+        self.chip = chip_model.Chip(params)
+        self.samples = []
+        self.measurements = []
+        self.fb_times = []
+        self.watchers = []
+        self.force_slip = False
+        self.checks = 0
+        self.failures = []
+        self.figures = {}
+        self.handles = [getattr(dut, name) for name in OUTPUTS]
+        self.clock = dut.clk_ref_i
+        self.internal = {name: getattr(dut, name) for name in ("meas_q", "timer_q", "window_count")}
+
+    # checks
+
+    def check(self, condition, message):
+        self.checks += 1
+        if not condition:
+            self.failures.append(message)
+            self.dut._log.error("check failed in %s: %s", self.name, message)
+        return bool(condition)
+
+    def figure(self, key, value):
+        self.figures[key] = value
+
+    # start-up
+
+    async def start(self, standby_req=0, reset_cycles=4):
+        dut = self.dut
+        dut.rst_ni.value = 0
+        dut.fb_i.value = 0
+        dut.slip_i.value = 0
+        dut.standby_req_i.value = standby_req
+        dut.reg_we_i.value = 0
+        dut.reg_addr_i.value = 0
+        dut.reg_wdata_i.value = 0
+        await Timer(1, "ns")
+        cocotb.start_soon(Clock(self.clock, PERIOD_NS, unit="ns").start(start_high=False))
+        await RisingEdge(self.clock)
+        cocotb.start_soon(self.drive())
+        await ClockCycles(self.clock, reset_cycles)
+        await FallingEdge(self.clock)
+        dut.rst_ni.value = 1
+        await RisingEdge(self.clock)
+        await Timer(1, "ns")
+        self.reset_half = len(self.samples) - 2
+
+    # closed loop around the chip model
+
+    async def drive(self):
+        rising = True
+        while True:
+            await ReadOnly()
+            now_ps = get_sim_time("ps")
+            sample = Sample(len(self.samples), rising, *(value_of(handle) for handle in self.handles), now_ps)
+            self.samples.append(sample)
+            if not rising and sample.state in (1, 2, 3, 4):
+                self.note_measurement(sample)
+
+            controls = chip_model.Controls(
+                range_=max(sample.range_, 0), band=max(sample.band, 0), code=max(sample.code, 0),
+                preset=max(sample.preset, 0), pfd_rstb=sample.pfd_rstb == 1, cp_en=sample.cp_en == 1,
+                vco_en=sample.vco_en == 1, buf_en=sample.buf_en == 1, div_rstb=sample.div_rstb == 1,
+                bias_en=sample.bias_en == 1, n=max(sample.n, 1))
+            half = self.chip.half(controls)
+            edges = [now_ps + max(1, round(t * 1e12)) for t in half.fb]
+            self.fb_times.extend(edges)
+            cocotb.start_soon(self.apply(now_ps, edges, bool(half.slip)))
+
+            for watcher in list(self.watchers):
+                predicate, deadline, event, _ = watcher
+                if predicate(sample):
+                    watcher[3] = sample
+                elif sample.half < deadline:
+                    continue
+                self.watchers.remove(watcher)
+                event.set()
+
+            await (FallingEdge(self.clock) if rising else RisingEdge(self.clock))
+            rising = not rising
+
+    async def apply(self, start_ps, edges, slip):
+        now = start_ps
+        for edge in edges:
+            await Timer(max(1, edge - now), "ps")
+            self.dut.fb_i.value = 1
+            await Timer(FB_PULSE_PS, "ps")
+            self.dut.fb_i.value = 0
+            now = max(now + 1, edge) + FB_PULSE_PS
+        end = start_ps + PERIOD_NS * 500 - SLIP_SETUP_PS
+        if end > now:
+            await Timer(end - now, "ps")
+        self.dut.slip_i.value = int(slip or self.force_slip)
+
+    def note_measurement(self, sample):
+        meas = value_of(self.internal["meas_q"])
+        timer = value_of(self.internal["timer_q"])
+        if meas == MEAS_COUNT and timer == 0:
+            count = value_of(self.internal["window_count"])
+            self.measurements.append((STATES[sample.state], sample.range_, sample.band, sample.preset,
+                                      sample.n, count))
+
+    # waiting
+
+    async def until(self, predicate, cycles, what):
+        event = Event()
+        watcher = [predicate, len(self.samples) + 2 * cycles, event, None]
+        self.watchers.append(watcher)
+        await event.wait()
+        await Timer(1, "ns")
+        found = watcher[3]
+        self.check(found is not None, f"{what}: not seen within {cycles} reference cycles")
+        return found
+
+    async def cycles(self, count):
+        await ClockCycles(self.clock, count)
+        await Timer(1, "ns")
+
+    @property
+    def last(self):
+        return self.samples[-1]
+
+    # register port
+
+    async def write(self, address, value):
+        self.dut.reg_addr_i.value = address
+        self.dut.reg_wdata_i.value = value
+        self.dut.reg_we_i.value = 1
+        await RisingEdge(self.clock)
+        await Timer(1, "ns")
+        self.dut.reg_we_i.value = 0
+
+    async def read(self, address):
+        self.dut.reg_addr_i.value = address
+        await Timer(1, "ns")
+        return value_of(self.dut.reg_rdata_o)
+
+    # chip faults
+
+    def inject(self, fb_dead=None, frequency_offset=None):
+        if fb_dead is not None:
+            self.chip.fb_dead = fb_dead
+        if frequency_offset is not None:
+            self.chip.frequency_offset = frequency_offset
+
+    # trace queries
+
+    def changes(self, field, start=0, stop=None):
+        samples = self.samples[start:stop]
+        found = []
+        for before, after in zip(samples, samples[1:]):
+            if getattr(before, field) != getattr(after, field):
+                found.append((after.half, getattr(before, field), getattr(after, field)))
+        return found
+
+    def rises(self, field, start=0, stop=None):
+        return [half for half, old, new in self.changes(field, start, stop) if old == 0 and new == 1]
+
+    def fb_count(self, first_half, last_half):
+        # between the falling edges at or before two halves, as the controller's windows count
+        start_ps = self.samples[first_half - (1 if self.samples[first_half].rising else 0)].time_ps
+        stop_ps = self.samples[last_half - (1 if self.samples[last_half].rising else 0)].time_ps
+        return sum(1 for t in self.fb_times if start_ps <= t < stop_ps)
+
+    def cycles_since_reset(self, half):
+        return (half - self.reset_half) / 2
+
+    def record(self):
+        return {"scenario": self.name, "checks": self.checks, "failures": self.failures, "figures": self.figures}
+
+
+# expected calibration from trim.py
+
+def table_frequency(params, range_, band, preset, scale=1.0):
+    return scale * float(params.ring.frequency(range_, band, params.presets[preset - 1]))
+
+
+def trim_on_table(params, n, scale=1.0, shifts=(0, 0, 0)):
+    # shifts: counts added to every search, vref_lo and vref_hi window
+    lo, mid, hi = (1, 2, 3)
+    search, low, high = (shift * n * params.fref / cycles for shift, cycles in
+                         zip(shifts, (trim.SEARCH_CYCLES, trim.TRIM_CYCLES, trim.TRIM_CYCLES)))
+    range_, _ = trim.range_search(lambda r: table_frequency(params, r, trim.RANGE_BAND, hi, scale) + search, n,
+                                  params.fref)
+    band, _ = trim.band_search(lambda b: table_frequency(params, range_, b, mid, scale) + search, n, params.fref)
+    result = trim.calibrate(lambda b: table_frequency(params, range_, b, lo, scale) + low,
+                            lambda b: table_frequency(params, range_, b, hi, scale) + high, band, n, params.fref)
+    return {"range": range_, "band": result["band"], "code": result["code"], "cal_error": result["cal_error"],
+            "band_error": result["band_error"], "count_lo": result["count_lo"], "d": result["d"]}
+
+
+def table_outcomes(params, n, scale=1.0):
+    # A window can hold one fb edge more than trim.count's floor, so each kind of count may read one higher.
+    outcomes = set()
+    for shifts in ((0, 0, 0), (1, 0, 0), (0, 1, 0), (0, 0, 1), (0, 1, 1), (1, 1, 1), (1, 1, 0), (1, 0, 1)):
+        result = trim_on_table(params, n, scale, shifts)
+        outcomes.add(tuple(int(result[key]) for key in OUTCOME))
+    return outcomes
+
+
+def trim_on_counts(measurements, n, fref):
+    # trim.py fed with the counts the controller took, so every decision can be compared
+    counted = {}
+    for state, range_, band, preset, _, count in measurements:
+        counted[(state, range_, band)] = count
+    asked = []
+
+    def frequency(state, range_, band, cycles):
+        asked.append((state, range_, band))
+        if (state, range_, band) not in counted:
+            raise KeyError(f"trim.py asks for {state} at range {range_}, band {band}, which was never counted")
+        return (counted[(state, range_, band)] + 0.5) * n * fref / cycles
+
+    range_, _ = trim.range_search(lambda r: frequency("range", r, trim.RANGE_BAND, trim.SEARCH_CYCLES), n, fref)
+    band, _ = trim.band_search(lambda b: frequency("band", range_, b, trim.SEARCH_CYCLES), n, fref)
+    result = trim.calibrate(lambda b: frequency("trim_lo", range_, b, trim.TRIM_CYCLES),
+                            lambda b: frequency("trim_hi", range_, b, trim.TRIM_CYCLES), band, n, fref)
+    return {"range": range_, "band": result["band"], "code": result["code"], "cal_error": result["cal_error"],
+            "band_error": result["band_error"], "count_lo": result["count_lo"], "d": result["d"],
+            "asked": asked}
+
+
+def calibration_measurements(bench, start_index):
+    # the measurements of the last calibration that began at or after start_index
+    found = bench.measurements[start_index:]
+    for index in range(len(found) - 1, -1, -1):
+        if found[index][0] == "range" and found[index][1] == 0:
+            return found[index:]
+    return found
+
+
+OUTCOME = ("range", "band", "code", "cal_error", "band_error")
+
+
+def check_counts(bench, measurements):
+    # every count lies within one of the ring table's own count at the preset voltage
+    params = bench.params
+    worst = 0.0
+    for state, range_, band, preset, n, count in measurements:
+        cycles = trim.TRIM_CYCLES if state.startswith("trim") else trim.SEARCH_CYCLES
+        f_ring = table_frequency(params, range_, band, preset) * (1 + bench.chip.frequency_offset)
+        if bench.chip.fb_dead:
+            f_ring = 0.0
+        exact = cycles * f_ring / (n * params.fref)
+        error = count - exact
+        worst = max(worst, abs(error))
+        bench.check(-1 < error < 1 + 1e-9,
+                    f"{state} count {count} at range {range_}, band {band} against {exact:.2f} from the ring table")
+    bench.figure("worst_count_error", round(worst, 3))
+
+
+def check_calibration(bench, n, start_index=0, expect_table=True):
+    measurements = calibration_measurements(bench, start_index)
+    check_counts(bench, measurements)
+    last = bench.last
+    try:
+        from_counts = trim_on_counts(measurements, n, bench.params.fref)
+    except KeyError as error:
+        bench.check(False, str(error))
+        return None
+    order = [(state, range_, band) for state, range_, band, *_ in measurements]
+    bench.check(order == from_counts["asked"],
+                f"measurement order {order} differs from trim.py's {from_counts['asked']}")
+    for key, value in (("range", last.range_), ("band", last.band), ("code", last.code),
+                       ("cal_error", last.cal_error), ("band_error", last.band_error)):
+        bench.check(int(from_counts[key]) == value,
+                    f"{key} {value} differs from trim.py's {int(from_counts[key])} on the same counts")
+    if expect_table:
+        scale = 0.0 if bench.chip.fb_dead else 1 + bench.chip.frequency_offset
+        outcomes = table_outcomes(bench.params, n, scale)
+        got = (last.range_, last.band, last.code, last.cal_error, last.band_error)
+        bench.check(got in outcomes, f"{dict(zip(OUTCOME, got))} is none of trim.py's results on the ring table "
+                                     f"{sorted(outcomes)}")
+        bench.figure("table_outcomes", len(outcomes))
+    bench.figure("range", last.range_)
+    bench.figure("band", last.band)
+    bench.figure("code", last.code)
+    bench.figure("cal_error", last.cal_error)
+    bench.figure("band_error", last.band_error)
+    return from_counts
+
+
+# sequences
+
+def check_bias_wait(bench, start_half=None):
+    # no ring and no count before bias_ready, 2 us after bias_en rose
+    start = bench.reset_half if start_half is None else start_half
+    bias = bench.rises("bias_en", start)
+    ring = bench.rises("vco_en", start)
+    if not bench.check(bias and ring, "bias_en or vco_en never rose"):
+        return
+    wait = (ring[0] - bias[0]) / 2
+    bench.figure("bias_to_ring_cycles", wait)
+    bench.check(wait >= BIAS_CYCLES, f"ring enabled {wait} cycles after bias_en, before bias_ready")
+
+
+def check_release(bench, start_half, expected_preset):
+    # nearest preset held, divider on a rising edge, PFD and pump 1.5 cycles later on a falling edge
+    closes = bench.rises("cp_en", start_half)
+    releases = [half for half in bench.rises("div_rstb", start_half) if closes and half < closes[0]]
+    if not bench.check(releases and closes, "divider release or loop closure not seen"):
+        return None
+    closed = closes[0]
+    released = releases[-1]
+    samples = bench.samples
+    bench.check(samples[released].rising, "divider released on a falling edge")
+    bench.check(not samples[closed].rising, "pump enabled on a rising edge")
+    bench.check(closed - released == 3, f"pump enabled {(closed - released) / 2} cycles after the divider")
+    bench.check(samples[closed].pfd_rstb == 1 and samples[closed - 1].pfd_rstb == 0,
+                "PFD reset not released together with cp_en")
+    bench.check(samples[closed].preset == LOOP, "preset not returned to the loop at cp_en")
+
+    held = released - 1
+    hold_start = held
+    while hold_start > 0 and samples[hold_start - 1].preset == samples[held].preset \
+            and samples[hold_start - 1].div_rstb == 0:
+        hold_start -= 1
+    hold = (released - hold_start) / 2
+    bench.figure("preset_hold_cycles", hold)
+    bench.check(hold >= HOLD_CYCLES, f"preset held {hold} cycles before the divider release")
+    bench.check(samples[held].preset == expected_preset,
+                f"preset {samples[held].preset} held before release, trim.py gives {expected_preset}")
+    bench.check(all(s.vco_en == 1 and s.buf_en == 1 for s in samples[hold_start:closed + 1]),
+                "ring or buffer off during the preset hold")
+    return closed
+
+
+def check_lock(bench, closed, windows, n):
+    lock = bench.rises("lock", closed)
+    if not bench.check(lock, "lock never asserted"):
+        return None
+    cycles = (lock[0] - closed) / 2
+    bench.figure("lock_cycles_after_release", cycles)
+    bench.check(cycles >= windows * LOCK_CYCLES - 1,
+                f"lock asserted {cycles} cycles after release, before {windows} windows")
+    last_window = bench.fb_count(lock[0] - 2 * LOCK_CYCLES, lock[0])
+    bench.check(last_window == LOCK_CYCLES, f"{last_window} fb edges in the last window before lock")
+    return lock[0]
+
+
+def check_locked_frequency(bench, n, cycles=LOCK_CYCLES * 2):
+    stop = len(bench.samples) - 1
+    edges = bench.fb_count(stop - 2 * cycles, stop)
+    bench.figure("fb_edges_per_window", edges * LOCK_CYCLES / cycles)
+    bench.check(abs(edges - cycles) <= 1, f"{edges} fb edges in {cycles} cycles while locked")
+    bench.check(bench.last.n == n, f"divider at N {bench.last.n}, expected {n}")
+
+
+def nearest_preset_of(result):
+    return PRESET[trim.nearest_preset(result["count_lo"], result["d"])]
+
+
+async def calibrate_and_lock(bench, n, start_half, start_measurement, windows=4, expect_table=True):
+    closed = await bench.until(lambda s: s.cp_en == 1, CALIBRATION_LIMIT, "loop closure after calibration")
+    if closed is None:
+        return None
+    result = check_calibration(bench, n, start_measurement, expect_table)
+    if result is None:
+        return None
+    closed_half = check_release(bench, start_half, nearest_preset_of(result))
+    if closed_half is None:
+        return None
+    locked = await bench.until(lambda s: s.lock == 1, LOCK_LIMIT, "lock after release")
+    if locked is None:
+        return None
+    lock_half = check_lock(bench, closed_half, windows, n)
+    await bench.cycles(2 * LOCK_CYCLES)
+    check_locked_frequency(bench, n)
+    bench.check(bench.last.lock == 1, "lock dropped in the two windows after it was declared")
+    return lock_half
+
+
+async def cold_start(dut, name, params, n, standby_req=0):
+    bench = Bench(dut, name, params, n)
+    await bench.start(standby_req=standby_req)
+    if n != 20:
+        await bench.write(ADDR_N, n)
+    return bench
+
+
+def state_is(*names):
+    codes = {STATE[name] for name in names}
+    return lambda s: s.state in codes
+
+
+async def recalibrated(bench, n, start_half):
+    # a restart goes back through the range search and locks at the new N
+    start_measurement = len(bench.measurements)
+    if not any(s.state == STATE["bias"] for s in bench.samples[start_half:]):
+        seen = await bench.until(state_is("bias"), 8, "restart of the search")
+        if seen is None:
+            return None
+    return await calibrate_and_lock(bench, n, start_half, start_measurement)
+
+
+def frozen_snapshot(dut):
+    return tuple(value_of(getattr(dut, name)) for name in ("state_q", "timer_q", "start_q", "meas_q", "lock_q",
+                                                           "streak_q", "slip_count_q", "ring_en_q"))
+
+
+async def check_standby(bench, held):
+    # everything off but the bias, codes held, lock cleared, sequencer clock stopped
+    await bench.cycles(4)
+    first = frozen_snapshot(bench.dut)
+    await bench.cycles(40)
+    last = bench.last
+    for field, value in (("cp_en", 0), ("pfd_rstb", 0), ("vco_en", 0), ("buf_en", 0), ("div_rstb", 0),
+                         ("bias_en", 1), ("lock", 0), ("preset", LOOP), ("state", STATE["standby"])):
+        bench.check(getattr(last, field) == value, f"{field} is {getattr(last, field)} in standby")
+    for field, value in held.items():
+        bench.check(getattr(last, field) == value, f"{field} changed from {value} to {getattr(last, field)} "
+                                                   "in standby")
+    bench.check(frozen_snapshot(bench.dut) == first, "sequencer registers moved in standby")
+
+
+def codes_of(sample):
+    return {"band": sample.band, "range_": sample.range_, "code": sample.code, "n": sample.n}
+
+
+async def fast_exit(bench, exit_half, slips_after_release=0):
+    # ring first, divider on a rising edge, PFD and pump 1.5 cycles later, lock after one exact window
+    closed = await bench.until(lambda s: s.cp_en == 1, 20, "loop closure after standby exit")
+    if closed is None:
+        return None
+    samples = bench.samples
+    ring = bench.rises("vco_en", exit_half)
+    released = bench.rises("div_rstb", exit_half)
+    if not bench.check(ring and released, "ring or divider not enabled at the exit"):
+        return None
+    bench.check(ring[0] < released[0], "divider released before the ring was enabled")
+    bench.check(samples[released[0]].rising, "divider released on a falling edge at the exit")
+    bench.check(closed.half - released[0] == 3,
+                f"pump enabled {(closed.half - released[0]) / 2} cycles after the divider at the exit")
+    bench.check(closed.pfd_rstb == 1 and not closed.rising, "PFD reset not released with the pump")
+    bench.check(value_of(bench.dut.slip_q) == 0 and value_of(bench.dut.slip_meta_q) == 0,
+                "slip synchroniser not cleared at the release")
+    bench.check(not any(s.state in (STATE["bias"], STATE["range"]) for s in samples[exit_half:]),
+                "fast exit went through a new search")
+    if slips_after_release:
+        bench.force_slip = True
+        await bench.cycles(slips_after_release)
+        bench.force_slip = False
+    locked = await bench.until(lambda s: s.lock == 1, 4 * LOCK_CYCLES, "lock after standby exit")
+    if locked is None:
+        return None
+    cycles = (locked.half - closed.half) / 2
+    bench.figure("exit_lock_cycles", cycles)
+    bench.check(LOCK_CYCLES - 1 <= cycles <= LOCK_CYCLES + 2,
+                f"lock {cycles} cycles after the exit release, expected one window")
+    return locked
+
+
+# scenario harness
+
+def scenario(function):
+    @cocotb.test(name=function.__name__)
+    async def wrapped(dut):
+        record = {"scenario": function.__name__, "checks": 0, "failures": [], "figures": {}}
+        try:
+            bench = await function(dut)
+            record = bench.record()
+        except Exception:
+            record["failures"].append("scenario raised: " + traceback.format_exc(limit=4).strip().splitlines()[-1])
+            dut._log.error(traceback.format_exc())
+        finally:
+            results = os.environ.get("LOGIC_RESULTS")
+            if results:
+                with open(results, "a") as stream:
+                    stream.write(json.dumps(record) + "\n")
+            dut._log.info("scenario %s: %d checks, %d failures, %s", record["scenario"], record["checks"],
+                          len(record["failures"]), record["figures"])
+        assert not record["failures"], record["failures"]
+    wrapped.__name__ = function.__name__
+    return wrapped
+
+
+# scenarios
+
+async def cold_start_at(dut, corner, n):
+    params, source = parameter_set(corner)
+    bench = await cold_start(dut, f"cold_start_{corner}", params, n)
+    bench.figure("parameters", source)
+    await calibrate_and_lock(bench, n, bench.reset_half, 0)
+    check_bias_wait(bench)
+    lock = bench.rises("lock")
+    if lock:
+        bench.figure("lock_us_after_reset", round(bench.cycles_since_reset(lock[0]) * PERIOD_NS / 1000, 2))
+    return bench
+
+
+@scenario
+async def cold_start_tt(dut):
+    return await cold_start_at(dut, "tt", 20)
+
+
+@scenario
+async def cold_start_ss_hot(dut):
+    return await cold_start_at(dut, "ss_hot", 17)
+
+
+@scenario
+async def cold_start_ff_cold(dut):
+    return await cold_start_at(dut, "ff_cold", 13)
+
+
+@scenario
+async def band_step(dut):
+    # band 5 wins the search on its count but its chord puts the lock point above 1.2 V
+    params, _ = parameter_set("tt")
+    range_ = trim_on_table(params, 20)["range"]
+    params = bent_bands(params, range_, 5, 6, (930e6, 975e6, 978e6), (990e6, 1030e6, 1070e6))
+    bench = await cold_start(dut, "band_step", params, 20)
+    await calibrate_and_lock(bench, 20, bench.reset_half, 0)
+    trims = [m for m in bench.measurements if m[0] == "trim_lo"]
+    bench.check([m[2] for m in trims] == [5, 6], f"trim bands {[m[2] for m in trims]}, expected 5 then 6")
+    return bench
+
+
+@scenario
+async def band_gap(dut):
+    # neither band 5 nor its neighbour holds 1000 MHz inside the lock window
+    params, _ = parameter_set("tt")
+    range_ = trim_on_table(params, 20)["range"]
+    params = bent_bands(params, range_, 5, 6, (930e6, 975e6, 978e6), (1040e6, 1080e6, 1120e6))
+    bench = await cold_start(dut, "band_gap", params, 20)
+    closed = await bench.until(lambda s: s.cp_en == 1, CALIBRATION_LIMIT, "release after a failed band step")
+    if closed is not None:
+        check_calibration(bench, 20)
+        bench.check(closed.band_error == 1 and closed.band == 5, f"band_error {closed.band_error} with band "
+                                                                  f"{closed.band}, expected band_error at band 5")
+    return bench
+
+
+@scenario
+async def d_below_floor(dut):
+    params, _ = parameter_set("tt")
+    bench = await cold_start(dut, "d_below_floor", flat_ring(params), 20)
+    closed = await bench.until(lambda s: s.cp_en == 1, CALIBRATION_LIMIT, "release after a flat ring")
+    if closed is not None:
+        result = check_calibration(bench, 20)
+        if result is not None:
+            bench.figure("d", result["d"])
+            bench.check(result["d"] < trim.D_FLOOR, f"d {result['d']} not below D_FLOOR")
+        bench.check(closed.cal_error == 1 and closed.code == trim.CODE_DEFAULT,
+                    f"cal_error {closed.cal_error} and code {closed.code} with d below its floor")
+    return bench
+
+
+@scenario
+async def dead_fb(dut):
+    params, _ = parameter_set("tt")
+    bench = Bench(dut, "dead_fb", params, 20)
+    bench.inject(fb_dead=True)
+    await bench.start()
+    closed = await bench.until(lambda s: s.cp_en == 1, CALIBRATION_LIMIT, "release with a dead fb")
+    if closed is not None:
+        check_calibration(bench, 20)
+        bench.check((closed.range_, closed.band, closed.code, closed.cal_error) == (3, 7, trim.CODE_DEFAULT, 1),
+                    f"range {closed.range_}, band {closed.band}, code {closed.code}, cal_error {closed.cal_error}")
+        await bench.cycles(10 * LOCK_CYCLES)
+        bench.check(not bench.rises("lock"), "lock asserted with a dead fb")
+        bench.check(bench.last.state == STATE["track"], "sequencer left tracking with a dead fb")
+    return bench
+
+
+@scenario
+async def n_written_after_reset(dut):
+    params, _ = parameter_set("tt")
+    bench = Bench(dut, "n_written_after_reset", params, 16)
+    await bench.start()
+    await bench.cycles(4)
+    await bench.write(ADDR_N, 16)
+    await calibrate_and_lock(bench, 16, bench.reset_half, 0)
+    check_bias_wait(bench)
+    return bench
+
+
+@scenario
+async def standby_at_reset(dut):
+    params, _ = parameter_set("tt")
+    bench = Bench(dut, "standby_at_reset", params, 20)
+    await bench.start(standby_req=1)
+    await bench.cycles(30)
+    bench.check(bench.last.state == STATE["standby"] and bench.last.vco_en == 0, "not in standby while requested")
+    bench.dut.standby_req_i.value = 0
+    await calibrate_and_lock(bench, 20, bench.reset_half, 0)
+    check_bias_wait(bench)
+    return bench
+
+
+async def restart_in(dut, name, reached, cycles_after=0):
+    params, _ = parameter_set("tt")
+    bench = await cold_start(dut, name, params, 20)
+    seen = await bench.until(reached, CALIBRATION_LIMIT, f"{name}: state before the write")
+    if seen is None:
+        return bench
+    await bench.cycles(cycles_after)
+    write_half = len(bench.samples)
+    await bench.write(ADDR_N, 15)
+    await recalibrated(bench, 15, write_half)
+    return bench
+
+
+@scenario
+async def restart_in_range_search(dut):
+    return await restart_in(dut, "restart_in_range_search", state_is("range"), 200)
+
+
+@scenario
+async def restart_in_band_search(dut):
+    return await restart_in(dut, "restart_in_band_search", state_is("band"), 500)
+
+
+@scenario
+async def restart_in_trim(dut):
+    return await restart_in(dut, "restart_in_trim", state_is("trim_hi"), 1000)
+
+
+@scenario
+async def restart_in_release(dut):
+    return await restart_in(dut, "restart_in_release", state_is("hold"), 100)
+
+
+@scenario
+async def restart_before_lock(dut):
+    return await restart_in(dut, "restart_before_lock", state_is("track"), 70)
+
+
+@scenario
+async def restart_when_locked(dut):
+    return await restart_in(dut, "restart_when_locked", lambda s: s.lock == 1, 10)
+
+
+@scenario
+async def n_refused(dut):
+    params, _ = parameter_set("tt")
+    bench = await cold_start(dut, "n_refused", params, 20)
+    await calibrate_and_lock(bench, 20, bench.reset_half, 0)
+    for value in (11, 21, 0, 31, 255):
+        await bench.write(ADDR_N, value)
+        await bench.cycles(2)
+        n = await bench.read(ADDR_N)
+        status = await bench.read(ADDR_STATUS)
+        bench.check(n == 20 and bench.last.n == 20, f"N {n} after a write of {value}")
+        bench.check(status & 0x8, f"refused flag clear after a write of {value}")
+        bench.check(status & 0x1 and bench.last.lock == 1, f"lock lost after a refused write of {value}")
+        bench.check(bench.last.state == STATE["track"], f"search restarted by a refused write of {value}")
+    write_half = len(bench.samples)
+    await bench.write(ADDR_N, 18)
+    await bench.cycles(2)
+    status = await bench.read(ADDR_STATUS)
+    bench.check(not status & 0x8, "refused flag still set after an accepted write")
+    await recalibrated(bench, 18, write_half)
+    return bench
+
+
+async def enter_standby(bench, through):
+    if through == "pin":
+        bench.dut.standby_req_i.value = 1
+    else:
+        await bench.write(ADDR_STANDBY, 1)
+    await bench.until(state_is("standby"), 6, "standby entry")
+
+
+async def leave_standby(bench, through):
+    exit_half = len(bench.samples)
+    if through == "pin":
+        bench.dut.standby_req_i.value = 0
+    else:
+        await bench.write(ADDR_STANDBY, 0)
+    return exit_half
+
+
+async def standby_when_locked(dut, name, through):
+    params, _ = parameter_set("tt")
+    bench = await cold_start(dut, name, params, 20)
+    await calibrate_and_lock(bench, 20, bench.reset_half, 0)
+    held = codes_of(bench.last)
+    await enter_standby(bench, through)
+    if through == "register":
+        bench.check(await bench.read(ADDR_STANDBY) == 1, "standby bit does not read back")
+    await check_standby(bench, held)
+    exit_half = await leave_standby(bench, through)
+    await fast_exit(bench, exit_half)
+    bench.check(codes_of(bench.last) == held, "codes changed over a standby")
+    await bench.cycles(2 * LOCK_CYCLES)
+    check_locked_frequency(bench, 20)
+    return bench
+
+
+@scenario
+async def standby_pin_locked(dut):
+    return await standby_when_locked(dut, "standby_pin_locked", "pin")
+
+
+@scenario
+async def standby_bit_locked(dut):
+    return await standby_when_locked(dut, "standby_bit_locked", "register")
+
+
+async def standby_during(dut, name, through, reached, cycles_after):
+    params, _ = parameter_set("tt")
+    bench = await cold_start(dut, name, params, 20)
+    await bench.until(reached, CALIBRATION_LIMIT, f"{name}: state before standby")
+    await bench.cycles(cycles_after)
+    held = codes_of(bench.last)
+    await enter_standby(bench, through)
+    await check_standby(bench, held)
+    exit_half = await leave_standby(bench, through)
+    await recalibrated(bench, 20, exit_half)
+    return bench
+
+
+@scenario
+async def standby_pin_in_band_search(dut):
+    return await standby_during(dut, "standby_pin_in_band_search", "pin", state_is("band"), 300)
+
+
+@scenario
+async def standby_bit_in_trim(dut):
+    return await standby_during(dut, "standby_bit_in_trim", "register", state_is("trim_lo"), 700)
+
+
+@scenario
+async def writes_in_standby(dut):
+    params, _ = parameter_set("tt")
+    bench = await cold_start(dut, "writes_in_standby", params, 20)
+    await calibrate_and_lock(bench, 20, bench.reset_half, 0)
+    n = 20
+    for address, value, field in ((ADDR_N, 14, "n"), (ADDR_BAND, 2, "band"), (ADDR_RANGE, 3, "range_"),
+                                  (ADDR_CODE, 50, "code")):
+        held = codes_of(bench.last)
+        await enter_standby(bench, "pin")
+        await bench.cycles(10)
+        await bench.write(address, value)
+        await bench.cycles(2)
+        held[field] = value
+        bench.check(await bench.read(address) == value, f"{field} write in standby does not read back")
+        await check_standby(bench, held)
+        if address == ADDR_N:
+            n = value
+        exit_half = await leave_standby(bench, "pin")
+        await recalibrated(bench, n, exit_half)
+    return bench
+
+
+@scenario
+async def standby_exit_timing(dut):
+    # A slip left in the synchroniser at entry and slips in the first cycles after the exit must not count.
+    params, _ = parameter_set("tt")
+    bench = await cold_start(dut, "standby_exit_timing", params, 20)
+    await calibrate_and_lock(bench, 20, bench.reset_half, 0)
+    bench.dut.standby_req_i.value = 1
+    bench.force_slip = True
+    await bench.until(state_is("standby"), 6, "standby entry")
+    bench.force_slip = False
+    await bench.cycles(4)
+    bench.check(value_of(bench.dut.slip_q) == 1, "no stale slip held in the synchroniser for this test")
+    await bench.cycles(200)
+    exit_half = await leave_standby(bench, "pin")
+    await fast_exit(bench, exit_half, slips_after_release=SLIP_IGNORE_CYCLES)
+    return bench
+
+
+async def frequency_step(dut, name, offset):
+    params, _ = parameter_set("tt")
+    bench = await cold_start(dut, name, params, 20)
+    await calibrate_and_lock(bench, 20, bench.reset_half, 0)
+    step_half = len(bench.samples)
+    bench.inject(frequency_offset=offset)
+    lost = await bench.until(lambda s: s.lock == 0, 3 * LOCK_CYCLES, "loss of lock at a wrong frequency")
+    if lost is not None:
+        bench.figure("loss_cycles", (lost.half - step_half) / 2)
+        bench.figure("fb_edges_last_window", bench.fb_count(lost.half - 2 * LOCK_CYCLES, lost.half))
+        bench.figure("phase_error_ns", round(1e9 * bench.chip.last_phase_error, 2))
+    await bench.cycles(4 * LOCK_CYCLES)
+    bench.check(bench.last.lock == 0, "lock asserted again at a wrong frequency")
+    return bench
+
+
+@scenario
+async def wrong_frequency_fast(dut):
+    return await frequency_step(dut, "wrong_frequency_fast", 0.25)
+
+
+@scenario
+async def wrong_frequency_slow(dut):
+    return await frequency_step(dut, "wrong_frequency_slow", -0.25)
+
+
+@scenario
+async def slips_in_a_window(dut):
+    # seven slips in one window keep lock, the eighth drops it
+    params, _ = parameter_set("tt")
+    bench = await cold_start(dut, "slips_in_a_window", params, 20)
+    await calibrate_and_lock(bench, 20, bench.reset_half, 0)
+    for slips, keeps in ((7, True), (8, False)):
+        await bench.until(lambda s: value_of(bench.dut.timer_q) == 50, 2 * LOCK_CYCLES, "window start")
+        bench.force_slip = True
+        await bench.cycles(slips)
+        bench.force_slip = False
+        slipped = len(bench.samples) - 1
+        bench.check(bench.fb_count(slipped - 2 * LOCK_CYCLES, slipped) == LOCK_CYCLES,
+                    "fb count moved while slips were forced")
+        await bench.cycles(LOCK_CYCLES)
+        bench.check((bench.last.lock == 1) == keeps,
+                    f"lock {bench.last.lock} after {slips} slips in a window")
+        if keeps:
+            continue
+        relocked = await bench.until(lambda s: s.lock == 1, 8 * LOCK_CYCLES, "lock again after the slips")
+        if relocked is not None:
+            bench.figure("relock_cycles", (relocked.half - slipped) / 2)
+    return bench
