@@ -3,6 +3,7 @@ import json
 import math
 import os
 import pathlib
+import random
 import traceback
 
 import cocotb
@@ -28,6 +29,7 @@ PRESET = {"lo": LO, "mid": MID, "hi": HI}
 STATES = ("bias", "range", "band", "trim_lo", "trim_hi", "code", "hold", "release", "track", "standby", "wake")
 STATE = {name: index for index, name in enumerate(STATES)}
 MEAS_COUNT = 2
+MEASURING = {STATE[name] for name in ("range", "band", "trim_lo", "trim_hi", "track")}
 
 BIAS_CYCLES = 100
 HOLD_CYCLES = 150
@@ -115,15 +117,21 @@ class Bench:
         self.chip = chip_model.Chip(params)
         self.samples = []
         self.measurements = []
+        self.lock_windows = []
         self.fb_times = []
         self.watchers = []
         self.force_slip = False
+        self.mask_slip = False
+        self.slip_level = 0
+        self.straddle = None
+        self.extra_fb = 0
+        self.dropped_fb = 0
         self.checks = 0
         self.failures = []
         self.figures = {}
         self.handles = [getattr(dut, name) for name in OUTPUTS]
         self.clock = dut.clk_ref_i
-        self.internal = {name: getattr(dut, name) for name in ("meas_q", "timer_q", "window_count")}
+        self.internal = {name: getattr(dut, name) for name in ("meas_q", "timer_q", "window_count", "window_open_q")}
 
     # checks
 
@@ -168,7 +176,7 @@ class Bench:
             now_ps = get_sim_time("ps")
             sample = Sample(len(self.samples), rising, *(value_of(handle) for handle in self.handles), now_ps)
             self.samples.append(sample)
-            if not rising and sample.state in (1, 2, 3, 4):
+            if not rising and sample.state in MEASURING:
                 self.note_measurement(sample)
 
             controls = chip_model.Controls(
@@ -178,8 +186,20 @@ class Bench:
                 bias_en=sample.bias_en == 1, n=max(sample.n, 1))
             half = self.chip.half(controls)
             edges = [now_ps + max(1, round(t * 1e12)) for t in half.fb]
+            if self.dropped_fb and edges:
+                edges.pop(0)
+                self.dropped_fb -= 1
+            if self.extra_fb and rising:
+                # a glitch on fb halfway between reference edges, clear of the locked loop's own edges
+                edges = sorted(edges + [now_ps + PERIOD_NS * 250])
+                self.extra_fb -= 1
+            if self.straddle is not None:
+                # each edge delayed by close to one period, to either side of the next rising edge
+                edges = [edge + PERIOD_NS * 1000 + self.straddle.choice((-300, -100, 100, 300)) for edge in edges]
             self.fb_times.extend(edges)
-            cocotb.start_soon(self.apply(now_ps, edges, bool(half.slip)))
+            if edges:
+                cocotb.start_soon(self.pulses(now_ps, edges))
+            cocotb.start_soon(self.slip_at(now_ps, bool(half.slip)))
 
             for watcher in list(self.watchers):
                 predicate, deadline, event, _ = watcher
@@ -193,7 +213,7 @@ class Bench:
             await (FallingEdge(self.clock) if rising else RisingEdge(self.clock))
             rising = not rising
 
-    async def apply(self, start_ps, edges, slip):
+    async def pulses(self, start_ps, edges):
         now = start_ps
         for edge in edges:
             await Timer(max(1, edge - now), "ps")
@@ -201,15 +221,22 @@ class Bench:
             await Timer(FB_PULSE_PS, "ps")
             self.dut.fb_i.value = 0
             now = max(now + 1, edge) + FB_PULSE_PS
-        end = start_ps + PERIOD_NS * 500 - SLIP_SETUP_PS
-        if end > now:
-            await Timer(end - now, "ps")
-        self.dut.slip_i.value = int(slip or self.force_slip)
+
+    async def slip_at(self, start_ps, slip):
+        await Timer(PERIOD_NS * 500 - SLIP_SETUP_PS, "ps")
+        level = int((slip and not self.mask_slip) or self.force_slip)
+        if level != self.slip_level:
+            self.dut.slip_i.value = level
+            self.slip_level = level
 
     def note_measurement(self, sample):
-        meas = value_of(self.internal["meas_q"])
         timer = value_of(self.internal["timer_q"])
-        if meas == MEAS_COUNT and timer == 0:
+        if timer != 0:
+            return
+        if sample.state == STATE["track"]:
+            if value_of(self.internal["window_open_q"]) == 1:
+                self.lock_windows.append((sample.half, value_of(self.internal["window_count"])))
+        elif value_of(self.internal["meas_q"]) == MEAS_COUNT:
             count = value_of(self.internal["window_count"])
             self.measurements.append((STATES[sample.state], sample.range_, sample.band, sample.preset,
                                       sample.n, count))
@@ -251,11 +278,11 @@ class Bench:
 
     # chip faults
 
-    def inject(self, fb_dead=None, frequency_offset=None):
+    def inject(self, fb_dead=None, frequency_scale=None):
         if fb_dead is not None:
             self.chip.fb_dead = fb_dead
-        if frequency_offset is not None:
-            self.chip.frequency_offset = frequency_offset
+        if frequency_scale is not None:
+            self.chip.frequency_scale = frequency_scale
 
     # trace queries
 
@@ -352,7 +379,7 @@ def check_counts(bench, measurements):
     worst = 0.0
     for state, range_, band, preset, n, count in measurements:
         cycles = trim.TRIM_CYCLES if state.startswith("trim") else trim.SEARCH_CYCLES
-        f_ring = table_frequency(params, range_, band, preset) * (1 + bench.chip.frequency_offset)
+        f_ring = table_frequency(params, range_, band, preset, bench.chip.frequency_scale) + bench.chip.frequency_offset
         if bench.chip.fb_dead:
             f_ring = 0.0
         exact = cycles * f_ring / (n * params.fref)
@@ -380,7 +407,7 @@ def check_calibration(bench, n, start_index=0, expect_table=True):
         bench.check(int(from_counts[key]) == value,
                     f"{key} {value} differs from trim.py's {int(from_counts[key])} on the same counts")
     if expect_table:
-        scale = 0.0 if bench.chip.fb_dead else 1 + bench.chip.frequency_offset
+        scale = 0.0 if bench.chip.fb_dead else bench.chip.frequency_scale
         outcomes = table_outcomes(bench.params, n, scale)
         got = (last.range_, last.band, last.code, last.cal_error, last.band_error)
         bench.check(got in outcomes, f"{dict(zip(OUTCOME, got))} is none of trim.py's results on the ring table "
@@ -876,30 +903,85 @@ async def standby_exit_timing(dut):
     return bench
 
 
-async def frequency_step(dut, name, offset):
+async def frequency_step(dut, name, scale, mask_slip=False):
+    # The scale puts N times the reference outside the band's whole tuning range.
     params, _ = parameter_set("tt")
     bench = await cold_start(dut, name, params, 20)
     await calibrate_and_lock(bench, 20, bench.reset_half, 0)
     step_half = len(bench.samples)
-    bench.inject(frequency_offset=offset)
+    bench.mask_slip = mask_slip
+    bench.inject(frequency_scale=scale)
     lost = await bench.until(lambda s: s.lock == 0, 3 * LOCK_CYCLES, "loss of lock at a wrong frequency")
     if lost is not None:
-        bench.figure("loss_cycles", (lost.half - step_half) / 2)
-        bench.figure("fb_edges_last_window", bench.fb_count(lost.half - 2 * LOCK_CYCLES, lost.half))
-        bench.figure("phase_error_ns", round(1e9 * bench.chip.last_phase_error, 2))
-    await bench.cycles(4 * LOCK_CYCLES)
-    bench.check(bench.last.lock == 0, "lock asserted again at a wrong frequency")
+        cycles = (lost.half - step_half) / 2
+        edges = bench.fb_count(lost.half - 2 * LOCK_CYCLES, lost.half)
+        bench.figure("loss_cycles", cycles)
+        bench.figure("fb_edges_last_window", edges)
+        if mask_slip:
+            # without slip only a window count off by two or more can drop lock
+            bench.check(abs(edges - LOCK_CYCLES) >= 2, f"lock lost on a window of {edges} fb edges")
+        else:
+            bench.check(cycles < LOCK_CYCLES, f"lock lost {cycles} cycles after the step, later than eight slips")
+        error = bench.chip.phase_error
+        if bench.check(error is not None, "no phase error from the chip model"):
+            bench.figure("phase_error_ns", round(1e9 * error, 2))
+            bench.check((error < 0) == (scale > 1), f"phase error {error:.3g} s has the wrong sign for a "
+                                                    f"frequency scale of {scale}")
+    await bench.cycles(8 * LOCK_CYCLES)
+    bench.check(not bench.rises("lock", step_half), "lock asserted again at a wrong frequency")
     return bench
 
 
 @scenario
 async def wrong_frequency_fast(dut):
-    return await frequency_step(dut, "wrong_frequency_fast", 0.25)
+    return await frequency_step(dut, "wrong_frequency_fast", 1.6)
 
 
 @scenario
 async def wrong_frequency_slow(dut):
-    return await frequency_step(dut, "wrong_frequency_slow", -0.25)
+    return await frequency_step(dut, "wrong_frequency_slow", 0.6)
+
+
+@scenario
+async def wrong_frequency_without_slip(dut):
+    return await frequency_step(dut, "wrong_frequency_without_slip", 1.6, mask_slip=True)
+
+
+@scenario
+async def count_errors(dut):
+    # a window off by one keeps lock, one off by two drops it
+    params, _ = parameter_set("tt")
+    bench = await cold_start(dut, "count_errors", params, 20)
+    await calibrate_and_lock(bench, 20, bench.reset_half, 0)
+    for extra, dropped, keeps in ((1, 0, True), (0, 1, True), (2, 0, False), (0, 2, False)):
+        if bench.last.lock == 0:
+            relocked = await bench.until(lambda s: s.lock == 1, 8 * LOCK_CYCLES, "lock again after a bad window")
+            if relocked is None:
+                return bench
+        await bench.until(lambda s: value_of(bench.dut.timer_q) == 40, 2 * LOCK_CYCLES, "window start")
+        bench.extra_fb, bench.dropped_fb = extra, dropped
+        await bench.cycles(LOCK_CYCLES)
+        bench.check((bench.last.lock == 1) == keeps,
+                    f"lock {bench.last.lock} after a window with {extra} extra and {dropped} missing fb edges")
+    return bench
+
+
+@scenario
+async def fb_at_reference_edge(dut):
+    # fb edges on either side of the rising reference edge must still give exact windows
+    params, _ = parameter_set("tt")
+    bench = Bench(dut, "fb_at_reference_edge", params, 20)
+    bench.straddle = random.Random(5)
+    await bench.start()
+    locked = await calibrate_and_lock(bench, 20, bench.reset_half, 0)
+    if locked is not None:
+        await bench.cycles(8 * LOCK_CYCLES)
+        counts = [count for half, count in bench.lock_windows if half > locked]
+        bench.figure("windows_after_lock", len(counts))
+        bench.check(len(counts) >= 8 and all(count == LOCK_CYCLES for count in counts),
+                    f"lock window counts {sorted(set(counts))} with fb at the rising edge")
+        bench.check(bench.last.lock == 1, "lock lost with fb at the rising edge")
+    return bench
 
 
 @scenario

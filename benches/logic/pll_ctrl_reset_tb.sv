@@ -57,6 +57,26 @@ module pll_ctrl_reset_tb;
   // fb near 47 MHz, unrelated to the reference
   always #10.63 if (fb_run) fb = ~fb;
 
+  function automatic string output_name(input int index);
+    case (index)
+      14:      return "reg_rdata_o";
+      13:      return "band_o";
+      12:      return "range_o";
+      11:      return "code_o";
+      10:      return "n_o";
+      9:       return "preset_o";
+      8:       return "pfd_rstb_o";
+      7:       return "cp_en_o";
+      6:       return "vco_en_o";
+      5:       return "buf_en_o";
+      4:       return "div_rstb_o";
+      3:       return "bias_en_o";
+      2:       return "lock_o";
+      1:       return "cal_error_o";
+      default: return "band_error_o";
+    endcase
+  endfunction
+
   task automatic sample_outputs();
     logic [Outputs-1:0] now;
     now = {$isunknown(reg_rdata), $isunknown(band), $isunknown(range), $isunknown(code), $isunknown(n),
@@ -123,7 +143,7 @@ module pll_ctrl_reset_tb;
 
     checking = 1'b0;
     for (int i = 0; i < Outputs; i++) begin
-      if (unknown[i]) $display("unknown output, index %0d from reg_rdata_o", Outputs - 1 - i);
+      if (unknown[i]) $display("unknown after reset: %s", output_name(i));
     end
     $display("samples = %0d", samples);
     $display("unknown_outputs = %0d", $countones(unknown));

@@ -1,0 +1,13 @@
+# pll_ctrl: first lock window one edge short
+
+In the first version the lock windows restarted on the rising edge that closed the loop, and the start count was read from the fb synchroniser there. That count was sampled on the falling edge half a cycle before the divider's release, so the first window began before the divider's first fb edge and held 63 edges. After a standby exit the lock flag therefore rose after two windows (127.5 reference cycles after cp_en in the first logic bench runs), not one. The cold start hid it, because it needs four exact windows and the first one after the release is rarely exact.
+
+The fix opens the first window two cycles later, on the sample taken at the falling edge where cp_en and pfd_rstb rise. The divider's first edge, about one reference period after its release, now falls before the window, and every later fb edge inside it. The logic bench's standby exit scenarios now see lock 65.5 cycles after cp_en.
+
+# pll_ctrl: preset hold half a cycle short
+
+The preset is launched on the falling edge after the sequencer enters its hold, while the hold counter ran from the rising edge, so the nearest preset stood for 149.5 reference cycles before the divider's release. The hold counter now starts one count higher, and the logic bench measures 150.5 to 151 cycles.
+
+# pll_ctrl: slip ignored for six cycles only
+
+After a standby exit, slip was ignored for the first eight cycles of the sequencer. The synchroniser's two flops delay each slip by two cycles, so slips on the pin in the seventh and eighth reference cycles after the release were still counted. The ignore counter now starts at ten. The logic bench's standby exit scenario forces slip on the pin for the first eight cycles after the release and sees lock after one window (65.5 cycles), while the old count, run on a copy, gave lock only after 129.5 cycles.
