@@ -1,6 +1,5 @@
 import dataclasses
 import json
-import math
 import os
 import pathlib
 import random
@@ -33,7 +32,6 @@ MEASURING = {STATE[name] for name in ("range", "band", "trim_lo", "trim_hi", "tr
 
 BIAS_CYCLES = 100
 HOLD_CYCLES = 150
-RING_START_CYCLES = 2
 LOCK_CYCLES = 64
 SLIP_IGNORE_CYCLES = 8
 
