@@ -22,6 +22,9 @@ PERIOD_NS = 20
 FB_PULSE_PS = 1000
 SLIP_SETUP_PS = 500
 
+# The divider's first fb edge after a release comes this much late, the worst restart error of the plan.
+RESTART_ERROR = 3e-9
+
 ADDR_N, ADDR_BAND, ADDR_RANGE, ADDR_CODE, ADDR_STANDBY, ADDR_STATUS = range(6)
 LOOP, LO, MID, HI = range(4)
 PRESET = {"lo": LO, "mid": MID, "hi": HI}
@@ -112,10 +115,11 @@ class Bench:
         self.name = name
         self.params = params
         self.n = n
-        self.chip = chip_model.Chip(params)
+        self.chip = chip_model.Chip(params, restart_error=RESTART_ERROR)
         self.samples = []
         self.measurements = []
         self.lock_windows = []
+        self.chip_slips = []
         self.fb_times = []
         self.watchers = []
         self.force_slip = False
@@ -183,6 +187,7 @@ class Bench:
                 vco_en=sample.vco_en == 1, buf_en=sample.buf_en == 1, div_rstb=sample.div_rstb == 1,
                 bias_en=sample.bias_en == 1, n=max(sample.n, 1))
             half = self.chip.half(controls)
+            self.chip_slips.append(bool(half.slip))
             edges = [now_ps + max(1, round(t * 1e12)) for t in half.fb]
             if self.dropped_fb and edges:
                 edges.pop(0)
@@ -584,6 +589,7 @@ async def fast_exit(bench, exit_half, slips_after_release=0):
         return None
     cycles = (locked.half - closed.half) / 2
     bench.figure("exit_lock_cycles", cycles)
+    bench.figure("chip_slip_halves_after_exit", sum(bench.chip_slips[closed.half:closed.half + 2 * SLIP_IGNORE_CYCLES]))
     bench.check(LOCK_CYCLES - 1 <= cycles <= LOCK_CYCLES + 2,
                 f"lock {cycles} cycles after the exit release, expected one window")
     return locked
