@@ -160,3 +160,16 @@ def test_calibrate_dead_oscillator():
     result = trim.calibrate(lambda band: 0.0, lambda band: 0.0, 4, 20)
     assert result["d"] == 0 and result["lock_point"] is None
     assert result["code"] == 31 and result["cal_error"] and not result["band_error"]
+
+
+def test_lock_window_edge_judged_in_whole_numbers():
+    # count_lo 1953 and d 76 put the estimate at 1.2 V plus a rounding error, which the controller keeps
+    n = 20
+
+    def at(counts):
+        return lambda band: (counts + 0.5) * n * FREF / trim.TRIM_CYCLES
+
+    result = trim.calibrate(at(1953), at(1953 + 76), 4, n)
+    assert result["lock_point"] > 1.2
+    assert result["band"] == 4 and not result["band_error"]
+    assert len(result["tried"]) == 1

@@ -137,14 +137,17 @@ def calibrate(freq_at_lo, freq_at_hi, band, n, fref=FREF, k_target=K_TARGET, d_f
     chosen = tried[0]
     band_error = False
 
-    # A lock point outside the window steps one band toward it, once.
+    # A lock point outside the window steps one band toward it, once. The window is judged in
+    # whole numbers, as the controller does, so that a point on its edge goes the same way.
+    def inside(estimate):
+        return estimate["lock_point"] is not None and lock_point_ok(estimate["count_lo"], estimate["d"])
+
     point = chosen["lock_point"]
-    if point is not None and not LOCK_WINDOW[0] <= point <= LOCK_WINDOW[1]:
+    if point is not None and not inside(chosen):
         neighbour = band + 1 if point > LOCK_WINDOW[1] else band - 1
         if 0 <= neighbour < BANDS:
             tried.append(estimate(neighbour))
-            stepped = tried[-1]["lock_point"]
-            if stepped is not None and LOCK_WINDOW[0] <= stepped <= LOCK_WINDOW[1]:
+            if inside(tried[-1]):
                 chosen = tried[-1]
             else:
                 band_error = True
