@@ -1,7 +1,8 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/pll.toml
+RUNS := build/runs
 
-.PHONY: all setup pytest signoff test plots clean
+.PHONY: all setup pytest signoff test logic plots crossings clean
 
 all: test
 
@@ -13,16 +14,24 @@ setup: .venv/ready
 	touch $@
 
 pytest: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests benches/logic
 
 signoff: setup
 	signoff run $(CONFIG)
 
 test: pytest signoff
 
-# tuning curves and lock transient at tt, from the last signoff run
+# controller logic bench: cocotb scenarios around the chip model and the Icarus reset test
+logic: setup
+	$(PYTHON) -m benches.logic.run --dir $(RUNS)/logic
+
+# lock transient at tt from the last signoff run
 plots: setup
 	$(PYTHON) -m bolster_ring.plots build/signoff/pll/spec doc/plots
+
+# each block's shortest bench at the crossed corners, outside CI
+crossings: setup
+	$(PYTHON) -m bolster_ring.crossings --dir $(RUNS)/crossings
 
 clean:
 	rm -rf build
