@@ -1,8 +1,11 @@
 import numpy as np
 
+import concurrent.futures
+
+from bolster_ring import blocks
 from bolster_ring import corner as corners
 from bolster_ring import measure, oscillator, spice
-from bolster_ring.model import trim
+from bolster_ring.model import transient, trim
 
 DECK = spice.ROOT / "benches" / "loop.sp"
 TOP = spice.ROOT / "circuits" / "pll_top.spice"
@@ -64,6 +67,28 @@ def loop_params(n, start):
     return params, t_close, t_fine
 
 
+def model_parameters(corner, start, workdir):
+    # what the model needs for this band and code, measured again at the corner
+    ring = blocks.ring_curves(corner, workdir / "ring", start["range"], [start["band"]])
+    return blocks.loop_parameters(corner, workdir, ring, {start["code"]},
+                                  (start["range"], start["band"], start["code"]))
+
+
+def model_track(params, start, n, first_error):
+    # the model from the bench's own start: preset held from the same voltage, the same release, and a
+    # restart delay that gives the transistor loop's first error
+    closed = transient.loop_controls(start["range"], start["band"], start["code"], n)
+    preset = {"lo": 1, "mid": 2, "hi": 3}[start["preset"]]
+
+    def run(restart):
+        return transient.start_from_preset(params, closed, preset, hold_cycles=RELEASE_EDGE,
+                                           restart_error=restart, v_start=start["preset_v"])["lock"]
+
+    trial = run(0.0)
+    lock = run(max(0.0, first_error - trial["errors"][0]))
+    return lock["times"], lock["errors"]
+
+
 def phase_error_track(table, vdd):
     # fb minus ref at every reference edge that has a partner
     t = table["time"]
@@ -114,11 +139,24 @@ def main():
     print(f"lock_point_v = {start['lock_point']:.4f}")
 
     params, t_close, t_fine = loop_params(N_DIV, start)
-    spice.run(loop_deck(params), corner.directory / "loop", corner.header, corner.netlist,
-              includes=[TOP])
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        measured = pool.submit(model_parameters, corner, start, corner.directory / "model")
+        spice.run(loop_deck(params), corner.directory / "loop", corner.header, corner.netlist, includes=[TOP])
+        model = measured.result()
     table = spice.read_table(corner.directory / "loop" / "loop.dat")
-    for name, value in loop_figures(table, corner.vdd, N_DIV, t_close, t_fine).items():
+    figures = loop_figures(table, corner.vdd, N_DIV, t_close, t_fine)
+    for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+
+    # the model's response to the same phase and frequency step
+    ref_times, errors = phase_error_track(table, corner.vdd)
+    settling = (ref_times > t_close) & (ref_times < t_fine)
+    release_edge = REF_DELAY + RELEASE_EDGE / FREF
+    model_times, model_errors = model_track(model, start, N_DIV, errors[settling][0])
+    share = measure.step_error(ref_times[settling] - release_edge, errors[settling], model_times, model_errors,
+                               1 / FREF)
+    print(f"model_static_phase_ps = {1e12 * model_errors[-1]:.4g}")
+    print(f"step_error_pct = {100 * share:.4g}")
 
 
 if __name__ == "__main__":
