@@ -62,7 +62,9 @@ def main():
 
     params = measure(corner, corner.directory)
     if args.write_parameters:
-        pathlib.Path(args.write_parameters).write_text(params.to_json() + "\n")
+        made_by = (f"python -m bolster_ring.bench_model --local {args.local} --write-parameters FILE, "
+                   "from schematic block simulations") if args.local else "bolster_ring.bench_model under signoff"
+        pathlib.Path(args.write_parameters).write_text(params.to_json(made_by) + "\n")
     result = figures.figures(params)
     row = result["per_n"][JITTER_N]
     budget = None if JITTER_N in result["failed"] else jitter(corner, corner.directory, params, row)

@@ -130,6 +130,9 @@ def test_round_trip_through_json():
     params = synthetic_loop.parameters()
     again = LoopParameters.from_json(params.to_json())
     assert again.r2 == params.r2 and np.array_equal(again.ring.freq, params.ring.freq)
+    text = params.to_json("a generator")
+    assert json.loads(text)["generated_by"] == "a generator"
+    assert LoopParameters.from_json(text).c3 == params.c3
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "nan", "shape", "presets", "text"])

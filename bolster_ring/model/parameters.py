@@ -135,8 +135,9 @@ class LoopParameters:
         if not isinstance(self.ring, Ring) or not isinstance(self.pump, Pump):
             raise ParameterError("ring and pump must be Ring and Pump")
 
-    def to_json(self):
-        data = dataclasses.asdict(self)
+    def to_json(self, generated_by=None):
+        data = {"generated_by": generated_by} if generated_by else {}
+        data |= dataclasses.asdict(self)
         data["ring"] = {"vctrl": self.ring.vctrl.tolist(), "freq": self.ring.freq.tolist()}
         data["pump"] = {"codes": list(self.pump.codes), "vctrl": self.pump.vctrl.tolist(),
                         "i_up": self.pump.i_up.tolist(), "i_dn": self.pump.i_dn.tolist()}
@@ -146,6 +147,7 @@ class LoopParameters:
     def from_json(cls, text, source="parameters"):
         try:
             data = json.loads(text)
+            data.pop("generated_by", None)
             ring = Ring(**data.pop("ring"))
             pump = Pump(**data.pop("pump"))
             return cls(ring=ring, pump=pump, **data)
