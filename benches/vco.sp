@@ -1,20 +1,32 @@
-pll_vco and pll_buf, one operating point
-.param vctrl_v=0.9 b0=0 b1=0 b2=0
+pll_vco and pll_buf with the divider as load, band 4 and range 1 at mid control
+.param b0=0 b1=0 b2=1 t_stop=55n t_max=10p
 
-* supply, control and band
+* supply, the ring's own supply sensed
 vdd vdd 0 {vdd}
-vctrl vctrl 0 {vctrl_v}
-vb0 band0 0 {b0*vdd}
-vb1 band1 0 {b1*vdd}
-vb2 band2 0 {b2*vdd}
-vr0 range0 0 0
-vr1 range1 0 0
+vsense vdd vdd_vco 0
 
-* the ring starts from its parked state when en rises
-ven en_src 0 pwl(0 0 1n 0 1.2n {vdd})
+* control through 50 ohm, stepped by the oscillator bench
+vctrl_src ctrl_src 0 pwl(0 {0.9*vdd/1.8})
+rctrl ctrl_src vctrl 50
+
+* band and range bits from the controller's drive
+vr0_src r0_src 0 pwl(0 {vdd})
+vr1_src r1_src 0 pwl(0 0)
+rr0 r0_src range0 1k
+rr1 r1_src range1 1k
+vb0 b0_src 0 {b0*vdd}
+vb1 b1_src 0 {b1*vdd}
+vb2 b2_src 0 {b2*vdd}
+rb0 b0_src band0 1k
+rb1 b1_src band1 1k
+rb2 b2_src band2 1k
+
+* enabled from the start, with the ring node held low for the operating point so that it starts at once
+ven en_src 0 {vdd}
 ren en_src en 50
+.ic v(ring)=0
 
-xvco vctrl band0 band1 band2 range0 range1 en ring vdd 0 pll_vco
+xvco vctrl band0 band1 band2 range0 range1 en ring vdd_vco 0 pll_vco
 xbuf ring en clk_out clk_div vdd 0 pll_buf
 
 * loads: output pad and the divider itself, counting by 20 on its own supply
@@ -23,15 +35,14 @@ vdd_div vdd_div 0 {vdd}
 xdiv clk_div 0 0 vdd_div 0 vdd_div vdd_div fb vdd_div 0 pll_div
 cfb fb 0 10f
 
-* 10 ps is 50 points a period at 2 GHz, the top of the fast corner
 .option method=trap klu
-.tran 10p 65n 0 10p
+.tran 10p {t_stop} 0 {t_max}
 
-* frequency and duty over 12 periods once the bias has settled, within 0.3% by 20 ns after en
-.meas tran t_first when v(clk_out)='vdd/2' rise=1 td=25n
-.meas tran t_last when v(clk_out)='vdd/2' rise=13 td=25n
-.meas tran t_fall when v(clk_out)='vdd/2' fall=7 td=25n
-.meas tran t_rise when v(clk_out)='vdd/2' rise=7 td=25n
+* 12 periods within the last 25 ns
+.meas tran t_first when v(clk_out)='vdd/2' rise=1 td={t_stop-25n}
+.meas tran t_last when v(clk_out)='vdd/2' rise=13 td={t_stop-25n}
+.meas tran t_fall when v(clk_out)='vdd/2' fall=7 td={t_stop-25n}
+.meas tran t_rise when v(clk_out)='vdd/2' rise=7 td={t_stop-25n}
 .meas tran period param='(t_last-t_first)/12'
 .meas tran f_mhz param='1e-6/period'
 
@@ -39,7 +50,7 @@ cfb fb 0 10f
 .meas tran high param='t_fall-t_rise<0 ? t_fall-t_rise+period : t_fall-t_rise'
 .meas tran duty_pct param='high/period*100'
 
-* supply power over 40 ns, at least 15 periods in the slowest band
-.meas tran i_vdd avg i(vdd) from=25n to=65n
-.meas tran power_mw param='-i_vdd*vdd*1e3'
+* ring supply over the same stretch
+.meas tran i_vco avg i(vsense) from={t_stop-25n} to={t_stop}
+.meas tran power_mw param='i_vco*vdd*1e3'
 .end

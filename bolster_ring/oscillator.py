@@ -1,23 +1,225 @@
+import concurrent.futures
+import dataclasses
+import math
 import pathlib
+import re
 
-from bolster_ring import spice
+import numpy as np
+
+from bolster_ring import measure, spice
+from bolster_ring.model import trim
 
 DECK = spice.ROOT / "benches" / "vco.sp"
-BANDS = 8
+BANDS = trim.BANDS
+RANGES = trim.RANGES
+WORKERS = 2
+
+# step timing
+START = 20e-9
+SETTLE = 8e-9
+RAMP = 0.5e-9
+PERIODS = 10
+POINTS_PER_PERIOD = 50
+DRIFT = 0.005
+TAIL = 0.2e-9
+
+# Expected frequency against band 7 at vref_hi in the same range, used only to size each
+# step and the time step. A step sized from a low guess holds more periods than needed.
+BAND_RATIO = (0.47, 0.51, 0.56, 0.61, 0.67, 0.75, 0.86, 1.0)
+SPAN_VOLTS = 1.6
+GUESS_LOW, GUESS_HIGH = 0.8, 1.25
+
+# range search: band 7 at vref_hi, slowest schematic corner in range 0
+RANGE_FLOOR = 450e6
+RANGE_STEP = 1.3
+RANGE_T_MAX = 10e-12
 
 
-def point_deck(band, vctrl, template=None):
+@dataclasses.dataclass(frozen=True)
+class Step:
+    vctrl: float
+    range_: int
+    floor: float
+    ceiling: float
+
+
+def frequency_guess(f_top, band, vctrl, vdd):
+    # vctrl scaled to a 1.8 V supply, as the presets are
+    relative = (SPAN_VOLTS + vctrl * 1.8 / vdd) / (SPAN_VOLTS + trim.VREF_HI)
+    return f_top * BAND_RATIO[band] * relative
+
+
+def schedule(steps, start=START, settle=SETTLE, periods=PERIODS):
+    # step k runs from edges[k] to edges[k + 1] and is timed over its last whole periods
+    edges = [0.0]
+    windows = []
+    for index, step in enumerate(steps):
+        if not step.floor > 0:
+            raise ValueError(f"step {index}: frequency floor must be positive, got {step.floor!r}")
+        begin = edges[-1] + (start if index == 0 else settle)
+        end = begin + (periods + 2) / step.floor
+        windows.append((begin, end))
+        edges.append(end)
+    return edges, windows
+
+
+def pwl(edges, values, ramp=RAMP):
+    points = [(0.0, values[0])]
+    for edge, before, after in zip(edges[1:-1], values[:-1], values[1:]):
+        points += [(edge, before), (edge + ramp, after)]
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def _replace_line(text, name, line):
+    text, count = re.subn(rf"^{re.escape(name)} .*$", line, text, flags=re.MULTILINE)
+    if count != 1:
+        raise ValueError(f"{DECK.name}: expected one '{name}' line, found {count}")
+    return text
+
+
+def stepped_deck(band, steps, vdd, template=None):
     text = template if template is not None else DECK.read_text()
-    params = {"vctrl_v": f"{vctrl:.4f}"} | {f"b{bit}": (band >> bit) & 1 for bit in range(3)}
-    return spice.set_params(text, params, DECK)
+    if not 0 <= band < BANDS:
+        raise ValueError(f"band {band} outside 0..{BANDS - 1}")
+    if any(not 0 <= step.range_ < RANGES for step in steps):
+        raise ValueError(f"range outside 0..{RANGES - 1}")
+    edges, windows = schedule(steps)
+    t_max = 1 / (POINTS_PER_PERIOD * max(step.ceiling for step in steps))
+
+    text = spice.set_params(text, {"b0": band & 1, "b1": (band >> 1) & 1, "b2": band >> 2,
+                                   "t_stop": f"{edges[-1] + TAIL:.6g}", "t_max": f"{t_max:.4g}"}, DECK)
+    text = _replace_line(text, "vctrl_src", "vctrl_src ctrl_src 0 " + pwl(edges, [s.vctrl for s in steps]))
+    for bit in (0, 1):
+        levels = [vdd * ((s.range_ >> bit) & 1) for s in steps]
+        text = _replace_line(text, f"vr{bit}_src", f"vr{bit}_src r{bit}_src 0 " + pwl(edges, levels, 0.2e-9))
+
+    # the deck's own measures time one operating point, so a stepped run writes its waveform instead
+    body = [line for line in text.splitlines() if not line.lower().startswith(".meas")]
+    end = max(index for index, line in enumerate(body) if line.strip().lower() == ".end")
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "run",
+               "wrdata steps.dat v(clk_out) i(vsense)", ".endc"]
+    return "\n".join(body[:end] + control + body[end:]) + "\n", windows
 
 
-def measure_point(corner, band, vctrl, workdir):
-    name = f"b{band}_v{round(vctrl * 1000):04d}"
-    log = spice.run(point_deck(band, vctrl), pathlib.Path(workdir) / name,
-                    corner.header, corner.netlist)
-    values = spice.measures(log)
-    for key in ("f_mhz", "duty_pct", "power_mw"):
-        if key not in values:
-            raise spice.SimulationError(f"{name}: no {key} in the log")
-    return values
+def step_frequencies(t, v, level, windows, periods=PERIODS, drift=DRIFT):
+    # whole periods of rising crossings inside each window
+    edges = measure.crossings(t, v, level)
+    result = []
+    for index, (begin, end) in enumerate(windows):
+        if not begin < end:
+            raise ValueError(f"window {index}: begins at {begin!r} but ends at {end!r}")
+        if begin < t[0] or end > t[-1]:
+            raise ValueError(f"window {index}: {begin:.4g} to {end:.4g} s lies outside the waveform")
+        inside = edges[(edges >= begin) & (edges <= end)]
+        if inside.size < periods + 1:
+            raise ValueError(f"window {index}: {inside.size - 1 if inside.size else 0} whole periods "
+                             f"from {begin:.4g} to {end:.4g} s, need {periods}")
+
+        # a frequency still moving after the step differs between the two halves of the window
+        middle = inside.size // 2
+        first = middle / (inside[middle] - inside[0])
+        second = (inside.size - 1 - middle) / (inside[-1] - inside[middle])
+        if abs(second / first - 1) > drift:
+            raise ValueError(f"window {index}: frequency moved by {100 * (second / first - 1):.2f}% "
+                             f"within the window, not settled")
+        result.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(result)
+
+
+def step_means(t, x, windows):
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    means = []
+    for index, (begin, end) in enumerate(windows):
+        inside = (t >= begin) & (t <= end)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"window {index}: fewer than two samples")
+        means.append(np.trapezoid(x[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    return np.array(means)
+
+
+def run_steps(corner, band, steps, workdir, name):
+    deck, windows = stepped_deck(band, steps, corner.vdd)
+    workdir = pathlib.Path(workdir) / name
+    spice.run(deck, workdir, corner.header, corner.netlist)
+    table = spice.read_table(workdir / "steps.dat")
+    for key in ("time", "v(clk_out)", "i(vsense)"):
+        if key not in table:
+            raise spice.SimulationError(f"{workdir / 'steps.dat'}: no {key}")
+    return table, windows
+
+
+def band_curve(corner, range_, band, vctrl_points, f_top, workdir):
+    guesses = [frequency_guess(f_top, band, v, corner.vdd) for v in vctrl_points]
+    steps = [Step(v, range_, GUESS_LOW * g, GUESS_HIGH * g) for v, g in zip(vctrl_points, guesses)]
+    table, windows = run_steps(corner, band, steps, workdir, f"r{range_}_b{band}")
+    try:
+        freq = step_frequencies(table["time"], table["v(clk_out)"], corner.vdd / 2, windows)
+    except ValueError as error:
+        raise spice.SimulationError(f"range {range_} band {band} at {corner.name}: {error}") from None
+    power = corner.vdd * step_means(table["time"], table["i(vsense)"], windows)
+    return freq, power
+
+
+def range_frequencies(corner, workdir):
+    # band 7 at vref_hi with the range code stepped up; a range that can't be timed keeps its error
+    vref_hi = corner.presets()[2]
+    steps = [Step(vref_hi, code, RANGE_FLOOR * RANGE_STEP ** code, 1 / (POINTS_PER_PERIOD * RANGE_T_MAX))
+             for code in range(RANGES)]
+    table, windows = run_steps(corner, BANDS - 1, steps, workdir, "range")
+    results = []
+    for code, window in enumerate(windows):
+        try:
+            results.append(float(step_frequencies(table["time"], table["v(clk_out)"], corner.vdd / 2,
+                                                  [window])[0]))
+        except ValueError as error:
+            results.append(spice.SimulationError(f"range {code} at {corner.name}: {error}"))
+    return results
+
+
+def choose_range(corner, n, workdir):
+    results = range_frequencies(corner, workdir)
+
+    def frequency(code):
+        if isinstance(results[code], Exception):
+            raise results[code]
+        return results[code]
+
+    return trim.range_search(frequency, n)
+
+
+def top_frequency(count, n, fref=trim.FREF):
+    # band 7 at vref_hi from the range search count, within one count
+    return (count + 0.5) * n * fref / trim.SEARCH_CYCLES
+
+
+def band_measurements(corner, range_, bands, vctrl_points, workdir, f_top=None):
+    vctrl_points = [float(v) for v in vctrl_points]
+    if not vctrl_points or any(not math.isfinite(v) for v in vctrl_points):
+        raise ValueError(f"control points must be finite numbers, got {vctrl_points!r}")
+    if f_top is None:
+        f_top = probe(corner, range_, workdir)
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        rows = list(pool.map(lambda band: band_curve(corner, range_, band, vctrl_points, f_top, workdir),
+                             bands))
+    return np.array([freq for freq, _ in rows]), np.array([power for _, power in rows])
+
+
+def band_curves(corner, range_, bands, vctrl_points, workdir, f_top=None):
+    return band_measurements(corner, range_, bands, vctrl_points, workdir, f_top)[0]
+
+
+def probe(corner, range_, workdir, band=BANDS - 1, vctrl=None):
+    vctrl = corner.presets()[2] if vctrl is None else vctrl
+    step = Step(vctrl, range_, RANGE_FLOOR * RANGE_STEP ** range_ * BAND_RATIO[band] / BAND_RATIO[-1] / 1.4,
+                1 / (POINTS_PER_PERIOD * RANGE_T_MAX))
+    table, windows = run_steps(corner, band, [step], workdir, f"probe_r{range_}_b{band}_{vctrl:.4f}")
+    try:
+        freq = step_frequencies(table["time"], table["v(clk_out)"], corner.vdd / 2, windows)
+    except ValueError as error:
+        raise spice.SimulationError(f"range {range_} band {band} at {corner.name}: {error}") from None
+    return float(freq[0])
+
+
+def measure_point(corner, band, vctrl, workdir, range_=0):
+    return {"f_mhz": 1e-6 * probe(corner, range_, workdir, band, vctrl)}

@@ -50,3 +50,15 @@ def slope_ratios(vctrl, freq, window, chord):
     local = np.diff(freq, axis=1) / np.diff(vctrl)
     inside = (middle >= window[0]) & (middle <= window[1])
     return local[:, inside] / chord_slope[:, None]
+
+
+def gain_ratios(vctrl, freq, v):
+    # Kvco/f per volt at v, from the nearest points on either side
+    vctrl, freq = _check(vctrl, freq)
+    below = np.flatnonzero(vctrl < v)
+    above = np.flatnonzero(vctrl > v)
+    if below.size == 0 or above.size == 0:
+        raise ValueError(f"{v:.3f} V needs a control point on either side")
+    low, high = below[-1], above[0]
+    slope = (freq[:, high] - freq[:, low]) / (vctrl[high] - vctrl[low])
+    return slope / at(vctrl, freq, v)

@@ -3,47 +3,86 @@
 xen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* fixed current
-* a beta multiplier carries the fixed share of the starving current because its output holds
-* within 2% over the corners, where a resistor from vdd would add the ring's own spread
-xref_n1 bn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref_n2 bp bn bs vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xref_r bs vss vss sky130_fd_pr__res_high_po w=1.41 l=22
-xref_p1 bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref_p2 bn bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref_out nbias bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* switched supply of the v-to-i
+xvi_sw vdd_vi enb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* start-up
-xsu_load st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsu_sense st bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsu_kick bp st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsu_park st enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* amplifier tail bias
+xtb_sw tb_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtb_r tb_top tb vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
+xtb_d tb tb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* v-to-i
-xvi_in pa vctrl vs vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low vt puts the knee below 0.5 V
-xvi_r vs vr vss sky130_fd_pr__res_high_po w=1.41 l=65
-xvi_boost pa vctrl vr vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ square law offsets the ring's compression
-xvi_sw vr en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvi_diode pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ low density keeps pa above vctrl - vt
-xvi_mirror nbias pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* third-of-supply reference, held on its capacitor in standby
+xvb_sw vb_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvb_r1 vb_top vb_mid vss sky130_fd_pr__res_high_po w=0.35 l=70
+xvb_r2 vb_mid vb vss sky130_fd_pr__res_high_po w=0.35 l=70
+xvb_r3 vb vb_bot vss sky130_fd_pr__res_high_po w=0.35 l=70
+xvb_swn vb_bot en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvb_c vb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* starving bias, 1:10 to each stage
-xnb_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.35 as=0.35 pd=2.98 ps=2.98
-xpb_sink pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.35 as=0.35 pd=2.98 ps=2.98
-xpb_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* control share, vctrl forced across ra
+* a symmetrical amplifier lets ga swing below vctrl, which a plain mirror load cannot
+xa_tail ta tb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa_fb d_r ra ta vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native pair works down to vctrl = 0.45 V
+xa_in d_v vctrl ta vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa_dr d_r d_r vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa_dv d_v d_v vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa_cr ga d_r vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa_cv o_n d_v vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa_nd o_n o_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa_nm ga o_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa_pass ra ga vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=40 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xa_r ra vss vss sky130_fd_pr__res_high_po w=0.69 l=26
+
+* fixed share, vb forced across rx
+xx_tail tx tb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xx_fb x_d rx tx vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xx_in gx vb tx vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xx_ld x_d x_d vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xx_lm gx x_d vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xx_cc gx vdd_vi sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xx_pass rx gx vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xx_r rx vss vss sky130_fd_pr__res_high_po w=0.69 l=92
+
+* range decode, thermometer t1..t3 active low
+xrd1_pa t1b_m range0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrd1_pb t1b range1 t1b_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrd1_na t1b range0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xrd1_nb t1b range1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xrd2_p t2b range1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrd2_n t2b range1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xrd3_pa t3b range0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrd3_pb t3b range1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrd3_na t3b range0 t3b_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrd3_nb t3b_m range1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output copies, a quarter of the control pass current and twice the fixed one
+* 10 units always on, 4, 5 and 7 more by range
+xca_base nbias ga vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=10 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xcx_base nbias gx vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xca_r1 k1 ga vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=4 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xcx_r1 k1 gx vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw_r1 nbias t1b k1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xca_r2 k2 ga vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xcx_r2 k2 gx vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw_r2 nbias t2b k2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xca_r3 k3 ga vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=7 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xcx_r3 k3 gx vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw_r3 nbias t3b k3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* starving bias, about 1:8.6 to each stage
+xnb_d nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xpb_sink pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xpb_d pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 ad=2.44 as=2.44 pd=17.38 ps=17.38
 
 * standby clamps
-xoff_bp bp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoff_bn bn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoff_pa pa en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoff_pb pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_tb tb enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xoff_nb nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_pb pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpark_1 ring enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpark_2 n2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpark_3 n3 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * band decode, band 0 connects every capacitor
-* the bank weights run 1 : 2.1 : 4.5 rather than binary to keep every band step under 21%
 xbd0_n sel0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbd0_p sel0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbd1_n sel1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -52,55 +91,73 @@ xbd2_n sel2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xbd2_p sel2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * stage 1
-xs1_ps s1p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ lvt for headroom at 1.71 V
-xs1_p ring n3 s1p vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xs1_n ring n3 s1n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs1_ns s1n nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2x lmin for flicker
-xs1_cf ring vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ sets the top band
-xs1_c0 s1k0 ring sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22
+xs1_ps s1p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs1_p ring n3 s1p vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xs1_n ring n3 s1n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs1_ns s1n nbias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 m=12 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xs1_cf ring vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xs1_c0 s1k0 ring sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xs1_sw0 s1k0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1_c1 s1k1 ring sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
+xs1_c1 s1k1 ring sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xs1_sw1 s1k1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs1_c2 s1k2 ring sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xs1_c2 s1k2 ring sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
 xs1_sw2 s1k2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * stage 2
-xs2_ps s2p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xs2_p n2 ring s2p vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xs2_n n2 ring s2n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs2_ns s2n nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xs2_cf n2 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xs2_c0 s2k0 n2 sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22
+xs2_ps s2p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs2_p n2 ring s2p vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xs2_n n2 ring s2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs2_ns s2n nbias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 m=12 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xs2_cf n2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xs2_c0 s2k0 n2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xs2_sw0 s2k0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2_c1 s2k1 n2 sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
+xs2_c1 s2k1 n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xs2_sw1 s2k1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs2_c2 s2k2 n2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xs2_c2 s2k2 n2 sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
 xs2_sw2 s2k2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * stage 3
-xs3_ps s3p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xs3_p n3 n2 s3p vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xs3_n n3 n2 s3n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs3_ns s3n nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xs3_cf n3 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xs3_c0 s3k0 n3 sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22
+xs3_ps s3p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs3_p n3 n2 s3p vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xs3_n n3 n2 s3n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs3_ns s3n nbias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 m=12 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xs3_cf n3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xs3_c0 s3k0 n3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xs3_sw0 s3k0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs3_c1 s3k1 n3 sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
+xs3_c1 s3k1 n3 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xs3_sw1 s3k1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs3_c2 s3k2 n3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xs3_c2 s3k2 n3 sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
 xs3_sw2 s3k2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * wire loads
 cw_enb enb vss 3f
-cw_bn bn vss 2f
-cw_bp bp vss 3f
-cw_bs bs vss 2f
-cw_st st vss 2f
-cw_pa pa vss 3f
-cw_vs vs vss 2f
-cw_vr vr vss 2f
-cw_nbias nbias vss 5f
-cw_pbias pbias vss 5f
+cw_vdd_vi vdd_vi vss 10f
+cw_tb_top tb_top vss 1f
+cw_tb tb vss 3f
+cw_vb_top vb_top vss 1f
+cw_vb_mid vb_mid vss 1f
+cw_vb vb vss 4f
+cw_vb_bot vb_bot vss 1f
+cw_ta ta vss 2f
+cw_d_r d_r vss 2f
+cw_d_v d_v vss 2f
+cw_o_n o_n vss 2f
+cw_ga ga vss 5f
+cw_ra ra vss 3f
+cw_tx tx vss 2f
+cw_x_d x_d vss 2f
+cw_gx gx vss 2f
+cw_rx rx vss 2f
+cw_t1b_m t1b_m vss 1f
+cw_t1b t1b vss 2f
+cw_t2b t2b vss 2f
+cw_t3b_m t3b_m vss 1f
+cw_t3b t3b vss 2f
+cw_k1 k1 vss 2f
+cw_k2 k2 vss 2f
+cw_k3 k3 vss 2f
+cw_nbias nbias vss 6f
+cw_pbias pbias vss 6f
 cw_sel0 sel0 vss 3f
 cw_sel1 sel1 vss 3f
 cw_sel2 sel2 vss 3f

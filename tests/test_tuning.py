@@ -65,3 +65,17 @@ def test_bad_tables_fail():
     falling = table[:, ::-1]
     with pytest.raises(ValueError):
         tuning.overlaps(VCTRL, falling, (0.6, 1.2))
+
+
+def test_gain_ratio_of_linear_bands():
+    # f = fc (1 + 0.4 (v - 0.9)) has Kvco/f of exactly 0.4 per volt at 0.9 V
+    ratios = tuning.gain_ratios(VCTRL, linear_bands([500, 800], gain=0.4), 0.9)
+    assert ratios == pytest.approx([0.4, 0.4])
+    steeper = np.array([500 * (1 + 0.4 * (VCTRL - 0.9)), 800 * (1 + 0.2 * (VCTRL - 0.9))])
+    assert tuning.gain_ratios(VCTRL, steeper, 0.9) == pytest.approx([0.4, 0.2])
+    assert tuning.gain_ratios(VCTRL, steeper[::-1], 0.9) == pytest.approx([0.2, 0.4])
+
+
+def test_gain_ratio_needs_points_on_both_sides():
+    with pytest.raises(ValueError):
+        tuning.gain_ratios(VCTRL, linear_bands([500, 600]), VCTRL[0])
