@@ -15,24 +15,24 @@ RANGES = trim.RANGES
 WORKERS = 2
 
 # step timing
-START = 20e-9
-SETTLE = 8e-9
+START = 5e-9
+SETTLE = 4.5e-9
 RAMP = 0.5e-9
-PERIODS = 10
+PERIODS = 6
 POINTS_PER_PERIOD = 50
 DRIFT = 0.005
 TAIL = 0.2e-9
 
 # Expected frequency against band 7 at vref_hi in the same range, used only to size each
 # step and the time step. A step sized from a low guess holds more periods than needed.
-BAND_RATIO = (0.47, 0.51, 0.56, 0.61, 0.67, 0.75, 0.86, 1.0)
-SPAN_VOLTS = 1.6
-GUESS_LOW, GUESS_HIGH = 0.8, 1.25
+BAND_RATIO = (0.514, 0.546, 0.591, 0.635, 0.728, 0.796, 0.896, 1.0)
+SPAN_VOLTS = 1.2
+GUESS_LOW, GUESS_HIGH = 0.85, 1.15
 
 # range search: band 7 at vref_hi, slowest schematic corner in range 0
-RANGE_FLOOR = 450e6
+RANGE_FLOOR = 550e6
 RANGE_STEP = 1.3
-RANGE_T_MAX = 10e-12
+RANGE_T_MAX = 12e-12
 
 
 @dataclasses.dataclass(frozen=True)
