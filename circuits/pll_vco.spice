@@ -69,9 +69,9 @@ xca_r3 k3 ga vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=7 ad=0.44 a
 xcx_r3 k3 gx vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw_r3 nbias t3b k3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* starving bias, about 1:8.6 to each stage
-xnb_d nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 ad=1.02 as=1.02 pd=7.58 ps=7.58
-xpb_sink pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 ad=1.02 as=1.02 pd=7.58 ps=7.58
+* starving bias, the pmos side at 0.84 of the nmos current to centre the duty cycle at clk_out
+xnb_d nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3.35 l=0.3 ad=0.97 as=0.97 pd=7.28 ps=7.28
+xpb_sink pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.81 as=0.81 pd=6.18 ps=6.18
 xpb_d pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 ad=2.44 as=2.44 pd=17.38 ps=17.38
 
 * standby clamps
