@@ -22,10 +22,46 @@ xinv_code5 code5 vss vss vdd vdd code5b sky130_fd_sc_hd__inv_1
 
 * steering gates
 * en low opens all four switches; a preset parks both currents on the dump node
-xnand_upctrl up sel_loop en vss vss vdd vdd gate_upctrl sky130_fd_sc_hd__nand3_2
-xoai_updump upb preset_on en vss vss vdd vdd gate_updump sky130_fd_sc_hd__o21ai_2
-xnor_dnctrl dnb preset_on enb vss vss vdd vdd gate_dnctrl sky130_fd_sc_hd__nor3_2
-xaoi_dndump dn sel_loop enb vss vss vdd vdd gate_dndump sky130_fd_sc_hd__a21oi_2
+* each switch gate is two stages from the detector, and the dn half mirrors the up half with nmos and pmos
+* swapped, so that both halves switch at the same time over process and temperature
+xnand_loopen en sel_loop vss vss vdd vdd loop_enb sky130_fd_sc_hd__nand2_1
+xinv_loopen loop_enb vss vss vdd vdd loop_en sky130_fd_sc_hd__inv_1
+
+* up to vctrl
+xmupa_p up_a upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmupa_n up_a upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmupc_p gate_upctrl up_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmupc_pen gate_upctrl loop_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmupc_n gate_upctrl up_a upc_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmupc_nen upc_mid loop_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* up to dump
+xmupb_p up_b up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmupb_pen up_b sel_loop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmupb_n up_b up upb_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmupb_nen upb_mid sel_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmupd_p gate_updump up_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmupd_pen gate_updump en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmupd_n gate_updump up_b upd_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmupd_nen upd_mid en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* dn to vctrl
+xmdna_n dn_a dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdna_p dn_a dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdnc_n gate_dnctrl dn_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdnc_nen gate_dnctrl loop_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdnc_p gate_dnctrl dn_a dnc_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdnc_pen dnc_mid loop_enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* dn to dump
+xmdnb_n dn_b dnb vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xmdnb_nen dn_b preset_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdnb_p dn_b dnb dnb_mid vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmdnb_pen dnb_mid preset_on vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmdnd_n gate_dndump dn_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdnd_nen gate_dndump enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdnd_p gate_dndump dn_b dnd_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdnd_pen dnd_mid enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bias lines
 * both lines stay biased in standby so that the pump and amplifier restart within a few ns
@@ -141,6 +177,18 @@ cw_gate_upctrl gate_upctrl vss 3f
 cw_gate_updump gate_updump vss 3f
 cw_gate_dnctrl gate_dnctrl vss 3f
 cw_gate_dndump gate_dndump vss 3f
+cw_loop_en loop_en vss 3f
+cw_loop_enb loop_enb vss 3f
+cw_up_a up_a vss 2f
+cw_up_b up_b vss 2f
+cw_dn_a dn_a vss 2f
+cw_dn_b dn_b vss 2f
+cw_upc_mid upc_mid vss 1f
+cw_upb_mid upb_mid vss 1f
+cw_upd_mid upd_mid vss 1f
+cw_dnc_mid dnc_mid vss 1f
+cw_dnb_mid dnb_mid vss 1f
+cw_dnd_mid dnd_mid vss 1f
 cw_iref iref vss 5f
 cw_pline pline vss 5f
 cw_ntail_src ntail_src vss 2f
