@@ -1,9 +1,11 @@
+import argparse
 import pathlib
 import re
 
 import numpy as np
 
-from bolster_ring import measure, spice
+from bolster_ring import corner as corners
+from bolster_ring import measure, pump, spice
 
 DECK = spice.ROOT / "benches" / "pfd_cp.sp"
 PERIOD = 20e-9
@@ -11,12 +13,15 @@ REF_DELAY = 10e-9
 RELEASE = 15.2e-9
 COLUMNS = ("v(ref)", "v(fb)", "v(up)", "v(dn)", "v(slip)", "i_ctrl", "i_up", "i_dn", "i_up_dump", "i_dn_dump")
 
-# fb's source edge leads its pin crossing by the output stage copy, about 0.15 ns at tt
-FB_LATENCY = 0.15e-9
-SWEEP_SPAN = 0.6e-9
-SWEEP_CYCLES = 20
-SLIP_COARSE = np.arange(0.15e-9, 1.25e-9, 0.15e-9)
-SLIP_FINE = 15e-12
+# fb's source edge leads its pin crossing by about 0.19 ns at tt, and by 0.15 to 0.25 ns elsewhere
+FB_LATENCY = 0.19e-9
+SWEEP_SPAN = 0.4e-9
+SWEEP_CYCLES = 11
+PLATEAU = 40e-12
+BUDGET_SPAN = 0.3e-9
+BUDGET_CYCLES = 21
+SLIP_COARSE = np.arange(0.2e-9, 1.25e-9, 0.2e-9)
+SLIP_FINE = 40e-12
 
 
 def sweep_deck(vctrl, code, phases, template=None):
@@ -67,11 +72,28 @@ def cycle_charges(table, vdd, period=PERIOD, release=RELEASE):
     if ref.size < 2:
         raise ValueError(f"cycle_charges: {ref.size} whole reference cycles after the release, need 2")
     ref_times, phase = measure.phase_errors(ref, fb, period)
-    result = {"phase": phase}
+    result = {"ref": ref_times, "phase": phase}
     for key, column in (("net", "i_ctrl"), ("up", "i_up"), ("dn", "i_dn")):
         result[key] = np.array([_integral(t, table[column], edge - period / 4, edge + 0.75 * period)
                                 for edge in ref_times])
     return result
+
+
+def output_widths(table, vdd, ref_times, column, period=PERIOD):
+    # width of the detector pulse that starts nearest each reference edge, at vdd/2
+    t = table["time"]
+    rises = measure.crossings(t, table[column], vdd / 2)
+    falls = measure.crossings(t, table[column], vdd / 2, rising=False)
+    widths = []
+    for edge in ref_times:
+        if rises.size == 0:
+            raise ValueError(f"output_widths: {column} never rises")
+        start = rises[np.argmin(np.abs(rises - edge))]
+        after = falls[falls > start]
+        if abs(start - edge) > period / 4 or after.size == 0 or after[0] - start > period / 4:
+            raise ValueError(f"output_widths: no whole {column} pulse at the reference edge {edge:.4g} s")
+        widths.append(after[0] - start)
+    return np.array(widths)
 
 
 def idle_currents(table, release=RELEASE):
@@ -113,10 +135,19 @@ def balance_phase(phase, net):
     return float(np.interp(0.0, net, phase))
 
 
+def plateau(phase, values, side, margin=PLATEAU, name="values"):
+    # the later half is on for the reset time alone; fit its charge on that side and read it at zero
+    phase, values = _bracket(phase, values, name)
+    used = side * phase > margin
+    if np.count_nonzero(used) < 2:
+        raise ValueError(f"{name}: {np.count_nonzero(used)} cycles beyond {side * margin:+.3g} s, need 2")
+    return float(np.polyfit(phase[used], values[used], 1)[1])
+
+
 def on_times(charges, currents):
-    # each half's charge at zero phase error over its own current
-    q_up = at_zero_phase(charges["phase"], charges["up"], "up")
-    q_dn = at_zero_phase(charges["phase"], charges["dn"], "dn")
+    # up is the later half when fb leads (negative phase error), dn when fb lags
+    q_up = plateau(charges["phase"], charges["up"], -1, name="up")
+    q_dn = plateau(charges["phase"], charges["dn"], 1, name="dn")
     i_up, i_dn = currents
     return q_up / i_up, q_dn / i_dn
 
@@ -131,9 +162,51 @@ def static_balance(corner, workdir, vctrl=None, code=31):
     currents = idle_currents(table)
     t_up, t_dn = on_times(charges, currents)
     return {"balance_phase": balance_phase(charges["phase"], charges["net"]),
-            "t_up": t_up, "t_dn": t_dn, "i_up": currents[0], "i_dn": currents[1],
-            "net_at_zero": at_zero_phase(charges["phase"], charges["net"], "net"),
-            "charges": charges}
+            "t_up": t_up, "t_dn": t_dn, "i_up": currents[0], "i_dn": currents[1], "charges": charges}
+
+
+def local_slope(phase, net, at):
+    # charge gained per second of phase error between the two cycles around the given phase
+    phase, net = _bracket(phase, net, "net")
+    index = np.searchsorted(phase, at)
+    if not 0 < index < phase.size:
+        raise ValueError(f"local_slope: {at:.3g} s lies outside the sweep")
+    return float((net[index] - net[index - 1]) / (phase[index] - phase[index - 1]))
+
+
+def budget(charges, up_widths, dn_widths, currents, leak=0.0, period=PERIOD):
+    # charge of each cause at zero phase error; each turns into phase through the local slope
+    phase = charges["phase"]
+    i_up, i_dn = currents
+    t_up = at_zero_phase(phase, charges["up"], "up") / i_up
+    t_dn = at_zero_phase(phase, charges["dn"], "dn") / i_dn
+    w_up = at_zero_phase(phase, up_widths, "up_widths")
+    w_dn = at_zero_phase(phase, dn_widths, "dn_widths")
+    mean = 0.5 * (i_up + i_dn)
+    parts = {
+        "current_mismatch": (i_up - i_dn) * 0.5 * (t_up + t_dn),
+        "detector_widths": mean * (w_up - w_dn),
+        "steering": mean * ((t_up - w_up) - (t_dn - w_dn)),
+        "injection": at_zero_phase(phase, charges["net"] - (charges["up"] - charges["dn"]), "injection"),
+        "leakage": leak * period,
+    }
+    balance = balance_phase(phase, charges["net"])
+    slope = local_slope(phase, charges["net"], balance)
+    result = {f"{name}_c": value for name, value in parts.items()}
+    result.update({f"{name}_s": -value / slope for name, value in parts.items()})
+    result.update({"total_s": -sum(parts.values()) / slope, "balance_s": balance,
+                   "slope_a": slope, "t_up_s": t_up, "t_dn_s": t_dn, "w_up_s": w_up, "w_dn_s": w_dn})
+    return result
+
+
+def static_budget(corner, workdir, vctrl, code):
+    workdir = pathlib.Path(workdir)
+    phases = np.linspace(-BUDGET_SPAN / 2, BUDGET_SPAN / 2, BUDGET_CYCLES)
+    table = run_sweep(corner, phases, workdir / "sweep", vctrl, code)
+    charges = cycle_charges(table, corner.vdd)
+    widths = [output_widths(table, corner.vdd, charges["ref"], column) for column in ("v(up)", "v(dn)")]
+    leak = pump.leakage(corner, vctrl, workdir / "leakage", pump_enabled=True)
+    return budget(charges, *widths, idle_currents(table), leak)
 
 
 def reset_time(corner, workdir, vctrl=None, code=31):
@@ -177,14 +250,43 @@ def slip_edges(phase, slipped):
 
 
 def slip_window(corner, workdir):
-    # coarse steps on both sides, then fine steps across each bracket
+    # coarse steps on both sides, then fine steps inside each bracket
     workdir = pathlib.Path(workdir)
     coarse = np.concatenate((-SLIP_COARSE[::-1], SLIP_COARSE))
     table = run_sweep(corner, coarse, workdir / "coarse")
-    brackets = slip_edges(*slip_samples(table, corner.vdd))
-    fine = []
-    for side, (low, high) in zip((-1, 1), brackets):
-        fine.append(side * np.arange(low, high + SLIP_FINE / 2, SLIP_FINE))
-    table = run_sweep(corner, np.concatenate(fine), workdir / "fine")
-    (low_neg, high_neg), (low_pos, high_pos) = slip_edges(*slip_samples(table, corner.vdd))
+    phase, slipped = slip_samples(table, corner.vdd)
+    if phase.size != coarse.size:
+        raise ValueError(f"slip_window: {phase.size} cycles measured of {coarse.size} placed")
+    brackets = slip_edges(phase, slipped)
+
+    # fb's own latency at this corner moves every placed edge alike
+    latency = float(np.median(phase - coarse))
+    fine = [side * np.arange(low + SLIP_FINE, high - SLIP_FINE / 2, SLIP_FINE)
+            for side, (low, high) in zip((-1, 1), brackets)]
+    table = run_sweep(corner, np.concatenate(fine) - latency, workdir / "fine")
+    phase, slipped = slip_samples(table, corner.vdd)
+
+    # the coarse brackets close the fine sweep at both ends
+    ends = [side * value for side, bracket in zip((-1, 1), brackets) for value in bracket]
+    phase = np.concatenate((phase, ends))
+    slipped = np.concatenate((slipped, [False, True, False, True]))
+    (low_neg, high_neg), (low_pos, high_pos) = slip_edges(phase, slipped)
     return -0.5 * (low_neg + high_neg), 0.5 * (low_pos + high_pos)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="static phase budget of pll_pfd and pll_cp at one lock point")
+    parser.add_argument("--corner", required=True, choices=sorted(corners.CORNERS))
+    parser.add_argument("--vctrl", type=float, required=True, help="lock point in volts at the corner's supply")
+    parser.add_argument("--code", type=int, required=True)
+    parser.add_argument("--dir", required=True)
+    args = parser.parse_args()
+    corner = corners.local(args.corner, args.dir)
+    result = static_budget(corner, args.dir, args.vctrl, args.code)
+    for name, value in result.items():
+        scale, unit = {"c": (1e15, "fc"), "s": (1e12, "ps"), "a": (1e6, "ua")}[name[-1]]
+        print(f"{name[:-2]}_{unit} = {value * scale:.2f}")
+
+
+if __name__ == "__main__":
+    main()

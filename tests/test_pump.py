@@ -1,0 +1,117 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+from bolster_ring import corner, pump, spice
+
+
+def fake_corner(tmp_path, vdd=1.8):
+    return corner.Corner("tt", vdd, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+def test_code_bits_in_order():
+    lines = pump.current_commands([5], [0.6], 1.8)
+    assert lines[:6] == ["alter vc0 dc=1.8", "alter vc1 dc=0", "alter vc2 dc=1.8",
+                         "alter vc3 dc=0", "alter vc4 dc=0", "alter vc5 dc=0"]
+    assert "alter vvctrl dc=0.6" in lines
+    assert lines[-1] == 'echo "pump 5 0.6 $&i_up $&i_dn" >> points.txt'
+
+
+def test_every_code_and_point_is_run():
+    lines = pump.current_commands([29, 50], [0.6, 0.9, 1.2], 1.71)
+    assert lines.count("op") == 6
+    assert "alter vc1 dc=1.71" in lines
+
+
+def test_control_block_is_replaced():
+    deck = "title\nv1 a 0 1\n.control\nrun\nquit\n.endc\n.end\n"
+    text = pump.with_control(deck, ["op"])
+    assert text == "title\nv1 a 0 1\n.control\nop\nquit\n.endc\n.end\n"
+    with pytest.raises(ValueError):
+        pump.with_control("title\n.end\n", ["op"])
+
+
+def test_read_points_keeps_columns_and_order(tmp_path):
+    path = tmp_path / "points.txt"
+    path.write_text("pump 29 0.6 1.20000E-04 1.10000E-04\npump 29 1.2 1.30000E-04 1.40000E-04\n")
+    rows = pump.read_points(path, "pump", 2, 2)
+    values = pump._lookup(rows, [(29, 1.2), (29, 0.6)], path, "pump")
+    assert np.allclose(values, [[1.3e-4, 1.4e-4], [1.2e-4, 1.1e-4]])
+
+
+@pytest.mark.parametrize("text", [
+    "pump 29 0.6 1.2E-04\n",
+    "pump 29 0.6 1.2E-04 abc\n",
+    "leak 29 0.6 1.2E-04 1.1E-04\n",
+    "pump 29 0.6 1.2E-04 nan\n",
+    "pump 29 0.6 1.2E-04 1.1E-04\npump 29 0.6 1.2E-04 1.1E-04\n",
+])
+def test_read_points_rejects_garbled(tmp_path, text):
+    path = tmp_path / "points.txt"
+    path.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        pump.read_points(path, "pump", 2, 2)
+
+
+def test_missing_results_fail(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        pump.read_points(tmp_path / "none.txt", "pump", 2, 2)
+    path = tmp_path / "points.txt"
+    path.write_text("pump 29 0.6 1.2E-04 1.1E-04\n")
+    rows = pump.read_points(path, "pump", 2, 2)
+    with pytest.raises(spice.SimulationError, match="29 0.9"):
+        pump._lookup(rows, [(29, 0.6), (29, 0.9)], path, "pump")
+
+
+@pytest.mark.parametrize("codes", [[64], [-1], [1.5], [True], []])
+def test_bad_codes(tmp_path, codes):
+    with pytest.raises(ValueError):
+        pump.pump_currents(fake_corner(tmp_path), codes, [0.9], tmp_path)
+
+
+@pytest.mark.parametrize("points", [[1.9], [-0.1], [float("nan")], []])
+def test_bad_points(tmp_path, points):
+    with pytest.raises(ValueError):
+        pump.pump_currents(fake_corner(tmp_path), [31], points, tmp_path)
+
+
+def writer(rows):
+    # stands in for ngspice: writes the given lines where the deck would
+    def run(deck, workdir, header, netlist, includes=(), name="run"):
+        assert ".control" in deck and "quit" in deck
+        pathlib.Path(workdir, pump.RESULTS).write_text("".join(rows))
+        return ""
+    return run
+
+
+def test_pump_currents_shape_and_orientation(tmp_path, monkeypatch):
+    rows = [f"pump {code} {point:g} {code * 4e-6 + point * 1e-6:.6E} {code * 4e-6 - point * 1e-6:.6E}\n"
+            for code in (29, 50) for point in (0.6, 0.9, 1.2)]
+    monkeypatch.setattr(spice, "run", writer(rows))
+    i_up, i_dn = pump.pump_currents(fake_corner(tmp_path), [50, 29], [1.2, 0.6, 0.9], tmp_path)
+    assert i_up.shape == (2, 3)
+    assert i_up[0, 0] == pytest.approx(200e-6 + 1.2e-6)
+    assert i_dn[0, 0] == pytest.approx(200e-6 - 1.2e-6)
+    assert i_up[1, 1] == pytest.approx(116e-6 + 0.6e-6)
+    assert i_dn[1, 2] == pytest.approx(116e-6 - 0.9e-6)
+
+
+def test_pump_currents_reject_a_dead_pump(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", writer(["pump 31 0.9 1.2E-04 -1.0E-11\n"]))
+    with pytest.raises(spice.SimulationError):
+        pump.pump_currents(fake_corner(tmp_path), [31], [0.9], tmp_path)
+
+
+def test_pump_currents_fail_when_nothing_is_written(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", writer([]))
+    with pytest.raises(spice.SimulationError):
+        pump.pump_currents(fake_corner(tmp_path), [31], [0.9], tmp_path)
+
+
+def test_leakage_keeps_sign_and_shape(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", writer(["leak 0.6 8.0E-09\n", "leak 1.2 -3.0E-09\n"]))
+    values = pump.leakage(fake_corner(tmp_path), [1.2, 0.6], tmp_path)
+    assert np.allclose(values, [-3e-9, 8e-9])
+    monkeypatch.setattr(spice, "run", writer(["leak 0.6 8.0E-09\n"]))
+    assert pump.leakage(fake_corner(tmp_path), 0.6, tmp_path) == pytest.approx(8e-9)

@@ -11,3 +11,19 @@ With the default current tolerance (abstol of 1 pA), some bench runs stopped wit
 ## Sampling delay moved with the phase error
 
 The slip path was rebuilt as one TSPC flop, clocked by the earlier of ref_clk and fb_clk after a delay of about 1.4 ns, to cut the transistor count. The first delay stage was a NAND of ref_n and fb_n with two long-channel PMOS in parallel. At small phase errors both PMOS pulled up together and the delay fell from about 1.4 ns to 1.0 ns, which left a slip window below 0.21 ns at tt. The clocks are now combined by a NOR of minimum length, and the delay comes from the two inverters after it, each of whose slow edge is driven by one long-channel device (L = 1.43 um). The delay is then about 1.46 ns from ref_clk at every phase error, and the slip threshold lies at 0.44 ns of either sign at tt.
+
+## Clock paths against the reference edge
+
+The two clock paths of the detector are equal, but ref arrives with 200 ps edges from 50 ohm while fb comes from the divider's output stage with a much faster edge. The input inverter switches later on the slower edge, so up and dn rise together only when fb lags ref at the pins, by 12 ps at tt, 8 ps at ss_hot and 14 ps at ff_cold (detector and pump bench at the trimmed lock points, schematic). At zero phase error dn is then 5.7 ps wider than up at tt and 8.6 ps at ff_cold, and 0.6 ps narrower at ss_hot, which moves the static phase by +5.9, +6.6 and -0.6 ps. It is left in place, because a correction would hold only for one reference driver. The pfd bench now drives fb through the same copy of the divider's output stage and loads up, upb, dn and dnb with pll_cp itself.
+
+## Reset time and slip window
+
+The model reads both from the detector and pump bench through `bolster_ring.detector`. The reset time is each half's charge, as the later half, over its own DC current, averaged over up and dn at code 31 and vdd/2. The slip window is found in 200 ps steps and then 40 ps steps on each side, so each edge is known to within 20 ps. Schematic figures:
+
+| corner | reset time | slip below | slip above |
+|---|---|---|---|
+| tt | 494 ps | -417 ps | +423 ps |
+| ss_hot | 657 ps | -725 ps | +716 ps |
+| ff_cold | 380 ps | -251 ps | +270 ps |
+
+The slip window narrows to about 0.26 ns at ff_cold because the sampling delay shrinks faster than the reset path.

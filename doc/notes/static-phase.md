@@ -1,0 +1,69 @@
+# Static phase error
+
+A locked loop settles where the pump leaves no net charge on vctrl over a reference cycle. Any charge Q that the detector and pump leave at zero phase error must be cancelled by one half running longer, so the loop settles at a phase error of -Q/S, where S is the charge gained per second of phase error near that point. S equals the pump current when both halves switch cleanly. Net up charge therefore gives fb early, which the loop bench reports as a negative static_phase_ps (fb's vdd/2 crossing minus ref's).
+
+## Bench
+
+`benches/pfd_cp.sp` drives pll_pfd and pll_cp as pll_top connects them. ref comes from 50 ohm with 200 ps edges, and fb comes through a copy of the divider's output stage with the divider's and the controller's gates on it. pll_bias feeds the pump, and vctrl is held at the loop's lock point by a source, through which the charge of each cycle is read. Each reference cycle places fb at its own phase error, so one run sweeps from fb early to fb late. The pump is enabled from the operating point, for the reason given in the note on pll_cp (mirror lines after an enable edge).
+
+`python -m bolster_ring.detector --corner NAME --vctrl V --code K --dir RUNDIR` runs 21 cycles from -150 to +150 ps and prints the charge of each cause at zero phase error and the phase it gives through the local slope S. The causes are defined as follows, with t the charge through a control switch over its own DC current and w the width of the detector's up or dn output at vdd/2.
+
+| cause | charge at zero phase error |
+|---|---|
+| current mismatch | (I_up - I_dn) times the mean on-time |
+| detector widths | mean current times (w_up - w_dn) |
+| steering | mean current times ((t_up - w_up) - (t_dn - w_dn)) |
+| injection | net charge into vctrl less the two control switch charges |
+| leakage | current into vctrl with the pump enabled, both halves on the dump node, times 20 ns |
+
+The detector widths include the difference between the two clock paths. ref's 200 ps edge passes the input inverter about 12 ps later than fb's fast edge at tt, so dn starts first at zero phase error at the pins.
+
+## Cause
+
+The table gives the budget before the fix at each corner's trimmed code and estimated lock point. Every figure is schematic, from the budget runs of the detector and pump bench at that corner.
+
+| corner | vctrl | code | current mismatch | detector widths | steering | injection | leakage | sum | bench balance | S |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.790 V | 29 | -0.1 ps | +4.4 ps | -64.5 ps | +0.1 ps | 0.0 ps | -60.1 ps | -56.3 ps | 175 uA |
+| ss_hot | 0.697 V | 50 | -2.6 ps | +1.2 ps | -55.6 ps | 0.0 ps | 0.0 ps | -56.9 ps | -57.2 ps | 219 uA |
+| ff_cold | 0.970 V | 21 | +1.0 ps | +4.9 ps | -98.9 ps | 0.0 ps | 0.0 ps | -93.0 ps | -89.0 ps | 199 uA |
+
+Steering dominates. The dn control switch was turned on through three high-Vt PMOS in series and its dump switch was turned off early, so the dn half delivered 403 ps of on-time against 493 ps for up at tt, 587 against 661 ps at ss_hot and 203 against 379 ps at ff_cold. The short dn pulses were not fully on, so S read 175 to 219 uA against pump currents of 106 to 160 uA, and the loop needed less phase error than the charge alone suggests. The current mismatch stays below 1% at every lock point, the dump node tracked vctrl within -13 to +14 mV over the sweep, the injection is below 0.1 fC and the leakage with the pump enabled is 0.13 nA at ss_hot, which together give less than 3 ps.
+
+The first transistor loop read -64.9 ps at tt, -117.5 ps at ss_hot and -98.3 ps at ff_cold (the loop bench in sign-off). At tt and ff_cold the sums agree with the loop within 5 and 10 ps. At ss_hot the loop had not settled. Its error still drifted by about 2.5 ps a cycle over the last 25 cycles, which the design review of the first transistor loop records as finding L5, so the loop figure is taken against a moving target and lies about 60 ps beyond the bench balance.
+
+## Fix
+
+The steering gates of pll_cp were rebuilt so that each switch gate is two stages from the detector outputs and the dn half mirrors the up half with NMOS and PMOS swapped (see the note on pll_cp, late dn steering). pll_pfd is unchanged. The ports, the preset behaviour, the DC currents and the standby current are unchanged, and no bias current is added.
+
+## After the fix
+
+Budget runs of the same bench after the fix, schematic.
+
+| corner | vctrl | code | current mismatch | detector widths | steering | injection | sum | bench balance |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.600 V | 29 | -3.9 ps | +4.7 ps | -5.7 ps | +0.2 ps | -4.7 ps | -4.7 ps |
+| tt | 0.790 V | 29 | -0.2 ps | +5.9 ps | -1.3 ps | +0.4 ps | +4.9 ps | +4.4 ps |
+| tt | 1.200 V | 29 | +4.6 ps | +5.5 ps | -0.1 ps | -0.1 ps | +9.9 ps | +9.1 ps |
+| ss_hot | 0.570 V | 50 | -6.4 ps | -0.5 ps | -11.0 ps | 0.0 ps | -17.9 ps | -20.7 ps |
+| ss_hot | 0.697 V | 50 | -3.9 ps | -0.6 ps | -7.6 ps | +0.1 ps | -12.0 ps | -11.1 ps |
+| ss_hot | 1.140 V | 50 | +2.7 ps | -0.4 ps | -2.2 ps | 0.0 ps | +0.1 ps | +0.1 ps |
+| ff_cold | 0.630 V | 21 | -3.0 ps | +6.5 ps | -1.9 ps | +0.6 ps | +2.1 ps | +2.1 ps |
+| ff_cold | 0.970 V | 21 | +1.9 ps | +6.6 ps | +5.2 ps | +0.2 ps | +13.8 ps | +13.8 ps |
+| ff_cold | 1.260 V | 21 | +4.6 ps | +8.0 ps | +8.5 ps | +0.5 ps | +21.6 ps | +17.9 ps |
+
+Leakage contributes less than 0.1 ps in every row. The first and last rows of each corner are the ends of the accepted lock window. S lies between 111 and 188 uA. At vdd/2 and code 31 the crossed corners read -20.7 ps (ss_cold), +8.8 ps (ff_hot_low_supply), -7.2 ps (ss_hot_low_passives) and +13.7 ps (ff_cold_high_passives). The crossings' other lock points were not run.
+
+The transistor loop was run after the fix with `signoff sim signoff/pll.toml loop` at each corner (schematic).
+
+| corner | static_phase_ps | drift over the last 25 cycles | lock_us | held_cycles | spur_dbc | power_mw |
+|---|---|---|---|---|---|---|
+| tt | +5.7 | +0.26 ps a cycle | 0.65 | 20 | -63.5 | 3.92 |
+| ss_hot | -76.4 | +3.3 ps a cycle | 1.03 | 19 | -57.8 | 3.58 |
+| ff_cold | | | | | | |
+
+At tt the loop settles at vctrl 0.809 V, where the bench gives +4.4 to +9.1 ps. At ss_hot the error still rose from -143 to -65 ps over the last 25 cycles, the same unsettled tail as before the fix, so the loop figure again lies beyond the bench balance of -11.1 ps. held_cycles falls to 19 there because one cycle of the fine run lies 50.7 ps from the mean of the last ten, which moves with the tail.
+
+## What depends on the ring
+
+The bench holds vctrl with a source, so its figures do not depend on the ring except through the lock points and codes that the trim chose on the present ring. The leakage term includes the ring's V-to-I gate, which draws no DC current in these models. The loop figures depend on the present ring throughout.
