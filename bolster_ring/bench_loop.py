@@ -1,6 +1,9 @@
-import numpy as np
-
+import argparse
 import concurrent.futures
+import functools
+import pathlib
+
+import numpy as np
 
 from bolster_ring import blocks
 from bolster_ring import corner as corners
@@ -32,13 +35,20 @@ def loop_deck(params, template=None):
 def controller_start(corner, n, workdir):
     # the controller's range search, band search and trim on the ring's own frequencies
     presets = corner.presets()
-    range_, range_steps = oscillator.choose_range(corner, n, workdir / "range")
-    table = oscillator.band_curves(corner, range_, range(trim.BANDS), presets, workdir / "bands")
-    lo, mid, hi = (lambda band, column=column: table[band, column] for column in range(3))
+    tops = blocks.range_tops(corner, workdir)
+    range_, range_steps = trim.range_search(lambda trial: tops[trial], n)
+
+    # one run a band, only for the bands that the search and trim visit
+    @functools.cache
+    def curve(index):
+        return oscillator.band_curves(corner, range_, [index], presets, workdir / "bands", f_top=tops[range_])[0]
+
+    lo, mid, hi = (lambda index, column=column: curve(index)[column] for column in range(3))
 
     band, steps = trim.band_search(mid, n)
     result = trim.calibrate(lo, hi, band, n)
     result["range"] = range_
+    result["tops"] = tops
     result["search"] = range_steps + steps
     result["preset"] = trim.nearest_preset(result["count_lo"], result["d"])
     result["preset_v"] = dict(zip(("lo", "mid", "hi"), presets))[result["preset"]]
@@ -69,7 +79,8 @@ def loop_params(n, start):
 
 def model_parameters(corner, start, workdir):
     # what the model needs for this band and code, measured again at the corner
-    ring = blocks.ring_curves(corner, workdir / "ring", start["range"], [start["band"]])
+    ring = blocks.ring_curves(corner, workdir / "ring", {start["range"]: [start["band"]]}, blocks.CURVE_GRID,
+                              start["tops"])
     return blocks.loop_parameters(corner, workdir, ring, {start["code"]},
                                   (start["range"], start["band"], start["code"]))
 
@@ -128,8 +139,20 @@ def loop_figures(table, vdd, n, t_close, t_fine):
 
 
 def main():
-    corner = corners.from_environment()
-    start = controller_start(corner, N_DIV, corner.directory / "oscillator")
+    parser = argparse.ArgumentParser(description="the transistor loop from the controller's release, and the model")
+    parser.add_argument("--local", choices=sorted(corners.CORNERS), help="a corner for a run outside signoff")
+    parser.add_argument("--dir", help="work folder for a run outside signoff")
+    parser.add_argument("--n", type=int, default=N_DIV, choices=trim.DIVIDERS)
+    args = parser.parse_args()
+    if args.local:
+        if not args.dir:
+            parser.error("--local needs --dir")
+        corner = corners.local(args.local, pathlib.Path(args.dir).resolve())
+    else:
+        corner = corners.from_environment()
+    n = args.n
+
+    start = controller_start(corner, n, corner.directory / "oscillator")
     for step, count in start["search"]:
         print(f"search step {step}: {count} of {trim.SEARCH_CYCLES}")
     if start["cal_error"] or start["band_error"]:
@@ -138,13 +161,13 @@ def main():
         print(f"{name} = {start[name]}" if name != "preset" else f"preset_v = {start['preset_v']:.4f}")
     print(f"lock_point_v = {start['lock_point']:.4f}")
 
-    params, t_close, t_fine = loop_params(N_DIV, start)
+    params, t_close, t_fine = loop_params(n, start)
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
         measured = pool.submit(model_parameters, corner, start, corner.directory / "model")
         spice.run(loop_deck(params), corner.directory / "loop", corner.header, corner.netlist, includes=[TOP])
         model = measured.result()
     table = spice.read_table(corner.directory / "loop" / "loop.dat")
-    figures = loop_figures(table, corner.vdd, N_DIV, t_close, t_fine)
+    figures = loop_figures(table, corner.vdd, n, t_close, t_fine)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 
@@ -152,7 +175,7 @@ def main():
     ref_times, errors = phase_error_track(table, corner.vdd)
     settling = (ref_times > t_close) & (ref_times < t_fine)
     release_edge = REF_DELAY + RELEASE_EDGE / FREF
-    model_times, model_errors = model_track(model, start, N_DIV, errors[settling][0])
+    model_times, model_errors = model_track(model, start, n, errors[settling][0])
     share = measure.step_error(ref_times[settling] - release_edge, errors[settling], model_times, model_errors,
                                1 / FREF)
     print(f"model_static_phase_ps = {1e12 * model_errors[-1]:.4g}")

@@ -8,8 +8,9 @@ from bolster_ring.model.parameters import LoopParameters, Pump, Ring
 
 FREF = 50e6
 
-# control voltages at 1.8 V, scaled with the supply as the presets are
-RING_GRID = np.round(np.arange(0.4, 1.5001, 0.1), 3)
+# control voltages at 1.8 V, scaled with the supply as the presets are; the model grid holds the presets
+MODEL_GRID = np.round(np.arange(0.5, 1.3001, 0.2), 3)
+CURVE_GRID = np.round(np.arange(0.5, 1.3001, 0.1), 3)
 PUMP_GRID = np.round(np.arange(0.1, 1.7001, 0.1), 3)
 
 
@@ -17,25 +18,30 @@ def scaled(grid, corner):
     return grid * corner.vdd / 1.8
 
 
-def ring_curves(corner, workdir, range_, bands, freq=None):
-    # every other curve stays unmeasured (NaN)
-    points = scaled(RING_GRID, corner)
-    freq = np.full((trim.RANGES, trim.BANDS, points.size), np.nan) if freq is None else freq.copy()
-    freq[range_, list(bands)] = oscillator.band_curves(corner, range_, list(bands), points,
-                                                       workdir / f"range{range_}")
-    return Ring(points, freq)
+def range_tops(corner, workdir):
+    # the top band at vref_hi in every range, from one run, as the range search counts it
+    tops = oscillator.range_frequencies(corner, workdir)
+    for top in tops:
+        if isinstance(top, Exception):
+            raise top
+    return tuple(tops)
+
+
+def ring_curves(corner, workdir, curves, grid, top):
+    # curves: {range: [bands]}; every other curve stays unmeasured (NaN)
+    points = scaled(grid, corner)
+    freq = np.full((trim.RANGES, trim.BANDS, points.size), np.nan)
+    for range_, bands in sorted(curves.items()):
+        freq[range_, bands] = oscillator.band_curves(corner, range_, bands, points, workdir / f"range{range_}",
+                                                     f_top=top[range_])
+    return Ring(points, freq, top)
 
 
 def model_ring(corner, workdir, dividers=trim.DIVIDERS):
-    # the top band of every range for the range search, then every band of the ranges it picks
-    ring = None
-    for range_ in range(trim.RANGES):
-        ring = ring_curves(corner, workdir / "top", range_, [trim.RANGE_BAND], None if ring is None else ring.freq)
-    vhi = corner.presets()[2]
-    picked = {trim.range_search(lambda trial: ring.frequency(trial, trim.RANGE_BAND, vhi), n)[0] for n in dividers}
-    for range_ in sorted(picked):
-        ring = ring_curves(corner, workdir, range_, range(trim.RANGE_BAND), ring.freq)
-    return ring
+    # every band of the ranges that the search picks for some N
+    top = range_tops(corner, workdir)
+    picked = {trim.range_search(lambda trial: top[trial], n)[0] for n in dividers}
+    return ring_curves(corner, workdir, {range_: list(range(trim.BANDS)) for range_ in picked}, MODEL_GRID, top)
 
 
 def loop_parameters(corner, workdir, ring, codes, filter_at):
@@ -47,7 +53,7 @@ def loop_parameters(corner, workdir, ring, codes, filter_at):
         currents = pool.submit(pump.pump_currents, corner, sorted(codes), points, workdir / "pump")
         values = pool.submit(loopfilter.filter_values, corner, workdir / "filter", presets[1], range_, band, code)
         reset = pool.submit(detector.reset_time, corner, workdir / "reset")
-        window = pool.submit(detector.slip_window, corner, workdir / "slip")
+        window = pool.submit(lambda: min(abs(edge) for edge in detector.slip_window(corner, workdir / "slip")))
         leak = pool.submit(pump.leakage, corner, presets[1], workdir / "leakage")
         i_up, i_dn = currents.result()
         values = values.result()

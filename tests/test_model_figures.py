@@ -176,3 +176,20 @@ def test_unmeasured_curves_refuse_use():
         Ring([0.5, 0.9, 1.3], partly)
     with pytest.raises(ParameterError):
         Ring([0.5, 0.9, 1.3], np.where(np.isnan(freq), np.inf, freq))
+
+
+def test_range_search_reads_its_own_run():
+    freq = np.full((4, 8, 3), np.nan)
+    freq[2] = np.linspace(0.5e9, 1.3e9, 8)[:, None] * np.array([0.9, 1.0, 1.1])
+    top = (0.7e9, 0.9e9, 1.2e9, 1.5e9)
+    ring = Ring([0.7, 0.9, 1.1], freq, top)
+    assert ring.top_frequency(1, 1.1) == 0.9e9
+    result = trim.calibrate_ring(ring, (0.7, 0.9, 1.1), 20)
+    assert result["range_"] == 2
+    assert [step[0] for step in result["range_steps"]] == [0, 1, 2]
+    with pytest.raises(ParameterError):
+        Ring([0.7, 0.9, 1.1], freq, top[:3])
+    with pytest.raises(ParameterError):
+        Ring([0.7, 0.9, 1.1], freq, (0.7e9, math.nan, 1.2e9, 1.5e9))
+    again = LoopParameters.from_json(synthetic_loop.parameters().to_json())
+    assert again.ring.top == ()

@@ -34,6 +34,7 @@ def _number(name, value, positive=True):
 class Ring:
     vctrl: np.ndarray  # V, rising
     freq: np.ndarray   # Hz at the output, shape (ranges, bands, vctrl), NaN where a curve was not measured
+    top: tuple = ()    # Hz of the top band at vref_hi in each range, from the range search's own run
 
     def __post_init__(self):
         vctrl = _array("ring.vctrl", self.vctrl)
@@ -47,8 +48,12 @@ class Ring:
         partial = np.isnan(freq).any(axis=2) & ~np.isnan(freq).all(axis=2)
         if np.any(partial):
             raise ParameterError(f"ring.freq: curve {tuple(np.argwhere(partial)[0])} is only partly measured")
+        top = tuple(_number("ring.top", value) for value in self.top)
+        if top and len(top) != freq.shape[0]:
+            raise ParameterError(f"ring.top: {len(top)} values for {freq.shape[0]} ranges")
         object.__setattr__(self, "vctrl", vctrl)
         object.__setattr__(self, "freq", freq)
+        object.__setattr__(self, "top", top)
 
     def curve(self, range_, band):
         curve = self.freq[range_, band]
@@ -58,6 +63,12 @@ class Ring:
 
     def frequency(self, range_, band, v):
         return np.interp(v, self.vctrl, self.curve(range_, band))
+
+    def top_frequency(self, range_, vhi):
+        # what the range search counts, from its own run where there is one
+        if self.top:
+            return self.top[range_]
+        return float(self.frequency(range_, self.freq.shape[1] - 1, vhi))
 
     def gain(self, range_, band, v, dv=0.025):
         # local slope, Hz/V
@@ -138,7 +149,7 @@ class LoopParameters:
     def to_json(self, generated_by=None):
         data = {"generated_by": generated_by} if generated_by else {}
         data |= dataclasses.asdict(self)
-        data["ring"] = {"vctrl": self.ring.vctrl.tolist(), "freq": self.ring.freq.tolist()}
+        data["ring"] = {"vctrl": self.ring.vctrl.tolist(), "freq": self.ring.freq.tolist(), "top": list(self.ring.top)}
         data["pump"] = {"codes": list(self.pump.codes), "vctrl": self.pump.vctrl.tolist(),
                         "i_up": self.pump.i_up.tolist(), "i_dn": self.pump.i_dn.tolist()}
         return json.dumps(data, indent=1)

@@ -172,7 +172,12 @@ def calibrate_ring(ring, presets, n, fref=FREF):
             raise ValueError(f"calibrate_ring: the search reached range {range_} but the ring has {ranges}")
         return float(ring.frequency(range_, band, v))
 
-    range_, range_steps = range_search(lambda trial: at(trial, RANGE_BAND, vhi), n, fref)
+    def top(trial):
+        if not 0 <= trial < ranges:
+            raise ValueError(f"calibrate_ring: the search reached range {trial} but the ring has {ranges}")
+        return ring.top_frequency(trial, vhi)
+
+    range_, range_steps = range_search(top, n, fref)
     band, band_steps = band_search(lambda trial: at(range_, trial, vmid), n, fref)
     result = calibrate(lambda trial: at(range_, trial, vlo), lambda trial: at(range_, trial, vhi), band, n, fref)
     result.update(range_=range_, range_steps=range_steps, band_steps=band_steps)
