@@ -11,7 +11,7 @@ rref ref_src ref 50
 * fb through a copy of the divider's output stage and its loads, high for two clk_div cycles
 * tfb_ns is that copy's latency at tt, so tdel_ns is close to the phase error at the pins
 .param tfb_ns=0.19
-vfb fb_src 0 pulse({vdd} 0 {tref+0.1n+(tdel_ns-tfb_ns)*1n} 60p 60p 2n 20n)
+vfb fb_src 0 pulse({vdd} 0 {tref+0.07n+(tdel_ns-tfb_ns)*1n} 60p 60p 2n 20n)
 rfb fb_src fb_in 50
 xfb_buf fb_in 0 0 vdd vdd fb_st2 sky130_fd_sc_hd__inv_1
 xpf_out fbb fb_st2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -53,6 +53,11 @@ xslip_ctrl slip 0 0 vdd vdd slip_ctrl sky130_fd_sc_hd__inv_1
 * the default 1 pA current tolerance stalls Newton at some clock edges (timestep too small)
 .option method=trap abstol=1e-10 trtol=1
 .tran 4p 150n 0 200p
+
+* phase error at the pins in cycle 3
+.meas tran ref3 when v(ref)='vdd/2' rise=3
+.meas tran fb3 when v(fb)='vdd/2' rise=3
+.meas tran phase_ps param='(fb3-ref3)*1e12'
 
 * pulse widths over cycles 3 to 5
 .meas tran up3 trig v(up) val='vdd/2' rise=3 targ v(up) val='vdd/2' fall=3

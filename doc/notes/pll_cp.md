@@ -14,7 +14,7 @@ The replica amplifier is class A. Above about 0.75 V only its NMOS half conducts
 
 ## Late dn steering
 
-The first transistor loop settled with fb early at every corner, and the pump and detector bench traced it to the steering gates. The dn control switch was driven by a kit nor3_2, whose rising output passes three high-Vt PMOS in series, while its dump switch was turned off by an a21oi through two NMOS. At tt and 0.79 V the dn control gate crossed vdd/2 about 180 ps after dn, against 73 ps for the up control gate after up, and nsum fell by 0.2 V in the gap before the control switch took the current. The dn half therefore delivered 403 ps of on-time against 493 ps for up (code 29), and its short pulses were not fully on, so the loop had to lead with fb to balance the charge. The causes and the loop figures are given in the note on static phase.
+The first transistor loop settled with fb early at every corner, and the pump and detector bench traced it to the steering gates. The dn control switch was driven by a kit nor3_2, whose rising output passes three high-Vt PMOS in series, while its dump switch was turned off by an a21oi through two NMOS. In the detector and pump bench at tt (vctrl 0.9 V, code 31) the dn control gate crossed vdd/2 about 180 ps after dn, against 73 ps for the up control gate after up, and nsum fell in the gap before the control switch took the current. At the loop's lock point (0.79 V, code 29) the dn half delivered 403 ps of on-time against 493 ps for up, and its short pulses were not fully on, so the loop had to lead with fb to balance the charge. The causes and the loop figures are given in the note on static phase.
 
 Each switch gate is now two stages from the detector outputs, and the dn half mirrors the up half with NMOS and PMOS swapped: upb drives an inverter and a NAND2 with loop_en for the up control switch, up drives a NAND2 with sel_loop and a NAND2 with en for the up dump switch, and dn, dnb drive the NOR2 mirror images. The static inputs (loop_en, sel_loop, en and their complements) sit at the supply end of each stack. Every series stack is 4 um wide against a single device of the other type, so that a stack and the opposite single device switch alike over process. The dn input inverter is skewed (0.42 um NMOS, 2 um PMOS) so that the dn on-time matches up at tt. The decode, the enables and the preset behaviour are unchanged, and the preset bench at tt reads the same C2 errors as before (-1.17, 0.74 and -2.91 mV).
 
@@ -52,12 +52,14 @@ The loop therefore runs with up to twice its pump current for the first few hund
 
 `bolster_ring.pump.leakage` (benches/vctrl_leak.sp) holds vctrl and reads the net current into it from pll_cp, pll_lf and the gated ring's V-to-I, with the pump off and no preset. Positive current raises vctrl.
 
-| corner | at the low end of the accepted window | at vdd/2 | at the high end |
-|---|---|---|---|
-| tt | +0.24 nA | +0.09 nA | +0.03 nA |
-| ss_hot | +8.0 nA | +5.0 nA | +3.0 nA |
-| ff_cold | +0.03 nA | +0.01 nA | -0.00 nA |
-| ff_hot_low_supply | +368 nA | +205 nA | +123 nA |
-| ss_hot_low_passives | +8.4 nA | +5.3 nA | +3.3 nA |
+| corner | 0.6 V | 0.9 V | 1.2 V | 0.9 V, pump enabled |
+|---|---|---|---|---|
+| tt | +0.24 nA | +0.09 nA | +0.03 nA | 0.00 nA |
+| ss_hot | +8.0 nA | +5.0 nA | +3.0 nA | +0.13 nA |
+| ff_cold | +0.03 nA | +0.01 nA | 0.00 nA | 0.00 nA |
+| ss_cold | 0.00 nA | 0.00 nA | -0.01 nA | 0.00 nA |
+| ff_hot_low_supply | +346 nA | +188 nA | +115 nA | +0.13 nA |
+| ss_hot_low_passives | +8.0 nA | +5.0 nA | +3.0 nA | +0.13 nA |
+| ff_cold_high_passives | +0.03 nA | +0.01 nA | 0.00 nA | 0.00 nA |
 
-Nearly all of it is the subthreshold current of the up control switch, whose source psum is pulled to vdd by the biased sources while its gate is at vdd (6.8 nA of the 6.9 nA at ss_hot and 0.7 V). Over a 100 us standby this moves vctrl by about 16 mV at ss_hot and by far more at ff_hot_low_supply, against the 3 mV droop and 1 nA leakage in the relock and spur budgets. With the pump enabled and both halves on the dump node, the same benches read 0.13 nA or less at every corner listed. This is not fixed. A longer or stacked control switch, or sources whose drains are held near their working point in standby, would cut it, and either changes the steering timing above.
+Nearly all of it is the subthreshold current of the up control switch, whose source psum is pulled to vdd by the biased sources while its gate is at vdd (6.8 nA of the 6.9 nA at ss_hot and 0.7 V). Over a 100 us standby this moves vctrl by about 12 to 19 mV at ss_hot and by 0.3 to 0.8 V at ff_hot_low_supply, against the 3 mV droop and 1 nA leakage in the relock and spur budgets. With the pump enabled and both halves on the dump node (the last column, the state between pulses in lock), psum and nsum sit at their working points and the open control switches are held well beyond cut-off. This is not fixed. A longer or stacked control switch, or sources whose drains are held near their working point in standby, would cut it, and either changes the steering timing above.

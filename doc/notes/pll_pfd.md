@@ -14,7 +14,7 @@ The slip path was rebuilt as one TSPC flop, clocked by the earlier of ref_clk an
 
 ## Clock paths against the reference edge
 
-The two clock paths of the detector are equal, but ref arrives with 200 ps edges from 50 ohm while fb comes from the divider's output stage with a much faster edge. The input inverter switches later on the slower edge, so up and dn rise together only when fb lags ref at the pins, by 12 ps at tt, 8 ps at ss_hot and 14 ps at ff_cold (detector and pump bench at the trimmed lock points, schematic). At zero phase error dn is then 5.7 ps wider than up at tt and 8.6 ps at ff_cold, and 0.6 ps narrower at ss_hot, which moves the static phase by +5.9, +6.6 and -0.6 ps. It is left in place, because a correction would hold only for one reference driver. The pfd bench now drives fb through the same copy of the divider's output stage and loads up, upb, dn and dnb with pll_cp itself.
+The two clock paths of the detector are equal, but ref arrives with 200 ps edges from 50 ohm while fb comes from the divider's output stage with a much faster edge. The input inverter switches later on the slower edge, so at zero phase error at the pins dn starts first. In the static phase budget at the trimmed lock points (detector and pump bench, schematic), dn is then 5.7 ps wider than up at tt and 8.6 ps at ff_cold, and 0.6 ps narrower at ss_hot, which moves the static phase by +5.9, +6.6 and -0.6 ps. It is left in place, because a correction would hold only for one reference driver. The pfd bench now drives fb through the same copy of the divider's output stage and loads up, upb, dn and dnb with pll_cp itself.
 
 ## Reset time and slip window
 
@@ -25,5 +25,3 @@ The model reads both from the detector and pump bench through `bolster_ring.dete
 | tt | 494 ps | -417 ps | +423 ps |
 | ss_hot | 657 ps | -725 ps | +716 ps |
 | ff_cold | 380 ps | -251 ps | +270 ps |
-
-The slip window narrows to about 0.26 ns at ff_cold because the sampling delay shrinks faster than the reset path.

@@ -16,7 +16,7 @@ A locked loop settles where the pump leaves no net charge on vctrl over a refere
 | injection | net charge into vctrl less the two control switch charges |
 | leakage | current into vctrl with the pump enabled, both halves on the dump node, times 20 ns |
 
-The detector widths include the difference between the two clock paths. ref's 200 ps edge passes the input inverter about 12 ps later than fb's fast edge at tt, so dn starts first at zero phase error at the pins.
+The detector widths include the difference between the two clock paths. ref's 200 ps edge passes the input inverter later than fb's fast edge, so dn starts first at zero phase error at the pins.
 
 ## Cause
 
