@@ -15,7 +15,7 @@ vvctrl vctrl 0 0.9
 vsense_up vctrl ctrl_up 0
 vsense_dn vctrl ctrl_dn 0
 
-* steering through kit inverters as in the loop: one pump holds up, the other dn
+* one pump held in up and the other in dn
 xup_b vdd 0 0 vdd vdd up_b_on sky130_fd_sc_hd__inv_2
 xup up_b_on 0 0 vdd vdd up_on sky130_fd_sc_hd__inv_2
 xdn_b 0 0 0 vdd vdd dn_b_off sky130_fd_sc_hd__inv_2

@@ -46,7 +46,7 @@ xmupd_n gate_updump up_b upd_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 
 xmupd_nen upd_mid en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dn to vctrl
-xmdna_n dn_a dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdna_n dn_a dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ skewed so that the dn on-time matches up at tt
 xmdna_p dn_a dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdnc_n gate_dnctrl dn_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdnc_nen gate_dnctrl loop_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

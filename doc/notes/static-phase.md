@@ -28,9 +28,9 @@ The table gives the budget before the fix at each corner's trimmed code and esti
 | ss_hot | 0.697 V | 50 | -2.6 ps | +1.2 ps | -55.6 ps | 0.0 ps | 0.0 ps | -56.9 ps | -57.2 ps | 219 uA |
 | ff_cold | 0.970 V | 21 | +1.0 ps | +4.9 ps | -98.9 ps | 0.0 ps | 0.0 ps | -93.0 ps | -89.0 ps | 199 uA |
 
-Steering dominates. The dn control switch was turned on through three high-Vt PMOS in series and its dump switch was turned off early, so the dn half delivered 403 ps of on-time against 493 ps for up at tt, 587 against 661 ps at ss_hot and 203 against 379 ps at ff_cold. The short dn pulses were not fully on, so S read 175 to 219 uA against pump currents of 106 to 160 uA, and the loop needed less phase error than the charge alone suggests. The current mismatch stays below 1% at every lock point, the dump node tracked vctrl within -13 to +14 mV over the sweep, the injection is below 0.1 fC and the leakage with the pump enabled is 0.13 nA at ss_hot, which together give less than 3 ps.
+Steering dominates. The dn control switch was turned on through three high-Vt PMOS in series and its dump switch was turned off early, so the dn half delivered 403 ps of on-time against 493 ps for up at tt, 587 against 661 ps at ss_hot and 203 against 379 ps at ff_cold. The short dn pulses were not fully on, so S read 175 to 219 uA against pump currents of 106 to 160 uA, and the loop needed less phase error than the charge alone suggests. The current mismatch stays below 1% at every lock point, the dump node tracked vctrl within -15 to +14 mV over the sweep, the injection is below 0.1 fC and the leakage with the pump enabled is 0.13 nA at ss_hot, which together give less than 3 ps.
 
-The first transistor loop read -64.9 ps at tt, -117.5 ps at ss_hot and -98.3 ps at ff_cold (the loop bench in sign-off). At tt and ff_cold the sums agree with the loop within 5 and 10 ps. At ss_hot the loop had not settled. Its error still drifted by about 2.5 ps a cycle over the last 25 cycles, which the design review of the first transistor loop records as finding L5, so the loop figure is taken against a moving target and lies about 60 ps beyond the bench balance.
+The first transistor loop read -64.9 ps at tt, -117.5 ps at ss_hot and -98.3 ps at ff_cold (the loop bench in sign-off). At tt and ff_cold the sums lie within 6 ps of the loop and the bench balances within 10 ps. At ss_hot the loop had not settled. Its error still drifted by about 2.5 ps a cycle over the last 25 cycles, which the design review of the first transistor loop records as finding L5, so the loop figure is taken against a moving target and lies about 60 ps beyond the bench balance.
 
 ## Fix
 
@@ -52,7 +52,7 @@ Budget runs of the same bench after the fix, schematic.
 | ff_cold | 0.970 V | 21 | +1.9 ps | +6.6 ps | +5.2 ps | +0.2 ps | +13.8 ps | +13.8 ps |
 | ff_cold | 1.260 V | 21 | +4.6 ps | +8.0 ps | +8.5 ps | +0.5 ps | +21.6 ps | +17.9 ps |
 
-Leakage contributes less than 0.1 ps in every row. The first and last rows of each corner are the ends of the accepted lock window. S lies between 111 and 188 uA. At vdd/2 and code 31 the crossed corners read -20.7 ps (ss_cold), +8.8 ps (ff_hot_low_supply), -7.2 ps (ss_hot_low_passives) and +13.7 ps (ff_cold_high_passives). The crossings' other lock points were not run.
+Leakage contributes less than 0.1 ps in every row, and the dump node tracks vctrl within -10 to +10 mV at the lock points. The first and last rows of each corner are the ends of the accepted lock window. S lies between 111 and 188 uA. At vdd/2 and code 31 the crossed corners read -20.7 ps (ss_cold), +8.8 ps (ff_hot_low_supply), -7.2 ps (ss_hot_low_passives) and +13.7 ps (ff_cold_high_passives). The crossings' other lock points were not run.
 
 The transistor loop was run after the fix with `signoff sim signoff/pll.toml loop` at each corner (schematic).
 
@@ -60,9 +60,10 @@ The transistor loop was run after the fix with `signoff sim signoff/pll.toml loo
 |---|---|---|---|---|---|---|
 | tt | +5.7 | +0.26 ps a cycle | 0.65 | 20 | -63.5 | 3.92 |
 | ss_hot | -76.4 | +3.3 ps a cycle | 1.03 | 19 | -57.8 | 3.58 |
-| ff_cold | | | | | | |
+| ff_cold | +16.4 | 0.0 ps a cycle | 0.47 | 20 | -59.9 | 4.67 |
+| ss_hot, 110 settling cycles | -16.1 | +0.37 ps a cycle | 1.41 | 20 | -62.5 | 3.56 |
 
-At tt the loop settles at vctrl 0.809 V, where the bench gives +4.4 to +9.1 ps. At ss_hot the error still rose from -143 to -65 ps over the last 25 cycles, the same unsettled tail as before the fix, so the loop figure again lies beyond the bench balance of -11.1 ps. held_cycles falls to 19 there because one cycle of the fine run lies 50.7 ps from the mean of the last ten, which moves with the tail.
+At tt the loop ends at vctrl 0.809 V, between the bench points at 0.790 V (+4.4 ps) and 1.200 V (+9.1 ps). At ff_cold it ends settled at 0.984 V, against +13.8 ps from the bench at 0.970 V. At ss_hot the error still rose from -143 to -65 ps over the last 25 cycles, the same unsettled tail as before the fix, so the loop figure again lies beyond the bench balance of -11.1 ps. held_cycles falls to 19 there because one cycle of the fine run lies 50.7 ps from the mean of the last ten, which moves with the tail. The last row is the loop bench's own deck and figures at ss_hot with 110 settling cycles in place of 50, run outside sign-off with the same trim (band 7, code 50). The error has then come to -16.1 ps and still rises by 0.37 ps a cycle towards the bench balance. Its lock_us is longer only because lock is judged against the later settled value.
 
 ## What depends on the ring
 
