@@ -30,7 +30,7 @@ The table gives the budget before the fix at each corner's trimmed code and esti
 
 Steering dominates. The dn control switch was turned on through three high-Vt PMOS in series and its dump switch was turned off early, so the dn half delivered 403 ps of on-time against 493 ps for up at tt, 587 against 661 ps at ss_hot and 203 against 379 ps at ff_cold. The short dn pulses were not fully on, so S read 175 to 219 uA against pump currents of 106 to 160 uA, and the loop needed less phase error than the charge alone suggests. The current mismatch stays below 1% at every lock point, the dump node tracked vctrl within -15 to +14 mV over the sweep, the injection is below 0.1 fC and the leakage with the pump enabled is 0.13 nA at ss_hot, which together give less than 3 ps.
 
-The first transistor loop read -64.9 ps at tt, -117.5 ps at ss_hot and -98.3 ps at ff_cold (the loop bench in sign-off). At tt and ff_cold the sums lie within 6 ps of the loop and the bench balances within 10 ps. At ss_hot the loop had not settled. Its error still drifted by about 2.5 ps a cycle over the last 25 cycles, which the design review of the first transistor loop records as finding L5, so the loop figure is taken against a moving target and lies about 60 ps beyond the bench balance.
+The first transistor loop read -64.9 ps at tt, -117.5 ps at ss_hot and -98.3 ps at ff_cold (the loop bench in sign-off). At tt and ff_cold the sums lie within 6 ps of the loop and the bench balances within 10 ps. At ss_hot the loop had not settled, as finding L5 of the design review of the first transistor loop records, so its figure was taken against a moving target. The loop bench's own deck and figures were therefore run at ss_hot outside sign-off with 110 settling cycles in place of 50, on the circuits before the fix and with the same trim (band 7, code 50). The error then reads -70.1 ps at vctrl 0.721 V, 13 ps beyond the bench balance, and still rises by 0.16 ps a cycle.
 
 ## Fix
 
