@@ -17,8 +17,8 @@ FREF = 50e6
 REF_DELAY = 10e-9
 CLOCK_TO_OUT = 0.35e-9
 RELEASE_EDGE = 2
-SETTLE_CYCLES = 125
-FINE_CYCLES = 20
+RUN_CYCLES = 85
+HELD_CYCLES = 20
 BAND = 50e-12
 PRESET_BITS = {"lo": (1, 0), "mid": (0, 1), "hi": (1, 1)}
 
@@ -63,7 +63,8 @@ def release_times():
 
 def loop_params(n, start):
     t_div, t_close = release_times()
-    t_fine = t_close + (SETTLE_CYCLES + 0.5) / FREF
+    # the last cycles of the same run give the held count, spur and power
+    t_fine = t_close + (RUN_CYCLES - HELD_CYCLES + 0.5) / FREF
     params = {"n_div": n}
     params.update({f"b{index}": bit for index, bit in enumerate(bits(start["band"], 3))})
     params.update({f"r{index}": bit for index, bit in enumerate(bits(start["range"], 2))})
@@ -73,7 +74,7 @@ def loop_params(n, start):
     params["vpreset"] = f"{start['preset_v']:.4f}"
     params["t_div"] = f"{t_div:.5e}"
     params["t_pfd"] = f"{t_close:.5e}"
-    params["t_stop"] = f"{t_fine + (FINE_CYCLES + 1) / FREF + 1e-9:.5e}"
+    params["t_stop"] = f"{t_fine + (HELD_CYCLES + 1) / FREF + 1e-9:.5e}"
     return params, t_close, t_fine
 
 
@@ -113,16 +114,16 @@ def loop_figures(table, vdd, n, t_close, t_fine):
     ref_times, errors = phase_error_track(table, vdd)
     out = measure.crossings(t, table["v(clk_out)"], vdd / 2)
 
-    # settling run
-    settling = (ref_times > t_close) & (ref_times < t_fine)
+    # the whole run from the release
+    settling = ref_times > t_close
     if np.count_nonzero(settling) < 20:
         raise ValueError(f"only {np.count_nonzero(settling)} reference edges in the settling run")
     lock = measure.lock_time(ref_times[settling], errors[settling], BAND)
     settled = measure.static_phase(errors[settling])
 
-    # fine run
+    # its last cycles
     fine = ref_times >= t_fine
-    if np.count_nonzero(fine) < FINE_CYCLES:
+    if np.count_nonzero(fine) < HELD_CYCLES:
         raise ValueError(f"only {np.count_nonzero(fine)} reference edges in the fine run")
     fine_ref = ref_times[fine]
     fine_out = out[(out >= fine_ref[0]) & (out < fine_ref[-1])]
@@ -173,7 +174,7 @@ def main():
 
     # the model's response to the same phase and frequency step
     ref_times, errors = phase_error_track(table, corner.vdd)
-    settling = (ref_times > t_close) & (ref_times < t_fine)
+    settling = ref_times > t_close
     release_edge = REF_DELAY + RELEASE_EDGE / FREF
     model_times, model_errors = model_track(model, start, n, errors[settling][0])
     share = measure.step_error(ref_times[settling] - release_edge, errors[settling], model_times, model_errors,

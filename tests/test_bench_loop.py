@@ -80,7 +80,7 @@ def test_loop_params_carry_the_start():
     assert [params[f"n{i}"] for i in range(5)] == [1, 0, 1, 1, 0]
     assert (params["p0"], params["p1"]) == (1, 1)
     assert float(params["vpreset"]) == pytest.approx(1.1)
-    assert t_fine - t_close == pytest.approx((bench_loop.SETTLE_CYCLES + 0.5) / FREF)
+    assert t_fine - t_close == pytest.approx((bench_loop.RUN_CYCLES - bench_loop.HELD_CYCLES + 0.5) / FREF)
     lo = bench_loop.loop_params(13, start | {"preset": "lo"})[0]
     mid = bench_loop.loop_params(13, start | {"preset": "mid"})[0]
     assert (lo["p0"], lo["p1"]) == (1, 0) and (mid["p0"], mid["p1"]) == (0, 1)
