@@ -27,7 +27,7 @@ TAIL = 0.2e-9
 # step and the time step. A step sized from a low guess holds more periods than needed.
 BAND_RATIO = (0.514, 0.546, 0.591, 0.635, 0.728, 0.796, 0.896, 1.0)
 SPAN_VOLTS = 1.2
-GUESS_LOW, GUESS_HIGH = 0.85, 1.15
+GUESS_LOW, GUESS_HIGH = 0.88, 1.05
 
 # range search: band 7 at vref_hi, slowest schematic corner in range 0
 RANGE_FLOOR = 550e6
@@ -49,8 +49,11 @@ def frequency_guess(f_top, band, vctrl, vdd):
     return f_top * BAND_RATIO[band] * relative
 
 
-def schedule(steps, start=START, settle=SETTLE, periods=PERIODS):
+def schedule(steps, start=None, settle=None, periods=None):
     # step k runs from edges[k] to edges[k + 1] and is timed over its last whole periods
+    start = START if start is None else start
+    settle = SETTLE if settle is None else settle
+    periods = PERIODS if periods is None else periods
     edges = [0.0]
     windows = []
     for index, step in enumerate(steps):
@@ -101,8 +104,10 @@ def stepped_deck(band, steps, vdd, template=None):
     return "\n".join(body[:end] + control + body[end:]) + "\n", windows
 
 
-def step_frequencies(t, v, level, windows, periods=PERIODS, drift=DRIFT):
+def step_frequencies(t, v, level, windows, periods=None, drift=None):
     # whole periods of rising crossings inside each window
+    periods = PERIODS if periods is None else periods
+    drift = DRIFT if drift is None else drift
     edges = measure.crossings(t, v, level)
     result = []
     for index, (begin, end) in enumerate(windows):

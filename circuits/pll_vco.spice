@@ -3,45 +3,47 @@
 xen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* switched supply of the v-to-i
-xvi_sw vdd_vi enb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-
 * amplifier tail bias
 xtb_sw tb_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtb_r tb_top tb vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
 xtb_d tb tb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * third-of-supply reference, held on its capacitor in standby
-xvb_sw vb_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvb_sw vb_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvb_r1 vb_top vb_mid vss sky130_fd_pr__res_high_po w=0.35 l=70
 xvb_r2 vb_mid vb vss sky130_fd_pr__res_high_po w=0.35 l=70
 xvb_r3 vb vb_bot vss sky130_fd_pr__res_high_po w=0.35 l=70
-xvb_swn vb_bot en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvb_c vb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xvb_swn vb_bot en vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvb_c vb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * control share, vctrl forced across ra
 * a symmetrical amplifier lets ga swing below vctrl, which a plain mirror load cannot
 xa_tail ta tb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xa_fb d_r ra ta vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native pair works down to vctrl = 0.45 V
 xa_in d_v vctrl ta vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa_dr d_r d_r vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa_dv d_v d_v vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa_cr ga d_r vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa_cv o_n d_v vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa_dr d_r d_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa_dv d_v d_v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa_cr ga d_r a_ps vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa_cv o_n d_v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa_nd o_n o_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa_nm ga o_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa_pass ra ga vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=40 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xa_r ra vss vss sky130_fd_pr__res_high_po w=0.69 l=26
+xa_nm ga o_n a_ns vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa_sp a_ps enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa_sn a_ns en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa_pass ra ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=40 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xa_r ra ra_b vss sky130_fd_pr__res_high_po w=0.69 l=26
+xa_rsw ra_b en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * fixed share, vb forced across rx
-xx_tail tx tb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xx_tail tx tb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xx_fb x_d rx tx vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xx_in gx vb tx vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xx_ld x_d x_d vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xx_lm gx x_d vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xx_cc gx vdd_vi sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xx_pass rx gx vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xx_r rx vss vss sky130_fd_pr__res_high_po w=0.69 l=92
+xx_ld x_d x_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xx_lm gx x_d x_ps vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xx_sp x_ps enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xx_cc gx vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xx_pass rx gx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xx_r rx rx_b vss sky130_fd_pr__res_high_po w=0.69 l=92
+xx_rsw rx_b en vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.67 as=0.67 pd=5.18 ps=5.18 $ same on-resistance share as xa_rsw
 
 * range decode, thermometer t1..t3 active low
 xrd1_pa t1b_m range0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,17 +59,18 @@ xrd3_nb t3b_m range1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 
 * output copies, a quarter of the control pass current and twice the fixed one
 * 10 units always on, 4, 5 and 7 more by range
-xca_base nbias ga vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=10 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xcx_base nbias gx vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xca_r1 k1 ga vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=4 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xcx_r1 k1 gx vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw_r1 nbias t1b k1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xca_r2 k2 ga vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xcx_r2 k2 gx vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw_r2 nbias t2b k2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xca_r3 k3 ga vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=7 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xcx_r3 k3 gx vdd_vi vdd_vi sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw_r3 nbias t3b k3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xca_base kc ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=10 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xcx_base kc gx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xca_r1 k1 ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=4 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xcx_r1 k1 gx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw_r1 kc t1b k1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xca_r2 k2 ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xcx_r2 k2 gx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw_r2 kc t2b k2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xca_r3 k3 ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=7 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xcx_r3 k3 gx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw_r3 kc t3b k3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw_en nbias enb kc vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * starving bias, the pmos side at 0.84 of the nmos current to centre the duty cycle at clk_out
 xnb_d nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3.35 l=0.3 ad=0.97 as=0.97 pd=7.28 ps=7.28
@@ -75,7 +78,13 @@ xpb_sink pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.81 as=0.81
 xpb_d pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 ad=2.44 as=2.44 pd=17.38 ps=17.38
 
 * standby clamps
+* The resistors and copies are cut off and the amplifier output stages lose their supplies, so that ga and
+* gx keep their charge and the ring restarts near its old frequency.
 xoff_tb tb enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xoff_dr d_r en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xoff_dv d_v en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xoff_on o_n enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xoff_xd x_d en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xoff_nb nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_pb pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpark_1 ring enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -131,7 +140,7 @@ xs3_sw2 s3k2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=
 
 * wire loads
 cw_enb enb vss 3f
-cw_vdd_vi vdd_vi vss 10f
+cw_vdd vdd vss 10f
 cw_tb_top tb_top vss 1f
 cw_tb tb vss 3f
 cw_vb_top vb_top vss 1f
@@ -143,16 +152,22 @@ cw_d_r d_r vss 2f
 cw_d_v d_v vss 2f
 cw_o_n o_n vss 2f
 cw_ga ga vss 5f
+cw_a_ps a_ps vss 1f
+cw_a_ns a_ns vss 1f
 cw_ra ra vss 3f
+cw_ra_b ra_b vss 1f
 cw_tx tx vss 2f
 cw_x_d x_d vss 2f
 cw_gx gx vss 2f
+cw_x_ps x_ps vss 1f
 cw_rx rx vss 2f
+cw_rx_b rx_b vss 1f
 cw_t1b_m t1b_m vss 1f
 cw_t1b t1b vss 2f
 cw_t2b t2b vss 2f
 cw_t3b_m t3b_m vss 1f
 cw_t3b t3b vss 2f
+cw_kc kc vss 3f
 cw_k1 k1 vss 2f
 cw_k2 k2 vss 2f
 cw_k3 k3 vss 2f
