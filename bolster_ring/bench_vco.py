@@ -10,7 +10,7 @@ from bolster_ring import oscillator, tuning
 from bolster_ring.model import trim
 
 RANGE_N = 20
-CI_POINTS = (0.6, 0.7, 0.9, 1.1, 1.2)
+CI_POINTS = (0.6, 0.75, 0.9, 1.05, 1.2)
 CURVE_POINTS = tuple(np.round(np.arange(0.5, 1.3001, 0.05), 3))
 
 

@@ -22,6 +22,7 @@ PERIODS = 6
 POINTS_PER_PERIOD = 50
 DRIFT = 0.005
 TAIL = 0.2e-9
+LEAD_FLOOR = 0.45
 
 # Expected frequency against band 7 at vref_hi in the same range, used only to size each
 # step and the time step. A step sized from a low guess holds more periods than needed.
@@ -33,6 +34,7 @@ GUESS_LOW, GUESS_HIGH = 0.88, 1.05
 RANGE_FLOOR = 550e6
 RANGE_STEP = 1.3
 RANGE_T_MAX = 12e-12
+RANGE_SETTLE = 10e-9
 
 
 @dataclasses.dataclass(frozen=True)
@@ -49,7 +51,7 @@ def frequency_guess(f_top, band, vctrl, vdd):
     return f_top * BAND_RATIO[band] * relative
 
 
-def schedule(steps, start=None, settle=None, periods=None):
+def schedule(steps, start=None, settle=None, periods=None, lead_in=False):
     # step k runs from edges[k] to edges[k + 1] and is timed over its last whole periods
     start = START if start is None else start
     settle = SETTLE if settle is None else settle
@@ -59,6 +61,9 @@ def schedule(steps, start=None, settle=None, periods=None):
     for index, step in enumerate(steps):
         if not step.floor > 0:
             raise ValueError(f"step {index}: frequency floor must be positive, got {step.floor!r}")
+        if lead_in and index == 0:
+            edges.append(start)
+            continue
         begin = edges[-1] + (start if index == 0 else settle)
         end = begin + (periods + 2) / step.floor
         windows.append((begin, end))
@@ -80,13 +85,13 @@ def _replace_line(text, name, line):
     return text
 
 
-def stepped_deck(band, steps, vdd, template=None):
+def stepped_deck(band, steps, vdd, template=None, lead_in=False, settle=None):
     text = template if template is not None else DECK.read_text()
     if not 0 <= band < BANDS:
         raise ValueError(f"band {band} outside 0..{BANDS - 1}")
     if any(not 0 <= step.range_ < RANGES for step in steps):
         raise ValueError(f"range outside 0..{RANGES - 1}")
-    edges, windows = schedule(steps)
+    edges, windows = schedule(steps, settle=settle, lead_in=lead_in)
     t_max = 1 / (POINTS_PER_PERIOD * max(step.ceiling for step in steps))
 
     text = spice.set_params(text, {"b0": band & 1, "b1": (band >> 1) & 1, "b2": band >> 2,
@@ -143,8 +148,8 @@ def step_means(t, x, windows):
     return np.array(means)
 
 
-def run_steps(corner, band, steps, workdir, name):
-    deck, windows = stepped_deck(band, steps, corner.vdd)
+def run_steps(corner, band, steps, workdir, name, lead_in=False, settle=None):
+    deck, windows = stepped_deck(band, steps, corner.vdd, lead_in=lead_in, settle=settle)
     workdir = pathlib.Path(workdir) / name
     spice.run(deck, workdir, corner.header, corner.netlist)
     table = spice.read_table(workdir / "steps.dat")
@@ -154,10 +159,19 @@ def run_steps(corner, band, steps, workdir, name):
     return table, windows
 
 
+def lead_in_control(vctrl_points, vdd):
+    # One step below the first point, so that every timed point follows a step of the same size and
+    # the amplifier's residual error shifts the curve along vctrl instead of bending it.
+    if len(vctrl_points) < 2:
+        return vctrl_points[0]
+    return max(2 * vctrl_points[0] - vctrl_points[1], LEAD_FLOOR * vdd / 1.8)
+
+
 def band_curve(corner, range_, band, vctrl_points, f_top, workdir):
-    guesses = [frequency_guess(f_top, band, v, corner.vdd) for v in vctrl_points]
-    steps = [Step(v, range_, GUESS_LOW * g, GUESS_HIGH * g) for v, g in zip(vctrl_points, guesses)]
-    table, windows = run_steps(corner, band, steps, workdir, f"r{range_}_b{band}")
+    controls = [lead_in_control(vctrl_points, corner.vdd)] + list(vctrl_points)
+    guesses = [frequency_guess(f_top, band, v, corner.vdd) for v in controls]
+    steps = [Step(v, range_, GUESS_LOW * g, GUESS_HIGH * g) for v, g in zip(controls, guesses)]
+    table, windows = run_steps(corner, band, steps, workdir, f"r{range_}_b{band}", lead_in=True)
     try:
         freq = step_frequencies(table["time"], table["v(clk_out)"], corner.vdd / 2, windows)
     except ValueError as error:
@@ -171,7 +185,7 @@ def range_frequencies(corner, workdir):
     vref_hi = corner.presets()[2]
     steps = [Step(vref_hi, code, RANGE_FLOOR * RANGE_STEP ** code, 1 / (POINTS_PER_PERIOD * RANGE_T_MAX))
              for code in range(RANGES)]
-    table, windows = run_steps(corner, BANDS - 1, steps, workdir, "range")
+    table, windows = run_steps(corner, BANDS - 1, steps, workdir, "range", settle=RANGE_SETTLE)
     results = []
     for code, window in enumerate(windows):
         try:

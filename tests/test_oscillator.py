@@ -87,6 +87,21 @@ def test_schedule_gives_each_step_its_periods():
         oscillator.schedule([oscillator.Step(0.6, 0, 0.0, 1e9)])
 
 
+def test_schedule_lead_in_is_not_timed():
+    steps = [oscillator.Step(0.5, 0, 500e6, 700e6), oscillator.Step(0.6, 0, 500e6, 700e6)]
+    edges, windows = oscillator.schedule(steps, start=5e-9, settle=4e-9, periods=6, lead_in=True)
+    assert edges[1] == pytest.approx(5e-9)
+    assert len(windows) == 1
+    assert windows[0] == pytest.approx((9e-9, 9e-9 + 8 / 500e6))
+
+
+def test_lead_in_control_is_one_spacing_below():
+    assert oscillator.lead_in_control([0.6, 0.75, 0.9], 1.8) == pytest.approx(0.45)
+    assert oscillator.lead_in_control([0.55, 0.75, 0.9], 1.8) == pytest.approx(0.45)
+    assert oscillator.lead_in_control([0.7, 0.75], 1.8) == pytest.approx(0.65)
+    assert oscillator.lead_in_control([0.9], 1.8) == pytest.approx(0.9)
+
+
 def test_pwl_holds_then_ramps():
     text = oscillator.pwl([0.0, 10e-9, 20e-9], [0.6, 0.7], ramp=0.5e-9)
     assert text == "pwl(0 0.6 1e-08 0.6 1.05e-08 0.7)"
