@@ -22,7 +22,7 @@ PERIODS = 6
 POINTS_PER_PERIOD = 50
 DRIFT = 0.005
 TAIL = 0.2e-9
-LEAD_FLOOR = 0.45
+LEAD_FLOOR = 0.5
 
 # Expected frequency against band 7 at vref_hi in the same range, used only to size each
 # step and the time step. A step sized from a low guess holds more periods than needed.

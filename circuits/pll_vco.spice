@@ -73,8 +73,8 @@ xsw_r3 kc t3b k3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xsw_en nbias enb kc vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * starving bias, the pmos side at 0.84 of the nmos current to centre the duty cycle at clk_out
-xnb_d nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3.35 l=0.3 ad=0.97 as=0.97 pd=7.28 ps=7.28
-xpb_sink pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.81 as=0.81 pd=6.18 ps=6.18
+xnb_d nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.3 ad=0.9 as=0.9 pd=6.78 ps=6.78
+xpb_sink pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.3 ad=0.75 as=0.75 pd=5.78 ps=5.78
 xpb_d pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 ad=2.44 as=2.44 pd=17.38 ps=17.38
 
 * standby clamps

@@ -96,8 +96,8 @@ def test_schedule_lead_in_is_not_timed():
 
 
 def test_lead_in_control_is_one_spacing_below():
-    assert oscillator.lead_in_control([0.6, 0.75, 0.9], 1.8) == pytest.approx(0.45)
-    assert oscillator.lead_in_control([0.55, 0.75, 0.9], 1.8) == pytest.approx(0.45)
+    assert oscillator.lead_in_control([0.6, 0.75, 0.9], 1.8) == pytest.approx(0.5)
+    assert oscillator.lead_in_control([0.7, 0.95, 1.2], 1.8) == pytest.approx(0.5)
     assert oscillator.lead_in_control([0.7, 0.75], 1.8) == pytest.approx(0.65)
     assert oscillator.lead_in_control([0.9], 1.8) == pytest.approx(0.9)
 
