@@ -30,10 +30,11 @@ BAND_RATIO = (0.514, 0.546, 0.591, 0.635, 0.728, 0.796, 0.896, 1.0)
 SPAN_VOLTS = 1.2
 GUESS_LOW, GUESS_HIGH = 0.88, 1.05
 
-# range search: band 7 at vref_hi, slowest schematic corner in range 0
+# range search: band 7 at vref_hi, from the slowest schematic corner in range 0; the time step
+# serves up to RANGE_CEILING, and a range above the one chosen may be timed more coarsely
 RANGE_FLOOR = 550e6
 RANGE_STEP = 1.3
-RANGE_T_MAX = 12e-12
+RANGE_CEILING = 1.7e9
 RANGE_SETTLE = 10e-9
 
 
@@ -167,15 +168,19 @@ def lead_in_control(vctrl_points, vdd):
     return max(2 * vctrl_points[0] - vctrl_points[1], LEAD_FLOOR * vdd / 1.8)
 
 
+def timed(corner, table, windows, label):
+    try:
+        return step_frequencies(table["time"], table["v(clk_out)"], corner.vdd / 2, windows)
+    except ValueError as error:
+        raise spice.SimulationError(f"{label} at {corner.name}: {error}") from None
+
+
 def band_curve(corner, range_, band, vctrl_points, f_top, workdir):
     controls = [lead_in_control(vctrl_points, corner.vdd)] + list(vctrl_points)
     guesses = [frequency_guess(f_top, band, v, corner.vdd) for v in controls]
     steps = [Step(v, range_, GUESS_LOW * g, GUESS_HIGH * g) for v, g in zip(controls, guesses)]
     table, windows = run_steps(corner, band, steps, workdir, f"r{range_}_b{band}", lead_in=True)
-    try:
-        freq = step_frequencies(table["time"], table["v(clk_out)"], corner.vdd / 2, windows)
-    except ValueError as error:
-        raise spice.SimulationError(f"range {range_} band {band} at {corner.name}: {error}") from None
+    freq = timed(corner, table, windows, f"range {range_} band {band}")
     power = corner.vdd * step_means(table["time"], table["i(vsense)"], windows)
     return freq, power
 
@@ -183,16 +188,14 @@ def band_curve(corner, range_, band, vctrl_points, f_top, workdir):
 def range_frequencies(corner, workdir):
     # band 7 at vref_hi with the range code stepped up; a range that can't be timed keeps its error
     vref_hi = corner.presets()[2]
-    steps = [Step(vref_hi, code, RANGE_FLOOR * RANGE_STEP ** code, 1 / (POINTS_PER_PERIOD * RANGE_T_MAX))
-             for code in range(RANGES)]
+    steps = [Step(vref_hi, code, RANGE_FLOOR * RANGE_STEP ** code, RANGE_CEILING) for code in range(RANGES)]
     table, windows = run_steps(corner, BANDS - 1, steps, workdir, "range", settle=RANGE_SETTLE)
     results = []
     for code, window in enumerate(windows):
         try:
-            results.append(float(step_frequencies(table["time"], table["v(clk_out)"], corner.vdd / 2,
-                                                  [window])[0]))
-        except ValueError as error:
-            results.append(spice.SimulationError(f"range {code} at {corner.name}: {error}"))
+            results.append(float(timed(corner, table, [window], f"range {code}")[0]))
+        except spice.SimulationError as error:
+            results.append(error)
     return results
 
 
@@ -229,15 +232,12 @@ def band_curves(corner, range_, bands, vctrl_points, workdir, f_top=None):
 
 
 def probe(corner, range_, workdir, band=BANDS - 1, vctrl=None):
+    # one operating point; the floor allows for band and vctrl down to the bottom of the window
     vctrl = corner.presets()[2] if vctrl is None else vctrl
-    step = Step(vctrl, range_, RANGE_FLOOR * RANGE_STEP ** range_ * BAND_RATIO[band] / BAND_RATIO[-1] / 1.4,
-                1 / (POINTS_PER_PERIOD * RANGE_T_MAX))
-    table, windows = run_steps(corner, band, [step], workdir, f"probe_r{range_}_b{band}_{vctrl:.4f}")
-    try:
-        freq = step_frequencies(table["time"], table["v(clk_out)"], corner.vdd / 2, windows)
-    except ValueError as error:
-        raise spice.SimulationError(f"range {range_} band {band} at {corner.name}: {error}") from None
-    return float(freq[0])
+    floor = RANGE_FLOOR * RANGE_STEP ** range_ * BAND_RATIO[band] / 1.4
+    table, windows = run_steps(corner, band, [Step(vctrl, range_, floor, RANGE_CEILING)], workdir,
+                               f"probe_r{range_}_b{band}_{vctrl:.4f}")
+    return float(timed(corner, table, windows, f"range {range_} band {band}")[0])
 
 
 def measure_point(corner, band, vctrl, workdir, range_=0):
