@@ -22,17 +22,20 @@ PERIODS = 6
 POINTS_PER_PERIOD = 50
 DRIFT = 0.005
 TAIL = 0.2e-9
+LEAD_FLOOR = 0.5
 
 # Expected frequency against band 7 at vref_hi in the same range, used only to size each
 # step and the time step. A step sized from a low guess holds more periods than needed.
 BAND_RATIO = (0.514, 0.546, 0.591, 0.635, 0.728, 0.796, 0.896, 1.0)
 SPAN_VOLTS = 1.2
-GUESS_LOW, GUESS_HIGH = 0.85, 1.15
+GUESS_LOW, GUESS_HIGH = 0.88, 1.05
 
-# range search: band 7 at vref_hi, slowest schematic corner in range 0
+# range search: band 7 at vref_hi, from the slowest schematic corner in range 0; the time step
+# serves up to RANGE_CEILING, and a range above the one chosen may be timed more coarsely
 RANGE_FLOOR = 550e6
 RANGE_STEP = 1.3
-RANGE_T_MAX = 12e-12
+RANGE_CEILING = 1.7e9
+RANGE_SETTLE = 10e-9
 
 
 @dataclasses.dataclass(frozen=True)
@@ -49,13 +52,19 @@ def frequency_guess(f_top, band, vctrl, vdd):
     return f_top * BAND_RATIO[band] * relative
 
 
-def schedule(steps, start=START, settle=SETTLE, periods=PERIODS):
+def schedule(steps, start=None, settle=None, periods=None, lead_in=False):
     # step k runs from edges[k] to edges[k + 1] and is timed over its last whole periods
+    start = START if start is None else start
+    settle = SETTLE if settle is None else settle
+    periods = PERIODS if periods is None else periods
     edges = [0.0]
     windows = []
     for index, step in enumerate(steps):
         if not step.floor > 0:
             raise ValueError(f"step {index}: frequency floor must be positive, got {step.floor!r}")
+        if lead_in and index == 0:
+            edges.append(start)
+            continue
         begin = edges[-1] + (start if index == 0 else settle)
         end = begin + (periods + 2) / step.floor
         windows.append((begin, end))
@@ -77,13 +86,13 @@ def _replace_line(text, name, line):
     return text
 
 
-def stepped_deck(band, steps, vdd, template=None):
+def stepped_deck(band, steps, vdd, template=None, lead_in=False, settle=None):
     text = template if template is not None else DECK.read_text()
     if not 0 <= band < BANDS:
         raise ValueError(f"band {band} outside 0..{BANDS - 1}")
     if any(not 0 <= step.range_ < RANGES for step in steps):
         raise ValueError(f"range outside 0..{RANGES - 1}")
-    edges, windows = schedule(steps)
+    edges, windows = schedule(steps, settle=settle, lead_in=lead_in)
     t_max = 1 / (POINTS_PER_PERIOD * max(step.ceiling for step in steps))
 
     text = spice.set_params(text, {"b0": band & 1, "b1": (band >> 1) & 1, "b2": band >> 2,
@@ -101,8 +110,10 @@ def stepped_deck(band, steps, vdd, template=None):
     return "\n".join(body[:end] + control + body[end:]) + "\n", windows
 
 
-def step_frequencies(t, v, level, windows, periods=PERIODS, drift=DRIFT):
+def step_frequencies(t, v, level, windows, periods=None, drift=None):
     # whole periods of rising crossings inside each window
+    periods = PERIODS if periods is None else periods
+    drift = DRIFT if drift is None else drift
     edges = measure.crossings(t, v, level)
     result = []
     for index, (begin, end) in enumerate(windows):
@@ -138,8 +149,8 @@ def step_means(t, x, windows):
     return np.array(means)
 
 
-def run_steps(corner, band, steps, workdir, name):
-    deck, windows = stepped_deck(band, steps, corner.vdd)
+def run_steps(corner, band, steps, workdir, name, lead_in=False, settle=None):
+    deck, windows = stepped_deck(band, steps, corner.vdd, lead_in=lead_in, settle=settle)
     workdir = pathlib.Path(workdir) / name
     spice.run(deck, workdir, corner.header, corner.netlist)
     table = spice.read_table(workdir / "steps.dat")
@@ -149,14 +160,27 @@ def run_steps(corner, band, steps, workdir, name):
     return table, windows
 
 
-def band_curve(corner, range_, band, vctrl_points, f_top, workdir):
-    guesses = [frequency_guess(f_top, band, v, corner.vdd) for v in vctrl_points]
-    steps = [Step(v, range_, GUESS_LOW * g, GUESS_HIGH * g) for v, g in zip(vctrl_points, guesses)]
-    table, windows = run_steps(corner, band, steps, workdir, f"r{range_}_b{band}")
+def lead_in_control(vctrl_points, vdd):
+    # One step below the first point, so that every timed point follows a step of the same size and
+    # the amplifier's residual error shifts the curve along vctrl instead of bending it.
+    if len(vctrl_points) < 2:
+        return vctrl_points[0]
+    return max(2 * vctrl_points[0] - vctrl_points[1], LEAD_FLOOR * vdd / 1.8)
+
+
+def timed(corner, table, windows, label):
     try:
-        freq = step_frequencies(table["time"], table["v(clk_out)"], corner.vdd / 2, windows)
+        return step_frequencies(table["time"], table["v(clk_out)"], corner.vdd / 2, windows)
     except ValueError as error:
-        raise spice.SimulationError(f"range {range_} band {band} at {corner.name}: {error}") from None
+        raise spice.SimulationError(f"{label} at {corner.name}: {error}") from None
+
+
+def band_curve(corner, range_, band, vctrl_points, f_top, workdir):
+    controls = [lead_in_control(vctrl_points, corner.vdd)] + list(vctrl_points)
+    guesses = [frequency_guess(f_top, band, v, corner.vdd) for v in controls]
+    steps = [Step(v, range_, GUESS_LOW * g, GUESS_HIGH * g) for v, g in zip(controls, guesses)]
+    table, windows = run_steps(corner, band, steps, workdir, f"r{range_}_b{band}", lead_in=True)
+    freq = timed(corner, table, windows, f"range {range_} band {band}")
     power = corner.vdd * step_means(table["time"], table["i(vsense)"], windows)
     return freq, power
 
@@ -164,16 +188,14 @@ def band_curve(corner, range_, band, vctrl_points, f_top, workdir):
 def range_frequencies(corner, workdir):
     # band 7 at vref_hi with the range code stepped up; a range that can't be timed keeps its error
     vref_hi = corner.presets()[2]
-    steps = [Step(vref_hi, code, RANGE_FLOOR * RANGE_STEP ** code, 1 / (POINTS_PER_PERIOD * RANGE_T_MAX))
-             for code in range(RANGES)]
-    table, windows = run_steps(corner, BANDS - 1, steps, workdir, "range")
+    steps = [Step(vref_hi, code, RANGE_FLOOR * RANGE_STEP ** code, RANGE_CEILING) for code in range(RANGES)]
+    table, windows = run_steps(corner, BANDS - 1, steps, workdir, "range", settle=RANGE_SETTLE)
     results = []
     for code, window in enumerate(windows):
         try:
-            results.append(float(step_frequencies(table["time"], table["v(clk_out)"], corner.vdd / 2,
-                                                  [window])[0]))
-        except ValueError as error:
-            results.append(spice.SimulationError(f"range {code} at {corner.name}: {error}"))
+            results.append(float(timed(corner, table, [window], f"range {code}")[0]))
+        except spice.SimulationError as error:
+            results.append(error)
     return results
 
 
@@ -210,15 +232,12 @@ def band_curves(corner, range_, bands, vctrl_points, workdir, f_top=None):
 
 
 def probe(corner, range_, workdir, band=BANDS - 1, vctrl=None):
+    # one operating point; the floor allows for band and vctrl down to the bottom of the window
     vctrl = corner.presets()[2] if vctrl is None else vctrl
-    step = Step(vctrl, range_, RANGE_FLOOR * RANGE_STEP ** range_ * BAND_RATIO[band] / BAND_RATIO[-1] / 1.4,
-                1 / (POINTS_PER_PERIOD * RANGE_T_MAX))
-    table, windows = run_steps(corner, band, [step], workdir, f"probe_r{range_}_b{band}_{vctrl:.4f}")
-    try:
-        freq = step_frequencies(table["time"], table["v(clk_out)"], corner.vdd / 2, windows)
-    except ValueError as error:
-        raise spice.SimulationError(f"range {range_} band {band} at {corner.name}: {error}") from None
-    return float(freq[0])
+    floor = RANGE_FLOOR * RANGE_STEP ** range_ * BAND_RATIO[band] / 1.4
+    table, windows = run_steps(corner, band, [Step(vctrl, range_, floor, RANGE_CEILING)], workdir,
+                               f"probe_r{range_}_b{band}_{vctrl:.4f}")
+    return float(timed(corner, table, windows, f"range {range_} band {band}")[0])
 
 
 def measure_point(corner, band, vctrl, workdir, range_=0):
