@@ -105,11 +105,11 @@ xs1_p ring n3 s1p vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.
 xs1_n ring n3 s1n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs1_ns s1n nbias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 m=12 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xs1_cf ring vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xs1_c0 s1k0 ring sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xs1_c0 s1k0 ring sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xs1_sw0 s1k0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs1_c1 s1k1 ring sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xs1_sw1 s1k1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs1_c2 s1k2 ring sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
+xs1_c2 s1k2 ring sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
 xs1_sw2 s1k2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * stage 2
@@ -118,11 +118,11 @@ xs2_p n2 ring s2p vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.
 xs2_n n2 ring s2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs2_ns s2n nbias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 m=12 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xs2_cf n2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xs2_c0 s2k0 n2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xs2_c0 s2k0 n2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xs2_sw0 s2k0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2_c1 s2k1 n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xs2_sw1 s2k1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs2_c2 s2k2 n2 sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
+xs2_c2 s2k2 n2 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
 xs2_sw2 s2k2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * stage 3
@@ -131,11 +131,11 @@ xs3_p n3 n2 s3p vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58
 xs3_n n3 n2 s3n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs3_ns s3n nbias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 m=12 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xs3_cf n3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xs3_c0 s3k0 n3 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xs3_c0 s3k0 n3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xs3_sw0 s3k0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs3_c1 s3k1 n3 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xs3_sw1 s3k1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs3_c2 s3k2 n3 sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
+xs3_c2 s3k2 n3 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
 xs3_sw2 s3k2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * wire loads
