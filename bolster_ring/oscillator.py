@@ -16,7 +16,7 @@ WORKERS = 2
 
 # step timing
 START = 5e-9
-SETTLE = 4.5e-9
+SETTLE = 6e-9
 RAMP = 0.5e-9
 PERIODS = 5
 POINTS_PER_PERIOD = 50
