@@ -1,15 +1,74 @@
 # pll_vco design notes
 
-## V-to-I ran out of headroom at the top of the window
+The ring is three current-starved inverters. Each stage output carries a fixed 2 um MIM and a 3-bit bank of switched MIM capacitors (2.15, 3.2 and 4.7 um squares, about 1 : 2.1 : 4.4 in capacitance); band 0 connects all three and is the slowest. The starving current is the sum of two shares made from resistors of the same res_high_po type:
 
-The first V-to-I sank its current directly from the PMOS diode that biases the starving devices. With nfet_01v8 and pfet_01v8 that diode sat near 0.55 V at typical, while the degenerated input's source reached about 0.8 V at vctrl = 1.3 V, so the input went into triode and the band tuned by only 9% over the window. The input was changed to an lvt NMOS, whose knee lies near 0.45 V, and it was given its own lvt PMOS diode at low current density (node pa, about 1.2 V). That diode is mirrored into the NMOS starving diode, and the PMOS starving bias is taken from there through a second mirror. At ss_hot and vctrl = 1.3 V the input now keeps 0.45 V between drain and source.
+- the control share, vctrl forced across ra (about 12.4 kOhm) by a native-input amplifier and a PMOS pass device, copied at a quarter into the starving bias;
+- the fixed share, a third of the supply forced across rx (about 43 kOhm) in the same way, copied at twice.
 
-## Resistor-referenced fixed current gave too much corner spread
+The reference current is therefore proportional to vctrl + 1.38 V·VDD/1.8, and the resistor's corner and temperature move both shares alike, so Kvco/f no longer depends on them. Both copies are split into a base of 10 units and range segments of 4, 5 and 7 units, so range codes 0 to 3 give 1, 1.4, 1.9 and 2.6 times the range 0 current with the same Kvco/f. The NMOS starving devices run at about 9.7 times the copied current and the PMOS ones at 0.84 of the NMOS current. Starving devices are twice the minimum length (0.3 um NMOS, 0.35 um lvt PMOS at its minimum); the switching devices stay at 0.15 um for speed.
 
-The fixed share of the starving current was first set by a resistor from the PMOS diode to ground. That current follows 1/R and vdd, so at the range checkpoints the ring ran at about 0.75 of typical at ss_hot and 1.4 at ff_cold. A 3-bit additive bank would then have needed steps of about 22%, above the 21% limit. The fixed share now comes from a beta multiplier inside the block. Its current stays within 2% over the three corners, because the temperature rise cancels the high resistor at ss_hot. The spread at the checkpoints fell to 0.83 and 1.18, and the widest band step is now 18.0%.
+With en low the resistors and the copies' drains are cut off, the amplifier output stages lose their supplies, the third-of-supply divider is opened at both ends, the starving gates are clamped and the ring is parked. The gate lines ga and gx keep their charge, so the ring restarts near its old frequency.
 
-## Slow bias start-up
+## Measured figures
 
-With 1 µA in the start-up load and long, wide gates in the beta multiplier and the pa mirror, the starving bias overshot and took about 25 ns to settle after en, so the frequency measured in the first 20 ns was 10% off. The start-up load was raised to a few µA, the pa mirror was shortened to l = 0.5, and the beta multiplier widths were halved at l = 1. The frequency is now within 1% about 15 ns after en rises and within 0.3% by 20 ns at every corner. The benches measure from 25 ns.
+All figures are schematic, from `signoff sim signoff/pll.toml vco` and `signoff sim signoff/pll.toml duty` at the three corners. The crossed corners are in the crossings document.
 
-Shortening the beta multiplier to l = 0.5 instead was tried and dropped, because channel-length modulation in its output mirror brought back a +10% current shift at ff_cold.
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| chosen range | 0 | 1 | 0 |
+| Kvco/f at 0.9 V·VDD/1.8, per volt | 0.354 to 0.396 | 0.326 to 0.379 | 0.356 to 0.397 |
+| local slope against the 0.7 to 1.1 V chord | 0.991 to 1.024 | 0.983 to 1.042 | 0.988 to 1.025 |
+| ring and V-to-I power at 1000 MHz | 1.19 mW | 1.13 mW | 1.60 mW |
+| duty cycle at clk_out, band 4, range 1, mid control | 49.8% | 49.4% | 50.5% |
+
+Over 20 mismatch samples at tt the duty cycle runs from 47.17% to 52.18% (sigma about 1.4%, mostly from the small bias mirrors), and the frequency of that operating point spreads with a sigma of about 4%.
+
+The oscillator bench times each band in one transient. A 0.1 V step of vctrl settles to 0.1% of frequency in about 6.5 ns at tt. The bench steps vctrl in equal steps after a lead-in step, waits 6 ns after each and times at least five whole periods, so the amplifier's residual error moves the curve along vctrl rather than bending it. A run with only 4.5 ns of settling agreed with one of 15 ns and twelve periods within 0.04% in frequency and 1% in local slope (band 7, tt and ss_cold).
+
+## Restart after standby
+
+Measured on the oscillator deck with en low for 1 us (scratch run, schematic): the first clk_out edge comes 4 to 7 ns after en rises, and the frequency is within 1% of its value before the standby after 20 ns at tt, 25 ns at ss_hot and 18 ns at ff, 125 C, 1.71 V. Most of that time is the charging of the PMOS starving gates from the clamped state. The held gate lines drift by about 1 mV/us at ss_hot and by 13 mV/us (ga) and 22 mV/us (gx) at ff, 125 C, 1.71 V, where leakage through the switched-off output stages dominates. A 100 us standby at 125 C therefore leaves the amplifiers to pull the gate lines back at wake, which was not simulated.
+
+## Supply collapse in standby
+
+The first standby scheme cut a common supply line for the V-to-I. The line fell to ground in standby and carried ga and gx with it through the gate capacitances, to -0.14 V and -0.31 V at tt, where junctions clamped them. The first edge after a wake then came 25 ns late and the frequency settled after about 50 ns. The supply now stays on and the current paths are cut at the resistors and the copies' drains instead.
+
+## Amplifier leakage into the held gate lines
+
+With only the tails switched off, gx rose by 24 mV/us at tt in standby, fed by the output mirror device, whose gate floated near its threshold. Pulling the amplifiers' diode nodes to the rails was not enough at 125 C, and series isolation switches of 1 um length slowed the V-to-I loop to 15 ns of settling. The output stages' sources are now switched instead, which keeps the switches out of the signal path.
+
+## Mirror load could not drive the pass device
+
+The first control amplifier had a plain current-mirror load. Its output cannot fall below the input pair's tail node, about 0.25 V under vctrl, while the pass device needs about 0.7 V of gate drive at the top of the window. At tt, ra stopped following vctrl at 1.18 V for vctrl = 1.3 V, and at ss, 1.71 V, -40 C it reached only 1.03 V for 1.235 V. A symmetrical amplifier, whose output stage swings from rail to rail, replaced it.
+
+## Offset of the follower-type fixed share
+
+The fixed share first used a native NMOS follower inside a mirror-load amplifier. Its output sat about 0.4 V below the mirror's diode node, and the resulting systematic offset put rx 30 to 70 mV away from its reference, 6 to 13% of the fixed share, with a different value at every corner. A PMOS pass device like the control share's brings the output near the diode voltage, and the offset fell to 12 to 19 mV with the same sign at every corner.
+
+## Open-loop pair was not linear
+
+A source-degenerated native pair without feedback settled fast, but the natives' sources follow vctrl while their bulk stays at ground. The body effect and the tail devices' headroom gave a local slope of 1.29 of the chord at 0.5 V and 0.74 at 1.3 V at tt. It was dropped for the amplifier loop.
+
+## Copies against the pass device
+
+The pass device's drain sits at vctrl, so its source-drain voltage falls from 1.14 V to 0.57 V across the accepted window at 1.71 V, while the copies' drains stay near 0.85 V. With 0.5 um devices, channel-length modulation made the copied current superlinear (local slope 0.83 to 1.22 of the chord at tt), and the ring's Kvco/f rose to 0.44 to 0.53 per volt. Devices of 1 um still gave the ring a local slope of 1.16 of the chord at the top of the accepted window at ff, 125 C, 1.71 V. The pass device and its copies are now 1.5 um long and the pass device has 40 units, and the V-to-I's local slope at 1.2 V·VDD/1.8 is 1.08 at that crossing. A cascode on the pass device was tried and dropped, because 0.57 V is too little for two devices.
+
+## Duty cycle
+
+With equal PMOS and NMOS starving currents, clk_out ran at 53.0% at tt, 52.5% at ss_hot and 54.0% at ff_cold, with 50.5 to 54.6% over 20 mismatch samples. The ring itself is near 49% at vdd/2, but it swings only from 0.03 to 1.74 V and the buffer trips at about 0.82 V. Setting the PMOS side to 0.84 of the NMOS current centres clk_out, at 49.4 to 50.5% over the three corners in the present ring.
+
+## First ring
+
+The notes below describe the ring that this design replaced.
+
+### V-to-I ran out of headroom at the top of the window
+
+The first V-to-I sank its current directly from the PMOS diode that biases the starving devices. With nfet_01v8 and pfet_01v8 that diode sat near 0.55 V at typical, while the degenerated input's source reached about 0.8 V at vctrl = 1.3 V, so the input went into triode and the band tuned by only 9% over the window. The input was changed to an lvt NMOS, whose knee lies near 0.45 V, and it was given its own lvt PMOS diode at low current density.
+
+### Resistor-referenced fixed current gave too much corner spread
+
+The fixed share of the starving current was first set by a resistor from the PMOS diode to ground. That current follows 1/R and vdd, so at the range checkpoints the ring ran at about 0.75 of typical at ss_hot and 1.4 at ff_cold. It was replaced by a beta multiplier, whose current held within 2% over the three corners. Because the vctrl share still followed the resistor and the V-to-I's threshold, a band's span over the accepted window moved from 8% to 55% of the band over the crossings, which the note on band overlap records.
+
+### Slow bias start-up
+
+With 1 uA in the start-up load and long, wide gates in the beta multiplier, the starving bias overshot and took about 25 ns to settle after en. Shortening the mirrors brought it within 0.3% by 20 ns at every corner.
