@@ -78,8 +78,8 @@ xpb_sink pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.3 ad=0.75 as=0.75
 xpb_d pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 ad=2.44 as=2.44 pd=17.38 ps=17.38
 
 * standby clamps
-* The resistors and copies are cut off and the amplifier output stages lose their supplies, so that ga and
-* gx keep their charge and the ring restarts near its old frequency.
+* the resistors and copies are cut off and the amplifier output stages lose their supplies, so that ga and
+* gx keep their charge and the ring restarts near its old frequency
 xoff_tb tb enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xoff_dr d_r en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xoff_dv d_v en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -140,7 +140,6 @@ xs3_sw2 s3k2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=
 
 * wire loads
 cw_enb enb vss 3f
-cw_vdd vdd vss 10f
 cw_tb_top tb_top vss 1f
 cw_tb tb vss 3f
 cw_vb_top vb_top vss 1f
