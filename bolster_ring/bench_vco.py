@@ -101,7 +101,7 @@ def main():
         range_, vctrl, freq, _ = run(corner, CURVE_POINTS, args.curves)
         plots.tuning_curves(pathlib.Path(args.curves) / "tuning.csv",
                             pathlib.Path(args.curves) / f"tuning_{corner.name}.png", corner.vdd,
-                            f"range {range_}, {corner.name}")
+                            f"bench_vco --curves at {corner.name}, range {range_}")
         return
 
     range_, vctrl, freq, power = run(corner, CI_POINTS, corner.directory)
