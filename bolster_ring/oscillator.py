@@ -16,9 +16,9 @@ WORKERS = 2
 
 # step timing
 START = 5e-9
-SETTLE = 4.5e-9
+SETTLE = 6e-9
 RAMP = 0.5e-9
-PERIODS = 6
+PERIODS = 5
 POINTS_PER_PERIOD = 50
 DRIFT = 0.005
 TAIL = 0.2e-9
