@@ -32,12 +32,13 @@ xbuf ring en clk_out clk_div vdd 0 pll_buf
 * loads: output pad and the divider itself, counting by 20 on its own supply
 cload clk_out 0 0.2p
 
-* wires between the blocks, as pll_top has them; without them the ring runs 1.3% fast against the loop at tt
-cw_ring ring 0 3f
-cw_clk_div clk_div 0 5f
 vdd_div vdd_div 0 {vdd}
 xdiv clk_div 0 0 vdd_div 0 vdd_div vdd_div fb vdd_div 0 pll_div
 cfb fb 0 10f
+
+* wires between the blocks, as pll_top has them; without them the ring runs 1.3% fast against the loop at tt
+cw_ring ring 0 3f
+cw_clk_div clk_div 0 5f
 
 .option method=trap klu
 .tran 10p {t_stop} 0 {t_max}
