@@ -31,7 +31,6 @@ xbuf ring en clk_out clk_div vdd 0 pll_buf
 
 * loads: output pad and the divider itself, counting by 20 on its own supply
 cload clk_out 0 0.2p
-
 vdd_div vdd_div 0 {vdd}
 xdiv clk_div 0 0 vdd_div 0 vdd_div vdd_div fb vdd_div 0 pll_div
 cfb fb 0 10f
