@@ -167,6 +167,7 @@ def main():
         measured = pool.submit(model_parameters, corner, start, corner.directory / "model")
         spice.run(loop_deck(params), corner.directory / "loop", corner.header, corner.netlist, includes=[TOP])
         model = measured.result()
+    (corner.directory / "model" / "parameters.json").write_text(model.to_json("bolster_ring.bench_loop") + "\n")
     table = spice.read_table(corner.directory / "loop" / "loop.dat")
     figures = loop_figures(table, corner.vdd, n, t_close, t_fine)
     for name, value in figures.items():
