@@ -1,3 +1,4 @@
+import copy
 import dataclasses
 import json
 import os
@@ -8,7 +9,7 @@ import traceback
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, Event, ReadOnly, RisingEdge, FallingEdge, Timer
+from cocotb.triggers import ClockCycles, Event, ReadOnly, ReadWrite, RisingEdge, FallingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from bolster_ring.model import chip as chip_model
@@ -44,6 +45,11 @@ LOCK_LIMIT = 20 * LOCK_CYCLES
 
 OUTPUTS = ("band_o", "range_o", "code_o", "n_o", "preset_o", "pfd_rstb_o", "cp_en_o", "vco_en_o",
            "buf_en_o", "div_rstb_o", "bias_en_o", "lock_o", "cal_error_o", "band_error_o", "state_q")
+INPUTS = ("rst_ni", "fb_i", "slip_i", "standby_req_i", "reg_we_i", "reg_addr_i", "reg_wdata_i")
+SCOPES = ("", "u_fb_counter.")
+
+# cold starts recorded at their waypoints, by parameter set and then by waypoint
+CHECKPOINTS = {}
 
 
 @dataclasses.dataclass(frozen=True, slots=True)
@@ -68,9 +74,40 @@ class Sample:
     time_ps: int
 
 
+@dataclasses.dataclass(frozen=True)
+class Checkpoint:
+    waypoint: str
+    sample: Sample
+    signals: dict
+    chip: chip_model.Chip
+    history: dict
+    slip_level: int
+    reset_half: int
+    pulses: list
+
+
+def number(bits):
+    try:
+        return int(bits, 2)
+    except ValueError:
+        return -1
+
+
 def value_of(handle):
-    value = handle.value
-    return int(value) if value.is_resolvable else -1
+    # Read the raw bit string, because building a LogicArray for every output of every half costs more than the
+    # chip model does.
+    return number(handle._handle.get_signal_val_binstr())
+
+
+def signal_handles(dut):
+    # every signal of the controller and its fb counter, constants left out
+    found = {}
+    for prefix in SCOPES:
+        scope = dut.u_fb_counter if prefix else dut
+        for handle in scope:
+            if hasattr(handle, "is_const") and not handle.is_const:
+                found[prefix + handle._name] = handle
+    return found
 
 
 def parameter_set(corner):
@@ -110,11 +147,16 @@ def bent_bands(params, range_, lower, upper, lower_points, upper_points):
 
 
 class Bench:
-    def __init__(self, dut, name, params, n):
+    def __init__(self, dut, name, params, n, shared=None):
         self.dut = dut
         self.name = name
         self.params = params
         self.n = n
+        self.recording = shared
+        self.touched = False
+        self.passed = set()
+        self.fb_pulses = []
+        self.restored = None
         self.chip = chip_model.Chip(params, restart_error=RESTART_ERROR)
         self.samples = []
         self.measurements = []
@@ -122,9 +164,13 @@ class Bench:
         self.chip_slips = []
         self.fb_times = []
         self.watchers = []
-        self.force_slip = False
+        self._force_slip = False
         self.mask_slip = False
         self.slip_level = 0
+        self.half_slip = False
+        self.half_start_ps = 0
+        self.slip_pending = False
+        self.offset_ps = 0
         self.straddle = None
         self.extra_fb = 0
         self.dropped_fb = 0
@@ -132,6 +178,7 @@ class Bench:
         self.failures = []
         self.figures = {}
         self.handles = [getattr(dut, name) for name in OUTPUTS]
+        self.readers = [handle._handle.get_signal_val_binstr for handle in self.handles]
         self.clock = dut.clk_ref_i
         self.internal = {name: getattr(dut, name) for name in ("meas_q", "timer_q", "window_count", "window_open_q")}
 
@@ -151,6 +198,8 @@ class Bench:
 
     async def start(self, standby_req=0, reset_cycles=4):
         dut = self.dut
+        if standby_req:
+            self.touched = True
         dut.rst_ni.value = 0
         dut.fb_i.value = 0
         dut.slip_i.value = 0
@@ -159,7 +208,7 @@ class Bench:
         dut.reg_addr_i.value = 0
         dut.reg_wdata_i.value = 0
         await Timer(1, "ns")
-        cocotb.start_soon(Clock(self.clock, PERIOD_NS, unit="ns").start(start_high=False))
+        self.start_clock()
         await RisingEdge(self.clock)
         cocotb.start_soon(self.drive())
         await ClockCycles(self.clock, reset_cycles)
@@ -169,14 +218,26 @@ class Bench:
         await Timer(1, "ns")
         self.reset_half = len(self.samples) - 2
 
+    def start_clock(self):
+        # The GPI clock toggles without waking Python, which the default clock does twice a cycle.
+        Clock(self.clock, PERIOD_NS, unit="ns", impl="gpi").start(start_high=False)
+
     # closed loop around the chip model
 
-    async def drive(self):
-        rising = True
+    async def drive(self, rising=True):
         while True:
             await ReadOnly()
-            now_ps = get_sim_time("ps")
-            sample = Sample(len(self.samples), rising, *(value_of(handle) for handle in self.handles), now_ps)
+            now_ps = get_sim_time("ps") - self.offset_ps
+            bits = [read() for read in self.readers]
+            try:
+                values = [int(value, 2) for value in bits]
+            except ValueError:
+                values = [number(value) for value in bits]
+            sample = Sample(len(self.samples), rising, *values, now_ps)
+            if self.restored is not None:
+                self.check_restored(sample)
+            if self.recording is not None:
+                self.note_waypoints(sample)
             self.samples.append(sample)
             if not rising and sample.state in MEASURING:
                 self.note_measurement(sample)
@@ -201,8 +262,17 @@ class Bench:
                 edges = [edge + PERIOD_NS * 1000 + self.straddle.choice((-300, -100, 100, 300)) for edge in edges]
             self.fb_times.extend(edges)
             if edges:
-                cocotb.start_soon(self.pulses(now_ps, edges))
-            cocotb.start_soon(self.slip_at(now_ps, bool(half.slip)))
+                transitions = pulse_transitions(now_ps, edges)
+                if self.recording is not None:
+                    self.fb_pulses.append(transitions)
+                cocotb.start_soon(self.pulses(now_ps, transitions))
+
+            # slip only needs a task when its level can change in this half
+            self.half_start_ps = now_ps
+            self.half_slip = bool(half.slip)
+            self.slip_pending = False
+            if self.half_slip or self._force_slip or self.slip_level:
+                self.schedule_slip()
 
             for watcher in list(self.watchers):
                 predicate, deadline, event, _ = watcher
@@ -216,21 +286,111 @@ class Bench:
             await (FallingEdge(self.clock) if rising else RisingEdge(self.clock))
             rising = not rising
 
-    async def pulses(self, start_ps, edges):
+    async def pulses(self, start_ps, transitions):
         now = start_ps
-        for edge in edges:
-            await Timer(max(1, edge - now), "ps")
-            self.dut.fb_i.value = 1
-            await Timer(FB_PULSE_PS, "ps")
-            self.dut.fb_i.value = 0
-            now = max(now + 1, edge) + FB_PULSE_PS
+        for time_ps, level in transitions:
+            await Timer(time_ps - now, "ps")
+            self.dut.fb_i.value = level
+            now = time_ps
 
-    async def slip_at(self, start_ps, slip):
-        await Timer(PERIOD_NS * 500 - SLIP_SETUP_PS, "ps")
-        level = int((slip and not self.mask_slip) or self.force_slip)
+    # slip is set up SLIP_SETUP_PS before the next reference edge, from the flags as they stand then
+
+    @property
+    def force_slip(self):
+        return self._force_slip
+
+    @force_slip.setter
+    def force_slip(self, value):
+        self._force_slip = value
+        if not self.slip_pending and self.samples and self.now_ps() < self.slip_time_ps():
+            self.schedule_slip()
+
+    def now_ps(self):
+        return get_sim_time("ps") - self.offset_ps
+
+    def slip_time_ps(self):
+        return self.half_start_ps + PERIOD_NS * 500 - SLIP_SETUP_PS
+
+    def schedule_slip(self):
+        self.slip_pending = True
+        cocotb.start_soon(self.slip_at(self.slip_time_ps() - self.now_ps(), self.half_slip))
+
+    async def slip_at(self, delay_ps, slip):
+        await Timer(delay_ps, "ps")
+        level = int((slip and not self.mask_slip) or self._force_slip)
         if level != self.slip_level:
             self.dut.slip_i.value = level
             self.slip_level = level
+
+    # checkpoints of a cold start
+
+    def untouched(self):
+        chip = self.chip
+        return not (self.touched or self.force_slip or self.mask_slip or self.extra_fb or self.dropped_fb
+                    or self.straddle is not None or chip.fb_dead or chip.force_slip or chip.frequency_scale != 1.0
+                    or chip.frequency_offset != 0.0)
+
+    def note_waypoints(self, sample):
+        # Record the state at the first sample of every waypoint, taken at ReadOnly before the sample is used,
+        # so that a later scenario that restores it goes on exactly as this cold start did.
+        if not self.untouched():
+            self.recording = None
+            return
+        recorded = CHECKPOINTS.setdefault(self.recording, {})
+        for waypoint, predicate in WAYPOINTS.items():
+            if waypoint in self.passed or not predicate(sample):
+                continue
+            self.passed.add(waypoint)
+            if waypoint in recorded:
+                continue
+            signals = {name: handle._handle.get_signal_val_binstr()
+                       for name, handle in signal_handles(self.dut).items()}
+            if not all(set(signals[name]) <= {"0", "1"} for name in registers(signals)):
+                continue
+            self.fb_pulses = [pulses for pulses in self.fb_pulses if pulses[-1][0] > sample.time_ps]
+            pending = [[(time, level) for time, level in pulses if time > sample.time_ps] for pulses in self.fb_pulses]
+            history = {name: list(getattr(self, name)) for name in HISTORY}
+            recorded[waypoint] = Checkpoint(waypoint, sample, signals, copy.deepcopy(self.chip), history,
+                                            self.slip_level, self.reset_half, pending)
+        if len(self.passed) == len(WAYPOINTS):
+            self.recording = None
+
+    async def restore(self, checkpoint):
+        # inputs first, then a clock, then every register at the waypoint's edge, before its ReadOnly
+        dut = self.dut
+        signals = checkpoint.signals
+        for name in INPUTS:
+            getattr(dut, name).value = int(signals[name], 2)
+        await Timer(1, "ns")
+        self.start_clock()
+        await RisingEdge(self.clock)
+        if not checkpoint.sample.rising:
+            await FallingEdge(self.clock)
+        await ReadWrite()
+        handles = signal_handles(dut)
+        for name in registers(signals):
+            handles[name].value = int(signals[name], 2)
+
+        self.offset_ps = get_sim_time("ps") - checkpoint.sample.time_ps
+        for name, values in checkpoint.history.items():
+            setattr(self, name, list(values))
+        self.chip = copy.deepcopy(checkpoint.chip, {id(checkpoint.chip.params): self.params})
+        self.slip_level = checkpoint.slip_level
+        self.reset_half = checkpoint.reset_half
+        self.half_start_ps = checkpoint.sample.time_ps - PERIOD_NS * 500
+        for transitions in checkpoint.pulses:
+            cocotb.start_soon(self.pulses(checkpoint.sample.time_ps, transitions))
+        self.restored = checkpoint
+        self.figure("resumed_at", checkpoint.waypoint)
+        cocotb.start_soon(self.drive(checkpoint.sample.rising))
+
+    def check_restored(self, sample):
+        checkpoint = self.restored
+        self.restored = None
+        differ = sorted(name for name, handle in signal_handles(self.dut).items()
+                        if handle._handle.get_signal_val_binstr() != checkpoint.signals.get(name))
+        self.check(sample == checkpoint.sample and not differ,
+                   f"state restored at the {checkpoint.waypoint} waypoint differs in {differ or 'the sample'}")
 
     def note_measurement(self, sample):
         timer = value_of(self.internal["timer_q"])
@@ -267,6 +427,7 @@ class Bench:
     # register port
 
     async def write(self, address, value):
+        self.touched = True
         self.dut.reg_addr_i.value = address
         self.dut.reg_wdata_i.value = value
         self.dut.reg_we_i.value = 1
@@ -280,6 +441,10 @@ class Bench:
         return value_of(self.dut.reg_rdata_o)
 
     # chip faults
+
+    def request_standby(self, level):
+        self.touched = True
+        self.dut.standby_req_i.value = level
 
     def inject(self, fb_dead=None, frequency_scale=None):
         if fb_dead is not None:
@@ -311,6 +476,17 @@ class Bench:
 
     def record(self):
         return {"scenario": self.name, "checks": self.checks, "failures": self.failures, "figures": self.figures}
+
+
+def pulse_transitions(start_ps, edges):
+    # fb pulses as (time, level), each at least 1 ps after the last so that none is lost
+    transitions = []
+    now = start_ps
+    for edge in edges:
+        rise = max(now + 1, edge)
+        transitions += [(rise, 1), (rise + FB_PULSE_PS, 0)]
+        now = rise + FB_PULSE_PS
+    return transitions
 
 
 # expected calibration from trim.py
@@ -495,7 +671,7 @@ def nearest_preset_of(result):
 
 
 async def calibrate_and_lock(bench, n, start_half, start_measurement, windows=4, expect_table=True):
-    closed = await bench.until(lambda s: s.cp_en == 1, CALIBRATION_LIMIT, "loop closure after calibration")
+    closed = await bench.until(WAYPOINTS["closed"], CALIBRATION_LIMIT, "loop closure after calibration")
     if closed is None:
         return None
     result = check_calibration(bench, n, start_measurement, expect_table)
@@ -514,8 +690,8 @@ async def calibrate_and_lock(bench, n, start_half, start_measurement, windows=4,
     return lock_half
 
 
-async def cold_start(dut, name, params, n, standby_req=0):
-    bench = Bench(dut, name, params, n)
+async def cold_start(dut, name, params, n, standby_req=0, shared=None):
+    bench = Bench(dut, name, params, n, shared)
     await bench.start(standby_req=standby_req)
     if n != 20:
         await bench.write(ADDR_N, n)
@@ -525,6 +701,35 @@ async def cold_start(dut, name, params, n, standby_req=0):
 def state_is(*names):
     codes = {STATE[name] for name in names}
     return lambda s: s.state in codes
+
+
+def registers(signals):
+    return [name for name in signals if name.endswith("_q")]
+
+
+HISTORY = ("samples", "measurements", "lock_windows", "chip_slips", "fb_times")
+
+# A scenario that starts from the cold start at N = 20 on a corner's own parameter set takes it over at the
+# first sample of one of these, restored from an earlier scenario's run when one has recorded it.
+WAYPOINTS = {
+    "range": state_is("range"),
+    "band": state_is("band"),
+    "trim_lo": state_is("trim_lo"),
+    "trim_hi": state_is("trim_hi"),
+    "hold": state_is("hold"),
+    "track": state_is("track"),
+    "closed": lambda s: s.cp_en == 1,
+}
+
+
+async def start_at(dut, name, waypoint, corner="tt"):
+    params, source = parameter_set(corner)
+    checkpoint = CHECKPOINTS.get(source, {}).get(waypoint)
+    if checkpoint is None:
+        return await cold_start(dut, name, params, 20, shared=source)
+    bench = Bench(dut, name, params, 20)
+    await bench.restore(checkpoint)
+    return bench
 
 
 async def recalibrated(bench, n, start_half):
@@ -623,7 +828,7 @@ def scenario(function):
 
 async def cold_start_at(dut, corner, n):
     params, source = parameter_set(corner)
-    bench = await cold_start(dut, f"cold_start_{corner}", params, n)
+    bench = await cold_start(dut, f"cold_start_{corner}", params, n, shared=source)
     bench.figure("parameters", source)
     await calibrate_and_lock(bench, n, bench.reset_half, 0)
     check_bias_wait(bench)
@@ -727,16 +932,15 @@ async def standby_at_reset(dut):
     await bench.start(standby_req=1)
     await bench.cycles(30)
     bench.check(bench.last.state == STATE["standby"] and bench.last.vco_en == 0, "not in standby while requested")
-    bench.dut.standby_req_i.value = 0
+    bench.request_standby(0)
     await calibrate_and_lock(bench, 20, bench.reset_half, 0)
     check_bias_wait(bench)
     return bench
 
 
-async def restart_in(dut, name, reached, cycles_after=0):
-    params, _ = parameter_set("tt")
-    bench = await cold_start(dut, name, params, 20)
-    seen = await bench.until(reached, CALIBRATION_LIMIT, f"{name}: state before the write")
+async def restart_in(dut, name, waypoint, cycles_after=0, reached=None):
+    bench = await start_at(dut, name, waypoint)
+    seen = await bench.until(reached or WAYPOINTS[waypoint], CALIBRATION_LIMIT, f"{name}: state before the write")
     if seen is None:
         return bench
     await bench.cycles(cycles_after)
@@ -748,38 +952,37 @@ async def restart_in(dut, name, reached, cycles_after=0):
 
 @scenario
 async def restart_in_range_search(dut):
-    return await restart_in(dut, "restart_in_range_search", state_is("range"), 200)
+    return await restart_in(dut, "restart_in_range_search", "range", 200)
 
 
 @scenario
 async def restart_in_band_search(dut):
-    return await restart_in(dut, "restart_in_band_search", state_is("band"), 500)
+    return await restart_in(dut, "restart_in_band_search", "band", 500)
 
 
 @scenario
 async def restart_in_trim(dut):
-    return await restart_in(dut, "restart_in_trim", state_is("trim_hi"), 1000)
+    return await restart_in(dut, "restart_in_trim", "trim_hi", 1000)
 
 
 @scenario
 async def restart_in_release(dut):
-    return await restart_in(dut, "restart_in_release", state_is("hold"), 100)
+    return await restart_in(dut, "restart_in_release", "hold", 100)
 
 
 @scenario
 async def restart_before_lock(dut):
-    return await restart_in(dut, "restart_before_lock", state_is("track"), 70)
+    return await restart_in(dut, "restart_before_lock", "track", 70)
 
 
 @scenario
 async def restart_when_locked(dut):
-    return await restart_in(dut, "restart_when_locked", lambda s: s.lock == 1, 10)
+    return await restart_in(dut, "restart_when_locked", "closed", 10, lambda s: s.lock == 1)
 
 
 @scenario
 async def n_refused(dut):
-    params, _ = parameter_set("tt")
-    bench = await cold_start(dut, "n_refused", params, 20)
+    bench = await start_at(dut, "n_refused", "closed")
     await calibrate_and_lock(bench, 20, bench.reset_half, 0)
     for value in (11, 21, 0, 31, 255):
         await bench.write(ADDR_N, value)
@@ -801,7 +1004,7 @@ async def n_refused(dut):
 
 async def enter_standby(bench, through):
     if through == "pin":
-        bench.dut.standby_req_i.value = 1
+        bench.request_standby(1)
     else:
         await bench.write(ADDR_STANDBY, 1)
     await bench.until(state_is("standby"), 6, "standby entry")
@@ -810,15 +1013,14 @@ async def enter_standby(bench, through):
 async def leave_standby(bench, through):
     exit_half = len(bench.samples)
     if through == "pin":
-        bench.dut.standby_req_i.value = 0
+        bench.request_standby(0)
     else:
         await bench.write(ADDR_STANDBY, 0)
     return exit_half
 
 
 async def standby_when_locked(dut, name, through):
-    params, _ = parameter_set("tt")
-    bench = await cold_start(dut, name, params, 20)
+    bench = await start_at(dut, name, "closed")
     await calibrate_and_lock(bench, 20, bench.reset_half, 0)
     held = codes_of(bench.last)
     await enter_standby(bench, through)
@@ -843,10 +1045,9 @@ async def standby_bit_locked(dut):
     return await standby_when_locked(dut, "standby_bit_locked", "register")
 
 
-async def standby_during(dut, name, through, reached, cycles_after):
-    params, _ = parameter_set("tt")
-    bench = await cold_start(dut, name, params, 20)
-    await bench.until(reached, CALIBRATION_LIMIT, f"{name}: state before standby")
+async def standby_during(dut, name, through, waypoint, cycles_after):
+    bench = await start_at(dut, name, waypoint)
+    await bench.until(WAYPOINTS[waypoint], CALIBRATION_LIMIT, f"{name}: state before standby")
     await bench.cycles(cycles_after)
     held = codes_of(bench.last)
     await enter_standby(bench, through)
@@ -858,18 +1059,17 @@ async def standby_during(dut, name, through, reached, cycles_after):
 
 @scenario
 async def standby_pin_in_band_search(dut):
-    return await standby_during(dut, "standby_pin_in_band_search", "pin", state_is("band"), 300)
+    return await standby_during(dut, "standby_pin_in_band_search", "pin", "band", 300)
 
 
 @scenario
 async def standby_bit_in_trim(dut):
-    return await standby_during(dut, "standby_bit_in_trim", "register", state_is("trim_lo"), 700)
+    return await standby_during(dut, "standby_bit_in_trim", "register", "trim_lo", 700)
 
 
 @scenario
 async def writes_in_standby(dut):
-    params, _ = parameter_set("tt")
-    bench = await cold_start(dut, "writes_in_standby", params, 20)
+    bench = await start_at(dut, "writes_in_standby", "closed")
     await calibrate_and_lock(bench, 20, bench.reset_half, 0)
     n = 20
     for address, value, field in ((ADDR_N, 14, "n"), (ADDR_BAND, 2, "band"), (ADDR_RANGE, 3, "range_"),
@@ -892,10 +1092,9 @@ async def writes_in_standby(dut):
 @scenario
 async def standby_exit_timing(dut):
     # A slip left in the synchroniser at entry and slips in the first cycles after the exit must not count.
-    params, _ = parameter_set("tt")
-    bench = await cold_start(dut, "standby_exit_timing", params, 20)
+    bench = await start_at(dut, "standby_exit_timing", "closed")
     await calibrate_and_lock(bench, 20, bench.reset_half, 0)
-    bench.dut.standby_req_i.value = 1
+    bench.request_standby(1)
     bench.force_slip = True
     await bench.until(state_is("standby"), 6, "standby entry")
     bench.force_slip = False
@@ -909,8 +1108,7 @@ async def standby_exit_timing(dut):
 
 async def frequency_step(dut, name, scale, mask_slip=False):
     # The scale puts N times the reference outside the band's whole tuning range.
-    params, _ = parameter_set("tt")
-    bench = await cold_start(dut, name, params, 20)
+    bench = await start_at(dut, name, "closed")
     await calibrate_and_lock(bench, 20, bench.reset_half, 0)
     step_half = len(bench.samples)
     bench.mask_slip = mask_slip
@@ -954,8 +1152,7 @@ async def wrong_frequency_without_slip(dut):
 @scenario
 async def count_errors(dut):
     # a window off by one keeps lock, one off by two drops it
-    params, _ = parameter_set("tt")
-    bench = await cold_start(dut, "count_errors", params, 20)
+    bench = await start_at(dut, "count_errors", "closed")
     await calibrate_and_lock(bench, 20, bench.reset_half, 0)
     for extra, dropped, keeps in ((1, 0, True), (0, 1, True), (2, 0, False), (0, 2, False)):
         if bench.last.lock == 0:
@@ -991,8 +1188,7 @@ async def fb_at_reference_edge(dut):
 @scenario
 async def slips_in_a_window(dut):
     # seven slips in one window keep lock, the eighth drops it
-    params, _ = parameter_set("tt")
-    bench = await cold_start(dut, "slips_in_a_window", params, 20)
+    bench = await start_at(dut, "slips_in_a_window", "closed")
     await calibrate_and_lock(bench, 20, bench.reset_half, 0)
     for slips, keeps in ((7, True), (8, False)):
         await bench.until(lambda s: value_of(bench.dut.timer_q) == 50, 2 * LOCK_CYCLES, "window start")

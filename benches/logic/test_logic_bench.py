@@ -1,3 +1,4 @@
+import dataclasses
 import json
 
 import pytest
@@ -80,3 +81,33 @@ def test_table_outcomes_allow_one_more_count():
 
     dead = bench.table_outcomes(params, 20, scale=0.0)
     assert dead == {(3, 7, trim.CODE_DEFAULT, 1, 0)}
+
+
+def test_pulse_transitions_keep_every_edge():
+    assert bench.pulse_transitions(0, [300, 5000]) == [(300, 1), (1300, 0), (5000, 1), (6000, 0)]
+
+    # an edge inside the last pulse or at the start time waits 1 ps past the fall
+    assert bench.pulse_transitions(100, [100, 600]) == [(101, 1), (1101, 0), (1102, 1), (2102, 0)]
+    assert bench.pulse_transitions(0, []) == []
+
+
+def test_number_of_a_bit_string():
+    assert bench.number("0110") == 6
+    assert bench.number("1") == 1
+    assert bench.number("01x0") == -1
+    assert bench.number("z") == -1
+
+
+def test_registers_are_the_flops():
+    signals = {"state_q": "0001", "state_d": "0010", "u_fb_counter.gray_q": "0", "fb_i": "1", "window_count": "0"}
+    assert bench.registers(signals) == ["state_q", "u_fb_counter.gray_q"]
+
+
+def test_waypoints_follow_the_sequence():
+    # each waypoint's predicate holds in its own state only, and the last one at loop closure
+    sample = bench.Sample(0, True, *([0] * len(bench.OUTPUTS)), 0)
+    for name in ("range", "band", "trim_lo", "trim_hi", "hold", "track"):
+        reached = dataclasses.replace(sample, state=bench.STATE[name])
+        assert [waypoint for waypoint, predicate in bench.WAYPOINTS.items() if predicate(reached)] == [name]
+    assert bench.WAYPOINTS["closed"](dataclasses.replace(sample, cp_en=1))
+    assert not bench.WAYPOINTS["closed"](sample)
