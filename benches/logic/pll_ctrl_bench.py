@@ -5,6 +5,7 @@ import os
 import pathlib
 import random
 import traceback
+import typing
 
 import cocotb
 import numpy as np
@@ -52,8 +53,8 @@ SCOPES = ("", "u_fb_counter.")
 CHECKPOINTS = {}
 
 
-@dataclasses.dataclass(frozen=True, slots=True)
-class Sample:
+# a named tuple, because a frozen dataclass costs several microseconds to build on every half
+class Sample(typing.NamedTuple):
     half: int
     rising: bool
     band: int

@@ -1,4 +1,3 @@
-import dataclasses
 import json
 
 import pytest
@@ -107,7 +106,7 @@ def test_waypoints_follow_the_sequence():
     # each waypoint's predicate holds in its own state only, and the last one at loop closure
     sample = bench.Sample(0, True, *([0] * len(bench.OUTPUTS)), 0)
     for name in ("range", "band", "trim_lo", "trim_hi", "hold", "track"):
-        reached = dataclasses.replace(sample, state=bench.STATE[name])
+        reached = sample._replace(state=bench.STATE[name])
         assert [waypoint for waypoint, predicate in bench.WAYPOINTS.items() if predicate(reached)] == [name]
-    assert bench.WAYPOINTS["closed"](dataclasses.replace(sample, cp_en=1))
+    assert bench.WAYPOINTS["closed"](sample._replace(cp_en=1))
     assert not bench.WAYPOINTS["closed"](sample)
