@@ -10,6 +10,7 @@ import typing
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
+from cocotb.handle import Immediate
 from cocotb.triggers import ClockCycles, Event, ReadOnly, ReadWrite, RisingEdge, FallingEdge, Timer
 from cocotb.utils import get_sim_time
 
@@ -22,6 +23,8 @@ CASES = ROOT / "tests" / "cases"
 
 PERIOD_NS = 20
 FB_PULSE_PS = 1000
+FB_SLOTS = 8
+FB_DELAY_BITS = 16
 SLIP_SETUP_PS = 500
 
 # The divider's first fb edge after a release comes this much late, the worst restart error of the plan.
@@ -46,7 +49,7 @@ LOCK_LIMIT = 20 * LOCK_CYCLES
 
 OUTPUTS = ("band_o", "range_o", "code_o", "n_o", "preset_o", "pfd_rstb_o", "cp_en_o", "vco_en_o",
            "buf_en_o", "div_rstb_o", "bias_en_o", "lock_o", "cal_error_o", "band_error_o", "state_q")
-INPUTS = ("rst_ni", "fb_i", "slip_i", "standby_req_i", "reg_we_i", "reg_addr_i", "reg_wdata_i")
+INPUTS = ("rst_ni", "slip_i", "standby_req_i", "reg_we_i", "reg_addr_i", "reg_wdata_i")
 SCOPES = ("", "u_fb_counter.")
 
 # cold starts recorded at their waypoints, by parameter set and then by waypoint
@@ -100,11 +103,11 @@ def value_of(handle):
     return number(handle._handle.get_signal_val_binstr())
 
 
-def signal_handles(dut):
+def signal_handles(ctrl):
     # every signal of the controller and its fb counter, constants left out
     found = {}
     for prefix in SCOPES:
-        scope = dut.u_fb_counter if prefix else dut
+        scope = ctrl.u_fb_counter if prefix else ctrl
         for handle in scope:
             if hasattr(handle, "is_const") and not handle.is_const:
                 found[prefix + handle._name] = handle
@@ -178,10 +181,13 @@ class Bench:
         self.checks = 0
         self.failures = []
         self.figures = {}
-        self.handles = [getattr(dut, name) for name in OUTPUTS]
+        self.ctrl = dut.u_ctrl
+        self.handles = [getattr(self.ctrl, name) for name in OUTPUTS]
         self.readers = [handle._handle.get_signal_val_binstr for handle in self.handles]
         self.clock = dut.clk_ref_i
-        self.internal = {name: getattr(dut, name) for name in ("meas_q", "timer_q", "window_count", "window_open_q")}
+        self.internal = {name: getattr(self.ctrl, name) for name in ("meas_q", "timer_q", "window_count",
+                                                                     "window_open_q")}
+        self.fb_strobe = 0
 
     # checks
 
@@ -201,8 +207,11 @@ class Bench:
         dut = self.dut
         if standby_req:
             self.touched = True
+        await self.drain()
         dut.rst_ni.value = 0
-        dut.fb_i.value = 0
+        dut.fb.value = 0
+        dut.fb_count_i.value = 0
+        dut.fb_strobe_i.value = self.fb_strobe
         dut.slip_i.value = 0
         dut.standby_req_i.value = standby_req
         dut.reg_we_i.value = 0
@@ -218,6 +227,10 @@ class Bench:
         await RisingEdge(self.clock)
         await Timer(1, "ns")
         self.reset_half = len(self.samples) - 2
+
+    async def drain(self):
+        # fb transitions of an earlier scenario can still be due in the bench top, so let them pass first
+        await Timer(1 << FB_DELAY_BITS, "ps")
 
     def start_clock(self):
         # The GPI clock toggles without waking Python, which the default clock does twice a cycle.
@@ -262,11 +275,9 @@ class Bench:
                 # each edge delayed by close to one period, to either side of the next rising edge
                 edges = [edge + PERIOD_NS * 1000 + self.straddle.choice((-300, -100, 100, 300)) for edge in edges]
             self.fb_times.extend(edges)
-            if edges:
-                transitions = pulse_transitions(now_ps, edges)
-                if self.recording is not None:
-                    self.fb_pulses.append(transitions)
-                cocotb.start_soon(self.pulses(now_ps, transitions))
+            transitions = pulse_transitions(now_ps, edges)
+            if transitions and self.recording is not None:
+                self.fb_pulses.append(transitions)
 
             # slip only needs a task when its level can change in this half
             self.half_start_ps = now_ps
@@ -284,15 +295,24 @@ class Bench:
                 self.watchers.remove(watcher)
                 event.set()
 
+            # fb is handed to the bench top 1 ps after the edge, because no signal can be written at ReadOnly
+            if transitions:
+                await Timer(1, "ps")
+                self.schedule_fb(transitions, now_ps + 1)
+
             await (FallingEdge(self.clock) if rising else RisingEdge(self.clock))
             rising = not rising
 
-    async def pulses(self, start_ps, transitions):
-        now = start_ps
-        for time_ps, level in transitions:
-            await Timer(time_ps - now, "ps")
-            self.dut.fb_i.value = level
-            now = time_ps
+    def schedule_fb(self, transitions, now_ps):
+        delays = [round(time_ps - now_ps) for time_ps, _ in transitions]
+        if len(transitions) > FB_SLOTS or not 0 <= min(delays) <= max(delays) < 1 << FB_DELAY_BITS:
+            raise ValueError(f"fb transitions {transitions} at {now_ps} ps do not fit the bench top")
+        dut = self.dut
+        dut.fb_delay_i.set(Immediate(sum(delay << (FB_DELAY_BITS * slot) for slot, delay in enumerate(delays))))
+        dut.fb_level_i.set(Immediate(sum(level << slot for slot, (_, level) in enumerate(transitions))))
+        dut.fb_count_i.set(Immediate(len(transitions)))
+        self.fb_strobe ^= 1
+        dut.fb_strobe_i.set(Immediate(self.fb_strobe))
 
     # slip is set up SLIP_SETUP_PS before the next reference edge, from the flags as they stand then
 
@@ -345,7 +365,7 @@ class Bench:
             if waypoint in recorded:
                 continue
             signals = {name: handle._handle.get_signal_val_binstr()
-                       for name, handle in signal_handles(self.dut).items()}
+                       for name, handle in signal_handles(self.ctrl).items()}
             if not all(set(signals[name]) <= {"0", "1"} for name in registers(signals)):
                 continue
             self.fb_pulses = [pulses for pulses in self.fb_pulses if pulses[-1][0] > sample.time_ps]
@@ -360,15 +380,19 @@ class Bench:
         # inputs first, then a clock, then every register at the waypoint's edge, before its ReadOnly
         dut = self.dut
         signals = checkpoint.signals
+        await self.drain()
         for name in INPUTS:
             getattr(dut, name).value = int(signals[name], 2)
+        dut.fb.value = int(signals["fb_i"], 2)
+        dut.fb_count_i.value = 0
+        dut.fb_strobe_i.value = self.fb_strobe
         await Timer(1, "ns")
         self.start_clock()
         await RisingEdge(self.clock)
         if not checkpoint.sample.rising:
             await FallingEdge(self.clock)
         await ReadWrite()
-        handles = signal_handles(dut)
+        handles = signal_handles(self.ctrl)
         for name in registers(signals):
             handles[name].value = int(signals[name], 2)
 
@@ -380,7 +404,7 @@ class Bench:
         self.reset_half = checkpoint.reset_half
         self.half_start_ps = checkpoint.sample.time_ps - PERIOD_NS * 500
         for transitions in checkpoint.pulses:
-            cocotb.start_soon(self.pulses(checkpoint.sample.time_ps, transitions))
+            self.schedule_fb(transitions, checkpoint.sample.time_ps)
         self.restored = checkpoint
         self.figure("resumed_at", checkpoint.waypoint)
         cocotb.start_soon(self.drive(checkpoint.sample.rising))
@@ -388,7 +412,7 @@ class Bench:
     def check_restored(self, sample):
         checkpoint = self.restored
         self.restored = None
-        differ = sorted(name for name, handle in signal_handles(self.dut).items()
+        differ = sorted(name for name, handle in signal_handles(self.ctrl).items()
                         if handle._handle.get_signal_val_binstr() != checkpoint.signals.get(name))
         self.check(sample == checkpoint.sample and not differ,
                    f"state restored at the {checkpoint.waypoint} waypoint differs in {differ or 'the sample'}")
@@ -743,15 +767,15 @@ async def recalibrated(bench, n, start_half):
     return await calibrate_and_lock(bench, n, start_half, start_measurement)
 
 
-def frozen_snapshot(dut):
-    return tuple(value_of(getattr(dut, name)) for name in ("state_q", "timer_q", "start_q", "meas_q", "lock_q",
+def frozen_snapshot(ctrl):
+    return tuple(value_of(getattr(ctrl, name)) for name in ("state_q", "timer_q", "start_q", "meas_q", "lock_q",
                                                            "streak_q", "slip_count_q", "ring_en_q"))
 
 
 async def check_standby(bench, held):
     # everything off but the bias, codes held, lock cleared, sequencer clock stopped
     await bench.cycles(4)
-    first = frozen_snapshot(bench.dut)
+    first = frozen_snapshot(bench.ctrl)
     await bench.cycles(40)
     last = bench.last
     for field, value in (("cp_en", 0), ("pfd_rstb", 0), ("vco_en", 0), ("buf_en", 0), ("div_rstb", 0),
@@ -760,7 +784,7 @@ async def check_standby(bench, held):
     for field, value in held.items():
         bench.check(getattr(last, field) == value, f"{field} changed from {value} to {getattr(last, field)} "
                                                    "in standby")
-    bench.check(frozen_snapshot(bench.dut) == first, "sequencer registers moved in standby")
+    bench.check(frozen_snapshot(bench.ctrl) == first, "sequencer registers moved in standby")
 
 
 def codes_of(sample):
@@ -782,7 +806,7 @@ async def fast_exit(bench, exit_half, slips_after_release=0):
     bench.check(closed.half - released[0] == 3,
                 f"pump enabled {(closed.half - released[0]) / 2} cycles after the divider at the exit")
     bench.check(closed.pfd_rstb == 1 and not closed.rising, "PFD reset not released with the pump")
-    bench.check(value_of(bench.dut.slip_q) == 0 and value_of(bench.dut.slip_meta_q) == 0,
+    bench.check(value_of(bench.ctrl.slip_q) == 0 and value_of(bench.ctrl.slip_meta_q) == 0,
                 "slip synchroniser not cleared at the release")
     bench.check(not any(s.state in (STATE["bias"], STATE["range"]) for s in samples[exit_half:]),
                 "fast exit went through a new search")
@@ -1100,7 +1124,7 @@ async def standby_exit_timing(dut):
     await bench.until(state_is("standby"), 6, "standby entry")
     bench.force_slip = False
     await bench.cycles(4)
-    bench.check(value_of(bench.dut.slip_q) == 1, "no stale slip held in the synchroniser for this test")
+    bench.check(value_of(bench.ctrl.slip_q) == 1, "no stale slip held in the synchroniser for this test")
     await bench.cycles(200)
     exit_half = await leave_standby(bench, "pin")
     await fast_exit(bench, exit_half, slips_after_release=SLIP_IGNORE_CYCLES)
@@ -1160,7 +1184,7 @@ async def count_errors(dut):
             relocked = await bench.until(lambda s: s.lock == 1, 8 * LOCK_CYCLES, "lock again after a bad window")
             if relocked is None:
                 return bench
-        await bench.until(lambda s: value_of(bench.dut.timer_q) == 40, 2 * LOCK_CYCLES, "window start")
+        await bench.until(lambda s: value_of(bench.ctrl.timer_q) == 40, 2 * LOCK_CYCLES, "window start")
         bench.extra_fb, bench.dropped_fb = extra, dropped
         await bench.cycles(LOCK_CYCLES)
         bench.check((bench.last.lock == 1) == keeps,
@@ -1192,7 +1216,7 @@ async def slips_in_a_window(dut):
     bench = await start_at(dut, "slips_in_a_window", "closed")
     await calibrate_and_lock(bench, 20, bench.reset_half, 0)
     for slips, keeps in ((7, True), (8, False)):
-        await bench.until(lambda s: value_of(bench.dut.timer_q) == 50, 2 * LOCK_CYCLES, "window start")
+        await bench.until(lambda s: value_of(bench.ctrl.timer_q) == 50, 2 * LOCK_CYCLES, "window start")
         bench.force_slip = True
         await bench.cycles(slips)
         bench.force_slip = False

@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 HERE = pathlib.Path(__file__).resolve().parent
 RTL = [ROOT / "rtl" / "pll_ctrl.sv", ROOT / "rtl" / "pll_ctrl_gray_counter.sv"]
 RESET_BENCH = HERE / "pll_ctrl_reset_tb.sv"
+BENCH_TOP = HERE / "pll_ctrl_bench_top.sv"
 TOOLS = ("iverilog", "vvp")
 
 
@@ -52,9 +53,11 @@ def scenario_results(results_path, xml_path):
     # one record a scenario from the bench, checked against cocotb's own list of tests
     if not xml_path.is_file():
         raise BenchError(f"{xml_path.name} missing, so the simulation did not finish")
-    tests = [case.get("name") for case in ElementTree.parse(xml_path).getroot().iter("testcase")]
+    cases = list(ElementTree.parse(xml_path).getroot().iter("testcase"))
+    tests = [case.get("name") for case in cases]
     if not tests:
         raise BenchError("cocotb ran no test")
+    failed = {case.get("name") for case in cases if case.find("failure") is not None or case.find("error") is not None}
     records = []
     if results_path.is_file():
         for line in results_path.read_text().splitlines():
@@ -66,6 +69,11 @@ def scenario_results(results_path, xml_path):
     if sorted(names) != sorted(tests):
         missing = sorted(set(tests) - set(names))
         raise BenchError(f"scenario records {len(names)} do not match the {len(tests)} tests run, missing {missing}")
+
+    # A task of the bench that raised fails the test in cocotb but leaves its record without a failure.
+    for record in records:
+        if record["scenario"] in failed and not record["failures"]:
+            record["failures"].append("cocotb failed the test outside its checks (see the log)")
     return records
 
 
@@ -79,9 +87,10 @@ def simulate(directory, testcase=None):
 
     sys.path.insert(0, str(ROOT))
     runner = get_runner("icarus")
-    runner.build(sources=RTL, hdl_toplevel="pll_ctrl", includes=[ROOT / "rtl"], build_dir=directory / "sim_build",
+    runner.build(sources=[*RTL, BENCH_TOP], hdl_toplevel="pll_ctrl_bench_top", includes=[ROOT / "rtl"],
+                 build_dir=directory / "sim_build",
                  timescale=("1ns", "1ps"), always=True)
-    runner.test(hdl_toplevel="pll_ctrl", test_module="benches.logic.pll_ctrl_bench",
+    runner.test(hdl_toplevel="pll_ctrl_bench_top", test_module="benches.logic.pll_ctrl_bench",
                 build_dir=directory / "sim_build", test_dir=directory, results_xml=str(directory / "results.xml"),
                 extra_env={"LOGIC_RESULTS": str(directory / "scenarios.jsonl")},
                 testcase=testcase)

@@ -16,8 +16,9 @@ def test_unknown_outputs():
         run.unknown_outputs("unknown_outputs = 1\nunknown_outputs = 1\n")
 
 
-def write_results(directory, names, records):
-    cases = "".join(f'<testcase name="{name}"/>' for name in names)
+def write_results(directory, names, records, failed=()):
+    cases = "".join(f'<testcase name="{name}"><failure/></testcase>' if name in failed else f'<testcase name="{name}"/>'
+                    for name in names)
     (directory / "results.xml").write_text(f'<testsuites><testsuite>{cases}</testsuite></testsuites>')
     (directory / "scenarios.jsonl").write_text("".join(json.dumps(record) + "\n" for record in records))
 
@@ -33,6 +34,15 @@ def test_scenario_results_and_summary(tmp_path):
 
     write_results(tmp_path, ["one", "two"], [record("one", ["late lock"]), record("two", [])])
     assert run.summary(run.scenario_results(tmp_path / "scenarios.jsonl", tmp_path / "results.xml")) == (1, 2)
+
+
+def test_a_test_failed_by_cocotb_counts_once(tmp_path):
+    # a bench task that raised leaves a clean record, one whose checks failed keeps its own count
+    write_results(tmp_path, ["one", "two"], [record("one", []), record("two", ["late lock", "wrong band"])],
+                  failed=("one", "two"))
+    records = run.scenario_results(tmp_path / "scenarios.jsonl", tmp_path / "results.xml")
+    assert run.summary(records) == (3, 2)
+    assert records[0]["failures"] == ["cocotb failed the test outside its checks (see the log)"]
 
 
 def test_scenario_results_refuses_a_missing_or_garbled_record(tmp_path):
