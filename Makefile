@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/pll.toml
 RUNS := build/runs
 
-.PHONY: all setup pytest signoff test logic plots crossings clean
+.PHONY: all setup pytest signoff test logic plots curves chip-cases crossings clean
 
 all: test
 
@@ -29,9 +29,26 @@ logic: setup
 plots: setup
 	$(PYTHON) -m bolster_ring.plots build/signoff/pll/spec doc/plots
 
-# each block's shortest bench at the crossed corners, outside CI
+# full 50 mV tuning curves at tt and their plot
+curves: setup
+	$(PYTHON) -m bolster_ring.bench_vco --local tt --curves $(RUNS)/curves
+	cp $(RUNS)/curves/tuning_tt.png doc/plots/
+
+# the model's parameters at each corner, measured on the blocks, for the logic bench
+chip-cases: setup
+	for corner in tt ss_hot ff_cold; do \
+	  $(PYTHON) -m bolster_ring.bench_model --local $$corner --dir $(RUNS)/model_$$corner \
+	    --write-parameters tests/cases/chip_$$corner.json || exit 1; \
+	done
+
+# outside CI: each block's shortest bench and the oscillator at the crossed corners, and the
+# transistor loop at N = 12 at ff_cold
 crossings: setup
 	$(PYTHON) -m bolster_ring.crossings --dir $(RUNS)/crossings
+	for corner in ss_cold ff_hot_low_supply ss_hot_low_passives ff_cold_high_passives; do \
+	  $(PYTHON) -m bolster_ring.bench_vco --local $$corner --dir $(RUNS)/crossings/vco_$$corner || exit 1; \
+	done
+	$(PYTHON) -m bolster_ring.bench_loop --local ff_cold --n 12 --dir $(RUNS)/crossings/loop_n12_ff_cold
 
 clean:
 	rm -rf build

@@ -17,7 +17,7 @@ FREF = 50e6
 REF_DELAY = 10e-9
 CLOCK_TO_OUT = 0.35e-9
 RELEASE_EDGE = 2
-RUN_CYCLES = 85
+RUN_CYCLES = 110
 HELD_CYCLES = 20
 BAND = 50e-12
 PRESET_BITS = {"lo": (1, 0), "mid": (0, 1), "hi": (1, 1)}
@@ -182,6 +182,7 @@ def main():
                                1 / FREF)
     print(f"model_static_phase_ps = {1e12 * model_errors[-1]:.4g}")
     print(f"step_error_pct = {100 * share:.4g}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

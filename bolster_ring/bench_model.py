@@ -1,7 +1,7 @@
 import argparse
 import pathlib
 
-from bolster_ring import blocks, devicenoise
+from bolster_ring import blocks, devicenoise, spice
 from bolster_ring import corner as corners
 from bolster_ring.model import figures, linear, noise, trim
 
@@ -69,6 +69,7 @@ def main():
     row = result["per_n"][JITTER_N]
     budget = None if JITTER_N in result["failed"] else jitter(corner, corner.directory, params, row)
     report(params, result, budget)
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

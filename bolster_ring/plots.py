@@ -72,15 +72,13 @@ def phase_noise(budget, out_path, run):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="plots of the tt run of signoff")
-    parser.add_argument("runs", help="folder holding the vco and loop runs at tt")
+    parser = argparse.ArgumentParser(description="lock transient of the loop bench at tt from a signoff run")
+    parser.add_argument("runs", help="folder holding the loop run at tt")
     parser.add_argument("out")
     parser.add_argument("--vdd", type=float, default=1.8)
     args = parser.parse_args()
     runs, out = pathlib.Path(args.runs), pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    tuning_curves(runs / "vco" / "tt" / "tuning.csv", out / "tuning_tt.png", args.vdd,
-                  "oscillator bench at tt")
     lock_transient(runs / "loop" / "tt" / "loop" / "loop.dat", out / "lock_tt.png", args.vdd,
                    "loop bench at tt")
 

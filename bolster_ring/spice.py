@@ -2,6 +2,7 @@ import argparse
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 import numpy as np
@@ -50,6 +51,13 @@ def run(deck, workdir, header, netlist, includes=(), name="run"):
         raise SimulationError(f"{workdir / name}.sp: exit {result.returncode}; "
                               + "; ".join(bad[:5]))
     return log
+
+
+def cpu_seconds():
+    # this process and every simulation it has waited for
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def measures(log):

@@ -1,3 +1,5 @@
+import subprocess
+import sys
 import numpy as np
 import pytest
 
@@ -43,3 +45,9 @@ def test_read_table_rejects_missing_and_garbled(tmp_path):
     path.write_text(" time v(a) v(b)\n 0 1\n 1 2\n")
     with pytest.raises(spice.SimulationError):
         spice.read_table(path)
+
+
+def test_cpu_seconds_counts_a_finished_child():
+    before = spice.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    assert spice.cpu_seconds() - before > 0.01
