@@ -160,7 +160,10 @@ def main():
         raise SystemExit(f"calibration failed: {start}")
     for name in ("range", "band", "code", "d", "preset"):
         print(f"{name} = {start[name]}" if name != "preset" else f"preset_v = {start['preset_v']:.4f}")
-    print(f"lock_point_v = {start['lock_point']:.4f}")
+    # the trim's estimate is in the nominal preset scale
+    vlo, _, vhi = corner.presets()
+    estimate = vlo + (vhi - vlo) * (start["lock_point"] - trim.VREF_LO) / (trim.VREF_HI - trim.VREF_LO)
+    print(f"lock_point_v = {estimate:.4f}")
 
     params, t_close, t_fine = loop_params(n, start)
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
