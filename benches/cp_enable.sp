@@ -37,23 +37,24 @@ xcp up upb dn dnb cp_en preset0 preset1 code0 code1 code2 code3 code4 code5 iref
 cw_iref iref 0 10f
 
 .option method=trap
-.tran 1n 3.2u 0 5n
-.save @m.xcp.xmup_dump.msky130_fd_pr__pfet_01v8[id] @m.xcp.xmdn_dump.msky130_fd_pr__nfet_01v8[id]
+.tran 0.5n 3.2u 0 1n
+.save @m.xcp.xmup_dump.msky130_fd_pr__pfet_01v8[id] @m.xcp.xmdn_dump.msky130_fd_pr__nfet_01v8[id] v(xcp.dump) v(vctrl)
 
 * dump node against vctrl with both halves parked on it
 .meas tran dump_mv find par('1000*(v(xcp.dump)-v(vctrl))') at={t_en+3u}
 
 * pump currents against their value 3 us after the edge
-.meas tran up_final find @m.xcp.xmup_dump.msky130_fd_pr__pfet_01v8[id] at={t_en+3u}
-.meas tran dn_final find @m.xcp.xmdn_dump.msky130_fd_pr__nfet_01v8[id] at={t_en+3u}
-.meas tran up_10n find @m.xcp.xmup_dump.msky130_fd_pr__pfet_01v8[id] at={t_en+10n}
-.meas tran dn_10n find @m.xcp.xmdn_dump.msky130_fd_pr__nfet_01v8[id] at={t_en+10n}
-.meas tran up_100n find @m.xcp.xmup_dump.msky130_fd_pr__pfet_01v8[id] at={t_en+100n}
-.meas tran dn_100n find @m.xcp.xmdn_dump.msky130_fd_pr__nfet_01v8[id] at={t_en+100n}
-.meas tran up_500n find @m.xcp.xmup_dump.msky130_fd_pr__pfet_01v8[id] at={t_en+500n}
-.meas tran dn_500n find @m.xcp.xmdn_dump.msky130_fd_pr__nfet_01v8[id] at={t_en+500n}
-.meas tran up_1u find @m.xcp.xmup_dump.msky130_fd_pr__pfet_01v8[id] at={t_en+1u}
-.meas tran dn_1u find @m.xcp.xmdn_dump.msky130_fd_pr__nfet_01v8[id] at={t_en+1u}
+* each is averaged over a window, because trap integration rings on these device currents
+.meas tran up_final avg @m.xcp.xmup_dump.msky130_fd_pr__pfet_01v8[id] from={t_en+2.9u} to={t_en+3.1u}
+.meas tran dn_final avg @m.xcp.xmdn_dump.msky130_fd_pr__nfet_01v8[id] from={t_en+2.9u} to={t_en+3.1u}
+.meas tran up_10n avg @m.xcp.xmup_dump.msky130_fd_pr__pfet_01v8[id] from={t_en+9n} to={t_en+11n}
+.meas tran dn_10n avg @m.xcp.xmdn_dump.msky130_fd_pr__nfet_01v8[id] from={t_en+9n} to={t_en+11n}
+.meas tran up_100n avg @m.xcp.xmup_dump.msky130_fd_pr__pfet_01v8[id] from={t_en+95n} to={t_en+105n}
+.meas tran dn_100n avg @m.xcp.xmdn_dump.msky130_fd_pr__nfet_01v8[id] from={t_en+95n} to={t_en+105n}
+.meas tran up_500n avg @m.xcp.xmup_dump.msky130_fd_pr__pfet_01v8[id] from={t_en+490n} to={t_en+510n}
+.meas tran dn_500n avg @m.xcp.xmdn_dump.msky130_fd_pr__nfet_01v8[id] from={t_en+490n} to={t_en+510n}
+.meas tran up_1u avg @m.xcp.xmup_dump.msky130_fd_pr__pfet_01v8[id] from={t_en+0.99u} to={t_en+1.01u}
+.meas tran dn_1u avg @m.xcp.xmdn_dump.msky130_fd_pr__nfet_01v8[id] from={t_en+0.99u} to={t_en+1.01u}
 .meas tran up_final_ua param='up_final*1e6'
 .meas tran dn_final_ua param='dn_final*1e6'
 .meas tran up_ratio_10n param='up_10n/up_final'

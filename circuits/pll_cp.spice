@@ -27,6 +27,12 @@ xinv_code5 code5 vss vss vdd vdd code5b sky130_fd_sc_hd__inv_1
 xnand_loopen en sel_loop vss vss vdd vdd loop_enb sky130_fd_sc_hd__nand2_1
 xinv_loopen loop_enb vss vss vdd vdd loop_en sky130_fd_sc_hd__inv_1
 
+* run and park
+xinv_park en vss vss vdd vdd park sky130_fd_sc_hd__inv_2
+xinv_run park vss vss vdd vdd run sky130_fd_sc_hd__inv_2
+xinv_ndummy run vss vss vdd vdd ndummy sky130_fd_sc_hd__inv_8
+xinv_pdummy park vss vss vdd vdd pdummy sky130_fd_sc_hd__inv_8
+
 * up to vctrl
 xmupa_p up_a upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmupa_n up_a upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -69,6 +75,26 @@ xmiref iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.5
 xmpline_gen pline iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpline pline pline vdd vdd sky130_fd_pr__pfet_01v8 w=11.86 l=2 ad=3.4394 as=3.4394 pd=24.3 ps=24.3 $ 1% narrow to centre the up/down match on 0.9 v
 
+* amplifier tail lines
+* the amplifier tails switch with en, so they hang on copies of the two lines at a quarter of the unit current
+* to keep their start off the pump lines
+xmnamp_gen1 namp pline namp_gen1 vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmnamp_gen2 namp_gen1 pline namp_gen2 vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmnamp_gen3 namp_gen2 pline namp_gen3 vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmnamp_gen4 namp_gen3 pline vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmnamp1 namp namp namp_stack1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnamp2 namp_stack1 namp namp_stack2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnamp3 namp_stack2 namp namp_stack3 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnamp4 namp_stack3 namp vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpamp_gen1 pamp iref pamp_gen1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpamp_gen2 pamp_gen1 iref pamp_gen2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpamp_gen3 pamp_gen2 iref pamp_gen3 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpamp_gen4 pamp_gen3 iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpamp1 pamp pamp pamp_stack1 vdd sky130_fd_pr__pfet_01v8 w=11.86 l=2 ad=3.4394 as=3.4394 pd=24.3 ps=24.3
+xmpamp2 pamp_stack1 pamp pamp_stack2 vdd sky130_fd_pr__pfet_01v8 w=11.86 l=2 ad=3.4394 as=3.4394 pd=24.3 ps=24.3
+xmpamp3 pamp_stack2 pamp pamp_stack3 vdd sky130_fd_pr__pfet_01v8 w=11.86 l=2 ad=3.4394 as=3.4394 pd=24.3 ps=24.3
+xmpamp4 pamp_stack3 pamp vdd vdd sky130_fd_pr__pfet_01v8 w=11.86 l=2 ad=3.4394 as=3.4394 pd=24.3 ps=24.3
+
 * bit 0
 xmngate0_n iref code0 ngate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmngate0_p iref code0b ngate0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -76,8 +102,8 @@ xmngate0_off ngate0 code0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xmpgate0_n pline code0 pgate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpgate0_p pline code0b pgate0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpgate0_off pgate0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsink0 nsum ngate0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ binary weight in unit fingers
-xmsource0 psum pgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsink0 nsum_src ngate0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ binary weight in unit fingers
+xmsource0 psum_src pgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * bit 1
 xmngate1_n iref code1 ngate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -86,8 +112,8 @@ xmngate1_off ngate1 code1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xmpgate1_n pline code1 pgate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpgate1_p pline code1b pgate1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpgate1_off pgate1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsink1 nsum ngate1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmsource1 psum pgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xmsink1 nsum_src ngate1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmsource1 psum_src pgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * bit 2
 xmngate2_n iref code2 ngate2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -96,8 +122,8 @@ xmngate2_off ngate2 code2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xmpgate2_n pline code2 pgate2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpgate2_p pline code2b pgate2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpgate2_off pgate2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsink2 nsum ngate2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xmsource2 psum pgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xmsink2 nsum_src ngate2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmsource2 psum_src pgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
 * bit 3
 xmngate3_n iref code3 ngate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -106,8 +132,8 @@ xmngate3_off ngate3 code3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xmpgate3_n pline code3 pgate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpgate3_p pline code3b pgate3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpgate3_off pgate3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsink3 nsum ngate3 vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-xmsource3 psum pgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=2 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+xmsink3 nsum_src ngate3 vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xmsource3 psum_src pgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=2 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 
 * bit 4
 xmngate4_n iref code4 ngate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -116,8 +142,8 @@ xmngate4_off ngate4 code4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xmpgate4_n pline code4 pgate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpgate4_p pline code4b pgate4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpgate4_off pgate4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsink4 nsum ngate4 vss vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
-xmsource4 psum pgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=2 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22
+xmsink4 nsum_src ngate4 vss vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+xmsource4 psum_src pgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=2 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22
 
 * bit 5
 xmngate5_n iref code5 ngate5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -126,14 +152,38 @@ xmngate5_off ngate5 code5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xmpgate5_n pline code5 pgate5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpgate5_p pline code5b pgate5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpgate5_off pgate5 code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsink5 nsum ngate5 vss vss sky130_fd_pr__nfet_01v8 w=256 l=4 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86
-xmsource5 psum pgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
+xmsink5 nsum_src ngate5 vss vss sky130_fd_pr__nfet_01v8 w=256 l=4 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86
+xmsource5 psum_src pgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
+
+* start charge of the sources
+* each bit carries mos capacitors that invert when en rises, taking back the channel charge that its sources
+* give up on their gate lines as they leave deep triode
+xmsink_dummy0 ndummy ngate0 ndummy vss sky130_fd_pr__nfet_01v8 w=2.32 l=4 ad=0.6728 as=0.6728 pd=5.22 ps=5.22
+xmsource_dummy0 pdummy pgate0 pdummy vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmsink_dummy1 ndummy ngate1 ndummy vss sky130_fd_pr__nfet_01v8 w=4.64 l=4 nf=2 ad=0.6728 as=1.3456 pd=5.22 ps=10.44
+xmsource_dummy1 pdummy pgate1 pdummy vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xmsink_dummy2 ndummy ngate2 ndummy vss sky130_fd_pr__nfet_01v8 w=9.28 l=4 nf=4 ad=1.3456 as=2.0184 pd=10.44 ps=15.66
+xmsource_dummy2 pdummy pgate2 pdummy vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xmsink_dummy3 ndummy ngate3 ndummy vss sky130_fd_pr__nfet_01v8 w=18.56 l=4 nf=8 ad=2.6912 as=3.364 pd=20.88 ps=26.1
+xmsource_dummy3 pdummy pgate3 pdummy vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+xmsink_dummy4 ndummy ngate4 ndummy vss sky130_fd_pr__nfet_01v8 w=37.12 l=4 nf=16 ad=5.3824 as=6.0552 pd=41.76 ps=46.98
+xmsource_dummy4 pdummy pgate4 pdummy vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+xmsink_dummy5 ndummy ngate5 ndummy vss sky130_fd_pr__nfet_01v8 w=74.24 l=4 nf=32 ad=10.7648 as=11.4376 pd=83.52 ps=88.74
+xmsource_dummy5 pdummy pgate5 pdummy vdd sky130_fd_pr__pfet_01v8 w=96 l=2 nf=32 ad=13.92 as=14.79 pd=105.28 ps=111.86
 
 * steering switches
 xmup_ctrl vctrl gate_upctrl psum vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmup_dump dump gate_updump psum vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmdn_ctrl vctrl gate_dnctrl nsum vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmdn_dump dump gate_dndump nsum vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* guards
+* with en low the guards open and psum and nsum are parked at the far rail, so the control switches
+* are held off with reverse gate drive instead of leaking into vctrl
+xmup_guard psum park psum_src vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xmdn_guard nsum run nsum_src vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmpsum_park psum park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnsum_park nsum run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * amplifier input select
 xmsel_loop_n vctrl sel_loop ain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -146,7 +196,7 @@ xmsel_hi_n vref_hi sel_hi ain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 xmsel_hi_p vref_hi sel_hib ain vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * amplifier, nmos pair
-xmamp_ntail ntail_src iref vss vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38 $ 80 ua sets the slew into the filter
+xmamp_ntail ntail_src namp vss vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38 $ 80 ua sets the slew into the filter
 xmamp_nsw ntail amp_on ntail_src vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmamp_nin nload ain ntail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ near weak inversion, works down to about 0.7 v
 xmamp_nfb dump dump ntail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -155,13 +205,13 @@ xmamp_pmirror dump nload vdd vdd sky130_fd_pr__pfet_01v8 w=122.4 l=2 nf=10 ad=17
 
 * amplifier, pmos pair
 * pmos |vt| is near 1 v here, so this pair covers the low end of vctrl alone
-xmamp_ptail ptail_src pline vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.38
+xmamp_ptail ptail_src pamp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.38
 xmamp_psw ptail amp_onb ptail_src vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmamp_pin pload ain ptail ptail sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ bulk on the tail removes body effect
 xmamp_pfb dump dump ptail ptail sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmamp_ndiode pload pload vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 xmamp_nmirror dump pload vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
-xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf holds the dump node through a pump edge
+xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pf holds the dump node through a pump edge and the enable edge
 
 * preset drive
 xmdrive_n dump preset_on vctrl vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -195,6 +245,26 @@ cw_ntail_src ntail_src vss 2f
 cw_ptail_src ptail_src vss 2f
 cw_nsum nsum vss 5f
 cw_psum psum vss 5f
+cw_nsum_src nsum_src vss 5f
+cw_psum_src psum_src vss 5f
+cw_run run vss 4f
+cw_park park vss 4f
+cw_ndummy ndummy vss 10f
+cw_pdummy pdummy vss 10f
+cw_namp namp vss 3f
+cw_pamp pamp vss 3f
+cw_namp_gen1 namp_gen1 vss 1f
+cw_namp_gen2 namp_gen2 vss 1f
+cw_namp_gen3 namp_gen3 vss 1f
+cw_namp_stack1 namp_stack1 vss 1f
+cw_namp_stack2 namp_stack2 vss 1f
+cw_namp_stack3 namp_stack3 vss 1f
+cw_pamp_gen1 pamp_gen1 vss 1f
+cw_pamp_gen2 pamp_gen2 vss 1f
+cw_pamp_gen3 pamp_gen3 vss 1f
+cw_pamp_stack1 pamp_stack1 vss 1f
+cw_pamp_stack2 pamp_stack2 vss 1f
+cw_pamp_stack3 pamp_stack3 vss 1f
 cw_ain ain vss 3f
 cw_ntail ntail vss 2f
 cw_nload nload vss 2f
