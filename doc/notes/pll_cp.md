@@ -6,7 +6,7 @@ The first netlist built the binary branches and the amplifier tails from unit de
 
 ## Slow restart from standby
 
-With the iref diode and the gate lines of the sources switched off by en, the pump took about 2 us to reach its current after en rose, because 4 uA had to charge roughly 12 pF of mirror gates. That is far too slow for a restart one reference cycle after a standby exit. The bias lines now stay biased whenever pll_bias runs, and en low opens all four steering switches and the two amplifier tail switches instead. This costs the pline generator's 4 uA in standby.
+With the iref diode and the gate lines of the sources switched off by en, the pump took about 2 us to reach its current after en rose, because 4 uA had to charge roughly 12 pF of mirror gates. That is far too slow for a restart one reference cycle after a standby exit. The bias lines now stay biased whenever pll_bias runs, and en low opens all four steering switches and the two amplifier tail switches instead. This costs the pline generator's 4 uA in standby. The two tail lines described under the enable kick below add 1.9 uA at tt (3.4 uW), 1.6 uA at ss_hot and 2.3 uA at ff_cold, read as the supply current of the leakage deck with the pump off and no preset, schematic.
 
 ## Amplifier current limit
 
@@ -20,37 +20,50 @@ Each switch gate is now two stages from the detector outputs, and the dn half mi
 
 ## Up and dn currents against vctrl
 
-The DC currents are measured by `bolster_ring.pump.pump_currents` (benches/cp_dc.sp, one pump held in up and one in dn, each fed by its own pll_bias). The mismatch below is (I_up - I_dn) over their mean, schematic. The steering change does not move it.
+The DC currents are measured by `bolster_ring.pump.pump_currents` (benches/cp_dc.sp, one pump held in up and one in dn, each fed by its own pll_bias). The mismatch below is (I_up - I_dn) over their mean, schematic, run after the guard and start-charge changes described below. Neither those changes nor the steering change moves it by more than 0.04 points.
 
 | vctrl (V) | tt, code 29 | ss_hot, code 50 | ff_cold, code 21 |
 |---|---|---|---|
-| 0.5 | +1.45% | +1.46% | +1.83% |
-| 0.6 | +0.90% | +0.97% | +1.22% |
-| 0.7 | +0.42% | +0.57% | +0.65% |
-| 0.8 | -0.01% | +0.25% | +0.13% |
-| 0.9 | -0.34% | +0.01% | -0.35% |
-| 1.0 | -0.54% | -0.17% | -0.71% |
-| 1.1 | -0.71% | -0.38% | -0.92% |
-| 1.2 | -0.92% | -0.66% | -1.12% |
-| 1.3 | -1.19% | -1.08% | -1.37% |
+| 0.5 | +1.42% | +1.45% | +1.79% |
+| 0.6 | +0.88% | +0.96% | +1.19% |
+| 0.7 | +0.40% | +0.57% | +0.63% |
+| 0.8 | -0.01% | +0.26% | +0.11% |
+| 0.9 | -0.32% | +0.03% | -0.36% |
+| 1.0 | -0.52% | -0.14% | -0.71% |
+| 1.1 | -0.68% | -0.35% | -0.90% |
+| 1.2 | -0.88% | -0.63% | -1.09% |
+| 1.3 | -1.15% | -1.07% | -1.32% |
 
-The up currents at those codes are 116.1 to 116.6 uA at tt, 159.8 to 160.5 uA at ss_hot and 105.2 to 105.7 uA at ff_cold over the accepted window.
+The up currents at those codes are 116.1 to 116.5 uA at tt, 159.3 to 160.4 uA at ss_hot and 105.3 to 105.6 uA at ff_cold over the accepted window.
 
-## Mirror lines after an enable edge
+## Enable kick
 
-With cp_en low the steering switches are open while the sources stay biased, so psum rises to vdd and nsum falls to ground and the sources sit in deep triode. When cp_en rises, their gate charge shifts onto pline and the iref line, which only the 4 uA diodes restore. The enable bench (benches/cp_enable.sp, code 31, vctrl at vdd/2, schematic) reads the following currents against their value 3 us after the edge.
+With cp_en low the steering switches were open while the sources stayed biased, so psum rose to vdd, nsum fell to ground and every source sat in deep triode with its full channel. When cp_en rose, the drains moved to their working points, the channels pinched off and their charge went onto the bit gates and from there onto pline and the iref line, which only the 4 uA diodes restore. The amplifier tails, switched by the same edge, pulled the same lines. The pump therefore ran at up to 2.6 times its current after every loop release and standby exit.
 
-| time after cp_en | tt up | tt dn | ss_hot up | ss_hot dn | ff_cold up | ff_cold dn |
-|---|---|---|---|---|---|---|
-| 10 ns | 1.71 | 2.30 | 1.82 | 2.55 | 1.68 | 2.26 |
-| 100 ns | 1.71 | 1.69 | 1.72 | 1.87 | 1.69 | 1.56 |
-| 1 us | 1.01 | 1.00 | 1.05 | 1.02 | 1.00 | 1.00 |
+Two changes remove the kick, and a larger dump capacitor trims what is left. The amplifier tails now hang on lines of their own (namp and pamp), made by a stack of four unit devices on each pump line that carries a quarter of the unit current at the same gate voltage, so the tails' start leaves the pump lines alone. Each bit's gate carries a MOS capacitor (0.29 of the sink's width on ngate, 0.25 of the source's on pgate, at the same length) whose source and drain are driven by inverters from en. While en is low its channel is off, and when en rises it inverts and takes back about the charge that the sources release as they leave triode. Because each bit has its own capacitor, the match holds at every code. The dump capacitor was also raised from 2 to 4 pF, which brought the up current at 10 ns at 2·vdd/3 from 0.918 to 0.956 at tt and from 0.941 to 0.951 at ff_cold (see below).
 
-The loop therefore runs with up to twice its pump current for the first few hundred nanoseconds after every release, which the model must either include or avoid by enabling the pump about 1 us before the detector reset is released. This is not fixed, because a faster mirror line costs standby current and a different release order belongs to the controller.
+The enable bench (benches/cp_enable.sp, code 31, schematic) reads the current through each dump switch, averaged over 2 ns at 10 ns, 10 ns at 100 ns and 20 ns at 1 us, against its average from 2.9 to 3.1 us after the edge. Each current is averaged because trap integration rings by about 1% between time points on these device currents.
+
+| vctrl | time after cp_en | tt up | tt dn | ss_hot up | ss_hot dn | ff_cold up | ff_cold dn |
+|---|---|---|---|---|---|---|---|
+| vdd/2, before | 10 ns | 1.712 | 2.305 | 1.828 | 2.559 | 1.676 | 2.248 |
+| vdd/2, before | 100 ns | 1.706 | 1.696 | 1.718 | 1.869 | 1.694 | 1.562 |
+| vdd/2, before | 1 us | 1.011 | 1.002 | 1.055 | 1.017 | 1.002 | 1.000 |
+| vdd/2 | 10 ns | 0.994 | 1.000 | 0.998 | 1.003 | 0.987 | 1.019 |
+| vdd/2 | 100 ns | 1.000 | 1.005 | 1.002 | 1.009 | 1.000 | 1.003 |
+| vdd/2 | 1 us | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| vdd/3 | 10 ns | 0.993 | 0.994 | 0.996 | 1.008 | 0.993 | 0.983 |
+| vdd/3 | 100 ns | 0.993 | 0.989 | 0.998 | 0.994 | 0.989 | 0.987 |
+| 2·vdd/3 | 10 ns | 0.956 | 1.018 | 0.977 | 1.017 | 0.951 | 1.017 |
+| 2·vdd/3 | 100 ns | 0.997 | 1.008 | 0.996 | 1.011 | 0.999 | 1.007 |
+
+Every row after the change reads between 0.999 and 1.001 at 1 us. vdd/3 and 2·vdd/3 are the ends of the accepted lock window. At code 63 (tt, vdd/2) the currents read 0.989 and 0.993 at 10 ns and 0.992 and 1.002 at 100 ns.
+
+What remains at 10 ns is the dump node, not the mirrors. psum and nsum start from the rails (see the leakage section below) and reach their working points by drawing charge from the dump node, which the amplifier then restores. The draw cancels near vdd/2 and grows towards the ends of the window, so the up current reads 4.9% low at 10 ns at 2·vdd/3 at ff_cold. At the smallest codes the same charge is a larger share: code 1 at tt reads 1.218 (up) and 0.864 (dn) at 10 ns, which is 0.9 uA and 0.5 uA, and code 5 at ff_cold reads 0.972 and 1.120. From 100 ns on every code reads within 1.3%.
 
 ## Leakage on vctrl in standby
 
-`bolster_ring.pump.leakage` (benches/vctrl_leak.sp) holds vctrl and reads the net current into it from pll_cp, pll_lf and the gated ring's V-to-I, with the pump off and no preset. Positive current raises vctrl.
+`bolster_ring.pump.leakage` (benches/vctrl_leak.sp) holds vctrl and reads the net current into it from pll_cp, pll_lf and the gated ring's V-to-I, with the pump off and no preset. Positive current raises vctrl. Before the change it read as follows (schematic).
 
 | corner | 0.6 V | 0.9 V | 1.2 V | 0.9 V, pump enabled |
 |---|---|---|---|---|
@@ -62,4 +75,20 @@ The loop therefore runs with up to twice its pump current for the first few hund
 | ss_hot_low_passives | +8.0 nA | +5.0 nA | +3.0 nA | +0.13 nA |
 | ff_cold_high_passives | +0.03 nA | +0.01 nA | 0.00 nA | 0.00 nA |
 
-Nearly all of it is the subthreshold current of the up control switch, whose source psum is pulled to vdd by the biased sources while its gate is at vdd (6.8 nA of the 6.9 nA at ss_hot and 0.7 V). Over a 100 us standby this moves vctrl by about 12 to 19 mV at ss_hot and by 0.3 to 0.8 V at ff_hot_low_supply, against the 3 mV droop and 1 nA leakage in the relock and spur budgets. With the pump enabled and both halves on the dump node (the last column, the state between pulses in lock), psum and nsum sit at their working points and the open control switches are held well beyond cut-off. This is not fixed. A longer or stacked control switch, or sources whose drains are held near their working point in standby, would cut it, and either changes the steering timing above.
+Nearly all of it was the subthreshold current of the up control switch, whose source psum was pulled to vdd by the biased sources while its gate was at vdd (6.8 nA of the 6.9 nA at ss_hot and 0.7 V). Over a 100 us standby that moves vctrl by 12 to 19 mV at ss_hot and by 0.3 to 0.8 V at ff_hot_low_supply.
+
+A guard switch (xmup_guard, xmdn_guard) now sits between the sources and psum or nsum and opens with en. While en is low, psum is parked at ground and nsum at vdd by minimum devices, so each control switch sees its gate beyond its source by the whole distance from vctrl to the rail, and its subthreshold current vanishes. The guards are wide enough (80 um PMOS, 40 um NMOS) that the sources keep their compliance over the control window, and the currents in the table above did not move. Because the sources now carry no current and no drain path in standby, their drains still go to the rails, which is why the start charge described above is needed.
+
+After the change, same function and deck, schematic:
+
+| corner | 0.6 V | 0.9 V | 1.2 V | 0.9 V, pump enabled |
+|---|---|---|---|---|
+| tt | +0.004 nA | 0.000 nA | -0.004 nA | 0.000 nA |
+| ss_hot | +0.129 nA | +0.125 nA | +0.121 nA | +0.125 nA |
+| ff_cold | +0.005 nA | +0.001 nA | -0.004 nA | +0.001 nA |
+| ss_cold | +0.004 nA | -0.001 nA | -0.005 nA | -0.001 nA |
+| ff_hot_low_supply | +0.129 nA | +0.125 nA | +0.107 nA | +0.125 nA |
+| ss_hot_low_passives | +0.129 nA | +0.125 nA | +0.121 nA | +0.125 nA |
+| ff_cold_high_passives | +0.005 nA | +0.001 nA | -0.004 nA | +0.001 nA |
+
+The 0.13 nA that is left at 125 C is the same with the pump enabled and does not depend on the pump's state. Over a 100 us standby it moves vctrl by about 0.3 mV.

@@ -4,7 +4,7 @@ A locked loop settles where the pump leaves no net charge on vctrl over a refere
 
 ## Bench
 
-`benches/pfd_cp.sp` drives pll_pfd and pll_cp as pll_top connects them. ref comes from 50 ohm with 200 ps edges, and fb comes through a copy of the divider's output stage with the divider's and the controller's gates on it. pll_bias feeds the pump, and vctrl is held at the loop's lock point by a source, through which the charge of each cycle is read. Each reference cycle places fb at its own phase error, so one run sweeps from fb early to fb late. The pump is enabled from the operating point, for the reason given in the note on pll_cp (mirror lines after an enable edge).
+`benches/pfd_cp.sp` drives pll_pfd and pll_cp as pll_top connects them. ref comes from 50 ohm with 200 ps edges, and fb comes through a copy of the divider's output stage with the divider's and the controller's gates on it. pll_bias feeds the pump, and vctrl is held at the loop's lock point by a source, through which the charge of each cycle is read. Each reference cycle places fb at its own phase error, so one run sweeps from fb early to fb late. The pump is enabled from the operating point, so the sweep sees the settled pump.
 
 `python -m bolster_ring.detector --corner NAME --vctrl V --code K --dir RUNDIR` runs 21 cycles from -150 to +150 ps and prints the charge of each cause at zero phase error and the phase it gives through the local slope S. The causes are defined as follows, with t the charge through a control switch over its own DC current and w the width of the detector's up or dn output at vdd/2.
 
@@ -64,6 +64,24 @@ The transistor loop was run after the fix with `signoff sim signoff/pll.toml loo
 | ss_hot, 110 settling cycles | -16.1 | +0.37 ps a cycle | 1.41 | 20 | -62.5 | 3.56 |
 
 At tt the loop ends at vctrl 0.809 V, between the bench points at 0.790 V (+4.4 ps) and 1.200 V (+9.1 ps). At ff_cold it ends settled at 0.984 V, against +13.8 ps from the bench at 0.970 V. At ss_hot the error still rose from -143 to -65 ps over the last 25 cycles, the same unsettled tail as before the fix, so the loop figure again lies beyond the bench balance of -11.1 ps. held_cycles falls to 19 there because one cycle of the fine run lies 50.7 ps from the mean of the last ten, which moves with the tail. The last row is the loop bench's own deck and figures at ss_hot with 110 settling cycles in place of 50, run outside sign-off with the same trim (band 7, code 50). The error has then come to -16.1 ps and still rises by 0.37 ps a cycle towards the bench balance. Its lock_us is longer only because lock is judged against the later settled value.
+
+## After the guard and start-charge changes
+
+The guard switches and the start-charge capacitors that the note on pll_cp describes (enable kick, leakage on vctrl in standby) add capacitance on psum and nsum. Budget runs of the same bench with them, schematic:
+
+| corner | vctrl | code | current mismatch | detector widths | steering | injection | sum | bench balance |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.600 V | 29 | -3.5 ps | +4.6 ps | -5.0 ps | -0.1 ps | -4.1 ps | -4.1 ps |
+| tt | 0.790 V | 29 | -0.1 ps | +4.7 ps | -1.9 ps | 0.0 ps | +2.7 ps | +2.5 ps |
+| tt | 1.200 V | 29 | +3.5 ps | +4.6 ps | -2.1 ps | -0.1 ps | +6.0 ps | +5.7 ps |
+| ss_hot | 0.570 V | 50 | -6.9 ps | 0.0 ps | -15.9 ps | +0.1 ps | -22.7 ps | -23.5 ps |
+| ss_hot | 0.697 V | 50 | -4.1 ps | -0.1 ps | -12.2 ps | +0.1 ps | -16.3 ps | -14.7 ps |
+| ss_hot | 1.140 V | 50 | +2.8 ps | -0.5 ps | -9.7 ps | 0.0 ps | -7.3 ps | -6.7 ps |
+| ff_cold | 0.630 V | 21 | -3.3 ps | +6.9 ps | +1.2 ps | +0.5 ps | +5.3 ps | +5.3 ps |
+| ff_cold | 0.970 V | 21 | +1.8 ps | +6.3 ps | +4.9 ps | -0.1 ps | +12.9 ps | +12.9 ps |
+| ff_cold | 1.260 V | 21 | +4.1 ps | +7.5 ps | +8.8 ps | +0.5 ps | +20.9 ps | +19.1 ps |
+
+Every row stays within ±30 ps. At ss_hot the steering term grew by 5 to 8 ps towards fb early, so the low end of the window there moved from -20.7 to -23.5 ps. At tt and ff_cold the rows moved by less than 4 ps. Leakage contributes less than 0.1 ps in every row. The transistor loop was not rerun with these changes, so the loop table above belongs to the circuit before them.
 
 ## What depends on the ring
 
