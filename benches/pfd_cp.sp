@@ -39,7 +39,7 @@ rc3_st2 c3_st2 vdd 10k
 cw_fbb fbb 0 3f
 cw_fb_st2 fb_st2 0 2f
 
-* the pump is enabled from the start, because its mirror lines take about 1 us to recover from an enable edge
+* the pump is enabled from the operating point and the detector released at 15 ns
 vpfd pfd_source 0 pwl(0 0 15n 0 15.2n {vdd})
 rpfd pfd_source pfd_rstb 1k
 rcp vdd cp_en 1k
