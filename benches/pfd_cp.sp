@@ -1,5 +1,5 @@
 pll_pfd driving pll_cp at a held vctrl, phase error swept across zero
-.param vctrl_v=0.9 code=31 t_fb=29.75n drift=20p cycles=20
+.param vctrl_v=0.9 code=31 t_fb=29.75n drift=20p cycles=20 max_step=200p
 
 * code bits
 .param b0='code-2*floor(code/2)'
@@ -69,7 +69,7 @@ xfb_in fb 0 0 vdd vdd fb_in sky130_fd_sc_hd__inv_1
 xslip_in slip 0 0 vdd vdd slip_in sky130_fd_sc_hd__inv_1
 
 .option method=trap abstol=1e-10 trtol=1
-.tran 5p {30n+cycles*20n} 0 200p
+.tran 5p {30n+cycles*20n} 0 {max_step}
 
 .save v(ref) v(fb) v(up) v(dn) v(slip) v(vctrl) v(xcp.dump) i(vsense)
 .save @m.xcp.xmup_ctrl.msky130_fd_pr__pfet_01v8[id] @m.xcp.xmdn_ctrl.msky130_fd_pr__nfet_01v8[id]

@@ -189,6 +189,27 @@ def test_sweep_deck_places_each_fb_edge():
         detector.sweep_deck(0.8, 29, [0.0, 1e-12], template=deck.replace("vfb fb_source", "vfb2 x"))
 
 
+def test_sweep_deck_sets_the_step_limit():
+    assert "max_step=2.0000e-10" in detector.sweep_deck(0.8, 29, [0.0, 1e-12])
+    assert "max_step=1.0000e-09" in detector.sweep_deck(0.8, 29, [0.0, 1e-12], max_step=1e-9)
+    for step in (0.0, -1e-9, 5e-9):
+        with pytest.raises(ValueError):
+            detector.sweep_deck(0.8, 29, [0.0, 1e-12], max_step=step)
+
+
+def test_reset_time_and_slip_runs_take_the_fast_step(tmp_path, monkeypatch):
+    steps = []
+
+    def run_sweep(corner, phases, workdir, vctrl=None, code=31, name="pfd_cp", max_step=None):
+        steps.append(max_step)
+        raise spice.SimulationError("stop")
+    monkeypatch.setattr(detector, "run_sweep", run_sweep)
+    for function in (detector.reset_time, detector.slip_window):
+        with pytest.raises(spice.SimulationError):
+            function(None, tmp_path)
+    assert steps == [detector.FAST_STEP, detector.FAST_STEP]
+
+
 def test_run_sweep_fails_on_a_missing_column(tmp_path, monkeypatch):
     def run(deck, workdir, header, netlist, includes=(), name="run"):
         (tmp_path / "pfd_cp.dat").write_text(" time v(ref) v(fb)\n 0 0 0\n 1e-9 1 1\n")

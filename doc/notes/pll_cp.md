@@ -92,3 +92,7 @@ After the change, same function and deck, schematic:
 | ff_cold_high_passives | +0.005 nA | +0.001 nA | -0.004 nA | +0.001 nA |
 
 The 0.13 nA that is left at 125 C is the same with the pump enabled and does not depend on the pump's state. Over a 100 us standby it moves vctrl by about 0.3 mV.
+
+## Run time of pump_currents
+
+`bolster_ring.pump.pump_currents` solves one operating point for each code and vctrl point, and every one of them falls back to dynamic gmin stepping, which costs about 1.5 s of CPU each (104 s for 4 codes and 17 points at tt, run outside sign-off, schematic). A `.dc` sweep of vctrl for each code was tried in its place and took the same 104 s with the same currents, because Newton fails from the previous point as well and every point again steps gmin. The cause lies in pll_bias: a deck with pll_bias alone steps gmin at each of nine sweep points, and with its four start-up devices removed it steps at none (the beta multiplier then sits at zero current, so that copy served only to find the cause). pump_currents therefore keeps one operating point a point until the start-up branch of pll_bias converges from a neighbouring solution.

@@ -83,6 +83,18 @@ The guard switches and the start-charge capacitors that the note on pll_cp descr
 
 Every row stays within ±30 ps. At ss_hot the steering term grew by 5 to 8 ps towards fb early, so the low end of the window there moved from -20.7 to -23.5 ps. At tt and ff_cold the rows moved by less than 4 ps. Leakage contributes less than 0.1 ps in every row. The transistor loop was not rerun with these changes, so the loop table above belongs to the circuit before them.
 
+## Run time of reset_time and slip_window
+
+The model bench calls `bolster_ring.detector.reset_time` and `slip_window` at every corner. Both run the same deck as the budget. reset_time now places 7 reference cycles across ±200 ps in place of 11, which still leaves three cycles on each plateau for its fit, and both functions allow 1 ns steps between edges in place of 200 ps. The static budget keeps its 21 cycles and 200 ps steps. Each pair below was run side by side outside sign-off on the present pll_cp (schematic), and the CPU time is that of ngspice.
+
+| corner | reset_time before | after | CPU before | after | slip window before | after | CPU before | after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 485.5 ps | 483.6 ps | 46.0 s | 29.7 s | -0.417, +0.423 ns | -0.417, +0.423 ns | 91.9 s | 73.5 s |
+| ss_hot | 647.3 ps | 647.5 ps | 39.4 s | 24.9 s | -0.725, +0.715 ns | -0.725, +0.714 ns | 88.0 s | 74.8 s |
+| ff_cold | 375.0 ps | 373.4 ps | 52.2 s | 32.2 s | -0.251, +0.270 ns | -0.251, +0.270 ns | 99.1 s | 83.7 s |
+
+The reset time moves by at most 0.5% and the slip window by at most 1.2 ps. Together the two functions take 22 to 25% less CPU time. Most of the slip run's time goes into the coarse cycles beyond the window (0.8 to 1.2 ns), which are kept so that the search still brackets a wider window at other corners.
+
 ## What depends on the ring
 
 The bench holds vctrl with a source, so its figures do not depend on the ring except through the lock points and codes that the trim chose on the present ring. The leakage term includes the ring's V-to-I gate, which draws no DC current in these models. The loop figures depend on the present ring throughout.
