@@ -57,7 +57,7 @@ The enable bench (benches/cp_enable.sp, code 31, schematic) reads the current th
 | 2·vdd/3 | 10 ns | 0.956 | 1.018 | 0.977 | 1.017 | 0.951 | 1.017 |
 | 2·vdd/3 | 100 ns | 0.997 | 1.008 | 0.996 | 1.011 | 0.999 | 1.007 |
 
-Every row after the change reads between 0.999 and 1.001 at 1 us. vdd/3 and 2·vdd/3 are the ends of the accepted lock window. At code 63 (tt, vdd/2) the currents read 0.989 and 0.993 at 10 ns and 0.992 and 1.002 at 100 ns.
+Every row after the change reads between 0.999 and 1.001 at 1 us. vdd/3 and 2·vdd/3 are the ends of the accepted lock window. At code 63 (tt, vdd/2) the currents read 0.989 and 0.993 at 10 ns and 0.992 and 1.002 at 100 ns. The same bench at vdd/2 on the four crossings (ss_cold, ff_hot_low_supply, ss_hot_low_passives, ff_cold_high_passives) reads 0.962 to 1.021 at 10 ns and 0.988 to 1.006 at 100 ns.
 
 What remains at 10 ns is the dump node, not the mirrors. psum and nsum start from the rails (see the leakage section below) and reach their working points by drawing charge from the dump node, which the amplifier then restores. The draw cancels near vdd/2 and grows towards the ends of the window, so the up current reads 4.9% low at 10 ns at 2·vdd/3 at ff_cold. At the smallest codes the same charge is a larger share: code 1 at tt reads 1.218 (up) and 0.864 (dn) at 10 ns, which is 0.9 uA and 0.5 uA, and code 5 at ff_cold reads 0.972 and 1.120. From 100 ns on every code reads within 1.3%.
 
