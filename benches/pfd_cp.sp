@@ -1,5 +1,5 @@
 pll_pfd driving pll_cp at a held vctrl, phase error swept across zero
-.param vctrl_v=0.9 code=31 t_fb=29.75n drift=20p cycles=20
+.param vctrl_v=0.9 code=31 t_fb=29.75n drift=20p cycles=20 max_step=200p
 
 * code bits
 .param b0='code-2*floor(code/2)'
@@ -39,7 +39,7 @@ rc3_st2 c3_st2 vdd 10k
 cw_fbb fbb 0 3f
 cw_fb_st2 fb_st2 0 2f
 
-* the pump is enabled from the start, because its mirror lines take about 1 us to recover from an enable edge
+* the pump is enabled from the operating point and the detector released at 15 ns
 vpfd pfd_source 0 pwl(0 0 15n 0 15.2n {vdd})
 rpfd pfd_source pfd_rstb 1k
 rcp vdd cp_en 1k
@@ -69,7 +69,7 @@ xfb_in fb 0 0 vdd vdd fb_in sky130_fd_sc_hd__inv_1
 xslip_in slip 0 0 vdd vdd slip_in sky130_fd_sc_hd__inv_1
 
 .option method=trap abstol=1e-10 trtol=1
-.tran 5p {30n+cycles*20n} 0 200p
+.tran 5p {30n+cycles*20n} 0 {max_step}
 
 .save v(ref) v(fb) v(up) v(dn) v(slip) v(vctrl) v(xcp.dump) i(vsense)
 .save @m.xcp.xmup_ctrl.msky130_fd_pr__pfet_01v8[id] @m.xcp.xmdn_ctrl.msky130_fd_pr__nfet_01v8[id]
