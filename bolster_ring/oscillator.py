@@ -1,4 +1,3 @@
-import concurrent.futures
 import dataclasses
 import math
 import pathlib
@@ -12,12 +11,14 @@ from bolster_ring.model import trim
 DECK = spice.ROOT / "benches" / "vco.sp"
 BANDS = trim.BANDS
 RANGES = trim.RANGES
-WORKERS = 2
 
 # step timing
 START = 5e-9
-SETTLE = 6e-9
+SETTLE = 4e-9
+SETTLE_PER_VOLT = 30e-9
+BAND_SETTLE = 30e-9
 RAMP = 0.5e-9
+BIT_RAMP = 0.2e-9
 PERIODS = 5
 POINTS_PER_PERIOD = 50
 DRIFT = 0.005
@@ -44,6 +45,8 @@ class Step:
     range_: int
     floor: float
     ceiling: float
+    band: int = BANDS - 1
+    timed: bool = True
 
 
 def frequency_guess(f_top, band, vctrl, vdd):
@@ -52,22 +55,43 @@ def frequency_guess(f_top, band, vctrl, vdd):
     return f_top * BAND_RATIO[band] * relative
 
 
-def schedule(steps, start=None, settle=None, periods=None, lead_in=False):
-    # step k runs from edges[k] to edges[k + 1] and is timed over its last whole periods
+def settling_time(change):
+    # A large step of vctrl slews the pass and copy gates, so the wait grows with the step. A 0.8 V
+    # fall from the top of one band to the bottom of the next took 28 ns to settle within 0.1% at ss_hot.
+    return SETTLE + SETTLE_PER_VOLT * abs(change)
+
+
+def waiting_time(before, after):
+    # A band change leaves a tail of 0.1 to 0.3% in frequency that decays over about 100 ns at ss_hot,
+    # so a new band waits at least BAND_SETTLE.
+    wait = settling_time(after.vctrl - before.vctrl)
+    if after.band != before.band:
+        wait = max(wait, BAND_SETTLE)
+    return wait
+
+
+def schedule(steps, start=None, settle=None, periods=None):
+    # Step k runs from edges[k] to edges[k + 1]. A timed step waits, then holds its window of whole
+    # periods; an untimed step only waits, so it brings the next one near its value.
     start = START if start is None else start
-    settle = SETTLE if settle is None else settle
     periods = PERIODS if periods is None else periods
     edges = [0.0]
     windows = []
     for index, step in enumerate(steps):
         if not step.floor > 0:
             raise ValueError(f"step {index}: frequency floor must be positive, got {step.floor!r}")
-        if lead_in and index == 0:
-            edges.append(start)
-            continue
-        begin = edges[-1] + (start if index == 0 else settle)
-        end = begin + (periods + 2) / step.floor
-        windows.append((begin, end))
+        if index == 0:
+            wait = start
+        elif settle is not None:
+            wait = settle
+        else:
+            wait = waiting_time(steps[index - 1], step)
+        begin = edges[-1] + wait
+        if step.timed:
+            end = begin + (periods + 2) / step.floor
+            windows.append((begin, end))
+        else:
+            end = begin
         edges.append(end)
     return edges, windows
 
@@ -86,21 +110,25 @@ def _replace_line(text, name, line):
     return text
 
 
-def stepped_deck(band, steps, vdd, template=None, lead_in=False, settle=None):
+def stepped_deck(steps, vdd, template=None, settle=None):
     text = template if template is not None else DECK.read_text()
-    if not 0 <= band < BANDS:
-        raise ValueError(f"band {band} outside 0..{BANDS - 1}")
+    if any(not 0 <= step.band < BANDS for step in steps):
+        raise ValueError(f"band outside 0..{BANDS - 1}")
     if any(not 0 <= step.range_ < RANGES for step in steps):
         raise ValueError(f"range outside 0..{RANGES - 1}")
-    edges, windows = schedule(steps, settle=settle, lead_in=lead_in)
+    edges, windows = schedule(steps, settle=settle)
     t_max = 1 / (POINTS_PER_PERIOD * max(step.ceiling for step in steps))
 
-    text = spice.set_params(text, {"b0": band & 1, "b1": (band >> 1) & 1, "b2": band >> 2,
+    first = steps[0].band
+    text = spice.set_params(text, {"b0": first & 1, "b1": (first >> 1) & 1, "b2": first >> 2,
                                    "t_stop": f"{edges[-1] + TAIL:.6g}", "t_max": f"{t_max:.4g}"}, DECK)
     text = _replace_line(text, "vctrl_src", "vctrl_src ctrl_src 0 " + pwl(edges, [s.vctrl for s in steps]))
     for bit in (0, 1):
         levels = [vdd * ((s.range_ >> bit) & 1) for s in steps]
-        text = _replace_line(text, f"vr{bit}_src", f"vr{bit}_src r{bit}_src 0 " + pwl(edges, levels, 0.2e-9))
+        text = _replace_line(text, f"vr{bit}_src", f"vr{bit}_src r{bit}_src 0 " + pwl(edges, levels, BIT_RAMP))
+    for bit in (0, 1, 2):
+        levels = [vdd * ((s.band >> bit) & 1) for s in steps]
+        text = _replace_line(text, f"vb{bit}", f"vb{bit} b{bit}_src 0 " + pwl(edges, levels, BIT_RAMP))
 
     # the deck's own measures time one operating point, so a stepped run writes its waveform instead
     body = [line for line in text.splitlines() if not line.lower().startswith(".meas")]
@@ -149,8 +177,8 @@ def step_means(t, x, windows):
     return np.array(means)
 
 
-def run_steps(corner, band, steps, workdir, name, lead_in=False, settle=None):
-    deck, windows = stepped_deck(band, steps, corner.vdd, lead_in=lead_in, settle=settle)
+def run_steps(corner, steps, workdir, name, settle=None):
+    deck, windows = stepped_deck(steps, corner.vdd, settle=settle)
     workdir = pathlib.Path(workdir) / name
     spice.run(deck, workdir, corner.header, corner.netlist)
     table = spice.read_table(workdir / "steps.dat")
@@ -175,21 +203,52 @@ def timed(corner, table, windows, label):
         raise spice.SimulationError(f"{label} at {corner.name}: {error}") from None
 
 
-def band_curve(corner, range_, band, vctrl_points, f_top, workdir):
+def check_points(vctrl_points):
+    vctrl_points = [float(v) for v in vctrl_points]
+    if not vctrl_points or any(not math.isfinite(v) for v in vctrl_points):
+        raise ValueError(f"control points must be finite numbers, got {vctrl_points!r}")
+    if any(b <= a for a, b in zip(vctrl_points, vctrl_points[1:])):
+        raise ValueError(f"control points must rise, got {vctrl_points!r}")
+    return vctrl_points
+
+
+def band_steps(corner, range_, band, vctrl_points, f_top):
+    # an untimed lead-in, then every point in rising order
     controls = [lead_in_control(vctrl_points, corner.vdd)] + list(vctrl_points)
     guesses = [frequency_guess(f_top, band, v, corner.vdd) for v in controls]
-    steps = [Step(v, range_, GUESS_LOW * g, GUESS_HIGH * g) for v, g in zip(controls, guesses)]
-    table, windows = run_steps(corner, band, steps, workdir, f"r{range_}_b{band}", lead_in=True)
-    freq = timed(corner, table, windows, f"range {range_} band {band}")
-    power = corner.vdd * step_means(table["time"], table["i(vsense)"], windows)
-    return freq, power
+    return [Step(v, range_, GUESS_LOW * g, GUESS_HIGH * g, band, timed=index > 0)
+            for index, (v, g) in enumerate(zip(controls, guesses))]
+
+
+def band_measurements(corner, range_, bands, vctrl_points, workdir, f_top=None):
+    # every band of the range in one transient, swept in turn with the band bits stepped between sweeps
+    vctrl_points = check_points(vctrl_points)
+    bands = [int(band) for band in bands]
+    if not bands:
+        raise ValueError("no band to measure")
+    if f_top is None:
+        f_top = probe(corner, range_, workdir)
+    steps = [step for band in bands for step in band_steps(corner, range_, band, vctrl_points, f_top)]
+    table, windows = run_steps(corner, steps, workdir, f"r{range_}_bands")
+
+    count = len(vctrl_points)
+    freq, power = [], []
+    for index, band in enumerate(bands):
+        own = windows[index * count:(index + 1) * count]
+        freq.append(timed(corner, table, own, f"range {range_} band {band}"))
+        power.append(corner.vdd * step_means(table["time"], table["i(vsense)"], own))
+    return np.array(freq), np.array(power)
+
+
+def band_curves(corner, range_, bands, vctrl_points, workdir, f_top=None):
+    return band_measurements(corner, range_, bands, vctrl_points, workdir, f_top)[0]
 
 
 def range_frequencies(corner, workdir):
     # band 7 at vref_hi with the range code stepped up; a range that can't be timed keeps its error
     vref_hi = corner.presets()[2]
     steps = [Step(vref_hi, code, RANGE_FLOOR * RANGE_STEP ** code, RANGE_CEILING) for code in range(RANGES)]
-    table, windows = run_steps(corner, BANDS - 1, steps, workdir, "range", settle=RANGE_SETTLE)
+    table, windows = run_steps(corner, steps, workdir, "range", settle=RANGE_SETTLE)
     results = []
     for code, window in enumerate(windows):
         try:
@@ -215,27 +274,11 @@ def top_frequency(count, n, fref=trim.FREF):
     return (count + 0.5) * n * fref / trim.SEARCH_CYCLES
 
 
-def band_measurements(corner, range_, bands, vctrl_points, workdir, f_top=None):
-    vctrl_points = [float(v) for v in vctrl_points]
-    if not vctrl_points or any(not math.isfinite(v) for v in vctrl_points):
-        raise ValueError(f"control points must be finite numbers, got {vctrl_points!r}")
-    if f_top is None:
-        f_top = probe(corner, range_, workdir)
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        rows = list(pool.map(lambda band: band_curve(corner, range_, band, vctrl_points, f_top, workdir),
-                             bands))
-    return np.array([freq for freq, _ in rows]), np.array([power for _, power in rows])
-
-
-def band_curves(corner, range_, bands, vctrl_points, workdir, f_top=None):
-    return band_measurements(corner, range_, bands, vctrl_points, workdir, f_top)[0]
-
-
 def probe(corner, range_, workdir, band=BANDS - 1, vctrl=None):
     # one operating point; the floor allows for band and vctrl down to the bottom of the window
     vctrl = corner.presets()[2] if vctrl is None else vctrl
     floor = RANGE_FLOOR * RANGE_STEP ** range_ * BAND_RATIO[band] / 1.4
-    table, windows = run_steps(corner, band, [Step(vctrl, range_, floor, RANGE_CEILING)], workdir,
+    table, windows = run_steps(corner, [Step(vctrl, range_, floor, RANGE_CEILING, band)], workdir,
                                f"probe_r{range_}_b{band}_{vctrl:.4f}")
     return float(timed(corner, table, windows, f"range {range_} band {band}")[0])
 

@@ -88,11 +88,40 @@ def test_schedule_gives_each_step_its_periods():
 
 
 def test_schedule_lead_in_is_not_timed():
-    steps = [oscillator.Step(0.5, 0, 500e6, 700e6), oscillator.Step(0.6, 0, 500e6, 700e6)]
-    edges, windows = oscillator.schedule(steps, start=5e-9, settle=4e-9, periods=6, lead_in=True)
+    steps = [oscillator.Step(0.5, 0, 500e6, 700e6, timed=False), oscillator.Step(0.6, 0, 500e6, 700e6)]
+    edges, windows = oscillator.schedule(steps, start=5e-9, settle=4e-9, periods=6)
     assert edges[1] == pytest.approx(5e-9)
     assert len(windows) == 1
     assert windows[0] == pytest.approx((9e-9, 9e-9 + 8 / 500e6))
+
+
+def test_schedule_waits_in_proportion_to_the_step():
+    steps = [oscillator.Step(v, 0, 500e6, 700e6) for v in (0.5, 0.6, 0.8, 0.4)]
+    edges, windows = oscillator.schedule(steps, start=5e-9, periods=6)
+    waits = [begin - edge for (begin, _), edge in zip(windows, edges)]
+    expected = [5e-9] + [oscillator.SETTLE + oscillator.SETTLE_PER_VOLT * dv for dv in (0.1, 0.2, 0.4)]
+    assert waits == pytest.approx(expected)
+    assert oscillator.settling_time(-0.8) == pytest.approx(oscillator.settling_time(0.8))
+    assert oscillator.settling_time(0.8) > 5 * oscillator.settling_time(0.0)
+
+
+def test_schedule_untimed_step_inside_the_run():
+    # the lead-in of a later band waits for its own fall, then the first point waits for its step
+    steps = [oscillator.Step(1.3, 0, 500e6, 700e6), oscillator.Step(0.5, 0, 500e6, 700e6, timed=False),
+             oscillator.Step(0.7, 0, 500e6, 700e6)]
+    edges, windows = oscillator.schedule(steps, start=5e-9, periods=6)
+    assert len(windows) == 2
+    assert edges[2] - edges[1] == pytest.approx(oscillator.settling_time(0.8))
+    assert windows[1][0] - edges[2] == pytest.approx(oscillator.settling_time(0.2))
+
+
+def test_schedule_new_band_waits_for_the_bank():
+    steps = [oscillator.Step(0.9, 0, 500e6, 700e6, 3), oscillator.Step(0.9, 0, 500e6, 700e6, 4),
+             oscillator.Step(0.95, 0, 500e6, 700e6, 4)]
+    edges, windows = oscillator.schedule(steps, start=5e-9, periods=6)
+    assert windows[1][0] - edges[1] == pytest.approx(oscillator.BAND_SETTLE)
+    assert windows[2][0] - edges[2] == pytest.approx(oscillator.settling_time(0.05))
+    assert oscillator.BAND_SETTLE > oscillator.settling_time(0.05)
 
 
 def test_lead_in_control_is_one_spacing_below():
@@ -108,21 +137,25 @@ def test_pwl_holds_then_ramps():
 
 
 def test_stepped_deck_replaces_sources_and_measures():
-    steps = [oscillator.Step(0.6, 2, 400e6, 600e6), oscillator.Step(0.7, 3, 400e6, 600e6)]
-    deck, windows = oscillator.stepped_deck(5, steps, VDD)
+    steps = [oscillator.Step(0.6, 2, 400e6, 600e6, 5), oscillator.Step(0.7, 3, 400e6, 600e6, 6)]
+    deck, windows = oscillator.stepped_deck(steps, VDD)
     assert ".param b0=1 b1=0 b2=1 " in deck
     assert "vctrl_src ctrl_src 0 pwl(0 0.6 " in deck
     # range 2 then 3: bit 0 rises at the second step, bit 1 stays high
     assert "vr0_src r0_src 0 pwl(0 0 " in deck and "vr1_src r1_src 0 pwl(0 1.8 " in deck
+    # band 5 then 6: bit 0 falls, bit 1 rises, bit 2 stays high
+    assert "vb0 b0_src 0 pwl(0 1.8 " in deck and deck.split("vb0 ")[1].split(")")[0].endswith(" 0")
+    assert "vb1 b1_src 0 pwl(0 0 " in deck and deck.split("vb1 ")[1].split(")")[0].endswith(" 1.8")
+    assert "vb2 b2_src 0 pwl(0 1.8 " in deck
     assert ".meas" not in deck.lower()
     assert "wrdata steps.dat v(clk_out) i(vsense)" in deck
     assert len(windows) == 2
     with pytest.raises(ValueError):
-        oscillator.stepped_deck(8, steps, VDD)
+        oscillator.stepped_deck([oscillator.Step(0.6, 0, 400e6, 600e6, 8)], VDD)
     with pytest.raises(ValueError):
-        oscillator.stepped_deck(0, [oscillator.Step(0.6, 4, 400e6, 600e6)], VDD)
+        oscillator.stepped_deck([oscillator.Step(0.6, 4, 400e6, 600e6)], VDD)
     with pytest.raises(ValueError, match="vctrl_src"):
-        oscillator.stepped_deck(0, steps, VDD, template=".param b0=0 b1=0 b2=0 t_stop=1n t_max=1p\n.end\n")
+        oscillator.stepped_deck(steps, VDD, template=".param b0=0 b1=0 b2=0 t_stop=1n t_max=1p\n.end\n")
 
 
 def fake_corner(tmp_path):
@@ -162,3 +195,58 @@ def test_band_curves_refuses_bad_points(tmp_path):
         oscillator.band_curves(fake_corner(tmp_path), 0, [7], [], tmp_path, f_top=1e9)
     with pytest.raises(ValueError):
         oscillator.band_curves(fake_corner(tmp_path), 0, [7], [0.9, float("nan")], tmp_path, f_top=1e9)
+
+
+def fake_run(frequencies_of, captured):
+    # a run_steps that returns a square wave at the frequency each step asks for
+    def run_steps(corner, steps, workdir, name, settle=None):
+        captured.append(steps)
+        edges, windows = oscillator.schedule(steps, settle=settle)
+        rates = [frequencies_of(step) for step in steps]
+        t, v = stepped_square(rates, list(zip(edges, edges[1:])))
+        current = np.full_like(t, 1e-3)
+        return {"time": t, "v(clk_out)": v, "i(vsense)": current}, windows
+    return run_steps
+
+
+@pytest.mark.parametrize("bands", [[0, 3, 7], [7, 3, 0]])
+def test_band_measurements_in_one_run_split_by_band(monkeypatch, tmp_path, bands):
+    captured = []
+    monkeypatch.setattr(oscillator, "run_steps",
+                        fake_run(lambda step: 400e6 * (1 + 0.2 * step.band) * (1 + 0.4 * step.vctrl), captured))
+    points = [0.5, 0.7, 0.9, 1.1, 1.3]
+    freq, power = oscillator.band_measurements(fake_corner(tmp_path), 1, bands, points, tmp_path, f_top=1.2e9)
+    assert len(captured) == 1
+    assert [(step.vctrl, step.band) for step in captured[0] if step.timed] == [(v, b) for b in bands for v in points]
+    assert [step.band for step in captured[0] if not step.timed] == bands
+    expected = [[400e6 * (1 + 0.2 * band) * (1 + 0.4 * v) for v in points] for band in bands]
+    assert freq == pytest.approx(np.array(expected), rel=1e-3)
+    assert power == pytest.approx(np.full((3, 5), VDD * 1e-3))
+
+
+def test_band_measurements_name_the_unsettled_band(monkeypatch, tmp_path):
+    # a window of band 3 whose frequency jumps halfway through
+    def run_steps(corner, steps, workdir, name, settle=None):
+        edges, windows = oscillator.schedule(steps, settle=settle)
+        starts, rates = [], []
+        for step, edge, following in zip(steps, edges, edges[1:]):
+            if step.band == 3 and step.vctrl == 0.9 and step.timed:
+                middle = windows[-1][0] + 0.5 * (windows[-1][1] - windows[-1][0])
+                starts += [(edge, middle), (middle, following)]
+                rates += [800e6, 830e6]
+            else:
+                starts.append((edge, following))
+                rates.append(800e6)
+        t, v = stepped_square(rates, starts)
+        return {"time": t, "v(clk_out)": v, "i(vsense)": np.ones_like(t)}, windows
+
+    monkeypatch.setattr(oscillator, "run_steps", run_steps)
+    with pytest.raises(spice.SimulationError, match="range 1 band 3 at tt: window 2: .*not settled"):
+        oscillator.band_curves(fake_corner(tmp_path), 1, [2, 3], [0.5, 0.7, 0.9], tmp_path, f_top=1e9)
+
+
+def test_band_curves_refuses_a_falling_grid(tmp_path):
+    with pytest.raises(ValueError, match="rise"):
+        oscillator.band_curves(fake_corner(tmp_path), 0, [7], [0.9, 0.7], tmp_path, f_top=1e9)
+    with pytest.raises(ValueError, match="no band"):
+        oscillator.band_curves(fake_corner(tmp_path), 0, [], [0.7, 0.9], tmp_path, f_top=1e9)
