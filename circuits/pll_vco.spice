@@ -23,27 +23,27 @@ xa_fb d_r ra ta vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.5
 xa_in d_v vctrl ta vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xa_dr d_r d_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa_dv d_v d_v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa_cr ga d_r a_ps vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa_cv o_n d_v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa_nd o_n o_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa_nm ga o_n a_ns vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa_sp a_ps enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa_sn a_ns en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa_cr ga d_r a_ps vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa_cv o_n d_v vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa_nd o_n o_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa_nm ga o_n a_ns vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa_sp a_ps enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa_sn a_ns en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa_pass ra ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=40 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xa_r ra ra_b vss sky130_fd_pr__res_high_po w=0.69 l=26
 xa_rsw ra_b en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * fixed share, vb forced across rx
-xx_tail tx tb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xx_tail tx tb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xx_fb x_d rx tx vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xx_in gx vb tx vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xx_ld x_d x_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xx_lm gx x_d x_ps vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xx_sp x_ps enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xx_cc gx vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xx_pass rx gx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xx_r rx rx_b vss sky130_fd_pr__res_high_po w=0.69 l=92
-xx_rsw rx_b en vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.67 as=0.67 pd=5.18 ps=5.18 $ same on-resistance share as xa_rsw
+xx_pass rx gx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xx_r rx rx_b vss sky130_fd_pr__res_high_po w=0.69 l=23
+xx_rsw rx_b en vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 ad=2.67 as=2.67 pd=19 ps=19 $ same on-resistance share as xa_rsw
 
 * range decode, thermometer t1..t3 active low
 xrd1_pa t1b_m range0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,25 +57,33 @@ xrd3_pb t3b range1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xrd3_na t3b range0 t3b_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrd3_nb t3b_m range1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output copies, a quarter of the control pass current and twice the fixed one
-* 10 units always on, 4, 5 and 7 more by range
-xca_base kc ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=10 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xcx_base kc gx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xca_r1 k1 ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=4 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xcx_r1 k1 gx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw_r1 kc t1b k1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xca_r2 k2 ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xcx_r2 k2 gx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw_r2 kc t2b k2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xca_r3 k3 ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=7 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xcx_r3 k3 gx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw_r3 kc t3b k3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsw_en nbias enb kc vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The fixed share's copies take their gate through a 1.6 MHz low-pass, which removes the fixed
+* amplifier's noise above the loop bandwidth. That line does not carry vctrl, so the loop sees no pole.
+xx_rf gx gxf vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xx_cf gxf vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* starving bias, the pmos side at 0.84 of the nmos current to centre the duty cycle at clk_out
-xnb_d nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.3 ad=0.9 as=0.9 pd=6.78 ps=6.78
-xpb_sink pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.3 ad=0.75 as=0.75 pd=5.78 ps=5.78
-xpb_d pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 ad=2.44 as=2.44 pd=17.38 ps=17.38
+* output copies, the control pass current once and 2.55 times the fixed one
+* a base always on and segments of 0.4, 0.5 and 0.7 of it by range
+xca_base kc ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=40 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xcx_base kc gxf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=51 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xca_r1 k1 ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=16 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xcx_r1 k1 gxf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw_r1 kc t1b k1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xca_r2 k2 ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xcx_r2 k2 gxf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw_r2 kc t2b k2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xca_r3 k3 ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=28 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xcx_r3 k3 gxf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw_r3 kc t3b k3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw_en nbias enb kc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
+
+* starving bias, the pmos side sized to centre the duty cycle at clk_out
+* These diodes set most of the ring's phase noise, so they are 1 um long and carry about 0.4 of a
+* stage's current. The nmos diode is twice the stage devices' length, and its width was set from the
+* simulated stage current rather than from the ratio of sizes.
+xnb_d nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=22.8 l=1 ad=6.61 as=6.61 pd=46.2 ps=46.2
+xpb_sink pbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=19.7 l=1 ad=5.71 as=5.71 pd=40 ps=40
+xpb_d pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=33.6 l=0.35 ad=9.74 as=9.74 pd=68 ps=68
 
 * standby clamps
 * the resistors and copies are cut off and the amplifier output stages lose their supplies, so that ga and
@@ -103,7 +111,7 @@ xbd2_p sel2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xs1_ps s1p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs1_p ring n3 s1p vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xs1_n ring n3 s1n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xs1_ns s1n nbias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 m=12 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xs1_ns s1n nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 m=12 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xs1_cf ring vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xs1_c0 s1k0 ring sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xs1_sw0 s1k0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -116,7 +124,7 @@ xs1_sw2 s1k2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=
 xs2_ps s2p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs2_p n2 ring s2p vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xs2_n n2 ring s2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xs2_ns s2n nbias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 m=12 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xs2_ns s2n nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 m=12 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xs2_cf n2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xs2_c0 s2k0 n2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xs2_sw0 s2k0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -129,7 +137,7 @@ xs2_sw2 s2k2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=
 xs3_ps s3p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs3_p n3 n2 s3p vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xs3_n n3 n2 s3n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xs3_ns s3n nbias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 m=12 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xs3_ns s3n nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 m=12 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xs3_cf n3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xs3_c0 s3k0 n3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xs3_sw0 s3k0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -158,6 +166,7 @@ cw_ra_b ra_b vss 1f
 cw_tx tx vss 2f
 cw_x_d x_d vss 2f
 cw_gx gx vss 2f
+cw_gxf gxf vss 3f
 cw_x_ps x_ps vss 1f
 cw_rx rx vss 2f
 cw_rx_b rx_b vss 1f

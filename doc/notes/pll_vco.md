@@ -2,32 +2,40 @@
 
 The ring is three current-starved inverters. Each stage output carries a fixed 2 um MIM and a 3-bit bank of switched MIM capacitors (2.15, 3.2 and 4.7 um squares, about 1 : 2.1 : 4.4 in capacitance); band 0 connects all three and is the slowest. The starving current is the sum of two shares made from resistors of the same res_high_po type:
 
-- the control share, vctrl forced across ra (about 12.4 kOhm) by a native-input amplifier and a PMOS pass device, copied at a quarter into the starving bias;
-- the fixed share, a third of the supply forced across rx (about 43 kOhm) in the same way, copied at twice.
+- the control share, vctrl forced across ra (about 12.4 kOhm) by a native-input amplifier and a PMOS pass device, copied once into the starving bias;
+- the fixed share, a third of the supply forced across rx (about 10.7 kOhm) in the same way, copied at 2.55 times through a low-pass of 100 kOhm and 1 pF (gxf, about 1.6 MHz).
 
-The reference current is therefore proportional to vctrl + 1.38 V·VDD/1.8, and the resistor's corner and temperature move both shares alike, so Kvco/f no longer depends on them. Both copies are split into a base of 10 units and range segments of 4, 5 and 7 units, so range codes 0 to 3 give 1, 1.4, 1.9 and 2.6 times the range 0 current with the same Kvco/f. The NMOS starving devices run at about 9.7 times the copied current and the PMOS ones at 0.84 of the NMOS current. Starving devices are twice the minimum length (0.3 um NMOS, 0.35 um lvt PMOS at its minimum); the switching devices stay at 0.15 um for speed.
+The reference current is therefore proportional to vctrl + 1.77 V·VDD/1.8, and the resistor's corner and temperature move both shares alike, so Kvco/f does not depend on them. Both copies are split into a base and range segments of 0.4, 0.5 and 0.7 of it, so range codes 0 to 3 give 1, 1.4, 1.9 and 2.6 times the range 0 current with the same Kvco/f. The fixed share's gate line does not carry vctrl, so its filter adds no pole to the loop.
 
-With en low the resistors and the copies' drains are cut off, the amplifier output stages lose their supplies, the third-of-supply divider is opened at both ends, the starving gates are clamped and the ring is parked. The gate lines ga and gx keep their charge, so the ring restarts near its old frequency.
+The starving mirror's diode and the pbias sink are nfet_01v8_lvt, 1 um long, and carry about 0.4 of a stage's current. The stage starving devices are nfet_01v8_lvt at 0.5 um and pfet_01v8_lvt at 0.35 um, and the switching devices stay at 0.15 um for speed. Because the diode is twice as long as the stage devices, its width was set from the simulated stage current rather than from the ratio of sizes. The PMOS side is sized to centre the duty cycle at clk_out.
+
+With en low the resistors and the copies' drains are cut off, the amplifier output stages lose their supplies, the third-of-supply divider is opened at both ends, the starving gates are clamped and the ring is parked. The gate lines ga, gx and gxf keep their charge, so the ring restarts near its old frequency.
 
 ## Measured figures
 
-All figures are schematic, from `signoff sim signoff/pll.toml vco` and `signoff sim signoff/pll.toml duty` at the three corners. The crossed corners are in the crossings document.
+All figures are schematic, from `signoff sim signoff/pll.toml vco` and `signoff sim signoff/pll.toml duty --samples 0` at the three corners. The crossed corners are in the crossings document.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | chosen range | 0 | 1 | 0 |
-| Kvco/f at 0.9 V·VDD/1.8, per volt | 0.354 to 0.396 | 0.326 to 0.379 | 0.356 to 0.397 |
-| local slope against the 0.7 to 1.1 V chord | 0.991 to 1.024 | 0.983 to 1.042 | 0.988 to 1.025 |
-| ring and V-to-I power at 1000 MHz | 1.19 mW | 1.13 mW | 1.60 mW |
-| duty cycle at clk_out, band 4, range 1, mid control | 49.8% | 49.4% | 50.5% |
+| Kvco/f at 0.9 V·VDD/1.8, per volt | 0.361 to 0.389 | 0.312 to 0.364 | 0.356 to 0.380 |
+| local slope against the 0.7 to 1.1 V chord | 0.990 to 1.029 | 0.983 to 1.036 | 0.986 to 1.030 |
+| ring and V-to-I power at 1000 MHz | 1.96 mW | 1.82 mW | 2.61 mW |
+| duty cycle at clk_out, band 4, range 1, mid control | 51.7% | 51.3% | 52.6% |
 
-Over 20 mismatch samples at tt the duty cycle runs from 47.17% to 52.18% (sigma about 1.4%, mostly from the small bias mirrors), and the frequency of that operating point spreads with a sigma of about 4%.
+Over 20 mismatch samples at tt (the duty deck with signoff's sample seeds 1 to 20, run two at a time) the duty cycle runs from 50.55% to 53.33% (sigma 0.91%), and the frequency of that operating point spreads with a sigma of 2.8%. The duty cycle sits about 2% higher than before the noise redesign (49.4 to 50.5% at the three corners), probably because the NMOS diode is no longer the stage devices' length, which moves the NMOS stage current against the PMOS one. A narrower pbias sink would centre it again, which was not done.
 
-The oscillator bench times each band in one transient. A 0.1 V step of vctrl settles to 0.1% of frequency in about 6.5 ns at tt. The bench steps vctrl in equal steps after a lead-in step, waits 6 ns after each and times at least five whole periods, so the amplifier's residual error moves the curve along vctrl rather than bending it. A run with only 4.5 ns of settling agreed with one of 15 ns and twelve periods within 0.04% in frequency and 1% in local slope (band 7, tt and ss_cold).
+The oscillator bench times all bands of a range in one transient, with the band bits stepped between sweeps as the range bits are in the range search. Each band is swept over the control points in rising order after an untimed lead-in step one spacing below the first point, so the amplifier's residual error moves the curve along vctrl rather than bending it. A step waits 4 ns plus 30 ns per volt of its change in vctrl, a new band waits at least 30 ns, and at least five whole periods are then timed. A window whose two halves differ by more than 0.5% in frequency is refused as unsettled. The waits come from scratch runs on the oscillator deck at ss_hot (schematic, the ring before the noise redesign): a 0.2 V rise of vctrl settled within 0.1% after 7.3 ns, a 0.8 V fall after 28 ns, and a band change left a tail of 0.1 to 0.3% that decayed over about 100 ns.
+
+## Corner spread after the noise redesign
+
+The noise redesign widened the ring's spread over the crossed corners. At ff, 125 C, 1.71 V with low passives, band 0 at 0.6 V·VDD/1.8 in range 0 runs at 619.7 MHz, above the range row's 600 MHz, against 569.5 MHz before (`bench_vco --local ff_hot_low_supply`). At tt the same point moved from 418.4 to 409.6 MHz. At ss, -40 C, 1.71 V with high passives the search now needs range 3 (range 2 counts 250 of 256), and Kvco/f there falls to 0.285 to 0.311 per volt with local slopes of 0.92 to 1.08 of the chord.
+
+The ratio of that point between ff_hot_low_supply and tt rose from 1.36 to 1.51. With the diode and sink at the stage devices' length (0.5 um, widths 10.5 and 9.1 um) it was 1.41 (single-point runs of the oscillator deck, range 0, schematic). About two thirds of the added spread therefore comes from the length mismatch between xnb_d and the stage starving devices, and the rest from the lvt stage devices. Matching the lengths at 0.5 um gives up about three quarters of the diode's gate area and so raises its flicker, and stage devices of 1 um left the ring no longer current-limited (ring phase-noise note). The miss at ff_hot_low_supply is open.
 
 ## Restart after standby
 
-Measured on the oscillator deck with en low for 1 us (scratch run, schematic): the first clk_out edge comes 4 to 7 ns after en rises, and the frequency is within 1% of its value before the standby after 20 ns at tt, 25 ns at ss_hot and 18 ns at ff, 125 C, 1.71 V. Most of that time is the charging of the PMOS starving gates from the clamped state. The held gate lines drift by about 1 mV/us at ss_hot and by 13 mV/us (ga) and 22 mV/us (gx) at ff, 125 C, 1.71 V, where leakage through the switched-off output stages dominates. A 100 us standby at 125 C therefore leaves the amplifiers to pull the gate lines back at wake, which was not simulated.
+Measured on the oscillator deck with en low for 1 us (scratch run, schematic): the first clk_out edge comes 4 to 7 ns after en rises, and the frequency is within 1% of its value before the standby after 20 ns at tt, 25 ns at ss_hot and 18 ns at ff, 125 C, 1.71 V. Most of that time is the charging of the PMOS starving gates from the clamped state. The held gate lines drift by about 1 mV/us at ss_hot and by 13 mV/us (ga) and 22 mV/us (gx) at ff, 125 C, 1.71 V, where leakage through the switched-off output stages dominates. A 100 us standby at 125 C therefore leaves the amplifiers to pull the gate lines back at wake, which was not simulated. These runs were made on the ring before the noise redesign and were not repeated on the present one, whose gxf follows gx through the 100 kOhm filter.
 
 ## Supply collapse in standby
 
