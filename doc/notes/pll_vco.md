@@ -33,7 +33,7 @@ The single transient costs more CPU than the separate runs did, because the time
 
 The noise redesign widened the ring's spread over the crossed corners. At ff, 125 C, 1.71 V with low passives, band 0 at 0.6 V·VDD/1.8 in range 0 runs at 619.7 MHz, above the range row's 600 MHz, against 569.5 MHz before (`bench_vco --local ff_hot_low_supply`). At tt the same point moved from 418.4 to 409.6 MHz. At ss, -40 C, 1.71 V with high passives the search now needs range 3 (range 2 counts 250 of 256), and Kvco/f there falls to 0.285 to 0.311 per volt with local slopes of 0.92 to 1.08 of the chord.
 
-The ratio of that point between ff_hot_low_supply and tt rose from 1.36 to 1.51. With the diode and sink at the stage devices' length (0.5 um, widths 10.5 and 9.1 um) it was 1.41 (single-point runs of the oscillator deck, range 0, schematic). About two thirds of the added spread therefore comes from the length mismatch between xnb_d and the stage starving devices, and the rest from the lvt stage devices. With those widths raised to 12.9 and 11.2 um for about the former frequency, the ratio was 1.43 (440.1 and 630.1 MHz), so the row would hold at ff_hot_low_supply only if tt sat within 1% of 419 MHz, and the variant was not taken. Matching the lengths at 0.5 um gives up about three quarters of the diode's gate area and so raises its flicker, and stage devices of 1 um left the ring no longer current-limited (ring phase-noise note). The miss at ff_hot_low_supply is open.
+The ratio of that point between ff_hot_low_supply and tt rose from 1.36 to 1.51. With the diode and sink at the stage devices' length (0.5 um, widths 10.5 and 9.1 um) it was 1.41 (single-point runs of the oscillator deck, range 0, schematic). About two thirds of the added spread therefore comes from the length mismatch between xnb_d and the stage starving devices, and the rest from the lvt stage devices. With those widths raised to 12.9 and 11.2 um for about the former frequency, the ratio was 1.43 (440.1 and 630.1 MHz), so band 0 at ff_hot_low_supply would stay under 600 MHz only with tt's point at 419 MHz or below, and the variant was not taken. Matching the lengths at 0.5 um gives up about three quarters of the diode's gate area and so raises its flicker, and stage devices of 1 um left the ring no longer current-limited (ring phase-noise note). The miss at ff_hot_low_supply is open.
 
 ## Restart after standby
 
