@@ -1,3 +1,4 @@
+import concurrent.futures
 import dataclasses
 import math
 import pathlib
@@ -21,6 +22,7 @@ RAMP = 0.5e-9
 BIT_RAMP = 0.2e-9
 PERIODS = 5
 POINTS_PER_PERIOD = 50
+PARALLEL_RUNS = 2
 DRIFT = 0.005
 TAIL = 0.2e-9
 LEAD_FLOOR = 0.5
@@ -221,23 +223,24 @@ def band_steps(corner, range_, band, vctrl_points, f_top):
 
 
 def band_measurements(corner, range_, bands, vctrl_points, workdir, f_top=None):
-    # every band of the range in one transient, swept in turn with the band bits stepped between sweeps
+    # One transient a band, two at a time. A run of every band in turn cost more, because band 7 set
+    # the time step throughout and vctrl fell back by the whole window before each band.
     vctrl_points = check_points(vctrl_points)
     bands = [int(band) for band in bands]
     if not bands:
         raise ValueError("no band to measure")
     if f_top is None:
         f_top = probe(corner, range_, workdir)
-    steps = [step for band in bands for step in band_steps(corner, range_, band, vctrl_points, f_top)]
-    table, windows = run_steps(corner, steps, workdir, f"r{range_}_bands")
 
-    count = len(vctrl_points)
-    freq, power = [], []
-    for index, band in enumerate(bands):
-        own = windows[index * count:(index + 1) * count]
-        freq.append(timed(corner, table, own, f"range {range_} band {band}"))
-        power.append(corner.vdd * step_means(table["time"], table["i(vsense)"], own))
-    return np.array(freq), np.array(power)
+    def measure_band(band):
+        steps = band_steps(corner, range_, band, vctrl_points, f_top)
+        table, windows = run_steps(corner, steps, workdir, f"r{range_}_b{band}")
+        return (timed(corner, table, windows, f"range {range_} band {band}"),
+                corner.vdd * step_means(table["time"], table["i(vsense)"], windows))
+
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        results = list(pool.map(measure_band, bands))
+    return np.array([freq for freq, _ in results]), np.array([power for _, power in results])
 
 
 def band_curves(corner, range_, bands, vctrl_points, workdir, f_top=None):

@@ -210,15 +210,17 @@ def fake_run(frequencies_of, captured):
 
 
 @pytest.mark.parametrize("bands", [[0, 3, 7], [7, 3, 0]])
-def test_band_measurements_in_one_run_split_by_band(monkeypatch, tmp_path, bands):
+def test_band_measurements_one_run_a_band_in_band_order(monkeypatch, tmp_path, bands):
     captured = []
     monkeypatch.setattr(oscillator, "run_steps",
                         fake_run(lambda step: 400e6 * (1 + 0.2 * step.band) * (1 + 0.4 * step.vctrl), captured))
     points = [0.5, 0.7, 0.9, 1.1, 1.3]
     freq, power = oscillator.band_measurements(fake_corner(tmp_path), 1, bands, points, tmp_path, f_top=1.2e9)
-    assert len(captured) == 1
-    assert [(step.vctrl, step.band) for step in captured[0] if step.timed] == [(v, b) for b in bands for v in points]
-    assert [step.band for step in captured[0] if not step.timed] == bands
+    assert len(captured) == len(bands)
+    runs = sorted(captured, key=lambda steps: bands.index(steps[0].band))
+    for band, steps in zip(bands, runs):
+        assert [(step.vctrl, step.band) for step in steps if step.timed] == [(v, band) for v in points]
+        assert [step.band for step in steps if not step.timed] == [band]
     expected = [[400e6 * (1 + 0.2 * band) * (1 + 0.4 * v) for v in points] for band in bands]
     assert freq == pytest.approx(np.array(expected), rel=1e-3)
     assert power == pytest.approx(np.full((3, 5), VDD * 1e-3))
