@@ -1,5 +1,7 @@
 pll_vco and pll_buf with the divider as load, band 4 and range 1 at mid control
-.param b0=0 b1=0 b2=1 t_stop=55n t_max=10p
+* the duty bench runs these defaults; 40 ns and 15 ps gave the duty cycle of 55 ns and 10 ps within
+* 0.02 point at tt and ss_hot in half the time
+.param b0=0 b1=0 b2=1 t_stop=40n t_max=15p
 
 * supply, the ring's own supply sensed
 vdd vdd 0 {vdd}
