@@ -8,9 +8,9 @@ from bolster_ring.model import figures, linear, noise, trim
 JITTER_N = 20
 
 
-def measure(corner, workdir):
+def measure(corner, workdir, every_range=False):
     # every block at the corner, the pump at the codes that the trim picks
-    ring = blocks.model_ring(corner, workdir / "ring")
+    ring = blocks.model_ring(corner, workdir / "ring", every_range=every_range)
     codes = set(trim.trim_codes(ring, corner.presets()).values())
     calibration = trim.calibrate_ring(ring, corner.presets(), JITTER_N)
     at = (calibration["range_"], calibration["band"], calibration["code"])
@@ -52,6 +52,7 @@ def main():
     parser.add_argument("--local", choices=sorted(corners.CORNERS), help="a corner for a run outside signoff")
     parser.add_argument("--dir", help="work folder for a run outside signoff")
     parser.add_argument("--write-parameters", help="also write the measured parameter set to this JSON file")
+    parser.add_argument("--plot", help="PNG of the phase noise by source")
     args = parser.parse_args()
     if args.local:
         if not args.dir:
@@ -60,7 +61,8 @@ def main():
     else:
         corner = corners.from_environment()
 
-    params = measure(corner, corner.directory)
+    # the controller's testbench can drive any range, so a written set holds them all
+    params = measure(corner, corner.directory, every_range=bool(args.write_parameters))
     if args.write_parameters:
         made_by = (f"python -m bolster_ring.bench_model --local {args.local} --write-parameters FILE, "
                    "from schematic block simulations") if args.local else "bolster_ring.bench_model under signoff"
@@ -69,6 +71,10 @@ def main():
     row = result["per_n"][JITTER_N]
     budget = None if JITTER_N in result["failed"] else jitter(corner, corner.directory, params, row)
     report(params, result, budget)
+    if args.plot and budget is not None:
+        from bolster_ring import plots
+        plots.phase_noise(budget.budget, args.plot, f"bench_model at {corner.name}, N = {JITTER_N}, band {row['band']}, "
+                          "schematic blocks")
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 

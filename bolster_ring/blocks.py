@@ -37,10 +37,12 @@ def ring_curves(corner, workdir, curves, grid, top):
     return Ring(points, freq, top)
 
 
-def model_ring(corner, workdir, dividers=trim.DIVIDERS):
-    # every band of the ranges that the search picks for some N
+def model_ring(corner, workdir, dividers=trim.DIVIDERS, every_range=False):
+    # every band of the ranges that the search picks for some N, or of every range
     top = range_tops(corner, workdir)
     picked = {trim.range_search(lambda trial: top[trial], n)[0] for n in dividers}
+    if every_range:
+        picked = set(range(trim.RANGES))
     return ring_curves(corner, workdir, {range_: list(range(trim.BANDS)) for range_ in picked}, MODEL_GRID, top)
 
 

@@ -128,7 +128,7 @@ The first closed loop was read again block by block and its oscillator deck was 
    * - L1
      - The band overlap over the accepted lock window was -13.3% at ss_hot, where Kvco/f was about 0.24 per volt and the bank steps of up to 17% exceeded a band's 15% span.
      - high
-     - The ring was redesigned (L6). Its overlap is @L1_OVERLAP@.
+     - The ring was redesigned (L6). Its overlap is 41.4% at tt, 28.4% at ss_hot and 41.3% at ff_cold, and at least 29.1% at the four crossings (oscillator bench, schematic).
      - oscillator bench band_overlap at tt, ss_hot and ff_cold; crossing runs in doc/crossings.md
      - yes
    * - L2
@@ -142,17 +142,17 @@ The first closed loop was read again block by block and its oscillator deck was 
      - medium
      - One transient a band with vctrl stepped through the grid, the 50 mV curves moved to ``make curves``, each bench's CPU time in the README.
      - CI wall time on a clean clone
-     - @L3_CI@
+     - no, a clean-clone CI run takes about 50 minutes, mostly the loop bench's 110-cycle transistor runs
    * - L4
      - The static phase error was -65 to -118 ps (fb early) at every corner and nothing explained it.
      - low
      - The detector and pump bench split the charge at zero phase error by cause. Slow steering of the up control switch against the dn switch gave -56 to -99 ps. The steering drivers were rebuilt and the model takes the up and dn currents separately.
      - detector bench budget at three corners; loop bench static_phase_ps
-     - @L4_STATIC@
+     - yes, 7.3 ps at tt, -8.0 ps at ss_hot and 24.0 ps at ff_cold in the loop bench
    * - L5
      - The settling run ended while the phase error still drifted by about 2.5 ps a cycle at ss_hot, and lock_time accepted the tail against a moving median.
      - medium
-     - lock_time refuses a tail whose fitted drift over the last ten errors exceeds a fifth of the 50 ps band. The settling run lasts @L5_CYCLES@ reference cycles.
+     - lock_time refuses a tail whose fitted drift over the last ten errors exceeds a fifth of the 50 ps band. The settling run lasts 110 reference cycles.
      - tests of lock_time with a decaying ramp that must be refused; loop bench at three corners
      - yes
    * - L6
@@ -184,7 +184,7 @@ Review of the changed plan
    * - P1
      - A 3-bit additive bank with steps of at most 17% spans about 2.0 to 2.3 from its slowest to its fastest band, while a resistor-referenced ring moves by 1.4 to 1.55 over res_high_po and MIM spread alone, leaving no margin for transistors, supply and layout.
      - high
-     - The same counter search first selects one of four ranges of the ring's current (range0, range1) by counting band 7 at vref_hi, then the band. @P1_RANGE@
+     - The same counter search first selects one of four ranges of the ring's current (range0, range1) by counting band 7 at vref_hi, then the band. Ranges 0 to 3 give 1, 1.4, 1.9 and 2.6 times the current of range 0 at the same Kvco/f. The search picks range 0 at tt and ff_cold, range 1 at ss_hot and range 3 at ss, -40 C, 1.71 V.
      - oscillator rows at three corners and four crossings, passives against transistors among them
      - yes
    * - P2
@@ -208,6 +208,6 @@ Review of the changed plan
    * - P5
      - The restart error after a standby exit (1 to 3 ns) exceeded the slip window, and the slip synchroniser held stale values through the gated clock, so the first window after an exit failed.
      - low
-     - The slip synchroniser is cleared at the release, slip is ignored for 8 cycles after an exit, and the model's relock run starts from 3 ns of restart error.
-     - logic bench scenario standby_exit_timing; model relock run
+     - The slip synchroniser is cleared at the release and the model's relock run starts from 3 ns of restart error. The plan ignored slip for 8 cycles after an exit, but the detector's measured slip window is 0.25 to 0.71 ns, not 1.4 ns, and with the measured parameters at tt the chip model slipped for about 17 cycles after an exit, so lock came after two windows. Slip is now ignored for 24 cycles after an exit, and lock follows one window.
+     - logic bench scenarios standby_exit_timing, standby_pin_locked and standby_bit_locked on the measured parameters; model relock run
      - yes

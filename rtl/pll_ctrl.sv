@@ -37,7 +37,7 @@ module pll_ctrl (
   localparam int unsigned LockCycles       = 64;
   localparam int unsigned LockWindows      = 4;
   localparam int unsigned LockSlips        = 8;
-  localparam int unsigned SlipIgnoreCycles = 8;
+  localparam int unsigned SlipIgnoreCycles = 24;
 
   // 14 bits hold a 2048-cycle count of fb up to 400 MHz
   localparam int unsigned CountBits = 14;
@@ -258,7 +258,7 @@ module pll_ctrl (
   logic [6:0]                 quotient_q, quotient_d;
   logic [2:0]                 streak_q, streak_d;
   logic [3:0]                 slip_count_q, slip_count_d;
-  logic [3:0]                 slip_ignore_q, slip_ignore_d;
+  logic [4:0]                 slip_ignore_q, slip_ignore_d;
   logic                       fast_q, fast_d;
   logic                       window_open_q, window_open_d;
   logic                       lock_q, lock_d;
@@ -618,7 +618,7 @@ module pll_ctrl (
           streak_d      = '0;
           slip_count_d  = '0;
           // the synchroniser's two cycles are ignored as well
-          slip_ignore_d = fast_q ? 4'(SlipIgnoreCycles + 2) : '0;
+          slip_ignore_d = fast_q ? 5'(SlipIgnoreCycles + 2) : '0;
         end
 
         StTrack: begin

@@ -41,7 +41,7 @@ MEASURING = {STATE[name] for name in ("range", "band", "trim_lo", "trim_hi", "tr
 BIAS_CYCLES = 100
 HOLD_CYCLES = 150
 LOCK_CYCLES = 64
-SLIP_IGNORE_CYCLES = 8
+SLIP_IGNORE_CYCLES = 24
 
 # budgets in reference cycles, well above the longest legal sequence
 CALIBRATION_LIMIT = 16000
@@ -115,12 +115,12 @@ def signal_handles(ctrl):
 
 
 def parameter_set(corner):
-    # the corner's own set once block simulations have written it, else the synthetic one
-    for name in (f"chip_{corner}.json", f"chip_synthetic_{corner}.json"):
-        path = CASES / name
-        if path.is_file():
-            return LoopParameters.from_json(path.read_text(), str(path)), name
-    raise FileNotFoundError(f"no chip parameter set for {corner} in {CASES}")
+    # written by the model bench from block simulations at the corner (make chip-cases)
+    name = f"chip_{corner}.json"
+    path = CASES / name
+    if not path.is_file():
+        raise FileNotFoundError(f"no chip parameter set for {corner}: {path} is missing; run make chip-cases")
+    return LoopParameters.from_json(path.read_text(), str(path)), name
 
 
 def with_ring(params, freq):

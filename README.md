@@ -18,7 +18,36 @@ bolster-ring is a clock generator IP for SKY130 at 1.8 V. It is an integer-N cha
 
 ## Results
 
-@RESULTS@
+Every figure below is from the schematic, since no layout is drawn yet. Each was made by a local run of the bench named in its row at the corner's own header (`python -m bolster_ring.bench_vco --local`, `bench_model --local`, `bench_loop --local`, `benches.logic.run`, or `signoff sim signoff/pll.toml BENCH --corner CORNER` for the decks), on the circuits of this version. Sign-off reruns them all. The kind column says whether a figure comes from transistors (schematic) or from the discrete-time model on block simulations (model).
+
+| row | limit | tt | ss_hot | ff_cold | bench | kind |
+|---|---|---|---|---|---|---|
+| range_low, band 0 at 0.6 V·VDD/1.8 (MHz) | at most 600 | 409.4 | 419.3 | 574.0 | vco | schematic |
+| range_high, band 7 at 1.2 V·VDD/1.8 (MHz) | at least 1000 | 1043 | 1082 | 1404 | vco | schematic |
+| band_overlap over the accepted lock window | at least 10% | 41.4% | 28.4% | 41.3% | vco | schematic |
+| largest band step at 0.9 V·VDD/1.8 | 17% (plan) | 15.3% | 15.3% | 15.8% | vco | schematic |
+| Kvco/f at 0.9 V·VDD/1.8 (per volt) | 0.37 (plan) | 0.362 to 0.388 | 0.314 to 0.364 | 0.356 to 0.380 | vco | schematic |
+| duty, 20 mismatch samples | 45 to 55% | 50.52 to 53.27% | 50.20 to 52.77% | 51.23 to 54.39% | duty | schematic |
+| bandwidth_low, lowest over N = 12 to 20 (MHz) | at least 2.25 | 2.95 | 2.92 | 3.03 | model | model |
+| bandwidth_high, highest over N = 12 to 20 (MHz) | at most 3.75 | 3.06 | 3.00 | 3.15 | model | model |
+| phase_margin, lowest (degrees) | at least 55 | 68.6 | 69.2 | 66.6 | model | model |
+| jitter, 10 kHz to 25 MHz at N = 20 (ps rms) | at most 12, stretch 9 | 7.44 | 7.49 | 6.56 | model | model, estimate from simulated device noise and ISF |
+| relock after 100 us of standby (us) | at most 2, stretch 1 | 0.86 | 1.00 | 0.72 | model | model |
+| cold_start, search, trim, preset and lock (us) | reported | 113.7 | 119.2 | 113.4 | model | model |
+| lock from the preset and the release (us) | at most 2 | 0.97 | 0.47 | 0.43 | loop | schematic |
+| lock_held, cycles in lock at the end | at least 20 | 20 | 20 | 20 | loop | schematic |
+| spur (dBc) | at most -35 | -57.7 | -56.9 | -56.9 | loop | schematic |
+| power in lock at 1000 MHz (mW) | at most 14 at tt | 4.01 | 3.68 | 4.71 | loop | schematic |
+| static_phase, fb minus ref (ps) | reported | 7.3 | -8.0 | 24.0 | loop | schematic |
+| model_agreement, step_error_pct | at most 20% | 229.6 (missed) | 13.0 | 6.7 | loop | schematic and model |
+| C2 error after 3 us of preset mid, lo, hi (mV), project rows | within 5 | -1.16, 0.74, -2.97 | -3.93, 1.90, -3.74 | -0.83, 0.26, -3.01 | preset | schematic |
+| logic_bench failures, logic_scenarios, logic_reset unknown outputs | 0, at least 6, 0 | 0, 28, 0 | | | logic | RTL in Icarus with the model |
+
+The loop bench's trim chose range 0, band 7 and code 34 at tt (preset vref_hi, estimated lock point 1.076 V), range 1, band 7 and code 39 at ss_hot (vref_mid, 0.880 V), and range 0, band 5 and code 30 at ff_cold (vref_mid, 0.947 V). Power is that of pll_top with its 0.2 pF output load over the last 20 reference cycles.
+
+model_agreement misses at tt. The release there left a first phase error of only 36 ps, so the largest difference between the trajectories (82 ps against a peak error of 470 ps) is 230% of it. The cause, the attempts and the shortfall of the transistor loop's proportional path against the model are in `doc/notes/model-agreement.md`. At the crossed corners, pll_bias does not start from a supply ramp at ss, -40 C, 1.71 V, and band 0 misses range_low at ff, 125 C, 1.71 V with low passives (`doc/crossings.md`). These, the standby bench, the drawn ring and the controller's flow are listed in `signoff/pending`.
+
+The tuning curves at tt (`make curves`), the lock transient at tt (the loop bench run above) and the phase noise by source at ss_hot, the corner with the highest jitter (`bench_model --local ss_hot --plot`), are in `doc/plots/`.
 
 ## Blocks
 
@@ -48,7 +77,16 @@ The controller's decisions are written once in `bolster_ring/model/trim.py`, and
 
 Sign-off is the `signoff` command, which this project needs on the machine; it is installed with the machine's tools, not by this repository. `signoff run signoff/pll.toml` runs every bench at the three corners of the locked limits (tt; ss at 1.71 V and 125 C with high resistors and capacitors; ff at 1.89 V and -40 C with low ones) and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending` with its reason. `signoff/pending` also lists the rows, cells and faults that are not built yet.
 
-@BENCHES@
+| bench | kind | what it runs | CPU time a corner (tt, ss_hot, ff_cold) |
+|---|---|---|---|
+| vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi, then each band of the chosen range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, on pll_vco with pll_buf and a divider load; range, overlap, largest band step, Kvco/f and local slope against the trim chord | 232 s, 206 s, 263 s |
+| duty | deck `benches/vco.sp` | ring and buffer at band 4, range 1 and 0.9 V·VDD/1.8, 20 mismatch samples | about 15 s a sample, 20 samples |
+| model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 735 s, 688 s, 868 s |
+| loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, then the whole transistor loop at N = 20 from the nearest preset with the controller's release, 110 reference cycles at 20 ps steps, and the model from the same start | 2112 s, 2021 s, 2318 s |
+| preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | 33 s, 23 s, 26 s |
+| logic | command, `benches.logic.run` | the controller in Icarus under cocotb with the exact model at each corner's measured parameters (28 scenarios), and the reset test | 112 s, once |
+
+The CPU times were read on the shared 8-core machine while other simulations ran, so they are upper figures. The vco and model benches run two simulations at a time, and the loop bench measures the model's parameters beside its transistor run. The loop bench holds the settling run at 110 reference cycles because the tail of the settling must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
 
 Three planted faults are listed in the configuration, each a patch in `tests/faults/` that sign-off applies to a copy of the project:
 
@@ -78,7 +116,7 @@ On a machine with the project's tools (ngspice 45, Icarus Verilog, signoff and t
 | `make crossings` | each block's shortest bench and the oscillator bench at the crossed corners, and the transistor loop at N = 12 at ff_cold |
 | `make plots` | `doc/plots/lock_tt.png` from the last sign-off run |
 
-CI runs `.ci/run`, which calls `make test`. @CI_TIME@
+CI runs `.ci/run`, which calls `make test`. The loop bench dominates its time: its three corners need about 35 minutes each of one core on a loaded machine, and the planted fault on R2 runs the model bench again at every corner after the specification check. A whole CI run on a clean clone therefore takes about 50 minutes on 8 cores, beyond the 30 minutes that the CI budget allows; the loop's settling run is the part to shorten.
 
 ## Documents
 

@@ -13,7 +13,7 @@ A crossing run uses `bolster_ring.corner.local`, which writes the same model car
 
 ## Oscillator
 
-The oscillator bench is the command bench `vco`: a range search on band 7 at vref_hi, then every band of the chosen range in one transient with vctrl stepped over 0.6, 0.75, 0.9, 1.05 and 1.2 V·VDD/1.8, on pll_vco with pll_buf, 0.2 pF on clk_out and pll_div counting on its own supply. At the crossings it was run as `python -m bolster_ring.bench_vco --local NAME --dir DIR`, and at the three sign-off corners as `signoff sim signoff/pll.toml vco --corner NAME`. Every figure is schematic.
+The oscillator bench is the command bench `vco`: a range search on band 7 at vref_hi, then each band of the chosen range in a transient of its own with vctrl stepped over 0.6, 0.75, 0.9, 1.05 and 1.2 V·VDD/1.8, on pll_vco with pll_buf, 0.2 pF on clk_out and pll_div counting on its own supply. At the crossings it was run as `python -m bolster_ring.bench_vco --local NAME --dir DIR`, and at the three sign-off corners as `signoff sim signoff/pll.toml vco --corner NAME`. Every figure is schematic.
 
 The range rows of the specification hold band 0 at 0.6 V·VDD/1.8 at 600 MHz or below and band 7 at 1.2 V·VDD/1.8 at 1000 MHz or above, in the range that the search chooses, and the band overlap at 10% or more. The plan also holds adjacent bank steps at 17% or less.
 
@@ -41,3 +41,36 @@ The range search ran band 7 at vref_hi in all four ranges (MHz). The three sign-
 Range 3 therefore leaves room for an extracted ring that runs at 0.66 of the schematic at ss_hot and 0.83 at ss_cold, not for the 0.45 that the slowest layouts on this kit reach. Before the noise redesign, with the starving gates tied to the rails, the ring at ff_cold ran at 5487 MHz in band 7 at 1.2 V·VDD/1.8, against 2756 MHz in range 3 and 1464 MHz in range 0 (single-point runs of the oscillator deck, schematic), so it stayed current-limited in the highest range at the fast corner. That run was not repeated.
 
 The oscillator bench took 373 s of CPU at tt, 378 s at ss_hot and 420 s at ff_cold, and 378 to 472 s at the crossings.
+
+## Blocks
+
+`python -m bolster_ring.crossings --dir DIR` runs each block's shortest bench at the four crossings and holds its figures to the bounds in `bolster_ring/crossings.py`. Every figure below is schematic, from one such run on the present circuits.
+
+| block | crossing | figures | result |
+|---|---|---|---|
+| pll_bias | ss_cold | i_unit_ua -0.00006, ramp_error_pct -11.6, en_error_pct -548 | missed, no start |
+| pll_cp | ss_cold | i_up_ua 105.7, i_dn_ua 108.1, mismatch_pct -2.22, up_margin_mv 376, dn_margin_mv 616 | mismatch missed |
+| pll_pfd | ss_cold | net_ns 2.067, reset_ps 712, slip_v 1.71, hold_up_v 0.000, hold_dn_v 0.000 | held |
+| pll_div | ss_cold | ratio 20, ratio_last 20, first_edge_count 20 | held |
+| pll_lf, preset | ss_cold | the measure of the hi preset's settling failed, because no bias current flowed | missed, no start |
+| pll_bias | ff_hot_low_supply | i_unit_ua 4.169, ramp_error_pct 0.000, en_error_pct 0.001 | held |
+| pll_cp | ff_hot_low_supply | i_up_ua 129.0, i_dn_ua 129.4, mismatch_pct -0.29, up_margin_mv 537, dn_margin_mv 615 | held |
+| pll_pfd | ff_hot_low_supply | net_ns 1.991, reset_ps 472, slip_v 1.71, hold_up_v 0.000, hold_dn_v 0.000 | held |
+| pll_div | ff_hot_low_supply | ratio 20, ratio_last 20, first_edge_count 20 | held |
+| pll_lf, preset | ff_hot_low_supply | mid_c2_error_mv -0.08, lo_c2_error_mv 0.77, hi_c2_error_mv -1.77 | held |
+| pll_bias | ss_hot_low_passives | i_unit_ua 4.237, ramp_error_pct 0.000, en_error_pct 0.000 | held |
+| pll_cp | ss_hot_low_passives | i_up_ua 132.3, i_dn_ua 132.4, mismatch_pct -0.05, up_margin_mv 474, dn_margin_mv 568 | held |
+| pll_pfd | ss_hot_low_passives | net_ns 2.057, reset_ps 689, slip_v 1.71, hold_up_v 0.000, hold_dn_v 0.000 | held |
+| pll_div | ss_hot_low_passives | ratio 20, ratio_last 20, first_edge_count 20 | held |
+| pll_lf, preset | ss_hot_low_passives | mid_c2_error_mv -0.11, lo_c2_error_mv 0.80, hi_c2_error_mv -1.75 | held |
+| pll_bias | ff_cold_high_passives | i_unit_ua 3.769, ramp_error_pct 0.009, en_error_pct -0.015 | held |
+| pll_cp | ff_cold_high_passives | i_up_ua 116.9, i_dn_ua 117.2, mismatch_pct -0.31, up_margin_mv 628, dn_margin_mv 766 | held |
+| pll_pfd | ff_cold_high_passives | net_ns 1.960, reset_ps 407, slip_v 1.89, hold_up_v 0.000, hold_dn_v 0.000 | held |
+| pll_div | ff_cold_high_passives | ratio 20, ratio_last 20, first_edge_count 20 | held |
+| pll_lf, preset | ff_cold_high_passives | mid_c2_error_mv -3.09, lo_c2_error_mv 1.00, hi_c2_error_mv -4.16 | held |
+
+pll_bias does not start at ss_cold. After the supply ramp of the bias bench its beta multiplier stays in the zero-current state (i_unit -0.06 nA after 4.5 us, 1.35 uA of supply current in the ladder), so the pump and the presets have no reference there and the preset bench's settling measure fails. The start-up branch (a kick device from pbeta to nbeta, enabled by a weak pull-up and released by a sense device on nbeta) is the suspect, because at -40 C on the slow corner the kick's gate drive above nbeta is about one threshold. The cause has not been confirmed by a run and the block is not yet repaired. The pump bench, whose pll_bias starts from the operating point rather than a supply ramp, runs at ss_cold, and its up and dn currents differ by 2.2%, just outside the 2% that the crossing check holds. Both misses are listed in `signoff/pending`.
+
+## Transistor loop at N = 12
+
+@LOOP12@

@@ -20,7 +20,7 @@ The sequence always reaches the release, also after cal_error or band_error, so 
 
 Standby is entered while standby_req_i or the standby bit is high. The sequencer turns the pump, PFD, ring, buffer and divider off, clears lock and then stops, so its flops hold every code and the lock windows. Only the standby_req synchroniser, the bias counter, the register write path and the falling-edge output flops keep the clock. The gate is an enable on the sequencer's flops, so no latch is needed.
 
-On exit the ring is enabled first, the divider is released on a rising edge two cycles later, and pfd_rstb and cp_en rise on the falling edge 1.5 cycles after that. The slip synchroniser is cleared up to the release, slip is ignored for the first eight reference cycles after it, and lock follows one exact window with no slip. A standby entered before the first release after a search, or a write of N, band, range or code during standby, makes the exit start a new search instead.
+On exit the ring is enabled first, the divider is released on a rising edge two cycles later, and pfd_rstb and cp_en rise on the falling edge 1.5 cycles after that. The slip synchroniser is cleared up to the release, slip is ignored for the first 24 reference cycles after it (the measured slip window is 0.25 to 0.71 ns, and the relock takes up to about 17 cycles to stay inside it), and lock follows one exact window with no slip. A standby entered before the first release after a search, or a write of N, band, range or code during standby, makes the exit start a new search instead.
 
 ## Ports
 

@@ -11,3 +11,7 @@ The preset is launched on the falling edge after the sequencer enters its hold, 
 # pll_ctrl: slip ignored for six cycles only
 
 After a standby exit, slip was ignored for the first eight cycles of the sequencer. The synchroniser's two flops delay each slip by two cycles, so slips on the pin in the seventh and eighth reference cycles after the release were still counted. The ignore counter now starts at ten. The logic bench's standby exit scenario forces slip on the pin for the first eight cycles after the release and sees lock after one window (65.5 cycles), while the old count, run on a copy, gave lock only after 129.5 cycles.
+
+# pll_ctrl: exit lock after two windows on the measured slip window
+
+With the chip parameters measured by the model bench (tests/cases/chip_tt.json), the logic bench's standby exits at tt locked after two windows (129.5 cycles) instead of one, in standby_exit_timing, standby_pin_locked and standby_bit_locked. The detector's slip window measures 0.42 ns at tt (0.71 ns at ss_hot, 0.25 ns at ff_cold), far narrower than the 1.4 ns that the exit sequence was planned around, so a 3 ns restart error keeps slip high for about 17 cycles (35 of the first 48 half cycles in the chip model), beyond the 8 cycles that were ignored. Slip is now ignored for 24 cycles after an exit (plus the synchroniser's two), and the same scenarios lock after 65.5 cycles, one window.

@@ -1,0 +1,29 @@
+# Model agreement
+
+The loop bench runs the transistor loop from the controller's preset and release, and the exact model from the same start with the same corner's parameters. The model's restart error is set so that its first phase error equals the transistor loop's. step_error_pct is the largest difference between the two phase-error trajectories over the settling run, as a share of that first error. The specification holds it at 20%.
+
+## Runs
+
+All figures are schematic, from `python -m bolster_ring.bench_loop --local CORNER` with the circuits as they stood at each run.
+
+| run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| first ring, before the oscillator deck carried pll_top's wire loads | 27.9% | | |
+| wire loads in the deck, pump with its enable kick | 73.3% | 25.1% | |
+| pump without the kick | 28.5% | 15.3% | 90.0% |
+| quieter ring, pump without the kick | 229.6% | 13.0% | 6.7% |
+
+The first run's curves ran 1.3% fast against the ring in the loop, because the oscillator deck lacked the wires that pll_top puts between ring, buffer and divider. With them in the deck, the pump's enable kick dominated: the first pump pulse after cp_en ran at about 2.3 times its current and pulled vctrl down by 0.3 V instead of 0.13 V. The pump's repair (in the pll_cp note) removed that.
+
+## Cause of the remaining difference
+
+With the kick gone, the transistor loop corrects less per pump pulse than the model. Scaling the model's pump currents by 0.85 brings the run at tt with the earlier ring from 28.5% to 3.9%, and 0.9 or 0.8 give 10.8% and 11.9%. On the last runs the same scan gives its smallest difference at 0.85 to 0.9 at ff_cold too (4.3%), while at ss_hot, where the first error is 0.51 ns and the loop hardly leaves it, it stays smallest without scaling. Two parts of the shortfall were seen in the transistor waveforms of the run at tt:
+
+- The ring's frequency follows vctrl about 2 ns late, and over the 0.1 V between the preset and the lock point its slope is 4% below the static curve's.
+- The dip of vctrl after the first pulse carries 5 to 10% less area than Ip·R2 times the pulse width, which the model assumes.
+
+The detector and pump bench gives 135 to 138 uA of charge per second of phase error for errors of 0.4 to 1.6 ns at code 34, equal to the pump's DC current, so the pump's pulse charge is not the cause.
+
+The last run at tt started from a preset only 25 mV from the lock point, and the release left a first error of 36 ps. Its largest difference of 82 ps against a peak error of 470 ps is therefore 230% of the first error. No scaling of the model brings that share below 68%, because differences of a few tens of picoseconds are within the spread between time steps of the transistor run itself.
+
+The row stays open at tt. A model of the ring's control path with its delay, measured on the oscillator deck with a vctrl step, is the next step.
