@@ -1,7 +1,6 @@
 import argparse
 import concurrent.futures
 import functools
-import pathlib
 
 import numpy as np
 
@@ -141,16 +140,10 @@ def loop_figures(table, vdd, n, t_close, t_fine):
 
 def main():
     parser = argparse.ArgumentParser(description="the transistor loop from the controller's release, and the model")
-    parser.add_argument("--local", choices=sorted(corners.CORNERS), help="a corner for a run outside signoff")
-    parser.add_argument("--dir", help="work folder for a run outside signoff")
+    corners.add_arguments(parser)
     parser.add_argument("--n", type=int, default=N_DIV, choices=trim.DIVIDERS)
     args = parser.parse_args()
-    if args.local:
-        if not args.dir:
-            parser.error("--local needs --dir")
-        corner = corners.local(args.local, pathlib.Path(args.dir).resolve())
-    else:
-        corner = corners.from_environment()
+    corner = corners.from_arguments(parser, args)
     n = args.n
 
     start = controller_start(corner, n, corner.directory / "oscillator")

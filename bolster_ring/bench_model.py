@@ -49,17 +49,11 @@ def report(params, result, budget):
 
 def main():
     parser = argparse.ArgumentParser(description="block measurements at a corner and the loop model on them")
-    parser.add_argument("--local", choices=sorted(corners.CORNERS), help="a corner for a run outside signoff")
-    parser.add_argument("--dir", help="work folder for a run outside signoff")
+    corners.add_arguments(parser)
     parser.add_argument("--write-parameters", help="also write the measured parameter set to this JSON file")
     parser.add_argument("--plot", help="PNG of the phase noise by source")
     args = parser.parse_args()
-    if args.local:
-        if not args.dir:
-            parser.error("--local needs --dir")
-        corner = corners.local(args.local, pathlib.Path(args.dir).resolve())
-    else:
-        corner = corners.from_environment()
+    corner = corners.from_arguments(parser, args)
 
     # the controller's testbench can drive any range, so a written set holds them all
     params = measure(corner, corner.directory, every_range=bool(args.write_parameters))

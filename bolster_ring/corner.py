@@ -74,3 +74,17 @@ def local(name, directory):
     header.write_text(f"* {name}\n" + header_text(process, temp, vdd, passives))
     netlist = spice.development_netlist(directory / "cells.spice")
     return Corner(name, vdd, header, pathlib.Path(netlist), directory)
+
+
+def add_arguments(parser):
+    parser.add_argument("--local", choices=sorted(CORNERS), help="a corner for a run outside signoff")
+    parser.add_argument("--dir", help="work folder for a run outside signoff")
+
+
+def from_arguments(parser, args):
+    # --local with its folder, else the corner that signoff sets
+    if not args.local:
+        return from_environment()
+    if not args.dir:
+        parser.error("--local needs --dir")
+    return local(args.local, pathlib.Path(args.dir).resolve())
