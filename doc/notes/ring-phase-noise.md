@@ -101,7 +101,7 @@ Runs of `python -m bolster_ring.devicenoise --corner NAME` on the first ring's s
 | jitter, 10 kHz to 25 MHz | 30.1 ps | 23.0 ps | 31.5 ps |
 | of which ring, pump, R2, reference, divider | 30.1, 0.46, 0.50, 0.33, 0.14 ps | 23.0, 0.35, 0.39, 0.33, 0.21 ps | 31.5, 0.50, 0.56, 0.34, 0.11 ps |
 
-The phase noise by source at the worst corner is in `doc/plots/phase_noise_ff_cold.png`. The crossed corners were not run.
+The phase noise by source at the worst corner after the noise redesign, ss_hot at 7.49 ps, is in `doc/plots/phase_noise_ss_hot.png` (`bench_model --local ss_hot --plot`, schematic blocks). The crossed corners were not run.
 
 ## CPU time of the first ring's pieces
 
