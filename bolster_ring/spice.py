@@ -79,6 +79,11 @@ def read_table(path):
         data = np.loadtxt(handle, ndmin=2)
     if data.shape[0] == 0 or data.shape[1] != len(names):
         raise SimulationError(f"{path}: {len(names)} names against {data.shape[1]} columns")
+
+    # At a breakpoint ngspice can take steps shorter than the 9 digits that wrdata prints, so a time can
+    # repeat. The first row of each time is kept. A time that goes back is left for the caller to refuse.
+    if names and names[0].lower() == "time":
+        data = data[np.concatenate(([True], np.diff(data[:, 0]) != 0))]
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 

@@ -39,6 +39,14 @@ def test_read_table(tmp_path):
     assert np.allclose(table["v(b)"], [2, 4])
 
 
+def test_read_table_drops_repeated_times_only(tmp_path):
+    path = tmp_path / "w.dat"
+    path.write_text(" time v(a)\n 0 1\n 1.23e-06 2\n 1.23e-06 3\n 1.23e-06 4\n 2e-06 5\n 1.5e-06 6\n")
+    table = spice.read_table(path)
+    assert list(table["time"]) == [0, 1.23e-06, 2e-06, 1.5e-06]
+    assert list(table["v(a)"]) == [1, 2, 5, 6]
+
+
 def test_read_table_rejects_missing_and_garbled(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.read_table(tmp_path / "none.dat")

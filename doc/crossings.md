@@ -73,4 +73,17 @@ pll_bias does not start at ss_cold. After the supply ramp of the bias bench its 
 
 ## Transistor loop at N = 12
 
-@LOOP12@
+The transistor loop was run at N = 12 at ff_cold with `python -m bolster_ring.bench_loop --local ff_cold --n 12` (schematic). Its simulation finished, but the bench stopped on reading the waveform, because ngspice took three steps at the reference edge at 1.23 us that were shorter than the 9 digits of the printed time, and the phase-error track refused the repeated time. `spice.read_table` now keeps the first row of a repeated time, and the figures below were taken from the same waveform with the bench's own functions.
+
+| figure | N = 12 at ff_cold |
+|---|---|
+| trim | range 0, band 0, code 27, preset vref_lo (0.735 V), estimated lock point 0.737 V |
+| lock from the release | 0.43 us |
+| cycles held with 12 output cycles each | 20 |
+| spur | -68.2 dBc |
+| power at 600 MHz | 3.69 mW |
+| static phase (fb minus ref) | 19.8 ps |
+| first error after the release | 0.52 ns |
+| step_error_pct against the model | 10.4% |
+
+Every row of the loop holds at N = 12 at ff_cold.
