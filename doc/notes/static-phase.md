@@ -81,7 +81,7 @@ The guard switches and the start-charge capacitors that the note on pll_cp descr
 | ff_cold | 0.970 V | 21 | +1.8 ps | +6.3 ps | +4.9 ps | -0.1 ps | +12.9 ps | +12.9 ps |
 | ff_cold | 1.260 V | 21 | +4.1 ps | +7.5 ps | +8.8 ps | +0.5 ps | +20.9 ps | +19.1 ps |
 
-Every row stays within ±30 ps. At ss_hot the steering term grew by 5 to 8 ps towards fb early, so the low end of the window there moved from -20.7 to -23.5 ps. At tt and ff_cold the rows moved by less than 4 ps. Leakage contributes less than 0.1 ps in every row. The transistor loop was not rerun with these changes, so the loop table above belongs to the circuit before them.
+Every row stays within ±30 ps. At ss_hot the steering term grew by 5 to 8 ps towards fb early, so the low end of the window there moved from -20.7 to -23.5 ps. At tt and ff_cold the rows moved by less than 4 ps. Leakage contributes less than 0.1 ps in every row. The loop table above belongs to the circuit before these changes. The loop bench on the present pump and the quieter ring, started from the nearest preset with 110 settling cycles (`bench_loop --local`, schematic), ends at +7.3 ps at tt (vctrl near 1.07 V, code 34), -8.0 ps at ss_hot (code 39) and +24.0 ps at ff_cold (code 30), and at +19.8 ps at N = 12 at ff_cold, all within ±30 ps.
 
 ## Run time of reset_time and slip_window
 
