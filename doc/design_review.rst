@@ -142,7 +142,7 @@ The first closed loop was read again block by block and its oscillator deck was 
      - medium
      - One transient a band with vctrl stepped through the grid, the 50 mV curves moved to ``make curves``, each bench's CPU time in the README.
      - CI wall time on a clean clone
-     - no, a clean-clone CI run took 66 minutes, mostly the loop bench's 110-cycle transistor runs
+     - no, clean-clone CI runs took 57 and 66 minutes, mostly the loop bench's 110-cycle transistor runs
    * - L4
      - The static phase error was -65 to -118 ps (fb early) at every corner and nothing explained it.
      - low

@@ -116,7 +116,7 @@ On a machine with the project's tools (ngspice 45, Icarus Verilog, signoff and t
 | `make crossings` | each block's shortest bench and the oscillator bench at the crossed corners, and the transistor loop at N = 12 at ff_cold |
 | `make plots` | `doc/plots/lock_tt.png` from the last sign-off run |
 
-CI runs `.ci/run`, which calls `make test`. The loop bench dominates its time: its three corners need about 35 minutes each of one core on a loaded machine, and the planted fault on R2 runs the model bench again at every corner after the specification check. A clean-clone CI run took 3985 s (66 minutes) on 8 cores, of which the specification check took 3105 s and the faults 815 s, while a second CI run shared the machine for its last 38 minutes. That is beyond the 30 minutes that the CI budget allows, and the loop's settling run is the part to shorten.
+CI runs `.ci/run`, which calls `make test`. The loop bench dominates its time: its three corners need about 35 minutes each of one core on a loaded machine, and the planted fault on R2 runs the model bench again at every corner after the specification check. Two clean-clone CI runs that overlapped by 38 minutes on the same 8 cores took 3985 s and 3406 s (66 and 57 minutes), of which the specification check took 3105 s and 2542 s and the faults 815 s and 797 s. That is beyond the 30 minutes that the CI budget allows, and the loop's settling run is the part to shorten.
 
 ## Documents
 
