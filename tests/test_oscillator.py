@@ -106,7 +106,7 @@ def test_schedule_waits_in_proportion_to_the_step():
 
 
 def test_schedule_untimed_step_inside_the_run():
-    # the lead-in of a later band waits for its own fall, then the first point waits for its step
+    # the untimed first step of a later band waits for its own fall, then the first point waits for its step
     steps = [oscillator.Step(1.3, 0, 500e6, 700e6), oscillator.Step(0.5, 0, 500e6, 700e6, timed=False),
              oscillator.Step(0.7, 0, 500e6, 700e6)]
     edges, windows = oscillator.schedule(steps, start=5e-9, periods=6)

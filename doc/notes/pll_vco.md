@@ -25,7 +25,7 @@ All figures are schematic, from `signoff sim signoff/pll.toml vco` and `signoff 
 
 Over 20 mismatch samples at tt (the duty deck with signoff's sample seeds 1 to 20, run two at a time) the duty cycle runs from 50.55% to 53.33% (sigma 0.91%), and the frequency of that operating point spreads with a sigma of 2.8%. The duty cycle sits about 2% higher than before the noise redesign (49.4 to 50.5% at the three corners), probably because the NMOS diode is no longer the stage devices' length, which moves the NMOS stage current against the PMOS one. A narrower pbias sink would centre it again, which was not done.
 
-The oscillator bench times each band of a range in a transient of its own, two bands at a time. Each band is swept over the control points in rising order after an untimed lead-in step one spacing below the first point, so the amplifier's residual error moves the curve along vctrl rather than bending it. A step waits 4 ns plus 30 ns per volt of its change in vctrl, a new band waits at least 30 ns, and at least five whole periods are then timed. A window whose two halves differ by more than 0.5% in frequency is refused as unsettled. The waits come from scratch runs on the oscillator deck at ss_hot (schematic, the ring before the noise redesign): a 0.2 V rise of vctrl settled within 0.1% after 7.3 ns, a 0.8 V fall after 28 ns, and a band change left a tail of 0.1 to 0.3% that decayed over about 100 ns. The former bench ran each band on its own and waited a fixed 6 ns after every step, so on the model grid's 0.2 V steps it refused range 1, band 3 at ss_hot (frequency moved by 0.56% within the window).
+The oscillator bench times each band of a range in a transient of its own, two bands at a time. Each band is swept over the control points in rising order after an untimed lead-in step one spacing below the first point, so the amplifier's residual error moves the curve along vctrl rather than bending it. A step waits 4 ns plus 30 ns per volt of its change in vctrl, and at least five whole periods are then timed. A window whose two halves differ by more than 0.5% in frequency is refused as unsettled. The waits come from scratch runs on the oscillator deck at ss_hot (schematic, the ring before the noise redesign): a 0.2 V rise of vctrl settled within 0.1% after 7.3 ns, a 0.8 V fall after 28 ns, and a band change left a tail of 0.1 to 0.3% that decayed over about 100 ns. The former bench ran each band on its own and waited a fixed 6 ns after every step, so on the model grid's 0.2 V steps it refused range 1, band 3 at ss_hot (frequency moved by 0.56% within the window).
 
 A single transient for all bands of a range, with the band bits stepped between sweeps, was tried and dropped. It cost more CPU than separate runs, because the time step is set by the fastest band for the whole run and every band begins with the 0.8 V fall of vctrl. On the model grid (0.5 to 1.3 V·VDD/1.8 in 0.2 V steps, eight bands, present ring, schematic) band_curves took 379 s at tt in range 0 and 359 s at ss_hot in range 1, against 240 s and 183 s for the former per-band runs, which on this faster-settling ring also passed at ss_hot. The two agree within 0.2% in bands 0 to 3. In bands 4 to 7 the single transient reads 0.2 to 0.7% lower at both corners, by nearly the same amount at every point of a band, so Kvco/f moves by 0.1% or less. The offset matches the history dependence seen after band changes (band 7 visited twice in one run differed by 0.29%), and which of the two schemes is nearer a band held for a long time was not established. With one transient a band, run two at a time, the oscillator bench took 232 s of CPU at tt, 206 s at ss_hot and 263 s at ff_cold (`bench_vco --local`, schematic).
 
