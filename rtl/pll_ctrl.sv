@@ -42,6 +42,7 @@ module pll_ctrl (
   // 14 bits hold a 2048-cycle count of fb up to 400 MHz
   localparam int unsigned CountBits = 14;
   localparam int unsigned TimerBits = $clog2(TrimCycles);
+  localparam int unsigned IgnoreBits = $clog2(SlipIgnoreCycles + 3);
   localparam int unsigned WideBits  = CountBits + 6;
   localparam int unsigned AccBits   = $clog2(2 * KTarget + 2 ** CountBits) + 1;
 
@@ -258,7 +259,7 @@ module pll_ctrl (
   logic [6:0]                 quotient_q, quotient_d;
   logic [2:0]                 streak_q, streak_d;
   logic [3:0]                 slip_count_q, slip_count_d;
-  logic [4:0]                 slip_ignore_q, slip_ignore_d;
+  logic [IgnoreBits-1:0]      slip_ignore_q, slip_ignore_d;
   logic                       fast_q, fast_d;
   logic                       window_open_q, window_open_d;
   logic                       lock_q, lock_d;
@@ -618,7 +619,7 @@ module pll_ctrl (
           streak_d      = '0;
           slip_count_d  = '0;
           // the synchroniser's two cycles are ignored as well
-          slip_ignore_d = fast_q ? 5'(SlipIgnoreCycles + 2) : '0;
+          slip_ignore_d = fast_q ? IgnoreBits'(SlipIgnoreCycles + 2) : '0;
         end
 
         StTrack: begin
