@@ -1,0 +1,227 @@
+import argparse
+import concurrent.futures
+import math
+
+import numpy as np
+
+from bolster_ring import bench_loop, blocks, measure, spice
+from bolster_ring import corner as corners
+from bolster_ring.model import figures, transient
+
+POWER_DECK = spice.ROOT / "benches" / "standby_power.sp"
+STANDBY_DECK = spice.ROOT / "benches" / "standby.sp"
+EXIT_DECK = spice.ROOT / "benches" / "standby_exit.sp"
+TOP = spice.ROOT / "circuits" / "pll_top.spice"
+N_DIV = 20
+FREF = 50e6
+CLOCK_TO_OUT = bench_loop.CLOCK_TO_OUT
+STANDBY = transient.STANDBY
+
+# power run: two stretches of 20 reference cycles from a rising edge, after 20 cycles from the operating point
+POWER_START = 410.1e-9
+POWER_STOP = 1210.1e-9
+POWER_FLAT = 0.01
+
+# standby run: the reference rises at 10 ns and every 20 ns after it, the ring stops on the third rising
+# edge and the pump on the falling edge after it; the run ends 5 ns before a rising edge of the exit run
+REF_DELAY = 10e-9
+ENTRY_EDGE = 2
+STANDBY_END = 100.065e-6
+ENTRY_SETTLE = 1e-6
+
+# exit run: the reference rises at 5 ns, the ring starts on that edge, the divider two cycles later and the
+# detector and pump on the falling edge 1.5 cycles after that
+EXIT_REF_DELAY = 5e-9
+RING_LEAD_CYCLES = 2
+AFTER_RELEASE_CYCLES = 2.5
+
+
+def settled_power(t, current, vdd, start, stop, flat=POWER_FLAT):
+    # mean supply power over [start, stop], refused when its two halves differ by more than flat
+    t, current = measure._waveform(t, current)
+    vdd = measure._positive("vdd", vdd)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"settled_power: stretch {start:.4g} to {stop:.4g} s lies outside the run "
+                         f"({t[0]:.4g} to {t[-1]:.4g} s)")
+    middle = 0.5 * (start + stop)
+
+    def mean(begin, end):
+        grid = np.concatenate(([begin], t[(t > begin) & (t < end)], [end]))
+        return vdd * np.trapezoid(np.interp(grid, t, current), grid) / (end - begin)
+
+    first, second = mean(start, middle), mean(middle, stop)
+    average = 0.5 * (first + second)
+    if average <= 0:
+        raise ValueError(f"settled_power: mean power {average:.4g} W is not positive")
+    if abs(second - first) > flat * average:
+        raise ValueError(f"settled_power: the halves differ by {100 * (second - first) / average:.2f}%, "
+                         f"more than {100 * flat:g}%, so the stretch is not settled")
+    return float(average)
+
+
+def droop(t, v, start, stop):
+    # change of v from start to stop, interpolated
+    t, v = measure._waveform(t, v)
+    if not (math.isfinite(start) and math.isfinite(stop) and t[0] <= start < stop <= t[-1]):
+        raise ValueError(f"droop: {start:.4g} to {stop:.4g} s lies outside the run "
+                         f"({t[0]:.4g} to {t[-1]:.4g} s) or is reversed")
+    return float(np.interp(stop, t, v) - np.interp(start, t, v))
+
+
+def restart_cycles(t, clk_div, div_rstb, fb, level):
+    # clk_div rising edges after the divider's release, up to and including the one before the first fb edge
+    release = measure.crossings(t, div_rstb, level)
+    if release.size != 1:
+        raise ValueError(f"restart_cycles: div_rstb rises {release.size} times, expected once")
+    fb_edges = measure.crossings(t, fb, level)
+    fb_edges = fb_edges[fb_edges > release[0]]
+    if fb_edges.size == 0:
+        raise ValueError("restart_cycles: no fb edge after the divider's release")
+    ring = measure.crossings(t, clk_div, level)
+    return int(np.count_nonzero((ring > release[0]) & (ring < fb_edges[0])))
+
+
+def first_error(t, ref, fb, pfd_rstb, level, period):
+    # fb minus ref at the first reference edge after the detector's release
+    release = measure.crossings(t, pfd_rstb, level)
+    if release.size != 1:
+        raise ValueError(f"first_error: pfd_rstb rises {release.size} times, expected once")
+    ref_edges = measure.crossings(t, ref, level)
+    ref_edges = ref_edges[ref_edges > release[0]]
+    fb_edges = measure.crossings(t, fb, level)
+    if ref_edges.size < 2 or fb_edges.size < 2:
+        raise ValueError(f"first_error: {ref_edges.size} reference and {fb_edges.size} fb edges after the "
+                         "release, need two of each")
+    paired, errors = measure.phase_errors(ref_edges, fb_edges, period)
+    if paired[0] != ref_edges[0]:
+        raise ValueError(f"first_error: the first reference edge after the release at {ref_edges[0]:.4g} s "
+                         "has no fb edge within half a period")
+    return float(errors[0])
+
+
+def error_share(measured, model):
+    # |transistor - model| / model
+    model = measure._positive("model first error", model)
+    if measured is None or not np.isscalar(measured) or not math.isfinite(measured):
+        raise ValueError(f"error_share: measured first error must be a finite number, got {measured!r}")
+    return abs(measured - model) / model
+
+
+def lock_state(corner, workdir):
+    # the controller's search and trim at N = 20, then the lock point on that band's measured curve
+    start = bench_loop.controller_start(corner, N_DIV, workdir / "oscillator")
+    if start["cal_error"] or start["band_error"]:
+        raise spice.SimulationError(f"calibration failed at {corner.name}: {start}")
+    ring = blocks.ring_curves(corner, workdir / "ring", {start["range"]: [start["band"]]}, blocks.CURVE_GRID,
+                              start["tops"])
+    v = figures.lock_point(ring, start["range"], start["band"], N_DIV * FREF)
+    if v is None:
+        raise spice.SimulationError(f"no lock point for N = {N_DIV} in range {start['range']} band "
+                                    f"{start['band']} at {corner.name}")
+    return {"range": start["range"], "band": start["band"], "code": start["code"], "lock_point": v}
+
+
+def code_params(state):
+    params = {"vlock": f"{state['lock_point']:.5f}"}
+    params.update({f"b{index}": bit for index, bit in enumerate(bench_loop.bits(state["band"], 3))})
+    params.update({f"r{index}": bit for index, bit in enumerate(bench_loop.bits(state["range"], 2))})
+    params.update({f"c{index}": bit for index, bit in enumerate(bench_loop.bits(state["code"], 6))})
+    params.update({f"n{index}": bit for index, bit in enumerate(bench_loop.bits(N_DIV, 5))})
+    return params
+
+
+def standby_times():
+    t_ring_off = REF_DELAY + ENTRY_EDGE / FREF + CLOCK_TO_OUT
+    return t_ring_off, t_ring_off + 0.5 / FREF
+
+
+def exit_times():
+    t_ring_on = EXIT_REF_DELAY + CLOCK_TO_OUT
+    t_div = t_ring_on + RING_LEAD_CYCLES / FREF
+    t_pfd = t_div + 1.5 / FREF
+    return t_ring_on, t_div, t_pfd, t_pfd + AFTER_RELEASE_CYCLES / FREF
+
+
+def decks(state):
+    params = code_params(state)
+    power = spice.set_params(POWER_DECK.read_text(), {**params, "t_stop": f"{POWER_STOP:.5e}"}, POWER_DECK)
+    t_ring_off, t_pump_off = standby_times()
+    standby = spice.set_params(STANDBY_DECK.read_text(), {
+        **params, "t_ring_off": f"{t_ring_off:.5e}", "t_pump_off": f"{t_pump_off:.5e}",
+        "t_stop": f"{STANDBY_END:.6e}"}, STANDBY_DECK)
+    t_ring_on, t_div, t_pfd, t_stop = exit_times()
+    restart = spice.set_params(EXIT_DECK.read_text(), {
+        **params, "t_ring_on": f"{t_ring_on:.5e}", "t_div": f"{t_div:.5e}", "t_pfd": f"{t_pfd:.5e}",
+        "t_stop": f"{t_stop:.5e}"}, EXIT_DECK)
+    return power, standby, restart
+
+
+def table_with(path, keys):
+    table = spice.read_table(path)
+    missing = [key for key in keys if key not in table]
+    if missing:
+        raise spice.SimulationError(f"{path}: no {', '.join(missing)}")
+    return table
+
+
+def main():
+    parser = argparse.ArgumentParser(description="pll_top in standby at the lock point of N = 20, and the exit")
+    corners.add_arguments(parser)
+    args = parser.parse_args()
+    corner = corners.from_arguments(parser, args)
+    workdir = corner.directory
+
+    state = lock_state(corner, workdir)
+    for name in ("range", "band", "code"):
+        print(f"{name} = {state[name]}")
+    print(f"lock_point_v = {state['lock_point']:.4f}")
+    power_deck, standby_deck, exit_deck = decks(state)
+
+    # the power run and the standby run side by side, then the exit from the standby run's end state
+    run_dir = workdir / "standby"
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        power_run = pool.submit(spice.run, power_deck, workdir / "power", corner.header, corner.netlist,
+                                [TOP], "power")
+        standby_run = pool.submit(spice.run, standby_deck, run_dir, corner.header, corner.netlist, [TOP],
+                                  "standby")
+        power_run.result()
+        standby_run.result()
+    if not (run_dir / "standby.ic").is_file():
+        raise spice.SimulationError(f"{run_dir}: the standby run wrote no end state")
+    spice.run(exit_deck, run_dir, corner.header, corner.netlist, [TOP], "exit")
+
+    level = corner.vdd / 2
+    power = table_with(workdir / "power" / "power.dat", ("time", "i(vsense)"))
+    power_w = settled_power(power["time"], power["i(vsense)"], corner.vdd, POWER_START, POWER_STOP)
+
+    held = table_with(run_dir / "standby.dat", ("time", "v(xtop.vctrl)", "v(xtop.xvco.ga)", "v(xtop.xvco.gx)"))
+    _, t_pump_off = standby_times()
+    t_end = t_pump_off + STANDBY
+    droop_v = droop(held["time"], held["v(xtop.vctrl)"], 0.0, t_end)
+    entry_v = droop(held["time"], held["v(xtop.vctrl)"], 0.0, t_pump_off + ENTRY_SETTLE)
+    ga_v = droop(held["time"], held["v(xtop.xvco.ga)"], t_pump_off, t_end)
+    gx_v = droop(held["time"], held["v(xtop.xvco.gx)"], t_pump_off, t_end)
+
+    woken = table_with(run_dir / "exit.dat", ("time", "v(ref)", "v(fb)", "v(xtop.clk_div)", "v(div_rstb)",
+                                              "v(pfd_rstb)"))
+    cycles = restart_cycles(woken["time"], woken["v(xtop.clk_div)"], woken["v(div_rstb)"], woken["v(fb)"],
+                            level)
+    error = first_error(woken["time"], woken["v(ref)"], woken["v(fb)"], woken["v(pfd_rstb)"], level, 1 / FREF)
+    model_error = transient.RESTART_ERROR_ESTIMATE
+
+    print("schematic figures; the restart error of the model is its assumed figure, not a run")
+    print(f"power_uw = {1e6 * power_w:.4g}")
+    print(f"droop_mv = {1e3 * droop_v:.4g}")
+    print(f"entry_step_mv = {1e3 * entry_v:.4g}")
+    print(f"leak_droop_mv = {1e3 * (droop_v - entry_v):.4g}")
+    print(f"ga_drift_mv = {1e3 * ga_v:.4g}")
+    print(f"gx_drift_mv = {1e3 * gx_v:.4g}")
+    print(f"restart_cycles = {cycles}")
+    print(f"first_error_ns = {1e9 * error:.4g}")
+    print(f"model_first_error_ns = {1e9 * model_error:.4g}")
+    print(f"restart_error_share = {error_share(error, model_error):.4g}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
+
+
+if __name__ == "__main__":
+    main()
