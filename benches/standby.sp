@@ -70,9 +70,12 @@ xslip_in slip 0 0 vdd vdd slip_in sky130_fd_sc_hd__inv_1
 * filter at the lock point with the pump's amplifier holding the dump node, ring started from a low stage
 .ic v(xtop.vctrl)={vlock} v(xtop.xlf.nz)={vlock} v(xtop.ring)=0
 
+* The operating point goes straight to gmin stepping, because the plain Newton start overflowed a kit
+* model expression at ss_hot and printed an error before reaching the same point.
+.option method=trap klu abstol=1e-10 bypass=1 noopiter
+
 * The ring is off after the first 50 ns, so the step is allowed to grow to 20 ns. The end state is written
 * for the exit run, which starts from it.
-.option method=trap klu abstol=1e-10 bypass=1
 .tran 100p {t_stop} 0 20n
 .save v(ref) v(xtop.vctrl) v(xtop.xlf.nz) v(xtop.xcp.dump) v(xtop.xvco.ga) v(xtop.xvco.gx) i(vsense)
 

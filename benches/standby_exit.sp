@@ -70,7 +70,9 @@ xslip_in slip 0 0 vdd vdd slip_in sky130_fd_sc_hd__inv_1
 * with these nodes held instead of starting with uic, which would start the internal nodes at 0 V.
 .include standby.ic
 
-.option method=trap klu abstol=1e-10 bypass=1
+* The operating point goes straight to gmin stepping, because the plain Newton start overflowed a kit
+* model expression at ss_hot and printed an error before reaching the same point.
+.option method=trap klu abstol=1e-10 bypass=1 noopiter
 .tran 20p {t_stop} 0 20p
 .save v(ref) v(fb) v(xtop.clk_div) v(div_rstb) v(pfd_rstb) v(xtop.vctrl) i(vsense)
 

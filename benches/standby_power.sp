@@ -63,7 +63,9 @@ xslip_in slip 0 0 vdd vdd slip_in sky130_fd_sc_hd__inv_1
 * filter and dump node at the lock point, every other node from the operating point
 .ic v(xtop.vctrl)={vlock} v(xtop.xlf.nz)={vlock} v(xtop.xcp.dump)={vlock}
 
-.option method=trap klu abstol=1e-10 bypass=1
+* The operating point goes straight to gmin stepping, because the plain Newton start overflowed a kit
+* model expression at ss_hot and printed an error before reaching the same point.
+.option method=trap klu abstol=1e-10 bypass=1 noopiter
 .tran 100p {t_stop} 0 2n
 .save v(ref) i(vsense)
 

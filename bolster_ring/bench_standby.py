@@ -108,11 +108,11 @@ def error_share(measured, model):
 
 
 def lock_state(corner, workdir):
-    # the controller's search and trim at N = 20, then the lock point on that band's measured curve
+    # the controller's search and trim at N = 20, then the lock point on that band's curve over the model's grid
     start = bench_loop.controller_start(corner, N_DIV, workdir / "oscillator")
     if start["cal_error"] or start["band_error"]:
         raise spice.SimulationError(f"calibration failed at {corner.name}: {start}")
-    ring = blocks.ring_curves(corner, workdir / "ring", {start["range"]: [start["band"]]}, blocks.CURVE_GRID,
+    ring = blocks.ring_curves(corner, workdir / "ring", {start["range"]: [start["band"]]}, blocks.MODEL_GRID,
                               start["tops"])
     v = figures.lock_point(ring, start["range"], start["band"], N_DIV * FREF)
     if v is None:
