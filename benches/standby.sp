@@ -1,5 +1,5 @@
 bolster-ring standby entry from the lock point and 100 us of standby
-.param vlock=0.9 b0=1 b1=1 b2=1 r0=0 r1=0 c0=0 c1=1 c2=0 c3=0 c4=0 c5=1 n0=0 n1=0 n2=1 n3=0 n4=1 t_ring_off=50.35n t_pump_off=60.35n t_stop=100.065u
+.param vlock=0.9 b0=1 b1=1 b2=1 r0=0 r1=0 c0=0 c1=1 c2=0 c3=0 c4=0 c5=1 n0=0 n1=0 n2=1 n3=0 n4=1 vga=1.1 vgx=1.1 vvb=0.6 t_ring_off=50.35n t_pump_off=60.35n t_stop=100.065u
 
 vdd vdd 0 {vdd}
 vsense vdd vdd_pll 0
@@ -68,7 +68,11 @@ xfb_in fb 0 0 vdd vdd fb_in sky130_fd_sc_hd__inv_1
 xslip_in slip 0 0 vdd vdd slip_in sky130_fd_sc_hd__inv_1
 
 * filter at the lock point with the pump's amplifier holding the dump node, ring started from a low stage
+* The ring's gate lines and reference start at the values of an operating point of pll_vco alone, because
+* without them gmin stepping on the whole of pll_top ended at ff_cold on a state with the ring's enable
+* inverter at mid-rail, and gxf then needs about 1 us to settle through its low-pass.
 .ic v(xtop.vctrl)={vlock} v(xtop.xlf.nz)={vlock} v(xtop.ring)=0
++ v(xtop.xvco.ga)={vga} v(xtop.xvco.gx)={vgx} v(xtop.xvco.gx_hold)={vgx} v(xtop.xvco.gxf)={vgx} v(xtop.xvco.vb)={vvb}
 
 * The operating point goes straight to gmin stepping, because the plain Newton start overflowed a kit
 * model expression at ss_hot and printed an error before reaching the same point.
@@ -77,13 +81,13 @@ xslip_in slip 0 0 vdd vdd slip_in sky130_fd_sc_hd__inv_1
 * The ring is off after the first 50 ns, so the step is allowed to grow to 20 ns. The end state is written
 * for the exit run, which starts from it.
 .tran 100p {t_stop} 0 20n
-.save v(ref) v(xtop.vctrl) v(xtop.xlf.nz) v(xtop.xcp.dump) v(xtop.xvco.ga) v(xtop.xvco.gx) i(vsense)
+.save v(ref) v(xtop.vctrl) v(xtop.xlf.nz) v(xtop.xcp.dump) v(xtop.xvco.ga) v(xtop.xvco.gx) v(xtop.xvco.gxf) i(vsense)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata standby.dat v(ref) v(xtop.vctrl) v(xtop.xlf.nz) v(xtop.xcp.dump) v(xtop.xvco.ga) v(xtop.xvco.gx) i(vsense)
+wrdata standby.dat v(ref) v(xtop.vctrl) v(xtop.xlf.nz) v(xtop.xcp.dump) v(xtop.xvco.ga) v(xtop.xvco.gx) v(xtop.xvco.gxf) i(vsense)
 wrnodev standby.ic
 rusage all
 quit

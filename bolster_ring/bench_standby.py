@@ -10,6 +10,7 @@ from bolster_ring.model import figures, transient
 
 POWER_DECK = spice.ROOT / "benches" / "standby_power.sp"
 STANDBY_DECK = spice.ROOT / "benches" / "standby.sp"
+RING_DECK = spice.ROOT / "benches" / "standby_ring_op.sp"
 EXIT_DECK = spice.ROOT / "benches" / "standby_exit.sp"
 TOP = spice.ROOT / "circuits" / "pll_top.spice"
 N_DIV = 20
@@ -28,6 +29,7 @@ REF_DELAY = 10e-9
 ENTRY_EDGE = 2
 STANDBY_END = 100.065e-6
 ENTRY_SETTLE = 1e-6
+RING_WINDOW = 20e-9
 
 # exit run: the reference rises at 5 ns, the ring starts on that edge, the divider two cycles later and the
 # detector and pump on the falling edge 1.5 cycles after that
@@ -66,6 +68,16 @@ def droop(t, v, start, stop):
         raise ValueError(f"droop: {start:.4g} to {stop:.4g} s lies outside the run "
                          f"({t[0]:.4g} to {t[-1]:.4g} s) or is reversed")
     return float(np.interp(stop, t, v) - np.interp(start, t, v))
+
+
+def window_frequency(t, v, level, start, stop, minimum=5):
+    # rising crossings inside [start, stop], whole periods only
+    edges = measure.crossings(t, v, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < minimum + 1:
+        raise ValueError(f"window_frequency: {max(edges.size - 1, 0)} periods from {start:.4g} to {stop:.4g} s, "
+                         f"need {minimum}")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
 
 
 def restart_cycles(t, clk_div, div_rstb, fb, level):
@@ -142,13 +154,31 @@ def exit_times():
     return t_ring_on, t_div, t_pfd, t_pfd + AFTER_RELEASE_CYCLES / FREF
 
 
-def decks(state):
+def ring_deck(state):
+    params = {"vlock": f"{state['lock_point']:.5f}"}
+    params.update({f"b{index}": bit for index, bit in enumerate(bench_loop.bits(state["band"], 3))})
+    params.update({f"r{index}": bit for index, bit in enumerate(bench_loop.bits(state["range"], 2))})
+    return spice.set_params(RING_DECK.read_text(), params, RING_DECK)
+
+
+def ring_bias(log):
+    # the gate lines and reference of the running ring, from the operating point's printout
+    values = spice.measures(log)
+    names = ("ring_ga", "ring_gx", "ring_vb")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise spice.SimulationError(f"ring operating point: no {', '.join(missing)} in the log")
+    return {name: values[name] for name in names}
+
+
+def decks(state, bias):
     params = code_params(state)
     power = spice.set_params(POWER_DECK.read_text(), {**params, "t_stop": f"{POWER_STOP:.5e}"}, POWER_DECK)
     t_ring_off, t_pump_off = standby_times()
     standby = spice.set_params(STANDBY_DECK.read_text(), {
-        **params, "t_ring_off": f"{t_ring_off:.5e}", "t_pump_off": f"{t_pump_off:.5e}",
-        "t_stop": f"{STANDBY_END:.6e}"}, STANDBY_DECK)
+        **params, "vga": f"{bias['ring_ga']:.6f}", "vgx": f"{bias['ring_gx']:.6f}", "vvb": f"{bias['ring_vb']:.6f}",
+        "t_ring_off": f"{t_ring_off:.5e}", "t_pump_off": f"{t_pump_off:.5e}", "t_stop": f"{STANDBY_END:.6e}"},
+        STANDBY_DECK)
     t_ring_on, t_div, t_pfd, t_stop = exit_times()
     restart = spice.set_params(EXIT_DECK.read_text(), {
         **params, "t_ring_on": f"{t_ring_on:.5e}", "t_div": f"{t_div:.5e}", "t_pfd": f"{t_pfd:.5e}",
@@ -175,7 +205,8 @@ def main():
     for name in ("range", "band", "code"):
         print(f"{name} = {state[name]}")
     print(f"lock_point_v = {state['lock_point']:.4f}")
-    power_deck, standby_deck, exit_deck = decks(state)
+    bias = ring_bias(spice.run(ring_deck(state), workdir / "ring_op", corner.header, corner.netlist, name="ring_op"))
+    power_deck, standby_deck, exit_deck = decks(state, bias)
 
     # the power run and the standby run side by side, then the exit from the standby run's end state
     run_dir = workdir / "standby"
@@ -194,19 +225,23 @@ def main():
     power = table_with(workdir / "power" / "power.dat", ("time", "i(vsense)"))
     power_w = settled_power(power["time"], power["i(vsense)"], corner.vdd, POWER_START, POWER_STOP)
 
-    held = table_with(run_dir / "standby.dat", ("time", "v(xtop.vctrl)", "v(xtop.xvco.ga)", "v(xtop.xvco.gx)"))
+    held = table_with(run_dir / "standby.dat", ("time", "v(xtop.vctrl)", "v(xtop.xvco.ga)", "v(xtop.xvco.gx)",
+                                                "v(xtop.xvco.gxf)"))
     _, t_pump_off = standby_times()
     t_end = t_pump_off + STANDBY
     droop_v = droop(held["time"], held["v(xtop.vctrl)"], 0.0, t_end)
     entry_v = droop(held["time"], held["v(xtop.vctrl)"], 0.0, t_pump_off + ENTRY_SETTLE)
     ga_v = droop(held["time"], held["v(xtop.xvco.ga)"], t_pump_off, t_end)
     gx_v = droop(held["time"], held["v(xtop.xvco.gx)"], t_pump_off, t_end)
+    gxf_v = droop(held["time"], held["v(xtop.xvco.gxf)"], t_pump_off, t_end)
 
     woken = table_with(run_dir / "exit.dat", ("time", "v(ref)", "v(fb)", "v(xtop.clk_div)", "v(div_rstb)",
                                               "v(pfd_rstb)"))
     cycles = restart_cycles(woken["time"], woken["v(xtop.clk_div)"], woken["v(div_rstb)"], woken["v(fb)"],
                             level)
     error = first_error(woken["time"], woken["v(ref)"], woken["v(fb)"], woken["v(pfd_rstb)"], level, 1 / FREF)
+    _, _, t_pfd, _ = exit_times()
+    running = window_frequency(woken["time"], woken["v(xtop.clk_div)"], level, t_pfd - RING_WINDOW, t_pfd)
     model_error = transient.RESTART_ERROR_ESTIMATE
 
     print("schematic figures; the restart error of the model is its assumed figure, not a run")
@@ -216,6 +251,8 @@ def main():
     print(f"leak_droop_mv = {1e3 * (droop_v - entry_v):.4g}")
     print(f"ga_drift_mv = {1e3 * ga_v:.4g}")
     print(f"gx_drift_mv = {1e3 * gx_v:.4g}")
+    print(f"gxf_drift_mv = {1e3 * gxf_v:.4g}")
+    print(f"release_frequency_error_pct = {100 * (running / (N_DIV * FREF) - 1):.3g}")
     print(f"restart_cycles = {cycles}")
     print(f"first_error_ns = {1e9 * error:.4g}")
     print(f"model_first_error_ns = {1e9 * model_error:.4g}")

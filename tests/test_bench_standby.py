@@ -88,6 +88,21 @@ def test_garbled_droop_input_is_refused():
         bench_standby.droop([0, 1e-6, 1e-6], [1, 1, 1], 0, 1e-7)
 
 
+# running ring
+
+@pytest.mark.parametrize("period", [0.99e-9, 1.01e-9])
+def test_window_frequency_of_a_square_wave(period):
+    t = np.arange(0, 60e-9, 2e-12)
+    ring = square(t, period, 0.3e-9)
+    assert bench_standby.window_frequency(t, ring, LEVEL, 30e-9, 50e-9) == pytest.approx(1 / period, rel=1e-3)
+
+
+def test_window_frequency_needs_whole_periods():
+    t = np.arange(0, 60e-9, 2e-12)
+    with pytest.raises(ValueError, match="periods"):
+        bench_standby.window_frequency(t, square(t, 10e-9, 0.3e-9), LEVEL, 30e-9, 50e-9)
+
+
 # restart
 
 def divider_run(cycles_to_fb, ring_period=1e-9, release=65.35e-9, latency=0.3e-9, stop=170e-9):
@@ -173,9 +188,21 @@ def test_error_share_refuses_bad_input(measured, model):
 
 def test_decks_carry_the_codes_and_times():
     state = {"range": 1, "band": 5, "code": 34, "lock_point": 1.0735}
-    power, standby, restart = bench_standby.decks(state)
+    bias = {"ring_ga": 1.15011, "ring_gx": 1.12509, "ring_vb": 0.623345}
+    power, standby, restart = bench_standby.decks(state, bias)
     for deck in (power, standby, restart):
         assert "vlock=1.07350 b0=1 b1=0 b2=1 r0=1 r1=0 c0=0 c1=1 c2=0 c3=0 c4=0 c5=1" in deck
         assert "n0=0 n1=0 n2=1 n3=0 n4=1" in deck
-    assert "t_ring_off=5.03500e-08 t_pump_off=6.03500e-08" in standby
+    assert "vga=1.150110 vgx=1.125090 vvb=0.623345 t_ring_off=5.03500e-08 t_pump_off=6.03500e-08" in standby
+    assert "vlock=1.07350 b0=1 b1=0 b2=1 r0=1 r1=0\n" in bench_standby.ring_deck(state)
     assert "t_ring_on=5.35000e-09 t_div=4.53500e-08 t_pfd=7.53500e-08 t_stop=1.25350e-07" in restart
+
+
+def test_ring_bias_read_from_the_log():
+    log = "Doing analysis\nring_ga = 1.15011\nring_gx = 1.12509\nring_vb = 0.623345\n"
+    assert bench_standby.ring_bias(log) == {"ring_ga": 1.15011, "ring_gx": 1.12509, "ring_vb": 0.623345}
+
+
+def test_ring_bias_missing_value_fails():
+    with pytest.raises(Exception, match="ring_vb"):
+        bench_standby.ring_bias("ring_ga = 1.15\nring_gx = 1.12\n")
