@@ -24,18 +24,18 @@ POWER_STOP = 1210.1e-9
 POWER_FLAT = 0.01
 
 # standby run: the reference rises at 10 ns and every 20 ns after it, the ring stops on the third rising
-# edge and the pump on the falling edge after it; the run ends 5 ns before a rising edge of the exit run
+# edge and the pump on the falling edge after it
 REF_DELAY = 10e-9
 ENTRY_EDGE = 2
 STANDBY_END = 100.065e-6
 ENTRY_SETTLE = 1e-6
-RING_WINDOW = 20e-9
 
 # exit run: the reference rises at 5 ns, the ring starts on that edge, the divider two cycles later and the
 # detector and pump on the falling edge 1.5 cycles after that
 EXIT_REF_DELAY = 5e-9
 RING_LEAD_CYCLES = 2
 AFTER_RELEASE_CYCLES = 2.5
+RING_WINDOW = 20e-9
 
 
 def settled_power(t, current, vdd, start, stop, flat=POWER_FLAT):
