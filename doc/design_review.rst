@@ -48,7 +48,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - PFD reset input held through standby and band search, released with cp_en on a falling clk_ref edge.
      - model relock run; standby bench exit cycles
-     - model relock run and loop bench; standby bench not built
+     - yes, standby bench restart_count at three corners
    * - R7
      - The lock flag could not follow a standby exit, and window edges sampled on the fb edge could resolve a cycle early or late.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - cp_en switches off both sources, and the amplifier is off unless a preset is selected.
      - standby bench
-     - no, standby bench not built
+     - yes, standby_power at tt
    * - R10
      - The ring's jitter budget was set at typical while the row is judged at the worst corner.
      - medium
@@ -210,4 +210,26 @@ Review of the changed plan
      - low
      - The slip synchroniser is cleared at the release and the model's relock run starts from 3 ns of restart error. The plan ignored slip for 8 cycles after an exit, but the detector's measured slip window is 0.25 to 0.71 ns, not 1.4 ns, and with the measured parameters at tt the chip model slipped for about 17 cycles after an exit, so lock came after two windows. Slip is now ignored for 24 cycles after an exit, and lock follows one window.
      - logic bench scenarios standby_exit_timing, standby_pin_locked and standby_bit_locked on the measured parameters; model relock run
+     - yes
+
+Standby on transistors
+----------------------
+
+The standby bench runs pll_top through an entry, 100 us of standby and the exit at the lock point of N = 20. The failure below changed the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 12 5
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - covered
+   * - SB1
+     - At ss_hot the ring restarted 9% slow after 100 us of standby and was still 3.9% slow 60 ns after its enable, so the first phase error after the exit was 2.0 ns against 0.75 ns at tt. gx steps by about 30 mV at the entry and then drifts, gxf followed it through the fixed share's 100 kOhm low-pass, and after the exit gxf recovered with a time constant of about 100 ns.
+     - medium
+     - A PMOS switch (xx_hold) opens the low-pass at gx while en is low, so gxf holds its running value through standby. The first error at ss_hot is 1.03 ns. About 1% of frequency error remains at the detector's release at ss_hot, from gx's standby drift passing into gxf while the amplifier restores gx.
+     - standby bench first_error_ns at three corners
      - yes

@@ -37,7 +37,7 @@ The ratio of that point between ff_hot_low_supply and tt rose from 1.36 to 1.51.
 
 ## Restart after standby
 
-Measured on the oscillator deck with en low for 1 us (scratch run, schematic): the first clk_out edge comes 4 to 7 ns after en rises, and the frequency is within 1% of its value before the standby after 20 ns at tt, 25 ns at ss_hot and 18 ns at ff, 125 C, 1.71 V. Most of that time is the charging of the PMOS starving gates from the clamped state. The held gate lines drift by about 1 mV/us at ss_hot and by 13 mV/us (ga) and 22 mV/us (gx) at ff, 125 C, 1.71 V, where leakage through the switched-off output stages dominates. A 100 us standby at 125 C therefore leaves the amplifiers to pull the gate lines back at wake, which was not simulated. These runs were made on the ring before the noise redesign and were not repeated on the present one, whose gxf follows gx through the 100 kOhm filter.
+Measured on the oscillator deck with en low for 1 us (scratch run, schematic): the first clk_out edge comes 4 to 7 ns after en rises, and the frequency is within 1% of its value before the standby after 20 ns at tt, 25 ns at ss_hot and 18 ns at ff, 125 C, 1.71 V. Most of that time is the charging of the PMOS starving gates from the clamped state. The held gate lines drift by about 1 mV/us at ss_hot and by 13 mV/us (ga) and 22 mV/us (gx) at ff, 125 C, 1.71 V, where leakage through the switched-off output stages dominates. A 100 us standby at 125 C therefore leaves the amplifiers to pull the gate lines back at wake, which was not simulated. These runs were made on the ring before the noise redesign and were not repeated on the present one, whose gxf follows gx through the 100 kOhm filter. The standby bench now runs the whole entry, 100 us of standby and the exit on pll_top. It found gxf carrying gx's step and drift through that filter into a 100 ns tail after the exit, which led to the hold switch xx_hold described in the note on standby.
 
 ## Supply collapse in standby
 
