@@ -38,6 +38,11 @@ Every figure below is from the schematic, since no layout is drawn yet. Each was
 | lock_held, cycles in lock at the end | at least 20 | 20 | 20 | 20 | loop | schematic |
 | spur (dBc) | at most -35 | -57.7 | -56.9 | -56.9 | loop | schematic |
 | power in lock at 1000 MHz (mW) | at most 14 at tt | 4.01 | 3.68 | 4.71 | loop | schematic |
+| standby_power (uW) | at most 100 at tt | 47.19 | 42.59 | 57.08 | standby | schematic |
+| droop of vctrl over 100 us of standby at N = 20 (mV) | reported, 3 in the plan's relock budget | 0.23 | -0.15 | 0.09 | standby | schematic |
+| restart_count, clk_div cycles from the divider's release to the first fb edge after a standby exit | exactly 20, project row | 20 | 20 | 20 | standby | schematic |
+| first phase error after a standby exit (ns) | reported | 0.28 | 1.03 | -0.17 | standby | schematic |
+| restart_error, share against the model relock's 3 ns, project row | at most 0.2 | 0.91 (missed) | 0.66 (missed) | 1.06 (missed) | standby | schematic and model |
 | static_phase, fb minus ref (ps) | reported | 7.3 | -8.0 | 24.0 | loop | schematic |
 | model_agreement, step_error_pct | at most 20% | 229.6 (missed) | 13.0 | 6.7 | loop | schematic and model |
 | C2 error after 3 us of preset mid, lo, hi (mV), project rows | within 5 | -1.16, 0.74, -2.97 | -3.93, 1.90, -3.74 | -0.83, 0.26, -3.01 | preset | schematic |
@@ -45,7 +50,7 @@ Every figure below is from the schematic, since no layout is drawn yet. Each was
 
 The loop bench's trim chose range 0, band 7 and code 34 at tt (preset vref_hi, estimated lock point 1.076 V), range 1, band 7 and code 39 at ss_hot (vref_mid, 0.880 V), and range 0, band 5 and code 30 at ff_cold (vref_mid, 0.947 V). Power is that of pll_top with its 0.2 pF output load over the last 20 reference cycles.
 
-model_agreement misses at tt. The release there left a first phase error of only 36 ps, so the largest difference between the trajectories (82 ps against a peak error of 470 ps) is 230% of it. The cause, the attempts and the shortfall of the transistor loop's proportional path against the model are in `doc/notes/model-agreement.md`. At the crossed corners, pll_bias does not start from a supply ramp at ss, -40 C, 1.71 V, and band 0 misses range_low at ff, 125 C, 1.71 V with low passives (`doc/crossings.md`). These, the standby bench, the drawn ring and the controller's flow are listed in `signoff/pending`.
+model_agreement misses at tt. The release there left a first phase error of only 36 ps, so the largest difference between the trajectories (82 ps against a peak error of 470 ps) is 230% of it. The cause, the attempts and the shortfall of the transistor loop's proportional path against the model are in `doc/notes/model-agreement.md`. At the crossed corners, pll_bias does not start from a supply ramp at ss, -40 C, 1.71 V, and band 0 misses range_low at ff, 125 C, 1.71 V with low passives (`doc/crossings.md`). The first phase error after a standby exit is -0.17 to 1.03 ns on transistors, while the model's relock run assumes 3 ns, so the restart_error row misses at every corner (note on standby). These, the drawn ring and the controller's flow are listed in `signoff/pending`.
 
 The tuning curves at tt (`make curves`), the lock transient at tt (the loop bench run above) and the phase noise by source at ss_hot, the corner with the highest jitter (`bench_model --local ss_hot --plot`), are in `doc/plots/`.
 
@@ -83,6 +88,7 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 | duty | deck `benches/vco.sp` | ring and buffer at band 4, range 1 and 0.9 V·VDD/1.8, 20 mismatch samples | about 15 s a sample, 20 samples |
 | model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 735 s, 688 s, 868 s |
 | loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, then the whole transistor loop at N = 20 from the nearest preset with the controller's release, 110 reference cycles at 20 ps steps, and the model from the same start | 2112 s, 2021 s, 2318 s |
+| standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry and 100 us of standby, and the exit from the state that the standby run left | 347 s, 364 s, 334 s |
 | preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | 33 s, 23 s, 26 s |
 | logic | command, `benches.logic.run` | the controller in Icarus under cocotb with the exact model at each corner's measured parameters (28 scenarios), and the reset test | 112 s, once |
 
