@@ -49,7 +49,7 @@ The CPU times were read on the shared machine with other simulations running. Ab
 
 ## Power by block
 
-A scratch copy of the power deck with each block of pll_top on its own supply gave these figures at tt (schematic, the same run conditions as the bench):
+A scratch copy of the power deck with each block of pll_top on its own supply gave these figures at tt (schematic, run before the hold switch described below, which is off in standby):
 
 | block | standby power (uW) |
 |---|---|
@@ -74,9 +74,9 @@ The filter moves in two steps. At the entry, switching off the pump's replica am
 
 Positive charge flows into vctrl. The ring's part is the gate of its V-to-I input device coupling to its tail node as the tail turns off.
 
-The model's relock run takes its droop from the leakage that `pump.leakage` measures with vctrl held at vref_mid, which the model bench gives as 4.9 fA at tt, 126 pA at ss_hot and 0.3 fA at ff_cold (the parameter sets in tests/cases). Over 100 us on C2 + C3 that is below 0.001 mV at tt and ff_cold and +0.27 mV at ss_hot. The transistor droop during standby differs from it by 0.1 to 0.3 mV, and the entry step, which the model does not have, is as large again. Every droop in the results stays below 0.25 mV, far inside the 3 mV that the plan's relock budget allows.
+The model's relock run takes its droop from the leakage that `pump.leakage` measures with vctrl held at vref_mid, which the model bench gives as 4.9 fA at tt, 126 pA at ss_hot and 0.3 fA at ff_cold (the parameter sets in tests/cases). Over 100 us on C2 + C3 that is below 0.001 mV at tt and ff_cold and +0.27 mV at ss_hot. The transistor droop during standby differs from it by 0.1 to 0.3 mV, and the entry step, which the model does not have, is 0.3 to 0.6 mV. Every droop in the results stays below 0.25 mV, far inside the 3 mV that the plan's relock budget allows.
 
-The standby deck runs at the default current tolerance. With 0.1 nA, as the other decks use, the droop at tt read 0.13 mV lower; 1 pA and 0.1 pA agreed within 0.02 mV.
+The standby deck runs at the default current tolerance. In scratch runs at tt, 0.1 nA (as the other decks use) read the droop 0.13 mV lower, while 1 pA and 0.1 pA agreed within 0.02 mV.
 
 ## Slow ring restart after standby
 
@@ -86,4 +86,4 @@ A PMOS switch (xx_hold, lvt, 1/0.35 um, gate enb) now opens the low-pass at gx i
 
 ## Restart error against the model
 
-The transistor exit gives a first error of -0.17 to 1.03 ns, made of the controller's clock-to-output, the divider's synchroniser and latency and the ring's phase at the release, which varies from one exit to the next by up to one ring period. The model's relock run assumes 3 ns, the top of the plan's range, so restart_error_share reads 0.66 to 1.06 and the restart_error row is missed at every corner. The model's relock starts from about 2 ns more phase error than the transistors give, so its relock time is pessimistic. The row stays open until the model's relock run takes its restart error from the transistor exit. Note also that the controller enables the ring two reference cycles before the divider's release, while the model's relock run allows one.
+The transistor exit gives a first error of -0.17 to 1.03 ns. It is made of the controller's clock-to-output and the divider's latency, less one ring period because the first edge counted is the first clk_div edge after the release, plus the ring's phase at the release, which varies from one exit to the next over one ring period. At ss_hot the ring's 1% frequency error adds about 0.4 ns over the 40 cycles before the comparison. The model's relock run assumes 3 ns, the top of the plan's range, so restart_error_share reads 0.66 to 1.06 and the restart_error row is missed at every corner. The model's relock starts from about 2 ns more phase error than the transistors give, so its relock time is pessimistic. The row stays open until the model's relock run takes its restart error from the transistor exit. Note also that the controller enables the ring two reference cycles before the divider's release, while the model's relock run allows one.
