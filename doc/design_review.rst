@@ -228,7 +228,7 @@ The standby bench runs pll_top through an entry, 100 us of standby and the exit 
      - test or run
      - covered
    * - SB1
-     - At ss_hot the ring restarted 9% slow after 100 us of standby and was still 3.9% slow 60 ns after its enable, so the first phase error after the exit was 2.0 ns against 0.75 ns at tt. gx steps by about 30 mV at the entry and then drifts, gxf followed it through the fixed share's 100 kOhm low-pass, and after the exit gxf recovered with a time constant of about 100 ns.
+     - At ss_hot the ring restarted 9% slow after 100 us of standby and was still 3.9% slow 60 ns after its enable, so the first phase error after the exit was 2.0 ns against 0.75 ns at tt. gx steps by about 30 mV at the entry and then drifts, gxf followed it through the fixed share's 100 kOhm low-pass, and after the exit gxf recovered with a time constant of about 0.3 us.
      - medium
      - A PMOS switch (xx_hold) opens the low-pass at gx while en is low, so gxf holds its running value through standby. The first error at ss_hot is 1.03 ns. About 1% of frequency error remains at the detector's release at ss_hot, from gx's standby drift passing into gxf while the amplifier restores gx.
      - standby bench first_error_ns at three corners
