@@ -46,8 +46,8 @@ rn3 n3_d n3 1k
 rn4 n4_d n4 1k
 
 * entry as the controller makes it from lock
-* the ring, buffer and divider stop on a rising reference edge and the detector and pump on the next
-* falling one; the detector is held in reset throughout because the divider gives no fb here
+* The ring, buffer and divider stop on a rising reference edge, the pump on the next falling one. The
+* detector is held in reset throughout, because the divider gives no fb here.
 von on_d 0 {vdd}
 voff off_d 0 0
 vring ring_d 0 pwl(0 {vdd} {t_ring_off} {vdd} {t_ring_off+200p} 0)
