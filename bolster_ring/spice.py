@@ -13,7 +13,7 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # ngspice often exits 0 after these
 FATAL = re.compile(r"^(error|.*\berror:|.*timestep too small|.*simulation\(s\) aborted|.*no such vector"
-                   r"|.*measure .* failed|.*=\s*failed|.*could not find|.*unknown subckt)", re.IGNORECASE)
+                   r"|.*measure .* failed|.*=\s*failed|.*could not find|.*unknown subckt|.*no such command)", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):

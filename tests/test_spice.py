@@ -17,7 +17,8 @@ def test_fatal_lines():
     for line in ("Error: measure  t1  when(WHEN) : out of interval",
                  "power_mw = failed",
                  "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07",
-                 "ngspice.exe: error: unknown subckt xdut"):
+                 "ngspice.exe: error: unknown subckt xdut",
+                 "wric: no such command available in ngspice"):
         assert spice.FATAL.match(line), line
     for line in ("f_mhz = 1000", "Warning: vdd: no DC value", "Note: Starting dynamic gmin stepping"):
         assert not spice.FATAL.match(line), line
