@@ -1,8 +1,10 @@
 PYTHON := .venv/bin/python
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/pll.toml
 RUNS := build/runs
 
-.PHONY: all setup pytest signoff test logic plots curves chip-cases crossings clean
+.PHONY: all setup pytest signoff test layout logic plots curves chip-cases crossings clean
 
 all: test
 
@@ -16,8 +18,18 @@ setup: .venv/ready
 pytest: setup
 	$(PYTHON) -m pytest -q tests benches/logic
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
+	signoff run signoff/ring.toml
+
+# drawn ring: Magic writes build/layout/pll_vco.mag, its device cells and a GDS
+layout: build/layout/pll_vco.mag
+
+build/layout/pll_vco.mag: layout/pll_vco.tcl
+	rm -rf build/layout
+	mkdir -p build
+	$(MAGIC) layout/pll_vco.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	grep -q '^pll_vco:' build/layout.log || (tail -20 build/layout.log; exit 1)
 
 test: pytest signoff
 

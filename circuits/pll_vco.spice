@@ -146,60 +146,4 @@ xs3_sw1 s3k1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 xs3_c2 s3k2 n3 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
 xs3_sw2 s3k2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* wire loads
-cw_enb enb vss 3f
-cw_tb_top tb_top vss 1f
-cw_tb tb vss 3f
-cw_vb_top vb_top vss 1f
-cw_vb_mid vb_mid vss 1f
-cw_vb vb vss 4f
-cw_vb_bot vb_bot vss 1f
-cw_ta ta vss 2f
-cw_d_r d_r vss 2f
-cw_d_v d_v vss 2f
-cw_o_n o_n vss 2f
-cw_ga ga vss 5f
-cw_a_ps a_ps vss 1f
-cw_a_ns a_ns vss 1f
-cw_ra ra vss 3f
-cw_ra_b ra_b vss 1f
-cw_tx tx vss 2f
-cw_x_d x_d vss 2f
-cw_gx gx vss 2f
-cw_gxf gxf vss 3f
-cw_x_ps x_ps vss 1f
-cw_rx rx vss 2f
-cw_rx_b rx_b vss 1f
-cw_t1b_m t1b_m vss 1f
-cw_t1b t1b vss 2f
-cw_t2b t2b vss 2f
-cw_t3b_m t3b_m vss 1f
-cw_t3b t3b vss 2f
-cw_kc kc vss 3f
-cw_k1 k1 vss 2f
-cw_k2 k2 vss 2f
-cw_k3 k3 vss 2f
-cw_nbias nbias vss 6f
-cw_pbias pbias vss 6f
-cw_sel0 sel0 vss 3f
-cw_sel1 sel1 vss 3f
-cw_sel2 sel2 vss 3f
-cw_ring ring vss 4f
-cw_n2 n2 vss 4f
-cw_n3 n3 vss 4f
-cw_s1p s1p vss 2f
-cw_s1n s1n vss 2f
-cw_s2p s2p vss 2f
-cw_s2n s2n vss 2f
-cw_s3p s3p vss 2f
-cw_s3n s3n vss 2f
-cw_s1k0 s1k0 vss 2f
-cw_s1k1 s1k1 vss 2f
-cw_s1k2 s1k2 vss 2f
-cw_s2k0 s2k0 vss 2f
-cw_s2k1 s2k1 vss 2f
-cw_s2k2 s2k2 vss 2f
-cw_s3k0 s3k0 vss 2f
-cw_s3k1 s3k1 vss 2f
-cw_s3k2 s3k2 vss 2f
 .ends
