@@ -52,6 +52,10 @@ set gate_column [um 0.6]
 set row_clearance [um 0.8]
 set channel_clearance [um 1.5]
 set track_space [um 0.35]
+
+# ring nodes take the lowest tracks, wider spaced, and one common length in each channel
+set ring_nodes {ring n2 n3}
+set ring_space [um 1.0]
 set spine_space [um 0.3]
 set power_nets {vdd vss}
 proc track_width {net} {
@@ -61,7 +65,9 @@ proc track_width {net} {
 
 # element list
 set rows {}
-proc row {} {
+set equal_rows {}
+proc row {{equal_ring_nodes 0}} {
+    if {$equal_ring_nodes} {lappend ::equal_rows [llength $::rows]}
     lappend ::rows {}
 }
 proc add {element} {
@@ -96,20 +102,22 @@ foreach k {1 2 3} node {ring n2 n3} {
     space 2
 }
 
-# ring stages
-row
-foreach k {1 2 3} node {ring n2 n3} input {n3 ring n2} park {
-    {mos xpark_1 nfet_01v8 ring enb vss vss 1 0.15}
-    {mos xpark_2 pfet_01v8 n2 en vdd vdd 1 0.15}
-    {mos xpark_3 nfet_01v8 n3 enb vss vss 1 0.15}
-} {
-    mos xs${k}_ns nfet_01v8_lvt s${k}n nbias vss vss 2.5 0.5 12
+# ring stages: the six inverter devices together in the middle, so that the ring nodes stay short,
+# with the starving devices on either side
+row 1
+mos xs1_ps pfet_01v8_lvt s1p pbias vdd vdd 6 0.35 12
+mos xs1_ns nfet_01v8_lvt s1n nbias vss vss 2.5 0.5 12
+mos xs2_ps pfet_01v8_lvt s2p pbias vdd vdd 6 0.35 12
+mos xs2_ns nfet_01v8_lvt s2n nbias vss vss 2.5 0.5 12
+mos xpark_1 nfet_01v8 ring enb vss vss 1 0.15
+foreach k {1 2 3} node {ring n2 n3} input {n3 ring n2} {
     mos xs${k}_n nfet_01v8 $node $input s${k}n vss 5 0.15 2
     mos xs${k}_p pfet_01v8 $node $input s${k}p vdd 5 0.15 5
-    mos xs${k}_ps pfet_01v8_lvt s${k}p pbias vdd vdd 6 0.35 12
-    eval $park
-    space 1
 }
+mos xpark_2 pfet_01v8 n2 en vdd vdd 1 0.15
+mos xpark_3 nfet_01v8 n3 enb vss vss 1 0.15
+mos xs3_ns nfet_01v8_lvt s3n nbias vss vss 2.5 0.5 12
+mos xs3_ps pfet_01v8_lvt s3p pbias vdd vdd 6 0.35 12
 
 # starving bias and base copies
 row
@@ -416,8 +424,11 @@ foreach elements $rows {
     }
     foreach stub $stubs {set top [expr {max($top, [lindex $stub 2] + 36)}]}
 
-    # one track for each net of the row, in order of first use
+    # one track for each net of the row, ring nodes first, then in order of first use
     set order {}
+    foreach net $ring_nodes {
+        if {[lsearch -index 0 $stubs $net] >= 0} {lappend order $net}
+    }
     foreach stub [lsort -integer -index 1 $stubs] {
         set net [lindex $stub 0]
         if {$net ni $order} {lappend order $net}
@@ -427,9 +438,10 @@ foreach elements $rows {
     set placed [dict create]
     foreach net $order {
         set width [track_width $net]
+        set space [expr {$net in $ring_nodes ? $ring_space : $track_space}]
         set centre [expr {$y + $width / 2}]
         dict set placed $net [list $centre $width 1e9 -1e9]
-        set y [expr {$y + $width + $track_space}]
+        set y [expr {$y + $width + $space}]
     }
 
     # stubs up to their tracks
@@ -447,6 +459,21 @@ foreach elements $rows {
         rect m2 [expr {$x - 26}] [expr {$y_from - 36}] [expr {$x + 26}] [expr {$centre + 38}]
         via2 $x $centre
         dict set placed $net [list $centre $width [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    }
+
+    # equal ring node tracks
+    set low 1e9
+    set high -1e9
+    foreach net [expr {$channel in $equal_rows ? $ring_nodes : {}}] {
+        if {[dict exists $placed $net]} {
+            set low [expr {min($low, [lindex [dict get $placed $net] 2])}]
+            set high [expr {max($high, [lindex [dict get $placed $net] 3])}]
+        }
+    }
+    foreach net [expr {$channel in $equal_rows ? $ring_nodes : {}}] {
+        if {[dict exists $placed $net]} {
+            dict set placed $net [lreplace [dict get $placed $net] 2 3 $low $high]
+        }
     }
     dict set tracks $channel $placed
     set y_row [expr {$y - $track_space + $channel_clearance}]
