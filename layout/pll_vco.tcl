@@ -82,8 +82,8 @@ proc mos {name model d g s b w l {nf 1} {m 1}} {
 proc cap {name top bottom w l} {
     add [list cap $name sky130_fd_pr__cap_mim_m3_1 [list top $top bottom $bottom] [list w $w l $l]]
 }
-proc res {name model a b w l} {
-    add [list res $name sky130_fd_pr__$model [list a $a b $b] [list w $w l $l]]
+proc res {name model a b w l {orientation 0}} {
+    add [list res $name sky130_fd_pr__$model [list a $a b $b] [list w $w l $l] $orientation]
 }
 proc space {microns} {
     add [list space [um $microns]]
@@ -153,44 +153,51 @@ mos xrd3_pb pfet_01v8 t3b range1 vdd vdd 1 0.15
 mos xrd3_na nfet_01v8 t3b range0 t3b_m vss 1 0.15
 mos xrd3_nb nfet_01v8 t3b_m range1 vss vss 1 0.15
 
-# control share amplifier
+# control share amplifier, its devices in the order of the nodes they share
 row
 mos xtb_sw pfet_01v8 tb_top enb vdd vdd 1 0.15
 mos xtb_d nfet_01v8 tb tb vss vss 1 0.5 2
 mos xoff_tb nfet_01v8 tb enb vss vss 0.5 0.15
 mos xa_tail nfet_01v8 ta tb vss vss 1 0.5 8
 space 1
-mos xa_fb nfet_03v3_nvt d_r ra ta vss 4 0.9
-space 1
 mos xa_in nfet_03v3_nvt d_v vctrl ta vss 4 0.9
 space 1
-mos xa_dr pfet_01v8_lvt d_r d_r vdd vdd 2 0.35
 mos xa_dv pfet_01v8_lvt d_v d_v vdd vdd 2 0.35
-mos xoff_dr pfet_01v8 d_r en vdd vdd 0.5 0.15
 mos xoff_dv pfet_01v8 d_v en vdd vdd 0.5 0.15
-mos xa_cr pfet_01v8_lvt ga d_r a_ps vdd 4 0.35
 mos xa_cv pfet_01v8_lvt o_n d_v vdd vdd 4 0.35
-mos xa_sp pfet_01v8 a_ps enb vdd vdd 4 0.15
 mos xa_nd nfet_01v8_lvt o_n o_n vss vss 2 0.5
-mos xa_nm nfet_01v8_lvt ga o_n a_ns vss 2 0.5
 mos xoff_on nfet_01v8 o_n enb vss vss 0.5 0.15
+mos xa_nm nfet_01v8_lvt ga o_n a_ns vss 2 0.5
 mos xa_sn nfet_01v8 a_ns en vss vss 2 0.15
+mos xa_sp pfet_01v8 a_ps enb vdd vdd 4 0.15
+mos xa_cr pfet_01v8_lvt ga d_r a_ps vdd 4 0.35
+mos xa_dr pfet_01v8_lvt d_r d_r vdd vdd 2 0.35
+mos xoff_dr pfet_01v8 d_r en vdd vdd 0.5 0.15
+space 1
+mos xa_fb nfet_03v3_nvt d_r ra ta vss 4 0.9
+space 1
 mos xa_pass pfet_01v8_lvt ra ga vdd vdd 1.5 1.5 20 2
+
+# The feedback resistors lie beside their pass devices, because 60 fF on ra from a route to the
+# resistor row made the control amplifier ring (0.9% overshoot in frequency after a vctrl step at ss_hot).
+res xa_r res_high_po_0p69 ra ra_b 0.69 26 90
 mos xa_rsw nfet_01v8 ra_b en vss vss 4 0.15 2
 
 # fixed share amplifier, references, decoders and enable
 row
 mos xx_tail nfet_01v8 tx tb vss vss 1 0.5 8
 space 1
-mos xx_fb nfet_03v3_nvt x_d rx tx vss 4 0.9
-space 1
 mos xx_in nfet_03v3_nvt gx vb tx vss 4 0.9
 space 1
-mos xx_ld pfet_01v8_lvt x_d x_d vdd vdd 4 1
 mos xx_lm pfet_01v8_lvt gx x_d x_ps vdd 4 1
 mos xx_sp pfet_01v8 x_ps enb vdd vdd 2 0.15
+mos xx_ld pfet_01v8_lvt x_d x_d vdd vdd 4 1
 mos xoff_xd pfet_01v8 x_d en vdd vdd 0.5 0.15
+space 1
+mos xx_fb nfet_03v3_nvt x_d rx tx vss 4 0.9
+space 1
 mos xx_pass pfet_01v8_lvt rx gx vdd vdd 1 1 10 2
+res xx_r res_high_po_0p69 rx rx_b 0.69 23 90
 mos xx_rsw nfet_01v8 rx_b en vss vss 4.6 0.15 2
 mos xvb_sw pfet_01v8 vb_top enb vdd vdd 2 1
 mos xvb_swn nfet_01v8 vb_bot en vss vss 1 1
@@ -207,8 +214,6 @@ res xtb_r res_xhigh_po_0p35 tb_top tb 0.35 40
 res xvb_r1 res_high_po_0p35 vb_top vb_mid 0.35 70
 res xvb_r2 res_high_po_0p35 vb_mid vb 0.35 70
 res xvb_r3 res_high_po_0p35 vb vb_bot 0.35 70
-res xa_r res_high_po_0p69 ra ra_b 0.69 26
-res xx_r res_high_po_0p69 rx rx_b 0.69 23
 res xx_rf res_xhigh_po_0p35 gx gxf 0.35 17.5
 cap xvb_c vb vss 10 10
 cap xx_cc gx vdd 8 8
@@ -350,6 +355,41 @@ proc res_terminals {nets geometry dx dy width} {
     return $stubs
 }
 
+# a resistor turned on its side, both ends rising from their contacts
+proc turned {geometry} {
+    set result [dict create]
+    dict for {layer boxes} $geometry {
+        dict set result $layer [lmap r $boxes {
+            lassign $r x1 y1 x2 y2
+            list [expr {-$y2}] $x1 [expr {-$y1}] $x2
+        }]
+    }
+    return $result
+}
+
+proc lying_res_terminals {nets geometry dx dy} {
+    set stubs {}
+    set ends [lsort -integer -index 0 [shifted [dict get $geometry xpolycontact] $dx $dy]]
+    foreach r $ends net [list [dict get $nets b] [dict get $nets a]] {
+        lassign $r x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2}]
+        set y [expr {($y1 + $y2) / 2}]
+        via1 $x $y
+        lappend stubs [list $net $x $y]
+    }
+
+    # substrate ring at the middle of its upper side
+    set ring [shifted [layers_like $geometry *subdiffcont] $dx $dy]
+    set upper [lindex [lsort -integer -decreasing -index 3 $ring] 0]
+    lassign $upper x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2}]
+    set y [expr {($y1 + $y2) / 2}]
+    mcon $x $y
+    via1 $x $y
+    lappend stubs [list vss $x $y]
+    return $stubs
+}
+
 proc cap_terminals {nets geometry dx dy} {
     set stubs {}
     lassign [extent [dict create m3 [shifted [dict get $geometry metal3] $dx $dy]]] bx1 by1 bx2 by2
@@ -397,20 +437,31 @@ foreach elements $rows {
         if {$kind eq "mos"} {incr x $gate_column}
 
         # place the cell's lower left at (x, y_row)
-        set fixed [lindex [regexp -inline {FIXED_BBOX (-?\d+) (-?\d+)} [read [set handle [open $cell.mag]]]] 0]
-        close $handle
-        lassign [regexp -all -inline -- {-?\d+} $fixed] fx1 fy1
+        set orientation [expr {[llength $element] > 5 ? [lindex $element 5] : 0}]
+        if {$orientation == 90} {
+            set geometry [turned $geometry]
+            lassign [extent $geometry] cx1 cy1 cx2 cy2
+        }
+        box values 0i 0i 0i 0i
+        getcell $cell $orientation
+        identify $name
+        select cell $name
+        move to ${x}i ${y_row}i
+        select clear
         set dx [expr {$x - $cx1}]
         set dy [expr {$y_row - $cy1}]
-        box values [expr {$fx1 + $dx}]i [expr {$fy1 + $dy}]i [expr {$fx1 + $dx}]i [expr {$fy1 + $dy}]i
-        getcell $cell
-        identify $name
         incr instance_count
 
         set element_top [expr {$cy2 + $dy}]
         switch $kind {
             mos {lappend stubs {*}[mos_terminals $nets $geometry $dx $dy $x]}
-            res {lappend stubs {*}[res_terminals $nets $geometry $dx $dy [dict get $parameters w]]}
+            res {
+                if {$orientation == 90} {
+                    lappend stubs {*}[lying_res_terminals $nets $geometry $dx $dy]
+                } else {
+                    lappend stubs {*}[res_terminals $nets $geometry $dx $dy [dict get $parameters w]]
+                }
+            }
             cap {
                 lassign [cap_terminals $nets $geometry $dx $dy] more element_top
                 lappend stubs {*}$more
