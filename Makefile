@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIG := signoff/pll.toml
 RUNS := build/runs
 
-.PHONY: all setup pytest signoff test layout logic plots curves chip-cases crossings clean
+.PHONY: all setup pytest signoff test layout layout-plot logic plots curves chip-cases crossings clean
 
 all: test
 
@@ -30,6 +30,11 @@ build/layout/pll_vco.mag: layout/pll_vco.tcl
 	mkdir -p build
 	$(MAGIC) layout/pll_vco.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	grep -q '^pll_vco:' build/layout.log || (tail -20 build/layout.log; exit 1)
+
+# picture of the drawn ring, by KLayout's Python module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/pll_vco.gds doc/plots/pll_vco_layout.png
 
 test: pytest signoff
 
