@@ -107,12 +107,13 @@ xbd1_p sel1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xbd2_n sel2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbd2_p sel2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* The stage nodes carry no fixed MIM. The drawn ring's wiring adds 40 to 45 fF to each node, and with
+* the former 2 um fixed capacitor band 0 missed range_low at ff_cold and band 7 had 2% to spare at ss_hot.
 * stage 1
 xs1_ps s1p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs1_p ring n3 s1p vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xs1_n ring n3 s1n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs1_ns s1n nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 m=12 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xs1_cf ring vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xs1_c0 s1k0 ring sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xs1_sw0 s1k0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs1_c1 s1k1 ring sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
@@ -125,7 +126,6 @@ xs2_ps s2p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=12 ad=1.74 as=
 xs2_p n2 ring s2p vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xs2_n n2 ring s2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs2_ns s2n nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 m=12 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xs2_cf n2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xs2_c0 s2k0 n2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xs2_sw0 s2k0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2_c1 s2k1 n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
@@ -138,7 +138,6 @@ xs3_ps s3p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=12 ad=1.74 as=
 xs3_p n3 n2 s3p vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xs3_n n3 n2 s3n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs3_ns s3n nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 m=12 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xs3_cf n3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xs3_c0 s3k0 n3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xs3_sw0 s3k0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs3_c1 s3k1 n3 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2

@@ -92,7 +92,6 @@ proc space {microns} {
 # capacitor banks, each below its stage
 row
 foreach k {1 2 3} node {ring n2 n3} {
-    cap xs${k}_cf $node vss 2 2
     cap xs${k}_c0 s${k}k0 $node 2.15 2.15
     mos xs${k}_sw0 nfet_01v8 s${k}k0 sel0 vss vss 2 0.15
     cap xs${k}_c1 s${k}k1 $node 3.2 3.2
