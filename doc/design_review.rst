@@ -211,3 +211,25 @@ Review of the changed plan
      - The slip synchroniser is cleared at the release and the model's relock run starts from 3 ns of restart error. The plan ignored slip for 8 cycles after an exit, but the detector's measured slip window is 0.25 to 0.71 ns, not 1.4 ns, and with the measured parameters at tt the chip model slipped for about 17 cycles after an exit, so lock came after two windows. Slip is now ignored for 24 cycles after an exit, and lock follows one window.
      - logic bench scenarios standby_exit_timing, standby_pin_locked and standby_bit_locked on the measured parameters; model relock run
      - yes
+
+Drawn ring
+----------
+
+The ring was drawn in Magic and its extracted netlist run on the ring and oscillator benches. Figures are extracted unless marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 12 5
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - covered
+   * - D1
+     - The drawn ring's wiring adds 40 to 45 fF to each ring node. With the 2 um fixed MIM still on every node, range 0 at ff_cold reached only 943 MHz at vref_hi, so the search chose range 1, whose band 0 at 0.63 V ran at 651.6 MHz against range_low's 600 MHz, and band 7 at ss_hot kept 2% above range_high (1020 MHz in range 3).
+     - high
+     - The three fixed capacitors are removed, since the wiring now gives the fixed capacitance. ff_cold runs in range 0 (band 0 at 516.8 MHz) and band 7 at ss_hot reaches 1147 MHz, while band 0 at ss_hot rose to 591.7 MHz.
+     - ring bench range_high in signoff/ring.toml; oscillator bench rows on the extracted ring
+     - yes

@@ -1,6 +1,6 @@
 # pll_vco design notes
 
-The ring is three current-starved inverters. Each stage output carries a fixed 2 um MIM and a 3-bit bank of switched MIM capacitors (2.15, 3.2 and 4.7 um squares, about 1 : 2.1 : 4.4 in capacitance); band 0 connects all three and is the slowest. The starving current is the sum of two shares made from resistors of the same res_high_po type:
+The ring is three current-starved inverters. Each stage output carries a 3-bit bank of switched MIM capacitors (2.15, 3.2 and 4.7 um squares, about 1 : 2.1 : 4.4 in capacitance); band 0 connects all three and is the slowest. Each node first carried a fixed 2 um MIM as well, which was removed when the ring was drawn, because the wiring now gives that fixed capacitance (pll_vco layout note, range with the fixed capacitors). The starving current is the sum of two shares made from resistors of the same res_high_po type:
 
 - the control share, vctrl forced across ra (about 12.4 kOhm) by a native-input amplifier and a PMOS pass device, copied once into the starving bias;
 - the fixed share, a third of the supply forced across rx (about 10.7 kOhm) in the same way, copied at 2.55 times through a low-pass of 100 kOhm and 1 pF (gxf, about 1.6 MHz).
