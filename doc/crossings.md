@@ -42,6 +42,19 @@ Range 3 therefore leaves room for an extracted ring that runs at 0.66 of the sch
 
 The oscillator bench took 373 s of CPU at tt, 378 s at ss_hot and 420 s at ff_cold, and 378 to 472 s at the crossings.
 
+## Drawn ring
+
+The ring bench of the drawn ring (`benches/ring.sp`: band 7 and range 3 at 1.2 V·VDD/1.8, with pll_buf, 0.2 pF on clk_out and pll_div as load) was run once at each crossing on the extracted pll_vco from `signoff extract signoff/ring.toml`, with the schematics of pll_buf and pll_div, by `python -m bolster_ring.spice` on the header that `bolster_ring.corner.local` writes. Every figure is extracted.
+
+| crossing | fmax_mhz | result |
+|---|---|---|
+| ss_cold | 941.7 | range_high missed |
+| ff_hot_low_supply | 1750.4 | met |
+| ss_hot_low_passives | 1289.7 | met |
+| ff_cold_high_passives | 1700.7 | met |
+
+At ss_cold even the highest range of the drawn ring stays 5.8% short of 1000 MHz. The schematic with the former fixed capacitors reached 1203 MHz in range 3 at vref_hi there (range search table above), and the drawn ring runs at about 0.58 of its schematic at the sign-off corners. The oscillator bench was not run at the crossings on the extracted ring.
+
 ## Blocks
 
 `python -m bolster_ring.crossings --dir DIR` runs each block's shortest bench at the four crossings and holds its figures to the bounds in `bolster_ring/crossings.py`. Every figure below is schematic, from one such run on the present circuits.
