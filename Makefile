@@ -18,9 +18,9 @@ setup: .venv/ready
 pytest: setup
 	$(PYTHON) -m pytest -q tests benches/logic
 
+# both configurations run even when the first fails
 signoff: setup layout
-	signoff run $(CONFIG)
-	signoff run signoff/ring.toml
+	signoff run $(CONFIG); status=$$?; signoff run signoff/ring.toml && exit $$status
 
 # drawn ring: Magic writes build/layout/pll_vco.mag, its device cells and a GDS
 layout: build/layout/pll_vco.mag

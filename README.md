@@ -102,6 +102,7 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 | duty | deck `benches/vco.sp` | ring and buffer at band 4, range 1 and 0.9 V·VDD/1.8, 20 mismatch samples | about 15 s a sample, 20 samples |
 | model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 735 s, 688 s, 868 s |
 | loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, then the whole transistor loop at N = 20 from the nearest preset with the controller's release, 110 reference cycles at 20 ps steps, and the model from the same start | 2112 s, 2021 s, 2318 s |
+| ring, in signoff/ring.toml | deck `benches/ring.sp` | the drawn ring, extracted, with pll_buf, 0.2 pF and pll_div as load, band 7 and range 3 at 1.2 V·VDD/1.8 (row range_high of the ring's limits) | 171 s, 185 s, 145 s |
 | preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | 33 s, 23 s, 26 s |
 | logic | command, `benches.logic.run` | the controller in Icarus under cocotb with the exact model at each corner's measured parameters (28 scenarios), and the reset test | 112 s, once |
 
