@@ -23,13 +23,18 @@ signoff: setup layout
 	signoff run $(CONFIG); status=$$?; signoff run signoff/ring.toml && exit $$status
 
 # drawn ring: Magic writes build/layout/pll_vco.mag, its device cells and a GDS
-layout: build/layout/pll_vco.mag
+layout: build/layout/pll_vco.fingers.spice
 
 build/layout/pll_vco.mag: layout/pll_vco.tcl
 	rm -rf build/layout
 	mkdir -p build
 	$(MAGIC) layout/pll_vco.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	grep -q '^pll_vco:' build/layout.log || (tail -20 build/layout.log; exit 1)
+
+# Magic's extraction with its parallel fingers merged, which both configurations simulate
+build/layout/pll_vco.fingers.spice: build/layout/pll_vco.mag bolster_ring/fingers.py | setup
+	signoff extract signoff/ring.toml pll_vco -D fingers=
+	$(PYTHON) -m bolster_ring.fingers build/extracted/pll_vco.spice $@
 
 # picture of the drawn ring, by KLayout's Python module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
