@@ -90,7 +90,7 @@ pll_vco is drawn in Magic by `layout/pll_vco.tcl` from the kit's own device gene
 | the same | 2514.2 | 2009.0 | 3490.7 | the same with --schematic | schematic |
 | duty at clk_out, 20 mismatch samples | 51.36 to 52.58% | | | signoff sim signoff/pll.toml duty | extracted |
 
-The extracted ring runs at 0.57 to 0.58 of the schematic. The ring bench takes 150 to 190 s of CPU a corner.
+The extracted ring runs at 0.57 to 0.58 of the schematic. Both configurations simulate Magic's extraction with its parallel fingers merged into m= devices by `bolster_ring.fingers` (`make layout` writes it), which gives the same figures as Magic's own netlist of 509 single fingers in about a quarter of the time.
 
 ## Verification
 
@@ -102,7 +102,7 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 | duty | deck `benches/vco.sp` | ring and buffer at band 4, range 1 and 0.9 V·VDD/1.8, 20 mismatch samples | about 15 s a sample, 20 samples |
 | model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 735 s, 688 s, 868 s |
 | loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, then the whole transistor loop at N = 20 from the nearest preset with the controller's release, 110 reference cycles at 20 ps steps, and the model from the same start | 2112 s, 2021 s, 2318 s |
-| ring, in signoff/ring.toml | deck `benches/ring.sp` | the drawn ring, extracted, with pll_buf, 0.2 pF and pll_div as load, band 7 and range 3 at 1.2 V·VDD/1.8 (row range_high of the ring's limits) | 171 s, 185 s, 145 s |
+| ring, in signoff/ring.toml | deck `benches/ring.sp` | the drawn ring, extracted, with pll_buf, 0.2 pF and pll_div as load, band 7 and range 3 at 1.2 V·VDD/1.8 (row range_high of the ring's limits) | 38 s, 43 s, 41 s |
 | preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | 33 s, 23 s, 26 s |
 | logic | command, `benches.logic.run` | the controller in Icarus under cocotb with the exact model at each corner's measured parameters (28 scenarios), and the reset test | 112 s, once |
 

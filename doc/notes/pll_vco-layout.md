@@ -22,7 +22,9 @@ Devices with several fingers in the schematic are one generated cell each (nf fi
 
 ## Checks
 
-`signoff run signoff/ring.toml` holds the layout to DRC in the kit's KLayout deck and Magic's full rules, and to LVS against `circuits/pll_vco.spice`. Both pass on the present layout: no DRC marker, and 108 devices and 10 ports matched. The extracted netlist is capacitance only.
+`signoff run signoff/ring.toml` holds the layout to DRC in the kit's KLayout deck and Magic's full rules, and to LVS against `circuits/pll_vco.spice`. Both pass on the present layout: no DRC marker, and 108 devices and 10 ports matched. The extracted netlist is capacitance only, 1867 fF of wiring in all.
+
+Magic extracts every finger as a device of its own, 509 in all. `make layout` therefore runs `signoff extract` and `bolster_ring.fingers`, which merges the fingers that share their nets and size into one kit device with m= and the mean of their junction areas and perimeters, so that every total stays as extracted. Both configurations simulate that netlist (`build/layout/pll_vco.fingers.spice`, 108 devices and the same 508 capacitors). The ring bench gives the same fmax to 0.01 MHz at the three corners on either netlist, and the oscillator bench's band 6 deck at ss_hot gave the same frequencies within 0.003% in 25 s of CPU against 89 s.
 
 The bench `ring` (`benches/ring.sp`) runs the extracted ring with pll_buf, the 0.2 pF output load and pll_div as load, band 7 (every bank capacitor off) and range 3 at vctrl = 1.2 V·VDD/1.8. It times 12 periods of clk_out from 15 ns on and 12 more after them, and prints fmax_mhz from the later run only when the two agree within 0.5%, else 0.
 
@@ -39,7 +41,7 @@ Each figure below is the ring bench's fmax_mhz, from `signoff sim signoff/ring.t
 | 2 um fixed capacitors | schematic | 2167.3 | | |
 | no fixed capacitors (present design) | schematic | 2514.2 | 2009.0 | 3490.7 |
 
-The present extracted ring runs at 0.571 to 0.583 of its schematic (0.61 at tt with the fixed capacitors), inside the 0.45 to 0.8 that layouts on this kit give. The wiring adds 41 to 45 fF to each ring node (extracted netlist of the second state): about 14 to 16 fF to ground, 6 to 7 fF to the stage's own source node (parallel source and drain stubs), up to 5 fF between ring nodes, and the remainder to the bank's switch nodes and the rails. The ring bench takes 150 to 190 s of CPU a corner.
+The present extracted ring runs at 0.571 to 0.583 of its schematic (0.61 at tt with the fixed capacitors), inside the 0.45 to 0.8 that layouts on this kit give. The wiring adds 41 to 45 fF to each ring node (extracted netlist of the second state): about 14 to 16 fF to ground, 6 to 7 fF to the stage's own source node (parallel source and drain stubs), up to 5 fF between ring nodes, and the remainder to the bank's switch nodes and the rails. The ring bench took 145 to 185 s of CPU a corner on Magic's netlist and takes 38 to 43 s on the merged one.
 
 ## Oscillator bench on the extracted ring
 
@@ -52,8 +54,9 @@ The present extracted ring runs at 0.571 to 0.583 of its schematic (0.61 at tt w
 | no fixed capacitors | ss_hot | 3 | 591.7 | 1147 | 20.8% | 10.7% | 0.203 to 0.237 | 832 s |
 | no fixed capacitors | ff_cold | 0 | 516.8 | 1096 | 50.9% | 12.4% | 0.323 to 0.372 | 1048 s |
 | no fixed capacitors | tt | 1 | 492.1 | 1015 | 47.6% | 11.4% | 0.307 to 0.342 | 1014 s |
+| no fixed capacitors, merged fingers | ss_hot | 3 | 591.7 | 1147 | 20.8% | 10.7% | 0.203 to 0.237 | 239 s |
 
-With the fixed capacitors, the run at ff_cold exceeded the bench's 10 minutes after bands 0 to 5. Its band 0 at 0.63 V was read from that run's waveform with the bench's own timing windows. The bench now has 30 minutes, because the extracted ring costs it about four times the schematic's CPU.
+The runs before the last row simulated Magic's netlist of single fingers. With the fixed capacitors, the run at ff_cold exceeded the bench's 10 minutes after bands 0 to 5. Its band 0 at 0.63 V was read from that run's waveform with the bench's own timing windows. Magic's netlist cost the bench about four times the schematic's CPU, and the merged one costs about the same as the schematic. The bench keeps 30 minutes.
 
 Kvco/f in range 3 is about 0.22 per volt at ss_hot, against 0.31 to 0.36 in range 1 on the schematic. The schematic gives the same low value in range 3 (0.23 per volt between 0.71 and 0.86 V in band 6, the bench's band 6 deck at ss_hot on the schematic with wire loads and fixed capacitors), so it belongs to the highest current range, which the slower drawn ring now needs at ss_hot. The duty bench on the extracted ring gives 51.36 to 52.58% over its 20 mismatch samples at tt (`signoff sim signoff/pll.toml duty --corner tt`). The loop, trim and model figures in the README are schematic and were not run again on the drawn ring.
 
@@ -72,6 +75,10 @@ The oscillator bench refused range 3, band 6 at ss_hot because the frequency fel
 With the layout alone, the ring kept 2% above range_high at ss_hot (1020 MHz in range 3), and at ff_cold range 0 reached only 943 MHz at vref_hi, so the search chose range 1, whose band 0 at 0.63 V runs at 651.6 MHz, above range_low's 600 MHz. The 2 um fixed MIM on each ring node adds about 9 fF of fixed capacitance, which now also comes from the wiring. The three fixed capacitors were removed from the schematic and the layout. fmax rose by 9.6 to 12.4% and the spread from band 0 to band 7 widened from 1.64 to 1.72 at ss_hot. ff_cold now runs in range 0. At ss_hot band 0 rose to 591.7 MHz, only 1.4% under range_low, because range 2 reaches 986 MHz at vref_hi there and just misses the search's 1000 MHz. A smaller current step between ranges 2 and 3 would ease that corner and was not tried.
 
 A tighter placement of the bank (transistors 0.5 to 1 um from the capacitors) was tried and kept out, since the ring nodes' wiring did not fall (41.4, 42.4 and 46.0 fF).
+
+### Oscillator bench too slow on the extracted ring
+
+On Magic's netlist the oscillator bench took 832 to 1048 s of CPU a corner, against 206 to 263 s on the schematic, and at ff_cold it overran its 10 minutes. Magic extracts each of the 509 fingers as a device of its own, where the schematic has 108 instances with m=. The merged netlist described under the checks brought the bench at ss_hot back to 239 s with the same figures.
 
 ### DRC of the first draw
 
