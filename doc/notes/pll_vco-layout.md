@@ -10,15 +10,15 @@ Every terminal rises on metal2 from its contact to a metal3 track of its net in 
 |---|---|
 | 0 | the three capacitor banks with their switches, each below its stage |
 | 1 | the starving devices of stages 1 and 2, the six inverter devices of the three stages side by side, the starving devices of stage 3 and the park devices |
-| 2 | starving mirror diodes, the enable switch and the base copies of both shares |
+| 2 | starving mirror diodes, their standby clamps, the enable switch and the base copies of both shares |
 | 3 | the range copies, their switches and the range decode |
 | 4 | the control share amplifier, its pass device and its feedback resistor lying beside it |
-| 5 | the fixed share amplifier, its pass device and resistor, the band decode and the enable inverter |
+| 5 | the fixed share amplifier, its pass device and resistor, the switches of the third-of-supply divider, the enable inverter and the band decode |
 | 6 | the bias and third-of-supply resistors, the fixed share's low-pass and the reference capacitors |
 
 The ring nodes take the lowest, widely spaced tracks of their channels, and in the stage row all three have the same length, so that the wrap from stage 3 back to stage 1 loads n3 no more than the other two. The cell measures 170 by 216 um.
 
-Devices with several fingers in the schematic are one generated cell each (nf fingers, and m rows where the device would be too wide). Four single devices are split into fingers of equal total width to keep the rows low: the stage PMOS (5 of 5 um), the stage NMOS (2 of 5 um), the enable switch xsw_en (4 of 4 um) and the widest bank switch (2 of 4 um). The starving diodes xnb_d, xpb_sink and xpb_d are drawn as 4, 5 and 6 fingers.
+A device with m= in the schematic is one generated cell (nf fingers, and m rows where one row would be too wide). Wide single devices are split into fingers of the same total width to keep the rows low: the stage PMOS (5 of 5 um), the stage NMOS (2 of 5 um), the enable switch xsw_en (4 of 4 um), the widest bank switch (2 of 4 um) and the resistor switches xa_rsw and xx_rsw (2 of 4 and 2 of 4.6 um). The starving diodes xnb_d, xpb_sink and xpb_d are drawn as 4, 5 and 6 fingers.
 
 ## Checks
 
@@ -41,7 +41,7 @@ Each figure below is the ring bench's fmax_mhz, from `signoff sim signoff/ring.t
 | 2 um fixed capacitors | schematic | 2167.3 | | |
 | no fixed capacitors (present design) | schematic | 2514.2 | 2009.0 | 3490.7 |
 
-The present extracted ring runs at 0.571 to 0.583 of its schematic (0.61 at tt with the fixed capacitors), inside the 0.45 to 0.8 that layouts on this kit give. The wiring adds 41 to 45 fF to each ring node (extracted netlist of the second state): about 14 to 16 fF to ground, 6 to 7 fF to the stage's own source node (parallel source and drain stubs), up to 5 fF between ring nodes, and the remainder to the bank's switch nodes and the rails. The ring bench took 145 to 185 s of CPU a corner on Magic's netlist and takes 38 to 43 s on the merged one.
+The present extracted ring runs at 0.571 to 0.583 of its schematic (0.61 at tt with the fixed capacitors), inside the 0.45 to 0.8 that layouts on this kit give. The wiring adds 41 to 45 fF to each ring node (extracted netlist of the second state): 13 to 16 fF to ground, 5.6 to 6.8 fF to the stage's own source node (parallel source and drain stubs), up to 5 fF between ring nodes, and the remainder to the bank's switch nodes and the rails. The ring bench took 145 to 185 s of CPU a corner on Magic's netlist and takes 38 to 43 s on the merged one.
 
 ## Oscillator bench on the extracted ring
 
@@ -68,7 +68,7 @@ The first floorplan kept each stage's four devices together and ordered the chan
 
 ### Control amplifier rang on the extracted ring
 
-The oscillator bench refused range 3, band 6 at ss_hot because the frequency fell by 0.57% within a timed window. After each vctrl step the extracted ring overshot by 0.9% and settled over about 8 ns, against 0.15% on the schematic. Removing the wiring capacitance of ra alone from the extracted netlist removed the overshoot, while removing that of the amplifier's mirror nodes halved it and that of nbias, pbias and kc did nothing (scratch runs of the bench's band 6 deck). ra, the feedback node between the pass device and its resistor, carried 58 fF, because xa_r stood in the resistor row two channels away. The feedback resistors xa_r and xx_r now lie on their side beside their pass devices, and the amplifier devices are ordered by the nodes they share. ra fell to 40 fF and the overshoot to 0.35%, which the bench's 0.5% window accepts. A further cut would need a smaller pass device layout or compensation in the amplifier, which were not tried.
+The oscillator bench refused range 3, band 6 at ss_hot because the frequency fell by 0.57% within a timed window. After each vctrl step the extracted ring overshot by 0.9% and settled over about 8 ns, against 0.15% on the schematic. Removing the wiring capacitance of ra alone from the extracted netlist removed the overshoot, while removing that of the amplifier's mirror and tail nodes cut it to 0.3% and that of nbias, pbias and kc did nothing (scratch runs of the bench's band 6 deck). ra, the feedback node between the pass device and its resistor, carried 58 fF, because xa_r stood in the resistor row two channels away. The feedback resistors xa_r and xx_r now lie on their side beside their pass devices, and the amplifier devices are ordered by the nodes they share. ra fell to 40 fF and the overshoot to 0.35%, which the bench's 0.5% window accepts. A further cut would need a smaller pass device layout or compensation in the amplifier, which were not tried.
 
 ### Range with the fixed capacitors
 
