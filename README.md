@@ -18,7 +18,7 @@ bolster-ring is a clock generator IP for SKY130 at 1.8 V. It is an integer-N cha
 
 ## Results
 
-The ring pll_vco is drawn in Magic. The oscillator rows (range_low to Kvco/f) are from the oscillator bench on its extracted netlist, with pll_buf and pll_div as schematics. Every other figure is from the schematics of the version before the ring was drawn, which still had a 2 um fixed capacitor on each ring node, and was not run again on the drawn ring. Each was made by a local run of the bench named in its row at the corner's own header (`python -m bolster_ring.bench_vco --local`, `bench_model --local`, `bench_loop --local`, `benches.logic.run`, or `signoff sim signoff/pll.toml BENCH --corner CORNER` for the decks), on the circuits of this version. Sign-off reruns them all. The kind column says whether a figure comes from transistors (schematic) or from the discrete-time model on block simulations (model).
+The ring pll_vco is drawn in Magic. The oscillator rows (range_low to Kvco/f) are from the oscillator bench on its extracted netlist, with pll_buf and pll_div as schematics. Every other figure is from the schematics of the version before the ring was drawn, which still had a 2 um fixed capacitor on each ring node, and was not run again on the drawn ring. Each was made by a local run of the bench named in its row at the corner's own header (`python -m bolster_ring.bench_vco --local`, `bench_model --local`, `bench_loop --local`, `benches.logic.run`, or `signoff sim signoff/pll.toml BENCH --corner CORNER` for the decks), on the circuits of this version. Sign-off reruns them all. The kind column says whether a figure comes from the schematic, from the extracted layout or from the discrete-time model on block simulations (model).
 
 | row | limit | tt | ss_hot | ff_cold | bench | kind |
 |---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The controller's decisions are written once in `bolster_ring/model/trim.py`, and
 
 pll_vco is drawn in Magic by `layout/pll_vco.tcl` from the kit's own device generators, placed in rows and wired at coordinates that the script computes: the capacitor banks below the three stages, the inverters of the three stages side by side with their starving devices on either side, then the starving bias, the current copies, the two V-to-I amplifiers with their feedback resistors beside the pass devices, and the long resistors and reference capacitors at the top. Its floorplan, the wiring scheme and the failures met are in the pll_vco layout note, and a picture is in `doc/plots/pll_vco_layout.png`. The 2 um fixed capacitor that each ring node carried was removed when the ring was drawn, because the layout's wiring adds 40 to 45 fF to each node.
 
-`signoff/ring.toml` (kind analog) holds the layout to the kit's KLayout DRC deck and Magic's full rules, to LVS against `circuits/pll_vco.spice`, and to range_high on the extracted ring (capacitance only): band 7 in range 3 at 1.2 V·VDD/1.8 with pll_buf, 0.2 pF and pll_div as load (`benches/ring.sp`). In signoff/pll.toml pll_vco has its layout, so every bench of the loop simulates the extracted ring.
+`signoff/ring.toml` (kind analog) holds the layout to the kit's KLayout DRC deck and Magic's full rules, to LVS against `circuits/pll_vco.spice`, and to range_high on the extracted ring (capacitance only): band 7 in range 3 at 1.2 V·VDD/1.8 with pll_buf, 0.2 pF and pll_div as load (`benches/ring.sp`). In signoff/pll.toml pll_vco has its layout, so every bench of the loop simulates the extracted ring. The last `signoff run signoff/ring.toml` ended SIGNOFF PASS, and lvs caught its planted fault.
 
 | figure | tt | ss_hot | ff_cold | run | kind |
 |---|---|---|---|---|---|
