@@ -1,10 +1,8 @@
-# Every coordinate is in Magic internal units of 5 nm. Rows of kit devices are placed left to
-# right, every terminal rises on metal2 to its net's metal3 track in the channel above its row,
-# and nets that reach more than one channel are joined by vertical metal4.
-
 set out build/layout
 file mkdir $out
 cd $out
+
+# every coordinate below is in internal units of 5 nm
 snap internal
 
 proc um {value} {
@@ -53,7 +51,7 @@ set row_clearance [um 0.8]
 set channel_clearance [um 1.5]
 set track_space [um 0.35]
 
-# ring nodes take the lowest tracks, wider spaced, and one common length in each channel
+# ring node tracks
 set ring_nodes {ring n2 n3}
 set ring_space [um 1.0]
 set spine_space [um 0.3]
@@ -282,7 +280,7 @@ proc shifted {boxes dx dy} {
     return $result
 }
 
-# terminals: each returns stubs {net x y}, where a metal2 stub starts at y and rises
+# terminals, each a metal2 stub {net x y} that rises from y
 
 proc mos_terminals {nets geometry dx dy left} {
     set stubs {}
