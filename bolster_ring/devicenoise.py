@@ -154,7 +154,9 @@ def ring_structure(netlist_text, deck_text):
         raise ValueError(f"netlist has no subcircuit {RING_CELL}")
     ports = cells[RING_CELL][0]
     nets = instance_nets(deck_text, RING_INSTANCE, RING_CELL)
-    devices = flatten(cells, RING_CELL, nets, RING_INSTANCE)
+    # Plain capacitors carry no current and no noise, and an extracted ring couples its nodes through
+    # wiring capacitance, so they are left out of the search.
+    devices = [device for device in flatten(cells, RING_CELL, nets, RING_INSTANCE) if device.model != "c"]
     mapping = dict(zip(ports, nets))
     nodes = tuple(mapping.get(node, f"{RING_INSTANCE}.{node}") for node in RING_NODES)
     known = {net for device in devices for net in device.nets}

@@ -121,9 +121,15 @@ def test_ring_structure_assigns_devices_to_nodes():
 
 
 def test_ring_structure_refuses_a_device_across_two_nodes():
-    netlist = RING.replace("cw_ring ring vss 4f", "cw_ring ring n2 4f")
+    netlist = RING.replace("cw_ring ring vss 4f", "rw_ring ring n2 1k")
     with pytest.raises(ValueError, match="ring node"):
         devicenoise.ring_structure(netlist, DECK)
+
+
+def test_ring_structure_passes_wiring_capacitance_between_nodes():
+    netlist = RING.replace("cw_ring ring vss 4f", "cw_ring ring n2 4f")
+    structure = devicenoise.ring_structure(netlist, DECK)
+    assert structure.owner == devicenoise.ring_structure(RING, DECK).owner
 
 
 def test_ring_structure_needs_the_ring_nodes():
