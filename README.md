@@ -98,7 +98,7 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 
 | bench | kind | what it runs | CPU time a corner (tt, ss_hot, ff_cold) |
 |---|---|---|---|
-| vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi, then each band of the chosen range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, on pll_vco with pll_buf and a divider load; range, overlap, largest band step, Kvco/f and local slope against the trim chord | 1014 s, 832 s, 1048 s on the extracted ring |
+| vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi, then each band of the chosen range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, on pll_vco with pll_buf and a divider load; range, overlap, largest band step, Kvco/f and local slope against the trim chord | 281 s, 239 s, 294 s on the extracted ring |
 | duty | deck `benches/vco.sp` | ring and buffer at band 4, range 1 and 0.9 V·VDD/1.8, 20 mismatch samples | about 15 s a sample, 20 samples |
 | model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 735 s, 688 s, 868 s |
 | loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, then the whole transistor loop at N = 20 from the nearest preset with the controller's release, 110 reference cycles at 20 ps steps, and the model from the same start | 2112 s, 2021 s, 2318 s |
@@ -106,7 +106,7 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 | preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | 33 s, 23 s, 26 s |
 | logic | command, `benches.logic.run` | the controller in Icarus under cocotb with the exact model at each corner's measured parameters (28 scenarios), and the reset test | 112 s, once |
 
-The CPU times were read on the shared 8-core machine while other simulations ran, so they are upper figures. The vco bench's figures are from the extracted ring, which costs it about four times the schematic's CPU. The other benches' times are from the schematic ring and were not measured again on the extracted one, which will raise them. The vco and model benches run two simulations at a time, and the loop bench measures the model's parameters beside its transistor run. The loop bench holds the settling run at 110 reference cycles because the tail of the settling must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
+The CPU times were read on the shared 8-core machine while other simulations ran, so they are upper figures. The vco bench's times are from the extracted ring with its fingers merged, about 1.2 times the schematic's. The other benches' times are from the schematic ring and were not measured again on the extracted one. The vco and model benches run two simulations at a time, and the loop bench measures the model's parameters beside its transistor run. The loop bench holds the settling run at 110 reference cycles because the tail of the settling must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
 
 Three planted faults are listed in the configuration, each a patch in `tests/faults/` that sign-off applies to a copy of the project:
 

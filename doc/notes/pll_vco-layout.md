@@ -54,9 +54,11 @@ The present extracted ring runs at 0.571 to 0.583 of its schematic (0.61 at tt w
 | no fixed capacitors | ss_hot | 3 | 591.7 | 1147 | 20.8% | 10.7% | 0.203 to 0.237 | 832 s |
 | no fixed capacitors | ff_cold | 0 | 516.8 | 1096 | 50.9% | 12.4% | 0.323 to 0.372 | 1048 s |
 | no fixed capacitors | tt | 1 | 492.1 | 1015 | 47.6% | 11.4% | 0.307 to 0.342 | 1014 s |
+| no fixed capacitors, merged fingers | tt | 1 | 492.1 | 1015 | 47.6% | 11.4% | 0.307 to 0.340 | 281 s |
 | no fixed capacitors, merged fingers | ss_hot | 3 | 591.7 | 1147 | 20.8% | 10.7% | 0.203 to 0.237 | 239 s |
+| no fixed capacitors, merged fingers | ff_cold | 0 | 516.8 | 1096 | 50.9% | 12.5% | 0.323 to 0.370 | 294 s |
 
-The runs before the last row simulated Magic's netlist of single fingers. With the fixed capacitors, the run at ff_cold exceeded the bench's 10 minutes after bands 0 to 5. Its band 0 at 0.63 V was read from that run's waveform with the bench's own timing windows. Magic's netlist cost the bench about four times the schematic's CPU, and the merged one costs about the same as the schematic. The bench keeps 30 minutes.
+The runs before the last three rows simulated Magic's netlist of single fingers. With the fixed capacitors, the run at ff_cold exceeded the bench's 10 minutes after bands 0 to 5. Its band 0 at 0.63 V was read from that run's waveform with the bench's own timing windows. Magic's netlist cost the bench about four times the schematic's CPU, and the merged one costs about the same as the schematic. The bench keeps 30 minutes.
 
 Kvco/f in range 3 is about 0.22 per volt at ss_hot, against 0.31 to 0.36 in range 1 on the schematic. The schematic gives the same low value in range 3 (0.23 per volt between 0.71 and 0.86 V in band 6, the bench's band 6 deck at ss_hot on the schematic with wire loads and fixed capacitors), so it belongs to the highest current range, which the slower drawn ring now needs at ss_hot. The duty bench on the extracted ring gives 51.36 to 52.58% over its 20 mismatch samples at tt (`signoff sim signoff/pll.toml duty --corner tt`). The loop, trim and model figures in the README are schematic and were not run again on the drawn ring.
 
@@ -78,7 +80,7 @@ A tighter placement of the bank (transistors 0.5 to 1 um from the capacitors) wa
 
 ### Oscillator bench too slow on the extracted ring
 
-On Magic's netlist the oscillator bench took 832 to 1048 s of CPU a corner, against 206 to 263 s on the schematic, and at ff_cold it overran its 10 minutes. Magic extracts each of the 509 fingers as a device of its own, where the schematic has 108 instances with m=. The merged netlist described under the checks brought the bench at ss_hot back to 239 s with the same figures.
+On Magic's netlist the oscillator bench took 832 to 1048 s of CPU a corner, against 206 to 263 s on the schematic, and at ff_cold it overran its 10 minutes. Magic extracts each of the 509 fingers as a device of its own, where the schematic has 108 instances with m=. The merged netlist described under the checks brought the bench back to 239 to 294 s with the same figures.
 
 ### DRC of the first draw
 
