@@ -128,7 +128,7 @@ Crossed corners (ss at -40 C, ff at 125 C and 1.71 V, and the passives against t
 
 ## Set-up and commands
 
-On a machine with the project's tools (ngspice 45, Icarus Verilog, signoff and the SKY130 kit under PDK_ROOT), `make` does all set-up in `.venv`.
+On a machine with the project's tools (ngspice 45, Icarus Verilog, Magic, signoff and the SKY130 kit under PDK_ROOT), `make` does all set-up in `.venv`. The layout picture also needs KLayout's Python module, found through PYTHON_EXE.
 
 | command | what it does |
 |---|---|
