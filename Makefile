@@ -1,8 +1,10 @@
 PYTHON := .venv/bin/python
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/pll.toml
 RUNS := build/runs
 
-.PHONY: all setup pytest signoff test logic plots curves chip-cases crossings clean
+.PHONY: all setup pytest signoff test layout layout-plot logic plots curves chip-cases crossings clean
 
 all: test
 
@@ -16,8 +18,28 @@ setup: .venv/ready
 pytest: setup
 	$(PYTHON) -m pytest -q tests benches/logic
 
-signoff: setup
-	signoff run $(CONFIG)
+# both configurations run even when the first fails
+signoff: setup layout
+	signoff run $(CONFIG); status=$$?; signoff run signoff/ring.toml && exit $$status
+
+# drawn ring: Magic writes build/layout/pll_vco.mag, its device cells and a GDS
+layout: build/layout/pll_vco.fingers.spice
+
+build/layout/pll_vco.mag: layout/pll_vco.tcl
+	rm -rf build/layout
+	mkdir -p build
+	$(MAGIC) layout/pll_vco.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	grep -q '^pll_vco:' build/layout.log || (tail -20 build/layout.log; exit 1)
+
+# Magic's extraction with its parallel fingers merged, which both configurations simulate
+build/layout/pll_vco.fingers.spice: build/layout/pll_vco.mag bolster_ring/fingers.py | setup
+	signoff extract signoff/ring.toml pll_vco -D fingers=
+	$(PYTHON) -m bolster_ring.fingers build/extracted/pll_vco.spice $@
+
+# picture of the drawn ring, by KLayout's Python module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/pll_vco.gds doc/plots/pll_vco_layout.png
 
 test: pytest signoff
 
