@@ -35,7 +35,9 @@ cfb fb 0 10f
 cw_ring ring 0 3f
 cw_clk_div clk_div 0 5f
 
-.option method=trap klu
+* The operating point goes straight to gmin stepping, because the plain Newton start overflowed a kit
+* model expression at ff_cold and ngspice printed an error, although gmin stepping then converged.
+.option method=trap klu noopiter
 .tran 5p 50n 0 5p
 
 * two runs of 12 periods after the first 15 ns
