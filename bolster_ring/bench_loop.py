@@ -159,8 +159,9 @@ def main():
     print(f"lock_point_v = {estimate:.4f}")
 
     params, t_close, t_fine = loop_params(n, start)
+    # the model's block runs take the slots that the transistor loop leaves
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
-        measured = pool.submit(model_parameters, corner, start, corner.directory / "model")
+        measured = pool.submit(spice.in_background, model_parameters, corner, start, corner.directory / "model")
         spice.run(loop_deck(params), corner.directory / "loop", corner.header, corner.netlist, includes=[TOP])
         model = measured.result()
     (corner.directory / "model" / "parameters.json").write_text(model.to_json("bolster_ring.bench_loop") + "\n")

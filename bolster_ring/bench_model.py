@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import pathlib
 
 from bolster_ring import blocks, devicenoise, spice
@@ -8,22 +9,57 @@ from bolster_ring.model import figures, linear, noise, trim
 JITTER_N = 20
 
 
+def noise_point(ring, calibration, fref=blocks.FREF):
+    # the lock point at N = 20 as the trim leaves it, or None where the band has none
+    range_, band, code = calibration["range_"], calibration["band"], calibration["code"]
+    v = figures.lock_point(ring, range_, band, JITTER_N * fref)
+    return None if v is None else {"range": range_, "band": band, "code": code, "lock_point_v": v}
+
+
 def measure(corner, workdir, every_range=False):
-    # every block at the corner, the pump at the codes that the trim picks
-    ring = blocks.model_ring(corner, workdir / "ring", every_range=every_range)
-    codes = set(trim.trim_codes(ring, corner.presets()).values())
-    calibration = trim.calibrate_ring(ring, corner.presets(), JITTER_N)
-    at = (calibration["range_"], calibration["band"], calibration["code"])
-    return blocks.loop_parameters(corner, workdir, ring, codes, at)
+    # Every block at the corner, the pump at the codes that the trim picks, and the noise sources at
+    # N = 20. The ring's runs and then the impulse sensitivity lie on the critical path, so the
+    # other runs are queued behind them.
+    with concurrent.futures.ThreadPoolExecutor(16) as pool:
+        top = pool.submit(blocks.range_tops, corner, workdir / "ring")
+        started = blocks.start_detector(pool, corner, workdir)
+        ring = blocks.model_ring(corner, workdir / "ring", every_range=every_range, top=top.result())
+
+        # the ring's free run goes first so that the others queue behind its two noise runs
+        presets = corner.presets()
+        calibration = trim.calibrate_ring(ring, presets, JITTER_N)
+        point = noise_point(ring, calibration)
+        noise_dir = workdir / "noise"
+        if point is not None:
+            structure = devicenoise.ring_structure(pathlib.Path(corner.netlist).read_text(),
+                                                   devicenoise.ISF_DECK.read_text())
+            free = devicenoise.free_run(corner, noise_dir, structure, point["range"], point["band"],
+                                        point["lock_point_v"])
+
+        codes = set(trim.trim_codes(ring, presets).values())
+        at = (calibration["range_"], calibration["band"], calibration["code"])
+        started.update(blocks.start_pump_and_filter(pool, corner, workdir, codes, at))
+        sources = None
+        if point is not None:
+            divider = blocks.submit(pool, devicenoise.divider_noise, corner, noise_dir / "divider")
+            pump = blocks.submit(pool, devicenoise.pump_noise, corner, noise_dir, point["code"],
+                                 point["lock_point_v"])
+            ring_noise = devicenoise.ring_noise(corner, noise_dir, point["range"], point["band"],
+                                                point["lock_point_v"], free=free)
+            sources = (point, ring_noise, pump.result(), divider.result())
+        return blocks.assemble(corner, ring, started), sources
 
 
-def jitter(corner, workdir, params, row):
+def jitter(corner, params, row, sources):
     # noise budget at the lock point of one N, shaped by the sampled loop
+    point, ring, pump, divider = sources
+    if any(point[key] != row[key] for key in point):
+        raise RuntimeError(f"noise sources measured at {point}, the model's N = {JITTER_N} row differs")
     loop = figures.sampled_loop_at(params, JITTER_N, row["range"], row["band"], row["code"], row["lock_point_v"])
     shaped = noise.Loop(lambda f: linear.open_loop_gain(loop, f), JITTER_N, loop.i_up,
                         loop.kvco_over_n * JITTER_N, params.r2, params.c2, params.c3, params.fref)
-    return devicenoise.measure_budget(corner, workdir / "noise", row["range"], row["band"], row["lock_point_v"],
-                                      row["code"], shaped, t_on=params.t_reset, static_phase=loop.tau_static)
+    return devicenoise.combine(corner, ring, pump, divider, shaped, t_on=params.t_reset,
+                               static_phase=loop.tau_static)
 
 
 def report(params, result, budget):
@@ -56,14 +92,14 @@ def main():
     corner = corners.from_arguments(parser, args)
 
     # the controller's testbench can drive any range, so a written set holds them all
-    params = measure(corner, corner.directory, every_range=bool(args.write_parameters))
+    params, sources = measure(corner, corner.directory, every_range=bool(args.write_parameters))
     if args.write_parameters:
         made_by = (f"python -m bolster_ring.bench_model --local {args.local} --write-parameters FILE, "
                    "from schematic block simulations") if args.local else "bolster_ring.bench_model under signoff"
         pathlib.Path(args.write_parameters).write_text(params.to_json(made_by) + "\n")
     result = figures.figures(params)
     row = result["per_n"][JITTER_N]
-    budget = None if JITTER_N in result["failed"] else jitter(corner, corner.directory, params, row)
+    budget = None if JITTER_N in result["failed"] or sources is None else jitter(corner, params, row, sources)
     report(params, result, budget)
     if args.plot and budget is not None:
         from bolster_ring import plots

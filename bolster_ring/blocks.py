@@ -2,7 +2,7 @@ import concurrent.futures
 
 import numpy as np
 
-from bolster_ring import detector, loopfilter, oscillator, pump
+from bolster_ring import detector, loopfilter, oscillator, pump, spice
 from bolster_ring.model import trim
 from bolster_ring.model.parameters import LoopParameters, Pump, Ring
 
@@ -31,36 +31,70 @@ def ring_curves(corner, workdir, curves, grid, top):
     # curves: {range: [bands]}; every other curve stays unmeasured (NaN)
     points = scaled(grid, corner)
     freq = np.full((trim.RANGES, trim.BANDS, points.size), np.nan)
-    for range_, bands in sorted(curves.items()):
-        freq[range_, bands] = oscillator.band_curves(corner, range_, bands, points, workdir / f"range{range_}",
-                                                     f_top=top[range_])
+
+    def measure(range_):
+        return oscillator.band_curves(corner, range_, curves[range_], points, workdir / f"range{range_}",
+                                      f_top=top[range_])
+
+    ranges = sorted(curves)
+    with concurrent.futures.ThreadPoolExecutor(len(ranges)) as pool:
+        for range_, found in zip(ranges, pool.map(spice.carried(measure), ranges)):
+            freq[range_, curves[range_]] = found
     return Ring(points, freq, top)
 
 
-def model_ring(corner, workdir, dividers=trim.DIVIDERS, every_range=False):
+def model_ring(corner, workdir, dividers=trim.DIVIDERS, every_range=False, top=None):
     # every band of the ranges that the search picks for some N, or of every range
-    top = range_tops(corner, workdir)
+    top = range_tops(corner, workdir) if top is None else top
     picked = {trim.range_search(lambda trial: top[trial], n)[0] for n in dividers}
     if every_range:
         picked = set(range(trim.RANGES))
     return ring_curves(corner, workdir, {range_: list(range(trim.BANDS)) for range_ in picked}, MODEL_GRID, top)
 
 
-def loop_parameters(corner, workdir, ring, codes, filter_at):
-    # the pump, filter and detector around a measured ring, side by side
+def submit(pool, function, *args):
+    return pool.submit(spice.in_background, function, *args)
+
+
+def start_detector(pool, corner, workdir):
+    # what needs no ring curve: detector reset and slip window, leakage on vctrl
     presets = corner.presets()
+    return {
+        "reset": submit(pool, detector.reset_time, corner, workdir / "reset"),
+        "window": submit(pool, lambda: min(abs(edge) for edge in detector.slip_window(corner, workdir / "slip"))),
+        "leak": submit(pool, pump.leakage, corner, presets[1], workdir / "leakage"),
+    }
+
+
+def start_pump_and_filter(pool, corner, workdir, codes, filter_at):
+    # the pump at each code in a run of its own, since every operating point is solved afresh
     points = scaled(PUMP_GRID, corner)
     range_, band, code = filter_at
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        currents = pool.submit(pump.pump_currents, corner, sorted(codes), points, workdir / "pump")
-        values = pool.submit(loopfilter.filter_values, corner, workdir / "filter", presets[1], range_, band, code)
-        reset = pool.submit(detector.reset_time, corner, workdir / "reset")
-        window = pool.submit(lambda: min(abs(edge) for edge in detector.slip_window(corner, workdir / "slip")))
-        leak = pool.submit(pump.leakage, corner, presets[1], workdir / "leakage")
-        i_up, i_dn = currents.result()
-        values = values.result()
-        return LoopParameters(
-            corner=corner.name, vdd=corner.vdd, fref=FREF, ring=ring,
-            pump=Pump(tuple(sorted(codes)), points, i_up, i_dn),
-            r2=values.r2, c2=values.c2, c3=values.c3, t_reset=reset.result(), i_leak=leak.result(),
-            presets=presets, slip_window=window.result())
+    codes = sorted(codes)
+    return {
+        "codes": codes,
+        "points": points,
+        "currents": [submit(pool, pump.pump_currents, corner, [one], points, workdir / "pump" / f"code{one}")
+                     for one in codes],
+        "values": submit(pool, loopfilter.filter_values, corner, workdir / "filter", corner.presets()[1], range_,
+                         band, code),
+    }
+
+
+def assemble(corner, ring, started):
+    currents = [job.result() for job in started["currents"]]
+    values = started["values"].result()
+    return LoopParameters(
+        corner=corner.name, vdd=corner.vdd, fref=FREF, ring=ring,
+        pump=Pump(tuple(started["codes"]), started["points"], np.vstack([up for up, _ in currents]),
+                  np.vstack([dn for _, dn in currents])),
+        r2=values.r2, c2=values.c2, c3=values.c3, t_reset=started["reset"].result(),
+        i_leak=started["leak"].result(), presets=corner.presets(), slip_window=started["window"].result())
+
+
+def loop_parameters(corner, workdir, ring, codes, filter_at):
+    # the pump, filter and detector around a measured ring, each behind the bench's critical runs
+    with concurrent.futures.ThreadPoolExecutor(8) as pool:
+        started = start_detector(pool, corner, workdir)
+        started.update(start_pump_and_filter(pool, corner, workdir, codes, filter_at))
+        return assemble(corner, ring, started)

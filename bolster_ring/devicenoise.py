@@ -580,13 +580,13 @@ class RingNoise:
         return float(noise.dbc(psd) + 10 * math.log10(self.power / 1e-3) - 20 * math.log10(self.frequency / offset))
 
 
-def ring_noise(corner, workdir, range_, band, vctrl, parallel=True):
+def ring_noise(corner, workdir, range_, band, vctrl, parallel=True, free=None):
     deck = ISF_DECK.read_text()
     structure = ring_structure(pathlib.Path(corner.netlist).read_text(), deck)
-    free = free_run(corner, workdir, structure, range_, band, vctrl)
+    free = free_run(corner, workdir, structure, range_, band, vctrl) if free is None else free
     with concurrent.futures.ThreadPoolExecutor(2 if parallel else 1) as pool:
-        isf_job = pool.submit(measure_isf, corner, workdir, structure, range_, band, vctrl, free.period)
-        frozen_job = pool.submit(frozen_noise, corner, workdir, structure, free, range_, band, vctrl)
+        isf_job = pool.submit(spice.carried(measure_isf), corner, workdir, structure, range_, band, vctrl, free.period)
+        frozen_job = pool.submit(spice.carried(frozen_noise), corner, workdir, structure, free, range_, band, vctrl)
         isf, frozen = isf_job.result(), frozen_job.result()
     white, flicker = phase_rate_spectra(isf, frozen, structure.owner, free.frequency)
     return RingNoise(free.frequency, free.power, frozen.f, white, flicker, isf, isf_gain(isf, frozen))
@@ -731,27 +731,23 @@ class NoiseResult:
     ring: RingNoise
     pump: PumpNoise
     divider: DividerNoise
-    cpu: dict
+
+
+def combine(corner, ring, pump, divider, loop, t_on, static_phase=0.0, f=None):
+    # Every source at one lock point shaped by the loop given, a model estimate. loop.open_loop_gain can
+    # be the sampled loop's gain; the pump current is loop.ip.
+    f = np.logspace(3, 9, 121) if f is None else f
+    spectra = source_spectra(f, ring, pump, divider, loop.r2, corner_temperature(corner.header), t_on, loop.fref,
+                             static_phase)
+    return NoiseResult(noise.budget(f, loop, **spectra), ring, pump, divider)
 
 
 def measure_budget(corner, workdir, range_, band, vctrl, code, loop, t_on, static_phase=0.0, f=None):
-    # Every source measured at this lock point and shaped by the loop given, a model estimate.
-    # loop.open_loop_gain can be the sampled loop's gain; the pump current is loop.ip.
     workdir = pathlib.Path(workdir)
-    f = np.logspace(3, 9, 121) if f is None else f
-    cpu = {}
-    start = cpu_seconds()
     ring = ring_noise(corner, workdir, range_, band, vctrl)
-    cpu["ring"] = cpu_seconds() - start
-    start = cpu_seconds()
     pump = pump_noise(corner, workdir, code, vctrl)
-    cpu["pump"] = cpu_seconds() - start
-    start = cpu_seconds()
     divider = divider_noise(corner, workdir / "divider")
-    cpu["divider"] = cpu_seconds() - start
-    spectra = source_spectra(f, ring, pump, divider, loop.r2, corner_temperature(corner.header), t_on, loop.fref,
-                             static_phase)
-    return NoiseResult(noise.budget(f, loop, **spectra), ring, pump, divider, cpu)
+    return combine(corner, ring, pump, divider, loop, t_on, static_phase, f)
 
 
 def main():

@@ -22,7 +22,6 @@ RAMP = 0.5e-9
 BIT_RAMP = 0.2e-9
 PERIODS = 5
 POINTS_PER_PERIOD = 50
-PARALLEL_RUNS = 2
 DRIFT = 0.005
 TAIL = 0.2e-9
 LEAD_FLOOR = 0.5
@@ -223,8 +222,9 @@ def band_steps(corner, range_, band, vctrl_points, f_top):
 
 
 def band_measurements(corner, range_, bands, vctrl_points, workdir, f_top=None):
-    # One transient a band, two at a time. A run of every band in turn cost more, because band 7 set
-    # the time step throughout and vctrl fell back by the whole window before each band.
+    # One transient a band, as many at a time as the bench's slots allow. A run of every band in turn
+    # cost more, because band 7 set the time step throughout and vctrl fell back by the whole window
+    # before each band.
     vctrl_points = check_points(vctrl_points)
     bands = [int(band) for band in bands]
     if not bands:
@@ -238,8 +238,8 @@ def band_measurements(corner, range_, bands, vctrl_points, workdir, f_top=None):
         return (timed(corner, table, windows, f"range {range_} band {band}"),
                 corner.vdd * step_means(table["time"], table["i(vsense)"], windows))
 
-    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        results = list(pool.map(measure_band, bands))
+    with concurrent.futures.ThreadPoolExecutor(len(bands)) as pool:
+        results = list(pool.map(spice.carried(measure_band), bands))
     return np.array([freq for freq, _ in results]), np.array([power for _, power in results])
 
 

@@ -1,9 +1,11 @@
 import argparse
+import contextlib
 import os
 import pathlib
 import re
 import resource
 import subprocess
+import threading
 
 import numpy as np
 
@@ -18,6 +20,59 @@ FATAL = re.compile(r"^(error|.*\berror:|.*timestep too small|.*simulation\(s\) a
 
 class SimulationError(RuntimeError):
     pass
+
+
+class Slots:
+    # simultaneous simulations of one bench; a background run waits while any foreground run waits
+
+    def __init__(self, count):
+        if count < 1:
+            raise ValueError(f"slots: need at least one, got {count}")
+        self.count = count
+        self.busy = 0
+        self.waiting = 0
+        self.most = 0
+        self.changed = threading.Condition()
+
+    @contextlib.contextmanager
+    def take(self, background=False):
+        with self.changed:
+            self.waiting += not background
+            try:
+                self.changed.wait_for(lambda: self.busy < self.count and (not background or not self.waiting))
+            finally:
+                self.waiting -= not background
+            self.busy += 1
+            self.most = max(self.most, self.busy)
+            self.changed.notify_all()
+        try:
+            yield
+        finally:
+            with self.changed:
+                self.busy -= 1
+                self.changed.notify_all()
+
+
+SIMULTANEOUS_RUNS = 3
+SLOTS = Slots(SIMULTANEOUS_RUNS)
+_thread = threading.local()
+
+
+def in_background(function, *args, **kwargs):
+    # function's simulations give way to the bench's critical ones
+    before = getattr(_thread, "background", False)
+    _thread.background = True
+    try:
+        return function(*args, **kwargs)
+    finally:
+        _thread.background = before
+
+
+def carried(function):
+    # function as run in a pool's thread, with the calling thread's standing
+    if getattr(_thread, "background", False):
+        return lambda *args, **kwargs: in_background(function, *args, **kwargs)
+    return function
 
 
 def set_params(deck, params, source="deck"):
@@ -42,8 +97,9 @@ def run(deck, workdir, header, netlist, includes=(), name="run"):
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
     (workdir / f"{name}.sp").write_text(compose(deck, header, netlist, includes))
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir,
-                            capture_output=True, text=True)
+    with SLOTS.take(getattr(_thread, "background", False)):
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir,
+                                capture_output=True, text=True)
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if FATAL.match(line.strip())]

@@ -60,3 +60,74 @@ def test_cpu_seconds_counts_a_finished_child():
     before = spice.cpu_seconds()
     subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
     assert spice.cpu_seconds() - before > 0.01
+
+
+def test_slots_hold_the_count(monkeypatch, tmp_path):
+    # every run sleeps a little, so that six threads pile up on three slots
+    import concurrent.futures
+    import threading
+    import time
+
+    slots = spice.Slots(3)
+    monkeypatch.setattr(spice, "SLOTS", slots)
+    lock, running, most = threading.Lock(), [0], [0]
+
+    def fake_run(*args, **kwargs):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return subprocess.CompletedProcess(args, 0, "", "")
+
+    monkeypatch.setattr(spice.subprocess, "run", fake_run)
+    with concurrent.futures.ThreadPoolExecutor(6) as pool:
+        list(pool.map(lambda index: spice.run("t\n.end\n", tmp_path / str(index), "h", "n"), range(6)))
+    assert most[0] == 3
+    assert slots.most == 3 and slots.busy == 0
+
+
+def test_background_run_waits_for_a_waiting_foreground_one():
+    import threading
+    import time
+
+    slots = spice.Slots(1)
+    order = []
+    held = slots.take()
+    held.__enter__()
+
+    def take(name, background):
+        with slots.take(background):
+            order.append(name)
+
+    later = threading.Thread(target=take, args=("background", True))
+    later.start()
+    time.sleep(0.05)
+    first = threading.Thread(target=take, args=("foreground", False))
+    first.start()
+    time.sleep(0.05)
+    held.__exit__(None, None, None)
+    later.join(1)
+    first.join(1)
+    assert order == ["foreground", "background"]
+
+
+def test_slots_refuse_zero():
+    with pytest.raises(ValueError):
+        spice.Slots(0)
+
+
+def test_carried_keeps_the_background_flag_in_a_pool():
+    import concurrent.futures
+
+    def flag():
+        return getattr(spice._thread, "background", False)
+
+    def from_pool():
+        with concurrent.futures.ThreadPoolExecutor(1) as pool:
+            return pool.submit(spice.carried(flag)).result()
+
+    assert spice.in_background(from_pool) is True
+    assert from_pool() is False
+    assert flag() is False
