@@ -71,8 +71,9 @@ xslip_in slip 0 0 vdd vdd slip_in sky130_fd_sc_hd__inv_1
 .ic v(xtop.vctrl)={vpreset} v(xtop.xlf.nz)={vpreset} v(xtop.ring)=0
 
 * a 0.1 nA current tolerance avoids timestep-too-small stops at the kit flops' edges
-* bypass skips devices whose bias has not moved and saves a fifth of the run, and it moved the first
-* phase errors by less than the step from a 20 ps to a 10 ps time step does
+* bypass skips devices whose bias has not moved and saves a third of the run time, but it holds the
+* ring's control devices until vctrl has moved by about 1 mV, so the settling tail rises in steps of
+* 3 to 8 ps and the run needs 110 cycles to settle with margin
 .option method=trap klu abstol=1e-10 bypass=1
 .tran 20p {t_stop} 0 20p
 .save v(ref) v(fb) v(clk_out) v(xtop.vctrl) i(vsense)

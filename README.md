@@ -79,14 +79,14 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 
 | bench | kind | what it runs | CPU time a corner (tt, ss_hot, ff_cold) |
 |---|---|---|---|
-| vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi, then each band of the chosen range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, on pll_vco with pll_buf and a divider load; range, overlap, largest band step, Kvco/f and local slope against the trim chord | 232 s, 206 s, 263 s |
+| vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi, then each band of the chosen range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, on pll_vco with pll_buf and a divider load; range, overlap, largest band step, Kvco/f and local slope against the trim chord | 165 s (78 s wall), 206 s, 263 s |
 | duty | deck `benches/vco.sp` | ring and buffer at band 4, range 1 and 0.9 V·VDD/1.8, 20 mismatch samples | about 15 s a sample, 20 samples |
-| model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 735 s, 688 s, 868 s |
+| model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 744 s, 505 s, 715 s (274 s and 247 s wall at tt and ff_cold) |
 | loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, then the whole transistor loop at N = 20 from the nearest preset with the controller's release, 110 reference cycles at 20 ps steps, and the model from the same start | 2112 s, 2021 s, 2318 s |
 | preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | 33 s, 23 s, 26 s |
 | logic | command, `benches.logic.run` | the controller in Icarus under cocotb with the exact model at each corner's measured parameters (28 scenarios), and the reset test | 112 s, once |
 
-The CPU times were read on the shared 8-core machine while other simulations ran, so they are upper figures. The vco and model benches run two simulations at a time, and the loop bench measures the model's parameters beside its transistor run. The loop bench holds the settling run at 110 reference cycles because the tail of the settling must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
+The CPU times were read on the shared 8-core machine while other simulations ran, so they are upper figures. The model bench's time at ss_hot was read with one simulation at a time, the others with three. A bench runs at most three simulations at a time, and runs that are not on its critical path wait for those that are. The loop bench measures the model's parameters beside its transistor run, and holds the settling run at 110 reference cycles because the tail of the settling must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
 
 Three planted faults are listed in the configuration, each a patch in `tests/faults/` that sign-off applies to a copy of the project:
 
@@ -116,7 +116,7 @@ On a machine with the project's tools (ngspice 45, Icarus Verilog, signoff and t
 | `make crossings` | each block's shortest bench and the oscillator bench at the crossed corners, and the transistor loop at N = 12 at ff_cold |
 | `make plots` | `doc/plots/lock_tt.png` from the last sign-off run |
 
-CI runs `.ci/run`, which calls `make test`. The loop bench dominates its time: its three corners need about 35 minutes each of one core on a loaded machine, and the planted fault on R2 runs the model bench again at every corner after the specification check. Two clean-clone CI runs that overlapped by 38 minutes on the same 8 cores took 3985 s and 3406 s (66 and 57 minutes), of which the specification check took 3105 s and 2542 s and the faults 815 s and 797 s. That is beyond the 30 minutes that the CI budget allows, and the loop's settling run is the part to shorten.
+CI runs `.ci/run`, which calls `make test`. The loop bench dominates its time: its three corners need about 35 minutes each of one core on a loaded machine, and the planted fault on R2 runs the model bench again at every corner after the specification check. Two clean-clone CI runs that overlapped by 38 minutes on the same 8 cores took 3985 s and 3406 s (66 and 57 minutes), of which the specification check took 3105 s and 2542 s and the faults 815 s and 797 s. That is beyond the 30 minutes that the CI budget allows. With every bench at three simulations at a time and its critical runs first, an estimate for an otherwise idle machine gives about 36 minutes for the specification check and 8 minutes for the faults. The specification check is set by the loop's transistor run at ff_cold, a single process of about 30 minutes, which no solver setting tried so far shortens without moving its figures (`doc/notes/loop-cpu-time.md`).
 
 ## Documents
 

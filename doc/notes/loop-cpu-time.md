@@ -14,6 +14,53 @@ The settling run was also cut to 50 reference cycles, since the loop locks in ab
 
 The loop bench now starts from the preset that the controller applies and releases the loop in the controller's timing, so the settling run must carry the frequency step from the preset (up to about 0.1 V of vctrl) through the slow tail of C2 charging through R2. lock_time refuses a run whose last ten errors still drift by more than a fifth of the 50 ps band over ten cycles.
 
-At 85 reference cycles after the release the run at tt was refused in a sign-off run (the last ten errors drifted by 12.6 ps). In three local runs at tt (schematic, the ring and pump as then drawn), the drift first fell below 10 ps after 70 to 74 cycles, but each run then sat near -15 ps for about 20 cycles and moved to +2 to +6 ps within six cycles, so the drift rose to 15 to 27 ps again at 88 to 96 cycles and passed for good only after about 100 cycles. The detector and pump bench shows no dead zone there (the charge against phase error is monotonic from -40 to +40 ps, with a slope of 150 to 290 uA), and the same step appears with and without device bypass, so its cause is not settled. The settling run is therefore 110 reference cycles (2.2 us) at every corner, of which the last 20 also give the held count, the spur and the power.
+At 85 reference cycles after the release the run at tt was refused in a sign-off run (the last ten errors drifted by 12.6 ps). In three local runs at tt (schematic, the ring and pump as then drawn), the drift first fell below 10 ps after 70 to 74 cycles, but each run then sat near -15 ps for about 20 cycles and moved to +2 to +6 ps within six cycles, so the drift rose to 15 to 27 ps again at 88 to 96 cycles and passed for good only after about 100 cycles. The settling run is therefore 110 reference cycles (2.2 us) at every corner, of which the last 20 also give the held count, the spur and the power.
 
-The run uses `.option bypass=1`, which skips the evaluation of devices whose terminal voltages have not moved. Over the first 150 ns it shortened the run by a fifth and moved the first phase errors by 12 to 35 ps, less than the 40 to 90 ps by which a 10 ps time step moves them against 20 ps. The 110-cycle run takes about 126,000 time points and 26 to 37 minutes of CPU time at tt on the shared machine (1542 to 2218 s of analysis time in local runs with other simulations running), which is most of the CI time.
+## Device bypass and the late step
+
+The step comes from `.option bypass=1`. With bypass, ngspice keeps a device's last evaluation while each terminal voltage moves by less than reltol times its value plus vntol, which is about 1 mV at the gate of the ring's V-to-I. In the settling tail vctrl moves by less than 0.1 mV a reference cycle, so the ring's control devices are held until vctrl has moved by about 1 mV and then catch up in one step. At a Kvco near 370 MHz/V a 1 mV step is a ramp of about 7 ps of phase a reference cycle, and the phase error rises in steps of 3 to 8 ps between flat stretches of 10 to 20 cycles. Whether the drift test of lock_time passes then depends on where the last ten cycles fall. An earlier comparison found the step with and without bypass, on the circuits as then drawn. The runs below were made on the present circuits.
+
+The loop bench's own deck at tt was run again from the same start (range 0, band 7, code 34, preset vref_hi) with three solver settings, schematic, 110 settling cycles.
+
+| setting | lock_us | static_phase_ps | spur_dbc | power_mw | first error | settling tail | analysis time |
+|---|---|---|---|---|---|---|---|
+| KLU, bypass (the bench) | 0.97 | 7.3 | -57.7 | 4.006 | 36 ps | steps of 3 to 4 ps at cycles 70, 71, 91 and 92, drift refused at 93 to 95 | 1604 s |
+| sparse, bypass | 0.91 | 7.0 | -58.0 | 4.005 | 3 ps | steps at 73 to 76 and 98 to 100 | 2583 s |
+| KLU, no bypass | 0.87 | 4.0 | -57.9 | 4.007 | 110 ps | smooth, at most 1.7 ps a cycle after cycle 55 | 2458 s |
+
+The first row ran with two other simulations on the machine, the other two with six to eight, which alone lengthened the matrix factor time of the KLU runs by 18%. The bench was also run without bypass at the other two corners, from its own starts (`bench_loop --local` on a copy of the deck, schematic, 110 cycles). The figures with bypass are those of the README.
+
+| corner | lock_us | static_phase_ps | spur_dbc | power_mw | step_error_pct | drift below 5 ps from | analysis time |
+|---|---|---|---|---|---|---|---|
+| ss_hot, no bypass | 0.51 | -21.6 | -56.9 | 3.674 | 16.5 | cycle 57 | 2139 s |
+| ss_hot, bypass | 0.47 | -8.0 | -56.9 | 3.68 | 13.0 | | |
+| ff_cold, no bypass | 0.31 | 19.6 | -62.4 | 4.708 | refused | cycle 35 | 2455 s |
+| ff_cold, bypass | 0.43 | 24.0 | -56.9 | 4.71 | 6.7 | | |
+
+Both tails are smooth. At ff_cold the model settled within its first 100 cycles, so its track covered 100 of the transistor run's 112 reference edges and step_error refused the comparison, which needs 90% of them. The same refusal can meet the bench's own deck at any corner where the model settles that early. Without bypass the drift at tt stays below 5.4 ps from cycle 76 and below 2.6 ps from cycle 85, so tt sets the length of a run without bypass.
+
+On the first 350 ns of the tt deck, run one after the other on the same machine, bypass takes 266 s of analysis time against 408 s without it, for the same 19,100 time points and 76,000 iterations. A vntol of 1e-4 without bypass cut that to 380 s (5% fewer iterations). Bypass with a reltol of 2e-4, which would make its steps five times smaller, took 389 s and 60% more time points. The loop without bypass therefore costs about 1.5 times as much a cycle, so a settling run without bypass is as long in CPU time as today's at about 70 cycles, and the tail at tt does not pass with margin there.
+
+Cutting the run also moves the figures taken over its last 20 cycles, since the tail still drifts there. On the no-bypass run at tt, evaluated on its first 85 cycles, spur_dbc reads -55.0 and static_phase_ps -1.3 against -57.9 and 4.0 at 110 cycles. The deck keeps bypass and 110 cycles for that reason. The bypass steps remain in its tail, so its static phase carries an error of a few picoseconds (13.6 ps at ss_hot against the no-bypass run).
+
+The detector and pump deck (benches/pfd_cp.sp) must never be given KLU and bypass together. With both at 20 ps steps it read a net charge of 12.9 fC at +363 ps and -7.3 fC at -357 ps at the tt lock point (code 34, vctrl 1.0655 V), where the deck as written reads +50 and -50 fC. With either option alone it reads right. That deck holds vctrl and the dump node with sources, so the pump's output devices sit at fixed voltages while their gates switch. The loop bench is the only deck of the project that uses bypass.
+
+## Bench scheduling
+
+Every simulation of a bench process takes one of three slots (`spice.SLOTS`), and a run started through `spice.in_background` waits while any other run waits. The model bench runs the detector's reset and slip runs and the leakage beside the range search, every band of the chosen ranges at once, then the ring's free run, its impulse-sensitivity and noise runs ahead of the pump codes, the filter and the other noise sources. The pump is measured one code a run. Every operating point of that deck is solved afresh, so the currents are the same to the last digit as with all codes in one run. The oscillator bench runs three bands at a time, and the loop bench runs its model measurements in the background of the transistor loop.
+
+Local runs (`--local`, schematic), with the other workloads of the shared machine beside them:
+
+| bench, corner | before | after |
+|---|---|---|
+| model, tt | 366 s wall, 605 s CPU | 274 s wall, 744 s CPU, with six to eight other simulations on the machine |
+| model, ff_cold | OLDFF | 247 s wall, 715 s CPU |
+| vco, tt | 99 s wall, 173 s CPU | 78 s wall, 165 s CPU |
+
+The model figures at tt, ss_hot and ff_cold and every figure of the oscillator bench at tt are unchanged to the printed digit. The critical path of the model bench at tt is now the range search (33 s), the eight bands (three rounds of about 25 s), the free run (4 s) and the impulse-sensitivity run (83 s), about 200 s on an idle machine.
+
+## Sign-off time
+
+signoff starts a configuration's runs in the order of its rows, with the locked limits first, so the order of the benches in signoff/pll.toml changes nothing. With eight slots the first eight runs are the three oscillator corners and the first five duty samples, and the third loop corner (ff_cold) starts only when an oscillator run ends. The fault on R2 reruns the model bench at every corner in a sign-off of its own with two slots, so the fault stage lasts about two model runs.
+
+A processor-sharing estimate of an otherwise idle 8-core machine, from the CPU times above, gives about 2100 s for the specification check and 710 s for the faults before these changes, and about 2160 s and 450 s after them. The faults gain from the model bench. The specification check is set by the loop at ff_cold, about 165 s of waiting and 2000 s of its own, since its transistor run is one process of 1600 to 1800 s. The estimate of the whole sign-off is therefore about 44 minutes on 8 cores, beyond the 30 minutes of the CI budget, and no setting of the loop deck tried here shortens its transistor run without moving its figures.
