@@ -18,7 +18,7 @@ At 85 reference cycles after the release the run at tt was refused in a sign-off
 
 ## Device bypass and the late step
 
-The step comes from `.option bypass=1`. With bypass, ngspice keeps a device's last evaluation while each terminal voltage moves by less than reltol times its value plus vntol, which is about 1 mV at the gate of the ring's V-to-I. In the settling tail vctrl moves by less than 0.1 mV a reference cycle, so the ring's control devices are held until vctrl has moved by about 1 mV and then catch up in one step. At a Kvco near 370 MHz/V a 1 mV step is a ramp of about 7 ps of phase a reference cycle, and the phase error rises in steps of 3 to 8 ps between flat stretches of 10 to 20 cycles. Whether the drift test of lock_time passes then depends on where the last ten cycles fall. An earlier comparison found the step with and without bypass, on the circuits as then drawn. The runs below were made on the present circuits.
+The step comes from `.option bypass=1`. With bypass, ngspice keeps a device's last evaluation while each terminal voltage moves by less than reltol times its value plus vntol, which is about 1 mV at the gate of the ring's V-to-I. In the settling tail vctrl moves by about 0.1 mV a reference cycle or less, so the ring's control devices are held until vctrl has moved by about 1 mV and then catch up in one step. At a Kvco near 370 MHz/V a 1 mV step is a ramp of about 7 ps of phase a reference cycle, and the phase error rises in steps of 3 to 8 ps between flat stretches of 10 to 20 cycles. Whether the drift test of lock_time passes then depends on where the last ten cycles fall. An earlier comparison found the step with and without bypass, on the circuits as then drawn. The runs below were made on the present circuits.
 
 The loop bench's own deck at tt was run again from the same start (range 0, band 7, code 34, preset vref_hi) with three solver settings, schematic, 110 settling cycles.
 
@@ -37,11 +37,11 @@ The first row ran with two other simulations on the machine, the other two with 
 | ff_cold, no bypass | 0.31 | 19.6 | -62.4 | 4.708 | refused | cycle 35 | 2455 s |
 | ff_cold, bypass | 0.43 | 24.0 | -56.9 | 4.71 | 6.7 | | |
 
-Both tails are smooth. At ff_cold the model settled within its first 100 cycles, so its track covered 100 of the transistor run's 112 reference edges and step_error refused the comparison, which needs 90% of them. The same refusal can meet the bench's own deck at any corner where the model settles that early. Without bypass the drift at tt stays below 5.4 ps from cycle 76 and below 2.6 ps from cycle 85, so tt sets the length of a run without bypass.
+Both tails are smooth. At ff_cold the model settled within its first 100 cycles, so its track covered 100 of the transistor run's 112 reference edges and step_error refused the comparison, which needs 90% of them. The bench's own deck can meet the same refusal at any corner where the model settles that early. Without bypass the drift at tt stays below 5.4 ps from cycle 76 and below 2.6 ps from cycle 85, so tt sets the length of a run without bypass.
 
 On the first 350 ns of the tt deck, run one after the other on the same machine, bypass takes 266 s of analysis time against 408 s without it, for the same 19,100 time points and 76,000 iterations. A vntol of 1e-4 without bypass cut that to 380 s (5% fewer iterations). Bypass with a reltol of 2e-4, which would make its steps five times smaller, took 389 s and 60% more time points. The loop without bypass therefore costs about 1.5 times as much a cycle, so a settling run without bypass is as long in CPU time as today's at about 70 cycles, and the tail at tt does not pass with margin there.
 
-Cutting the run also moves the figures taken over its last 20 cycles, since the tail still drifts there. On the no-bypass run at tt, evaluated on its first 85 cycles, spur_dbc reads -55.0 and static_phase_ps -1.3 against -57.9 and 4.0 at 110 cycles. The deck keeps bypass and 110 cycles for that reason. The bypass steps remain in its tail, so its static phase carries an error of a few picoseconds (13.6 ps at ss_hot against the no-bypass run).
+Cutting the run also moves the figures taken over its last 20 cycles, since the tail still drifts there. On the no-bypass run at tt, evaluated on its first 85 cycles, spur_dbc reads -55.0 and static_phase_ps -1.3 against -57.9 and 4.0 at 110 cycles. The deck keeps bypass and 110 cycles for that reason. The bypass steps remain in its tail, and its static phase differs from the no-bypass runs by 3.3 ps at tt, 13.6 ps at ss_hot and 4.4 ps at ff_cold.
 
 The detector and pump deck (benches/pfd_cp.sp) must never be given KLU and bypass together. With both at 20 ps steps it read a net charge of 12.9 fC at +363 ps and -7.3 fC at -357 ps at the tt lock point (code 34, vctrl 1.0655 V), where the deck as written reads +50 and -50 fC. With either option alone it reads right. That deck holds vctrl and the dump node with sources, so the pump's output devices sit at fixed voltages while their gates switch. The loop bench is the only deck of the project that uses bypass.
 
@@ -54,7 +54,7 @@ Local runs (`--local`, schematic), with the other workloads of the shared machin
 | bench, corner | before | after |
 |---|---|---|
 | model, tt | 366 s wall, 605 s CPU | 274 s wall, 744 s CPU, with six to eight other simulations on the machine |
-| model, ff_cold | OLDFF | 247 s wall, 715 s CPU |
+| model, ff_cold | 415 s wall, 681 s CPU | 247 s wall, 715 s CPU |
 | vco, tt | 99 s wall, 173 s CPU | 78 s wall, 165 s CPU |
 
 The model figures at tt, ss_hot and ff_cold and every figure of the oscillator bench at tt are unchanged to the printed digit. The critical path of the model bench at tt is now the range search (33 s), the eight bands (three rounds of about 25 s), the free run (4 s) and the impulse-sensitivity run (83 s), about 200 s on an idle machine.
@@ -63,4 +63,4 @@ The model figures at tt, ss_hot and ff_cold and every figure of the oscillator b
 
 signoff starts a configuration's runs in the order of its rows, with the locked limits first, so the order of the benches in signoff/pll.toml changes nothing. With eight slots the first eight runs are the three oscillator corners and the first five duty samples, and the third loop corner (ff_cold) starts only when an oscillator run ends. The fault on R2 reruns the model bench at every corner in a sign-off of its own with two slots, so the fault stage lasts about two model runs.
 
-A processor-sharing estimate of an otherwise idle 8-core machine, from the CPU times above, gives about 2100 s for the specification check and 710 s for the faults before these changes, and about 2160 s and 450 s after them. The faults gain from the model bench. The specification check is set by the loop at ff_cold, about 165 s of waiting and 2000 s of its own, since its transistor run is one process of 1600 to 1800 s. The estimate of the whole sign-off is therefore about 44 minutes on 8 cores, beyond the 30 minutes of the CI budget, and no setting of the loop deck tried here shortens its transistor run without moving its figures.
+A processor-sharing estimate of an otherwise idle 8-core machine, from the CPU times above, gives about 2100 s for the specification check and 710 s for the faults before these changes, and about 2160 s and 450 s after them. The faults gain from the model bench, while the specification check loses a little, because more simulations share the cores with the loop's transistor runs in its first minutes. The specification check is set by the loop at ff_cold, about 165 s of waiting and 2000 s of its own, since its transistor run is one process of 1600 to 1800 s. The estimate of the whole sign-off is therefore about 44 minutes on 8 cores, beyond the 30 minutes of the CI budget, and no setting of the loop deck tried here shortens its transistor run without moving its figures.
