@@ -20,7 +20,7 @@ pytest: setup
 
 # both configurations run even when the first fails
 signoff: setup layout
-	signoff run $(CONFIG); status=$$?; signoff run signoff/ring.toml && exit $$status
+	signoff run signoff/ring.toml; status=$$?; signoff run $(CONFIG) && exit $$status
 
 # drawn ring: Magic writes build/layout/pll_vco.mag, its device cells and a GDS
 layout: build/layout/pll_vco.fingers.spice

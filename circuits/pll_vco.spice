@@ -59,10 +59,12 @@ xrd3_nb t3b_m range1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 
 * The fixed share's copies take their gate through a 1.6 MHz low-pass, which removes the fixed
 * amplifier's noise above the loop bandwidth. That line does not carry vctrl, so the loop sees no pole.
-* The low-pass is opened at gx in standby, because gx steps by about 30 mV when the amplifier's output
+* The low-pass is opened in standby, because gx steps by about 30 mV when the amplifier's output
 * stage loses its supply and then drifts, and gxf would bring that back as a slow tail at every exit.
-xx_hold gx enb gx_hold vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xx_rf gx_hold gxf vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+* The switch sits on the capacitor's side: with the resistor on a node that only the switch held, the
+* plain Newton start of an operating point overflowed the resistor's voltage coefficient.
+xx_rf gx gx_hold vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xx_hold gx_hold enb gxf vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xx_cf gxf vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * output copies, the control pass current once and 2.55 times the fixed one

@@ -211,8 +211,8 @@ res xtb_r res_xhigh_po_0p35 tb_top tb 0.35 40
 res xvb_r1 res_high_po_0p35 vb_top vb_mid 0.35 70
 res xvb_r2 res_high_po_0p35 vb_mid vb 0.35 70
 res xvb_r3 res_high_po_0p35 vb vb_bot 0.35 70
-mos xx_hold pfet_01v8_lvt gx enb gx_hold vdd 1 0.35
-res xx_rf res_xhigh_po_0p35 gx_hold gxf 0.35 17.5
+res xx_rf res_xhigh_po_0p35 gx gx_hold 0.35 17.5
+mos xx_hold pfet_01v8_lvt gx_hold enb gxf vdd 1 0.35
 cap xvb_c vb vss 10 10
 cap xx_cc gx vdd 8 8
 cap xx_cf gxf vdd 22 22

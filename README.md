@@ -139,7 +139,7 @@ On a machine with the project's tools (ngspice 45, Icarus Verilog, Magic, signof
 | command | what it does |
 |---|---|
 | `make test` | the test command: pytest on the measurement, model, trim and logic-bench code, then `make signoff` |
-| `make signoff` | the drawn ring, then `signoff run` on signoff/pll.toml and signoff/ring.toml |
+| `make signoff` | the drawn ring, then `signoff run` on signoff/ring.toml and signoff/pll.toml |
 | `make layout` | the drawn ring in `build/layout/` (Magic, from `layout/pll_vco.tcl`) |
 | `make layout-plot` | `doc/plots/pll_vco_layout.png` from the drawn ring's GDS, by KLayout's Python module |
 | `make logic` | the controller's logic bench outside sign-off |
