@@ -233,6 +233,24 @@ The ring was drawn in Magic and its extracted netlist run on the ring and oscill
      - The three fixed capacitors are removed, since the wiring now gives the fixed capacitance. ff_cold runs in range 0 (band 0 at 516.8 MHz) and band 7 at ss_hot reaches 1147 MHz, while band 0 at ss_hot rose to 591.7 MHz.
      - ring bench range_high in signoff/ring.toml; oscillator bench rows on the extracted ring
      - yes
+   * - D2
+     - After each vctrl step the extracted ring overshot its frequency by 0.9% and settled over about 8 ns (0.15% on the schematic), so the oscillator bench refused range 3, band 6 at ss_hot as unsettled. ra, the control amplifier's feedback node, carried 58 fF because its resistor stood in the resistor row two channels away.
+     - medium
+     - The feedback resistors xa_r and xx_r lie beside their pass devices and the amplifier devices are ordered by shared node. ra fell to 40 fF and the overshoot to 0.35%.
+     - oscillator bench at three corners on the extracted ring
+     - yes
+   * - D3
+     - Magic extracts each of the 509 transistor fingers as its own device, so the oscillator bench cost 832 to 1048 s a corner on the extracted ring and overran its time at ff_cold.
+     - medium
+     - Both configurations simulate the extraction with parallel fingers merged into one device with m (bolster_ring.fingers); the figures agree to 0.01 MHz on the ring bench in about a quarter of the time.
+     - tests of bolster_ring.fingers; ring bench with and without merging
+     - yes
+   * - D4
+     - The hold switch xx_hold first stood between gx and the filter resistor, so the resistor's end was held by the switch alone. The plain Newton start of the operating point overflowed the resistor's voltage coefficient and ngspice printed an error, which failed the model bench at tt and ff_cold and the ring bench at ff_cold on the drawn ring.
+     - medium
+     - The switch sits on the capacitor's side of the low-pass (gx, xx_rf, gx_hold, xx_hold, gxf), so the resistor always has a path to a driven node.
+     - model bench and ring bench at three corners on the extracted ring
+     - yes
 
 Standby on transistors
 ----------------------
@@ -252,6 +270,6 @@ The standby bench runs pll_top through an entry, 100 us of standby and the exit 
    * - SB1
      - At ss_hot the ring restarted 9% slow after 100 us of standby and was still 3.9% slow 60 ns after its enable, so the first phase error after the exit was 2.0 ns against 0.75 ns at tt. gx steps by about 30 mV at the entry and then drifts, gxf followed it through the fixed share's 100 kOhm low-pass, and after the exit gxf recovered with a time constant of about 0.3 us.
      - medium
-     - A PMOS switch (xx_hold) opens the low-pass at gx while en is low, so gxf holds its running value through standby. The first error at ss_hot is 1.03 ns. About 1% of frequency error remains at the detector's release at ss_hot, from gx's standby drift passing into gxf while the amplifier restores gx.
+     - A PMOS switch (xx_hold) opens the low-pass while en is low, so gxf holds its running value through standby. The first error at ss_hot is 1.03 ns. About 1% of frequency error remains at the detector's release at ss_hot, from gx's standby drift passing into gxf while the amplifier restores gx.
      - standby bench first_error_ns at three corners
      - yes

@@ -82,8 +82,12 @@ The standby deck runs at the default current tolerance. In scratch runs at tt, 0
 
 The first standby runs gave a first error of 2.0 ns at ss_hot and 0.75 ns at tt. At ss_hot the ring restarted 9% slow and was still 3.9% slow 60 ns after its enable, because gxf, the filtered gate line of the fixed share's copies, was 14 mV above its running value and recovered through its 100 kOhm low-pass with a time constant of about 0.3 us. gx steps up by about 30 mV at the entry, when the fixed amplifier's output stage loses its supply, and then drifts. Through the low-pass, gxf followed it during the standby and brought it back as a slow tail after every exit. A frequency error of that size at the release is a step that the model's relock run does not contain.
 
-A PMOS switch (xx_hold, lvt, 1/0.35 um, gate enb) now opens the low-pass at gx in standby, so gxf holds its running value on its own capacitor and the copies' gates. gxf still moves by about 10 mV at the entry and back at the exit, through the channels of the copies, whose drains rise to the supply when the copies are cut off, but the two steps cancel. gx itself is restored by its amplifier within about 15 ns of the enable. With the switch, the first error is 0.28 ns at tt and 1.03 ns at ss_hot. At ss_hot the ring is still 1.0% slow at the detector's release. gx drifts by about 140 mV over the standby there, now that it no longer carries gxf's capacitance, and part of that error passes into gxf while the amplifier pulls gx back. The switch carries no DC current, so the ring's running frequency is unchanged. Its on-resistance adds to the 100 kOhm of the low-pass and lowers the filter's corner somewhat, which was not measured. The oscillator bench gave the same figures as before the switch at tt, ss_hot and ff_cold (range_low 409.4, 419.3 and 574.0 MHz, range_high 1043, 1082 and 1404 MHz, band_overlap 41.4, 28.4 and 41.3%, from `signoff sim`, schematic). The model and loop benches were not run again on the changed ring.
+A PMOS switch (xx_hold, lvt, 1/0.35 um, gate enb) now opens the low-pass in standby, so gxf holds its running value on its own capacitor and the copies' gates. gxf still moves by about 10 mV at the entry and back at the exit, through the channels of the copies, whose drains rise to the supply when the copies are cut off, but the two steps cancel. gx itself is restored by its amplifier within about 15 ns of the enable. With the switch, the first error is 0.28 ns at tt and 1.03 ns at ss_hot. At ss_hot the ring is still 1.0% slow at the detector's release. gx drifts by about 140 mV over the standby there, now that it no longer carries gxf's capacitance, and part of that error passes into gxf while the amplifier pulls gx back. The switch carries no DC current, so the ring's running frequency is unchanged. Its on-resistance adds to the 100 kOhm of the low-pass and lowers the filter's corner somewhat, which was not measured. The oscillator bench gave the same figures as before the switch at tt, ss_hot and ff_cold (range_low 409.4, 419.3 and 574.0 MHz, range_high 1043, 1082 and 1404 MHz, band_overlap 41.4, 28.4 and 41.3%, from `signoff sim`, schematic). The model and loop benches were not run again on the changed ring.
 
 ## Restart error against the model
 
 The transistor exit gives a first error of -0.17 to 1.03 ns. It is made of the controller's clock-to-output and the divider's latency, less one ring period because the first edge counted is the first clk_div edge after the release, plus the ring's phase at the release, which varies from one exit to the next over one ring period. At ss_hot the ring's 1% frequency error adds about 0.4 ns over the 40 cycles before the comparison. The model's relock run assumes 3 ns, the top of the plan's range, so restart_error_share reads 0.66 to 1.06 and the restart_error row is missed at every corner. The model's relock starts from about 2 ns more phase error than the transistors give, so its relock time is pessimistic. The row stays open until the model's relock run takes its restart error from the transistor exit. Note also that the controller enables the ring two reference cycles before the divider's release, while the model's relock run allows one.
+
+## Operating point with the hold switch
+
+The switch first stood between gx and the filter resistor xx_rf. With the drawn ring, the plain Newton start of an operating point then overflowed the voltage coefficient of xx_rf (an expression in the square of its voltage) at tt and ff_cold, and ngspice printed an error before gmin stepping converged, which failed the model bench's free-running noise run at tt and the range search at ff_cold, and the ring bench at ff_cold (`signoff sim signoff/pll.toml model`, extracted ring). The resistor's node between it and the switch was held by the switch alone. The switch now sits on the capacitor's side (gx, xx_rf, gx_hold, xx_hold, gxf), so both ends of the resistor always have a path to a driven node, and the same benches run without the error. The function in standby is unchanged, since gxf is still cut off with its capacitor.
