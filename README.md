@@ -18,43 +18,44 @@ bolster-ring is a clock generator IP for SKY130 at 1.8 V. It is an integer-N cha
 
 ## Results
 
-The ring pll_vco is drawn in Magic. The oscillator rows (range_low to Kvco/f) are from the oscillator bench on its extracted netlist, with pll_buf and pll_div as schematics. Every other figure is from the schematics of the version before the ring was drawn, which still had a 2 um fixed capacitor on each ring node, and was not run again on the drawn ring. Each was made by a local run of the bench named in its row at the corner's own header (`python -m bolster_ring.bench_vco --local`, `bench_model --local`, `bench_loop --local`, `benches.logic.run`, or `signoff sim signoff/pll.toml BENCH --corner CORNER` for the decks), on the circuits of this version. Sign-off reruns them all. The kind column says whether a figure comes from the schematic, from the extracted layout or from the discrete-time model on block simulations (model).
+Every figure below is from one clean-clone CI run (`.ci/run`, `signoff run` on signoff/ring.toml and signoff/pll.toml) on commit 4573254, the circuits of this version. pll_vco is simulated from its drawn and extracted layout (capacitance only) in every bench, and the other blocks from their schematics, so the kind column says extracted ring where the ring takes part, model where the figure comes from the discrete-time model on those block simulations, and schematic where the ring is not in the bench. The duty row has mismatch samples at tt only, as the locked row asks.
 
 | row | limit | tt | ss_hot | ff_cold | bench | kind |
 |---|---|---|---|---|---|---|
-| range_low, band 0 at 0.6 V·VDD/1.8 (MHz) | at most 600 | 492.1 | 591.7 | 516.8 | vco | extracted |
-| range_high, band 7 at 1.2 V·VDD/1.8 (MHz) | at least 1000 | 1015 | 1147 | 1096 | vco | extracted |
-| band_overlap over the accepted lock window | at least 10% | 47.6% | 20.8% | 50.9% | vco | extracted |
-| largest band step at 0.9 V·VDD/1.8 | 17% (plan) | 11.4% | 10.7% | 12.4% | vco | extracted |
-| Kvco/f at 0.9 V·VDD/1.8 (per volt) | 0.37 (plan) | 0.307 to 0.342 | 0.203 to 0.237 | 0.323 to 0.372 | vco | extracted |
-| duty, 20 mismatch samples | 45 to 55% | 50.52 to 53.27% | 50.20 to 52.77% | 51.23 to 54.39% | duty | schematic |
-| bandwidth_low, lowest over N = 12 to 20 (MHz) | at least 2.25 | 2.95 | 2.92 | 3.03 | model | model |
-| bandwidth_high, highest over N = 12 to 20 (MHz) | at most 3.75 | 3.06 | 3.00 | 3.15 | model | model |
-| phase_margin, lowest (degrees) | at least 55 | 68.6 | 69.2 | 66.6 | model | model |
-| jitter, 10 kHz to 25 MHz at N = 20 (ps rms) | at most 12, stretch 9 | 7.44 | 7.49 | 6.56 | model | model, estimate from simulated device noise and ISF |
-| relock after 100 us of standby (us) | at most 2, stretch 1 | 0.86 | 1.00 | 0.72 | model | model |
-| cold_start, search, trim, preset and lock (us) | reported | 113.7 | 119.2 | 113.4 | model | model |
-| lock from the preset and the release (us) | at most 2 | 0.97 | 0.47 | 0.43 | loop | schematic |
-| lock_held, cycles in lock at the end | at least 20 | 20 | 20 | 20 | loop | schematic |
-| spur (dBc) | at most -35 | -57.7 | -56.9 | -56.9 | loop | schematic |
-| power in lock at 1000 MHz (mW) | at most 14 at tt | 4.01 | 3.68 | 4.71 | loop | schematic |
-| standby_power (uW) | at most 100 at tt | 47.19 | 42.59 | 57.08 | standby | schematic |
-| droop of vctrl over 100 us of standby at N = 20 (mV) | reported, 3 in the plan's relock budget | 0.23 | -0.15 | 0.09 | standby | schematic |
-| restart_count, clk_div cycles from the divider's release to the first fb edge after a standby exit | exactly 20, project row | 20 | 20 | 20 | standby | schematic |
-| first phase error after a standby exit (ns) | reported | 0.28 | 1.03 | -0.17 | standby | schematic |
-| restart_error, share against the model relock's 3 ns, project row | at most 0.2 | 0.91 (missed) | 0.66 (missed) | 1.06 (missed) | standby | schematic and model |
-| static_phase, fb minus ref (ps) | reported | 7.3 | -8.0 | 24.0 | loop | schematic |
-| model_agreement, step_error_pct | at most 20% | 229.6 (missed) | 13.0 | 6.7 | loop | schematic and model |
+| range_low, band 0 at 0.6 V·VDD/1.8 (MHz) | at most 600 | 492.3 | 591.7 | 517.0 | vco | extracted ring |
+| range_high, band 7 at 1.2 V·VDD/1.8 (MHz) | at least 1000 | 1015 | 1147 | 1097 | vco | extracted ring |
+| range_high of the drawn ring, band 7, range 3 (MHz) | at least 1000 | 1457.3 | 1147.5 | 2037.2 | ring | extracted ring |
+| band_overlap over the accepted lock window | at least 10% | 47.5% | 20.7% | 50.8% | vco | extracted ring |
+| largest band step at 0.9 V·VDD/1.8 | 17% (plan) | 11.4% | 10.7% | 12.5% | vco | extracted ring |
+| Kvco/f at 0.9 V·VDD/1.8 (per volt) | 0.37 (plan) | 0.307 to 0.340 | 0.203 to 0.237 | 0.322 to 0.369 | vco | extracted ring |
+| duty, 20 mismatch samples | 45 to 55% | 50.37 to 54.42% | | | duty | extracted ring |
+| bandwidth_low, lowest over N = 12 to 20 (MHz) | at least 2.25 | 2.959 | 2.873 | 3.009 | model | model |
+| bandwidth_high, highest over N = 12 to 20 (MHz) | at most 3.75 | 3.114 | 3.346 | 3.110 | model | model |
+| phase_margin, lowest (degrees) | at least 55 | 68.6 | 68.3 | 66.6 | model | model |
+| jitter, 10 kHz to 25 MHz at N = 20 (ps rms) | at most 12, stretch 9 | 5.52 | 4.67 | 6.83 | model | model, estimate from simulated device noise and ISF |
+| relock after 100 us of standby (us) | at most 2, stretch 1 | 0.90 | 1.10 (stretch missed) | 0.72 | model | model |
+| cold_start, search, trim, preset and lock (us) | reported | 118.8 | 134.1 | 118.5 | model | model |
+| lock from the preset and the release (us) | at most 2 | 1.41 | 0.79 | 0.59 | loop | extracted ring |
+| lock_held, cycles in lock at the end | at least 20 | 20 | 20 | 20 | loop | extracted ring |
+| spur (dBc) | at most -35 | -49.2 | -51.3 | -56.7 | loop | extracted ring |
+| power in lock at 1000 MHz (mW) | at most 14 at tt | 4.63 | 4.66 | 4.83 | loop | extracted ring |
+| static_phase, fb minus ref (ps) | reported | -4.1 | 8.8 | 12.8 | loop | extracted ring |
+| model_agreement, step_error_pct | at most 20% | 40.9 (missed) | 18.1 | 281.4 (missed) | loop | extracted ring and model |
+| standby_power (uW) | at most 100 at tt | 47.02 | 42.69 | 56.96 | standby | extracted ring |
+| droop of vctrl over 100 us of standby at N = 20 (mV) | reported, 3 in the plan's relock budget | 0.44 | -0.26 | 0.14 | standby | extracted ring |
+| restart_count, clk_div cycles from the divider's release to the first fb edge after a standby exit | exactly 20, project row | 20 | 20 | 20 | standby | extracted ring |
+| first phase error after a standby exit (ns) | reported | -0.17 | 0.21 | -0.31 | standby | extracted ring |
+| restart_error, share against the model relock's 3 ns, project row | at most 0.2 | 1.06 (missed) | 0.93 (missed) | 1.10 (missed) | standby | extracted ring and model |
 | C2 error after 3 us of preset mid, lo, hi (mV), project rows | within 5 | -1.16, 0.74, -2.97 | -3.93, 1.90, -3.74 | -0.83, 0.26, -3.01 | preset | schematic |
 | logic_bench failures, logic_scenarios, logic_reset unknown outputs | 0, at least 6, 0 | 0, 28, 0 | | | logic | RTL in Icarus with the model |
 
 On the extracted ring the oscillator bench's search chose range 1 at tt, range 3 at ss_hot and range 0 at ff_cold. range_high at tt and range_low at ss_hot hold by only 1.5% and 1.4%: the search takes the lowest range whose band 7 reaches 1000 MHz at vref_hi, and at tt range 1 does so by 0.8% while at ss_hot range 2 misses by 1.4%, so range 3 runs its band 0 high.
 
-The loop bench's trim chose range 0, band 7 and code 34 at tt (preset vref_hi, estimated lock point 1.076 V), range 1, band 7 and code 39 at ss_hot (vref_mid, 0.880 V), and range 0, band 5 and code 30 at ff_cold (vref_mid, 0.947 V). Power is that of pll_top with its 0.2 pF output load over the last 20 reference cycles.
+The loop bench's trim chose range 1, band 7 and code 41 at tt (preset vref_hi, 1.100 V, lock point 1.146 V), range 3, band 6 and code 58 at ss_hot (vref_mid, 0.855 V, lock point 0.855 V), and range 0, band 7 and code 35 at ff_cold (vref_mid, 0.945 V, lock point 0.958 V). Power is that of pll_top with its 0.2 pF output load over the last 20 reference cycles.
 
-model_agreement misses at tt. The release there left a first phase error of only 36 ps, so the largest difference between the trajectories (82 ps against a peak error of 470 ps) is 230% of it. The cause, the attempts and the shortfall of the transistor loop's proportional path against the model are in `doc/notes/model-agreement.md`. At the crossed corners, pll_bias does not start from a supply ramp at ss, -40 C, 1.71 V, and band 0 misses range_low at ff, 125 C, 1.71 V with low passives (`doc/crossings.md`). The first phase error after a standby exit is -0.17 to 1.03 ns on transistors, while the model's relock run assumes 3 ns, so the restart_error row misses at every corner (note on standby). These and the controller's flow are listed in `signoff/pending`.
+model_agreement misses at tt and ff_cold. At ff_cold the release left a first phase error of only -88 ps, so the largest difference between the trajectories is a large share of it, as at tt on the schematic ring. The transistor loop's proportional path gives about 0.85 of the model's correction per pump pulse, and the loop deck's device bypass puts steps of 3 to 8 ps into the settling tail (`doc/notes/model-agreement.md`, `doc/notes/loop-cpu-time.md`). The first phase error after a standby exit is -0.31 to 0.21 ns on transistors, while the model's relock run assumes 3 ns, so the restart_error row misses at every corner (note on standby). At the crossed corners, pll_bias does not start from a supply ramp at ss, -40 C, 1.71 V, band 0 misses range_low at ff, 125 C, 1.71 V with low passives, and the drawn ring's band 7 reaches only 941.7 MHz at ss, -40 C, 1.71 V (`doc/crossings.md`, schematic ring for the first two). These and the controller's flow are listed in `signoff/pending`.
 
-The tuning curves at tt (`make curves`), the lock transient at tt (the loop bench run above) and the phase noise by source at ss_hot, the corner with the highest jitter (`bench_model --local ss_hot --plot`), are in `doc/plots/`.
+The tuning curves at tt (`make curves`), the lock transient at tt and the phase noise by source at ss_hot (`bench_model --local ss_hot --plot`) in `doc/plots/` are from the schematic ring with its fixed capacitors, before the ring was drawn, and were not drawn again. The layout picture (`make layout-plot`) is of the present ring.
 
 ## Blocks
 
@@ -89,11 +90,11 @@ pll_vco is drawn in Magic by `layout/pll_vco.tcl` from the kit's own device gene
 | figure | tt | ss_hot | ff_cold | run | kind |
 |---|---|---|---|---|---|
 | DRC markers, KLayout deck and Magic's full rules | 0 | | | signoff run signoff/ring.toml | layout |
-| LVS | 108 devices and 10 ports matched | | | signoff run signoff/ring.toml | layout |
-| area (um2) | 36,691 | | | signoff run signoff/ring.toml | layout |
-| ring fmax_mhz, band 7, range 3, 1.2 V·VDD/1.8 | 1456.9 | 1147.2 | 2036.6 | signoff sim signoff/ring.toml ring | extracted |
-| the same | 2514.2 | 2009.0 | 3490.7 | the same with --schematic | schematic |
-| duty at clk_out, 20 mismatch samples | 51.36 to 52.58% | | | signoff sim signoff/pll.toml duty | extracted |
+| LVS | 109 devices and 10 ports matched | | | signoff run signoff/ring.toml in CI on 4573254 | layout |
+| area (um2) | 36,928 | | | the same | layout |
+| ring fmax_mhz, band 7, range 3, 1.2 V·VDD/1.8 | 1457.3 | 1147.5 | 2037.2 | the same | extracted |
+| the same on the schematic | 2514.2 | 2009.0 | 3490.7 | signoff sim signoff/ring.toml ring --schematic, before the hold switch | schematic |
+| duty at clk_out, 20 mismatch samples | 50.37 to 54.42% | | | signoff run signoff/pll.toml in CI on 4573254 | extracted |
 
 The extracted ring runs at 0.57 to 0.58 of the schematic. Both configurations simulate Magic's extraction with its parallel fingers merged into m= devices by `bolster_ring.fingers` (`make layout` writes it), which gives the same figures as Magic's own netlist of 509 single fingers in about a quarter of the time.
 
@@ -103,16 +104,16 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 
 | bench | kind | what it runs | CPU time a corner (tt, ss_hot, ff_cold) |
 |---|---|---|---|
-| vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi, then each band of the chosen range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, on pll_vco with pll_buf and a divider load; range, overlap, largest band step, Kvco/f and local slope against the trim chord | 281 s, 239 s, 294 s on the extracted ring |
+| vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi, then each band of the chosen range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, on pll_vco with pll_buf and a divider load; range, overlap, largest band step, Kvco/f and local slope against the trim chord | 365 s, 352 s, 428 s |
 | duty | deck `benches/vco.sp` | ring and buffer at band 4, range 1 and 0.9 V·VDD/1.8, 20 mismatch samples | about 15 s a sample, 20 samples |
-| model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 744 s, 505 s, 715 s (274 s and 247 s wall at tt and ff_cold) |
-| loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, then the whole transistor loop at N = 20 from the nearest preset with the controller's release, 110 reference cycles at 20 ps steps, and the model from the same start | 2112 s, 2021 s, 2318 s |
-| standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry and 100 us of standby, and the exit from the state that the standby run left | 347 s, 364 s, 334 s |
+| model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 857 s, 878 s, 1268 s |
+| loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, then the whole transistor loop at N = 20 from the nearest preset with the controller's release, 110 reference cycles at 20 ps steps, and the model from the same start | 2271 s, 2178 s, 2379 s |
+| standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry and 100 us of standby, and the exit from the state that the standby run left | 466 s, 400 s, 426 s |
 | ring, in signoff/ring.toml | deck `benches/ring.sp` | the drawn ring, extracted, with pll_buf, 0.2 pF and pll_div as load, band 7 and range 3 at 1.2 V·VDD/1.8 (row range_high of the ring's limits) | 38 s, 43 s, 41 s |
 | preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | 33 s, 23 s, 26 s |
 | logic | command, `benches.logic.run` | the controller in Icarus under cocotb with the exact model at each corner's measured parameters (28 scenarios), and the reset test | 112 s, once |
 
-The CPU times were read on the shared 8-core machine while other simulations ran, so they are upper figures. The vco bench's times are from the extracted ring with its fingers merged, about 1.2 times the schematic's. The model bench's times are from the schematic ring, the one at ss_hot read with one simulation at a time and the others with three, and the loop and standby benches' times are from the schematic ring too. A bench runs at most three simulations at a time, and runs that are not on its critical path wait for those that are. The loop bench measures the model's parameters beside its transistor run, and holds the settling run at 110 reference cycles because the tail of the settling must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
+The CPU times of vco, model, loop and standby are those that the benches printed in the CI run on 4573254, on the extracted ring, with a load average of up to 18 on the 8 cores in its first 20 minutes, so they are upper figures. The ring, preset and logic times are from earlier local runs. A bench runs at most three simulations at a time, and runs that are not on its critical path wait for those that are. The loop bench measures the model's parameters beside its transistor run, and holds the settling run at 110 reference cycles because the tail of the settling must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
 
 Three planted faults are listed in the configuration, each a patch in `tests/faults/` that sign-off applies to a copy of the project:
 
@@ -148,7 +149,7 @@ On a machine with the project's tools (ngspice 45, Icarus Verilog, Magic, signof
 | `make crossings` | each block's shortest bench and the oscillator bench at the crossed corners, and the transistor loop at N = 12 at ff_cold |
 | `make plots` | `doc/plots/lock_tt.png` from the last sign-off run |
 
-CI runs `.ci/run`, which calls `make test`. The loop bench dominates its time: its three corners need about 35 minutes each of one core on a loaded machine, and the planted fault on R2 runs the model bench again at every corner after the specification check. Two clean-clone CI runs that overlapped by 38 minutes on the same 8 cores took 3985 s and 3406 s (66 and 57 minutes), of which the specification check took 3105 s and 2542 s and the faults 815 s and 797 s. That is beyond the 30 minutes that the CI budget allows. With every bench at three simulations at a time and its critical runs first, an estimate for an otherwise idle machine gives about 36 minutes for the specification check and 8 minutes for the faults. The specification check is set by the loop's transistor run at ff_cold, a single process of about 30 minutes, which no solver setting tried so far shortens without moving its figures (`doc/notes/loop-cpu-time.md`).
+CI runs `.ci/run`, which calls `make test`. A clean-clone run on commit 4573254, cloned beside the locked limits so that the lock check applied, took 3425 s (57 minutes) on the 8 cores: pytest (418 tests), the layout, signoff/ring.toml in about a minute (SIGNOFF PASS), and signoff/pll.toml with 2687 s for the specification check and 625 s for the three faults (SIGNOFF OPEN, the five items of `signoff/pending` that failed). That is beyond the 30 minutes that the CI budget allows. The specification check is set by the loop's transistor runs, each a single process of about 36 to 40 minutes of CPU time on the loaded machine, which no solver setting tried so far shortens without moving its figures (`doc/notes/loop-cpu-time.md`). Where a settling run takes over 30 minutes a corner, the specification lets two runs serve in its place, a settling run with a behavioural oscillator and dividers and ten reference cycles on transistors started in lock. They are not built.
 
 ## Documents
 

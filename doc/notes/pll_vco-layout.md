@@ -22,7 +22,7 @@ A device with m= in the schematic is one generated cell (nf fingers, and m rows 
 
 ## Checks
 
-`signoff run signoff/ring.toml` holds the layout to DRC in the kit's KLayout deck and Magic's full rules, and to LVS against `circuits/pll_vco.spice`. Both pass on the present layout: no DRC marker, and 108 devices and 10 ports matched. The extracted netlist is capacitance only, 1867 fF of wiring in all.
+`signoff run signoff/ring.toml` holds the layout to DRC in the kit's KLayout deck and Magic's full rules, and to LVS against `circuits/pll_vco.spice`. Both pass on the present layout: no DRC marker, and 109 devices and 10 ports matched. The extracted netlist is capacitance only, 1867 fF of wiring in all.
 
 Magic extracts every finger as a device of its own, 509 in all. `make layout` therefore runs `signoff extract` and `bolster_ring.fingers`, which merges the fingers that share their nets and size into one kit device with m= and the mean of their junction areas and perimeters, so that every total stays as extracted. Both configurations simulate that netlist (`build/layout/pll_vco.fingers.spice`, 108 devices and the same 508 capacitors). The ring bench gives the same fmax to 0.01 MHz at the three corners on either netlist, and the oscillator bench's band 6 deck at ss_hot gave the same frequencies within 0.003% in 25 s of CPU against 89 s.
 
