@@ -32,4 +32,4 @@ The row stays open at tt. A model of the ring's control path with its delay, mea
 
 The CI run on commit 4573254 ran the loop on the extracted ring (other blocks schematic). step_error_pct read 40.9% at tt, 18.1% at ss_hot and 281.4% at ff_cold. The trim there chose other bands and codes than on the schematic ring, and at ff_cold the release left a first error of only -88 ps, so the share is ill-conditioned there in the way it was at tt before, while at tt a first error of 0.73 ns gives a well-conditioned 40.9%.
 
-The loop deck's device bypass also accounts for part of the difference. With bypass, ngspice re-evaluates the ring's control devices only once vctrl has moved about 1 mV, so in the tail the phase error rises in steps of 3 to 8 ps (note on loop run time). Without bypass, the schematic loop at tt gave 61.5% against 229.6% with it, and 16.5% at ss_hot. The deck keeps bypass because a run without it costs 1.5 times as much, and the model's pump scaling and control-path delay remain the larger part of the difference.
+The loop deck's device bypass also accounts for part of the difference. With bypass, ngspice re-evaluates the ring's control devices only once vctrl has moved about 1 mV, so in the tail the phase error rises in steps of 3 to 8 ps (note on loop run time). Without bypass, the schematic loop at tt gave 61.5% against 229.6% with it, and 16.5% at ss_hot. The deck keeps bypass because a run without it costs 1.5 times as much. Without bypass the difference at tt is still 61.5%, so the shortfall per pulse described above remains.
