@@ -95,6 +95,18 @@ def test_static_phase_error_follows_the_pump(shares, sign):
     assert np.sign(loop.tau_static) == sign
 
 
+@pytest.mark.parametrize("v, ratio", [(0.6, 0.5), (0.9, 1.0), (1.2, 1.5)])
+def test_sampled_loop_takes_the_local_slope(v, ratio):
+    # square law about 0.3 V, whose chord over the trim's 0.7 to 1.1 V is 1.2 GHz/V
+    vctrl = synthetic_loop.VCTRL
+    freq = np.broadcast_to(1e9 * (vctrl - 0.3) ** 2, (4, 8, vctrl.size))
+    params = synthetic_loop.parameters(ring=Ring(vctrl, freq))
+    loop = figures.sampled_loop_at(params, 20, 1, 4, 31, v)
+    kvco = loop.kvco_over_n * 20
+    assert kvco == pytest.approx(2e9 * (v - 0.3), rel=1e-9)
+    assert kvco / 1.2e9 == pytest.approx(ratio, rel=1e-9)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_over_rows_in_both_orders(order):
     rows = [{"bw_mhz": 2.5, "bw_other_mhz": 3.0, "pm_deg": 60.0, "pm_other_deg": 62.0},
