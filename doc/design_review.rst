@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a concrete failing case, the fix taken into the design, and the test or run that covers it. A second reading of the plan added cases S1 to S6. The column "covered" says whether the covering test exists and runs in CI now.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a concrete failing case, the fix taken into the design, and the test or run that covers it. A second reading of the plan added cases S1 to S6. A test is named by its pytest file and function, a logic bench scenario by its name in benches/logic, and a bench by its figure or its row in signoff/pll.toml or signoff/ring.toml. The column "covered" says whether that test exists and runs in CI (``make test``). Where only a part of it does, the column says which part runs outside CI or misses. A sign-off figure of the present design is from the clean-clone CI run on commit 4573254 on the extracted ring. Other figures are from the run that the row describes, and schematic figures are marked where the section does not say so.
 
 .. list-table::
    :header-rows: 1
@@ -17,91 +17,91 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The loop gain lacked the detector's 1/(2 pi). With 20 uA of pump current the loop crossed unity at 0.6 MHz, and 3 MHz needed about 126 uA, twice the top of a 1 uA code, so every trim would have raised cal_error.
      - high
      - Pump code of 4 uA steps (4 to 252 uA), code 31 at typical gain, filter kept.
-     - model bench bandwidth and margin rows; loop bench lock rows
+     - model bench rows bandwidth_low, bandwidth_high and phase_margin over N = 12 to 20 at three corners; loop bench rows lock and lock_held at three corners; tests/test_loopgain.py::test_design_point and test_pump_current_inverts_unity_gain; tests/test_trim.py::test_pump_code_design_point and test_constants_follow_the_loop
      - yes
    * - R2
      - The trim measured the 0.7 to 1.1 V chord while the loop runs on the local slope. A square-law V-to-I gives 0.58 and 1.30 of the chord at 0.6 V and 1.2 V, so the bandwidth moved to 1.8 and 3.9 MHz. 256-cycle counts made one count 2.6% of d.
      - high
      - Source-degenerated V-to-I, trim counts over 2048 cycles, local Kvco at each lock point in the model.
-     - oscillator bench prints slope_ratio_min and slope_ratio_max against the chord
+     - oscillator bench figures slope_ratio_min and slope_ratio_max at three corners; tests/test_tuning.py::test_slope_ratio_of_square_law; tests/test_model_figures.py::test_sampled_loop_takes_the_local_slope
      - yes
    * - R3
      - R2 at +14% and a ratiometric preset step at 1.71 V raised the trimmed gain at ss_hot to 1.25 of nominal before the slope term.
      - high
      - Pump unit current is vref_mid across a res_high_po resistor matched to R2, presets ratiometric, so R2 and supply spread cancel after trim.
-     - model bench bandwidth rows at ss_hot and ff_cold; pump bench unit current against corner
-     - yes
+     - model bench rows bandwidth_low and bandwidth_high at ss_hot and ff_cold (2.873 to 3.346 MHz); i_unit_ua of benches/bias.sp in ``make crossings``
+     - partly, the bandwidth rows run in CI, while the unit current against supply and corner is printed only by ``make crossings`` at the four crossings, outside CI, and pll_bias does not start at ss_cold (doc/crossings.md, schematic)
    * - R4
      - The band search compared one count at 0.9 V and could keep a band whose lock point falls outside the window.
      - high
      - Count the neighbour band and keep the nearer count, estimate the lock point from the trim counts and step a band when it lies outside 0.6 to 1.2 V, band steps of at most 21%.
-     - trim tests; oscillator bench prints band_step_max_pct; logic bench at ss_hot and ff_cold
+     - tests/test_trim.py::test_band_search_nearer_count, test_calibrate_steps_up_and_down and test_calibrate_band_error; logic bench scenarios cold_start_ss_hot and cold_start_ff_cold on those corners' parameter sets, band_step and band_gap; oscillator bench figure band_step_max_pct (10.7 to 12.5%); the lock V column of the model bench's table for every N
      - yes
    * - R5
      - A count started by fb through a handshake never ended with fb dead, so the sequencer hung with no error.
      - high
      - Free-running Gray counter in the fb domain, sampled at window ends, so a dead fb reads zero and raises cal_error.
-     - logic bench scenario dead_fb; Icarus reset test
+     - logic bench scenario dead_fb; logic bench reset test (row logic_reset)
      - yes
    * - R6
      - The PFD kept a stale UP through standby because ref still clocked it, giving a cycle slip at exit.
      - medium
      - PFD reset input held through standby and band search, released with cp_en on a falling clk_ref edge.
-     - model relock run; standby bench exit cycles
-     - yes, standby bench restart_count at three corners
+     - model bench row relock at three corners; standby bench row restart_count at three corners; logic bench scenarios standby_pin_locked and standby_bit_locked, which check pfd_rstb low through standby and released with cp_en
+     - yes, restart_count is 20 at every corner
    * - R7
      - The lock flag could not follow a standby exit, and window edges sampled on the fb edge could resolve a cycle early or late.
      - medium
      - Clear lock at standby entry, restart windows at cp_en, window edges on the falling clk_ref edge, slip detector in the PFD.
-     - logic bench scenarios standby_exit_timing and fb_at_reference_edge
+     - logic bench scenarios standby_exit_timing, standby_pin_locked, fb_at_reference_edge, count_errors and slips_in_a_window
      - yes
    * - R8
      - The spur row needs jitter-grade steps, and one 2.4 us run at 5 ps steps takes up to 72 minutes a corner.
      - medium
      - One run at a 20 ps maximum step, spur, power and held count from its last 20 reference cycles. The first loop bench was said to run its last 20 cycles at 5 ps steps from a pulse source's breakpoints, but its time points show that those cycles also ran at about 20 ps, so the source was removed and the README corrected.
-     - loop bench; CI wall time in the README
+     - loop bench rows spur, power and lock_held at three corners; CI wall time and each bench's CPU time in the README
      - yes, at 20 ps steps
    * - R9
      - A tristated current-steering pump still draws both currents and the amplifier's, 0.45 mW against a 100 uW standby row.
      - medium
      - cp_en switches off both sources, and the amplifier is off unless a preset is selected.
-     - standby bench
-     - yes, standby_power at tt
+     - standby bench row standby_power at tt (47.02 uW)
+     - yes
    * - R10
      - The ring's jitter budget was set at typical while the row is judged at the worst corner.
      - medium
      - Jitter budget stated at ss_hot with the ring's figure of merit.
-     - model bench jitter row at every corner
-     - yes
+     - model bench row jitter at three corners; ring_fom_dbc of ``python -m bolster_ring.devicenoise``; tests/test_noise_ring.py::test_figure_of_merit_of_a_white_ring
+     - partly, the jitter row runs in CI at every corner, but the model bench does not print the ring's figure of merit, which only the noise budget's own command prints outside CI
    * - S1
      - The preset amplifier was switched off with cp_en, which stays low through band search and trim, so vctrl floated near 0 V while the bands were counted and d fell below its floor.
      - high
      - The amplifier is on whenever a preset is selected, and cp_en gates only the two current sources.
-     - preset bench rows preset_mid, preset_lo and preset_hi (C2 within 5 mV after 3 us with cp_en low)
+     - preset bench rows preset_mid, preset_lo and preset_hi at three corners (C2 within 5 mV after 3 us with cp_en low); planted fault preset_amplifier_on_pump_enable, which must fail preset_mid
      - yes
    * - S2
      - On a standby exit the PFD and pump were released one reference cycle after the divider, just as ref and fb arrive, so the detector could catch fb alone and hold dn for about 19 ns.
      - high
      - The divider is released on a rising reference edge and its first fb edge comes exactly N clk_div edges later. The PFD and pump are released on a falling reference edge. The loop bench starts this way.
-     - divider bench first_edge_count; logic bench scenario standby_exit_timing
-     - yes
+     - standby bench row restart_count at three corners; logic bench scenario standby_exit_timing; tests/test_model_chip.py::test_divider_release_on_a_rising_edge; tests/test_bench_loop.py::test_release_follows_the_controller
+     - yes, the divider bench's first_edge_count runs only in ``make crossings``
    * - S3
      - A write of N or a standby request before lock left the loop on stale codes for good.
      - medium
      - Restart from the band search on every accepted N write and on a standby exit before calibration ended.
-     - logic bench scenarios restart_in_range_search to restart_when_locked, standby_pin_in_band_search
+     - logic bench scenarios restart_in_range_search, restart_in_band_search, restart_in_trim, restart_in_release, restart_before_lock, restart_when_locked, n_refused, standby_pin_in_band_search and standby_bit_in_trim
      - yes
    * - S4
      - The range rows were taken at the ends of the 0.5 to 1.3 V window while the controller accepts lock points only within 0.6 to 1.2 V scaled by VDD/1.8.
      - high
      - The oscillator bench reports fmin_mhz and fmax_mhz at the accepted limits, 0.6 and 1.2 V scaled by VDD/1.8, and the overlap over the same span.
-     - oscillator bench rows range_low, range_high, band_overlap
+     - oscillator bench rows range_low, range_high and band_overlap at three corners; tests/test_tuning.py::test_ranges_at_window_edges
      - yes
    * - S5
      - The slip detector saw only a late fb, so a loop slipping with fb leading kept its lock flag.
      - medium
      - The detector samples the leading side 1.46 ns after the earlier of ref and fb, so slip rises for errors of either sign (0.44 ns at tt). The controller synchronises it.
-     - PFD bench at errors of both signs; logic bench scenarios wrong_frequency_fast and wrong_frequency_slow
+     - model bench figure slip_window_ns at three corners, whose sweep fails unless slip rises on both sides; tests/test_detector.py::test_slip_edges_unequal_sides_in_both_orders and test_slip_edges_reject_bad_sweeps; logic bench scenarios wrong_frequency_fast and wrong_frequency_slow
      - yes
    * - S6
      - Standby entered through the register could not be left through the register, because the register block's clock was gated.
@@ -113,7 +113,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
 Review of the first transistor loop
 -----------------------------------
 
-The first closed loop was read again block by block and its oscillator deck was run at the crossed corners. Findings L1 to L6 and the twins in the code (T1) were repaired in the design below. Figures are schematic unless marked model.
+The first closed loop was read again block by block and its oscillator deck was run at the crossed corners. Findings L1 to L6 and the twins in the code (T1) were repaired in the design below. The failing cases are schematic figures of that first loop.
 
 .. list-table::
    :header-rows: 1
@@ -128,45 +128,45 @@ The first closed loop was read again block by block and its oscillator deck was 
    * - L1
      - The band overlap over the accepted lock window was -13.3% at ss_hot, where Kvco/f was about 0.24 per volt and the bank steps of up to 17% exceeded a band's 15% span.
      - high
-     - The ring was redesigned (L6). Its overlap is 41.4% at tt, 28.4% at ss_hot and 41.3% at ff_cold, and at least 29.1% at the four crossings (oscillator bench, schematic).
-     - oscillator bench band_overlap at tt, ss_hot and ff_cold; crossing runs in doc/crossings.md
-     - yes
+     - The ring was redesigned (L6). Its overlap is 47.5% at tt, 20.7% at ss_hot and 50.8% at ff_cold on the extracted ring. The oscillator bench at the four crossings gave at least 29.1% on the schematic ring (doc/crossings.md).
+     - oscillator bench row band_overlap at three corners; tests/test_tuning.py::test_overlap_negative_for_a_gap; oscillator bench at the crossings in ``make crossings``
+     - yes at the three corners, while the crossing runs are outside CI and were not repeated on the extracted ring
    * - L2
      - The loop bench set vctrl and C2 by .ic to the estimated lock point, which the three presets of the hardware can't apply, so the lock rows left out the frequency step from the preset.
      - medium
      - The loop bench runs the range search, band search and trim on the ring's own frequencies, presets the one of vref_lo, vref_mid and vref_hi nearest the estimated lock point, and releases the divider on a rising reference edge and the PFD and pump 1.5 cycles later on a falling edge, from its own sources. The model runs the same start.
-     - loop bench lock rows at three corners; model_agreement on the same run
-     - yes
+     - loop bench rows lock and lock_held at three corners; loop bench row model_agreement on the same run; tests/test_bench_loop.py::test_release_follows_the_controller and test_loop_params_carry_the_start
+     - yes, but model_agreement misses at tt (40.9%) and ff_cold (281.4%) and is listed in signoff/pending
    * - L3
      - The oscillator bench ran 136 separate simulations a corner (about 25 minutes at ff_cold), so the model, logic and standby benches could not fit the 30-minute CI.
      - medium
      - One transient a band with vctrl stepped through the grid, the 50 mV curves moved to ``make curves``, each bench's CPU time in the README.
      - CI wall time on a clean clone
-     - no, clean-clone CI runs took 57 and 66 minutes, mostly the loop bench's 110-cycle transistor runs
+     - no, clean-clone CI runs took 57 minutes on 4573254 and 52 minutes on 8499448, mostly the loop bench's 110-cycle transistor runs
    * - L4
      - The static phase error was -65 to -118 ps (fb early) at every corner and nothing explained it.
      - low
      - The detector and pump bench split the charge at zero phase error by cause. Slow steering of the up control switch against the dn switch gave -56 to -99 ps. The steering drivers were rebuilt and the model takes the up and dn currents separately.
-     - detector bench budget at three corners; loop bench static_phase_ps
-     - yes, 7.3 ps at tt, -8.0 ps at ss_hot and 24.0 ps at ff_cold in the loop bench
+     - loop bench figure static_phase_ps at three corners (-4.1 ps at tt, 8.8 ps at ss_hot, 12.8 ps at ff_cold); tests/test_model_discrete.py::test_static_phase_error_follows_the_stronger_half; tests/test_detector.py::test_budget_parts_add_up; the budget of ``python -m bolster_ring.detector``
+     - yes, but static_phase is reported and not bound to ±30 ps in sign-off, and the budget by cause runs outside CI
    * - L5
      - The settling run ended while the phase error still drifted by about 2.5 ps a cycle at ss_hot, and lock_time accepted the tail against a moving median.
      - medium
      - lock_time refuses a tail whose fitted drift over the last ten errors exceeds a fifth of the 50 ps band. The settling run lasts 110 reference cycles.
-     - tests of lock_time with a decaying ramp that must be refused; loop bench at three corners
+     - tests/test_measure.py::test_decaying_ramp_is_refused, test_slow_tail_within_a_fifth_is_accepted and test_tail_drift_sign_and_size; tests/test_bench_loop.py::test_unsettled_run_fails; loop bench row lock at three corners
      - yes
    * - L6
      - The ring's tuning span moved from 8% to 55% of a band over corners and crossings, and the range failed at three crossings (866 MHz at the top at ss, 1.71 V, -40 C; 718 and 606 MHz at the bottom at the hot, low-resistance crossings). The oscillator deck could not time a band below about 300 MHz.
      - high
      - An amplifier V-to-I forces vctrl across a res_high_po resistor, so Kvco/f no longer depends on a transistor threshold. The counter search selects one of four ranges of the ring's current as well as the band (P1). Slow bands are timed over a window as long as they need.
-     - oscillator rows at three corners; crossing table in doc/crossings.md
-     - yes
+     - oscillator bench rows range_low, range_high and band_overlap at three corners; tests/test_oscillator.py::test_schedule_gives_each_step_its_periods; oscillator and ring benches at the crossings in ``make crossings`` (doc/crossings.md)
+     - partly, the three corners run in CI, while the crossings run outside CI and two still miss: band 0 runs at 619.7 MHz at ff_hot_low_supply (schematic) and the drawn ring's band 7 at 941.7 MHz at ss_cold (extracted)
    * - T1
      - Three pieces of code were written twice: a duty deck that nearly copied the oscillator deck, the edge and phase-error steps of the loop bench repeated in the plots, and the .param substitution.
      - low
      - The duty bench runs the oscillator deck itself, the plots call the loop bench's phase-error track, and one helper substitutes .param values.
-     - pytest
-     - yes
+     - duty bench on benches/vco.sp in signoff/pll.toml; tests/test_bench_loop.py::test_deck_parameters_replace_one_line
+     - yes, the plots have no test of their own
 
 Review of the changed plan
 --------------------------
@@ -184,33 +184,33 @@ Review of the changed plan
    * - P1
      - A 3-bit additive bank with steps of at most 17% spans about 2.0 to 2.3 from its slowest to its fastest band, while a resistor-referenced ring moves by 1.4 to 1.55 over res_high_po and MIM spread alone, leaving no margin for transistors, supply and layout.
      - high
-     - The same counter search first selects one of four ranges of the ring's current (range0, range1) by counting band 7 at vref_hi, then the band. Ranges 0 to 3 give 1, 1.4, 1.9 and 2.6 times the current of range 0 at the same Kvco/f. The search picks range 0 at tt and ff_cold, range 1 at ss_hot and range 3 at ss, -40 C, 1.71 V.
-     - oscillator rows at three corners and four crossings, passives against transistors among them
-     - yes
+     - The same counter search first selects one of four ranges of the ring's current (range0, range1) by counting band 7 at vref_hi, then the band. Ranges 0 to 3 give 1, 1.4, 1.9 and 2.6 times the current of range 0 at the same Kvco/f. On the extracted ring the search picks range 1 at tt, range 3 at ss_hot and range 0 at ff_cold. On the schematic ring it picks range 3 at ss_cold.
+     - oscillator bench rows range_low and range_high at three corners; tests/test_oscillator.py::test_choose_range_takes_the_lowest_range_reaching_the_top; oscillator and ring benches at the four crossings in ``make crossings``, the passive crossings among them
+     - partly, the three corners run in CI, while the crossings run outside CI, and at ss_cold range 3 of the drawn ring reaches only 941.7 MHz (extracted), so the ranges leave no room there
    * - P2
      - A write of N during standby was lost, and the exit relocked at the old frequency with lock raised.
      - high
      - The register write path runs on the ungated clock. A write of N, band or code during standby marks the calibration stale and the exit starts a band search.
-     - logic bench scenario writes_in_standby; restart_in_trim and restart_in_release
+     - logic bench scenarios writes_in_standby (N, band, range and code), restart_in_trim and restart_in_release; planted fault standby_write_not_stale, which must fail logic_bench
      - yes
    * - P3
      - Starting every loop from vref_mid leaves up to 0.3 V of frequency error at a window edge.
      - medium
      - The controller presets the nearest of the three presets (at most about 0.1 V away) for 150 reference cycles, then releases. The loop bench starts the same way.
-     - loop bench lock rows at three corners; model_agreement
-     - yes
+     - loop bench rows lock and lock_held at three corners; loop bench row model_agreement; the preset and hold checks of every logic bench scenario that locks (figure preset_hold_cycles)
+     - yes, but model_agreement misses at tt and ff_cold (L2)
    * - P4
      - A write of N a few cycles after reset, or standby_req high at reset, started a band search before the bias had settled.
      - medium
      - bias_ready is set 2 us after bias_en rises and every band search waits for it.
-     - logic bench scenarios n_written_after_reset and standby_at_reset
+     - logic bench scenarios n_written_after_reset (N written 4 cycles after reset) and standby_at_reset; tests/test_model_chip.py::test_nothing_runs_before_the_bias_settles
      - yes
    * - P5
      - The restart error after a standby exit (1 to 3 ns) exceeded the slip window, and the slip synchroniser held stale values through the gated clock, so the first window after an exit failed.
      - low
      - The slip synchroniser is cleared at the release and the model's relock run starts from 3 ns of restart error. The plan ignored slip for 8 cycles after an exit, but the detector's measured slip window is 0.25 to 0.71 ns, not 1.4 ns, and with the measured parameters at tt the chip model slipped for about 17 cycles after an exit, so lock came after two windows. Slip is now ignored for 24 cycles after an exit, and lock follows one window.
-     - logic bench scenarios standby_exit_timing, standby_pin_locked and standby_bit_locked on the measured parameters; model relock run
-     - yes
+     - logic bench scenarios standby_exit_timing, standby_pin_locked and standby_bit_locked on the measured parameters; model bench row relock at three corners; standby bench row restart_error at three corners
+     - yes, but restart_error misses at every corner (0.93 to 1.10), because the transistor exit gives a first error of only -0.31 to 0.21 ns against the model's 3 ns, and it is listed in signoff/pending
 
 Drawn ring
 ----------
@@ -230,26 +230,26 @@ The ring was drawn in Magic and its extracted netlist run on the ring and oscill
    * - D1
      - The drawn ring's wiring adds 40 to 45 fF to each ring node. With the 2 um fixed MIM still on every node, range 0 at ff_cold reached only 943 MHz at vref_hi, so the search chose range 1, whose band 0 at 0.63 V ran at 651.6 MHz against range_low's 600 MHz, and band 7 at ss_hot kept 2% above range_high (1020 MHz in range 3).
      - high
-     - The three fixed capacitors are removed, since the wiring now gives the fixed capacitance. ff_cold runs in range 0 (band 0 at 516.8 MHz) and band 7 at ss_hot reaches 1147 MHz, while band 0 at ss_hot rose to 591.7 MHz.
-     - ring bench range_high in signoff/ring.toml; oscillator bench rows on the extracted ring
+     - The three fixed capacitors are removed, since the wiring now gives the fixed capacitance. ff_cold runs in range 0 (band 0 at 517.0 MHz) and band 7 at ss_hot reaches 1147 MHz, while band 0 at ss_hot rose to 591.7 MHz.
+     - ring bench row range_high in signoff/ring.toml at three corners; oscillator bench rows range_low and range_high at three corners
      - yes
    * - D2
      - After each vctrl step the extracted ring overshot its frequency by 0.9% and settled over about 8 ns (0.15% on the schematic), so the oscillator bench refused range 3, band 6 at ss_hot as unsettled. ra, the control amplifier's feedback node, carried 58 fF because its resistor stood in the resistor row two channels away.
      - medium
      - The feedback resistors xa_r and xx_r lie beside their pass devices and the amplifier devices are ordered by shared node. ra fell to 40 fF and the overshoot to 0.35%.
-     - oscillator bench at three corners on the extracted ring
+     - oscillator bench at three corners, which fails on an unsettled step; tests/test_oscillator.py::test_step_frequencies_refuses_a_drifting_step and test_band_measurements_name_the_unsettled_band
      - yes
    * - D3
      - Magic extracts each of the 509 transistor fingers as its own device, so the oscillator bench cost 832 to 1048 s a corner on the extracted ring and overran its time at ff_cold.
      - medium
      - Both configurations simulate the extraction with parallel fingers merged into one device with m (bolster_ring.fingers); the figures agree to 0.01 MHz on the ring bench in about a quarter of the time.
-     - tests of bolster_ring.fingers; ring bench with and without merging
-     - yes
+     - tests/test_fingers.py::test_parallel_fingers_become_one_device_with_their_mean_junctions, test_other_gates_widths_and_elements_are_kept and test_garbled_devices_are_refused; oscillator bench CPU time in the README (352 to 428 s)
+     - yes, the ring bench with and without merging was a run of its own outside CI
    * - D4
      - The hold switch xx_hold first stood between gx and the filter resistor, so the resistor's end was held by the switch alone. The plain Newton start of the operating point overflowed the resistor's voltage coefficient and ngspice printed an error, which failed the model bench at tt and ff_cold and the ring bench at ff_cold on the drawn ring.
      - medium
      - The switch sits on the capacitor's side of the low-pass (gx, xx_rf, gx_hold, xx_hold, gxf), so the resistor always has a path to a driven node.
-     - model bench and ring bench at three corners on the extracted ring
+     - model bench and ring bench at three corners
      - yes
 
 Standby on transistors
@@ -268,8 +268,8 @@ The standby bench runs pll_top through an entry, 100 us of standby and the exit 
      - test or run
      - covered
    * - SB1
-     - At ss_hot the ring restarted 9% slow after 100 us of standby and was still 3.9% slow 60 ns after its enable, so the first phase error after the exit was 2.0 ns against 0.75 ns at tt. gx steps by about 30 mV at the entry and then drifts, gxf followed it through the fixed share's 100 kOhm low-pass, and after the exit gxf recovered with a time constant of about 0.3 us.
+     - At ss_hot the ring restarted 9% slow after 100 us of standby and was still 3.9% slow 60 ns after its enable, so the first phase error after the exit was 2.0 ns against 0.75 ns at tt (schematic). gx steps by about 30 mV at the entry and then drifts, gxf followed it through the fixed share's 100 kOhm low-pass, and after the exit gxf recovered with a time constant of about 0.3 us.
      - medium
-     - A PMOS switch (xx_hold) opens the low-pass while en is low, so gxf holds its running value through standby. The first error at ss_hot is 1.03 ns. About 1% of frequency error remains at the detector's release at ss_hot, from gx's standby drift passing into gxf while the amplifier restores gx.
-     - standby bench first_error_ns at three corners
-     - yes
+     - A PMOS switch (xx_hold) opens the low-pass while en is low, so gxf holds its running value through standby. The first error at ss_hot fell to 1.03 ns on the schematic ring and is 0.21 ns on the extracted ring. On the schematic ring about 1% of frequency error remains at the detector's release at ss_hot, from gx's standby drift passing into gxf while the amplifier restores gx.
+     - standby bench figures first_error_ns and release_frequency_error_pct at three corners; tests/test_bench_standby.py::test_first_error_keeps_its_sign and test_first_error_takes_the_edge_after_the_release
+     - yes, first_error_ns is reported and bound only through restart_error (P5)
