@@ -101,6 +101,8 @@ def main():
     row = result["per_n"][JITTER_N]
     budget = None if JITTER_N in result["failed"] or sources is None else jitter(corner, params, row, sources)
     report(params, result, budget)
+    if budget is not None:
+        noise.write_spectrum(corner.directory / "noise.csv", budget.budget)
     if args.plot and budget is not None:
         from bolster_ring import plots
         plots.phase_noise(budget.budget, args.plot, f"bench_model at {corner.name}, N = {JITTER_N}, band {row['band']}, "

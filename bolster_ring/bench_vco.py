@@ -99,9 +99,9 @@ def main():
         from bolster_ring import plots
 
         range_, vctrl, freq, _ = run(corner, CURVE_POINTS, args.curves)
-        plots.tuning_curves(pathlib.Path(args.curves) / "tuning.csv",
-                            pathlib.Path(args.curves) / f"tuning_{corner.name}.png", corner.vdd,
-                            f"bench_vco --curves at {corner.name}, range {range_}")
+        folder = pathlib.Path(args.curves)
+        plots.tuning_curves([(f"{corner.name}, range {range_}", corner.vdd, folder / "tuning.csv")],
+                            folder / f"tuning_{corner.name}.png", "bench_vco --curves, schematic ring")
         return
 
     range_, vctrl, freq, power = run(corner, CI_POINTS, corner.directory)

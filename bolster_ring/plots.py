@@ -8,40 +8,89 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from bolster_ring import bench_loop, spice
+from bolster_ring import corner as corners
+
+SIGNOFF_CORNERS = ("tt", "ss_hot", "ff_cold")
+LOCK_COLUMNS = ["time_s", "phase_error_s", "vctrl_v"]
 
 
-def tuning_curves(table_path, out_path, vdd, run):
-    with open(table_path) as handle:
+def read_columns(path, required):
+    # a csv table with a header line, every value a finite number
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: missing")
+    with open(path, newline="") as handle:
         rows = list(csv.reader(handle))
-    header, data = rows[0], np.array(rows[1:], dtype=float)
-    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
-    for column, name in enumerate(header[1:], start=1):
-        axis.plot(data[:, 0], data[:, column], marker=".", label=name.replace("_mhz", ""))
-    axis.axvspan(0.6 * vdd / 1.8, 1.2 * vdd / 1.8, color="0.92", zorder=0)
-    axis.axhline(600, color="0.5", lw=0.8, ls="--")
-    axis.axhline(1000, color="0.5", lw=0.8, ls="--")
-    axis.set_xlabel("vctrl (V)")
-    axis.set_ylabel("clk_out (MHz)")
-    axis.set_title(f"Tuning curves, schematic, {run}")
-    axis.legend(fontsize=7, ncol=2)
-    axis.grid(alpha=0.3)
+    if not rows or rows[0][:len(required)] != required:
+        raise ValueError(f"{path}: header must begin with {','.join(required)}")
+    if len(rows) < 3:
+        raise ValueError(f"{path}: needs at least two rows of data")
+    try:
+        data = np.array(rows[1:], dtype=float)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(rows[0]) or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: rows of unequal length or values that are not finite")
+    return rows[0], data
+
+
+def read_tuning(path):
+    # vctrl in V and one row of frequencies in Hz for each band
+    header, data = read_columns(path, ["vctrl_v"])
+    bands = header[1:]
+    if not bands or not all(name.startswith("band") and name.endswith("_mhz") for name in bands):
+        raise ValueError(f"{path}: band columns must be named bandK_mhz")
+    return data[:, 0], 1e6 * data[:, 1:].T, [name.removesuffix("_mhz") for name in bands]
+
+
+def read_lock(path):
+    # one row a reference edge: time in s, fb minus ref in s, vctrl in V
+    _, data = read_columns(path, LOCK_COLUMNS)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: time must rise")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def chosen_range(path):
+    # the range search keeps its last step
+    header, data = read_columns(path, ["range", "count"])
+    return int(data[-1, 0])
+
+
+def tuning_curves(tables, out_path, title):
+    # tables: (panel label, vdd, tuning csv) for each corner
+    figure, axes = plt.subplots(1, len(tables), figsize=(3.2 * len(tables) + 0.6, 3.6), dpi=90,
+                                sharey=True, squeeze=False)
+    for axis, (label, vdd, path) in zip(axes[0], tables):
+        vctrl, freq, names = read_tuning(path)
+        for name, row in zip(names, freq):
+            axis.plot(vctrl, 1e-6 * row, marker=".", lw=1, label=name)
+        axis.axvspan(0.6 * vdd / 1.8, 1.2 * vdd / 1.8, color="0.92", zorder=0)
+        axis.axhline(600, color="0.5", lw=0.8, ls="--")
+        axis.axhline(1000, color="0.5", lw=0.8, ls="--")
+        axis.set_xlabel("vctrl (V)")
+        axis.set_title(label, fontsize=9)
+        axis.grid(alpha=0.3)
+    axes[0][0].set_ylabel("clk_out (MHz)")
+    axes[0][-1].legend(fontsize=6, ncol=2)
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(out_path)
     plt.close(figure)
 
 
-def lock_transient(data_path, out_path, vdd, run):
-    table = spice.read_table(data_path)
-    t = table["time"]
-    ref_times, errors = bench_loop.phase_error_track(table, vdd)
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    top.plot(1e6 * ref_times, 1e12 * errors, marker=".", lw=0.8)
+def lock_transient(tracks, out_path, title):
+    # tracks: (label, lock csv) for each run
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.6), dpi=90, sharex=True)
+    for label, path in tracks:
+        time, error, vctrl = read_lock(path)
+        top.plot(1e6 * time, 1e12 * error, marker=".", ms=3, lw=0.8, label=label)
+        bottom.plot(1e6 * time, vctrl, marker=".", ms=3, lw=0.8, label=label)
+    top.axhspan(-50, 50, color="0.92", zorder=0)
     top.set_ylabel("fb - ref (ps)")
-    top.set_title(f"Lock transient, schematic, {run}")
+    top.set_title(title, fontsize=9)
+    top.legend(fontsize=7)
     top.grid(alpha=0.3)
-    keep = slice(None, None, max(1, t.size // 4000))
-    bottom.plot(1e6 * t[keep], table["v(xtop.vctrl)"][keep], lw=0.8)
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
@@ -53,7 +102,7 @@ def lock_transient(data_path, out_path, vdd, run):
 def phase_noise(budget, out_path, run):
     from bolster_ring.model import noise
 
-    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=90)
     total = sum(budget.output.values())
     for name, psd in budget.output.items():
         axis.semilogx(budget.f, noise.dbc(psd), lw=1, label=f"{name} {1e12 * budget.jitter[name]:.2f} ps")
@@ -71,16 +120,54 @@ def phase_noise(budget, out_path, run):
     plt.close(figure)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="lock transient of the loop bench at tt from a signoff run")
-    parser.add_argument("runs", help="folder holding the loop run at tt")
-    parser.add_argument("out")
-    parser.add_argument("--vdd", type=float, default=1.8)
-    args = parser.parse_args()
-    runs, out = pathlib.Path(args.runs), pathlib.Path(args.out)
+def bench_folder(runs, bench, corner):
+    return pathlib.Path(runs) / bench / corner
+
+
+def signoff_tuning(runs, out_path, run):
+    tables = []
+    for name in SIGNOFF_CORNERS:
+        folder = bench_folder(runs, "vco", name)
+        vdd = corners.CORNERS[name][2]
+        tables.append((f"{name}, range {chosen_range(folder / 'range_search.csv')}", vdd, folder / "tuning.csv"))
+    tuning_curves(tables, out_path, f"Tuning curves of the chosen range, extracted ring, {run}")
+
+
+def signoff_lock(runs, out_path, run, corner="tt"):
+    folder = bench_folder(runs, "loop", corner)
+    tracks = [("settling run", folder / "lock.csv"), ("transistor run", folder / "lock_transistor.csv")]
+    lock_transient(tracks, out_path, f"Lock transient at {corner}, N = 20, loop bench, {run}")
+
+
+def signoff_noise(runs, out_path, run, corner="ss_hot"):
+    from bolster_ring import bench_model, blocks
+    from bolster_ring.model import noise
+
+    budget = noise.read_spectrum(bench_folder(runs, "model", corner) / "noise.csv",
+                                 bench_model.JITTER_N * blocks.FREF)
+    phase_noise(budget, out_path, f"model bench at {corner}, N = {bench_model.JITTER_N}, extracted ring, {run}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="tuning, lock and phase-noise plots from a signoff run")
+    parser.add_argument("runs", help="spec folder of the run, for example build/signoff/pll/spec")
+    parser.add_argument("out", help="folder for the PNG files")
+    parser.add_argument("--run", default="last sign-off run", help="the run named in each title")
+    parser.add_argument("--only", choices=("tuning", "lock", "noise"), action="append",
+                        help="draw only these plots")
+    args = parser.parse_args(argv)
+    out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    lock_transient(runs / "loop" / "tt" / "loop" / "loop.dat", out / "lock_tt.png", args.vdd,
-                   "loop bench at tt")
+    chosen = args.only or ["tuning", "lock", "noise"]
+    try:
+        if "tuning" in chosen:
+            signoff_tuning(args.runs, out / "tuning.png", args.run)
+        if "lock" in chosen:
+            signoff_lock(args.runs, out / "lock_tt.png", args.run)
+        if "noise" in chosen:
+            signoff_noise(args.runs, out / "phase_noise_ss_hot.png", args.run)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"plots: {error}")
 
 
 if __name__ == "__main__":

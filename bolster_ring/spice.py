@@ -53,7 +53,8 @@ class Slots:
                 self.changed.notify_all()
 
 
-SIMULTANEOUS_RUNS = 3
+# BOLSTER_RING_SIMULATIONS can hold a bench to fewer runs on a shared machine
+SIMULTANEOUS_RUNS = int(os.environ.get("BOLSTER_RING_SIMULATIONS", "3"))
 SLOTS = Slots(SIMULTANEOUS_RUNS)
 _thread = threading.local()
 

@@ -1,3 +1,4 @@
+import csv
 import dataclasses
 import math
 from typing import Callable
@@ -196,3 +197,39 @@ def budget(f, loop, vco_phase, pump_current, r2_voltage, reference_phase, divide
     output = {name: np.abs(transfer(loop, f)) ** 2 * psd for name, (psd, transfer) in inputs.items()}
     jitter = {name: jitter_rms(f, psd, loop.f_out, band) for name, psd in output.items()}
     return Budget(f, loop.f_out, output, jitter, band)
+
+
+def write_spectrum(path, budget):
+    # output phase density by source and in total, rad^2/Hz against offset
+    names = list(budget.output)
+    total = sum(budget.output.values())
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["frequency_hz"] + [f"{name}_rad2_hz" for name in names] + ["total_rad2_hz"])
+        for index, f in enumerate(budget.f):
+            values = [budget.output[name][index] for name in names] + [total[index]]
+            writer.writerow([f"{f:.6e}"] + [f"{value:.6e}" for value in values])
+
+
+def read_spectrum(path, f_out, band=JITTER_BAND):
+    # the budget that write_spectrum wrote, its jitter integrated again from the table
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if len(rows) < 3 or not rows[0] or rows[0][0] != "frequency_hz" or rows[0][-1] != "total_rad2_hz":
+        raise ValueError(f"{path}: not a phase-noise table (frequency_hz, sources, total_rad2_hz)")
+    names = [name.removesuffix("_rad2_hz") for name in rows[0][1:-1]]
+    if not names:
+        raise ValueError(f"{path}: no source columns")
+    try:
+        data = np.array(rows[1:], dtype=float)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(rows[0]):
+        raise ValueError(f"{path}: rows of unequal length")
+    f = _grid(data[:, 0])
+    output = {name: _spectrum(name, f, data[:, column]) for column, name in enumerate(names, start=1)}
+    total = _spectrum("total", f, data[:, -1])
+    if not np.allclose(sum(output.values()), total, rtol=1e-5, atol=0):
+        raise ValueError(f"{path}: total_rad2_hz is not the sum of the sources")
+    jitter = {name: jitter_rms(f, psd, f_out, band) for name, psd in output.items()}
+    return Budget(f, _positive("f_out", f_out), output, jitter, band)

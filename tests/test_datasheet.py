@@ -1,0 +1,164 @@
+import json
+import pathlib
+import shutil
+
+import pytest
+
+from bolster_ring import datasheet
+
+CASE = pathlib.Path(__file__).parent / "cases" / "datasheet"
+
+
+def copy_case(tmp_path):
+    shutil.copytree(CASE, tmp_path / "case")
+    return tmp_path / "case"
+
+
+def table_of(root, run="run 1"):
+    name, corners, table = datasheet.rows(root / "run" / "report.json", run, root)
+    return name, corners, {row["name"]: row for row in table}
+
+
+def test_rows_of_a_known_report():
+    name, corners, rows = table_of(CASE)
+    assert name == "sheet"
+    assert corners == ["tt", "slow", "fast"]
+    assert list(rows) == ["fmax", "offset", "bandwidth", "duty", "bandwidth_stretch", "start", "failures",
+                          "slack", "count"]
+
+    assert rows["fmax"]["corners"] == {"tt": "1050", "slow": "990.2 (missed)", "fast": "1200"}
+    assert rows["fmax"]["limit"] == "at least 1000"
+    assert rows["fmax"]["status"] == "unmet"
+    assert rows["offset"]["corners"] == {"tt": "-1.25", "slow": "-6.5 (missed)", "fast": "5.5 (missed)"}
+    assert rows["offset"]["limit"] == "-5 to 5"
+    assert rows["offset"]["status"] == "unmet, pending"
+    assert rows["bandwidth"]["status"] == "met"
+    assert rows["bandwidth_stretch"]["limit"] == "stretch, at most 3.2"
+    assert rows["bandwidth_stretch"]["corners"]["slow"] == "3.3 (missed)"
+    assert rows["bandwidth_stretch"]["status"] == "stretch, missed"
+    assert rows["start"]["limit"] == "reported"
+    assert rows["start"]["status"] == "reported"
+    assert rows["count"]["limit"] == "exactly 20"
+    assert all(row["run"] == "run 1" for row in rows.values())
+
+
+def test_kind_follows_the_bench():
+    _, _, rows = table_of(CASE)
+    assert rows["fmax"]["kind"] == "extracted (osc)"
+    assert rows["offset"]["kind"] == "schematic"
+    assert rows["bandwidth"]["kind"] == "model"
+    assert rows["failures"]["kind"] == "digital"
+    assert rows["slack"]["kind"] == "digital"
+
+
+def test_samples_at_the_typical_corner_only():
+    _, _, rows = table_of(CASE)
+    assert rows["duty"]["corners"] == {"tt": "49.25 to 53.5, 3 of 3 samples", "slow": "", "fast": ""}
+    assert rows["duty"]["status"] == "met"
+    assert rows["failures"]["corners"] == {"tt": "0", "slow": "", "fast": ""}
+
+
+def test_sample_range_in_either_order(tmp_path):
+    root = copy_case(tmp_path)
+    values = root / "run" / "spec" / "values.csv"
+    lines = values.read_text().splitlines()
+    duty = [line for line in lines if line.startswith("duty,")]
+    others = [line for line in lines if not line.startswith("duty,")]
+    values.write_text("\n".join(others + duty[::-1]) + "\n")
+    _, _, rows = table_of(root)
+    assert rows["duty"]["corners"]["tt"] == "49.25 to 53.5, 3 of 3 samples"
+
+
+def test_too_few_samples_is_not_run(tmp_path):
+    root = copy_case(tmp_path)
+    values = root / "run" / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines()
+                                if not line.startswith("duty,tt sample 3")) + "\n")
+    _, _, rows = table_of(root)
+    assert rows["duty"]["corners"]["tt"] == "51 to 53.5, 2 of 3 samples"
+    assert rows["duty"]["status"] == "not run at tt"
+
+
+def test_a_missing_figure_is_never_a_pass():
+    _, _, rows = table_of(CASE)
+    # the report's item passed, but the fast corner left no figure
+    assert rows["count"]["corners"] == {"tt": "20", "slow": "20", "fast": "not run"}
+    assert rows["count"]["status"] == "not run at fast"
+    assert rows["slack"]["corners"]["tt"] == "not run"
+    assert rows["slack"]["status"] == "not run at tt"
+
+
+def test_a_row_that_signoff_did_not_judge(tmp_path):
+    root = copy_case(tmp_path)
+    report = root / "run" / "report.json"
+    data = json.loads(report.read_text())
+    data["checks"]["spec"]["items"] = [item for item in data["checks"]["spec"]["items"]
+                                       if item["name"] != "bandwidth"]
+    report.write_text(json.dumps(data))
+    _, _, rows = table_of(root)
+    assert rows["bandwidth"]["status"] == "not judged"
+
+
+def test_missed_marks_follow_the_bound():
+    assert datasheet.cell_text({"min": 10}, [("tt", 9.5)], None) == "9.5 (missed)"
+    assert datasheet.cell_text({"min": 10}, [("tt", 10.5)], None) == "10.5"
+    assert datasheet.cell_text({"max": 10}, [("tt", 10.5)], None) == "10.5 (missed)"
+    assert datasheet.cell_text({"max": -35}, [("tt", -49.2)], None) == "-49.2"
+    assert datasheet.cell_text({"max": -35}, [("tt", -30.0)], None) == "-30 (missed)"
+
+
+def test_missing_report(tmp_path):
+    with pytest.raises(datasheet.SheetError, match="report missing"):
+        datasheet.rows(tmp_path / "report.json", "run", CASE)
+
+
+def test_garbled_report(tmp_path):
+    root = copy_case(tmp_path)
+    report = root / "run" / "report.json"
+    report.write_text(report.read_text()[:200])
+    with pytest.raises(datasheet.SheetError, match="not JSON"):
+        table_of(root)
+    report.write_text(json.dumps({"name": "sheet", "checks": {}}))
+    with pytest.raises(datasheet.SheetError, match="spec check"):
+        table_of(root)
+
+
+def test_missing_or_garbled_figures(tmp_path):
+    root = copy_case(tmp_path)
+    values = root / "run" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "fmax,tt,fast,MHz,schematic\n")
+    with pytest.raises(datasheet.SheetError, match="line 23"):
+        table_of(root)
+    values.unlink()
+    with pytest.raises(datasheet.SheetError, match="figures missing"):
+        table_of(root)
+
+
+def test_unknown_configuration(tmp_path):
+    root = copy_case(tmp_path)
+    (root / "signoff" / "sheet.toml").unlink()
+    with pytest.raises(datasheet.SheetError, match="configuration missing"):
+        table_of(root)
+
+
+def test_sheet_between_markers(tmp_path):
+    root = copy_case(tmp_path)
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text(f"# Sheet\n\nBefore.\n\n{datasheet.BEGIN}\nold table\n{datasheet.END}\n\nAfter.\n")
+    datasheet.main([str(root / "run" / "report.json"), "--run", "run 7", "--sheet", str(sheet),
+                    "--root", str(root)])
+    text = sheet.read_text()
+    assert "old table" not in text
+    assert text.startswith("# Sheet\n\nBefore.\n")
+    assert text.endswith(f"{datasheet.END}\n\nAfter.\n")
+    assert "from sign-off run run 7" in text
+    assert "| fmax | top of the range | at least 1000 | 1050 | 990.2 (missed) | 1200 | MHz |" in text
+    assert "duty cycle \\| mismatch" in text
+
+
+def test_sheet_without_markers(tmp_path):
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text("# Sheet\n")
+    with pytest.raises(SystemExit, match="marker"):
+        datasheet.main([str(CASE / "run" / "report.json"), "--run", "r", "--sheet", str(sheet),
+                        "--root", str(CASE)])
