@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIG := signoff/pll.toml
 RUNS := build/runs
 
-.PHONY: all setup pytest signoff test layout layout-plot logic plots curves chip-cases crossings clean
+.PHONY: all setup pytest signoff test layout layout-plot logic plots datasheet curves chip-cases crossings clean
 
 all: test
 
@@ -47,9 +47,15 @@ test: pytest signoff
 logic: setup
 	$(PYTHON) -m benches.logic.run --dir $(RUNS)/logic
 
-# lock transient at tt from the last signoff run
+# tuning curves, lock transient and phase noise from the last signoff run, and the datasheet's
+# table from its reports; RUN names that run, for example RUN="CI run on 8499448"
 plots: setup
-	$(PYTHON) -m bolster_ring.plots build/signoff/pll/spec doc/plots
+	$(if $(RUN),,$(error RUN must name the sign-off run))
+	$(PYTHON) -m bolster_ring.plots build/signoff/pll/spec doc/plots --run "$(RUN)"
+
+datasheet: setup
+	$(if $(RUN),,$(error RUN must name the sign-off run))
+	$(PYTHON) -m bolster_ring.datasheet build/signoff/pll/report.json build/signoff/ring/report.json --run "$(RUN)"
 
 # full 50 mV tuning curves at tt and their plot
 curves: setup

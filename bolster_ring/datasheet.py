@@ -59,7 +59,9 @@ def read_report(path):
         raise SheetError(f"{path}: not a signoff report with a spec check") from None
     if not isinstance(name, str) or not name:
         raise SheetError(f"{path}: report has no configuration name")
-    return name, judged
+    areas = {key.removesuffix(".area_um2"): value for key, value in report.get("figures", {}).items()
+             if key.endswith(".area_um2") and isinstance(value, (int, float))}
+    return name, judged, areas
 
 
 def read_values(path):
@@ -180,7 +182,7 @@ def row_status(spec, item, per_corner):
 
 def rows(report_path, run, root=ROOT):
     report_path = pathlib.Path(report_path)
-    name, judged = read_report(report_path)
+    name, judged, areas = read_report(report_path)
     configuration = read_configuration(root / "signoff" / f"{name}.toml", root)
     values = read_values(report_path.parent / "spec" / "values.csv")
     corners = [corner["name"] for corner in configuration["corner"]]
@@ -205,17 +207,18 @@ def rows(report_path, run, root=ROOT):
             "kind": bench_kind(bench, configuration, root),
             "bench": bench,
             "status": row_status(spec, judged.get(spec["name"]), per_corner),
+            "reason": judged.get(spec["name"], {}).get("pending", ""),
             "run": run,
         })
-    return name, corners, table
+    return name, corners, table, areas
 
 
 def escape(text):
     return text.replace("|", "\\|")
 
 
-def markdown(name, corners, table, run):
-    lines = [f"Rows of signoff/{name}.toml, from sign-off run {run}.", ""]
+def markdown(name, corners, table, areas, run):
+    lines = [f"Rows of signoff/{name}.toml, with the figures of {run}.", ""]
     header = ["row", "condition", "limit"] + corners + ["unit", "kind", "bench", "status"]
     lines.append("| " + " | ".join(header) + " |")
     lines.append("|" + "---|" * len(header))
@@ -223,6 +226,13 @@ def markdown(name, corners, table, run):
         fields = [row["name"], row["about"], row["limit"]] + [row["corners"][corner] for corner in corners]
         fields += [row["unit"], row["kind"], row["bench"], row["status"]]
         lines.append("| " + " | ".join(escape(field) for field in fields) + " |")
+
+    open_rows = [row for row in table if row["status"].startswith(("unmet", "not"))]
+    if open_rows:
+        lines += ["", "| open row | status | reason given in signoff/pending |", "|---|---|---|"]
+        lines += [f"| {row['name']} | {row['status']} | {escape(row['reason']) or 'none given'} |" for row in open_rows]
+    for cell, area in areas.items():
+        lines += ["", f"The layout of {cell} covers {area:,.0f} um2 (reported, not bound)."]
     return "\n".join(lines)
 
 

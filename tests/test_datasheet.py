@@ -15,7 +15,7 @@ def copy_case(tmp_path):
 
 
 def table_of(root, run="run 1"):
-    name, corners, table = datasheet.rows(root / "run" / "report.json", run, root)
+    name, corners, table, _ = datasheet.rows(root / "run" / "report.json", run, root)
     return name, corners, {row["name"]: row for row in table}
 
 
@@ -151,9 +151,12 @@ def test_sheet_between_markers(tmp_path):
     assert "old table" not in text
     assert text.startswith("# Sheet\n\nBefore.\n")
     assert text.endswith(f"{datasheet.END}\n\nAfter.\n")
-    assert "from sign-off run run 7" in text
+    assert "with the figures of run 7." in text
     assert "| fmax | top of the range | at least 1000 | 1050 | 990.2 (missed) | 1200 | MHz |" in text
     assert "duty cycle \\| mismatch" in text
+    assert "| offset | unmet, pending | offset of the input pair |" in text
+    assert "| slack | not run at tt | none given |" in text
+    assert "The layout of osc covers 1,234 um2" in text
 
 
 def test_sheet_without_markers(tmp_path):

@@ -1,0 +1,248 @@
+# bolster-ring clock generator datasheet
+
+bolster-ring is an integer-N charge-pump PLL for SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 12 to 20 and gives 600 to 1000 MHz at clk_out. The oscillator is a three-stage current-starved ring with four ranges of starving current and eight switched MIM capacitor bands in each. A SystemVerilog controller (pll_ctrl) running on the reference clock starts the bias, selects the range and band by counting the divider output, trims the pump current so that the loop bandwidth stays near 3 MHz for every band and N, presets the loop filter and closes the loop. A standby state keeps every code and the charge on the filter, so the loop relocks in about a microsecond.
+
+```
+            +---------+ up/dn +--------+ vctrl +------------------+  ring  +--------+ clk_out
+  ref ----->| pll_pfd |======>| pll_cp |---+-->| pll_vco          |------->| pll_buf|--------->
+  50 MHz    +---------+       +--------+   |   | 3 stages, 3-bit  |        +--------+
+             ^ fb  | slip       ^ code[5:0]|   | MIM bank, 4      |             | clk_div
+             |     |            | preset   |   | current ranges   |             v
+             |     |            |          | +-------+  band[2:0] |        +---------+
+             |     |            |          +-|pll_lf | range[1:0] |        | pll_div | n[4:0]
+             +------------------------------------------------------------|         |
+                   |            |                                          +---------+
+   pll_bias: beta multiplier, resistor-referenced pump current, ratiometric presets
+   pll_ctrl: range and band search, trim, preset and release, lock, standby (rtl/)
+```
+
+The analog macro is pll_top (circuits/pll_top.spice), which contains the bias, detector, pump, filter, ring, buffer and divider. pll_ctrl (rtl/pll_ctrl.sv) is placed in the digital domain on the same 1.8 V supply and drives the control pins of pll_top directly, so no level shifter is needed.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.71 | 1.8 | 1.89 | V |
+| junction temperature | -40 | | 125 | C |
+| reference frequency at ref and clk_ref_i | | 50 | | MHz |
+| divide ratio N | 12 | | 20 | |
+| output frequency, 50 MHz times N | 600 | | 1000 | MHz |
+| load on clk_out | | 0.2 | | pF |
+
+The benches drive ref from 50 ohm with 200 ps edges and every control pin from 1 kOhm with 200 ps edges. Sign-off is run at the three corners below. The crossings that the ranges also allow are run outside CI and are reported in the crossed corners document.
+
+| corner | process | temperature (C) | vdd (V) | res_high_po and MIM |
+|---|---|---|---|---|
+| tt | tt | 27 | 1.8 | typical |
+| ss_hot | ss | 125 | 1.71 | high |
+| ff_cold | ff | -40 | 1.89 | low |
+
+## Design values
+
+| item | value |
+|---|---|
+| loop filter | R2 = 8.3 kOhm in series with C2 = 41 pF, C3 = 0.8 pF placed plus the parasitics of vctrl, all to vss |
+| pump current | code times 4 uA, codes 1 to 63 |
+| presets | vref_lo, vref_mid and vref_hi at 7/18, 9/18 and 11/18 of vdd (0.7, 0.9 and 1.1 V at 1.8 V) |
+| accepted lock point | 0.6 to 1.2 V, scaled by vdd/1.8 |
+| ring current ranges | 1, 1.4, 1.9 and 2.6 times the range 0 current, with the same Kvco/f |
+| divider | TSPC 2/3 prescaler with a 4-bit program counter P and a 1-bit swallow counter S, N = 2P + S |
+| detector | tristate, reset delay of about 150 ps, slip sampled about 1.4 ns after the earlier of ref and fb |
+
+## Pins
+
+### pll_top
+
+| pin | direction | function |
+|---|---|---|
+| ref | input | 50 MHz reference |
+| clk_out | output | PLL output, 600 to 1000 MHz |
+| fb | output | divider output, to fb_i of pll_ctrl |
+| slip | output | high when the phase error of either sign exceeded the slip window in the last reference cycle |
+| band0, band1, band2 | input | capacitor band, band0 is the LSB and band 0 is the slowest |
+| range0, range1 | input | ring current range, range0 is the LSB and range 0 is the lowest current |
+| code0 to code5 | input | pump code, code0 is the LSB |
+| n0 to n4 | input | divide ratio N, n0 is the LSB |
+| preset0, preset1 | input | preset1 and preset0 select the loop (00), vref_lo (01), vref_mid (10) or vref_hi (11) |
+| pfd_rstb | input | low holds the detector and its slip flop in reset |
+| cp_en | input | pump enable. Low switches both current sources off |
+| vco_en | input | ring enable. Low parks the ring and keeps its gate lines charged |
+| buf_en | input | buffer enable. Low holds clk_out and clk_div low |
+| div_rstb | input | low resets the divider at once. A release takes effect on a rising clk_div edge |
+| bias_en | input | starts the bias, the pump reference and the preset ladder |
+| vdd, vss | supply | 1.8 V supply and ground |
+
+The replica amplifier of the pump is on only while a preset is selected, so presets work with cp_en low. With cp_en low and preset 00, vctrl floats on the filter.
+
+### pll_ctrl
+
+| port | width | direction | pll_top pin | function |
+|---|---|---|---|---|
+| clk_ref_i | 1 | input | | 50 MHz reference, the same clock as ref |
+| rst_ni | 1 | input | | asynchronous reset, active low |
+| fb_i | 1 | input | fb | divider output |
+| slip_i | 1 | input | slip | detector slip, asynchronous |
+| standby_req_i | 1 | input | | standby request, asynchronous |
+| reg_we_i | 1 | input | | register write enable, sampled on the rising edge |
+| reg_addr_i | 3 | input | | register address |
+| reg_wdata_i | 8 | input | | register write data |
+| reg_rdata_o | 8 | output | | register read data, combinational from reg_addr_i |
+| band_o | 3 | output | band0 to band2 | capacitor band |
+| range_o | 2 | output | range0, range1 | ring current range |
+| code_o | 6 | output | code0 to code5 | pump code |
+| n_o | 5 | output | n0 to n4 | divide ratio |
+| preset_o | 2 | output | preset1, preset0 | preset select, changed on the falling edge |
+| pfd_rstb_o | 1 | output | pfd_rstb | detector reset release, changed on the falling edge |
+| cp_en_o | 1 | output | cp_en | pump enable, changed on the falling edge |
+| vco_en_o | 1 | output | vco_en | ring enable |
+| buf_en_o | 1 | output | buf_en | buffer enable |
+| div_rstb_o | 1 | output | div_rstb | divider reset release |
+| bias_en_o | 1 | output | bias_en | bias enable |
+| lock_o | 1 | output | | lock status |
+| cal_error_o | 1 | output | | the last trim clamped its code or found no usable slope |
+| band_error_o | 1 | output | | the last trim found no band whose lock point lies in the accepted window |
+
+## Registers
+
+| address | name | bits | access | reset | function |
+|---|---|---|---|---|---|
+| 0 | n | 4:0 | read, write | 20 | divide ratio. A value outside 12 to 20 is refused and sets n_refused. Every accepted write restarts the calibration from the range search. |
+| 1 | band | 2:0 | read, write | 0 | band in use. A write forces it until the sequencer next sets it. |
+| 2 | range | 1:0 | read, write | 0 | range in use. A write forces it until the sequencer next sets it. |
+| 3 | code | 5:0 | read, write | 31 | pump code. A write forces it until the sequencer next sets it. |
+| 4 | standby | 0 | read, write | 0 | standby request, ORed with standby_req_i |
+| 5 | status | 3:0 | read | 0 | bit 0 lock, bit 1 cal_error, bit 2 band_error, bit 3 n_refused |
+
+cal_error and band_error describe the last calibration and are cleared when a new search starts. n_refused is cleared by the next accepted write of n.
+
+## Operation
+
+All times below are counted from the controller's constants at 50 MHz (20 ns a cycle). They were not measured on a simulation, except where a row of the electrical characteristics is named.
+
+### Start-up
+
+bias_en rises on the first rising edge of clk_ref_i after rst_ni is released. After 100 cycles (2 us) the controller sets bias_ready, which stays set while bias_en is high. Every search waits for bias_ready, so the first count is never taken on a settling bias. The controller then enables the ring, the buffer and the divider and starts the calibration with the pump off and the PFD in reset.
+
+### Calibration
+
+fb is counted by a free-running Gray counter on fb itself, which the reference domain samples on falling clk_ref_i edges. A window therefore starts and ends away from the fb edges of a locked loop, and a dead fb reads a count of zero. Every count is preceded by 150 cycles of settling after the preset or code changes.
+
+1. Range search. The ring runs in band 7 at vref_hi. Ranges 0 to 3 are counted in turn over 256 cycles, and the first range whose count reaches the target for N (256 at N = 20, 427 at N = 12) is kept. Range 3 is kept if none does.
+2. Band search. With vctrl at vref_mid, a binary search over the bands compares each 256-cycle count with 256. The neighbouring band on the other side of the target is then counted, and the band whose count is nearer 256 is kept.
+3. Pump trim. The chosen band is counted over 2048 cycles at vref_lo and at vref_hi. The difference d is proportional to Kvco/N. The estimated lock point is 0.7 V + 0.4 V·(2048 − count_lo)/d, scaled by vdd/1.8. If it lies outside 0.6 to 1.2 V, the trim is repeated once in the next band toward it, and band_error is raised if that band does not serve either.
+4. Pump code. The code is round(9524/d), clamped to 1 to 63, so that Ip·Kvco/N is the same in every band. A clamp raises cal_error. A d below 76 also raises cal_error and keeps the default code 31.
+
+| step | counts | reference cycles | time |
+|---|---|---|---|
+| bias wait | | 100 | 2.0 us |
+| range search | 1 to 4 of 256 | 406 to 1624 | 8.1 to 32.5 us |
+| band search | 3 to 5 of 256 | 1218 to 2030 | 24.4 to 40.6 us |
+| pump trim | 2 of 2048, 4 with a band step | 4396 or 8792 | 87.9 or 175.8 us |
+| pump code | one cycle a step of the division | code + 1, at most 65 | at most 1.3 us |
+| preset hold | | 151 | 3.0 us |
+| release and lock detection | 4 windows of 64 | about 260 | 5.2 us |
+| reset to lock flag | | about 6530 to 13020 | about 131 to 260 us |
+
+The cold_start row of the electrical characteristics comes from the model, which places the count windows back to back without the 150 settling cycles before each count. It therefore reads 3 us shorter than this sequence for every count taken.
+
+### Release and lock
+
+After the code is set, the divider is held in reset and the preset nearest the estimated lock point (vref_lo, vref_mid or vref_hi) is applied for 150 cycles (3 us, more than five R2·C2), so that C2 has left the last trim preset. The divider is released on a rising clk_ref_i edge, so its first fb edge comes N ring cycles later. The PFD reset is released and cp_en rises together on the falling edge 1.5 cycles after the divider, when the preset returns to 00. The loop therefore closes with a frequency error of at most about 0.1 V of Kvco and a known phase error.
+
+Lock is declared after four consecutive 64-cycle windows with exactly 64 fb edges and no slip. It is lost after one window off by two edges or more, or at the eighth slip in a window. slip passes through two flops before it is counted. The sequence always reaches the release, also after cal_error or band_error, so the controller never waits on the analog blocks.
+
+### Standby
+
+Standby is entered while standby_req_i or the standby bit is high, and left when both are low. standby_req_i passes through two flops, which adds two cycles to entry and exit from the pin.
+
+| phase | event | edge | cycles after the previous event |
+|---|---|---|---|
+| entry | request seen by the sequencer | rising | 2 from the pin, 0 from the bit |
+| entry | vco_en, buf_en and div_rstb low, lock cleared | rising | 1 |
+| entry | cp_en and pfd_rstb low, preset 00 | falling | 0.5 |
+| hold | bias_en high, every code held, the sequencer's clock stopped | | for the length of standby |
+| exit | request removal seen by the sequencer | rising | 2 from the pin, 0 from the bit |
+| exit | vco_en and buf_en high | rising | 1 |
+| exit | div_rstb high | rising | 2 |
+| exit | pfd_rstb and cp_en high, slip synchroniser released | falling | 1.5 |
+| exit | lock asserted after one exact window with no slip | | about 66 |
+
+In standby the ring, the buffer and the divider are gated off, the pump is off, the PFD is held in reset and vctrl floats on the filter, so the charge on C2 carries the lock point through standby. The bias stays on. The sequencer's flops stop with their codes, while the wake detector, the bias counter, the register write path and the falling-edge output flops keep the clock. Slip is ignored for the first 24 cycles after an exit release (26 with the synchroniser), because the restart error of 1 to 3 ns exceeds the slip window until the loop has pulled in. The exit release puts the lock flag about 1.4 us after the request is removed at the pin. The phase error settles within 50 ps in the time given by the relock row.
+
+### Restarts and stale calibration
+
+Every accepted write of n restarts the sequence from the range search, locked or not. A standby entered before the first release after a search, or a write of n, band, range or code during standby, marks the calibration stale. The exit then starts a new search instead of the fast relock. bias_ready stays set, so such a search begins without the bias wait.
+
+## Electrical characteristics
+
+The table below lists every row of the locked limits of the loop and of the drawn ring and the project's own rows, each with its figure at every corner. The kind names what was simulated. model is the discrete-time model on block simulations of the same corner. extracted (pll_vco) is a bench in which the ring is simulated from its drawn layout with extracted capacitance and the other blocks from their schematics with estimated wire loads. schematic is a bench of schematic blocks alone, and digital is the controller's RTL in Icarus or its flow. The jitter row is an estimate from simulated sensitivities and device noise, because ngspice devices are silent in transient. A figure marked missed is outside its limit. Rows of one corner, and mismatch rows that are run at tt only, leave the other corners empty. A row whose figure is missing at a corner that it covers is shown as not run.
+
+The table is regenerated by `make datasheet RUN="NAME"` from the reports of a sign-off run.
+
+<!-- electrical characteristics, generated by python -m bolster_ring.datasheet -->
+
+This table is generated by `python -m bolster_ring.datasheet` from signoff's report.json and spec/values.csv of each configuration. Edits between the markers are overwritten.
+
+Rows of signoff/pll.toml, with the figures of the clean-clone CI run on 8499448.
+
+| row | condition | limit | tt | ss_hot | ff_cold | unit | kind | bench | status |
+|---|---|---|---|---|---|---|---|---|---|
+| range_low | lowest output frequency of the lowest band, within the control window, oscillator bench | at most 600 | 492.3 | 591.7 | 517 | MHz | extracted (pll_vco) | vco | met |
+| range_high | highest output frequency of the highest band, within the control window, oscillator bench | at least 1000 | 1015 | 1147 | 1097 | MHz | extracted (pll_vco) | vco | met |
+| band_overlap | smallest overlap of adjacent bands, as a share of the narrower band, oscillator bench | at least 10 | 47.54 | 20.74 | 50.81 | % | extracted (pll_vco) | vco | met |
+| duty | output duty cycle of ring and buffer, mismatch samples, no trim, transistors | 45 to 55 | 50.37 to 54.42, 20 of 20 samples |  |  | % | extracted (pll_vco) | duty | met |
+| bandwidth_low | lowest loop bandwidth over every band and N after trim (model) | at least 2.25 | 2.959 | 2.873 | 3.009 | MHz | model | model | met |
+| bandwidth_high | highest loop bandwidth over every band and N after trim (model) | at most 3.75 | 3.114 | 3.346 | 3.11 | MHz | model | model | met |
+| phase_margin | lowest phase margin over every band and N after trim, sampled loop (model) | at least 55 | 68.56 | 68.3 | 66.64 | deg | model | model | met |
+| jitter | integrated jitter from 10 kHz to 25 MHz, estimate from simulated device noise and ISF (model) | at most 12 | 5.516 | 4.671 | 6.833 | ps rms | model | model | met |
+| jitter_stretch | integrated jitter, stretch goal (model) | stretch, at most 9 | 5.516 | 4.671 | 6.833 | ps rms | model | model | stretch, met |
+| relock | relock after 100 us of standby to within 50 ps (model) | at most 2 | 0.9 | 1.1 | 0.72 | us | model | model | met |
+| cold_start | cold start from reset through band search and trim to lock, reported and not bound (model) | reported | 118.8 | 134.1 | 118.5 | us | model | model | reported |
+| relock_stretch | relock after 100 us of standby, stretch goal (model) | stretch, at most 1 | 0.9 | 1.1 (missed) | 0.72 | us | model | model | stretch, missed |
+| lock_typical | time to reach lock from preset codes and a phase error, transistor loop | at most 2 | 1.41 |  |  | us | extracted (pll_vco) | loop | met |
+| lock | time to reach lock at every corner, transistor loop | at most 2 | 1.41 | 0.7898 | 0.5898 | us | extracted (pll_vco) | loop | met |
+| lock_held | reference cycles held in lock at the end of the run, with the right count, transistor loop | at least 20 | 20 | 20 | 20 | cycles | extracted (pll_vco) | loop | met |
+| spur | reference spur at the output in lock, transistor loop | at most -35 | -49.22 | -51.27 | -56.72 | dBc | extracted (pll_vco) | loop | met |
+| power | supply power in lock at 1000 MHz, transistor loop | at most 14 | 4.631 |  |  | mW | extracted (pll_vco) | loop | met |
+| static_phase | static phase error in lock, reported and not bound, transistor loop | reported | -4.13 | 8.818 | 12.78 | ps | extracted (pll_vco) | loop | reported |
+| model_agreement | model against transistor loop on the response to a phase step | at most 20 | 40.88 (missed) | 18.09 | 281.4 (missed) | % | extracted (pll_vco) | loop | unmet, pending |
+| standby_power | supply power in standby, transistors | at most 100 | 47.02 |  |  | uW | extracted (pll_vco) | standby | met |
+| logic_bench | failed checks of the self-checking logic bench closed around the model | at most 0 | 0 |  |  | checks | digital | logic | met |
+| logic_scenarios | scenarios run by the logic bench, one of them a calibration that cannot succeed | at least 6 | 28 |  |  | scenarios | digital | logic | met |
+| logic_reset | outputs unknown after reset, Icarus | at most 0 | 0 |  |  | outputs | digital | logic | met |
+| setup_slack | worst setup slack of the routed logic at slow and fast corners | at least 0 | not run |  |  | ns | digital | flow | not run at tt |
+| hold_slack | worst hold slack of the routed logic at slow and fast corners | at least 0 | not run |  |  | ns | digital | flow | not run at tt |
+| route_violations | violations left by detailed routing of the logic | at most 0 | not run |  |  | violations | digital | flow | not run at tt |
+| restart_count | clk_div cycles from the divider's release after a standby exit to the first fb edge at N = 20, transistors | exactly 20 | 20 | 20 | 20 | cycles | extracted (pll_vco) | standby | met |
+| restart_error | first phase error after a standby exit against the restart error of the model's relock run, \|transistor - model\| / model | at most 0.2 | 1.057 (missed) | 0.9312 (missed) | 1.103 (missed) |  | extracted (pll_vco) | standby | unmet, pending |
+| preset_mid | C2 against vref_mid after 3 us of preset 10 from 0 V with cp_en low, transistors | -5 to 5 | -1.155 | -3.934 | -0.8323 | mV | schematic | preset | met |
+| preset_lo | C2 against vref_lo after 3 us of preset 01 with cp_en low, transistors | -5 to 5 | 0.7432 | 1.899 | 0.2638 | mV | schematic | preset | met |
+| preset_hi | C2 against vref_hi after 3 us of preset 11 with cp_en low, transistors | -5 to 5 | -2.969 | -3.74 | -3.013 | mV | schematic | preset | met |
+
+| open row | status | reason given in signoff/pending |
+|---|---|---|
+| model_agreement | unmet, pending | missed at tt and ff_cold on the extracted ring (40.9% at tt, 18.1% at ss_hot, 281.4% at ff_cold, where the release left a first error of only -88 ps, so the share is ill-conditioned there as it was at tt on the schematic). The transistor loop's proportional path gives about 0.85 of the model's correction per pump pulse (the ring's frequency lags vctrl by about 2 ns and the vctrl step carries less area than Ip·R2·t), and the loop deck's device bypass holds the ring's control devices until vctrl has moved about 1 mV, which puts steps of 3 to 8 ps into the tail; without bypass the schematic loop gave 61.5% at tt against 229.6%, at 1.5 times the CPU time. Attempts are in the notes on model agreement and loop run time |
+| setup_slack | not run at tt | the controller's OpenROAD flow bench is not built yet |
+| hold_slack | not run at tt | the controller's OpenROAD flow bench is not built yet |
+| route_violations | not run at tt | the controller's OpenROAD flow bench is not built yet |
+| restart_error | unmet, pending | the transistor exit from standby gives a first phase error of -0.31 to 0.21 ns at the three corners on the extracted ring (-0.17 to 1.03 ns on the schematic ring), while the model's relock run assumes the plan's 3 ns, so the share misses 0.2 everywhere (0.93 to 1.10); the model's restart error must come from the transistor exit, whose ring phase at the release varies over one ring period (note on standby) |
+
+Rows of signoff/ring.toml, with the figures of the clean-clone CI run on 8499448.
+
+| row | condition | limit | tt | ss_hot | ff_cold | unit | kind | bench | status |
+|---|---|---|---|---|---|---|---|---|---|
+| range_high | highest output frequency of the highest band at the top of the accepted control window, drawn and extracted ring with its buffer and divider load | at least 1000 | 1457 | 1147 | 2037 | MHz | extracted (pll_vco) | ring | met |
+
+The layout of pll_vco covers 36,928 um2 (reported, not bound).
+
+<!-- end of electrical characteristics -->
+
+## Plots
+
+| plot | file | run | kind |
+|---|---|---|---|
+| tuning curves of every band in the chosen range at tt, ss_hot and ff_cold | doc/plots/tuning.png | see the plot notes | extracted (pll_vco) |
+| phase noise by source at ss_hot, N = 20 | doc/plots/phase_noise_ss_hot.png | see the plot notes | model estimate |
+| layout of pll_vco | doc/plots/pll_vco_layout.png | `make layout-plot` | layout |
+
+`make plots RUN="NAME"` draws the tuning, lock and phase-noise plots from build/signoff/pll/spec of a sign-off run.
