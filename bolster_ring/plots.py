@@ -158,16 +158,21 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    chosen = args.only or ["tuning", "lock", "noise"]
-    try:
-        if "tuning" in chosen:
-            signoff_tuning(args.runs, out / "tuning.png", args.run)
-        if "lock" in chosen:
-            signoff_lock(args.runs, out / "lock_tt.png", args.run)
-        if "noise" in chosen:
-            signoff_noise(args.runs, out / "phase_noise_ss_hot.png", args.run)
-    except (OSError, ValueError) as error:
-        raise SystemExit(f"plots: {error}")
+    drawings = {
+        "tuning": lambda: signoff_tuning(args.runs, out / "tuning.png", args.run),
+        "lock": lambda: signoff_lock(args.runs, out / "lock_tt.png", args.run),
+        "noise": lambda: signoff_noise(args.runs, out / "phase_noise_ss_hot.png", args.run),
+    }
+
+    # try every plot before failing
+    failed = []
+    for name in args.only or list(drawings):
+        try:
+            drawings[name]()
+        except (OSError, ValueError) as error:
+            failed.append(f"{name}: {error}")
+    if failed:
+        raise SystemExit("plots: " + "; ".join(failed))
 
 
 if __name__ == "__main__":

@@ -128,7 +128,10 @@ def test_plots_of_a_signoff_folder(tmp_path):
         assert small_png(tmp_path / "out" / name)
 
 
-def test_a_missing_run_fails(tmp_path):
+def test_a_missing_run_fails_and_the_others_are_drawn(tmp_path):
     runs = signoff_folder(tmp_path)
     with pytest.raises(SystemExit, match="lock.csv: missing"):
-        plots.main([str(runs), str(tmp_path / "out"), "--only", "lock"])
+        plots.main([str(runs), str(tmp_path / "out")])
+    assert small_png(tmp_path / "out" / "tuning.png")
+    assert small_png(tmp_path / "out" / "phase_noise_ss_hot.png")
+    assert not (tmp_path / "out" / "lock_tt.png").exists()
