@@ -21,6 +21,44 @@ class SheetError(RuntimeError):
     pass
 
 
+def controller_constants(paths=(ROOT / "rtl" / "pll_ctrl.sv", ROOT / "rtl" / "pll_ctrl_constants.svh")):
+    # integer localparams of the controller and of its generated header
+    constants = {}
+    for path in paths:
+        for name, value in re.findall(r"localparam\s+int(?:\s+unsigned)?\s+(\w+)\s*=\s*(-?\d+)\s*;",
+                                      pathlib.Path(path).read_text()):
+            constants[name] = int(value)
+    return constants
+
+
+def calibration_rows(constants, fref=50e6):
+    # the datasheet's rows of the start-up and calibration timing, in reference cycles and us
+    c = constants
+    search = c["SettleCycles"] + c["SearchCycles"]
+    trim = c["SettleCycles"] + c["TrimCycles"]
+    band_bits = c["Bands"].bit_length() - 1
+    code = c["CodeMax"] + 2
+    hold = c["HoldCycles"] + 1
+    lock = c["LockWindows"] * c["LockCycles"]
+
+    def us(cycles):
+        return f"{cycles / fref * 1e6:.1f}"
+
+    return [
+        f"| bias wait | | {c['BiasCycles']} | {us(c['BiasCycles'])} us |",
+        f"| range search | 1 to {c['Ranges']} of {c['SearchCycles']} | {search} to {c['Ranges'] * search} | "
+        f"{us(search)} to {us(c['Ranges'] * search)} us |",
+        f"| band search | {band_bits} to {band_bits + 2} of {c['SearchCycles']} | {band_bits * search} to "
+        f"{(band_bits + 2) * search} | {us(band_bits * search)} to {us((band_bits + 2) * search)} us |",
+        f"| pump trim | 2 of {c['TrimCycles']}, 4 with a band step | {2 * trim} or {4 * trim} | "
+        f"{us(2 * trim)} or {us(4 * trim)} us |",
+        f"| pump code | one cycle a step of the division | code + 1, at most {code} | at most {us(code)} us |",
+        f"| preset hold | | {hold} | {us(hold)} us |",
+        f"| release and lock detection | {c['LockWindows']} windows of {c['LockCycles']} | about {lock + 4} | "
+        f"{us(lock + 4)} us |",
+    ]
+
+
 def read_configuration(path, root):
     # a signoff configuration with its includes, rows of the included files first
     path = pathlib.Path(path)

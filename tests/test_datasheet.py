@@ -165,3 +165,42 @@ def test_sheet_without_markers(tmp_path):
     with pytest.raises(SystemExit, match="marker"):
         datasheet.main([str(CASE / "run" / "report.json"), "--run", "r", "--sheet", str(sheet),
                         "--root", str(CASE)])
+
+
+def test_sequence_timing_of_the_datasheet_follows_the_rtl():
+    constants = datasheet.controller_constants()
+    text = datasheet.SHEET.read_text()
+    for row in datasheet.calibration_rows(constants):
+        assert row in text
+    c = constants
+    phrases = [
+        f"After {c['BiasCycles']} cycles ({c['BiasCycles'] / 50:g} us) the controller sets bias_ready",
+        f"preceded by {c['SettleCycles']} cycles of settling",
+        f"round({c['KTarget']}/d), clamped to {c['CodeMin']} to {c['CodeMax']}",
+        f"A d below {c['DFloor']} also raises cal_error and keeps the default code {c['CodeDefault']}",
+        f"applied for {c['HoldCycles']} cycles",
+        f"{c['LockWindows']} consecutive {c['LockCycles']}-cycle windows".replace("4 ", "four "),
+        f"at the {c['LockSlips']}th slip".replace("8th", "eighth"),
+        f"| exit | div_rstb high | rising | {c['RingStartCycles']} |",
+        f"Slip is ignored for the first {c['SlipIgnoreCycles']} cycles",
+    ]
+    for phrase in phrases:
+        assert phrase in text, phrase
+
+
+def test_calibration_rows_of_known_constants():
+    constants = {"BiasCycles": 50, "SettleCycles": 10, "SearchCycles": 90, "TrimCycles": 400, "Bands": 8,
+                 "Ranges": 2, "CodeMax": 31, "HoldCycles": 20, "LockWindows": 2, "LockCycles": 32}
+    rows = datasheet.calibration_rows(constants, fref=10e6)
+    assert rows[0] == "| bias wait | | 50 | 5.0 us |"
+    assert rows[1] == "| range search | 1 to 2 of 90 | 100 to 200 | 10.0 to 20.0 us |"
+    assert rows[2] == "| band search | 3 to 5 of 90 | 300 to 500 | 30.0 to 50.0 us |"
+    assert rows[3] == "| pump trim | 2 of 400, 4 with a band step | 820 or 1640 | 82.0 or 164.0 us |"
+    assert rows[5] == "| preset hold | | 21 | 2.1 us |"
+
+
+def test_constants_of_a_file(tmp_path):
+    path = tmp_path / "ctrl.sv"
+    path.write_text("localparam int unsigned HoldCycles = 150;\nlocalparam int LockLowMultiple = -1;\n"
+                    "localparam logic [2:0] AddrN = 3'd0;\n")
+    assert datasheet.controller_constants([path]) == {"HoldCycles": 150, "LockLowMultiple": -1}
