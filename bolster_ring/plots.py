@@ -14,7 +14,7 @@ SIGNOFF_CORNERS = ("tt", "ss_hot", "ff_cold")
 LOCK_COLUMNS = ["time_s", "phase_error_s", "vctrl_v"]
 
 
-def read_columns(path, required):
+def read_columns(path, required, least_rows=2):
     # a csv table with a header line, every value a finite number
     path = pathlib.Path(path)
     if not path.is_file():
@@ -23,8 +23,8 @@ def read_columns(path, required):
         rows = list(csv.reader(handle))
     if not rows or rows[0][:len(required)] != required:
         raise ValueError(f"{path}: header must begin with {','.join(required)}")
-    if len(rows) < 3:
-        raise ValueError(f"{path}: needs at least two rows of data")
+    if len(rows) < least_rows + 1:
+        raise ValueError(f"{path}: needs at least {least_rows} rows of data")
     try:
         data = np.array(rows[1:], dtype=float)
     except ValueError as error:
@@ -53,7 +53,7 @@ def read_lock(path):
 
 def chosen_range(path):
     # the range search keeps its last step
-    header, data = read_columns(path, ["range", "count"])
+    _, data = read_columns(path, ["range", "count"], least_rows=1)
     return int(data[-1, 0])
 
 
@@ -65,16 +65,17 @@ def tuning_curves(tables, out_path, title):
         vctrl, freq, names = read_tuning(path)
         for name, row in zip(names, freq):
             axis.plot(vctrl, 1e-6 * row, marker=".", lw=1, label=name)
-        axis.axvspan(0.6 * vdd / 1.8, 1.2 * vdd / 1.8, color="0.92", zorder=0)
+        axis.axvspan(0.6 * vdd / 1.8, 1.2 * vdd / 1.8, color="0.95", zorder=0)
         axis.axhline(600, color="0.5", lw=0.8, ls="--")
         axis.axhline(1000, color="0.5", lw=0.8, ls="--")
         axis.set_xlabel("vctrl (V)")
         axis.set_title(label, fontsize=9)
         axis.grid(alpha=0.3)
     axes[0][0].set_ylabel("clk_out (MHz)")
-    axes[0][-1].legend(fontsize=6, ncol=2)
+    handles, labels = axes[0][0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="lower center", ncol=len(labels), fontsize=7, frameon=False)
     figure.suptitle(title, fontsize=9)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
     figure.savefig(out_path)
     plt.close(figure)
 

@@ -128,6 +128,15 @@ def test_plots_of_a_signoff_folder(tmp_path):
         assert small_png(tmp_path / "out" / name)
 
 
+def test_chosen_range_of_a_search_that_stops_at_once(tmp_path):
+    path = tmp_path / "range_search.csv"
+    path.write_text("range,count,target,band7_vref_hi_mhz\n0,301,256,1175.8\n")
+    assert plots.chosen_range(path) == 0
+    path.write_text("range,count,target,band7_vref_hi_mhz\n")
+    with pytest.raises(ValueError, match="at least 1 rows"):
+        plots.chosen_range(path)
+
+
 def test_a_missing_run_fails_and_the_others_are_drawn(tmp_path):
     runs = signoff_folder(tmp_path)
     with pytest.raises(SystemExit, match="lock.csv: missing"):
