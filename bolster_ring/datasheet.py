@@ -37,9 +37,11 @@ def calibration_rows(constants, fref=50e6):
     search = c["SettleCycles"] + c["SearchCycles"]
     trim = c["SettleCycles"] + c["TrimCycles"]
     band_bits = c["Bands"].bit_length() - 1
+    # The division may run one step above CodeMax before it stops, and the first lock window opens
+    # about four cycles after the divider's release.
     code = c["CodeMax"] + 2
     hold = c["HoldCycles"] + 1
-    lock = c["LockWindows"] * c["LockCycles"]
+    lock = c["LockWindows"] * c["LockCycles"] + 4
 
     def us(cycles):
         return f"{cycles / fref * 1e6:.1f}"
@@ -54,8 +56,8 @@ def calibration_rows(constants, fref=50e6):
         f"{us(2 * trim)} or {us(4 * trim)} us |",
         f"| pump code | one cycle a step of the division | code + 1, at most {code} | at most {us(code)} us |",
         f"| preset hold | | {hold} | {us(hold)} us |",
-        f"| release and lock detection | {c['LockWindows']} windows of {c['LockCycles']} | about {lock + 4} | "
-        f"{us(lock + 4)} us |",
+        f"| release and lock detection | {c['LockWindows']} windows of {c['LockCycles']} | about {lock} | "
+        f"{us(lock)} us |",
     ]
 
 

@@ -23,13 +23,13 @@ The analog macro is pll_top (circuits/pll_top.spice), which contains the bias, d
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
 | supply vdd | 1.71 | 1.8 | 1.89 | V |
-| junction temperature | -40 | | 125 | C |
+| temperature | -40 | | 125 | C |
 | reference frequency at ref and clk_ref_i | | 50 | | MHz |
 | divide ratio N | 12 | | 20 | |
 | output frequency, 50 MHz times N | 600 | | 1000 | MHz |
 | load on clk_out | | 0.2 | | pF |
 
-The benches drive ref from 50 ohm with 200 ps edges and every control pin from 1 kOhm with 200 ps edges. Sign-off is run at the three corners below. The crossings that the ranges also allow are run outside CI and are reported in the crossed corners document.
+The benches drive ref from 50 ohm with 200 ps edges. Sign-off is run at the three corners below. The crossings that the ranges also allow are run outside CI and are reported in the crossed corners document.
 
 | corner | process | temperature (C) | vdd (V) | res_high_po and MIM |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ The benches drive ref from 50 ohm with 200 ps edges and every control pin from 1
 | accepted lock point | 0.6 to 1.2 V, scaled by vdd/1.8 |
 | ring current ranges | 1, 1.4, 1.9 and 2.6 times the range 0 current, with the same Kvco/f |
 | divider | TSPC 2/3 prescaler with a 4-bit program counter P and a 1-bit swallow counter S, N = 2P + S |
-| detector | tristate, reset delay of about 150 ps, slip sampled about 1.4 ns after the earlier of ref and fb |
+| detector | tristate, with a delay in its reset path so that both pump halves turn fully on every cycle |
 
 ## Pins
 
@@ -125,7 +125,7 @@ bias_en rises on the first rising edge of clk_ref_i after rst_ni is released. Af
 
 ### Calibration
 
-fb is counted by a free-running Gray counter on fb itself, which the reference domain samples on falling clk_ref_i edges. A window therefore starts and ends away from the fb edges of a locked loop, and a dead fb reads a count of zero. Every count is preceded by 150 cycles of settling after the preset or code changes.
+fb is counted by a free-running Gray counter on fb itself, which the reference domain samples on falling clk_ref_i edges. A window therefore starts and ends away from the fb edges of a locked loop, and a dead fb reads a count of zero. Every count is preceded by 150 cycles of settling after the range, band or preset changes.
 
 1. Range search. The ring runs in band 7 at vref_hi. Ranges 0 to 3 are counted in turn over 256 cycles, and the first range whose count reaches the target for N (256 at N = 20, 427 at N = 12) is kept. Range 3 is kept if none does.
 2. Band search. With vctrl at vref_mid, a binary search over the bands compares each 256-cycle count with 256. The neighbouring band on the other side of the target is then counted, and the band whose count is nearer 256 is kept.
@@ -167,7 +167,7 @@ Standby is entered while standby_req_i or the standby bit is high, and left when
 | exit | pfd_rstb and cp_en high, slip synchroniser released | falling | 1.5 |
 | exit | lock asserted after one exact window with no slip | | about 66 |
 
-In standby the ring, the buffer and the divider are gated off, the pump is off, the PFD is held in reset and vctrl floats on the filter, so the charge on C2 carries the lock point through standby. The bias stays on. The sequencer's flops stop with their codes, while the wake detector, the bias counter, the register write path and the falling-edge output flops keep the clock. Slip is ignored for the first 24 cycles after an exit release (26 with the synchroniser), because the restart error of 1 to 3 ns exceeds the slip window until the loop has pulled in. The exit release puts the lock flag about 1.4 us after the request is removed at the pin. The phase error settles within 50 ps in the time given by the relock row.
+In standby the ring, the buffer and the divider are gated off, the pump is off, the PFD is held in reset and vctrl floats on the filter, so the charge on C2 carries the lock point through standby. The bias stays on. The sequencer's flops stop with their codes, while the wake detector, the bias counter, the register write path and the falling-edge output flops keep the clock. Slip is ignored for the first 24 cycles after an exit release (26 with the synchroniser), because the relock takes up to about 17 cycles to stay within the slip window. The exit release puts the lock flag about 1.4 us after the request is removed at the pin. The phase error settles within 50 ps in the time given by the relock row.
 
 ### Restarts and stale calibration
 
@@ -246,10 +246,24 @@ The layout of pll_vco covers 36,928 um2 (reported, not bound).
 
 ## Plots
 
-| plot | file | run | kind |
-|---|---|---|---|
-| tuning curves of every band in the chosen range at tt, ss_hot and ff_cold | doc/plots/tuning.png | see the plot notes | extracted (pll_vco) |
-| phase noise by source at ss_hot, N = 20 | doc/plots/phase_noise_ss_hot.png | see the plot notes | model estimate |
-| layout of pll_vco | doc/plots/pll_vco_layout.png | `make layout-plot` | layout |
+`make plots RUN=NAME` draws the tuning, lock and phase-noise plots again from build/signoff/pll/spec of a sign-off run.
 
-`make plots RUN="NAME"` draws the tuning, lock and phase-noise plots from build/signoff/pll/spec of a sign-off run.
+### Tuning curves
+
+![Tuning curves of the chosen range at tt, ss_hot and ff_cold](plots/tuning.png)
+
+Every band of the range that the oscillator bench's range search chose (range 1 at tt, 3 at ss_hot and 0 at ff_cold) is shown at the bench's five control points over the accepted window. The dashed lines mark 600 and 1000 MHz. The curves come from `signoff sim signoff/pll.toml vco --corner CORNER` at each corner on the circuits of b7517cc, with pll_vco extracted and pll_buf and pll_div as schematics.
+
+### Lock transient
+
+The lock plot (doc/plots/lock_tt.png) is drawn from the loop bench's lock.csv and lock_transistor.csv, which hold time_s, phase_error_s and vctrl_v for every reference edge of the settling run and of the transistor run. The loop bench of this version does not write them yet. The present doc/plots/lock_tt.png is from the schematic ring before the ring was drawn and is not part of this datasheet.
+
+### Phase noise
+
+PHASE_NOISE
+
+### Layout
+
+![Layout of pll_vco](plots/pll_vco_layout.png)
+
+The picture is drawn by `make layout-plot` from the GDS of the present ring.
