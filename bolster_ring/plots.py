@@ -140,13 +140,22 @@ def signoff_lock(runs, out_path, run, corner="tt"):
     lock_transient(tracks, out_path, f"Lock transient at {corner}, N = 20, loop bench, {run}")
 
 
-def signoff_noise(runs, out_path, run, corner="ss_hot"):
+def worst_corner(budgets):
+    # the corner whose integrated jitter is largest
+    return max(budgets, key=lambda name: budgets[name].total)
+
+
+def signoff_noise(runs, out_dir, run):
     from bolster_ring import bench_model, blocks
     from bolster_ring.model import noise
 
-    budget = noise.read_spectrum(bench_folder(runs, "model", corner) / "noise.csv",
-                                 bench_model.JITTER_N * blocks.FREF)
-    phase_noise(budget, out_path, f"model bench at {corner}, N = {bench_model.JITTER_N}, extracted ring, {run}")
+    f_out = bench_model.JITTER_N * blocks.FREF
+    budgets = {name: noise.read_spectrum(bench_folder(runs, "model", name) / "noise.csv", f_out)
+               for name in SIGNOFF_CORNERS}
+    corner = worst_corner(budgets)
+    phase_noise(budgets[corner], pathlib.Path(out_dir) / f"phase_noise_{corner}.png",
+                f"model bench at {corner}, the worst corner, N = {bench_model.JITTER_N}, extracted ring, {run}")
+    return corner
 
 
 def main(argv=None):
@@ -162,7 +171,7 @@ def main(argv=None):
     drawings = {
         "tuning": lambda: signoff_tuning(args.runs, out / "tuning.png", args.run),
         "lock": lambda: signoff_lock(args.runs, out / "lock_tt.png", args.run),
-        "noise": lambda: signoff_noise(args.runs, out / "phase_noise_ss_hot.png", args.run),
+        "noise": lambda: signoff_noise(args.runs, out, args.run),
     }
 
     # try every plot before failing

@@ -113,8 +113,9 @@ def signoff_folder(tmp_path):
         (folder / "range_search.csv").write_text("range,count,target,band7_vref_hi_mhz\n0,197,256,771.5\n"
                                                  "1,259,256,1013.7\n")
     (runs / "loop" / "tt").mkdir(parents=True)
-    (runs / "model" / "ss_hot").mkdir(parents=True)
-    noise.write_spectrum(runs / "model" / "ss_hot" / "noise.csv", flat_budget(1e-12))
+    for corner, level in zip(plots.SIGNOFF_CORNERS, (1e-12, 3e-12, 2e-12)):
+        (runs / "model" / corner).mkdir(parents=True)
+        noise.write_spectrum(runs / "model" / corner / "noise.csv", flat_budget(level))
     return runs
 
 
@@ -143,4 +144,18 @@ def test_a_missing_run_fails_and_the_others_are_drawn(tmp_path):
         plots.main([str(runs), str(tmp_path / "out")])
     assert small_png(tmp_path / "out" / "tuning.png")
     assert small_png(tmp_path / "out" / "phase_noise_ss_hot.png")
+    assert not (tmp_path / "out" / "phase_noise_tt.png").exists()
     assert not (tmp_path / "out" / "lock_tt.png").exists()
+
+
+def test_worst_corner_in_either_order():
+    low, high = flat_budget(1e-12), flat_budget(4e-12)
+    assert plots.worst_corner({"tt": low, "ff_cold": high}) == "ff_cold"
+    assert plots.worst_corner({"ff_cold": low, "tt": high}) == "tt"
+
+
+def test_noise_needs_every_corner(tmp_path):
+    runs = signoff_folder(tmp_path)
+    (runs / "model" / "ff_cold" / "noise.csv").unlink()
+    with pytest.raises(SystemExit, match="ff_cold/noise.csv"):
+        plots.main([str(runs), str(tmp_path / "out"), "--only", "noise"])
