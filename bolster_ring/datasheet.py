@@ -56,8 +56,8 @@ def calibration_rows(constants, fref=50e6):
         f"{us(2 * trim)} or {us(4 * trim)} us |",
         f"| pump code | one cycle a step of the division | code + 1, at most {code} | at most {us(code)} us |",
         f"| preset hold | | {hold} | {us(hold)} us |",
-        f"| release and lock detection | {c['LockWindows']} windows of {c['LockCycles']} | about {lock} | "
-        f"{us(lock)} us |",
+        f"| release and lock detection | {c['LockWindows']} windows of {c['LockCycles']} | at least {lock} | "
+        f"at least {us(lock)} us |",
     ]
 
 

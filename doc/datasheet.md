@@ -140,10 +140,10 @@ fb is counted by a free-running Gray counter on fb itself, which the reference d
 | pump trim | 2 of 2048, 4 with a band step | 4396 or 8792 | 87.9 or 175.8 us |
 | pump code | one cycle a step of the division | code + 1, at most 65 | at most 1.3 us |
 | preset hold | | 151 | 3.0 us |
-| release and lock detection | 4 windows of 64 | about 260 | 5.2 us |
-| reset to lock flag | | about 6530 to 13020 | about 131 to 260 us |
+| release and lock detection | 4 windows of 64 | at least 260 | at least 5.2 us |
+| reset to lock flag | | about 6530 to 13100 | about 131 to 262 us |
 
-The cold_start row of the electrical characteristics comes from the model, which places the count windows back to back without the 150 settling cycles before each count. It therefore reads 3 us shorter than this sequence for every count taken.
+The logic bench, which closes the controller around the exact model at each corner's measured parameters, declared lock 321.5 cycles (6.4 us) after the release at every corner, because the first window after the release is not exact while the loop pulls in. Its cold start at N = 20 reached the lock flag 132.6 us after reset at tt, 148.9 us at ss_hot and 140.6 us at ff_cold (`python -m benches.logic.run` on the RTL of b7517cc). The cold_start row of the electrical characteristics comes from the model, which places the count windows back to back without the 150 settling cycles before each count. It therefore reads 3 us shorter than this sequence for every count taken.
 
 ### Release and lock
 
@@ -165,7 +165,7 @@ Standby is entered while standby_req_i or the standby bit is high, and left when
 | exit | vco_en and buf_en high | rising | 1 |
 | exit | div_rstb high | rising | 2 |
 | exit | pfd_rstb and cp_en high, slip synchroniser released | falling | 1.5 |
-| exit | lock asserted after one exact window with no slip | | about 66 |
+| exit | lock asserted after one exact window with no slip | | 65.5 in the logic bench |
 
 In standby the ring, the buffer and the divider are gated off, the pump is off, the PFD is held in reset and vctrl floats on the filter, so the charge on C2 carries the lock point through standby. The bias stays on. The sequencer's flops stop with their codes, while the wake detector, the bias counter, the register write path and the falling-edge output flops keep the clock. Slip is ignored for the first 24 cycles after an exit release (26 with the synchroniser), because the relock takes up to about 17 cycles to stay within the slip window. The exit release puts the lock flag about 1.4 us after the request is removed at the pin. The phase error settles within 50 ps in the time given by the relock row.
 
