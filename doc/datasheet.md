@@ -41,12 +41,12 @@ The benches drive ref from 50 ohm with 200 ps edges. Sign-off is run at the thre
 
 | item | value |
 |---|---|
-| loop filter | R2 = 8.3 kOhm in series with C2 = 41 pF, C3 = 0.8 pF placed plus the parasitics of vctrl, all to vss |
+| loop filter | R2 (8.3 kOhm) in series with C2 (41 pF), in parallel with C3 (0.8 pF placed, plus the parasitics of vctrl), from vctrl to vss |
 | pump current | code times 4 uA, codes 1 to 63 |
 | presets | vref_lo, vref_mid and vref_hi at 7/18, 9/18 and 11/18 of vdd (0.7, 0.9 and 1.1 V at 1.8 V) |
 | accepted lock point | 0.6 to 1.2 V, scaled by vdd/1.8 |
 | ring current ranges | 1, 1.4, 1.9 and 2.6 times the range 0 current, with the same Kvco/f |
-| divider | TSPC 2/3 prescaler with a 4-bit program counter P and a 1-bit swallow counter S, N = 2P + S |
+| divider | TSPC 2/3 prescaler with a 4-bit program counter P (n4 to n1) and a 1-bit swallow counter S (n0), N = 2P + S |
 | detector | tristate, with a delay in its reset path so that both pump halves turn fully on every cycle |
 
 ## Pins
@@ -117,7 +117,7 @@ cal_error and band_error describe the last calibration and are cleared when a ne
 
 ## Operation
 
-All times below are counted from the controller's constants at 50 MHz (20 ns a cycle). They were not measured on a simulation, except where a row of the electrical characteristics is named.
+The times below are counted from the controller's constants at 50 MHz (20 ns a cycle). Figures measured in the logic bench or in the electrical characteristics are named as such.
 
 ### Start-up
 
@@ -143,7 +143,7 @@ fb is counted by a free-running Gray counter on fb itself, which the reference d
 | release and lock detection | 4 windows of 64 | at least 260 | at least 5.2 us |
 | reset to lock flag | | about 6530 to 13100 | about 131 to 262 us |
 
-The logic bench, which closes the controller around the exact model at each corner's measured parameters, declared lock 321.5 cycles (6.4 us) after the release at every corner, because the first window after the release is not exact while the loop pulls in. Its cold start at N = 20 reached the lock flag 132.6 us after reset at tt, 148.9 us at ss_hot and 140.6 us at ff_cold (`python -m benches.logic.run` on the RTL of b7517cc). The cold_start row of the electrical characteristics comes from the model, which places the count windows back to back without the 150 settling cycles before each count. It therefore reads 3 us shorter than this sequence for every count taken.
+The logic bench, which closes the controller around the exact model at each corner's measured parameters, declared lock 321.5 cycles (6.4 us) after the release at every corner, because the first window after the release is not exact while the loop pulls in. Its cold start at N = 20 reached the lock flag 132.6 us after reset at tt, 148.9 us at ss_hot and 140.6 us at ff_cold (`python -m benches.logic.run` on the RTL of b7517cc). The cold_start row of the electrical characteristics comes from the model, which places the count windows back to back without the 150 settling cycles before each count, so it leaves out 3 us for every count taken.
 
 ### Release and lock
 
