@@ -154,7 +154,7 @@ def signoff_noise(runs, out_dir, run):
                for name in SIGNOFF_CORNERS}
     corner = worst_corner(budgets)
     phase_noise(budgets[corner], pathlib.Path(out_dir) / f"phase_noise_{corner}.png",
-                f"model bench at {corner}, the worst corner, N = {bench_model.JITTER_N}, extracted ring, {run}")
+                f"model bench at {corner}, the worst corner, N = {bench_model.JITTER_N}, extracted ring\n{run}")
     return corner
 
 

@@ -55,7 +55,7 @@ The loop bench's trim chose range 1, band 7 and code 41 at tt (preset vref_hi, 1
 
 model_agreement misses at tt and ff_cold. At ff_cold the release left a first phase error of only -88 ps, so the largest difference between the trajectories is a large share of it, as at tt on the schematic ring. The transistor loop's proportional path gives about 0.85 of the model's correction per pump pulse, and the loop deck's device bypass puts steps of 3 to 8 ps into the settling tail (`doc/notes/model-agreement.md`, `doc/notes/loop-cpu-time.md`). The first phase error after a standby exit is -0.31 to 0.21 ns on transistors, while the model's relock run assumes 3 ns, so the restart_error row misses at every corner (note on standby). At the crossed corners, pll_bias does not start from a supply ramp at ss, -40 C, 1.71 V, band 0 misses range_low at ff, 125 C, 1.71 V with low passives, and the drawn ring's band 7 reaches only 941.7 MHz at ss, -40 C, 1.71 V (`doc/crossings.md`, schematic ring for the first two). These and the controller's flow are listed in `signoff/pending`.
 
-The 50 mV tuning curves at tt (`make curves`, `doc/plots/tuning_tt.png`) and the lock transient at tt (`doc/plots/lock_tt.png`) are from the schematic ring with its fixed capacitors, before the ring was drawn, and were not drawn again. The tuning curves at the three corners and the phase noise by source at ss_hot are from the drawn ring, and the datasheet names their runs. The layout picture (`make layout-plot`) is of the present ring.
+The 50 mV tuning curves at tt (`make curves`, `doc/plots/tuning_tt.png`) and the lock transient at tt (`doc/plots/lock_tt.png`) are from the schematic ring with its fixed capacitors, before the ring was drawn, and were not drawn again. The tuning curves at the three corners and the phase noise by source at ff_cold, the corner of the largest jitter, are from the drawn ring, and the datasheet names their runs. `doc/plots/phase_noise_ss_hot.png` is the schematic budget of the ring phase-noise note. The layout picture (`make layout-plot`) is of the present ring.
 
 ## Blocks
 

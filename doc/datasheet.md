@@ -260,7 +260,9 @@ The lock plot (doc/plots/lock_tt.png) is drawn from the loop bench's lock.csv an
 
 ### Phase noise
 
-PHASE_NOISE
+![Phase noise by source at ff_cold](plots/phase_noise_ff_cold.png)
+
+The plot shows the phase noise at clk_out for N = 20 by source, as the model's noise budget shapes each source through the sampled loop, at the corner with the largest integrated jitter. It is a model estimate from simulated sensitivities and device noise. The ring's impulse sensitivity comes from charge kicks in one transient and its device noise from .noise at the cycle's bias points, with pll_vco extracted. The budget was run by `signoff sim signoff/pll.toml model --corner CORNER` at tt, ss_hot and ff_cold on the circuits of b7517cc, and its figures equal those of the jitter row. The ring gives 98.5% of the variance at ff_cold. Note that the largest jitter is at ff_cold and not at ss_hot, where the plan's budget placed it.
 
 ### Layout
 
