@@ -63,12 +63,12 @@ chip-cases: setup
 	    --write-parameters tests/cases/chip_$$corner.json || exit 1; \
 	done
 
-# outside CI: each block's shortest bench and the oscillator at the crossed corners, and the
-# transistor loop at N = 12 at ff_cold
-crossings: setup
+# outside CI: each block's shortest bench and the oscillator at the crossed corners on the drawn ring,
+# and the transistor loop at N = 12 at ff_cold
+crossings: setup layout
 	$(PYTHON) -m bolster_ring.crossings --dir $(RUNS)/crossings
 	for corner in ss_cold ff_hot_low_supply ss_hot_low_passives ff_cold_high_passives; do \
-	  $(PYTHON) -m bolster_ring.bench_vco --local $$corner --dir $(RUNS)/crossings/vco_$$corner || exit 1; \
+	  $(PYTHON) -m bolster_ring.bench_vco --local $$corner --extracted --dir $(RUNS)/crossings/vco_$$corner || exit 1; \
 	done
 	$(PYTHON) -m bolster_ring.bench_loop --local ff_cold --n 12 --dir $(RUNS)/crossings/loop_n12_ff_cold
 

@@ -6,7 +6,7 @@ import resource
 import numpy as np
 
 from bolster_ring import corner as corners
-from bolster_ring import oscillator, tuning
+from bolster_ring import oscillator, spice, tuning
 from bolster_ring.model import trim
 
 RANGE_N = 20
@@ -81,7 +81,11 @@ def main():
     parser.add_argument("--local", help="corner run outside signoff, for example ss_cold")
     parser.add_argument("--dir", help="run folder for --local")
     parser.add_argument("--curves", help="write the 50 mV tuning curves and their plot to this folder")
+    parser.add_argument("--extracted", nargs="?", const=spice.EXTRACTED_RING,
+                        help="with --local, simulate this extracted pll_vco, by default the one that make layout writes")
     args = parser.parse_args()
+    if args.extracted and not args.local:
+        parser.error("--extracted needs --local; under signoff the configuration chooses the ring")
 
     if args.local:
         if args.local not in corners.CORNERS:
@@ -89,7 +93,7 @@ def main():
         folder = args.curves or args.dir
         if not folder:
             parser.error("--local needs --dir or --curves")
-        corner = corners.local(args.local, folder)
+        corner = corners.local(args.local, folder, args.extracted)
     else:
         if args.curves:
             parser.error("--curves needs --local")

@@ -63,7 +63,7 @@ CORNERS = {
 }
 
 
-def local(name, directory):
+def local(name, directory, extracted=None):
     # a corner for runs outside signoff, with its own header and the project's netlist
     from bolster_ring import spice
 
@@ -72,7 +72,7 @@ def local(name, directory):
     directory.mkdir(parents=True, exist_ok=True)
     header = directory / "header.spice"
     header.write_text(f"* {name}\n" + header_text(process, temp, vdd, passives))
-    netlist = spice.development_netlist(directory / "cells.spice")
+    netlist = spice.development_netlist(directory / "cells.spice", extracted)
     return Corner(name, vdd, header, pathlib.Path(netlist), directory)
 
 

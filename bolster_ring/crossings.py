@@ -17,6 +17,7 @@ CHECKS = {
     "pll_div": ("div.sp", {"ratio": (19.99, 20.01), "ratio_last": (19.99, 20.01), "first_edge_count": (20, 20)}),
     "pll_lf, preset": ("preset.sp", {"mid_c2_error_mv": (-5, 5), "lo_c2_error_mv": (-5, 5),
                                      "hi_c2_error_mv": (-5, 5)}),
+    "pll_vco, drawn": ("ring.sp", {"fmax_mhz": (1000, None)}),
 }
 
 
@@ -34,7 +35,8 @@ def run_block(name, corner):
     deck, bounds = CHECKS[name]
     folder = corner.directory.parent / deck.removesuffix(".sp")
     try:
-        log = spice.run((spice.ROOT / "benches" / deck).read_text(), folder, corner.header, corner.netlist)
+        log = spice.run(spice.local_deck((spice.ROOT / "benches" / deck).read_text()), folder, corner.header,
+                        corner.netlist)
     except spice.SimulationError as error:
         return name, corner.name, {}, [f"simulation failed: {error}"]
     values = spice.measures(log)
@@ -54,9 +56,13 @@ def main():
     parser.add_argument("--dir", required=True)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--corners", nargs="+", default=CROSSINGS, choices=sorted(corners.CORNERS))
+    parser.add_argument("--extracted", default=spice.EXTRACTED_RING, help="the drawn ring's extracted netlist")
     args = parser.parse_args()
     directory = pathlib.Path(args.dir).resolve()
-    made = {name: corners.local(name, directory / name / "corner") for name in args.corners}
+    try:
+        made = {name: corners.local(name, directory / name / "corner", args.extracted) for name in args.corners}
+    except spice.SimulationError as error:
+        raise SystemExit(str(error))
     jobs = [(name, made[crossing]) for crossing in args.corners for name in CHECKS]
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda job: run_block(*job), jobs))

@@ -92,6 +92,12 @@ def compose(deck, header, netlist, includes=()):
     return "\n".join(lines) + "\n" + body
 
 
+def local_deck(deck):
+    # a deck of one drawn block includes its neighbours from $ROOT, which the development netlist already holds
+    return "\n".join(line for line in deck.splitlines()
+                     if not re.match(r"\s*\.include\s+\$ROOT/circuits/", line, re.IGNORECASE)) + "\n"
+
+
 def run(deck, workdir, header, netlist, includes=(), name="run"):
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -143,12 +149,22 @@ def read_table(path):
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 
-def development_netlist(path):
-    # every block plus the kit's cell library, for runs outside signoff
+EXTRACTED_RING = ROOT / "build" / "layout" / "pll_vco.fingers.spice"
+
+
+def development_netlist(path, extracted=None):
+    # every block plus the kit's cell library, for runs outside signoff; extracted takes pll_vco's place
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    parts = [(ROOT / "circuits" / f"{cell}.spice").read_text()
-             for cell in ("pll_pfd", "pll_cp", "pll_lf", "pll_vco", "pll_buf", "pll_div", "pll_bias")
-             if (ROOT / "circuits" / f"{cell}.spice").is_file()]
+    sources = {cell: ROOT / "circuits" / f"{cell}.spice"
+               for cell in ("pll_pfd", "pll_cp", "pll_lf", "pll_vco", "pll_buf", "pll_div", "pll_bias")}
+    if extracted:
+        extracted = pathlib.Path(extracted)
+        if not extracted.is_file():
+            raise SimulationError(f"{extracted}: no extracted ring (make layout writes it)")
+        if not re.search(r"^\.subckt pll_vco\s", extracted.read_text(), re.MULTILINE):
+            raise SimulationError(f"{extracted}: holds no pll_vco subcircuit")
+        sources["pll_vco"] = extracted
+    parts = [source.read_text() for source in sources.values() if source.is_file()]
     parts.append(f".include {pdk}/{KIT_CELLS}\n")
     pathlib.Path(path).write_text("\n".join(parts))
     return path
@@ -161,14 +177,22 @@ def main():
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--include", action="append", default=[])
+    parser.add_argument("--extracted", nargs="?", const=EXTRACTED_RING,
+                        help="simulate this extracted pll_vco, by default the one that make layout writes")
     args = parser.parse_args()
     if not args.header:
         parser.error("no header: give --header or set SIGNOFF_HEADER")
     workdir = pathlib.Path(args.dir)
     workdir.mkdir(parents=True, exist_ok=True)
-    netlist = args.netlist or development_netlist(workdir / "cells.spice")
-    log = run(pathlib.Path(args.deck).read_text(), workdir, pathlib.Path(args.header).resolve(),
-              pathlib.Path(netlist).resolve(), args.include)
+    if args.netlist and args.extracted:
+        parser.error("--extracted builds its own netlist, so it can't go with --netlist")
+    deck = pathlib.Path(args.deck).read_text()
+    if args.netlist:
+        netlist = args.netlist
+    else:
+        netlist = development_netlist(workdir / "cells.spice", args.extracted)
+        deck = local_deck(deck)
+    log = run(deck, workdir, pathlib.Path(args.header).resolve(), pathlib.Path(netlist).resolve(), args.include)
     for name, value in measures(log).items():
         print(f"{name} = {value:g}")
 

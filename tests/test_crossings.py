@@ -1,3 +1,5 @@
+import pytest
+
 from bolster_ring import crossings
 
 
@@ -14,3 +16,17 @@ def test_table_marks_misses():
                             ("pll_cp", "ss_cold", {}, ["simulation failed: x"])])
     assert "| pll_div | ss_cold | ratio 20 | held |" in text
     assert "| pll_cp | ss_cold |  | simulation failed: x |" in text
+
+
+def test_missing_extracted_ring_stops_the_run(tmp_path, monkeypatch):
+    monkeypatch.setattr("sys.argv", ["crossings", "--dir", str(tmp_path), "--corners", "ss_cold",
+                                     "--extracted", str(tmp_path / "absent.spice")])
+    with pytest.raises(SystemExit, match="no extracted ring"):
+        crossings.main()
+
+
+def test_drawn_ring_below_range_is_a_miss():
+    _, bounds = crossings.CHECKS["pll_vco, drawn"]
+    assert crossings.judge({"fmax_mhz": 941.7}, bounds) == ["fmax_mhz = 941.7"]
+    assert crossings.judge({"fmax_mhz": 0.0}, bounds) == ["fmax_mhz = 0"]
+    assert crossings.judge({"fmax_mhz": 1289.7}, bounds) == []

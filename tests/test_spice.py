@@ -132,3 +132,28 @@ def test_carried_keeps_the_background_flag_in_a_pool():
     assert spice.in_background(from_pool) is True
     assert from_pool() is False
     assert flag() is False
+
+
+def test_local_deck_drops_block_includes_only():
+    deck = "title\n.include $ROOT/circuits/pll_buf.spice\n.include other.spice\nv1 a 0 1\n"
+    assert spice.local_deck(deck) == "title\n.include other.spice\nv1 a 0 1\n"
+
+
+def test_development_netlist_takes_the_extracted_ring(tmp_path):
+    extracted = tmp_path / "ring.spice"
+    extracted.write_text("* drawn\n.subckt pll_vco vctrl band0 band1 band2 range0 range1 en ring vdd vss\n.ends\n")
+    text = spice.development_netlist(tmp_path / "cells.spice", extracted).read_text()
+    assert text.count(".subckt pll_vco ") == 1
+    assert "* drawn" in text
+    assert ".subckt pll_bias " in text
+    schematic = spice.development_netlist(tmp_path / "plain.spice").read_text()
+    assert "* drawn" not in schematic and schematic.count(".subckt pll_vco ") == 1
+
+
+def test_development_netlist_refuses_a_missing_or_wrong_ring(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no extracted ring"):
+        spice.development_netlist(tmp_path / "cells.spice", tmp_path / "absent.spice")
+    wrong = tmp_path / "wrong.spice"
+    wrong.write_text(".subckt pll_buf ring en clk_out clk_div vdd vss\n.ends\n")
+    with pytest.raises(spice.SimulationError, match="no pll_vco"):
+        spice.development_netlist(tmp_path / "cells.spice", wrong)
