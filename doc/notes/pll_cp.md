@@ -96,3 +96,17 @@ The 0.13 nA that is left at 125 C is the same with the pump enabled and does not
 ## Run time of pump_currents
 
 `bolster_ring.pump.pump_currents` solves one operating point for each code and vctrl point, and every one of them falls back to dynamic gmin stepping, which costs about 1.5 s of CPU each (104 s for 4 codes and 17 points at tt, run outside sign-off, schematic). A `.dc` sweep of vctrl for each code was tried in its place and took the same 104 s with the same currents, because Newton fails from the previous point as well and every point again steps gmin. The cause lies in pll_bias: a deck with pll_bias alone steps gmin at each of nine sweep points, and with its four start-up devices removed it steps at none (the beta multiplier then sits at zero current, so that copy served only to find the cause). pump_currents therefore keeps one operating point a point until the start-up branch of pll_bias converges from a neighbouring solution.
+
+## Up and dn match at ss_cold
+
+The pump bench (benches/cp.sp, code 31, vctrl 0.9 V, schematic) reads up 2.2% below dn at ss_cold (105.7 against 108.1 uA), outside the 2% that the crossing check holds, against -0.31% at tt. At 0.855 V, the middle of the window at 1.71 V, it reads -2.18%. The device currents of the same bench give the share of each mirror. The figures are the copy's current against the current it copies, per unit of width.
+
+| mirror | tt | ss_cold | drains, ss_cold (V) |
+|---|---|---|---|
+| pline generator (xmpline_gen) against the iref diode | -0.07% | -1.52% | 0.46 against 0.70 |
+| bit 4 source against the pline diode | -0.77% | -1.10% | source-drain 0.47 against 1.25 |
+| bit 4 sink against the iref diode | +0.64% | +0.81% | 0.70 against 0.70 |
+
+Most of the change is in the pline generator. At the cold slow corner the pline diode takes 1.25 V of the 1.71 V supply and leaves its NMOS generator only 0.46 V of drain, while the iref diode that the generator copies sits at 0.70 V. Over that difference the 4 um long generator loses 1.5% to drain conductance. The PMOS sources lose a further 0.3 points for the same reason. The 1% narrow pline diode centres the match at tt and cannot cover a drain difference that moves with the thresholds.
+
+No small change mends it. A longer generator alone would no longer match the iref diode, and the iref diode is shared with the sinks. The sound repair is a drain-matched (low-voltage cascode) generator and PMOS mirror, which needs a further bias line, new enable-kick capacitors and new compliance figures, so it is left as a miss. At the detector's 712 ps reset overlap at ss_cold the 2.2% corresponds to about 16 ps of static phase, an estimate from the two bench figures.
