@@ -215,7 +215,7 @@ xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pf holds the dump node 
 
 * preset drive
 xmdrive_n dump preset_on vctrl vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmdrive_p dump sel_loop vctrl vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ below 0.55 kohm over the window, small against r2
+xmdrive_p dump sel_loop vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low vt, because at ss_cold both halves of a standard pair fall below threshold near 1 v (9 kohm)
 
 * wire loads
 cw_enb enb vss 2f
