@@ -18,7 +18,7 @@ bolster-ring is a clock generator IP for SKY130 at 1.8 V. It is an integer-N cha
 
 ## Results
 
-Every figure below is from one clean-clone CI run (`.ci/run`, `signoff run` on signoff/ring.toml and signoff/pll.toml) on commit 4573254, the circuits of this version. pll_vco is simulated from its drawn and extracted layout (capacitance only) in every bench, and the other blocks from their schematics, so the kind column says extracted ring where the ring takes part, model where the figure comes from the discrete-time model on those block simulations, and schematic where the ring is not in the bench. The duty row has mismatch samples at tt only, as the locked row asks.
+Every figure below is from one clean-clone CI run (`.ci/run`, `signoff run` on signoff/ring.toml and signoff/pll.toml) on commit 4573254. pll_bias and pll_cp have changed since, as described below the table. pll_vco is simulated from its drawn and extracted layout (capacitance only) in every bench, and the other blocks from their schematics, so the kind column says extracted ring where the ring takes part, model where the figure comes from the discrete-time model on those block simulations, and schematic where the ring is not in the bench. The duty row has mismatch samples at tt only, as the locked row asks.
 
 | row | limit | tt | ss_hot | ff_cold | bench | kind |
 |---|---|---|---|---|---|---|
@@ -53,7 +53,9 @@ On the extracted ring the oscillator bench's search chose range 1 at tt, range 3
 
 The loop bench's trim chose range 1, band 7 and code 41 at tt (preset vref_hi, 1.100 V, lock point 1.146 V), range 3, band 6 and code 58 at ss_hot (vref_mid, 0.855 V, lock point 0.855 V), and range 0, band 7 and code 35 at ff_cold (vref_mid, 0.945 V, lock point 0.958 V). Power is that of pll_top with its 0.2 pF output load over the last 20 reference cycles.
 
-model_agreement misses at tt and ff_cold. At ff_cold the release left a first phase error of only -88 ps, so the largest difference between the trajectories is a large share of it, as at tt on the schematic ring. The transistor loop's proportional path gives about 0.85 of the model's correction per pump pulse, and the loop deck's device bypass puts steps of 3 to 8 ps into the settling tail (`doc/notes/model-agreement.md`, `doc/notes/loop-cpu-time.md`). The first phase error after a standby exit is -0.31 to 0.21 ns on transistors, while the model's relock run assumes 3 ns, so the restart_error row misses at every corner (note on standby). At the crossed corners, pll_bias does not start from a supply ramp at ss, -40 C, 1.71 V, band 0 misses range_low at ff, 125 C, 1.71 V with low passives, and the drawn ring's band 7 reaches only 941.7 MHz at ss, -40 C, 1.71 V (`doc/crossings.md`, schematic ring for the first two). These and the controller's flow are listed in `signoff/pending`.
+model_agreement misses at tt and ff_cold. At ff_cold the release left a first phase error of only -88 ps, so the largest difference between the trajectories is a large share of it, as at tt on the schematic ring. The transistor loop's proportional path gives about 0.85 of the model's correction per pump pulse, and the loop deck's device bypass puts steps of 3 to 8 ps into the settling tail (`doc/notes/model-agreement.md`, `doc/notes/loop-cpu-time.md`). The first phase error after a standby exit is -0.31 to 0.21 ns on transistors, while the model's relock run assumes 3 ns, so the restart_error row misses at every corner (note on standby). At the crossed corners on the drawn ring, band 0 misses range_low at ss, 125 C, 1.71 V with low passives (681.7 MHz in range 2) and band 7 reaches only 939.9 MHz at ss, -40 C, 1.71 V. At ss, -40 C, 1.71 V the pump's up and dn currents also differ by 2.2% and the hi preset leaves C2 5.29 mV short (`doc/crossings.md`). These and the controller's flow are listed in `signoff/pending`.
+
+After the CI run above, two circuits were changed for the crossed corners. pll_bias's start-up kick now pulls pbeta to ground, so that the bias starts at ss, -40 C, 1.71 V, and pll_cp's preset drive has a low-Vt PMOS. On the changed circuits the preset rows read -1.10, 0.74 and -2.93 mV at tt, -3.74, 1.89 and -3.68 mV at ss_hot and -0.83, 0.26 and -3.01 mV at ff_cold (`signoff sim signoff/pll.toml preset`, schematic). The bias bench reads the same unit current in its sixth digit and the pump bench the same up and dn currents within 0.02% at the three corners. The vco and duty benches do not contain either block. The model, loop and standby benches were not run again on the changed circuits.
 
 The tuning curves at tt (`make curves`), the lock transient at tt and the phase noise by source at ss_hot (`bench_model --local ss_hot --plot`) in `doc/plots/` are from the schematic ring with its fixed capacitors, before the ring was drawn, and were not drawn again. The layout picture (`make layout-plot`) is of the present ring.
 
@@ -146,7 +148,7 @@ On a machine with the project's tools (ngspice 45, Icarus Verilog, Magic, signof
 | `make logic` | the controller's logic bench outside sign-off |
 | `make curves` | the 50 mV tuning curves at tt and `doc/plots/tuning_tt.png` |
 | `make chip-cases` | the model bench at tt, ss_hot and ff_cold, writing `tests/cases/chip_CORNER.json` for the logic bench |
-| `make crossings` | each block's shortest bench and the oscillator bench at the crossed corners, and the transistor loop at N = 12 at ff_cold |
+| `make crossings` | each block's shortest bench, the ring bench and the oscillator bench at the crossed corners on the drawn ring, and the transistor loop at N = 12 at ff_cold |
 | `make plots` | `doc/plots/lock_tt.png` from the last sign-off run |
 
 CI runs `.ci/run`, which calls `make test`. A clean-clone run on commit 4573254, cloned beside the locked limits so that the lock check applied, took 3425 s (57 minutes) on the 8 cores: pytest (418 tests), the layout, signoff/ring.toml in about a minute (SIGNOFF PASS), and signoff/pll.toml with 2687 s for the specification check and 625 s for the three faults (SIGNOFF OPEN, the five items of `signoff/pending` that failed). A second run on 8499448, with the same circuits and benches, took 3125 s (2394 s and 600 s) and gave the same figures. That is beyond the 30 minutes that the CI budget allows. The specification check is set by the loop's transistor runs, each a single process of about 36 to 40 minutes of CPU time on the loaded machine, which no solver setting tried so far shortens without moving its figures (`doc/notes/loop-cpu-time.md`). Where a settling run takes over 30 minutes a corner, the specification lets two runs serve in its place, a settling run with a behavioural oscillator and dividers and ten reference cycles on transistors started in lock. They are not built.

@@ -9,80 +9,81 @@ Sign-off runs every bench at tt, ss_hot and ff_cold. The specification's ranges 
 | ss_hot_low_passives | ss | 125 C | 1.71 V | low |
 | ff_cold_high_passives | ff | -40 C | 1.89 V | high |
 
-A crossing run uses `bolster_ring.corner.local`, which writes the same model cards as signoff's header and the project's netlist.
+A crossing run uses `bolster_ring.corner.local`, which writes the same model cards as signoff's header and the project's netlist. Given an extracted netlist, it puts the drawn ring in place of pll_vco's schematic, as signoff/pll.toml does at the sign-off corners.
 
 ## Oscillator
 
-The oscillator bench is the command bench `vco`: a range search on band 7 at vref_hi, then each band of the chosen range in a transient of its own with vctrl stepped over 0.6, 0.75, 0.9, 1.05 and 1.2 V·VDD/1.8, on pll_vco with pll_buf, 0.2 pF on clk_out and pll_div counting on its own supply. At the crossings it was run as `python -m bolster_ring.bench_vco --local NAME --dir DIR`, and at the three sign-off corners as `signoff sim signoff/pll.toml vco --corner NAME`. Every figure is schematic.
+The oscillator bench is the command bench `vco`: a range search on band 7 at vref_hi, then each band of the chosen range in a transient of its own with vctrl stepped over 0.6, 0.75, 0.9, 1.05 and 1.2 V·VDD/1.8, on pll_vco with pll_buf, 0.2 pF on clk_out and pll_div counting on its own supply. At the crossings it was run as `python -m bolster_ring.bench_vco --local NAME --extracted --dir DIR`, which simulates the drawn ring from `build/layout/pll_vco.fingers.spice` (capacitance only) with the schematics of pll_buf and pll_div. Every figure below is extracted. The sign-off corners' figures on the same ring are in the README's results.
 
 The range rows of the specification hold band 0 at 0.6 V·VDD/1.8 at 600 MHz or below and band 7 at 1.2 V·VDD/1.8 at 1000 MHz or above, in the range that the search chooses, and the band overlap at 10% or more. The plan also holds adjacent bank steps at 17% or less.
 
-| corner | run | range | fmin (MHz) | fmax (MHz) | overlap | largest step | Kvco/f at 0.9 V·VDD/1.8 (per volt) | local slope against the chord | result |
+| crossing | range | fmin (MHz) | fmax (MHz) | overlap | largest step | Kvco/f at 0.9 V·VDD/1.8 (per volt) | local slope against the chord | power near 1 GHz (mW) | result |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | signoff sim | 0 | 409.6 | 1036 | 42.5% | 15.0% | 0.361 to 0.389 | 0.990 to 1.029 | met |
-| ss_hot | signoff sim | 1 | 419.5 | 1076 | 28.9% | 15.1% | 0.312 to 0.364 | 0.983 to 1.036 | met |
-| ff_cold | signoff sim | 0 | 574.4 | 1394 | 42.4% | 15.5% | 0.356 to 0.380 | 0.986 to 1.030 | met |
-| ss_cold | bench_vco --local | 3 | 516.4 | 1200 | 29.1% | 13.3% | 0.285 to 0.311 | 0.924 to 1.083 | met |
-| ff_hot_low_supply | bench_vco --local | 0 | 619.7 | 1499 | 31.5% | 16.1% | 0.299 to 0.381 | 0.988 to 1.053 | range_low missed |
-| ss_hot_low_passives | bench_vco --local | 0 | 506.2 | 1125 | 34.7% | 14.5% | 0.308 to 0.361 | 0.984 to 1.034 | met |
-| ff_cold_high_passives | bench_vco --local | 1 | 476.3 | 1339 | 38.4% | 16.4% | 0.361 to 0.383 | 0.986 to 1.026 | met |
+| ss_cold | 3 | 465.9 | 939.9 | 39.9% | 10.6% | 0.274 to 0.295 | 0.920 to 1.081 | none, no band reaches 1000 MHz | range_high missed |
+| ff_hot_low_supply | 0 | 547.3 | 1116 | 37.7% | 12.5% | 0.260 to 0.353 | 0.964 to 1.069 | 2.219 | met |
+| ss_hot_low_passives | 2 | 681.7 | 1154 | 29.8% | 9.5% | 0.204 to 0.230 | 0.931 to 1.101 | 2.879 | range_low missed |
+| ff_cold_high_passives | 1 | 447.1 | 1105 | 41.9% | 14.3% | 0.327 to 0.377 | 0.985 to 1.032 | 2.432 | met |
 
-The figures are from the ring after its noise redesign. One row of the specification is missed at the crossings. At ff_hot_low_supply band 0 at 0.6 V·VDD/1.8 in range 0 runs at 619.7 MHz, above the range row's 600 MHz, where the ring before the redesign ran at 569.5 MHz. The redesign widened the ring's spread over the corners, and the pll_vco note gives the cause and the variants tried. At ss_cold the search now needs range 3, and Kvco/f falls to 0.285 to 0.311 per volt there. The band step at ff_cold_high_passives, which reached 17.9% in range 0 before, is 16.4% now, because that corner now runs in range 1 and no longer at the bottom of range 0.
+The range search read band 7 at vref_hi as follows (MHz, from the search's counts). A blank cell is a range that the search did not reach, because a lower one already met its target.
 
-The range search ran band 7 at vref_hi in all four ranges (MHz). The three sign-off corners' values come from the range run of the model bench, which is the same transient.
-
-| corner | range 0 | range 1 | range 2 | range 3 |
+| crossing | range 0 | range 1 | range 2 | range 3 |
 |---|---|---|---|---|
-| tt | 1008 | 1317 | 1626 | 1946 |
-| ss_hot | 820 | 1061 | 1291 | 1517 |
-| ff_cold | 1356 | 1792 | 2248 | 2737 |
-| ss_cold | 574 | 769 | 977 | 1203 |
+| ss_cold | 459.0 | 623.0 | 783.2 | 951.2 |
+| ff_hot_low_supply | 1087.9 | | | |
+| ss_hot_low_passives | 794.9 | 994.1 | 1158.2 | |
+| ff_cold_high_passives | 818.4 | 1103.5 | | |
 
-Range 3 therefore leaves room for an extracted ring that runs at 0.66 of the schematic at ss_hot and 0.83 at ss_cold, not for the 0.45 that the slowest layouts on this kit reach. Before the noise redesign, with the starving gates tied to the rails, the ring at ff_cold ran at 5487 MHz in band 7 at 1.2 V·VDD/1.8, against 2756 MHz in range 3 and 1464 MHz in range 0 (single-point runs of the oscillator deck, schematic), so it stayed current-limited in the highest range at the fast corner. That run was not repeated.
+Two rows of the specification are missed on the drawn ring. At ss_cold even range 3 stops at 939.9 MHz at the top of the window, so output above about 940 MHz (N = 19 and 20) cannot be reached there. The bench then stops with an error after its figures, because power near 1 GHz has no band to read. At ss_hot_low_passives range 1 reaches 994.1 MHz at vref_hi, 0.6% short of its target, so the search takes range 2, whose band 0 runs at 681.7 MHz at 0.6 V·VDD/1.8. Output from 600 to about 680 MHz (N = 12 and 13) is then outside the accepted window. This is the narrow choice that the README describes at ss_hot, where range 2 misses by 1.4%.
 
-The oscillator bench took 373 s of CPU at tt, 378 s at ss_hot and 420 s at ff_cold, and 378 to 472 s at the crossings.
+Band 0 at ff_hot_low_supply, which missed range_low on the schematic ring with its fixed capacitors (619.7 MHz in range 0), runs at 547.3 MHz on the drawn ring. The search's count at vref_hi reads 2.1 to 3.5% above the band run of the same range at the same control voltage, interpolated between the band run's points (951.2 against 919.0 MHz at ss_cold, 1158.2 against 1134.1 MHz at ss_hot_low_passives and 1103.5 against 1071.0 MHz at ff_cold_high_passives), while the two agree within 0.1% at ff_hot_low_supply. The cause of that difference was not examined.
+
+The oscillator bench took 212 s of CPU at ss_cold, 239 s at ff_hot_low_supply, 239 s at ss_hot_low_passives and 286 s at ff_cold_high_passives, with at most two simulations at a time.
 
 ## Drawn ring
 
-The ring bench of the drawn ring (`benches/ring.sp`: band 7 and range 3 at 1.2 V·VDD/1.8, with pll_buf, 0.2 pF on clk_out and pll_div as load) was run once at each crossing on the extracted pll_vco from `signoff extract signoff/ring.toml`, with the schematics of pll_buf and pll_div, by `python -m bolster_ring.spice` on the header that `bolster_ring.corner.local` writes. Every figure is extracted.
+The ring bench of the drawn ring (`benches/ring.sp`: band 7 and range 3 at 1.2 V·VDD/1.8, with pll_buf, 0.2 pF on clk_out and pll_div as load) runs in `python -m bolster_ring.crossings` on the extracted pll_vco that `make layout` writes, with the schematics of pll_buf and pll_div. Every figure is extracted, from the run of the blocks below.
 
 | crossing | fmax_mhz | result |
 |---|---|---|
-| ss_cold | 941.7 | range_high missed |
-| ff_hot_low_supply | 1750.4 | met |
-| ss_hot_low_passives | 1289.7 | met |
-| ff_cold_high_passives | 1700.7 | met |
+| ss_cold | 941.8 | range_high missed |
+| ff_hot_low_supply | 1751.0 | met |
+| ss_hot_low_passives | 1290.0 | met |
+| ff_cold_high_passives | 1702.0 | met |
 
-At ss_cold even the highest range of the drawn ring stays 5.8% short of 1000 MHz. The schematic with the former fixed capacitors reached 1203 MHz in range 3 at vref_hi there (range search table above), and the drawn ring runs at about 0.58 of its schematic at the sign-off corners. The oscillator bench was not run at the crossings on the extracted ring.
+At ss_cold even the highest range of the drawn ring stays 5.8% short of 1000 MHz. The schematic with the former fixed capacitors reached 1203 MHz in range 3 at vref_hi there, and the drawn ring runs at about 0.58 of its schematic at the sign-off corners.
 
 ## Blocks
 
-`python -m bolster_ring.crossings --dir DIR` runs each block's shortest bench at the four crossings and holds its figures to the bounds in `bolster_ring/crossings.py`. Every figure below is schematic, from one such run on the present circuits.
+`python -m bolster_ring.crossings --dir DIR` runs each block's shortest bench and the drawn ring's bench at the four crossings and holds the figures to the bounds in `bolster_ring/crossings.py`. Every figure below is schematic, from one such run on the present circuits (after the two changes described below).
 
 | block | crossing | figures | result |
 |---|---|---|---|
-| pll_bias | ss_cold | i_unit_ua -0.00006, ramp_error_pct -11.6, en_error_pct -548 | missed, no start |
+| pll_bias | ss_cold | i_unit_ua 3.461, ramp_error_pct 0.006, en_error_pct 0.005 | held |
 | pll_cp | ss_cold | i_up_ua 105.7, i_dn_ua 108.1, mismatch_pct -2.22, up_margin_mv 376, dn_margin_mv 616 | mismatch missed |
 | pll_pfd | ss_cold | net_ns 2.067, reset_ps 712, slip_v 1.71, hold_up_v 0.000, hold_dn_v 0.000 | held |
 | pll_div | ss_cold | ratio 20, ratio_last 20, first_edge_count 20 | held |
-| pll_lf, preset | ss_cold | the measure of the hi preset's settling failed, because no bias current flowed | missed, no start |
-| pll_bias | ff_hot_low_supply | i_unit_ua 4.169, ramp_error_pct 0.000, en_error_pct 0.001 | held |
-| pll_cp | ff_hot_low_supply | i_up_ua 129.0, i_dn_ua 129.4, mismatch_pct -0.29, up_margin_mv 537, dn_margin_mv 615 | held |
-| pll_pfd | ff_hot_low_supply | net_ns 1.991, reset_ps 472, slip_v 1.71, hold_up_v 0.000, hold_dn_v 0.000 | held |
+| pll_lf, preset | ss_cold | mid_c2_error_mv -3.92, lo_c2_error_mv 3.42, hi_c2_error_mv -5.29 | preset_hi missed |
+| pll_bias | ff_hot_low_supply | i_unit_ua 4.169, ramp_error_pct 0.000, en_error_pct 0.004 | held |
+| pll_cp | ff_hot_low_supply | i_up_ua 129.0, i_dn_ua 128.6, mismatch_pct 0.34, up_margin_mv 537, dn_margin_mv 615 | held |
+| pll_pfd | ff_hot_low_supply | net_ns 1.991, reset_ps 473, slip_v 1.71, hold_up_v 0.000, hold_dn_v 0.000 | held |
 | pll_div | ff_hot_low_supply | ratio 20, ratio_last 20, first_edge_count 20 | held |
 | pll_lf, preset | ff_hot_low_supply | mid_c2_error_mv -0.08, lo_c2_error_mv 0.77, hi_c2_error_mv -1.77 | held |
-| pll_bias | ss_hot_low_passives | i_unit_ua 4.237, ramp_error_pct 0.000, en_error_pct 0.000 | held |
+| pll_bias | ss_hot_low_passives | i_unit_ua 4.237, ramp_error_pct 0.001, en_error_pct 0.009 | held |
 | pll_cp | ss_hot_low_passives | i_up_ua 132.3, i_dn_ua 132.4, mismatch_pct -0.05, up_margin_mv 474, dn_margin_mv 568 | held |
 | pll_pfd | ss_hot_low_passives | net_ns 2.057, reset_ps 689, slip_v 1.71, hold_up_v 0.000, hold_dn_v 0.000 | held |
 | pll_div | ss_hot_low_passives | ratio 20, ratio_last 20, first_edge_count 20 | held |
-| pll_lf, preset | ss_hot_low_passives | mid_c2_error_mv -0.11, lo_c2_error_mv 0.80, hi_c2_error_mv -1.75 | held |
-| pll_bias | ff_cold_high_passives | i_unit_ua 3.769, ramp_error_pct 0.009, en_error_pct -0.015 | held |
+| pll_lf, preset | ss_hot_low_passives | mid_c2_error_mv -0.10, lo_c2_error_mv 0.79, hi_c2_error_mv -1.75 | held |
+| pll_bias | ff_cold_high_passives | i_unit_ua 3.769, ramp_error_pct -0.003, en_error_pct 0.021 | held |
 | pll_cp | ff_cold_high_passives | i_up_ua 116.9, i_dn_ua 117.2, mismatch_pct -0.31, up_margin_mv 628, dn_margin_mv 766 | held |
 | pll_pfd | ff_cold_high_passives | net_ns 1.960, reset_ps 407, slip_v 1.89, hold_up_v 0.000, hold_dn_v 0.000 | held |
 | pll_div | ff_cold_high_passives | ratio 20, ratio_last 20, first_edge_count 20 | held |
-| pll_lf, preset | ff_cold_high_passives | mid_c2_error_mv -3.09, lo_c2_error_mv 1.00, hi_c2_error_mv -4.16 | held |
+| pll_lf, preset | ff_cold_high_passives | mid_c2_error_mv -3.03, lo_c2_error_mv 1.00, hi_c2_error_mv -4.02 | held |
 
-pll_bias does not start at ss_cold. After the supply ramp of the bias bench its beta multiplier stays in the zero-current state (i_unit -0.06 nA after 4.5 us, 1.35 uA of supply current in the ladder), so the pump and the presets have no reference there and the preset bench's settling measure fails. The start-up branch (a kick device from pbeta to nbeta, enabled by a weak pull-up and released by a sense device on nbeta) is the suspect, because at -40 C on the slow corner the kick's gate drive above nbeta is about one threshold. The cause has not been confirmed by a run and the block is not yet repaired. The pump bench, whose pll_bias starts from the operating point rather than a supply ramp, runs at ss_cold, and its up and dn currents differ by 2.2%, just outside the 2% that the crossing check holds. Both misses are listed in `signoff/pending`.
+Two benches miss a bound at ss_cold, and both misses lie in pll_cp. Its up current is 2.2% below its dn current, because the pline generator's drain sits 0.24 V below that of the iref diode it copies when the PMOS threshold is high. The hi preset leaves C2 5.29 mV below vref_hi after 3 us, of which 4.10 mV is the replica amplifier's offset, which grows for the same reason. The pll_cp note gives both causes with their figures, and both cases are listed in `signoff/pending`.
+
+Two blocks were mended for ss_cold. pll_bias did not start there from the supply ramp, because its start-up kick, which then ran from pbeta to nbeta, held both nodes at 0.59 V, where the sense device could not release it. The kick now pulls pbeta to vss (pll_bias note). With the bias running, the preset bench showed that the preset drive switch reached 9 kOhm near 1 V at ss_cold, so the hi preset ended 15.1 mV short. Its PMOS is now a low-Vt device (pll_cp note). Both cases stay as rows of the crossing check, at the bounds that it already held.
+
+The crossing run took 729 s of CPU for its 24 benches, with two simulations at a time. Each crossing took 184 to 198 s of simulation, of which the drawn ring's bench took 51 to 58 s.
 
 ## Transistor loop at N = 12
 
@@ -99,4 +100,4 @@ The transistor loop was run at N = 12 at ff_cold with `python -m bolster_ring.be
 | first error after the release | 0.52 ns |
 | step_error_pct against the model | 10.4% |
 
-Every row of the loop holds at N = 12 at ff_cold.
+Every row of the loop holds at N = 12 at ff_cold. That run was made before the changes to pll_bias and pll_cp described above and was not repeated.

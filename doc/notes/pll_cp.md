@@ -110,3 +110,30 @@ The pump bench (benches/cp.sp, code 31, vctrl 0.9 V, schematic) reads up 2.2% be
 Most of the change is in the pline generator. At the cold slow corner the pline diode takes 1.25 V of the 1.71 V supply and leaves its NMOS generator only 0.46 V of drain, while the iref diode that the generator copies sits at 0.70 V. Over that difference the 4 um long generator loses 1.5% to drain conductance. The PMOS sources lose a further 0.3 points for the same reason. The 1% narrow pline diode centres the match at tt and cannot cover a drain difference that moves with the thresholds.
 
 No small change mends it. A longer generator alone would no longer match the iref diode, and the iref diode is shared with the sinks. The sound repair is a drain-matched (low-voltage cascode) generator and PMOS mirror, which needs a further bias line, new enable-kick capacitors and new compliance figures, so it is left as a miss. At the detector's 712 ps reset overlap at ss_cold the 2.2% corresponds to about 16 ps of static phase, an estimate from the two bench figures.
+
+## Preset drive at ss_cold
+
+Once pll_bias started at ss_cold, the preset bench there read C2 errors of -5.15 mV (mid) and -15.14 mV (hi) after 3 us, and the hi preset never came within 5 mV. While C2 charged, vctrl trailed the dump node by up to 0.12 V, because the drive switch (xmdrive_n, xmdrive_p) lost both halves in the middle of the window. With its gate at 1.71 V the NMOS has about 0.7 V of drive above a source near 1 V, and the standard PMOS needs about 1.2 V of gate drive at the cold slow corner. A deck with the two drive devices alone gave these resistances from dump to vctrl (operating points, schematic, in ohms).
+
+| drive pair | 0.8 V | 0.9 V | 1.0 V | 1.05 V | 1.14 V |
+|---|---|---|---|---|---|
+| standard 40/0.15 PMOS, ss_cold | 691 | 6133 | 9293 | 3510 | 817 |
+| low-Vt 40/0.35 PMOS, ss_cold | 516 | 601 | 362 | 295 | 222 |
+| standard 40/0.15 PMOS, tt | 160 | 329 | 528 | 453 | 290 |
+| low-Vt 40/0.35 PMOS, tt | 125 | 184 | 231 | 226 | 197 |
+
+xmdrive_p is now a low-Vt PMOS of 40/0.35 um, the shortest length of that device. The preset bench before and after the change reads as follows (C2 errors after 3 us and the step of vctrl at the release, in mV, schematic).
+
+| corner | mid, before | mid, after | lo, before | lo, after | hi, before | hi, after | release step, before | release step, after |
+|---|---|---|---|---|---|---|---|---|
+| tt | -1.155 | -1.102 | 0.743 | 0.742 | -2.969 | -2.926 | 0.31 | 0.48 |
+| ss_hot | -3.934 | -3.741 | 1.899 | 1.889 | -3.740 | -3.683 | -1.58 | -1.41 |
+| ff_cold | -0.832 | -0.830 | 0.264 | 0.264 | -3.013 | -3.006 | 0.80 | 0.99 |
+| ss_cold | -5.150 | -3.920 | 3.406 | 3.416 | -15.14 | -5.290 | -5.98 | -0.53 |
+| ff_hot_low_supply | -0.078 | -0.076 | 0.773 | 0.772 | -1.770 | -1.772 | 0.41 | 0.68 |
+| ss_hot_low_passives | -0.111 | -0.098 | 0.796 | 0.794 | -1.748 | -1.745 | 0.38 | 0.54 |
+| ff_cold_high_passives | -3.089 | -3.032 | 0.997 | 0.996 | -4.163 | -4.018 | -0.56 | -0.30 |
+
+The larger channel adds 0.16 to 0.27 mV to the release step. At ss_cold the step shrinks, because C2 now stands close to vctrl when the drive opens. The net leakage into vctrl with the pump off (the leakage deck above) now reads -0.112 to -0.121 nA at ss_hot and -0.112 to -0.136 nA at ff_hot_low_supply over 0.6 to 1.2 V, where it read +0.107 to +0.129 nA before. Its size, about 0.3 mV over a 100 us standby, is unchanged, and tt and ff_cold read within 0.005 nA of zero as before. The pump bench reads the same up and dn currents as before at tt and ff_cold, and a dn current 0.016% lower at ss_hot. At ff_hot_low_supply its dn current reads 0.6% lower (128.6 against 129.4 uA), because during the bench's long dn-only phase the dump node rises to 1.58 V (see the amplifier current limit above), which leaves the off low-Vt device only 0.13 V of reverse gate drive, and it passes 0.86 uA into vctrl. Pump pulses in the loop are short enough for the dump node to stay near vctrl, where the device is held off by the whole distance from vctrl to vdd.
+
+The hi preset at ss_cold still misses by 0.29 mV (-5.29 mV). Of that, -4.10 mV is the replica amplifier's offset (dump against ain at 8.9 us, preset bench) and the rest is C2 still settling through R2. At tt the same offset is -2.56 mV. The amplifier's PMOS load diode takes 1.25 V of the 1.71 V supply at ss_cold, so the input device on the diode side works with 0.21 V of drain against 0.79 V on the output side (0.31 V against 0.77 V at tt), and the mirror copies less current into dump. This is the loss of headroom that the pump mirrors show above, and its repair is the same kind of redesign, so the case is left as a miss.
