@@ -77,14 +77,21 @@ def local(name, directory, extracted=None):
 
 
 def add_arguments(parser):
+    from bolster_ring import spice
+
     parser.add_argument("--local", choices=sorted(CORNERS), help="a corner for a run outside signoff")
     parser.add_argument("--dir", help="work folder for a run outside signoff")
+    parser.add_argument("--extracted", nargs="?", const=spice.EXTRACTED_RING,
+                        help="with --local, simulate this extracted pll_vco, by default the one that make layout writes")
 
 
 def from_arguments(parser, args):
     # --local with its folder, else the corner that signoff sets
+    extracted = getattr(args, "extracted", None)
     if not args.local:
+        if extracted:
+            parser.error("--extracted needs --local; under signoff the configuration chooses the ring")
         return from_environment()
     if not args.dir:
         parser.error("--local needs --dir")
-    return local(args.local, pathlib.Path(args.dir).resolve())
+    return local(args.local, pathlib.Path(args.dir).resolve(), extracted)
