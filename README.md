@@ -131,7 +131,7 @@ The drawn ring has its own configuration, signoff/ring.toml, with one planted fa
 |---|---|---|
 | bank_switch_on_wrong_plate | the middle bank switch of every stage drawn with its drain on the largest capacitor's top plate | lvs |
 
-Crossed corners (ss at -40 C, ff at 125 C and 1.71 V, and the passives against the transistors) are run outside CI by `make crossings`. The results and the misses are in `doc/crossings.md`.
+Crossed corners (ss at -40 C, ff at 125 C and 1.71 V, and the passives against the transistors) are run outside CI by `make crossings`. The results and the misses are in `doc/crossings.md`. A bench run outside sign-off with `--local NAME` simulates pll_vco's schematic unless `--extracted` is given, which takes the drawn ring from `build/layout/pll_vco.fingers.spice`.
 
 `benches/loop_behavioural.sp` closes the same loop with behavioural blocks around the real filter values. It is a reference for block swaps and never stands in the product or in sign-off.
 
