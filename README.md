@@ -55,7 +55,7 @@ The loop bench's trim chose range 1, band 7 and code 41 at tt (preset vref_hi, 1
 
 model_agreement misses at tt and ff_cold. At ff_cold the release left a first phase error of only -88 ps, so the largest difference between the trajectories is a large share of it, as at tt on the schematic ring. The transistor loop's proportional path gives about 0.85 of the model's correction per pump pulse, and the loop deck's device bypass puts steps of 3 to 8 ps into the settling tail (`doc/notes/model-agreement.md`, `doc/notes/loop-cpu-time.md`). The first phase error after a standby exit is -0.31 to 0.21 ns on transistors, while the model's relock run assumes 3 ns, so the restart_error row misses at every corner (note on standby). At the crossed corners on the drawn ring, band 0 misses range_low at ss, 125 C, 1.71 V with low passives (681.7 MHz in range 2) and band 7 reaches only 939.9 MHz at ss, -40 C, 1.71 V. At ss, -40 C, 1.71 V the pump's up and dn currents also differ by 2.2% and the hi preset leaves C2 5.29 mV short (`doc/crossings.md`). These and the controller's flow are listed in `signoff/pending`.
 
-After the CI run above, two circuits were changed for the crossed corners. pll_bias's start-up kick now pulls pbeta to ground, so that the bias starts at ss, -40 C, 1.71 V, and pll_cp's preset drive has a low-Vt PMOS. On the changed circuits the preset rows read -1.10, 0.74 and -2.93 mV at tt, -3.74, 1.89 and -3.68 mV at ss_hot and -0.83, 0.26 and -3.01 mV at ff_cold (`signoff sim signoff/pll.toml preset`, schematic). The bias bench reads the same unit current in its sixth digit and the pump bench the same up and dn currents within 0.02% at the three corners. The vco and duty benches do not contain either block. The model bench at tt and ss_hot and the standby bench at tt were run again outside sign-off on the changed circuits and the drawn ring (`--local NAME --extracted`), and gave the table's figures to the digits shown. The loop bench, and the model and standby benches at the other corners, were not run again.
+After the CI run above, two circuits were changed for the crossed corners. pll_bias's start-up kick now pulls pbeta to ground, so that the bias starts at ss, -40 C, 1.71 V, and pll_cp's preset drive has a low-Vt PMOS. On the changed circuits the preset rows read -1.10, 0.74 and -2.93 mV at tt, -3.74, 1.89 and -3.68 mV at ss_hot and -0.83, 0.26 and -3.01 mV at ff_cold (`signoff sim signoff/pll.toml preset`, schematic). The bias bench reads the same unit current in its sixth digit and the pump bench the same up and dn currents within 0.02% at the three corners. The vco and duty benches do not contain either block. The model bench at tt and ss_hot and the standby bench at tt and ss_hot were run again outside sign-off on the changed circuits and the drawn ring (`--local NAME --extracted`). They gave the table's figures to the digits shown, except the droop of vctrl in standby at ss_hot, which is now -0.79 mV, of which -0.41 mV is leakage, because the low-Vt drive device reverses the small leakage into vctrl at 125 C (pll_cp note). The loop bench, the model bench at ff_cold and the standby bench at ff_cold were not run again.
 
 The tuning curves at tt (`make curves`), the lock transient at tt and the phase noise by source at ss_hot (`bench_model --local ss_hot --plot`) in `doc/plots/` are from the schematic ring with its fixed capacitors, before the ring was drawn, and were not drawn again. The layout picture (`make layout-plot`) is of the present ring.
 
