@@ -2,9 +2,9 @@ import argparse
 import concurrent.futures
 import pathlib
 
-from bolster_ring import blocks, devicenoise, spice
+from bolster_ring import blocks, devicenoise, restart, spice
 from bolster_ring import corner as corners
-from bolster_ring.model import figures, linear, noise, trim
+from bolster_ring.model import figures, linear, noise, transient, trim
 
 JITTER_N = 20
 
@@ -14,6 +14,18 @@ def noise_point(ring, calibration, fref=blocks.FREF):
     range_, band, code = calibration["range_"], calibration["band"], calibration["code"]
     v = figures.lock_point(ring, range_, band, JITTER_N * fref)
     return None if v is None else {"range": range_, "band": band, "code": code, "lock_point_v": v}
+
+
+def exit_states(ring, presets, fref=blocks.FREF):
+    # band, code and lock point of every N as the trim leaves them, where the band holds a lock point
+    states = {}
+    for n in trim.DIVIDERS:
+        calibration = trim.calibrate_ring(ring, presets, n, fref)
+        range_, band = calibration["range_"], calibration["band"]
+        v = figures.lock_point(ring, range_, band, n * fref)
+        if v is not None:
+            states[n] = {"range": range_, "band": band, "code": calibration["code"], "lock_point": v}
+    return states
 
 
 def measure(corner, workdir, every_range=False):
@@ -39,6 +51,8 @@ def measure(corner, workdir, every_range=False):
         codes = set(trim.trim_codes(ring, presets).values())
         at = (calibration["range_"], calibration["band"], calibration["code"])
         started.update(blocks.start_pump_and_filter(pool, corner, workdir, codes, at))
+        exits = {n: blocks.submit(pool, restart.restart, corner, workdir / "exit" / f"n{n}", state, n)
+                 for n, state in exit_states(ring, presets).items()}
         sources = None
         if point is not None:
             divider = blocks.submit(pool, devicenoise.divider_noise, corner, noise_dir / "divider")
@@ -47,7 +61,8 @@ def measure(corner, workdir, every_range=False):
             ring_noise = devicenoise.ring_noise(corner, noise_dir, point["range"], point["band"],
                                                 point["lock_point_v"], free=free)
             sources = (point, ring_noise, pump.result(), divider.result())
-        return blocks.assemble(corner, ring, started), sources
+        exits = {n: job.result() for n, job in exits.items()}
+        return blocks.assemble(corner, ring, started), sources, exits
 
 
 def jitter(corner, params, row, sources):
@@ -62,7 +77,7 @@ def jitter(corner, params, row, sources):
                                static_phase=loop.tau_static)
 
 
-def report(params, result, budget):
+def report(params, result, budget, exits):
     print("model figures from block simulations at this corner; jitter is an estimate from simulated "
           "sensitivities and device noise")
     print(f"r2_kohm = {params.r2 / 1e3:.3f}")
@@ -74,6 +89,21 @@ def report(params, result, budget):
     figures.print_table(result)
     for n, reason in result["failed"].items():
         print(f"N = {n} failed: {reason}")
+
+    # what the relock run used, from the exit simulations
+    print(f"relock_ring_start_cycles = {transient.RING_START_CYCLES}")
+    print(f"{'N':>3} {'entry step mV':>13} {'first fb ps':>11} {'restart ps':>10} {'relock us':>9}")
+    for n, row in result["per_n"].items():
+        exit_ = exits.get(n)
+        if exit_ is not None:
+            print(f"{n:>3} {exit_['entry_step'] * 1e3:13.3f} {exit_['first_edge'] * 1e12:11.1f} "
+                  f"{exit_['restart_error'] * 1e12:10.1f} {row.get('relock_us', float('nan')):9.3f}")
+    worst = result["relock_worst_n"]
+    if worst is not None:
+        row = result["per_n"][worst]
+        print(f"relock_worst_n = {worst}")
+        print(f"relock_entry_step_mv = {row['relock_entry_step_mv']:.4g}")
+        print(f"relock_restart_error_ns = {row['relock_restart_error_ps'] / 1e3:.4g}")
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "relock_us", "cold_start_us"):
         print(f"{name} = {result[name]:.4g}")
     if budget is None:
@@ -92,15 +122,17 @@ def main():
     corner = corners.from_arguments(parser, args)
 
     # the controller's testbench can drive any range, so a written set holds them all
-    params, sources = measure(corner, corner.directory, every_range=bool(args.write_parameters))
+    params, sources, measured = measure(corner, corner.directory, every_range=bool(args.write_parameters))
     if args.write_parameters:
         made_by = (f"python -m bolster_ring.bench_model --local {args.local} --write-parameters FILE, "
                    "from schematic block simulations") if args.local else "bolster_ring.bench_model under signoff"
         pathlib.Path(args.write_parameters).write_text(params.to_json(made_by) + "\n")
-    result = figures.figures(params)
+    exits = {n: {"restart_error": value["restart_error"], "entry_step": value["entry_step"]}
+             for n, value in measured.items()}
+    result = figures.figures(params, exits=exits)
     row = result["per_n"][JITTER_N]
     budget = None if JITTER_N in result["failed"] or sources is None else jitter(corner, params, row, sources)
-    report(params, result, budget)
+    report(params, result, budget, measured)
     if args.plot and budget is not None:
         from bolster_ring import plots
         plots.phase_noise(budget.budget, args.plot, f"bench_model at {corner.name}, N = {JITTER_N}, band {row['band']}, "

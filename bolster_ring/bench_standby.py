@@ -4,36 +4,25 @@ import math
 
 import numpy as np
 
-from bolster_ring import bench_loop, blocks, measure, spice
+from bolster_ring import bench_loop, blocks, measure, restart, spice
 from bolster_ring import corner as corners
-from bolster_ring.model import figures, transient
+from bolster_ring.model import figures
 
 POWER_DECK = spice.ROOT / "benches" / "standby_power.sp"
 STANDBY_DECK = spice.ROOT / "benches" / "standby.sp"
-RING_DECK = spice.ROOT / "benches" / "standby_ring_op.sp"
 EXIT_DECK = spice.ROOT / "benches" / "standby_exit.sp"
 TOP = spice.ROOT / "circuits" / "pll_top.spice"
 N_DIV = 20
-FREF = 50e6
-CLOCK_TO_OUT = bench_loop.CLOCK_TO_OUT
-STANDBY = transient.STANDBY
+FREF = restart.FREF
+STANDBY = restart.STANDBY
 
 # power run: two stretches of 20 reference cycles from a rising edge, after 20 cycles from the operating point
 POWER_START = 410.1e-9
 POWER_STOP = 1210.1e-9
 POWER_FLAT = 0.01
 
-# standby run: the reference rises at 10 ns and every 20 ns after it, the ring stops on the third rising
-# edge and the pump on the falling edge after it
-REF_DELAY = 10e-9
-ENTRY_EDGE = 2
-STANDBY_END = 100.065e-6
-ENTRY_SETTLE = 1e-6
-
-# exit run: the reference rises at 5 ns, the ring starts on that edge, the divider two cycles later and the
-# detector and pump on the falling edge 1.5 cycles after that
-EXIT_REF_DELAY = 5e-9
-RING_LEAD_CYCLES = 2
+# the exit run goes on to the second reference edge after the detector's release
+ENTRY_SETTLE = restart.ENTRY_SETTLE
 AFTER_RELEASE_CYCLES = 2.5
 RING_WINDOW = 20e-9
 
@@ -112,11 +101,13 @@ def first_error(t, ref, fb, pfd_rstb, level, period):
 
 
 def error_share(measured, model):
-    # |transistor - model| / model
-    model = measure._positive("model first error", model)
-    if measured is None or not np.isscalar(measured) or not math.isfinite(measured):
-        raise ValueError(f"error_share: measured first error must be a finite number, got {measured!r}")
-    return abs(measured - model) / model
+    # |transistor - model| / |model|
+    for name, value in (("measured", measured), ("model", model)):
+        if value is None or isinstance(value, bool) or not np.isscalar(value) or not math.isfinite(value):
+            raise ValueError(f"error_share: {name} first error must be a finite number, got {value!r}")
+    if model == 0:
+        raise ValueError("error_share: the model's first error is zero, so no share can be formed")
+    return abs(measured - model) / abs(model)
 
 
 def lock_state(corner, workdir):
@@ -142,48 +133,19 @@ def code_params(state):
     return params
 
 
-def standby_times():
-    t_ring_off = REF_DELAY + ENTRY_EDGE / FREF + CLOCK_TO_OUT
-    return t_ring_off, t_ring_off + 0.5 / FREF
-
-
-def exit_times():
-    t_ring_on = EXIT_REF_DELAY + CLOCK_TO_OUT
-    t_div = t_ring_on + RING_LEAD_CYCLES / FREF
-    t_pfd = t_div + 1.5 / FREF
-    return t_ring_on, t_div, t_pfd, t_pfd + AFTER_RELEASE_CYCLES / FREF
-
-
-def ring_deck(state):
-    params = {"vlock": f"{state['lock_point']:.5f}"}
-    params.update({f"b{index}": bit for index, bit in enumerate(bench_loop.bits(state["band"], 3))})
-    params.update({f"r{index}": bit for index, bit in enumerate(bench_loop.bits(state["range"], 2))})
-    return spice.set_params(RING_DECK.read_text(), params, RING_DECK)
-
-
-def ring_bias(log):
-    # the gate lines and reference of the running ring, from the operating point's printout
-    values = spice.measures(log)
-    names = ("ring_ga", "ring_gx", "ring_vb")
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise spice.SimulationError(f"ring operating point: no {', '.join(missing)} in the log")
-    return {name: values[name] for name in names}
-
-
 def decks(state, bias):
     params = code_params(state)
     power = spice.set_params(POWER_DECK.read_text(), {**params, "t_stop": f"{POWER_STOP:.5e}"}, POWER_DECK)
-    t_ring_off, t_pump_off = standby_times()
+    t_ring_off, t_pump_off, t_end = restart.standby_times()
     standby = spice.set_params(STANDBY_DECK.read_text(), {
         **params, "vga": f"{bias['ring_ga']:.6f}", "vgx": f"{bias['ring_gx']:.6f}", "vvb": f"{bias['ring_vb']:.6f}",
-        "t_ring_off": f"{t_ring_off:.5e}", "t_pump_off": f"{t_pump_off:.5e}", "t_stop": f"{STANDBY_END:.6e}"},
+        "t_ring_off": f"{t_ring_off:.5e}", "t_pump_off": f"{t_pump_off:.5e}", "t_stop": f"{t_end:.6e}"},
         STANDBY_DECK)
-    t_ring_on, t_div, t_pfd, t_stop = exit_times()
-    restart = spice.set_params(EXIT_DECK.read_text(), {
+    t_ring_on, t_div, t_pfd = restart.exit_times()
+    woken = spice.set_params(EXIT_DECK.read_text(), {
         **params, "t_ring_on": f"{t_ring_on:.5e}", "t_div": f"{t_div:.5e}", "t_pfd": f"{t_pfd:.5e}",
-        "t_stop": f"{t_stop:.5e}"}, EXIT_DECK)
-    return power, standby, restart
+        "t_stop": f"{t_pfd + AFTER_RELEASE_CYCLES / FREF:.5e}"}, EXIT_DECK)
+    return power, standby, woken
 
 
 def table_with(path, keys):
@@ -205,21 +167,25 @@ def main():
     for name in ("range", "band", "code"):
         print(f"{name} = {state[name]}")
     print(f"lock_point_v = {state['lock_point']:.4f}")
-    bias = ring_bias(spice.run(ring_deck(state), workdir / "ring_op", corner.header, corner.netlist, name="ring_op"))
-    power_deck, standby_deck, exit_deck = decks(state, bias)
+    ring_log = spice.run(restart.ring_deck(state["range"], state["band"], state["lock_point"]), workdir / "ring_op",
+                         corner.header, corner.netlist, name="ring_op")
+    power_deck, standby_deck, exit_deck = decks(state, restart.ring_bias(ring_log))
 
-    # the power run and the standby run side by side, then the exit from the standby run's end state
+    # The power run and the standby run side by side, then the exit from the standby run's end state. The
+    # model's exit, on the blocks without the detector, runs behind them.
     run_dir = workdir / "standby"
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        model_run = pool.submit(spice.in_background, restart.restart, corner, workdir / "model_exit", state, N_DIV)
         power_run = pool.submit(spice.run, power_deck, workdir / "power", corner.header, corner.netlist,
                                 [TOP], "power")
         standby_run = pool.submit(spice.run, standby_deck, run_dir, corner.header, corner.netlist, [TOP],
                                   "standby")
         power_run.result()
         standby_run.result()
-    if not (run_dir / "standby.ic").is_file():
-        raise spice.SimulationError(f"{run_dir}: the standby run wrote no end state")
-    spice.run(exit_deck, run_dir, corner.header, corner.netlist, [TOP], "exit")
+        if not (run_dir / "standby.ic").is_file():
+            raise spice.SimulationError(f"{run_dir}: the standby run wrote no end state")
+        spice.run(exit_deck, run_dir, corner.header, corner.netlist, [TOP], "exit")
+        model_exit = model_run.result()
 
     level = corner.vdd / 2
     power = table_with(workdir / "power" / "power.dat", ("time", "i(vsense)"))
@@ -227,7 +193,7 @@ def main():
 
     held = table_with(run_dir / "standby.dat", ("time", "v(xtop.vctrl)", "v(xtop.xvco.ga)", "v(xtop.xvco.gx)",
                                                 "v(xtop.xvco.gxf)"))
-    _, t_pump_off = standby_times()
+    _, t_pump_off, _ = restart.standby_times()
     t_end = t_pump_off + STANDBY
     droop_v = droop(held["time"], held["v(xtop.vctrl)"], 0.0, t_end)
     entry_v = droop(held["time"], held["v(xtop.vctrl)"], 0.0, t_pump_off + ENTRY_SETTLE)
@@ -240,11 +206,11 @@ def main():
     cycles = restart_cycles(woken["time"], woken["v(xtop.clk_div)"], woken["v(div_rstb)"], woken["v(fb)"],
                             level)
     error = first_error(woken["time"], woken["v(ref)"], woken["v(fb)"], woken["v(pfd_rstb)"], level, 1 / FREF)
-    _, _, t_pfd, _ = exit_times()
+    _, _, t_pfd = restart.exit_times()
     running = window_frequency(woken["time"], woken["v(xtop.clk_div)"], level, t_pfd - RING_WINDOW, t_pfd)
-    model_error = transient.RESTART_ERROR_ESTIMATE
+    model_error = model_exit["restart_error"]
 
-    print("schematic figures; the restart error of the model is its assumed figure, not a run")
+    print("transistor figures; the model's restart error is from the exit of the blocks without the detector")
     print(f"power_uw = {1e6 * power_w:.4g}")
     print(f"droop_mv = {1e3 * droop_v:.4g}")
     print(f"entry_step_mv = {1e3 * entry_v:.4g}")
@@ -255,6 +221,7 @@ def main():
     print(f"release_frequency_error_pct = {100 * (running / (N_DIV * FREF) - 1):.3g}")
     print(f"restart_cycles = {cycles}")
     print(f"first_error_ns = {1e9 * error:.4g}")
+    print(f"model_entry_step_mv = {1e3 * model_exit['entry_step']:.4g}")
     print(f"model_first_error_ns = {1e9 * model_error:.4g}")
     print(f"restart_error_share = {error_share(error, model_error):.4g}")
     print(f"cpu_s = {spice.cpu_seconds():.0f}")

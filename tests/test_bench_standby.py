@@ -178,7 +178,13 @@ def test_error_share_against_the_model():
     assert bench_standby.error_share(1.5e-9, 3e-9) == pytest.approx(0.5)
 
 
-@pytest.mark.parametrize("measured, model", [(float("nan"), 3e-9), (None, 3e-9), (1e-9, 0.0), (1e-9, -3e-9)])
+def test_error_share_of_a_negative_model_error():
+    assert bench_standby.error_share(-0.18e-9, -0.15e-9) == pytest.approx(0.2)
+    assert bench_standby.error_share(0.15e-9, -0.15e-9) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("measured, model", [(float("nan"), 3e-9), (None, 3e-9), (1e-9, 0.0), (1e-9, None),
+                                            (1e-9, float("inf")), (True, 3e-9)])
 def test_error_share_refuses_bad_input(measured, model):
     with pytest.raises(ValueError):
         bench_standby.error_share(measured, model)
@@ -194,15 +200,4 @@ def test_decks_carry_the_codes_and_times():
         assert "vlock=1.07350 b0=1 b1=0 b2=1 r0=1 r1=0 c0=0 c1=1 c2=0 c3=0 c4=0 c5=1" in deck
         assert "n0=0 n1=0 n2=1 n3=0 n4=1" in deck
     assert "vga=1.150110 vgx=1.125090 vvb=0.623345 t_ring_off=5.03500e-08 t_pump_off=6.03500e-08" in standby
-    assert "vlock=1.07350 b0=1 b1=0 b2=1 r0=1 r1=0\n" in bench_standby.ring_deck(state)
     assert "t_ring_on=5.35000e-09 t_div=4.53500e-08 t_pfd=7.53500e-08 t_stop=1.25350e-07" in restart
-
-
-def test_ring_bias_read_from_the_log():
-    log = "Doing analysis\nring_ga = 1.15011\nring_gx = 1.12509\nring_vb = 0.623345\n"
-    assert bench_standby.ring_bias(log) == {"ring_ga": 1.15011, "ring_gx": 1.12509, "ring_vb": 0.623345}
-
-
-def test_ring_bias_missing_value_fails():
-    with pytest.raises(Exception, match="ring_vb"):
-        bench_standby.ring_bias("ring_ga = 1.15\nring_gx = 1.12\n")

@@ -80,6 +80,33 @@ def test_relock_and_cold_start(result):
         assert row["droop_mv"] == pytest.approx(-1e-9 * 100e-6 / 42e-12 * 1e3, rel=0.01)
 
 
+@pytest.mark.parametrize("step", [0.6e-3, -0.6e-3])
+def test_relock_takes_the_simulated_exit(step):
+    # The entry step adds to the 2.4 mV of leakage droop, and the restart error replaces the plan's 3 ns. The
+    # first error also holds the drift at the droop, which a run with no restart error gives.
+    params = synthetic_loop.parameters()
+    exits = {20: {"restart_error": -0.2e-9, "entry_step": step}}
+    row = figures.figures(params, dividers=[20], exits=exits)["per_n"][20]
+    plain = figures.figures(params, dividers=[20])["per_n"][20]
+    prompt = figures.figures(params, dividers=[20], exits={20: {"restart_error": 0.0, "entry_step": step}})
+    assert row["droop_mv"] - plain["droop_mv"] == pytest.approx(step * 1e3, rel=0.01)
+    assert row["relock_entry_step_mv"] == pytest.approx(step * 1e3)
+    assert row["relock_restart_error_ps"] == pytest.approx(-200.0)
+    assert row["relock_ring_start_cycles"] == 2
+    drift = prompt["per_n"][20]["relock_first_error_ps"]
+    assert row["relock_first_error_ps"] - drift == pytest.approx(-200.0, abs=5.0)
+    assert plain["relock_first_error_ps"] > 2500
+    assert row["relock_us"] < plain["relock_us"]
+
+
+def test_relock_without_a_simulated_exit_fails_its_row():
+    params = synthetic_loop.parameters()
+    result = figures.figures(params, dividers=[12, 20], exits={20: {"restart_error": 0.1e-9, "entry_step": 0.0}})
+    assert result["failed"] == {12: "no simulated standby exit"}
+    assert math.isnan(result["relock_us"])
+    assert "relock_us" not in result["estimates"]
+
+
 def test_codes_from_the_ring_alone(result):
     codes = trim.trim_codes(synthetic_loop.ring(), (0.7, 0.9, 1.1))
     assert codes == {n: row["code"] for n, row in result["per_n"].items()}

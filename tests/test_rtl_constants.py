@@ -64,3 +64,29 @@ def test_disagreement_is_reported():
     rules = dict(rtl_constants.integer_rules(), lock_high=4)
     found = rtl_constants.disagreements(rules, [2048 - 375], [300])
     assert found == [("lock_point_ok", 2048 - 375, 300)]
+
+
+def test_controller_constants_from_the_rtl():
+    assert rtl_constants.controller_constant("RingStartCycles") == 2
+    assert rtl_constants.controller_constant("HoldCycles") == 150
+
+
+def test_controller_constant_as_written(tmp_path):
+    source = tmp_path / "ctrl.sv"
+    source.write_text("module m;\n  localparam int unsigned RingStartCycles  = 3;\n"
+                      "  localparam int unsigned RingStartCyclesMax = 9;\nendmodule\n")
+    assert rtl_constants.controller_constant("RingStartCycles", source) == 3
+
+
+@pytest.mark.parametrize("text, message", [
+    ("  localparam int unsigned Other = 3;\n", "0 times"),
+    ("  localparam int unsigned RingStartCycles = 3;\n  localparam int unsigned RingStartCycles = 4;\n", "2 times"),
+    ("  localparam int unsigned RingStartCycles = Bands - 1;\n", "not a plain integer"),
+])
+def test_missing_or_garbled_controller_constant_fails(tmp_path, text, message):
+    source = tmp_path / "ctrl.sv"
+    source.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        rtl_constants.controller_constant("RingStartCycles", source)
+    with pytest.raises(ValueError, match="missing"):
+        rtl_constants.controller_constant("RingStartCycles", tmp_path / "none.sv")

@@ -10,8 +10,8 @@ from bolster_ring.model.parameters import LoopParameters, ParameterError
 RELOCK_N = 20
 
 ESTIMATES = {
-    "relock_us": "the restart error (3 ns) and the ring's lead of one reference cycle on the divider release "
-                 "are the plan's figures, not measured",
+    "relock_us": "the restart error is the plan's 3 ns and the entry step is left out, because no exit was "
+                 "simulated for this run",
     "cold_start_us": "count windows are placed back to back without the controller's own overhead, and the "
                      "preset amplifier (80 uA slew, 100 ohm assumed) and the 2 us bias wait are the plan's "
                      "figures",
@@ -51,7 +51,8 @@ def worst(rows):
     return min(bandwidths), max(bandwidths), min(margins)
 
 
-def figures(params, dividers=trim.DIVIDERS):
+def figures(params, dividers=trim.DIVIDERS, exits=None):
+    # exits: {n: {"restart_error": s, "entry_step": V}} from simulations of the standby exit at each N
     if not isinstance(params, LoopParameters):
         raise ParameterError(f"figures: needs LoopParameters, got {type(params).__name__}")
     if params.ring.freq.shape[1] != trim.BANDS:
@@ -87,9 +88,12 @@ def figures(params, dividers=trim.DIVIDERS):
             failed[n] = str(error)
             continue
 
+        if exits is not None and n not in exits:
+            failed[n] = "no simulated standby exit"
+            continue
         try:
             start = transient.cold_start(params, n)
-            standby = transient.relock(start["chip"], start["closed"])
+            standby = transient.relock(start["chip"], start["closed"], **({} if exits is None else exits[n]))
         except (ValueError, transient.Unsettled) as error:
             failed[n] = f"transient: {error}"
             continue
@@ -103,7 +107,10 @@ def figures(params, dividers=trim.DIVIDERS):
         row.update(cold_start_us=start["time"] * 1e6, lock_after_release_us=start["lock"]["lock_time"] * 1e6,
                    first_error_ps=float(start["lock"]["errors"][0]) * 1e12, relock_us=standby["time"] * 1e6,
                    relock_first_error_ps=float(standby["lock"]["errors"][0]) * 1e12,
-                   droop_mv=standby["droop"] * 1e3, settled_ps=standby["lock"]["settled"] * 1e12)
+                   droop_mv=standby["droop"] * 1e3, settled_ps=standby["lock"]["settled"] * 1e12,
+                   relock_restart_error_ps=standby["restart_error"] * 1e12,
+                   relock_entry_step_mv=standby["entry_step"] * 1e3,
+                   relock_ring_start_cycles=standby["ring_start_cycles"])
 
     bw_min, bw_max, pm_min = worst(list(rows.values()))
     relocks = {n: row["relock_us"] for n, row in rows.items() if "relock_us" in row}
@@ -127,7 +134,8 @@ def figures(params, dividers=trim.DIVIDERS):
         "per_n": rows,
         "failed": failed,
         "outside_measured_span": [n for n, row in rows.items() if row.get("outside_measured_span")],
-        "estimates": dict(ESTIMATES),
+        "estimates": {name: text for name, text in ESTIMATES.items()
+                      if exits is None or name != "relock_us"},
     }
 
 

@@ -1,6 +1,7 @@
 import argparse
 import math
 import pathlib
+import re
 import sys
 from fractions import Fraction
 
@@ -8,7 +9,22 @@ from bolster_ring.model import trim
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 OUTPUT = ROOT / "rtl" / "pll_ctrl_constants.svh"
+CONTROLLER = ROOT / "rtl" / "pll_ctrl.sv"
 N_VALUES = range(12, 21)
+
+
+def controller_constant(name, path=CONTROLLER):
+    # an unsigned integer localparam of the controller, as its source declares it
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"controller_constant: {path} is missing")
+    pattern = rf"^\s*localparam\s+int\s+unsigned\s+{re.escape(name)}\s*=\s*([^;]*);"
+    found = re.findall(pattern, path.read_text(), flags=re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"controller_constant: {path} declares {name} {len(found)} times, expected once")
+    if not re.fullmatch(r"\s*\d+\s*", found[0]):
+        raise ValueError(f"controller_constant: {name} = {found[0].strip()!r} in {path} is not a plain integer")
+    return int(found[0])
 
 
 def exact(value):

@@ -2,7 +2,7 @@ import dataclasses
 
 import numpy as np
 
-from bolster_ring.model import trim
+from bolster_ring.model import rtl_constants, trim
 from bolster_ring.model.chip import Chip, Controls
 
 LOCK_BAND = 50e-12
@@ -13,11 +13,12 @@ CHUNK_CYCLES = 100
 MAX_CYCLES = 3000
 STANDBY = 100e-6
 BIAS_WAIT = 2e-6
-HOLD_CYCLES = 150
+HOLD_CYCLES = rtl_constants.controller_constant("HoldCycles")
+RING_START_CYCLES = rtl_constants.controller_constant("RingStartCycles")
 
-# The restart error and the exit timing belong to the controller and the divider, which are not measured here.
+# The restart error of a run without a measured one is the top of the plan's range. The model bench takes
+# it from a simulation of the exit at the corner.
 RESTART_ERROR_ESTIMATE = 3e-9
-RING_LEAD_CYCLES_ESTIMATE = 1
 
 
 class Unsettled(RuntimeError):
@@ -115,21 +116,27 @@ def stored_voltage(chip):
     return (c2 * chip.v_c2 + c3 * chip.vctrl) / (c2 + c3)
 
 
-def relock(chip, closed, standby=STANDBY, restart_error=RESTART_ERROR_ESTIMATE):
+def relock(chip, closed, standby=STANDBY, restart_error=RESTART_ERROR_ESTIMATE, entry_step=0.0):
     # standby with the pump tristated and the ring, divider and detector off, then the exit
     if chip.halves % 2:
         chip.half(closed)
     asleep = dataclasses.replace(closed, pfd_rstb=False, cp_en=False, vco_en=False, buf_en=False, div_rstb=False)
     entry = stored_voltage(chip)
+
+    # The entry step is charge that the pump puts on vctrl as it switches off. It is placed on C3, so that
+    # it spreads onto C2 through R2 as it does on the chip.
+    c2, c3 = chip.params.c2, chip.params.c3
+    chip.x = [chip.x[0], chip.x[1] + entry_step * (c2 + c3) / c3]
     for _ in range(round(standby * 2 * chip.params.fref)):
         chip.half(asleep)
     droop = stored_voltage(chip) - entry
 
     start = chip.time
     ring_on = dataclasses.replace(asleep, vco_en=True, buf_en=True)
-    for _ in range(2 * RING_LEAD_CYCLES_ESTIMATE):
+    for _ in range(2 * RING_START_CYCLES):
         chip.half(ring_on)
     chip.restart_error = restart_error
     lock = release(chip, closed)
-    lead = RING_LEAD_CYCLES_ESTIMATE / chip.params.fref
-    return {"time": lead + lock["lock_time"], "droop": droop, "lock": lock, "start": start}
+    lead = RING_START_CYCLES / chip.params.fref
+    return {"time": lead + lock["lock_time"], "droop": droop, "lock": lock, "start": start,
+            "restart_error": restart_error, "entry_step": entry_step, "ring_start_cycles": RING_START_CYCLES}
