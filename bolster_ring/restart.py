@@ -2,14 +2,14 @@ import math
 
 import numpy as np
 
-from bolster_ring import measure, spice
+from bolster_ring import bench_loop, measure, spice
 from bolster_ring.model import rtl_constants
 
 RING_DECK = spice.ROOT / "benches" / "standby_ring_op.sp"
 STANDBY_DECK = spice.ROOT / "benches" / "ring_standby.sp"
 RESTART_DECK = spice.ROOT / "benches" / "ring_restart.sp"
 FREF = 50e6
-CLOCK_TO_OUT = 0.35e-9
+CLOCK_TO_OUT = bench_loop.CLOCK_TO_OUT
 STANDBY = 100e-6
 RING_START_CYCLES = rtl_constants.controller_constant("RingStartCycles")
 
@@ -23,6 +23,7 @@ ENTRY_SETTLE = 1e-6
 # the detector and pump on the falling edge 1.5 cycles after that
 EXIT_REF_DELAY = 5e-9
 AFTER_RELEASE = 3e-9
+
 
 def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
@@ -103,6 +104,8 @@ def restart(corner, workdir, state, n, standby=STANDBY):
     # timing. The entry step is vctrl 1 us after the pump-off edge. The restart error is fb's second edge
     # after the divider's release, which the detector compares first.
     workdir.mkdir(parents=True, exist_ok=True)
+    for stale in ("ring_standby.ic", "ring_restart.dat"):
+        (workdir / stale).unlink(missing_ok=True)
     bias = ring_bias(spice.run(ring_deck(state["range"], state["band"], state["lock_point"]), workdir,
                                corner.header, corner.netlist, name="ring_op"))
     asleep, woken = restart_decks(state, n, bias, standby)

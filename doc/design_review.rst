@@ -208,7 +208,7 @@ Review of the changed plan
    * - P5
      - The restart error after a standby exit (1 to 3 ns) exceeded the slip window, and the slip synchroniser held stale values through the gated clock, so the first window after an exit failed.
      - low
-     - The slip synchroniser is cleared at the release and the model's relock run starts from 3 ns of restart error. The plan ignored slip for 8 cycles after an exit, but the detector's measured slip window is 0.25 to 0.71 ns, not 1.4 ns, and with the measured parameters at tt the chip model slipped for about 17 cycles after an exit, so lock came after two windows. Slip is now ignored for 24 cycles after an exit, and lock follows one window.
+     - The slip synchroniser is cleared at the release. The model's relock run first assumed 3 ns of restart error and now takes it at each N from a simulated exit of the blocks without the detector, which gives -0.70 to +0.25 ns at tt. The plan ignored slip for 8 cycles after an exit, but the detector's measured slip window is 0.25 to 0.71 ns, not 1.4 ns, and with the measured parameters at tt the chip model slipped for about 17 cycles after an exit, so lock came after two windows. Slip is now ignored for 24 cycles after an exit, and lock follows one window.
      - logic bench scenarios standby_exit_timing, standby_pin_locked and standby_bit_locked on the measured parameters; model relock run
      - yes
 

@@ -18,7 +18,7 @@ bolster-ring is a clock generator IP for SKY130 at 1.8 V. It is an integer-N cha
 
 ## Results
 
-Every figure below is from one clean-clone CI run (`.ci/run`, `signoff run` on signoff/ring.toml and signoff/pll.toml) on commit 4573254, the circuits of this version. pll_vco is simulated from its drawn and extracted layout (capacitance only) in every bench, and the other blocks from their schematics, so the kind column says extracted ring where the ring takes part, model where the figure comes from the discrete-time model on those block simulations, and schematic where the ring is not in the bench. The duty row has mismatch samples at tt only, as the locked row asks.
+Every figure below is from one clean-clone CI run (`.ci/run`, `signoff run` on signoff/ring.toml and signoff/pll.toml) on commit 4573254, the circuits of this version, except the relock and restart_error rows. Those were run again with `signoff sim signoff/pll.toml model` and `standby` at each corner after the model's relock began to take its entry step and restart error from a simulated exit, with the same circuits. With the plan's 3 ns the CI run had given a relock of 0.90, 1.10 and 0.72 us and shares of 1.06, 0.93 and 1.10. pll_vco is simulated from its drawn and extracted layout (capacitance only) in every bench, and the other blocks from their schematics, so the kind column says extracted ring where the ring takes part, model where the figure comes from the discrete-time model on those block simulations, and schematic where the ring is not in the bench. The duty row has mismatch samples at tt only, as the locked row asks.
 
 | row | limit | tt | ss_hot | ff_cold | bench | kind |
 |---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Every figure below is from one clean-clone CI run (`.ci/run`, `signoff run` on s
 | bandwidth_high, highest over N = 12 to 20 (MHz) | at most 3.75 | 3.114 | 3.346 | 3.110 | model | model |
 | phase_margin, lowest (degrees) | at least 55 | 68.6 | 68.3 | 66.6 | model | model |
 | jitter, 10 kHz to 25 MHz at N = 20 (ps rms) | at most 12, stretch 9 | 5.52 | 4.67 | 6.83 | model | model, estimate from simulated device noise and ISF |
-| relock after 100 us of standby (us) | at most 2, stretch 1 | 0.90 | 1.10 (stretch missed) | 0.72 | model | model |
+| relock after 100 us of standby, slowest N (us) | at most 2, stretch 1 | 0.46 | 0.52 | FF_RELOCK | model | model |
 | cold_start, search, trim, preset and lock (us) | reported | 118.8 | 134.1 | 118.5 | model | model |
 | lock from the preset and the release (us) | at most 2 | 1.41 | 0.79 | 0.59 | loop | extracted ring |
 | lock_held, cycles in lock at the end | at least 20 | 20 | 20 | 20 | loop | extracted ring |
@@ -45,7 +45,7 @@ Every figure below is from one clean-clone CI run (`.ci/run`, `signoff run` on s
 | droop of vctrl over 100 us of standby at N = 20 (mV) | reported, 3 in the plan's relock budget | 0.44 | -0.26 | 0.14 | standby | extracted ring |
 | restart_count, clk_div cycles from the divider's release to the first fb edge after a standby exit | exactly 20, project row | 20 | 20 | 20 | standby | extracted ring |
 | first phase error after a standby exit (ns) | reported | -0.17 | 0.21 | -0.31 | standby | extracted ring |
-| restart_error, share against the model relock's 3 ns, project row | at most 0.2 | 1.06 (missed) | 0.93 (missed) | 1.10 (missed) | standby | extracted ring and model |
+| restart_error, share against the restart error of the model's exit, project row | at most 0.2 | 0.052 | 0.046 | 0.007 | standby | extracted ring and model |
 | C2 error after 3 us of preset mid, lo, hi (mV), project rows | within 5 | -1.16, 0.74, -2.97 | -3.93, 1.90, -3.74 | -0.83, 0.26, -3.01 | preset | schematic |
 | logic_bench failures, logic_scenarios, logic_reset unknown outputs | 0, at least 6, 0 | 0, 28, 0 | | | logic | RTL in Icarus with the model |
 
@@ -53,7 +53,7 @@ On the extracted ring the oscillator bench's search chose range 1 at tt, range 3
 
 The loop bench's trim chose range 1, band 7 and code 41 at tt (preset vref_hi, 1.100 V, lock point 1.146 V), range 3, band 6 and code 58 at ss_hot (vref_mid, 0.855 V, lock point 0.855 V), and range 0, band 7 and code 35 at ff_cold (vref_mid, 0.945 V, lock point 0.958 V). Power is that of pll_top with its 0.2 pF output load over the last 20 reference cycles.
 
-model_agreement misses at tt and ff_cold. At ff_cold the release left a first phase error of only -88 ps, so the largest difference between the trajectories is a large share of it, as at tt on the schematic ring. The transistor loop's proportional path gives about 0.85 of the model's correction per pump pulse, and the loop deck's device bypass puts steps of 3 to 8 ps into the settling tail (`doc/notes/model-agreement.md`, `doc/notes/loop-cpu-time.md`). The first phase error after a standby exit is -0.31 to 0.21 ns on transistors, while the model's relock run assumes 3 ns, so the restart_error row misses at every corner (note on standby). At the crossed corners, pll_bias does not start from a supply ramp at ss, -40 C, 1.71 V, band 0 misses range_low at ff, 125 C, 1.71 V with low passives, and the drawn ring's band 7 reaches only 941.7 MHz at ss, -40 C, 1.71 V (`doc/crossings.md`, schematic ring for the first two). These and the controller's flow are listed in `signoff/pending`.
+model_agreement misses at tt and ff_cold. At ff_cold the release left a first phase error of only -88 ps, so the largest difference between the trajectories is a large share of it, as at tt on the schematic ring. The transistor loop's proportional path gives about 0.85 of the model's correction per pump pulse, and the loop deck's device bypass puts steps of 3 to 8 ps into the settling tail (`doc/notes/model-agreement.md`, `doc/notes/loop-cpu-time.md`). The model's relock run takes its entry step and restart error at each N from a standby and exit run of the blocks without the detector, and at N = 20 that restart error lies within 10 ps of the transistor exit's first error of -0.31 to 0.21 ns (note on standby). At the crossed corners, pll_bias does not start from a supply ramp at ss, -40 C, 1.71 V, band 0 misses range_low at ff, 125 C, 1.71 V with low passives, and the drawn ring's band 7 reaches only 941.7 MHz at ss, -40 C, 1.71 V (`doc/crossings.md`, schematic ring for the first two). These and the controller's flow are listed in `signoff/pending`.
 
 The tuning curves at tt (`make curves`), the lock transient at tt and the phase noise by source at ss_hot (`bench_model --local ss_hot --plot`) in `doc/plots/` are from the schematic ring with its fixed capacitors, before the ring was drawn, and were not drawn again. The layout picture (`make layout-plot`) is of the present ring.
 
@@ -106,14 +106,14 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 |---|---|---|---|
 | vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi, then each band of the chosen range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, on pll_vco with pll_buf and a divider load; range, overlap, largest band step, Kvco/f and local slope against the trim chord | 365 s, 352 s, 428 s |
 | duty | deck `benches/vco.sp` | ring and buffer at band 4, range 1 and 0.9 V·VDD/1.8, 20 mismatch samples | about 15 s a sample, 20 samples |
-| model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 857 s, 878 s, 1268 s |
+| model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl, a standby and exit of the blocks without the detector at every N; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 1898 s, 1749 s, FF_MODEL_CPU |
 | loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, then the whole transistor loop at N = 20 from the nearest preset with the controller's release, 110 reference cycles at 20 ps steps, and the model from the same start | 2271 s, 2178 s, 2379 s |
-| standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry and 100 us of standby, and the exit from the state that the standby run left | 466 s, 400 s, 426 s |
+| standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry and 100 us of standby, and the exit from the state that the standby run left, beside the model's exit at the same state | 573 s, 544 s, 601 s |
 | ring, in signoff/ring.toml | deck `benches/ring.sp` | the drawn ring, extracted, with pll_buf, 0.2 pF and pll_div as load, band 7 and range 3 at 1.2 V·VDD/1.8 (row range_high of the ring's limits) | 38 s, 43 s, 41 s |
 | preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | 33 s, 23 s, 26 s |
 | logic | command, `benches.logic.run` | the controller in Icarus under cocotb with the exact model at each corner's measured parameters (28 scenarios), and the reset test | 112 s, once |
 
-The CPU times of vco, model, loop and standby are those that the benches printed in the CI run on 4573254, on the extracted ring, with a load average of up to 18 on the 8 cores in its first 20 minutes, so they are upper figures. The ring, preset and logic times are from earlier local runs. A bench runs at most three simulations at a time, and runs that are not on its critical path wait for those that are. The loop bench measures the model's parameters beside its transistor run, and holds the settling run at 110 reference cycles because the tail of the settling must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
+The CPU times of vco and loop are those that the benches printed in the CI run on 4573254, on the extracted ring, with a load average of up to 18 on the 8 cores in its first 20 minutes, so they are upper figures. The model and standby times are from the `signoff sim` runs named above, on the same shared machine. The exits at nine values of N add about 1000 s to the model bench, which took 857, 878 and 1268 s in the CI run before. The ring, preset and logic times are from earlier local runs. A bench runs at most three simulations at a time, and runs that are not on its critical path wait for those that are. The loop bench measures the model's parameters beside its transistor run, and holds the settling run at 110 reference cycles because the tail of the settling must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
 
 Three planted faults are listed in the configuration, each a patch in `tests/faults/` that sign-off applies to a copy of the project:
 

@@ -86,20 +86,22 @@ A call costs about 20 to 30 us of CPU time in standby and 50 to 100 us with the 
 | `outside_measured_span` | every N whose cold start or relock took vctrl outside the measured ring or pump curves |
 | `estimates` | the figures that rest on the plan's numbers, and why |
 
-The relock starts with the ring enabled one reference cycle before the divider release and a restart error of 3 ns on the first count. The cold start counts the 2 us bias wait and every count window of the calibration back to back, then simulates the 150-cycle hold at the nearest preset from vref_hi, the release and the lock. Both are estimates until the controller's own timing is known.
+The relock applies the entry step to vctrl as charge on C3, holds 100 us of standby and then enables the ring RingStartCycles reference cycles (two) before the divider release, as rtl/pll_ctrl.sv declares it. The first count starts late by the restart error. `figures()` takes the entry step and the restart error of each N from its `exits` argument, which the model bench fills from a standby and exit run of the blocks at that N (below). Without it the relock uses 3 ns and no step, and `relock_us` is listed among the estimates. The cold start counts the 2 us bias wait and every count window of the calibration back to back, then simulates the 150-cycle hold at the nearest preset from vref_hi, the release and the lock. It is an estimate until the controller's own overhead cycles are counted.
 
-Figures of `figures()` on the synthetic parameter set `tests/cases/synthetic_loop.py` (model, not a corner):
+The exit run (`bolster_ring.restart`) takes pll_bias, pll_cp, pll_lf, pll_vco, pll_buf and pll_div at the band, range, code and lock point that the trim gives for N. The ring runs for 50 ns from an operating point, then enters standby with the controller's timing and stays there for 100 us (benches/ring_standby.sp). The exit run starts from that end state, enables the ring, releases the divider two reference cycles later and enables the pump 1.5 cycles after that (benches/ring_restart.sp). The entry step is vctrl 1 us after the pump-off edge against the lock point. The restart error is the second fb edge after the divider's release against the reference edge two periods after the release edge, which is the edge that the detector compares first. Only the detector is left out, so the restart error holds the controller's 0.35 ns clock-to-output, the divider's latency, the ring's phase at the release and the drift of a ring that restarts off its frequency.
+
+Figures of `figures()` on the synthetic parameter set `tests/cases/synthetic_loop.py` (model, not a corner), without exits and so with the 3 ns restart error:
 
 | N | band | code | lock point (V) | bandwidth (MHz) | margin (°) | static phase (ps) | relock (us) | cold start (us) |
 |---|---|---|---|---|---|---|---|---|
-| 12 | 1 | 32 | 0.957 | 3.03 | 68.6 | -2.5 | 0.84 | 118.4 |
-| 13 | 2 | 31 | 0.843 | 3.05 | 68.5 | -3.2 | 0.84 | 118.8 |
-| 14 | 2 | 33 | 1.047 | 3.03 | 68.6 | -2.0 | 0.84 | 118.7 |
-| 15 | 3 | 31 | 0.899 | 2.99 | 68.6 | -2.9 | 0.84 | 118.5 |
-| 16 | 4 | 30 | 0.747 | 3.06 | 68.5 | -3.8 | 0.84 | 118.3 |
-| 17 | 4 | 32 | 0.907 | 3.08 | 68.5 | -2.8 | 0.82 | 118.4 |
-| 18 | 4 | 33 | 1.066 | 3.01 | 68.6 | -1.9 | 0.84 | 118.7 |
-| 19 | 5 | 31 | 0.877 | 3.02 | 68.6 | -3.0 | 0.84 | 118.6 |
-| 20 | 5 | 33 | 1.018 | 3.06 | 68.5 | -2.2 | 0.84 | 118.8 |
+| 12 | 1 | 32 | 0.957 | 3.03 | 68.6 | -2.5 | 0.86 | 118.4 |
+| 13 | 2 | 31 | 0.843 | 3.05 | 68.5 | -3.2 | 0.86 | 118.8 |
+| 14 | 2 | 33 | 1.047 | 3.03 | 68.6 | -2.0 | 0.86 | 118.7 |
+| 15 | 3 | 31 | 0.899 | 2.99 | 68.6 | -2.9 | 0.86 | 118.5 |
+| 16 | 4 | 30 | 0.747 | 3.06 | 68.5 | -3.8 | 0.86 | 118.3 |
+| 17 | 4 | 32 | 0.907 | 3.08 | 68.5 | -2.8 | 0.84 | 118.4 |
+| 18 | 4 | 33 | 1.066 | 3.01 | 68.6 | -1.9 | 0.86 | 118.7 |
+| 19 | 5 | 31 | 0.877 | 3.02 | 68.6 | -3.0 | 0.86 | 118.6 |
+| 20 | 5 | 33 | 1.018 | 3.06 | 68.5 | -2.2 | 0.86 | 118.8 |
 
 Over both pump currents the bandwidth spans 2.99 to 3.14 MHz and the lowest margin is 68.4°. During the first pump pulses after a release, vctrl rises by up to about 0.3 V above C2 (Ip·R2 charging C3), and at N = 14, 18 and 20 it reaches 1.34 to 1.39 V, beyond the synthetic curves' 1.3 V. Curves measured up to about 1.5 V would cover these pulses. The whole call takes about 3 s of CPU time. Run it with one OpenBLAS thread (OPENBLAS_NUM_THREADS=1), because its matrices are 2 by 2 and further threads only spin.

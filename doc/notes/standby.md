@@ -22,30 +22,34 @@ The `standby` bench (`bolster_ring.bench_standby`) runs the controller's range s
 | benches/standby.sp | the ring running at the lock point for 50 ns with the pump enabled, its gate lines started at their running values, then the entry as the controller makes it (ring, buffer and divider off on a rising edge, pump off on the next falling edge) and 100 us of standby. |
 | benches/standby_exit.sp | the exit from the node voltages that the standby run left, up to the second reference edge after the detector's release, at 20 ps steps. |
 
+Behind these runs the bench makes the model's exit at the same state (`bolster_ring.restart`, described in the model's README). It is the same standby and exit on pll_bias, pll_cp, pll_lf, pll_vco, pll_buf and pll_div without the detector (benches/ring_standby.sp and benches/ring_restart.sp), and the model bench runs it at every N.
+
 The gate lines are started at their running values because gmin stepping on the whole of pll_top with the ring enabled ended at ff_cold on a false state, with the ring's enable inverter at mid-rail and 0.76 A drawn from the supply, and gxf would need about 1 us to recover from it through its low-pass. The reference stops low after the entry in the standby run, because its only load is the detector's input stage, which is held in reset. That lets the step grow to 20 ns over the 100 us. Its switching power is counted in the power run.
 
-droop_mv is vctrl 100 us after the pump-off edge minus the lock point. entry_step_mv is the part that is already there 1 us after that edge, and leak_droop_mv the rest. restart_cycles counts the clk_div rising edges from the divider's release up to the first fb edge. first_error_ns is fb minus ref at the first reference edge after the detector's release. restart_error_share compares it with the 3 ns restart error that the model's relock run assumes. release_frequency_error_pct is the ring's frequency over the 20 ns before the detector's release against 1000 MHz. The drifts of ga, gx and gxf are taken over the 100 us from the pump-off edge. The project rows restart_count (exactly 20) and restart_error (at most 0.2) hold the last two.
+droop_mv is vctrl 100 us after the pump-off edge minus the lock point. entry_step_mv is the part that is already there 1 us after that edge, and leak_droop_mv the rest. restart_cycles counts the clk_div rising edges from the divider's release up to the first fb edge. first_error_ns is fb minus ref at the first reference edge after the detector's release. model_first_error_ns is the restart error of the model's exit, the second fb edge after the divider's release against the reference edge two periods after the release edge, which is the same comparison without the detector. model_entry_step_mv is that run's vctrl 1 us after the pump-off edge against the lock point. restart_error_share is |first_error_ns - model_first_error_ns| / |model_first_error_ns|. release_frequency_error_pct is the ring's frequency over the 20 ns before the detector's release against 1000 MHz. The drifts of ga, gx and gxf are taken over the 100 us from the pump-off edge. The project rows restart_count (exactly 20) and restart_error (at most 0.2) hold the last two.
 
 ## Results
 
-All figures are schematic, from `signoff sim signoff/pll.toml standby --corner CORNER` on the circuits of this version.
+The figures are from `signoff sim signoff/pll.toml standby --corner CORNER` on the extracted ring (capacitance only) with the other blocks from their schematics. The transistor figures were the same before and after the model's exit was added to the bench. The model's figures are from the exit of the blocks without the detector.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| range, band and code from the trim | 0, 7, 34 | 1, 7, 39 | 0, 5, 30 |
-| lock point of N = 20 (V) | 1.074 | 0.875 | 0.946 |
-| standby power (uW), limit 100 at tt | 47.19 | 42.59 | 57.08 |
-| droop of vctrl over 100 us (mV) | +0.23 | -0.15 | +0.09 |
-| of which at the entry (mV) | +0.56 | -0.29 | +0.38 |
-| of which during standby (mV) | -0.33 | +0.14 | -0.29 |
-| drift of ga, gx and gxf (mV) | 0.2, 4.3, 0.03 | 33.3, 136.5, 0.14 | 0.3, 3.2, 0.03 |
-| ring frequency error before the detector's release | +0.11% | -0.99% | +0.03% |
+| range, band and code from the trim | 1, 7, 41 | 3, 6, 58 | 0, 7, 35 |
+| lock point of N = 20 (V) | 1.144 | 0.844 | 0.957 |
+| standby power (uW), limit 100 at tt | 47.02 | 42.69 | 56.96 |
+| droop of vctrl over 100 us (mV) | +0.44 | -0.26 | +0.14 |
+| of which at the entry (mV) | +0.74 | -0.37 | +0.44 |
+| of which during standby (mV) | -0.30 | +0.11 | -0.30 |
+| entry step of the model's exit (mV) | +0.73 | -0.37 | +0.44 |
+| drift of ga, gx and gxf (mV) | 1.0, 5.9, 0.02 | 28.1, 112.2, 0.42 | 0.6, 4.5, 0.03 |
+| ring frequency error before the detector's release | +0.95% | -0.01% | +0.94% |
 | restart_cycles | 20 | 20 | 20 |
-| first_error_ns | 0.28 | 1.03 | -0.17 |
-| restart_error_share, limit 0.2 | 0.91 | 0.66 | 1.06 |
-| CPU time of the bench (s) | 347 | 364 | 334 |
+| first_error_ns | -0.172 | 0.206 | -0.308 |
+| model_first_error_ns | -0.164 | 0.216 | -0.306 |
+| restart_error_share, limit 0.2 | 0.052 | 0.046 | 0.007 |
+| CPU time of the bench (s) | 573 | 544 | 601 |
 
-The CPU times were read on the shared machine with other simulations running. About 70 s of each is the range search, band search and trim.
+The CPU times were read on the shared machine with other simulations running. About 70 s of each is the range search, band search and trim, and about 130 s the model's exit. The bench took 383, 296 and 411 s before the model's exit was added.
 
 ## Power by block
 
@@ -74,19 +78,34 @@ The filter moves in two steps. At the entry, switching off the pump's replica am
 
 Positive charge flows into vctrl. The ring's part is the gate of its V-to-I input device coupling to its tail node as the tail turns off.
 
-The model's relock run takes its droop from the leakage that `pump.leakage` measures with vctrl held at vref_mid, which the model bench gives as 4.9 fA at tt, 126 pA at ss_hot and 0.3 fA at ff_cold (the parameter sets in tests/cases). Over 100 us on C2 + C3 that is below 0.001 mV at tt and ff_cold and +0.27 mV at ss_hot. The transistor droop during standby differs from it by 0.1 to 0.3 mV, and the entry step, which the model does not have, is 0.3 to 0.6 mV. Every droop in the results stays below 0.25 mV, far inside the 3 mV that the plan's relock budget allows.
+The model's relock run adds two parts to vctrl. The entry step comes from the model's exit run at the same N and corner and is placed on vctrl as charge at the entry, so it spreads onto C2 through R2 as on the chip. The leakage that `pump.leakage` measures with vctrl held at vref_mid, which the model bench gives as 4.9 fA at tt, 126 pA at ss_hot and 0.3 fA at ff_cold (the parameter sets in tests/cases), then acts over the 100 us. On C2 + C3 that is below 0.001 mV at tt and ff_cold and +0.27 mV at ss_hot. The relaxation of the pump's floating nodes during standby, 0.1 to 0.3 mV on the transistors, is not in the model. Every droop stays far inside the 3 mV that the plan's relock budget allows.
 
 The standby deck runs at the default current tolerance. In scratch runs at tt, 0.1 nA (as the other decks use) read the droop 0.13 mV lower, while 1 pA and 0.1 pA agreed within 0.02 mV.
 
 ## Slow ring restart after standby
 
-The first standby runs gave a first error of 2.0 ns at ss_hot and 0.75 ns at tt. At ss_hot the ring restarted 9% slow and was still 3.9% slow 60 ns after its enable, because gxf, the filtered gate line of the fixed share's copies, was 14 mV above its running value and recovered through its 100 kOhm low-pass with a time constant of about 0.3 us. gx steps up by about 30 mV at the entry, when the fixed amplifier's output stage loses its supply, and then drifts. Through the low-pass, gxf followed it during the standby and brought it back as a slow tail after every exit. A frequency error of that size at the release is a step that the model's relock run does not contain.
+The first standby runs gave a first error of 2.0 ns at ss_hot and 0.75 ns at tt. At ss_hot the ring restarted 9% slow and was still 3.9% slow 60 ns after its enable, because gxf, the filtered gate line of the fixed share's copies, was 14 mV above its running value and recovered through its 100 kOhm low-pass with a time constant of about 0.3 us. gx steps up by about 30 mV at the entry, when the fixed amplifier's output stage loses its supply, and then drifts. Through the low-pass, gxf followed it during the standby and brought it back as a slow tail after every exit. A frequency error of that size at the release was a step that the model's relock run did not contain.
 
 A PMOS switch (xx_hold, lvt, 1/0.35 um, gate enb) now opens the low-pass in standby, so gxf holds its running value on its own capacitor and the copies' gates. gxf still moves by about 10 mV at the entry and back at the exit, through the channels of the copies, whose drains rise to the supply when the copies are cut off, but the two steps cancel. gx itself is restored by its amplifier within about 15 ns of the enable. With the switch, the first error is 0.28 ns at tt and 1.03 ns at ss_hot. At ss_hot the ring is still 1.0% slow at the detector's release. gx drifts by about 140 mV over the standby there, now that it no longer carries gxf's capacitance, and part of that error passes into gxf while the amplifier pulls gx back. The switch carries no DC current, so the ring's running frequency is unchanged. Its on-resistance adds to the 100 kOhm of the low-pass and lowers the filter's corner somewhat, which was not measured. The oscillator bench gave the same figures as before the switch at tt, ss_hot and ff_cold (range_low 409.4, 419.3 and 574.0 MHz, range_high 1043, 1082 and 1404 MHz, band_overlap 41.4, 28.4 and 41.3%, from `signoff sim`, schematic). The model and loop benches were not run again on the changed ring.
 
 ## Restart error against the model
 
-The transistor exit gives a first error of -0.17 to 1.03 ns. It is made of the controller's clock-to-output and the divider's latency, less one ring period because the first edge counted is the first clk_div edge after the release, plus the ring's phase at the release, which varies from one exit to the next over one ring period. At ss_hot the ring's 1% frequency error adds about 0.4 ns over the 40 cycles before the comparison. The model's relock run assumes 3 ns, the top of the plan's range, so restart_error_share reads 0.66 to 1.06 and the restart_error row is missed at every corner. The model's relock starts from about 2 ns more phase error than the transistors give, so its relock time is pessimistic. The row stays open until the model's relock run takes its restart error from the transistor exit. Note also that the controller enables the ring two reference cycles before the divider's release, while the model's relock run allows one.
+The first fb edge after the divider's release comes N - 1 ring periods after the first clk_div edge that the divider counts, plus the divider's latency from clk_div to fb. Against the reference edge one period after the release edge, it is therefore early or late by the controller's clock-to-output (0.35 ns in the decks), that latency and the ring's phase at the release, less one ring period. The ring restarts from its parked state on the ring enable and runs two reference cycles, which are exactly 2N periods of a ring on its frequency, so its phase at the release is its start-up delay modulo one period. The detector first compares the second fb edge, so the first error adds the drift of a ring that is off its frequency over one more reference period. The model's exit run gives both edges at every N (`bench_model` prints them as "first fb ps" and "restart ps"). At tt the first edge lies between -0.47 and +0.49 ns over N = 12 to 20, which spans about one ring period. The drift adds -0.17 to -0.27 ns at every N, because the ring runs 0.9 to 1.3% fast after the exit.
+
+That drift appears to come from the start of the benches rather than from standby. Both the standby bench and the model's exit start the ring's gate lines at an operating point of the ring alone and run it for 50 ns before the entry, which is too short for gxf to reach its running value through its low-pass, and the hold switch then keeps gxf through standby. In a scratch run of the exit of the ring, buffer and divider alone, continued to 400 ns at tt, the ring went from 1005 to 1011 MHz at the lock point of the oscillator bench's curve. release_frequency_error_pct reads +0.95% at tt and +0.94% at ff_cold on pll_top for the same reason, but -0.01% at ss_hot. A loop that had settled in lock before standby would restart nearer its frequency, so its first error would lie nearer the first-edge figure. That case was not simulated, because it needs the ring running for about 1.5 us before the entry.
+
+Three attempts were made to bring the model's restart error to the transistor exit. Every figure is from the extracted ring at N = 20.
+
+| attempt | model's restart error (ns) tt, ss_hot, ff_cold | restart_error_share tt, ss_hot, ff_cold | run |
+|---|---|---|---|
+| transistor exit, pll_top (first_error_ns) | -0.172, 0.206, -0.308 | | `signoff sim signoff/pll.toml standby`, before and after |
+| 1. hold switch xx_hold on gxf, model at the plan's 3 ns | 3 | 1.06, 0.93, 1.10 | CI run on 4573254 |
+| 2. exit of pll_vco, pll_buf, pll_div and pll_lf alone | -0.108, 0.550, not run | 0.59, 0.63, not run | scratch runs of `bolster_ring.restart` on the standby bench's lock state |
+| 3. exit of the blocks without the detector (pump and bias added) | -0.164, 0.216, -0.306 | 0.052, 0.046, 0.007 | `signoff sim signoff/pll.toml standby` |
+
+Attempt 2 left the pump out. With vctrl equal within 0.3 mV, its ring ran about 2% slower over the first 25 ns after the enable at ss_hot than in attempt 3 (943 against 961 MHz), which moved its phase at the release by about 0.35 ns. The cause of that difference was not isolated. The step control of the 100 us standby run, which uses device bypass and a 20 ns step limit, is a suspect, because the pump's nodes change the steps that ngspice takes there. Attempt 3 adds pll_bias and pll_cp with cp_en falling at the entry and rising at the detector's release, as the controller drives them. Its entry step also agrees with pll_top's (0.73, -0.37 and 0.44 mV at tt, ss_hot and ff_cold, against 0.74, -0.37 and 0.44 mV). Its restart error is what the model's relock run now uses at every N.
+
+With attempt 3 the share is 0.052, 0.046 and 0.007, so the restart_error row is met at the three corners. The agreement is close in absolute terms, but the share is formed against a restart error of 0.16 to 0.31 ns at N = 20, so 0.2 of it is 30 to 60 ps. Scratch runs of attempt 3 on the same state, with the lock point rounded to 0.1 mV, gave restart errors 7 to 12 ps away from the bench's, which is the numerical spread of these runs. The row is held at N = 20 alone. At an N whose restart error falls near zero, such as N = 14 at tt (-46 ps), the same spread would give a share above 0.2, because the first edge moves over a whole ring period with the ring's start-up delay.
 
 ## Operating point with the hold switch
 
