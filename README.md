@@ -33,7 +33,7 @@ Every figure below is from one clean-clone CI run (`.ci/run`, `signoff run` on s
 | bandwidth_high, highest over N = 12 to 20 (MHz) | at most 3.75 | 3.114 | 3.346 | 3.110 | model | model |
 | phase_margin, lowest (degrees) | at least 55 | 68.6 | 68.3 | 66.6 | model | model |
 | jitter, 10 kHz to 25 MHz at N = 20 (ps rms) | at most 12, stretch 9 | 5.52 | 4.67 | 6.83 | model | model, estimate from simulated device noise and ISF |
-| relock after 100 us of standby, slowest N (us) | at most 2, stretch 1 | 0.46 | 0.52 | FF_RELOCK | model | model |
+| relock after 100 us of standby, slowest N (us) | at most 2, stretch 1 | 0.46 | 0.52 | 0.46 | model | model |
 | cold_start, search, trim, preset and lock (us) | reported | 118.8 | 134.1 | 118.5 | model | model |
 | lock from the preset and the release (us) | at most 2 | 1.41 | 0.79 | 0.59 | loop | extracted ring |
 | lock_held, cycles in lock at the end | at least 20 | 20 | 20 | 20 | loop | extracted ring |
@@ -106,14 +106,14 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 |---|---|---|---|
 | vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi, then each band of the chosen range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, on pll_vco with pll_buf and a divider load; range, overlap, largest band step, Kvco/f and local slope against the trim chord | 365 s, 352 s, 428 s |
 | duty | deck `benches/vco.sp` | ring and buffer at band 4, range 1 and 0.9 V·VDD/1.8, 20 mismatch samples | about 15 s a sample, 20 samples |
-| model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl, a standby and exit of the blocks without the detector at every N; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 1898 s, 1749 s, FF_MODEL_CPU |
+| model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl, a standby and exit of the blocks without the detector at every N; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 1898 s, 1749 s, 2263 s |
 | loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, then the whole transistor loop at N = 20 from the nearest preset with the controller's release, 110 reference cycles at 20 ps steps, and the model from the same start | 2271 s, 2178 s, 2379 s |
 | standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry and 100 us of standby, and the exit from the state that the standby run left, beside the model's exit at the same state | 573 s, 544 s, 601 s |
 | ring, in signoff/ring.toml | deck `benches/ring.sp` | the drawn ring, extracted, with pll_buf, 0.2 pF and pll_div as load, band 7 and range 3 at 1.2 V·VDD/1.8 (row range_high of the ring's limits) | 38 s, 43 s, 41 s |
 | preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | 33 s, 23 s, 26 s |
 | logic | command, `benches.logic.run` | the controller in Icarus under cocotb with the exact model at each corner's measured parameters (28 scenarios), and the reset test | 112 s, once |
 
-The CPU times of vco and loop are those that the benches printed in the CI run on 4573254, on the extracted ring, with a load average of up to 18 on the 8 cores in its first 20 minutes, so they are upper figures. The model and standby times are from the `signoff sim` runs named above, on the same shared machine. The exits at nine values of N add about 1000 s to the model bench, which took 857, 878 and 1268 s in the CI run before. The ring, preset and logic times are from earlier local runs. A bench runs at most three simulations at a time, and runs that are not on its critical path wait for those that are. The loop bench measures the model's parameters beside its transistor run, and holds the settling run at 110 reference cycles because the tail of the settling must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
+The CPU times of vco and loop are those that the benches printed in the CI run on 4573254, on the extracted ring, with a load average of up to 18 on the 8 cores in its first 20 minutes, so they are upper figures. The model and standby times are from the `signoff sim` runs named above, on the same shared machine. The exits at nine values of N add 870 to 1040 s to the model bench, which took 857, 878 and 1268 s in the CI run before. The ring, preset and logic times are from earlier local runs. A bench runs at most three simulations at a time, and runs that are not on its critical path wait for those that are. The loop bench measures the model's parameters beside its transistor run, and holds the settling run at 110 reference cycles because the tail of the settling must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
 
 Three planted faults are listed in the configuration, each a patch in `tests/faults/` that sign-off applies to a copy of the project:
 

@@ -107,6 +107,22 @@ Attempt 2 left the pump out. With vctrl equal within 0.3 mV, its ring ran about 
 
 With attempt 3 the share is 0.052, 0.046 and 0.007, so the restart_error row is met at the three corners. The agreement is close in absolute terms, but the share is formed against a restart error of 0.16 to 0.31 ns at N = 20, so 0.2 of it is 30 to 60 ps. Scratch runs of attempt 3 on the same state, with the lock point rounded to 0.1 mV, gave restart errors 7 to 12 ps away from the bench's, which is the numerical spread of these runs. The row is held at N = 20 alone. At an N whose restart error falls near zero, such as N = 14 at tt (-46 ps), the same spread would give a share above 0.2, because the first edge moves over a whole ring period with the ring's start-up delay.
 
+## Relock in the model
+
+These are model figures on block simulations with the extracted ring, from `signoff sim signoff/pll.toml model --corner CORNER`. The first line is the CI run on 4573254, whose relock enabled the ring one reference cycle before the divider's release, started from the plan's 3 ns and had no entry step.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| relock_us with the plan's figures (CI run) | 0.90 | 1.10 | 0.72 |
+| relock_us with the model's exit at every N | 0.46 | 0.52 | 0.46 |
+| slowest N | 17 | 18 | 12 |
+| its restart error (ns) | -0.697 | 0.909 | -0.677 |
+| its entry step (mV) | -0.07 | -0.47 | +0.20 |
+| restart error over N = 12 to 20 (ns) | -0.70 to +0.25 | -0.51 to +0.91 | -0.68 to +0.27 |
+| CPU time of the model bench (s) | 1898 | 1749 | 2263 |
+
+At every corner the slowest relock is at the N with the largest restart error, so the relock time now follows the ring's phase at the release. The stretch row of 1 us is met at the three corners on these figures.
+
 ## Operating point with the hold switch
 
 The switch first stood between gx and the filter resistor xx_rf. With the drawn ring, the plain Newton start of an operating point then overflowed the voltage coefficient of xx_rf (an expression in the square of its voltage) at tt and ff_cold, and ngspice printed an error before gmin stepping converged, which failed the model bench's free-running noise run at tt and the range search at ff_cold, and the ring bench at ff_cold (`signoff sim signoff/pll.toml model`, extracted ring). The resistor's node between it and the switch was held by the switch alone. The switch now sits on the capacitor's side (gx, xx_rf, gx_hold, xx_hold, gxf), so both ends of the resistor always have a path to a driven node, and the same benches run without the error. The function in standby is unchanged, since gxf is still cut off with its capacitor.
