@@ -21,8 +21,9 @@ POWER_START = 410.1e-9
 POWER_STOP = 1210.1e-9
 POWER_FLAT = 0.01
 
-# the exit run goes on to the second reference edge after the detector's release
 ENTRY_SETTLE = restart.ENTRY_SETTLE
+
+# the exit run goes on to the second reference edge after the detector's release
 AFTER_RELEASE_CYCLES = 2.5
 RING_WINDOW = 20e-9
 

@@ -13,8 +13,8 @@ ESTIMATES = {
     "relock_us": "the restart error is the plan's 3 ns and the entry step is left out, because no exit was "
                  "simulated for this run",
     "cold_start_us": "count windows are placed back to back without the controller's own overhead, and the "
-                     "preset amplifier (80 uA slew, 100 ohm assumed) and the 2 us bias wait are the plan's "
-                     "figures",
+                     "preset amplifier (80 uA slew, 100 ohm assumed), the 2 us bias wait and the 3 ns restart "
+                     "error at the release are the plan's figures",
 }
 
 
