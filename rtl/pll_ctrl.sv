@@ -195,7 +195,7 @@ module pll_ctrl (
   end
 
   // fb count
-  logic [CountBits-1:0] fb_gray, fb_gray_meta_q, fb_gray_sync_q, fb_count;
+  logic [CountBits-1:0] fb_gray, fb_gray_meta_q, fb_decoded, fb_count_q, fb_count;
 
   pll_ctrl_gray_counter #(
     .Width (CountBits)
@@ -209,19 +209,31 @@ module pll_ctrl (
   always_ff @(negedge clk_ref_i or negedge rst_ni) begin
     if (!rst_ni) begin
       fb_gray_meta_q <= '0;
-      fb_gray_sync_q <= '0;
     end else if (clock_enable) begin
       fb_gray_meta_q <= fb_gray;
-      fb_gray_sync_q <= fb_gray_meta_q;
     end
   end
 
+  // gray to binary
   always_comb begin
-    fb_count[CountBits-1] = fb_gray_sync_q[CountBits-1];
-    for (int i = CountBits - 2; i >= 0; i--) begin
-      fb_count[i] = fb_count[i+1] ^ fb_gray_sync_q[i];
+    fb_decoded = fb_gray_meta_q;
+    for (int level = 0; level < $clog2(CountBits); level++) begin
+      fb_decoded = fb_decoded ^ (fb_decoded >> (1 << level));
     end
   end
+
+  // The second stage takes the decoded count on the rising edge, so the trim arithmetic behind it
+  // has a whole cycle. The first stage still has most of a half cycle to resolve, and the sequencer
+  // sees the same sample as it would behind two falling-edge stages.
+  always_ff @(posedge clk_ref_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      fb_count_q <= '0;
+    end else if (clock_enable) begin
+      fb_count_q <= fb_decoded;
+    end
+  end
+
+  assign fb_count = fb_count_q;
 
   // slip synchroniser
   logic slip_meta_q, slip_q, slip_clear;
