@@ -195,7 +195,7 @@ module pll_ctrl (
   end
 
   // fb count
-  logic [CountBits-1:0] fb_gray, fb_gray_meta_q, fb_decoded, fb_count_q, fb_count;
+  logic [CountBits-1:0] fb_gray, fb_gray_meta_q, fb_gray_sync_q, fb_decoded, fb_count_q, fb_count;
 
   pll_ctrl_gray_counter #(
     .Width (CountBits)
@@ -209,22 +209,23 @@ module pll_ctrl (
   always_ff @(negedge clk_ref_i or negedge rst_ni) begin
     if (!rst_ni) begin
       fb_gray_meta_q <= '0;
+      fb_gray_sync_q <= '0;
     end else if (clock_enable) begin
       fb_gray_meta_q <= fb_gray;
+      fb_gray_sync_q <= fb_gray_meta_q;
     end
   end
 
   // gray to binary
   always_comb begin
-    fb_decoded = fb_gray_meta_q;
+    fb_decoded = fb_gray_sync_q;
     for (int level = 0; level < $clog2(CountBits); level++) begin
       fb_decoded = fb_decoded ^ (fb_decoded >> (1 << level));
     end
   end
 
-  // The second stage takes the decoded count on the rising edge, so the trim arithmetic behind it
-  // has a whole cycle. The first stage still has most of a half cycle to resolve, and the sequencer
-  // sees the same sample as it would behind two falling-edge stages.
+  // The decoded count is registered on the rising edge so that the trim arithmetic behind it has
+  // a whole cycle. Each sample therefore reaches the sequencer 2.5 cycles after it was taken.
   always_ff @(posedge clk_ref_i or negedge rst_ni) begin
     if (!rst_ni) begin
       fb_count_q <= '0;
@@ -647,8 +648,9 @@ module pll_ctrl (
           slip_count_d = (slips >= LockSlips) ? 4'(LockSlips) : slips[3:0];
 
           if (!window_open_q) begin
-            // The first window opens on the sample of the falling edge that closes the loop,
-            // which reaches fb_count two cycles later, so the divider's first fb edge is left out.
+            // The first window opens on the sample of the falling edge half a cycle after the
+            // divider's release. The divider's first fb edge comes about a cycle after the release,
+            // so the window holds it and exactly 64 edges of a locked loop.
             if (timer_q == '0) begin
               window_open_d = 1'b1;
               timer_d       = TimerBits'(LockCycles - 1);

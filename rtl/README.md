@@ -2,7 +2,7 @@
 
 pll_ctrl is the controller of the PLL. It runs on the 50 MHz reference clock, starts the bias, selects the ring's current range and band, trims the pump code, releases the loop, watches lock and handles standby. Its decisions are those of `bolster_ring/model/trim.py`, and every constant that it shares with the trim model is in `pll_ctrl_constants.svh`, which `python -m bolster_ring.model.rtl_constants` writes. `tests/test_rtl_constants.py` fails when the committed header differs from the generator's output.
 
-fb is counted by a free-running Gray counter (`pll_ctrl_gray_counter.sv`) on fb itself, reset by rst_ni. The reference domain samples it on every falling edge, and a second flop takes the decoded binary count on the following rising edge. The sequencer sees the sample taken 1.5 cycles before its own edge, as it would behind two falling-edge flops, and every count is the difference of two such samples. A window therefore starts and ends on a falling edge, away from the fb edges of a locked loop, and a dead fb reads zero. The decode sits between the two flops so that the trim arithmetic after the second one has a whole cycle (note on the controller's flow).
+fb is counted by a free-running Gray counter (`pll_ctrl_gray_counter.sv`) on fb itself, reset by rst_ni. The reference domain samples it through two flops on every falling edge, and the decoded count is registered on the following rising edge, so that the trim arithmetic behind it has a whole cycle. Every count is the difference of two such samples. A window therefore starts and ends on a falling edge, away from the fb edges of a locked loop, and a dead fb reads zero. Each sample reaches the sequencer 2.5 cycles after it was taken, and the first lock window after a release opens on the sample taken half a cycle after the divider's release.
 
 ## Sequence
 
