@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIG := signoff/pll.toml
 RUNS := build/runs
 
-.PHONY: all setup pytest signoff test layout layout-plot logic plots curves chip-cases crossings clean
+.PHONY: all setup pytest signoff test layout layout-plot logic flow plots curves chip-cases crossings clean
 
 all: test
 
@@ -46,6 +46,10 @@ test: pytest signoff
 # controller logic bench: cocotb scenarios around the chip model and the Icarus reset test
 logic: setup
 	$(PYTHON) -m benches.logic.run --dir $(RUNS)/logic
+
+# controller through OpenROAD-flow-scripts on sky130hd, into build/flow
+flow:
+	PDK_ROOT=$(PDK_ROOT) flow/run.sh
 
 # lock transient at tt from the last signoff run
 plots: setup
