@@ -53,7 +53,7 @@ On the extracted ring the oscillator bench's search chose range 1 at tt, range 3
 
 The loop bench's trim chose range 1, band 7 and code 41 at tt (preset vref_hi, 1.100 V, lock point 1.146 V), range 3, band 6 and code 58 at ss_hot (vref_mid, 0.855 V, lock point 0.855 V), and range 0, band 7 and code 35 at ff_cold (vref_mid, 0.945 V, lock point 0.958 V). Power is that of pll_top with its 0.2 pF output load over the last 20 reference cycles.
 
-model_agreement misses at tt and ff_cold. At ff_cold the release left a first phase error of only -88 ps, so the largest difference between the trajectories is a large share of it, as at tt on the schematic ring. The transistor loop's proportional path gives about 0.85 of the model's correction per pump pulse, and the loop deck's device bypass puts steps of 3 to 8 ps into the settling tail (`doc/notes/model-agreement.md`, `doc/notes/loop-cpu-time.md`). The first phase error after a standby exit is -0.31 to 0.21 ns on transistors, while the model's relock run assumes 3 ns, so the restart_error row misses at every corner (note on standby). At the crossed corners, pll_bias does not start from a supply ramp at ss, -40 C, 1.71 V, band 0 misses range_low at ff, 125 C, 1.71 V with low passives, and the drawn ring's band 7 reaches only 941.7 MHz at ss, -40 C, 1.71 V (`doc/crossings.md`, schematic ring for the first two). These and the controller's flow are listed in `signoff/pending`.
+model_agreement misses at tt and ff_cold. At ff_cold the release left a first phase error of only -88 ps, so the largest difference between the trajectories is a large share of it, as at tt on the schematic ring. The transistor loop's proportional path gives about 0.85 of the model's correction per pump pulse, and the loop deck's device bypass puts steps of 3 to 8 ps into the settling tail (`doc/notes/model-agreement.md`, `doc/notes/loop-cpu-time.md`). The first phase error after a standby exit is -0.31 to 0.21 ns on transistors, while the model's relock run assumes 3 ns, so the restart_error row misses at every corner (note on standby). At the crossed corners, pll_bias does not start from a supply ramp at ss, -40 C, 1.71 V, band 0 misses range_low at ff, 125 C, 1.71 V with low passives, and the drawn ring's band 7 reaches only 941.7 MHz at ss, -40 C, 1.71 V (`doc/crossings.md`, schematic ring for the first two). These are listed in `signoff/pending`.
 
 The tuning curves at tt (`make curves`), the lock transient at tt and the phase noise by source at ss_hot (`bench_model --local ss_hot --plot`) in `doc/plots/` are from the schematic ring with its fixed capacitors, before the ring was drawn, and were not drawn again. The layout picture (`make layout-plot`) is of the present ring.
 
@@ -98,6 +98,36 @@ pll_vco is drawn in Magic by `layout/pll_vco.tcl` from the kit's own device gene
 
 The extracted ring runs at 0.57 to 0.58 of the schematic. Both configurations simulate Magic's extraction with its parallel fingers merged into m= devices by `bolster_ring.fingers` (`make layout` writes it), which gives the same figures as Magic's own netlist of 509 single fingers in about a quarter of the time.
 
+## Controller flow
+
+pll_ctrl is taken through the stock OpenROAD-flow-scripts on sky130hd by `flow/run.sh` (`make flow`), with its settings in `flow/config.mk` and its constraints in `flow/constraint.sdc`. Yosys reads the SystemVerilog through its built-in slang frontend, and the flow goes on through floorplan, placement, clock tree, global and detailed routing to the extracted final report. Every output is written under `build/flow`. Adders are built by yosys and ABC as parallel prefixes rather than by the platform's ripple map (note on the controller's flow).
+
+Timing is repaired and reported at two corners, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V). The kit's Liberty has no view at 125 C, and the slow view's 1.60 V lies below the specification's 1.71 V. The SDC and the repair margins are as follows.
+
+| item | value |
+|---|---|
+| clk_ref_i | 50 MHz |
+| fb_i | 200 MHz, above the fastest count that the controller takes (below 170 MHz at N = 12 and ff_cold) |
+| clock uncertainty | 0.2 ns for setup, 0.05 ns for hold |
+| derate | 0.95 early and 1.05 late on every delay |
+| inputs and outputs | 4 ns at most and 0 ns at least against clk_ref, driven by buf_2, 20 fF load |
+| fb to clk_ref | the Gray count's bits bounded to one fb period from launch, no hold check |
+| rst_ni to the fb counter | not timed, since every count is the difference of two samples |
+| repair margins | 0.1 ns for setup and for hold |
+
+The flow bench (`bolster_ring.bench_flow`, bench flow of signoff/pll.toml) runs the script and reads the worst slack at each corner from the final report on the extracted parasitics, and the violations from the last iteration of detailed routing. A report that is missing or can't be read fails the bench.
+
+| figure | value | limit |
+|---|---|---|
+| setup slack, worst of slow and fast (ns) | 0.621 (slow) | at least 0 |
+| hold slack, worst of slow and fast (ns) | 0.158 (fast) | at least 0 |
+| route violations | 0 | 0 |
+| standard cells, with tap cells | 3781 | reported |
+| their area (um2) | 24,933 | reported |
+| core utilisation | 34.9% | reported |
+
+These figures are from `signoff sim signoff/pll.toml flow` on commit c9e1c6f, which took 947 s of wall time and 1565 s of CPU time with two threads on the shared machine at a load average of 5 to 8. The other corner's slack was 0.632 ns for hold at slow and 3.524 ns for setup at fast. That is more than the few minutes planned for the flow in CI, and most of it goes to pin access and detailed routing (note on the controller's flow). The flow's own `make lvs` target fails as installed on this machine, because KLayout can't read the valueless resistor that the platform's CDL gives the tie cell, so it is left out and the routed controller has no LVS.
+
 ## Verification
 
 Sign-off is the `signoff` command, which this project needs on the machine; it is installed with the machine's tools, not by this repository. `signoff run signoff/pll.toml` runs every bench at the three corners of the locked limits (tt; ss at 1.71 V and 125 C with high resistors and capacitors; ff at 1.89 V and -40 C with low ones) and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending` with its reason. `signoff/pending` also lists the rows, cells and faults that are not built yet.
@@ -112,8 +142,9 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 | ring, in signoff/ring.toml | deck `benches/ring.sp` | the drawn ring, extracted, with pll_buf, 0.2 pF and pll_div as load, band 7 and range 3 at 1.2 V·VDD/1.8 (row range_high of the ring's limits) | 38 s, 43 s, 41 s |
 | preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | 33 s, 23 s, 26 s |
 | logic | command, `benches.logic.run` | the controller in Icarus under cocotb with the exact model at each corner's measured parameters (28 scenarios), and the reset test | 112 s, once |
+| flow | command, `bolster_ring.bench_flow` | `flow/run.sh`, pll_ctrl through OpenROAD-flow-scripts on sky130hd from synthesis to the extracted final report at the slow and fast corners | 1565 s with two threads (947 s of wall time), once |
 
-The CPU times of vco, model, loop and standby are those that the benches printed in the CI run on 4573254, on the extracted ring, with a load average of up to 18 on the 8 cores in its first 20 minutes, so they are upper figures. The ring, preset and logic times are from earlier local runs. A bench runs at most three simulations at a time, and runs that are not on its critical path wait for those that are. The loop bench measures the model's parameters beside its transistor run, and holds the settling run at 110 reference cycles because the tail of the settling must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
+The CPU times of vco, model, loop and standby are those that the benches printed in the CI run on 4573254, on the extracted ring, with a load average of up to 18 on the 8 cores in its first 20 minutes, so they are upper figures. The ring, preset and logic times are from earlier local runs, and the flow's time is from the run named in the controller flow section. Most of the flow's time goes to pin access, which runs in global and in detailed routing, and to detailed routing itself. A bench runs at most three simulations at a time, and runs that are not on its critical path wait for those that are. The loop bench measures the model's parameters beside its transistor run, and holds the settling run at 110 reference cycles because the tail of the settling must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
 
 Three planted faults are listed in the configuration, each a patch in `tests/faults/` that sign-off applies to a copy of the project:
 
@@ -135,7 +166,7 @@ Crossed corners (ss at -40 C, ff at 125 C and 1.71 V, and the passives against t
 
 ## Set-up and commands
 
-On a machine with the project's tools (ngspice 45, Icarus Verilog, Magic, signoff and the SKY130 kit under PDK_ROOT), `make` does all set-up in `.venv`. The layout picture also needs KLayout's Python module, found through PYTHON_EXE.
+On a machine with the project's tools (ngspice 45, Icarus Verilog, Magic, Yosys, OpenROAD, KLayout, OpenROAD-flow-scripts under FLOW_HOME, signoff and the SKY130 kit under PDK_ROOT), `make` does all set-up in `.venv`. The layout picture also needs KLayout's Python module, found through PYTHON_EXE.
 
 | command | what it does |
 |---|---|
@@ -144,6 +175,7 @@ On a machine with the project's tools (ngspice 45, Icarus Verilog, Magic, signof
 | `make layout` | the drawn ring in `build/layout/` (Magic, from `layout/pll_vco.tcl`) |
 | `make layout-plot` | `doc/plots/pll_vco_layout.png` from the drawn ring's GDS, by KLayout's Python module |
 | `make logic` | the controller's logic bench outside sign-off |
+| `make flow` | the controller through OpenROAD-flow-scripts on sky130hd, into `build/flow` |
 | `make curves` | the 50 mV tuning curves at tt and `doc/plots/tuning_tt.png` |
 | `make chip-cases` | the model bench at tt, ss_hot and ff_cold, writing `tests/cases/chip_CORNER.json` for the logic bench |
 | `make crossings` | each block's shortest bench and the oscillator bench at the crossed corners, and the transistor loop at N = 12 at ff_cold |
