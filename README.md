@@ -53,7 +53,7 @@ On the extracted ring the oscillator bench's search chose range 1 at tt, range 3
 
 The loop bench's trim chose range 1, band 7 and code 41 at tt (preset vref_hi, 1.100 V, lock point 1.146 V), range 3, band 6 and code 58 at ss_hot (vref_mid, 0.855 V, lock point 0.855 V), and range 0, band 7 and code 35 at ff_cold (vref_mid, 0.945 V, lock point 0.958 V). Power is that of pll_top with its 0.2 pF output load over the last 20 reference cycles.
 
-model_agreement misses at tt and ff_cold. At ff_cold the release left a first phase error of only -88 ps, so the largest difference between the trajectories is a large share of it, as at tt on the schematic ring. The transistor loop's proportional path gives about 0.85 of the model's correction per pump pulse, and the loop deck's device bypass puts steps of 3 to 8 ps into the settling tail (`doc/notes/model-agreement.md`, `doc/notes/loop-cpu-time.md`). The model's relock run takes its entry step and restart error at each N from a standby and exit run of the blocks without the detector, and at N = 20 that restart error lies within 10 ps of the transistor exit's first error of -0.31 to 0.21 ns (note on standby). At the crossed corners on the drawn ring, band 0 misses range_low at ss, 125 C, 1.71 V with low passives (681.7 MHz in range 2) and band 7 reaches only 939.9 MHz at ss, -40 C, 1.71 V. At ss, -40 C, 1.71 V the pump's up and dn currents also differ by 2.2% and the hi preset leaves C2 5.29 mV short (`doc/crossings.md`). These and the controller's flow are listed in `signoff/pending`.
+model_agreement misses at tt and ff_cold. At ff_cold the release left a first phase error of only -88 ps, so the largest difference between the trajectories is a large share of it, as at tt on the schematic ring. The transistor loop's proportional path gives about 0.85 of the model's correction per pump pulse, and the loop deck's device bypass puts steps of 3 to 8 ps into the settling tail (`doc/notes/model-agreement.md`, `doc/notes/loop-cpu-time.md`). The model's relock run takes its entry step and restart error at each N from a standby and exit run of the blocks without the detector, and at N = 20 that restart error lies within 10 ps of the transistor exit's first error of -0.31 to 0.21 ns (note on standby). At the crossed corners on the drawn ring, band 0 misses range_low at ss, 125 C, 1.71 V with low passives (681.7 MHz in range 2) and band 7 reaches only 939.9 MHz at ss, -40 C, 1.71 V. At ss, -40 C, 1.71 V the pump's up and dn currents also differ by 2.2% and the hi preset leaves C2 5.29 mV short (`doc/crossings.md`). These are listed in `signoff/pending`.
 
 After the CI run above, two circuits were changed for the crossed corners. pll_bias's start-up kick now pulls pbeta to ground, so that the bias starts at ss, -40 C, 1.71 V, and pll_cp's preset drive has a low-Vt PMOS. On the changed circuits the preset rows read -1.10, 0.74 and -2.93 mV at tt, -3.74, 1.89 and -3.68 mV at ss_hot and -0.83, 0.26 and -3.01 mV at ff_cold (`signoff sim signoff/pll.toml preset`, schematic). The bias bench reads the same unit current in its sixth digit and the pump bench the same up and dn currents within 0.02% at the three corners. The vco and duty benches do not contain either block. The model bench at tt and ss_hot and the standby bench at tt and ss_hot were run again outside sign-off on the changed circuits and the drawn ring (`--local NAME --extracted`). They gave the table's figures to the digits shown, except the droop of vctrl in standby at ss_hot, which is now -0.79 mV, of which -0.41 mV is leakage, because the low-Vt drive device reverses the small leakage into vctrl at 125 C (pll_cp note). The loop bench, the model bench at ff_cold and the standby bench at ff_cold were not run again.
 
@@ -100,6 +100,36 @@ pll_vco is drawn in Magic by `layout/pll_vco.tcl` from the kit's own device gene
 
 The extracted ring runs at 0.57 to 0.58 of the schematic. Both configurations simulate Magic's extraction with its parallel fingers merged into m= devices by `bolster_ring.fingers` (`make layout` writes it), which gives the same figures as Magic's own netlist of 509 single fingers in about a quarter of the time.
 
+## Controller flow
+
+pll_ctrl is taken through the stock OpenROAD-flow-scripts on sky130hd by `flow/run.sh` (`make flow`), with its settings in `flow/config.mk` and its constraints in `flow/constraint.sdc`. Yosys reads the SystemVerilog through its built-in slang frontend, and the flow goes on through floorplan, placement, clock tree, global and detailed routing to the extracted final report. Every output is written under `build/flow`. Adders are built by yosys and ABC as parallel prefixes rather than by the platform's ripple map (note on the controller's flow).
+
+Timing is repaired and reported at two corners, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V). The kit's Liberty has no view at 125 C, and the slow view's 1.60 V lies below the specification's 1.71 V. The SDC and the repair margins are as follows.
+
+| item | value |
+|---|---|
+| clk_ref_i | 50 MHz |
+| fb_i | 200 MHz, above the fastest count that the controller takes (below 170 MHz at N = 12 and ff_cold) |
+| clock uncertainty | 0.2 ns for setup, 0.05 ns for hold |
+| derate | 0.95 early and 1.05 late on every delay |
+| inputs and outputs | 4 ns at most and 0 ns at least against clk_ref, driven by buf_2, 20 fF load |
+| fb to clk_ref | the Gray count's bits bounded to one fb period from launch, no hold check |
+| rst_ni to the fb counter | not timed, since every count is the difference of two samples |
+| repair margins | 0.1 ns for setup and for hold |
+
+The flow bench (`bolster_ring.bench_flow`, bench flow of signoff/pll.toml) runs the script and reads the worst slack at each corner from the final report on the extracted parasitics, and the violations from the last iteration of detailed routing. A report that is missing or can't be read fails the bench.
+
+| figure | value | limit |
+|---|---|---|
+| setup slack, worst of slow and fast (ns) | 0.621 (slow) | at least 0 |
+| hold slack, worst of slow and fast (ns) | 0.158 (fast) | at least 0 |
+| route violations | 0 | 0 |
+| standard cells, with tap cells | 3781 | reported |
+| their area (um2) | 24,933 | reported |
+| core utilisation | 34.9% | reported |
+
+These figures are from `signoff sim signoff/pll.toml flow` on commit c9e1c6f, which took 947 s of wall time and 1565 s of CPU time with two threads on the shared machine at a load average of 5 to 8. The other corner's slack was 0.632 ns for hold at slow and 3.524 ns for setup at fast. That is more than the few minutes planned for the flow in CI, and most of it goes to pin access and detailed routing (note on the controller's flow). The flow's own `make lvs` target fails as installed on this machine, because KLayout can't read the valueless resistor that the platform's CDL gives the tie cell, so it is left out and the routed controller has no LVS.
+
 ## Verification
 
 Sign-off is the `signoff` command, which this project needs on the machine; it is installed with the machine's tools, not by this repository. `signoff run signoff/pll.toml` runs every bench at the three corners of the locked limits (tt; ss at 1.71 V and 125 C with high resistors and capacitors; ff at 1.89 V and -40 C with low ones) and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending` with its reason. `signoff/pending` also lists the rows, cells and faults that are not built yet.
@@ -114,8 +144,9 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 | ring, in signoff/ring.toml | deck `benches/ring.sp` | the drawn ring, extracted, with pll_buf, 0.2 pF and pll_div as load, band 7 and range 3 at 1.2 V·VDD/1.8 (row range_high of the ring's limits) | 38 s, 43 s, 41 s |
 | preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | 33 s, 23 s, 26 s |
 | logic | command, `benches.logic.run` | the controller in Icarus under cocotb with the exact model at each corner's measured parameters (28 scenarios), and the reset test | 112 s, once |
+| flow | command, `bolster_ring.bench_flow` | `flow/run.sh`, pll_ctrl through OpenROAD-flow-scripts on sky130hd from synthesis to the extracted final report at the slow and fast corners | 1565 s with two threads (947 s of wall time), once |
 
-The CPU times of vco and loop are those that the benches printed in the CI run on 4573254, on the extracted ring, with a load average of up to 18 on the 8 cores in its first 20 minutes, so they are upper figures. The model and standby times are from the `signoff sim` runs named above, on the same shared machine. The exits at nine values of N add 870 to 1040 s to the model bench, which took 857, 878 and 1268 s in the CI run before. The ring, preset and logic times are from earlier local runs. A bench runs at most three simulations at a time, and runs that are not on its critical path wait for those that are. The loop bench measures the model's parameters beside its transistor run, and holds the settling run at 110 reference cycles because the tail of the settling must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
+The CPU times of vco and loop are those that the benches printed in the CI run on 4573254, on the extracted ring, with a load average of up to 18 on the 8 cores in its first 20 minutes, so they are upper figures. The model and standby times are from the `signoff sim` runs named above, on the same shared machine. The exits at nine values of N add 870 to 1040 s to the model bench, which took 857, 878 and 1268 s in the CI run before. The ring, preset and logic times are from earlier local runs, and the flow's time is from the run named in the controller flow section. Most of the flow's time goes to pin access, which runs in global and in detailed routing, and to detailed routing itself. A bench runs at most three simulations at a time, and runs that are not on its critical path wait for those that are. The loop bench measures the model's parameters beside its transistor run, and holds the settling run at 110 reference cycles because the tail of the settling must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
 
 Three planted faults are listed in the configuration, each a patch in `tests/faults/` that sign-off applies to a copy of the project:
 
@@ -137,7 +168,7 @@ Crossed corners (ss at -40 C, ff at 125 C and 1.71 V, and the passives against t
 
 ## Set-up and commands
 
-On a machine with the project's tools (ngspice 45, Icarus Verilog, Magic, signoff and the SKY130 kit under PDK_ROOT), `make` does all set-up in `.venv`. The layout picture also needs KLayout's Python module, found through PYTHON_EXE.
+On a machine with the project's tools (ngspice 45, Icarus Verilog, Magic, Yosys, OpenROAD, KLayout, OpenROAD-flow-scripts under FLOW_HOME, signoff and the SKY130 kit under PDK_ROOT), `make` does all set-up in `.venv`. The layout picture also needs KLayout's Python module, found through PYTHON_EXE.
 
 | command | what it does |
 |---|---|
@@ -146,6 +177,7 @@ On a machine with the project's tools (ngspice 45, Icarus Verilog, Magic, signof
 | `make layout` | the drawn ring in `build/layout/` (Magic, from `layout/pll_vco.tcl`) |
 | `make layout-plot` | `doc/plots/pll_vco_layout.png` from the drawn ring's GDS, by KLayout's Python module |
 | `make logic` | the controller's logic bench outside sign-off |
+| `make flow` | the controller through OpenROAD-flow-scripts on sky130hd, into `build/flow` |
 | `make curves` | the 50 mV tuning curves at tt and `doc/plots/tuning_tt.png` |
 | `make chip-cases` | the model bench at tt, ss_hot and ff_cold, writing `tests/cases/chip_CORNER.json` for the logic bench |
 | `make crossings` | each block's shortest bench, the ring bench and the oscillator bench at the crossed corners on the drawn ring, and the transistor loop at N = 12 at ff_cold |
