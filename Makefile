@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIG := signoff/pll.toml
 RUNS := build/runs
 
-.PHONY: all setup pytest signoff test layout layout-plot logic plots curves chip-cases crossings clean
+.PHONY: all setup pytest signoff test layout layout-plot logic plots curves chip-cases crossings loop-full clean
 
 all: test
 
@@ -71,6 +71,10 @@ crossings: setup
 	  $(PYTHON) -m bolster_ring.bench_vco --local $$corner --dir $(RUNS)/crossings/vco_$$corner || exit 1; \
 	done
 	$(PYTHON) -m bolster_ring.bench_loop --local ff_cold --n 12 --dir $(RUNS)/crossings/loop_n12_ff_cold
+
+# outside CI: the whole transistor loop from the preset and release at tt, 110 reference cycles
+loop-full: setup layout
+	$(PYTHON) -m bolster_ring.bench_loop --full --local tt --extracted --dir $(RUNS)/loop_full_tt
 
 clean:
 	rm -rf build

@@ -1,11 +1,11 @@
 bolster-ring closed loop on transistors
-.param n_div=20 b0=0 b1=0 b2=0 r0=0 r1=0 c0=1 c1=1 c2=1 c3=1 c4=1 c5=0 n0=0 n1=0 n2=1 n3=0 n4=1 p0=0 p1=1 vpreset=0.9 t_div=50.35n t_pfd=80.35n t_stop=3.0u
+.param n_div=20 b0=0 b1=0 b2=0 r0=0 r1=0 c0=1 c1=1 c2=1 c3=1 c4=1 c5=0 n0=0 n1=0 n2=1 n3=0 n4=1 p0=0 p1=1 vpreset=0.9 t_ref=10n t_div=50.35n t_pfd=80.35n t_stop=3.0u
 
 vdd vdd 0 {vdd}
 vsense vdd vdd_pll 0
 
 * reference from 50 ohm, 200 ps edges
-vref ref_source 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
+vref ref_source 0 pulse(0 {vdd} {t_ref} 200p 200p 9.8n 20n)
 rref ref_source ref 50
 
 * codes held by the controller
@@ -67,7 +67,7 @@ cload clk_out 0 0.2p
 xfb_in fb 0 0 vdd vdd fb_in sky130_fd_sc_hd__inv_1
 xslip_in slip 0 0 vdd vdd slip_in sky130_fd_sc_hd__inv_1
 
-* vctrl and c2 as the preset left them after 150 cycles
+* vctrl and c2 as the preset left them after 150 cycles, or at the lock point
 .ic v(xtop.vctrl)={vpreset} v(xtop.xlf.nz)={vpreset} v(xtop.ring)=0
 
 * a 0.1 nA current tolerance avoids timestep-too-small stops at the kit flops' edges

@@ -1,15 +1,19 @@
 import argparse
 import concurrent.futures
 import functools
+import re
+import sys
 
 import numpy as np
 
-from bolster_ring import blocks
+from bolster_ring import behaviour, blocks
 from bolster_ring import corner as corners
 from bolster_ring import measure, oscillator, spice
 from bolster_ring.model import transient, trim
 
 DECK = spice.ROOT / "benches" / "loop.sp"
+SETTLE_DECK = spice.ROOT / "benches" / "loop_settle.sp"
+INPUT_DECK = spice.ROOT / "benches" / "ring_input.sp"
 TOP = spice.ROOT / "circuits" / "pll_top.spice"
 N_DIV = 20
 FREF = 50e6
@@ -21,6 +25,22 @@ HELD_CYCLES = 20
 BAND = 50e-12
 PRESET_BITS = {"lo": (1, 0), "mid": (0, 1), "hi": (1, 1)}
 
+# transistor run from lock
+LOCK_RELEASE_EDGE = 0
+LOCK_START_CYCLES = 2
+LOCK_ERROR = 100e-12
+PAIRED_EDGE = 1
+INPUT_BAND = (1e6, 10e6)
+EDGE_HEADER = "time_s,phase_error_s,vctrl_v"
+
+RUNS = {
+    "settling": "settling run, pll_pfd, pll_cp, pll_lf and pll_bias on transistors with a behavioural ring and "
+                "divider fitted at this corner",
+    "transistor": "transistor run, pll_top with every block on transistors, started in lock",
+    "full": "full transistor loop, pll_top with every block on transistors, from the preset and release",
+    "model": "model against the settling run",
+}
+
 
 def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
@@ -29,6 +49,15 @@ def bits(value, width):
 def loop_deck(params, template=None):
     text = template if template is not None else DECK.read_text()
     return spice.set_params(text, params, DECK)
+
+
+def without_bypass(deck):
+    # The run from lock must hold the ring exactly on its curve. With bypass the schematic ring ran at
+    # 751 MHz against 1001 MHz without it at the same vctrl, and the extracted ring 0.25% fast.
+    deck, count = re.subn(r"^(\.option .*)\bbypass=1\b", r"\1bypass=0", deck, flags=re.MULTILINE)
+    if count != 1:
+        raise ValueError(f"{DECK.name}: expected one .option line with bypass=1, found {count}")
+    return deck
 
 
 def controller_start(corner, n, workdir):
@@ -60,21 +89,131 @@ def release_times():
     return t_div, t_div + 1.5 / FREF
 
 
-def loop_params(n, start):
-    t_div, t_close = release_times()
-    # the last cycles of the same run give the held count, spur and power
-    t_fine = t_close + (RUN_CYCLES - HELD_CYCLES + 0.5) / FREF
+def code_params(n, start):
     params = {"n_div": n}
     params.update({f"b{index}": bit for index, bit in enumerate(bits(start["band"], 3))})
     params.update({f"r{index}": bit for index, bit in enumerate(bits(start["range"], 2))})
     params.update({f"c{index}": bit for index, bit in enumerate(bits(start["code"], 6))})
     params.update({f"n{index}": bit for index, bit in enumerate(bits(n, 5))})
+    return params
+
+
+def loop_params(n, start):
+    t_div, t_close = release_times()
+    # the last cycles of the same run give the held count, spur and power
+    t_fine = t_close + (RUN_CYCLES - HELD_CYCLES + 0.5) / FREF
+    params = code_params(n, start)
     params["p0"], params["p1"] = PRESET_BITS[start["preset"]]
     params["vpreset"] = f"{start['preset_v']:.4f}"
+    params["t_ref"] = f"{REF_DELAY:.5e}"
     params["t_div"] = f"{t_div:.5e}"
     params["t_pfd"] = f"{t_close:.5e}"
     params["t_stop"] = f"{t_fine + (HELD_CYCLES + 1) / FREF + 1e-9:.5e}"
     return params, t_close, t_fine
+
+
+
+def settle_deck(params, grid, rates, template=None):
+    text = template if template is not None else SETTLE_DECK.read_text()
+    text = spice.set_params(text, params, SETTLE_DECK)
+    table = behaviour.source_table(grid, rates)
+    text, count = re.subn(r"pwl\(v\(lag\), [^)]*\)", f"pwl(v(lag), {table})", text)
+    if count != 1:
+        raise ValueError(f"{SETTLE_DECK.name}: expected one frequency table on v(lag), found {count}")
+    return text
+
+
+def settle_params(n, start, fit, c_ring):
+    # the same codes, preset and release as the full loop, with the ring and divider's fitted values
+    t_div, t_close = release_times()
+    params = {"n_div": n}
+    params.update({f"c{index}": bit for index, bit in enumerate(bits(start["code"], 6))})
+    params["p0"], params["p1"] = PRESET_BITS[start["preset"]]
+    params["vpreset"] = f"{start['preset_v']:.4f}"
+    params["t_div"] = f"{t_div:.5e}"
+    params["t_pfd"] = f"{t_close:.5e}"
+    params["t_stop"] = f"{t_close + (RUN_CYCLES + 1) / FREF:.5e}"
+    params["c_ring"] = f"{c_ring:.4e}"
+    params["lag"] = f"{fit['lag']:.4e}"
+    params["latency"] = f"{behaviour.release_latency(fit['delay'], n, FREF):.6f}"
+    params["fref"] = f"{FREF:.6e}"
+    return params, t_close
+
+
+def lock_params(n, start, v_lock, t_ref=REF_DELAY, t_pfd=None, t_stop=None):
+    # codes held, no preset, vctrl and c2 at the lock point, the divider released on the first edge
+    t_div = REF_DELAY + LOCK_RELEASE_EDGE / FREF + CLOCK_TO_OUT
+    params = code_params(n, start)
+    params["p0"], params["p1"] = 0, 0
+    params["vpreset"] = f"{v_lock:.5f}"
+    params["t_ref"] = f"{t_ref:.5e}"
+    params["t_div"] = f"{t_div:.5e}"
+    if t_stop is None:
+        t_stop = t_div + 1 / FREF + 3e-9
+    params["t_pfd"] = f"{t_stop + 1e-9 if t_pfd is None else t_pfd:.5e}"
+    params["t_stop"] = f"{t_stop:.5e}"
+    return params, t_div
+
+
+def lock_schedule(fb_edges, t_div, error=LOCK_ERROR):
+    # reference placed so that its edge PAIRED_EDGE comes the given error before the first fb edge,
+    # with the detector and pump released on the falling edge before it
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    after = fb_edges[fb_edges > t_div]
+    if after.size < 1:
+        raise ValueError("lock start: no fb edge after the divider's release")
+    paired = after[0] - error
+    t_ref = paired - PAIRED_EDGE / FREF
+    if t_ref < 0:
+        raise ValueError(f"lock start: the reference would start at {t_ref:.4g} s")
+    t_pfd = paired - 0.5 / FREF
+    if not t_pfd > t_div + 2e-9:
+        raise ValueError("lock start: the first fb edge comes too early for a release before its reference edge")
+    t_fine = paired + (LOCK_START_CYCLES - 0.25) / FREF
+    t_stop = paired + (LOCK_START_CYCLES + HELD_CYCLES) / FREF + 2e-9
+    return t_ref, t_pfd, t_fine, t_stop
+
+
+def ring_fit(corner, start, workdir):
+    # the chosen band's curve on the ring, and from the same run its lag and the divider's delay
+    curves = {start["range"]: [start["band"]]}
+    ring = blocks.ring_curves(corner, workdir, curves, blocks.CURVE_GRID, start["tops"])
+    points = blocks.scaled(blocks.CURVE_GRID, corner)
+    steps = oscillator.band_steps(corner, start["range"], start["band"], list(points), start["tops"][start["range"]])
+    edges, windows = oscillator.schedule(steps)
+    step_times = np.array(edges[1:len(windows) + 1]) + 0.5 * oscillator.RAMP
+    path = workdir / f"range{start['range']}" / f"r{start['range']}_b{start['band']}" / "steps.dat"
+    table = spice.read_table(path)
+    if "v(fb)" not in table:
+        raise spice.SimulationError(f"{path}: no v(fb)")
+    level = corner.vdd / 2
+    clock = measure.crossings(table["time"], table["v(clk_out)"], level)
+    fb = measure.crossings(table["time"], table["v(fb)"], level)
+    lag, lags = behaviour.control_lag(clock, windows, step_times)
+    return {"ring": ring, "vctrl": ring.vctrl, "freq": ring.curve(start["range"], start["band"]), "lag": lag,
+            "lags": lags, "delay": behaviour.divider_delay(clock, fb)}
+
+
+def ring_input(corner, start, v_lock, workdir):
+    params = {"vlock": f"{v_lock:.4f}"}
+    params.update({f"b{index}": bit for index, bit in enumerate(bits(start["band"], 3))})
+    params.update({f"r{index}": bit for index, bit in enumerate(bits(start["range"], 2))})
+    deck = spice.set_params(INPUT_DECK.read_text(), params, INPUT_DECK)
+    spice.run(deck, workdir, corner.header, corner.netlist, name="ring_input")
+    table = spice.read_table(workdir / "ring_input.dat")
+    return input_capacitance(table.get("frequency"), table.get("capacitance"))
+
+
+def input_capacitance(f, c, band=INPUT_BAND):
+    f = measure._increasing("frequency", f, 2)
+    c = measure._series("capacitance", c, 2)
+    if f.size != c.size:
+        raise ValueError(f"input capacitance: {f.size} frequencies against {c.size} values")
+    inside = (f >= band[0]) & (f <= band[1])
+    if np.count_nonzero(inside) < 2 or np.any(c[inside] <= 0):
+        raise ValueError("input capacitance: needs two or more positive values between "
+                         f"{band[0]:g} and {band[1]:g} Hz")
+    return float(np.median(c[inside]))
 
 
 def model_parameters(corner, start, workdir):
@@ -85,19 +224,24 @@ def model_parameters(corner, start, workdir):
                                   (start["range"], start["band"], start["code"]))
 
 
-def model_track(params, start, n, first_error):
-    # the model from the bench's own start: preset held from the same voltage, the same release, and a
-    # restart delay that gives the transistor loop's first error
+def model_track(params, start, n, first_error, duration):
+    # The model from the bench's own start: preset held from the same voltage, the same release, and a
+    # restart delay that gives the run's first error. It runs on past its lock for as long as the run.
     closed = transient.loop_controls(start["range"], start["band"], start["code"], n)
     preset = {"lo": 1, "mid": 2, "hi": 3}[start["preset"]]
 
     def run(restart):
         return transient.start_from_preset(params, closed, preset, hold_cycles=RELEASE_EDGE,
-                                           restart_error=restart, v_start=start["preset_v"])["lock"]
+                                           restart_error=restart, v_start=start["preset_v"])
 
-    trial = run(0.0)
-    lock = run(max(0.0, first_error - trial["errors"][0]))
-    return lock["times"], lock["errors"]
+    trial = run(0.0)["lock"]
+    result = run(max(0.0, first_error - trial["errors"][0]))
+    chip = result["chip"]
+    while chip.time < result["release"] + duration + 2 / params.fref:
+        chip.half(closed)
+    times, errors = (np.array(column) for column in zip(*chip.errors))
+    after = times >= result["release"]
+    return times[after] - result["release"], errors[after]
 
 
 def phase_error_track(table, vdd):
@@ -106,6 +250,17 @@ def phase_error_track(table, vdd):
     ref = measure.crossings(t, table["v(ref)"], vdd / 2)
     fb = measure.crossings(t, table["v(fb)"], vdd / 2)
     return measure.phase_errors(ref, fb, 1 / FREF)
+
+
+def edge_rows(table, ref_times, errors, vctrl_key):
+    if vctrl_key not in table:
+        raise ValueError(f"edge rows: no {vctrl_key} in the run's table")
+    vctrl = np.interp(ref_times, table["time"], table[vctrl_key])
+    return np.column_stack([ref_times, errors, vctrl])
+
+
+def write_edges(path, rows):
+    np.savetxt(path, rows, delimiter=",", header=EDGE_HEADER, comments="", fmt="%.9e")
 
 
 def loop_figures(table, vdd, n, t_close, t_fine):
@@ -138,26 +293,92 @@ def loop_figures(table, vdd, n, t_close, t_fine):
     }
 
 
-def main():
-    parser = argparse.ArgumentParser(description="the transistor loop from the controller's release, and the model")
-    corners.add_arguments(parser)
-    parser.add_argument("--n", type=int, default=N_DIV, choices=trim.DIVIDERS)
-    args = parser.parse_args()
-    corner = corners.from_arguments(parser, args)
-    n = args.n
+def settling_figures(table, vdd, t_close):
+    ref_times, errors = phase_error_track(table, vdd)
+    settling = ref_times > t_close
+    if np.count_nonzero(settling) < 20:
+        raise ValueError(f"only {np.count_nonzero(settling)} reference edges in the settling run")
+    lock = measure.lock_time(ref_times[settling], errors[settling], BAND)
+    return {
+        "lock_us": 1e6 * (lock - t_close),
+        "settle_static_phase_ps": 1e12 * measure.static_phase(errors[settling]),
+        "settle_first_error_ns": 1e9 * errors[settling][0],
+    }
 
-    start = controller_start(corner, n, corner.directory / "oscillator")
+
+def lock_figures(table, vdd, n, t_close, t_fine):
+    # held count, spur, power and the first correction of the transistor run from lock
+    t = table["time"]
+    ref_times, errors = phase_error_track(table, vdd)
+    out = measure.crossings(t, table["v(clk_out)"], vdd / 2)
+    fb = measure.crossings(t, table["v(fb)"], vdd / 2)
+    closed = ref_times > t_close
+    fine = ref_times >= t_fine
+    if np.count_nonzero(fine) < HELD_CYCLES + 1:
+        raise ValueError(f"only {np.count_nonzero(fine)} reference edges in the held cycles, "
+                         f"{HELD_CYCLES + 1} needed")
+    settled = measure.static_phase(errors[closed])
+    fine_ref = ref_times[fine]
+    fine_out = out[(out >= fine_ref[0]) & (out < fine_ref[-1])]
+    out_counts, fb_counts = measure.cycle_counts(fine_ref, out, fb)
+    window = (t >= fine_ref[0]) & (t <= fine_ref[-1])
+    energy = np.trapezoid(table["i(vsense)"][window], t[window]) * vdd
+    return {
+        "held_cycles": measure.held_cycles(fine_ref, errors[fine], fine_out, n, settled, BAND),
+        "spur_dbc": measure.spur_dbc(fine_out, n),
+        "power_mw": 1e3 * energy / (fine_ref[-1] - fine_ref[0]),
+        "static_phase_ps": 1e12 * settled,
+        "lock_first_error_ps": 1e12 * errors[closed][0],
+        "correction_sign": measure.correction_sign(errors[closed], settled),
+        "count_ok": int(np.all(out_counts == n) and np.all(fb_counts == 1)),
+    }
+
+
+def print_figures(figures, run):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    print(f"{', '.join(figures)} come from the {RUNS[run]}")
+
+
+def transistor_from_lock(corner, start, n, v_lock, workdir):
+    # a short run finds where the divider's fb edges fall, then the reference is placed against them
+    params, t_div = lock_params(n, start, v_lock)
+    spice.run(without_bypass(loop_deck(params)), workdir / "start", corner.header, corner.netlist, includes=[TOP])
+    first = spice.read_table(workdir / "start" / "loop.dat")
+    fb = measure.crossings(first["time"], first["v(fb)"], corner.vdd / 2)
+    t_ref, t_pfd, t_fine, t_stop = lock_schedule(fb, t_div)
+    params, _ = lock_params(n, start, v_lock, t_ref, t_pfd, t_stop)
+    spice.run(without_bypass(loop_deck(params)), workdir / "run", corner.header, corner.netlist, includes=[TOP])
+    return spice.read_table(workdir / "run" / "loop.dat"), t_pfd, t_fine
+
+
+def settling_run(corner, start, n, fit, c_ring, workdir):
+    params, t_close = settle_params(n, start, fit, c_ring)
+    grid, rates = behaviour.count_rate_table(fit["vctrl"], fit["freq"], n, FREF)
+    spice.run(settle_deck(params, grid, rates), workdir, corner.header, corner.netlist)
+    return spice.read_table(workdir / "settle.dat"), t_close
+
+
+def print_start(start):
     for step, count in start["search"]:
         print(f"search step {step}: {count} of {trim.SEARCH_CYCLES}")
     if start["cal_error"] or start["band_error"]:
         raise SystemExit(f"calibration failed: {start}")
     for name in ("range", "band", "code", "d", "preset"):
         print(f"{name} = {start[name]}" if name != "preset" else f"preset_v = {start['preset_v']:.4f}")
-    # the trim's estimate is in the nominal preset scale
-    vlo, _, vhi = corner.presets()
-    estimate = vlo + (vhi - vlo) * (start["lock_point"] - trim.VREF_LO) / (trim.VREF_HI - trim.VREF_LO)
-    print(f"lock_point_v = {estimate:.4f}")
 
+
+def compare_with_model(model, start, n, ref_times, errors, t_close):
+    # the model's response to the same phase and frequency step
+    settling = ref_times > t_close
+    release_edge = REF_DELAY + RELEASE_EDGE / FREF
+    times = ref_times[settling] - release_edge
+    model_times, model_errors = model_track(model, start, n, errors[settling][0], times[-1])
+    share = measure.step_error(times, errors[settling], model_times, model_errors, 1 / FREF)
+    return {"model_static_phase_ps": 1e12 * model_errors[-1], "step_error_pct": 100 * share}
+
+
+def full_loop(corner, start, n):
     params, t_close, t_fine = loop_params(n, start)
     # the model's block runs take the slots that the transistor loop leaves
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
@@ -167,19 +388,86 @@ def main():
     (corner.directory / "model" / "parameters.json").write_text(model.to_json("bolster_ring.bench_loop") + "\n")
     table = spice.read_table(corner.directory / "loop" / "loop.dat")
     figures = loop_figures(table, corner.vdd, n, t_close, t_fine)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-
-    # the model's response to the same phase and frequency step
+    print_figures(figures, "full")
     ref_times, errors = phase_error_track(table, corner.vdd)
+    print_figures(compare_with_model(model, start, n, ref_times, errors, t_close), "model")
+
+
+def two_runs(corner, start, n):
+    workdir = corner.directory
+
+    # pump, filter and detector for the model, behind the critical runs
+    background = concurrent.futures.ThreadPoolExecutor(8)
+    started = blocks.start_detector(background, corner, workdir / "model")
+    started.update(blocks.start_pump_and_filter(background, corner, workdir / "model", {start["code"]},
+                                                (start["range"], start["band"], start["code"])))
+
+    fit = ring_fit(corner, start, workdir / "model" / "ring")
+    v_lock = behaviour.lock_voltage(fit["vctrl"], fit["freq"], n * FREF)
+    c_ring = ring_input(corner, start, v_lock, workdir / "ring_input")
+    print(f"ring_lock_v = {v_lock:.5g}")
+    print(f"ring_input_ff = {1e15 * c_ring:.4g}")
+    print(f"ring_lag_ns = {1e9 * fit['lag']:.4g}")
+    print(f"divider_delay_ps = {1e12 * fit['delay']:.4g}")
+
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        settle = pool.submit(settling_run, corner, start, n, fit, c_ring, workdir / "settle")
+        locked = pool.submit(transistor_from_lock, corner, start, n, v_lock, workdir / "lock")
+        settle_table, t_close = settle.result()
+        lock_table, t_pfd, t_fine = locked.result()
+    model = blocks.assemble(corner, fit["ring"], started)
+    background.shutdown()
+    (workdir / "model" / "parameters.json").write_text(model.to_json("bolster_ring.bench_loop") + "\n")
+
+    # settling run
+    figures = settling_figures(settle_table, corner.vdd, t_close)
+    print_figures(figures, "settling")
+    ref_times, errors = phase_error_track(settle_table, corner.vdd)
     settling = ref_times > t_close
-    release_edge = REF_DELAY + RELEASE_EDGE / FREF
-    model_times, model_errors = model_track(model, start, n, errors[settling][0])
-    share = measure.step_error(ref_times[settling] - release_edge, errors[settling], model_times, model_errors,
-                               1 / FREF)
-    print(f"model_static_phase_ps = {1e12 * model_errors[-1]:.4g}")
-    print(f"step_error_pct = {100 * share:.4g}")
+    write_edges(workdir / "lock.csv", edge_rows(settle_table, ref_times[settling], errors[settling], "v(vctrl)"))
+    print_figures(compare_with_model(model, start, n, ref_times, errors, t_close), "model")
+
+    # transistor run
+    figures = lock_figures(lock_table, corner.vdd, n, t_pfd, t_fine)
+    print_figures(figures, "transistor")
+    ref_times, errors = phase_error_track(lock_table, corner.vdd)
+    closed = ref_times > t_pfd
+    write_edges(workdir / "lock_transistor.csv",
+                edge_rows(lock_table, ref_times[closed], errors[closed], "v(xtop.vctrl)"))
+    failures = []
+    if figures["correction_sign"] != 1:
+        failures.append("the first pump pulses move the error away from lock")
+    if figures["count_ok"] != 1:
+        failures.append(f"a held cycle lacks {n} output edges or one fb edge")
+    return failures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="the loop's settling run and its transistor run from lock, "
+                                                 "or the full transistor loop, against the model")
+    corners.add_arguments(parser)
+    parser.add_argument("--n", type=int, default=N_DIV, choices=trim.DIVIDERS)
+    parser.add_argument("--full", action="store_true", help="the whole transistor loop from the preset")
+    args = parser.parse_args()
+    corner = corners.from_arguments(parser, args)
+    n = args.n
+
+    start = controller_start(corner, n, corner.directory / "oscillator")
+    print_start(start)
+    # the trim's estimate is in the nominal preset scale
+    vlo, _, vhi = corner.presets()
+    estimate = vlo + (vhi - vlo) * (start["lock_point"] - trim.VREF_LO) / (trim.VREF_HI - trim.VREF_LO)
+    print(f"lock_point_v = {estimate:.4f}")
+
+    failures = []
+    if args.full:
+        full_loop(corner, start, n)
+    else:
+        failures = two_runs(corner, start, n)
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
+    if failures:
+        print("loop bench failed: " + "; ".join(failures), file=sys.stderr)
+        raise SystemExit(1)
 
 
 if __name__ == "__main__":

@@ -33,6 +33,7 @@ def from_environment(environ=os.environ):
 
 
 MODELS = "sky130A/libs.tech/combined"
+EXTRACTED_RING = pathlib.Path(__file__).resolve().parent.parent / "build" / "layout" / "pll_vco.fingers.spice"
 
 
 def header_text(process, temp, vdd, passives="nom"):
@@ -63,7 +64,7 @@ CORNERS = {
 }
 
 
-def local(name, directory):
+def local(name, directory, cells=None):
     # a corner for runs outside signoff, with its own header and the project's netlist
     from bolster_ring import spice
 
@@ -72,13 +73,15 @@ def local(name, directory):
     directory.mkdir(parents=True, exist_ok=True)
     header = directory / "header.spice"
     header.write_text(f"* {name}\n" + header_text(process, temp, vdd, passives))
-    netlist = spice.development_netlist(directory / "cells.spice")
+    netlist = spice.development_netlist(directory / "cells.spice", cells)
     return Corner(name, vdd, header, pathlib.Path(netlist), directory)
 
 
 def add_arguments(parser):
     parser.add_argument("--local", choices=sorted(CORNERS), help="a corner for a run outside signoff")
     parser.add_argument("--dir", help="work folder for a run outside signoff")
+    parser.add_argument("--extracted", action="store_true",
+                        help="with --local, the drawn ring's extraction from make layout in place of its schematic")
 
 
 def from_arguments(parser, args):
@@ -87,4 +90,5 @@ def from_arguments(parser, args):
         return from_environment()
     if not args.dir:
         parser.error("--local needs --dir")
-    return local(args.local, pathlib.Path(args.dir).resolve())
+    cells = {"pll_vco": EXTRACTED_RING} if getattr(args, "extracted", False) else None
+    return local(args.local, pathlib.Path(args.dir).resolve(), cells)

@@ -214,3 +214,31 @@ def step_error(times, errors, model_times, model_errors, period):
     if first == 0:
         raise ValueError("step_error: the first error is zero, so no share can be taken")
     return float(np.max(np.abs(errors[index] - model_errors[model_index])) / abs(first))
+
+
+def cycle_counts(ref_times, out_edges, fb_edges):
+    # output and fb rising edges in each reference cycle [ref_k, ref_k+1)
+    ref_times = _increasing("ref_times", ref_times, 2)
+    out_edges = _increasing("out_edges", out_edges)
+    fb_edges = _increasing("fb_edges", fb_edges)
+
+    def counted(edges):
+        return np.searchsorted(edges, ref_times[1:], side="left") - np.searchsorted(edges, ref_times[:-1], side="left")
+
+    return counted(out_edges), counted(fb_edges)
+
+
+def correction_sign(errors, settled, minimum=20e-12):
+    # +1 when the first pump pulse moves the error towards the settled value, -1 when it moves it away
+    errors = _series("errors", errors, 2)
+    minimum = _positive("minimum", minimum)
+    if settled is None or not np.isscalar(settled) or not math.isfinite(settled):
+        raise ValueError(f"settled: must be a finite number, got {settled!r}")
+    start = errors[0] - settled
+    if abs(start) < minimum:
+        raise ValueError(f"correction_sign: the first error lies {start:.3g} s from the settled value, "
+                         f"within {minimum:g} s, so no sign can be read")
+    step = errors[1] - errors[0]
+    if step == 0:
+        raise ValueError("correction_sign: the second error equals the first")
+    return 1 if step * start < 0 else -1

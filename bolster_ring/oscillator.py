@@ -135,7 +135,7 @@ def stepped_deck(steps, vdd, template=None, settle=None):
     body = [line for line in text.splitlines() if not line.lower().startswith(".meas")]
     end = max(index for index, line in enumerate(body) if line.strip().lower() == ".end")
     control = [".control", "set wr_singlescale", "set wr_vecnames", "run",
-               "wrdata steps.dat v(clk_out) i(vsense)", ".endc"]
+               "wrdata steps.dat v(clk_out) i(vsense) v(fb)", ".endc"]
     return "\n".join(body[:end] + control + body[end:]) + "\n", windows
 
 

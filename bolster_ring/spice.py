@@ -143,12 +143,16 @@ def read_table(path):
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 
-def development_netlist(path):
-    # every block plus the kit's cell library, for runs outside signoff
+def development_netlist(path, cells=None):
+    # every block plus the kit's cell library, for runs outside signoff; cells maps a block to another file
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    parts = [(ROOT / "circuits" / f"{cell}.spice").read_text()
-             for cell in ("pll_pfd", "pll_cp", "pll_lf", "pll_vco", "pll_buf", "pll_div", "pll_bias")
-             if (ROOT / "circuits" / f"{cell}.spice").is_file()]
+    cells = cells or {}
+    files = [pathlib.Path(cells.get(cell, ROOT / "circuits" / f"{cell}.spice"))
+             for cell in ("pll_pfd", "pll_cp", "pll_lf", "pll_vco", "pll_buf", "pll_div", "pll_bias")]
+    for cell, file in cells.items():
+        if not pathlib.Path(file).is_file():
+            raise SimulationError(f"{file}: no netlist for {cell}")
+    parts = [file.read_text() for file in files if file.is_file()]
     parts.append(f".include {pdk}/{KIT_CELLS}\n")
     pathlib.Path(path).write_text("\n".join(parts))
     return path

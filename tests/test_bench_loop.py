@@ -84,3 +84,96 @@ def test_loop_params_carry_the_start():
     lo = bench_loop.loop_params(13, start | {"preset": "lo"})[0]
     mid = bench_loop.loop_params(13, start | {"preset": "mid"})[0]
     assert (lo["p0"], lo["p1"]) == (1, 0) and (mid["p0"], mid["p1"]) == (0, 1)
+
+
+def locked_table(error_of_cycle, cycles=30, drop_out=None):
+    table = synthetic_table(error_of_cycle, cycles)
+    if drop_out is not None:
+        # one output cycle swallowed
+        t = table["time"]
+        table["v(clk_out)"] = np.where((t > drop_out) & (t < drop_out + 1 / (N * FREF)), 0.0, table["v(clk_out)"])
+    return table
+
+
+def test_lock_figures_of_a_correcting_loop():
+    table = locked_table(lambda k: 100e-12 * 0.5 ** max(k - 2, 0) + 10e-12)
+    figures = bench_loop.lock_figures(table, VDD, N, t_close=2 / FREF, t_fine=4.5 / FREF)
+    assert figures["lock_first_error_ps"] == pytest.approx(110, abs=3)
+    assert figures["static_phase_ps"] == pytest.approx(10, abs=3)
+    assert figures["correction_sign"] == 1
+    assert figures["count_ok"] == 1
+    assert figures["held_cycles"] >= 20
+    assert figures["power_mw"] == pytest.approx(5e-3 * VDD * 1e3, rel=1e-3)
+
+
+def test_lock_figures_see_a_wrong_sign_and_a_lost_count():
+    away = bench_loop.lock_figures(locked_table(lambda k: {2: 100e-12, 3: 150e-12}.get(k, 0.0)),
+                                   VDD, N, 2 / FREF, 4.5 / FREF)
+    assert away["correction_sign"] == -1
+    dropped = bench_loop.lock_figures(locked_table(lambda k: 100e-12 if k < 3 else 0.0, drop_out=15.3 / FREF),
+                                      VDD, N, 2 / FREF, 4.5 / FREF)
+    assert dropped["count_ok"] == 0
+    with pytest.raises(ValueError):
+        bench_loop.lock_figures(locked_table(lambda k: 100e-12, cycles=20), VDD, N, 2 / FREF, 4.5 / FREF)
+
+
+def test_lock_schedule_places_the_reference_before_fb():
+    t_div = 10.35e-9
+    fb = np.array([5e-9, 31.4e-9, 51.4e-9])
+    t_ref, t_pfd, t_fine, t_stop = bench_loop.lock_schedule(fb, t_div)
+    paired = t_ref + bench_loop.PAIRED_EDGE / FREF
+    assert paired == pytest.approx(31.4e-9 - bench_loop.LOCK_ERROR)
+    assert t_pfd == pytest.approx(paired - 10e-9)
+    assert t_div < t_pfd < paired
+    assert t_stop - paired == pytest.approx((bench_loop.LOCK_START_CYCLES + bench_loop.HELD_CYCLES) / FREF + 2e-9)
+    with pytest.raises(ValueError):
+        bench_loop.lock_schedule(fb[:1], t_div)
+    with pytest.raises(ValueError):
+        bench_loop.lock_schedule([12e-9], t_div)
+
+
+def test_lock_params_hold_no_preset():
+    start = {"range": 1, "band": 7, "code": 41}
+    params, t_div = bench_loop.lock_params(20, start, 1.1463)
+    assert (params["p0"], params["p1"]) == (0, 0)
+    assert float(params["vpreset"]) == pytest.approx(1.1463)
+    assert float(params["t_pfd"]) > float(params["t_stop"])
+    assert t_div == pytest.approx(10e-9 + bench_loop.CLOCK_TO_OUT)
+
+
+def test_settle_deck_carries_the_table():
+    template = "title\n.param n_div=20 c0=0\nbring 0 offset i=1*(time > 1 ? pwl(v(lag), 0.5, 0, 1.3, 0) : 0)\n"
+    deck = bench_loop.settle_deck({"n_div": 16, "c0": 1}, [0.5, 0.9], [-0.1, 0.02], template)
+    assert ".param n_div=16 c0=1" in deck
+    assert "pwl(v(lag), 0.5, -0.1, 0.9, 0.02)" in deck
+    with pytest.raises(ValueError):
+        bench_loop.settle_deck({"n_div": 16}, [0.5, 0.9], [-0.1, 0.02], "title\n.param n_div=20\n")
+
+
+def test_input_capacitance_in_its_band():
+    f = np.array([1e6, 2e6, 5e6, 10e6, 100e6])
+    assert bench_loop.input_capacitance(f, [5e-15, 5e-15, 5.1e-15, 5.2e-15, 9e-15]) == pytest.approx(5.05e-15)
+    with pytest.raises(ValueError):
+        bench_loop.input_capacitance(f, [0, 0, 0, 0, 0])
+    with pytest.raises(ValueError):
+        bench_loop.input_capacitance(f, None)
+
+
+def test_edge_rows_written_with_the_header(tmp_path):
+    table = {"time": np.array([0.0, 1e-6]), "v(vctrl)": np.array([0.9, 1.0])}
+    rows = bench_loop.edge_rows(table, np.array([0.5e-6]), np.array([20e-12]), "v(vctrl)")
+    path = tmp_path / "lock.csv"
+    bench_loop.write_edges(path, rows)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "time_s,phase_error_s,vctrl_v"
+    assert [float(x) for x in lines[1].split(",")] == pytest.approx([0.5e-6, 20e-12, 0.95])
+    with pytest.raises(ValueError):
+        bench_loop.edge_rows(table, np.array([0.5e-6]), np.array([20e-12]), "v(xtop.vctrl)")
+
+
+def test_run_from_lock_drops_bypass():
+    deck = bench_loop.without_bypass(".option method=trap klu abstol=1e-10 bypass=1\n.tran 20p 1u\n")
+    assert ".option method=trap klu abstol=1e-10 bypass=0" in deck
+    assert "bypass=1" not in bench_loop.without_bypass(bench_loop.DECK.read_text())
+    with pytest.raises(ValueError):
+        bench_loop.without_bypass(".option method=trap klu\n")

@@ -268,3 +268,47 @@ def test_step_error_refuses_bad_tracks():
         measure.step_error(times, np.zeros(30), times, errors, 20e-9)
     with pytest.raises(ValueError):
         measure.step_error(times, errors, times, np.full(30, math.nan), 20e-9)
+
+
+def test_cycle_counts_of_a_locked_loop():
+    ref = np.arange(6) * 20e-9 + 0.1e-9
+    out = np.arange(100) * 1e-9 + 0.3e-9
+    fb = ref[:-1] + 5e-12
+    out_counts, fb_counts = measure.cycle_counts(ref, out, fb)
+    assert list(out_counts) == [20] * 5
+    assert list(fb_counts) == [1] * 5
+
+
+def test_cycle_counts_see_a_missing_edge():
+    ref = np.arange(6) * 20e-9 + 0.1e-9
+    out = np.delete(np.arange(100) * 1e-9 + 0.3e-9, 45)
+    fb = ref[[0, 1, 3, 4]] + 5e-12
+    out_counts, fb_counts = measure.cycle_counts(ref, out, fb)
+    assert list(out_counts) == [20, 20, 19, 20, 20]
+    assert list(fb_counts) == [1, 1, 0, 1, 1]
+    with pytest.raises(ValueError):
+        measure.cycle_counts(ref[:1], out, fb)
+    with pytest.raises(ValueError):
+        measure.cycle_counts(ref, None, fb)
+
+
+@pytest.mark.parametrize("first", [100e-12, -100e-12])
+def test_correction_towards_lock(first):
+    assert measure.correction_sign([first, 0.6 * first, 0.3 * first], 0.0) == 1
+    assert measure.correction_sign([first, 1.4 * first, 1.8 * first], 0.0) == -1
+
+
+def test_correction_is_taken_against_the_settled_value():
+    assert measure.correction_sign([100e-12, 90e-12], 40e-12) == 1
+    assert measure.correction_sign([100e-12, 90e-12], 150e-12) == -1
+
+
+def test_correction_without_a_first_error_fails():
+    with pytest.raises(ValueError, match="no sign"):
+        measure.correction_sign([5e-12, 2e-12], 0.0)
+    with pytest.raises(ValueError):
+        measure.correction_sign([100e-12, 100e-12], 0.0)
+    with pytest.raises(ValueError):
+        measure.correction_sign([100e-12], 0.0)
+    with pytest.raises(ValueError):
+        measure.correction_sign([100e-12, 50e-12], None)
