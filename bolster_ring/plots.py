@@ -8,7 +8,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from bolster_ring import bench_loop, spice
 
 
 def tuning_curves(table_path, out_path, vdd, run):
@@ -31,18 +30,18 @@ def tuning_curves(table_path, out_path, vdd, run):
     plt.close(figure)
 
 
-def lock_transient(data_path, out_path, vdd, run):
-    table = spice.read_table(data_path)
-    t = table["time"]
-    ref_times, errors = bench_loop.phase_error_track(table, vdd)
+def lock_transient(csv_path, out_path, run):
+    # one row a reference edge: time_s, phase_error_s, vctrl_v
+    data = np.loadtxt(csv_path, delimiter=",", skiprows=1, ndmin=2)
+    if data.shape[1] != 3 or data.shape[0] < 2:
+        raise ValueError(f"{csv_path}: expected rows of time, phase error and vctrl")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    top.plot(1e6 * ref_times, 1e12 * errors, marker=".", lw=0.8)
+    top.plot(1e6 * data[:, 0], 1e12 * data[:, 1], marker=".", lw=0.8)
     top.set_ylabel("fb - ref (ps)")
-    top.set_title(f"Lock transient, schematic, {run}")
+    top.set_title(f"Lock transient, {run}", fontsize=9)
     top.grid(alpha=0.3)
-    keep = slice(None, None, max(1, t.size // 4000))
-    bottom.plot(1e6 * t[keep], table["v(xtop.vctrl)"][keep], lw=0.8)
-    bottom.set_ylabel("vctrl (V)")
+    bottom.plot(1e6 * data[:, 0], data[:, 2], marker=".", lw=0.8)
+    bottom.set_ylabel("vctrl at each reference edge (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
     figure.tight_layout()
@@ -75,12 +74,11 @@ def main():
     parser = argparse.ArgumentParser(description="lock transient of the loop bench at tt from a signoff run")
     parser.add_argument("runs", help="folder holding the loop run at tt")
     parser.add_argument("out")
-    parser.add_argument("--vdd", type=float, default=1.8)
     args = parser.parse_args()
     runs, out = pathlib.Path(args.runs), pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    lock_transient(runs / "loop" / "tt" / "loop" / "loop.dat", out / "lock_tt.png", args.vdd,
-                   "loop bench at tt")
+    lock_transient(runs / "loop" / "tt" / "lock.csv", out / "lock_tt.png",
+                   "settling run of the loop bench at tt, behavioural ring and divider fitted to the extracted ring")
 
 
 if __name__ == "__main__":
