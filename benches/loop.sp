@@ -1,5 +1,5 @@
 bolster-ring closed loop on transistors
-.param n_div=20 b0=0 b1=0 b2=0 r0=0 r1=0 c0=1 c1=1 c2=1 c3=1 c4=1 c5=0 n0=0 n1=0 n2=1 n3=0 n4=1 p0=0 p1=1 vpreset=0.9 t_ref=10n t_div=50.35n t_pfd=80.35n t_stop=3.0u
+.param n_div=20 b0=0 b1=0 b2=0 r0=0 r1=0 c0=1 c1=1 c2=1 c3=1 c4=1 c5=0 n0=0 n1=0 n2=1 n3=0 n4=1 p0=0 p1=1 vpreset=0.9 t_ref=10n t_div=50.35n t_pfd=80.35n cp0=0 t_stop=3.0u
 
 vdd vdd 0 {vdd}
 vsense vdd vdd_pll 0
@@ -59,7 +59,10 @@ vdiv div_d 0 pwl(0 0 {t_div} 0 {t_div+200p} {vdd})
 rdiv div_d div_rstb 1k
 vpfd pfd_d 0 pwl(0 0 {t_pfd} 0 {t_pfd+200p} {vdd})
 rpfd pfd_d pfd_rstb 1k
-rcp pfd_d cp_en 1k
+
+* the pump rises with the detector, or is on from the start (cp0=1) in a run from lock
+vcp cp_d 0 pwl(0 {cp0*vdd} {t_pfd} {cp0*vdd} {t_pfd+200p} {vdd})
+rcp cp_d cp_en 1k
 
 xtop ref clk_out fb slip band0 band1 band2 range0 range1 code0 code1 code2 code3 code4 code5
 + n0 n1 n2 n3 n4 preset0 preset1 pfd_rstb cp_en vco_en buf_en div_rstb bias_en vdd_pll 0 pll_top

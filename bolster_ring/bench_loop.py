@@ -108,6 +108,7 @@ def loop_params(n, start):
     params["t_ref"] = f"{REF_DELAY:.5e}"
     params["t_div"] = f"{t_div:.5e}"
     params["t_pfd"] = f"{t_close:.5e}"
+    params["cp0"] = 0
     params["t_stop"] = f"{t_fine + (HELD_CYCLES + 1) / FREF + 1e-9:.5e}"
     return params, t_close, t_fine
 
@@ -146,6 +147,7 @@ def lock_params(n, start, v_lock, t_ref=REF_DELAY, t_pfd=None, t_stop=None):
     params = code_params(n, start)
     params["p0"], params["p1"] = 0, 0
     params["vpreset"] = f"{v_lock:.5f}"
+    params["cp0"] = 1
     params["t_ref"] = f"{t_ref:.5e}"
     params["t_div"] = f"{t_div:.5e}"
     if t_stop is None:
@@ -155,18 +157,18 @@ def lock_params(n, start, v_lock, t_ref=REF_DELAY, t_pfd=None, t_stop=None):
     return params, t_div
 
 
-def lock_schedule(fb_edges, t_div, error=LOCK_ERROR):
-    # reference placed so that its edge PAIRED_EDGE comes the given error before the first fb edge,
-    # with the detector and pump released on the falling edge before it
+def lock_schedule(fb_edges, t_div, ref_offset, error=LOCK_ERROR):
+    # Reference placed so that its edge PAIRED_EDGE crosses the given error before the first fb edge, with
+    # the detector released on the falling edge before it. ref_offset is the source's delay to its crossing.
     fb_edges = np.asarray(fb_edges, dtype=float)
     after = fb_edges[fb_edges > t_div]
     if after.size < 1:
         raise ValueError("lock start: no fb edge after the divider's release")
     paired = after[0] - error
-    t_ref = paired - PAIRED_EDGE / FREF
+    t_ref = paired - ref_offset - PAIRED_EDGE / FREF
     if t_ref < 0:
         raise ValueError(f"lock start: the reference would start at {t_ref:.4g} s")
-    t_pfd = paired - 0.5 / FREF
+    t_pfd = t_ref + (PAIRED_EDGE - 0.5) / FREF
     if not t_pfd > t_div + 2e-9:
         raise ValueError("lock start: the first fb edge comes too early for a release before its reference edge")
     t_fine = paired + (LOCK_START_CYCLES - 0.25) / FREF
@@ -341,12 +343,17 @@ def print_figures(figures, run):
 
 
 def transistor_from_lock(corner, start, n, v_lock, workdir):
-    # a short run finds where the divider's fb edges fall, then the reference is placed against them
+    # A short run finds where the divider's fb edges fall, then the reference is placed against them. The
+    # pump is on from the start with the detector held in reset, because its enable step moved vctrl by
+    # 7 mV at tt, enough to move the error by 65 ps before the first pulse could correct it.
     params, t_div = lock_params(n, start, v_lock)
     spice.run(without_bypass(loop_deck(params)), workdir / "start", corner.header, corner.netlist, includes=[TOP])
     first = spice.read_table(workdir / "start" / "loop.dat")
     fb = measure.crossings(first["time"], first["v(fb)"], corner.vdd / 2)
-    t_ref, t_pfd, t_fine, t_stop = lock_schedule(fb, t_div)
+    ref = measure.crossings(first["time"], first["v(ref)"], corner.vdd / 2)
+    if ref.size < 1:
+        raise ValueError("lock start: no reference edge in the short run")
+    t_ref, t_pfd, t_fine, t_stop = lock_schedule(fb, t_div, ref[0] - REF_DELAY)
     params, _ = lock_params(n, start, v_lock, t_ref, t_pfd, t_stop)
     spice.run(without_bypass(loop_deck(params)), workdir / "run", corner.header, corner.netlist, includes=[TOP])
     return spice.read_table(workdir / "run" / "loop.dat"), t_pfd, t_fine

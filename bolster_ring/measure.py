@@ -217,15 +217,19 @@ def step_error(times, errors, model_times, model_errors, period):
 
 
 def cycle_counts(ref_times, out_edges, fb_edges):
-    # output and fb rising edges in each reference cycle [ref_k, ref_k+1)
+    # fb edges within half a cycle of each reference edge, and output edges between successive fb edges
     ref_times = _increasing("ref_times", ref_times, 2)
     out_edges = _increasing("out_edges", out_edges)
     fb_edges = _increasing("fb_edges", fb_edges)
-
-    def counted(edges):
-        return np.searchsorted(edges, ref_times[1:], side="left") - np.searchsorted(edges, ref_times[:-1], side="left")
-
-    return counted(out_edges), counted(fb_edges)
+    half = np.diff(ref_times) / 2
+    low = np.concatenate(([ref_times[0] - half[0]], ref_times[:-1] + half))
+    high = np.concatenate((ref_times[:-1] + half, [ref_times[-1] + half[-1]]))
+    fb_counts = np.searchsorted(fb_edges, high, side="left") - np.searchsorted(fb_edges, low, side="left")
+    inside = fb_edges[(fb_edges >= low[0]) & (fb_edges < high[-1])]
+    if inside.size < 2:
+        raise ValueError(f"cycle_counts: {inside.size} fb edges among the reference edges, need 2")
+    out_counts = np.searchsorted(out_edges, inside[1:], side="left") - np.searchsorted(out_edges, inside[:-1], side="left")
+    return out_counts, fb_counts
 
 
 def correction_sign(errors, settled, minimum=20e-12):

@@ -53,7 +53,8 @@ class Slots:
                 self.changed.notify_all()
 
 
-SIMULTANEOUS_RUNS = 3
+# BOLSTER_RING_SLOTS lowers it where several benches share the machine
+SIMULTANEOUS_RUNS = int(os.environ.get("BOLSTER_RING_SLOTS", "3"))
 SLOTS = Slots(SIMULTANEOUS_RUNS)
 _thread = threading.local()
 

@@ -120,22 +120,22 @@ def test_lock_figures_see_a_wrong_sign_and_a_lost_count():
 def test_lock_schedule_places_the_reference_before_fb():
     t_div = 10.35e-9
     fb = np.array([5e-9, 31.4e-9, 51.4e-9])
-    t_ref, t_pfd, t_fine, t_stop = bench_loop.lock_schedule(fb, t_div)
-    paired = t_ref + bench_loop.PAIRED_EDGE / FREF
+    t_ref, t_pfd, t_fine, t_stop = bench_loop.lock_schedule(fb, t_div, 0.1e-9)
+    paired = t_ref + 0.1e-9 + bench_loop.PAIRED_EDGE / FREF
     assert paired == pytest.approx(31.4e-9 - bench_loop.LOCK_ERROR)
-    assert t_pfd == pytest.approx(paired - 10e-9)
+    assert t_pfd == pytest.approx(paired - 0.1e-9 - 10e-9)
     assert t_div < t_pfd < paired
     assert t_stop - paired == pytest.approx((bench_loop.LOCK_START_CYCLES + bench_loop.HELD_CYCLES) / FREF + 2e-9)
     with pytest.raises(ValueError):
-        bench_loop.lock_schedule(fb[:1], t_div)
+        bench_loop.lock_schedule(fb[:1], t_div, 0.1e-9)
     with pytest.raises(ValueError):
-        bench_loop.lock_schedule([12e-9], t_div)
+        bench_loop.lock_schedule([12e-9], t_div, 0.1e-9)
 
 
 def test_lock_params_hold_no_preset():
     start = {"range": 1, "band": 7, "code": 41}
     params, t_div = bench_loop.lock_params(20, start, 1.1463)
-    assert (params["p0"], params["p1"]) == (0, 0)
+    assert (params["p0"], params["p1"], params["cp0"]) == (0, 0, 1)
     assert float(params["vpreset"]) == pytest.approx(1.1463)
     assert float(params["t_pfd"]) > float(params["t_stop"])
     assert t_div == pytest.approx(10e-9 + bench_loop.CLOCK_TO_OUT)

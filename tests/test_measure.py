@@ -271,25 +271,28 @@ def test_step_error_refuses_bad_tracks():
 
 
 def test_cycle_counts_of_a_locked_loop():
+    # fb on either side of its reference edge, output edges 0.36 ns before each fb edge
     ref = np.arange(6) * 20e-9 + 0.1e-9
-    out = np.arange(100) * 1e-9 + 0.3e-9
-    fb = ref[:-1] + 5e-12
+    fb = ref + np.array([2, -2, 3, -1, 2, -3]) * 1e-12
+    out = np.arange(120) * 1e-9 + 0.1e-9 - 0.36e-9
     out_counts, fb_counts = measure.cycle_counts(ref, out, fb)
     assert list(out_counts) == [20] * 5
-    assert list(fb_counts) == [1] * 5
+    assert list(fb_counts) == [1] * 6
 
 
 def test_cycle_counts_see_a_missing_edge():
     ref = np.arange(6) * 20e-9 + 0.1e-9
-    out = np.delete(np.arange(100) * 1e-9 + 0.3e-9, 45)
-    fb = ref[[0, 1, 3, 4]] + 5e-12
+    out = np.delete(np.arange(120) * 1e-9 - 0.26e-9, 45)
+    fb = ref[[0, 1, 3, 4, 5]] + 5e-12
     out_counts, fb_counts = measure.cycle_counts(ref, out, fb)
-    assert list(out_counts) == [20, 20, 19, 20, 20]
-    assert list(fb_counts) == [1, 1, 0, 1, 1]
+    assert list(out_counts) == [20, 39, 20, 20]
+    assert list(fb_counts) == [1, 1, 0, 1, 1, 1]
     with pytest.raises(ValueError):
         measure.cycle_counts(ref[:1], out, fb)
     with pytest.raises(ValueError):
         measure.cycle_counts(ref, None, fb)
+    with pytest.raises(ValueError):
+        measure.cycle_counts(ref, out, fb[:1])
 
 
 @pytest.mark.parametrize("first", [100e-12, -100e-12])
