@@ -27,8 +27,8 @@ PRESET_BITS = {"lo": (1, 0), "mid": (0, 1), "hi": (1, 1)}
 
 # transistor run from lock
 LOCK_RELEASE_EDGE = 0
-LOCK_START_CYCLES = 2
-LOCK_ERROR = 100e-12
+LOCK_START_CYCLES = 4
+LOCK_ERROR = 50e-12
 PAIRED_EDGE = 1
 INPUT_BAND = (1e6, 10e6)
 EDGE_HEADER = "time_s,phase_error_s,vctrl_v"

@@ -164,7 +164,7 @@ The first closed loop was read again block by block and its oscillator deck was 
    * - T1
      - Three pieces of code were written twice: a duty deck that nearly copied the oscillator deck, the edge and phase-error steps of the loop bench repeated in the plots, and the .param substitution.
      - low
-     - The duty bench runs the oscillator deck itself, the plots call the loop bench's phase-error track, and one helper substitutes .param values.
+     - The duty bench runs the oscillator deck itself, the plots read the edge table that the loop bench writes from its phase-error track, and one helper substitutes .param values.
      - pytest
      - yes
 

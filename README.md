@@ -147,9 +147,10 @@ On a machine with the project's tools (ngspice 45, Icarus Verilog, Magic, signof
 | `make curves` | the 50 mV tuning curves at tt and `doc/plots/tuning_tt.png` |
 | `make chip-cases` | the model bench at tt, ss_hot and ff_cold, writing `tests/cases/chip_CORNER.json` for the logic bench |
 | `make crossings` | each block's shortest bench and the oscillator bench at the crossed corners, and the transistor loop at N = 12 at ff_cold |
-| `make plots` | `doc/plots/lock_tt.png` from the last sign-off run |
+| `make plots` | `doc/plots/lock_tt.png` from the settling run's `lock.csv` of the last sign-off run |
+| `make loop-full` | the whole transistor loop from the preset and release at tt on the extracted ring, 110 reference cycles, outside CI |
 
-CI runs `.ci/run`, which calls `make test`. A clean-clone run on commit 4573254, cloned beside the locked limits so that the lock check applied, took 3425 s (57 minutes) on the 8 cores: pytest (418 tests), the layout, signoff/ring.toml in about a minute (SIGNOFF PASS), and signoff/pll.toml with 2687 s for the specification check and 625 s for the three faults (SIGNOFF OPEN, the five items of `signoff/pending` that failed). A second run on 8499448, with the same circuits and benches, took 3125 s (2394 s and 600 s) and gave the same figures. That is beyond the 30 minutes that the CI budget allows. The specification check is set by the loop's transistor runs, each a single process of about 36 to 40 minutes of CPU time on the loaded machine, which no solver setting tried so far shortens without moving its figures (`doc/notes/loop-cpu-time.md`). Where a settling run takes over 30 minutes a corner, the specification lets two runs serve in its place, a settling run with a behavioural oscillator and dividers and ten reference cycles on transistors started in lock. They are not built.
+CI runs `.ci/run`, which calls `make test`. A clean-clone run on commit 4573254, cloned beside the locked limits so that the lock check applied, took 3425 s (57 minutes) on the 8 cores: pytest (418 tests), the layout, signoff/ring.toml in about a minute (SIGNOFF PASS), and signoff/pll.toml with 2687 s for the specification check and 625 s for the three faults (SIGNOFF OPEN, the five items of `signoff/pending` that failed). A second run on 8499448, with the same circuits and benches, took 3125 s (2394 s and 600 s) and gave the same figures. That is beyond the 30 minutes that the CI budget allows. The specification check is set by the loop's transistor runs, each a single process of about 36 to 40 minutes of CPU time on the loaded machine, which no solver setting tried so far shortens without moving its figures (`doc/notes/loop-cpu-time.md`). Because the whole transistor loop takes over 30 minutes a corner, the loop bench now runs the two runs that the specification allows in its place (the loop bench section below).
 
 ## Documents
 
