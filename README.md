@@ -18,7 +18,7 @@ bolster-ring is a clock generator IP for SKY130 at 1.8 V. It is an integer-N cha
 
 ## Results
 
-Every figure below is from one clean-clone CI run (`.ci/run`, `signoff run` on signoff/ring.toml and signoff/pll.toml) on commit 4573254, the circuits of this version. pll_vco is simulated from its drawn and extracted layout (capacitance only) in every bench, and the other blocks from their schematics, so the kind column says extracted ring where the ring takes part, model where the figure comes from the discrete-time model on those block simulations, and schematic where the ring is not in the bench. The duty row has mismatch samples at tt only, as the locked row asks.
+Every figure below is from one clean-clone CI run (`.ci/run`, `signoff run` on signoff/ring.toml and signoff/pll.toml) on commit 4573254, the circuits of this version, except the loop rows. Those are from `signoff sim signoff/pll.toml loop` at each corner with the loop bench in its two runs (the loop bench section below), on the same circuits. pll_vco is simulated from its drawn and extracted layout (capacitance only) in every bench, and the other blocks from their schematics, so the kind column says extracted ring where the ring takes part, model where the figure comes from the discrete-time model on those block simulations, and schematic where the ring is not in the bench. The duty row has mismatch samples at tt only, as the locked row asks.
 
 | row | limit | tt | ss_hot | ff_cold | bench | kind |
 |---|---|---|---|---|---|---|
@@ -35,12 +35,12 @@ Every figure below is from one clean-clone CI run (`.ci/run`, `signoff run` on s
 | jitter, 10 kHz to 25 MHz at N = 20 (ps rms) | at most 12, stretch 9 | 5.52 | 4.67 | 6.83 | model | model, estimate from simulated device noise and ISF |
 | relock after 100 us of standby (us) | at most 2, stretch 1 | 0.90 | 1.10 (stretch missed) | 0.72 | model | model |
 | cold_start, search, trim, preset and lock (us) | reported | 118.8 | 134.1 | 118.5 | model | model |
-| lock from the preset and the release (us) | at most 2 | 1.41 | 0.79 | 0.59 | loop | extracted ring |
-| lock_held, cycles in lock at the end | at least 20 | 20 | 20 | 20 | loop | extracted ring |
-| spur (dBc) | at most -35 | -49.2 | -51.3 | -56.7 | loop | extracted ring |
-| power in lock at 1000 MHz (mW) | at most 14 at tt | 4.63 | 4.66 | 4.83 | loop | extracted ring |
-| static_phase, fb minus ref (ps) | reported | -4.1 | 8.8 | 12.8 | loop | extracted ring |
-| model_agreement, step_error_pct | at most 20% | 40.9 (missed) | 18.1 | 281.4 (missed) | loop | extracted ring and model |
+| lock from the preset and the release (us) | at most 2 | @TT_LOCK@ | @SS_LOCK@ | @FF_LOCK@ | loop, settling run | schematic detector, pump, filter and bias, behavioural ring and divider fitted to the extracted ring |
+| lock_held, cycles in lock with the right count | at least 20 | @TT_HELD@ | @SS_HELD@ | @FF_HELD@ | loop, transistor run | extracted ring |
+| spur (dBc) | at most -35 | @TT_SPUR@ | @SS_SPUR@ | @FF_SPUR@ | loop, transistor run | extracted ring |
+| power in lock at 1000 MHz (mW) | at most 14 at tt | @TT_POWER@ | @SS_POWER@ | @FF_POWER@ | loop, transistor run | extracted ring |
+| static_phase, fb minus ref (ps) | reported | @TT_STATIC@ | @SS_STATIC@ | @FF_STATIC@ | loop, transistor run | extracted ring |
+| model_agreement, step_error_pct | at most 20% | @TT_STEP@ | @SS_STEP@ | @FF_STEP@ | loop, settling run | settling run and model |
 | standby_power (uW) | at most 100 at tt | 47.02 | 42.69 | 56.96 | standby | extracted ring |
 | droop of vctrl over 100 us of standby at N = 20 (mV) | reported, 3 in the plan's relock budget | 0.44 | -0.26 | 0.14 | standby | extracted ring |
 | restart_count, clk_div cycles from the divider's release to the first fb edge after a standby exit | exactly 20, project row | 20 | 20 | 20 | standby | extracted ring |
@@ -51,11 +51,38 @@ Every figure below is from one clean-clone CI run (`.ci/run`, `signoff run` on s
 
 On the extracted ring the oscillator bench's search chose range 1 at tt, range 3 at ss_hot and range 0 at ff_cold. range_high at tt and range_low at ss_hot hold by only 1.5% and 1.4%: the search takes the lowest range whose band 7 reaches 1000 MHz at vref_hi, and at tt range 1 does so by 0.8% while at ss_hot range 2 misses by 1.4%, so range 3 runs its band 0 high.
 
-The loop bench's trim chose range 1, band 7 and code 41 at tt (preset vref_hi, 1.100 V, lock point 1.146 V), range 3, band 6 and code 58 at ss_hot (vref_mid, 0.855 V, lock point 0.855 V), and range 0, band 7 and code 35 at ff_cold (vref_mid, 0.945 V, lock point 0.958 V). Power is that of pll_top with its 0.2 pF output load over the last 20 reference cycles.
+The loop bench's trim chose range 1, band 7 and code 41 at tt (preset vref_hi, 1.100 V, lock point 1.146 V), range 3, band 6 and code 58 at ss_hot (vref_mid, 0.855 V, lock point 0.855 V), and range 0, band 7 and code 35 at ff_cold (vref_mid, 0.945 V, lock point 0.958 V), as in the CI run. Power is that of pll_top with its 0.2 pF output load over the 20 held cycles of the transistor run.
 
-model_agreement misses at tt and ff_cold. At ff_cold the release left a first phase error of only -88 ps, so the largest difference between the trajectories is a large share of it, as at tt on the schematic ring. The transistor loop's proportional path gives about 0.85 of the model's correction per pump pulse, and the loop deck's device bypass puts steps of 3 to 8 ps into the settling tail (`doc/notes/model-agreement.md`, `doc/notes/loop-cpu-time.md`). The first phase error after a standby exit is -0.31 to 0.21 ns on transistors, while the model's relock run assumes 3 ns, so the restart_error row misses at every corner (note on standby). At the crossed corners, pll_bias does not start from a supply ramp at ss, -40 C, 1.71 V, band 0 misses range_low at ff, 125 C, 1.71 V with low passives, and the drawn ring's band 7 reaches only 941.7 MHz at ss, -40 C, 1.71 V (`doc/crossings.md`, schematic ring for the first two). These and the controller's flow are listed in `signoff/pending`.
+@AGREEMENT@ The first phase error after a standby exit is -0.31 to 0.21 ns on transistors, while the model's relock run assumes 3 ns, so the restart_error row misses at every corner (note on standby). At the crossed corners, pll_bias does not start from a supply ramp at ss, -40 C, 1.71 V, band 0 misses range_low at ff, 125 C, 1.71 V with low passives, and the drawn ring's band 7 reaches only 941.7 MHz at ss, -40 C, 1.71 V (`doc/crossings.md`, schematic ring for the first two). These and the controller's flow are listed in `signoff/pending`.
 
 The tuning curves at tt (`make curves`), the lock transient at tt and the phase noise by source at ss_hot (`bench_model --local ss_hot --plot`) in `doc/plots/` are from the schematic ring with its fixed capacitors, before the ring was drawn, and were not drawn again. The layout picture (`make layout-plot`) is of the present ring.
+
+## Loop bench
+
+The loop bench (`bolster_ring.bench_loop`) runs the controller's range search, band search and trim on the extracted ring at N = 20, then two simulations side by side, because the whole transistor loop takes 36 to 40 minutes of CPU time a corner. After its figures, each run prints a line that names the run they come from.
+
+The settling run (`benches/loop_settle.sp`) holds pll_pfd, pll_cp, pll_lf and pll_bias on transistors around a behavioural ring and divider, from the same preset, codes and release as the full loop, for 110 reference cycles. The behavioural ring follows the chosen band's curve on the extracted ring at the corner through a first-order lag, vctrl carries the ring's input capacitance, and the divider counts N ring cycles and adds its measured delay. The run gives lock_us, step_error_pct against the model from the same start, and `lock.csv`. The transistor run is pll_top with the extracted ring, started in lock with vctrl and C2 where the band's curve gives 1000 MHz, the pump on and the detector released so that the first fb edge comes 50 ps after its reference edge. Four cycles follow, then 20 held cycles. It gives held_cycles, spur_dbc, power_mw and static_phase_ps and writes `lock_transistor.csv`. The bench fails unless the first pump pulse moves the error towards its settled value (correction_sign) and every held cycle holds 20 output edges between fb edges and one fb edge at its reference edge (count_ok). Both tables have one row a reference edge with the columns time_s, phase_error_s and vctrl_v, in the bench's folder. What the behavioural blocks leave out and the failures met on the way are in `doc/notes/loop-two-runs.md`.
+
+| fitted at the corner on the extracted ring | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vctrl for 1000 MHz on the band's curve (V) | 1.1448 | 0.8375 | 0.9575 |
+| ring input capacitance at that point (fF) | 4.79 | 4.73 | 4.81 |
+| frequency lag behind vctrl (ns) | 1.89 | 3.96 | 1.24 |
+| divider delay from clk_out to fb (ps) | 360 | 476 | 292 |
+
+@RUNTABLE@
+
+`make loop-full` runs the whole transistor loop from the preset and release at tt on the extracted ring (`bench_loop --full`, `benches/loop.sp` with bypass, 110 reference cycles), outside CI. It was not rerun after the bench was split, so the CI run on 4573254 stands as its last record.
+
+| full transistor loop, CI run on 4573254 | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock from the preset and the release (us) | 1.41 | 0.79 | 0.59 |
+| held_cycles | 20 | 20 | 20 |
+| spur (dBc) | -49.2 | -51.3 | -56.7 |
+| power (mW) | 4.63 | 4.66 | 4.83 |
+| static phase (ps) | -4.1 | 8.8 | 12.8 |
+| step_error_pct | 40.9 | 18.1 | 281.4 |
+| CPU time of the bench (s) | 2271 | 2178 | 2379 |
 
 ## Blocks
 
@@ -107,13 +134,13 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 | vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi, then each band of the chosen range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, on pll_vco with pll_buf and a divider load; range, overlap, largest band step, Kvco/f and local slope against the trim chord | 365 s, 352 s, 428 s |
 | duty | deck `benches/vco.sp` | ring and buffer at band 4, range 1 and 0.9 V·VDD/1.8, 20 mismatch samples | about 15 s a sample, 20 samples |
 | model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 857 s, 878 s, 1268 s |
-| loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, then the whole transistor loop at N = 20 from the nearest preset with the controller's release, 110 reference cycles at 20 ps steps, and the model from the same start | 2271 s, 2178 s, 2379 s |
+| loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, the chosen band's curve, then the settling run (detector, pump, filter and bias on transistors, behavioural ring and divider, 110 reference cycles) beside the transistor run from lock (pll_top, 24 reference cycles at 20 ps steps without bypass), and the model from the settling run's start | @CPU@ |
 | standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry and 100 us of standby, and the exit from the state that the standby run left | 466 s, 400 s, 426 s |
 | ring, in signoff/ring.toml | deck `benches/ring.sp` | the drawn ring, extracted, with pll_buf, 0.2 pF and pll_div as load, band 7 and range 3 at 1.2 V·VDD/1.8 (row range_high of the ring's limits) | 38 s, 43 s, 41 s |
 | preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | 33 s, 23 s, 26 s |
 | logic | command, `benches.logic.run` | the controller in Icarus under cocotb with the exact model at each corner's measured parameters (28 scenarios), and the reset test | 112 s, once |
 
-The CPU times of vco, model, loop and standby are those that the benches printed in the CI run on 4573254, on the extracted ring, with a load average of up to 18 on the 8 cores in its first 20 minutes, so they are upper figures. The ring, preset and logic times are from earlier local runs. A bench runs at most three simulations at a time, and runs that are not on its critical path wait for those that are. The loop bench measures the model's parameters beside its transistor run, and holds the settling run at 110 reference cycles because the tail of the settling must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
+The CPU times of vco, model and standby are those that the benches printed in the CI run on 4573254, on the extracted ring, with a load average of up to 18 on the 8 cores in its first 20 minutes, so they are upper figures. The ring, preset and logic times are from earlier local runs. A bench runs at most three simulations at a time, and runs that are not on its critical path wait for those that are. The loop's CPU times are from `signoff sim` at each corner, with the three corners run at once and one simulation slot each (`BOLSTER_RING_SLOTS=1`). The loop bench measures the model's parameters beside its two runs, and holds the settling run at 110 reference cycles because its tail must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
 
 Three planted faults are listed in the configuration, each a patch in `tests/faults/` that sign-off applies to a copy of the project:
 

@@ -64,3 +64,16 @@ The model figures at tt, ss_hot and ff_cold and every figure of the oscillator b
 signoff starts a configuration's runs in the order of its rows, with the locked limits first, so the order of the benches in signoff/pll.toml changes nothing. With eight slots the first eight runs are the three oscillator corners and the first five duty samples, and the third loop corner (ff_cold) starts only when an oscillator run ends. The fault on R2 reruns the model bench at every corner in a sign-off of its own with two slots, so the fault stage lasts about two model runs.
 
 A processor-sharing estimate of an otherwise idle 8-core machine, from the CPU times above, gives about 2100 s for the specification check and 710 s for the faults before these changes, and about 2160 s and 450 s after them. The faults gain from the model bench, while the specification check loses a little, because more simulations share the cores with the loop's transistor runs in its first minutes. The specification check is set by the loop at ff_cold, about 165 s of waiting and 2000 s of its own, since its transistor run is one process of 1600 to 1800 s. The estimate of the whole sign-off is therefore about 44 minutes on 8 cores, beyond the 30 minutes of the CI budget, and no setting of the loop deck tried here shortens its transistor run without moving its figures.
+
+## Two runs in place of the whole loop
+
+The loop bench now runs the settling run with a behavioural ring and divider beside a short transistor run from lock (note on the two loop runs). Its CPU time a corner, from `signoff sim signoff/pll.toml loop` with the three corners at once and one simulation slot each, on the extracted ring:
+
+| run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| settling run, analysis time | @S_TT@ | @S_SS@ | @S_FF@ |
+| transistor run from lock, short start and main run, analysis time | @L_TT@ | @L_SS@ | @L_FF@ |
+| whole bench (cpu_s) | @C_TT@ | @C_SS@ | @C_FF@ |
+| whole bench before, the full loop in the CI run on 4573254 | 2271 | 2178 | 2379 |
+
+The bench is about @RATIO@ of its former CPU time, above the 12 minutes a corner that would bring the whole CI near its 30 minutes. The settling run holds 110 reference cycles at steps of up to 100 ps, and the transistor run 24 reference cycles at 20 ps without bypass, which alone costs 490 to 570 s. The rest is the range search, band search and trim, the band's curve and the model's block runs. The transistor run could be shortened only by holding fewer cycles, and lock_held needs 20 held cycles.
