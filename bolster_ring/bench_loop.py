@@ -24,14 +24,14 @@ RUN_CYCLES = 110
 HELD_CYCLES = 20
 BAND = 50e-12
 PRESET_BITS = {"lo": (1, 0), "mid": (0, 1), "hi": (1, 1)}
+INPUT_BAND = (1e6, 10e6)
+EDGE_HEADER = "time_s,phase_error_s,vctrl_v"
 
 # transistor run from lock
 LOCK_RELEASE_EDGE = 0
 LOCK_START_CYCLES = 4
 LOCK_ERROR = 50e-12
 PAIRED_EDGE = 1
-INPUT_BAND = (1e6, 10e6)
-EDGE_HEADER = "time_s,phase_error_s,vctrl_v"
 
 RUNS = {
     "settling": "settling run, pll_pfd, pll_cp, pll_lf and pll_bias on transistors with a behavioural ring and "
@@ -39,6 +39,7 @@ RUNS = {
     "transistor": "transistor run, pll_top with every block on transistors, started in lock",
     "full": "full transistor loop, pll_top with every block on transistors, from the preset and release",
     "model": "model against the settling run",
+    "model_full": "model against the full transistor loop",
 }
 
 
@@ -397,7 +398,7 @@ def full_loop(corner, start, n):
     figures = loop_figures(table, corner.vdd, n, t_close, t_fine)
     print_figures(figures, "full")
     ref_times, errors = phase_error_track(table, corner.vdd)
-    print_figures(compare_with_model(model, start, n, ref_times, errors, t_close), "model")
+    print_figures(compare_with_model(model, start, n, ref_times, errors, t_close), "model_full")
 
 
 def two_runs(corner, start, n):
