@@ -232,9 +232,12 @@ def cycle_counts(ref_times, out_edges, fb_edges):
     return out_counts, fb_counts
 
 
-def correction_sign(errors, settled, minimum=20e-12):
-    # +1 when the first pump pulse moves the error towards the settled value, -1 when it moves it away
-    errors = _series("errors", errors, 2)
+def correction_sign(errors, settled, minimum=20e-12, pulses=3):
+    # +1 when the first pump pulses move the error towards the settled value, -1 when they move it away.
+    # Several pulses are taken because a residual frequency error of the start adds a drift of its own,
+    # which at ss_hot outweighed the first pulse of a 50 ps start.
+    pulses = _count("pulses", pulses, 1)
+    errors = _series("errors", errors, pulses + 1)
     minimum = _positive("minimum", minimum)
     if settled is None or not np.isscalar(settled) or not math.isfinite(settled):
         raise ValueError(f"settled: must be a finite number, got {settled!r}")
@@ -242,7 +245,7 @@ def correction_sign(errors, settled, minimum=20e-12):
     if abs(start) < minimum:
         raise ValueError(f"correction_sign: the first error lies {start:.3g} s from the settled value, "
                          f"within {minimum:g} s, so no sign can be read")
-    step = errors[1] - errors[0]
+    step = errors[pulses] - errors[0]
     if step == 0:
-        raise ValueError("correction_sign: the second error equals the first")
+        raise ValueError(f"correction_sign: the error after {pulses} pulses equals the first")
     return 1 if step * start < 0 else -1

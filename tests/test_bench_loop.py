@@ -107,7 +107,7 @@ def test_lock_figures_of_a_correcting_loop():
 
 
 def test_lock_figures_see_a_wrong_sign_and_a_lost_count():
-    away = bench_loop.lock_figures(locked_table(lambda k: {2: 100e-12, 3: 150e-12}.get(k, 0.0)),
+    away = bench_loop.lock_figures(locked_table(lambda k: {2: 100e-12, 3: 150e-12, 4: 180e-12, 5: 200e-12}.get(k, 0.0)),
                                    VDD, N, 2 / FREF, 4.5 / FREF)
     assert away["correction_sign"] == -1
     dropped = bench_loop.lock_figures(locked_table(lambda k: 100e-12 if k < 3 else 0.0, drop_out=15.3 / FREF),

@@ -297,21 +297,27 @@ def test_cycle_counts_see_a_missing_edge():
 
 @pytest.mark.parametrize("first", [100e-12, -100e-12])
 def test_correction_towards_lock(first):
-    assert measure.correction_sign([first, 0.6 * first, 0.3 * first], 0.0) == 1
-    assert measure.correction_sign([first, 1.4 * first, 1.8 * first], 0.0) == -1
+    assert measure.correction_sign([first, 0.6 * first, 0.3 * first, 0.1 * first], 0.0) == 1
+    assert measure.correction_sign([first, 1.4 * first, 1.8 * first, 2.0 * first], 0.0) == -1
+
+
+def test_correction_over_the_first_pulses():
+    # a drift that outweighs the first pulse alone
+    assert measure.correction_sign([49e-12, 54e-12, 48e-12, 38e-12], -26e-12) == 1
+    assert measure.correction_sign([49e-12, 54e-12, 48e-12, 38e-12], -26e-12, pulses=1) == -1
 
 
 def test_correction_is_taken_against_the_settled_value():
-    assert measure.correction_sign([100e-12, 90e-12], 40e-12) == 1
-    assert measure.correction_sign([100e-12, 90e-12], 150e-12) == -1
+    assert measure.correction_sign([100e-12, 90e-12], 40e-12, pulses=1) == 1
+    assert measure.correction_sign([100e-12, 90e-12], 150e-12, pulses=1) == -1
 
 
 def test_correction_without_a_first_error_fails():
     with pytest.raises(ValueError, match="no sign"):
-        measure.correction_sign([5e-12, 2e-12], 0.0)
+        measure.correction_sign([5e-12, 2e-12, 1e-12, 0.0], 0.0)
     with pytest.raises(ValueError):
-        measure.correction_sign([100e-12, 100e-12], 0.0)
+        measure.correction_sign([100e-12, 90e-12, 95e-12, 100e-12], 0.0)
     with pytest.raises(ValueError):
-        measure.correction_sign([100e-12], 0.0)
+        measure.correction_sign([100e-12, 50e-12, 20e-12], 0.0)
     with pytest.raises(ValueError):
-        measure.correction_sign([100e-12, 50e-12], None)
+        measure.correction_sign([100e-12, 50e-12, 20e-12, 10e-12], None)

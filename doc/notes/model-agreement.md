@@ -33,3 +33,7 @@ The row stays open at tt. A model of the ring's control path with its delay, mea
 The CI run on commit 4573254 ran the loop on the extracted ring (other blocks schematic). step_error_pct read 40.9% at tt, 18.1% at ss_hot and 281.4% at ff_cold. The trim there chose other bands and codes than on the schematic ring, and at ff_cold the release left a first error of only -88 ps, so the share is ill-conditioned there in the way it was at tt before, while at tt a first error of 0.73 ns gives a well-conditioned 40.9%.
 
 The loop deck's device bypass also accounts for part of the difference. With bypass, ngspice re-evaluates the ring's control devices only once vctrl has moved about 1 mV, so in the tail the phase error rises in steps of 3 to 8 ps (note on loop run time). Without bypass, the schematic loop at tt gave 61.5% against 229.6% with it, and 16.5% at ss_hot. The deck keeps bypass because a run without it costs 1.5 times as much. Without bypass the difference at tt is still 61.5%, so the shortfall per pulse described above remains.
+
+## In the settling run
+
+Since the loop bench was split into two runs, step_error_pct compares the model with the settling run, whose detector, pump, filter and bias are transistors and whose ring and divider are behavioural, fitted on the extracted ring at the corner (note on the two loop runs). `signoff sim` gave @STEPS@. The first phase errors of the settling run were @FIRSTS@. The settling run's ring follows vctrl through the lag measured at the corner (1.89 ns at tt, 3.96 ns at ss_hot, 1.24 ns at ff_cold), which the model leaves out, and it has no device bypass. A first run of the same bench with a 100 ps start of the transistor run gave 26.9%, 17.9% and 22.5%, with the same settling run. Whether the lag accounts for the remaining difference was not tried, because it needs a lag in the model's ring.
