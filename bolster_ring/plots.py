@@ -78,7 +78,7 @@ def main():
     runs, out = pathlib.Path(args.runs), pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     lock_transient(runs / "loop" / "tt" / "lock.csv", out / "lock_tt.png",
-                   "settling run of the loop bench at tt, behavioural ring and divider fitted to the extracted ring")
+                   "settling run of the loop bench at tt,\nbehavioural ring and divider fitted to the extracted ring")
 
 
 if __name__ == "__main__":

@@ -55,7 +55,7 @@ The loop bench's trim chose range 1, band 7 and code 41 at tt (preset vref_hi, 1
 
 @AGREEMENT@ The first phase error after a standby exit is -0.31 to 0.21 ns on transistors, while the model's relock run assumes 3 ns, so the restart_error row misses at every corner (note on standby). At the crossed corners, pll_bias does not start from a supply ramp at ss, -40 C, 1.71 V, band 0 misses range_low at ff, 125 C, 1.71 V with low passives, and the drawn ring's band 7 reaches only 941.7 MHz at ss, -40 C, 1.71 V (`doc/crossings.md`, schematic ring for the first two). These and the controller's flow are listed in `signoff/pending`.
 
-The tuning curves at tt (`make curves`), the lock transient at tt and the phase noise by source at ss_hot (`bench_model --local ss_hot --plot`) in `doc/plots/` are from the schematic ring with its fixed capacitors, before the ring was drawn, and were not drawn again. The layout picture (`make layout-plot`) is of the present ring.
+The tuning curves at tt (`make curves`) and the phase noise by source at ss_hot (`bench_model --local ss_hot --plot`) in `doc/plots/` are from the schematic ring with its fixed capacitors, before the ring was drawn, and were not drawn again. The lock transient at tt (`doc/plots/lock_tt.png`) is the settling run of the loop bench's `signoff sim` run at tt, with its ring and divider fitted to the extracted ring. The layout picture (`make layout-plot`) is of the present ring.
 
 ## Loop bench
 
