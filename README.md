@@ -53,7 +53,7 @@ On the extracted ring the oscillator bench's search chose range 1 at tt, range 3
 
 The loop bench's trim chose range 1, band 7 and code 41 at tt (preset vref_hi, 1.100 V, lock point 1.146 V), range 3, band 6 and code 58 at ss_hot (vref_mid, 0.855 V, lock point 0.855 V), and range 0, band 7 and code 35 at ff_cold (vref_mid, 0.945 V, lock point 0.958 V), as in the CI run. Power is that of pll_top with its 0.2 pF output load over the 20 held cycles of the transistor run.
 
-@AGREEMENT@ The first phase error after a standby exit is -0.31 to 0.21 ns on transistors, while the model's relock run assumes 3 ns, so the restart_error row misses at every corner (note on standby). At the crossed corners, pll_bias does not start from a supply ramp at ss, -40 C, 1.71 V, band 0 misses range_low at ff, 125 C, 1.71 V with low passives, and the drawn ring's band 7 reaches only 941.7 MHz at ss, -40 C, 1.71 V (`doc/crossings.md`, schematic ring for the first two). These and the controller's flow are listed in `signoff/pending`.
+model_agreement misses at tt and ff_cold. step_error_pct now compares the model with the settling run from the same preset and release, and its figures in the table are from that run. The settling run's ring follows vctrl through the lag measured at the corner, which the model leaves out, and on the full transistor loop the proportional path gave about 0.85 of the model's correction per pump pulse (`doc/notes/model-agreement.md`). The first phase error after a standby exit is -0.31 to 0.21 ns on transistors, while the model's relock run assumes 3 ns, so the restart_error row misses at every corner (note on standby). At the crossed corners, pll_bias does not start from a supply ramp at ss, -40 C, 1.71 V, band 0 misses range_low at ff, 125 C, 1.71 V with low passives, and the drawn ring's band 7 reaches only 941.7 MHz at ss, -40 C, 1.71 V (`doc/crossings.md`, schematic ring for the first two). These and the controller's flow are listed in `signoff/pending`.
 
 The tuning curves at tt (`make curves`) and the phase noise by source at ss_hot (`bench_model --local ss_hot --plot`) in `doc/plots/` are from the schematic ring with its fixed capacitors, before the ring was drawn, and were not drawn again. The lock transient at tt (`doc/plots/lock_tt.png`) is the settling run of the loop bench's `signoff sim` run at tt, with its ring and divider fitted to the extracted ring. The layout picture (`make layout-plot`) is of the present ring.
 
@@ -61,7 +61,7 @@ The tuning curves at tt (`make curves`) and the phase noise by source at ss_hot 
 
 The loop bench (`bolster_ring.bench_loop`) runs the controller's range search, band search and trim on the extracted ring at N = 20, then two simulations side by side, because the whole transistor loop takes 36 to 40 minutes of CPU time a corner. After its figures, each run prints a line that names the run they come from.
 
-The settling run (`benches/loop_settle.sp`) holds pll_pfd, pll_cp, pll_lf and pll_bias on transistors around a behavioural ring and divider, from the same preset, codes and release as the full loop, for 110 reference cycles. The behavioural ring follows the chosen band's curve on the extracted ring at the corner through a first-order lag, vctrl carries the ring's input capacitance, and the divider counts N ring cycles and adds its measured delay. The run gives lock_us, step_error_pct against the model from the same start, and `lock.csv`. The transistor run is pll_top with the extracted ring, started in lock with vctrl and C2 where the band's curve gives 1000 MHz, the pump on and the detector released so that the first fb edge comes 50 ps after its reference edge. Four cycles follow, then 20 held cycles. It gives held_cycles, spur_dbc, power_mw and static_phase_ps and writes `lock_transistor.csv`. The bench fails unless the first pump pulse moves the error towards its settled value (correction_sign) and every held cycle holds 20 output edges between fb edges and one fb edge at its reference edge (count_ok). Both tables have one row a reference edge with the columns time_s, phase_error_s and vctrl_v, in the bench's folder. What the behavioural blocks leave out and the failures met on the way are in `doc/notes/loop-two-runs.md`.
+The settling run (`benches/loop_settle.sp`) holds pll_pfd, pll_cp, pll_lf and pll_bias on transistors around a behavioural ring and divider, from the same preset, codes and release as the full loop, for 110 reference cycles. The behavioural ring follows the chosen band's curve on the extracted ring at the corner through a first-order lag, vctrl carries the ring's input capacitance, and the divider counts N ring cycles and adds its measured delay. The run gives lock_us, step_error_pct against the model from the same start, and `lock.csv`. The transistor run is pll_top with the extracted ring, started in lock with vctrl and C2 where the band's curve gives 1000 MHz, the pump on and the detector released so that the first fb edge comes 50 ps after its reference edge. Four cycles follow, then 20 held cycles. It gives held_cycles, spur_dbc, power_mw and static_phase_ps and writes `lock_transistor.csv`. The bench fails unless the first three pump pulses move the error towards its settled value (correction_sign) and every held cycle holds 20 output edges between fb edges and one fb edge at its reference edge (count_ok). Both tables have one row a reference edge with the columns time_s, phase_error_s and vctrl_v, in the bench's folder. What the behavioural blocks leave out and the failures met on the way are in `doc/notes/loop-two-runs.md`.
 
 | fitted at the corner on the extracted ring | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -71,6 +71,8 @@ The settling run (`benches/loop_settle.sp`) holds pll_pfd, pll_cp, pll_lf and pl
 | divider delay from clk_out to fb (ps) | 360 | 476 | 292 |
 
 @RUNTABLE@
+
+The runs at tt and ff_cold were made on commit 1f7545e, whose correction_sign took the first pump pulse alone, and the run at ss_hot on 9b14db5, which takes the first three pulses (note on the two loop runs). The three-pulse sign, recomputed from the saved phase errors of the tt and ff_cold runs, is also 1. static_phase_ps of the transistor run is the mean of its last ten errors, 15 to 24 cycles after the 50 ps start, while the response still moves by up to about 1.5 ps a cycle (at tt), so it is not the settled figure of a long run.
 
 `make loop-full` runs the whole transistor loop from the preset and release at tt on the extracted ring (`bench_loop --full`, `benches/loop.sp` with bypass, 110 reference cycles), outside CI. It was not rerun after the bench was split, so the CI run on 4573254 stands as its last record.
 

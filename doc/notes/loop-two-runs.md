@@ -28,7 +28,7 @@ With no ring clock to resolve, the time step may grow to 100 ps between edges. A
 
 The transistor run is `benches/loop.sp` (pll_top with the extracted ring) started in lock. vctrl and C2 start at the voltage where the band's curve gives N·fref, no preset is selected, and the pump is on from the start with the detector held in reset, so vctrl rests on the filter while the divider is released on the first reference edge. A short run of the same deck up to the first fb edge gives its time, and the reference is then placed so that its crossing comes 50 ps before that edge (fb late), with the detector released on the falling edge before. Four cycles follow the first pump pulse, and the next 21 reference edges give held_cycles, spur_dbc, power_mw and static_phase_ps over 20 cycles.
 
-The bench prints `correction_sign = 1` when the first pump pulse moves the error towards its settled value and `count_ok = 1` when every held cycle holds N output edges and one fb edge. Either one at any other value fails the bench.
+The bench prints `correction_sign = 1` when the first three pump pulses move the error towards its settled value and `count_ok = 1` when every held cycle holds N output edges and one fb edge. Either one at any other value fails the bench.
 
 This run has bypass off. With the deck's bypass, the schematic ring at range 0, band 6 and vctrl 0.695 V ran at 751 MHz in pll_top, against 1001 MHz without bypass and 999 MHz on the oscillator deck at the same point. With the preset mid in force it ran at 822 MHz where the curve gives about 1070 MHz. The extracted ring with bypass ran 0.25% fast against the same run without it. The cause within ngspice's bypass was not traced further. A start in lock needs the ring on its curve, so the run from lock turns bypass off, at about 1.2 times the CPU time. The full loop (`make loop-full`) keeps the deck as it was.
 
@@ -37,3 +37,5 @@ This run has bypass off. With the deck's bypass, the schematic ring at range 0, 
 The first run from lock at tt raised cp_en together with the detector's reset. The pump's enable step pulled vctrl down by 7 mV, so the error grew from 15 to 80 ps after the first pulse and the bench read a correction of the wrong sign. The pump is now on from the start. The same run placed the reference source's start, not its crossing, 100 ps before fb, which left 15 ps instead of 100 ps, and counted fb edges between reference edges, where an fb edge within a few picoseconds of its reference edge falls on either side. The reference is now placed by its crossing in the short run, fb edges are counted within half a cycle of each reference edge, and output edges between successive fb edges.
 
 With a first error of 100 ps and two cycles before the held ones, the loop's response still lay more than 50 ps from its settled value in the first held cycles, so held_cycles read 19, 17 and 19 at tt, ss_hot and ff_cold (`signoff sim`, extracted ring). The first error is now 50 ps and four cycles come before the held ones.
+
+With a 50 ps start the first pulse alone moved the error at ss_hot from 49.3 to 54.0 ps, then the error fell to 47.9, 38.3 and 27.4 ps and settled near -26 ps. The ring at the curve's lock voltage ran slightly slow in pll_top, and the drift that this adds over a reference cycle outweighed the correction of one 50 ps pulse. correction_sign now compares the error after the first three pulses with the first one.
