@@ -29,7 +29,7 @@ EDGE_HEADER = "time_s,phase_error_s,vctrl_v"
 
 # transistor run from lock
 LOCK_RELEASE_EDGE = 0
-LOCK_START_CYCLES = 4
+LOCK_START_CYCLES = 6
 LOCK_ERROR = 50e-12
 PAIRED_EDGE = 1
 
