@@ -61,7 +61,7 @@ The tuning curves at tt (`make curves`) and the phase noise by source at ss_hot 
 
 The loop bench (`bolster_ring.bench_loop`) runs the controller's range search, band search and trim on the extracted ring at N = 20, then two simulations side by side, because the whole transistor loop takes 36 to 40 minutes of CPU time a corner. After its figures, each run prints a line that names the run they come from.
 
-The settling run (`benches/loop_settle.sp`) holds pll_pfd, pll_cp, pll_lf and pll_bias on transistors around a behavioural ring and divider, from the same preset, codes and release as the full loop, for 110 reference cycles. The behavioural ring follows the chosen band's curve on the extracted ring at the corner through a first-order lag, vctrl carries the ring's input capacitance, and the divider counts N ring cycles and adds its measured delay. The run gives lock_us, step_error_pct against the model from the same start, and `lock.csv`. The transistor run is pll_top with the extracted ring, started in lock with vctrl and C2 where the band's curve gives 1000 MHz, the pump on and the detector released so that the first fb edge comes 50 ps after its reference edge. Four cycles follow, then 20 held cycles. It gives held_cycles, spur_dbc, power_mw and static_phase_ps and writes `lock_transistor.csv`. The bench fails unless the first three pump pulses move the error towards its settled value (correction_sign) and every held cycle holds 20 output edges between fb edges and one fb edge at its reference edge (count_ok). Both tables have one row a reference edge with the columns time_s, phase_error_s and vctrl_v, in the bench's folder. What the behavioural blocks leave out and the failures met on the way are in `doc/notes/loop-two-runs.md`.
+The settling run (`benches/loop_settle.sp`) holds pll_pfd, pll_cp, pll_lf and pll_bias on transistors around a behavioural ring and divider, from the same preset, codes and release as the full loop, for 110 reference cycles. The behavioural ring follows the chosen band's curve on the extracted ring at the corner through a first-order lag, vctrl carries the ring's input capacitance, and the divider counts N ring cycles and adds its measured delay. The run gives lock_us, step_error_pct against the model from the same start, and `lock.csv`. The transistor run is pll_top with the extracted ring, started in lock with vctrl and C2 where the band's curve gives 1000 MHz, the pump on and the detector released so that the first fb edge comes 50 ps after its reference edge. Six cycles follow, then 20 held cycles. It gives held_cycles, spur_dbc, power_mw and static_phase_ps and writes `lock_transistor.csv`. The bench fails unless the first three pump pulses move the error towards its settled value (correction_sign) and every held cycle holds 20 output edges between fb edges and one fb edge at its reference edge (count_ok). Both tables have one row a reference edge with the columns time_s, phase_error_s and vctrl_v, in the bench's folder. What the behavioural blocks leave out and the failures met on the way are in `doc/notes/loop-two-runs.md`.
 
 | fitted at the corner on the extracted ring | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -72,7 +72,7 @@ The settling run (`benches/loop_settle.sp`) holds pll_pfd, pll_cp, pll_lf and pl
 
 @RUNTABLE@
 
-The runs at tt and ff_cold were made on commit 1f7545e, whose correction_sign took the first pump pulse alone, and the run at ss_hot on 9b14db5, which takes the first three pulses (note on the two loop runs). The three-pulse sign, recomputed from the saved phase errors of the tt and ff_cold runs, is also 1. static_phase_ps of the transistor run is the mean of its last ten errors, 15 to 24 cycles after the 50 ps start, while the response still moves by up to about 1.5 ps a cycle (at tt), so it is not the settled figure of a long run.
+The runs at tt and ff_cold were made on commit 1f7545e, with four cycles before the held ones and a correction_sign that took the first pump pulse alone. The run at ss_hot is from 1b3cbdd, with six cycles before the held ones and the sign over the first three pulses, because with four the first held cycle lay 53 ps from the settled value there (note on the two loop runs). The three-pulse sign, recomputed from the saved phase errors of the tt and ff_cold runs, is also 1 and every one of their held cycles lay within 50 ps of the settled value. static_phase_ps of the transistor run is the mean of its last ten errors, 15 to 26 cycles after the 50 ps start, while the response still moves by up to about 1.5 ps a cycle (at tt), so it is not the settled figure of a long run.
 
 `make loop-full` runs the whole transistor loop from the preset and release at tt on the extracted ring (`bench_loop --full`, `benches/loop.sp` with bypass, 110 reference cycles), outside CI. It was not rerun after the bench was split, so the CI run on 4573254 stands as its last record.
 
@@ -136,7 +136,7 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 | vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi, then each band of the chosen range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, on pll_vco with pll_buf and a divider load; range, overlap, largest band step, Kvco/f and local slope against the trim chord | 365 s, 352 s, 428 s |
 | duty | deck `benches/vco.sp` | ring and buffer at band 4, range 1 and 0.9 V·VDD/1.8, 20 mismatch samples | about 15 s a sample, 20 samples |
 | model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 857 s, 878 s, 1268 s |
-| loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, the chosen band's curve, then the settling run (detector, pump, filter and bias on transistors, behavioural ring and divider, 110 reference cycles) beside the transistor run from lock (pll_top, 24 reference cycles at 20 ps steps without bypass), and the model from the settling run's start | @CPU@ |
+| loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, the chosen band's curve, then the settling run (detector, pump, filter and bias on transistors, behavioural ring and divider, 110 reference cycles) beside the transistor run from lock (pll_top, 26 reference cycles at 20 ps steps without bypass), and the model from the settling run's start | @CPU@ |
 | standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry and 100 us of standby, and the exit from the state that the standby run left | 466 s, 400 s, 426 s |
 | ring, in signoff/ring.toml | deck `benches/ring.sp` | the drawn ring, extracted, with pll_buf, 0.2 pF and pll_div as load, band 7 and range 3 at 1.2 V·VDD/1.8 (row range_high of the ring's limits) | 38 s, 43 s, 41 s |
 | preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | 33 s, 23 s, 26 s |

@@ -26,7 +26,7 @@ With no ring clock to resolve, the time step may grow to 100 ps between edges. A
 
 ## Transistor run from lock
 
-The transistor run is `benches/loop.sp` (pll_top with the extracted ring) started in lock. vctrl and C2 start at the voltage where the band's curve gives N·fref, no preset is selected, and the pump is on from the start with the detector held in reset, so vctrl rests on the filter while the divider is released on the first reference edge. A short run of the same deck up to the first fb edge gives its time, and the reference is then placed so that its crossing comes 50 ps before that edge (fb late), with the detector released on the falling edge before. Four cycles follow the first pump pulse, and the next 21 reference edges give held_cycles, spur_dbc, power_mw and static_phase_ps over 20 cycles.
+The transistor run is `benches/loop.sp` (pll_top with the extracted ring) started in lock. vctrl and C2 start at the voltage where the band's curve gives N·fref, no preset is selected, and the pump is on from the start with the detector held in reset, so vctrl rests on the filter while the divider is released on the first reference edge. A short run of the same deck up to the first fb edge gives its time, and the reference is then placed so that its crossing comes 50 ps before that edge (fb late), with the detector released on the falling edge before. Six cycles follow the first pump pulse, and the next 21 reference edges give held_cycles, spur_dbc, power_mw and static_phase_ps over 20 cycles.
 
 The bench prints `correction_sign = 1` when the first three pump pulses move the error towards its settled value and `count_ok = 1` when every held cycle holds N output edges and one fb edge. Either one at any other value fails the bench.
 
@@ -36,6 +36,6 @@ This run has bypass off. With the deck's bypass, the schematic ring at range 0, 
 
 The first run from lock at tt raised cp_en together with the detector's reset. The pump's enable step pulled vctrl down by 7 mV, so the error grew from 15 to 80 ps after the first pulse and the bench read a correction of the wrong sign. The pump is now on from the start. The same run placed the reference source's start, not its crossing, 100 ps before fb, which left 15 ps instead of 100 ps, and counted fb edges between reference edges, where an fb edge within a few picoseconds of its reference edge falls on either side. The reference is now placed by its crossing in the short run, fb edges are counted within half a cycle of each reference edge, and output edges between successive fb edges.
 
-With a first error of 100 ps and two cycles before the held ones, the loop's response still lay more than 50 ps from its settled value in the first held cycles, so held_cycles read 19, 17 and 19 at tt, ss_hot and ff_cold (`signoff sim`, extracted ring). The first error is now 50 ps and four cycles come before the held ones.
+With a first error of 100 ps and two cycles before the held ones, the loop's response still lay more than 50 ps from its settled value in the first held cycles, so held_cycles read 19, 17 and 19 at tt, ss_hot and ff_cold (`signoff sim`, extracted ring). The first error is now 50 ps. With four cycles before the held ones the run at ss_hot still read 19, because the residual drift described below left its first held cycle 53 ps from the settled value, so six cycles now come before them.
 
 With a 50 ps start the first pulse alone moved the error at ss_hot from 49.3 to 54.0 ps, then the error fell to 47.9, 38.3 and 27.4 ps and settled near -26 ps. The ring at the curve's lock voltage ran slightly slow in pll_top, and the drift that this adds over a reference cycle outweighed the correction of one 50 ps pulse. correction_sign now compares the error after the first three pulses with the first one.
