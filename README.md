@@ -142,7 +142,7 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 | preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | 33 s, 23 s, 26 s |
 | logic | command, `benches.logic.run` | the controller in Icarus under cocotb with the exact model at each corner's measured parameters (28 scenarios), and the reset test | 112 s, once |
 
-The CPU times of vco, model and standby are those that the benches printed in the CI run on 4573254, on the extracted ring, with a load average of up to 18 on the 8 cores in its first 20 minutes, so they are upper figures. The ring, preset and logic times are from earlier local runs. A bench runs at most three simulations at a time, and runs that are not on its critical path wait for those that are. The loop's CPU times are from `signoff sim` at each corner, with the three corners run at once and one simulation slot each (`BOLSTER_RING_SLOTS=1`). The loop bench measures the model's parameters beside its two runs, and holds the settling run at 110 reference cycles because its tail must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
+The CPU times of vco, model and standby are those that the benches printed in the CI run on 4573254, on the extracted ring, with a load average of up to 18 on the 8 cores in its first 20 minutes, so they are upper figures. The ring, preset and logic times are from earlier local runs. A bench runs at most three simulations at a time, and runs that are not on its critical path wait for those that are. The loop's CPU times are from `signoff sim` at each corner, at tt and ff_cold with the three corners run at once and one simulation slot each (`BOLSTER_RING_SLOTS=1`), at ss_hot alone with the bench's three slots. The loop bench measures the model's parameters beside its two runs, and holds the settling run at 110 reference cycles because its tail must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
 
 Three planted faults are listed in the configuration, each a patch in `tests/faults/` that sign-off applies to a copy of the project:
 

@@ -67,7 +67,7 @@ A processor-sharing estimate of an otherwise idle 8-core machine, from the CPU t
 
 ## Two runs in place of the whole loop
 
-The loop bench now runs the settling run with a behavioural ring and divider beside a short transistor run from lock (note on the two loop runs). Its CPU time a corner, from `signoff sim signoff/pll.toml loop` with the three corners at once and one simulation slot each, on the extracted ring:
+The loop bench now runs the settling run with a behavioural ring and divider beside a short transistor run from lock (note on the two loop runs). Its CPU time a corner, from `signoff sim signoff/pll.toml loop` on the extracted ring, at tt and ff_cold with the three corners at once and one simulation slot each, and at ss_hot alone with three slots:
 
 | run | tt | ss_hot | ff_cold |
 |---|---|---|---|
