@@ -35,12 +35,12 @@ Every figure below is from one clean-clone CI run (`.ci/run`, `signoff run` on s
 | jitter, 10 kHz to 25 MHz at N = 20 (ps rms) | at most 12, stretch 9 | 5.52 | 4.67 | 6.83 | model | model, estimate from simulated device noise and ISF |
 | relock after 100 us of standby (us) | at most 2, stretch 1 | 0.90 | 1.10 (stretch missed) | 0.72 | model | model |
 | cold_start, search, trim, preset and lock (us) | reported | 118.8 | 134.1 | 118.5 | model | model |
-| lock from the preset and the release (us) | at most 2 | @TT_LOCK@ | @SS_LOCK@ | @FF_LOCK@ | loop, settling run | schematic detector, pump, filter and bias, behavioural ring and divider fitted to the extracted ring |
-| lock_held, cycles in lock with the right count | at least 20 | @TT_HELD@ | @SS_HELD@ | @FF_HELD@ | loop, transistor run | extracted ring |
-| spur (dBc) | at most -35 | @TT_SPUR@ | @SS_SPUR@ | @FF_SPUR@ | loop, transistor run | extracted ring |
-| power in lock at 1000 MHz (mW) | at most 14 at tt | @TT_POWER@ | @SS_POWER@ | @FF_POWER@ | loop, transistor run | extracted ring |
-| static_phase, fb minus ref (ps) | reported | @TT_STATIC@ | @SS_STATIC@ | @FF_STATIC@ | loop, transistor run | extracted ring |
-| model_agreement, step_error_pct | at most 20% | @TT_STEP@ | @SS_STEP@ | @FF_STEP@ | loop, settling run | settling run and model |
+| lock from the preset and the release (us) | at most 2 | 0.79 | 0.79 | 0.37 | loop, settling run | schematic detector, pump, filter and bias, behavioural ring and divider fitted to the extracted ring |
+| lock_held, cycles in lock with the right count | at least 20 | 20 | 20 | 20 | loop, transistor run | extracted ring |
+| spur (dBc) | at most -35 | -45.4 | -59.8 | -49.4 | loop, transistor run | extracted ring |
+| power in lock at 1000 MHz (mW) | at most 14 at tt | 4.64 | 4.65 | 4.83 | loop, transistor run | extracted ring |
+| static_phase, fb minus ref (ps) | reported | -28.2 | -27.3 | 2.4 | loop, transistor run | extracted ring |
+| model_agreement, step_error_pct | at most 20% | 26.9 (missed) | 17.9 | 22.5 (missed) | loop, settling run | settling run and model |
 | standby_power (uW) | at most 100 at tt | 47.02 | 42.69 | 56.96 | standby | extracted ring |
 | droop of vctrl over 100 us of standby at N = 20 (mV) | reported, 3 in the plan's relock budget | 0.44 | -0.26 | 0.14 | standby | extracted ring |
 | restart_count, clk_div cycles from the divider's release to the first fb edge after a standby exit | exactly 20, project row | 20 | 20 | 20 | standby | extracted ring |
@@ -70,7 +70,17 @@ The settling run (`benches/loop_settle.sp`) holds pll_pfd, pll_cp, pll_lf and pl
 | frequency lag behind vctrl (ns) | 1.89 | 3.96 | 1.24 |
 | divider delay from clk_out to fb (ps) | 360 | 476 | 292 |
 
-@RUNTABLE@
+| figure of the two runs | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| first phase error after the release (ns) | 0.741 | 0.172 | 0.257 | settling |
+| settled phase at the end (ps) | 12.3 | -15.5 | 17.2 | settling |
+| model's settled phase (ps) | 3.4 | -1.3 | 1.8 | model from the settling run's start |
+| first phase error, fb minus ref (ps) | 49.5 | 49.3 | 49.8 | transistor |
+| correction_sign | 1 | 1 | 1 | transistor |
+| count_ok | 1 | 1 | 1 | transistor |
+| analysis time of the settling run (s) | 312 | 352 | 327 | settling |
+| analysis time of the transistor run, short start and main run (s) | 630 | 538 | 644 | transistor |
+| CPU time of the bench (s) | 1158 | 1126 | 1270 | whole bench |
 
 The runs at tt and ff_cold were made on commit 1f7545e, with four cycles before the held ones and a correction_sign that took the first pump pulse alone. The run at ss_hot is from 1b3cbdd, with six cycles before the held ones and the sign over the first three pulses, because with four the first held cycle lay 53 ps from the settled value there (note on the two loop runs). The three-pulse sign, recomputed from the saved phase errors of the tt and ff_cold runs, is also 1 and every one of their held cycles lay within 50 ps of the settled value. static_phase_ps of the transistor run is the mean of its last ten errors, 15 to 26 cycles after the 50 ps start, while the response still moves by up to about 1.5 ps a cycle (at tt), so it is not the settled figure of a long run.
 
@@ -136,7 +146,7 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 | vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi, then each band of the chosen range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, on pll_vco with pll_buf and a divider load; range, overlap, largest band step, Kvco/f and local slope against the trim chord | 365 s, 352 s, 428 s |
 | duty | deck `benches/vco.sp` | ring and buffer at band 4, range 1 and 0.9 V·VDD/1.8, 20 mismatch samples | about 15 s a sample, 20 samples |
 | model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 857 s, 878 s, 1268 s |
-| loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, the chosen band's curve, then the settling run (detector, pump, filter and bias on transistors, behavioural ring and divider, 110 reference cycles) beside the transistor run from lock (pll_top, 26 reference cycles at 20 ps steps without bypass), and the model from the settling run's start | @CPU@ |
+| loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, the chosen band's curve, then the settling run (detector, pump, filter and bias on transistors, behavioural ring and divider, 110 reference cycles) beside the transistor run from lock (pll_top, 26 reference cycles at 20 ps steps without bypass), and the model from the settling run's start | 1158 s, 1126 s, 1270 s |
 | standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry and 100 us of standby, and the exit from the state that the standby run left | 466 s, 400 s, 426 s |
 | ring, in signoff/ring.toml | deck `benches/ring.sp` | the drawn ring, extracted, with pll_buf, 0.2 pF and pll_div as load, band 7 and range 3 at 1.2 V·VDD/1.8 (row range_high of the ring's limits) | 38 s, 43 s, 41 s |
 | preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | 33 s, 23 s, 26 s |

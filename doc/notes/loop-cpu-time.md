@@ -71,9 +71,9 @@ The loop bench now runs the settling run with a behavioural ring and divider bes
 
 | run | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| settling run, analysis time | @S_TT@ | @S_SS@ | @S_FF@ |
-| transistor run from lock, short start and main run, analysis time | @L_TT@ | @L_SS@ | @L_FF@ |
-| whole bench (cpu_s) | @C_TT@ | @C_SS@ | @C_FF@ |
+| settling run, analysis time | 312 s | 352 s | 327 s |
+| transistor run from lock, short start and main run, analysis time | 630 s | 538 s | 644 s |
+| whole bench (cpu_s) | 1158 s | 1126 s | 1270 s |
 | whole bench before, the full loop in the CI run on 4573254 | 2271 | 2178 | 2379 |
 
-The bench is about @RATIO@ of its former CPU time, above the 12 minutes a corner that would bring the whole CI near its 30 minutes. The settling run holds 110 reference cycles at steps of up to 100 ps, and the transistor run 26 reference cycles (24 in the runs at tt and ff_cold) at 20 ps without bypass, which alone took 530 to 650 s. The rest is the range search, band search and trim, the band's curve and the model's block runs. The transistor run could be shortened only by holding fewer cycles, and lock_held needs 20 held cycles.
+The bench is about 0.51 to 0.53 of its former CPU time, above the 12 minutes a corner that would bring the whole CI near its 30 minutes. The settling run holds 110 reference cycles at steps of up to 100 ps, and the transistor run 26 reference cycles (24 in the runs at tt and ff_cold) at 20 ps without bypass, which alone took 530 to 650 s. The rest is the range search, band search and trim, the band's curve and the model's block runs. The transistor run could be shortened only by holding fewer cycles, and lock_held needs 20 held cycles.

@@ -36,4 +36,4 @@ The loop deck's device bypass also accounts for part of the difference. With byp
 
 ## In the settling run
 
-Since the loop bench was split into two runs, step_error_pct compares the model with the settling run, whose detector, pump, filter and bias are transistors and whose ring and divider are behavioural, fitted on the extracted ring at the corner (note on the two loop runs). `signoff sim` gave @STEPS@. The first phase errors of the settling run were @FIRSTS@. The settling run's ring follows vctrl through the lag measured at the corner (1.89 ns at tt, 3.96 ns at ss_hot, 1.24 ns at ff_cold), which the model leaves out, and it has no device bypass. A first run of the same bench with a 100 ps start of the transistor run gave 26.9%, 17.9% and 22.5%, with the same settling run. Whether the lag accounts for the remaining difference was not tried, because it needs a lag in the model's ring.
+Since the loop bench was split into two runs, step_error_pct compares the model with the settling run, whose detector, pump, filter and bias are transistors and whose ring and divider are behavioural, fitted on the extracted ring at the corner (note on the two loop runs). `signoff sim` gave 26.9% at tt, 17.9% at ss_hot, 22.5% at ff_cold. The first phase errors of the settling run were 0.741 ns at tt, 0.172 ns at ss_hot, 0.257 ns at ff_cold. The settling run's ring follows vctrl through the lag measured at the corner (1.89 ns at tt, 3.96 ns at ss_hot, 1.24 ns at ff_cold), which the model leaves out, and it has no device bypass. A first run of the same bench with a 100 ps start of the transistor run gave 26.9%, 17.9% and 22.5%, with the same settling run. Whether the lag accounts for the remaining difference was not tried, because it needs a lag in the model's ring.
