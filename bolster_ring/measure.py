@@ -214,3 +214,38 @@ def step_error(times, errors, model_times, model_errors, period):
     if first == 0:
         raise ValueError("step_error: the first error is zero, so no share can be taken")
     return float(np.max(np.abs(errors[index] - model_errors[model_index])) / abs(first))
+
+
+def cycle_counts(ref_times, out_edges, fb_edges):
+    # fb edges within half a cycle of each reference edge, and output edges between successive fb edges
+    ref_times = _increasing("ref_times", ref_times, 2)
+    out_edges = _increasing("out_edges", out_edges)
+    fb_edges = _increasing("fb_edges", fb_edges)
+    half = np.diff(ref_times) / 2
+    low = np.concatenate(([ref_times[0] - half[0]], ref_times[:-1] + half))
+    high = np.concatenate((ref_times[:-1] + half, [ref_times[-1] + half[-1]]))
+    fb_counts = np.searchsorted(fb_edges, high, side="left") - np.searchsorted(fb_edges, low, side="left")
+    inside = fb_edges[(fb_edges >= low[0]) & (fb_edges < high[-1])]
+    if inside.size < 2:
+        raise ValueError(f"cycle_counts: {inside.size} fb edges among the reference edges, need 2")
+    out_counts = np.searchsorted(out_edges, inside[1:], side="left") - np.searchsorted(out_edges, inside[:-1], side="left")
+    return out_counts, fb_counts
+
+
+def correction_sign(errors, settled, minimum=20e-12, pulses=3):
+    # +1 when the first pump pulses move the error towards the settled value, -1 when they move it away.
+    # Several pulses are taken because a residual frequency error of the start adds a drift of its own,
+    # which at ss_hot outweighed the first pulse of a 50 ps start.
+    pulses = _count("pulses", pulses, 1)
+    errors = _series("errors", errors, pulses + 1)
+    minimum = _positive("minimum", minimum)
+    if settled is None or not np.isscalar(settled) or not math.isfinite(settled):
+        raise ValueError(f"settled: must be a finite number, got {settled!r}")
+    start = errors[0] - settled
+    if abs(start) < minimum:
+        raise ValueError(f"correction_sign: the first error lies {start:.3g} s from the settled value, "
+                         f"within {minimum:g} s, so no sign can be read")
+    step = errors[pulses] - errors[0]
+    if step == 0:
+        raise ValueError(f"correction_sign: the error after {pulses} pulses equals the first")
+    return 1 if step * start < 0 else -1

@@ -164,9 +164,9 @@ The first closed loop was read again block by block and its oscillator deck was 
    * - T1
      - Three pieces of code were written twice: a duty deck that nearly copied the oscillator deck, the edge and phase-error steps of the loop bench repeated in the plots, and the .param substitution.
      - low
-     - The duty bench runs the oscillator deck itself, the plots call the loop bench's phase-error track, and one helper substitutes .param values.
-     - duty bench on benches/vco.sp in signoff/pll.toml; tests/test_bench_loop.py::test_deck_parameters_replace_one_line
-     - yes, the plots have no test of their own
+     - The duty bench runs the oscillator deck itself, the plots read the edge table that the loop bench writes from its phase-error track, and one helper substitutes .param values.
+     - duty bench on benches/vco.sp in signoff/pll.toml; tests/test_bench_loop.py::test_deck_parameters_replace_one_line; tests/test_plots.py
+     - yes
 
 Review of the changed plan
 --------------------------

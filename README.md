@@ -35,12 +35,12 @@ Every figure below is from one clean-clone CI run (`.ci/run`, `signoff run` on s
 | jitter, 10 kHz to 25 MHz at N = 20 (ps rms) | at most 12, stretch 9 | 5.52 | 4.67 | 6.83 | model | model, estimate from simulated device noise and ISF |
 | relock after 100 us of standby, slowest N (us) | at most 2, stretch 1 | 0.46 | 0.52 | 0.46 | model | model |
 | cold_start, search, trim, preset and lock (us) | reported | 118.8 | 134.1 | 118.5 | model | model |
-| lock from the preset and the release (us) | at most 2 | 1.41 | 0.79 | 0.59 | loop | extracted ring |
-| lock_held, cycles in lock at the end | at least 20 | 20 | 20 | 20 | loop | extracted ring |
-| spur (dBc) | at most -35 | -49.2 | -51.3 | -56.7 | loop | extracted ring |
-| power in lock at 1000 MHz (mW) | at most 14 at tt | 4.63 | 4.66 | 4.83 | loop | extracted ring |
-| static_phase, fb minus ref (ps) | reported | -4.1 | 8.8 | 12.8 | loop | extracted ring |
-| model_agreement, step_error_pct | at most 20% | 40.9 (missed) | 18.1 | 281.4 (missed) | loop | extracted ring and model |
+| lock from the preset and the release (us) | at most 2 | 0.79 | 0.79 | 0.37 | loop, settling run | schematic detector, pump, filter and bias, behavioural ring and divider fitted to the extracted ring |
+| lock_held, cycles in lock with the right count | at least 20 | 20 | 20 | 20 | loop, transistor run | extracted ring |
+| spur (dBc) | at most -35 | -45.4 | -59.8 | -49.4 | loop, transistor run | extracted ring |
+| power in lock at 1000 MHz (mW) | at most 14 at tt | 4.64 | 4.65 | 4.83 | loop, transistor run | extracted ring |
+| static_phase, fb minus ref (ps) | reported | -28.2 | -27.3 | 2.4 | loop, transistor run | extracted ring |
+| model_agreement, step_error_pct | at most 20% | 26.9 (missed) | 17.9 | 22.5 (missed) | loop, settling run | settling run and model |
 | standby_power (uW) | at most 100 at tt | 47.02 | 42.69 | 56.96 | standby | extracted ring |
 | droop of vctrl over 100 us of standby at N = 20 (mV) | reported, 3 in the plan's relock budget | 0.44 | -0.26 | 0.14 | standby | extracted ring |
 | restart_count, clk_div cycles from the divider's release to the first fb edge after a standby exit | exactly 20, project row | 20 | 20 | 20 | standby | extracted ring |
@@ -51,13 +51,52 @@ Every figure below is from one clean-clone CI run (`.ci/run`, `signoff run` on s
 
 On the extracted ring the oscillator bench's search chose range 1 at tt, range 3 at ss_hot and range 0 at ff_cold. range_high at tt and range_low at ss_hot hold by only 1.5% and 1.4%: the search takes the lowest range whose band 7 reaches 1000 MHz at vref_hi, and at tt range 1 does so by 0.8% while at ss_hot range 2 misses by 1.4%, so range 3 runs its band 0 high.
 
-The loop bench's trim chose range 1, band 7 and code 41 at tt (preset vref_hi, 1.100 V, lock point 1.146 V), range 3, band 6 and code 58 at ss_hot (vref_mid, 0.855 V, lock point 0.855 V), and range 0, band 7 and code 35 at ff_cold (vref_mid, 0.945 V, lock point 0.958 V). Power is that of pll_top with its 0.2 pF output load over the last 20 reference cycles.
+The loop bench's trim chose range 1, band 7 and code 41 at tt (preset vref_hi, 1.100 V, lock point 1.146 V), range 3, band 6 and code 58 at ss_hot (vref_mid, 0.855 V, lock point 0.855 V), and range 0, band 7 and code 35 at ff_cold (vref_mid, 0.945 V, lock point 0.958 V), as in the CI run. Power is that of pll_top with its 0.2 pF output load over the 20 held cycles of the transistor run.
 
-model_agreement misses at tt and ff_cold. At ff_cold the release left a first phase error of only -88 ps, so the largest difference between the trajectories is a large share of it, as at tt on the schematic ring. The transistor loop's proportional path gives about 0.85 of the model's correction per pump pulse, and the loop deck's device bypass puts steps of 3 to 8 ps into the settling tail (`doc/notes/model-agreement.md`, `doc/notes/loop-cpu-time.md`). The model's relock run takes its entry step and restart error at each N from a standby and exit run of the blocks without the detector, and at N = 20 that restart error lies within 10 ps of the transistor exit's first error of -0.31 to 0.21 ns (note on standby). At the crossed corners on the drawn ring, band 0 misses range_low at ss, 125 C, 1.71 V with low passives (681.7 MHz in range 2) and band 7 reaches only 939.9 MHz at ss, -40 C, 1.71 V. At ss, -40 C, 1.71 V the pump's up and dn currents also differ by 2.2% and the hi preset leaves C2 5.29 mV short (`doc/crossings.md`). These are listed in `signoff/pending`.
+model_agreement misses at tt and ff_cold. step_error_pct now compares the model with the settling run from the same preset and release, and its figures in the table are from that run. The settling run's ring follows vctrl through the lag measured at the corner, which the model leaves out, and on the full transistor loop the proportional path gave about 0.85 of the model's correction per pump pulse (`doc/notes/model-agreement.md`). The first phase error after a standby exit is -0.31 to 0.21 ns on transistors, while the model's relock run assumes 3 ns, so the restart_error row misses at every corner (note on standby). At the crossed corners, pll_bias does not start from a supply ramp at ss, -40 C, 1.71 V, band 0 misses range_low at ff, 125 C, 1.71 V with low passives, and the drawn ring's band 7 reaches only 941.7 MHz at ss, -40 C, 1.71 V (`doc/crossings.md`, schematic ring for the first two). These and the controller's flow are listed in `signoff/pending`.
 
 After the CI run above, two circuits were changed for the crossed corners. pll_bias's start-up kick now pulls pbeta to ground, so that the bias starts at ss, -40 C, 1.71 V, and pll_cp's preset drive has a low-Vt PMOS. On the changed circuits the preset rows read -1.10, 0.74 and -2.93 mV at tt, -3.74, 1.89 and -3.68 mV at ss_hot and -0.83, 0.26 and -3.01 mV at ff_cold (`signoff sim signoff/pll.toml preset`, schematic). The bias bench reads the same unit current in its sixth digit and the pump bench the same up and dn currents within 0.02% at the three corners. The vco and duty benches do not contain either block. The model bench at tt and ss_hot and the standby bench at tt and ss_hot were run again outside sign-off on the changed circuits and the drawn ring (`--local NAME --extracted`). They gave the table's figures to the digits shown, except the droop of vctrl in standby at ss_hot, which is now -0.79 mV, of which -0.41 mV is leakage, because the low-Vt drive device reverses the small leakage into vctrl at 125 C (pll_cp note). The loop bench, the model bench at ff_cold and the standby bench at ff_cold were not run again.
 
-The 50 mV tuning curves at tt (`make curves`, `doc/plots/tuning_tt.png`) and the lock transient at tt (`doc/plots/lock_tt.png`) are from the schematic ring with its fixed capacitors, before the ring was drawn, and were not drawn again. The tuning curves at the three corners and the phase noise by source at ff_cold, the corner of the largest jitter, are from the drawn ring, and the datasheet names their runs. `doc/plots/phase_noise_ss_hot.png` is the schematic budget of the ring phase-noise note. The layout picture (`make layout-plot`) is of the present ring.
+The 50 mV tuning curves at tt (`make curves`, `doc/plots/tuning_tt.png`) are from the schematic ring with its fixed capacitors, before the ring was drawn, and were not drawn again. The tuning curves at the three corners and the phase noise by source at ff_cold, the corner of the largest jitter, are from the drawn ring, and the lock transient at tt (`doc/plots/lock_tt.png`) is the settling run of the loop bench, with its ring and divider fitted to the extracted ring. The datasheet names their runs. `doc/plots/phase_noise_ss_hot.png` is the schematic budget of the ring phase-noise note. The layout picture (`make layout-plot`) is of the present ring.
+
+## Loop bench
+
+The loop bench (`bolster_ring.bench_loop`) runs the controller's range search, band search and trim on the extracted ring at N = 20, then two simulations side by side, because the whole transistor loop takes 36 to 40 minutes of CPU time a corner. After its figures, each run prints a line that names the run they come from.
+
+The settling run (`benches/loop_settle.sp`) holds pll_pfd, pll_cp, pll_lf and pll_bias on transistors around a behavioural ring and divider, from the same preset, codes and release as the full loop, for 110 reference cycles. The behavioural ring follows the chosen band's curve on the extracted ring at the corner through a first-order lag, vctrl carries the ring's input capacitance, and the divider counts N ring cycles and adds its measured delay. The run gives lock_us, step_error_pct against the model from the same start, and `lock.csv`. The transistor run is pll_top with the extracted ring, started in lock with vctrl and C2 where the band's curve gives 1000 MHz, the pump on and the detector released so that the first fb edge comes 50 ps after its reference edge. Six cycles follow, then 20 held cycles. It gives held_cycles, spur_dbc, power_mw and static_phase_ps and writes `lock_transistor.csv`. The bench fails unless the first three pump pulses move the error towards its settled value (correction_sign) and every held cycle holds 20 output edges between fb edges and one fb edge at its reference edge (count_ok). Both tables have one row a reference edge with the columns time_s, phase_error_s and vctrl_v, in the bench's folder. What the behavioural blocks leave out and the failures met on the way are in `doc/notes/loop-two-runs.md`.
+
+| fitted at the corner on the extracted ring | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vctrl for 1000 MHz on the band's curve (V) | 1.1448 | 0.8375 | 0.9575 |
+| ring input capacitance at that point (fF) | 4.79 | 4.73 | 4.81 |
+| frequency lag behind vctrl (ns) | 1.89 | 3.96 | 1.24 |
+| divider delay from clk_out to fb (ps) | 360 | 476 | 292 |
+
+| figure of the two runs | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| first phase error after the release (ns) | 0.741 | 0.172 | 0.257 | settling |
+| settled phase at the end (ps) | 12.3 | -15.5 | 17.2 | settling |
+| model's settled phase (ps) | 3.4 | -1.3 | 1.8 | model from the settling run's start |
+| first phase error, fb minus ref (ps) | 49.5 | 49.3 | 49.8 | transistor |
+| correction_sign | 1 | 1 | 1 | transistor |
+| count_ok | 1 | 1 | 1 | transistor |
+| analysis time of the settling run (s) | 312 | 352 | 327 | settling |
+| analysis time of the transistor run, short start and main run (s) | 630 | 538 | 644 | transistor |
+| CPU time of the bench (s) | 1158 | 1126 | 1270 | whole bench |
+
+The runs at tt and ff_cold were made on commit 1f7545e, with four cycles before the held ones and a correction_sign that took the first pump pulse alone. The run at ss_hot is from 1b3cbdd, with six cycles before the held ones and the sign over the first three pulses, because with four the first held cycle lay 53 ps from the settled value there (note on the two loop runs). The three-pulse sign, recomputed from the saved phase errors of the tt and ff_cold runs, is also 1 and every one of their held cycles lay within 50 ps of the settled value. static_phase_ps of the transistor run is the mean of its last ten errors, 15 to 26 cycles after the 50 ps start, while the response still moves by up to about 1.5 ps a cycle (at tt), so it is not the settled figure of a long run.
+
+`make loop-full` runs the whole transistor loop from the preset and release at tt on the extracted ring (`bench_loop --full`, `benches/loop.sp` with bypass, 110 reference cycles), outside CI. It was not rerun after the bench was split, so the CI run on 4573254 stands as its last record.
+
+| full transistor loop, CI run on 4573254 | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock from the preset and the release (us) | 1.41 | 0.79 | 0.59 |
+| held_cycles | 20 | 20 | 20 |
+| spur (dBc) | -49.2 | -51.3 | -56.7 |
+| power (mW) | 4.63 | 4.66 | 4.83 |
+| static phase (ps) | -4.1 | 8.8 | 12.8 |
+| step_error_pct | 40.9 | 18.1 | 281.4 |
+| CPU time of the bench (s) | 2271 | 2178 | 2379 |
 
 ## Blocks
 
@@ -139,14 +178,14 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 | vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi, then each band of the chosen range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, on pll_vco with pll_buf and a divider load; range, overlap, largest band step, Kvco/f and local slope against the trim chord | 365 s, 352 s, 428 s |
 | duty | deck `benches/vco.sp` | ring and buffer at band 4, range 1 and 0.9 V·VDD/1.8, 20 mismatch samples | about 15 s a sample, 20 samples |
 | model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl, a standby and exit of the blocks without the detector at every N; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 1898 s, 1749 s, 2263 s |
-| loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, then the whole transistor loop at N = 20 from the nearest preset with the controller's release, 110 reference cycles at 20 ps steps, and the model from the same start | 2271 s, 2178 s, 2379 s |
+| loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, the chosen band's curve, then the settling run (detector, pump, filter and bias on transistors, behavioural ring and divider, 110 reference cycles) beside the transistor run from lock (pll_top, 26 reference cycles at 20 ps steps without bypass), and the model from the settling run's start | 1158 s, 1126 s, 1270 s |
 | standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry and 100 us of standby, and the exit from the state that the standby run left, beside the model's exit at the same state | 573 s, 544 s, 601 s |
 | ring, in signoff/ring.toml | deck `benches/ring.sp` | the drawn ring, extracted, with pll_buf, 0.2 pF and pll_div as load, band 7 and range 3 at 1.2 V·VDD/1.8 (row range_high of the ring's limits) | 38 s, 43 s, 41 s |
 | preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | 33 s, 23 s, 26 s |
 | logic | command, `benches.logic.run` | the controller in Icarus under cocotb with the exact model at each corner's measured parameters (28 scenarios), and the reset test | 112 s, once |
 | flow | command, `bolster_ring.bench_flow` | `flow/run.sh`, pll_ctrl through OpenROAD-flow-scripts on sky130hd from synthesis to the extracted final report at the slow and fast corners | 1565 s with two threads (947 s of wall time), once |
 
-The CPU times of vco and loop are those that the benches printed in the CI run on 4573254, on the extracted ring, with a load average of up to 18 on the 8 cores in its first 20 minutes, so they are upper figures. The model and standby times are from the `signoff sim` runs named above, on the same shared machine. The exits at nine values of N add 870 to 1040 s to the model bench, which took 857, 878 and 1268 s in the CI run before. The ring, preset and logic times are from earlier local runs, and the flow's time is from the run named in the controller flow section. Most of the flow's time goes to pin access, which runs in global and in detailed routing, and to detailed routing itself. A bench runs at most three simulations at a time, and runs that are not on its critical path wait for those that are. The loop bench measures the model's parameters beside its transistor run, and holds the settling run at 110 reference cycles because the tail of the settling must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
+The CPU times of vco are those that the benches printed in the CI run on 4573254, on the extracted ring, with a load average of up to 18 on the 8 cores in its first 20 minutes, so they are upper figures. The model and standby times are from the `signoff sim` runs named above, on the same shared machine. The exits at nine values of N add 870 to 1040 s to the model bench, which took 857, 878 and 1268 s in the CI run before. The ring, preset and logic times are from earlier local runs, and the flow's time is from the run named in the controller flow section. Most of the flow's time goes to pin access, which runs in global and in detailed routing, and to detailed routing itself. A bench runs at most three simulations at a time, and runs that are not on its critical path wait for those that are. The loop's CPU times are from `signoff sim` at each corner, at tt and ff_cold with the three corners run at once and one simulation slot each (`BOLSTER_RING_SIMULATIONS=1`), at ss_hot alone with the bench's three slots. The loop bench measures the model's parameters beside its two runs, and holds the settling run at 110 reference cycles because its tail must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
 
 Three planted faults are listed in the configuration, each a patch in `tests/faults/` that sign-off applies to a copy of the project:
 
@@ -183,8 +222,9 @@ On a machine with the project's tools (ngspice 45, Icarus Verilog, Magic, Yosys,
 | `make crossings` | each block's shortest bench, the ring bench and the oscillator bench at the crossed corners on the drawn ring, and the transistor loop at N = 12 at ff_cold |
 | `make plots RUN=NAME` | the tuning curves, the lock transient at tt and the phase noise by source at the corner of the largest jitter in `doc/plots/`, from the last sign-off run |
 | `make datasheet RUN=NAME` | the electrical characteristics of `doc/datasheet.md` from the reports of the last sign-off run |
+| `make loop-full` | the whole transistor loop from the preset and release at tt on the extracted ring, 110 reference cycles, outside CI |
 
-CI runs `.ci/run`, which calls `make test`. A clean-clone run on commit 4573254, cloned beside the locked limits so that the lock check applied, took 3425 s (57 minutes) on the 8 cores: pytest (418 tests), the layout, signoff/ring.toml in about a minute (SIGNOFF PASS), and signoff/pll.toml with 2687 s for the specification check and 625 s for the three faults (SIGNOFF OPEN, the five items of `signoff/pending` that failed). A second run on 8499448, with the same circuits and benches, took 3125 s (2394 s and 600 s) and gave the same figures. That is beyond the 30 minutes that the CI budget allows. The specification check is set by the loop's transistor runs, each a single process of about 36 to 40 minutes of CPU time on the loaded machine, which no solver setting tried so far shortens without moving its figures (`doc/notes/loop-cpu-time.md`). Where a settling run takes over 30 minutes a corner, the specification lets two runs serve in its place, a settling run with a behavioural oscillator and dividers and ten reference cycles on transistors started in lock. They are not built.
+CI runs `.ci/run`, which calls `make test`. A clean-clone run on commit 4573254, cloned beside the locked limits so that the lock check applied, took 3425 s (57 minutes) on the 8 cores: pytest (418 tests), the layout, signoff/ring.toml in about a minute (SIGNOFF PASS), and signoff/pll.toml with 2687 s for the specification check and 625 s for the three faults (SIGNOFF OPEN, the five items of `signoff/pending` that failed). A second run on 8499448, with the same circuits and benches, took 3125 s (2394 s and 600 s) and gave the same figures. That is beyond the 30 minutes that the CI budget allows. The specification check is set by the loop's transistor runs, each a single process of about 36 to 40 minutes of CPU time on the loaded machine, which no solver setting tried so far shortens without moving its figures (`doc/notes/loop-cpu-time.md`). Because the whole transistor loop takes over 30 minutes a corner, the loop bench now runs the two runs that the specification allows in its place (the loop bench section below).
 
 ## Documents
 
