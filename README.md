@@ -18,7 +18,7 @@ bolster-ring is a clock generator IP for SKY130 at 1.8 V. It is an integer-N cha
 
 ## Results
 
-Every figure below is from one clean-clone CI run (`.ci/run`, `signoff run` on signoff/ring.toml and signoff/pll.toml) on commit 4573254, except the relock and restart_error rows. Those were run again with `signoff sim signoff/pll.toml model` and `standby` at each corner after the model's relock began to take its entry step and restart error from a simulated exit, on the circuits of that commit. pll_bias and pll_cp have changed since, as described below the table. With the plan's 3 ns the CI run had given a relock of 0.90, 1.10 and 0.72 us and shares of 1.06, 0.93 and 1.10. pll_vco is simulated from its drawn and extracted layout (capacitance only) in every bench, and the other blocks from their schematics, so the kind column says extracted ring where the ring takes part, model where the figure comes from the discrete-time model on those block simulations, and schematic where the ring is not in the bench. The duty row has mismatch samples at tt only, as the locked row asks.
+Every figure below is from the release run (`signoff run --release` on signoff/ring.toml and signoff/pll.toml) on a clean clone of commit 49b2863, cloned beside the locked limits so that the lock check applied. pll_vco is simulated from its drawn and extracted layout (capacitance only) in every bench, and the other blocks from their schematics, so the kind column says extracted ring where the ring takes part, model where the figure comes from the discrete-time model on those block simulations, and schematic where the ring is not in the bench. The duty row has mismatch samples at tt only, as the locked row asks. The datasheet holds the same figures in its electrical characteristics, generated from that run's reports.
 
 | row | limit | tt | ss_hot | ff_cold | bench | kind |
 |---|---|---|---|---|---|---|
@@ -30,34 +30,38 @@ Every figure below is from one clean-clone CI run (`.ci/run`, `signoff run` on s
 | Kvco/f at 0.9 V·VDD/1.8 (per volt) | 0.37 (plan) | 0.307 to 0.340 | 0.203 to 0.237 | 0.322 to 0.369 | vco | extracted ring |
 | duty, 20 mismatch samples | 45 to 55% | 50.37 to 54.42% | | | duty | extracted ring |
 | bandwidth_low, lowest over N = 12 to 20 (MHz) | at least 2.25 | 2.959 | 2.873 | 3.009 | model | model |
-| bandwidth_high, highest over N = 12 to 20 (MHz) | at most 3.75 | 3.114 | 3.346 | 3.110 | model | model |
-| phase_margin, lowest (degrees) | at least 55 | 68.6 | 68.3 | 66.6 | model | model |
+| bandwidth_high, highest over N = 12 to 20 (MHz) | at most 3.75 | 3.114 | 3.346 | 3.111 | model | model |
+| phase_margin, lowest (degrees) | at least 55 | 68.6 | 68.3 | 66.7 | model | model |
 | jitter, 10 kHz to 25 MHz at N = 20 (ps rms) | at most 12, stretch 9 | 5.52 | 4.67 | 6.83 | model | model, estimate from simulated device noise and ISF |
-| relock after 100 us of standby, slowest N (us) | at most 2, stretch 1 | 0.46 | 0.52 | 0.46 | model | model |
+| relock after 100 us of standby, slowest N (us) | at most 2, stretch 1 | 0.46 (N = 17) | 0.52 (N = 18) | 0.46 (N = 12) | model | model, with the entry step and restart error of a simulated exit at each N |
 | cold_start, search, trim, preset and lock (us) | reported | 118.8 | 134.1 | 118.5 | model | model |
-| lock from the preset and the release (us) | at most 2 | 0.79 | 0.79 | 0.37 | loop, settling run | schematic detector, pump, filter and bias, behavioural ring and divider fitted to the extracted ring |
+| lock from the preset and the release (us) | at most 2 | 0.79 | 0.79 | 0.35 | loop, settling run | schematic detector, pump, filter and bias, behavioural ring and divider fitted to the extracted ring |
 | lock_held, cycles in lock with the right count | at least 20 | 20 | 20 | 20 | loop, transistor run | extracted ring |
-| spur (dBc) | at most -35 | -45.4 | -59.8 | -49.4 | loop, transistor run | extracted ring |
+| spur (dBc) | at most -35 | -45.2 | -59.9 | -49.0 | loop, transistor run | extracted ring |
 | power in lock at 1000 MHz (mW) | at most 14 at tt | 4.64 | 4.65 | 4.83 | loop, transistor run | extracted ring |
-| static_phase, fb minus ref (ps) | reported | -28.2 | -27.3 | 2.4 | loop, transistor run | extracted ring |
-| model_agreement, step_error_pct | at most 20% | 26.9 (missed) | 17.9 | 22.5 (missed) | loop, settling run | settling run and model |
-| standby_power (uW) | at most 100 at tt | 47.02 | 42.69 | 56.96 | standby | extracted ring |
-| droop of vctrl over 100 us of standby at N = 20 (mV) | reported, 3 in the plan's relock budget | 0.44 | -0.26 | 0.14 | standby | extracted ring |
+| static_phase, fb minus ref (ps) | reported | -25.2 | -27.2 | 3.9 | loop, transistor run | extracted ring |
+| model_agreement, step_error_pct | at most 20% | 26.45 (missed) | 21.2 (missed) | 25.72 (missed) | loop, settling run | settling run and model |
+| standby_power (uW) | at most 100 at tt | 47.02 | 42.71 | 57.11 | standby | extracted ring |
+| droop of vctrl over 100 us of standby at N = 20 (mV) | reported | 0.43 | -0.79 | 0.06 | standby | extracted ring |
 | restart_count, clk_div cycles from the divider's release to the first fb edge after a standby exit | exactly 20, project row | 20 | 20 | 20 | standby | extracted ring |
-| first phase error after a standby exit (ns) | reported | -0.17 | 0.21 | -0.31 | standby | extracted ring |
-| restart_error, share against the restart error of the model's exit, project row | at most 0.2 | 0.052 | 0.046 | 0.007 | standby | extracted ring and model |
-| C2 error after 3 us of preset mid, lo, hi (mV), project rows | within 5 | -1.16, 0.74, -2.97 | -3.93, 1.90, -3.74 | -0.83, 0.26, -3.01 | preset | schematic |
+| first phase error after a standby exit, transistors and model (ns) | reported | -0.174, -0.157 | 0.223, 0.242 | -0.318, -0.307 | standby | extracted ring and model |
+| restart_error, share against the restart error of the model's exit, project row | at most 0.2 | 0.109 | 0.080 | 0.036 | standby | extracted ring and model |
+| C2 error after 3 us of preset mid, lo, hi (mV), project rows | within 5 | -1.10, 0.74, -2.93 | -3.74, 1.89, -3.68 | -0.83, 0.26, -3.01 | preset | schematic |
 | logic_bench failures, logic_scenarios, logic_reset unknown outputs | 0, at least 6, 0 | 0, 28, 0 | | | logic | RTL in Icarus with the model |
+| setup_slack and hold_slack, worst of the slow and fast corners with the 5% derate (ns) | at least 0 | 0.621, 0.158 | | | flow | routed controller |
+| route_violations | 0 | 0 | | | flow | routed controller |
+
+RELEASEVERDICT
 
 On the extracted ring the oscillator bench's search chose range 1 at tt, range 3 at ss_hot and range 0 at ff_cold. range_high at tt and range_low at ss_hot hold by only 1.5% and 1.4%: the search takes the lowest range whose band 7 reaches 1000 MHz at vref_hi, and at tt range 1 does so by 0.8% while at ss_hot range 2 misses by 1.4%, so range 3 runs its band 0 high.
 
-The loop bench's trim chose range 1, band 7 and code 41 at tt (preset vref_hi, 1.100 V, lock point 1.146 V), range 3, band 6 and code 58 at ss_hot (vref_mid, 0.855 V, lock point 0.855 V), and range 0, band 7 and code 35 at ff_cold (vref_mid, 0.945 V, lock point 0.958 V), as in the CI run. Power is that of pll_top with its 0.2 pF output load over the 20 held cycles of the transistor run.
+The loop bench's trim chose range 1, band 7 and code 41 at tt (preset vref_hi, 1.100 V, lock point 1.146 V), range 3, band 6 and code 58 at ss_hot (vref_mid, 0.855 V, lock point 0.855 V), and range 0, band 7 and code 35 at ff_cold (vref_mid, 0.945 V, lock point 0.958 V). Power is that of pll_top with its 0.2 pF output load over the 20 held cycles of the transistor run.
 
-model_agreement misses at tt and ff_cold. step_error_pct now compares the model with the settling run from the same preset and release, and its figures in the table are from that run. The settling run's ring follows vctrl through the lag measured at the corner, which the model leaves out, and on the full transistor loop the proportional path gave about 0.85 of the model's correction per pump pulse (`doc/notes/model-agreement.md`). The first phase error after a standby exit is -0.31 to 0.21 ns on transistors, while the model's relock run assumes 3 ns, so the restart_error row misses at every corner (note on standby). At the crossed corners, pll_bias does not start from a supply ramp at ss, -40 C, 1.71 V, band 0 misses range_low at ff, 125 C, 1.71 V with low passives, and the drawn ring's band 7 reaches only 941.7 MHz at ss, -40 C, 1.71 V (`doc/crossings.md`, schematic ring for the first two). These and the controller's flow are listed in `signoff/pending`.
+model_agreement misses at every corner. step_error_pct compares the model with the settling run from the same preset and release. The settling run's ring follows vctrl through the lag measured at the corner, which the model leaves out, and on the full transistor loop the proportional path gave about 0.85 of the model's correction per pump pulse (`doc/notes/model-agreement.md`, which also records the three attempts). The model's relock run takes its entry step and restart error at each N from a standby and exit run of the blocks without the detector, and at N = 20 that restart error lies within 20 ps of the transistor exit's first error (note on standby). At the crossed corners on the drawn ring, band 0 misses range_low at ss, 125 C, 1.71 V with low passives (681.7 MHz in range 2) and band 7 reaches only 939.9 MHz at ss, -40 C, 1.71 V. At ss, -40 C, 1.71 V the pump's up and dn currents also differ by 2.2% and the hi preset leaves C2 5.29 mV short (`doc/crossings.md`). These are listed in `signoff/pending`.
 
-After the CI run above, two circuits were changed for the crossed corners. pll_bias's start-up kick now pulls pbeta to ground, so that the bias starts at ss, -40 C, 1.71 V, and pll_cp's preset drive has a low-Vt PMOS. On the changed circuits the preset rows read -1.10, 0.74 and -2.93 mV at tt, -3.74, 1.89 and -3.68 mV at ss_hot and -0.83, 0.26 and -3.01 mV at ff_cold (`signoff sim signoff/pll.toml preset`, schematic). The bias bench reads the same unit current in its sixth digit and the pump bench the same up and dn currents within 0.02% at the three corners. The vco and duty benches do not contain either block. The model bench at tt and ss_hot and the standby bench at tt and ss_hot were run again outside sign-off on the changed circuits and the drawn ring (`--local NAME --extracted`). They gave the table's figures to the digits shown, except the droop of vctrl in standby at ss_hot, which is now -0.79 mV, of which -0.41 mV is leakage, because the low-Vt drive device reverses the small leakage into vctrl at 125 C (pll_cp note). The loop bench, the model bench at ff_cold and the standby bench at ff_cold were not run again.
+The droop of vctrl in standby at ss_hot is -0.79 mV, of which -0.41 mV is leakage, because the low-Vt preset drive device of pll_cp reverses the small leakage into vctrl at 125 C (pll_cp note).
 
-The 50 mV tuning curves at tt (`make curves`, `doc/plots/tuning_tt.png`) are from the schematic ring with its fixed capacitors, before the ring was drawn, and were not drawn again. The tuning curves at the three corners and the phase noise by source at ff_cold, the corner of the largest jitter, are from the drawn ring, and the lock transient at tt (`doc/plots/lock_tt.png`) is the settling run of the loop bench, with its ring and divider fitted to the extracted ring. The datasheet names their runs. `doc/plots/phase_noise_ss_hot.png` is the schematic budget of the ring phase-noise note. The layout picture (`make layout-plot`) is of the present ring.
+The 50 mV tuning curves at tt (`make curves`, `doc/plots/tuning_tt.png`) are from the schematic ring with its fixed capacitors, before the ring was drawn, and were not drawn again. `doc/plots/phase_noise_ss_hot.png` is the schematic budget of the ring phase-noise note. The tuning curves at the three corners, the lock transient at tt and the phase noise by source at ff_cold, the corner of the largest jitter, are drawn by `make plots` from the release run, and the layout picture (`make layout-plot`) is of the present ring.
 
 ## Loop bench
 
@@ -167,7 +171,7 @@ The flow bench (`bolster_ring.bench_flow`, bench flow of signoff/pll.toml) runs 
 | their area (um2) | 24,933 | reported |
 | core utilisation | 34.9% | reported |
 
-These figures are from `signoff sim signoff/pll.toml flow` on commit c9e1c6f, which took 947 s of wall time and 1565 s of CPU time with two threads on the shared machine at a load average of 5 to 8. The other corner's slack was 0.632 ns for hold at slow and 3.524 ns for setup at fast. That is more than the few minutes planned for the flow in CI, and most of it goes to pin access and detailed routing (note on the controller's flow). The flow's own `make lvs` target fails as installed on this machine, because KLayout can't read the valueless resistor that the platform's CDL gives the tie cell, so it is left out and the routed controller has no LVS.
+These figures are from the release run on 49b2863, where the flow took 1711 s of wall time and 1701 s of CPU time with two threads beside the other benches, and `signoff sim signoff/pll.toml flow` on commit c9e1c6f gave the same figures in 947 s of wall time. The other corner's slack was 0.632 ns for hold at slow and 3.524 ns for setup at fast. That is more than the few minutes planned for the flow in CI, and most of it goes to pin access and detailed routing (note on the controller's flow). The flow's own `make lvs` target fails as installed on this machine, because KLayout can't read the valueless resistor that the platform's CDL gives the tie cell, so it is left out and the routed controller has no LVS.
 
 ## Verification
 
@@ -175,17 +179,17 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 
 | bench | kind | what it runs | CPU time a corner (tt, ss_hot, ff_cold) |
 |---|---|---|---|
-| vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi, then each band of the chosen range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, on pll_vco with pll_buf and a divider load; range, overlap, largest band step, Kvco/f and local slope against the trim chord | 365 s, 352 s, 428 s |
+| vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi, then each band of the chosen range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, on pll_vco with pll_buf and a divider load; range, overlap, largest band step, Kvco/f and local slope against the trim chord | 317 s, 313 s, 356 s |
 | duty | deck `benches/vco.sp` | ring and buffer at band 4, range 1 and 0.9 V·VDD/1.8, 20 mismatch samples | about 15 s a sample, 20 samples |
-| model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl, a standby and exit of the blocks without the detector at every N; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 1898 s, 1749 s, 2263 s |
-| loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, the chosen band's curve, then the settling run (detector, pump, filter and bias on transistors, behavioural ring and divider, 110 reference cycles) beside the transistor run from lock (pll_top, 26 reference cycles at 20 ps steps without bypass), and the model from the settling run's start | 1158 s, 1126 s, 1270 s |
-| standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry and 100 us of standby, and the exit from the state that the standby run left, beside the model's exit at the same state | 573 s, 544 s, 601 s |
+| model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl, a standby and exit of the blocks without the detector at every N; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 2140 s, 2082 s, 2612 s |
+| loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, the chosen band's curve, then the settling run (detector, pump, filter and bias on transistors, behavioural ring and divider, 110 reference cycles) beside the transistor run from lock (pll_top, 26 reference cycles at 20 ps steps without bypass), and the model from the settling run's start | 1438 s, 1338 s, 1595 s |
+| standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry and 100 us of standby, and the exit from the state that the standby run left, beside the model's exit at the same state | 579 s, 591 s, 565 s |
 | ring, in signoff/ring.toml | deck `benches/ring.sp` | the drawn ring, extracted, with pll_buf, 0.2 pF and pll_div as load, band 7 and range 3 at 1.2 V·VDD/1.8 (row range_high of the ring's limits) | 38 s, 43 s, 41 s |
 | preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | 33 s, 23 s, 26 s |
 | logic | command, `benches.logic.run` | the controller in Icarus under cocotb with the exact model at each corner's measured parameters (28 scenarios), and the reset test | 112 s, once |
-| flow | command, `bolster_ring.bench_flow` | `flow/run.sh`, pll_ctrl through OpenROAD-flow-scripts on sky130hd from synthesis to the extracted final report at the slow and fast corners | 1565 s with two threads (947 s of wall time), once |
+| flow | command, `bolster_ring.bench_flow` | `flow/run.sh`, pll_ctrl through OpenROAD-flow-scripts on sky130hd from synthesis to the extracted final report at the slow and fast corners | 1701 s with two threads (1711 s of wall time), once |
 
-The CPU times of vco are those that the benches printed in the CI run on 4573254, on the extracted ring, with a load average of up to 18 on the 8 cores in its first 20 minutes, so they are upper figures. The model and standby times are from the `signoff sim` runs named above, on the same shared machine. The exits at nine values of N add 870 to 1040 s to the model bench, which took 857, 878 and 1268 s in the CI run before. The ring, preset and logic times are from earlier local runs, and the flow's time is from the run named in the controller flow section. Most of the flow's time goes to pin access, which runs in global and in detailed routing, and to detailed routing itself. A bench runs at most three simulations at a time, and runs that are not on its critical path wait for those that are. The loop's CPU times are from `signoff sim` at each corner, at tt and ff_cold with the three corners run at once and one simulation slot each (`BOLSTER_RING_SIMULATIONS=1`), at ss_hot alone with the bench's three slots. The loop bench measures the model's parameters beside its two runs, and holds the settling run at 110 reference cycles because its tail must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
+The CPU times of vco, model, loop, standby and flow are those that the benches printed in the release run on 49b2863, with every bench of the configuration sharing the 8 cores, so they are upper figures. The exits at nine values of N take about 900 to 1000 s of the model bench's time. The ring, preset and logic times are from earlier local runs. Most of the flow's time goes to pin access, which runs in global and in detailed routing, and to detailed routing itself. A bench runs at most three simulations at a time (`BOLSTER_RING_SIMULATIONS` lowers that), and runs that are not on its critical path wait for those that are. The loop bench measures the model's parameters beside its two runs, and holds the settling run at 110 reference cycles because its tail must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
 
 Three planted faults are listed in the configuration, each a patch in `tests/faults/` that sign-off applies to a copy of the project:
 

@@ -37,3 +37,7 @@ The loop deck's device bypass also accounts for part of the difference. With byp
 ## In the settling run
 
 Since the loop bench was split into two runs, step_error_pct compares the model with the settling run, whose detector, pump, filter and bias are transistors and whose ring and divider are behavioural, fitted on the extracted ring at the corner (note on the two loop runs). `signoff sim` gave 26.9% at tt, 17.9% at ss_hot, 22.5% at ff_cold. The first phase errors of the settling run were 0.741 ns at tt, 0.172 ns at ss_hot, 0.257 ns at ff_cold. The settling run's ring follows vctrl through the lag measured at the corner (1.89 ns at tt, 3.96 ns at ss_hot, 1.24 ns at ff_cold), which the model leaves out, and it has no device bypass. A first run of the same bench with a 100 ps start of the transistor run gave 26.9%, 17.9% and 22.5%, with the same settling run. Whether the lag accounts for the remaining difference was not tried, because it needs a lag in the model's ring.
+
+The release run on commit 49b2863 (`signoff run --release` on a clean clone, with the bias start-up and the low-Vt preset drive of pll_cp in place) gave 26.45% at tt, 21.2% at ss_hot and 25.72% at ff_cold, with first errors of 0.712, 0.158 and 0.302 ns. The row therefore misses at every corner there, and its best figure is the 17.9% at ss_hot of the `signoff sim` run before the pll_cp change.
+
+The three attempts recorded above are the removal of the pump's enable kick, the loop without device bypass, and the settling run on the ring fitted at the corner. The next step is a state for the ring's lag in the model, with the lag taken from the same oscillator run as the settling run's.
