@@ -138,6 +138,18 @@ def deck_cells(path, cells):
     return found
 
 
+# the loop bench's settling run holds a behavioural ring and divider, its transistor run the whole loop
+SETTLING_FIGURES = {"loop.lock_us", "loop.step_error_pct"}
+SETTLING_KIND = "settling run: pll_pfd, pll_cp, pll_lf, pll_bias schematic, ring and divider behavioural, fitted to extracted pll_vco"
+
+
+def figure_kind(figure, bench_name, configuration, root):
+    if figure in SETTLING_FIGURES:
+        return SETTLING_KIND
+    kind = bench_kind(bench_name, configuration, root)
+    return f"transistor run: {kind}" if bench_name == "loop" else kind
+
+
 def bench_kind(bench_name, configuration, root):
     if bench_name in MODEL_BENCHES:
         return "model"
@@ -244,7 +256,7 @@ def rows(report_path, run, root=ROOT):
             "limit": limit_text(spec),
             "unit": spec.get("unit", ""),
             "corners": cells,
-            "kind": bench_kind(bench, configuration, root),
+            "kind": figure_kind(spec["figure"], bench, configuration, root),
             "bench": bench,
             "status": row_status(spec, judged.get(spec["name"]), per_corner),
             "reason": judged.get(spec["name"], {}).get("pending", ""),

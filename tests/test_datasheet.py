@@ -204,3 +204,11 @@ def test_constants_of_a_file(tmp_path):
     path.write_text("localparam int unsigned HoldCycles = 150;\nlocalparam int LockLowMultiple = -1;\n"
                     "localparam logic [2:0] AddrN = 3'd0;\n")
     assert datasheet.controller_constants([path]) == {"HoldCycles": 150, "LockLowMultiple": -1}
+
+
+def test_loop_figures_name_their_run():
+    configuration = {"bench": [{"name": "loop", "cell": ["pll_cp", "pll_vco"]}],
+                     "library": {"cells": ["pll_cp", "pll_vco"]}, "cell": [{"name": "pll_vco", "layout": "x.mag"}]}
+    assert datasheet.figure_kind("loop.lock_us", "loop", configuration, pathlib.Path(".")).startswith("settling run")
+    assert datasheet.figure_kind("loop.spur_dbc", "loop", configuration, pathlib.Path(".")) == \
+        "transistor run: extracted (pll_vco)"

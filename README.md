@@ -51,7 +51,7 @@ Every figure below is from the release run (`signoff run --release` on signoff/r
 | setup_slack and hold_slack, worst of the slow and fast corners with the 5% derate (ns) | at least 0 | 0.621, 0.158 | | | flow | routed controller |
 | route_violations | 0 | 0 | | | flow | routed controller |
 
-RELEASEVERDICT
+`signoff run --release` ended SIGNOFF PASS for signoff/ring.toml and SIGNOFF FAIL for signoff/pll.toml. In the pll configuration 26 of the 27 specification items passed in 2216 s and the three faults were caught in 2028 s. The one failed item is model_agreement, which is pending and at a release may stand only with an out_of_reach record in the locked limits, which the project can not add. The whole release run took 4358 s from the clone, and a CI run shared the machine with it from its faults onward.
 
 On the extracted ring the oscillator bench's search chose range 1 at tt, range 3 at ss_hot and range 0 at ff_cold. range_high at tt and range_low at ss_hot hold by only 1.5% and 1.4%: the search takes the lowest range whose band 7 reaches 1000 MHz at vref_hi, and at tt range 1 does so by 0.8% while at ss_hot range 2 misses by 1.4%, so range 3 runs its band 0 high.
 
