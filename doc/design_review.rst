@@ -142,7 +142,7 @@ The first closed loop was read again block by block and its oscillator deck was 
      - medium
      - One transient a band with vctrl stepped through the grid, the 50 mV curves moved to ``make curves``, each bench's CPU time in the README.
      - CI wall time on a clean clone
-     - no, clean-clone CI runs took 57 minutes on 4573254 and 52 minutes on 8499448, mostly the loop bench's 110-cycle transistor runs
+     - no, the clean-clone CI run on e586831 took 69 minutes, mostly the controller's flow and the model bench's exit runs, which the r2_half_length fault repeats; the loop bench's two runs took 1338 to 1595 s a corner against 2178 to 2379 s for the whole transistor loop
    * - L4
      - The static phase error was -65 to -118 ps (fb early) at every corner and nothing explained it.
      - low
