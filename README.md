@@ -226,7 +226,7 @@ On a machine with the project's tools (ngspice 45, Icarus Verilog, Magic, Yosys,
 | `make datasheet RUN=NAME` | the electrical characteristics of `doc/datasheet.md` from the reports of the last sign-off run |
 | `make loop-full` | the whole transistor loop from the preset and release at tt on the extracted ring, 110 reference cycles, outside CI |
 
-CI runs `.ci/run`, which calls `make test`. A clean-clone run on commit e586831, cloned beside the locked limits so that the lock check applied and run with an empty HOME, exited 0 after 4137 s (69 minutes) on the 8 cores: pytest (530 tests), the layout, signoff/ring.toml (SIGNOFF PASS) and signoff/pll.toml with 2374 s for the specification check and 1584 s for the three faults (SIGNOFF OPEN, 26 of 27 items passed, and model_agreement, which is pending, failed). Its figures equal those of the release run to the last printed digit. The release run shared the machine with the first 40 minutes of that run. That is beyond the 30 minutes that the CI budget allows. The specification check is set by the flow bench (16 minutes alone, 28 under load) and the model bench, whose exit runs at nine values of N take about 900 to 1000 s of CPU time a corner, and the r2_half_length fault runs the model bench again at every corner. The loop bench now runs the two runs that the specification allows in place of the whole transistor loop, which had taken 36 to 40 minutes of CPU time a corner (the loop bench section above). The earlier clean-clone runs on 4573254 and 8499448 took 57 and 52 minutes with the whole loop and without the flow and the exit runs.
+CI runs `.ci/run`, which calls `make test`. A clean-clone run on commit e586831, cloned beside the locked limits so that the lock check applied and run with an empty HOME, exited 0 after 4137 s (69 minutes) on the 8 cores: pytest (530 tests), the layout, signoff/ring.toml (SIGNOFF PASS) and signoff/pll.toml with 2374 s for the specification check and 1584 s for the three faults (SIGNOFF OPEN, 26 of 27 items passed, and model_agreement, which is pending, failed). Its figures equal those of the release run to the last printed digit. The release run shared the machine with the first 19 minutes of that run. That is beyond the 30 minutes that the CI budget allows. The specification check is set by the flow bench (16 minutes alone, 28 under load) and the model bench, whose exit runs at nine values of N take about 900 to 1000 s of CPU time a corner, and the r2_half_length fault runs the model bench again at every corner. The loop bench now runs the two runs that the specification allows in place of the whole transistor loop, which had taken 36 to 40 minutes of CPU time a corner (the loop bench section above). The earlier clean-clone runs on 4573254 and 8499448 took 57 and 52 minutes with the whole loop and without the flow and the exit runs.
 
 ## Documents
 
