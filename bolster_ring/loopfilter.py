@@ -62,6 +62,11 @@ def fit_filter(f, y):
     if not (f[0] < zero < f[-1] and f[0] < pole < f[-1]):
         raise ValueError(f"filter fit: zero {zero:.3g} Hz or pole {pole:.3g} Hz outside "
                          f"{f[0]:.3g} to {f[-1]:.3g} Hz")
+
+    # A plain capacitor can also fit as a vanishing C2 behind a huge R2, with its zero and pole together.
+    if pole < 2 * zero:
+        raise ValueError(f"filter fit: pole over zero (1 + C2/C3) is {pole / zero:.3g}, outside the 2 or more "
+                         "that resolves R2")
     return FilterValues(float(r2), float(c2), float(c3)), residual
 
 
