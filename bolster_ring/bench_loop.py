@@ -1,5 +1,6 @@
 import argparse
 import concurrent.futures
+import dataclasses
 import functools
 import re
 import sys
@@ -10,6 +11,7 @@ from bolster_ring import behaviour, blocks
 from bolster_ring import corner as corners
 from bolster_ring import measure, oscillator, spice
 from bolster_ring.model import transient, trim
+from bolster_ring.model.chip import Chip
 
 DECK = spice.ROOT / "benches" / "loop.sp"
 SETTLE_DECK = spice.ROOT / "benches" / "loop_settle.sp"
@@ -39,6 +41,10 @@ RUNS = {
     "transistor": "transistor run, pll_top with every block on transistors, started in lock",
     "full": "full transistor loop, pll_top with every block on transistors, from the preset and release",
     "model": "model against the settling run",
+    "model_lag": "model with the ring's fitted lag against the settling run",
+    "model_transistor": "model from the start of the transistor run from lock, against that run",
+    "model_transistor_lag": "model with the ring's fitted lag from the start of the transistor run from lock, "
+                            "against that run",
     "model_full": "model against the full transistor loop",
 }
 
@@ -227,9 +233,11 @@ def model_parameters(corner, start, workdir):
                                   (start["range"], start["band"], start["code"]))
 
 
-def model_track(params, start, n, first_error, duration):
+def model_track(params, start, n, first_error, duration, lag=0.0):
     # The model from the bench's own start: preset held from the same voltage, the same release, and a
     # restart delay that gives the run's first error. It runs on past its lock for as long as the run.
+    if lag:
+        params = dataclasses.replace(params, ring_lag=lag)
     closed = transient.loop_controls(start["range"], start["band"], start["code"], n)
     preset = {"lo": 1, "mid": 2, "hi": 3}[start["preset"]]
 
@@ -245,6 +253,53 @@ def model_track(params, start, n, first_error, duration):
     times, errors = (np.array(column) for column in zip(*chip.errors))
     after = times >= result["release"]
     return times[after] - result["release"], errors[after]
+
+
+def model_from_lock(params, start, n, v_lock, first_error, duration, lag=0.0):
+    # The model from the transistor run's start: filter at v_lock, divider released on a reference edge,
+    # detector on the falling edge before the paired one, and a restart delay that gives the run's first
+    # error. Times count from the paired edge.
+    if lag:
+        params = dataclasses.replace(params, ring_lag=lag)
+    closed = transient.loop_controls(start["range"], start["band"], start["code"], n)
+    held = dataclasses.replace(closed, pfd_rstb=False, div_rstb=False)
+    released = dataclasses.replace(held, div_rstb=True)
+    paired = PAIRED_EDGE / params.fref
+
+    def run(restart):
+        chip = Chip(params, restart_error=restart)
+        chip.preload(v_lock, v_lock, held)
+        for _ in range(2 * PAIRED_EDGE - 1):
+            chip.half(released)
+        while chip.time < paired + duration + 1.5 / params.fref:
+            chip.half(closed)
+        if not chip.errors:
+            raise ValueError("model from lock: no phase error in the run")
+        return chip.errors
+
+    # The first pump pulse already speeds the ring before fb arrives, so the delay is found by a few steps.
+    restart, errors = 0.0, run(0.0)
+    for _ in range(4):
+        miss = errors[0][1] - first_error
+        if abs(miss) < 1e-15:
+            break
+        restart -= miss
+        errors = run(restart)
+    if abs(errors[0][1] - first_error) > 0.01e-12:
+        raise ValueError(f"model from lock: first error {errors[0][1]:.4g} s against {first_error:.4g} s")
+    times, errors = (np.array(column) for column in zip(*errors))
+    return times - paired, errors
+
+
+def compare_from_lock(model, start, n, v_lock, ref_times, errors, t_pfd, lag=0.0):
+    # the model over the cycles of the transistor run, which is shorter than the settling run
+    closed = ref_times > t_pfd
+    times = ref_times[closed] - ref_times[closed][0]
+    model_times, model_errors = model_from_lock(model, start, n, v_lock, errors[closed][0], times[-1], lag)
+    share = measure.step_error(times, errors[closed], model_times, model_errors, 1 / FREF)
+    shared = model_times <= times[-1] + 0.25 / FREF
+    return {"transistor_step_error_pct": 100 * share,
+            "transistor_model_static_phase_ps": 1e12 * measure.static_phase(model_errors[shared])}
 
 
 def phase_error_track(table, vdd):
@@ -343,6 +398,18 @@ def print_figures(figures, run):
     print(f"{', '.join(figures)} come from the {RUNS[run]}")
 
 
+def print_unbound(compute, run):
+    # Figures that no row judges. One that can't be computed is reported and does not stop the bench,
+    # because the rows printed beside it would be lost with it.
+    try:
+        figures = compute()
+    except (ValueError, transient.Unsettled) as error:
+        print(f"no figures from the {RUNS[run]}: {error}")
+        return None
+    print_figures(figures, run)
+    return figures
+
+
 def transistor_from_lock(corner, start, n, v_lock, workdir):
     # A short run finds where the divider's fb edges fall, then the reference is placed against them. The
     # pump is on from the start with the detector held in reset, because its enable step moved vctrl by
@@ -376,12 +443,12 @@ def print_start(start):
         print(f"{name} = {start[name]}" if name != "preset" else f"preset_v = {start['preset_v']:.4f}")
 
 
-def compare_with_model(model, start, n, ref_times, errors, t_close):
+def compare_with_model(model, start, n, ref_times, errors, t_close, lag=0.0):
     # the model's response to the same phase and frequency step
     settling = ref_times > t_close
     release_edge = REF_DELAY + RELEASE_EDGE / FREF
     times = ref_times[settling] - release_edge
-    model_times, model_errors = model_track(model, start, n, errors[settling][0], times[-1])
+    model_times, model_errors = model_track(model, start, n, errors[settling][0], times[-1], lag)
     share = measure.step_error(times, errors[settling], model_times, model_errors, 1 / FREF)
     return {"model_static_phase_ps": 1e12 * model_errors[-1], "step_error_pct": 100 * share}
 
@@ -435,6 +502,12 @@ def two_runs(corner, start, n):
     write_edges(workdir / "lock.csv", edge_rows(settle_table, ref_times[settling], errors[settling], "v(vctrl)"))
     print_figures(compare_with_model(model, start, n, ref_times, errors, t_close), "model")
 
+    def lagged():
+        figures = compare_with_model(model, start, n, ref_times, errors, t_close, fit["lag"])
+        return {f"lag_{name}": value for name, value in figures.items()}
+
+    print_unbound(lagged, "model_lag")
+
     # transistor run
     figures = lock_figures(lock_table, corner.vdd, n, t_pfd, t_fine)
     print_figures(figures, "transistor")
@@ -442,6 +515,13 @@ def two_runs(corner, start, n):
     closed = ref_times > t_pfd
     write_edges(workdir / "lock_transistor.csv",
                 edge_rows(lock_table, ref_times[closed], errors[closed], "v(xtop.vctrl)"))
+    print_unbound(lambda: compare_from_lock(model, start, n, v_lock, ref_times, errors, t_pfd), "model_transistor")
+
+    def lagged_from_lock():
+        figures = compare_from_lock(model, start, n, v_lock, ref_times, errors, t_pfd, fit["lag"])
+        return {name.replace("transistor_", "transistor_lag_", 1): value for name, value in figures.items()}
+
+    print_unbound(lagged_from_lock, "model_transistor_lag")
     failures = []
     if figures["correction_sign"] != 1:
         failures.append("the first pump pulses move the error away from lock")

@@ -1,13 +1,17 @@
 import dataclasses
+import json
+import math
+import pathlib
 import random
 
 import pytest
 from cases import synthetic_loop
 
 from bolster_ring.model import chip as chip_model
+from bolster_ring.model import transient
 from bolster_ring.model.figures import lock_point
 from bolster_ring.model.chip import Chip, Controls
-from bolster_ring.model.parameters import ParameterError
+from bolster_ring.model.parameters import LoopParameters, ParameterError
 
 FREF = 50e6
 T = 1 / FREF
@@ -232,3 +236,68 @@ def test_unmeasured_code_is_estimated():
     for _ in range(4):
         chip.half(dataclasses.replace(closed, code=24))
     assert chip.estimated_codes == {24}
+
+
+# ring lag
+
+LAGGED_RUNNING = dataclasses.replace(RUNNING, div_rstb=True)
+
+
+@pytest.mark.parametrize("lag", [0.0, HALF])
+def test_ring_follows_a_vctrl_step_through_its_lag(lag):
+    # vctrl and C2 held at 1.0 V, the ring's voltage left at 0.8 V
+    params = dataclasses.replace(quiet_parameters(), ring_lag=lag)
+    chip = Chip(params)
+    chip.preload(1.0, 1.0, LAGGED_RUNNING)
+    if lag:
+        chip.x[2] = 0.8
+    chip.half(LAGGED_RUNNING)
+    low, high = (float(params.ring.frequency(1, 4, v)) for v in (0.8, 1.0))
+    share = 1 - math.exp(-1) if lag else 1.0
+    assert chip.vctrl == pytest.approx(1.0, abs=1e-12)
+    assert chip.curve(chip.v_ring) == pytest.approx(low + share * (high - low), rel=1e-12)
+    assert chip.divider == pytest.approx(high * HALF - (high - low) * lag * share, rel=1e-12)
+
+
+def test_zero_lag_keeps_the_trajectory():
+    # figures of the model before the lag existed, from a cold start and relock at tt, N = 20
+    params = LoopParameters.from_json((pathlib.Path(__file__).parent / "cases" / "chip_tt.json").read_text())
+    assert params.ring_lag == 0.0
+    start = transient.cold_start(params, 20, restart_error=1e-9)
+    errors = start["lock"]["errors"]
+    assert len(errors) == 200 and start["lock"]["lock_time"] == 8.400000000000004e-07
+    assert [float(errors[k]) for k in (0, 1, 2, 5, 10, 20, 50, 100, 199)] == [
+        6.389625830133379e-10, 2.379875201132336e-10, -5.242862292541693e-11, -4.036308731053255e-10,
+        -4.0339530468850833e-10, -2.0535201761611533e-10, -1.975152729258745e-11, 2.39219035053274e-12,
+        2.958252724915764e-12]
+    assert (start["chip"].vctrl, start["chip"].v_c2) == (1.0739586024797028, 1.0739625898209673)
+    relock = transient.relock(start["chip"], start["closed"], standby=2e-6, restart_error=1e-9, entry_step=2e-3)
+    assert (relock["time"], relock["droop"]) == (6.000000000000015e-07, 0.0020000002344191525)
+    assert (float(relock["lock"]["errors"][0]), float(relock["lock"]["errors"][-1])) == (
+        9.510484031605333e-10, 2.9584875114373145e-12)
+    assert start["chip"].vctrl == 1.0739586019351237
+
+
+def test_a_short_lag_approaches_none():
+    params = LoopParameters.from_json((pathlib.Path(__file__).parent / "cases" / "chip_tt.json").read_text())
+    tracks = []
+    for lag in (0.0, 1e-12, 2e-9):
+        start = transient.cold_start(dataclasses.replace(params, ring_lag=lag), 20, restart_error=1e-9)
+        tracks.append(start["lock"]["errors"][:100])
+    none, short, long = tracks
+    assert max(abs(none - short)) < 0.05e-12
+    assert max(abs(none - long)) > 1e-12
+
+
+@pytest.mark.parametrize("lag", [-1e-9, math.nan, math.inf, "2n"])
+def test_bad_lag_is_refused(lag):
+    with pytest.raises(ParameterError):
+        dataclasses.replace(quiet_parameters(), ring_lag=lag)
+
+
+def test_lag_in_the_parameter_file():
+    params = dataclasses.replace(quiet_parameters(), ring_lag=1.89e-9)
+    assert LoopParameters.from_json(params.to_json()).ring_lag == 1.89e-9
+    data = json.loads(params.to_json())
+    del data["ring_lag"]
+    assert LoopParameters.from_json(json.dumps(data)).ring_lag == 0.0

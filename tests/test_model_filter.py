@@ -117,3 +117,73 @@ def test_extremum():
 def test_bad_values(values):
     with pytest.raises(ValueError):
         loop_filter.loop_filter(*values)
+
+
+# ring lag
+
+def lagged_reference(m, drive, x0, lag, t):
+    # the network with the lag as a third state, v_ring' = (vctrl - v_ring) / lag, and the drive as a fourth
+    block = np.zeros((4, 4))
+    block[:2, :2], block[:2, 3] = m, drive
+    block[2, 1], block[2, 2] = 1 / lag, -1 / lag
+    return (expm(block * t) @ [*x0, 1.0])[2]
+
+
+@pytest.mark.parametrize("amplifier", [False, True])
+@pytest.mark.parametrize("lag", [0.5e-9, 1.89e-9, 20e-9])
+def test_lag_follows_the_extra_state(amplifier, lag):
+    network = loop_filter.loop_filter(R2, C2, C3)
+    m = network.a - 1e-3 * np.outer(network.b, network.c) if amplifier else network.a
+    drive = network.b * 40e-6
+    path = loop_filter.Modes(m, network.c).trajectory([0.3, 0.8], drive.tolist())
+    ring = loop_filter.Lagged(path, 0.5, lag)
+    for t in (0.0, 0.3e-9, 2e-9, 9e-9, 30e-9):
+        assert ring.voltage(t) == pytest.approx(lagged_reference(m, drive, [0.3, 0.8, 0.5], lag, t), rel=1e-9)
+    area = quad(ring.voltage, 0, 30e-9, epsabs=1e-20, limit=200)[0]
+    assert ring.area(30e-9) == pytest.approx(area, rel=1e-9)
+
+
+def test_lag_on_a_filter_mode_stays_finite():
+    network = loop_filter.loop_filter(R2, C2, C3)
+    path = loop_filter.Modes(network.a, network.c).trajectory([0.3, 0.8], [0.0, 0.0])
+    ring = loop_filter.Lagged(path, 0.5, TAU)
+    for t in (1e-9, 10e-9):
+        assert ring.voltage(t) == pytest.approx(lagged_reference(network.a, [0.0, 0.0], [0.3, 0.8, 0.5],
+                                                                 TAU, t), rel=1e-6)
+
+
+def test_lag_of_a_held_step():
+    # vctrl held at 1 V, the ring's voltage from 0.5 V: 1 - 1/e of the way after one lag
+    network = loop_filter.loop_filter(R2, C2, C3)
+    path = loop_filter.Modes(network.a, network.c).trajectory([1.0, 1.0], [0.0, 0.0])
+    ring = loop_filter.Lagged(path, 0.5, 2e-9)
+    assert ring.voltage(2e-9) == pytest.approx(0.5 + 0.5 * (1 - math.exp(-1)), rel=1e-12)
+    assert ring.area(2e-9) == pytest.approx(2e-9 - 0.5 * 2e-9 * (1 - math.exp(-1)), rel=1e-12)
+    assert ring.extrema(20e-9) == []
+
+
+def test_lag_extrema():
+    # vctrl overshoots and returns, so the ring's voltage turns once, later than vctrl does
+    network = loop_filter.loop_filter(R2, C2, C3)
+    path = loop_filter.Modes(network.a, network.c).trajectory([0.9, 0.8], (network.b * -10e-6).tolist())
+    ring = loop_filter.Lagged(path, 0.8, 2e-9)
+    turns = ring.extrema(40e-9)
+    assert len(turns) == 1 and turns[0] > path.extremum()
+    step = 1e-12
+    assert ring.voltage(turns[0]) >= max(ring.voltage(turns[0] - step), ring.voltage(turns[0] + step))
+
+    # started above vctrl, the ring's voltage falls first and then follows vctrl up and down
+    ring = loop_filter.Lagged(path, 0.95, 2e-9)
+    turns = ring.extrema(40e-9)
+    assert len(turns) == 2 and turns[0] < turns[1]
+    assert ring.voltage(turns[0]) < ring.voltage(0.0) and ring.voltage(turns[1]) > ring.voltage(turns[0])
+
+
+def test_zeros_of_exponential_sums():
+    # (e^{-t/a} - 0.5)(e^{-t/b} - 0.25) has zeros at a ln 2 and b ln 4
+    a, b = 3e-9, 5e-9
+    terms = [(-1 / a - 1 / b, 1.0), (-1 / a, -0.25), (-1 / b, -0.5), (0.0, 0.125)]
+    zeros = loop_filter._zeros(terms, 20e-9)
+    assert zeros == pytest.approx([a * math.log(2), b * math.log(4)], rel=1e-9)
+    assert loop_filter._zeros(terms, 5e-9) == pytest.approx([a * math.log(2)], rel=1e-9)
+    assert loop_filter._zeros([(-1e8, 1.0), (0.0, 1.0)], 20e-9) == []

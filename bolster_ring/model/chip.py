@@ -70,17 +70,14 @@ class Phase:
         self.trajectory = trajectory
         self.curve = curve
         v_start, v_stop = trajectory.voltage(0.0), trajectory.voltage(duration)
-        extremum = trajectory.extremum()
-        inside = extremum is not None and 0.0 < extremum < duration
+        extrema = trajectory.extrema(duration)
         interval = curve.interval(v_start)
-        if not inside and interval == curve.interval(v_stop):
+        if not extrema and interval == curve.interval(v_stop):
             self.pieces = [(0.0, duration, 0.0, curve.lines[interval], 0.0)]
             self.total = self._within(self.pieces[0], duration)
             return
 
-        bounds = [0.0, duration]
-        if inside:
-            bounds.insert(1, extremum)
+        bounds = [0.0, *extrema, duration]
 
         # split where vctrl crosses a knot
         times = [0.0]
@@ -147,6 +144,7 @@ class Chip:
 
         self.network = loop_filter.loop_filter(params.r2, params.c2, params.c3)
         self.b = self.network.b.tolist()
+        self.lag = params.ring_lag
         self._modes_by_conductance = {}
 
         # fault hooks
@@ -155,7 +153,7 @@ class Chip:
         self.frequency_offset = 0.0
         self.frequency_scale = 1.0
 
-        self.x = [0.0, 0.0]
+        self.x = [0.0, 0.0, 0.0] if self.lag else [0.0, 0.0]
         self.halves = 0
         self.divider = 0.0
         self.divider_running = False
@@ -177,7 +175,7 @@ class Chip:
     def preload(self, v_c2, v_c3, controls):
         # start with the bias settled, the filter charged and these controls already in force
         self._check(controls)
-        self.x = [float(v_c2), float(v_c3)]
+        self.x = [float(v_c2), float(v_c3)] + ([float(v_c3)] if self.lag else [])
         self.controls = dataclasses.replace(controls)
         self.bias_since = self.halves - self.bias_halves if controls.bias_en else None
         self.divider_running = controls.div_rstb
@@ -189,6 +187,11 @@ class Chip:
     @property
     def v_c2(self):
         return float(self.x[0])
+
+    @property
+    def v_ring(self):
+        # the voltage that sets the ring's frequency, vctrl itself without a lag
+        return float(self.x[2]) if self.lag else self.vctrl
 
     @property
     def time(self):
@@ -247,7 +250,7 @@ class Chip:
         elif not self.divider_running:
             # the restart error delays the first count by that much ring phase
             self.divider_running = True
-            self.divider = -self.restart_error * self.curve(self.vctrl)
+            self.divider = -self.restart_error * self.curve(self.v_ring)
 
     def _modes(self, conductance):
         if conductance not in self._modes_by_conductance:
@@ -327,6 +330,7 @@ class Chip:
             event = min(pending, default=end)
             modes, drive, boundaries = self._drive()
             trajectory = modes.trajectory(self.x, drive)
+            ring = loop_filter.Lagged(trajectory, self.x[2], self.lag) if self.lag else trajectory
             step = event - t
 
             # a source that reaches or leaves its limit ends the segment
@@ -340,7 +344,7 @@ class Chip:
             edge = False
             if counting and not self.fb_dead:
                 need = self.controls.n - self.divider
-                phase = Phase(trajectory, self.curve, step)
+                phase = Phase(ring, self.curve, step)
                 if phase.total < 0:
                     raise ValueError("Chip: the ring frequency went negative (check frequency_offset)")
                 if need <= 0:
@@ -350,7 +354,7 @@ class Chip:
                 else:
                     self.divider += phase.total
 
-            self.x = trajectory.state(step)
+            self.x = trajectory.state(step) + ([ring.voltage(step)] if self.lag else [])
             self.vctrl_low = min(self.vctrl_low, self.x[1])
             self.vctrl_high = max(self.vctrl_high, self.x[1])
             t = event if full and not edge else t + step

@@ -3,6 +3,7 @@ import math
 
 import numpy as np
 from scipy.linalg import expm
+from scipy.optimize import brentq
 
 
 @dataclasses.dataclass(frozen=True)
@@ -94,8 +95,24 @@ def _dot(row, vector):
     return row[0] * vector[0] + row[1] * vector[1]
 
 
-# x(t) from x0 under a constant drive, and v(t) = c x(t) = constant + slope t + sum of weight e^{rate t}
-class Trajectory:
+# v(t) = constant + slope t + sum of weight e^{rate t}
+class Terms:
+    def voltage(self, t):
+        v = self.constant + self.slope * t
+        for rate, weight in self.terms:
+            v += weight * math.exp(rate * t)
+        return v
+
+    def area(self, t):
+        # integral of v over [0, t]
+        s = self.constant * t + 0.5 * self.slope * t * t
+        for rate, weight in self.terms:
+            s += weight * _phi1(rate, t)
+        return s
+
+
+# x(t) from x0 under a constant drive, and v(t) = c x(t)
+class Trajectory(Terms):
     def __init__(self, modes, x0, drive):
         self.modes = modes
         self.x0 = x0
@@ -122,19 +139,6 @@ class Trajectory:
             second += growth * _dot(row1, x0) + forcing * _dot(row1, drive)
         return [first, second]
 
-    def voltage(self, t):
-        v = self.constant + self.slope * t
-        for rate, weight in self.terms:
-            v += weight * math.exp(rate * t)
-        return v
-
-    def area(self, t):
-        # integral of v over [0, t]
-        s = self.constant * t + 0.5 * self.slope * t * t
-        for rate, weight in self.terms:
-            s += weight * _phi1(rate, t)
-        return s
-
     def extremum(self):
         # the one time where dv/dt = 0, if there is one (None otherwise)
         if len(self.terms) == 1:
@@ -152,3 +156,46 @@ class Trajectory:
         if not self.terms:
             return None
         raise ValueError("Trajectory: extremum needs at most two modes")
+
+    def extrema(self, duration):
+        extremum = self.extremum()
+        return [extremum] if extremum is not None and 0.0 < extremum < duration else []
+
+
+def _zeros(terms, stop):
+    # Zeros in (0, stop) of a sum of weight e^{rate t}. Divided by its fastest-growing term, the sum has a
+    # derivative with one term fewer, and between two zeros of that it holds at most one zero.
+    terms = [(rate, weight) for rate, weight in terms if weight != 0.0]
+    if len(terms) < 2:
+        return []
+    top = max(rate for rate, _ in terms)
+    inner = _zeros([(rate - top, weight * (rate - top)) for rate, weight in terms if rate != top], stop)
+
+    def value(t):
+        return sum(weight * math.exp((rate - top) * t) for rate, weight in terms)
+
+    zeros = []
+    bounds = [0.0, *inner, stop]
+    for start, end in zip(bounds[:-1], bounds[1:]):
+        if value(start) * value(end) < 0:
+            zeros.append(brentq(value, start, end, xtol=1e-18, rtol=1e-15))
+    return zeros
+
+
+# The ring's control voltage behind vctrl through a first-order lag, v_ring' = (vctrl - v_ring) / lag. As a
+# third state of the network it feeds nothing back, so each term of vctrl passes with its own gain and the
+# lag adds one mode of its own.
+class Lagged(Terms):
+    def __init__(self, trajectory, start, lag):
+        # A lag on one of the network's own time constants has no solution of this form, so it is moved off
+        # it by a few parts per million.
+        if any(abs(1 + rate * lag) < 1e-6 for rate, _ in trajectory.terms):
+            lag *= 1 + 4e-6
+        self.constant = trajectory.constant - trajectory.slope * lag
+        self.slope = trajectory.slope
+        self.terms = [(rate, weight / (1 + rate * lag)) for rate, weight in trajectory.terms]
+        own = start - self.constant - sum(weight for _, weight in self.terms)
+        self.terms.append((-1 / lag, own))
+
+    def extrema(self, duration):
+        return _zeros([(0.0, self.slope)] + [(rate, weight * rate) for rate, weight in self.terms], duration)

@@ -134,10 +134,15 @@ class LoopParameters:
     i_leak: float      # A into vctrl with the pump off (negative pulls vctrl down)
     presets: tuple     # vref_lo, vref_mid, vref_hi in V
     slip_window: float # s of phase error beyond which slip rises
+    ring_lag: float = 0.0  # s, first-order lag from vctrl to the ring's frequency, none at 0
 
     def __post_init__(self):
         for name in ("vdd", "fref", "r2", "c2", "c3", "t_reset", "slip_window"):
             object.__setattr__(self, name, _number(name, getattr(self, name)))
+        ring_lag = _number("ring_lag", self.ring_lag, positive=False)
+        if ring_lag < 0:
+            raise ParameterError(f"ring_lag: must not be negative, got {ring_lag!r}")
+        object.__setattr__(self, "ring_lag", ring_lag)
         object.__setattr__(self, "i_leak", _number("i_leak", self.i_leak, positive=False))
         presets = tuple(_number("presets", value) for value in self.presets)
         if len(presets) != 3 or not presets[0] < presets[1] < presets[2]:

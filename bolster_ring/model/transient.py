@@ -126,7 +126,7 @@ def relock(chip, closed, standby=STANDBY, restart_error=RESTART_ERROR_ESTIMATE, 
     # The entry step is charge that the pump puts on vctrl as it switches off. It is placed on C3, so that
     # it spreads onto C2 through R2 as it does on the chip.
     c2, c3 = chip.params.c2, chip.params.c3
-    chip.x = [chip.x[0], chip.x[1] + entry_step * (c2 + c3) / c3]
+    chip.x = [chip.x[0], chip.x[1] + entry_step * (c2 + c3) / c3, *chip.x[2:]]
     for _ in range(round(standby * 2 * chip.params.fref)):
         chip.half(asleep)
     droop = stored_voltage(chip) - entry
