@@ -2,6 +2,7 @@ import argparse
 import concurrent.futures
 import dataclasses
 import functools
+import math
 import re
 import sys
 
@@ -259,6 +260,9 @@ def model_from_lock(params, start, n, v_lock, first_error, duration, lag=0.0):
     # The model from the transistor run's start: filter at v_lock, divider released on a reference edge,
     # detector on the falling edge before the paired one, and a restart delay that gives the run's first
     # error. Times count from the paired edge.
+    if not (math.isfinite(v_lock) and math.isfinite(first_error) and duration > 0):
+        raise ValueError(f"model from lock: needs a finite start and a duration, got {v_lock!r}, {first_error!r}, "
+                         f"{duration!r}")
     if lag:
         params = dataclasses.replace(params, ring_lag=lag)
     closed = transient.loop_controls(start["range"], start["band"], start["code"], n)
@@ -285,7 +289,7 @@ def model_from_lock(params, start, n, v_lock, first_error, duration, lag=0.0):
             break
         restart -= miss
         errors = run(restart)
-    if abs(errors[0][1] - first_error) > 0.01e-12:
+    if not abs(errors[0][1] - first_error) <= 0.01e-12:
         raise ValueError(f"model from lock: first error {errors[0][1]:.4g} s against {first_error:.4g} s")
     times, errors = (np.array(column) for column in zip(*errors))
     return times - paired, errors
@@ -293,7 +297,10 @@ def model_from_lock(params, start, n, v_lock, first_error, duration, lag=0.0):
 
 def compare_from_lock(model, start, n, v_lock, ref_times, errors, t_pfd, lag=0.0):
     # the model over the cycles of the transistor run, which is shorter than the settling run
+    ref_times, errors = measure._error_sequence(ref_times, errors)
     closed = ref_times > t_pfd
+    if np.count_nonzero(closed) < 2:
+        raise ValueError(f"model from lock: {np.count_nonzero(closed)} phase errors after the detector's release")
     times = ref_times[closed] - ref_times[closed][0]
     model_times, model_errors = model_from_lock(model, start, n, v_lock, errors[closed][0], times[-1], lag)
     share = measure.step_error(times, errors[closed], model_times, model_errors, 1 / FREF)

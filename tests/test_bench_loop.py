@@ -1,7 +1,13 @@
+import math
+import re
+
 import numpy as np
 import pytest
+from cases import synthetic_loop
 
 from bolster_ring import bench_loop
+from bolster_ring.model import trim
+from bolster_ring.model.figures import lock_point
 
 VDD = 1.8
 N = 20
@@ -177,3 +183,101 @@ def test_run_from_lock_drops_bypass():
     assert "bypass=1" not in bench_loop.without_bypass(bench_loop.DECK.read_text())
     with pytest.raises(ValueError):
         bench_loop.without_bypass(".option method=trap klu\n")
+
+
+# model from the transistor run's start
+
+def synthetic_start(n=16):
+    params = synthetic_loop.parameters(i_leak=0.0)
+    calibration = trim.calibrate_ring(params.ring, params.presets, n)
+    start = {"range": calibration["range_"], "band": calibration["band"], "code": calibration["code"]}
+    return params, start, lock_point(params.ring, start["range"], start["band"], n * FREF)
+
+
+@pytest.mark.parametrize("first", [50e-12, -50e-12])
+def test_model_from_lock_starts_with_the_run(first):
+    params, start, v_lock = synthetic_start()
+    times, errors = bench_loop.model_from_lock(params, start, 16, v_lock, first, 26 / FREF)
+    assert times[:27] == pytest.approx(np.arange(27) / FREF, abs=1e-12)
+    assert errors[0] == pytest.approx(first, abs=0.01e-12)
+
+    # the first pulses move the error towards zero, and it has not crossed zero after one of them
+    assert 0 < errors[1] / first < 0.9
+    assert abs(errors[26]) < 0.2 * abs(first)
+
+
+def test_model_from_lock_against_known_tracks():
+    params, start, v_lock = synthetic_start()
+    model_times, model_errors = bench_loop.model_from_lock(params, start, 16, v_lock, 50e-12, 26 / FREF)
+    ref_times = 10e-9 + model_times[:27]
+    errors = model_errors[:27]
+
+    # the model's own track agrees, a 5 ps offset after the first edge is 10% of a 50 ps start
+    same = bench_loop.compare_from_lock(params, start, 16, v_lock, ref_times, errors, 9e-9)
+    assert same["transistor_step_error_pct"] == pytest.approx(0.0, abs=0.01)
+    offset = errors + np.where(np.arange(27) > 0, 5e-12, 0.0)
+    shifted = bench_loop.compare_from_lock(params, start, 16, v_lock, ref_times, offset, 9e-9)
+    assert shifted["transistor_step_error_pct"] == pytest.approx(10.0, abs=0.01)
+    assert shifted["transistor_model_static_phase_ps"] == pytest.approx(1e12 * np.mean(errors[-10:]), abs=0.01)
+
+    # a correction of the wrong sign, and the edges before the detector's release left out
+    away = bench_loop.compare_from_lock(params, start, 16, v_lock, ref_times, 2 * errors[0] - errors, 9e-9)
+    assert away["transistor_step_error_pct"] > 100
+    late = bench_loop.compare_from_lock(params, start, 16, v_lock, ref_times, offset, ref_times[0] + 1e-9)
+    assert late["transistor_step_error_pct"] > 10.5
+
+    # a missing edge in the middle still leaves the run's own cycles to compare
+    kept = np.arange(27) != 13
+    gap = bench_loop.compare_from_lock(params, start, 16, v_lock, ref_times[kept], offset[kept], 9e-9)
+    assert gap["transistor_step_error_pct"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_model_from_lock_needs_its_inputs():
+    params, start, v_lock = synthetic_start()
+    ref_times = 10e-9 + np.arange(27) / FREF
+    errors = np.full(27, 50e-12)
+    with pytest.raises(ValueError):
+        bench_loop.compare_from_lock(params, start, 16, v_lock, ref_times, errors, ref_times[-1])
+    with pytest.raises(ValueError):
+        bench_loop.compare_from_lock(params, start, 16, math.nan, ref_times, errors, 9e-9)
+    with pytest.raises(ValueError):
+        bench_loop.compare_from_lock(params, start, 16, v_lock, ref_times, errors[:-1], 9e-9)
+    with pytest.raises(ValueError):
+        bench_loop.compare_from_lock(params, start, 16, v_lock, ref_times, np.zeros(27), 9e-9)
+    with pytest.raises(ValueError):
+        bench_loop.model_from_lock(params, start, 16, v_lock, 50e-12, 0.0)
+
+
+def test_lag_reaches_the_model_runs():
+    params, start, v_lock = synthetic_start()
+    plain = bench_loop.model_from_lock(params, start, 16, v_lock, 50e-12, 26 / FREF)[1]
+    lagged = bench_loop.model_from_lock(params, start, 16, v_lock, 50e-12, 26 / FREF, lag=5e-9)[1]
+    assert lagged[0] == pytest.approx(plain[0], abs=0.01e-12)
+    assert np.max(np.abs(lagged - plain)) > 0.1e-12
+    preset = dict(start, preset="mid", preset_v=0.9)
+    plain = bench_loop.model_track(params, preset, 16, 200e-12, 40 / FREF)[1]
+    lagged = bench_loop.model_track(params, preset, 16, 200e-12, 40 / FREF, lag=5e-9)[1]
+    assert np.max(np.abs(lagged - plain)) > 0.1e-12
+
+
+FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
+
+
+def test_unbound_figures_print_whatever_their_value(capsys):
+    assert bench_loop.print_unbound(lambda: {"transistor_step_error_pct": 612.5,
+                                             "transistor_model_static_phase_ps": -31.0}, "model_transistor")
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["transistor_step_error_pct = 612.5", "transistor_model_static_phase_ps = -31"]
+    assert lines[2].endswith(bench_loop.RUNS["model_transistor"])
+
+
+def test_unbound_figures_that_fail_are_reported_not_printed(capsys):
+    def broken():
+        raise ValueError("step_error: the tracks share 3 of 27 reference edges")
+
+    assert bench_loop.print_unbound(broken, "model_lag") is None
+    out = capsys.readouterr().out
+    assert "no figures from the " + bench_loop.RUNS["model_lag"] in out
+    assert not any(FIGURE_LINE.match(line) for line in out.splitlines())
+    with pytest.raises(KeyError):
+        bench_loop.print_unbound(broken, "no_such_run")
