@@ -234,6 +234,19 @@ def model_parameters(corner, start, workdir):
                                   (start["range"], start["band"], start["code"]))
 
 
+def restart_for(run, first_of, first_error, floor=-math.inf):
+    # The first pump pulse already speeds the ring before fb arrives, so the first error is not quite linear
+    # in the restart delay, and the delay is found in a few steps.
+    restart, result = 0.0, run(0.0)
+    for _ in range(4):
+        miss = first_of(result) - first_error
+        if abs(miss) < 1e-15:
+            break
+        restart = max(floor, restart - miss)
+        result = run(restart)
+    return result
+
+
 def model_track(params, start, n, first_error, duration, lag=0.0):
     # The model from the bench's own start: preset held from the same voltage, the same release, and a
     # restart delay that gives the run's first error. It runs on past its lock for as long as the run.
@@ -246,8 +259,7 @@ def model_track(params, start, n, first_error, duration, lag=0.0):
         return transient.start_from_preset(params, closed, preset, hold_cycles=RELEASE_EDGE,
                                            restart_error=restart, v_start=start["preset_v"])
 
-    trial = run(0.0)["lock"]
-    result = run(max(0.0, first_error - trial["errors"][0]))
+    result = restart_for(run, lambda trial: trial["lock"]["errors"][0], first_error, floor=0.0)
     chip = result["chip"]
     while chip.time < result["release"] + duration + 2 / params.fref:
         chip.half(closed)
@@ -281,14 +293,7 @@ def model_from_lock(params, start, n, v_lock, first_error, duration, lag=0.0):
             raise ValueError("model from lock: no phase error in the run")
         return chip.errors
 
-    # The first pump pulse already speeds the ring before fb arrives, so the delay is found by a few steps.
-    restart, errors = 0.0, run(0.0)
-    for _ in range(4):
-        miss = errors[0][1] - first_error
-        if abs(miss) < 1e-15:
-            break
-        restart -= miss
-        errors = run(restart)
+    errors = restart_for(run, lambda trial: trial[0][1], first_error)
     if not abs(errors[0][1] - first_error) <= 0.01e-12:
         raise ValueError(f"model from lock: first error {errors[0][1]:.4g} s against {first_error:.4g} s")
     times, errors = (np.array(column) for column in zip(*errors))

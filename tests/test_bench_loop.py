@@ -255,8 +255,9 @@ def test_lag_reaches_the_model_runs():
     assert lagged[0] == pytest.approx(plain[0], abs=0.01e-12)
     assert np.max(np.abs(lagged - plain)) > 0.1e-12
     preset = dict(start, preset="mid", preset_v=0.9)
-    plain = bench_loop.model_track(params, preset, 16, 200e-12, 40 / FREF)[1]
-    lagged = bench_loop.model_track(params, preset, 16, 200e-12, 40 / FREF, lag=5e-9)[1]
+    plain = bench_loop.model_track(params, preset, 16, 600e-12, 40 / FREF)[1]
+    lagged = bench_loop.model_track(params, preset, 16, 600e-12, 40 / FREF, lag=5e-9)[1]
+    assert plain[0] == pytest.approx(600e-12, abs=0.01e-12) and lagged[0] == pytest.approx(600e-12, abs=0.01e-12)
     assert np.max(np.abs(lagged - plain)) > 0.1e-12
 
 
