@@ -36,7 +36,7 @@ At the plan's design point (Ip 126 uA, Kv/N 18.5 MHz/V, R2 8.3 kΩ, C2 41 pF, C3
 
 ## Exact model
 
-`chip.Chip` steps through each half reference period from event to event: reference edges, divided edges, the detector's reset after t_reset, its slip sample, and a source that reaches or leaves its current limit. Between events every source is a constant current or a conductance, and the state follows in closed form from the eigenvalues of the filter matrix with those conductances. The ring's phase is the integral of the measured curve over the exact vctrl(t), split where vctrl crosses a measured point, and a divided edge is placed where that phase reaches N by Newton's method.
+`chip.Chip` steps through each half reference period from event to event: reference edges, divided edges, the detector's reset after t_reset, its slip sample, and a source that reaches or leaves its current limit. Between events every source is a constant current or a conductance, and the state follows in closed form from the eigenvalues of the filter matrix with those conductances. The ring's phase is the integral of the measured curve over the exact vctrl(t), split where vctrl crosses a measured point, and a divided edge is placed where that phase reaches N by Newton's method. With `ring_lag` above 0 the ring's frequency follows the curve at v_ring, a third state that lags vctrl by that first-order time constant, while the pump and the presets still see vctrl. At the default of 0 there is no third state.
 
 The pump currents are read at vctrl at the start of each segment. Each pump half and the preset amplifier is a current limited to its measured or planned value that turns into a conductance near its target (10 mS at the supply rails for the pump), so vctrl stays between ground and VDD when fb is lost or the ring is far off. The ring curve is held flat outside its measured vctrl, as numpy.interp does, so a run that leaves the measured span is not trusted.
 
@@ -61,6 +61,7 @@ The slip level is sampled slip_window after the earlier of ref and fb and is hig
 | attribute | meaning |
 |---|---|
 | `vctrl`, `v_c2` | filter voltages in V |
+| `v_ring` | the voltage that sets the ring's frequency, vctrl itself without a lag |
 | `phase_error` | the last error seen by the detector in s, or None |
 | `errors` | every (reference time, error) pair since the start |
 | `estimated_codes` | pump codes that were interpolated because they were not measured |

@@ -41,3 +41,31 @@ Since the loop bench was split into two runs, step_error_pct compares the model 
 The release run on commit 49b2863 (`signoff run --release` on a clean clone, with the bias start-up and the low-Vt preset drive of pll_cp in place) gave 26.45% at tt, 21.2% at ss_hot and 25.72% at ff_cold, with first errors of 0.712, 0.158 and 0.302 ns. The row therefore misses at every corner there, and its best figure is the 17.9% at ss_hot of the `signoff sim` run before the pll_cp change.
 
 The three attempts recorded above are the removal of the pump's enable kick, the loop without device bypass, and the settling run on the ring fitted at the corner. The next step is a state for the ring's lag in the model, with the lag taken from the same oscillator run as the settling run's.
+
+## Ring lag in the model
+
+The exact model can carry the ring's control lag as a third state of the filter network, v_ring' = (vctrl − v_ring)/τ, with the ring's frequency read from the curve at v_ring. The pump and the preset amplifier still see vctrl. The state feeds nothing back, so within a segment each term of vctrl passes to v_ring with the gain 1/(1 + rτ) of its rate r and the lag adds one mode of its own, and the ring's phase stays an exact integral. The lag is the parameter `ring_lag`, which is 0 by default and then leaves every figure of the model unchanged to the last digit. The loop bench prints the model's comparison with the lag fitted at the corner as `lag_step_error_pct` beside `step_error_pct`, which stays without it.
+
+| extracted ring's fit, other blocks schematic | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fitted lag (ns) | 1.89 | 3.96 | 1.24 |
+| step_error_pct, no lag | 26.50 | 21.19 | 25.70 |
+| lag_step_error_pct, fitted lag | 26.40 | 20.16 | 25.65 |
+
+The figures come from `python -m bolster_ring.bench_loop --local CORNER --extracted` at each corner. The lag moves the model by at most about a point, because it shifts the ring's phase by the lag times the frequency change, a few picoseconds at the sampled edges, against first errors of 0.16 to 0.71 ns. It does not explain the miss, and it stays off. The pump's shortfall of charge per pulse remains the main cause.
+
+In these runs the model's restart delay is found in a few steps, so that its first error equals the settling run's to 1 fs. One step had left it about 6 ps short at tt, because the first pump pulse already speeds the ring before fb arrives. With the exact first error the figure at tt is 26.50% where the release run gave 26.45%, and ss_hot and ff_cold read 21.19% and 25.70% against 21.2% and 25.72%.
+
+## Model from the transistor run's start
+
+The loop bench also runs the model from the start of the transistor run from lock: vctrl and C2 at the voltage where the band's curve gives N·fref, the same range, band, code and N, the divider released on a reference edge and the detector on the falling edge before the next one, with a restart delay that gives the run's own first error (about 50 ps, fb late). Its step error over the run's own cycles (six after the first pulse and 21 held ones) is printed as `transistor_step_error_pct`, with the model's static phase over the last ten of them. No row judges these figures. The step error is taken against a first error of only 50 ps, so a static phase difference of a few tens of picoseconds dominates it.
+
+| extracted ring, pll_top on transistors | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| first error of the transistor run (ps) | 49.48 | 49.34 | 49.80 |
+| static_phase_ps of the transistor run | -25.19 | -27.2 | 3.894 |
+| model's static phase over the same cycles (ps) | -1.99 | -2.82 | -0.55 |
+| transistor_step_error_pct, no lag | 60.38 | 56.29 | 20.93 |
+| transistor_lag_step_error_pct, fitted lag | 60.27 | 55.02 | 20.72 |
+
+At tt the transistor run falls from 49.5 ps to -36.8 ps in ten cycles and turns back towards its static phase, whereas the model falls to -7.4 ps. The difference of the settled phases accounts for about 23 ps of the largest difference of 30 ps. The model's static phase leaves out the steering and detector-width terms of the note on static phase. One run of the bench at each corner took 107 s (tt), 109 s (ss_hot) and 122 s (ff_cold) of CPU time, and the model runs add less than a second to it.
