@@ -1,6 +1,8 @@
 import argparse
 import concurrent.futures
+import dataclasses
 import functools
+import math
 import re
 import sys
 
@@ -10,6 +12,7 @@ from bolster_ring import behaviour, blocks
 from bolster_ring import corner as corners
 from bolster_ring import measure, oscillator, spice
 from bolster_ring.model import transient, trim
+from bolster_ring.model.chip import Chip
 
 DECK = spice.ROOT / "benches" / "loop.sp"
 SETTLE_DECK = spice.ROOT / "benches" / "loop_settle.sp"
@@ -39,6 +42,10 @@ RUNS = {
     "transistor": "transistor run, pll_top with every block on transistors, started in lock",
     "full": "full transistor loop, pll_top with every block on transistors, from the preset and release",
     "model": "model against the settling run",
+    "model_lag": "model with the ring's fitted lag against the settling run",
+    "model_transistor": "model from the start of the transistor run from lock, against that run",
+    "model_transistor_lag": "model with the ring's fitted lag from the start of the transistor run from lock, "
+                            "against that run",
     "model_full": "model against the full transistor loop",
 }
 
@@ -227,9 +234,24 @@ def model_parameters(corner, start, workdir):
                                   (start["range"], start["band"], start["code"]))
 
 
-def model_track(params, start, n, first_error, duration):
+def restart_for(run, first_of, first_error, floor=-math.inf):
+    # The first pump pulse already speeds the ring before fb arrives, so the first error is not quite linear
+    # in the restart delay, and the delay is found in a few steps.
+    restart, result = 0.0, run(0.0)
+    for _ in range(4):
+        miss = first_of(result) - first_error
+        if abs(miss) < 1e-15:
+            break
+        restart = max(floor, restart - miss)
+        result = run(restart)
+    return result
+
+
+def model_track(params, start, n, first_error, duration, lag=0.0):
     # The model from the bench's own start: preset held from the same voltage, the same release, and a
     # restart delay that gives the run's first error. It runs on past its lock for as long as the run.
+    if lag:
+        params = dataclasses.replace(params, ring_lag=lag)
     closed = transient.loop_controls(start["range"], start["band"], start["code"], n)
     preset = {"lo": 1, "mid": 2, "hi": 3}[start["preset"]]
 
@@ -237,14 +259,59 @@ def model_track(params, start, n, first_error, duration):
         return transient.start_from_preset(params, closed, preset, hold_cycles=RELEASE_EDGE,
                                            restart_error=restart, v_start=start["preset_v"])
 
-    trial = run(0.0)["lock"]
-    result = run(max(0.0, first_error - trial["errors"][0]))
+    result = restart_for(run, lambda trial: trial["lock"]["errors"][0], first_error, floor=0.0)
     chip = result["chip"]
     while chip.time < result["release"] + duration + 2 / params.fref:
         chip.half(closed)
     times, errors = (np.array(column) for column in zip(*chip.errors))
     after = times >= result["release"]
     return times[after] - result["release"], errors[after]
+
+
+def model_from_lock(params, start, n, v_lock, first_error, duration, lag=0.0):
+    # The model from the transistor run's start: filter at v_lock, divider released on a reference edge,
+    # detector on the falling edge before the paired one, and a restart delay that gives the run's first
+    # error. Times count from the paired edge.
+    if not (math.isfinite(v_lock) and math.isfinite(first_error) and duration > 0):
+        raise ValueError(f"model from lock: needs a finite start and a duration, got {v_lock!r}, {first_error!r}, "
+                         f"{duration!r}")
+    if lag:
+        params = dataclasses.replace(params, ring_lag=lag)
+    closed = transient.loop_controls(start["range"], start["band"], start["code"], n)
+    held = dataclasses.replace(closed, pfd_rstb=False, div_rstb=False)
+    released = dataclasses.replace(held, div_rstb=True)
+    paired = PAIRED_EDGE / params.fref
+
+    def run(restart):
+        chip = Chip(params, restart_error=restart)
+        chip.preload(v_lock, v_lock, held)
+        for _ in range(2 * PAIRED_EDGE - 1):
+            chip.half(released)
+        while chip.time < paired + duration + 1.5 / params.fref:
+            chip.half(closed)
+        if not chip.errors:
+            raise ValueError("model from lock: no phase error in the run")
+        return chip.errors
+
+    errors = restart_for(run, lambda trial: trial[0][1], first_error)
+    if not abs(errors[0][1] - first_error) <= 0.01e-12:
+        raise ValueError(f"model from lock: first error {errors[0][1]:.4g} s against {first_error:.4g} s")
+    times, errors = (np.array(column) for column in zip(*errors))
+    return times - paired, errors
+
+
+def compare_from_lock(model, start, n, v_lock, ref_times, errors, t_pfd, lag=0.0):
+    # the model over the cycles of the transistor run, which is shorter than the settling run
+    ref_times, errors = measure._error_sequence(ref_times, errors)
+    closed = ref_times > t_pfd
+    if np.count_nonzero(closed) < 2:
+        raise ValueError(f"model from lock: {np.count_nonzero(closed)} phase errors after the detector's release")
+    times = ref_times[closed] - ref_times[closed][0]
+    model_times, model_errors = model_from_lock(model, start, n, v_lock, errors[closed][0], times[-1], lag)
+    share = measure.step_error(times, errors[closed], model_times, model_errors, 1 / FREF)
+    shared = model_times <= times[-1] + 0.25 / FREF
+    return {"transistor_step_error_pct": 100 * share,
+            "transistor_model_static_phase_ps": 1e12 * measure.static_phase(model_errors[shared])}
 
 
 def phase_error_track(table, vdd):
@@ -343,6 +410,18 @@ def print_figures(figures, run):
     print(f"{', '.join(figures)} come from the {RUNS[run]}")
 
 
+def print_unbound(compute, run):
+    # Figures that no row judges. One that can't be computed is reported and does not stop the bench,
+    # because the rows printed beside it would be lost with it.
+    try:
+        figures = compute()
+    except (ValueError, transient.Unsettled) as error:
+        print(f"no figures from the {RUNS[run]}: {error}")
+        return None
+    print_figures(figures, run)
+    return figures
+
+
 def transistor_from_lock(corner, start, n, v_lock, workdir):
     # A short run finds where the divider's fb edges fall, then the reference is placed against them. The
     # pump is on from the start with the detector held in reset, because its enable step moved vctrl by
@@ -376,12 +455,12 @@ def print_start(start):
         print(f"{name} = {start[name]}" if name != "preset" else f"preset_v = {start['preset_v']:.4f}")
 
 
-def compare_with_model(model, start, n, ref_times, errors, t_close):
+def compare_with_model(model, start, n, ref_times, errors, t_close, lag=0.0):
     # the model's response to the same phase and frequency step
     settling = ref_times > t_close
     release_edge = REF_DELAY + RELEASE_EDGE / FREF
     times = ref_times[settling] - release_edge
-    model_times, model_errors = model_track(model, start, n, errors[settling][0], times[-1])
+    model_times, model_errors = model_track(model, start, n, errors[settling][0], times[-1], lag)
     share = measure.step_error(times, errors[settling], model_times, model_errors, 1 / FREF)
     return {"model_static_phase_ps": 1e12 * model_errors[-1], "step_error_pct": 100 * share}
 
@@ -435,6 +514,12 @@ def two_runs(corner, start, n):
     write_edges(workdir / "lock.csv", edge_rows(settle_table, ref_times[settling], errors[settling], "v(vctrl)"))
     print_figures(compare_with_model(model, start, n, ref_times, errors, t_close), "model")
 
+    def lagged():
+        figures = compare_with_model(model, start, n, ref_times, errors, t_close, fit["lag"])
+        return {f"lag_{name}": value for name, value in figures.items()}
+
+    print_unbound(lagged, "model_lag")
+
     # transistor run
     figures = lock_figures(lock_table, corner.vdd, n, t_pfd, t_fine)
     print_figures(figures, "transistor")
@@ -442,6 +527,13 @@ def two_runs(corner, start, n):
     closed = ref_times > t_pfd
     write_edges(workdir / "lock_transistor.csv",
                 edge_rows(lock_table, ref_times[closed], errors[closed], "v(xtop.vctrl)"))
+    print_unbound(lambda: compare_from_lock(model, start, n, v_lock, ref_times, errors, t_pfd), "model_transistor")
+
+    def lagged_from_lock():
+        figures = compare_from_lock(model, start, n, v_lock, ref_times, errors, t_pfd, fit["lag"])
+        return {name.replace("transistor_", "transistor_lag_", 1): value for name, value in figures.items()}
+
+    print_unbound(lagged_from_lock, "model_transistor_lag")
     failures = []
     if figures["correction_sign"] != 1:
         failures.append("the first pump pulses move the error away from lock")
