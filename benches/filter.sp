@@ -9,9 +9,11 @@ vunit iref_out iref 0
 xcp 0 vdd 0 vdd vdd 0 0 vdd vdd vdd vdd vdd 0 iref
 + vref_lo vref_mid vref_hi vctrl vdd 0 pll_cp
 xlf vctrl 0 pll_lf
+
+* vctrl wire as in pll_top
 cw_vctrl vctrl 0 30f
 
-* vctrl floats on the filter, so a 10 Mohm holds its operating point; its conductance is taken out below
+* vctrl floats on the filter, so a 10 Mohm holds its operating point, and its conductance is taken out below
 vhold hold 0 {vlock}
 rhold hold vctrl 10meg
 itest 0 vctrl dc 0 ac 1
