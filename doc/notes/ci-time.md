@@ -50,6 +50,6 @@ Bypass keeps a device's last evaluation while its terminals move by less than th
 
 The exits were therefore left as they are. No setting that saves time keeps the printed digits, and those digits are finer than the runs resolve by two to three orders of magnitude. The standby run without bypass at 1 us steps is the more faithful one and takes 2.6 to 3.3 s, so standby and exit without bypass cost 85 s of CPU time for nine N against 131 s. Changing them moves the model's relock figures (relock_us from 0.48 to 0.46 us on the tt parameter set) and must be made together with the standby bench's own exit deck, which uses bypass and 20 ps steps in the same way and is compared with this one in row restart_error.
 
-## Where the model bench's time goes
+## Model bench time
 
-The exits are 130 to 160 s of CPU time a corner, not the 900 to 1000 s estimated from the release run.
+The whole model bench at tt on the extracted ring printed cpu_s = 210 under `signoff sim signoff/pll.toml model --corner tt` (110 s of wall time with two simulations at once) and 230 under `bench_model --local tt --extracted` (116 s), with the same figures to the last printed digit. The standby and exit runs of the nine exits reported 121 s of that in their own logs. The 2082 to 2612 s a corner that the release run printed, and the 900 to 1000 s estimated for its exits, were not reproduced on this machine with the same netlist and header.
