@@ -19,22 +19,22 @@ The filter bench (`benches/filter.sp`) holds pll_bias, pll_cp with en high and u
 
 The spread of r2_unit_1v8_mv over the corners is 0.25%. Half the drawn length gives 0.516 of R2, because the resistor's ends do not scale with it. On the model, halving R2 in the tt parameter set (tests/cases/chip_tt.json) moves bw_min_mhz from 2.950 to 1.703 MHz, below the 2.25 MHz of bandwidth_low, so the fault still fails the model's row as well (tests/test_filter_bench.py).
 
-The model bench's fit of the same network (`loopfilter.filter_values`, pll_top with the extracted ring, tt, 10 kHz to 100 MHz) gives R2 = 8.072 kohm, C2 = 40.95 pF and C3 = 0.956 pF. C2 agrees to 0.02% and C2 + C3 to 0.2%, while R2 reads 2.9% higher on the filter bench. The pump's idle output adds about 0.2 pF through some 30 kohm to vctrl, whose conductance rises from 10 MHz. The fit's three elements take part of it into R2 and C3, and a readout of the conductance at 100 MHz would give R2 = 6.43 kohm (8.297 kohm with the pump left out). The filter bench reads at 1 MHz for that reason.
+The model bench's fit of the same network (`loopfilter.filter_values`, pll_top with the extracted ring, tt, 10 kHz to 100 MHz) gives R2 = 8.072 kohm, C2 = 40.95 pF and C3 = 0.956 pF. C2 agrees to 0.02% and C2 + C3 to 0.23%, while R2 reads 2.9% higher on the filter bench. The pump's idle output adds about 0.2 pF through some 30 kohm to vctrl, whose conductance rises from 10 MHz. The fit's three elements take part of it into R2 and C3, and a readout of the conductance at 100 MHz would give R2 = 6.43 kohm (8.297 kohm with the pump left out). The filter bench reads at 1 MHz for that reason.
 
 ## Exit runs of the model bench
 
-Each N has its own exit: the ring's operating point at the lock point, 100 us of standby from the lock point (ring_standby.sp, up to 20 ns steps), and the exit from its end state (ring_restart.sp, 20 ps steps, 88 ns). The CPU time of each run, from the nine exits of `bench_model.exit_states` on `blocks.model_ring` at tt with the extracted ring (`corner.local`, as `--local tt --extracted`), one run after another in two processes:
+Each N has its own exit: the ring's operating point at the lock point, 100 us of standby from the lock point (ring_standby.sp, up to 20 ns steps), and the exit from its end state (ring_restart.sp, 20 ps steps, 88 ns). The CPU time of each run, from the nine exits of `bench_model.exit_states` on `blocks.model_ring` with the extracted ring (`corner.local`, as `--local CORNER --extracted`), one run after another in two processes:
 
-| run | CPU time a run | nine runs |
-|---|---|---|
-| ring operating point | 0.33 to 0.45 s | 3.4 s |
-| standby, 100 us | 7.4 to 8.8 s | 72.3 s |
-| exit | 5.6 to 9.3 s | 54.8 s |
-| all | | 130.5 s |
+| run | tt, a run | tt, nine runs | ff_cold, a run | ff_cold, nine runs |
+|---|---|---|---|---|
+| ring operating point | 0.33 to 0.41 s | 3.4 s | 0.37 to 0.48 s | 3.5 s |
+| standby, 100 us | 7.4 to 8.8 s | 72.3 s | 8.7 to 10.4 s | 85.0 s |
+| exit | 5.6 to 6.9 s | 54.8 s | 6.0 to 6.8 s | 56.7 s |
+| all | | 130.5 s | | 145.2 s |
 
-The nine exits run in parallel took 152 s of CPU time and 82 s of wall time with two simulations at once at tt, and 160 s and 87 s at ff_cold. No two N share range, band, code and lock point at either corner, and the standby deck holds N on the divider as well, so there is no run to share.
+The nine exits run in parallel, as the bench runs them, took 152 s of CPU time and 82 s of wall time with two simulations at once at tt, and 160 s and 87 s at ff_cold. No two N share a standby run. The lock point is where the band's curve crosses N·50 MHz, so it differs between any two N in the same band and code, and the standby deck holds N on the divider as well.
 
-The standby run's end state depends on the solver settings, and the exit's edges follow it by far more than the 0.1 ps that the bench prints. The nine exits at tt were run with these settings. The entry step stayed within 0.007 mV of the bench's, and at N = 16 the runs without bypass in the exit count one ring period less, which is left out of the ranges below.
+The standby run's end state depends on the solver settings, and the exit's edges follow it by far more than the 0.1 ps that the bench prints. The nine exits were run with these settings at tt, and two of them at ff_cold. The entry step stayed within 0.007 mV of the bench's. Where the exit ran without bypass, the fb edges of N = 16 at tt and N = 17 at ff_cold moved by the shift less one ring period, and the ranges below give the shift.
 
 | standby run | exit run | CPU, nine exits | first fb edge against the bench | restart error against the bench |
 |---|---|---|---|---|
@@ -45,10 +45,12 @@ The standby run's end state depends on the solver settings, and the exit's edges
 | no bypass, 1 us | bypass, 20 ps | 95.9 s | +31 to +59 ps | +40 to +75 ps |
 | no bypass, 1 us | no bypass, 20 ps | 85.4 s | +150 to +230 ps | +219 to +325 ps |
 | no bypass, 1 us | no bypass, 10 ps | | +87 to +202 ps | +139 to +281 ps |
+| ff_cold, bypass, 20 ns (the bench) | bypass, 20 ps | 145.2 s | | |
+| ff_cold, no bypass, 1 us | no bypass, 20 ps | 107.3 s | +77 to +106 ps | +117 to +156 ps |
 
-Bypass keeps a device's last evaluation while its terminals move by less than the tolerance, and during standby the buffer's internal node gm, the pump's amplifier tail and load and the ring's parked nodes drift slowly on leakage. With bypass they end up to 0.15 V from where they end without it (gm at 0.821 V against 0.671 V at N = 13). Without bypass the end state is the same at 20 ns and 1 us steps to within 3 mV on every node. In the exit run, bypass moves the first fb edge by 116 to 175 ps at every N, and halving the step to 10 ps moves it by another 23 to 65 ps, more at larger N, because the ring's phase over the two reference cycles to the second fb edge integrates the simulated frequency, and 0.1% of it is about 90 ps at N = 20.
+Bypass keeps a device's last evaluation while its terminals move by less than the tolerance, and during standby the buffer's internal node gm, the pump's amplifier tail and load and the ring's parked nodes drift slowly on leakage. With bypass they end up to 0.15 V from where they end without it (gm at 0.821 V against 0.671 V at N = 13). Without bypass the end state is the same at 20 ns and 1 us steps to within 3 mV on every node. In the exit run, bypass moves the first fb edge by 116 to 175 ps at every N, and halving the step to 10 ps moves it by another 23 to 65 ps, more at larger N. The second fb edge comes 80 ns after the ring starts, so a simulated frequency 0.1% off moves it by 80 ps, and the ring runs faster at larger N with fewer steps to a period.
 
-The exits were therefore left as they are. No setting that saves time keeps the printed digits, and those digits are finer than the runs resolve by two to three orders of magnitude. The standby run without bypass at 1 us steps is the more faithful one and takes 2.6 to 3.3 s, so standby and exit without bypass cost 85 s of CPU time for nine N against 131 s. Changing them moves the model's relock figures (relock_us from 0.48 to 0.46 us on the tt parameter set) and must be made together with the standby bench's own exit deck, which uses bypass and 20 ps steps in the same way and is compared with this one in row restart_error.
+The exits were therefore left as they are. No setting that saves time keeps the printed digits, and those digits are finer than the runs resolve by two to three orders of magnitude. The standby run without bypass at 1 us steps is the more faithful one and takes 2.6 to 3.3 s, so standby and exit without bypass cost 85 s of CPU time for nine N against 131 s at tt, and 107 s against 145 s at ff_cold. Changing them moves the model's relock figures. On the tt parameter set relock_us goes from 0.48 to 0.46 us, the relock of N = 16 from 0.14 to 0.46 us, and the worst N from 17 to 16. The change must also be made together with the standby bench's own standby and exit decks, which use bypass in the same way and are compared with these in row restart_error.
 
 ## Model bench time
 
