@@ -8,7 +8,7 @@ The trim holds Ip·Kvco/N to K_TARGET in unit currents, so the trimmed loop's ba
 
 The filter bench (`benches/filter.sp`) holds pll_bias, pll_cp with en high and up and dn low (code 31), and pll_lf. It reads the unit current at the operating point through a 0 V source in the iref line, and the filter's admittance at vctrl at 1 kHz and 1 MHz. C2 + C3 comes from the susceptance at 1 kHz, and R2 and C2 from the admittance at 1 MHz after the conductance at 1 kHz (the 10 Mohm hold) and the susceptance of C2 + C3 are taken out. On a plain R2, C2 and C3 network this solve is exact to 1e-4 (tests/test_filter_bench.py). It prints r2_unit_mv, and r2_unit_1v8_mv, the same product scaled to 1.8 V, which row filter_gain holds to 24.9 to 41.5 mV, that is 4 uA·8.3 kohm = 33.2 mV for 3 MHz with the specification's ±25%.
 
-`signoff sim signoff/pll.toml filter --corner C`, schematic (pll_bias, pll_cp and pll_lf are not drawn):
+`signoff sim signoff/pll.toml filter --corner C`, schematic (pll_bias, pll_cp and pll_lf are not drawn), with the fault's patch applied to a copy of the project for the last three rows:
 
 | corner | unit current | R2 | C2 | C3 | C2 + C3 | r2_unit_mv | r2_unit_1v8_mv | filter_gain |
 |---|---|---|---|---|---|---|---|---|
@@ -16,6 +16,8 @@ The filter bench (`benches/filter.sp`) holds pll_bias, pll_cp with en high and u
 | ss_hot | 3.172 uA | 9.939 kohm | 45.94 pF | 1.172 pF | 47.11 pF | 31.53 | 33.19 | met |
 | ff_cold | 5.033 uA | 6.941 kohm | 36.22 pF | 0.942 pF | 37.16 pF | 34.93 | 33.27 | met |
 | tt, r2_half_length applied | 4.001 uA | 4.288 kohm | 40.95 pF | 1.052 pF | 42.01 pF | 17.16 | 17.16 | missed |
+| ss_hot, r2_half_length applied | 3.172 uA | 5.125 kohm | 45.94 pF | 1.167 pF | 47.11 pF | 16.26 | 17.11 | missed |
+| ff_cold, r2_half_length applied | 5.033 uA | 3.590 kohm | 36.22 pF | 0.938 pF | 37.16 pF | 18.07 | 17.21 | missed |
 
 The spread of r2_unit_1v8_mv over the corners is 0.25%. Half the drawn length gives 0.516 of R2, because the resistor's ends do not scale with it. On the model, halving R2 in the tt parameter set (tests/cases/chip_tt.json) moves bw_min_mhz from 2.950 to 1.703 MHz, below the 2.25 MHz of bandwidth_low, so the fault still fails the model's row as well (tests/test_filter_bench.py).
 
