@@ -53,7 +53,7 @@ The standby run's end state depends on the solver settings, and the exit's edges
 
 Bypass keeps a device's last evaluation while its terminals move by less than the tolerance, and during standby the buffer's internal node gm, the pump's amplifier tail and load and the ring's parked nodes drift slowly on leakage. With bypass they end up to 0.15 V from where they end without it (gm at 0.821 V against 0.671 V at N = 13). Without bypass the end state is the same at 20 ns and 1 us steps to within 3 mV on every node. In the exit run, bypass moves the first fb edge by 116 to 175 ps at every N, and halving the step to 10 ps moves it by another 23 to 65 ps, more at larger N. The second fb edge comes 80 ns after the ring starts, so a simulated frequency 0.1% off moves it by 80 ps, and the ring runs faster at larger N with fewer steps to a period. Without bypass the exit converges as the square of the step. From 10 ps to 5 ps the restart error moves by a quarter of its move from 20 ps to 10 ps (8 to 22 ps against 30 to 85 ps), which puts the converged restart error 110 to 246 ps above the bench's at N = 12, 14, 16 and 20.
 
-The exits were therefore left as they are. No setting that saves time keeps the printed digits, and those digits are finer than the runs resolve by two to three orders of magnitude. The standby run without bypass at 1 us steps is the more faithful one and takes 2.6 to 3.3 s, so standby and exit without bypass cost 85 s of CPU time for nine N against 131 s at tt, and 107 s against 145 s at ff_cold. With the exit at 10 ps steps, within about 20 ps of its converged value, the nine exits at tt take 113 s. Changing them moves the model's relock figures. On the tt parameter set relock_us goes from 0.48 to 0.46 us, the relock of N = 16 from 0.14 to 0.46 us, and the worst N from 17 to 16. The change must also be made together with the standby bench's own standby and exit decks, which use bypass in the same way and are compared with these in row restart_error.
+The exits were therefore left as they are. No setting that saves time keeps the printed digits, and those digits are finer than the runs resolve by two to three orders of magnitude. The standby run without bypass at 1 us steps is the more faithful one and takes 2.6 to 3.3 s, so standby and exit without bypass cost 85 s of CPU time for nine N against 131 s at tt, and 107 s against 145 s at ff_cold. With the exit at 10 ps steps, within about 20 ps of its converged value, the nine exits at tt take 113 s. Changing them moves the model's relock figures. With both runs without bypass and the exit at 20 ps, relock_us on the tt parameter set goes from 0.48 to 0.46 us, the relock of N = 16 from 0.14 to 0.46 us, and the worst N from 17 to 16. The change must also be made together with the standby bench's own standby and exit decks, which use bypass in the same way and are compared with these in row restart_error.
 
 ## Model bench time
 
