@@ -2,7 +2,7 @@ import argparse
 import concurrent.futures
 import pathlib
 
-from bolster_ring import blocks, devicenoise, restart, spice
+from bolster_ring import blocks, detector, devicenoise, restart, spice
 from bolster_ring import corner as corners
 from bolster_ring.model import figures, linear, noise, transient, trim
 
@@ -28,6 +28,20 @@ def exit_states(ring, presets, fref=blocks.FREF):
     return states
 
 
+def charge_points(states):
+    # each trimmed code's charge runs start at the mean lock point of the N that pick it
+    points = {}
+    for state in states.values():
+        points.setdefault(state["code"], []).append(state["lock_point"])
+    return {code: sum(values) / len(values) for code, values in points.items()}
+
+
+def print_static(budget):
+    for name in ("current_mismatch", "detector_widths", "steering", "injection", "leakage", "total"):
+        print(f"static_{name}_ps = {budget[f'{name}_s'] * 1e12:.2f}")
+    print(f"static_skew_ps = {detector.on_time_skew(budget) * 1e12:.2f}")
+
+
 def measure(corner, workdir, every_range=False):
     # Every block at the corner, the pump at the codes that the trim picks, and the noise sources at
     # N = 20. The ring's runs and then the impulse sensitivity lie on the critical path, so the
@@ -50,9 +64,12 @@ def measure(corner, workdir, every_range=False):
 
         codes = set(trim.trim_codes(ring, presets).values())
         at = (calibration["range_"], calibration["band"], calibration["code"])
-        started.update(blocks.start_pump_and_filter(pool, corner, workdir, codes, at))
+        states = exit_states(ring, presets)
+        started.update(blocks.start_pump_and_filter(pool, corner, workdir, codes, at, charge_points(states)))
+        if point is not None:
+            started.update(blocks.start_static(pool, corner, workdir, point["lock_point_v"], point["code"]))
         exits = {n: blocks.submit(pool, restart.restart, corner, workdir / "exit" / f"n{n}", state, n)
-                 for n, state in exit_states(ring, presets).items()}
+                 for n, state in states.items()}
         sources = None
         if point is not None:
             divider = blocks.submit(pool, devicenoise.divider_noise, corner, noise_dir / "divider")
@@ -62,6 +79,8 @@ def measure(corner, workdir, every_range=False):
                                                 point["lock_point_v"], free=free)
             sources = (point, ring_noise, pump.result(), divider.result())
         exits = {n: job.result() for n, job in exits.items()}
+        if "static" in started:
+            print_static(started["static"].result())
         return blocks.assemble(corner, ring, started), sources, exits
 
 
@@ -77,6 +96,31 @@ def jitter(corner, params, row, sources):
                                static_phase=loop.tau_static)
 
 
+def print_pump(params, result):
+    # charge share of every code the trim picks, and the code range over N
+    pump = params.pump
+    used = sorted({row["code"] for row in result["per_n"].values()})
+    if pump.share is not None:
+        widths = " ".join(f"{width * 1e12:>7.0f}" for width in pump.widths)
+        print(f"charge share, vctrl free over held, by pulse width in ps: {widths}")
+        for code in used:
+            if code in pump.codes:
+                row = pump.share[pump.codes.index(code)]
+                print(f"share_code{code} = " + " ".join(f"{value:.4f}" for value in row))
+    shares = [row["share"] for row in result["per_n"].values() if "share" in row]
+    if shares:
+        print(f"share_used_min = {min(shares):.4f}")
+        print(f"share_used_max = {max(shares):.4f}")
+    print(f"design_share = {trim.DESIGN_SHARE}")
+    print(f"k_target = {trim.K_TARGET}")
+    print(f"code_min = {used[0]}")
+    print(f"code_max = {used[-1]}")
+    print(f"skew_ps = {(params.skew or 0.0) * 1e12:.2f}")
+    for name, text in result["estimates"].items():
+        if name in ("charge_share", "static_phase_ps"):
+            print(f"estimate {name}: {text}")
+
+
 def report(params, result, budget, exits):
     print("model figures from block simulations at this corner; jitter is an estimate from simulated "
           "sensitivities and device noise")
@@ -86,6 +130,7 @@ def report(params, result, budget, exits):
     print(f"t_reset_ps = {params.t_reset * 1e12:.1f}")
     print(f"i_leak_na = {params.i_leak * 1e9:.3f}")
     print(f"slip_window_ns = {params.slip_window * 1e9:.3f}")
+    print_pump(params, result)
     figures.print_table(result)
     for n, reason in result["failed"].items():
         print(f"N = {n} failed: {reason}")

@@ -66,30 +66,42 @@ def start_detector(pool, corner, workdir):
     }
 
 
-def start_pump_and_filter(pool, corner, workdir, codes, filter_at):
-    # the pump at each code in a run of its own, since every operating point is solved afresh
+def start_pump_and_filter(pool, corner, workdir, codes, filter_at, lock_points=None):
+    # The pump at each code in a run of its own, since every operating point is solved afresh. Its charge
+    # runs start vctrl at the code's lock point where one is given, else at the deck's own vstart.
     points = scaled(PUMP_GRID, corner)
     range_, band, code = filter_at
     codes = sorted(codes)
+    lock_points = lock_points or {}
     return {
         "codes": codes,
         "points": points,
         "currents": [submit(pool, pump.pump_currents, corner, [one], points, workdir / "pump" / f"code{one}")
                      for one in codes],
+        "shares": [submit(pool, pump.charge_shares, corner, [one], workdir / "charge" / f"code{one}",
+                          lock_points.get(one)) for one in codes],
         "values": submit(pool, loopfilter.filter_values, corner, workdir / "filter", corner.presets()[1], range_,
                          band, code),
     }
 
 
+def start_static(pool, corner, workdir, vctrl, code):
+    # steering and detector-width terms at one lock point
+    return {"static": submit(pool, detector.static_budget, corner, workdir / "static", vctrl, code)}
+
+
 def assemble(corner, ring, started):
     currents = [job.result() for job in started["currents"]]
+    shares = np.vstack([job.result() for job in started["shares"]])
     values = started["values"].result()
+    static = started["static"].result() if "static" in started else None
     return LoopParameters(
         corner=corner.name, vdd=corner.vdd, fref=FREF, ring=ring,
         pump=Pump(tuple(started["codes"]), started["points"], np.vstack([up for up, _ in currents]),
-                  np.vstack([dn for _, dn in currents])),
+                  np.vstack([dn for _, dn in currents]), pump.CHARGE_WIDTHS, shares),
         r2=values.r2, c2=values.c2, c3=values.c3, t_reset=started["reset"].result(),
-        i_leak=started["leak"].result(), presets=corner.presets(), slip_window=started["window"].result())
+        i_leak=started["leak"].result(), presets=corner.presets(), slip_window=started["window"].result(),
+        skew=None if static is None else detector.on_time_skew(static))
 
 
 def loop_parameters(corner, workdir, ring, codes, filter_at):

@@ -206,6 +206,11 @@ def budget(charges, up_widths, dn_widths, currents, leak=0.0, period=PERIOD):
     return result
 
 
+def on_time_skew(result):
+    # steering plus detector widths over the mean current, which is up's on-time less dn's
+    return result["t_up_s"] - result["t_dn_s"]
+
+
 def static_budget(corner, workdir, vctrl, code):
     workdir = pathlib.Path(workdir)
     phases = np.linspace(-BUDGET_SPAN / 2, BUDGET_SPAN / 2, BUDGET_CYCLES)

@@ -7,8 +7,15 @@ from bolster_ring import spice
 
 CURRENT_DECK = spice.ROOT / "benches" / "cp_dc.sp"
 LEAK_DECK = spice.ROOT / "benches" / "vctrl_leak.sp"
+CHARGE_DECK = spice.ROOT / "benches" / "pump_charge.sp"
 CODE_BITS = 6
 RESULTS = "points.txt"
+CHARGE_RESULTS = "pump_charge.txt"
+CHARGE_WIDTHS = (200e-12, 700e-12, 2e-9)
+
+# A free vctrl never takes more charge than a held one by this much, so a larger share means swapped
+# columns or a lost pulse.
+SHARE_LIMIT = 1.1
 
 
 def _codes(codes):
@@ -124,3 +131,42 @@ def leakage(corner, vctrl, workdir, pump_enabled=False):
     keys = [(point,) for point in points]
     values = _lookup(read_points(workdir / RESULTS, "leak", 1, 1), keys, workdir / RESULTS, "leak")[:, 0]
     return values if np.ndim(vctrl) else float(values[0])
+
+
+def with_codes(deck, codes, source="deck"):
+    # the deck's one control-language list of codes
+    line = "set codes = ( " + " ".join(str(code) for code in codes) + " )"
+    deck, count = re.subn(r"^[ \t]*set codes\s*=\s*\(.*\)[ \t]*$", line, deck, flags=re.MULTILINE)
+    if count != 1:
+        raise ValueError(f"{source}: expected one 'set codes = ( ... )' line, found {count}")
+    return deck
+
+
+def with_start(deck, vstart, source="deck"):
+    # only the value of vstart, since its .param line may hold other names
+    deck, count = re.subn(r"^(\.param\b.*?\bvstart\s*=\s*)('[^']*'|\{[^}]*\}|\S+)",
+                          lambda match: f"{match.group(1)}{vstart:.4f}", deck, flags=re.MULTILINE)
+    if count != 1:
+        raise ValueError(f"{source}: expected one .param line with vstart, found {count}")
+    return deck
+
+
+def charge_shares(corner, codes, workdir, vstart=None):
+    # charge of a late fb with vctrl free on pll_lf over that with vctrl held, shape (codes, CHARGE_WIDTHS)
+    codes = _codes(codes)
+    workdir = pathlib.Path(workdir)
+    (workdir / CHARGE_RESULTS).unlink(missing_ok=True)
+    deck = with_codes(CHARGE_DECK.read_text(), codes, CHARGE_DECK)
+    if vstart is not None:
+        deck = with_start(deck, float(_voltages(vstart, corner.vdd)[0]), CHARGE_DECK)
+    spice.run(deck, workdir, corner.header, corner.netlist, name="pump_charge")
+    keys = [(code, round(width * 1e12)) for code in codes for width in CHARGE_WIDTHS]
+    path = workdir / CHARGE_RESULTS
+    values = _lookup(read_points(path, "charge", 2, 2), keys, path, "charge")
+    free, held = values[:, 0], values[:, 1]
+    if np.any(held <= 0) or np.any(free <= 0):
+        raise spice.SimulationError(f"{path}: a pulse charge is not positive; the pump is off or reversed")
+    shares = free / held
+    if np.any(shares > SHARE_LIMIT):
+        raise spice.SimulationError(f"{path}: the free vctrl took {shares.max():.3f} of the held charge")
+    return shares.reshape(len(codes), len(CHARGE_WIDTHS))

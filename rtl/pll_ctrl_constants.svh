@@ -8,7 +8,7 @@ localparam int unsigned Ranges = 4;
 localparam int unsigned RangeBand = 7;
 
 // pump code
-localparam int unsigned KTarget = 9524;
+localparam int unsigned KTarget = 9819;
 localparam int unsigned DFloor = 76;
 localparam int unsigned CodeMin = 1;
 localparam int unsigned CodeMax = 63;

@@ -19,22 +19,32 @@ def leaves(monkeypatch):
         runs.append(codes)
         return np.full((1, points.size), codes[0] * 4e-6), np.full((1, points.size), codes[0] * 4.1e-6)
 
+    def shares(corner, codes, workdir, vstart=None):
+        runs.append(("charge", codes[0], vstart))
+        return np.array([[1 - codes[0] / 1000, 0.97, 0.96]])
+
     monkeypatch.setattr(blocks.pump, "pump_currents", currents)
+    monkeypatch.setattr(blocks.pump, "charge_shares", shares)
     monkeypatch.setattr(blocks.pump, "leakage", lambda corner, v, workdir: 1e-10)
     monkeypatch.setattr(blocks.loopfilter, "filter_values", lambda *args: types.SimpleNamespace(
         r2=8.3e3, c2=41e-12, c3=1e-12))
     monkeypatch.setattr(blocks.detector, "reset_time", lambda corner, workdir: 480e-12)
     monkeypatch.setattr(blocks.detector, "slip_window", lambda corner, workdir: (-0.42e-9, 0.40e-9))
     monkeypatch.setattr(blocks, "LoopParameters", lambda **fields: fields)
-    monkeypatch.setattr(blocks, "Pump", lambda codes, points, i_up, i_dn: (codes, i_up, i_dn))
+    monkeypatch.setattr(blocks, "Pump", lambda codes, points, i_up, i_dn, widths, share: (codes, i_up, i_dn,
+                                                                                          widths, share))
     return runs
 
 
 def test_pump_codes_run_apart_and_stack_in_code_order(leaves, tmp_path):
     params = blocks.loop_parameters(fake_corner(tmp_path), tmp_path, "ring", {34, 29, 31}, (0, 7, 34))
-    codes, i_up, i_dn = params["pump"]
+    codes, i_up, i_dn, widths, share = params["pump"]
     assert codes == (29, 31, 34)
-    assert sorted(leaves) == [[29], [31], [34]]
+    assert sorted(run for run in leaves if run[0] != "charge") == [[29], [31], [34]]
+    assert sorted(run for run in leaves if run[0] == "charge") == [("charge", code, None) for code in (29, 31, 34)]
+    assert widths == (200e-12, 700e-12, 2e-9)
+    assert np.allclose(share[:, 0], [0.971, 0.969, 0.966])
+    assert params["skew"] is None
     assert np.allclose(i_up[:, 0], [116e-6, 124e-6, 136e-6])
     assert np.allclose(i_dn[:, 0], [118.9e-6, 127.1e-6, 139.4e-6])
     assert params["slip_window"] == pytest.approx(0.40e-9)
@@ -61,3 +71,26 @@ def test_detector_runs_go_in_the_background(monkeypatch, tmp_path):
         started = blocks.start_detector(pool, fake_corner(tmp_path), tmp_path)
         assert started["reset"].result() == pytest.approx(480e-12)
     assert seen == [True]
+
+
+def test_charge_runs_start_at_each_code_lock_point_and_skew_is_carried(leaves, monkeypatch, tmp_path):
+    import concurrent.futures
+    budget = {"t_up_s": 500e-12, "t_dn_s": 488e-12}
+    monkeypatch.setattr(blocks.detector, "static_budget", lambda corner, workdir, vctrl, code: budget)
+    corner = fake_corner(tmp_path)
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        started = blocks.start_detector(pool, corner, tmp_path)
+        started.update(blocks.start_pump_and_filter(pool, corner, tmp_path, {31, 40}, (0, 7, 31), {40: 1.05}))
+        started.update(blocks.start_static(pool, corner, tmp_path, 1.05, 40))
+        params = blocks.assemble(corner, "ring", started)
+    assert sorted(run for run in leaves if run[0] == "charge") == [("charge", 31, None), ("charge", 40, 1.05)]
+    assert params["skew"] == pytest.approx(12e-12)
+
+
+def test_failed_charge_run_fails_the_parameters(leaves, monkeypatch, tmp_path):
+    def broken(corner, codes, workdir, vstart=None):
+        raise spice.SimulationError("pump_charge.txt: no results")
+
+    monkeypatch.setattr(blocks.pump, "charge_shares", broken)
+    with pytest.raises(spice.SimulationError):
+        blocks.loop_parameters(fake_corner(tmp_path), tmp_path, "ring", {31}, (0, 7, 31))

@@ -31,6 +31,22 @@ def test_static_phase_error_of_leakage():
     assert discrete.static_phase_error(100e-6, 50e-6, 0.0, 1e-9, T) == pytest.approx(-0.4e-12)
 
 
+@pytest.mark.parametrize("skew, expected", [(20e-12, -20e-12 * 130 / 120), (-20e-12, 20e-12)])
+def test_static_phase_error_of_an_on_time_skew(skew, expected):
+    # up on 20 ps longer gives 2.6 fC that dn must take back; 20 ps shorter, up makes it up itself
+    assert discrete.static_phase_error(130e-6, 120e-6, 0.0, 0.0, T, skew) == pytest.approx(expected)
+
+
+def test_sampled_loop_delivers_the_share_of_the_dc_current():
+    shared = discrete.sampled_loop(NETWORK, T, KVCO_OVER_N, 150e-6, 140e-6, 150e-12, -1e-9, share=0.5, skew=10e-12)
+    whole = discrete.sampled_loop(NETWORK, T, KVCO_OVER_N, 75e-6, 70e-6, 150e-12, -1e-9, skew=10e-12)
+    assert (shared.i_up, shared.i_dn, shared.share) == (75e-6, 70e-6, 0.5)
+    assert shared.tau_static == pytest.approx(whole.tau_static, rel=1e-12)
+    assert shared.tau_static == pytest.approx(-(5e-6 * 150e-12 + 75e-6 * 10e-12 - 1e-9 * T) / 70e-6)
+    with pytest.raises(ValueError):
+        discrete.sampled_loop(NETWORK, T, KVCO_OVER_N, 150e-6, 140e-6, share=0.0)
+
+
 def test_static_phase_error_rejects_a_dead_pump():
     with pytest.raises(ValueError):
         discrete.static_phase_error(0.0, 100e-6, 150e-12, 0.0, T)

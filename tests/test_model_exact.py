@@ -36,9 +36,12 @@ def locked(up_share, dn_share):
     curve = chip.curve
     slope = curve.lines[curve.interval(v)][1]
     i_up, i_dn = params.pump.currents(code, v)
+    share, _ = params.pump.charge_share(code)
     network = loop_filter.loop_filter(params.r2, params.c2, params.c3)
-    model = discrete.sampled_loop(network, 1 / params.fref, slope / N, i_up, i_dn, params.t_reset, params.i_leak)
-    swapped = discrete.sampled_loop(network, 1 / params.fref, slope / N, i_dn, i_up, params.t_reset, params.i_leak)
+    model = discrete.sampled_loop(network, 1 / params.fref, slope / N, i_up, i_dn, params.t_reset, params.i_leak,
+                                  share)
+    swapped = discrete.sampled_loop(network, 1 / params.fref, slope / N, i_dn, i_up, params.t_reset, params.i_leak,
+                                    share)
     return chip, closed, model, swapped, network
 
 
@@ -80,3 +83,62 @@ def test_exact_loop_settles_to_the_static_phase_error():
         tail = np.array([error for _, error in chip.errors[-20:]])
         assert np.ptp(tail) < 1e-15
         assert np.sign(tail[-1]) == np.sign(shares[1] - shares[0])
+
+
+def settled(params, halves=1201):
+    # the exact loop at N = 16 from its lock point, and the last error it sees
+    calibration = trim.calibrate_ring(params.ring, params.presets, N)
+    range_, band, code = calibration["range_"], calibration["band"], calibration["code"]
+    v = lock_point(params.ring, range_, band, N * params.fref)
+    closed = transient.loop_controls(range_, band, code, N)
+    chip = Chip(params)
+    chip.preload(v, v, closed)
+    chip.divider = 0.5 * N
+    for _ in range(halves):
+        chip.half(closed)
+    return chip.errors[-1][1], params.pump.currents(code, chip.vctrl)
+
+
+@pytest.mark.parametrize("halves, skew", [((1.0, 1.0), 20e-12), ((1.1, 0.9), 20e-12), ((1.1, 0.9), -20e-12),
+                                          ((0.9, 1.1), 20e-12), ((0.9, 1.1), -20e-12)])
+def test_settled_phase_moves_by_the_steering_offset(halves, skew):
+    # S is the current of the half that runs alone at the settled error
+    pump = synthetic_loop.pump(up_share=halves[0], dn_share=halves[1], slope=0.0, charge=0.8)
+    before, (i_up, i_dn) = settled(synthetic_loop.parameters(pump=pump, i_leak=0.0))
+    after, _ = settled(synthetic_loop.parameters(pump=pump, i_leak=0.0, skew=skew))
+    slope = i_dn if after < 0 else i_up
+    assert after - before == pytest.approx(-skew * i_up / slope, abs=0.05e-12)
+    model = discrete.static_phase_error(0.8 * i_up, 0.8 * i_dn, 150e-12, 0.0, 20e-9, skew)
+    assert after == pytest.approx(model, abs=0.05e-12)
+
+
+def test_exact_loop_follows_the_linear_model_with_a_charge_share():
+    pump = synthetic_loop.pump(up_share=1.1, dn_share=0.9, slope=0.0, charge=(0.78, 0.77, 0.76))
+    params = synthetic_loop.parameters(pump=pump, skew=15e-12)
+    calibration = trim.calibrate_ring(params.ring, params.presets, N)
+    range_, band, code = calibration["range_"], calibration["band"], calibration["code"]
+    v = lock_point(params.ring, range_, band, N * params.fref)
+    closed = transient.loop_controls(range_, band, code, N)
+    chip = Chip(params)
+    chip.preload(v, v, closed)
+    chip.divider = 0.5 * N
+    for _ in range(1201):
+        chip.half(closed)
+    curve = chip.curve
+    slope = curve.lines[curve.interval(v)][1]
+    i_up, i_dn = params.pump.currents(code, v)
+    network = loop_filter.loop_filter(params.r2, params.c2, params.c3)
+    model = discrete.sampled_loop(network, 1 / params.fref, slope / N, i_up, i_dn, params.t_reset, params.i_leak,
+                                  0.78, 15e-12)
+    whole = discrete.sampled_loop(network, 1 / params.fref, slope / N, i_up, i_dn, params.t_reset, params.i_leak,
+                                  1.0, 15e-12)
+    assert chip.errors[-1][1] == pytest.approx(model.tau_static, abs=0.05e-12)
+    misses = []
+    for dv, dphase in STEPS[(1.1, 0.9)]:
+        exact, linear, _ = trajectories(chip, closed, model, network, dv, dphase)
+        assert np.max(np.abs(exact - linear)) < 0.3e-12
+
+        # the DC current taken whole misses the exact loop
+        wrong = trajectories(chip, closed, whole, network, dv, dphase)[1]
+        misses.append(np.max(np.abs(exact - wrong)))
+    assert max(misses) > 10e-12

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 from cases import synthetic_loop
 
-from bolster_ring.model import figures, transient, trim
-from bolster_ring.model.parameters import LoopParameters, ParameterError, Ring
+from bolster_ring.model import figures, linear, transient, trim
+from bolster_ring.model.parameters import LoopParameters, ParameterError, Pump, Ring
 
 DIVIDERS = list(trim.DIVIDERS)
 
@@ -152,7 +152,7 @@ def test_lock_point_of_a_curve():
 # parameter sets
 
 def test_missing_pump_codes_are_named():
-    params = synthetic_loop.parameters(pump=synthetic_loop.pump(codes=(31, 32)))
+    params = synthetic_loop.parameters(pump=synthetic_loop.pump(codes=(32, 34)))
     with pytest.raises(ParameterError, match=r"codes \[30, 33\]"):
         figures.figures(params)
 
@@ -232,3 +232,65 @@ def test_range_search_reads_its_own_run():
         Ring([0.7, 0.9, 1.1], freq, (0.7e9, math.nan, 1.2e9, 1.5e9))
     again = LoopParameters.from_json(synthetic_loop.parameters().to_json())
     assert again.ring.top == ()
+
+
+# charge share and on-time skew
+
+def shared_pump():
+    base = synthetic_loop.pump(codes=(20, 30, 40))
+    share = np.array([[0.70, 0.69, 0.68], [0.80, 0.79, 0.78], [0.96, 0.95, 0.95]])
+    return Pump(base.codes, base.vctrl, base.i_up, base.i_dn, (200e-12, 700e-12, 2e-9), share)
+
+
+@pytest.mark.parametrize("code, expected", [(30, (0.80, False)), (25, (0.75, True)), (36, (0.896, True)),
+                                            (12, (0.70, True)), (55, (0.96, True))])
+def test_charge_share_takes_the_nearest_measured_codes(code, expected):
+    share, estimated = shared_pump().charge_share(code)
+    assert (share, estimated) == (pytest.approx(expected[0]), expected[1])
+
+
+def test_charge_share_spread_and_a_set_without_charge_runs():
+    assert shared_pump().share_spread() == pytest.approx(0.02)
+    bare = synthetic_loop.pump(charge=None)
+    assert bare.charge_share(31) == (1.0, True) and bare.share_spread() is None
+    with pytest.raises(ParameterError):
+        Pump(bare.codes, bare.vctrl, bare.i_up, bare.i_dn, (700e-12, 200e-12, 2e-9), np.ones((63, 3)))
+    with pytest.raises(ParameterError):
+        Pump(bare.codes, bare.vctrl, bare.i_up, bare.i_dn, (200e-12, 700e-12, 2e-9), np.ones((63, 2)))
+
+
+def test_sampled_loop_takes_the_share_of_its_code():
+    params = synthetic_loop.parameters(pump=synthetic_loop.pump(charge=0.5), skew=10e-12)
+    halved = synthetic_loop.pump(charge=None)
+    halved = Pump(halved.codes, halved.vctrl, 0.5 * halved.i_up, 0.5 * halved.i_dn)
+    loop = figures.sampled_loop_at(params, 20, 1, 4, 31, 0.9)
+    same = figures.sampled_loop_at(synthetic_loop.parameters(pump=halved, skew=10e-12), 20, 1, 4, 31, 0.9)
+    assert loop.share == 0.5 and loop.skew == 10e-12
+    assert linear.crossover(loop) == pytest.approx(linear.crossover(same), rel=1e-12)
+    whole = synthetic_loop.parameters(pump=synthetic_loop.pump(charge=None), skew=10e-12)
+    assert linear.crossover(loop)[0] < 0.75 * linear.crossover(figures.sampled_loop_at(whole, 20, 1, 4, 31, 0.9))[0]
+
+
+def test_share_and_skew_round_trip_and_an_older_set_reads():
+    params = synthetic_loop.parameters(pump=shared_pump(), skew=-12e-12)
+    again = LoopParameters.from_json(params.to_json())
+    assert again.skew == -12e-12 and again.pump.widths == (200e-12, 700e-12, 2e-9)
+    assert np.array_equal(again.pump.share, params.pump.share)
+
+    older = json.loads(synthetic_loop.parameters().to_json())
+    for key in ("share", "widths"):
+        del older["pump"][key]
+    del older["skew"]
+    older = LoopParameters.from_json(json.dumps(older))
+    assert older.skew is None and older.pump.share is None
+    notes = figures.pump_estimates(older)
+    assert set(notes) == {"charge_share", "static_phase_ps"}
+    assert "charge_share" in figures.pump_estimates(synthetic_loop.parameters(pump=synthetic_loop.pump(
+        charge=(0.80, 0.78, 0.77)), skew=0.0))
+    assert figures.pump_estimates(synthetic_loop.parameters(pump=synthetic_loop.pump(charge=(0.97, 0.96, 0.96)),
+                                                            skew=0.0)) == {}
+
+
+def test_a_skew_beyond_the_overlap_is_refused():
+    with pytest.raises(ParameterError, match="skew"):
+        synthetic_loop.parameters(skew=200e-12)

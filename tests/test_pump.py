@@ -115,3 +115,91 @@ def test_leakage_keeps_sign_and_shape(tmp_path, monkeypatch):
     assert np.allclose(values, [-3e-9, 8e-9])
     monkeypatch.setattr(spice, "run", writer(["leak 0.6 8.0E-09\n"]))
     assert pump.leakage(fake_corner(tmp_path), 0.6, tmp_path) == pytest.approx(8e-9)
+
+
+CHARGE_DECK = """pump charge stand-in
+.param vstart='1.1*vdd/1.8' code=31 hold=0
+vhold held 0 {vstart}
+.control
+set codes = ( 24 40 63 )
+quit
+.endc
+.end
+"""
+
+
+def charge_writer(rows, seen=None):
+    def run(deck, workdir, header, netlist, includes=(), name="run"):
+        if seen is not None:
+            seen.append(deck)
+        pathlib.Path(workdir, pump.CHARGE_RESULTS).write_text("".join(rows))
+        return ""
+    return run
+
+
+@pytest.fixture
+def charge_deck(tmp_path, monkeypatch):
+    path = tmp_path / "pump_charge.sp"
+    path.write_text(CHARGE_DECK)
+    monkeypatch.setattr(pump, "CHARGE_DECK", path)
+    return path
+
+
+def test_code_list_is_replaced_once():
+    text = pump.with_codes(CHARGE_DECK, [41, 7])
+    assert "set codes = ( 41 7 )" in text
+    assert "24 40 63" not in text
+    for deck in (CHARGE_DECK.replace("set codes = ( 24 40 63 )\n", ""),
+                 CHARGE_DECK.replace("quit\n", "set codes = ( 1 )\nquit\n")):
+        with pytest.raises(ValueError, match="set codes"):
+            pump.with_codes(deck, [41])
+
+
+def test_start_voltage_keeps_the_other_parameters():
+    text = pump.with_start(CHARGE_DECK, 0.95)
+    assert ".param vstart=0.9500 code=31 hold=0" in text
+    assert "vhold held 0 {vstart}" in text
+    with pytest.raises(ValueError, match="vstart"):
+        pump.with_start(CHARGE_DECK.replace("vstart=", "vbegin="), 0.95)
+
+
+def test_charge_shares_known_answer(tmp_path, monkeypatch, charge_deck):
+    # the review's tt figures at code 41, and a pump at half the share at code 58
+    rows = ["charge 41 200 27.3 34.1\n", "charge 41 700 89.8 114.5\n", "charge 41 2000 252.8 326.0\n",
+            "charge 58 200 24.0 48.0\n", "charge 58 700 80.0 160.0\n", "charge 58 2000 230.0 460.0\n"]
+    seen = []
+    monkeypatch.setattr(spice, "run", charge_writer(rows, seen))
+    shares = pump.charge_shares(fake_corner(tmp_path), [58, 41], tmp_path, vstart=1.02)
+    assert shares.shape == (2, 3)
+    assert np.allclose(shares[1], [27.3 / 34.1, 89.8 / 114.5, 252.8 / 326.0])
+    assert np.allclose(shares[0], 0.5)
+    assert "set codes = ( 58 41 )" in seen[0]
+    assert ".param vstart=1.0200 " in seen[0]
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([], "no result for charge 41 200"),
+    (["charge 41 200 27.3 34.1\n", "charge 41 700 89.8 114.5\n"], "41 2000"),
+    (["charge 41 200 27.3\n"], "expected"),
+    (["charge 41 200 27.3 fC\n"], "not numeric"),
+    (["pump 41 200 27.3 34.1\n"], "expected"),
+    (["charge 41 200 -27.3 34.1\n", "charge 41 700 89.8 114.5\n", "charge 41 2000 252.8 326.0\n"],
+     "not positive"),
+    (["charge 41 200 34.1 27.3\n", "charge 41 700 114.5 89.8\n", "charge 41 2000 326.0 252.8\n"],
+     "held charge"),
+])
+def test_charge_shares_reject_missing_or_garbled(tmp_path, monkeypatch, charge_deck, rows, message):
+    monkeypatch.setattr(spice, "run", charge_writer(rows))
+    with pytest.raises(spice.SimulationError, match=message):
+        pump.charge_shares(fake_corner(tmp_path), [41], tmp_path)
+
+
+def test_charge_shares_refuse_a_start_outside_the_supply(tmp_path, charge_deck):
+    with pytest.raises(ValueError):
+        pump.charge_shares(fake_corner(tmp_path), [41], tmp_path, vstart=2.0)
+
+
+def test_charge_shares_fail_without_a_results_file(tmp_path, monkeypatch, charge_deck):
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: "")
+    with pytest.raises(spice.SimulationError, match="no results"):
+        pump.charge_shares(fake_corner(tmp_path), [41], tmp_path)

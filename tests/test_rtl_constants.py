@@ -9,7 +9,7 @@ def test_committed_header_is_generated():
 
 def test_check_flags_a_changed_or_missing_header(tmp_path):
     changed = tmp_path / "constants.svh"
-    changed.write_text(rtl_constants.header_text().replace("KTarget = 9524", "KTarget = 9525"))
+    changed.write_text(rtl_constants.header_text().replace("KTarget = 9819", "KTarget = 9820"))
     assert rtl_constants.main(["--check", "--output", str(changed)]) == 1
     assert rtl_constants.main(["--check", "--output", str(tmp_path / "missing.svh")]) == 1
 
@@ -47,13 +47,14 @@ def test_rules_on_known_points(count_lo, d, ok, preset):
 
 
 @pytest.mark.parametrize("d, expected", [
-    (303, (31, False)),
+    (303, (32, False)),
+    (317, (31, False)),
     (trim.D_FLOOR - 1, (31, True)),
     (trim.D_FLOOR, (63, True)),
-    (150, (63, False)),
-    (149, (63, True)),
-    (19048, (1, False)),
-    (19049, (1, True)),
+    (155, (63, False)),
+    (154, (63, True)),
+    (19638, (1, False)),
+    (19639, (1, True)),
     (-5, (31, True)),
 ])
 def test_pump_code_by_subtraction(d, expected):

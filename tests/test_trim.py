@@ -92,14 +92,15 @@ def test_lock_point():
 
 def test_constants_follow_the_loop():
     d = 2048 * 18.5e6 * 0.4 / FREF
-    ip = trim.K_TARGET / d * 4e-6
+    ip = trim.K_TARGET / d * 4e-6 * trim.DESIGN_SHARE
     fc, _ = loopgain.unity_gain(ip, 18.5e6, 8.3e3, 41e-12, 1.0e-12)
     assert fc == pytest.approx(3e6, rel=2e-3)
     assert trim.D_FLOOR == 76
 
 
 def test_pump_code_design_point():
-    assert trim.pump_code(303) == (31, False)
+    # 126 uA delivered at the design point is 130 uA of DC current at the design share
+    assert trim.pump_code(303) == (32, False)
 
 
 def test_pump_code_rounds_half_up():
@@ -110,11 +111,11 @@ def test_pump_code_rounds_half_up():
 def test_pump_code_clamps():
     assert trim.pump_code(100) == (63, True)
     assert trim.pump_code(20000) == (1, True)
-    assert trim.K_TARGET == 9524
-    assert trim.pump_code(149) == (63, True)
-    assert trim.pump_code(150) == (63, False)
-    assert trim.pump_code(19048) == (1, False)
-    assert trim.pump_code(19049) == (1, True)
+    assert trim.K_TARGET == 9819
+    assert trim.pump_code(154) == (63, True)
+    assert trim.pump_code(155) == (63, False)
+    assert trim.pump_code(19638) == (1, False)
+    assert trim.pump_code(19639) == (1, True)
 
 
 def test_pump_code_floor():

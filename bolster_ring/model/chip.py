@@ -163,6 +163,9 @@ class Chip:
         self.up = self.dn = False
         self.up_time = self.dn_time = 0.0
         self.reset_at = None
+        self.skew = params.skew or 0.0
+        self.pumping_up = False
+        self.up_stop = None
         self.sample_at = None
         self.slip = False
         self.phase_error = None
@@ -210,9 +213,10 @@ class Chip:
         if code not in self._pumps:
             pump = self.params.pump
             up, dn, estimated = zip(*(pump.estimate(code, v) for v in pump.vctrl))
-            if any(estimated):
+            share, share_estimated = pump.charge_share(code)
+            if any(estimated) or (share_estimated and pump.share is not None):
                 self.estimated_codes.add(code)
-            self._pumps[code] = (Curve(pump.vctrl, up), Curve(pump.vctrl, dn))
+            self._pumps[code] = (Curve(pump.vctrl, up, share), Curve(pump.vctrl, dn, share))
         return self._pumps[code]
 
     def _check(self, controls):
@@ -236,8 +240,8 @@ class Chip:
         if not controls.bias_en:
             self.bias_since = None
         if not controls.pfd_rstb:
-            self.up = self.dn = False
-            self.reset_at = self.sample_at = None
+            self.up = self.dn = self.pumping_up = False
+            self.reset_at = self.sample_at = self.up_stop = None
             self.slip = False
         self.curve = self._curve(controls.range_, controls.band)
         self.ring_running = self.bias_ready and controls.vco_en and controls.buf_en
@@ -264,9 +268,9 @@ class Chip:
         ready = self.bias_ready
         v = self.vctrl
         sources = []
-        if ready and controls.cp_en and (self.up or self.dn):
+        if ready and controls.cp_en and (self.pumping_up or self.dn):
             up, dn = self._pump(controls.code)
-            if self.up:
+            if self.pumping_up:
                 sources.append((self.params.vdd, 0.0, up(v), RAIL_CONDUCTANCE))
             if self.dn:
                 sources.append((0.0, -dn(v), 0.0, RAIL_CONDUCTANCE))
@@ -294,7 +298,7 @@ class Chip:
     def _ref_edge(self, t):
         if not self.controls.pfd_rstb or self.reset_at is not None or self.up:
             return
-        self.up = True
+        self.up = self.pumping_up = True
         self.up_time = self.time + t
         self._edge(t)
 
@@ -308,6 +312,7 @@ class Chip:
     def _edge(self, t):
         if self.up and self.dn:
             self.reset_at = t + self.params.t_reset
+            self.up_stop = self.reset_at + self.skew
             self.phase_error = self.dn_time - self.up_time
             self.errors.append((self.up_time, self.phase_error))
         else:
@@ -323,7 +328,7 @@ class Chip:
         counting = self.ring_running and self.divider_running
         t = 0.0
         while t < end:
-            pending = [time for time in (self.reset_at, self.sample_at) if time is not None and time < end]
+            pending = [time for time in (self.reset_at, self.sample_at, self.up_stop) if time is not None and time < end]
             event = min(pending, default=end)
             modes, drive, boundaries = self._drive()
             trajectory = modes.trajectory(self.x, drive)
@@ -361,6 +366,9 @@ class Chip:
             if self.reset_at is not None and self.reset_at <= t:
                 self.up = self.dn = False
                 self.reset_at = None
+            if self.up_stop is not None and self.up_stop <= t:
+                self.pumping_up = False
+                self.up_stop = None
             if self.sample_at is not None and self.sample_at <= t:
                 self.slip = self.up != self.dn
                 self.sample_at = None
@@ -370,5 +378,7 @@ class Chip:
             self.reset_at -= end
         if self.sample_at is not None:
             self.sample_at -= end
+        if self.up_stop is not None:
+            self.up_stop -= end
         self.halves += 1
         return Half(fb, self.slip or self.force_slip)

@@ -18,31 +18,38 @@ class SampledLoop:
     second: np.ndarray  # int_0^T int_0^s e^{Ar} dr ds
     period: float
     kvco_over_n: float  # Hz/V at fb
-    i_up: float
+    i_up: float         # A that reaches the filter, share times the DC current
     i_dn: float
     t_reset: float
     i_leak: float
     tau_static: float   # s, fb minus ref at equilibrium
+    share: float = 1.0  # of the DC current's charge that reaches the filter
+    skew: float = 0.0   # s that up is on beyond dn at zero phase error
 
 
-def static_phase_error(i_up, i_dn, t_reset, i_leak, period):
-    # charge balance over one cycle: Ip(tau) tau + (i_up - i_dn) t_reset + i_leak T = 0
+def static_phase_error(i_up, i_dn, t_reset, i_leak, period, skew=0.0):
+    # charge balance over one cycle: Ip(tau) tau + (i_up - i_dn) t_reset + i_up skew + i_leak T = 0,
+    # with the currents that reach the filter
     if not (i_up > 0 and i_dn > 0):
         raise ValueError(f"static_phase_error: pump currents must be positive, got {i_up!r} and {i_dn!r}")
-    needed = -((i_up - i_dn) * t_reset + i_leak * period)
+    needed = -((i_up - i_dn) * t_reset + i_up * skew + i_leak * period)
     return needed / i_up if needed > 0 else needed / i_dn
 
 
-def sampled_loop(network, period, kvco_over_n, i_up, i_dn, t_reset=0.0, i_leak=0.0):
-    for name, value in (("period", period), ("kvco_over_n", kvco_over_n), ("i_up", i_up), ("i_dn", i_dn)):
+def sampled_loop(network, period, kvco_over_n, i_up, i_dn, t_reset=0.0, i_leak=0.0, share=1.0, skew=0.0):
+    # i_up and i_dn are the DC currents, of which share reaches the filter
+    for name, value in (("period", period), ("kvco_over_n", kvco_over_n), ("i_up", i_up), ("i_dn", i_dn),
+                        ("share", share)):
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"sampled_loop: {name} must be positive and finite, got {value!r}")
+    i_up, i_dn = share * i_up, share * i_dn
     a, b, c = (np.atleast_2d(network.a), np.atleast_1d(network.b), np.atleast_1d(network.c))
     phi, first, second = loop_filter.integrals(a, period)
     return SampledLoop(phi=phi, gamma=first @ b, b=b, c=c, d=float(network.d), q=kvco_over_n * (c @ first),
                        first=first, second=second, period=period, kvco_over_n=kvco_over_n, i_up=i_up,
                        i_dn=i_dn, t_reset=t_reset, i_leak=i_leak,
-                       tau_static=static_phase_error(i_up, i_dn, t_reset, i_leak, period))
+                       tau_static=static_phase_error(i_up, i_dn, t_reset, i_leak, period, skew),
+                       share=share, skew=skew)
 
 
 def charge(loop, tau):

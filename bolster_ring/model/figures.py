@@ -8,6 +8,7 @@ from bolster_ring.model import filter as loop_filter
 from bolster_ring.model.parameters import LoopParameters, ParameterError
 
 RELOCK_N = 20
+SHARE_SPREAD = 0.02
 
 ESTIMATES = {
     "relock_us": "the restart error is the plan's 3 ns and the entry step is left out, because no exit was "
@@ -30,8 +31,10 @@ def lock_point(ring, range_, band, target):
 def sampled_loop_at(params, n, range_, band, code, v):
     kvco = float(params.ring.gain(range_, band, v))
     i_up, i_dn = params.pump.currents(code, v)
+    share, _ = params.pump.charge_share(code)
     network = loop_filter.loop_filter(params.r2, params.c2, params.c3)
-    return discrete.sampled_loop(network, 1 / params.fref, kvco / n, i_up, i_dn, params.t_reset, params.i_leak)
+    return discrete.sampled_loop(network, 1 / params.fref, kvco / n, i_up, i_dn, params.t_reset, params.i_leak,
+                                 share, params.skew or 0.0)
 
 
 def loop_figures(loop):
@@ -80,8 +83,8 @@ def figures(params, dividers=trim.DIVIDERS, exits=None):
             continue
 
         loop = sampled_loop_at(params, n, range_, band, code, v)
-        row.update(lock_point_v=v, kvco_mhz_per_v=loop.kvco_over_n * n / 1e6, i_up_ua=loop.i_up * 1e6,
-                   i_dn_ua=loop.i_dn * 1e6, static_phase_ps=loop.tau_static * 1e12)
+        row.update(lock_point_v=v, kvco_mhz_per_v=loop.kvco_over_n * n / 1e6, i_up_ua=loop.i_up / loop.share * 1e6,
+                   i_dn_ua=loop.i_dn / loop.share * 1e6, share=loop.share, static_phase_ps=loop.tau_static * 1e12)
         try:
             row.update(loop_figures(loop))
         except ValueError as error:
@@ -135,8 +138,22 @@ def figures(params, dividers=trim.DIVIDERS, exits=None):
         "failed": failed,
         "outside_measured_span": [n for n, row in rows.items() if row.get("outside_measured_span")],
         "estimates": {name: text for name, text in ESTIMATES.items()
-                      if exits is None or name != "relock_us"},
+                      if exits is None or name != "relock_us"} | pump_estimates(params),
     }
+
+
+def pump_estimates(params):
+    # what the pump and detector terms rest on where the parameter set lacks their runs
+    notes = {}
+    spread = params.pump.share_spread()
+    if spread is None:
+        notes["charge_share"] = "no charge run on the real filter, so the DC current is taken whole"
+    elif spread > SHARE_SPREAD:
+        notes["charge_share"] = (f"the share moves by {100 * spread:.1f} points over the pulse widths and the "
+                                 "model takes the shortest pulse's")
+    if params.skew is None:
+        notes["static_phase_ps"] = "no static budget run, so the steering and detector-width terms are left out"
+    return notes
 
 
 def print_table(result):

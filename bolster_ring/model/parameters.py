@@ -81,6 +81,8 @@ class Pump:
     vctrl: np.ndarray  # V, rising
     i_up: np.ndarray   # A into vctrl, shape (codes, vctrl)
     i_dn: np.ndarray   # A out of vctrl, as a magnitude, shape (codes, vctrl)
+    widths: tuple = ()  # s of late fb in the charge runs, rising
+    share: np.ndarray = None  # charge into a free vctrl over that into a held one, shape (codes, widths)
 
     def __post_init__(self):
         codes = tuple(int(code) for code in self.codes)
@@ -92,6 +94,18 @@ class Pump:
         object.__setattr__(self, "vctrl", vctrl)
         object.__setattr__(self, "i_up", _array("pump.i_up", self.i_up, shape))
         object.__setattr__(self, "i_dn", _array("pump.i_dn", self.i_dn, shape))
+        widths = tuple(_number("pump.widths", value) for value in self.widths)
+        if self.share is None:
+            if widths:
+                raise ParameterError("pump: widths without a charge share")
+        else:
+            if not widths or any(b <= a for a, b in zip(widths, widths[1:])):
+                raise ParameterError("pump: the charge share needs rising pulse widths")
+            share = _array("pump.share", self.share, (len(codes), len(widths)))
+            if np.any(share <= 0):
+                raise ParameterError("pump.share: a share is not positive")
+            object.__setattr__(self, "share", share)
+        object.__setattr__(self, "widths", widths)
 
     def currents(self, code, v):
         if code not in self.codes:
@@ -119,6 +133,23 @@ class Pump:
         up, dn = self.currents(nearest, v)
         return up * code / nearest, dn * code / nearest, True
 
+    def charge_share(self, code):
+        # (share, estimated) at the shortest pulse; a code that was not measured is interpolated between
+        # its measured neighbours or takes the nearest one, and a set without charge runs takes 1
+        if self.share is None:
+            return 1.0, True
+        column = self.share[:, 0]
+        if code in self.codes:
+            return float(column[self.codes.index(code)]), False
+        order = np.argsort(self.codes)
+        return float(np.interp(code, np.array(self.codes)[order], column[order])), True
+
+    def share_spread(self):
+        # largest change of the share over the pulse widths at any code
+        if self.share is None:
+            return None
+        return float(np.max(self.share.max(axis=1) - self.share.min(axis=1)))
+
 
 @dataclasses.dataclass(frozen=True)
 class LoopParameters:
@@ -134,10 +165,16 @@ class LoopParameters:
     i_leak: float      # A into vctrl with the pump off (negative pulls vctrl down)
     presets: tuple     # vref_lo, vref_mid, vref_hi in V
     slip_window: float # s of phase error beyond which slip rises
+    skew: float = None # s that up is on beyond dn at zero phase error (steering and detector widths)
 
     def __post_init__(self):
         for name in ("vdd", "fref", "r2", "c2", "c3", "t_reset", "slip_window"):
             object.__setattr__(self, name, _number(name, getattr(self, name)))
+        if self.skew is not None:
+            skew = _number("skew", self.skew, positive=False)
+            if abs(skew) >= self.t_reset:
+                raise ParameterError(f"skew: {skew!r} s is not shorter than the reset overlap")
+            object.__setattr__(self, "skew", skew)
         object.__setattr__(self, "i_leak", _number("i_leak", self.i_leak, positive=False))
         presets = tuple(_number("presets", value) for value in self.presets)
         if len(presets) != 3 or not presets[0] < presets[1] < presets[2]:
@@ -152,6 +189,8 @@ class LoopParameters:
         data["ring"] = {"vctrl": self.ring.vctrl.tolist(), "freq": self.ring.freq.tolist(), "top": list(self.ring.top)}
         data["pump"] = {"codes": list(self.pump.codes), "vctrl": self.pump.vctrl.tolist(),
                         "i_up": self.pump.i_up.tolist(), "i_dn": self.pump.i_dn.tolist()}
+        if self.pump.share is not None:
+            data["pump"] |= {"widths": list(self.pump.widths), "share": self.pump.share.tolist()}
         return json.dumps(data, indent=1)
 
     @classmethod
@@ -160,7 +199,8 @@ class LoopParameters:
             data = json.loads(text)
             data.pop("generated_by", None)
             ring = Ring(**data.pop("ring"))
-            pump = Pump(**data.pop("pump"))
+            pump = data.pop("pump")
+            pump = Pump(**pump | {"widths": tuple(pump.get("widths", ()))})
             return cls(ring=ring, pump=pump, **data)
         except (json.JSONDecodeError, KeyError, TypeError) as error:
             raise ParameterError(f"{source}: not a parameter set ({error})") from None

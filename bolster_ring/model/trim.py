@@ -19,13 +19,18 @@ R2, C2, C3 = 8.3e3, 41e-12, 1.0e-12
 KVCO_OVER_N = 18.5e6
 FC_TARGET = 3e6
 
+# Share of each pulse's charge that reaches pll_lf with vctrl free, against a held vctrl. 0.97 is the aim of
+# the cascoded pump; it stands until the pump charge bench has been run at tt on that pump.
+DESIGN_SHARE = 0.97
+
 
 def _design_d():
     return TRIM_CYCLES * KVCO_OVER_N * (VREF_HI - VREF_LO) / FREF
 
 
 def _design_k():
-    ip = loopgain.pump_current(FC_TARGET, KVCO_OVER_N, R2, C2, C3)
+    # the DC current whose delivered share gives the design bandwidth
+    ip = loopgain.pump_current(FC_TARGET, KVCO_OVER_N, R2, C2, C3) / DESIGN_SHARE
     return ip / I_UNIT * _design_d()
 
 
