@@ -101,12 +101,12 @@ def print_pump(params, result):
     pump = params.pump
     used = sorted({row["code"] for row in result["per_n"].values()})
     if pump.share is not None:
-        widths = " ".join(f"{width * 1e12:>7.0f}" for width in pump.widths)
-        print(f"charge share, vctrl free over held, by pulse width in ps: {widths}")
+        print("charge share, vctrl free over held, by late fb")
+        print(f"{'code':>4} " + " ".join(f"{width * 1e12:>6.0f}ps" for width in pump.widths))
         for code in used:
             if code in pump.codes:
-                row = pump.share[pump.codes.index(code)]
-                print(f"share_code{code} = " + " ".join(f"{value:.4f}" for value in row))
+                print(f"{code:>4} " + " ".join(f"{value:8.4f}" for value in pump.share[pump.codes.index(code)]))
+        print(f"share_spread_points = {100 * pump.share_spread():.2f}")
     shares = [row["share"] for row in result["per_n"].values() if "share" in row]
     if shares:
         print(f"share_used_min = {min(shares):.4f}")
@@ -116,9 +116,9 @@ def print_pump(params, result):
     print(f"code_min = {used[0]}")
     print(f"code_max = {used[-1]}")
     print(f"skew_ps = {(params.skew or 0.0) * 1e12:.2f}")
-    for name, text in result["estimates"].items():
-        if name in ("charge_share", "static_phase_ps"):
-            print(f"estimate {name}: {text}")
+    for name in ("charge_share", "static_phase_ps"):
+        if name in result["estimates"]:
+            print(f"estimate of {name}: {result['estimates'][name]}")
 
 
 def report(params, result, budget, exits):

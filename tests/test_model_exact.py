@@ -142,3 +142,31 @@ def test_exact_loop_follows_the_linear_model_with_a_charge_share():
         wrong = trajectories(chip, closed, whole, network, dv, dphase)[1]
         misses.append(np.max(np.abs(exact - wrong)))
     assert max(misses) > 10e-12
+
+
+def measured_charge(charge, width, widths=(200e-12, 700e-12, 2e-9)):
+    # the measured charges joined by straight lines, and the last line carried on
+    points = np.array(charge) * np.array(widths)
+    if width <= widths[0]:
+        return charge[0] * width
+    index = min(np.searchsorted(widths, width), len(widths) - 1)
+    rate = (points[index] - points[index - 1]) / (widths[index] - widths[index - 1])
+    return points[index - 1] + rate * (width - widths[index - 1])
+
+
+@pytest.mark.parametrize("charge", [(0.8, 0.8, 0.8), (0.797, 0.782, 0.774), (0.70, 0.78, 0.74)])
+@pytest.mark.parametrize("late", [150e-12, 450e-12, 1.5e-9, 3e-9])
+def test_a_late_fb_delivers_the_measured_charge_of_its_width(charge, late):
+    # equal halves cancel over the overlap, so the filter keeps only up's lone charge
+    pump = synthetic_loop.pump(up_share=1.0, dn_share=1.0, slope=0.0, charge=charge)
+    params = synthetic_loop.parameters(pump=pump, i_leak=0.0)
+    closed = transient.loop_controls(1, 4, 31, N)
+    chip = Chip(params)
+    chip.preload(0.9, 0.9, closed)
+    chip.divider = N - late * float(params.ring.frequency(1, 4, 0.9))
+    stored = params.c2 * chip.v_c2 + params.c3 * chip.vctrl
+    chip.half(closed)
+    width = chip.errors[-1][1]
+    assert width == pytest.approx(late, rel=0.05)
+    delivered = params.c2 * chip.v_c2 + params.c3 * chip.vctrl - stored
+    assert delivered == pytest.approx(measured_charge(charge, width) * 4e-6 * 31, rel=1e-6)

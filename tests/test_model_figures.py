@@ -285,9 +285,7 @@ def test_share_and_skew_round_trip_and_an_older_set_reads():
     assert older.skew is None and older.pump.share is None
     notes = figures.pump_estimates(older)
     assert set(notes) == {"charge_share", "static_phase_ps"}
-    assert "charge_share" in figures.pump_estimates(synthetic_loop.parameters(pump=synthetic_loop.pump(
-        charge=(0.80, 0.78, 0.77)), skew=0.0))
-    assert figures.pump_estimates(synthetic_loop.parameters(pump=synthetic_loop.pump(charge=(0.97, 0.96, 0.96)),
+    assert figures.pump_estimates(synthetic_loop.parameters(pump=synthetic_loop.pump(charge=(0.80, 0.78, 0.77)),
                                                             skew=0.0)) == {}
 
 

@@ -166,6 +166,8 @@ class Chip:
         self.skew = params.skew or 0.0
         self.pumping_up = False
         self.up_stop = None
+        self.share_at = []
+        self.share_index = 0
         self.sample_at = None
         self.slip = False
         self.phase_error = None
@@ -216,7 +218,8 @@ class Chip:
             share, share_estimated = pump.charge_share(code)
             if any(estimated) or (share_estimated and pump.share is not None):
                 self.estimated_codes.add(code)
-            self._pumps[code] = (Curve(pump.vctrl, up, share), Curve(pump.vctrl, dn, share))
+            steps = pump.share_steps(code)
+            self._pumps[code] = (Curve(pump.vctrl, up, share), Curve(pump.vctrl, dn, share), *steps)
         return self._pumps[code]
 
     def _check(self, controls):
@@ -242,6 +245,7 @@ class Chip:
         if not controls.pfd_rstb:
             self.up = self.dn = self.pumping_up = False
             self.reset_at = self.sample_at = self.up_stop = None
+            self.share_at, self.share_index = [], 0
             self.slip = False
         self.curve = self._curve(controls.range_, controls.band)
         self.ring_running = self.bias_ready and controls.vco_en and controls.buf_en
@@ -269,11 +273,13 @@ class Chip:
         v = self.vctrl
         sources = []
         if ready and controls.cp_en and (self.pumping_up or self.dn):
-            up, dn = self._pump(controls.code)
+            # a half on alone takes the share of the pulse width it has reached
+            up, dn, _, factors = self._pump(controls.code)
+            factor = factors[self.share_index]
             if self.pumping_up:
-                sources.append((self.params.vdd, 0.0, up(v), RAIL_CONDUCTANCE))
+                sources.append((self.params.vdd, 0.0, up(v) * factor, RAIL_CONDUCTANCE))
             if self.dn:
-                sources.append((0.0, -dn(v), 0.0, RAIL_CONDUCTANCE))
+                sources.append((0.0, -dn(v) * factor, 0.0, RAIL_CONDUCTANCE))
         if ready and controls.preset:
             target = self.params.presets[controls.preset - 1]
             sources.append((target, -self.preset_slew, self.preset_slew, self.preset_gm))
@@ -313,10 +319,13 @@ class Chip:
         if self.up and self.dn:
             self.reset_at = t + self.params.t_reset
             self.up_stop = self.reset_at + self.skew
+            self.share_at, self.share_index = [], 0
             self.phase_error = self.dn_time - self.up_time
             self.errors.append((self.up_time, self.phase_error))
         else:
             self.sample_at = t + self.params.slip_window
+            self.share_index = 0
+            self.share_at = [t + width for width in self._pump(self.controls.code)[2]] if self.controls.cp_en else []
 
     def half(self, controls):
         self._apply(controls)
@@ -328,7 +337,8 @@ class Chip:
         counting = self.ring_running and self.divider_running
         t = 0.0
         while t < end:
-            pending = [time for time in (self.reset_at, self.sample_at, self.up_stop) if time is not None and time < end]
+            pending = [time for time in (self.reset_at, self.sample_at, self.up_stop, *self.share_at[:1])
+                       if time is not None and time < end]
             event = min(pending, default=end)
             modes, drive, boundaries = self._drive()
             trajectory = modes.trajectory(self.x, drive)
@@ -369,6 +379,9 @@ class Chip:
             if self.up_stop is not None and self.up_stop <= t:
                 self.pumping_up = False
                 self.up_stop = None
+            while self.share_at and self.share_at[0] <= t:
+                self.share_at.pop(0)
+                self.share_index += 1
             if self.sample_at is not None and self.sample_at <= t:
                 self.slip = self.up != self.dn
                 self.sample_at = None
@@ -380,5 +393,6 @@ class Chip:
             self.sample_at -= end
         if self.up_stop is not None:
             self.up_stop -= end
+        self.share_at = [time - end for time in self.share_at]
         self.halves += 1
         return Half(fb, self.slip or self.force_slip)

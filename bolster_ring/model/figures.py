@@ -8,7 +8,6 @@ from bolster_ring.model import filter as loop_filter
 from bolster_ring.model.parameters import LoopParameters, ParameterError
 
 RELOCK_N = 20
-SHARE_SPREAD = 0.02
 
 ESTIMATES = {
     "relock_us": "the restart error is the plan's 3 ns and the entry step is left out, because no exit was "
@@ -145,12 +144,8 @@ def figures(params, dividers=trim.DIVIDERS, exits=None):
 def pump_estimates(params):
     # what the pump and detector terms rest on where the parameter set lacks their runs
     notes = {}
-    spread = params.pump.share_spread()
-    if spread is None:
+    if params.pump.share is None:
         notes["charge_share"] = "no charge run on the real filter, so the DC current is taken whole"
-    elif spread > SHARE_SPREAD:
-        notes["charge_share"] = (f"the share moves by {100 * spread:.1f} points over the pulse widths and the "
-                                 "model takes the shortest pulse's")
     if params.skew is None:
         notes["static_phase_ps"] = "no static budget run, so the steering and detector-width terms are left out"
     return notes

@@ -133,16 +133,31 @@ class Pump:
         up, dn = self.currents(nearest, v)
         return up * code / nearest, dn * code / nearest, True
 
-    def charge_share(self, code):
-        # (share, estimated) at the shortest pulse; a code that was not measured is interpolated between
-        # its measured neighbours or takes the nearest one, and a set without charge runs takes 1
+    def shares(self, code):
+        # (share at each width, estimated); a code that was not measured is interpolated between its
+        # measured neighbours or takes the nearest one, and a set without charge runs takes 1
         if self.share is None:
-            return 1.0, True
-        column = self.share[:, 0]
+            return np.ones(1), True
         if code in self.codes:
-            return float(column[self.codes.index(code)]), False
+            return self.share[self.codes.index(code)], False
         order = np.argsort(self.codes)
-        return float(np.interp(code, np.array(self.codes)[order], column[order])), True
+        codes = np.array(self.codes)[order]
+        return np.array([np.interp(code, codes, column[order]) for column in self.share.T]), True
+
+    def charge_share(self, code):
+        # (share, estimated) of the shortest pulse, which holds for the small errors around lock
+        shares, estimated = self.shares(code)
+        return float(shares[0]), estimated
+
+    def share_steps(self, code):
+        # Share of the current at each moment of a lone pulse, relative to the shortest pulse's, so that
+        # a pulse of each measured width delivers its measured charge: (widths where it changes, factors).
+        shares, _ = self.shares(code)
+        if shares.size < 2:
+            return (), (1.0,)
+        charge = shares * np.array(self.widths)
+        rates = np.diff(charge) / np.diff(self.widths)
+        return tuple(self.widths[:-1]), (1.0, *(float(rate / shares[0]) for rate in rates))
 
     def share_spread(self):
         # largest change of the share over the pulse widths at any code
