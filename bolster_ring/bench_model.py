@@ -2,7 +2,7 @@ import argparse
 import concurrent.futures
 import pathlib
 
-from bolster_ring import blocks, detector, devicenoise, restart, spice
+from bolster_ring import blocks, devicenoise, restart, spice
 from bolster_ring import corner as corners
 from bolster_ring.model import figures, linear, noise, transient, trim
 
@@ -39,7 +39,6 @@ def charge_points(states):
 def print_static(budget):
     for name in ("current_mismatch", "detector_widths", "steering", "injection", "leakage", "total"):
         print(f"static_{name}_ps = {budget[f'{name}_s'] * 1e12:.2f}")
-    print(f"static_skew_ps = {detector.on_time_skew(budget) * 1e12:.2f}")
 
 
 def measure(corner, workdir, every_range=False):

@@ -51,3 +51,46 @@ def test_report_prints_what_the_relock_used(capsys):
     assert "relock_entry_step_mv = 0.5\n" in out
     assert "relock_restart_error_ns = -0.15\n" in out
     assert " 20         0.500        60.0     -150.0" in out
+
+
+def test_charge_runs_start_at_the_mean_lock_point_of_their_code():
+    states = {12: {"code": 35, "lock_point": 0.80}, 14: {"code": 35, "lock_point": 0.78},
+              20: {"code": 42, "lock_point": 1.14}}
+    assert bench_model.charge_points(states) == {35: pytest.approx(0.79), 42: 1.14}
+
+
+def test_report_prints_the_share_code_range_and_skew(capsys):
+    pump = synthetic_loop.pump(charge=(0.80, 0.78, 0.75))
+    params = synthetic_loop.parameters(pump=pump, skew=-0.5e-12)
+    result = figures.figures(params, dividers=[12, 20], exits={n: {"restart_error": 0.0, "entry_step": 0.0}
+                                                               for n in (12, 20)})
+    bench_model.report(params, result, None, {})
+    out = capsys.readouterr().out
+    codes = sorted(row["code"] for row in result["per_n"].values())
+    assert f"code_min = {codes[0]}\n" in out and f"code_max = {codes[-1]}\n" in out
+    assert f"{codes[-1]:>4}   0.8000   0.7800   0.7500\n" in out
+    assert "share_spread_points = 5.00\n" in out
+    assert "share_used_min = 0.8000\n" in out and "share_used_max = 0.8000\n" in out
+    assert f"k_target = {trim.K_TARGET}\n" in out and "skew_ps = -0.50\n" in out
+    assert "estimate of" not in out
+    for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "relock_us", "cold_start_us", "slip_window_ns"):
+        assert f"\n{name} = " in out
+
+
+def test_report_says_when_the_set_lacks_charge_and_static_runs(capsys):
+    params = synthetic_loop.parameters(pump=synthetic_loop.pump(charge=None), skew=None)
+    result = figures.figures(params, dividers=[20])
+    bench_model.report(params, result, None, {})
+    out = capsys.readouterr().out
+    assert "estimate of charge_share: no charge run" in out
+    assert "estimate of static_phase_ps: no static budget run" in out
+
+
+def test_static_terms_in_picoseconds(capsys):
+    budget = {f"{name}_s": value for name, value in (
+        ("current_mismatch", 3.71e-12), ("detector_widths", 6.22e-12), ("steering", -5.62e-12),
+        ("injection", 0.05e-12), ("leakage", 0.0), ("total", 4.36e-12))}
+    bench_model.print_static(budget)
+    out = capsys.readouterr().out
+    assert "static_steering_ps = -5.62\n" in out and "static_detector_widths_ps = 6.22\n" in out
+    assert "static_total_ps = 4.36\n" in out

@@ -251,3 +251,17 @@ def test_output_widths_need_whole_pulses():
     assert np.allclose(detector.output_widths(table, VDD, charges["ref"], "v(up)"), 0.5e-9, atol=1e-13)
     with pytest.raises(ValueError):
         detector.output_widths(table, VDD, charges["ref"], "v(dn)")
+
+
+@pytest.mark.parametrize("steering, widths", [(20e-12, 0.0), (-15e-12, 6e-12), (0.0, -8e-12)])
+def test_on_time_skew_is_steering_and_widths_over_the_mean_current(steering, widths):
+    phase = np.linspace(-100e-12, 100e-12, 21)
+    i_up, i_dn = 102e-6, 100e-6
+    w_up = 0.5e-9 + widths + np.maximum(phase, 0)
+    w_dn = 0.5e-9 + np.maximum(-phase, 0)
+    up = i_up * (w_up + steering)
+    dn = i_dn * w_dn
+    result = detector.budget({"phase": phase, "up": up, "dn": dn, "net": up - dn}, w_up, w_dn, (i_up, i_dn))
+    skew = detector.on_time_skew(result)
+    assert skew == pytest.approx(steering + widths, abs=1e-16)
+    assert skew * 101e-6 == pytest.approx(result["steering_c"] + result["detector_widths_c"], abs=1e-22)

@@ -1,6 +1,6 @@
 # Loop model
 
-The model describes the charge-pump loop once per reference cycle. Its parameters are a `LoopParameters` set measured at one corner: the ring's curves for every range and band, the pump's up and dn currents at the codes in use, R2, C2, C3, the detector's reset overlap, the leakage on vctrl, the three presets and the slip window. It has two forms that share the filter of `filter.py`. The linearized sampled model (`discrete.py`, `linear.py`) gives bandwidth, phase margin and the noise transfer functions. The exact model (`chip.py`) integrates the filter between detector events and finds every divided edge from the ring's phase integral on the measured curve. It runs cold start, standby and relock (`transient.py`), and it is the analog chip that the controller's testbench drives.
+The model describes the charge-pump loop once per reference cycle. Its parameters are a `LoopParameters` set measured at one corner: the ring's curves for every range and band, the pump's up and dn currents at the codes in use and the share of each pulse's charge that reaches the filter, R2, C2, C3, the detector's reset overlap and on-time skew, the leakage on vctrl, the three presets and the slip window. It has two forms that share the filter of `filter.py`. The linearized sampled model (`discrete.py`, `linear.py`) gives bandwidth, phase margin and the noise transfer functions. The exact model (`chip.py`) integrates the filter between detector events and finds every divided edge from the ring's phase integral on the measured curve. It runs cold start, standby and relock (`transient.py`), and it is the analog chip that the controller's testbench drives.
 
 ## Sampled model
 
@@ -10,9 +10,9 @@ The state is sampled at the later of the two edges of each cycle, just after tha
 
 x(k+1) = Φ x(k) + B (Q(τ(k+1)) − Q(τ*)), τ(k+1) = τ(k) − T q^T x(k)
 
-where Q(τ) = i_up·τ for a lagging fb and i_dn·τ for a leading one, and x is the deviation from equilibrium. This is the update x(k+1) = Φx(k) + Γ·Ip·τ(k) of the specification with the pulse placed at the sampling instant. With D other than zero the four cases of the paper's equations (34) and (35) also differ in the timing update, and `discrete.step` keeps those factors.
+where Q(τ) = i_up·τ for a lagging fb and i_dn·τ for a leading one, and x is the deviation from equilibrium. Here i_up and i_dn are the currents that reach the filter, s·I_up and s·I_dn, where I is the DC current of the pump bench and s the charge share of the code (below). This is the update x(k+1) = Φx(k) + Γ·Ip·τ(k) of the specification with the pulse placed at the sampling instant. With D other than zero the four cases of the paper's equations (34) and (35) also differ in the timing update, and `discrete.step` keeps those factors.
 
-Every cycle both pump halves are on together for t_reset, and i_leak flows all the time. The charge balance Q(τ*) + (i_up − i_dn)·t_reset + i_leak·T = 0 sets the static phase error τ*, which is negative when up is the stronger half.
+Every cycle both pump halves are on together for t_reset, up stays on for t_skew beyond dn, and i_leak flows all the time. The charge balance Q(τ*) + (i_up − i_dn)·t_reset + i_up·t_skew + i_leak·T = 0 sets the static phase error τ* (`discrete.static_phase_error`), which is negative when up is the stronger or the longer half. A skew therefore moves τ* by −t_skew·i_up/S, where S is the current of the half that runs alone at τ*.
 
 The open-loop gain of the sampled loop is
 
@@ -34,11 +34,28 @@ The noise transfers hold the input over each reference cycle and are evaluated a
 
 At the plan's design point (Ip 126 uA, Kv/N 18.5 MHz/V, R2 8.3 kΩ, C2 41 pF, C3 1 pF) the sampled loop crosses unity at 3.07 MHz with 68.5° of margin, against 3.01 MHz and 72.5° in continuous time (model, `tests/test_model_linear.py`). The sampling costs about 4°, which is less than the 10.8° of the 180°·fc/fref rule, because the pump's charge arrives at the sampling instant instead of being held over the cycle.
 
+## Charge share and on-time skew
+
+The pump benches hold vctrl with a source, but in the loop vctrl rides up on C3 during a pulse, and the node that a pump half steers rides with it. When the half steers back, the charge held on that node goes to the dump node instead of the filter. The share s of a pulse's charge that reaches the filter is measured on pll_pfd, pll_cp, pll_bias and pll_lf (benches/pump_charge.sp): one reference cycle with fb late by w = 0.2, 0.7 or 2 ns, charge integrated over that cycle and the next less two aligned cycles, with vctrl free on the filter from the code's lock point and with vctrl held there. s(w) is the free charge over the held one.
+
+| quantity | definition | computed by |
+|---|---|---|
+| s(code, w) | Q_free(w) / Q_held(w) at the code's lock point, for w = 0.2, 0.7 and 2 ns | `pump.charge_shares`, kept in `Pump.share` |
+| s | s(code, 0.2 ns), for the small errors around lock | `Pump.charge_share` |
+| σ_k | (s_k w_k − s_(k−1) w_(k−1)) / (w_k − w_(k−1)), the share of the current while a half is on alone between two measured widths, over s | `Pump.share_steps` |
+| t_skew | up's on-time less dn's at zero phase error, which is the steering and detector-width charge of the static budget over the mean current | `detector.on_time_skew` of `detector.static_budget` |
+
+The share is taken at every code that the trim picks. A code that was not measured is interpolated between its measured neighbours, or takes the nearest one beyond them, as its currents are. The share moves with the pulse width by more than 2 points on the present pump (from 0.785 to 0.827 at code 35 and from 0.839 to 0.807 at code 40, schematic pump and filter at tt in the model bench run `bench_model --local tt --extracted`, on a copy of the charge deck's interface made before benches/pump_charge.sp existed), so the exact model takes the charge against the pulse width. A half that is on alone delivers σ_k·s·I between the measured widths, so that a pulse of each measured width delivers exactly s(w)·I·w, and the last σ holds beyond 2 ns. In the overlap both halves deliver s·I. The sampled model and the bandwidth rows take s of the shortest pulse, because the errors around lock are shorter than 0.2 ns. The skew is measured once a corner at the lock point and code of N = 20 and applied at every N. In `Chip` the up half stays on for t_reset + t_skew after the later edge, or turns off that much earlier when the skew is negative.
+
+The noise budget keeps the pump's noise current from .noise at the DC operating point and lets it reach the filter whole, while the loop gain takes s·I. No run has shown how much of the noise charge is lost with the pulse, so the pump term is pessimistic by up to 1/s.
+
+A parameter set written before the charge and static runs existed reads with neither: the model then takes the DC current whole and no skew, and `figures()` lists both under estimates.
+
 ## Exact model
 
 `chip.Chip` steps through each half reference period from event to event: reference edges, divided edges, the detector's reset after t_reset, its slip sample, and a source that reaches or leaves its current limit. Between events every source is a constant current or a conductance, and the state follows in closed form from the eigenvalues of the filter matrix with those conductances. The ring's phase is the integral of the measured curve over the exact vctrl(t), split where vctrl crosses a measured point, and a divided edge is placed where that phase reaches N by Newton's method.
 
-The pump currents are read at vctrl at the start of each segment. Each pump half and the preset amplifier is a current limited to its measured or planned value that turns into a conductance near its target (10 mS at the supply rails for the pump), so vctrl stays between ground and VDD when fb is lost or the ring is far off. The ring curve is held flat outside its measured vctrl, as numpy.interp does, so a run that leaves the measured span is not trusted.
+The pump currents are read at vctrl at the start of each segment and scaled by the code's charge share for the width that the pulse has reached. Each pump half and the preset amplifier is a current limited to its measured or planned value that turns into a conductance near its target (10 mS at the supply rails for the pump), so vctrl stays between ground and VDD when fb is lost or the ring is far off. The ring curve is held flat outside its measured vctrl, as numpy.interp does, so a run that leaves the measured span is not trusted.
 
 For errors of up to about 130 ps around lock, with up 10% stronger than dn and the reverse, the exact model and the sampled model agree within 0.3 ps on every cycle, through all four timing cases. With i_up and i_dn swapped in the sampled model they differ by more than 20 ps (model, `tests/test_model_exact.py`).
 
@@ -73,7 +90,9 @@ A call costs about 20 to 30 us of CPU time in standby and 50 to 100 us with the 
 
 ## Figures of the model bench
 
-`figures.figures(params)` runs, for every N from 12 to 20, the controller's calibration (range search, band search with its neighbour, trim with its lock-point check and band step, pump code) on the ring's curves at the presets, as `trim.calibrate_ring` does. At the lock point of the chosen band it builds the sampled loop with the local Kvco and the pump currents there, and it runs the exact cold start and the relock after 100 us of standby. `trim.trim_codes(ring, presets)` gives the codes that the trim picks from the ring alone, so that the pump can be measured at those codes first.
+`figures.figures(params)` runs, for every N from 12 to 20, the controller's calibration (range search, band search with its neighbour, trim with its lock-point check and band step, pump code) on the ring's curves at the presets, as `trim.calibrate_ring` does. At the lock point of the chosen band it builds the sampled loop with the local Kvco and the pump currents there, and it runs the exact cold start and the relock after 100 us of standby. `trim.trim_codes(ring, presets)` gives the codes that the trim picks from the ring alone, so that the pump and its charge share can be measured at those codes first. Each code's charge runs start at the mean lock point of the N that pick it. The trim's K_TARGET is set so that the design point's bandwidth comes from the delivered current, the DC current times `trim.DESIGN_SHARE`.
+
+Besides the figures below, the model bench prints the share of each code that the trim picks at each width, share_spread_points, share_used_min and share_used_max (the 0.2 ns share of the codes in use), design_share, k_target, code_min and code_max over N = 12 to 20, skew_ps, and the static budget at the lock point of N = 20 by cause (static_current_mismatch_ps, static_detector_widths_ps, static_steering_ps, static_injection_ps, static_leakage_ps and static_total_ps).
 
 | key | meaning |
 |---|---|
@@ -81,7 +100,7 @@ A call costs about 20 to 30 us of CPU time in standby and 50 to 100 us with the 
 | `relock_us` | relock to within 50 ps of the settled error after 100 us of standby, the slowest N |
 | `relock_n20_us`, `relock_worst_n` | the same at N = 20, and the N of the slowest relock |
 | `cold_start_us` | reset to lock within 50 ps, the slowest N |
-| `per_n` | range, band, code, lock point, Kvco, currents, static phase error, bandwidth and margin with each current, cold start, relock and droop |
+| `per_n` | range, band, code, lock point, Kvco, DC currents, charge share, static phase error, bandwidth and margin with each current, cold start, relock and droop |
 | `failed` | every N without a figure and the reason, which make the extremes NaN |
 | `outside_measured_span` | every N whose cold start or relock took vctrl outside the measured ring or pump curves |
 | `estimates` | the figures that rest on the plan's numbers, and why |
@@ -90,18 +109,18 @@ The relock applies the entry step to vctrl as charge on C3, holds 100 us of stan
 
 The exit run (`bolster_ring.restart`) takes pll_bias, pll_cp, pll_lf, pll_vco, pll_buf and pll_div at the band, range, code and lock point that the trim gives for N. The ring runs for 50 ns from an operating point, then enters standby with the controller's timing and stays there for 100 us (benches/ring_standby.sp). The exit run starts from that end state, enables the ring, releases the divider two reference cycles later and enables the pump 1.5 cycles after that (benches/ring_restart.sp). The entry step is vctrl 1 us after the pump-off edge against the lock point. The restart error is the second fb edge after the divider's release against the reference edge two periods after the release edge, which is the edge that the detector compares first. Only the detector is left out, so the restart error holds the controller's 0.35 ns clock-to-output, the divider's latency, the ring's phase at the release and the drift of a ring that restarts off its frequency.
 
-Figures of `figures()` on the synthetic parameter set `tests/cases/synthetic_loop.py` (model, not a corner), without exits and so with the 3 ns restart error:
+Figures of `figures()` on the synthetic parameter set `tests/cases/synthetic_loop.py` (model, not a corner, with a charge share of 0.97 at every width and no skew), without exits and so with the 3 ns restart error:
 
 | N | band | code | lock point (V) | bandwidth (MHz) | margin (°) | static phase (ps) | relock (us) | cold start (us) |
 |---|---|---|---|---|---|---|---|---|
-| 12 | 1 | 32 | 0.957 | 3.03 | 68.6 | -2.5 | 0.86 | 118.4 |
-| 13 | 2 | 31 | 0.843 | 3.05 | 68.5 | -3.2 | 0.86 | 118.8 |
-| 14 | 2 | 33 | 1.047 | 3.03 | 68.6 | -2.0 | 0.86 | 118.7 |
-| 15 | 3 | 31 | 0.899 | 2.99 | 68.6 | -2.9 | 0.86 | 118.5 |
-| 16 | 4 | 30 | 0.747 | 3.06 | 68.5 | -3.8 | 0.86 | 118.3 |
-| 17 | 4 | 32 | 0.907 | 3.08 | 68.5 | -2.8 | 0.84 | 118.4 |
-| 18 | 4 | 33 | 1.066 | 3.01 | 68.6 | -1.9 | 0.86 | 118.7 |
-| 19 | 5 | 31 | 0.877 | 3.02 | 68.6 | -3.0 | 0.86 | 118.6 |
-| 20 | 5 | 33 | 1.018 | 3.06 | 68.5 | -2.2 | 0.86 | 118.8 |
+| 12 | 1 | 33 | 0.957 | 3.03 | 68.6 | -2.5 | 0.86 | 118.4 |
+| 13 | 2 | 32 | 0.843 | 3.06 | 68.5 | -3.2 | 0.86 | 118.8 |
+| 14 | 2 | 34 | 1.047 | 3.03 | 68.6 | -2.0 | 0.86 | 118.7 |
+| 15 | 3 | 32 | 0.899 | 3.00 | 68.6 | -2.9 | 0.86 | 118.5 |
+| 16 | 4 | 30 | 0.747 | 2.97 | 68.6 | -3.8 | 0.86 | 118.3 |
+| 17 | 4 | 33 | 0.907 | 3.08 | 68.5 | -2.8 | 0.84 | 118.4 |
+| 18 | 4 | 34 | 1.066 | 3.01 | 68.6 | -1.9 | 0.86 | 118.7 |
+| 19 | 5 | 32 | 0.877 | 3.02 | 68.6 | -3.0 | 0.86 | 118.6 |
+| 20 | 5 | 34 | 1.018 | 3.06 | 68.5 | -2.2 | 0.86 | 118.8 |
 
-Over both pump currents the bandwidth spans 2.99 to 3.14 MHz and the lowest margin is 68.4°. During the first pump pulses after a release, vctrl rises by up to about 0.3 V above C2 (Ip·R2 charging C3), and at N = 14, 18 and 20 it reaches 1.34 to 1.39 V, beyond the synthetic curves' 1.3 V. Curves measured up to about 1.5 V would cover these pulses. The whole call takes about 3 s of CPU time. Run it with one OpenBLAS thread (OPENBLAS_NUM_THREADS=1), because its matrices are 2 by 2 and further threads only spin.
+Over both pump currents the bandwidth spans 2.97 to 3.14 MHz and the lowest margin is 68.4°. During the first pump pulses after a release, vctrl rises by up to about 0.3 V above C2 (Ip·R2 charging C3), and at N = 14, 18 and 20 it reaches 1.34 to 1.39 V, beyond the synthetic curves' 1.3 V. Curves measured up to about 1.5 V would cover these pulses. The whole call takes about 3 s of CPU time. Run it with one OpenBLAS thread (OPENBLAS_NUM_THREADS=1), because its matrices are 2 by 2 and further threads only spin.
