@@ -207,8 +207,9 @@ def budget(charges, up_widths, dn_widths, currents, leak=0.0, period=PERIOD):
 
 
 def on_time_skew(result):
-    # steering plus detector widths over the mean current, which is up's on-time less dn's
-    return result["t_up_s"] - result["t_dn_s"]
+    # Steering and detector-width charge over the local slope S. A loop model whose slope is the pump current
+    # then settles where these two terms put the bench, although S is not the pump current at every corner.
+    return (result["detector_widths_c"] + result["steering_c"]) / result["slope_a"]
 
 
 def static_budget(corner, workdir, vctrl, code):

@@ -75,7 +75,7 @@ def test_detector_runs_go_in_the_background(monkeypatch, tmp_path):
 
 def test_charge_runs_start_at_each_code_lock_point_and_skew_is_carried(leaves, monkeypatch, tmp_path):
     import concurrent.futures
-    budget = {"t_up_s": 500e-12, "t_dn_s": 488e-12}
+    budget = {"detector_widths_c": 0.9e-15, "steering_c": 0.3e-15, "slope_a": 100e-6}
     monkeypatch.setattr(blocks.detector, "static_budget", lambda corner, workdir, vctrl, code: budget)
     corner = fake_corner(tmp_path)
     with concurrent.futures.ThreadPoolExecutor(4) as pool:

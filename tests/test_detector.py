@@ -254,7 +254,8 @@ def test_output_widths_need_whole_pulses():
 
 
 @pytest.mark.parametrize("steering, widths", [(20e-12, 0.0), (-15e-12, 6e-12), (0.0, -8e-12)])
-def test_on_time_skew_is_steering_and_widths_over_the_mean_current(steering, widths):
+def test_on_time_skew_gives_the_phase_of_steering_and_widths(steering, widths):
+    # dn runs alone at the balance, so S is its 100 uA; the skew is the up on-time that those terms add
     phase = np.linspace(-100e-12, 100e-12, 21)
     i_up, i_dn = 102e-6, 100e-6
     w_up = 0.5e-9 + widths + np.maximum(phase, 0)
@@ -263,5 +264,5 @@ def test_on_time_skew_is_steering_and_widths_over_the_mean_current(steering, wid
     dn = i_dn * w_dn
     result = detector.budget({"phase": phase, "up": up, "dn": dn, "net": up - dn}, w_up, w_dn, (i_up, i_dn))
     skew = detector.on_time_skew(result)
-    assert skew == pytest.approx(steering + widths, abs=1e-16)
-    assert skew * 101e-6 == pytest.approx(result["steering_c"] + result["detector_widths_c"], abs=1e-22)
+    assert skew == pytest.approx((steering + widths) * 101e-6 / 100e-6, abs=1e-16)
+    assert skew == pytest.approx(-(result["steering_s"] + result["detector_widths_s"]), abs=1e-16)
