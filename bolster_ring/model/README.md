@@ -45,7 +45,7 @@ The pump benches hold vctrl with a source, but in the loop vctrl rides up on C3 
 | σ_k | (s_k w_k − s_(k−1) w_(k−1)) / (w_k − w_(k−1)), the share of the current while a half is on alone between two measured widths, over s | `Pump.share_steps` |
 | t_skew | the steering and detector-width charge of the static budget at zero phase error over the budget's local slope S_b | `detector.on_time_skew` of `detector.static_budget` |
 
-The share is taken at every code that the trim picks. A code that was not measured is interpolated between its measured neighbours, or takes the nearest one beyond them, as its currents are. The share moves with the pulse width by more than 2 points on the present pump (from 0.785 to 0.827 at code 35 and from 0.839 to 0.807 at code 40, schematic pump and filter at tt in the model bench run `bench_model --local tt --extracted`, on a copy of the charge deck's interface made before benches/pump_charge.sp existed), so the exact model takes the charge against the pulse width. A half that is on alone delivers σ_k·s·I between the measured widths, so that a pulse of each measured width delivers exactly s(w)·I·w, and the last σ holds beyond 2 ns. In the overlap both halves deliver s·I. The sampled model and the bandwidth rows take s of the shortest pulse, because the errors around lock are shorter than 0.2 ns. The skew is measured once a corner at the lock point and code of N = 20 and applied at every N. It is taken over S_b and not over the pump current, so that the model, whose slope is the pump current, settles where the two terms put the bench. S_b is 0.92 to 1.35 times the mean pump current at the lock point of N = 20 (schematic, model bench runs `bench_model --local CORNER --extracted` at tt, ss_hot and ff_cold), and the model's loop gain does not take that difference. In `Chip` the up half stays on for t_reset + t_skew after the later edge, or turns off that much earlier when the skew is negative.
+The share is taken at every code that the trim picks. A code that was not measured is interpolated between its measured neighbours, or takes the nearest one beyond them, as its currents are. The share moves with the pulse width by more than 2 points on the present pump, by 5.7 points at tt, 5.3 at ss_hot and 6.6 at ff_cold and in either direction (from 0.782 to 0.839 at code 35 and from 0.840 to 0.816 at code 40 at tt, schematic pump and filter, model bench runs `bench_model --local CORNER --extracted`), so the exact model takes the charge against the pulse width. A half that is on alone delivers σ_k·s·I between the measured widths, so that a pulse of each measured width delivers exactly s(w)·I·w, and the last σ holds beyond 2 ns. In the overlap both halves deliver s·I. The sampled model and the bandwidth rows take s of the shortest pulse, because the errors around lock are shorter than 0.2 ns. The skew is measured once a corner at the lock point and code of N = 20 and applied at every N. It is taken over S_b and not over the pump current, so that the model, whose slope is the pump current, settles where the two terms put the bench. S_b is 0.92 to 1.35 times the mean pump current at the lock point of N = 20 (schematic, model bench runs `bench_model --local CORNER --extracted` at tt, ss_hot and ff_cold), and the model's loop gain does not take that difference. In `Chip` the up half stays on for t_reset + t_skew after the later edge, or turns off that much earlier when the skew is negative.
 
 The noise budget keeps the pump's noise current from .noise at the DC operating point and lets it reach the filter whole, while the loop gain takes s·I. No run has shown how much of the noise charge is lost with the pulse, so the pump term is pessimistic by up to 1/s.
 
