@@ -206,6 +206,12 @@ def budget(charges, up_widths, dn_widths, currents, leak=0.0, period=PERIOD):
     return result
 
 
+def on_time_skew(result):
+    # Steering and detector-width charge over the local slope S. A loop model whose slope is the pump current
+    # then settles where these two terms put the bench, although S is not the pump current at every corner.
+    return (result["detector_widths_c"] + result["steering_c"]) / result["slope_a"]
+
+
 def static_budget(corner, workdir, vctrl, code):
     workdir = pathlib.Path(workdir)
     phases = np.linspace(-BUDGET_SPAN / 2, BUDGET_SPAN / 2, BUDGET_CYCLES)

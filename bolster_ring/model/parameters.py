@@ -81,6 +81,8 @@ class Pump:
     vctrl: np.ndarray  # V, rising
     i_up: np.ndarray   # A into vctrl, shape (codes, vctrl)
     i_dn: np.ndarray   # A out of vctrl, as a magnitude, shape (codes, vctrl)
+    widths: tuple = ()  # s of late fb in the charge runs, rising
+    share: np.ndarray = None  # charge into a free vctrl over that into a held one, shape (codes, widths)
 
     def __post_init__(self):
         codes = tuple(int(code) for code in self.codes)
@@ -92,6 +94,18 @@ class Pump:
         object.__setattr__(self, "vctrl", vctrl)
         object.__setattr__(self, "i_up", _array("pump.i_up", self.i_up, shape))
         object.__setattr__(self, "i_dn", _array("pump.i_dn", self.i_dn, shape))
+        widths = tuple(_number("pump.widths", value) for value in self.widths)
+        if self.share is None:
+            if widths:
+                raise ParameterError("pump: widths without a charge share")
+        else:
+            if not widths or any(b <= a for a, b in zip(widths, widths[1:])):
+                raise ParameterError("pump: the charge share needs rising pulse widths")
+            share = _array("pump.share", self.share, (len(codes), len(widths)))
+            if np.any(share <= 0):
+                raise ParameterError("pump.share: a share is not positive")
+            object.__setattr__(self, "share", share)
+        object.__setattr__(self, "widths", widths)
 
     def currents(self, code, v):
         if code not in self.codes:
@@ -119,6 +133,38 @@ class Pump:
         up, dn = self.currents(nearest, v)
         return up * code / nearest, dn * code / nearest, True
 
+    def shares(self, code):
+        # (share at each width, estimated); a code that was not measured is interpolated between its
+        # measured neighbours or takes the nearest one, and a set without charge runs takes 1
+        if self.share is None:
+            return np.ones(1), True
+        if code in self.codes:
+            return self.share[self.codes.index(code)], False
+        order = np.argsort(self.codes)
+        codes = np.array(self.codes)[order]
+        return np.array([np.interp(code, codes, column[order]) for column in self.share.T]), True
+
+    def charge_share(self, code):
+        # (share, estimated) of the shortest pulse, which holds for the small errors around lock
+        shares, estimated = self.shares(code)
+        return float(shares[0]), estimated
+
+    def share_steps(self, code):
+        # Share of the current at each moment of a lone pulse, relative to the shortest pulse's, so that
+        # a pulse of each measured width delivers its measured charge: (widths where it changes, factors).
+        shares, _ = self.shares(code)
+        if shares.size < 2:
+            return (), (1.0,)
+        charge = shares * np.array(self.widths)
+        rates = np.diff(charge) / np.diff(self.widths)
+        return tuple(self.widths[:-1]), (1.0, *(float(rate / shares[0]) for rate in rates))
+
+    def share_spread(self):
+        # largest change of the share over the pulse widths at any code
+        if self.share is None:
+            return None
+        return float(np.max(self.share.max(axis=1) - self.share.min(axis=1)))
+
 
 @dataclasses.dataclass(frozen=True)
 class LoopParameters:
@@ -134,11 +180,17 @@ class LoopParameters:
     i_leak: float      # A into vctrl with the pump off (negative pulls vctrl down)
     presets: tuple     # vref_lo, vref_mid, vref_hi in V
     slip_window: float # s of phase error beyond which slip rises
+    skew: float = None # s that up is on beyond dn at zero phase error (steering and detector widths)
     ring_lag: float = 0.0  # s, first-order lag from vctrl to the ring's frequency, none at 0
 
     def __post_init__(self):
         for name in ("vdd", "fref", "r2", "c2", "c3", "t_reset", "slip_window"):
             object.__setattr__(self, name, _number(name, getattr(self, name)))
+        if self.skew is not None:
+            skew = _number("skew", self.skew, positive=False)
+            if abs(skew) >= self.t_reset:
+                raise ParameterError(f"skew: {skew!r} s is not shorter than the reset overlap")
+            object.__setattr__(self, "skew", skew)
         ring_lag = _number("ring_lag", self.ring_lag, positive=False)
         if ring_lag < 0:
             raise ParameterError(f"ring_lag: must not be negative, got {ring_lag!r}")
@@ -157,6 +209,8 @@ class LoopParameters:
         data["ring"] = {"vctrl": self.ring.vctrl.tolist(), "freq": self.ring.freq.tolist(), "top": list(self.ring.top)}
         data["pump"] = {"codes": list(self.pump.codes), "vctrl": self.pump.vctrl.tolist(),
                         "i_up": self.pump.i_up.tolist(), "i_dn": self.pump.i_dn.tolist()}
+        if self.pump.share is not None:
+            data["pump"] |= {"widths": list(self.pump.widths), "share": self.pump.share.tolist()}
         return json.dumps(data, indent=1)
 
     @classmethod
@@ -165,7 +219,8 @@ class LoopParameters:
             data = json.loads(text)
             data.pop("generated_by", None)
             ring = Ring(**data.pop("ring"))
-            pump = Pump(**data.pop("pump"))
+            pump = data.pop("pump")
+            pump = Pump(**pump | {"widths": tuple(pump.get("widths", ()))})
             return cls(ring=ring, pump=pump, **data)
         except (json.JSONDecodeError, KeyError, TypeError) as error:
             raise ParameterError(f"{source}: not a parameter set ({error})") from None
