@@ -49,12 +49,12 @@ xdut up upb dn dnb en preset0 preset1 code0 code1 code2 code3 code4 code5 iref
 * standby is read before the first edge, because trap ringing on vctrl swamps a nA average later
 .meas tran i_standby find i(vdd_cp) at=0.5u
 .meas tran i_leak find i(vvctrl) at=0.5u
-* saturation margin of the bit 4 branches (vds minus vdsat), valid for codes of 16 and up
+* saturation margin of the bit 4 branches under the cascodes (vds minus vdsat), valid for codes of 16 and up
 .save all @m.xdut.xmsource4.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmsink4.msky130_fd_pr__nfet_01v8[vdsat]
 .meas tran up_vdsat find @m.xdut.xmsource4.msky130_fd_pr__pfet_01v8[vdsat] at=5u
-.meas tran up_vds find par('v(vdd_cp)-v(xdut.psum)') at=5u
+.meas tran up_vds find par('v(vdd_cp)-v(xdut.psum_src)') at=5u
 .meas tran dn_vdsat find @m.xdut.xmsink4.msky130_fd_pr__nfet_01v8[vdsat] at=7u
-.meas tran dn_vds find v(xdut.nsum) at=7u
+.meas tran dn_vds find v(xdut.nsum_src) at=7u
 .meas tran up_margin_mv param='1000*(up_vds-abs(up_vdsat))'
 .meas tran dn_margin_mv param='1000*(dn_vds-abs(dn_vdsat))'
 

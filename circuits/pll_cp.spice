@@ -1,4 +1,5 @@
 .subckt pll_cp up upb dn dnb en preset0 preset1 code0 code1 code2 code3 code4 code5 iref vref_lo vref_mid vref_hi vctrl vdd vss
++ ncas_unit=0.6 pcas_unit=2 ncas_w=24 pcas_w=80 ncas_diode_l=8 pcas_diode_l=4
 * mode decode
 xinv_en en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
 xinv_p0 preset0 vss vss vdd vdd preset0b sky130_fd_sc_hd__inv_1
@@ -71,9 +72,24 @@ xmdnd_pen dnd_mid enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 
 * bias lines
 * both lines stay biased in standby so that the pump and amplifier restart within a few ns
-xmiref iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 um long keeps the dn current flat against vctrl
-xmpline_gen pline iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpline pline pline vdd vdd sky130_fd_pr__pfet_01v8 w=11.86 l=2 ad=3.4394 as=3.4394 pd=24.3 ps=24.3 $ 1% narrow to centre the up/down match on 0.9 v
+* the generator and both diodes sit under cascodes at the arrays' current density, so that every copy
+* works with the same drain voltage as the device it copies
+xmiref iref_src iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 um long keeps the dn current flat against vctrl
+xmiref_cascode iref vcasn iref_src vss sky130_fd_pr__nfet_01v8 w={ncas_unit} l=0.25 ad=0.174 as=0.174 pd=2.38 ps=2.38
+xmpline_gen pline_src iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpline_gen_cascode pline vcasn pline_src vss sky130_fd_pr__nfet_01v8 w={ncas_unit} l=0.25 ad=0.174 as=0.174 pd=2.38 ps=2.38
+xmpline pline_ref pline vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpline_cascode pline vcasp pline_ref vdd sky130_fd_pr__pfet_01v8 w={pcas_unit} l=0.25 ad=0.348 as=0.348 pd=3.58 ps=3.58
+
+* cascode lines
+* each line is a long diode on a quarter of the unit current, fed from iref and pamp only, so that both
+* lines start without the cascoded branches
+xmcasn_feed vcasn pamp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmcasn_diode vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={ncas_diode_l} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmcasp_feed vcasp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcasp_diode vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={pcas_diode_l} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xccasn vss vcasn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xccasp vdd vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * amplifier tail lines
 * the amplifier tails switch with en, so they hang on copies of the two lines at a quarter of the unit current
@@ -177,13 +193,21 @@ xmup_dump dump gate_updump psum vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 
 xmdn_ctrl vctrl gate_dnctrl nsum vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmdn_dump dump gate_dndump nsum vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* guards
-* with en low the guards open and psum and nsum are parked at the far rail, so the control switches
-* are held off with reverse gate drive instead of leaking into vctrl
-xmup_guard psum park psum_src vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xmdn_guard nsum run nsum_src vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* cascodes
+* en low turns both cascodes off with their gates at the rails, and psum and nsum are parked at the far rail,
+* so the control switches are held off with reverse gate drive instead of leaking into vctrl
+xmup_cascode psum gate_upcas psum_src vdd sky130_fd_pr__pfet_01v8 w={pcas_w} l=0.25 nf=8 ad={pcas_w*0.0363} as={pcas_w*0.0453} pd={pcas_w*1.03} ps={pcas_w*1.29}
+xmdn_cascode nsum gate_dncas nsum_src vss sky130_fd_pr__nfet_01v8 w={ncas_w} l=0.25 nf=4 ad={ncas_w*0.0363} as={ncas_w*0.0544} pd={ncas_w*1.03} ps={ncas_w*1.55}
 xmpsum_park psum park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmnsum_park nsum run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* cascode gates
+xmupcas_n vcasp run gate_upcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmupcas_p vcasp park gate_upcas vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmupcas_off gate_upcas run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdncas_n vcasn run gate_dncas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdncas_p vcasn park gate_dncas vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmdncas_off gate_dncas park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * amplifier input select
 xmsel_loop_n vctrl sel_loop ain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -241,6 +265,13 @@ cw_dnb_mid dnb_mid vss 1f
 cw_dnd_mid dnd_mid vss 1f
 cw_iref iref vss 5f
 cw_pline pline vss 5f
+cw_iref_src iref_src vss 1f
+cw_pline_src pline_src vss 1f
+cw_pline_ref pline_ref vss 1f
+cw_vcasn vcasn vss 3f
+cw_vcasp vcasp vss 3f
+cw_gate_upcas gate_upcas vss 3f
+cw_gate_dncas gate_dncas vss 3f
 cw_ntail_src ntail_src vss 2f
 cw_ptail_src ptail_src vss 2f
 cw_nsum nsum vss 5f
