@@ -1,5 +1,4 @@
 .subckt pll_cp up upb dn dnb en preset0 preset1 code0 code1 code2 code3 code4 code5 iref vref_lo vref_mid vref_hi vctrl vdd vss
-+ ncas_unit=0.6 pcas_unit=2 ncas_w=24 pcas_w=80 ncas_diode_l=8 pcas_diode_l=4
 * mode decode
 xinv_en en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
 xinv_p0 preset0 vss vss vdd vdd preset0b sky130_fd_sc_hd__inv_1
@@ -75,19 +74,19 @@ xmdnd_pen dnd_mid enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 * the generator and both diodes sit under cascodes at the arrays' current density, so that every copy
 * works with the same drain voltage as the device it copies
 xmiref iref_src iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 um long keeps the dn current flat against vctrl
-xmiref_cascode iref vcasn iref_src vss sky130_fd_pr__nfet_01v8 w={ncas_unit} l=0.25 ad=0.174 as=0.174 pd=2.38 ps=2.38
+xmiref_cascode iref vcasn iref_src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the array cascode at code 40
 xmpline_gen pline_src iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpline_gen_cascode pline vcasn pline_src vss sky130_fd_pr__nfet_01v8 w={ncas_unit} l=0.25 ad=0.174 as=0.174 pd=2.38 ps=2.38
+xmpline_gen_cascode pline vcasn pline_src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpline pline_ref pline vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmpline_cascode pline vcasp pline_ref vdd sky130_fd_pr__pfet_01v8 w={pcas_unit} l=0.25 ad=0.348 as=0.348 pd=3.58 ps=3.58
+xmpline_cascode pline vcasp pline_ref vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ the array cascode at code 40
 
 * cascode lines
 * each line is a long diode on a quarter of the unit current, fed from iref and pamp only, so that both
 * lines start without the cascoded branches
 xmcasn_feed vcasn pamp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmcasn_diode vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={ncas_diode_l} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmcasn_diode vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmcasp_feed vcasp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcasp_diode vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={pcas_diode_l} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmcasp_diode vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xccasn vss vcasn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xccasp vdd vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -196,8 +195,8 @@ xmdn_dump dump gate_dndump nsum vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 a
 * cascodes
 * en low turns both cascodes off with their gates at the rails, and psum and nsum are parked at the far rail,
 * so the control switches are held off with reverse gate drive instead of leaking into vctrl
-xmup_cascode psum gate_upcas psum_src vdd sky130_fd_pr__pfet_01v8 w={pcas_w} l=0.25 nf=8 ad={pcas_w*0.0363} as={pcas_w*0.0453} pd={pcas_w*1.03} ps={pcas_w*1.29}
-xmdn_cascode nsum gate_dncas nsum_src vss sky130_fd_pr__nfet_01v8 w={ncas_w} l=0.25 nf=4 ad={ncas_w*0.0363} as={ncas_w*0.0544} pd={ncas_w*1.03} ps={ncas_w*1.55}
+xmup_cascode psum gate_upcas psum_src vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=8 ad=8.12 as=10.15 pd=57.62 ps=72.03 $ narrow, its drain is the steered node
+xmdn_cascode nsum gate_dncas nsum_src vss sky130_fd_pr__nfet_01v8 w=17 l=0.5 nf=4 ad=2.465 as=3.698 pd=17.49 ps=26.24
 xmpsum_park psum park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmnsum_park nsum run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
