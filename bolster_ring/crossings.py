@@ -12,6 +12,7 @@ CHECKS = {
     "pll_bias": ("bias.sp", {"i_unit_ua": (3.0, 5.0), "ramp_error_pct": (-2, 2), "en_error_pct": (-2, 2)}),
     "pll_cp": ("cp.sp", {"i_up_ua": (100, 150), "i_dn_ua": (100, 150), "mismatch_pct": (-2, 2),
                          "up_margin_mv": (0, None), "dn_margin_mv": (0, None)}),
+    "pll_cp, charge": ("pump_charge.sp", {"share": (0.95, None)}),
     "pll_pfd": ("pfd.sp", {"net_ns": (1.9, 2.1), "reset_ps": (50, None), "slip_v": (1.3, None),
                            "hold_up_v": (None, 0.2), "hold_dn_v": (None, 0.2)}),
     "pll_div": ("div.sp", {"ratio": (19.99, 20.01), "ratio_last": (19.99, 20.01), "first_edge_count": (20, 20)}),

@@ -90,6 +90,12 @@ xmcasp_diode vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as
 xccasn vss vcasn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xccasp vdd vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* cascode start charge
+* the cascode gates leave the rails when en rises and draw their charge from the lines, so each line is
+* kicked back by a capacitor from the enable edge of the opposite sign
+xcstart_p vcasp park sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcstart_n vcasn run sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+
 * amplifier tail lines
 * the amplifier tails switch with en, so they hang on copies of the two lines at a quarter of the unit current
 * to keep their start off the pump lines

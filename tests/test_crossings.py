@@ -30,3 +30,11 @@ def test_drawn_ring_below_range_is_a_miss():
     assert crossings.judge({"fmax_mhz": 941.7}, bounds) == ["fmax_mhz = 941.7"]
     assert crossings.judge({"fmax_mhz": 0.0}, bounds) == ["fmax_mhz = 0"]
     assert crossings.judge({"fmax_mhz": 1289.7}, bounds) == []
+
+
+def test_pump_charge_share_is_held_from_below():
+    deck, bounds = crossings.CHECKS["pll_cp, charge"]
+    assert deck == "pump_charge.sp"
+    assert crossings.judge({"share": 0.78}, bounds) == ["share = 0.78"]
+    assert crossings.judge({"share": 0.97}, bounds) == []
+    assert crossings.judge({}, bounds) == ["share missing"]
