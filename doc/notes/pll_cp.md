@@ -109,7 +109,7 @@ The pump bench (benches/cp.sp, code 31, vctrl 0.9 V, schematic) reads up 2.2% be
 
 Most of the change is in the pline generator. At the cold slow corner the pline diode takes 1.25 V of the 1.71 V supply and leaves its NMOS generator only 0.46 V of drain, while the iref diode that the generator copies sits at 0.70 V. Over that difference the 4 um long generator loses 1.5% to drain conductance. The PMOS sources lose a further 0.3 points for the same reason. The 1% narrow pline diode centres the match at tt and cannot cover a drain difference that moves with the thresholds.
 
-No small change mends it. A longer generator alone would no longer match the iref diode, and the iref diode is shared with the sinks. The sound repair is a drain-matched (low-voltage cascode) generator and PMOS mirror, which needs a further bias line, new enable-kick capacitors and new compliance figures, so it is left as a miss. At the detector's 712 ps reset overlap at ss_cold the 2.2% corresponds to about 16 ps of static phase, an estimate from the two bench figures.
+No small change mends it. A longer generator alone would no longer match the iref diode, and the iref diode is shared with the sinks. The repair is a drain-matched (low-voltage cascode) generator and PMOS mirror, described under drain-matched mirrors below, after which ss_cold reads -1.78%. At the detector's 712 ps reset overlap at ss_cold the 2.2% corresponds to about 16 ps of static phase, an estimate from the two bench figures.
 
 ## Preset drive at ss_cold
 
@@ -137,3 +137,72 @@ xmdrive_p is now a low-Vt PMOS of 40/0.35 um, the shortest length of that device
 The larger channel adds 0.16 to 0.27 mV to the release step. At ss_cold the step shrinks, because C2 now stands close to vctrl when the drive opens. The net leakage into vctrl with the pump off (the leakage deck above) now reads -0.112 to -0.121 nA at ss_hot and -0.112 to -0.136 nA at ff_hot_low_supply over 0.6 to 1.2 V, where it read +0.107 to +0.129 nA before. Its size is unchanged, and tt and ff_cold read within 0.005 nA of zero as before. In the standby bench at ss_hot (drawn ring, `--local ss_hot --extracted`) vctrl now droops by -0.79 mV over 100 us, of which -0.41 mV is the leakage share, where the CI run before the change read -0.26 mV in all. The model bench's relock at ss_hot, which takes the measured leakage, stays at 1.10 us. The pump bench reads the same up and dn currents as before at tt and ff_cold, and a dn current 0.016% lower at ss_hot. At ff_hot_low_supply its dn current reads 0.6% lower (128.6 against 129.4 uA), because during the bench's long dn-only phase the dump node rises to 1.58 V (see the amplifier current limit above), which leaves the off low-Vt device only 0.13 V of reverse gate drive, and it passes 0.86 uA into vctrl. Pump pulses in the loop are short enough for the dump node to stay near vctrl, where the device is held off by the whole distance from vctrl to vdd.
 
 The hi preset at ss_cold still misses by 0.29 mV (-5.29 mV). Of that, -4.10 mV is the replica amplifier's offset (dump against ain at 8.9 us, preset bench) and the rest is C2 still settling through R2. At tt the same offset is -2.56 mV. The amplifier's PMOS load diode takes 1.25 V of the 1.71 V supply at ss_cold, so the input device on the diode side works with 0.21 V of drain against 0.79 V on the output side (0.31 V against 0.77 V at tt), and the mirror copies less current into dump. This is the loss of headroom that the pump mirrors show above, and its repair is the same kind of redesign, so the case is left as a miss.
+
+## Charge into the real filter
+
+With vctrl free on pll_lf, only about 0.78 of a pump pulse's charge reached the filter. The steered nodes psum and nsum carried the drains of the source and sink arrays and the guard switches (80 um PMOS, 40 um NMOS), a few hundred fF against C3's 0.9 to 1.1 pF. During a pulse they rode up with vctrl's spike, and when the half steered back they handed that charge to the dump node, not to the filter. The pump benches held vctrl with a source, so none of them saw it.
+
+The pump charge bench (benches/pump_charge.sp) measures it. pll_pfd, pll_cp, pll_bias and pll_lf are connected as in pll_top with its wire loads, and fb comes through a copy of the divider's output stage. After two aligned reference cycles, fb is late by 0.2, 0.7 and 2 ns in three separate cycles. The charge through the pump's vctrl pin over each late cycle and the next, less that of the two aligned cycles, is taken with vctrl free on the filter (C2 and vctrl start at 1.1·VDD/1.8) and again with vctrl held at that voltage. The bench writes `charge CODE WIDTH_PS Q_FREE_FC Q_HELD_FC` to pump_charge.txt and prints the least free-over-held share of each width over the codes (share_200p, share_700p, share_2n) and the least of all (share). One code takes 9 to 17 s.
+
+Before the change (schematic, `build/runs/pump/run.py benches/pump_charge.sp CORNER` with codes 24, 35, 41, 58 and 63), free over held:
+
+| corner | code | 0.2 ns | 0.7 ns | 2 ns |
+|---|---|---|---|---|
+| tt | 24 | 0.798 | 0.784 | 0.788 |
+| tt | 41 | 0.812 (29.0 against 35.7 fC) | 0.790 | 0.781 (255.7 against 327.3 fC) |
+| tt | 63 | 0.816 | 0.790 | 0.760 |
+| ss_hot | 24 | 0.792 | 0.782 | 0.785 |
+| ss_hot | 58 | 0.782 | 0.785 | 0.771 |
+| ss_hot | 63 | 0.791 | 0.783 | 0.765 |
+| ff_cold | 24 | 0.783 | 0.753 | 0.763 |
+| ff_cold | 35 | 0.800 | 0.775 | 0.768 |
+| ff_cold | 63 | 0.791 | 0.761 | 0.734 |
+
+The tt figures at code 41 reproduce the 0.80, 0.78 and 0.78 that first showed the loss.
+
+A cascode (xmup_cascode, 56/0.5 um PMOS, and xmdn_cascode, 17/0.5 um NMOS) now sits between each array and its two steering switches in place of the guard, so psum and nsum carry only the cascode drain and the switches. The cascode gates run from two bias lines, vcasp and vcasn, each a long diode (0.42/6 um PMOS, 0.42/10 um NMOS) on a quarter of the unit current. The lines are fed from iref and pamp, which do not pass through a cascode, so they start from the bias alone. With en low the cascode gates are switched to the rails and psum and nsum are parked as before, so the control switches are still held off with reverse gate drive in standby.
+
+After the change (schematic, same command), free over held:
+
+| corner | code | 0.2 ns | 0.7 ns | 2 ns |
+|---|---|---|---|---|
+| tt | 24 | 0.945 | 0.957 | 0.956 |
+| tt | 41 | 0.958 | 0.948 | 0.908 |
+| tt | 63 | 0.941 | 0.914 | 0.806 |
+| ss_hot | 24 | 0.904 | 0.926 | 0.917 |
+| ss_hot | 58 | 0.900 | 0.879 | 0.819 |
+| ss_hot | 63 | 0.892 | 0.865 | 0.797 |
+| ff_cold | 24 | 0.955 | 0.954 | 0.959 |
+
+At ss_cold the crossing run reads 0.958, 0.936 and 0.853 as the least over codes 24, 40 and 63. The row pump_charge (0.95) is not met, for two reasons. First, the 2 ns pulses at the high codes carry 400 to 630 fC, which lifts vctrl by about 0.4 to 0.6 V above its start on C3 alone and takes the up half out of compliance for part of the pulse. That loss was already in the pump before the change (0.760 at 2 ns against 0.816 at 0.2 ns, tt, code 63), and no steering change can recover it. Second, at ss_hot the long-diode bias lines place the PMOS cascode at the edge of triode (about 0 mV of margin at 0.9 V in an operating-point run), so psum again carries part of the array's drain. A bias that tracks the cascode's own gate voltage (a replica of the source unit and cascode, instead of a single long diode) is the next step. A cascode length of 0.25 um gave 0.93 to 0.96 at the short pulses at every corner, and 0.5 um raised tt to 0.96 to 0.98 at code 24, which is why the longer device was kept.
+
+## Drain-matched mirrors
+
+The iref diode, the pline generator and the pline diode each sit under a cascode of their own (xmiref_cascode, xmpline_gen_cascode, xmpline_cascode) on the same vcasn and vcasp lines. Each is sized at the current density of the array cascode at code 40, so every mirror copies its reference with about the same drain voltage, and the pline diode is now the full 12 um. The pump bench (benches/cp.sp, code 31, vctrl 0.9 V, schematic) reads as follows.
+
+| corner | i_up (uA) | i_dn (uA) | mismatch | up_margin_mv | dn_margin_mv | standby current |
+|---|---|---|---|---|---|---|
+| tt | 123.8 | 124.7 | -0.68% | 154 | 140 | 8.01 uA |
+| ss_hot | 98.2 | 100.0 | -1.74% | 203 | 144 | 6.33 uA |
+| ff_cold | 155.4 | 155.3 | +0.06% | 129 | 133 | 10.2 uA |
+| ss_cold | 107.0 | 108.9 | -1.78% | 87 | 148 | |
+
+The margins are now those of the bit 4 source and sink under the cascodes (vds to psum_src and nsum_src). ss_cold is from the crossing run (`python -m bolster_ring.crossings --dir build/runs/crossings --jobs 2`), the other rows from `build/runs/pump/validate.py CORNER`. The mismatch at ss_cold is inside the 2% of the crossing check, where it read -2.2% before. At ss_hot it moved from near zero to -1.74%, because the PMOS cascode there works near triode (see above). The up/dn table against vctrl above was not rerun on the new pump. The standby current gains the two quarter-unit lines.
+
+## Enable kick after the cascodes
+
+The cascode gates leave the rails when en rises and take their charge from vcasp and vcasn. Without a remedy the up current read 0.85 to 0.95 of its final value at 10 ns and 0.93 to 0.96 at 100 ns. Each line now has a MIM capacitor to the enable edge of the opposite sign (xcstart_p, 10.5 by 10.5 um from vcasp to park, xcstart_n, 7.5 by 7.5 um from vcasn to run), which returns about that charge. cp_enable.sp at code 31, schematic (`build/runs/pump/en.py CORNER`):
+
+| vctrl | time after cp_en | tt up | tt dn | ss_hot up | ss_hot dn | ff_cold up | ff_cold dn |
+|---|---|---|---|---|---|---|---|
+| vdd/2 | 10 ns | 0.990 | 0.975 | 1.001 | 0.992 | 0.981 | 0.964 |
+| vdd/2 | 100 ns | 0.982 | 0.977 | 0.995 | 0.989 | 0.970 | 0.968 |
+| vdd/2 | 1 us | 0.996 | 0.998 | 0.991 | 0.993 | 0.999 | 1.000 |
+| 2·vdd/3 | 10 ns | 0.973 | 0.978 | 0.985 | 0.991 | 0.968 | 0.964 |
+| 2·vdd/3 | 100 ns | 0.981 | 0.977 | 0.991 | 0.988 | 0.970 | 0.968 |
+
+The pump before the cascodes read 0.987 to 1.019 at 10 ns and 1.000 to 1.009 at 100 ns at vdd/2, so up to 3.2% of kick at 100 ns (ff_cold) is still left on the lines.
+
+## Leakage and preset after the cascodes
+
+The standby leakage into vctrl (`bolster_ring.pump.leakage`, pump off, schematic) reads +0.005, +0.001 and -0.004 nA at 0.6, 0.9 and 1.2 V at tt, -0.112, -0.117 and -0.121 nA at ss_hot and +0.005, 0.000 and -0.004 nA at ff_cold, as before the change. The preset bench (schematic) reads C2 errors of -1.10, +0.74 and -2.93 mV (mid, lo, hi) at tt, -3.74, +1.89 and -3.69 mV at ss_hot, -0.84, +0.26 and -3.02 mV at ff_cold and -3.89, +3.39 and -5.31 mV at ss_cold (crossing run). The replica amplifier is unchanged, so the hi preset at ss_cold still misses by 0.31 mV.
