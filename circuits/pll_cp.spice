@@ -81,20 +81,24 @@ xmpline pline_ref pline vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48
 xmpline_cascode pline vcasp pline_ref vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ the array cascode at code 40
 
 * cascode lines
-* each line is a long diode on a quarter of the unit current, fed from iref and pamp only, so that both
-* lines start without the cascoded branches
+* each line is a diode of the cascode's own length on a quarter of the unit current above a resistor of
+* r_ref's type, so the diode follows the cascode's gate voltage and the resistor sets the arrays' drain
+* headroom as a share of the supply. Both lines are fed from iref and pamp, which do not pass through
+* a cascode, so they start with the bias alone.
 xmcasn_feed vcasn pamp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmcasn_diode vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrcasn vcasn casn_diode vss sky130_fd_pr__res_high_po w=1.41 l=1450 $ 335k
+xmcasn_diode casn_diode casn_diode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmcasp_feed vcasp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcasp_diode vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrcasp vdd casp_diode vss sky130_fd_pr__res_high_po w=1.41 l=1850 $ 427k
+xmcasp_diode vcasp vcasp casp_diode vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xccasn vss vcasn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xccasp vdd vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascode start charge
 * the cascode gates leave the rails when en rises and draw their charge from the lines, so each line is
 * kicked back by a capacitor from the enable edge of the opposite sign
-xcstart_p vcasp park sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-xcstart_n vcasn run sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+xcstart_p vcasp park sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcstart_n vcasn run sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * amplifier tail lines
 * the amplifier tails switch with en, so they hang on copies of the two lines at a quarter of the unit current
@@ -179,18 +183,18 @@ xmsource5 psum_src pgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.
 * start charge of the sources
 * each bit carries mos capacitors that invert when en rises, taking back the channel charge that its sources
 * give up on their gate lines as they leave deep triode
-xmsink_dummy0 ndummy ngate0 ndummy vss sky130_fd_pr__nfet_01v8 w=2.32 l=4 ad=0.6728 as=0.6728 pd=5.22 ps=5.22
-xmsource_dummy0 pdummy pgate0 pdummy vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmsink_dummy1 ndummy ngate1 ndummy vss sky130_fd_pr__nfet_01v8 w=4.64 l=4 nf=2 ad=0.6728 as=1.3456 pd=5.22 ps=10.44
-xmsource_dummy1 pdummy pgate1 pdummy vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xmsink_dummy2 ndummy ngate2 ndummy vss sky130_fd_pr__nfet_01v8 w=9.28 l=4 nf=4 ad=1.3456 as=2.0184 pd=10.44 ps=15.66
-xmsource_dummy2 pdummy pgate2 pdummy vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-xmsink_dummy3 ndummy ngate3 ndummy vss sky130_fd_pr__nfet_01v8 w=18.56 l=4 nf=8 ad=2.6912 as=3.364 pd=20.88 ps=26.1
-xmsource_dummy3 pdummy pgate3 pdummy vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
-xmsink_dummy4 ndummy ngate4 ndummy vss sky130_fd_pr__nfet_01v8 w=37.12 l=4 nf=16 ad=5.3824 as=6.0552 pd=41.76 ps=46.98
-xmsource_dummy4 pdummy pgate4 pdummy vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
-xmsink_dummy5 ndummy ngate5 ndummy vss sky130_fd_pr__nfet_01v8 w=74.24 l=4 nf=32 ad=10.7648 as=11.4376 pd=83.52 ps=88.74
-xmsource_dummy5 pdummy pgate5 pdummy vdd sky130_fd_pr__pfet_01v8 w=96 l=2 nf=32 ad=13.92 as=14.79 pd=105.28 ps=111.86
+xmsink_dummy0 ndummy ngate0 ndummy vss sky130_fd_pr__nfet_01v8 w=2.158 l=4 ad=0.6257 as=0.6257 pd=4.855 ps=4.855
+xmsource_dummy0 pdummy pgate0 pdummy vdd sky130_fd_pr__pfet_01v8 w=2.79 l=2 ad=0.8091 as=0.8091 pd=6.119 ps=6.119
+xmsink_dummy1 ndummy ngate1 ndummy vss sky130_fd_pr__nfet_01v8 w=4.315 l=4 nf=2 ad=0.6257 as=1.251 pd=4.855 ps=9.709
+xmsource_dummy1 pdummy pgate1 pdummy vdd sky130_fd_pr__pfet_01v8 w=5.58 l=2 nf=2 ad=0.8091 as=1.618 pd=6.119 ps=12.24
+xmsink_dummy2 ndummy ngate2 ndummy vss sky130_fd_pr__nfet_01v8 w=8.63 l=4 nf=4 ad=1.251 as=1.877 pd=9.709 ps=14.56
+xmsource_dummy2 pdummy pgate2 pdummy vdd sky130_fd_pr__pfet_01v8 w=11.16 l=2 nf=4 ad=1.618 as=2.427 pd=12.24 ps=18.36
+xmsink_dummy3 ndummy ngate3 ndummy vss sky130_fd_pr__nfet_01v8 w=17.26 l=4 nf=8 ad=2.503 as=3.129 pd=19.42 ps=24.27
+xmsource_dummy3 pdummy pgate3 pdummy vdd sky130_fd_pr__pfet_01v8 w=22.32 l=2 nf=8 ad=3.236 as=4.045 pd=24.48 ps=30.6
+xmsink_dummy4 ndummy ngate4 ndummy vss sky130_fd_pr__nfet_01v8 w=34.52 l=4 nf=16 ad=5.006 as=5.631 pd=38.84 ps=43.69
+xmsource_dummy4 pdummy pgate4 pdummy vdd sky130_fd_pr__pfet_01v8 w=44.64 l=2 nf=16 ad=6.473 as=7.282 pd=48.96 ps=55.07
+xmsink_dummy5 ndummy ngate5 ndummy vss sky130_fd_pr__nfet_01v8 w=69.04 l=4 nf=32 ad=10.01 as=10.64 pd=77.67 ps=82.53
+xmsource_dummy5 pdummy pgate5 pdummy vdd sky130_fd_pr__pfet_01v8 w=89.28 l=2 nf=32 ad=12.95 as=13.75 pd=97.91 ps=104
 
 * steering switches
 xmup_ctrl vctrl gate_upctrl psum vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -275,6 +279,8 @@ cw_pline_src pline_src vss 1f
 cw_pline_ref pline_ref vss 1f
 cw_vcasn vcasn vss 3f
 cw_vcasp vcasp vss 3f
+cw_casn_diode casn_diode vss 1f
+cw_casp_diode casp_diode vss 1f
 cw_gate_upcas gate_upcas vss 3f
 cw_gate_dncas gate_dncas vss 3f
 cw_ntail_src ntail_src vss 2f
