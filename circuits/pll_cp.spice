@@ -74,9 +74,9 @@ xmdnd_pen dnd_mid enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 * the generator and both diodes sit under cascodes at the arrays' current density, so that every copy
 * works with the same drain voltage as the device it copies
 xmiref iref_src iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 um long keeps the dn current flat against vctrl
-xmiref_cascode iref vcasn iref_src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the array cascode at code 40
+xmiref_cascode iref vcasn iref_src vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ the array cascode near code 31, above the narrow-width bins
 xmpline_gen pline_src iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpline_gen_cascode pline vcasn pline_src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpline_gen_cascode pline vcasn pline_src vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xmpline pline_ref pline vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmpline_cascode pline vcasp pline_ref vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ the array cascode at code 40
 
