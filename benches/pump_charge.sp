@@ -89,7 +89,7 @@ cw_fb fb 0 10f
 xfb_in fb 0 0 vdd vdd fb_in_ctrl sky130_fd_sc_hd__inv_1
 xslip_in slip 0 0 vdd vdd slip_in sky130_fd_sc_hd__inv_1
 
-.option method=trap abstol=1e-10 trtol=1
+.option method=trap abstol=1e-11 trtol=1 reltol=1e-4
 .save i(vsense) v(vctrl)
 
 * pump charge over windows from 5 ns before a ref edge to 5 ns before the edge two cycles on
