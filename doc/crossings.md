@@ -54,36 +54,36 @@ At ss_cold even the highest range of the drawn ring stays 5.8% short of 1000 MHz
 
 ## Blocks
 
-`python -m bolster_ring.crossings --dir DIR` runs each block's shortest bench and the drawn ring's bench at the four crossings and holds the figures to the bounds in `bolster_ring/crossings.py`. Every figure below is schematic. The pll_cp rows come from `python -m bolster_ring.crossings --dir build/runs/crossings --jobs 2` on the cascoded pump, the other rows from the run before it (after the two changes described below).
+`python -m bolster_ring.crossings --dir DIR` runs each block's shortest bench and the drawn ring's bench at the four crossings and holds the figures to the bounds in `bolster_ring/crossings.py`. Every figure below is schematic. The pll_cp and preset rows come from `python -m bolster_ring.crossings --dir build/runs/crossings --jobs 2` on the cascoded pump and its new amplifier, the other rows from the run before it (after the two changes described below).
 
 | block | crossing | figures | result |
 |---|---|---|---|
 | pll_bias | ss_cold | i_unit_ua 3.461, ramp_error_pct 0.006, en_error_pct 0.005 | held |
-| pll_cp | ss_cold | i_up_ua 107.0, i_dn_ua 108.9, mismatch_pct -1.78, up_margin_mv 87, dn_margin_mv 148 | held |
-| pll_cp, charge | ss_cold | share 0.853 | share missed |
+| pll_cp | ss_cold | i_up_ua 107.1, i_dn_ua 108.2, mismatch_pct -1.08, up_margin_mv 88, dn_margin_mv 244 | held |
+| pll_cp, charge | ss_cold | share 0.851 | share missed |
 | pll_pfd | ss_cold | net_ns 2.067, reset_ps 712, slip_v 1.71, hold_up_v 0.000, hold_dn_v 0.000 | held |
 | pll_div | ss_cold | ratio 20, ratio_last 20, first_edge_count 20 | held |
-| pll_lf, preset | ss_cold | mid_c2_error_mv -3.92, lo_c2_error_mv 3.42, hi_c2_error_mv -5.29 | preset_hi missed |
+| pll_lf, preset | ss_cold | mid_c2_error_mv -1.30, lo_c2_error_mv 1.82, hi_c2_error_mv -2.61 | held |
 | pll_bias | ff_hot_low_supply | i_unit_ua 4.169, ramp_error_pct 0.000, en_error_pct 0.004 | held |
-| pll_cp | ff_hot_low_supply | i_up_ua 127.5, i_dn_ua 128.7, mismatch_pct -0.93, up_margin_mv 211, dn_margin_mv 118 | held |
-| pll_cp, charge | ff_hot_low_supply | share 0.721 | share missed |
+| pll_cp | ff_hot_low_supply | i_up_ua 127.5, i_dn_ua 128.1, mismatch_pct -0.47, up_margin_mv 101, dn_margin_mv 61 | held |
+| pll_cp, charge | ff_hot_low_supply | share 0.763 | share missed |
 | pll_pfd | ff_hot_low_supply | net_ns 1.991, reset_ps 473, slip_v 1.71, hold_up_v 0.000, hold_dn_v 0.000 | held |
 | pll_div | ff_hot_low_supply | ratio 20, ratio_last 20, first_edge_count 20 | held |
-| pll_lf, preset | ff_hot_low_supply | mid_c2_error_mv -0.08, lo_c2_error_mv 0.77, hi_c2_error_mv -1.77 | held |
+| pll_lf, preset | ff_hot_low_supply | mid_c2_error_mv 0.23, lo_c2_error_mv 1.77, hi_c2_error_mv -1.85 | held |
 | pll_bias | ss_hot_low_passives | i_unit_ua 4.237, ramp_error_pct 0.001, en_error_pct 0.009 | held |
-| pll_cp | ss_hot_low_passives | i_up_ua 131.3, i_dn_ua 133.1, mismatch_pct -1.34, up_margin_mv 230, dn_margin_mv 178 | held |
-| pll_cp, charge | ss_hot_low_passives | share 0.667 | share missed |
+| pll_cp | ss_hot_low_passives | i_up_ua 131.3, i_dn_ua 132.2, mismatch_pct -0.72, up_margin_mv 88, dn_margin_mv 80 | held |
+| pll_cp, charge | ss_hot_low_passives | share 0.694 | share missed |
 | pll_pfd | ss_hot_low_passives | net_ns 2.057, reset_ps 689, slip_v 1.71, hold_up_v 0.000, hold_dn_v 0.000 | held |
 | pll_div | ss_hot_low_passives | ratio 20, ratio_last 20, first_edge_count 20 | held |
-| pll_lf, preset | ss_hot_low_passives | mid_c2_error_mv -0.10, lo_c2_error_mv 0.79, hi_c2_error_mv -1.75 | held |
+| pll_lf, preset | ss_hot_low_passives | mid_c2_error_mv -0.06, lo_c2_error_mv 1.56, hi_c2_error_mv -1.79 | held |
 | pll_bias | ff_cold_high_passives | i_unit_ua 3.769, ramp_error_pct -0.003, en_error_pct 0.021 | held |
-| pll_cp | ff_cold_high_passives | i_up_ua 116.2, i_dn_ua 116.2, mismatch_pct -0.02, up_margin_mv 103, dn_margin_mv 111 | held |
-| pll_cp, charge | ff_cold_high_passives | share 0.922 | share missed |
+| pll_cp | ff_cold_high_passives | i_up_ua 116.4, i_dn_ua 115.9, mismatch_pct 0.40, up_margin_mv 145, dn_margin_mv 261 | held |
+| pll_cp, charge | ff_cold_high_passives | share 0.919 | share missed |
 | pll_pfd | ff_cold_high_passives | net_ns 1.960, reset_ps 407, slip_v 1.89, hold_up_v 0.000, hold_dn_v 0.000 | held |
 | pll_div | ff_cold_high_passives | ratio 20, ratio_last 20, first_edge_count 20 | held |
-| pll_lf, preset | ff_cold_high_passives | mid_c2_error_mv -3.03, lo_c2_error_mv 1.00, hi_c2_error_mv -4.02 | held |
+| pll_lf, preset | ff_cold_high_passives | mid_c2_error_mv -2.05, lo_c2_error_mv 1.58, hi_c2_error_mv -3.46 | held |
 
-The pump bench holds its bounds at every crossing since the pline generator and both pump diodes sit under cascodes that match their drains to the arrays' (pll_cp note, drain-matched mirrors). It read up 2.2% below dn at ss_cold before. The pump charge bench misses its 0.95 at every crossing, most of all with low passives (0.667 and 0.721), where the smaller C3 lets a 2 ns pulse at code 63 lift vctrl out of the pump's compliance (pll_cp note, charge into the real filter). The hi preset leaves C2 5.29 mV below vref_hi after 3 us, of which 4.10 mV is the replica amplifier's offset, which grows for the same reason. The pll_cp note gives the cause with its figures, and the case is listed in `signoff/pending`.
+The pump bench and the preset bench hold their bounds at every crossing. At ss_cold they read up 2.2% below dn and C2 5.29 mV below vref_hi before pll_cp's mirrors were drain-matched and its replica amplifier's input drains were cascoded (pll_cp note, drain-matched mirrors and preset amplifier). The pump charge bench misses its 0.95 at every crossing, most of all with low passives (0.694 and 0.763), where the smaller C3 lets a 2 ns pulse at code 63 lift vctrl out of the pump's compliance (pll_cp note, charge into the real filter).
 
 Two blocks were mended for ss_cold. pll_bias did not start there from the supply ramp, because its start-up kick, which then ran from pbeta to nbeta, held both nodes at 0.59 V, where the sense device could not release it. The kick now pulls pbeta to vss (pll_bias note). With the bias running, the preset bench showed that the preset drive switch reached 9 kOhm near 1 V at ss_cold, so the hi preset ended 15.1 mV short. Its PMOS is now a low-Vt device (pll_cp note). Both cases stay as rows of the crossing check, at the bounds that it already held.
 

@@ -142,67 +142,89 @@ The hi preset at ss_cold still misses by 0.29 mV (-5.29 mV). Of that, -4.10 mV i
 
 With vctrl free on pll_lf, only about 0.78 of a pump pulse's charge reached the filter. The steered nodes psum and nsum carried the drains of the source and sink arrays and the guard switches (80 um PMOS, 40 um NMOS), a few hundred fF against C3's 0.9 to 1.1 pF. During a pulse they rode up with vctrl's spike, and when the half steered back they handed that charge to the dump node, not to the filter. The pump benches held vctrl with a source, so none of them saw it.
 
-The pump charge bench (benches/pump_charge.sp) measures it. pll_pfd, pll_cp, pll_bias and pll_lf are connected as in pll_top with its wire loads, and fb comes through a copy of the divider's output stage. After two aligned reference cycles, fb is late by 0.2, 0.7 and 2 ns in three separate cycles. The charge through the pump's vctrl pin over each late cycle and the next, less that of the two aligned cycles, is taken with vctrl free on the filter (C2 and vctrl start at 1.1·VDD/1.8) and again with vctrl held at that voltage. The bench writes `charge CODE WIDTH_PS Q_FREE_FC Q_HELD_FC` to pump_charge.txt and prints the least free-over-held share of each width over the codes (share_200p, share_700p, share_2n) and the least of all (share). One code takes 9 to 17 s.
+The pump charge bench (benches/pump_charge.sp) measures it. pll_pfd, pll_cp, pll_bias and pll_lf are connected as in pll_top with its wire loads, and fb comes through a copy of the divider's output stage. After two aligned reference cycles, fb is late by 0.2, 0.7 and 2 ns in three separate cycles, each followed by an aligned one. The charge through the pump's vctrl pin over each late cycle and the next, less that of the two aligned cycles, is taken with vctrl free on the filter (C2 and vctrl start at 1.1·VDD/1.8) and again with vctrl held at that voltage. The bench writes `charge CODE WIDTH_PS Q_FREE_FC Q_HELD_FC` to pump_charge.txt and prints the least free-over-held share of each width over the codes (share_200p, share_700p, share_2n) and the least of all (share). It runs at reltol 1e-4, because at the looser default the 0.2 ns charges moved by up to 1 fC. One code takes about 12 s.
 
-Before the change (schematic, `build/runs/pump/run.py benches/pump_charge.sp CORNER` with codes 24, 35, 41, 58 and 63), free over held:
+The figures below are schematic, from `build/runs/pump/run.py benches/pump_charge.sp CORNER` with codes 24, 35, 41, 58 and 63 (the bench deck itself, run through `bolster_ring.corner.local`). The pump before the change was run from its own netlist in the same deck. Each cell is free over held.
 
-| corner | code | 0.2 ns | 0.7 ns | 2 ns |
-|---|---|---|---|---|
-| tt | 24 | 0.798 | 0.784 | 0.788 |
-| tt | 41 | 0.812 (29.0 against 35.7 fC) | 0.790 | 0.781 (255.7 against 327.3 fC) |
-| tt | 63 | 0.816 | 0.790 | 0.760 |
-| ss_hot | 24 | 0.792 | 0.782 | 0.785 |
-| ss_hot | 58 | 0.782 | 0.785 | 0.771 |
-| ss_hot | 63 | 0.791 | 0.783 | 0.765 |
-| ff_cold | 24 | 0.783 | 0.753 | 0.763 |
-| ff_cold | 35 | 0.800 | 0.775 | 0.768 |
-| ff_cold | 63 | 0.791 | 0.761 | 0.734 |
+| corner | code | 0.2 ns, before | 0.7 ns, before | 2 ns, before | 0.2 ns, after | 0.7 ns, after | 2 ns, after |
+|---|---|---|---|---|---|---|---|
+| tt | 24 | 0.801 | 0.785 | 0.785 | 0.962 | 0.963 | 0.963 |
+| tt | 41 | 0.803 | 0.788 | 0.780 | 0.962 | 0.958 | 0.931 |
+| tt | 58 | 0.805 | 0.788 | 0.765 | 0.955 | 0.940 | 0.855 |
+| tt | 63 | 0.805 | 0.787 | 0.758 | 0.952 | 0.932 | 0.829 |
+| ss_hot | 24 | 0.785 | 0.782 | 0.785 | 0.963 | 0.963 | 0.962 |
+| ss_hot | 41 | 0.787 | 0.786 | 0.782 | 0.959 | 0.955 | 0.933 |
+| ss_hot | 58 | 0.787 | 0.785 | 0.771 | 0.949 | 0.935 | 0.867 |
+| ss_hot | 63 | 0.790 | 0.785 | 0.766 | 0.946 | 0.926 | 0.843 |
+| ff_cold | 24 | 0.780 | 0.763 | 0.768 | 0.955 | 0.957 | 0.958 |
+| ff_cold | 35 | 0.784 | 0.765 | 0.764 | 0.956 | 0.955 | 0.936 |
+| ff_cold | 58 | 0.790 | 0.767 | 0.744 | 0.949 | 0.933 | 0.822 |
+| ff_cold | 63 | 0.790 | 0.766 | 0.734 | 0.949 | 0.924 | 0.792 |
 
-The tt figures at code 41 reproduce the 0.80, 0.78 and 0.78 that first showed the loss.
+Before the change the tt row at code 41 reads 27.9 against 34.8 fC, 91.1 against 115.6 fC and 255.0 against 327.0 fC, which reproduces the 0.80, 0.78 and 0.78 that first showed the loss.
 
-A cascode (xmup_cascode, 56/0.5 um PMOS, and xmdn_cascode, 17/0.5 um NMOS) now sits between each array and its two steering switches in place of the guard, so psum and nsum carry only the cascode drain and the switches. The cascode gates run from two bias lines, vcasp and vcasn, each a long diode (0.42/6 um PMOS, 0.42/10 um NMOS) on a quarter of the unit current. The lines are fed from iref and pamp, which do not pass through a cascode, so they start from the bias alone. With en low the cascode gates are switched to the rails and psum and nsum are parked as before, so the control switches are still held off with reverse gate drive in standby.
+A cascode (xmup_cascode, 56/0.5 um PMOS, and xmdn_cascode, 17/0.5 um NMOS) now sits between each array and its two steering switches in place of the guard, so psum and nsum carry only the cascode drain and the switches. Both widths are the least that keeps the cascode saturated over most of the window at code 63, because each 30 fF on psum and nsum costs about 1.5 points of share (tt, code 41). The cascode length was 0.25 um at first, which left about 4 points more of the array's drain charge coming through at tt. The gates run from two lines, vcasp and vcasn. Each line is a diode of the cascode's own type and length on a quarter of the unit current, in series with a res_high_po resistor (427 kOhm for vcasp, 335 kOhm for vcasn) of the same type and width as pll_bias's r_ref. The diode follows the cascode's gate-source voltage over process and temperature, and the resistor's drop is a fixed share of the supply, because r_ref sets iref from vref_mid. A line made of a long diode alone (0.42/6 um) left the PMOS cascode with no saturation margin at ss_hot while the source array had 0.2 V. The lines are fed from iref and pamp, which do not pass through a cascode, so they start with the bias alone. With en low the cascode gates are switched to the rails and psum and nsum are parked as before, so the control switches are still held off with reverse gate drive in standby.
 
-After the change (schematic, same command), free over held:
-
-| corner | code | 0.2 ns | 0.7 ns | 2 ns |
-|---|---|---|---|---|
-| tt | 24 | 0.945 | 0.957 | 0.956 |
-| tt | 41 | 0.958 | 0.948 | 0.908 |
-| tt | 63 | 0.941 | 0.914 | 0.806 |
-| ss_hot | 24 | 0.904 | 0.926 | 0.917 |
-| ss_hot | 58 | 0.900 | 0.879 | 0.819 |
-| ss_hot | 63 | 0.892 | 0.865 | 0.797 |
-| ff_cold | 24 | 0.955 | 0.954 | 0.959 |
-
-At ss_cold the crossing run reads 0.958, 0.936 and 0.853 as the least over codes 24, 40 and 63. The row pump_charge (0.95) is not met, for two reasons. First, the 2 ns pulses at the high codes carry 400 to 630 fC, which lifts vctrl by about 0.4 to 0.6 V above its start on C3 alone and takes the up half out of compliance for part of the pulse. That loss was already in the pump before the change (0.760 at 2 ns against 0.816 at 0.2 ns, tt, code 63), and no steering change can recover it. Second, at ss_hot the long-diode bias lines place the PMOS cascode at the edge of triode (about 0 mV of margin at 0.9 V in an operating-point run), so psum again carries part of the array's drain. A bias that tracks the cascode's own gate voltage (a replica of the source unit and cascode, instead of a single long diode) is the next step. A cascode length of 0.25 um gave 0.93 to 0.96 at the short pulses at every corner, and 0.5 um raised tt to 0.96 to 0.98 at code 24, which is why the longer device was kept.
+The short pulses now meet 0.95 at every corner and code from 24 to 63 (0.946 at ss_hot and code 63 is the lowest), but the longer pulses at the high codes do not, and the row pump_charge (0.95 for every width and code) is not met: the bench reads share 0.829 at tt, 0.843 at ss_hot and 0.792 at ff_cold, all at 2 ns and code 63, and 0.694 to 0.919 at the crossings. A 2 ns pulse at code 63 carries 390 to 625 fC, which lifts vctrl by 0.35 to 0.6 V above its start on C3 before R2 passes it to C2 (1.48 V peak at tt, code 63, an earlier version of the same circuit). That leaves the up half 0.3 V or less, so the PMOS cascode falls into triode and psum again carries the source array's drain. The pump before the change lost the same 5 to 6 points between its 0.2 and 2 ns shares at code 63. Both ends of that trade (cascode saturation against headroom) sit on the supply, so a further gain needs more headroom above the window or a C3 large enough to keep the spike inside it.
 
 ## Drain-matched mirrors
 
-The iref diode, the pline generator and the pline diode each sit under a cascode of their own (xmiref_cascode, xmpline_gen_cascode, xmpline_cascode) on the same vcasn and vcasp lines. Each is sized at the current density of the array cascode at code 40, so every mirror copies its reference with about the same drain voltage, and the pline diode is now the full 12 um. The pump bench (benches/cp.sp, code 31, vctrl 0.9 V, schematic) reads as follows.
+The iref diode, the pline generator and the pline diode each sit under a cascode of their own (xmiref_cascode, xmpline_gen_cascode, xmpline_cascode) on the vcasn and vcasp lines, so every copy works with nearly the same drain voltage as the device it copies. The pline diode is now the full 12 um. The NMOS reference cascodes are 0.7 um wide, the array cascode's density near code 31, because at 0.42 um the narrow-width bin set iref_src 55 mV below nsum_src at ss_hot and the sinks read 1.9% above their reference. The mirror ratios at code 31 and vctrl 0.9 V (device currents per unit of width, operating point, schematic) are as follows.
 
-| corner | i_up (uA) | i_dn (uA) | mismatch | up_margin_mv | dn_margin_mv | standby current |
-|---|---|---|---|---|---|---|
-| tt | 123.8 | 124.7 | -0.68% | 154 | 140 | 8.01 uA |
-| ss_hot | 98.2 | 100.0 | -1.74% | 203 | 144 | 6.33 uA |
-| ff_cold | 155.4 | 155.3 | +0.06% | 129 | 133 | 10.2 uA |
-| ss_cold | 107.0 | 108.9 | -1.78% | 87 | 148 | |
+| mirror | tt | ss_hot | ss_cold | drains, ss_cold (V) |
+|---|---|---|---|---|
+| pline generator against the iref diode | -0.00% | +0.03% | -0.08% | 0.325 against 0.333 |
+| bit 4 source against the pline diode | -0.17% | +0.03% | -0.05% | source-drain 0.200 against 0.219 |
+| bit 4 sink against the iref diode | -0.05% | +0.64% | +0.85% | 0.338 against 0.333 |
 
-The margins are now those of the bit 4 source and sink under the cascodes (vds to psum_src and nsum_src). ss_cold is from the crossing run (`python -m bolster_ring.crossings --dir build/runs/crossings --jobs 2`), the other rows from `build/runs/pump/validate.py CORNER`. The mismatch at ss_cold is inside the 2% of the crossing check, where it read -2.2% before. At ss_hot it moved from near zero to -1.74%, because the PMOS cascode there works near triode (see above). The up/dn table against vctrl above was not rerun on the new pump. The standby current gains the two quarter-unit lines.
+The generator, which read -1.52% at ss_cold with its drain 0.24 V below the iref diode's, now matches within 0.1% at every corner. The pump bench (benches/cp.sp, code 31, vctrl 0.9 V, schematic) reads as follows.
+
+| corner | i_up (uA) | i_dn (uA) | mismatch | up_margin_mv | dn_margin_mv | standby current (uA) | idle power (uW) |
+|---|---|---|---|---|---|---|---|
+| tt | 123.8 | 124.0 | -0.15% | 115 | 172 | 7.99 | 522 |
+| ss_hot | 98.3 | 99.0 | -0.70% | 103 | 112 | 6.35 | 398 |
+| ff_cold | 155.4 | 154.9 | +0.35% | 131 | 230 | 10.15 | 685 |
+| ss_cold | 107.1 | 108.2 | -1.08% | 88 | 244 | | |
+| ff_hot_low_supply | 127.5 | 128.1 | -0.47% | 101 | 61 | | |
+| ss_hot_low_passives | 131.3 | 132.2 | -0.72% | 88 | 80 | | |
+| ff_cold_high_passives | 116.4 | 115.9 | +0.40% | 145 | 261 | | |
+
+The sign-off corners come from `build/runs/pump/validate.py CORNER`, the crossings from `python -m bolster_ring.crossings --dir build/runs/crossings --jobs 2`. The margins are now those of the bit 4 source and sink under the cascodes (vds to psum_src and nsum_src, less vdsat). The standby current gains the two quarter-unit lines (2 uA). The idle power gains about 130 uW at tt, because the replica amplifier's PMOS pair is now low-Vt and runs its full tail current over the whole window (see below).
+
+## Preset amplifier
+
+The hi preset missed at ss_cold because the NMOS pair's input devices worked at very different drains: the diode side under the PMOS load diode, which took 1.25 V of the 1.71 V supply, and the output side at dump. Both input devices now sit under low-Vt NMOS cascodes (xmamp_ncas_in, xmamp_ncas_fb, 40/0.5 um) whose gates are on ain, so both drains sit at ain less one cascode gate-source voltage whatever the load takes. The PMOS load diode and mirror are low-Vt, so that the diode side keeps room for its cascode at vref_hi at ss_cold, and the mirror is 1% wide in place of 2% to centre the offsets. The low-Vt load alone left the hi preset fixed but moved the lo preset at ss_cold to +6.2 mV, because there both pairs were starved: the PMOS pair's tail had no headroom with a standard-Vt pair at vref_lo at 1.71 V. The PMOS pair (xmamp_pin, xmamp_pfb) is therefore low-Vt as well.
+
+The preset bench (C2 errors after 3 us and the amplifier offset, dump against ain just before each phase ends, in mV, schematic, `build/runs/pump/preset_run.py CORNER`) reads as follows.
+
+| corner | mid, before | lo, before | hi, before | mid, after | lo, after | hi, after | offset mid, lo, hi, after | release step, after |
+|---|---|---|---|---|---|---|---|---|
+| tt | -1.10 | +0.74 | -2.94 | -0.70 | +1.45 | -2.47 | -0.44, +1.29, -2.23 | +0.40 |
+| ss_hot | -3.73 | +1.89 | -3.68 | -2.62 | +2.46 | -3.43 | -0.47, +1.69, -2.25 | -0.67 |
+| ff_cold | -0.84 | +0.26 | -3.02 | -0.66 | +1.14 | -2.41 | -0.65, +1.18, -2.42 | +0.56 |
+| ss_cold | -3.89 | +3.39 | -5.31 | -1.30 | +1.82 | -2.61 | -0.71, +1.30, -1.43 | -0.44 |
+| ff_hot_low_supply | -0.08 | +0.77 | -1.77 | +0.23 | +1.77 | -1.85 | +0.27, +1.79, -1.75 | +0.95 |
+| ss_hot_low_passives | -0.10 | +0.79 | -1.75 | -0.06 | +1.56 | -1.79 | -0.02, +1.55, -1.85 | +0.71 |
+| ff_cold_high_passives | -3.03 | +1.00 | -4.02 | -2.05 | +1.58 | -3.46 | -0.89, +1.21, -2.75 | -0.29 |
+
+The amplifier offset at vref_hi at ss_cold moved from -4.13 to -1.43 mV, and every preset holds within 3.5 mV at every corner.
 
 ## Enable kick after the cascodes
 
-The cascode gates leave the rails when en rises and take their charge from vcasp and vcasn. Without a remedy the up current read 0.85 to 0.95 of its final value at 10 ns and 0.93 to 0.96 at 100 ns. Each line now has a MIM capacitor to the enable edge of the opposite sign (xcstart_p, 10.5 by 10.5 um from vcasp to park, xcstart_n, 7.5 by 7.5 um from vcasn to run), which returns about that charge. cp_enable.sp at code 31, schematic (`build/runs/pump/en.py CORNER`):
+The cascode gates leave the rails when en rises and take their charge from vcasp and vcasn, and the sources now leave triode towards a drain about 0.25 V from their rail instead of vctrl, so they release less channel charge than the start-charge capacitors were sized for. Without changes the currents read 0.85 to 0.95 of their final value at 10 ns and 0.93 to 0.96 at 100 ns, and with the start-charge capacitors at half size the currents overshot by 30 to 50%. The start-charge capacitors are now 0.93 of their former size, and each cascode line has a MIM capacitor to the enable edge of the opposite sign (xcstart_p, 6 by 6 um from vcasp to park, xcstart_n, 3.5 by 3.5 um from vcasn to run), which returns about the gate charge. cp_enable.sp at code 31, schematic (`build/runs/pump/validate.py CORNER`, vctrl set in a copy of the deck):
 
 | vctrl | time after cp_en | tt up | tt dn | ss_hot up | ss_hot dn | ff_cold up | ff_cold dn |
 |---|---|---|---|---|---|---|---|
-| vdd/2 | 10 ns | 0.990 | 0.975 | 1.001 | 0.992 | 0.981 | 0.964 |
-| vdd/2 | 100 ns | 0.982 | 0.977 | 0.995 | 0.989 | 0.970 | 0.968 |
-| vdd/2 | 1 us | 0.996 | 0.998 | 0.991 | 0.993 | 0.999 | 1.000 |
-| 2·vdd/3 | 10 ns | 0.973 | 0.978 | 0.985 | 0.991 | 0.968 | 0.964 |
-| 2·vdd/3 | 100 ns | 0.981 | 0.977 | 0.991 | 0.988 | 0.970 | 0.968 |
+| vdd/2 | 10 ns | 0.996 | 1.014 | 1.008 | 1.018 | 0.990 | 1.007 |
+| vdd/2 | 100 ns | 1.005 | 1.017 | 1.011 | 1.025 | 1.002 | 1.012 |
+| vdd/2 | 1 us | 0.996 | 0.996 | 0.997 | 0.994 | 0.998 | 0.998 |
+| vdd/3 | 10 ns | 0.997 | 1.016 | 1.008 | 1.020 | 0.989 | 1.005 |
+| vdd/3 | 100 ns | 1.006 | 1.018 | 1.011 | 1.025 | 1.003 | 1.013 |
+| 2·vdd/3 | 10 ns | 0.991 | 1.011 | 1.006 | 1.020 | 0.984 | 1.006 |
+| 2·vdd/3 | 100 ns | 1.001 | 1.008 | 1.007 | 1.014 | 0.998 | 1.004 |
 
-The pump before the cascodes read 0.987 to 1.019 at 10 ns and 1.000 to 1.009 at 100 ns at vdd/2, so up to 3.2% of kick at 100 ns (ff_cold) is still left on the lines.
+The pump before the cascodes read 0.987 to 1.019 at 10 ns and 1.000 to 1.009 at 100 ns at vdd/2. The dn half now runs up to 2.5% high at 100 ns (ss_hot), and both halves are within 0.6% of final at 1 us, where they read within 0.1% before. The amplifier change moved these figures by up to 1.8 points.
 
-## Leakage and preset after the cascodes
+## Leakage after the cascodes
 
-The standby leakage into vctrl (`bolster_ring.pump.leakage`, pump off, schematic) reads +0.005, +0.001 and -0.004 nA at 0.6, 0.9 and 1.2 V at tt, -0.112, -0.117 and -0.121 nA at ss_hot and +0.005, 0.000 and -0.004 nA at ff_cold, as before the change. The preset bench (schematic) reads C2 errors of -1.10, +0.74 and -2.93 mV (mid, lo, hi) at tt, -3.74, +1.89 and -3.69 mV at ss_hot, -0.84, +0.26 and -3.02 mV at ff_cold and -3.89, +3.39 and -5.31 mV at ss_cold (crossing run). The replica amplifier is unchanged, so the hi preset at ss_cold still misses by 0.31 mV.
+The standby leakage into vctrl (`bolster_ring.pump.leakage`, pump off, no preset, schematic) reads +0.004, 0.000 and -0.004 nA at 0.6, 0.9 and 1.2 V at tt, -0.112, -0.117 and -0.121 nA at ss_hot and +0.005, +0.001 and -0.004 nA at ff_cold, the same as before the change.
