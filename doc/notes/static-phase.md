@@ -83,6 +83,21 @@ The guard switches and the start-charge capacitors that the note on pll_cp descr
 
 Every row stays within ±30 ps. At ss_hot the steering term grew by 5 to 8 ps towards fb early, so the low end of the window there moved from -20.7 to -23.5 ps. At tt and ff_cold the rows moved by less than 4 ps. Leakage contributes less than 0.1 ps in every row. The loop table above belongs to the circuit before these changes. The loop bench on the present pump and the quieter ring, started from the nearest preset with 110 settling cycles (`bench_loop --local`, schematic), ends at +7.3 ps at tt (vctrl near 1.07 V, code 34), -8.0 ps at ss_hot (code 39) and +24.0 ps at ff_cold (code 30), and at +19.8 ps at N = 12 at ff_cold, all within ±30 ps.
 
+## After the cascodes
+
+The note on pll_cp (charge into the real filter) replaces the guards with cascodes and drain-matches the mirrors. Budget runs of the same bench at the lock points that the trim chose on the present ring, before and after that change, schematic (`python -m bolster_ring.detector --corner NAME --vctrl V --code K --dir DIR`, the pump before the change run from its own netlist):
+
+| corner | vctrl | code | pump | current mismatch | detector widths | steering | injection | sum | bench balance | S |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.146 V | 41 | before | +3.5 ps | +5.8 ps | -4.3 ps | 0.0 ps | +4.9 ps | +4.3 ps | 165 uA |
+| tt | 1.146 V | 41 | after | +1.2 ps | +4.5 ps | -3.2 ps | +0.1 ps | +2.6 ps | +2.4 ps | 192 uA |
+| ss_hot | 0.855 V | 58 | before | -1.1 ps | -0.6 ps | -14.4 ps | +0.1 ps | -16.0 ps | -14.2 ps | 177 uA |
+| ss_hot | 0.855 V | 58 | after | +4.1 ps | -0.1 ps | -22.5 ps | +0.2 ps | -18.3 ps | -20.8 ps | 207 uA |
+| ff_cold | 0.958 V | 35 | before | +1.4 ps | +6.4 ps | +3.8 ps | +0.1 ps | +11.7 ps | +11.7 ps | 238 uA |
+| ff_cold | 0.958 V | 35 | after | -1.2 ps | +7.1 ps | +0.9 ps | 0.0 ps | +6.7 ps | +6.7 ps | 209 uA |
+
+Every term stays within ±30 ps. At ss_hot the steering term grew by 8 ps towards fb early. There the up half now delivers 690 ps of its 706 ps width, against 684 ps before, while the dn half delivers 664 ps of its 706 ps (670 ps before), so the charge that the cascode keeps off psum shows up on the up side first. S rose at tt and ss_hot because less of each pulse is lost to the steered nodes.
+
 ## Run time of reset_time and slip_window
 
 The model bench calls `bolster_ring.detector.reset_time` and `slip_window` at every corner. Both run the same deck as the budget. reset_time now places 7 reference cycles across ±200 ps in place of 11, which still leaves three cycles on each plateau for its fit, and both functions allow 1 ns steps between edges in place of 200 ps. The static budget keeps its 21 cycles and 200 ps steps. Each pair below was run side by side outside sign-off on the present pll_cp (schematic), and the CPU time is that of ngspice.
