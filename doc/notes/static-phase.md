@@ -96,7 +96,7 @@ The note on pll_cp (charge into the real filter) replaces the guards with cascod
 | ff_cold | 0.958 V | 35 | before | +1.4 ps | +6.4 ps | +3.8 ps | +0.1 ps | +11.7 ps | +11.7 ps | 238 uA |
 | ff_cold | 0.958 V | 35 | after | -1.2 ps | +7.1 ps | +0.9 ps | 0.0 ps | +6.7 ps | +6.7 ps | 209 uA |
 
-Every term stays within ±30 ps. At ss_hot the steering term grew by 8 ps towards fb early. There the up half now delivers 690 ps of its 706 ps width, against 684 ps before, while the dn half delivers 664 ps of its 706 ps (670 ps before), so the charge that the cascode keeps off psum shows up on the up side first. S rose at tt and ss_hot because less of each pulse is lost to the steered nodes.
+Every term stays within ±30 ps. At ss_hot the steering term grew by 8 ps towards fb early. There the up half now delivers 690 ps of its 706 ps width, against 684 ps before, while the dn half delivers 664 ps of its 706 ps (670 ps before).
 
 ## Run time of reset_time and slip_window
 
