@@ -36,6 +36,22 @@ The DC currents are measured by `bolster_ring.pump.pump_currents` (benches/cp_dc
 
 The up currents at those codes are 116.1 to 116.5 uA at tt, 159.3 to 160.4 uA at ss_hot and 105.3 to 105.6 uA at ff_cold over the accepted window.
 
+With the cascodes and drain-matched mirrors described below, the same function reads as follows (schematic, `build/runs/pump/currents.py CORNER CODE`).
+
+| vctrl (V) | tt, code 29 | ss_hot, code 50 | ff_cold, code 21 |
+|---|---|---|---|
+| 0.5 | -0.02% | -0.27% | +0.48% |
+| 0.6 | -0.07% | -0.48% | +0.44% |
+| 0.7 | -0.09% | -0.57% | +0.42% |
+| 0.8 | -0.11% | -0.62% | +0.41% |
+| 0.9 | -0.11% | -0.66% | +0.40% |
+| 1.0 | -0.12% | -0.70% | +0.39% |
+| 1.1 | -0.13% | -0.77% | +0.39% |
+| 1.2 | -0.15% | -0.97% | +0.38% |
+| 1.3 | -0.19% | -1.93% | +0.37% |
+
+The up currents are 115.8 to 115.9 uA at tt, 155.0 to 157.1 uA at ss_hot and 105.5 uA at ff_cold. At ss_hot 1.3 V lies above the accepted window (1.235 V at 1.71 V), and there the PMOS cascode is in triode.
+
 ## Enable kick
 
 With cp_en low the steering switches were open while the sources stayed biased, so psum rose to vdd, nsum fell to ground and every source sat in deep triode with its full channel. When cp_en rose, the drains moved to their working points, the channels pinched off and their charge went onto the bit gates and from there onto pline and the iref line, which only the 4 uA diodes restore. The amplifier tails, switched by the same edge, pulled the same lines. The pump therefore ran at up to 2.6 times its current after every loop release and standby exit.
