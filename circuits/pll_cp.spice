@@ -229,8 +229,8 @@ xmsel_hi_n vref_hi sel_hi ain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 xmsel_hi_p vref_hi sel_hib ain vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * amplifier, nmos pair
-* both input drains sit under cascodes gated by ain, so they match whatever the load takes; the low-vt load
-* leaves those cascodes room at vref_hi at ss_cold
+* both input drains sit under cascodes gated by ain, so they match whatever the load takes. The load is
+* low-vt to leave those cascodes room at vref_hi at ss_cold.
 xmamp_ntail ntail_src namp vss vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38 $ 80 ua sets the slew into the filter
 xmamp_nsw ntail amp_on ntail_src vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmamp_nin nin_drain ain ntail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ near weak inversion, works down to about 0.7 v
@@ -241,7 +241,8 @@ xmamp_pdiode nload nload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=10 ad=
 xmamp_pmirror dump nload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=121.2 l=2 nf=10 ad=17.574 as=21.089 pd=124.1 ps=148.9 $ 1% wide to centre the follower offsets over the presets
 
 * amplifier, pmos pair
-* this pair covers the low end of vctrl alone; it is low-vt so that its tail keeps headroom at vref_lo at ss_cold
+* this pair covers the low end of vctrl alone, and it is low-vt so that its tail keeps headroom at vref_lo
+* at ss_cold
 xmamp_ptail ptail_src pamp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.38
 xmamp_psw ptail amp_onb ptail_src vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmamp_pin pload ain ptail ptail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ bulk on the tail removes body effect
