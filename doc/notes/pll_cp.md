@@ -93,7 +93,7 @@ What remains at 10 ns is the dump node, not the mirrors. psum and nsum start fro
 
 Nearly all of it was the subthreshold current of the up control switch, whose source psum was pulled to vdd by the biased sources while its gate was at vdd (6.8 nA of the 6.9 nA at ss_hot and 0.7 V). Over a 100 us standby that moves vctrl by 12 to 19 mV at ss_hot and by 0.3 to 0.8 V at ff_hot_low_supply.
 
-A guard switch (xmup_guard, xmdn_guard) now sits between the sources and psum or nsum and opens with en. While en is low, psum is parked at ground and nsum at vdd by minimum devices, so each control switch sees its gate beyond its source by the whole distance from vctrl to the rail, and its subthreshold current vanishes. The guards are wide enough (80 um PMOS, 40 um NMOS) that the sources keep their compliance over the control window, and the currents in the table above did not move. Because the sources now carry no current and no drain path in standby, their drains still go to the rails, which is why the start charge described above is needed.
+A guard switch (xmup_guard, xmdn_guard) was placed between the sources and psum or nsum, opening with en. The cascodes described under charge into the real filter have since taken its place and do its job in standby. While en is low, psum is parked at ground and nsum at vdd by minimum devices, so each control switch sees its gate beyond its source by the whole distance from vctrl to the rail, and its subthreshold current vanishes. The guards are wide enough (80 um PMOS, 40 um NMOS) that the sources keep their compliance over the control window, and the currents in the table above did not move. Because the sources now carry no current and no drain path in standby, their drains still go to the rails, which is why the start charge described above is needed.
 
 After the change, same function and deck, schematic:
 
@@ -152,7 +152,7 @@ xmdrive_p is now a low-Vt PMOS of 40/0.35 um, the shortest length of that device
 
 The larger channel adds 0.16 to 0.27 mV to the release step. At ss_cold the step shrinks, because C2 now stands close to vctrl when the drive opens. The net leakage into vctrl with the pump off (the leakage deck above) now reads -0.112 to -0.121 nA at ss_hot and -0.112 to -0.136 nA at ff_hot_low_supply over 0.6 to 1.2 V, where it read +0.107 to +0.129 nA before. Its size is unchanged, and tt and ff_cold read within 0.005 nA of zero as before. In the standby bench at ss_hot (drawn ring, `--local ss_hot --extracted`) vctrl now droops by -0.79 mV over 100 us, of which -0.41 mV is the leakage share, where the CI run before the change read -0.26 mV in all. The model bench's relock at ss_hot, which takes the measured leakage, stays at 1.10 us. The pump bench reads the same up and dn currents as before at tt and ff_cold, and a dn current 0.016% lower at ss_hot. At ff_hot_low_supply its dn current reads 0.6% lower (128.6 against 129.4 uA), because during the bench's long dn-only phase the dump node rises to 1.58 V (see the amplifier current limit above), which leaves the off low-Vt device only 0.13 V of reverse gate drive, and it passes 0.86 uA into vctrl. Pump pulses in the loop are short enough for the dump node to stay near vctrl, where the device is held off by the whole distance from vctrl to vdd.
 
-The hi preset at ss_cold still misses by 0.29 mV (-5.29 mV). Of that, -4.10 mV is the replica amplifier's offset (dump against ain at 8.9 us, preset bench) and the rest is C2 still settling through R2. At tt the same offset is -2.56 mV. The amplifier's PMOS load diode takes 1.25 V of the 1.71 V supply at ss_cold, so the input device on the diode side works with 0.21 V of drain against 0.79 V on the output side (0.31 V against 0.77 V at tt), and the mirror copies less current into dump. This is the loss of headroom that the pump mirrors show above, and its repair is the same kind of redesign, so the case is left as a miss.
+The hi preset at ss_cold still misses by 0.29 mV (-5.29 mV). Of that, -4.10 mV is the replica amplifier's offset (dump against ain at 8.9 us, preset bench) and the rest is C2 still settling through R2. At tt the same offset is -2.56 mV. The amplifier's PMOS load diode takes 1.25 V of the 1.71 V supply at ss_cold, so the input device on the diode side works with 0.21 V of drain against 0.79 V on the output side (0.31 V against 0.77 V at tt), and the mirror copies less current into dump. This is the loss of headroom that the pump mirrors show above. The repair is described under preset amplifier below, after which the hi preset at ss_cold reads -2.61 mV.
 
 ## Charge into the real filter
 
