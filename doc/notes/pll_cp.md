@@ -52,6 +52,8 @@ With the cascodes and drain-matched mirrors described below, the same function r
 
 The up currents are 115.8 to 115.9 uA at tt, 155.0 to 157.1 uA at ss_hot and 105.5 uA at ff_cold. At ss_hot 1.3 V lies above the accepted window (1.235 V at 1.71 V), and there the PMOS cascode is in triode.
 
+At code 63 over the accepted window (0.5 to 1.3 V·VDD/1.8, same function, `build/runs/pump/currents63.py CORNER`) the mismatch reads -0.55 to -1.44% at tt (246.3 to 247.9 uA up), +0.20 to -1.89% at ss_hot (193.4 to 195.7 uA) and -0.01 to -0.53% at ff_cold (311.2 to 312.4 uA), and at code 24 within ±0.8% at every corner. The pump bench cp.sp cannot judge code 63: its static up-only and dn-only phases exceed the replica amplifier's current (see amplifier current limit), the dump node falls to about 0.1 V and rises to 1.6 V, and the pump before the change read -5.8 to -9.0% at ss_hot there as well.
+
 ## Enable kick
 
 With cp_en low the steering switches were open while the sources stayed biased, so psum rose to vdd, nsum fell to ground and every source sat in deep triode with its full channel. When cp_en rose, the drains moved to their working points, the channels pinched off and their charge went onto the bit gates and from there onto pline and the iref line, which only the 4 uA diodes restore. The amplifier tails, switched by the same edge, pulled the same lines. The pump therefore ran at up to 2.6 times its current after every loop release and standby exit.
