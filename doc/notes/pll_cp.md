@@ -183,7 +183,7 @@ Before the change the tt row at code 41 reads 27.9 against 34.8 fC, 91.1 against
 
 A cascode (xmup_cascode, 56/0.5 um PMOS, and xmdn_cascode, 17/0.5 um NMOS) now sits between each array and its two steering switches in place of the guard, so psum and nsum carry only the cascode drain and the switches. Both widths are the least that keeps the cascode saturated over most of the window at code 63, because each 30 fF on psum and nsum costs about 1.5 points of share (tt, code 41). The cascode length was 0.25 um at first, which left about 4 points more of the array's drain charge coming through at tt. The gates run from two lines, vcasp and vcasn. Each line is a diode of the cascode's own type and length on a quarter of the unit current, in series with a res_high_po resistor (427 kOhm for vcasp, 335 kOhm for vcasn) of the same type and width as pll_bias's r_ref. The diode follows the cascode's gate-source voltage over process and temperature, and the resistor's drop is a fixed share of the supply, because r_ref sets iref from vref_mid. A line made of a long diode alone (0.42/6 um) left the PMOS cascode with no saturation margin at ss_hot while the source array had 0.2 V. The lines are fed from iref and pamp, which do not pass through a cascode, so they start with the bias alone. With en low the cascode gates are switched to the rails and psum and nsum are parked as before, so the control switches are still held off with reverse gate drive in standby.
 
-The short pulses now meet 0.95 at every corner and code from 24 to 63 (0.946 at ss_hot and code 63 is the lowest), but the longer pulses at the high codes do not, and the row pump_charge (0.95 for every width and code) is not met: the bench reads share 0.829 at tt, 0.843 at ss_hot and 0.792 at ff_cold, all at 2 ns and code 63, and 0.694 to 0.919 at the crossings. A 2 ns pulse at code 63 carries 390 to 625 fC, which lifts vctrl by 0.35 to 0.6 V above its start on C3 before R2 passes it to C2 (from 1.10 to 1.48 V at tt and code 63). That leaves the up half 0.32 V or less, so the PMOS cascode falls into triode and psum again carries the source array's drain. Started from 0.8·VDD/1.8 in place of 1.1·VDD/1.8, the same bench reads 0.961, 0.966 and 0.962 at code 63 and 0.961, 0.966 and 0.968 at code 58 (tt), so the loss at the long pulses is headroom, not steering. The pump before the change lost the same 5 to 6 points between its 0.2 and 2 ns shares at code 63. Both ends of that trade (cascode saturation against headroom) sit on the supply, so a further gain needs more headroom above the window or a C3 large enough to keep the spike inside it.
+The short pulses now meet 0.95 at every corner and code from 24 to 63 (0.946 at ss_hot and code 63 is the lowest), but the longer pulses at the high codes do not, and the row pump_charge (0.95 for every width and code) is not met: the bench reads share 0.829 at tt, 0.843 at ss_hot and 0.792 at ff_cold, all at 2 ns and code 63, and 0.694 to 0.919 at the crossings. A 2 ns pulse at code 63 carries 390 to 625 fC, which lifts vctrl by 0.35 to 0.6 V above its start on C3 before R2 passes it to C2 (from 1.10 to 1.48 V at tt and code 63). That leaves the up half 0.32 V or less, so the PMOS cascode falls into triode and psum again carries the source array's drain. Started from 0.8·VDD/1.8 in place of 1.1·VDD/1.8, the same bench reads 0.961, 0.966 and 0.962 at code 63 and 0.961, 0.966 and 0.968 at code 58 (tt), so the loss at the long pulses is headroom, not steering. The pump before the change lost the same 5 to 6 points between its 0.2 and 2 ns shares at code 63. Up switches of 20 um in place of 12 um with a 380 kOhm vcasp resistor, which lower the drop above the cascode, raised code 63 at tt only to 0.954, 0.944 and 0.874 and were not kept. A further gain needs more headroom above the window or a C3 large enough to keep the spike inside it.
 
 ## Drain-matched mirrors
 
