@@ -181,13 +181,13 @@ The figures below are schematic, from `build/runs/pump/run.py benches/pump_charg
 
 Before the change the tt row at code 41 reads 27.9 against 34.8 fC, 91.1 against 115.6 fC and 255.0 against 327.0 fC, which reproduces the 0.80, 0.78 and 0.78 that first showed the loss.
 
-A cascode (xmup_cascode, 56/0.5 um PMOS, and xmdn_cascode, 17/0.5 um NMOS) now sits between each array and its two steering switches in place of the guard, so psum and nsum carry only the cascode drain and the switches. Both widths are the least that keeps the cascode saturated over most of the window at code 63, because each 30 fF on psum and nsum costs about 1.5 points of share (tt, code 41). The cascode length was 0.25 um at first, which left about 4 points more of the array's drain charge coming through at tt. The gates run from two lines, vcasp and vcasn. Each line is a diode of the cascode's own type and length on a quarter of the unit current, in series with a res_high_po resistor (427 kOhm for vcasp, 335 kOhm for vcasn) of the same type and width as pll_bias's r_ref. The diode follows the cascode's gate-source voltage over process and temperature, and the resistor's drop is a fixed share of the supply, because r_ref sets iref from vref_mid. A line made of a long diode alone (0.42/6 um) left the PMOS cascode with no saturation margin at ss_hot while the source array had 0.2 V. The lines are fed from iref and pamp, which do not pass through a cascode, so they start with the bias alone. With en low the cascode gates are switched to the rails and psum and nsum are parked as before, so the control switches are still held off with reverse gate drive in standby.
+A cascode (xmup_cascode, 56/0.5 um PMOS, and xmdn_cascode, 17/0.5 um NMOS) now sits between each array and its two steering switches in place of the guard, so psum and nsum carry only the cascode drain and the switches. The widths were cut from a first 80 and 24 um to keep the steered nodes small, because each 30 fF on psum and nsum costs about 1.5 points of share (tt, code 41). A cascode length of 0.25 um read 2 to 3 points lower at tt and code 24, because more of the array's drain charge came through the shorter device. The gates run from two lines, vcasp and vcasn. Each line is a diode of the cascode's own type and length on a quarter of the unit current, in series with a res_high_po resistor (427 kOhm for vcasp, 335 kOhm for vcasn) of the same type and width as pll_bias's r_ref. The diode follows the cascode's gate-source voltage over process and temperature, and the resistor's drop is a fixed share of the supply, because r_ref sets iref from vref_mid. A line made of a long diode alone (0.42/8 um PMOS) left the PMOS cascode with no saturation margin at ss_hot and 0.9 V while the source array had 0.2 V. The lines are fed from iref and pamp, which do not pass through a cascode, so they start with the bias alone. With en low the cascode gates are switched to the rails and psum and nsum are parked as before, so the control switches are still held off with reverse gate drive in standby.
 
-The short pulses now meet 0.95 at every corner and code from 24 to 63 (0.946 at ss_hot and code 63 is the lowest), but the longer pulses at the high codes do not, and the row pump_charge (0.95 for every width and code) is not met: the bench reads share 0.829 at tt, 0.843 at ss_hot and 0.792 at ff_cold, all at 2 ns and code 63, and 0.694 to 0.919 at the crossings. A 2 ns pulse at code 63 carries 390 to 625 fC, which lifts vctrl by 0.35 to 0.6 V above its start on C3 before R2 passes it to C2 (from 1.10 to 1.48 V at tt and code 63). That leaves the up half 0.32 V or less, so the PMOS cascode falls into triode and psum again carries the source array's drain. Started from 0.8·VDD/1.8 in place of 1.1·VDD/1.8, the same bench reads 0.961, 0.966 and 0.962 at code 63 and 0.961, 0.966 and 0.968 at code 58 (tt), so the loss at the long pulses is headroom, not steering. The pump before the change lost the same 5 to 6 points between its 0.2 and 2 ns shares at code 63. Up switches of 20 um in place of 12 um with a 380 kOhm vcasp resistor, which lower the drop above the cascode, raised code 63 at tt only to 0.954, 0.944 and 0.874 and were not kept. A further gain needs more headroom above the window or a C3 large enough to keep the spike inside it.
+The 0.2 ns pulses now read 0.946 to 0.963 at every corner and code from 24 to 63, and the 0.7 ns pulses 0.924 to 0.963. The longer pulses at the high codes fall short, and the row pump_charge (0.95 for every width and code) is not met: the bench reads share 0.829 at tt, 0.843 at ss_hot and 0.792 at ff_cold, all at 2 ns and code 63, and 0.694 to 0.919 at the crossings. A 2 ns pulse at code 63 carries 390 to 625 fC, which lifts vctrl by 0.35 to 0.6 V above its start on C3 before R2 passes it to C2 (from 1.10 to 1.48 V at tt and code 63). That leaves the up half 0.32 V or less, so the PMOS cascode falls into triode and psum again carries the source array's drain. Started from 0.8·VDD/1.8 in place of 1.1·VDD/1.8, the same bench reads 0.961, 0.966 and 0.962 at code 63 and 0.961, 0.966 and 0.968 at code 58 (tt), so the loss at the long pulses is headroom, not steering. The pump before the change lost the same 5 to 6 points between its 0.2 and 2 ns shares at code 63. Up switches of 20 um in place of 12 um with a 380 kOhm vcasp resistor, which lower the drop above the cascode, raised code 63 at tt only to 0.954, 0.944 and 0.874 and were not kept. A further gain needs more headroom above the window or a C3 large enough to keep the spike inside it.
 
 ## Drain-matched mirrors
 
-The iref diode, the pline generator and the pline diode each sit under a cascode of their own (xmiref_cascode, xmpline_gen_cascode, xmpline_cascode) on the vcasn and vcasp lines, so every copy works with nearly the same drain voltage as the device it copies. The pline diode is now the full 12 um. The NMOS reference cascodes are 0.7 um wide, the array cascode's density near code 31, because at 0.42 um the narrow-width bin set iref_src 55 mV below nsum_src at ss_hot and the sinks read 1.9% above their reference. The mirror ratios at code 31 and vctrl 0.9 V (device currents per unit of width, operating point, schematic) are as follows.
+The iref diode, the pline generator and the pline diode each sit under a cascode of their own (xmiref_cascode, xmpline_gen_cascode, xmpline_cascode) on the vcasn and vcasp lines, so every copy works with nearly the same drain voltage as the device it copies. The pline diode is now the full 12 um. The NMOS reference cascodes are 0.7 um wide, the array cascode's density near code 31. At 0.42 um (the density at code 40, and the narrowest bin) iref_src sat 55 mV below nsum_src at ss_hot, and the sinks read 1.9% above their reference. The mirror ratios at code 31 and vctrl 0.9 V (device currents per unit of width, operating point, schematic) are as follows.
 
 | mirror | tt | ss_hot | ss_cold | drains, ss_cold (V) |
 |---|---|---|---|---|
@@ -229,7 +229,7 @@ The amplifier offset at vref_hi at ss_cold moved from -4.13 to -1.43 mV, and eve
 
 ## Enable kick after the cascodes
 
-The cascode gates leave the rails when en rises and take their charge from vcasp and vcasn, and the sources now leave triode towards a drain about 0.25 V from their rail instead of vctrl, so they release less channel charge than the start-charge capacitors were sized for. Without changes the currents read 0.85 to 0.95 of their final value at 10 ns and 0.93 to 0.96 at 100 ns, and with the start-charge capacitors at half size the currents overshot by 30 to 50%. The start-charge capacitors are now 0.93 of their former size, and each cascode line has a MIM capacitor to the enable edge of the opposite sign (xcstart_p, 6 by 6 um from vcasp to park, xcstart_n, 3.5 by 3.5 um from vcasn to run), which returns about the gate charge. cp_enable.sp at code 31, schematic (`build/runs/pump/validate.py CORNER`, vctrl set in a copy of the deck):
+The cascode gates leave the rails when en rises and take their charge from vcasp and vcasn, and the sources now leave triode towards a drain about 0.25 V from their rail instead of vctrl, so they release less channel charge than the start-charge capacitors were sized for. With the first cascode lines and no other change the currents read 0.85 to 0.95 of their final value at 10 ns and 0.93 to 0.96 at 100 ns, and with the start-charge capacitors at half size the currents overshot by 30 to 50%. The start-charge capacitors are now 0.93 of their former size, and each cascode line has a MIM capacitor to the enable edge of the opposite sign (xcstart_p, 6 by 6 um from vcasp to park, xcstart_n, 3.5 by 3.5 um from vcasn to run), which returns about the gate charge. cp_enable.sp at code 31, schematic (`build/runs/pump/validate.py CORNER`, vctrl set in a copy of the deck):
 
 | vctrl | time after cp_en | tt up | tt dn | ss_hot up | ss_hot dn | ff_cold up | ff_cold dn |
 |---|---|---|---|---|---|---|---|
