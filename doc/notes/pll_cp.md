@@ -246,3 +246,5 @@ The pump before the cascodes read 0.987 to 1.019 at 10 ns and 1.000 to 1.009 at 
 ## Leakage after the cascodes
 
 The standby leakage into vctrl (`bolster_ring.pump.leakage`, pump off, no preset, schematic) reads +0.004, 0.000 and -0.004 nA at 0.6, 0.9 and 1.2 V at tt, -0.112, -0.117 and -0.121 nA at ss_hot and +0.005, +0.001 and -0.004 nA at ff_cold, the same as before the change.
+
+The standby bench on the cascoded pump (`python -m bolster_ring.bench_standby --local tt --extracted`, drawn ring extracted, the other blocks schematic) reads 50.8 uW in standby against 47.0 uW before, a droop of 0.52 mV over 100 us, of which 0.52 mV is the entry step, 20 restart cycles and a restart error share of 0.104 against the model (limit 0.2).
