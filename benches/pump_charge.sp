@@ -10,7 +10,8 @@ pump charge into the loop filter for one late fb cycle, vctrl free on the filter
 .param b4='floor(code/16)-2*floor(code/32)'
 .param b5='floor(code/32)'
 
-* fb edges: lead aligns fb with ref at the detector, cycles 4, 6 and 8 are late
+* fb edges: lead puts fb within about 30 ps of ref at the pins (the aligned cycles take out the rest),
+* and cycles 4, 6 and 8 are late
 .param f0='10n-lead' f1='30n-lead' f2='50n-lead' f3='70n-lead' f4='90n-lead+late1'
 .param f5='110n-lead' f6='130n-lead+late2' f7='150n-lead' f8='170n-lead+late3' f9='190n-lead'
 
