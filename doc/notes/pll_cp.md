@@ -36,7 +36,7 @@ The DC currents are measured by `bolster_ring.pump.pump_currents` (benches/cp_dc
 
 The up currents at those codes are 116.1 to 116.5 uA at tt, 159.3 to 160.4 uA at ss_hot and 105.3 to 105.6 uA at ff_cold over the accepted window.
 
-With the cascodes and drain-matched mirrors described below, the same function reads as follows (schematic, `build/runs/pump/currents.py CORNER CODE`).
+With the cascodes and drain-matched mirrors described below, the same function reads as follows (schematic, `bolster_ring.pump.pump_currents` on a corner from `bolster_ring.corner.local`).
 
 | vctrl (V) | tt, code 29 | ss_hot, code 50 | ff_cold, code 21 |
 |---|---|---|---|
@@ -52,7 +52,7 @@ With the cascodes and drain-matched mirrors described below, the same function r
 
 The up currents are 115.8 to 115.9 uA at tt, 155.0 to 157.1 uA at ss_hot and 105.5 uA at ff_cold. At ss_hot 1.3 V lies above the accepted window (1.235 V at 1.71 V), and there the PMOS cascode is in triode.
 
-At code 63 over the accepted window (0.5 to 1.3 V·VDD/1.8, same function, `build/runs/pump/currents63.py CORNER`) the mismatch reads -0.55 to -1.44% at tt (246.3 to 247.9 uA up), +0.20 to -1.89% at ss_hot (193.4 to 195.7 uA) and -0.01 to -0.53% at ff_cold (311.2 to 312.4 uA), and at code 24 within ±0.8% at every corner. The pump bench cp.sp cannot judge code 63: its static up-only and dn-only phases exceed the replica amplifier's current (see amplifier current limit), the dump node falls to about 0.1 V and rises to 1.6 V, and the pump before the change read -5.8 to -9.0% at ss_hot there as well.
+At code 63 over the accepted window (0.5 to 1.3 V·VDD/1.8, same function and corners) the mismatch reads -0.55 to -1.44% at tt (246.3 to 247.9 uA up), +0.20 to -1.89% at ss_hot (193.4 to 195.7 uA) and -0.01 to -0.53% at ff_cold (311.2 to 312.4 uA), and at code 24 within ±0.8% at every corner. The pump bench cp.sp cannot judge code 63: its static up-only and dn-only phases exceed the replica amplifier's current (see amplifier current limit), the dump node falls to about 0.1 V and rises to 1.6 V, and the pump before the change read -5.8 to -9.0% at ss_hot there as well.
 
 ## Enable kick
 
@@ -162,7 +162,7 @@ With vctrl free on pll_lf, only about 0.78 of a pump pulse's charge reached the 
 
 The pump charge bench (benches/pump_charge.sp) measures it. pll_pfd, pll_cp, pll_bias and pll_lf are connected as in pll_top with its wire loads, and fb comes through a copy of the divider's output stage. After two aligned reference cycles, fb is late by 0.2, 0.7 and 2 ns in three separate cycles, each followed by an aligned one. The charge through the pump's vctrl pin over each late cycle and the next, less that of the two aligned cycles, is taken with vctrl free on the filter (C2 and vctrl start at 1.1·VDD/1.8) and again with vctrl held at that voltage. The bench writes `charge CODE WIDTH_PS Q_FREE_FC Q_HELD_FC` to pump_charge.txt and prints the least free-over-held share of each width over the codes (share_200p, share_700p, share_2n) and the least of all (share). It runs at reltol 1e-4, because at the looser default the 0.2 ns charges moved by up to 1 fC. One code takes about 12 s.
 
-The figures below are schematic, from `build/runs/pump/run.py benches/pump_charge.sp CORNER` with codes 24, 35, 41, 58 and 63 (the bench deck itself, run through `bolster_ring.corner.local`). The pump before the change was run from its own netlist in the same deck. Each cell is free over held.
+The figures below are schematic, from benches/pump_charge.sp with its code list set to 24, 35, 41, 58 and 63, run through `bolster_ring.corner.local` and `spice.run`. At tt the same deck with its own codes reads share 0.829 through `signoff sim signoff/pll.toml pump_charge --corner tt --schematic`. The pump before the change was run from its own netlist in the same deck. Each cell is free over held.
 
 | corner | code | 0.2 ns, before | 0.7 ns, before | 2 ns, before | 0.2 ns, after | 0.7 ns, after | 2 ns, after |
 |---|---|---|---|---|---|---|---|
@@ -207,13 +207,13 @@ The generator, which read -1.52% at ss_cold with its drain 0.24 V below the iref
 | ss_hot_low_passives | 131.3 | 132.2 | -0.72% | 88 | 80 | | |
 | ff_cold_high_passives | 116.4 | 115.9 | +0.40% | 145 | 261 | | |
 
-The sign-off corners come from `build/runs/pump/validate.py CORNER`, the crossings from `python -m bolster_ring.crossings --dir build/runs/crossings --jobs 2`. The margins are now those of the bit 4 source and sink under the cascodes (vds to psum_src and nsum_src, less vdsat). Before the change the same bench read standby currents of 5.87, 4.86 and 7.33 uA and idle powers of 386, 307 and 491 uW at tt, ss_hot and ff_cold. The standby current gains the two quarter-unit cascode lines, which adds 3.8 uW at tt. The idle power gains 136 uW at tt, because the replica amplifier's PMOS pair is now low-Vt and runs its full tail current over the whole window (see below).
+The sign-off corners come from the deck run through `bolster_ring.corner.local`, the crossings from `python -m bolster_ring.crossings --dir build/runs/crossings --jobs 2`. The margins are now those of the bit 4 source and sink under the cascodes (vds to psum_src and nsum_src, less vdsat). Before the change the same bench read standby currents of 5.87, 4.86 and 7.33 uA and idle powers of 386, 307 and 491 uW at tt, ss_hot and ff_cold. The standby current gains the two quarter-unit cascode lines, which adds 3.8 uW at tt. The idle power gains 136 uW at tt, because the replica amplifier's PMOS pair is now low-Vt and runs its full tail current over the whole window (see below).
 
 ## Preset amplifier
 
 The hi preset missed at ss_cold because the NMOS pair's input devices worked at very different drains: the diode side under the PMOS load diode, which took 1.25 V of the 1.71 V supply, and the output side at dump. Both input devices now sit under low-Vt NMOS cascodes (xmamp_ncas_in, xmamp_ncas_fb, 40/0.5 um) whose gates are on ain, so both drains sit at ain less one cascode gate-source voltage whatever the load takes. The PMOS load diode and mirror are low-Vt, so that the diode side keeps room for its cascode at vref_hi at ss_cold, and the mirror is 1% wide in place of 2% to centre the offsets. The low-Vt load alone left the hi preset fixed but moved the lo preset at ss_cold to +6.2 mV, because there both pairs were starved: the PMOS pair's tail had no headroom with a standard-Vt pair at vref_lo at 1.71 V. The PMOS pair (xmamp_pin, xmamp_pfb) is therefore low-Vt as well.
 
-The preset bench (C2 errors after 3 us and the amplifier offset, dump against ain just before each phase ends, in mV, schematic, `build/runs/pump/preset_run.py CORNER`) reads as follows.
+The preset bench (C2 errors after 3 us and the amplifier offset, dump against ain just before each phase ends, in mV, schematic, benches/preset.sp through `bolster_ring.corner.local` with three more measures of v(xdut.dump) - v(xdut.ain) at 2.9, 5.9 and 8.9 us) reads as follows.
 
 | corner | mid, before | lo, before | hi, before | mid, after | lo, after | hi, after | offset mid, lo, hi, after | release step, after |
 |---|---|---|---|---|---|---|---|---|
@@ -229,7 +229,7 @@ The amplifier offset at vref_hi at ss_cold moved from -4.13 to -1.43 mV, and eve
 
 ## Enable kick after the cascodes
 
-The cascode gates leave the rails when en rises and take their charge from vcasp and vcasn, and the sources now leave triode towards a drain about 0.25 V from their rail instead of vctrl, so they release less channel charge than the start-charge capacitors were sized for. With the first cascode lines and no other change the currents read 0.85 to 0.95 of their final value at 10 ns and 0.93 to 0.96 at 100 ns, and with the start-charge capacitors at half size the currents overshot by 30 to 50%. The start-charge capacitors are now 0.93 of their former size, and each cascode line has a MIM capacitor to the enable edge of the opposite sign (xcstart_p, 6 by 6 um from vcasp to park, xcstart_n, 3.5 by 3.5 um from vcasn to run), which returns about the gate charge. cp_enable.sp at code 31, schematic (`build/runs/pump/validate.py CORNER`, vctrl set in a copy of the deck):
+The cascode gates leave the rails when en rises and take their charge from vcasp and vcasn, and the sources now leave triode towards a drain about 0.25 V from their rail instead of vctrl, so they release less channel charge than the start-charge capacitors were sized for. With the first cascode lines and no other change the currents read 0.85 to 0.95 of their final value at 10 ns and 0.93 to 0.96 at 100 ns, and with the start-charge capacitors at half size the currents overshot by 30 to 50%. The start-charge capacitors are now 0.93 of their former size, and each cascode line has a MIM capacitor to the enable edge of the opposite sign (xcstart_p, 6 by 6 um from vcasp to park, xcstart_n, 3.5 by 3.5 um from vcasn to run), which returns about the gate charge. cp_enable.sp at code 31, schematic (through `bolster_ring.corner.local`, vctrl set in a copy of the deck):
 
 | vctrl | time after cp_en | tt up | tt dn | ss_hot up | ss_hot dn | ff_cold up | ff_cold dn |
 |---|---|---|---|---|---|---|---|
