@@ -71,9 +71,34 @@ xmdnd_pen dnd_mid enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 
 * bias lines
 * both lines stay biased in standby so that the pump and amplifier restart within a few ns
-xmiref iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 um long keeps the dn current flat against vctrl
-xmpline_gen pline iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpline pline pline vdd vdd sky130_fd_pr__pfet_01v8 w=11.86 l=2 ad=3.4394 as=3.4394 pd=24.3 ps=24.3 $ 1% narrow to centre the up/down match on 0.9 v
+* the generator and both diodes sit under cascodes at the arrays' current density, so that every copy
+* works with the same drain voltage as the device it copies
+xmiref iref_src iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 um long keeps the dn current flat against vctrl
+xmiref_cascode iref vcasn iref_src vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ the array cascode near code 31, above the narrow-width bins
+xmpline_gen pline_src iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpline_gen_cascode pline vcasn pline_src vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmpline pline_ref pline vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpline_cascode pline vcasp pline_ref vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ the array cascode at code 40
+
+* cascode lines
+* each line is a diode of the cascode's own length on a quarter of the unit current above a resistor of
+* r_ref's type, so the diode follows the cascode's gate voltage and the resistor sets the arrays' drain
+* headroom as a share of the supply. Both lines are fed from iref and pamp, which do not pass through
+* a cascode, so they start with the bias alone.
+xmcasn_feed vcasn pamp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrcasn vcasn casn_diode vss sky130_fd_pr__res_high_po w=1.41 l=1450 $ 335k
+xmcasn_diode casn_diode casn_diode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmcasp_feed vcasp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrcasp vdd casp_diode vss sky130_fd_pr__res_high_po w=1.41 l=1850 $ 427k
+xmcasp_diode vcasp vcasp casp_diode vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xccasn vss vcasn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xccasp vdd vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* cascode start charge
+* the cascode gates leave the rails when en rises and draw their charge from the lines, so each line is
+* kicked back by a capacitor from the enable edge of the opposite sign
+xcstart_p vcasp park sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcstart_n vcasn run sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * amplifier tail lines
 * the amplifier tails switch with en, so they hang on copies of the two lines at a quarter of the unit current
@@ -158,18 +183,18 @@ xmsource5 psum_src pgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.
 * start charge of the sources
 * each bit carries mos capacitors that invert when en rises, taking back the channel charge that its sources
 * give up on their gate lines as they leave deep triode
-xmsink_dummy0 ndummy ngate0 ndummy vss sky130_fd_pr__nfet_01v8 w=2.32 l=4 ad=0.6728 as=0.6728 pd=5.22 ps=5.22
-xmsource_dummy0 pdummy pgate0 pdummy vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmsink_dummy1 ndummy ngate1 ndummy vss sky130_fd_pr__nfet_01v8 w=4.64 l=4 nf=2 ad=0.6728 as=1.3456 pd=5.22 ps=10.44
-xmsource_dummy1 pdummy pgate1 pdummy vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xmsink_dummy2 ndummy ngate2 ndummy vss sky130_fd_pr__nfet_01v8 w=9.28 l=4 nf=4 ad=1.3456 as=2.0184 pd=10.44 ps=15.66
-xmsource_dummy2 pdummy pgate2 pdummy vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-xmsink_dummy3 ndummy ngate3 ndummy vss sky130_fd_pr__nfet_01v8 w=18.56 l=4 nf=8 ad=2.6912 as=3.364 pd=20.88 ps=26.1
-xmsource_dummy3 pdummy pgate3 pdummy vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
-xmsink_dummy4 ndummy ngate4 ndummy vss sky130_fd_pr__nfet_01v8 w=37.12 l=4 nf=16 ad=5.3824 as=6.0552 pd=41.76 ps=46.98
-xmsource_dummy4 pdummy pgate4 pdummy vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
-xmsink_dummy5 ndummy ngate5 ndummy vss sky130_fd_pr__nfet_01v8 w=74.24 l=4 nf=32 ad=10.7648 as=11.4376 pd=83.52 ps=88.74
-xmsource_dummy5 pdummy pgate5 pdummy vdd sky130_fd_pr__pfet_01v8 w=96 l=2 nf=32 ad=13.92 as=14.79 pd=105.28 ps=111.86
+xmsink_dummy0 ndummy ngate0 ndummy vss sky130_fd_pr__nfet_01v8 w=2.158 l=4 ad=0.6257 as=0.6257 pd=4.855 ps=4.855
+xmsource_dummy0 pdummy pgate0 pdummy vdd sky130_fd_pr__pfet_01v8 w=2.79 l=2 ad=0.8091 as=0.8091 pd=6.119 ps=6.119
+xmsink_dummy1 ndummy ngate1 ndummy vss sky130_fd_pr__nfet_01v8 w=4.315 l=4 nf=2 ad=0.6257 as=1.251 pd=4.855 ps=9.709
+xmsource_dummy1 pdummy pgate1 pdummy vdd sky130_fd_pr__pfet_01v8 w=5.58 l=2 nf=2 ad=0.8091 as=1.618 pd=6.119 ps=12.24
+xmsink_dummy2 ndummy ngate2 ndummy vss sky130_fd_pr__nfet_01v8 w=8.63 l=4 nf=4 ad=1.251 as=1.877 pd=9.709 ps=14.56
+xmsource_dummy2 pdummy pgate2 pdummy vdd sky130_fd_pr__pfet_01v8 w=11.16 l=2 nf=4 ad=1.618 as=2.427 pd=12.24 ps=18.36
+xmsink_dummy3 ndummy ngate3 ndummy vss sky130_fd_pr__nfet_01v8 w=17.26 l=4 nf=8 ad=2.503 as=3.129 pd=19.42 ps=24.27
+xmsource_dummy3 pdummy pgate3 pdummy vdd sky130_fd_pr__pfet_01v8 w=22.32 l=2 nf=8 ad=3.236 as=4.045 pd=24.48 ps=30.6
+xmsink_dummy4 ndummy ngate4 ndummy vss sky130_fd_pr__nfet_01v8 w=34.52 l=4 nf=16 ad=5.006 as=5.631 pd=38.84 ps=43.69
+xmsource_dummy4 pdummy pgate4 pdummy vdd sky130_fd_pr__pfet_01v8 w=44.64 l=2 nf=16 ad=6.473 as=7.282 pd=48.96 ps=55.07
+xmsink_dummy5 ndummy ngate5 ndummy vss sky130_fd_pr__nfet_01v8 w=69.04 l=4 nf=32 ad=10.01 as=10.64 pd=77.67 ps=82.53
+xmsource_dummy5 pdummy pgate5 pdummy vdd sky130_fd_pr__pfet_01v8 w=89.28 l=2 nf=32 ad=12.95 as=13.75 pd=97.91 ps=104
 
 * steering switches
 xmup_ctrl vctrl gate_upctrl psum vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -177,13 +202,21 @@ xmup_dump dump gate_updump psum vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 
 xmdn_ctrl vctrl gate_dnctrl nsum vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmdn_dump dump gate_dndump nsum vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* guards
-* with en low the guards open and psum and nsum are parked at the far rail, so the control switches
-* are held off with reverse gate drive instead of leaking into vctrl
-xmup_guard psum park psum_src vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xmdn_guard nsum run nsum_src vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* cascodes
+* en low turns both cascodes off with their gates at the rails, and psum and nsum are parked at the far rail,
+* so the control switches are held off with reverse gate drive instead of leaking into vctrl
+xmup_cascode psum gate_upcas psum_src vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=8 ad=8.12 as=10.15 pd=57.62 ps=72.03 $ narrow, its drain is the steered node
+xmdn_cascode nsum gate_dncas nsum_src vss sky130_fd_pr__nfet_01v8 w=17 l=0.5 nf=4 ad=2.465 as=3.698 pd=17.49 ps=26.24
 xmpsum_park psum park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmnsum_park nsum run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* cascode gates
+xmupcas_n vcasp run gate_upcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmupcas_p vcasp park gate_upcas vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmupcas_off gate_upcas run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdncas_n vcasn run gate_dncas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdncas_p vcasn park gate_dncas vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmdncas_off gate_dncas park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * amplifier input select
 xmsel_loop_n vctrl sel_loop ain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -196,19 +229,24 @@ xmsel_hi_n vref_hi sel_hi ain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 xmsel_hi_p vref_hi sel_hib ain vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * amplifier, nmos pair
+* both input drains sit under cascodes gated by ain, so they match whatever the load takes. The load is
+* low-vt to leave those cascodes room at vref_hi at ss_cold.
 xmamp_ntail ntail_src namp vss vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38 $ 80 ua sets the slew into the filter
 xmamp_nsw ntail amp_on ntail_src vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmamp_nin nload ain ntail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ near weak inversion, works down to about 0.7 v
-xmamp_nfb dump dump ntail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmamp_pdiode nload nload vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.48
-xmamp_pmirror dump nload vdd vdd sky130_fd_pr__pfet_01v8 w=122.4 l=2 nf=10 ad=17.748 as=21.2976 pd=125.3 ps=150.36 $ 2% wide to centre the follower offset on 0.9 v
+xmamp_nin nin_drain ain ntail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ near weak inversion, works down to about 0.7 v
+xmamp_nfb nfb_drain dump ntail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmamp_ncas_in nload ain nin_drain vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+xmamp_ncas_fb dump ain nfb_drain vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+xmamp_pdiode nload nload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.48
+xmamp_pmirror dump nload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=121.2 l=2 nf=10 ad=17.574 as=21.089 pd=124.1 ps=148.9 $ 1% wide to centre the follower offsets over the presets
 
 * amplifier, pmos pair
-* pmos |vt| is near 1 v here, so this pair covers the low end of vctrl alone
+* this pair covers the low end of vctrl alone, and it is low-vt so that its tail keeps headroom at vref_lo
+* at ss_cold
 xmamp_ptail ptail_src pamp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.38
 xmamp_psw ptail amp_onb ptail_src vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmamp_pin pload ain ptail ptail sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ bulk on the tail removes body effect
-xmamp_pfb dump dump ptail ptail sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmamp_pin pload ain ptail ptail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ bulk on the tail removes body effect
+xmamp_pfb dump dump ptail ptail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmamp_ndiode pload pload vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 xmamp_nmirror dump pload vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pf holds the dump node through a pump edge and the enable edge
@@ -241,6 +279,15 @@ cw_dnb_mid dnb_mid vss 1f
 cw_dnd_mid dnd_mid vss 1f
 cw_iref iref vss 5f
 cw_pline pline vss 5f
+cw_iref_src iref_src vss 1f
+cw_pline_src pline_src vss 1f
+cw_pline_ref pline_ref vss 1f
+cw_vcasn vcasn vss 3f
+cw_vcasp vcasp vss 3f
+cw_casn_diode casn_diode vss 1f
+cw_casp_diode casp_diode vss 1f
+cw_gate_upcas gate_upcas vss 3f
+cw_gate_dncas gate_dncas vss 3f
 cw_ntail_src ntail_src vss 2f
 cw_ptail_src ptail_src vss 2f
 cw_nsum nsum vss 5f
@@ -268,6 +315,8 @@ cw_pamp_stack3 pamp_stack3 vss 1f
 cw_ain ain vss 3f
 cw_ntail ntail vss 2f
 cw_nload nload vss 2f
+cw_nin_drain nin_drain vss 1f
+cw_nfb_drain nfb_drain vss 1f
 cw_ptail ptail vss 2f
 cw_pload pload vss 2f
 cw_dump dump vss 5f
