@@ -11,6 +11,7 @@ import numpy as np
 from bolster_ring import behaviour, blocks
 from bolster_ring import corner as corners
 from bolster_ring import measure, oscillator, spice
+from bolster_ring.model import figures as model_figures
 from bolster_ring.model import transient, trim
 from bolster_ring.model.chip import Chip
 
@@ -226,12 +227,17 @@ def input_capacitance(f, c, band=INPUT_BAND):
     return float(np.median(c[inside]))
 
 
-def model_parameters(corner, start, workdir):
-    # what the model needs for this band and code, measured again at the corner
+def model_parameters(corner, start, n, workdir):
+    # what the model needs for this band and code, measured again at the corner, with the pump's charge and
+    # static terms at the band's lock point
     ring = blocks.ring_curves(corner, workdir / "ring", {start["range"]: [start["band"]]}, blocks.CURVE_GRID,
                               start["tops"])
-    return blocks.loop_parameters(corner, workdir, ring, {start["code"]},
-                                  (start["range"], start["band"], start["code"]))
+    v_lock = model_figures.lock_point(ring, start["range"], start["band"], n * FREF)
+    if v_lock is None:
+        raise ValueError(f"model parameters: band {start['band']} has no lock point at N = {n}")
+    code = start["code"]
+    return blocks.loop_parameters(corner, workdir, ring, {code}, (start["range"], start["band"], code),
+                                  {code: v_lock}, (v_lock, code))
 
 
 def restart_for(run, first_of, first_error, floor=-math.inf):
@@ -469,7 +475,7 @@ def full_loop(corner, start, n):
     params, t_close, t_fine = loop_params(n, start)
     # the model's block runs take the slots that the transistor loop leaves
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
-        measured = pool.submit(spice.in_background, model_parameters, corner, start, corner.directory / "model")
+        measured = pool.submit(spice.in_background, model_parameters, corner, start, n, corner.directory / "model")
         spice.run(loop_deck(params), corner.directory / "loop", corner.header, corner.netlist, includes=[TOP])
         model = measured.result()
     (corner.directory / "model" / "parameters.json").write_text(model.to_json("bolster_ring.bench_loop") + "\n")
@@ -483,14 +489,16 @@ def full_loop(corner, start, n):
 def two_runs(corner, start, n):
     workdir = corner.directory
 
-    # pump, filter and detector for the model, behind the critical runs
+    fit = ring_fit(corner, start, workdir / "model" / "ring")
+    v_lock = behaviour.lock_voltage(fit["vctrl"], fit["freq"], n * FREF)
+
+    # pump charge and static terms at the lock point, filter and detector for the model, behind the critical runs
     background = concurrent.futures.ThreadPoolExecutor(8)
     started = blocks.start_detector(background, corner, workdir / "model")
     started.update(blocks.start_pump_and_filter(background, corner, workdir / "model", {start["code"]},
-                                                (start["range"], start["band"], start["code"])))
-
-    fit = ring_fit(corner, start, workdir / "model" / "ring")
-    v_lock = behaviour.lock_voltage(fit["vctrl"], fit["freq"], n * FREF)
+                                                (start["range"], start["band"], start["code"]),
+                                                {start["code"]: v_lock}))
+    started.update(blocks.start_static(background, corner, workdir / "model", v_lock, start["code"]))
     c_ring = ring_input(corner, start, v_lock, workdir / "ring_input")
     print(f"ring_lock_v = {v_lock:.5g}")
     print(f"ring_input_ff = {1e15 * c_ring:.4g}")

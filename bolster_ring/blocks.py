@@ -104,9 +104,12 @@ def assemble(corner, ring, started):
         skew=None if static is None else detector.on_time_skew(static))
 
 
-def loop_parameters(corner, workdir, ring, codes, filter_at):
-    # the pump, filter and detector around a measured ring, each behind the bench's critical runs
+def loop_parameters(corner, workdir, ring, codes, filter_at, lock_points=None, static_at=None):
+    # the pump, filter and detector around a measured ring, each behind the bench's critical runs, and the
+    # steering and detector-width budget at static_at, a (vctrl, code) pair
     with concurrent.futures.ThreadPoolExecutor(8) as pool:
         started = start_detector(pool, corner, workdir)
-        started.update(start_pump_and_filter(pool, corner, workdir, codes, filter_at))
+        started.update(start_pump_and_filter(pool, corner, workdir, codes, filter_at, lock_points))
+        if static_at is not None:
+            started.update(start_static(pool, corner, workdir, *static_at))
         return assemble(corner, ring, started)
