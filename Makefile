@@ -66,10 +66,10 @@ curves: setup
 	$(PYTHON) -m bolster_ring.bench_vco --local tt --curves $(RUNS)/curves
 	cp $(RUNS)/curves/tuning_tt.png doc/plots/
 
-# the model's parameters at each corner, measured on the blocks, for the logic bench
-chip-cases: setup
+# the model's parameters at each corner, measured on the blocks with the drawn ring, for the logic bench
+chip-cases: setup layout
 	for corner in tt ss_hot ff_cold; do \
-	  $(PYTHON) -m bolster_ring.bench_model --local $$corner --dir $(RUNS)/model_$$corner \
+	  $(PYTHON) -m bolster_ring.bench_model --local $$corner --extracted --dir $(RUNS)/model_$$corner \
 	    --write-parameters tests/cases/chip_$$corner.json || exit 1; \
 	done
 

@@ -168,8 +168,10 @@ def main():
     # the controller's testbench can drive any range, so a written set holds them all
     params, sources, measured = measure(corner, corner.directory, every_range=bool(args.write_parameters))
     if args.write_parameters:
-        made_by = (f"python -m bolster_ring.bench_model --local {args.local} --write-parameters FILE, "
-                   "from schematic block simulations") if args.local else "bolster_ring.bench_model under signoff"
+        ring = "the drawn ring extracted" if args.extracted else "the schematic ring"
+        made_by = (f"python -m bolster_ring.bench_model --local {args.local}{' --extracted' if args.extracted else ''} "
+                   f"--write-parameters FILE, from block simulations with {ring} and the other blocks schematic"
+                   ) if args.local else "bolster_ring.bench_model under signoff"
         pathlib.Path(args.write_parameters).write_text(params.to_json(made_by) + "\n")
     exits = {n: {"restart_error": value["restart_error"], "entry_step": value["entry_step"]}
              for n, value in measured.items()}
