@@ -42,12 +42,14 @@ RUNS = {
                 "divider fitted at this corner",
     "transistor": "transistor run, pll_top with every block on transistors, started in lock",
     "full": "full transistor loop, pll_top with every block on transistors, from the preset and release",
-    "model": "model against the settling run",
-    "model_lag": "model with the ring's fitted lag against the settling run",
-    "model_transistor": "model from the start of the transistor run from lock, against that run",
-    "model_transistor_lag": "model with the ring's fitted lag from the start of the transistor run from lock, "
-                            "against that run",
-    "model_full": "model against the full transistor loop",
+    "model": "model with the ring's fitted lag against the settling run",
+    "model_nolag": "model without the ring's lag against the settling run",
+    "model_transistor": "model with the ring's fitted lag from the start of the transistor run from lock, "
+                        "against that run",
+    "model_transistor_nolag": "model without the ring's lag from the start of the transistor run from lock, "
+                              "against that run",
+    "model_full": "model with the ring's fitted lag against the full transistor loop",
+    "model_full_nolag": "model without the ring's lag against the full transistor loop",
 }
 
 
@@ -187,20 +189,16 @@ def lock_schedule(fb_edges, t_div, ref_offset, error=LOCK_ERROR):
 
 def ring_fit(corner, start, workdir):
     # the chosen band's curve on the ring, and from the same run its lag and the divider's delay
-    curves = {start["range"]: [start["band"]]}
-    ring = blocks.ring_curves(corner, workdir, curves, blocks.CURVE_GRID, start["tops"])
-    points = blocks.scaled(blocks.CURVE_GRID, corner)
-    steps = oscillator.band_steps(corner, start["range"], start["band"], list(points), start["tops"][start["range"]])
-    edges, windows = oscillator.schedule(steps)
-    step_times = np.array(edges[1:len(windows) + 1]) + 0.5 * oscillator.RAMP
-    path = workdir / f"range{start['range']}" / f"r{start['range']}_b{start['band']}" / "steps.dat"
+    range_, band = start["range"], start["band"]
+    ring = blocks.ring_curves(corner, workdir, {range_: [band]}, blocks.CURVE_GRID, start["tops"])
+    lag, lags = blocks.band_lag(corner, workdir, range_, band, ring.vctrl, start["tops"][range_])
+    path = workdir / f"range{range_}" / f"r{range_}_b{band}" / "steps.dat"
     table = spice.read_table(path)
     if "v(fb)" not in table:
         raise spice.SimulationError(f"{path}: no v(fb)")
     level = corner.vdd / 2
     clock = measure.crossings(table["time"], table["v(clk_out)"], level)
     fb = measure.crossings(table["time"], table["v(fb)"], level)
-    lag, lags = behaviour.control_lag(clock, windows, step_times)
     return {"ring": ring, "vctrl": ring.vctrl, "freq": ring.curve(start["range"], start["band"]), "lag": lag,
             "lags": lags, "delay": behaviour.divider_delay(clock, fb)}
 
@@ -232,12 +230,14 @@ def model_parameters(corner, start, n, workdir):
     # static terms at the band's lock point
     ring = blocks.ring_curves(corner, workdir / "ring", {start["range"]: [start["band"]]}, blocks.CURVE_GRID,
                               start["tops"])
+    lag, _ = blocks.band_lag(corner, workdir / "ring", start["range"], start["band"], ring.vctrl,
+                             start["tops"][start["range"]])
     v_lock = model_figures.lock_point(ring, start["range"], start["band"], n * FREF)
     if v_lock is None:
         raise ValueError(f"model parameters: band {start['band']} has no lock point at N = {n}")
     code = start["code"]
     return blocks.loop_parameters(corner, workdir, ring, {code}, (start["range"], start["band"], code),
-                                  {code: v_lock}, (v_lock, code))
+                                  {code: v_lock}, (v_lock, code), lag)
 
 
 def restart_for(run, first_of, first_error, floor=-math.inf):
@@ -253,11 +253,9 @@ def restart_for(run, first_of, first_error, floor=-math.inf):
     return result
 
 
-def model_track(params, start, n, first_error, duration, lag=0.0):
+def model_track(params, start, n, first_error, duration):
     # The model from the bench's own start: preset held from the same voltage, the same release, and a
     # restart delay that gives the run's first error. It runs on past its lock for as long as the run.
-    if lag:
-        params = dataclasses.replace(params, ring_lag=lag)
     closed = transient.loop_controls(start["range"], start["band"], start["code"], n)
     preset = {"lo": 1, "mid": 2, "hi": 3}[start["preset"]]
 
@@ -274,15 +272,13 @@ def model_track(params, start, n, first_error, duration, lag=0.0):
     return times[after] - result["release"], errors[after]
 
 
-def model_from_lock(params, start, n, v_lock, first_error, duration, lag=0.0):
+def model_from_lock(params, start, n, v_lock, first_error, duration):
     # The model from the transistor run's start: filter at v_lock, divider released on a reference edge,
     # detector on the falling edge before the paired one, and a restart delay that gives the run's first
     # error. Times count from the paired edge.
     if not (math.isfinite(v_lock) and math.isfinite(first_error) and duration > 0):
         raise ValueError(f"model from lock: needs a finite start and a duration, got {v_lock!r}, {first_error!r}, "
                          f"{duration!r}")
-    if lag:
-        params = dataclasses.replace(params, ring_lag=lag)
     closed = transient.loop_controls(start["range"], start["band"], start["code"], n)
     held = dataclasses.replace(closed, pfd_rstb=False, div_rstb=False)
     released = dataclasses.replace(held, div_rstb=True)
@@ -306,14 +302,14 @@ def model_from_lock(params, start, n, v_lock, first_error, duration, lag=0.0):
     return times - paired, errors
 
 
-def compare_from_lock(model, start, n, v_lock, ref_times, errors, t_pfd, lag=0.0):
+def compare_from_lock(model, start, n, v_lock, ref_times, errors, t_pfd):
     # the model over the cycles of the transistor run, which is shorter than the settling run
     ref_times, errors = measure._error_sequence(ref_times, errors)
     closed = ref_times > t_pfd
     if np.count_nonzero(closed) < 2:
         raise ValueError(f"model from lock: {np.count_nonzero(closed)} phase errors after the detector's release")
     times = ref_times[closed] - ref_times[closed][0]
-    model_times, model_errors = model_from_lock(model, start, n, v_lock, errors[closed][0], times[-1], lag)
+    model_times, model_errors = model_from_lock(model, start, n, v_lock, errors[closed][0], times[-1])
     share = measure.step_error(times, errors[closed], model_times, model_errors, 1 / FREF)
     shared = model_times <= times[-1] + 0.25 / FREF
     return {"transistor_step_error_pct": 100 * share,
@@ -461,12 +457,12 @@ def print_start(start):
         print(f"{name} = {start[name]}" if name != "preset" else f"preset_v = {start['preset_v']:.4f}")
 
 
-def compare_with_model(model, start, n, ref_times, errors, t_close, lag=0.0):
+def compare_with_model(model, start, n, ref_times, errors, t_close):
     # the model's response to the same phase and frequency step
     settling = ref_times > t_close
     release_edge = REF_DELAY + RELEASE_EDGE / FREF
     times = ref_times[settling] - release_edge
-    model_times, model_errors = model_track(model, start, n, errors[settling][0], times[-1], lag)
+    model_times, model_errors = model_track(model, start, n, errors[settling][0], times[-1])
     share = measure.step_error(times, errors[settling], model_times, model_errors, 1 / FREF)
     return {"model_static_phase_ps": 1e12 * model_errors[-1], "step_error_pct": 100 * share}
 
@@ -483,7 +479,17 @@ def full_loop(corner, start, n):
     figures = loop_figures(table, corner.vdd, n, t_close, t_fine)
     print_figures(figures, "full")
     ref_times, errors = phase_error_track(table, corner.vdd)
+    print(f"ring_lag_ns = {1e9 * model.ring_lag:.4g}")
     print_figures(compare_with_model(model, start, n, ref_times, errors, t_close), "model_full")
+    print_unbound(lambda: without_lag(compare_with_model, model, start, n, ref_times, errors, t_close),
+                  "model_full_nolag")
+
+
+def without_lag(compare, model, *args):
+    # the same comparison on the model with the ring following vctrl at once, for reference
+    figures = compare(dataclasses.replace(model, ring_lag=0.0), *args)
+    return {(name.replace("transistor_", "transistor_nolag_", 1) if name.startswith("transistor_")
+             else f"nolag_{name}"): value for name, value in figures.items()}
 
 
 def two_runs(corner, start, n):
@@ -510,7 +516,7 @@ def two_runs(corner, start, n):
         locked = pool.submit(transistor_from_lock, corner, start, n, v_lock, workdir / "lock")
         settle_table, t_close = settle.result()
         lock_table, t_pfd, t_fine = locked.result()
-    model = blocks.assemble(corner, fit["ring"], started)
+    model = blocks.assemble(corner, fit["ring"], started, fit["lag"])
     background.shutdown()
     (workdir / "model" / "parameters.json").write_text(model.to_json("bolster_ring.bench_loop") + "\n")
 
@@ -521,12 +527,8 @@ def two_runs(corner, start, n):
     settling = ref_times > t_close
     write_edges(workdir / "lock.csv", edge_rows(settle_table, ref_times[settling], errors[settling], "v(vctrl)"))
     print_figures(compare_with_model(model, start, n, ref_times, errors, t_close), "model")
-
-    def lagged():
-        figures = compare_with_model(model, start, n, ref_times, errors, t_close, fit["lag"])
-        return {f"lag_{name}": value for name, value in figures.items()}
-
-    print_unbound(lagged, "model_lag")
+    print_unbound(lambda: without_lag(compare_with_model, model, start, n, ref_times, errors, t_close),
+                  "model_nolag")
 
     # transistor run
     figures = lock_figures(lock_table, corner.vdd, n, t_pfd, t_fine)
@@ -536,12 +538,8 @@ def two_runs(corner, start, n):
     write_edges(workdir / "lock_transistor.csv",
                 edge_rows(lock_table, ref_times[closed], errors[closed], "v(xtop.vctrl)"))
     print_unbound(lambda: compare_from_lock(model, start, n, v_lock, ref_times, errors, t_pfd), "model_transistor")
-
-    def lagged_from_lock():
-        figures = compare_from_lock(model, start, n, v_lock, ref_times, errors, t_pfd, fit["lag"])
-        return {name.replace("transistor_", "transistor_lag_", 1): value for name, value in figures.items()}
-
-    print_unbound(lagged_from_lock, "model_transistor_lag")
+    print_unbound(lambda: without_lag(compare_from_lock, model, start, n, v_lock, ref_times, errors, t_pfd),
+                  "model_transistor_nolag")
     failures = []
     if figures["correction_sign"] != 1:
         failures.append("the first pump pulses move the error away from lock")

@@ -53,6 +53,10 @@ def measure(corner, workdir, every_range=False):
         # the ring's free run goes first so that the others queue behind its two noise runs
         presets = corner.presets()
         calibration = trim.calibrate_ring(ring, presets, JITTER_N)
+        lags = blocks.ring_lags(corner, workdir / "ring", ring)
+        lag = lags[calibration["range_"], calibration["band"]]
+        if isinstance(lag, Exception):
+            raise lag
         point = noise_point(ring, calibration)
         noise_dir = workdir / "noise"
         if point is not None:
@@ -80,7 +84,7 @@ def measure(corner, workdir, every_range=False):
         exits = {n: job.result() for n, job in exits.items()}
         if "static" in started:
             print_static(started["static"].result())
-        return blocks.assemble(corner, ring, started), sources, exits
+        return blocks.assemble(corner, ring, started, lag), sources, exits, lags
 
 
 def jitter(corner, params, row, sources):
@@ -90,7 +94,8 @@ def jitter(corner, params, row, sources):
         raise RuntimeError(f"noise sources measured at {point}, the model's N = {JITTER_N} row differs")
     loop = figures.sampled_loop_at(params, JITTER_N, row["range"], row["band"], row["code"], row["lock_point_v"])
     shaped = noise.Loop(lambda f: linear.open_loop_gain(loop, f), JITTER_N, loop.i_up,
-                        loop.kvco_over_n * JITTER_N, params.r2, params.c2, params.c3, params.fref)
+                        loop.kvco_over_n * JITTER_N, params.r2, params.c2, params.c3, params.fref,
+                        params.ring_lag)
     return devicenoise.combine(corner, ring, pump, divider, shaped, t_on=params.t_reset,
                                static_phase=loop.tau_static)
 
@@ -120,7 +125,27 @@ def print_pump(params, result):
             print(f"estimate of {name}: {result['estimates'][name]}")
 
 
-def report(params, result, budget, exits):
+def print_lag(params, result, lags):
+    # one lag a corner, from the band of the N = 20 lock point, and its spread over the measured bands
+    row = result["per_n"][JITTER_N]
+    print(f"ring_lag_ns = {params.ring_lag * 1e9:.4g}")
+    print(f"ring_lag_from = range {row['range']} band {row['band']}")
+    values = {key: value for key, value in lags.items() if not isinstance(value, Exception)}
+    for (range_, band), value in lags.items():
+        if isinstance(value, Exception):
+            print(f"no lag in range {range_} band {band}: {value}")
+    if not values:
+        print("no band's lag measured")
+        return
+    print(f"ring_lag_min_ns = {min(values.values()) * 1e9:.4g}")
+    print(f"ring_lag_max_ns = {max(values.values()) * 1e9:.4g}")
+    print(f"{'range':>5} " + " ".join(f"{'b' + str(band):>5}" for band in range(trim.BANDS)) + "  lag ns")
+    for range_ in sorted({range_ for range_, _ in lags}):
+        cells = [values.get((range_, band), float("nan")) * 1e9 for band in range(trim.BANDS)]
+        print(f"{range_:>5} " + " ".join(f"{cell:5.2f}" for cell in cells))
+
+
+def report(params, result, budget, exits, lags=None):
     print("model figures from block simulations at this corner; jitter is an estimate from simulated "
           "sensitivities and device noise")
     print(f"r2_kohm = {params.r2 / 1e3:.3f}")
@@ -130,6 +155,7 @@ def report(params, result, budget, exits):
     print(f"i_leak_na = {params.i_leak * 1e9:.3f}")
     print(f"slip_window_ns = {params.slip_window * 1e9:.3f}")
     print_pump(params, result)
+    print_lag(params, result, lags or {})
     figures.print_table(result)
     for n, reason in result["failed"].items():
         print(f"N = {n} failed: {reason}")
@@ -166,7 +192,7 @@ def main():
     corner = corners.from_arguments(parser, args)
 
     # the controller's testbench can drive any range, so a written set holds them all
-    params, sources, measured = measure(corner, corner.directory, every_range=bool(args.write_parameters))
+    params, sources, measured, lags = measure(corner, corner.directory, every_range=bool(args.write_parameters))
     if args.write_parameters:
         ring = "the drawn ring extracted" if args.extracted else "the schematic ring"
         made_by = (f"python -m bolster_ring.bench_model --local {args.local}{' --extracted' if args.extracted else ''} "
@@ -178,7 +204,7 @@ def main():
     result = figures.figures(params, exits=exits)
     row = result["per_n"][JITTER_N]
     budget = None if JITTER_N in result["failed"] or sources is None else jitter(corner, params, row, sources)
-    report(params, result, budget, measured)
+    report(params, result, budget, measured, lags)
     if budget is not None:
         noise.write_spectrum(corner.directory / "noise.csv", budget.budget)
     if args.plot and budget is not None:

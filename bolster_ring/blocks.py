@@ -2,7 +2,7 @@ import concurrent.futures
 
 import numpy as np
 
-from bolster_ring import detector, loopfilter, oscillator, pump, spice
+from bolster_ring import behaviour, detector, loopfilter, measure, oscillator, pump, spice
 from bolster_ring.model import trim
 from bolster_ring.model.parameters import LoopParameters, Pump, Ring
 
@@ -41,6 +41,32 @@ def ring_curves(corner, workdir, curves, grid, top):
         for range_, found in zip(ranges, pool.map(spice.carried(measure), ranges)):
             freq[range_, curves[range_]] = found
     return Ring(points, freq, top)
+
+
+def band_lag(corner, workdir, range_, band, points, f_top):
+    # The ring's lag behind vctrl from the run that ring_curves made for this band, with the steps rebuilt
+    # as that run placed them. Returns the median and the lag of every step.
+    steps = oscillator.band_steps(corner, range_, band, list(points), f_top)
+    edges, windows = oscillator.schedule(steps)
+    step_times = np.array(edges[1:len(windows) + 1]) + 0.5 * oscillator.RAMP
+    path = workdir / f"range{range_}" / f"r{range_}_b{band}" / "steps.dat"
+    table = spice.read_table(path)
+    if "v(clk_out)" not in table:
+        raise spice.SimulationError(f"{path}: no v(clk_out)")
+    clock = measure.crossings(table["time"], table["v(clk_out)"], corner.vdd / 2)
+    return behaviour.control_lag(clock, windows, step_times)
+
+
+def ring_lags(corner, workdir, ring):
+    # {(range, band): lag, or the reason there is none} of every band that ring_curves measured
+    lags = {}
+    for range_, band in np.argwhere(~np.isnan(ring.freq[:, :, 0])):
+        try:
+            lags[int(range_), int(band)] = band_lag(corner, workdir, int(range_), int(band), ring.vctrl,
+                                                    ring.top[range_])[0]
+        except ValueError as error:
+            lags[int(range_), int(band)] = error
+    return lags
 
 
 def model_ring(corner, workdir, dividers=trim.DIVIDERS, every_range=False, top=None):
@@ -90,7 +116,7 @@ def start_static(pool, corner, workdir, vctrl, code):
     return {"static": submit(pool, detector.static_budget, corner, workdir / "static", vctrl, code)}
 
 
-def assemble(corner, ring, started):
+def assemble(corner, ring, started, ring_lag=0.0):
     currents = [job.result() for job in started["currents"]]
     shares = np.vstack([job.result() for job in started["shares"]])
     values = started["values"].result()
@@ -101,10 +127,10 @@ def assemble(corner, ring, started):
                   np.vstack([dn for _, dn in currents]), pump.CHARGE_WIDTHS, shares),
         r2=values.r2, c2=values.c2, c3=values.c3, t_reset=started["reset"].result(),
         i_leak=started["leak"].result(), presets=corner.presets(), slip_window=started["window"].result(),
-        skew=None if static is None else detector.on_time_skew(static))
+        skew=None if static is None else detector.on_time_skew(static), ring_lag=ring_lag)
 
 
-def loop_parameters(corner, workdir, ring, codes, filter_at, lock_points=None, static_at=None):
+def loop_parameters(corner, workdir, ring, codes, filter_at, lock_points=None, static_at=None, ring_lag=0.0):
     # the pump, filter and detector around a measured ring, each behind the bench's critical runs, and the
     # steering and detector-width budget at static_at, a (vctrl, code) pair
     with concurrent.futures.ThreadPoolExecutor(8) as pool:
@@ -112,4 +138,4 @@ def loop_parameters(corner, workdir, ring, codes, filter_at, lock_points=None, s
         started.update(start_pump_and_filter(pool, corner, workdir, codes, filter_at, lock_points))
         if static_at is not None:
             started.update(start_static(pool, corner, workdir, *static_at))
-        return assemble(corner, ring, started)
+        return assemble(corner, ring, started, ring_lag)

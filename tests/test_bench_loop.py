@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 
@@ -250,15 +251,31 @@ def test_model_from_lock_needs_its_inputs():
 
 def test_lag_reaches_the_model_runs():
     params, start, v_lock = synthetic_start()
+    lagged_params = dataclasses.replace(params, ring_lag=5e-9)
     plain = bench_loop.model_from_lock(params, start, 16, v_lock, 50e-12, 26 / FREF)[1]
-    lagged = bench_loop.model_from_lock(params, start, 16, v_lock, 50e-12, 26 / FREF, lag=5e-9)[1]
+    lagged = bench_loop.model_from_lock(lagged_params, start, 16, v_lock, 50e-12, 26 / FREF)[1]
     assert lagged[0] == pytest.approx(plain[0], abs=0.01e-12)
     assert np.max(np.abs(lagged - plain)) > 0.1e-12
     preset = dict(start, preset="mid", preset_v=0.9)
     plain = bench_loop.model_track(params, preset, 16, 600e-12, 40 / FREF)[1]
-    lagged = bench_loop.model_track(params, preset, 16, 600e-12, 40 / FREF, lag=5e-9)[1]
+    lagged = bench_loop.model_track(lagged_params, preset, 16, 600e-12, 40 / FREF)[1]
     assert plain[0] == pytest.approx(600e-12, abs=0.01e-12) and lagged[0] == pytest.approx(600e-12, abs=0.01e-12)
     assert np.max(np.abs(lagged - plain)) > 0.1e-12
+
+
+def test_figures_without_the_lag_take_their_own_names():
+    seen = []
+
+    def compare(model, *args):
+        seen.append(model.ring_lag)
+        return {"step_error_pct": 3.0, "transistor_step_error_pct": 4.0, "transistor_model_static_phase_ps": 1.0}
+
+    params = dataclasses.replace(synthetic_start()[0], ring_lag=2e-9)
+    figures = bench_loop.without_lag(compare, params, 1, 2)
+    assert seen == [0.0]
+    assert figures == {"nolag_step_error_pct": 3.0, "transistor_nolag_step_error_pct": 4.0,
+                       "transistor_nolag_model_static_phase_ps": 1.0}
+    assert {"model_nolag", "model_transistor_nolag", "model_full_nolag"} <= set(bench_loop.RUNS)
 
 
 FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
@@ -276,9 +293,9 @@ def test_unbound_figures_that_fail_are_reported_not_printed(capsys):
     def broken():
         raise ValueError("step_error: the tracks share 3 of 27 reference edges")
 
-    assert bench_loop.print_unbound(broken, "model_lag") is None
+    assert bench_loop.print_unbound(broken, "model_nolag") is None
     out = capsys.readouterr().out
-    assert "no figures from the " + bench_loop.RUNS["model_lag"] in out
+    assert "no figures from the " + bench_loop.RUNS["model_nolag"] in out
     assert not any(FIGURE_LINE.match(line) for line in out.splitlines())
     with pytest.raises(KeyError):
         bench_loop.print_unbound(broken, "no_such_run")

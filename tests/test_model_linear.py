@@ -119,3 +119,56 @@ def test_no_crossing_fails():
         linear.crossover(loop(1.0))
     with pytest.raises(ValueError):
         linear.open_loop_gain(loop(100e-6), 1e6, "both")
+
+
+def test_zero_lag_keeps_the_figures():
+    # recorded on the sampled loop before it had a lag state
+    model = discrete.sampled_loop(NETWORK, 20e-9, KVCO_OVER_N, 126e-6, 120e-6, 150e-12, -1e-9, lag=0.0)
+    assert linear.crossover(model, "up") == (3068918.037728303, 68.50421773727655)
+    assert linear.crossover(model, "dn") == (2926294.1017783005, 68.68795482763429)
+    f = np.array([1e5, 3e6])
+    assert list(linear.pump_to_output(model, f, 1e9)) == [-1054187.0544840686 + 8098.074999907072j,
+                                                          -396374.5350282283 + 801016.274772905j]
+    resistor = loop_filter.resistor_noise_input(R2, C2, C3)
+    assert list(linear.resistor_to_output(model, f, 1e9, resistor)) == [5.75226514058301 + 25.92707525200586j,
+                                                                        61.308161443763865 - 86.97038946432589j]
+    assert list(linear.reference_to_output(model, f, 20)) == [20.14392018727889 - 0.030217326328551387j,
+                                                              9.598392868603055 - 14.65258062431857j]
+    errors = discrete.response(model, np.zeros(2), 200e-12, 12)[0]
+    assert errors[2] == 1.2554781645693886e-10 and errors[12] == -3.074447253244908e-11
+
+
+@pytest.mark.parametrize("lag", [20e-9, 40e-9])
+def test_lag_costs_its_own_phase_far_below_the_reference(lag):
+    # at 300 kHz against 50 MHz the sampling costs about 1 degree, so the lag alone takes atan(2 pi fc lag)
+    ip = loopgain.pump_current(0.3e6, KVCO_OVER_N, R2, C2, C3)
+    fc0, margin0 = linear.crossover(loop(ip))
+    fc, margin = linear.crossover(loop(ip, lag=lag))
+    expected = math.degrees(math.atan(2 * math.pi * fc * lag))
+    assert fc == pytest.approx(fc0, rel=0.01)
+    assert margin0 - margin == pytest.approx(expected, rel=0.05)
+
+
+def test_lag_holds_back_the_feedthrough():
+    # with R2 straight onto vctrl the bare network feeds the ring in the same cycle, behind a lag it does not
+    network = loop_filter.StateSpace(np.array([[0.0]]), np.array([1 / C2]), np.array([1.0]), R2)
+    bare = discrete.sampled_loop(network, T, KVCO_OVER_N, 100e-6, 100e-6)
+    lagged = discrete.sampled_loop(network, T, KVCO_OVER_N, 100e-6, 100e-6, lag=2e-9)
+    assert bare.d == R2 and lagged.d == 0.0
+    assert lagged.phi.shape == (2, 2) and lagged.b[1] == pytest.approx(R2 / 2e-9)
+    assert linear.crossover(lagged)[1] < linear.crossover(bare)[1]
+    with pytest.raises(ValueError):
+        discrete.sampled_loop(network, T, KVCO_OVER_N, 100e-6, 100e-6, lag=-1e-9)
+    with pytest.raises(ValueError):
+        discrete.sampled_loop(network, T, KVCO_OVER_N, 100e-6, 100e-6, lag=math.nan)
+
+
+def test_noise_transfers_see_the_lag():
+    ip = loopgain.pump_current(3e6, KVCO_OVER_N, R2, C2, C3)
+    f = np.array([1e6, 5e6])
+    bare, lagged = loop(ip), loop(ip, lag=4e-9)
+    resistor = loop_filter.resistor_noise_input(R2, C2, C3)
+    for transfer in (lambda model: linear.pump_to_output(model, f, 1e9),
+                     lambda model: linear.resistor_to_output(model, f, 1e9, resistor),
+                     lambda model: linear.ring_to_output(model, f)):
+        assert not np.allclose(transfer(bare), transfer(lagged), rtol=1e-3)

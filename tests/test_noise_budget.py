@@ -130,3 +130,15 @@ def test_loop_rejects_bad_values(arguments):
     values.update(arguments)
     with pytest.raises(ValueError):
         noise.Loop(**values)
+
+
+def test_r2_reaches_the_ring_through_its_lag():
+    # the same loop gain, so only the path from R2 to the ring's control changes
+    bare = design_loop()
+    lagged = noise.Loop(bare.open_loop_gain, N, IP, KVCO, R2, C2, C3, ring_lag=10e-9)
+    f = np.array([1e6, 16e6])
+    ratio = np.abs(noise.r2_transfer(lagged, f) / noise.r2_transfer(bare, f))
+    assert ratio == pytest.approx(1 / np.sqrt(1 + (2 * math.pi * f * 10e-9) ** 2), rel=1e-9)
+    for value in (-1e-9, math.nan):
+        with pytest.raises(ValueError):
+            noise.Loop(bare.open_loop_gain, N, IP, KVCO, R2, C2, C3, ring_lag=value)

@@ -25,6 +25,7 @@ class SampledLoop:
     tau_static: float   # s, fb minus ref at equilibrium
     share: float = 1.0  # of the DC current's charge that reaches the filter
     skew: float = 0.0   # s that up is on beyond dn at zero phase error
+    lag: float = 0.0    # s, the ring's first-order lag behind vctrl, a state of its own when not 0
 
 
 def static_phase_error(i_up, i_dn, t_reset, i_leak, period, skew=0.0):
@@ -36,20 +37,21 @@ def static_phase_error(i_up, i_dn, t_reset, i_leak, period, skew=0.0):
     return needed / i_up if needed > 0 else needed / i_dn
 
 
-def sampled_loop(network, period, kvco_over_n, i_up, i_dn, t_reset=0.0, i_leak=0.0, share=1.0, skew=0.0):
-    # i_up and i_dn are the DC currents, of which share reaches the filter
+def sampled_loop(network, period, kvco_over_n, i_up, i_dn, t_reset=0.0, i_leak=0.0, share=1.0, skew=0.0, lag=0.0):
+    # i_up and i_dn are the DC currents, of which share reaches the filter; the ring reads vctrl through lag
     for name, value in (("period", period), ("kvco_over_n", kvco_over_n), ("i_up", i_up), ("i_dn", i_dn),
                         ("share", share)):
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"sampled_loop: {name} must be positive and finite, got {value!r}")
     i_up, i_dn = share * i_up, share * i_dn
+    network = loop_filter.lagged(network, lag)
     a, b, c = (np.atleast_2d(network.a), np.atleast_1d(network.b), np.atleast_1d(network.c))
     phi, first, second = loop_filter.integrals(a, period)
     return SampledLoop(phi=phi, gamma=first @ b, b=b, c=c, d=float(network.d), q=kvco_over_n * (c @ first),
                        first=first, second=second, period=period, kvco_over_n=kvco_over_n, i_up=i_up,
                        i_dn=i_dn, t_reset=t_reset, i_leak=i_leak,
                        tau_static=static_phase_error(i_up, i_dn, t_reset, i_leak, period, skew),
-                       share=share, skew=skew)
+                       share=share, skew=skew, lag=lag)
 
 
 def charge(loop, tau):

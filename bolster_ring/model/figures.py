@@ -33,7 +33,7 @@ def sampled_loop_at(params, n, range_, band, code, v):
     share, _ = params.pump.charge_share(code)
     network = loop_filter.loop_filter(params.r2, params.c2, params.c3)
     return discrete.sampled_loop(network, 1 / params.fref, kvco / n, i_up, i_dn, params.t_reset, params.i_leak,
-                                 share, params.skew or 0.0)
+                                 share, params.skew or 0.0, params.ring_lag)
 
 
 def loop_figures(loop):

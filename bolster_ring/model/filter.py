@@ -24,6 +24,32 @@ def loop_filter(r2, c2, c3):
     return StateSpace(a, np.array([0.0, 1 / c3]), np.array([0.0, 1.0]), 0.0)
 
 
+def lagged(network, lag):
+    # The ring's control as a further state behind vctrl, v_ring' = (c x + d u - v_ring) / lag, and the ring
+    # reads v_ring, so the feedthrough d no longer reaches it at once. A lag of 0 leaves the network as it is.
+    if not (math.isfinite(lag) and lag >= 0):
+        raise ValueError(f"lagged: lag must be finite and not negative, got {lag!r}")
+    if lag == 0:
+        return network
+    a, b, c = np.atleast_2d(network.a), np.atleast_1d(network.b), np.atleast_1d(network.c)
+    size = a.shape[0]
+    augmented = np.zeros((size + 1, size + 1))
+    augmented[:size, :size] = a
+    augmented[size, :size] = c / lag
+    augmented[size, size] = -1 / lag
+    output = np.zeros(size + 1)
+    output[size] = 1.0
+    return StateSpace(augmented, np.append(b, network.d / lag), output, 0.0)
+
+
+def lagged_input(b_input, d_input, lag):
+    # an input of the bare network as (b, d) of the network behind the lag
+    b_input = np.atleast_1d(np.asarray(b_input, dtype=float))
+    if lag == 0:
+        return b_input, d_input
+    return np.append(b_input, d_input / lag), 0.0
+
+
 def resistor_noise_input(r2, c2, c3):
     # a voltage source in series with R2, positive towards C2
     return np.array([1 / (r2 * c2), -1 / (r2 * c3)])

@@ -3,6 +3,8 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
+from bolster_ring.model import filter as loop_filter
+
 
 def _z(loop, f):
     return np.exp(2j * np.pi * np.asarray(f, dtype=float) * loop.period)
@@ -73,6 +75,8 @@ def input_to_output(loop, f, f_out, b_input, d_input=0.0, current=None):
     # holds for offsets below half the reference.
     z = np.atleast_1d(_z(loop, f))
     b_input = np.asarray(b_input, dtype=float)
+    if b_input.size == loop.phi.shape[0] - 1 and loop.lag:
+        b_input, d_input = loop_filter.lagged_input(b_input, d_input, loop.lag)
     held = loop.first @ b_input
     within = loop.kvco_over_n * (loop.c @ loop.second @ b_input + d_input * loop.period)
     timing = -loop.period * (_resolvent(loop, z, held) @ loop.q + within) / (z - 1)

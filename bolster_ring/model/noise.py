@@ -117,6 +117,7 @@ class Loop:
     c2: float
     c3: float
     fref: float = 50e6
+    ring_lag: float = 0.0  # s from vctrl to the ring's frequency
 
     def __post_init__(self):
         if not callable(self.open_loop_gain):
@@ -125,6 +126,8 @@ class Loop:
             raise ValueError(f"n: must be a positive integer, got {self.n!r}")
         for name in ("ip", "kvco", "r2", "c2", "c3", "fref"):
             object.__setattr__(self, name, _positive(name, getattr(self, name)))
+        if not (math.isfinite(self.ring_lag) and self.ring_lag >= 0):
+            raise ValueError(f"ring_lag: must be finite and not negative, got {self.ring_lag!r}")
 
     @property
     def f_out(self):
@@ -154,7 +157,7 @@ def pump_transfer(loop, f):
 def r2_transfer(loop, f):
     # R2's noise voltage in series with C2, divided onto vctrl by C3
     s = 2j * math.pi * np.asarray(f, dtype=float)
-    divider = loop.c2 / (loop.c2 + loop.c3 + s * loop.r2 * loop.c2 * loop.c3)
+    divider = loop.c2 / (loop.c2 + loop.c3 + s * loop.r2 * loop.c2 * loop.c3) / (1 + s * loop.ring_lag)
     return divider * 2 * math.pi * loop.kvco / s * vco_transfer(loop, f)
 
 
