@@ -1,3 +1,5 @@
+import pathlib
+import tempfile
 import types
 
 import numpy as np
@@ -94,3 +96,71 @@ def test_failed_charge_run_fails_the_parameters(leaves, monkeypatch, tmp_path):
     monkeypatch.setattr(blocks.pump, "charge_shares", broken)
     with pytest.raises(spice.SimulationError):
         blocks.loop_parameters(fake_corner(tmp_path), tmp_path, "ring", {31}, (0, 7, 31))
+
+
+def stepped_clock(corner, points, f_top, lag, workdir, range_=1, band=3):
+    # a clock whose frequency follows each step of vctrl through a first-order lag, written as the band's run
+    steps = blocks.oscillator.band_steps(corner, range_, band, list(points), f_top)
+    edges, _ = blocks.oscillator.schedule(steps)
+    t = np.arange(0.0, edges[-1] + 1e-9, 2e-12)
+    target = np.full(t.size, 600e6 * (1 + 0.6 * (steps[0].vctrl - 0.5)))
+    for step, edge in zip(steps[1:], edges[1:]):
+        target[t >= edge + 0.5 * blocks.oscillator.RAMP] = 600e6 * (1 + 0.6 * (step.vctrl - 0.5))
+    freq = np.empty(t.size)
+    freq[0] = target[0]
+    decay = np.exp(-2e-12 / lag)
+    for index in range(1, t.size):
+        freq[index] = target[index - 1] + (freq[index - 1] - target[index - 1]) * decay
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * 2e-12)])
+    clock = np.where(phase % 1 < 0.5, corner.vdd, 0.0)
+    path = workdir / f"range{range_}" / f"r{range_}_b{band}"
+    path.mkdir(parents=True)
+    np.savetxt(path / "steps.dat", np.column_stack([t, clock]), header="time v(clk_out)", comments="")
+
+
+@pytest.mark.parametrize("lag", [1.0e-9, 2e-9])
+def test_band_lag_from_the_curve_run(tmp_path, lag):
+    corner = fake_corner(tmp_path)
+    points = blocks.scaled(blocks.MODEL_GRID, corner)
+    stepped_clock(corner, points, 1.0e9, lag, tmp_path)
+    found, each = blocks.band_lag(corner, tmp_path, 1, 3, points, 1.0e9)
+    assert each.size == points.size - 1
+    assert found == pytest.approx(lag, rel=0.05)
+
+
+def test_band_lag_reads_short_where_the_wait_is():
+    # the 10 ns wait after a 0.2 V step leaves part of a 4 ns tail inside the window
+    corner = fake_corner(pathlib.Path())
+    with tempfile.TemporaryDirectory() as folder:
+        points = blocks.scaled(blocks.MODEL_GRID, corner)
+        stepped_clock(corner, points, 1.0e9, 4e-9, pathlib.Path(folder))
+        found, _ = blocks.band_lag(corner, pathlib.Path(folder), 1, 3, points, 1.0e9)
+    assert 0.85 * 4e-9 < found < 0.92 * 4e-9
+
+
+def test_band_lag_needs_its_run(tmp_path):
+    corner = fake_corner(tmp_path)
+    points = blocks.scaled(blocks.MODEL_GRID, corner)
+    with pytest.raises(spice.SimulationError):
+        blocks.band_lag(corner, tmp_path, 1, 3, points, 1.0e9)
+    path = tmp_path / "range1" / "r1_b3"
+    path.mkdir(parents=True)
+    (path / "steps.dat").write_text("time v(fb)\n0 0\n1e-9 1.8\n")
+    with pytest.raises(spice.SimulationError):
+        blocks.band_lag(corner, tmp_path, 1, 3, points, 1.0e9)
+
+
+def test_ring_lags_cover_the_measured_bands(tmp_path):
+    corner = fake_corner(tmp_path)
+    points = blocks.scaled(blocks.MODEL_GRID, corner)
+    stepped_clock(corner, points, 1.0e9, 2e-9, tmp_path, band=3)
+    flat = tmp_path / "range1" / "r1_b5"
+    flat.mkdir(parents=True)
+    (flat / "steps.dat").write_text("time v(clk_out)\n0 0\n1e-6 0\n")
+    freq = np.full((4, 8, points.size), np.nan)
+    freq[1, 3] = freq[1, 5] = np.linspace(600e6, 700e6, points.size)
+    ring = blocks.Ring(points, freq, (0.8e9, 1.0e9, 1.2e9, 1.4e9))
+    lags = blocks.ring_lags(corner, tmp_path, ring)
+    assert set(lags) == {(1, 3), (1, 5)}
+    assert lags[1, 3] == pytest.approx(2e-9, rel=0.05)
+    assert isinstance(lags[1, 5], Exception)
