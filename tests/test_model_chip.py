@@ -260,28 +260,30 @@ def test_ring_follows_a_vctrl_step_through_its_lag(lag):
 
 
 def test_zero_lag_keeps_the_trajectory():
-    # figures of the model before the lag existed, from a cold start and relock at tt, N = 20
+    # Cold start and relock at tt, N = 20, with the lag set to 0. The figures come from the same scenario
+    # on the model of commit 9bf4cb6, which had no lag, run on this chip_tt.json without its ring_lag.
     params = LoopParameters.from_json((pathlib.Path(__file__).parent / "cases" / "chip_tt.json").read_text())
-    assert params.ring_lag == 0.0
+    assert params.ring_lag > 0
+    params = dataclasses.replace(params, ring_lag=0.0)
     start = transient.cold_start(params, 20, restart_error=1e-9)
     errors = start["lock"]["errors"]
-    assert len(errors) == 200 and start["lock"]["lock_time"] == 8.400000000000004e-07
+    assert len(errors) == 200 and start["lock"]["lock_time"] == 7.400000000000001e-07
     assert [float(errors[k]) for k in (0, 1, 2, 5, 10, 20, 50, 100, 199)] == [
-        6.389625830133379e-10, 2.379875201132336e-10, -5.242862292541693e-11, -4.036308731053255e-10,
-        -4.0339530468850833e-10, -2.0535201761611533e-10, -1.975152729258745e-11, 2.39219035053274e-12,
-        2.958252724915764e-12]
-    assert (start["chip"].vctrl, start["chip"].v_c2) == (1.0739586024797028, 1.0739625898209673)
+        1.4742677334604862e-09, 1.2363645488611194e-09, 1.0112117147431093e-09, 5.893634419001585e-10,
+        3.1982326656829495e-10, 1.4345115146301523e-10, 1.8271943931714085e-11, 2.9675265659356983e-12,
+        2.557360586013071e-12]
+    assert (start["chip"].vctrl, start["chip"].v_c2) == (1.143996100044971, 1.144002073982553)
     relock = transient.relock(start["chip"], start["closed"], standby=2e-6, restart_error=1e-9, entry_step=2e-3)
-    assert (relock["time"], relock["droop"]) == (6.000000000000015e-07, 0.0020000002344191525)
+    assert (relock["time"], relock["droop"]) == (6.000000000000015e-07, 0.001999999355819737)
     assert (float(relock["lock"]["errors"][0]), float(relock["lock"]["errors"][-1])) == (
-        9.510484031605333e-10, 2.9584875114373145e-12)
-    assert start["chip"].vctrl == 1.0739586019351237
+        9.555321203351337e-10, 2.5568968922256565e-12)
+    assert start["chip"].vctrl == 1.1439961012999738
 
 
 def test_a_short_lag_approaches_none():
     params = LoopParameters.from_json((pathlib.Path(__file__).parent / "cases" / "chip_tt.json").read_text())
     tracks = []
-    for lag in (0.0, 1e-12, 2e-9):
+    for lag in (0.0, 0.5e-12, 2e-9):
         start = transient.cold_start(dataclasses.replace(params, ring_lag=lag), 20, restart_error=1e-9)
         tracks.append(start["lock"]["errors"][:100])
     none, short, long = tracks

@@ -67,7 +67,7 @@ The 50 mV tuning curves at tt (`make curves`, `doc/plots/tuning_tt.png`) are fro
 
 The loop bench (`bolster_ring.bench_loop`) runs the controller's range search, band search and trim on the extracted ring at N = 20, then two simulations side by side, because the whole transistor loop takes 36 to 40 minutes of CPU time a corner. After its figures, each run prints a line that names the run they come from.
 
-The settling run (`benches/loop_settle.sp`) holds pll_pfd, pll_cp, pll_lf and pll_bias on transistors around a behavioural ring and divider, from the same preset, codes and release as the full loop, for 110 reference cycles. The behavioural ring follows the chosen band's curve on the extracted ring at the corner through a first-order lag, vctrl carries the ring's input capacitance, and the divider counts N ring cycles and adds its measured delay. The run gives lock_us, step_error_pct against the model from the same start, and `lock.csv`. The transistor run is pll_top with the extracted ring, started in lock with vctrl and C2 where the band's curve gives 1000 MHz, the pump on and the detector released so that the first fb edge comes 50 ps after its reference edge. Six cycles follow, then 20 held cycles. It gives held_cycles, spur_dbc, power_mw and static_phase_ps and writes `lock_transistor.csv`. The bench fails unless the first three pump pulses move the error towards its settled value (correction_sign) and every held cycle holds 20 output edges between fb edges and one fb edge at its reference edge (count_ok). Both tables have one row a reference edge with the columns time_s, phase_error_s and vctrl_v, in the bench's folder. What the behavioural blocks leave out and the failures met on the way are in `doc/notes/loop-two-runs.md`. Beside these the bench prints figures that no row judges: the model with the ring's fitted lag against the settling run (lag_step_error_pct), and the model from the transistor run's own start against that run (transistor_step_error_pct, also with the lag). They are recorded in `doc/notes/model-agreement.md`.
+The settling run (`benches/loop_settle.sp`) holds pll_pfd, pll_cp, pll_lf and pll_bias on transistors around a behavioural ring and divider, from the same preset, codes and release as the full loop, for 110 reference cycles. The behavioural ring follows the chosen band's curve on the extracted ring at the corner through a first-order lag, vctrl carries the ring's input capacitance, and the divider counts N ring cycles and adds its measured delay. The run gives lock_us, step_error_pct against the model from the same start, and `lock.csv`. The transistor run is pll_top with the extracted ring, started in lock with vctrl and C2 where the band's curve gives 1000 MHz, the pump on and the detector released so that the first fb edge comes 50 ps after its reference edge. Six cycles follow, then 20 held cycles. It gives held_cycles, spur_dbc, power_mw and static_phase_ps and writes `lock_transistor.csv`. The bench fails unless the first three pump pulses move the error towards its settled value (correction_sign) and every held cycle holds 20 output edges between fb edges and one fb edge at its reference edge (count_ok). Both tables have one row a reference edge with the columns time_s, phase_error_s and vctrl_v, in the bench's folder. What the behavioural blocks leave out and the failures met on the way are in `doc/notes/loop-two-runs.md`. The model in these comparisons carries the ring's lag fitted from the same band's run (ring_lag_ns). Beside them the bench prints figures that no row judges: the model without the lag against the settling run (nolag_step_error_pct), and the model from the transistor run's own start against that run, with the lag (transistor_step_error_pct) and without it (transistor_nolag_step_error_pct). They are recorded in `doc/notes/model-agreement.md`.
 
 | fitted at the corner on the extracted ring | tt | ss_hot | ff_cold |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Loop model
 
-The model describes the charge-pump loop once per reference cycle. Its parameters are a `LoopParameters` set measured at one corner: the ring's curves for every range and band, the pump's up and dn currents at the codes in use and the share of each pulse's charge that reaches the filter, R2, C2, C3, the detector's reset overlap and on-time skew, the leakage on vctrl, the three presets and the slip window. It has two forms that share the filter of `filter.py`. The linearized sampled model (`discrete.py`, `linear.py`) gives bandwidth, phase margin and the noise transfer functions. The exact model (`chip.py`) integrates the filter between detector events and finds every divided edge from the ring's phase integral on the measured curve. It runs cold start, standby and relock (`transient.py`), and it is the analog chip that the controller's testbench drives.
+The model describes the charge-pump loop once per reference cycle. Its parameters are a `LoopParameters` set measured at one corner: the ring's curves for every range and band, the pump's up and dn currents at the codes in use and the share of each pulse's charge that reaches the filter, R2, C2, C3, the detector's reset overlap and on-time skew, the leakage on vctrl, the three presets, the slip window and the ring's control lag. It has two forms that share the filter of `filter.py`. The linearized sampled model (`discrete.py`, `linear.py`) gives bandwidth, phase margin and the noise transfer functions. The exact model (`chip.py`) integrates the filter between detector events and finds every divided edge from the ring's phase integral on the measured curve. It runs cold start, standby and relock (`transient.py`), and it is the analog chip that the controller's testbench drives.
 
 ## Sampled model
 
@@ -51,9 +51,25 @@ The noise budget keeps the pump's noise current from .noise at the DC operating 
 
 A parameter set written before the charge and static runs existed reads with neither: the model then takes the DC current whole and no skew, and `figures()` lists both under estimates.
 
+## Ring lag
+
+The ring's frequency follows vctrl through the V-to-I converter and the starving mirrors, which the static curves leave out. The model takes this path as a first-order lag, v_ring' = (vctrl − v_ring)/τ, with the ring's frequency read from the curve at v_ring. The pump, the presets and the filter still see vctrl, so the lag feeds nothing back into the network.
+
+τ is measured from the runs that give the curves. Each band's curve is one transient with vctrl stepped through the grid, and `behaviour.control_lag` takes from its clock edges the phase that each step loses against an instant step, over the step's change of frequency. `blocks.band_lag` rebuilds the steps and windows of that run and reads the band's own waveform, so the lag costs no further simulation. The model bench takes the lag of every band that it measured (`blocks.ring_lags`) and keeps one a corner, `ring_lag`, from the band of the lock point of N = 20. That band's figure is written to the parameter set and printed as ring_lag_ns, with ring_lag_min_ns, ring_lag_max_ns and a table of every measured band. The loop bench takes its own lag from the chosen band's run on its finer grid.
+
+The median over the steps of a band is kept. Each window starts a fixed wait after its step (10 ns after the 0.2 V steps of the model grid, 7 ns after the 0.1 V steps of the loop bench's grid), and the tail of a long lag that remains in the window is read as part of the new frequency. The lag therefore reads short when it is a sizeable part of the wait. A synthetic clock with a 4 ns lag reads 3.54 ns on the model grid (`tests/test_blocks.py`), and lags of 1 and 2 ns read within 5%.
+
+| corner | ring_lag (ns), band of N = 20 | band of N = 20 | lags of the measured bands (ns) | loop bench's fit (ns) |
+|---|---|---|---|---|
+LAG_ROWS
+
+Figures from `python -m bolster_ring.bench_model --local CORNER --extracted --write-parameters tests/cases/chip_CORNER.json` (extracted ring, other blocks schematic) and from the loop bench's ring fit under `signoff sim signoff/pll.toml loop --corner CORNER`.
+
+In the sampled model `filter.lagged` adds v_ring as a third state of the network. A gains the row (c·x − v_ring)/τ, B gains d/τ and the ring reads v_ring, so C becomes (0, 0, 1) and D becomes 0. A current into vctrl therefore no longer reaches the ring's phase in the same cycle through D. Φ, Γ and q come from the augmented A as before, so the bandwidth, the phase margin, the noise transfers of `linear.py` and the linearised step of `discrete.py` all take the lag. An input of the bare network, such as R2's noise, gains the entry d/τ in the same way (`filter.lagged_input`), and the continuous-time R2 transfer of the noise budget is divided by 1 + sτ. With τ = 0 the network is left as it was and every figure is unchanged to the last digit (`tests/test_model_linear.py`). Far below the reference the lag takes atan(2π·fc·τ) from the margin, 2.2° at 300 kHz and 20 ns on the design filter, and 4.7° for 4 ns at 3.3 MHz.
+
 ## Exact model
 
-`chip.Chip` steps through each half reference period from event to event: reference edges, divided edges, the detector's reset after t_reset, its slip sample, and a source that reaches or leaves its current limit. Between events every source is a constant current or a conductance, and the state follows in closed form from the eigenvalues of the filter matrix with those conductances. The ring's phase is the integral of the measured curve over the exact vctrl(t), split where vctrl crosses a measured point, and a divided edge is placed where that phase reaches N by Newton's method. With `ring_lag` above 0 the ring's frequency follows the curve at v_ring, a third state that lags vctrl by that first-order time constant, while the pump and the presets still see vctrl. At the default of 0 there is no third state.
+`chip.Chip` steps through each half reference period from event to event: reference edges, divided edges, the detector's reset after t_reset, its slip sample, and a source that reaches or leaves its current limit. Between events every source is a constant current or a conductance, and the state follows in closed form from the eigenvalues of the filter matrix with those conductances. The ring's phase is the integral of the measured curve over the exact vctrl(t), split where vctrl crosses a measured point, and a divided edge is placed where that phase reaches N by Newton's method. With `ring_lag` above 0 the ring's frequency follows the curve at v_ring, a third state that lags vctrl by that first-order time constant, while the pump and the presets still see vctrl. The state feeds nothing back, so within a segment each term of vctrl reaches v_ring with the gain 1/(1 + rτ) of its rate r, the lag adds one mode of its own, and the phase stays an exact integral (`filter.Lagged`). A parameter set from the model bench carries the measured lag, so cold start, relock and the loop bench's model tracks all run with it. At a lag of 0 there is no third state.
 
 The pump currents are read at vctrl at the start of each segment and scaled by the code's charge share for the width that the pulse has reached. Each pump half and the preset amplifier is a current limited to its measured or planned value that turns into a conductance near its target (10 mS at the supply rails for the pump), so vctrl stays between ground and VDD when fb is lost or the ring is far off. The ring curve is held flat outside its measured vctrl, as numpy.interp does, so a run that leaves the measured span is not trusted.
 
