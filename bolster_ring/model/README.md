@@ -61,11 +61,21 @@ The median over the steps of a band is kept. Each window starts a fixed wait aft
 
 | corner | ring_lag (ns), band of N = 20 | band of N = 20 | lags of the measured bands (ns) | loop bench's fit (ns) |
 |---|---|---|---|---|
-LAG_ROWS
+| tt | 2.116 | range 1, band 7 | 1.87 to 2.34 | 1.894 |
+| ss_hot | 3.324 | range 3, band 6 | 3.25 to 3.60 | 3.96 |
+| ff_cold | 1.539 | range 0, band 7 | 1.50 to 1.67 | 1.244 |
 
 Figures from `python -m bolster_ring.bench_model --local CORNER --extracted --write-parameters tests/cases/chip_CORNER.json` (extracted ring, other blocks schematic) and from the loop bench's ring fit under `signoff sim signoff/pll.toml loop --corner CORNER`.
 
-In the sampled model `filter.lagged` adds v_ring as a third state of the network. A gains the row (c·x − v_ring)/τ, B gains d/τ and the ring reads v_ring, so C becomes (0, 0, 1) and D becomes 0. A current into vctrl therefore no longer reaches the ring's phase in the same cycle through D. Φ, Γ and q come from the augmented A as before, so the bandwidth, the phase margin, the noise transfers of `linear.py` and the linearised step of `discrete.py` all take the lag. An input of the bare network, such as R2's noise, gains the entry d/τ in the same way (`filter.lagged_input`), and the continuous-time R2 transfer of the noise budget is divided by 1 + sτ. With τ = 0 the network is left as it was and every figure is unchanged to the last digit (`tests/test_model_linear.py`). Far below the reference the lag takes atan(2π·fc·τ) from the margin, 2.2° at 300 kHz and 20 ns on the design filter, and 4.7° for 4 ns at 3.3 MHz.
+In the sampled model `filter.lagged` adds v_ring as a third state of the network. A gains the row (c·x − v_ring)/τ, B gains d/τ and the ring reads v_ring, so C becomes (0, 0, 1) and D becomes 0. A current into vctrl therefore no longer reaches the ring's phase in the same cycle through D. Φ, Γ and q come from the augmented A as before, so the bandwidth, the phase margin, the noise transfers of `linear.py` and the linearised step of `discrete.py` all take the lag. An input of the bare network, such as R2's noise, gains the entry d/τ in the same way (`filter.lagged_input`), and the continuous-time R2 transfer of the noise budget is divided by 1 + sτ. With τ = 0 the network is left as it was and every figure is unchanged to the last digit (`tests/test_model_linear.py`). Far below the reference the lag takes atan(2π·fc·τ) from the margin, 2.2° at 300 kHz and 20 ns on the design filter. Near 3 MHz it takes much less than that rule's 1.7 to 3.8°, because the ring integrates the spike that a pump pulse puts on vctrl within the same reference cycle whether or not it comes a few nanoseconds late, and the sampled loop loses only the part that passes the next edge. At the design point a 4 ns lag costs 1.8° against the rule's 4.4°.
+
+| corner | ring_lag (ns) | bandwidth (MHz), no lag | bandwidth (MHz), with the lag | lowest margin (°), no lag | lowest margin (°), with the lag |
+|---|---|---|---|---|---|
+| tt | 2.116 | 2.958 to 3.068 | 2.940 to 3.048 | 68.61 | 67.93 |
+| ss_hot | 3.324 | 2.763 to 3.239 | 2.741 to 3.209 | 68.54 | 66.81 |
+| ff_cold | 1.539 | 2.980 to 3.089 | 2.964 to 3.072 | 66.67 | 66.32 |
+
+Both columns are `figures()` on the parameter sets `tests/cases/chip_CORNER.json` of the model bench runs above, with `ring_lag` as measured and set to 0 (model). The relock and the cold start move by less than their printed digits (0.46, 0.52 and 0.60 us of relock with and without the lag).
 
 ## Exact model
 
