@@ -1,3 +1,5 @@
+import dataclasses
+
 import pytest
 from cases import synthetic_loop
 
@@ -94,3 +96,26 @@ def test_static_terms_in_picoseconds(capsys):
     out = capsys.readouterr().out
     assert "static_steering_ps = -5.62\n" in out and "static_detector_widths_ps = 6.22\n" in out
     assert "static_total_ps = 4.36\n" in out
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_prints_the_lag_and_its_spread(capsys, order):
+    params = dataclasses.replace(synthetic_loop.parameters(), ring_lag=2.1e-9)
+    result = figures.figures(params, dividers=[20])
+    row = result["per_n"][20]
+    lags = dict(list({(1, 2): 1.9e-9, (row["range"], row["band"]): 2.1e-9, (1, 3): 2.4e-9,
+                      (1, 4): ValueError("control_lag: no step moved the frequency")}.items())[::order])
+    bench_model.report(params, result, None, {}, lags)
+    out = capsys.readouterr().out
+    assert "ring_lag_ns = 2.1\n" in out
+    assert f"ring_lag_from = range {row['range']} band {row['band']}\n" in out
+    assert "ring_lag_min_ns = 1.9\n" in out and "ring_lag_max_ns = 2.4\n" in out
+    assert "no lag in range 1 band 4: control_lag: no step moved the frequency" in out
+
+
+def test_lag_reaches_the_model_figures():
+    params = synthetic_loop.parameters()
+    bare = figures.figures(params, dividers=[20])
+    lagged = figures.figures(dataclasses.replace(params, ring_lag=4e-9), dividers=[20])
+    assert lagged["pm_min_deg"] < bare["pm_min_deg"] - 1
+    assert lagged["per_n"][20]["first_error_ps"] != bare["per_n"][20]["first_error_ps"]
