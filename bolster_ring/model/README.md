@@ -65,7 +65,7 @@ The median over the steps of a band is kept. Each window starts a fixed wait aft
 | ss_hot | 3.324 | range 3, band 6 | 3.25 to 3.40 | 3.25 to 3.60 | 3.96 |
 | ff_cold | 1.539 | range 0, band 7 | 1.54 to 1.63 | 1.50 to 1.67 | 1.244 |
 
-The lag of the range in use comes from `python -m bolster_ring.bench_model --local CORNER --extracted --dir build/runs/model_CORNER`, that of all four ranges from the same command with `--write-parameters tests/cases/chip_CORNER.json`, which measures every range and gave the same figures otherwise (extracted ring, other blocks schematic). The loop bench's fit is from `signoff sim signoff/pll.toml loop --corner CORNER`. The lag falls by 5 to 20% from the slowest band and range to the fastest at tt and ss_hot and moves by less than 10% at ff_cold, so the one lag a corner is within about 7% of every band of the range in use.
+The lag of the range in use comes from `python -m bolster_ring.bench_model --local CORNER --extracted --dir build/runs/model_CORNER`, that of all four ranges from the same command with `--write-parameters tests/cases/chip_CORNER.json`, which measures every range and gave the same figures otherwise (extracted ring, other blocks schematic). The loop bench's fit is from `signoff sim signoff/pll.toml loop --corner CORNER`. The lag is longest in range 0 and falls towards range 3, by about 20% at tt and 10% at ss_hot, and it moves by less than 11% over every band at ff_cold. The one lag a corner is within 7% of every band of the range in use.
 
 In the sampled model `filter.lagged` adds v_ring as a third state of the network. A gains the row (c·x − v_ring)/τ, B gains d/τ and the ring reads v_ring, so C becomes (0, 0, 1) and D becomes 0. A current into vctrl therefore no longer reaches the ring's phase in the same cycle through D. Φ, Γ and q come from the augmented A as before, so the bandwidth, the phase margin, the noise transfers of `linear.py` and the linearised step of `discrete.py` all take the lag. An input of the bare network, such as R2's noise, gains the entry d/τ in the same way (`filter.lagged_input`), and the continuous-time R2 transfer of the noise budget is divided by 1 + sτ. With τ = 0 the network is left as it was and every figure is unchanged to the last digit (`tests/test_model_linear.py`). Far below the reference the lag takes atan(2π·fc·τ) from the margin, 2.2° at 300 kHz and 20 ns on the design filter. Near 3 MHz it takes much less than that rule's 1.7 to 3.8°, because the ring integrates the spike that a pump pulse puts on vctrl within the same reference cycle whether or not it comes a few nanoseconds late, and the sampled loop loses only the part that passes the next edge. At the design point a 4 ns lag costs 1.8° against the rule's 4.4°.
 
