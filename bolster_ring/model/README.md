@@ -1,6 +1,6 @@
 # Loop model
 
-The model describes the charge-pump loop once per reference cycle. Its parameters are a `LoopParameters` set measured at one corner: the ring's curves for every range and band, the pump's up and dn currents at the codes in use and the share of each pulse's charge that reaches the filter, R2, C2, C3, the detector's reset overlap and on-time skew, the leakage on vctrl, the three presets and the slip window. It has two forms that share the filter of `filter.py`. The linearized sampled model (`discrete.py`, `linear.py`) gives bandwidth, phase margin and the noise transfer functions. The exact model (`chip.py`) integrates the filter between detector events and finds every divided edge from the ring's phase integral on the measured curve. It runs cold start, standby and relock (`transient.py`), and it is the analog chip that the controller's testbench drives.
+The model describes the charge-pump loop once per reference cycle. Its parameters are a `LoopParameters` set measured at one corner: the ring's curves for every range and band, the pump's up and dn currents at the codes in use and the share of each pulse's charge that reaches the filter, R2, C2, C3, the detector's reset overlap and on-time skew, the leakage on vctrl, the three presets, the slip window and the ring's control lag. It has two forms that share the filter of `filter.py`. The linearized sampled model (`discrete.py`, `linear.py`) gives bandwidth, phase margin and the noise transfer functions. The exact model (`chip.py`) integrates the filter between detector events and finds every divided edge from the ring's phase integral on the measured curve. It runs cold start, standby and relock (`transient.py`), and it is the analog chip that the controller's testbench drives.
 
 ## Sampled model
 
@@ -51,9 +51,35 @@ The noise budget keeps the pump's noise current from .noise at the DC operating 
 
 A parameter set written before the charge and static runs existed reads with neither: the model then takes the DC current whole and no skew, and `figures()` lists both under estimates.
 
+## Ring lag
+
+The ring's frequency follows vctrl through the V-to-I converter and the starving mirrors, which the static curves leave out. The model takes this path as a first-order lag, v_ring' = (vctrl − v_ring)/τ, with the ring's frequency read from the curve at v_ring. The pump, the presets and the filter still see vctrl, so the lag feeds nothing back into the network.
+
+τ is measured from the runs that give the curves. Each band's curve is one transient with vctrl stepped through the grid, and `behaviour.control_lag` takes from its clock edges the phase that each step loses against an instant step, over the step's change of frequency. `blocks.band_lag` rebuilds the steps and windows of that run and reads the band's own waveform, so the lag costs no further simulation. The model bench takes the lag of every band that it measured (`blocks.ring_lags`) and keeps one a corner, `ring_lag`, from the band of the lock point of N = 20. That band's figure is written to the parameter set and printed as ring_lag_ns, with ring_lag_min_ns, ring_lag_max_ns and a table of every measured band. The loop bench takes its own lag from the chosen band's run on its finer grid.
+
+The median over the steps of a band is kept. Each window starts a fixed wait after its step (10 ns after the 0.2 V steps of the model grid, 7 ns after the 0.1 V steps of the loop bench's grid), and the tail of a long lag that remains in the window is read as part of the new frequency. The lag therefore reads short when it is a sizeable part of the wait. A synthetic clock with a 4 ns lag reads 3.54 ns on the model grid (`tests/test_blocks.py`), and lags of 1 and 2 ns read within 5%.
+
+| corner | ring_lag (ns) | band of N = 20 | bands of that range (ns) | bands of all four ranges (ns) | loop bench's fit (ns) |
+|---|---|---|---|---|---|
+| tt | 2.116 | range 1, band 7 | 2.12 to 2.26 | 1.87 to 2.34 | 1.894 |
+| ss_hot | 3.324 | range 3, band 6 | 3.25 to 3.40 | 3.25 to 3.60 | 3.96 |
+| ff_cold | 1.539 | range 0, band 7 | 1.54 to 1.63 | 1.50 to 1.67 | 1.244 |
+
+The lag of the range in use comes from `python -m bolster_ring.bench_model --local CORNER --extracted --dir build/runs/model_CORNER`, that of all four ranges from the same command with `--write-parameters tests/cases/chip_CORNER.json`, which measures every range and gave the same figures otherwise (extracted ring, other blocks schematic). The loop bench's fit is from `signoff sim signoff/pll.toml loop --corner CORNER`. The lag is longest in range 0 and falls towards range 3, by about 20% at tt and 10% at ss_hot, and it moves by less than 11% over every band at ff_cold. The one lag a corner is within 7% of every band of the range in use.
+
+In the sampled model `filter.lagged` adds v_ring as a third state of the network. A gains the row (c·x − v_ring)/τ, B gains d/τ and the ring reads v_ring, so C becomes (0, 0, 1) and D becomes 0. A current into vctrl therefore no longer reaches the ring's phase in the same cycle through D. Φ, Γ and q come from the augmented A as before, so the bandwidth, the phase margin, the noise transfers of `linear.py` and the linearised step of `discrete.py` all take the lag. An input of the bare network, such as R2's noise, gains the entry d/τ in the same way (`filter.lagged_input`), and the continuous-time R2 transfer of the noise budget is divided by 1 + sτ. With τ = 0 the network is left as it was and every figure is unchanged to the last digit (`tests/test_model_linear.py`). Far below the reference the lag takes atan(2π·fc·τ) from the margin, 2.2° at 300 kHz and 20 ns on the design filter. Near 3 MHz it takes much less than that rule's 1.7 to 3.8°, because the ring integrates the spike that a pump pulse puts on vctrl within the same reference cycle whether or not it comes a few nanoseconds late, and the sampled loop loses only the part that passes the next edge. At the design point a 4 ns lag costs 1.8° against the rule's 4.4°.
+
+| corner | ring_lag (ns) | bandwidth (MHz), no lag | bandwidth (MHz), with the lag | lowest margin (°), no lag | lowest margin (°), with the lag |
+|---|---|---|---|---|---|
+| tt | 2.116 | 2.958 to 3.068 | 2.940 to 3.048 | 68.61 | 67.93 |
+| ss_hot | 3.324 | 2.763 to 3.239 | 2.741 to 3.209 | 68.54 | 66.81 |
+| ff_cold | 1.539 | 2.980 to 3.089 | 2.964 to 3.072 | 66.67 | 66.32 |
+
+Both columns are `figures()` on the parameter sets `tests/cases/chip_CORNER.json` of the model bench runs above, with `ring_lag` as measured and set to 0 (model). The relock and the cold start move by less than their printed digits (0.46, 0.52 and 0.60 us of relock with and without the lag).
+
 ## Exact model
 
-`chip.Chip` steps through each half reference period from event to event: reference edges, divided edges, the detector's reset after t_reset, its slip sample, and a source that reaches or leaves its current limit. Between events every source is a constant current or a conductance, and the state follows in closed form from the eigenvalues of the filter matrix with those conductances. The ring's phase is the integral of the measured curve over the exact vctrl(t), split where vctrl crosses a measured point, and a divided edge is placed where that phase reaches N by Newton's method. With `ring_lag` above 0 the ring's frequency follows the curve at v_ring, a third state that lags vctrl by that first-order time constant, while the pump and the presets still see vctrl. At the default of 0 there is no third state.
+`chip.Chip` steps through each half reference period from event to event: reference edges, divided edges, the detector's reset after t_reset, its slip sample, and a source that reaches or leaves its current limit. Between events every source is a constant current or a conductance, and the state follows in closed form from the eigenvalues of the filter matrix with those conductances. The ring's phase is the integral of the measured curve over the exact vctrl(t), split where vctrl crosses a measured point, and a divided edge is placed where that phase reaches N by Newton's method. With `ring_lag` above 0 the ring's frequency follows the curve at v_ring, a third state that lags vctrl by that first-order time constant, while the pump and the presets still see vctrl. The state feeds nothing back, so within a segment each term of vctrl reaches v_ring with the gain 1/(1 + rτ) of its rate r, the lag adds one mode of its own, and the phase stays an exact integral (`filter.Lagged`). A parameter set from the model bench carries the measured lag, so cold start, relock and the loop bench's model tracks all run with it. At a lag of 0 there is no third state.
 
 The pump currents are read at vctrl at the start of each segment and scaled by the code's charge share for the width that the pulse has reached. Each pump half and the preset amplifier is a current limited to its measured or planned value that turns into a conductance near its target (10 mS at the supply rails for the pump), so vctrl stays between ground and VDD when fb is lost or the ring is far off. The ring curve is held flat outside its measured vctrl, as numpy.interp does, so a run that leaves the measured span is not trusted.
 
@@ -93,7 +119,7 @@ A call costs about 20 to 30 us of CPU time in standby and 50 to 100 us with the 
 
 `figures.figures(params)` runs, for every N from 12 to 20, the controller's calibration (range search, band search with its neighbour, trim with its lock-point check and band step, pump code) on the ring's curves at the presets, as `trim.calibrate_ring` does. At the lock point of the chosen band it builds the sampled loop with the local Kvco and the pump currents there, and it runs the exact cold start and the relock after 100 us of standby. `trim.trim_codes(ring, presets)` gives the codes that the trim picks from the ring alone, so that the pump and its charge share can be measured at those codes first. Each code's charge runs start at the mean lock point of the N that pick it. The trim's K_TARGET is set so that the design point's bandwidth comes from the delivered current, the DC current times `trim.DESIGN_SHARE`.
 
-Besides the figures below, the model bench prints the share of each code that the trim picks at each width, share_spread_points, share_used_min and share_used_max (the 0.2 ns share of the codes in use), design_share, k_target, code_min and code_max over N = 12 to 20, skew_ps, and the static budget at the lock point of N = 20 by cause (static_current_mismatch_ps, static_detector_widths_ps, static_steering_ps, static_injection_ps, static_leakage_ps and static_total_ps).
+Besides the figures below, the model bench prints the share of each code that the trim picks at each width, share_spread_points, share_used_min and share_used_max (the 0.2 ns share of the codes in use), design_share, k_target, code_min and code_max over N = 12 to 20, skew_ps, the ring's lag (ring_lag_ns, the band it comes from, ring_lag_min_ns and ring_lag_max_ns over the measured bands, and a table of every band), and the static budget at the lock point of N = 20 by cause (static_current_mismatch_ps, static_detector_widths_ps, static_steering_ps, static_injection_ps, static_leakage_ps and static_total_ps).
 
 | key | meaning |
 |---|---|
