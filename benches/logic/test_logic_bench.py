@@ -82,11 +82,11 @@ def test_trim_on_counts_follows_trim():
 
 def test_table_outcomes_allow_one_more_count():
     params, _ = bench.parameter_set("tt")
-    assert bench.table_outcomes(params, 20) == {(0, 7, 35, 0, 0)}
+    assert bench.table_outcomes(params, 20) == {(2, 5, 44, 0, 0)}
 
-    # d is 301 to 303 counts here, on either side of K_TARGET / d = 32.5
-    codes = {outcome[2] for outcome in bench.table_outcomes(params, 15)}
-    assert codes == {32, 33}
+    # d is 242 to 244 counts here, on either side of K_TARGET / d = 40.5
+    codes = {outcome[2] for outcome in bench.table_outcomes(params, 14)}
+    assert codes == {40, 41}
 
     dead = bench.table_outcomes(params, 20, scale=0.0)
     assert dead == {(3, 7, trim.CODE_DEFAULT, 1, 0)}
