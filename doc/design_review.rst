@@ -273,3 +273,37 @@ The standby bench runs pll_top through an entry, 100 us of standby and the exit 
      - A PMOS switch (xx_hold) opens the low-pass while en is low, so gxf holds its running value through standby. The first error at ss_hot fell to 1.03 ns on the schematic ring and is 0.21 ns on the extracted ring. On the schematic ring about 1% of frequency error remains at the detector's release at ss_hot, from gx's standby drift passing into gxf while the amplifier restores gx.
      - standby bench figures first_error_ns and release_frequency_error_pct at three corners; tests/test_bench_standby.py::test_first_error_keeps_its_sign and test_first_error_takes_the_edge_after_the_release
      - yes, first_error_ns is reported and bound only through restart_error (P5)
+
+Review of the built loop
+------------------------
+
+The release run on 49b2863 was read block by block, and the pump was run on the real filter against a held vctrl. The findings below are repaired in the design. Figures are schematic for pll_pfd, pll_cp, pll_bias and pll_lf and extracted for the ring, and each names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 12 5
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - covered
+   * - V1
+     - Only 0.77 to 0.80 of each pump pulse reached the filter with vctrl free on pll_lf, against the charge into a held vctrl, at tt (code 41), ss_hot (code 58) and ff_cold (code 35), for 0.2 to 2 ns pulses. The steered nodes psum and nsum carried the source arrays' drains and the 80 and 40 um guards, which rode up with vctrl's spike and handed their charge to the dump node. The model, K_TARGET and the bandwidth rows took the DC current, so the model overstated the loop gain by about 1.28 and missed the settling run by 21 to 26%.
+     - high
+     - A cascode (56/0.5 um PMOS, 17/0.5 um NMOS) between each array and its switches, with its gate switched to the rail in standby in place of the guard. The model bench measures each trimmed code's charge share on the real filter at its lock point with the pump charge bench, and the exact and sampled models deliver that share of the DC current, against the pulse width. K_TARGET takes the design share of 0.97. The 2 ns pulses of the high codes from the top preset still lose 13 to 21% to the pump's headroom, so the project row pump_charge is pending with four attempts (note on pll_cp).
+     - bench pump_charge (project row pump_charge, pending); model bench figures share_used_min and share_used_max; model_agreement at three corners; tests/test_pump.py::test_charge_shares_known_answer, tests/test_model_discrete.py::test_sampled_loop_delivers_the_share_of_the_dc_current, tests/test_model_exact.py::test_a_late_fb_delivers_the_measured_charge_of_its_width
+     - partly, the row pump_charge is missed at 2 ns and high codes and is listed in signoff/pending
+   * - V6
+     - The model's static phase held only the pump mismatch over the reset overlap and the leakage, while the detector and pump budget finds steering and detector-width terms of -16 to +9 ps, so the settled phases of the settling run and the model differed by 9 to 15 ps.
+     - low
+     - The model bench runs the budget of benches/pfd_cp.sp at the N = 20 lock point and code, and the model carries the steering and detector-width charge as an on-time skew of up against dn (detector.on_time_skew), in the exact model's up half and in the sampled model's static error.
+     - model bench figures skew_ps and static_*_ps at three corners; loop bench figures model_static_phase_ps against settle_static_phase_ps; tests/test_model_exact.py::test_settled_phase_moves_by_the_steering_offset, tests/test_model_discrete.py::test_static_phase_error_of_an_on_time_skew, tests/test_detector.py::test_on_time_skew_gives_the_phase_of_steering_and_widths
+     - yes
+   * - V8
+     - The clean-clone CI took 69 minutes. The fault r2_half_length reran the model bench, the longest, at every corner, and the model bench's nine exit runs took 900 to 1000 s of CPU time a corner on the machine of that run.
+     - medium
+     - The fault is aimed at the filter bench (benches/filter.sp, about 1 s a corner), whose project row filter_gain holds the unit current times R2, the scale of the trimmed bandwidth, within the specification's ±25%. The exit runs were measured and left as they are, because every setting that saves time moves their figures, and on this machine the whole model bench takes about 4 to 8 minutes of CPU time a corner (note on CI time).
+     - CI wall time in the README; bench filter (project row filter_gain) with the fault r2_half_length; tests/test_filter_bench.py::test_half_r2_moves_the_model_bandwidth_below_the_limit
+     - yes
