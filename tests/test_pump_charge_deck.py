@@ -1,32 +1,180 @@
+import math
+import os
 import re
-import tomllib
 
-from bolster_ring import spice
+import pytest
+
+from bolster_ring import corner, pump, spice
 
 DECK = spice.ROOT / "benches" / "pump_charge.sp"
+WIDTHS = (200, 700, 2000)
+SHARES = ("share_200p", "share_700p", "share_2n")
+UNIT = 2e-6
+
+# The current of both stand-in pumps is UNIT times the code, switched by (up - dn)/vdd, so a
+# pulse carries UNIT * code times its width at the 50% level. The drooping pump only sources,
+# which leaves the aligned cycles' offset out of vctrl, and loses droop per volt of vctrl above
+# vstart.
+IDEAL_PUMP = "(v(up,vss)-v(dn,vss))"
+SOURCING_PUMP = "max(v(up,vss)-v(dn,vss),0)"
+
+STAND_INS = """
+.subckt pll_bias en iref vref_lo vref_mid vref_hi vdd vss
+iunit vdd iref dc 10u
+rlo vdd vref_hi 70k
+rmid vref_hi vref_mid 20k
+rhi vref_mid vref_lo 20k
+rbottom vref_lo vss 70k
+.ends
+.subckt pll_cp up upb dn dnb en preset0 preset1 code0 code1 code2 code3 code4 code5 iref vref_lo vref_mid vref_hi vctrl vdd vss
+riref iref vss 100k
+bpump vss vctrl i={unit}*(v(code0,vss)+2*v(code1,vss)+4*v(code2,vss)+8*v(code3,vss)+16*v(code4,vss)+32*v(code5,vss))
++ *SWITCH/(v(vdd,vss)*v(vdd,vss))*(1-{droop}*(v(vctrl,vss)-{vstart}))
+.ends
+.subckt pll_lf vctrl vss
+r2 vctrl nz {r2}
+c2 nz vss {c2}
+c3 vctrl vss {c3}
+.ends
+"""
+
+# the filter of pll_lf, and c3 alone with c2 cut off
+FILTER = {"r2": "8.3k", "c2": "41p", "c3": "1p"}
+CAPACITOR = {"r2": "1e12", "c2": "41p", "c3": "970f"}
 
 
-def test_codes_are_one_control_line():
-    lines = [line for line in DECK.read_text().splitlines() if line.strip().startswith("set codes")]
-    assert len(lines) == 1
-    codes = [int(code) for code in re.fullmatch(r"set codes = \( ([\d ]+) \)", lines[0].strip()).group(1).split()]
-    assert min(codes) <= 25 and max(codes) >= 62
-    assert "foreach code $codes" in DECK.read_text()
+def write_inputs(workdir, switch=IDEAL_PUMP, droop=0, unit=UNIT, filter_=FILTER, cells=None):
+    workdir.mkdir(parents=True, exist_ok=True)
+    params = " ".join(f"{name}={value}" for name, value in {"unit": unit, "droop": droop, **filter_}.items())
+    header = workdir / "header.spice"
+    header.write_text(corner.header_text("tt", 27, 1.8) + f".param {params}\n")
+    if cells is None:
+        cells = (spice.ROOT / "circuits" / "pll_pfd.spice").read_text() + STAND_INS.replace("SWITCH", switch)
+    netlist = workdir / "cells.spice"
+    netlist.write_text(cells + f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/{spice.KIT_CELLS}\n")
+    return header, netlist
 
 
-def test_deck_writes_charges_and_prints_shares():
-    text = DECK.read_text()
-    assert not text.splitlines()[0].startswith((".", "*"))
-    for width in (200, 700, 2000):
-        assert f"echo charge $code {width} $free" in text
-    assert "> pump_charge.txt" in text
-    for name in ("share_200p", "share_700p", "share_2n", "share"):
-        assert f"echo {name} = " in text
+def run_deck(workdir, codes, deck=None, **stand_ins):
+    header, netlist = write_inputs(workdir, **stand_ins)
+    text = pump.with_codes(deck or DECK.read_text(), codes, DECK)
+    log = spice.run(text, workdir, header, netlist, name="pump_charge")
+    return read_charges(workdir / "pump_charge.txt"), spice.measures(log)
 
 
-def test_share_row_reads_the_bench():
-    config = tomllib.loads((spice.ROOT / "signoff" / "pll.toml").read_text())
-    bench = [entry for entry in config["bench"] if entry["name"] == "pump_charge"]
-    assert bench and bench[0]["deck"] == "benches/pump_charge.sp"
-    row = [entry for entry in config["spec"] if entry["name"] == "pump_charge"]
-    assert row and row[0]["figure"] == "pump_charge.share" and row[0]["min"] == 0.95
+def read_charges(path):
+    rows = []
+    for line in path.read_text().splitlines():
+        tag, code, width, free, held = line.split()
+        assert tag == "charge"
+        rows.append((int(code), int(width), float(free), float(held)))
+    return rows
+
+
+def vctrl_capacitance():
+    # c3 of CAPACITOR and the deck's own wire load on vctrl
+    load = re.search(r"^cw_vctrl vctrl 0 (\d+)f$", DECK.read_text(), re.MULTILINE).group(1)
+    return 970e-15 + float(load) * 1e-15
+
+
+def drooped_shares(held_fc, current_charge=0.0, droop=1.0):
+    # One capacitor charged through a current that falls as 1 - droop * u: each window scales
+    # the current by exp(-droop * q / C) and takes (1 - exp(-x)) / x of its held charge.
+    capacitance = vctrl_capacitance()
+    shares = []
+    for held in held_fc:
+        x = droop * held * 1e-15 / capacitance
+        shares.append(math.exp(-droop * current_charge / capacitance) * -math.expm1(-x) / x)
+        current_charge += held * 1e-15
+    return shares
+
+
+def assert_printed_shares_match(rows, values, codes):
+    assert [(code, width) for code, width, _, _ in rows] == [(code, width) for code in codes for width in WIDTHS]
+    least = [min(free / held for _, width, free, held in rows if width == each) for each in WIDTHS]
+    for name, share in zip(SHARES, least):
+        assert values[name] == pytest.approx(share, rel=1e-5)
+    assert values["share"] == pytest.approx(min(least), rel=1e-5)
+
+
+# an ideal pump on the real detector and the filter of pll_lf
+
+@pytest.fixture(scope="module")
+def ideal(tmp_path_factory):
+    return run_deck(tmp_path_factory.mktemp("ideal"), [12, 40])
+
+
+def test_ideal_pump_charges_the_late_width(ideal):
+    rows, _ = ideal
+    for code, width, free, held in rows:
+        assert held == pytest.approx(UNIT * code * width * 1e-12 * 1e15, abs=UNIT * code * 12e-12 * 1e15)
+        assert free == pytest.approx(held, rel=1e-3)
+
+
+def test_ideal_pump_shares_are_one(ideal):
+    rows, values = ideal
+    assert_printed_shares_match(rows, values, [12, 40])
+    for name in (*SHARES, "share"):
+        assert values[name] == pytest.approx(1, abs=1e-3)
+
+
+# a drooping pump on one capacitor, with a share known from the held charge
+
+@pytest.mark.parametrize("codes", [[10, 40], [40, 10]])
+def test_drooping_pump_share_and_least_code(tmp_path, codes):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "pump_charge.txt").write_text("charge 63 200 1 1\n")
+    rows, values = run_deck(tmp_path, codes, switch=SOURCING_PUMP, droop=1, filter_=CAPACITOR)
+    assert_printed_shares_match(rows, values, codes)
+
+    held = {code: [row[3] for row in rows if row[0] == code] for code in codes}
+    for width in range(3):
+        assert held[40][width] == pytest.approx(4 * held[10][width], rel=0.01)
+    for code, width, free, held_fc in rows:
+        expected = drooped_shares(held[code])[WIDTHS.index(width)]
+        assert free / held_fc == pytest.approx(expected, abs=3e-3)
+
+    least = drooped_shares(held[40])
+    assert least[2] == pytest.approx(0.866, abs=0.01)
+    for name, share in zip(SHARES, least):
+        assert values[name] == pytest.approx(share, abs=3e-3)
+    assert values["share"] == values["share_2n"]
+
+
+def test_drooping_pump_least_width_with_widths_reversed(tmp_path):
+    deck = spice.set_params(DECK.read_text(), {"late1": "2n", "late2": "700p", "late3": "200p"}, DECK)
+    rows, values = run_deck(tmp_path, [40], deck, switch=SOURCING_PUMP, droop=1, filter_=CAPACITOR)
+    assert_printed_shares_match(rows, values, [40])
+    held = [row[3] for row in rows]
+    assert held[0] == pytest.approx(UNIT * 40 * 2e-9 * 1e15, rel=0.04)
+    assert held[0] > held[1] > held[2]
+    expected = drooped_shares(held)
+    assert values["share_2n"] == pytest.approx(expected[0], abs=3e-3)
+    assert values["share_200p"] == pytest.approx(expected[2], abs=3e-3)
+    assert values["share_200p"] < values["share_700p"] < values["share_2n"]
+    assert values["share"] == values["share_200p"]
+
+
+# inputs that must fail
+
+def test_dead_pump_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="divide"):
+        run_deck(tmp_path, [40], unit=0)
+
+
+def test_reversed_pump_fails_the_reader(tmp_path):
+    reversed_pump = IDEAL_PUMP.replace("up,", "UP,").replace("dn,", "up,").replace("UP,", "dn,")
+    header, netlist = write_inputs(tmp_path, reversed_pump)
+    with pytest.raises(spice.SimulationError, match="not positive"):
+        pump.charge_shares(corner.Corner("tt", 1.8, header, netlist, tmp_path), [40], tmp_path)
+
+
+def test_missing_pump_fails(tmp_path):
+    cells = (spice.ROOT / "circuits" / "pll_pfd.spice").read_text() + STAND_INS.split(".subckt pll_cp")[0]
+    with pytest.raises(spice.SimulationError, match="pll_cp"):
+        run_deck(tmp_path, [40], cells=cells)
+
+
+def test_codes_reach_both_ends_of_the_range():
+    codes = re.search(r"^\s*set codes = \( ([\d ]+) \)$", DECK.read_text(), re.MULTILINE).group(1).split()
+    assert min(map(int, codes)) <= 25 and max(map(int, codes)) >= 62
