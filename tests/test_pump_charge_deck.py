@@ -11,14 +11,15 @@ WIDTHS = (200, 700, 2000)
 SHARES = ("share_200p", "share_700p", "share_2n")
 UNIT = 2e-6
 
-# The current of both stand-in pumps is UNIT times the code, switched by (up - dn)/vdd, so a
-# pulse carries UNIT * code times its width at the 50% level. The drooping pump only sources,
-# which leaves the aligned cycles' offset out of vctrl, and loses droop per volt of vctrl above
-# vstart.
+# The stand-in pump drives UNIT times the code into vctrl, scaled by (up - dn)/vdd, so a pulse
+# carries that current times its width at half supply. The sourcing pump drops the dn side, which
+# keeps the aligned cycles' offset of about 40 ps out of vctrl. Either one falls by droop per volt
+# of vctrl above PIVOT.
 IDEAL_PUMP = "(v(up,vss)-v(dn,vss))"
 SOURCING_PUMP = "max(v(up,vss)-v(dn,vss),0)"
 
 STAND_INS = """
+.global lf_nz
 .subckt pll_bias en iref vref_lo vref_mid vref_hi vdd vss
 iunit vdd iref dc 10u
 rlo vdd vref_hi 70k
@@ -29,27 +30,29 @@ rbottom vref_lo vss 70k
 .subckt pll_cp up upb dn dnb en preset0 preset1 code0 code1 code2 code3 code4 code5 iref vref_lo vref_mid vref_hi vctrl vdd vss
 riref iref vss 100k
 bpump vss vctrl i={unit}*(v(code0,vss)+2*v(code1,vss)+4*v(code2,vss)+8*v(code3,vss)+16*v(code4,vss)+32*v(code5,vss))
-+ *SWITCH/(v(vdd,vss)*v(vdd,vss))*(1-{droop}*(v(vctrl,vss)-{vstart}))
++ *SWITCH/(v(vdd,vss)*v(vdd,vss))*(1-{droop}*(v(vctrl,vss)-PIVOT))
 .ends
 .subckt pll_lf vctrl vss
 r2 vctrl nz {r2}
 c2 nz vss {c2}
 c3 vctrl vss {c3}
+ecopy lf_nz 0 nz vss 1
 .ends
 """
 
 # the filter of pll_lf, and c3 alone with c2 cut off
-FILTER = {"r2": "8.3k", "c2": "41p", "c3": "1p"}
-CAPACITOR = {"r2": "1e12", "c2": "41p", "c3": "970f"}
+FILTER = {"r2": 8.3e3, "c2": 41e-12, "c3": 1e-12}
+CAPACITOR = {"r2": 1e12, "c2": 41e-12, "c3": 970e-15}
 
 
-def write_inputs(workdir, switch=IDEAL_PUMP, droop=0, unit=UNIT, filter_=FILTER, cells=None):
+def write_inputs(workdir, switch=IDEAL_PUMP, pivot="{vstart}", droop=0, unit=UNIT, filter_=FILTER, cells=None):
     workdir.mkdir(parents=True, exist_ok=True)
-    params = " ".join(f"{name}={value}" for name, value in {"unit": unit, "droop": droop, **filter_}.items())
+    params = " ".join(f"{name}={value:g}" for name, value in {"unit": unit, "droop": droop, **filter_}.items())
     header = workdir / "header.spice"
     header.write_text(corner.header_text("tt", 27, 1.8) + f".param {params}\n")
     if cells is None:
-        cells = (spice.ROOT / "circuits" / "pll_pfd.spice").read_text() + STAND_INS.replace("SWITCH", switch)
+        stand_ins = STAND_INS.replace("SWITCH", switch).replace("PIVOT", pivot)
+        cells = (spice.ROOT / "circuits" / "pll_pfd.spice").read_text() + stand_ins
     netlist = workdir / "cells.spice"
     netlist.write_text(cells + f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/{spice.KIT_CELLS}\n")
     return header, netlist
@@ -71,21 +74,21 @@ def read_charges(path):
     return rows
 
 
-def vctrl_capacitance():
-    # c3 of CAPACITOR and the deck's own wire load on vctrl
-    load = re.search(r"^cw_vctrl vctrl 0 (\d+)f$", DECK.read_text(), re.MULTILINE).group(1)
-    return 970e-15 + float(load) * 1e-15
+def wire_load():
+    # the deck's own capacitor on vctrl
+    return float(re.search(r"^cw_vctrl vctrl 0 (\d+)f$", DECK.read_text(), re.MULTILINE).group(1)) * 1e-15
 
 
-def drooped_shares(held_fc, current_charge=0.0, droop=1.0):
-    # One capacitor charged through a current that falls as 1 - droop * u: each window scales
-    # the current by exp(-droop * q / C) and takes (1 - exp(-x)) / x of its held charge.
-    capacitance = vctrl_capacitance()
+def drooped_shares(held_fc, droop=1.0):
+    # On one capacitor a current that falls as 1 - droop * u is scaled by exp(-droop * q / C)
+    # after a charge q, so a window takes (1 - exp(-x)) / x of its held charge at x = droop * q / C.
+    capacitance = CAPACITOR["c3"] + wire_load()
     shares = []
+    charge = 0.0
     for held in held_fc:
         x = droop * held * 1e-15 / capacitance
-        shares.append(math.exp(-droop * current_charge / capacitance) * -math.expm1(-x) / x)
-        current_charge += held * 1e-15
+        shares.append(math.exp(-droop * charge / capacitance) * -math.expm1(-x) / x)
+        charge += held * 1e-15
     return shares
 
 
@@ -118,11 +121,10 @@ def test_ideal_pump_shares_are_one(ideal):
         assert values[name] == pytest.approx(1, abs=1e-3)
 
 
-# a drooping pump on one capacitor, with a share known from the held charge
+# a pump that droops with vctrl on one capacitor, so the late windows add up
 
 @pytest.mark.parametrize("codes", [[10, 40], [40, 10]])
 def test_drooping_pump_share_and_least_code(tmp_path, codes):
-    tmp_path.mkdir(parents=True, exist_ok=True)
     (tmp_path / "pump_charge.txt").write_text("charge 63 200 1 1\n")
     rows, values = run_deck(tmp_path, codes, switch=SOURCING_PUMP, droop=1, filter_=CAPACITOR)
     assert_printed_shares_match(rows, values, codes)
@@ -141,18 +143,39 @@ def test_drooping_pump_share_and_least_code(tmp_path, codes):
     assert values["share"] == values["share_2n"]
 
 
-def test_drooping_pump_least_width_with_widths_reversed(tmp_path):
-    deck = spice.set_params(DECK.read_text(), {"late1": "2n", "late2": "700p", "late3": "200p"}, DECK)
-    rows, values = run_deck(tmp_path, [40], deck, switch=SOURCING_PUMP, droop=1, filter_=CAPACITOR)
+# a pump that droops with the drop across r2, which is gone by the next late cycle
+
+def rippled_shares(held_fc, current, droop=3.0):
+    # The current falls as 1 - droop * w, with w the drop across r2 of FILTER. w rises towards
+    # its final value with a time constant of tau_pulse while the pump is on and decays with tau
+    # until the next late cycle 40 ns on.
+    c3 = FILTER["c3"] + wire_load()
+    tau = FILTER["r2"] * c3 * FILTER["c2"] / (c3 + FILTER["c2"])
+    tau_pulse = 1 / (current * droop / c3 + 1 / tau)
+    final = current * tau_pulse / c3
+    shares = []
+    drop = 0.0
+    for held in held_fc:
+        width = held * 1e-15 / current
+        rise = -math.expm1(-width / tau_pulse)
+        shares.append(1 - droop * (final * width + (drop - final) * tau_pulse * rise) / width)
+        drop = (final + (drop - final) * (1 - rise)) * math.exp(-(40e-9 - width) / tau)
+    return shares
+
+
+@pytest.mark.parametrize("lates", [("200p", "700p", "2n"), ("2n", "700p", "200p")])
+def test_ripple_pump_least_width_in_either_order(tmp_path, lates):
+    deck = spice.set_params(DECK.read_text(), dict(zip(("late1", "late2", "late3"), lates)), DECK)
+    rows, values = run_deck(tmp_path, [40], deck, switch=SOURCING_PUMP, pivot="v(lf_nz)", droop=3)
     assert_printed_shares_match(rows, values, [40])
+
     held = [row[3] for row in rows]
-    assert held[0] == pytest.approx(UNIT * 40 * 2e-9 * 1e15, rel=0.04)
-    assert held[0] > held[1] > held[2]
-    expected = drooped_shares(held)
-    assert values["share_2n"] == pytest.approx(expected[0], abs=3e-3)
-    assert values["share_200p"] == pytest.approx(expected[2], abs=3e-3)
-    assert values["share_200p"] < values["share_700p"] < values["share_2n"]
-    assert values["share"] == values["share_200p"]
+    longest = held.index(max(held))
+    assert held[longest] == pytest.approx(UNIT * 40 * 2e-9 * 1e15, rel=0.04)
+    for name, share in zip(SHARES, rippled_shares(held, UNIT * 40)):
+        assert values[name] == pytest.approx(share, abs=2e-3)
+    assert values["share"] == values[SHARES[longest]]
+    assert values[SHARES[longest]] == pytest.approx(0.81, abs=0.02)
 
 
 # inputs that must fail
@@ -163,8 +186,7 @@ def test_dead_pump_fails(tmp_path):
 
 
 def test_reversed_pump_fails_the_reader(tmp_path):
-    reversed_pump = IDEAL_PUMP.replace("up,", "UP,").replace("dn,", "up,").replace("UP,", "dn,")
-    header, netlist = write_inputs(tmp_path, reversed_pump)
+    header, netlist = write_inputs(tmp_path, "(v(dn,vss)-v(up,vss))")
     with pytest.raises(spice.SimulationError, match="not positive"):
         pump.charge_shares(corner.Corner("tt", 1.8, header, netlist, tmp_path), [40], tmp_path)
 
