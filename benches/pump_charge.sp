@@ -142,15 +142,25 @@ foreach code $codes
   echo charge $code 2000 $free3 $held3 >> pump_charge.txt
 
   * least share of each width over the codes
-  let ratio = $free1/$held1
+  * a held charge that is not positive is a pump that runs backwards, so its share is taken as 0
+  let ratio = 0
+  if $held1 > 0
+    let ratio = $free1/$held1
+  end
   if ratio < $least1
     set least1 = $&ratio
   end
-  let ratio = $free2/$held2
+  let ratio = 0
+  if $held2 > 0
+    let ratio = $free2/$held2
+  end
   if ratio < $least2
     set least2 = $&ratio
   end
-  let ratio = $free3/$held3
+  let ratio = 0
+  if $held3 > 0
+    let ratio = $free3/$held3
+  end
   if ratio < $least3
     set least3 = $&ratio
   end

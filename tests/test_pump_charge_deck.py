@@ -180,15 +180,24 @@ def test_ripple_pump_least_width_in_either_order(tmp_path, lates):
 
 # inputs that must fail
 
-def test_dead_pump_fails(tmp_path):
-    with pytest.raises(spice.SimulationError, match="divide"):
-        run_deck(tmp_path, [40], unit=0)
+def test_dead_pump_prints_a_share_of_zero(tmp_path):
+    rows, printed = run_deck(tmp_path, [40], unit=0)
+    assert all(held == 0 for *_, held in rows)
+    for name in ("share_200p", "share_700p", "share_2n", "share"):
+        assert printed[name] == 0
 
 
 def test_reversed_pump_fails_the_reader(tmp_path):
     header, netlist = write_inputs(tmp_path, "(v(dn,vss)-v(up,vss))")
     with pytest.raises(spice.SimulationError, match="not positive"):
         pump.charge_shares(corner.Corner("tt", 1.8, header, netlist, tmp_path), [40], tmp_path)
+
+
+def test_reversed_pump_prints_a_share_of_zero(tmp_path):
+    rows, printed = run_deck(tmp_path, [40], switch="(v(dn,vss)-v(up,vss))")
+    assert all(held < 0 for *_, held in rows)
+    for name in ("share_200p", "share_700p", "share_2n", "share"):
+        assert printed[name] == 0
 
 
 def test_missing_pump_fails(tmp_path):
