@@ -82,7 +82,7 @@ cw_fb fb 0 10f
 * every node as the standby run left it, held for the operating point
 .include ring_standby.ic
 
-.option method=trap klu abstol=1e-10 bypass=1 noopiter
+.option method=trap klu abstol=1e-10 bypass=0 noopiter
 .tran 20p {t_stop} 0 20p
 .save v(ref) v(fb) v(clk_div) v(div_rstb) v(vctrl)
 

@@ -83,8 +83,8 @@ cw_fb fb 0 10f
 + v(xvco.ga)={vga} v(xvco.gx)={vgx} v(xvco.gx_hold)={vgx} v(xvco.gxf)={vgx} v(xvco.vb)={vvb}
 
 * The ring is off after the first 50 ns, so the step may grow to 20 ns. The end state is written for the
-* exit run.
-.option method=trap klu bypass=1 noopiter
+* exit run. The solver settings are those of the standby deck of pll_top.
+.option method=trap klu bypass=0 noopiter itl1=1000
 .tran 100p {t_stop} 0 20n
 
 * vctrl 1 us after the pump-off edge against its start, as the standby bench takes the entry step

@@ -75,9 +75,12 @@ xslip_in slip 0 0 vdd vdd slip_in sky130_fd_sc_hd__inv_1
 + v(xtop.xvco.ga)={vga} v(xtop.xvco.gx)={vgx} v(xtop.xvco.gx_hold)={vgx} v(xtop.xvco.gxf)={vgx} v(xtop.xvco.vb)={vvb}
 
 * The operating point goes straight to gmin stepping, because the plain Newton start overflowed a kit
-* model expression at ss_hot and printed an error before reaching the same point. The current tolerance
-* stays at its default, because 0.1 nA moved the droop over 100 us by 0.13 mV at tt.
-.option method=trap klu bypass=1 noopiter
+* model expression at ss_hot and printed an error before reaching the same point. Each gmin step may take
+* 1000 iterations, because at the default 100 dynamic stepping failed at ff_cold and the fallback ended on
+* a state with the bias and pump enables at mid-rail. The current tolerance stays at its default, because
+* 0.1 nA moved the droop over 100 us by 0.13 mV at tt. Device bypass is off, because it froze the slow
+* nodes (gxf, the ring's parked nodes, the pump's amplifier) and moved the restart error by up to 0.6 ns.
+.option method=trap klu bypass=0 noopiter itl1=1000
 
 * The ring is off after the first 50 ns, so the step is allowed to grow to 20 ns. The end state is written
 * for the exit run, which starts from it.

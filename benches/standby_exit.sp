@@ -71,8 +71,9 @@ xslip_in slip 0 0 vdd vdd slip_in sky130_fd_sc_hd__inv_1
 .include standby.ic
 
 * The operating point goes straight to gmin stepping, because the plain Newton start overflowed a kit
-* model expression at ss_hot and printed an error before reaching the same point.
-.option method=trap klu abstol=1e-10 bypass=1 noopiter
+* model expression at ss_hot and printed an error before reaching the same point. Device bypass is off, as
+* in the standby run.
+.option method=trap klu abstol=1e-10 bypass=0 noopiter
 .tran 20p {t_stop} 0 20p
 .save v(ref) v(fb) v(xtop.clk_div) v(div_rstb) v(pfd_rstb) v(xtop.vctrl) i(vsense)
 

@@ -182,10 +182,11 @@ def main():
         standby_run = pool.submit(spice.run, standby_deck, run_dir, corner.header, corner.netlist, [TOP],
                                   "standby")
         power_run.result()
-        standby_run.result()
+        restart.settled_start(standby_run.result(), run_dir / "standby")
         if not (run_dir / "standby.ic").is_file():
             raise spice.SimulationError(f"{run_dir}: the standby run wrote no end state")
-        spice.run(exit_deck, run_dir, corner.header, corner.netlist, [TOP], "exit")
+        restart.settled_start(spice.run(exit_deck, run_dir, corner.header, corner.netlist, [TOP], "exit"),
+                              run_dir / "exit")
         model_exit = model_run.result()
 
     level = corner.vdd / 2

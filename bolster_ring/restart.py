@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 
@@ -49,6 +50,17 @@ def ring_deck(range_, band, vlock):
     params.update({f"b{index}": bit for index, bit in enumerate(bits(band, 3))})
     params.update({f"r{index}": bit for index, bit in enumerate(bits(range_, 2))})
     return spice.set_params(RING_DECK.read_text(), params, RING_DECK)
+
+
+def settled_start(log, run):
+    # After a failed gmin stepping ngspice falls back and takes whatever state the fallback ends on, which
+    # at ff_cold had the bias and pump enables at mid-rail. Such a start is refused.
+    failed = [line.strip() for line in log.splitlines() if re.search(r"stepping failed", line, re.IGNORECASE)]
+    if failed:
+        raise spice.SimulationError(f"{run}: the operating point fell back ({'; '.join(failed)})")
+    if not re.search(r"dynamic gmin stepping completed", log, re.IGNORECASE):
+        raise spice.SimulationError(f"{run}: the log shows no completed gmin stepping")
+    return log
 
 
 def ring_bias(log):
@@ -109,12 +121,14 @@ def restart(corner, workdir, state, n, standby=STANDBY):
     bias = ring_bias(spice.run(ring_deck(state["range"], state["band"], state["lock_point"]), workdir,
                                corner.header, corner.netlist, name="ring_op"))
     asleep, woken = restart_decks(state, n, bias, standby)
-    values = spice.measures(spice.run(asleep, workdir, corner.header, corner.netlist, name="ring_standby"))
+    log = spice.run(asleep, workdir, corner.header, corner.netlist, name="ring_standby")
+    values = spice.measures(settled_start(log, workdir / "ring_standby"))
     if "entry_step_mv" not in values:
         raise spice.SimulationError(f"{workdir}: the standby run gave no entry_step_mv")
     if not (workdir / "ring_standby.ic").is_file():
         raise spice.SimulationError(f"{workdir}: the standby run wrote no end state")
-    spice.run(woken, workdir, corner.header, corner.netlist, name="ring_restart")
+    settled_start(spice.run(woken, workdir, corner.header, corner.netlist, name="ring_restart"),
+                  workdir / "ring_restart")
     table = spice.read_table(workdir / "ring_restart.dat")
     missing = [key for key in ("time", "v(ref)", "v(fb)") if key not in table]
     if missing:

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bolster_ring import restart
+from bolster_ring import restart, spice
 
 VDD = 1.8
 FREF = restart.FREF
@@ -103,6 +103,37 @@ def test_ring_bias_read_from_the_log():
 def test_ring_bias_missing_value_fails():
     with pytest.raises(Exception, match="ring_vb"):
         restart.ring_bias("ring_ga = 1.15\nring_gx = 1.12\n")
+
+
+SETTLED = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nring_ga = 1.15\n"
+FELL_BACK = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+             "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+
+
+def test_settled_start_passes_a_converged_log():
+    assert restart.settled_start(SETTLED, "run") == SETTLED
+
+
+@pytest.mark.parametrize("log", [
+    FELL_BACK,
+    SETTLED + "Warning: source stepping failed\n",
+    "Note: Starting dynamic gmin stepping\n",
+    "",
+    "garbage \x00 ring_ga = 1.15\n",
+])
+def test_settled_start_refuses_a_fallback_or_missing_start(log):
+    with pytest.raises(Exception, match="run"):
+        restart.settled_start(log, "run")
+
+
+def test_standby_decks_share_the_solver_settings():
+    # the exits of pll_top and of the blocks without the detector are compared in restart_error
+    for deck in (restart.STANDBY_DECK, restart.RESTART_DECK, spice.ROOT / "benches" / "standby.sp",
+                 spice.ROOT / "benches" / "standby_exit.sp"):
+        options = [line for line in deck.read_text().splitlines() if line.startswith(".option")]
+        assert len(options) == 1 and " bypass=0 " in options[0] + " ", deck
+    for deck in (restart.STANDBY_DECK, spice.ROOT / "benches" / "standby.sp"):
+        assert "itl1=1000" in deck.read_text(), deck
 
 
 def test_bits_of_a_code():
