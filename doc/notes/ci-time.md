@@ -55,6 +55,8 @@ Bypass keeps a device's last evaluation while its terminals move by less than th
 
 The exits were therefore left as they are. No setting that saves time keeps the printed digits, and those digits are finer than the runs resolve by two to three orders of magnitude. The standby run without bypass at 1 us steps is the more faithful one and takes 2.6 to 3.3 s, so standby and exit without bypass cost 85 s of CPU time for nine N against 131 s at tt, and 107 s against 145 s at ff_cold. With the exit at 10 ps steps, within about 20 ps of its converged value, the nine exits at tt take 113 s. Changing them moves the model's relock figures. With both runs without bypass and the exit at 20 ps, relock_us on the tt parameter set goes from 0.48 to 0.46 us, the relock of N = 16 from 0.14 to 0.46 us, and the worst N from 17 to 16. The change must also be made together with the standby bench's own standby and exit decks, which use bypass in the same way and are compared with these in row restart_error.
 
+Bypass was later taken out of the standby and exit decks of both benches, because with the cascoded pump it froze gxf at different values in pll_top and in the blocks without the detector, and restart_error was missed at ss_hot (note on standby). The standby runs keep their 20 ns step limit and the exits their 20 ps steps. The nine exits of the model bench at tt then report 75.2 s of analysis time in their standby runs and 52.2 s in their exits (`bench_model --local tt --extracted`), close to the 72.3 and 54.8 s with bypass above.
+
 ## Model bench time
 
 The whole model bench at tt on the extracted ring printed cpu_s = 210 under `signoff sim signoff/pll.toml model --corner tt` (110 s of wall time with two simulations at once) and 230 under `bench_model --local tt --extracted` (116 s), with the same figures to the last printed digit. The standby and exit runs of the nine exits reported 121 s of that in their own logs. The 2082 to 2612 s a corner that the release run printed, and the 900 to 1000 s estimated for its exits, were not reproduced on this machine with the same netlist and header.

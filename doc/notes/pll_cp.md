@@ -249,4 +249,4 @@ The pump before the cascodes read 0.987 to 1.019 at 10 ns and 1.000 to 1.009 at 
 
 The standby leakage into vctrl (`bolster_ring.pump.leakage`, pump off, no preset, schematic) reads +0.004, 0.000 and -0.004 nA at 0.6, 0.9 and 1.2 V at tt, -0.112, -0.117 and -0.121 nA at ss_hot and +0.005, +0.001 and -0.004 nA at ff_cold, the same as before the change.
 
-The standby bench on the cascoded pump (`python -m bolster_ring.bench_standby --local tt --extracted`, drawn ring extracted, the other blocks schematic) reads 50.8 uW in standby against 47.0 uW before, a droop of 0.52 mV over 100 us, of which 0.52 mV is the entry step, 20 restart cycles and a restart error share of 0.104 against the model (limit 0.2).
+The standby bench on the cascoded pump (`python -m bolster_ring.bench_standby --local tt --extracted`, drawn ring extracted, the other blocks schematic) reads 50.99 uW in standby against 47.0 uW before, a droop of 0.38 mV over 100 us with an entry step of 0.52 mV, 20 restart cycles and a restart error share of 0.0009 against the model (limit 0.2). The entry step is 0.30 mV at ss_hot and 0.25 mV at ff_cold, within the 0.1 to 0.5 mV of the pump before the cascodes. The 3.06 mV that a first run read at ff_cold came from a false operating point of the bench, not from the pump (note on standby).

@@ -30,26 +30,26 @@ droop_mv is vctrl 100 us after the pump-off edge minus the lock point. entry_ste
 
 ## Results
 
-The figures are from `signoff sim signoff/pll.toml standby --corner CORNER` on the extracted ring (capacitance only) with the other blocks from their schematics. The transistor figures were the same before and after the model's exit was added to the bench. The model's figures are from the exit of the blocks without the detector.
+The figures are from `python -m bolster_ring.bench_standby --local CORNER --extracted` on the cascoded pump, with the extracted ring (capacitance only) and the other blocks from their schematics. The standby and exit runs go without device bypass, as described under the restart error below. The model's figures are from the exit of the blocks without the detector.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| range, band and code from the trim | 1, 7, 41 | 3, 6, 58 | 0, 7, 35 |
+| range, band and code from the trim | 1, 7, 42 | 3, 6, 60 | 0, 7, 36 |
 | lock point of N = 20 (V) | 1.144 | 0.844 | 0.957 |
-| standby power (uW), limit 100 at tt | 47.02 | 42.69 | 56.96 |
-| droop of vctrl over 100 us (mV) | +0.44 | -0.26 | +0.14 |
-| of which at the entry (mV) | +0.74 | -0.37 | +0.44 |
-| of which during standby (mV) | -0.30 | +0.11 | -0.30 |
-| entry step of the model's exit (mV) | +0.73 | -0.37 | +0.44 |
-| drift of ga, gx and gxf (mV) | 1.0, 5.9, 0.02 | 28.1, 112.2, 0.42 | 0.6, 4.5, 0.03 |
-| ring frequency error before the detector's release | +0.95% | -0.01% | +0.94% |
+| standby power (uW), limit 100 at tt | 50.99 | 45.26 | 62.46 |
+| droop of vctrl over 100 us (mV) | +0.38 | +0.21 | +0.10 |
+| of which at the entry (mV) | +0.52 | +0.30 | +0.25 |
+| of which during standby (mV) | -0.14 | -0.09 | -0.14 |
+| entry step of the model's exit (mV) | +0.51 | +0.30 | +0.25 |
+| drift of ga, gx and gxf (mV) | 1.2, 6.6, 0.04 | 43.0, 120.0, 0.54 | 0.7, 4.4, 0.04 |
+| ring frequency error before the detector's release | +0.60% | -0.36% | +0.74% |
 | restart_cycles | 20 | 20 | 20 |
-| first_error_ns | -0.172 | 0.206 | -0.308 |
-| model_first_error_ns | -0.164 | 0.216 | -0.306 |
-| restart_error_share, limit 0.2 | 0.052 | 0.046 | 0.007 |
-| CPU time of the bench (s) | 573 | 544 | 601 |
+| first_error_ns | 0.0807 | 0.816 | -0.191 |
+| model_first_error_ns | 0.0808 | 0.815 | -0.188 |
+| restart_error_share, limit 0.2 | 0.0009 | 0.0014 | 0.016 |
+| CPU time of the bench (s) | 57 | 53 | 68 |
 
-The CPU times were read on the shared machine with other simulations running. About 70 s of each is the range search, band search and trim, and about 130 s the model's exit. The bench took 383, 296 and 411 s before the model's exit was added.
+Before the cascoded pump, the same bench under `signoff sim signoff/pll.toml standby` (with bypass) read a standby power of 47.02, 42.69 and 56.96 uW, a droop of +0.44, -0.26 and +0.14 mV and shares of 0.052, 0.046 and 0.007 at tt, ss_hot and ff_cold, and took 573, 544 and 601 s of CPU time on the shared machine.
 
 ## Power by block
 
@@ -106,6 +106,30 @@ Three attempts were made to bring the model's restart error to the transistor ex
 Attempt 2 left the pump out. With vctrl equal within 0.3 mV, its ring ran about 2% slower over the first 25 ns after the enable at ss_hot than in attempt 3 (943 against 961 MHz), which moved its phase at the release by about 0.35 ns. The cause of that difference was not isolated. The step control of the 100 us standby run, which uses device bypass and a 20 ns step limit, is a suspect, because the pump's nodes change the steps that ngspice takes there. Attempt 3 adds pll_bias and pll_cp with cp_en falling at the entry and rising at the detector's release, as the controller drives them. Its entry step also agrees with pll_top's (0.73, -0.37 and 0.44 mV at tt, ss_hot and ff_cold, against 0.74, -0.37 and 0.44 mV). Its restart error is what the model's relock run now uses at every N.
 
 With attempt 3 the share is 0.052, 0.046 and 0.007, so the restart_error row is met at the three corners. The agreement is close in absolute terms, but the share is formed against a restart error of 0.16 to 0.31 ns at N = 20, so 0.2 of it is 30 to 60 ps. Scratch runs of attempt 3 on the same state, with the lock point rounded to 0.1 mV, gave restart errors 7 to 12 ps away from the bench's, which is the numerical spread of these runs. The row is held at N = 20 alone. At an N whose restart error falls near zero, such as N = 14 at tt (-46 ps), the same spread would give a share above 0.2, because the first edge moves over a whole ring period with the ring's start-up delay.
+
+## Restart error after the cascoded pump
+
+With the cascoded pump, the CI run on 7126dcc missed restart_error at ss_hot (share 0.226) and ff_cold (0.207), and pll_top's entry step at ff_cold read 3.06 mV against 0.24 mV in the model's exit. Neither cause lies in the pump.
+
+At ff_cold the dynamic gmin stepping of the standby deck of pll_top failed, and ngspice fell back to true gmin stepping, which ended on a state that is no DC solution. The enable inverter of pll_bias sat at 0.82 V with its input at the supply, the pump's at 0.75 V and the detector's outputs at 0.88 V. The bias's reference amplifier then needed about 1 us to recover through its compensation capacitor, so the unit current was nearly off through the entry (rtop at 0.02 V against 0.94 V, iref at 0.41 V against 0.69 V). vctrl jumped by 1.9 mV in the first step, C2 rose by 1.2 mV over the 50 ns of running, and another 1.8 mV reached the filter while the bias came back after the pump-off edge. From a settled start the entry step is 0.25 mV, inside the 0.1 to 0.5 mV of the pump before the cascodes, so the pump puts no more charge on vctrl at the entry than it did. The standby deck now allows 1000 iterations a gmin step (itl1, 100 by default), with which dynamic stepping converges at ff_cold. Every standby and exit run of both benches is refused when its log shows a failed stepping or no completed dynamic gmin stepping (`restart.settled_start`).
+
+At ss_hot both standby runs agreed to 0.05 mV on vctrl and C2 and to 0.5 mV on ga and vb. gxf in pll_top, however, moved 0.26 mV away from the model's between 30 and 50 ns while the ring was running, and the hold switch carried that through standby. After the exit, the ring of pll_top ran 0.04% faster over 25 to 85 ns (1000.4 against 1000.0 MHz, with its vctrl 0.08 mV lower), which moved its fb edge 47 ps early. This is device bypass. gxf moves slowly through its 100 kOhm low-pass, and a bypassed device keeps its last evaluation while its terminals move by less than the tolerance, so two circuits that differ only in their other blocks freeze such nodes at different values. Both standby decks and both exit decks now run without bypass, with the same options.
+
+The runs below are copies of the bench's decks with only the named setting changed (scratch), except the rows marked as the bench, extracted ring.
+
+| corner | start of pll_top's standby run | bypass in standby, exit | first_error_ns | model_first_error_ns | share | entry step, pll_top and model (mV) | run |
+|---|---|---|---|---|---|---|---|
+| tt | settled | on, on | -0.155 | -0.146 | 0.059 | 0.51, 0.51 | CI run on 7126dcc |
+| tt | settled | off, off | 0.0807 | 0.0808 | 0.0009 | 0.52, 0.51 | bench |
+| ss_hot | settled | on, on | 0.162 | 0.210 | 0.226 | 0.30, 0.30 | bench before the change |
+| ss_hot | settled | on, off | 0.346 | 0.407 | 0.150 | | scratch |
+| ss_hot | settled | off, on | 0.624 | 0.627 | 0.004 | | scratch |
+| ss_hot | settled | off, off | 0.816 | 0.815 | 0.0014 | 0.30, 0.30 | bench |
+| ff_cold | fallback | on, on | -0.238 | -0.301 | 0.207 | 3.06, 0.24 | bench before the change |
+| ff_cold | settled | on, on | -0.332 | -0.301 | 0.103 | 0.25, 0.24 | scratch |
+| ff_cold | settled | off, off | -0.191 | -0.188 | 0.016 | 0.25, 0.25 | bench |
+
+The bench is `python -m bolster_ring.bench_standby --local CORNER --extracted`. Bypass in the standby run alone moved the restart error of N = 20 at ss_hot by 0.45 ns and bypass in the exit by 0.19 ns, in both circuits alike, while the two circuits' results differed by 1 to 61 ps. Without bypass the two exits agree within 3 ps at every corner, and the share holds with a margin of more than ten to one. The restart error itself moves to +0.081, 0.816 and -0.191 ns at tt, ss_hot and ff_cold. The exits at 20 ps steps still lie tens of picoseconds from their converged value (CI time note), but both runs share that error. The earlier spread of 7 to 12 ps between scratch runs of attempt 3 was taken with bypass.
 
 ## Relock in the model
 
