@@ -147,6 +147,20 @@ These are model figures on block simulations with the extracted ring, from `sign
 
 At every corner the slowest relock is at the N with the largest restart error, so the relock time now follows the ring's phase at the release. The stretch row of 1 us is met at the three corners on these figures.
 
+With the cascoded pump and the standby and exit runs without bypass, `python -m bolster_ring.bench_model --local CORNER --extracted` reads as follows (model figures on block simulations with the extracted ring).
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| relock_us | 0.46 | 0.58 | 0.48 |
+| slowest N | 16 | 16 | 17 |
+| its restart error (ns) | -0.698 | 0.937 | -0.771 |
+| its entry step (mV) | +0.30 | +0.41 | +0.26 |
+| restart error over N = 12 to 20 (ns) | -0.70 to +0.38 | +0.13 to +0.99 | -0.77 to +0.24 |
+| entry step over N = 12 to 20 (mV) | +0.13 to +0.52 | -0.11 to +0.43 | +0.16 to +0.27 |
+| CPU time of the model bench (s) | 306 | 309 | 365 |
+
+The slowest relock still falls at the N with the largest restart error, and the stretch row of 1 us is met at the three corners.
+
 ## Operating point with the hold switch
 
 The switch first stood between gx and the filter resistor xx_rf. With the drawn ring, the plain Newton start of an operating point then overflowed the voltage coefficient of xx_rf (an expression in the square of its voltage) at tt and ff_cold, and ngspice printed an error before gmin stepping converged, which failed the model bench's free-running noise run at tt and the range search at ff_cold, and the ring bench at ff_cold (`signoff sim signoff/pll.toml model`, extracted ring). The resistor's node between it and the switch was held by the switch alone. The switch now sits on the capacitor's side (gx, xx_rf, gx_hold, xx_hold, gxf), so both ends of the resistor always have a path to a driven node, and the same benches run without the error. The function in standby is unchanged, since gxf is still cut off with its capacitor.
