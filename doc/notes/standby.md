@@ -30,7 +30,7 @@ droop_mv is vctrl 100 us after the pump-off edge minus the lock point. entry_ste
 
 ## Results
 
-The figures are from `python -m bolster_ring.bench_standby --local CORNER --extracted` on the cascoded pump, with the extracted ring (capacitance only) and the other blocks from their schematics. The standby and exit runs go without device bypass, as described under the restart error below. The model's figures are from the exit of the blocks without the detector.
+The figures are from `python -m bolster_ring.bench_standby --local CORNER --extracted` on the cascoded pump, with the extracted ring (capacitance only) and the other blocks from their schematics. The standby and exit runs go without device bypass, as described under the restart error below. `signoff sim signoff/pll.toml standby --corner CORNER` gave the same figures to the last printed digit, with restart_error, restart_count and standby_power met at the three corners. The model's figures are from the exit of the blocks without the detector.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -129,7 +129,7 @@ The runs below are copies of the bench's decks with only the named setting chang
 | ff_cold | settled | on, on | -0.332 | -0.301 | 0.103 | 0.25, 0.24 | scratch |
 | ff_cold | settled | off, off | -0.191 | -0.188 | 0.016 | 0.25, 0.25 | bench |
 
-The bench is `python -m bolster_ring.bench_standby --local CORNER --extracted`. Bypass in the standby run alone moved the restart error of N = 20 at ss_hot by 0.45 ns and bypass in the exit by 0.19 ns, in both circuits alike, while the two circuits' results differed by 1 to 61 ps. Without bypass the two exits agree within 3 ps at every corner, and the share holds with a margin of more than ten to one. The restart error itself moves to +0.081, 0.816 and -0.191 ns at tt, ss_hot and ff_cold. The exits at 20 ps steps still lie tens of picoseconds from their converged value (CI time note), but both runs share that error. The earlier spread of 7 to 12 ps between scratch runs of attempt 3 was taken with bypass.
+The bench is `python -m bolster_ring.bench_standby --local CORNER --extracted`. Bypass in the standby run alone moved the restart error of N = 20 at ss_hot by 0.45 ns and bypass in the exit by 0.19 ns, in both circuits alike, while the two circuits' results differed by 1 to 61 ps. Without bypass the two exits agree within 3 ps at every corner, and the share holds with a margin of more than ten to one. The restart error itself moves to +0.081, 0.816 and -0.191 ns at tt, ss_hot and ff_cold. The exits at 20 ps steps still lie tens of picoseconds from their converged value (CI time note), but both runs share that error. The earlier spread of 7 to 12 ps between scratch runs of attempt 3 was taken with bypass. At tt the restart error of N = 20 is now 0.081 ns, so 0.2 of it is 16 ps, against an agreement of 0.1 ps between the two exits.
 
 ## Relock in the model
 
