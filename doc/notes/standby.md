@@ -113,7 +113,7 @@ With the cascoded pump, the CI run on 7126dcc missed restart_error at ss_hot (sh
 
 At ff_cold the dynamic gmin stepping of the standby deck of pll_top failed, and ngspice fell back to true gmin stepping, which ended on a state that is no DC solution. The enable inverter of pll_bias sat at 0.82 V with its input at the supply, the pump's at 0.75 V and the detector's outputs at 0.88 V. The bias's reference amplifier then needed about 1 us to recover through its compensation capacitor, so the unit current was nearly off through the entry (rtop at 0.02 V against 0.94 V, iref at 0.41 V against 0.69 V). vctrl jumped by 1.9 mV in the first step, C2 rose by 1.2 mV over the 50 ns of running, and another 1.8 mV reached the filter while the bias came back after the pump-off edge. From a settled start the entry step is 0.25 mV, inside the 0.1 to 0.5 mV of the pump before the cascodes, so the pump puts no more charge on vctrl at the entry than it did. The standby deck now allows 1000 iterations a gmin step (itl1, 100 by default), with which dynamic stepping converges at ff_cold. Every standby and exit run of both benches is refused when its log shows a failed stepping or no completed dynamic gmin stepping (`restart.settled_start`).
 
-At ss_hot both standby runs agreed to 0.05 mV on vctrl and C2 and to 0.5 mV on ga and vb. gxf in pll_top, however, moved 0.26 mV away from the model's between 30 and 50 ns while the ring was running, and the hold switch carried that through standby. After the exit, the ring of pll_top ran 0.04% faster over 25 to 85 ns (1000.4 against 1000.0 MHz, with its vctrl 0.08 mV lower), which moved its fb edge 47 ps early. This is device bypass. gxf moves slowly through its 100 kOhm low-pass, and a bypassed device keeps its last evaluation while its terminals move by less than the tolerance, so two circuits that differ only in their other blocks freeze such nodes at different values. Both standby decks and both exit decks now run without bypass, with the same options.
+At ss_hot both standby runs agreed to 0.05 mV on vctrl and C2 and to 0.5 mV on ga and vb. gxf in pll_top, however, moved 0.26 mV away from the model's between 30 and 50 ns while the ring was running, and the hold switch carried that through standby. After the exit, the ring of pll_top ran 0.04% faster over 25 to 85 ns (1000.4 against 1000.0 MHz, with its vctrl 0.08 mV lower), which moved its fb edge 47 ps early. This is device bypass. gxf moves slowly through its 100 kOhm low-pass, and a bypassed device keeps its last evaluation while its terminals move by less than the tolerance, so two circuits that differ only in their other blocks freeze such nodes at different values. Both standby decks and both exit decks now run without bypass, with the same options. The node voltages in these paragraphs are from copies of the bench's standby and exit decks that save more nodes (scratch, extracted ring, bench's settings before the change).
 
 The runs below are copies of the bench's decks with only the named setting changed (scratch), except the rows marked as the bench, extracted ring.
 
