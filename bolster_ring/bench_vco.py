@@ -9,7 +9,7 @@ from bolster_ring import corner as corners
 from bolster_ring import oscillator, spice, tuning
 from bolster_ring.model import trim
 
-RANGE_N = 20
+LOW_N, HIGH_N = min(trim.DIVIDERS), max(trim.DIVIDERS)
 CI_POINTS = (0.6, 0.75, 0.9, 1.05, 1.2)
 CURVE_POINTS = tuple(np.round(np.arange(0.5, 1.3001, 0.05), 3))
 
@@ -31,7 +31,7 @@ def write_search(path, steps, n):
         writer = csv.writer(handle)
         writer.writerow(["range", "count", "target", "band7_vref_hi_mhz"])
         for code, count in steps:
-            writer.writerow([code, count, trim.range_target(n),
+            writer.writerow([code, count, trim.RANGE_TARGET,
                              f"{1e-6 * oscillator.top_frequency(count, n):.1f}"])
 
 
@@ -43,16 +43,23 @@ def power_near(freq, power, target=1e9):
     raise ValueError(f"no band reaches {target / 1e6:.0f} MHz within the swept control points")
 
 
-def figures(corner, vctrl, freq):
+def figures(corner, vctrl, freq, low_freq=None):
+    # freq: the bands of N = 20's range; low_freq: those of N = 12's range when the search picks another
     window = corner.accepted_window()
     lo, mid, hi = corner.presets()
-    bottom, top = tuning.band_ranges(vctrl, freq, window)
+    low_freq = freq if low_freq is None else low_freq
+    if np.shape(low_freq) != np.shape(freq):
+        raise ValueError(f"tables of N = {LOW_N} and N = {HIGH_N} differ in shape: "
+                         f"{np.shape(low_freq)} against {np.shape(freq)}")
+    bottom, _ = tuning.band_ranges(vctrl, low_freq, window)
+    _, top = tuning.band_ranges(vctrl, freq, window)
+    overlap = min(tuning.overlaps(vctrl, table, window).min() for table in (freq, low_freq))
     ratios = tuning.slope_ratios(vctrl, freq, window, (lo, hi))
     gains = tuning.gain_ratios(vctrl, freq, mid)
     return {
         "fmin_mhz": 1e-6 * bottom[0],
         "fmax_mhz": 1e-6 * top[-1],
-        "overlap_pct": tuning.overlaps(vctrl, freq, window).min(),
+        "overlap_pct": overlap,
         "band_step_max_pct": tuning.steps(vctrl, freq, mid).max(),
         "slope_ratio_min": ratios.min(),
         "slope_ratio_max": ratios.max(),
@@ -62,22 +69,30 @@ def figures(corner, vctrl, freq):
 
 
 def run(corner, points, out):
+    # every band of N = 20's range, and of N = 12's only when the search picks another
     out = pathlib.Path(out)
-    range_, steps = oscillator.choose_range(corner, RANGE_N, corner.directory)
-    write_search(out / "range_search.csv", steps, RANGE_N)
-    for code, count in steps:
-        print(f"range {code}: {count} of {trim.range_target(RANGE_N)}")
-    f_top = oscillator.top_frequency(steps[-1][1], RANGE_N)
+    searches = oscillator.choose_ranges(corner, (LOW_N, HIGH_N), corner.directory)
+    ranges, tops = {}, {}
+    for n, (range_, steps) in searches.items():
+        write_search(out / ("range_search.csv" if n == HIGH_N else f"range_search_n{n}.csv"), steps, n)
+        for code, count in steps:
+            print(f"N = {n}, range {code}: {count} of {trim.RANGE_TARGET}")
+        ranges[n], tops[n] = range_, oscillator.top_frequency(steps[-1][1], n)
 
     vctrl = control_points(corner, points)
-    freq, power = oscillator.band_measurements(corner, range_, range(oscillator.BANDS), vctrl,
-                                               corner.directory, f_top)
+    bands = range(oscillator.BANDS)
+    freq, power = oscillator.band_measurements(corner, ranges[HIGH_N], bands, vctrl, corner.directory, tops[HIGH_N])
     write_table(out / "tuning.csv", vctrl, freq)
-    return range_, vctrl, freq, power
+    low_freq = None
+    if ranges[LOW_N] != ranges[HIGH_N]:
+        low_freq, _ = oscillator.band_measurements(corner, ranges[LOW_N], bands, vctrl, corner.directory, tops[LOW_N])
+        write_table(out / f"tuning_n{LOW_N}.csv", vctrl, low_freq)
+    return ranges, vctrl, freq, power, low_freq
 
 
 def main():
-    parser = argparse.ArgumentParser(description="oscillator bench: range search and every band over the window")
+    parser = argparse.ArgumentParser(description="oscillator bench: range search for N = 12 and 20 and every "
+                                                 "band of the ranges chosen over the window")
     parser.add_argument("--local", help="corner run outside signoff, for example ss_cold")
     parser.add_argument("--dir", help="run folder for --local")
     parser.add_argument("--curves", help="write the 50 mV tuning curves and their plot to this folder")
@@ -93,7 +108,7 @@ def main():
         folder = args.curves or args.dir
         if not folder:
             parser.error("--local needs --dir or --curves")
-        corner = corners.local(args.local, folder, args.extracted)
+        corner = corners.local(args.local, pathlib.Path(folder).resolve(), args.extracted)
     else:
         if args.curves:
             parser.error("--curves needs --local")
@@ -102,15 +117,16 @@ def main():
     if args.curves:
         from bolster_ring import plots
 
-        range_, vctrl, freq, _ = run(corner, CURVE_POINTS, args.curves)
+        ranges, vctrl, freq, _, _ = run(corner, CURVE_POINTS, args.curves)
         folder = pathlib.Path(args.curves)
-        plots.tuning_curves([(f"{corner.name}, range {range_}", corner.vdd, folder / "tuning.csv")],
+        plots.tuning_curves([(f"{corner.name}, range {ranges[HIGH_N]}", corner.vdd, folder / "tuning.csv")],
                             folder / f"tuning_{corner.name}.png", "bench_vco --curves, schematic ring")
         return
 
-    range_, vctrl, freq, power = run(corner, CI_POINTS, corner.directory)
-    print(f"range = {range_}")
-    for name, value in figures(corner, vctrl, freq).items():
+    ranges, vctrl, freq, power, low_freq = run(corner, CI_POINTS, corner.directory)
+    print(f"range_n{LOW_N} = {ranges[LOW_N]}")
+    print(f"range_n{HIGH_N} = {ranges[HIGH_N]}")
+    for name, value in figures(corner, vctrl, freq, low_freq).items():
         print(f"{name} = {value:.4g}")
     print(f"power_1ghz_mw = {1e3 * power_near(freq, power):.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -261,7 +261,8 @@ def range_frequencies(corner, workdir):
     return results
 
 
-def choose_range(corner, n, workdir):
+def choose_ranges(corner, dividers, workdir):
+    # {n: (range, steps)} of the controller's search for each N, from one run of the four ranges
     results = range_frequencies(corner, workdir)
 
     def frequency(code):
@@ -269,7 +270,11 @@ def choose_range(corner, n, workdir):
             raise results[code]
         return results[code]
 
-    return trim.range_search(frequency, n)
+    return {n: trim.range_search(frequency, n) for n in dividers}
+
+
+def choose_range(corner, n, workdir):
+    return choose_ranges(corner, (n,), workdir)[n]
 
 
 def top_frequency(count, n, fref=trim.FREF):

@@ -431,7 +431,7 @@ module pll_ctrl (
 
         StRange: begin
           if (meas_done) begin
-            if (window_count >= range_target(n_q) || range_trial_q == 2'(Ranges - 1)) begin
+            if (window_count >= RangeTarget || range_trial_q == 2'(Ranges - 1)) begin
               state_d        = StBand;
               preset_d       = PresetMid;
               band_step_d    = BandBits;

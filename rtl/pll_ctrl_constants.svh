@@ -7,6 +7,9 @@ localparam int unsigned Bands = 8;
 localparam int unsigned Ranges = 4;
 localparam int unsigned RangeBand = 7;
 
+// top-band count at vref_hi that keeps a range, N·fref·(1 + m) for every N
+localparam int unsigned RangeTarget = 288;
+
 // pump code
 localparam int unsigned KTarget = 9819;
 localparam int unsigned DFloor = 76;
@@ -24,20 +27,3 @@ localparam int PresetMidMultiple = 3;
 // divide ratio
 localparam int unsigned NMin = 12;
 localparam int unsigned NMax = 20;
-localparam int unsigned RangeTargetBits = 9;
-
-// top-band count at vref_hi that reaches the top of the output range
-function automatic logic [RangeTargetBits-1:0] range_target(input logic [4:0] n);
-  case (n)
-    5'd12: range_target = 9'd427;
-    5'd13: range_target = 9'd394;
-    5'd14: range_target = 9'd366;
-    5'd15: range_target = 9'd342;
-    5'd16: range_target = 9'd320;
-    5'd17: range_target = 9'd302;
-    5'd18: range_target = 9'd285;
-    5'd19: range_target = 9'd270;
-    5'd20: range_target = 9'd256;
-    default: range_target = '1;
-  endcase
-endfunction

@@ -60,3 +60,43 @@ def test_table_file(tmp_path):
     lines = (tmp_path / "t.csv").read_text().splitlines()
     assert lines[0] == "vctrl_v,band0_mhz,band1_mhz"
     assert lines[2] == "0.9000,600.00,800.00"
+
+
+def test_figures_read_n12_and_n20_on_their_own_ranges(tmp_path):
+    vctrl = bench_vco.control_points(corner(tmp_path), bench_vco.CI_POINTS)
+    high = linear_table(vctrl, 700e6 * 1.12 ** np.arange(8))
+    low = linear_table(vctrl, 400e6 * 1.12 ** np.arange(8))
+    half = 0.3 * VDD / 1.8
+    values = bench_vco.figures(corner(tmp_path), vctrl, high, low)
+    assert values["fmin_mhz"] == pytest.approx(400 * (1 - 0.37 * half))
+    assert values["fmax_mhz"] == pytest.approx(700 * 1.12 ** 7 * (1 + 0.37 * half))
+    assert values["band_step_max_pct"] == pytest.approx(12.0)
+
+    # a swapped pair reads the other range's ends
+    swapped = bench_vco.figures(corner(tmp_path), vctrl, low, high)
+    assert swapped["fmin_mhz"] == pytest.approx(700 * (1 - 0.37 * half))
+    assert swapped["fmax_mhz"] == pytest.approx(400 * 1.12 ** 7 * (1 + 0.37 * half))
+
+
+def test_overlap_is_the_worst_of_both_ranges_in_either_order(tmp_path):
+    vctrl = bench_vco.control_points(corner(tmp_path), bench_vco.CI_POINTS)
+    even = linear_table(vctrl, 700e6 * 1.12 ** np.arange(8))
+    wide = linear_table(vctrl, 400e6 * np.append(1.12 ** np.arange(7), 1.12 ** 6 * 1.2))
+    alone = {name: bench_vco.figures(corner(tmp_path), vctrl, table)["overlap_pct"]
+             for name, table in (("even", even), ("wide", wide))}
+    assert alone["wide"] < alone["even"] - 10
+    assert bench_vco.figures(corner(tmp_path), vctrl, even, wide)["overlap_pct"] == pytest.approx(alone["wide"])
+    assert bench_vco.figures(corner(tmp_path), vctrl, wide, even)["overlap_pct"] == pytest.approx(alone["wide"])
+
+
+def test_figures_refuse_a_garbled_second_range(tmp_path):
+    vctrl = bench_vco.control_points(corner(tmp_path), bench_vco.CI_POINTS)
+    table = linear_table(vctrl, 700e6 * 1.12 ** np.arange(8))
+    with pytest.raises(ValueError, match="differ in shape"):
+        bench_vco.figures(corner(tmp_path), vctrl, table, table[:7])
+    broken = table.copy()
+    broken[0, 0] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        bench_vco.figures(corner(tmp_path), vctrl, table, broken)
+    with pytest.raises(ValueError, match="rise"):
+        bench_vco.figures(corner(tmp_path), vctrl, table, table[:, ::-1])

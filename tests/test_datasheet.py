@@ -176,6 +176,7 @@ def test_sequence_timing_of_the_datasheet_follows_the_rtl():
     phrases = [
         f"After {c['BiasCycles']} cycles ({c['BiasCycles'] / 50:g} us) the controller sets bias_ready",
         f"preceded by {c['SettleCycles']} cycles of settling",
+        f"the first range whose count reaches {c['RangeTarget']} is kept",
         f"round({c['KTarget']}/d), clamped to {c['CodeMin']} to {c['CodeMax']}",
         f"A d below {c['DFloor']} also raises cal_error and keeps the default code {c['CodeDefault']}",
         f"applied for {c['HoldCycles']} cycles",

@@ -163,8 +163,9 @@ def fake_corner(tmp_path):
 
 
 @pytest.mark.parametrize("frequencies, expected", [
-    ([700e6, 900e6, 1.1e9, 1.3e9], 2),
-    ([1.05e9, 1.3e9, 1.6e9, 2.0e9], 0),
+    ([700e6, 900e6, 1.13e9, 1.3e9], 2),
+    ([1.13e9, 1.3e9, 1.6e9, 2.0e9], 0),
+    ([700e6, 900e6, 1.1e9, 1.3e9], 3),
     ([500e6, 600e6, 700e6, 800e6], 3),
 ])
 def test_choose_range_takes_the_lowest_range_reaching_the_top(monkeypatch, tmp_path, frequencies, expected):
@@ -175,9 +176,19 @@ def test_choose_range_takes_the_lowest_range_reaching_the_top(monkeypatch, tmp_p
     assert steps[-1][1] == trim.count(frequencies[steps[-1][0]], 20, trim.SEARCH_CYCLES)
 
 
+def test_choose_ranges_follow_n_from_one_run(monkeypatch, tmp_path):
+    # 1.125 N fref is 675 MHz at N = 12 and 1125 MHz at N = 20
+    runs = []
+    monkeypatch.setattr(oscillator, "range_frequencies", lambda corner, workdir: runs.append(1) or
+                        [600e6, 700e6, 1.1e9, 1.2e9])
+    chosen = oscillator.choose_ranges(fake_corner(tmp_path), (12, 20), tmp_path)
+    assert {n: value[0] for n, value in chosen.items()} == {12: 1, 20: 3}
+    assert len(runs) == 1
+
+
 def test_choose_range_raises_only_for_a_range_it_needs(monkeypatch, tmp_path):
     failure = spice.SimulationError("range 1 could not be timed")
-    monkeypatch.setattr(oscillator, "range_frequencies", lambda corner, workdir: [1.1e9, failure, 2e9, 3e9])
+    monkeypatch.setattr(oscillator, "range_frequencies", lambda corner, workdir: [1.2e9, failure, 2e9, 3e9])
     assert oscillator.choose_range(fake_corner(tmp_path), 20, tmp_path)[0] == 0
     monkeypatch.setattr(oscillator, "range_frequencies", lambda corner, workdir: [0.8e9, failure, 2e9, 3e9])
     with pytest.raises(spice.SimulationError, match="range 1"):

@@ -174,3 +174,30 @@ def test_lock_window_edge_judged_in_whole_numbers():
     assert result["lock_point"] > 1.2
     assert result["band"] == 4 and not result["band_error"]
     assert len(result["tried"]) == 1
+
+
+# range search
+
+
+def test_range_target_holds_the_margin_for_every_n():
+    assert trim.RANGE_TARGET == 288
+    for n in (12, 20):
+        edge = n * FREF * 288 / 256
+        assert trim.range_search(lambda trial: (edge, 2 * edge)[min(trial, 1)], n)[0] == 0
+        assert trim.range_search(lambda trial: (0.999 * edge, edge)[min(trial, 1)], n)[0] == 1
+
+
+def test_range_search_follows_n():
+    # band 7 at vref_hi of ranges 0 to 3: 1125 MHz is needed at N = 20, 675 MHz at N = 12
+    tops = [700e6, 1.0e9, 1.13e9, 1.4e9]
+    assert trim.range_search(lambda trial: tops[trial], 12)[0] == 0
+    assert trim.range_search(lambda trial: tops[trial], 16)[0] == 1
+    range_, steps = trim.range_search(lambda trial: tops[trial], 20)
+    assert range_ == 2
+    assert steps == [(0, 179), (1, 256), (2, 289)]
+
+
+def test_range_search_keeps_the_top_range_when_none_reaches():
+    range_, steps = trim.range_search(lambda trial: 900e6, 20)
+    assert range_ == trim.RANGES - 1
+    assert len(steps) == trim.RANGES

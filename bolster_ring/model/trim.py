@@ -1,4 +1,5 @@
 import math
+from fractions import Fraction
 
 from bolster_ring.model import loopgain
 
@@ -47,15 +48,20 @@ def count(f_vco, n, cycles, fref=FREF):
     return math.floor(cycles * f_vco / (n * fref))
 
 
-def range_target(n, fref=FREF):
-    # count of the top band at vref_hi that means F_TOP or more
-    return math.ceil(SEARCH_CYCLES * F_TOP / (n * fref))
+# Range margin. The ring at a held vctrl runs faster hot: band 7 at vref_hi of the ranges that
+# N = 20 uses (drawn ring) falls by 7 to 12% from 27 C to -40 C and by 9 to 23% from 125 C to -40 C
+# (ss 1.71 V, tt 1.8 V, ff 1.89 V). The top band must reach N·fref·(1 + m) at vref_hi, so that
+# N = 20 locked at room temperature keeps its lock point inside the window when the die cools to
+# -40 C. Calibration at one end and a move to the other exceeds every band's window (0.6 V of
+# 0.2 to 0.37 per volt), and is left to a new search. 1/8 keeps the count whole (288 of 256).
+RANGE_MARGIN = Fraction(1, 8)
+RANGE_TARGET = math.ceil(SEARCH_CYCLES * (1 + RANGE_MARGIN))
 
 
 def range_search(freq_at, n, fref=FREF):
-    # lowest ring current whose top band reaches F_TOP at vref_hi
+    # lowest ring current whose top band at vref_hi reaches N·fref·(1 + m), counted at fb
     steps = []
-    target = range_target(n, fref)
+    target = RANGE_TARGET
     for trial in range(RANGES):
         value = count(freq_at(trial), n, SEARCH_CYCLES, fref)
         steps.append((trial, value))

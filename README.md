@@ -118,7 +118,7 @@ Each block's design notes and the failures met on the way are in `doc/notes/`.
 
 ## Calibration
 
-The controller's decisions are written once in `bolster_ring/model/trim.py`, and its constants reach the RTL through a generated header (rtl/README.md). After the bias has settled, the range search counts fb with band 7 at vref_hi in ranges 0 to 3 over 256 reference cycles and keeps the first range whose count reaches the target for N. The band search then runs a binary search at vref_mid with 256-cycle counts and checks the neighbouring band. The trim counts fb over 2048 cycles at vref_lo and vref_hi. The difference d is proportional to Kvco/N, and the pump code is round(K_TARGET/d), clamped to 1 to 63. The estimated lock point 0.7 V + 0.4 V·(2048 − count_lo)/d must lie within 0.6 to 1.2 V (all scaled by VDD/1.8), or the trim steps one band. The controller then presets the one of vref_lo, vref_mid and vref_hi nearest the estimated lock point for 150 reference cycles, releases the divider on a rising reference edge and the PFD and pump on the falling edge 1.5 cycles later.
+The controller's decisions are written once in `bolster_ring/model/trim.py`, and its constants reach the RTL through a generated header (rtl/README.md). After the bias has settled, the range search counts fb with band 7 at vref_hi in ranges 0 to 3 over 256 reference cycles and keeps the first range whose count reaches 288, so that band 7 at vref_hi runs at least 12.5% above N·fref for every N (`trim.RANGE_MARGIN`). The band search then runs a binary search at vref_mid with 256-cycle counts and checks the neighbouring band. The trim counts fb over 2048 cycles at vref_lo and vref_hi. The difference d is proportional to Kvco/N, and the pump code is round(K_TARGET/d), clamped to 1 to 63. The estimated lock point 0.7 V + 0.4 V·(2048 − count_lo)/d must lie within 0.6 to 1.2 V (all scaled by VDD/1.8), or the trim steps one band. The controller then presets the one of vref_lo, vref_mid and vref_hi nearest the estimated lock point for 150 reference cycles, releases the divider on a rising reference edge and the PFD and pump on the falling edge 1.5 cycles later.
 
 ## Model
 
@@ -177,7 +177,7 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 
 | bench | kind | what it runs | CPU time a corner (tt, ss_hot, ff_cold) |
 |---|---|---|---|
-| vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi, then each band of the chosen range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, on pll_vco with pll_buf and a divider load; range, overlap, largest band step, Kvco/f and local slope against the trim chord | 317 s, 313 s, 356 s |
+| vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi for N = 12 and N = 20, then each band of N = 20's range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, and those of N = 12's range when the search picks another, on pll_vco with pll_buf and a divider load; range_low on band 0 of N = 12's range, range_high on band 7 of N = 20's, overlap over both, and largest band step, Kvco/f and local slope against the trim chord on N = 20's range | 317 s, 313 s, 356 s |
 | duty | deck `benches/vco.sp` | ring and buffer at band 4, range 1 and 0.9 V·VDD/1.8, 20 mismatch samples | about 15 s a sample, 20 samples |
 | model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl, a standby and exit of the blocks without the detector at every N; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 2140 s, 2082 s, 2612 s |
 | loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, the chosen band's curve, then the settling run (detector, pump, filter and bias on transistors, behavioural ring and divider, 110 reference cycles) beside the transistor run from lock (pll_top, 26 reference cycles at 20 ps steps without bypass), and the model from the settling run's start | 1438 s, 1338 s, 1595 s |

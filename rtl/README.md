@@ -8,7 +8,7 @@ fb is counted by a free-running Gray counter (`pll_ctrl_gray_counter.sv`) on fb 
 
 After reset, bias_en rises and bias_ready follows 100 cycles (2 us) later. Every search waits for bias_ready. With the ring and divider running, each count below is preceded by 150 cycles of settling:
 
-1. Range search in band 7 at vref_hi: ranges 0 to 3 are counted over 256 cycles and the first whose count reaches range_target(N) is kept, else range 3.
+1. Range search in band 7 at vref_hi: ranges 0 to 3 are counted over 256 cycles and the first whose count reaches RangeTarget (288, so that band 7 runs at least 12.5% above N·fref) is kept, else range 3.
 2. Band search at vref_mid: a binary search over the bands with 256-cycle counts, then the neighbour on the other side of 256, keeping the count nearer 256.
 3. Trim: 2048-cycle counts at vref_lo and vref_hi give d. If d is at least D_FLOOR and the lock point lies outside 0.6 to 1.2 V, one band toward it is trimmed again, and band_error is raised if it does not serve either.
 4. Pump code round(K_TARGET/d), clamped to 1 to 63. A clamp, or d below D_FLOOR (code 31), raises cal_error.

@@ -117,7 +117,7 @@ A call costs about 20 to 30 us of CPU time in standby and 50 to 100 us with the 
 
 ## Figures of the model bench
 
-`figures.figures(params)` runs, for every N from 12 to 20, the controller's calibration (range search, band search with its neighbour, trim with its lock-point check and band step, pump code) on the ring's curves at the presets, as `trim.calibrate_ring` does. At the lock point of the chosen band it builds the sampled loop with the local Kvco and the pump currents there, and it runs the exact cold start and the relock after 100 us of standby. `trim.trim_codes(ring, presets)` gives the codes that the trim picks from the ring alone, so that the pump and its charge share can be measured at those codes first. Each code's charge runs start at the mean lock point of the N that pick it. The trim's K_TARGET is set so that the design point's bandwidth comes from the delivered current, the DC current times `trim.DESIGN_SHARE`.
+`figures.figures(params)` runs, for every N from 12 to 20, the controller's calibration (range search for the lowest range whose band 7 at vref_hi counts at least 288 of 256, that is N·fref·(1 + m) with the margin m = 1/8 of `trim.RANGE_MARGIN`, band search with its neighbour, trim with its lock-point check and band step, pump code) on the ring's curves at the presets, as `trim.calibrate_ring` does. At the lock point of the chosen band it builds the sampled loop with the local Kvco and the pump currents there, and it runs the exact cold start and the relock after 100 us of standby. `trim.trim_codes(ring, presets)` gives the codes that the trim picks from the ring alone, so that the pump and its charge share can be measured at those codes first. Each code's charge runs start at the mean lock point of the N that pick it. The trim's K_TARGET is set so that the design point's bandwidth comes from the delivered current, the DC current times `trim.DESIGN_SHARE`.
 
 Besides the figures below, the model bench prints the share of each code that the trim picks at each width, share_spread_points, share_used_min and share_used_max (the 0.2 ns share of the codes in use), design_share, k_target, code_min and code_max over N = 12 to 20, skew_ps, the ring's lag (ring_lag_ns, the band it comes from, ring_lag_min_ns and ring_lag_max_ns over the measured bands, and a table of every band), and the static budget at the lock point of N = 20 by cause (static_current_mismatch_ps, static_detector_widths_ps, static_steering_ps, static_injection_ps, static_leakage_ps and static_total_ps).
 
