@@ -13,6 +13,10 @@ LOW_N, HIGH_N = min(trim.DIVIDERS), max(trim.DIVIDERS)
 CI_POINTS = (0.6, 0.75, 0.9, 1.05, 1.2)
 CURVE_POINTS = tuple(np.round(np.arange(0.5, 1.3001, 0.05), 3))
 
+# Band 7 of range 2 at ff, -40 C with high passives rings for about 15 ns after a 0.16 V step (1% at a
+# 10 ns period), beyond the scaled wait, so every step of this bench waits 16 ns.
+STEP_SETTLE = 16e-9
+
 
 def control_points(corner, points):
     return np.array([corner.vdd * v / 1.8 for v in points])
@@ -81,11 +85,13 @@ def run(corner, points, out):
 
     vctrl = control_points(corner, points)
     bands = range(oscillator.BANDS)
-    freq, power = oscillator.band_measurements(corner, ranges[HIGH_N], bands, vctrl, corner.directory, tops[HIGH_N])
+    freq, power = oscillator.band_measurements(corner, ranges[HIGH_N], bands, vctrl, corner.directory, tops[HIGH_N],
+                                               STEP_SETTLE)
     write_table(out / "tuning.csv", vctrl, freq)
     low_freq = None
     if ranges[LOW_N] != ranges[HIGH_N]:
-        low_freq, _ = oscillator.band_measurements(corner, ranges[LOW_N], bands, vctrl, corner.directory, tops[LOW_N])
+        low_freq, _ = oscillator.band_measurements(corner, ranges[LOW_N], bands, vctrl, corner.directory, tops[LOW_N],
+                                                   STEP_SETTLE)
         write_table(out / f"tuning_n{LOW_N}.csv", vctrl, low_freq)
     return ranges, vctrl, freq, power, low_freq
 

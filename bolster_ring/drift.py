@@ -54,11 +54,13 @@ def main():
             found = {temp: results[(process, temp)][code] for temp in TEMPERATURES}
             cells = ", ".join(f"{temp} C {1e-6 * f:.1f}" if isinstance(f, float) else f"{temp} C none"
                               for temp, f in found.items())
-            try:
-                spread = f"{drift_pct(found):.2f}%"
-            except ValueError:
-                spread = "none"
-            print(f"{process} range {code}: {cells} MHz, drift {spread}")
+            spreads = []
+            for label, temps in (("-40 to 125 C", TEMPERATURES), ("27 to -40 C", (REFERENCE, -40))):
+                try:
+                    spreads.append(f"{label} {drift_pct({temp: found[temp] for temp in temps}):.2f}%")
+                except ValueError:
+                    spreads.append(f"{label} none")
+            print(f"{process} range {code}: {cells} MHz, drift {', '.join(spreads)}")
 
 
 if __name__ == "__main__":

@@ -221,10 +221,10 @@ def band_steps(corner, range_, band, vctrl_points, f_top):
             for index, (v, g) in enumerate(zip(controls, guesses))]
 
 
-def band_measurements(corner, range_, bands, vctrl_points, workdir, f_top=None):
+def band_measurements(corner, range_, bands, vctrl_points, workdir, f_top=None, settle=None):
     # One transient a band, as many at a time as the bench's slots allow. A run of every band in turn
     # cost more, because band 7 set the time step throughout and vctrl fell back by the whole window
-    # before each band.
+    # before each band. settle, if given, is the wait after every step in place of the scaled one.
     vctrl_points = check_points(vctrl_points)
     bands = [int(band) for band in bands]
     if not bands:
@@ -234,7 +234,7 @@ def band_measurements(corner, range_, bands, vctrl_points, workdir, f_top=None):
 
     def measure_band(band):
         steps = band_steps(corner, range_, band, vctrl_points, f_top)
-        table, windows = run_steps(corner, steps, workdir, f"r{range_}_b{band}")
+        table, windows = run_steps(corner, steps, workdir, f"r{range_}_b{band}", settle)
         return (timed(corner, table, windows, f"range {range_} band {band}"),
                 corner.vdd * step_means(table["time"], table["i(vsense)"], windows))
 
