@@ -48,14 +48,14 @@ def count(f_vco, n, cycles, fref=FREF):
     return math.floor(cycles * f_vco / (n * fref))
 
 
-# Range margin. At a held vctrl the ring runs faster hot: band 7 at vref_hi of the ranges in use (drawn
-# ring; ss 1.71 V, tt 1.8 V, ff 1.89 V) falls by 7 to 12% from 27 C to -40 C and moves by 9 to 23% over
-# -40 to 125 C. A top band that just meets its target puts N = 20 in band 7, where m and the 0.1 V from
-# vref_hi to the top of the window must hold the worst fall from 27 C to -40 C (11.6%, ss, range 2;
-# 1.125 times 1.02 at Kvco/f of 0.2 per volt covers 1/0.884). A range met with more to spare puts the
-# lock point within half a band step of vref_mid, as for every N, and its room is then set by the band
-# overlap. The full swing over temperature exceeds any band's window and needs a new search. 1/8 keeps
-# the count whole (288).
+# Range margin. At a held vctrl the ring runs faster hot: band 7 at vref_hi of the ranges that N = 20
+# uses (drawn ring; ss 1.71 V, tt 1.8 V, ff 1.89 V) falls by 5 to 12% from 27 C to -40 C and moves by 5
+# to 23% over -40 to 125 C. A top band that just meets its target puts N = 20 in band 7, where m and the
+# 0.1 V from vref_hi to the top of the window must hold the worst fall from 27 C to -40 C (11.6%, ss,
+# range 2; 1.125 times 1.02 at Kvco/f of 0.2 per volt covers 1/0.884). A range met with more to spare
+# puts the lock point within half a band step of vref_mid, as for every N, and its room is then set by
+# the band overlap. The full swing over temperature exceeds any band's window and needs a new search.
+# 1/8 keeps the count whole (288).
 RANGE_MARGIN = Fraction(1, 8)
 RANGE_TARGET = math.ceil(SEARCH_CYCLES * (1 + RANGE_MARGIN))
 

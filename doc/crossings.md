@@ -13,31 +13,74 @@ A crossing run uses `bolster_ring.corner.local`, which writes the same model car
 
 ## Oscillator
 
-The oscillator bench is the command bench `vco`: a range search on band 7 at vref_hi, then each band of the chosen range in a transient of its own with vctrl stepped over 0.6, 0.75, 0.9, 1.05 and 1.2 V·VDD/1.8, on pll_vco with pll_buf, 0.2 pF on clk_out and pll_div counting on its own supply. At the crossings it was run as `python -m bolster_ring.bench_vco --local NAME --extracted --dir DIR`, which simulates the drawn ring from `build/layout/pll_vco.fingers.spice` (capacitance only) with the schematics of pll_buf and pll_div. Every figure below is extracted. The sign-off corners' figures on the same ring are in the README's results.
+The oscillator bench is the command bench `vco`. It times band 7 at vref_hi in all four ranges in one transient and applies the controller's range search to those figures for N = 12 and N = 20. The search keeps the lowest range whose band 7 at vref_hi counts at least 288 fb edges in 256 reference cycles, that is N·50 MHz·1.125. Every band of the range kept for N = 20 is then run in a transient of its own with vctrl stepped over 0.6, 0.75, 0.9, 1.05 and 1.2 V·VDD/1.8, on pll_vco with pll_buf, 0.2 pF on clk_out and pll_div counting on its own supply, and the bands of N = 12's range are run the same way when the search keeps another range there. Each step waits 16 ns before it is timed. At the crossings it was run as `python -m bolster_ring.bench_vco --local NAME --extracted --dir build/runs/vco_NAME`, which simulates the drawn ring from `build/layout/pll_vco.fingers.spice` (capacitance only) with the schematics of pll_buf and pll_div. Every figure below is extracted.
 
-The range rows of the specification hold band 0 at 0.6 V·VDD/1.8 at 600 MHz or below and band 7 at 1.2 V·VDD/1.8 at 1000 MHz or above, in the range that the search chooses, and the band overlap at 10% or more. The plan also holds adjacent bank steps at 17% or less.
+range_low is read on band 0 of N = 12's range at 0.6 V·VDD/1.8 and must be 600 MHz or below. range_high is read on band 7 of N = 20's range at 1.2 V·VDD/1.8 and must be 1000 MHz or above. band_overlap is the worst over the bands of both ranges and must be 10% or more. The plan also holds adjacent bank steps at 17% or less. The largest step, Kvco/f, the local slope against the trim chord and the power near 1 GHz are those of N = 20's range. The sign-off corners were run the same way and are listed for comparison.
 
-| crossing | range | fmin (MHz) | fmax (MHz) | overlap | largest step | Kvco/f at 0.9 V·VDD/1.8 (per volt) | local slope against the chord | power near 1 GHz (mW) | result |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 3 | 465.9 | 939.9 | 39.9% | 10.6% | 0.274 to 0.295 | 0.920 to 1.081 | none, no band reaches 1000 MHz | range_high missed |
-| ff_hot_low_supply | 0 | 547.3 | 1116 | 37.7% | 12.5% | 0.260 to 0.353 | 0.964 to 1.069 | 2.219 | met |
-| ss_hot_low_passives | 2 | 681.7 | 1154 | 29.8% | 9.5% | 0.204 to 0.230 | 0.931 to 1.101 | 2.879 | range_low missed |
-| ff_cold_high_passives | 1 | 447.1 | 1105 | 41.9% | 14.3% | 0.327 to 0.377 | 0.985 to 1.032 | 2.432 | met |
+| corner | range for N = 12 | range for N = 20 | fmin (MHz) | fmax (MHz) | overlap | largest step | Kvco/f at 0.9 V·VDD/1.8 (per volt) | local slope against the chord | power near 1 GHz (mW) | CPU (s) | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 2 | 366.0 | 1234 | 41.9% | 11.0% | 0.269 to 0.303 | 0.968 to 1.053 | 2.959 | 76 | met |
+| ss_hot | 1 | 3 | 375.8 | 1146 | 21.3% | 10.7% | 0.206 to 0.239 | 0.921 to 1.100 | 2.673 | 68 | met |
+| ff_cold | 0 | 1 | 517.1 | 1400 | 48.1% | 11.7% | 0.294 to 0.337 | 0.991 to 1.019 | 3.376 | 88 | met |
+| ss_cold | 2 | 3 | 367.6 | 940.6 | 39.8% | 10.7% | 0.274 to 0.297 | 0.920 to 1.084 | none, no band reaches 1000 MHz | not printed | range_high missed |
+| ff_hot_low_supply | 0 | 1 | 547.2 | 1348 | 35.1% | 11.3% | 0.239 to 0.299 | 0.981 to 1.039 | 2.517 | 75 | met |
+| ss_hot_low_passives | 0 | 2 | 431.2 | 1154 | 29.9% | 9.5% | 0.204 to 0.230 | 0.934 to 1.100 | 2.880 | 72 | met |
+| ff_cold_high_passives | 0 | 2 | 323.1 | 1383 | 40.3% | 13.2% | 0.299 to 0.347 | 0.988 to 1.017 | 3.258 | 90 | met |
 
-The range search read band 7 at vref_hi as follows (MHz, from the search's counts). A blank cell is a range that the search did not reach, because a lower one already met its target.
+The range search read band 7 at vref_hi as follows (MHz, from the search's counts at N = 20). The target is 675 MHz at N = 12 and 1125 MHz at N = 20. A blank cell is a range that the search did not reach for N = 20.
 
-| crossing | range 0 | range 1 | range 2 | range 3 |
+| corner | range 0 | range 1 | range 2 | range 3 |
 |---|---|---|---|---|
+| tt | 771.5 | 1013.7 | 1240.2 | |
+| ss_hot | 627.0 | 814.5 | 986.3 | 1158.2 |
+| ff_cold | 1064.5 | 1396.5 | | |
 | ss_cold | 459.0 | 623.0 | 783.2 | 951.2 |
-| ff_hot_low_supply | 1087.9 | | | |
+| ff_hot_low_supply | 1087.9 | 1341.8 | | |
 | ss_hot_low_passives | 794.9 | 994.1 | 1158.2 | |
-| ff_cold_high_passives | 818.4 | 1103.5 | | |
+| ff_cold_high_passives | 818.4 | 1103.5 | 1392.6 | |
 
-Two rows of the specification are missed on the drawn ring. At ss_cold even range 3 stops at 939.9 MHz at the top of the window, so output above about 940 MHz (N = 19 and 20) cannot be reached there. The bench then stops with an error after its figures, because power near 1 GHz has no band to read. At ss_hot_low_passives range 1 reaches 994.1 MHz at vref_hi, 0.6% short of its target, so the search takes range 2, whose band 0 runs at 681.7 MHz at 0.6 V·VDD/1.8. Output from 600 to about 680 MHz (N = 12 and 13) is then outside the accepted window. This is the narrow choice that the README describes at ss_hot, where range 2 misses by 1.4%.
+The search's figure at vref_hi reads 1.8 to 3.6% above band 7 of the same range in the band run, interpolated at vref_hi between the points at 1.05 and 1.2 V·VDD/1.8 (1240.2 against 1204.1 MHz at tt, 1392.6 against 1343.6 MHz at ff_cold_high_passives). The cause was not examined.
 
-Band 0 at ff_hot_low_supply, which missed range_low on the schematic ring with its fixed capacitors (619.7 MHz in range 0), runs at 547.3 MHz on the drawn ring. The search's count at vref_hi reads 2.1 to 3.5% above the band run of the same range at the same control voltage, interpolated between the band run's points (951.2 against 919.0 MHz at ss_cold, 1158.2 against 1134.1 MHz at ss_hot_low_passives and 1103.5 against 1071.0 MHz at ff_cold_high_passives), while the two agree within 0.1% at ff_hot_low_supply. The cause of that difference was not examined.
+One row of the specification is missed. At ss_cold even range 3 stops at 940.6 MHz at the top of the window, because the drawn ring's top range lacks current there, so output above about 940 MHz (N = 19 and 20) cannot be reached. The bench then stops with an error after its figures, because power near 1 GHz has no band to read.
 
-The oscillator bench took 212 s of CPU at ss_cold, 239 s at ff_hot_low_supply, 239 s at ss_hot_low_passives and 286 s at ff_cold_high_passives, with at most two simulations at a time.
+range_low now holds at ss_hot_low_passives. With a target of 1000 MHz for every N the search took range 2 there for N = 12 as well, whose band 0 runs at 681.5 MHz at 0.6 V·VDD/1.8. N = 12 now keeps range 0, whose band 0 runs at 431.2 MHz. The largest step of any range in use is 15.5%, in N = 12's range 0 at ff_cold_high_passives.
+
+The overlap of ss_hot, 21.3%, is that of range 3. The ranges that N = 12 keeps overlap by 37.9 to 51.4% at every corner.
+
+The first run at ff_cold_high_passives waited 4 ns plus 30 ns per volt after each step and stopped in range 2, band 7: the frequency rang by about 1% at a 10 ns period after each 0.16 V step and moved by 0.56% within the window. No earlier run had timed that range there. The bench now waits 16 ns after every step. The model bench keeps the scaled wait, because it fits the ring's lag from the tail that the wait leaves in the window.
+
+### Lock points of N = 20 and drift with temperature
+
+The lock points below follow from the bench's tuning tables at each corner with the controller's band search and trim (`trim.band_search` and `trim.calibrate` on the five points of each band). Room is the frequency change that moves the lock point to the top (up) or to the bottom (down) of the accepted window, in per cent of 1000 MHz.
+
+| corner | range and band of N = 20 | estimated lock point (V at 1.8 V) | room up | room down |
+|---|---|---|---|---|
+| tt | 2, 5 | 1.021 | 4.8% | 11.5% |
+| ss_hot | 3, 6 | 0.899 | 6.0% | 6.2% |
+| ff_cold | 1, 4 | 0.819 | 13.1% | 7.6% |
+| ss_cold | 3, 7 | 1.453, band_error | none | |
+| ff_hot_low_supply | 1, 4 | 0.815 | 10.3% | 5.8% |
+| ss_hot_low_passives | 2, 6 | 0.724 | 9.7% | 2.7% |
+| ff_cold_high_passives | 2, 5 | 0.881 | 11.0% | 9.7% |
+
+The drift was measured with `python -m bolster_ring.drift --extracted --dir build/runs/drift`, which runs the range search's transient (band 7 at vref_hi in all four ranges) on the drawn ring for each process at its sign-off supply and passives (ss at 1.71 V with high passives, tt at 1.8 V, ff at 1.89 V with low passives) at -40, 27 and 125 C. Drift is the largest minus the smallest frequency over the three temperatures, in per cent of the frequency at 27 C. Every figure is extracted.
+
+| process | range | -40 C (MHz) | 27 C (MHz) | 125 C (MHz) | drift, -40 to 125 C | fall from 27 C to -40 C |
+|---|---|---|---|---|---|---|
+| ss | 0 | 459.3 | 539.9 | 628.1 | 31.3% | 14.9% |
+| ss | 1 | 622.6 | 716.6 | 815.4 | 26.9% | 13.1% |
+| ss | 2 | 782.2 | 885.0 | 988.0 | 23.3% | 11.6% |
+| ss | 3 | 951.0 | 1057.3 | 1156.7 | 19.5% | 10.1% |
+| tt | 0 | 678.7 | 770.7 | 863.9 | 24.0% | 11.9% |
+| tt | 1 | 911.6 | 1011.9 | 1108.7 | 19.5% | 9.9% |
+| tt | 2 | 1140.2 | 1239.9 | 1331.5 | 15.4% | 8.0% |
+| tt | 3 | 1386.1 | 1473.6 | 1548.8 | 11.0% | 5.9% |
+| ff | 0 | 1063.7 | 1173.8 | 1245.1 | 15.5% | 9.4% |
+| ff | 1 | 1397.6 | 1506.8 | 1539.1 | 9.4% | 7.2% |
+| ff | 2 | 1720.7 | 1819.5 | 1809.8 | 5.4% | 5.4% |
+| ff | 3 | 2064.4 | 2137.7 | 2067.4 | 3.4% | 3.4% |
+
+The ring runs faster hot at every process, so a part that cools after calibration needs room up and one that warms needs room down. The margin of the range search covers the worst fall from 27 C to -40 C (11.6%) only where N = 20 sits in band 7 of a range that just meets its target. Elsewhere the band search puts the lock point within half a band step of vref_mid, and the room is what the band overlap leaves. At tt a part calibrated at 27 C and cooled to -40 C needs 8.0% of room up and has 4.8%. A part calibrated at ss_hot and cooled to -40 C needs 17.8% and has 6.0%, and one calibrated at ff_cold and warmed to 125 C needs 10.1% down and has 7.6%. The swing over the whole temperature range (5 to 23% in the ranges that N = 20 uses) exceeds the 12 to 20% that one band spans over the window. No range target holds the lock point inside the window over that swing. The part depends on a new search after a lasting loss of lock, which the controller does not have yet (listed in signoff/pending as drift_research).
 
 ## Drawn ring
 

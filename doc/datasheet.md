@@ -127,7 +127,7 @@ bias_en rises on the first rising edge of clk_ref_i after rst_ni is released. Af
 
 fb is counted by a free-running Gray counter on fb itself, which the reference domain samples on falling clk_ref_i edges. A window therefore starts and ends away from the fb edges of a locked loop, and a dead fb reads a count of zero. Every count is preceded by 150 cycles of settling after the range, band or preset changes.
 
-1. Range search. The ring runs in band 7 at vref_hi. Ranges 0 to 3 are counted in turn over 256 cycles, and the first range whose count reaches 288 is kept, whatever N is. Range 3 is kept if none does. The kept range therefore runs band 7 at vref_hi at least 12.5% above N·50 MHz. At a held vctrl the ring slows by up to 12% from 27 C to -40 C, and the margin keeps the lock point of N = 20 inside the control window over that change.
+1. Range search. The ring runs in band 7 at vref_hi. Ranges 0 to 3 are counted in turn over 256 cycles, and the first range whose count reaches 288 is kept, whatever N is. Range 3 is kept if none does. The kept range therefore runs band 7 at vref_hi at least 12.5% above N·50 MHz, so that N = 20 does not lock near the top of band 7's control window.
 2. Band search. With vctrl at vref_mid, a binary search over the bands compares each 256-cycle count with 256. The neighbouring band on the other side of the target is then counted, and the band whose count is nearer 256 is kept.
 3. Pump trim. The chosen band is counted over 2048 cycles at vref_lo and at vref_hi. The difference d is proportional to Kvco/N. The estimated lock point is 0.7 V + 0.4 V·(2048 − count_lo)/d, scaled by vdd/1.8. If it lies outside 0.6 to 1.2 V, the trim is repeated once in the next band toward it, and band_error is raised if that band does not serve either.
 4. Pump code. The code is round(9819/d), clamped to 1 to 63, so that Ip·Kvco/N is the same in every band. A clamp raises cal_error. A d below 76 also raises cal_error and keeps the default code 31.
@@ -149,7 +149,7 @@ The logic bench, which closes the controller around the exact model at each corn
 
 After the code is set, the divider is held in reset and the preset nearest the estimated lock point (vref_lo, vref_mid or vref_hi) is applied for 150 cycles (3 us, more than five R2·C2), so that C2 has left the last trim preset. The divider is released on a rising clk_ref_i edge, so its first fb edge comes N ring cycles later. The PFD reset is released and cp_en rises together on the falling edge 1.5 cycles after the divider, when the preset returns to 00. The loop therefore closes with a frequency error of at most about 0.1 V of Kvco and a known phase error.
 
-Lock is declared after four consecutive 64-cycle windows with exactly 64 fb edges and no slip. It is lost after one window off by two edges or more, or at the eighth slip in a window. slip passes through two flops before it is counted. The sequence always reaches the release, also after cal_error or band_error, so the controller never waits on the analog blocks.
+Lock is declared after four consecutive 64-cycle windows with exactly 64 fb edges and no slip. It is lost after one window off by two edges or more, or at the eighth slip in a window. slip passes through two flops before it is counted. The sequence always reaches the release, also after cal_error or band_error, so the controller never waits on the analog blocks. The controller does not search again after a loss of lock. At a held vctrl the ring runs 5 to 23% faster at 125 C than at -40 C, more than one band's control window spans, so a part calibrated near one end of the temperature range can lose lock at the other. A write of n then restarts the calibration.
 
 ### Standby
 
