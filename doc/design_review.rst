@@ -295,6 +295,12 @@ The release run on 49b2863 was read block by block, and the pump was run on the 
      - A cascode (56/0.5 um PMOS, 17/0.5 um NMOS) between each array and its switches, with its gate switched to the rail in standby in place of the guard. The model bench measures each trimmed code's charge share on the real filter at its lock point with the pump charge bench, and the exact and sampled models deliver that share of the DC current, against the pulse width. K_TARGET takes the design share of 0.97. The 2 ns pulses of the high codes from the top preset still lose 13 to 21% to the pump's headroom, so the project row pump_charge is pending with four attempts (note on pll_cp).
      - bench pump_charge (project row pump_charge, pending); model bench figures share_used_min and share_used_max; model_agreement at three corners; tests/test_pump.py::test_charge_shares_known_answer, tests/test_model_discrete.py::test_sampled_loop_delivers_the_share_of_the_dc_current, tests/test_model_exact.py::test_a_late_fb_delivers_the_measured_charge_of_its_width
      - partly, the row pump_charge is missed at 2 ns and high codes and is listed in signoff/pending
+   * - V3
+     - The range search kept the lowest range whose band 7 at vref_hi reached 1000 MHz for every N. At ss, 125 C, 1.71 V with low passives range 1 reached 994.1 MHz, range 2 was kept, and its band 0 ran at 681.7 MHz, so N = 12 and 13 had no band. At tt range 1 was kept with 0.8% to spare and N = 20 locked at 1.146 V, about 5% of frequency below the window's top.
+     - high
+     - The search keeps the lowest range whose band 7 at vref_hi counts 288 of 256, N·fref·1.125 (trim.RANGE_MARGIN, generated into the controller as RangeTarget). The oscillator bench reads range_low on band 0 of N = 12's range and range_high on band 7 of N = 20's. The drawn ring runs 5 to 23% faster at 125 C than at -40 C at a held vctrl in the ranges that N = 20 uses, more than one band's window, so no target keeps a lock point inside the window over temperature. The new search after a lasting loss of lock is not built and stands in signoff/pending as drift_research (crossed corners document).
+     - bench vco at tt, ss_hot, ff_cold and the four crossings (crossed corners document); python -m bolster_ring.drift; logic bench; tests/test_trim.py::test_range_search_follows_n, tests/test_bench_vco.py::test_overlap_is_the_worst_of_both_ranges_in_either_order
+     - partly, the search after a lasting loss of lock is listed in signoff/pending
    * - V6
      - The model's static phase held only the pump mismatch over the reset overlap and the leakage, while the detector and pump budget finds steering and detector-width terms of -16 to +9 ps, so the settled phases of the settling run and the model differed by 9 to 15 ps.
      - low

@@ -256,7 +256,7 @@ def test_lag_reaches_the_model_runs():
     lagged = bench_loop.model_from_lock(lagged_params, start, 16, v_lock, 50e-12, 26 / FREF)[1]
     assert lagged[0] == pytest.approx(plain[0], abs=0.01e-12)
     assert np.max(np.abs(lagged - plain)) > 0.1e-12
-    preset = dict(start, preset="mid", preset_v=0.9)
+    preset = dict(start, preset="hi", preset_v=1.1)
     plain = bench_loop.model_track(params, preset, 16, 600e-12, 40 / FREF)[1]
     lagged = bench_loop.model_track(lagged_params, preset, 16, 600e-12, 40 / FREF)[1]
     assert plain[0] == pytest.approx(600e-12, abs=0.01e-12) and lagged[0] == pytest.approx(600e-12, abs=0.01e-12)

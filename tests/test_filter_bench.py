@@ -75,9 +75,11 @@ def test_deck_fails_without_a_block(tmp_path):
 # the model's bandwidth with R2 at half length
 
 def test_half_r2_moves_the_model_bandwidth_below_the_limit():
+    # chip_tt.json holds the pump at the codes of the former range target, which N = 14 to 19 still pick
     params = LoopParameters.from_json((CASES / "chip_tt.json").read_text())
-    drawn = figures.figures(params)
-    half = figures.figures(dataclasses.replace(params, r2=params.r2 / 2))
+    dividers = range(14, 20)
+    drawn = figures.figures(params, dividers)
+    half = figures.figures(dataclasses.replace(params, r2=params.r2 / 2), dividers)
     assert drawn["bw_min_mhz"] > 2.25
     assert half["bw_min_mhz"] < 2.25
     assert half["bw_min_mhz"] / drawn["bw_min_mhz"] == pytest.approx(0.58, abs=0.05)

@@ -8,7 +8,7 @@ import pytest
 from cases import synthetic_loop
 
 from bolster_ring.model import chip as chip_model
-from bolster_ring.model import transient
+from bolster_ring.model import transient, trim
 from bolster_ring.model.figures import lock_point
 from bolster_ring.model.chip import Chip, Controls
 from bolster_ring.model.parameters import LoopParameters, ParameterError
@@ -259,9 +259,11 @@ def test_ring_follows_a_vctrl_step_through_its_lag(lag):
     assert chip.divider == pytest.approx(high * HALF - (high - low) * lag * share, rel=1e-12)
 
 
-def test_zero_lag_keeps_the_trajectory():
+def test_zero_lag_keeps_the_trajectory(monkeypatch):
     # Cold start and relock at tt, N = 20, with the lag set to 0. The figures come from the same scenario
     # on the model of commit 9bf4cb6, which had no lag, run on this chip_tt.json without its ring_lag.
+    # That model's range search asked 256 counts of band 7 at N = 20.
+    monkeypatch.setattr(trim, "RANGE_TARGET", 256)
     params = LoopParameters.from_json((pathlib.Path(__file__).parent / "cases" / "chip_tt.json").read_text())
     assert params.ring_lag > 0
     params = dataclasses.replace(params, ring_lag=0.0)

@@ -153,7 +153,7 @@ def test_lock_point_of_a_curve():
 
 def test_missing_pump_codes_are_named():
     params = synthetic_loop.parameters(pump=synthetic_loop.pump(codes=(32, 34)))
-    with pytest.raises(ParameterError, match=r"codes \[30, 33\]"):
+    with pytest.raises(ParameterError, match=r"codes \[31, 33\]"):
         figures.figures(params)
 
 

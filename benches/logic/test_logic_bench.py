@@ -84,9 +84,9 @@ def test_table_outcomes_allow_one_more_count():
     params, _ = bench.parameter_set("tt")
     assert bench.table_outcomes(params, 20) == {(2, 5, 44, 0, 0)}
 
-    # d is 242 to 244 counts here, on either side of K_TARGET / d = 40.5
-    codes = {outcome[2] for outcome in bench.table_outcomes(params, 14)}
-    assert codes == {40, 41}
+    # d is about 293 counts here, where K_TARGET / d crosses 33.5
+    codes = {outcome[2] for outcome in bench.table_outcomes(params, 13)}
+    assert codes == {33, 34}
 
     dead = bench.table_outcomes(params, 20, scale=0.0)
     assert dead == {(3, 7, trim.CODE_DEFAULT, 1, 0)}

@@ -53,7 +53,7 @@ Every figure below is from the release run (`signoff run --release` on signoff/r
 
 `signoff run --release` ended SIGNOFF PASS for signoff/ring.toml and SIGNOFF FAIL for signoff/pll.toml. In the pll configuration 26 of the 27 specification items passed in 2216 s and the three faults were caught in 2028 s. The one failed item is model_agreement, which is pending and at a release may stand only with an out_of_reach record in the locked limits, which the project cannot add. The whole release run took 4358 s from the clone, and a CI run shared the machine with it from its faults onward.
 
-On the extracted ring the oscillator bench's search chose range 1 at tt, range 3 at ss_hot and range 0 at ff_cold. range_high at tt and range_low at ss_hot hold by only 1.5% and 1.4%: the search takes the lowest range whose band 7 reaches 1000 MHz at vref_hi, and at tt range 1 does so by 0.8% while at ss_hot range 2 misses by 1.4%, so range 3 runs its band 0 high.
+On the extracted ring the oscillator bench's search chose range 1 at tt, range 3 at ss_hot and range 0 at ff_cold. range_high at tt and range_low at ss_hot hold by only 1.5% and 1.4%: the search takes the lowest range whose band 7 reaches 1000 MHz at vref_hi, and at tt range 1 does so by 0.8% while at ss_hot range 2 misses by 1.4%, so range 3 runs its band 0 high. The search now asks for 288 counts at every N, band 7 at vref_hi 12.5% above N·fref, and the oscillator bench reads range_low in the range kept for N = 12 and range_high in the one kept for N = 20. Its local runs on the extracted ring after that change (range 0 for N = 12 and range 2 for N = 20 at tt, ranges 1 and 3 at ss_hot, ranges 0 and 1 at ff_cold) are in `doc/crossings.md`.
 
 The loop bench's trim chose range 1, band 7 and code 41 at tt (preset vref_hi, 1.100 V, lock point 1.146 V), range 3, band 6 and code 58 at ss_hot (vref_mid, 0.855 V, lock point 0.855 V), and range 0, band 7 and code 35 at ff_cold (vref_mid, 0.945 V, lock point 0.958 V). Power is that of pll_top with its 0.2 pF output load over the 20 held cycles of the transistor run.
 
