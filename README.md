@@ -53,7 +53,7 @@ Every figure below is from the release run (`signoff run --release` on signoff/r
 
 `signoff run --release` ended SIGNOFF PASS for signoff/ring.toml and SIGNOFF FAIL for signoff/pll.toml. In the pll configuration 26 of the 27 specification items passed in 2216 s and the three faults were caught in 2028 s. The one failed item is model_agreement, which is pending and at a release may stand only with an out_of_reach record in the locked limits, which the project cannot add. The whole release run took 4358 s from the clone, and a CI run shared the machine with it from its faults onward.
 
-On the extracted ring the oscillator bench's search chose range 1 at tt, range 3 at ss_hot and range 0 at ff_cold. range_high at tt and range_low at ss_hot hold by only 1.5% and 1.4%: the search takes the lowest range whose band 7 reaches 1000 MHz at vref_hi, and at tt range 1 does so by 0.8% while at ss_hot range 2 misses by 1.4%, so range 3 runs its band 0 high.
+On the extracted ring the oscillator bench's search chose range 1 at tt, range 3 at ss_hot and range 0 at ff_cold. range_high at tt and range_low at ss_hot hold by only 1.5% and 1.4%: the search takes the lowest range whose band 7 reaches 1000 MHz at vref_hi, and at tt range 1 does so by 0.8% while at ss_hot range 2 misses by 1.4%, so range 3 runs its band 0 high. The search now asks for 288 counts at every N, band 7 at vref_hi 12.5% above N·fref, and the oscillator bench reads range_low in the range kept for N = 12 and range_high in the one kept for N = 20. Its local runs on the extracted ring after that change (range 0 for N = 12 and range 2 for N = 20 at tt, ranges 1 and 3 at ss_hot, ranges 0 and 1 at ff_cold) are in `doc/crossings.md`.
 
 The loop bench's trim chose range 1, band 7 and code 41 at tt (preset vref_hi, 1.100 V, lock point 1.146 V), range 3, band 6 and code 58 at ss_hot (vref_mid, 0.855 V, lock point 0.855 V), and range 0, band 7 and code 35 at ff_cold (vref_mid, 0.945 V, lock point 0.958 V). Power is that of pll_top with its 0.2 pF output load over the 20 held cycles of the transistor run.
 
@@ -118,7 +118,7 @@ Each block's design notes and the failures met on the way are in `doc/notes/`.
 
 ## Calibration
 
-The controller's decisions are written once in `bolster_ring/model/trim.py`, and its constants reach the RTL through a generated header (rtl/README.md). After the bias has settled, the range search counts fb with band 7 at vref_hi in ranges 0 to 3 over 256 reference cycles and keeps the first range whose count reaches the target for N. The band search then runs a binary search at vref_mid with 256-cycle counts and checks the neighbouring band. The trim counts fb over 2048 cycles at vref_lo and vref_hi. The difference d is proportional to Kvco/N, and the pump code is round(K_TARGET/d), clamped to 1 to 63. The estimated lock point 0.7 V + 0.4 V·(2048 − count_lo)/d must lie within 0.6 to 1.2 V (all scaled by VDD/1.8), or the trim steps one band. The controller then presets the one of vref_lo, vref_mid and vref_hi nearest the estimated lock point for 150 reference cycles, releases the divider on a rising reference edge and the PFD and pump on the falling edge 1.5 cycles later.
+The controller's decisions are written once in `bolster_ring/model/trim.py`, and its constants reach the RTL through a generated header (rtl/README.md). After the bias has settled, the range search counts fb with band 7 at vref_hi in ranges 0 to 3 over 256 reference cycles and keeps the first range whose count reaches 288, so that band 7 at vref_hi runs at least 12.5% above N·fref for every N (`trim.RANGE_MARGIN`). The band search then runs a binary search at vref_mid with 256-cycle counts and checks the neighbouring band. The trim counts fb over 2048 cycles at vref_lo and vref_hi. The difference d is proportional to Kvco/N, and the pump code is round(K_TARGET/d), clamped to 1 to 63. The estimated lock point 0.7 V + 0.4 V·(2048 − count_lo)/d must lie within 0.6 to 1.2 V (all scaled by VDD/1.8), or the trim steps one band. The controller then presets the one of vref_lo, vref_mid and vref_hi nearest the estimated lock point for 150 reference cycles, releases the divider on a rising reference edge and the PFD and pump on the falling edge 1.5 cycles later.
 
 ## Model
 
@@ -177,7 +177,7 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 
 | bench | kind | what it runs | CPU time a corner (tt, ss_hot, ff_cold) |
 |---|---|---|---|
-| vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi, then each band of the chosen range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, on pll_vco with pll_buf and a divider load; range, overlap, largest band step, Kvco/f and local slope against the trim chord | 317 s, 313 s, 356 s |
+| vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi for N = 12 and N = 20, then each band of N = 20's range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, and those of N = 12's range when the search picks another, on pll_vco with pll_buf and a divider load; range_low on band 0 of N = 12's range, range_high on band 7 of N = 20's, overlap over both, and largest band step, Kvco/f and local slope against the trim chord on N = 20's range | 317 s, 313 s, 356 s |
 | duty | deck `benches/vco.sp` | ring and buffer at band 4, range 1 and 0.9 V·VDD/1.8, 20 mismatch samples | about 15 s a sample, 20 samples |
 | model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl, a standby and exit of the blocks without the detector at every N; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 2140 s, 2082 s, 2612 s |
 | loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, the chosen band's curve, then the settling run (detector, pump, filter and bias on transistors, behavioural ring and divider, 110 reference cycles) beside the transistor run from lock (pll_top, 26 reference cycles at 20 ps steps without bypass), and the model from the settling run's start | 1438 s, 1338 s, 1595 s |
