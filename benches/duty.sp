@@ -3,7 +3,7 @@ pll_vco and pll_buf with the divider as load, at the 1000 MHz lock point of N = 
 * picks for N = 20, band 7, and the control voltage where that band runs at 1000 MHz (range 1 at 1.145 V;
 * range 2 at 0.0 V). It is set here alone and scales with the supply as the presets do.
 * 40 ns and 15 ps gave the duty cycle of 55 ns and 10 ps within 0.02 point at tt and ss_hot
-.param r0=1 r1=0 b0=1 b1=1 b2=1 vop=1.145 t_stop=40n t_max=15p
+.param r0=1 r1=0 b0=1 b1=1 b2=1 vop=1.142 t_stop=40n t_max=15p
 
 * supply, the ring's own supply sensed
 vdd vdd 0 {vdd}
