@@ -295,6 +295,18 @@ The release run on 49b2863 was read block by block, and the pump was run on the 
      - A cascode (56/0.5 um PMOS, 17/0.5 um NMOS) between each array and its switches, with its gate switched to the rail in standby in place of the guard. The model bench measures each trimmed code's charge share on the real filter at its lock point with the pump charge bench, and the exact and sampled models deliver that share of the DC current, against the pulse width. K_TARGET takes the design share of 0.97. The 2 ns pulses of the high codes from the top preset still lose 13 to 21% to the pump's headroom, so the project row pump_charge is pending with four attempts (note on pll_cp).
      - bench pump_charge (project row pump_charge, pending); model bench figures share_used_min and share_used_max; model_agreement at three corners; tests/test_pump.py::test_charge_shares_known_answer, tests/test_model_discrete.py::test_sampled_loop_delivers_the_share_of_the_dc_current, tests/test_model_exact.py::test_a_late_fb_delivers_the_measured_charge_of_its_width
      - partly, the row pump_charge is missed at 2 ns and high codes and is listed in signoff/pending
+   * - V4
+     - pll_buf gated clk_out by a NAND of ring and en with no latch. buf_en falls asynchronously to the ring, so a standby entry while ring was high cut the high pulse short. The clock gate bench reads a shortest pulse of 0.575, 0.479 and 0.711 of the ring's half period at tt, ss_hot and ff_cold.
+     - medium
+     - en passes a master latch open while the ring is high and a slave latch open while it is low, both behind one inverter on the ring node, so enl changes only just after a falling edge and the outputs stop and start with whole pulses. The shortest pulse reads 1.075, 1.047 and 1.083 (note on pll_buf).
+     - bench clk_gate (project row clk_gate_pulse) at three corners
+     - yes
+   * - V5
+     - The duty bench ran band 4 of range 1 at mid control. At the 1000 MHz lock point of N = 20 at tt, 20 mismatch samples read 50.43 to 54.51% with a sigma of 1.13 points. The ring node itself reads 48.1% with a sigma of 0.78, and the minimum-length NAND that was the buffer's first stage added 3.9 points with a sigma of 0.50.
+     - medium
+     - The duty bench has its own deck at the lock point (benches/duty.sp), which also prints the ring node's duty cycle. The first stage is an inverter whose threshold centres the duty at clk_out, now 47.97 to 52.39% with a mean of 50.04% (note on pll_buf).
+     - bench duty (row duty, 20 samples at tt)
+     - yes
    * - V6
      - The model's static phase held only the pump mismatch over the reset overlap and the leakage, while the detector and pump budget finds steering and detector-width terms of -16 to +9 ps, so the settled phases of the settling run and the model differed by 9 to 15 ps.
      - low

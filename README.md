@@ -178,7 +178,8 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 | bench | kind | what it runs | CPU time a corner (tt, ss_hot, ff_cold) |
 |---|---|---|---|
 | vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi, then each band of the chosen range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, on pll_vco with pll_buf and a divider load; range, overlap, largest band step, Kvco/f and local slope against the trim chord | 317 s, 313 s, 356 s |
-| duty | deck `benches/vco.sp` | ring and buffer at band 4, range 1 and 0.9 V·VDD/1.8, 20 mismatch samples | about 15 s a sample, 20 samples |
+| duty | deck `benches/duty.sp` | ring and buffer at the 1000 MHz lock point of N = 20 at tt (range 1, band 7, 1.142 V·VDD/1.8), 20 mismatch samples | about 3 s a sample, 20 samples |
+| clk_gate | deck `benches/clk_gate.sp` | ring and buffer at the same point, buf_en dropped and raised at eight phases of the ring; shortest high pulse at clk_out over half the ring period (project row clk_gate_pulse) | about 10 s |
 | model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl, a standby and exit of the blocks without the detector at every N; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 2140 s, 2082 s, 2612 s |
 | loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, the chosen band's curve, then the settling run (detector, pump, filter and bias on transistors, behavioural ring and divider, 110 reference cycles) beside the transistor run from lock (pll_top, 26 reference cycles at 20 ps steps without bypass), and the model from the settling run's start | 1438 s, 1338 s, 1595 s |
 | standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry and 100 us of standby, and the exit from the state that the standby run left, beside the model's exit at the same state | 579 s, 591 s, 565 s |

@@ -1,0 +1,73 @@
+# pll_buf: clock gate and duty cycle
+
+pll_buf takes the ring node through one inverter, the first stage, which is the only load that the buffer puts on the ring. A second inverter gives clk, a copy of ring, and clkb. The enable passes a master latch open while clk is high and a slave latch open while clk is low, so enl changes only just after a falling edge of clk. A NAND of clk and enl drives the gate node, from which a tapered chain of three inverters drives clk_out and one inverter drives clk_div.
+
+| port | direction | function |
+|---|---|---|
+| ring | in | ring node of pll_vco |
+| en | in | buf_en from the controller, asynchronous to ring |
+| clk_out | out | output clock, 0.2 pF load |
+| clk_div | out | clock of pll_div |
+| vdd, vss | supply | 1.8 V |
+
+## Gating
+
+Because enl can only change while clk is low, clk_out and clk_div stop after a whole high pulse and start with a whole one, whatever the phase of en. The output stops or starts 0.5 to 1.5 ring cycles after en crosses mid-supply, since the master holds an en that arrives while clk is high until the next falling edge.
+
+The slave latch alone does not suffice. In the first latched version the slave was clocked by ring and the NAND took ring directly. An en that rose 60 ps before a rising edge of ring was still passing the latch as the NAND opened, and the first pulse was 80 ps short (pulse_share 0.86 at tt). The master holds such an en out of the slave for the whole high phase.
+
+The testbench benches/clk_gate.sp runs pll_vco at band 7 of range 1 and 1.142 V·VDD/1.8 with pll_buf, 0.2 pF on clk_out and pll_div counting by 20 as load. It drops buf_en for 4 ns eight times through 1 kOhm with 200 ps edges. The ring's frequency drifts by several percent over the first 100 ns as its bias settles (most at ss_hot), so the deck first runs with the buffer left on and places event k at k/8 of the local ring period after a ring rise. The ring does not see the buffer's enable, so the second, gated run has the same ring edges. Every high pulse at clk_out next to an edge of buf_en is timed at a fifth of the supply, so that a runt which never reaches mid-supply is also timed. pulse_share is the shortest of them over half the local ring period, and project row clk_gate_pulse holds it to at least 0.9. Timed at a fifth of the supply, a whole pulse reads about 1.05 to 1.08.
+
+Figures from `signoff sim signoff/pll.toml clk_gate` (extracted ring, pll_buf and pll_div schematic). The previous buffer was run from a copy of commit 45b04a7 with the same deck.
+
+| corner | ring frequency (MHz) | pulse_share, NAND without latch | pulse_share, flop gate |
+|---|---|---|---|
+| tt | 1000.6 | 0.575 | 1.075 |
+| ss_hot | 655.4 | 0.479 | 1.047 |
+| ff_cold | 1378.2 | 0.711 | 1.083 |
+
+In pll_top, vco_en and buf_en are the same controller output, so the ring is parked as the buffer stops. The same deck with vco_en driven from buf_en read 1.044 at tt and 1.038 at ss_hot. The last pulses then grow longer as the ring's bias collapses, which is no runt. That variant is not kept as a bench.
+
+## Duty cycle
+
+The duty testbench (benches/duty.sp) runs the ring and the buffer at the lock point of N = 20 at tt, where a fixed skew is the largest share of the period. The point comes from the loop bench at tt on the drawn ring (range 1, band 7, ring_lock_v 1.1428 V), and the deck runs at 1000.3 MHz without mismatch. The deck's .param line holds the range, band and control voltage. Besides duty_pct at clk_out it prints ring_duty_pct, the duty cycle of the ring node at mid-supply, which separates the ring's own spread from the buffer's.
+
+The spread was located with a copy of the deck that also timed the gate node and o1, 20 mismatch samples at tt (`signoff sim ... duty --corner tt --samples 20` on that copy, extracted ring). With the previous buffer, whose first stage was a minimum-length NAND (3 um PMOS, 2 um NMOS in series with the enable), the figures were as follows.
+
+| stage | mean shift (points) | sigma (points) |
+|---|---|---|
+| ring node at mid-supply | 48.13 (duty) | 0.78 |
+| ring node to gate node (the NAND) | +3.94 | 0.50 |
+| gate node to o1 | -0.45 | 0.16 |
+| o1 to clk_out | +0.47 | 0.05 |
+| clk_out | 52.09 (duty) | 1.13 |
+
+The ring runs below 50% at mid-supply, and the NAND's low threshold added almost 4 points. The first stage is now an inverter of 3.4 um PMOS and 1.4 um NMOS at 0.15 um, so it loads the ring by 4.8 um of gate width against the NAND's 5 um and range 1 still counts 259 of 256 at vref_hi at tt. Its ratio was set from two trials, 3.0/1.5 um (mean 51.37%) and 3.6/1.3 um (49.10%). From the ring node to the gate node the shift is now +1.60 points with a sigma of 0.51. Longer channels would lower that sigma but load the ring more, and the ring's own sigma of 0.78 points dominates.
+
+Figures from `signoff sim signoff/pll.toml duty --corner tt --samples 20`, extracted ring, with the other points set by `--at`.
+
+| operating point | f without mismatch (MHz) | duty_pct over 20 samples (%) | mean (%) | sigma (points) | ring_duty_pct mean, sigma |
+|---|---|---|---|---|---|
+| range 1, band 7, 1.142 V, previous buffer (1.145 V) | 1000.9 | 50.43 to 54.51 | 52.09 | 1.13 | 48.13, 0.78 |
+| range 1, band 7, 1.142 V | 1000.3 | 47.97 to 52.39 | 50.04 | 1.01 | 48.12, 0.78 |
+| range 2, band 5, 1.0125 V | 1000 (interpolated) | 48.05 to 51.73 | 49.84 | 0.85 | 48.29, 0.63 |
+| range 2, band 6, 0.678 V | 1000 (interpolated) | 48.00 to 52.07 | 49.94 | 0.94 | 48.19, 0.71 |
+
+Band 7 of range 2 runs at 1017.8 MHz at 0.5 V, below the accepted window, so it has no 1000 MHz point. If the range search takes range 2 for N = 20 at tt, the band search keeps band 5, and the deck is set to that point by changing r0, r1, b1 and vop on its .param line. Mismatch moves the ring's frequency by a sigma of 23 MHz, so single samples run from 933 to 1027 MHz.
+
+## Effect on the loop
+
+The buffer adds two inverter delays between the ring and clk_div. Figures at tt, extracted ring, the previous buffer run from a copy of commit 45b04a7.
+
+| figure | previous buffer | flop gate | run |
+|---|---|---|---|
+| range 1 count at vref_hi (of 256) | 259 | 259 | `bolster_ring.bench_vco --local tt --extracted` |
+| fmin_mhz, fmax_mhz | 492.3, 1015 | 492.6, 1016 | same |
+| overlap_pct, band_step_max_pct | 47.54, 11.42 | 47.44, 11.44 | same |
+| ring power near 1 GHz (mW) | 2.523 | 2.521 | same |
+| lock point (V) | 1.1440 | 1.1422 | `bolster_ring.bench_standby --local tt --extracted` |
+| standby power (uW) | 50.99 | 51.00 | same |
+| restart_cycles | 20 | 20 | same |
+| first error after exit, transistors and model (ns) | -0.155, -0.146 | -0.092, -0.081 | same |
+| restart_error_share | 0.059 | 0.124 | same |
+LOOPROWS
