@@ -70,4 +70,12 @@ The buffer adds two inverter delays between the ring and clk_div. Figures at tt,
 | restart_cycles | 20 | 20 | same |
 | first error after exit, transistors and model (ns) | -0.155, -0.146 | -0.092, -0.081 | same |
 | restart_error_share | 0.059 | 0.124 | same |
-LOOPROWS
+| ring_lock_v (V) | 1.1448 | 1.1428 | `signoff sim signoff/pll.toml loop --corner tt` |
+| divider_delay_ps | 360.4 | 360.2 | same |
+| lock_us | 0.770 | 0.750 | same |
+| spur_dbc | -45.23 | -45.74 | same |
+| power_mw, pll_top in lock at 1000 MHz | 4.735 | 4.857 | same |
+| static_phase_ps | -28.87 | -29.51 | same |
+| model_agreement, step_error_pct | 2.441 | 2.675 | same |
+
+The enable flop and the second inverter toggle with the ring, which adds 0.12 mW at 1000 MHz. restart_error_share stays within its limit of 0.2.
