@@ -57,7 +57,7 @@ Band 7 of range 2 runs at 1017.8 MHz at 0.5 V, below the accepted window, so it 
 
 ## Effect on the loop
 
-The buffer adds two inverter delays between the ring and clk_div. Figures at tt, extracted ring, the previous buffer run from a copy of commit 45b04a7.
+The buffer adds two inverter delays between the ring node and both of its outputs. The loop bench's divider_delay_ps times fb from the preceding edge of clk_out, which carries the same delay, so it does not move. Figures at tt, extracted ring, the previous buffer run from a copy of commit 45b04a7.
 
 | figure | previous buffer | flop gate | run |
 |---|---|---|---|
