@@ -84,6 +84,7 @@ reset
 tran 10p 102n 0 10p
 set least = 1e9
 set off_peak = 0
+let timed = 0
 foreach k 1 2 3 4 5 6 7 8
   let event = $events[$k]
   let half_period = $periods[$k]/2
@@ -99,9 +100,16 @@ foreach k 1 2 3 4 5 6 7 8
   if share < $least
     set least = $&share
   end
+  if share > -1e9
+    let timed = timed + 1
+  end
+  unlet share
   let share = (start_fall-start_rise)/half_period
   if share < $least
     set least = $&share
+  end
+  if share > -1e9
+    let timed = timed + 1
   end
   if peak > $off_peak
     set off_peak = $&peak
@@ -110,7 +118,13 @@ foreach k 1 2 3 4 5 6 7 8
 end
 echo f_mhz = $f_mhz
 echo off_peak_v = $off_peak
-echo pulse_share = $least
+
+* a pulse that could not be timed leaves no figure, never a stale one
+if timed = 16
+  echo pulse_share = $least
+else
+  echo clk_gate: $&timed of 16 pulses timed
+end
 quit
 .endc
 .end
