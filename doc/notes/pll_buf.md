@@ -65,6 +65,8 @@ The buffer adds two inverter delays between the ring node and both of its output
 | fmin_mhz, fmax_mhz | 492.3, 1015 | 492.6, 1016 | same |
 | overlap_pct, band_step_max_pct | 47.54, 11.42 | 47.44, 11.44 | same |
 | ring power near 1 GHz (mW) | 2.523 | 2.521 | same |
+| ss_hot: range chosen, fmin_mhz, fmax_mhz, overlap_pct | 3, 591.7, 1147, 20.74 | 3, 592.0, 1147, 20.75 | `bolster_ring.bench_vco --local ss_hot --extracted` |
+| ff_cold: range chosen, fmin_mhz, fmax_mhz, overlap_pct | not run | 0, 517.4, 1098, 50.64 | `bolster_ring.bench_vco --local ff_cold --extracted` |
 | lock point (V) | 1.1440 | 1.1422 | `bolster_ring.bench_standby --local tt --extracted` |
 | standby power (uW) | 50.99 | 51.00 | same |
 | restart_cycles | 20 | 20 | same |
