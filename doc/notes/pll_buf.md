@@ -14,13 +14,13 @@ pll_buf takes the ring node through one inverter, the first stage, which is the 
 
 Because enl can only change while clk is low, clk_out and clk_div stop after a whole high pulse and start with a whole one, whatever the phase of en. The output stops or starts 0.5 to 1.5 ring cycles after en crosses mid-supply, since the master holds an en that arrives while clk is high until the next falling edge.
 
-The slave latch alone does not suffice. In the first latched version the slave was clocked by ring and the NAND took ring directly. An en that rose 60 ps before a rising edge of ring was still passing the latch as the NAND opened, and the first pulse was 80 ps short (pulse_share 0.86 at tt). The master holds such an en out of the slave for the whole high phase.
+The slave latch alone does not suffice. In the first latched version the slave was clocked by ring and the NAND took ring directly. An en that rose 60 ps before a rising edge of ring was still passing the latch as the NAND opened, and the first pulse was 80 ps short (pulse_share 0.86 at tt, on an earlier form of the deck with its events at fixed times). The master holds such an en out of the slave for the whole high phase.
 
 The testbench benches/clk_gate.sp runs pll_vco at band 7 of range 1 and 1.142 V·VDD/1.8 with pll_buf, 0.2 pF on clk_out and pll_div counting by 20 as load. It drops buf_en for 4 ns eight times through 1 kOhm with 200 ps edges. The ring's frequency drifts by several percent over the first 100 ns as its bias settles (most at ss_hot), so the deck first runs with the buffer left on and places event k at k/8 of the local ring period after a ring rise. The ring does not see the buffer's enable, so the second, gated run has the same ring edges. Every high pulse at clk_out next to an edge of buf_en is timed at a fifth of the supply, so that a runt which never reaches mid-supply is also timed. pulse_share is the shortest of them over half the local ring period, and project row clk_gate_pulse holds it to at least 0.9. Timed at a fifth of the supply, a whole pulse reads about 1.05 to 1.08.
 
 Figures from `signoff sim signoff/pll.toml clk_gate` (extracted ring, pll_buf and pll_div schematic). The previous buffer was run from a copy of commit 45b04a7 with the same deck.
 
-| corner | ring frequency (MHz) | pulse_share, NAND without latch | pulse_share, flop gate |
+| corner | ring frequency at the first event, flop gate (MHz) | pulse_share, NAND without latch | pulse_share, flop gate |
 |---|---|---|---|
 | tt | 1000.6 | 0.575 | 1.075 |
 | ss_hot | 655.4 | 0.479 | 1.047 |
