@@ -301,6 +301,18 @@ The release run on 49b2863 was read block by block, and the pump was run on the 
      - The search keeps the lowest range whose band 7 at vref_hi counts 288 of 256, N·fref·1.125 (trim.RANGE_MARGIN, generated into the controller as RangeTarget). The oscillator bench reads range_low on band 0 of N = 12's range and range_high on band 7 of N = 20's. The drawn ring runs 5 to 23% faster at 125 C than at -40 C at a held vctrl in the ranges that N = 20 uses, more than one band's window, so no target keeps a lock point inside the window over temperature. The new search after a lasting loss of lock is not built and stands in signoff/pending as drift_research (crossed corners document).
      - bench vco at tt, ss_hot, ff_cold and the four crossings (crossed corners document); python -m bolster_ring.drift; logic bench; tests/test_trim.py::test_range_search_follows_n, tests/test_bench_vco.py::test_overlap_is_the_worst_of_both_ranges_in_either_order
      - partly, the search after a lasting loss of lock is listed in signoff/pending
+   * - V4
+     - pll_buf gated clk_out by a NAND of ring and en with no latch. buf_en falls asynchronously to the ring, so a standby entry while ring was high cut the high pulse short. The clock gate bench reads a shortest pulse of 0.575, 0.479 and 0.711 of the ring's half period at tt, ss_hot and ff_cold.
+     - medium
+     - en passes a master latch open while the ring is high and a slave latch open while it is low, both behind one inverter on the ring node, so enl changes only just after a falling edge and the outputs stop and start with whole pulses. The shortest pulse reads 1.075, 1.047 and 1.083 (note on pll_buf).
+     - bench clk_gate (project row clk_gate_pulse) at three corners
+     - yes
+   * - V5
+     - The duty bench ran band 4 of range 1 at mid control. At the 1000 MHz lock point of N = 20 at tt, 20 mismatch samples read 50.43 to 54.51% with a sigma of 1.13 points. The ring node itself reads 48.1% with a sigma of 0.78, and the minimum-length NAND that was the buffer's first stage added 3.9 points with a sigma of 0.50.
+     - medium
+     - The duty bench has its own deck at the lock point (benches/duty.sp), which also prints the ring node's duty cycle. The first stage is an inverter whose threshold centres the duty at clk_out, now 47.97 to 52.39% with a mean of 50.04% (note on pll_buf).
+     - bench duty (row duty, 20 samples at tt)
+     - yes
    * - V6
      - The model's static phase held only the pump mismatch over the reset overlap and the leakage, while the detector and pump budget finds steering and detector-width terms of -16 to +9 ps, so the settled phases of the settling run and the model differed by 9 to 15 ps.
      - low
