@@ -123,7 +123,7 @@ mos xpb_sink nfet_01v8_lvt pbias nbias vss vss 3.94 1 5
 mos xpb_d pfet_01v8_lvt pbias pbias vdd vdd 5.6 0.35 6
 mos xoff_nb nfet_01v8 nbias enb vss vss 1 0.15
 mos xoff_pb pfet_01v8 pbias en vdd vdd 1 0.15
-mos xsw_en pfet_01v8 nbias enb kc vdd 4 0.15 4
+mos xsw_en pfet_01v8_lvt nbias enb kc vdd 4 0.35 10 2
 mos xca_base pfet_01v8_lvt kc ga vdd vdd 1.5 1.5 20 2
 mos xcx_base pfet_01v8_lvt kc gxf vdd vdd 1 1 17 3
 
@@ -131,13 +131,13 @@ mos xcx_base pfet_01v8_lvt kc gxf vdd vdd 1 1 17 3
 row
 mos xca_r1 pfet_01v8_lvt k1 ga vdd vdd 1.5 1.5 8 2
 mos xcx_r1 pfet_01v8_lvt k1 gxf vdd vdd 1 1 10 2
-mos xsw_r1 pfet_01v8 kc t1b k1 vdd 4 0.15
-mos xca_r2 pfet_01v8_lvt k2 ga vdd vdd 1.5 1.5 10 2
-mos xcx_r2 pfet_01v8_lvt k2 gxf vdd vdd 1 1 5 5
-mos xsw_r2 pfet_01v8 kc t2b k2 vdd 4 0.15
-mos xca_r3 pfet_01v8_lvt k3 ga vdd vdd 1.5 1.5 14 2
-mos xcx_r3 pfet_01v8_lvt k3 gxf vdd vdd 1 1 7 5
-mos xsw_r3 pfet_01v8 kc t3b k3 vdd 4 0.15
+mos xsw_r1 pfet_01v8 kc t1b k1 vdd 4 0.15 3
+mos xca_r2 pfet_01v8_lvt k2 ga vdd vdd 1.5 1.5 12 2
+mos xcx_r2 pfet_01v8_lvt k2 gxf vdd vdd 1 1 6 5
+mos xsw_r2 pfet_01v8 kc t2b k2 vdd 4 0.15 3
+mos xca_r3 pfet_01v8_lvt k3 ga vdd vdd 1.5 1.5 18 2
+mos xcx_r3 pfet_01v8_lvt k3 gxf vdd vdd 1 1 9 5
+mos xsw_r3 pfet_01v8 kc t3b k3 vdd 4 0.15 3
 space 1
 mos xrd1_pa pfet_01v8 t1b_m range0 vdd vdd 1 0.15
 mos xrd1_pb pfet_01v8 t1b range1 t1b_m vdd 1 0.15
