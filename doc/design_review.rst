@@ -184,7 +184,7 @@ Review of the changed plan
    * - P1
      - A 3-bit additive bank with steps of at most 17% spans about 2.0 to 2.3 from its slowest to its fastest band, while a resistor-referenced ring moves by 1.4 to 1.55 over res_high_po and MIM spread alone, leaving no margin for transistors, supply and layout.
      - high
-     - The same counter search first selects one of four ranges of the ring's current (range0, range1) by counting band 7 at vref_hi, then the band. Ranges 0 to 3 give 1, 1.4, 1.9 and 2.6 times the current of range 0 at the same Kvco/f. On the extracted ring the search picks range 1 at tt, range 3 at ss_hot and range 0 at ff_cold. On the schematic ring it picks range 3 at ss_cold.
+     - The same counter search first selects one of four ranges of the ring's current (range0, range1) by counting band 7 at vref_hi, then the band. Ranges 0 to 3 give 1, 1.4, 2.0 and 2.9 times the current of range 0 at the same Kvco/f. On the extracted ring the search picks range 1 at tt, range 2 at ss_hot and range 0 at ff_cold. On the schematic ring it picks range 3 at ss_cold.
      - oscillator bench rows range_low and range_high at three corners; tests/test_oscillator.py::test_choose_range_takes_the_lowest_range_reaching_the_top; oscillator and ring benches at the four crossings in ``make crossings``, the passive crossings among them
      - partly, the three corners run in CI, while the crossings run outside CI, and at ss_cold range 3 of the drawn ring reaches only 941.7 MHz (extracted), so the ranges leave no room there
    * - P2

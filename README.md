@@ -57,7 +57,7 @@ On the extracted ring the oscillator bench's search chose range 1 at tt, range 3
 
 The loop bench's trim chose range 1, band 7 and code 41 at tt (preset vref_hi, 1.100 V, lock point 1.146 V), range 3, band 6 and code 58 at ss_hot (vref_mid, 0.855 V, lock point 0.855 V), and range 0, band 7 and code 35 at ff_cold (vref_mid, 0.945 V, lock point 0.958 V). Power is that of pll_top with its 0.2 pF output load over the 20 held cycles of the transistor run.
 
-model_agreement misses at every corner. step_error_pct compares the model with the settling run from the same preset and release. The settling run's ring follows vctrl through the lag measured at the corner, which the model leaves out, and on the full transistor loop the proportional path gave about 0.85 of the model's correction per pump pulse (`doc/notes/model-agreement.md`, which also records the three attempts). The model's relock run takes its entry step and restart error at each N from a standby and exit run of the blocks without the detector, and at N = 20 that restart error lies within 20 ps of the transistor exit's first error (note on standby). At the crossed corners on the drawn ring, band 0 misses range_low at ss, 125 C, 1.71 V with low passives (681.7 MHz in range 2) and band 7 reaches only 939.9 MHz at ss, -40 C, 1.71 V. The pump charge bench, which compares a late pulse's charge into the free filter with that into a held vctrl, reads 0.83 at tt against its 0.95 at 2 ns and code 63, where the pulse lifts vctrl out of the pump's headroom (note on pll_cp). These are listed in `signoff/pending`.
+model_agreement misses at every corner. step_error_pct compares the model with the settling run from the same preset and release. The settling run's ring follows vctrl through the lag measured at the corner, which the model leaves out, and on the full transistor loop the proportional path gave about 0.85 of the model's correction per pump pulse (`doc/notes/model-agreement.md`, which also records the three attempts). The model's relock run takes its entry step and restart error at each N from a standby and exit run of the blocks without the detector, and at N = 20 that restart error lies within 20 ps of the transistor exit's first error (note on standby). At the crossed corners every range row of the drawn ring holds, but at ss, 125 C, 1.71 V with low passives range 1 passes the range search by only 4 counts of 256, and range 2, which the search would take otherwise, runs at 724.9 MHz in band 0. The pump charge bench, which compares a late pulse's charge into the free filter with that into a held vctrl, reads 0.83 at tt against its 0.95 at 2 ns and code 63, where the pulse lifts vctrl out of the pump's headroom (note on pll_cp). These are listed in `signoff/pending`.
 
 The droop of vctrl in standby at ss_hot is -0.79 mV, of which -0.41 mV is leakage, because the low-Vt preset drive device of pll_cp reverses the small leakage into vctrl at 125 C (pll_cp note).
 

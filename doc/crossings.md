@@ -13,48 +13,48 @@ A crossing run uses `bolster_ring.corner.local`, which writes the same model car
 
 ## Oscillator
 
-The oscillator bench is the command bench `vco`: a range search on band 7 at vref_hi, then each band of the chosen range in a transient of its own with vctrl stepped over 0.6, 0.75, 0.9, 1.05 and 1.2 V·VDD/1.8, on pll_vco with pll_buf, 0.2 pF on clk_out and pll_div counting on its own supply. At the crossings it was run as `python -m bolster_ring.bench_vco --local NAME --extracted --dir DIR`, which simulates the drawn ring from `build/layout/pll_vco.fingers.spice` (capacitance only) with the schematics of pll_buf and pll_div. Every figure below is extracted. The sign-off corners' figures on the same ring are in the README's results.
+The oscillator bench is the command bench `vco`: a range search on band 7 at vref_hi, then each band of the chosen range in a transient of its own with vctrl stepped over 0.6, 0.75, 0.9, 1.05 and 1.2 V·VDD/1.8, on pll_vco with pll_buf, 0.2 pF on clk_out and pll_div counting on its own supply. At the crossings it was run as `python -m bolster_ring.bench_vco --local NAME --extracted --dir DIR`, which simulates the drawn ring from `build/layout/pll_vco.fingers.spice` (capacitance only) with the schematics of pll_buf and pll_div. Every figure below is extracted. The sign-off corners' figures on the same ring are in the pll_vco note.
 
 The range rows of the specification hold band 0 at 0.6 V·VDD/1.8 at 600 MHz or below and band 7 at 1.2 V·VDD/1.8 at 1000 MHz or above, in the range that the search chooses, and the band overlap at 10% or more. The plan also holds adjacent bank steps at 17% or less.
 
 | crossing | range | fmin (MHz) | fmax (MHz) | overlap | largest step | Kvco/f at 0.9 V·VDD/1.8 (per volt) | local slope against the chord | power near 1 GHz (mW) | result |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 3 | 465.9 | 939.9 | 39.9% | 10.6% | 0.274 to 0.295 | 0.920 to 1.081 | none, no band reaches 1000 MHz | range_high missed |
-| ff_hot_low_supply | 0 | 547.3 | 1116 | 37.7% | 12.5% | 0.260 to 0.353 | 0.964 to 1.069 | 2.219 | met |
-| ss_hot_low_passives | 2 | 681.7 | 1154 | 29.8% | 9.5% | 0.204 to 0.230 | 0.931 to 1.101 | 2.879 | range_low missed |
-| ff_cold_high_passives | 1 | 447.1 | 1105 | 41.9% | 14.3% | 0.327 to 0.377 | 0.985 to 1.032 | 2.432 | met |
+| ss_cold | 3 | 541.7 | 1093 | 46.1% | 10.4% | 0.295 to 0.324 | 0.970 to 1.032 | 3.115 | met |
+| ff_hot_low_supply | 0 | 555.7 | 1127 | 38.6% | 12.5% | 0.260 to 0.350 | 0.979 to 1.063 | 2.214 | met |
+| ss_hot_low_passives | 1 | 571.4 | 1021 | 43.4% | 9.9% | 0.259 to 0.293 | 0.977 to 1.056 | 2.492 | met |
+| ff_cold_high_passives | 1 | 462.4 | 1135 | 41.9% | 14.1% | 0.322 to 0.372 | 0.987 to 1.021 | 2.719 | met |
 
 The range search read band 7 at vref_hi as follows (MHz, from the search's counts). A blank cell is a range that the search did not reach, because a lower one already met its target.
 
 | crossing | range 0 | range 1 | range 2 | range 3 |
 |---|---|---|---|---|
-| ss_cold | 459.0 | 623.0 | 783.2 | 951.2 |
-| ff_hot_low_supply | 1087.9 | | | |
-| ss_hot_low_passives | 794.9 | 994.1 | 1158.2 | |
-| ff_cold_high_passives | 818.4 | 1103.5 | | |
+| ss_cold | 482.4 | 658.2 | 865.2 | 1119.1 |
+| ff_hot_low_supply | 1099.6 | | | |
+| ss_hot_low_passives | 806.6 | 1017.6 | | |
+| ff_cold_high_passives | 841.8 | 1134.8 | | |
 
-Two rows of the specification are missed on the drawn ring. At ss_cold even range 3 stops at 939.9 MHz at the top of the window, so output above about 940 MHz (N = 19 and 20) cannot be reached there. The bench then stops with an error after its figures, because power near 1 GHz has no band to read. At ss_hot_low_passives range 1 reaches 994.1 MHz at vref_hi, 0.6% short of its target, so the search takes range 2, whose band 0 runs at 681.7 MHz at 0.6 V·VDD/1.8. Output from 600 to about 680 MHz (N = 12 and 13) is then outside the accepted window. This is the narrow choice that the README describes at ss_hot, where range 2 misses by 1.4%.
+Every range row holds at the four crossings on the present ring. The ring first had range segments of 0.5 and 0.7 of the base for ranges 2 and 3 and narrower switches in the copies' drain path (pll_vco note, top range at ss_cold). With it, range 3 stopped at 939.9 MHz at ss_cold (465.9 MHz in band 0, Kvco/f 0.274 to 0.295 per volt), so output above about 940 MHz (N = 19 and 20) could not be reached there, and at ss_hot_low_passives range 1 read 994.1 MHz at vref_hi, so the search took range 2, whose band 0 ran at 681.7 MHz. ss_hot_low_passives now takes range 1 with 1.6% of count to spare (260 of 256). Every range's band 0 and band 7 at each crossing, including the ranges that the search does not reach, are tabled in the pll_vco note.
 
-Band 0 at ff_hot_low_supply, which missed range_low on the schematic ring with its fixed capacitors (619.7 MHz in range 0), runs at 547.3 MHz on the drawn ring. The search's count at vref_hi reads 2.1 to 3.5% above the band run of the same range at the same control voltage, interpolated between the band run's points (951.2 against 919.0 MHz at ss_cold, 1158.2 against 1134.1 MHz at ss_hot_low_passives and 1103.5 against 1071.0 MHz at ff_cold_high_passives), while the two agree within 0.1% at ff_hot_low_supply. The cause of that difference was not examined.
+The search's count at vref_hi reads 2 to 5% above a steady run of the same range and band in ranges 1 to 3, and within 0.3% in range 0 (pll_vco note). Before the change it read 2.1 to 3.5% above the band run of the same range at the same control voltage. The cause of that difference was not examined.
 
-The oscillator bench took 212 s of CPU at ss_cold, 239 s at ff_hot_low_supply, 239 s at ss_hot_low_passives and 286 s at ff_cold_high_passives, with at most two simulations at a time.
+The oscillator bench took 30 to 35 s of CPU a crossing, with at most three simulations at a time.
 
 ## Drawn ring
 
-The ring bench of the drawn ring (`benches/ring.sp`: band 7 and range 3 at 1.2 V·VDD/1.8, with pll_buf, 0.2 pF on clk_out and pll_div as load) runs in `python -m bolster_ring.crossings` on the extracted pll_vco that `make layout` writes, with the schematics of pll_buf and pll_div. Every figure is extracted, from the run of the blocks below.
+The ring bench of the drawn ring (`benches/ring.sp`: band 7 and range 3 at 1.2 V·VDD/1.8, with pll_buf, 0.2 pF on clk_out and pll_div as load) runs in `python -m bolster_ring.crossings` on the extracted pll_vco that `make layout` writes, with the schematics of pll_buf and pll_div. Every figure is extracted, from `python -m bolster_ring.crossings --dir build/runs/crossings --jobs 3`.
 
 | crossing | fmax_mhz | result |
 |---|---|---|
-| ss_cold | 941.8 | range_high missed |
-| ff_hot_low_supply | 1751.0 | met |
-| ss_hot_low_passives | 1290.0 | met |
-| ff_cold_high_passives | 1702.0 | met |
+| ss_cold | 1095 | met |
+| ff_hot_low_supply | 1870 | met |
+| ss_hot_low_passives | 1418 | met |
+| ff_cold_high_passives | 1869 | met |
 
-At ss_cold even the highest range of the drawn ring stays 5.8% short of 1000 MHz. The schematic with the former fixed capacitors reached 1203 MHz in range 3 at vref_hi there, and the drawn ring runs at about 0.58 of its schematic at the sign-off corners.
+Before the change of the range segments and switches the ring bench read 941.8 MHz at ss_cold. It now keeps 9.5% above the 1000 MHz of range_high there.
 
 ## Blocks
 
-`python -m bolster_ring.crossings --dir DIR` runs each block's shortest bench and the drawn ring's bench at the four crossings and holds the figures to the bounds in `bolster_ring/crossings.py`. Every figure below is schematic. The pll_cp and preset rows come from `python -m bolster_ring.crossings --dir build/runs/crossings --jobs 2` on the cascoded pump and its new amplifier, the other rows from the run before it (after the two changes described below).
+`python -m bolster_ring.crossings --dir DIR` runs each block's shortest bench and the drawn ring's bench at the four crossings and holds the figures to the bounds in `bolster_ring/crossings.py`. Every figure below is schematic. A later run of `python -m bolster_ring.crossings --dir build/runs/crossings --jobs 3` on the present ring held every block's bounds except the pump charge rows (0.851, 0.763, 0.694 and 0.919), and the table keeps the earlier run's figures. The pll_cp and preset rows come from `python -m bolster_ring.crossings --dir build/runs/crossings --jobs 2` on the cascoded pump and its new amplifier, the other rows from the run before it (after the two changes described below).
 
 | block | crossing | figures | result |
 |---|---|---|---|

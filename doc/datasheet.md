@@ -45,7 +45,7 @@ The benches drive ref from 50 ohm with 200 ps edges. Sign-off is run at the thre
 | pump current | code times 4 uA, codes 1 to 63 |
 | presets | vref_lo, vref_mid and vref_hi at 7/18, 9/18 and 11/18 of vdd (0.7, 0.9 and 1.1 V at 1.8 V) |
 | accepted lock point | 0.6 to 1.2 V, scaled by vdd/1.8 |
-| ring current ranges | 1, 1.4, 1.9 and 2.6 times the range 0 current, with the same Kvco/f |
+| ring current ranges | 1, 1.4, 2.0 and 2.9 times the range 0 current, with the same Kvco/f |
 | divider | TSPC 2/3 prescaler with a 4-bit program counter P (n4 to n1) and a 1-bit swallow counter S (n0), N = 2P + S |
 | detector | tristate, with a delay in its reset path so that both pump halves turn fully on every cycle |
 

@@ -11,18 +11,18 @@ Every terminal rises on metal2 from its contact to a metal3 track of its net in 
 | 0 | the three capacitor banks with their switches, each below its stage |
 | 1 | the starving devices of stages 1 and 2, the six inverter devices of the three stages side by side, the starving devices of stage 3 and the park devices |
 | 2 | starving mirror diodes, their standby clamps, the enable switch and the base copies of both shares |
-| 3 | the range copies, their switches and the range decode |
+| 3 | the range copies, their switches and the range decode (the widest row) |
 | 4 | the control share amplifier, its pass device and its feedback resistor lying beside it |
 | 5 | the fixed share amplifier, its pass device and resistor, the switches of the third-of-supply divider, the enable inverter and the band decode |
 | 6 | the bias and third-of-supply resistors, the fixed share's low-pass and the reference capacitors |
 
-The ring nodes take the lowest, widely spaced tracks of their channels, and in the stage row all three have the same length, so that the wrap from stage 3 back to stage 1 loads n3 no more than the other two. The cell measures 170 by 216 um.
+The ring nodes take the lowest, widely spaced tracks of their channels, and in the stage row all three have the same length, so that the wrap from stage 3 back to stage 1 loads n3 no more than the other two. The cell measures 186 by 221 um (41,356 um2).
 
-A device with m= in the schematic is one generated cell (nf fingers, and m rows where one row would be too wide). Wide single devices are split into fingers of the same total width to keep the rows low: the stage PMOS (5 of 5 um), the stage NMOS (2 of 5 um), the enable switch xsw_en (4 of 4 um), the widest bank switch (2 of 4 um) and the resistor switches xa_rsw and xx_rsw (2 of 4 and 2 of 4.6 um). The starving diodes xnb_d, xpb_sink and xpb_d are drawn as 4, 5 and 6 fingers.
+A device with m= in the schematic is one generated cell (nf fingers, and m rows where one row would be too wide). Wide single devices are split into fingers of the same total width to keep the rows low: the stage PMOS (5 of 5 um), the stage NMOS (2 of 5 um), the enable switch xsw_en (2 rows of 10 fingers of 4 um), the range switches (3 of 4 um), the widest bank switch (2 of 4 um) and the resistor switches xa_rsw and xx_rsw (2 of 4 and 2 of 4.6 um). The starving diodes xnb_d, xpb_sink and xpb_d are drawn as 4, 5 and 6 fingers.
 
 ## Checks
 
-`signoff run signoff/ring.toml` holds the layout to DRC in the kit's KLayout deck and Magic's full rules, and to LVS against `circuits/pll_vco.spice`. Both pass on the present layout: no DRC marker, and 109 devices and 10 ports matched. The extracted netlist is capacitance only, 1867 fF of wiring in all.
+`signoff run signoff/ring.toml` holds the layout to DRC in the kit's KLayout deck and Magic's full rules, and to LVS against `circuits/pll_vco.spice`. Both pass on the present layout: no DRC marker, and 109 devices and 10 ports matched. The extracted netlist is capacitance only, 2026 fF of wiring in all.
 
 Magic extracts every finger as a device of its own, 509 in all. `make layout` therefore runs `signoff extract` and `bolster_ring.fingers`, which merges the fingers that share their nets and size into one kit device with m= and the mean of their junction areas and perimeters, so that every total stays as extracted. Both configurations simulate that netlist (`build/layout/pll_vco.fingers.spice`, 108 devices and the same 508 capacitors). The ring bench gives the same fmax to 0.01 MHz at the three corners on either netlist, and the oscillator bench's band 6 deck at ss_hot gave the same frequencies within 0.003% in 25 s of CPU against 89 s.
 
@@ -37,11 +37,13 @@ Each figure below is the ring bench's fmax_mhz, from `signoff sim signoff/ring.t
 | 2 um fixed capacitors, first floorplan | extracted | 1183.0 | 925.6 | 1645.4 |
 | 2 um fixed capacitors, inverters together, ring node tracks | extracted | 1315.7 | 1021.4 | 1858.8 |
 | 2 um fixed capacitors, resistors beside their pass devices | extracted | 1315.2 | 1020.9 | 1857.9 |
-| no fixed capacitors (present design) | extracted | 1456.9 | 1147.2 | 2036.6 |
+| no fixed capacitors, former switches and segments | extracted | 1456.9 | 1147.2 | 2036.6 |
+| lvt enable switch, wider range switches, segments of 0.6 and 0.9 (present design) | extracted | 1592.4 | 1245.1 | 2231.1 |
 | 2 um fixed capacitors | schematic | 2167.3 | | |
-| no fixed capacitors (present design) | schematic | 2514.2 | 2009.0 | 3490.7 |
+| no fixed capacitors, former switches and segments | schematic | 2514.2 | 2009.0 | 3490.7 |
+| present design | schematic | 2727.6 | 2157.7 | 3810.6 |
 
-The present extracted ring runs at 0.571 to 0.583 of its schematic (0.61 at tt with the fixed capacitors), inside the 0.45 to 0.8 that layouts on this kit give. The wiring adds 41 to 45 fF to each ring node (extracted netlist of the second state): 13 to 16 fF to ground, 5.6 to 6.8 fF to the stage's own source node (parallel source and drain stubs), up to 5 fF between ring nodes, and the remainder to the bank's switch nodes and the rails. The ring bench took 145 to 185 s of CPU a corner on Magic's netlist and takes 38 to 43 s on the merged one.
+The present extracted ring runs at 0.577 to 0.585 of its schematic (0.61 at tt with the fixed capacitors), inside the 0.45 to 0.8 that layouts on this kit give. The wiring adds 41 to 45 fF to each ring node (extracted netlist of the second state): 13 to 16 fF to ground, 5.6 to 6.8 fF to the stage's own source node (parallel source and drain stubs), up to 5 fF between ring nodes, and the remainder to the bank's switch nodes and the rails. The ring bench took 145 to 185 s of CPU a corner on Magic's netlist and takes 38 to 43 s on the merged one.
 
 ## Oscillator bench on the extracted ring
 
@@ -57,12 +59,19 @@ The present extracted ring runs at 0.571 to 0.583 of its schematic (0.61 at tt w
 | no fixed capacitors, merged fingers | tt | 1 | 492.1 | 1015 | 47.6% | 11.4% | 0.307 to 0.340 | 281 s |
 | no fixed capacitors, merged fingers | ss_hot | 3 | 591.7 | 1147 | 20.8% | 10.7% | 0.203 to 0.237 | 239 s |
 | no fixed capacitors, merged fingers | ff_cold | 0 | 516.8 | 1096 | 50.9% | 12.5% | 0.323 to 0.370 | 294 s |
+| present design, merged fingers | tt | 1 | 506.3 | 1040 | 47.3% | 11.4% | 0.303 to 0.339 | 34 s |
+| present design, merged fingers | ss_hot | 2 | 509.2 | 1038 | 34.5% | 11.0% | 0.254 to 0.294 | 33 s |
+| present design, merged fingers | ff_cold | 0 | 534.8 | 1125 | 50.1% | 12.3% | 0.317 to 0.363 | 38 s |
 
-The runs before the last three rows simulated Magic's netlist of single fingers. With the fixed capacitors, the run at ff_cold exceeded the bench's 10 minutes after bands 0 to 5. Its band 0 at 0.63 V was read from that run's waveform with the bench's own timing windows. Magic's netlist cost the bench about four times the schematic's CPU, and the merged one costs about the same as the schematic. The bench keeps 30 minutes.
+The rows of the present design come from `python -m bolster_ring.bench_vco --local CORNER --extracted`, and their CPU time was not compared with that of the earlier rows. The runs before the six merged rows simulated Magic's netlist of single fingers. With the fixed capacitors, the run at ff_cold exceeded the bench's 10 minutes after bands 0 to 5. Its band 0 at 0.63 V was read from that run's waveform with the bench's own timing windows. Magic's netlist cost the bench about four times the schematic's CPU, and the merged one costs about the same as the schematic. The bench keeps 30 minutes.
 
 Kvco/f in range 3 is about 0.22 per volt at ss_hot, against 0.31 to 0.36 in range 1 on the schematic. The schematic gives the same low value in range 3 (0.23 per volt between 0.71 and 0.86 V in band 6, the bench's band 6 deck at ss_hot on the schematic with wire loads and fixed capacitors), so it belongs to the highest current range, which the slower drawn ring now needs at ss_hot. The duty bench on the extracted ring gives 51.36 to 52.58% over its 20 mismatch samples at tt (`signoff sim signoff/pll.toml duty --corner tt`). The loop, trim and model figures in the README are schematic and were not run again on the drawn ring.
 
 ## Failures met
+
+### Top range short at ss_cold
+
+At ss, -40 C, 1.71 V with high passives band 7 of range 3 reached only 941.8 MHz, because the enable and range switches in the copies' drain path put the copies into triode (pll_vco note, top range at ss_cold). xsw_en became an lvt PMOS of 80 um at 0.35 um, drawn as two rows of ten 4 um fingers in the bias row, the range switches grew from one to three 4 um fingers, and the range 2 and range 3 copies grew from 20 and 28 to 24 and 36 units of the control share and from 25 and 35 to 30 and 45 units of the fixed share. The range row became the widest, and the cell grew from 170 by 216 um to 186 by 221 um. The rows below it and the ring nodes' tracks did not move, and the ring bench rose by 8.5 to 9.6% at the three corners (table of extracted against schematic). With the new ring the oscillator bench takes range 2 at ss_hot, not range 3, and runs from 509.2 to 1038 MHz there (pll_vco note).
 
 ### Ring nodes on long tracks
 

@@ -5,7 +5,7 @@ The ring is three current-starved inverters. Each stage output carries a 3-bit b
 - the control share, vctrl forced across ra (about 12.4 kOhm) by a native-input amplifier and a PMOS pass device, copied once into the starving bias;
 - the fixed share, a third of the supply forced across rx (about 10.7 kOhm) in the same way, copied at 2.55 times through a low-pass of 100 kOhm and 1 pF (gxf, about 1.6 MHz).
 
-The reference current is therefore proportional to vctrl + 1.77 V·VDD/1.8, and the resistor's corner and temperature move both shares alike, so Kvco/f does not depend on them. Both copies are split into a base and range segments of 0.4, 0.5 and 0.7 of it, so range codes 0 to 3 give 1, 1.4, 1.9 and 2.6 times the range 0 current with the same Kvco/f. The fixed share's gate line does not carry vctrl, so its filter adds no pole to the loop.
+The reference current is therefore proportional to vctrl + 1.77 V·VDD/1.8, and the resistor's corner and temperature move both shares alike, so Kvco/f does not depend on them. Both copies are split into a base and range segments of 0.4, 0.6 and 0.9 of it, so range codes 0 to 3 give 1, 1.4, 2.0 and 2.9 times the range 0 current with the same Kvco/f. The copies' drains reach the starving diode through the range switches (standard-Vt PMOS, 12 um) and the enable switch xsw_en (lvt PMOS, 80 um at 0.35 um), which must leave the copies in saturation at the top of range 3. The fixed share's gate line does not carry vctrl, so its filter adds no pole to the loop.
 
 The starving mirror's diode and the pbias sink are nfet_01v8_lvt, 1 um long, and carry about 0.4 of a stage's current. The stage starving devices are nfet_01v8_lvt at 0.5 um and pfet_01v8_lvt at 0.35 um, and the switching devices stay at 0.15 um for speed. Because the diode is twice as long as the stage devices, its width was set from the simulated stage current rather than from the ratio of sizes. The PMOS side is sized to centre the duty cycle at clk_out.
 
@@ -13,7 +13,7 @@ With en low the resistors and the copies' drains are cut off, the amplifier outp
 
 ## Measured figures
 
-All figures are schematic, from `signoff sim signoff/pll.toml vco` and `signoff sim signoff/pll.toml duty --samples 0` at the three corners. The crossed corners are in the crossings document.
+All figures are schematic, from `signoff sim signoff/pll.toml vco` and `signoff sim signoff/pll.toml duty --samples 0` at the three corners, on the ring that still had its fixed capacitors and the former range segments and switches. The drawn ring's figures are under the top range at ss_cold below, and the crossed corners are in the crossings document.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -28,6 +28,36 @@ Over 20 mismatch samples at tt (the duty deck with signoff's sample seeds 1 to 2
 The oscillator bench times each band of a range in a transient of its own, two bands at a time. Each band is swept over the control points in rising order after an untimed lead-in step one spacing below the first point, so the amplifier's residual error moves the curve along vctrl rather than bending it. A step waits 4 ns plus 30 ns per volt of its change in vctrl, and at least five whole periods are then timed. A window whose two halves differ by more than 0.5% in frequency is refused as unsettled. The waits come from scratch runs on the oscillator deck at ss_hot (schematic, the ring before the noise redesign): a 0.2 V rise of vctrl settled within 0.1% after 7.3 ns, a 0.8 V fall after 28 ns, and a band change left a tail of 0.1 to 0.3% that decayed over about 100 ns. The former bench ran each band on its own and waited a fixed 6 ns after every step, so on the model grid's 0.2 V steps it refused range 1, band 3 at ss_hot (frequency moved by 0.56% within the window).
 
 A single transient for all bands of a range, with the band bits stepped between sweeps, was tried and dropped. It cost more CPU than separate runs, because the time step is set by the fastest band for the whole run and every band begins with the 0.8 V fall of vctrl. On the model grid (0.5 to 1.3 V·VDD/1.8 in 0.2 V steps, eight bands, present ring, schematic) band_curves took 379 s at tt in range 0 and 359 s at ss_hot in range 1, against 240 s and 183 s for the former per-band runs, which on this faster-settling ring also passed at ss_hot. The two agree within 0.2% in bands 0 to 3. In bands 4 to 7 the single transient reads 0.2 to 0.7% lower at both corners, by nearly the same amount at every point of a band, so Kvco/f moves by 0.1% or less. The offset matches the history dependence seen after band changes (band 7 visited twice in one run differed by 0.29%), and which of the two schemes is nearer a band held for a long time was not established. With one transient a band, run two at a time, the oscillator bench took 232 s of CPU at tt, 206 s at ss_hot and 263 s at ff_cold (`bench_vco --local`, schematic).
+
+## Top range at ss_cold
+
+At ss, -40 C, 1.71 V with high passives the drawn ring first reached only 941.8 MHz in band 7 of range 3 at 1.2 V·VDD/1.8 (ring bench, extracted), so N = 19 and 20 had no band there. Frequency rose much less than current over the ranges: 476.9, 626.2, 780.2 and 941.8 MHz in ranges 0 to 3 for currents of 1, 1.4, 1.9 and 2.6 (scratch runs of the ring bench's deck with the range and band codes changed, extracted). The enable switch xsw_en was a 16 um standard-Vt PMOS whose source sits on kc, about 1 V above its grounded gate, so it ran near saturation and dropped 0.49 V. The 4 um range switches dropped another 0.16 V. kc rose to 1.36 V and k3 to 1.52 V in range 3, leaving the copies 0.35 V and 0.19 V of source-drain voltage, in triode, against 0.56 V on the pass device.
+
+xsw_en is now an lvt PMOS of 80 um at 0.35 um and the range switches are 12 um wide, and the range segments were raised from 0.5 and 0.7 to 0.6 and 0.9 of the base. kc falls to 1.03 V and k3 to 1.28 V at the same point, and band 7 of range 3 reaches 1095.0 MHz. The range switches stay standard-Vt, because lvt switches of the same size leaked enough segment current while off to lift band 0 of range 0 at ff, 125 C, 1.71 V with low passives from 547.9 to 583.6 MHz. The larger range 2 segment keeps range 2 chosen at ss_hot, where the wider switches alone would have left it 1.4% under the search's target and the search would have taken range 3 with band 0 at about 640 MHz. The unstarved ring (starving gates tied to the rails) runs at 2159 MHz at ss_cold in range 3, so the ring stays current-limited at about half of that.
+
+The figures below are extracted, from the ring bench (`signoff run signoff/ring.toml` and `python -m bolster_ring.crossings`) and from scratch runs of its deck for every range (band 7 at vref_hi and at 1.2 V·VDD/1.8, band 0 at 0.6 V·VDD/1.8).
+
+| corner | range 0 | range 1 | range 2 | range 3 |
+|---|---|---|---|---|
+| tt | 789.7, 815.2, 377.6 | 1012.7, 1041.8, 506.7 | 1276.0, 1307.3, 671.9 | 1561.4, 1592.4, 867.7 |
+| ss_hot | 639.4, 659.7, below 300 | 814.9, 837.4, 384.8 | 1015.0, 1038.2, 509.4 | 1222.9, 1245.1, 651.6 |
+| ff_cold | 1092.1, 1126.8, 535.5 | 1397.3, 1437.8, 722.1 | 1769.0, 1814.0, 965.5 | 2185.2, 2231.1, 1260.5 |
+| ss_cold | 481.0, 498.9, below 300 | 636.0, 657.7, 298.6 | 833.1, 858.4, 404.9 | 1067.4, 1095.0, 541.8 |
+| ff_hot_low_supply | 1100.1, 1128.4, 556.4 | 1336.3, 1366.7, 730.0 | 1592.7, 1622.2, 930.8 | 1844.0, 1870.4, 1137.5 |
+| ss_hot_low_passives | 808.7, 831.5, 440.4 | 997.8, 1021.5, 572.2 | 1200.2, 1223.0, 724.9 | 1397.6, 1417.7, 884.3 |
+| ff_cold_high_passives | 841.3, 870.4, 336.1 | 1100.9, 1136.2, 463.1 | 1430.8, 1472.0, 638.4 | 1823.3, 1868.6, 866.0 |
+
+Each cell gives band 7 at vref_hi, band 7 at 1.2 V·VDD/1.8 and band 0 at 0.6 V·VDD/1.8, in MHz. Band 0 of range 0 at ss_hot and ss_cold is below the 300 MHz that the deck's 100 ns can time. The oscillator bench's range search reads 2 to 5% higher than these steady points in ranges 1 to 3 and within 0.3% in range 0.
+
+The oscillator bench on the drawn ring (`python -m bolster_ring.bench_vco --local CORNER --extracted`) gives the following. Power is that of the ring and V-to-I near 1 GHz.
+
+| corner | range | fmin (MHz) | fmax (MHz) | overlap | largest step | Kvco/f at 0.9 V·VDD/1.8 (per volt) | local slope against the chord | power near 1 GHz (mW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 506.3 | 1040 | 47.3% | 11.4% | 0.303 to 0.339 | 0.988 to 1.016 | 2.512 |
+| ss_hot | 2 | 509.2 | 1038 | 34.5% | 11.0% | 0.254 to 0.294 | 0.974 to 1.059 | 2.438 |
+| ff_cold | 0 | 534.8 | 1125 | 50.1% | 12.3% | 0.317 to 0.363 | 0.992 to 1.027 | 2.684 |
+
+Before the change the search took range 3 at ss_hot (591.7 MHz in band 0, Kvco/f 0.203 to 0.237 per volt), and tt and ff_cold ran at 492.1 to 1015 and 516.8 to 1096 MHz. The duty deck on the drawn ring gives 50.19 to 53.42% over its 20 samples at tt, 50.30 to 53.35% at ss_hot and 50.14 to 53.83% at ff_cold (`signoff sim signoff/pll.toml duty`), against 51.36 to 52.58% at tt before. The phase-noise benches were not run again. The switches sit in the copies' drain path and the starving mirror is unchanged.
 
 ## Corner spread after the noise redesign
 
