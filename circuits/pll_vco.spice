@@ -80,10 +80,9 @@ xsw_r2 kc t2b k2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6
 xca_r3 k3 ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 m=36 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xcx_r3 k3 gxf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=45 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw_r3 kc t3b k3 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-* The switches in the copies' drain path sit at about 1 V, where a standard pfet has little gate drive.
-* With xsw_en at 16 um and the range switches at 4 um, kc rose to 1.36 V in range 3 at ss, -40 C, 1.71 V,
-* the copies went into triode and band 7 stopped at 942 MHz. The range switches stay standard Vt, because
-* off lvt switches leaked enough segment current at ff, 125 C to lift band 0 of range 0 by 6%.
+* xsw_en is a wide lvt device because its source sits near 1 V. At 16 um of standard Vt it put the copies into
+* triode in range 3 at ss, -40 C, 1.71 V. The range switches stay standard Vt, because lvt ones leaked segment
+* current into range 0 at ff, 125 C while off.
 xsw_en nbias enb kc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * starving bias, the pmos side sized to centre the duty cycle at clk_out

@@ -33,7 +33,7 @@ A single transient for all bands of a range, with the band bits stepped between 
 
 At ss, -40 C, 1.71 V with high passives the drawn ring first reached only 941.8 MHz in band 7 of range 3 at 1.2 V·VDD/1.8 (ring bench, extracted), so N = 19 and 20 had no band there. Frequency rose much less than current over the ranges: 476.9, 626.2, 780.2 and 941.8 MHz in ranges 0 to 3 for currents of 1, 1.4, 1.9 and 2.6 (scratch runs of the ring bench's deck with the range and band codes changed, extracted). The enable switch xsw_en was a 16 um standard-Vt PMOS whose source sits on kc, about 1 V above its grounded gate, so it ran near saturation and dropped 0.49 V. The 4 um range switches dropped another 0.16 V. kc rose to 1.36 V and k3 to 1.52 V in range 3, leaving the copies 0.35 V and 0.19 V of source-drain voltage, in triode, against 0.56 V on the pass device.
 
-xsw_en is now an lvt PMOS of 80 um at 0.35 um and the range switches are 12 um wide, and the range segments were raised from 0.5 and 0.7 to 0.6 and 0.9 of the base. kc falls to 1.03 V and k3 to 1.28 V at the same point, and band 7 of range 3 reaches 1095.0 MHz. The range switches stay standard-Vt, because lvt switches of the same size leaked enough segment current while off to lift band 0 of range 0 at ff, 125 C, 1.71 V with low passives from 547.9 to 583.6 MHz. The larger range 2 segment keeps range 2 chosen at ss_hot, where the wider switches alone would have left it 1.4% under the search's target and the search would have taken range 3 with band 0 at about 640 MHz. The unstarved ring (starving gates tied to the rails) runs at 2159 MHz at ss_cold in range 3, so the ring stays current-limited at about half of that.
+xsw_en is now an lvt PMOS of 80 um at 0.35 um and the range switches are 12 um wide, and the range segments were raised from 0.5 and 0.7 to 0.6 and 0.9 of the base. kc falls to 1.03 V and k3 to 1.28 V at the same point, and band 7 of range 3 reaches 1095.0 MHz. The range switches stay standard-Vt, because lvt range switches (16 um at 0.35 um, with xsw_en unchanged) leaked enough segment current while off to lift band 0 of range 0 at ff, 125 C, 1.71 V with low passives from 547.9 to 583.6 MHz. The larger range 2 segment keeps range 2 chosen at ss_hot, where the wider switches alone would have left it 1.4% under the search's target and the search would have taken range 3 with band 0 at about 640 MHz. The unstarved ring (starving gates tied to the rails) runs at 2159 MHz at ss_cold in range 3, so the ring stays current-limited at about half of that.
 
 The figures below are extracted, from the ring bench (`signoff run signoff/ring.toml` and `python -m bolster_ring.crossings`) and from scratch runs of its deck for every range (band 7 at vref_hi and at 1.2 V·VDD/1.8, band 0 at 0.6 V·VDD/1.8).
 
@@ -57,7 +57,7 @@ The oscillator bench on the drawn ring (`python -m bolster_ring.bench_vco --loca
 | ss_hot | 2 | 509.2 | 1038 | 34.5% | 11.0% | 0.254 to 0.294 | 0.974 to 1.059 | 2.438 |
 | ff_cold | 0 | 534.8 | 1125 | 50.1% | 12.3% | 0.317 to 0.363 | 0.992 to 1.027 | 2.684 |
 
-Before the change the search took range 3 at ss_hot (591.7 MHz in band 0, Kvco/f 0.203 to 0.237 per volt), and tt and ff_cold ran at 492.1 to 1015 and 516.8 to 1096 MHz. The duty deck on the drawn ring gives 50.19 to 53.42% over its 20 samples at tt, 50.30 to 53.35% at ss_hot and 50.14 to 53.83% at ff_cold (`signoff sim signoff/pll.toml duty`), against 51.36 to 52.58% at tt before. The phase-noise benches were not run again. The switches sit in the copies' drain path and the starving mirror is unchanged.
+Before the change the search took range 3 at ss_hot (591.7 MHz in band 0, Kvco/f 0.203 to 0.237 per volt), and tt and ff_cold ran at 492.1 to 1015 and 516.8 to 1096 MHz. The duty deck on the drawn ring gives 50.19 to 53.42% over its 20 samples at tt, 50.30 to 53.35% at ss_hot and 50.14 to 53.83% at ff_cold (`signoff sim signoff/pll.toml duty`), against 51.36 to 52.58% at tt before. The switches sit in the copies' drain path and the starving mirror is unchanged. The model bench gives 7.25 ps of jitter at tt with 98.1% from the ring (`python -m bolster_ring.bench_model --local tt`, schematic, lock point at N = 20 in range 0, band 5 at 1.117 V), against the 7.26 ps in the ring phase-noise note. It was not run at the other corners.
 
 ## Corner spread after the noise redesign
 
