@@ -57,7 +57,7 @@ The oscillator bench on the drawn ring (`python -m bolster_ring.bench_vco --loca
 | ss_hot | 2 | 509.2 | 1038 | 34.5% | 11.0% | 0.254 to 0.294 | 0.974 to 1.059 | 2.438 |
 | ff_cold | 0 | 534.8 | 1125 | 50.1% | 12.3% | 0.317 to 0.363 | 0.992 to 1.027 | 2.684 |
 
-Before the change the search took range 3 at ss_hot (591.7 MHz in band 0, Kvco/f 0.203 to 0.237 per volt), and tt and ff_cold ran at 492.1 to 1015 and 516.8 to 1096 MHz. The duty deck on the drawn ring gives 50.19 to 53.42% over its 20 samples at tt, 50.30 to 53.35% at ss_hot and 50.14 to 53.83% at ff_cold (`signoff sim signoff/pll.toml duty`), against 51.36 to 52.58% at tt before. The switches sit in the copies' drain path and the starving mirror is unchanged. The model bench gives 7.25 ps of jitter at tt with 98.1% from the ring (`python -m bolster_ring.bench_model --local tt`, schematic, lock point at N = 20 in range 0, band 5 at 1.117 V), against the 7.26 ps in the ring phase-noise note. It was not run at the other corners.
+Before the change the search took range 3 at ss_hot (591.7 MHz in band 0, Kvco/f 0.203 to 0.237 per volt), and tt and ff_cold ran at 492.1 to 1015 and 516.8 to 1096 MHz. The duty deck on the drawn ring gives 50.19 to 53.42% over its 20 samples at tt, 50.30 to 53.35% at ss_hot and 50.14 to 53.83% at ff_cold (`signoff sim signoff/pll.toml duty`), against 51.36 to 52.58% at tt before. The switches sit in the copies' drain path and the starving mirror is unchanged. The model bench gives 7.25 ps of jitter at tt with 98.1% from the ring (`python -m bolster_ring.bench_model --local tt`, schematic, lock point at N = 20 in range 0, band 5 at 1.117 V), against the 7.26 ps in the ring phase-noise note. It was not run at the other corners. The standby bench reads 50.87 uW in standby and a restart error share of 0.050 at tt, and 45.23 uW and 0.109 at ss_hot (`python -m bolster_ring.bench_standby --local CORNER --extracted`), so the lvt enable switch adds no visible leakage.
 
 ## Corner spread after the noise redesign
 
