@@ -33,7 +33,7 @@ A single transient for all bands of a range, with the band bits stepped between 
 
 At ss, -40 C, 1.71 V with high passives the drawn ring first reached only 941.8 MHz in band 7 of range 3 at 1.2 V·VDD/1.8 (ring bench, extracted), so N = 19 and 20 had no band there. Frequency rose much less than current over the ranges: 476.9, 626.2, 780.2 and 941.8 MHz in ranges 0 to 3 for currents of 1, 1.4, 1.9 and 2.6 (scratch runs of the ring bench's deck with the range and band codes changed, extracted). The enable switch xsw_en was a 16 um standard-Vt PMOS whose source sits on kc, about 1 V above its grounded gate, so it ran near saturation and dropped 0.49 V. The 4 um range switches dropped another 0.16 V. kc rose to 1.36 V and k3 to 1.52 V in range 3, leaving the copies 0.35 V and 0.19 V of source-drain voltage, in triode, against 0.56 V on the pass device.
 
-xsw_en is now an lvt PMOS of 80 um at 0.35 um and the range switches are 12 um wide, and the range segments were raised from 0.5 and 0.7 to 0.6 and 0.9 of the base. kc falls to 1.03 V and k3 to 1.28 V at the same point, and band 7 of range 3 reaches 1095.0 MHz. The range switches stay standard-Vt, because lvt range switches (16 um at 0.35 um, with xsw_en unchanged) leaked enough segment current while off to lift band 0 of range 0 at ff, 125 C, 1.71 V with low passives from 547.9 to 583.6 MHz. The larger range 2 segment keeps range 2 chosen at ss_hot, where the wider switches alone would have left it 1.4% under the search's target and the search would have taken range 3 with band 0 at about 640 MHz. The unstarved ring (starving gates tied to the rails) runs at 2159 MHz at ss_cold in range 3, so the ring stays current-limited at about half of that.
+xsw_en is now an lvt PMOS of 80 um at 0.35 um and the range switches are 12 um wide, and the range segments were raised from 0.5 and 0.7 to 0.6 and 0.9 of the base. kc falls to 1.03 V and k3 to 1.28 V at the same point, and band 7 of range 3 reaches 1095.0 MHz. The range switches stay standard-Vt, because lvt range switches (16 um at 0.35 um, with xsw_en unchanged) leaked enough segment current while off to lift band 0 of range 0 at ff, 125 C, 1.71 V with low passives from 547.9 to 583.6 MHz. The larger range 2 segment keeps range 2 chosen at ss_hot with 4.3% of count to spare (267 of 256). With the wider switches alone, range 2 ran at 986.2 MHz at vref_hi in a steady run there, so the choice against range 3, whose band 0 then ran at 609.6 MHz, would have rested on the 2 to 5% by which the search's count reads high. The unstarved ring (starving gates tied to the rails) runs at 2159 MHz at ss_cold in range 3, so the ring stays current-limited at about half of that.
 
 The figures below are extracted, from the ring bench (`signoff run signoff/ring.toml` and `python -m bolster_ring.crossings`) and from scratch runs of its deck for every range (band 7 at vref_hi and at 1.2 V·VDD/1.8, band 0 at 0.6 V·VDD/1.8).
 
@@ -47,7 +47,7 @@ The figures below are extracted, from the ring bench (`signoff run signoff/ring.
 | ss_hot_low_passives | 808.7, 831.5, 440.4 | 997.8, 1021.5, 572.2 | 1200.2, 1223.0, 724.9 | 1397.6, 1417.7, 884.3 |
 | ff_cold_high_passives | 841.3, 870.4, 336.1 | 1100.9, 1136.2, 463.1 | 1430.8, 1472.0, 638.4 | 1823.3, 1868.6, 866.0 |
 
-Each cell gives band 7 at vref_hi, band 7 at 1.2 V·VDD/1.8 and band 0 at 0.6 V·VDD/1.8, in MHz. Band 0 of range 0 at ss_hot and ss_cold is below the 300 MHz that the deck's 100 ns can time. The oscillator bench's range search reads 2 to 5% higher than these steady points in ranges 1 to 3 and within 0.3% in range 0.
+Each cell gives band 7 at vref_hi, band 7 at 1.2 V·VDD/1.8 and band 0 at 0.6 V·VDD/1.8, in MHz. Band 0 of range 0 at ss_hot and ss_cold is below the 300 MHz or so that the deck's 100 ns can time. The oscillator bench's range search reads 2 to 5% higher than these steady points in ranges 1 to 3 and within 0.3% in range 0.
 
 The oscillator bench on the drawn ring (`python -m bolster_ring.bench_vco --local CORNER --extracted`) gives the following. Power is that of the ring and V-to-I near 1 GHz.
 
