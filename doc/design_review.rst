@@ -325,3 +325,9 @@ The release run on 49b2863 was read block by block, and the pump was run on the 
      - The fault is aimed at the filter bench (benches/filter.sp, about 1 s a corner), whose project row filter_gain holds the unit current times R2, the scale of the trimmed bandwidth, within the specification's ±25%. The exit runs were measured and left as they are, because every setting that saves time moves their figures, and on this machine the whole model bench takes about 4 to 8 minutes of CPU time a corner (note on CI time).
      - CI wall time in the README; bench filter (project row filter_gain) with the fault r2_half_length; tests/test_filter_bench.py::test_half_r2_moves_the_model_bandwidth_below_the_limit
      - yes
+   * - V9
+     - At ss, -40 C, 1.71 V with high passives the drawn ring's band 7 in range 3 reached 941.8 MHz on the ring bench, so N = 19 and 20 could not lock there. The enable switch (a 16 um standard-Vt PMOS with its source near 1 V) and the 4 um range switches dropped 0.65 V together and left the current copies in triode at the top range's current.
+     - high
+     - A low-Vt enable switch of 80/0.35 um, range switches of 12 um and range segments of 0.4, 0.6 and 0.9 of the base, drawn by layout/pll_vco.tcl (41,356 um2). The extracted ring reaches 1095 MHz there on the ring bench.
+     - ring bench in signoff/ring.toml (row range_high) at three corners and ``python -m bolster_ring.crossings`` at the four crossings; bench vco at the crossings (crossed corners document)
+     - partly, the crossings run outside CI
