@@ -19,39 +19,37 @@ range_low is read on band 0 of N = 12's range at 0.6 V·VDD/1.8 and must be 600 
 
 | corner | range for N = 12 | range for N = 20 | fmin (MHz) | fmax (MHz) | overlap | largest step | Kvco/f at 0.9 V·VDD/1.8 (per volt) | local slope against the chord | power near 1 GHz (mW) | CPU (s) | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 2 | 366.0 | 1234 | 41.9% | 11.0% | 0.269 to 0.303 | 0.968 to 1.053 | 2.959 | 76 | met |
-| ss_hot | 1 | 3 | 375.8 | 1146 | 21.3% | 10.7% | 0.206 to 0.239 | 0.921 to 1.100 | 2.673 | 68 | met |
-| ff_cold | 0 | 1 | 517.1 | 1400 | 48.1% | 11.7% | 0.294 to 0.337 | 0.991 to 1.019 | 3.376 | 88 | met |
-| ss_cold | 2 | 3 | 367.6 | 940.6 | 39.8% | 10.7% | 0.274 to 0.297 | 0.920 to 1.084 | none, no band reaches 1000 MHz | not printed | range_high missed |
-| ff_hot_low_supply | 0 | 1 | 547.2 | 1348 | 35.1% | 11.3% | 0.239 to 0.299 | 0.981 to 1.039 | 2.517 | 75 | met |
-| ss_hot_low_passives | 0 | 2 | 431.2 | 1154 | 29.9% | 9.5% | 0.204 to 0.230 | 0.934 to 1.100 | 2.880 | 72 | met |
-| ff_cold_high_passives | 0 | 2 | 323.1 | 1383 | 40.3% | 13.2% | 0.299 to 0.347 | 0.988 to 1.017 | 3.258 | 90 | met |
+| tt | 0 | 2 | 377.3 | 1306 | 41.7% | 10.8% | 0.264 to 0.297 | 0.978 to 1.047 | 3.150 | 90 | met |
+| ss_hot | 1 | 3 | 384.6 | 1244 | 23.1% | 10.4% | 0.204 to 0.237 | 0.962 to 1.070 | 3.031 | 82 | met |
+| ff_cold | 0 | 1 | 535.3 | 1436 | 48.0% | 11.6% | 0.291 to 0.333 | 0.990 to 1.020 | 3.360 | 98 | met |
+| ss_cold | 2 | 3 | 405.0 | 1094 | 46.2% | 10.4% | 0.294 to 0.322 | 0.970 to 1.044 | 3.109 | 85 | met |
+| ff_hot_low_supply | 0 | 1 | 556.0 | 1365 | 35.6% | 11.1% | 0.240 to 0.299 | 0.981 to 1.034 | 2.834 | 87 | met |
+| ss_hot_low_passives | 0 | 2 | 440.1 | 1222 | 33.7% | 9.3% | 0.211 to 0.238 | 0.973 to 1.066 | 3.035 | 84 | met |
+| ff_cold_high_passives | 0 | 1 | 335.9 | 1135 | 41.6% | 14.1% | 0.322 to 0.371 | 0.989 to 1.026 | 2.720 | 94 | met |
 
-The range search read band 7 at vref_hi as follows (MHz, from the search's counts at N = 20). The target is 675 MHz at N = 12 and 1125 MHz at N = 20. A blank cell is a range that the search did not reach for N = 20.
+These runs are on the ring with the larger top range and its new switches (note on pll_vco, top range), the buffer with its clock gate and the range target below, each bench run with `--local NAME --extracted` at up to three corners at a time. The range search read band 7 at vref_hi as follows (MHz, from the search's counts at N = 20). The target is 675 MHz at N = 12 and 1125 MHz at N = 20. A blank cell is a range that the search did not reach for N = 20.
 
 | corner | range 0 | range 1 | range 2 | range 3 |
 |---|---|---|---|---|
-| tt | 771.5 | 1013.7 | 1240.2 | |
-| ss_hot | 627.0 | 814.5 | 986.3 | 1158.2 |
-| ff_cold | 1064.5 | 1396.5 | | |
-| ss_cold | 459.0 | 623.0 | 783.2 | 951.2 |
-| ff_hot_low_supply | 1087.9 | 1341.8 | | |
-| ss_hot_low_passives | 794.9 | 994.1 | 1158.2 | |
-| ff_cold_high_passives | 818.4 | 1103.5 | 1392.6 | |
+| tt | 791.0 | 1041.0 | 1318.4 | |
+| ss_hot | 638.7 | 834.0 | 1044.9 | 1263.7 |
+| ff_cold | 1091.8 | 1435.5 | | |
+| ss_cold | 482.4 | 658.2 | 869.1 | 1119.1 |
+| ff_hot_low_supply | 1099.6 | 1361.3 | | |
+| ss_hot_low_passives | 806.6 | 1017.6 | 1228.5 | |
+| ff_cold_high_passives | 841.8 | 1134.8 | | |
 
-The search's figure at vref_hi reads 1.8 to 3.6% above band 7 of the same range in the band run, interpolated at vref_hi between the points at 1.05 and 1.2 V·VDD/1.8 (1240.2 against 1204.1 MHz at tt, 1392.6 against 1343.6 MHz at ff_cold_high_passives). The cause was not examined.
+The search's figure at vref_hi reads 2 to 5% above a steady run of the same range and band in ranges 1 to 3, and within 0.3% in range 0 (note on pll_vco). The cause was not examined.
 
-One row of the specification is missed. At ss_cold even range 3 stops at 940.6 MHz at the top of the window, because the drawn ring's top range lacks current there, so output above about 940 MHz (N = 19 and 20) cannot be reached. The bench then stops with an error after its figures, because power near 1 GHz has no band to read.
+Every range row holds at the sign-off corners and at the four crossings. At ss_cold range 3 now reaches 1094 MHz at the top of the window, where it stopped at 940.6 MHz before the top range was changed. range_low holds at ss_hot_low_passives because N = 12 keeps its own range. With a target of 1000 MHz for every N the search took range 2 there for N = 12 as well, whose band 0 ran at 681.5 MHz at 0.6 V·VDD/1.8, and N = 12 now keeps range 0, whose band 0 runs at 440.1 MHz. The largest step of any range in use is 14.1%, in N = 20's range 1 at ff_cold_high_passives.
 
-range_low now holds at ss_hot_low_passives. With a target of 1000 MHz for every N the search took range 2 there for N = 12 as well, whose band 0 runs at 681.5 MHz at 0.6 V·VDD/1.8. N = 12 now keeps range 0, whose band 0 runs at 431.2 MHz. The largest step of any range in use is 15.5%, in N = 12's range 0 at ff_cold_high_passives.
+The overlap of ss_hot, 23.1%, is that of range 3.
 
-The overlap of ss_hot, 21.3%, is that of range 3. The ranges that N = 12 keeps overlap by 37.9 to 51.4% at every corner.
-
-The first run at ff_cold_high_passives waited 4 ns plus 30 ns per volt after each step and stopped in range 2, band 7: the frequency rang by about 1% at a 10 ns period after each 0.16 V step and moved by 0.56% within the window. No earlier run had timed that range there. The bench now waits 16 ns after every step. The model bench keeps the scaled wait, because it fits the ring's lag from the tail that the wait leaves in the window.
+The first run at ff_cold_high_passives on the earlier ring waited 4 ns plus 30 ns per volt after each step and stopped in range 2, band 7: the frequency rang by about 1% at a 10 ns period after each 0.16 V step and moved by 0.56% within the window. The bench now waits 16 ns after every step. The model bench keeps the scaled wait, because it fits the ring's lag from the tail that the wait leaves in the window.
 
 ### Lock points of N = 20 and drift with temperature
 
-The lock points below follow from the bench's tuning tables at each corner with the controller's band search and trim (`trim.band_search` and `trim.calibrate` on the five points of each band). Room is the frequency change that moves the lock point to the top (up) or to the bottom (down) of the accepted window, in per cent of 1000 MHz.
+The lock points and the drift below were taken on the ring before its top range was changed (range segments of 0.4, 0.5 and 0.7 and the former switches), with the range target of 1125 MHz. They were not run again on the present ring. The lock points follow from the bench's tuning tables at each corner with the controller's band search and trim (`trim.band_search` and `trim.calibrate` on the five points of each band). Room is the frequency change that moves the lock point to the top (up) or to the bottom (down) of the accepted window, in per cent of 1000 MHz.
 
 | corner | range and band of N = 20 | estimated lock point (V at 1.8 V) | room up | room down |
 |---|---|---|---|---|
