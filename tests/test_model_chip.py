@@ -269,17 +269,17 @@ def test_zero_lag_keeps_the_trajectory(monkeypatch):
     params = dataclasses.replace(params, ring_lag=0.0)
     start = transient.cold_start(params, 20, restart_error=1e-9)
     errors = start["lock"]["errors"]
-    assert len(errors) == 200 and start["lock"]["lock_time"] == 7.400000000000001e-07
+    assert len(errors) == 200 and start["lock"]["lock_time"] == 8.999999999999999e-07
     assert [float(errors[k]) for k in (0, 1, 2, 5, 10, 20, 50, 100, 199)] == [
-        1.4742677334604862e-09, 1.2363645488611194e-09, 1.0112117147431093e-09, 5.893634419001585e-10,
-        3.1982326656829495e-10, 1.4345115146301523e-10, 1.8271943931714085e-11, 2.9675265659356983e-12,
-        2.557360586013071e-12]
-    assert (start["chip"].vctrl, start["chip"].v_c2) == (1.143996100044971, 1.144002073982553)
+        5.414910594228411e-10, 1.270486666975951e-10, -1.698577908922834e-10, -5.262087612226079e-10,
+        -5.042551819970073e-10, -2.587866179088613e-10, -2.8872606325366316e-11, -1.1371276277432935e-12,
+        -4.1984171181801274e-13]
+    assert (start["chip"].vctrl, start["chip"].v_c2) == (1.060101447014137, 1.0600980573306802)
     relock = transient.relock(start["chip"], start["closed"], standby=2e-6, restart_error=1e-9, entry_step=2e-3)
-    assert (relock["time"], relock["droop"]) == (6.000000000000015e-07, 0.001999999355819737)
+    assert (relock["time"], relock["droop"]) == (6.000000000000015e-07, 0.0019999993558217355)
     assert (float(relock["lock"]["errors"][0]), float(relock["lock"]["errors"][-1])) == (
-        9.555321203351337e-10, 2.5568968922256565e-12)
-    assert start["chip"].vctrl == 1.1439961012999738
+        9.559512849974234e-10, -4.194974615346226e-13)
+    assert start["chip"].vctrl == 1.0601014462594556
 
 
 def test_a_short_lag_approaches_none():

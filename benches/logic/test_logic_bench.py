@@ -82,11 +82,11 @@ def test_trim_on_counts_follows_trim():
 
 def test_table_outcomes_allow_one_more_count():
     params, _ = bench.parameter_set("tt")
-    assert bench.table_outcomes(params, 20) == {(2, 5, 44, 0, 0)}
+    assert bench.table_outcomes(params, 17) == {(1, 6, 37, 0, 0)}
 
-    # d is about 293 counts here, where K_TARGET / d crosses 33.5
-    codes = {outcome[2] for outcome in bench.table_outcomes(params, 13)}
-    assert codes == {33, 34}
+    # d is 260 to 262 counts here, where K_TARGET / d crosses 37.5
+    codes = {outcome[2] for outcome in bench.table_outcomes(params, 16)}
+    assert codes == {37, 38}
 
     dead = bench.table_outcomes(params, 20, scale=0.0)
     assert dead == {(3, 7, trim.CODE_DEFAULT, 1, 0)}

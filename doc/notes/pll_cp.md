@@ -185,7 +185,7 @@ A cascode (xmup_cascode, 56/0.5 um PMOS, and xmdn_cascode, 17/0.5 um NMOS) now s
 
 The 0.2 ns pulses now read 0.946 to 0.963 at every corner and code from 24 to 63, and the 0.7 ns pulses 0.924 to 0.963. The longer pulses at the high codes fall short, and the row pump_charge (0.95 for every width and code) is not met: the bench reads share 0.829 at tt, 0.843 at ss_hot and 0.792 at ff_cold, all at 2 ns and code 63, and 0.694 to 0.919 at the crossings. A 2 ns pulse at code 63 carries 390 to 625 fC, which lifts vctrl by 0.35 to 0.6 V above its start on C3 before R2 passes it to C2 (from 1.10 to 1.48 V at tt and code 63). That leaves the up half 0.32 V or less, so the PMOS cascode falls into triode and psum again carries the source array's drain. Started from 0.8·VDD/1.8 in place of 1.1·VDD/1.8, the same bench reads 0.961, 0.966 and 0.962 at code 63 and 0.961, 0.966 and 0.968 at code 58 (tt), so the loss at the long pulses is headroom, not steering. The pump before the change lost the same 5 to 6 points between its 0.2 and 2 ns shares at code 63. Up switches of 20 um in place of 12 um with a 380 kOhm vcasp resistor, which lower the drop above the cascode, raised code 63 at tt only to 0.954, 0.944 and 0.874 and were not kept. A further gain needs more headroom above the window or a C3 large enough to keep the spike inside it.
 
-A larger C3 was tried next, with xc3 of pll_lf drawn 30 by 30 um in place of 19.85 by 19.85 um (about 1 pF more) in a copy of the netlist, codes 41, 58 and 63. The bench then read 0.966, 0.964 and 0.938 at 0.2, 0.7 and 2 ns at tt, 0.961, 0.957 and 0.932 at ss_hot and 0.967, 0.965 and 0.931 at ff_cold, each the least over the three codes and each at code 63 for 2 ns. The spike is smaller, but the row is still missed at 2 ns. The sampled model at N = 20 on the logic bench's parameter sets of the schematic ring, as they stood before this change, gave 4 to 8 degrees less phase margin and 4 to 8% less bandwidth for the same current with 1 pF more on C3, which the trim would make up with 4 to 8% more code where the slow corner already uses codes near 60. pll_lf was therefore left as it was. The four attempts (cascodes of 80/24 and 56/17 um, a cascode length of 0.25 um, 20 um up switches with a 380 kOhm vcasp resistor, and C3 of about 2 pF) leave the 2 ns pulses at the high codes from the top preset short of 0.95, and the row stays in signoff/pending with its best figure. At the lock points that the trim picks, the model bench (`make chip-cases`, extracted ring) reads 0.937 to 0.973 at 0.2 ns, and less at 2 ns where the lock point lies high in the window or the code is high (0.903 at tt, code 42, and 0.826 at ss_hot, code 61). The model takes those figures against the pulse width.
+A larger C3 was tried next, with xc3 of pll_lf drawn 30 by 30 um in place of 19.85 by 19.85 um (about 1 pF more) in a copy of the netlist, codes 41, 58 and 63. The bench then read 0.966, 0.964 and 0.938 at 0.2, 0.7 and 2 ns at tt, 0.961, 0.957 and 0.932 at ss_hot and 0.967, 0.965 and 0.931 at ff_cold, each the least over the three codes and each at code 63 for 2 ns. The spike is smaller, but the row is still missed at 2 ns. The sampled model at N = 20 on the logic bench's parameter sets of the schematic ring, as they stood before this change, gave 4 to 8 degrees less phase margin and 4 to 8% less bandwidth for the same current with 1 pF more on C3, which the trim would make up with 4 to 8% more code where the slow corner already uses codes near 60. pll_lf was therefore left as it was. The four attempts (cascodes of 80/24 and 56/17 um, a cascode length of 0.25 um, 20 um up switches with a 380 kOhm vcasp resistor, and C3 of about 2 pF) leave the 2 ns pulses at the high codes from the top preset short of 0.95, and the row stays in signoff/pending with its best figure. At the lock points that the trim picks, the model bench on the present ring and range target (`make chip-cases`, extracted ring) reads 0.954 to 0.974 at 0.2 ns and 0.955 to 0.976 at 0.7 ns at every code it measures, and 0.915 to 0.976 at 2 ns, the least at ss_hot and code 58. The model takes those figures against the pulse width.
 
 ## Drain-matched mirrors
 
