@@ -65,7 +65,7 @@ xslip_in slip 0 0 vdd vdd slip_in sky130_fd_sc_hd__inv_1
 
 * The operating point goes straight to gmin stepping, because the plain Newton start overflowed a kit
 * model expression at ss_hot and printed an error before reaching the same point.
-.option method=trap klu abstol=1e-10 bypass=1 noopiter
+.option method=trap klu abstol=1e-10 bypass=0 noopiter itl1=1000
 .tran 100p {t_stop} 0 2n
 .save v(ref) i(vsense)
 

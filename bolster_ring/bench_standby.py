@@ -181,7 +181,7 @@ def main():
                                 [TOP], "power")
         standby_run = pool.submit(spice.run, standby_deck, run_dir, corner.header, corner.netlist, [TOP],
                                   "standby")
-        power_run.result()
+        restart.settled_start(power_run.result(), workdir / "power" / "power")
         restart.settled_start(standby_run.result(), run_dir / "standby")
         if not (run_dir / "standby.ic").is_file():
             raise spice.SimulationError(f"{run_dir}: the standby run wrote no end state")

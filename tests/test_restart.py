@@ -136,6 +136,13 @@ def test_standby_decks_share_the_solver_settings():
         assert "itl1=1000" in deck.read_text(), deck
 
 
+def test_power_deck_starts_as_the_standby_deck():
+    # the standby power is read from its own run, which starts from the same kind of operating point
+    options = [line for line in (spice.ROOT / "benches" / "standby_power.sp").read_text().splitlines()
+               if line.startswith(".option")]
+    assert len(options) == 1 and " bypass=0 " in options[0] + " " and "itl1=1000" in options[0]
+
+
 def test_bits_of_a_code():
     assert restart.bits(41, 6) == [1, 0, 0, 1, 0, 1]
     assert math.fsum(bit << index for index, bit in enumerate(restart.bits(20, 5))) == 20
