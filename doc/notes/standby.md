@@ -131,6 +131,10 @@ The runs below are copies of the bench's decks with only the named setting chang
 
 The bench is `python -m bolster_ring.bench_standby --local CORNER --extracted`. Bypass in the standby run alone moved the restart error of N = 20 at ss_hot by 0.45 ns and bypass in the exit by 0.19 ns, in both circuits alike, while the two circuits' results differed by 1 to 61 ps. Without bypass the two exits agree within 3 ps at every corner, and the share holds with a margin of more than ten to one. The restart error itself moves to +0.081, 0.816 and -0.191 ns at tt, ss_hot and ff_cold. The exits at 20 ps steps still lie tens of picoseconds from their converged value (CI time note), but both runs share that error. The earlier spread of 7 to 12 ps between scratch runs of attempt 3 was taken with bypass. At tt the restart error of N = 20 is now 0.081 ns, so 0.2 of it is 16 ps, against an agreement of 0.1 ps between the two exits.
 
+## Power run after the clock gate
+
+With the clock gate of pll_buf and the larger top range of the ring, the power run of the standby bench at ff_cold failed its settling test in the CI run on 62493bc: the two halves of its stretch differed by 33.7%. Its deck still had bypass and the default iteration limit, and the same bench on that commit (`python -m bolster_ring.bench_standby --local ff_cold --extracted`) showed in the power run's log that the dynamic gmin stepping had failed and true gmin stepping had taken over, the fallback described above. The power deck now starts as the standby deck does (no bypass, 1000 iterations a gmin step), and its log is checked the same way. The bench then reads 50.87 uW at tt, 45.29 uW at ss_hot and 62.37 uW at ff_cold, with restart_error shares of 0.0022, 0.0001 and 0.0004 (same command, on 2606f69).
+
 ## Relock in the model
 
 These are model figures on block simulations with the extracted ring, from `signoff sim signoff/pll.toml model --corner CORNER`. The first line is the CI run on 4573254, whose relock enabled the ring one reference cycle before the divider's release, started from the plan's 3 ns and had no entry step.
