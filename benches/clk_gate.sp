@@ -1,6 +1,6 @@
 pll_buf gated at eight phases of the ring, pll_vco at the 1000 MHz lock point of N = 20 at tt
-* band 5 of range 2, where N = 20 locks at 1.0164 V at tt on the drawn ring; vop scales with the supply as the presets do
-.param b0=1 b1=0 b2=1 r0=0 r1=1 vop=1.0164 t_off=4n t_stop=102n gating=0
+* band 5 of range 2, where N = 20 locks at 0.7952 V at tt on the drawn ring; vop scales with the supply as the presets do
+.param b0=1 b1=0 b2=1 r0=0 r1=1 vop=0.7952 t_off=4n t_stop=102n gating=0
 .param e0=20n e1=30n e2=40n e3=50n e4=60n e5=70n e6=80n e7=90n
 
 vdd vdd 0 {vdd}

@@ -1,11 +1,11 @@
 pll_vco and pll_buf with the divider as load, at the 1000 MHz lock point of N = 20
-* The operating point is the loop bench's at tt on the drawn ring (bench_loop --local tt --extracted): the
-* range and band that the controller picks for N = 20 and the control voltage where they run at 1000 MHz
-* (range 2, band 5, 1.0164 V). Band 7 of range 2 already runs at 1018 MHz at 0.5 V, so band 5 is where the
-* output runs fastest in use. The point is set on the next line alone and scales with the supply as the
-* presets do.
+* The operating point is the loop bench's at tt on the drawn ring (ring_lock_v of the clean-clone CI run on
+* 2606f69): the range and band that the controller picks for N = 20 and the control voltage where they run at
+* 1000 MHz (range 2, band 5, 0.7952 V). Band 7 of range 2 already runs above 1000 MHz below the window, so
+* band 5 is where the output runs fastest in use. The point is set on the next line alone and scales with the
+* supply as the presets do.
 * 40 ns and 15 ps gave the duty cycle of 55 ns and 10 ps within 0.02 point at tt and ss_hot
-.param r0=0 r1=1 b0=1 b1=0 b2=1 vop=1.0164 t_stop=40n t_max=15p
+.param r0=0 r1=1 b0=1 b1=0 b2=1 vop=0.7952 t_stop=40n t_max=15p
 
 * supply, the ring's own supply sensed
 vdd vdd 0 {vdd}
