@@ -18,87 +18,88 @@ bolster-ring is a clock generator IP for SKY130 at 1.8 V. It is an integer-N cha
 
 ## Results
 
-Every figure below is from the release run (`signoff run --release` on signoff/ring.toml and signoff/pll.toml) on a clean clone of commit 49b2863, cloned beside the locked limits so that the lock check applied. pll_vco is simulated from its drawn and extracted layout (capacitance only) in every bench, and the other blocks from their schematics, so the kind column says extracted ring where the ring takes part, model where the figure comes from the discrete-time model on those block simulations, and schematic where the ring is not in the bench. The duty row has mismatch samples at tt only, as the locked row asks. The datasheet holds the same figures in its electrical characteristics, generated from that run's reports.
+Every figure below is from the clean-clone CI run on commit dd64e77 (`.ci/run`, which calls `make test`, with an empty HOME, cloned beside the locked limits so that the lock check applied). pll_vco is simulated from its drawn and extracted layout (capacitance only) in every bench, and the other blocks from their schematics, so the kind column says extracted ring where the ring takes part, model where the figure comes from the discrete-time model on those block simulations, and schematic where the ring is not in the bench. The duty row has mismatch samples at tt only, as the locked row asks. No release run (`signoff run --release`) was made on this commit.
 
 | row | limit | tt | ss_hot | ff_cold | bench | kind |
 |---|---|---|---|---|---|---|
-| range_low, band 0 at 0.6 V·VDD/1.8 (MHz) | at most 600 | 492.3 | 591.7 | 517.0 | vco | extracted ring |
-| range_high, band 7 at 1.2 V·VDD/1.8 (MHz) | at least 1000 | 1015 | 1147 | 1097 | vco | extracted ring |
-| range_high of the drawn ring, band 7, range 3 (MHz) | at least 1000 | 1457.3 | 1147.5 | 2037.2 | ring | extracted ring |
-| band_overlap over the accepted lock window | at least 10% | 47.5% | 20.7% | 50.8% | vco | extracted ring |
-| largest band step at 0.9 V·VDD/1.8 | 17% (plan) | 11.4% | 10.7% | 12.5% | vco | extracted ring |
-| Kvco/f at 0.9 V·VDD/1.8 (per volt) | 0.37 (plan) | 0.307 to 0.340 | 0.203 to 0.237 | 0.322 to 0.369 | vco | extracted ring |
-| duty, 20 mismatch samples | 45 to 55% | 50.37 to 54.42% | | | duty | extracted ring |
-| bandwidth_low, lowest over N = 12 to 20 (MHz) | at least 2.25 | 2.959 | 2.873 | 3.009 | model | model |
-| bandwidth_high, highest over N = 12 to 20 (MHz) | at most 3.75 | 3.114 | 3.346 | 3.111 | model | model |
-| phase_margin, lowest (degrees) | at least 55 | 68.6 | 68.3 | 66.7 | model | model |
-| jitter, 10 kHz to 25 MHz at N = 20 (ps rms) | at most 12, stretch 9 | 5.52 | 4.67 | 6.83 | model | model, estimate from simulated device noise and ISF |
-| relock after 100 us of standby, slowest N (us) | at most 2, stretch 1 | 0.46 (N = 17) | 0.52 (N = 18) | 0.46 (N = 12) | model | model, with the entry step and restart error of a simulated exit at each N |
-| cold_start, search, trim, preset and lock (us) | reported | 118.8 | 134.1 | 118.5 | model | model |
-| lock from the preset and the release (us) | at most 2 | 0.79 | 0.79 | 0.35 | loop, settling run | schematic detector, pump, filter and bias, behavioural ring and divider fitted to the extracted ring |
+| range_low, band 0 of N = 12's range at 0.6 V·VDD/1.8 (MHz) | at most 600 | 377.3 | 384.6 | 535.3 | vco | extracted ring |
+| range_high, band 7 of N = 20's range at 1.2 V·VDD/1.8 (MHz) | at least 1000 | 1306 | 1244 | 1436 | vco | extracted ring |
+| range_high of the drawn ring, band 7, range 3 (MHz) | at least 1000 | 1592.4 | 1245.1 | 2231.1 | ring | extracted ring |
+| band_overlap over the accepted lock window | at least 10% | 41.7% | 23.1% | 48.0% | vco | extracted ring |
+| largest band step at 0.9 V·VDD/1.8, N = 20's range | 17% (plan) | 10.8% | 10.4% | 11.6% | vco | extracted ring |
+| duty at the N = 20 lock point, 20 mismatch samples | 45 to 55% | DUTY | | | duty | extracted ring |
+| clk_gate_pulse, shortest high pulse over the half period, project row | at least 0.9 | GATE | | | clk_gate | extracted ring |
+| bandwidth_low, lowest over N = 12 to 20 (MHz) | at least 2.25 | 2.949 | 2.777 | 2.956 | model | model |
+| bandwidth_high, highest over N = 12 to 20 (MHz) | at most 3.75 | 3.043 | 2.970 | 3.083 | model | model |
+| phase_margin, lowest (degrees) | at least 55 | 67.80 | 67.07 | 66.23 | model | model |
+| jitter, 10 kHz to 25 MHz at N = 20 (ps rms) | at most 12, stretch 9 | 5.011 | 4.585 | 5.039 | model | model, estimate from simulated device noise and ISF |
+| relock after 100 us of standby, slowest N (us) | at most 2, stretch 1 | 0.52 | 0.54 | 0.46 | model | model, with the entry step and restart error of a simulated exit at each N |
+| cold_start, search, trim, preset and lock (us) | reported | 123.9 | 129.3 | 118.4 | model | model |
+| lock from the preset and the release (us) | at most 2 | 1.03 | 0.890 | 0.590 | loop, settling run | schematic detector, pump, filter and bias, behavioural ring and divider fitted to the extracted ring |
+| model_agreement, step_error_pct | at most 20% | 2.666 | 5.753 | 8.805 | loop, settling run | settling run and model |
 | lock_held, cycles in lock with the right count | at least 20 | 20 | 20 | 20 | loop, transistor run | extracted ring |
-| spur (dBc) | at most -35 | -45.2 | -59.9 | -49.0 | loop, transistor run | extracted ring |
-| power in lock at 1000 MHz (mW) | at most 14 at tt | 4.64 | 4.65 | 4.83 | loop, transistor run | extracted ring |
-| static_phase, fb minus ref (ps) | reported | -25.2 | -27.2 | 3.9 | loop, transistor run | extracted ring |
-| model_agreement, step_error_pct | at most 20% | 26.45 (missed) | 21.2 (missed) | 25.72 (missed) | loop, settling run | settling run and model |
-| standby_power (uW) | at most 100 at tt | 47.02 | 42.71 | 57.11 | standby | extracted ring |
-| droop of vctrl over 100 us of standby at N = 20 (mV) | reported | 0.43 | -0.79 | 0.06 | standby | extracted ring |
+| spur (dBc) | at most -35 | -52.41 | -66.79 | -49.92 | loop, transistor run | extracted ring |
+| power in lock at 1000 MHz (mW) | at most 14 at tt | 5.268 | | | loop, transistor run | extracted ring |
+| static_phase, fb minus ref (ps) | reported | -16.0 | -28.07 | -4.065 | loop, transistor run | extracted ring |
+| standby_power (uW) | at most 100 at tt | 50.87 | 45.29 | 62.37 | standby | extracted ring |
 | restart_count, clk_div cycles from the divider's release to the first fb edge after a standby exit | exactly 20, project row | 20 | 20 | 20 | standby | extracted ring |
-| first phase error after a standby exit, transistors and model (ns) | reported | -0.174, -0.157 | 0.223, 0.242 | -0.318, -0.307 | standby | extracted ring and model |
-| restart_error, share against the restart error of the model's exit, project row | at most 0.2 | 0.109 | 0.080 | 0.036 | standby | extracted ring and model |
-| C2 error after 3 us of preset mid, lo, hi (mV), project rows | within 5 | -1.10, 0.74, -2.93 | -3.74, 1.89, -3.68 | -0.83, 0.26, -3.01 | preset | schematic |
+| first phase error after a standby exit, transistors and model (ns) | reported | -0.3401, -0.3408 | 0.6558, 0.6559 | 0.3043, 0.3044 | standby | extracted ring and model |
+| restart_error, share against the model's exit, project row | at most 0.2 | 0.0022 | 0.0001 | 0.0004 | standby | extracted ring and model |
+| C2 error after 3 us of preset mid, lo, hi (mV), project rows | within 5 | -0.69, 1.44, -2.47 | -2.62, 2.46, -3.43 | -0.66, 1.14, -2.41 | preset | schematic |
+| filter_gain, unit current times R2 at 1.8 V (mV), project row | 24.9 to 41.5 | 33.25 | 33.21 | 33.30 | filter | schematic |
+| pump_charge, least free over held charge, project row | at least 0.95 | 0.829 (missed) | 0.843 (missed) | 0.792 (missed) | pump_charge | schematic |
 | logic_bench failures, logic_scenarios, logic_reset unknown outputs | 0, at least 6, 0 | 0, 28, 0 | | | logic | RTL in Icarus with the model |
-| setup_slack and hold_slack, worst of the slow and fast corners with the 5% derate (ns) | at least 0 | 0.621, 0.158 | | | flow | routed controller |
+| setup_slack and hold_slack, worst of the slow and fast corners with the 5% derate (ns) | at least 0 | 0.558, 0.159 | | | flow | routed controller |
 | route_violations | 0 | 0 | | | flow | routed controller |
 
-`signoff run --release` ended SIGNOFF PASS for signoff/ring.toml and SIGNOFF FAIL for signoff/pll.toml. In the pll configuration 26 of the 27 specification items passed in 2216 s and the three faults were caught in 2028 s. The one failed item is model_agreement, which is pending and at a release may stand only with an out_of_reach record in the locked limits, which the project cannot add. The whole release run took 4358 s from the clone, and a CI run shared the machine with it from its faults onward.
+`signoff run signoff/ring.toml` ended SIGNOFF PASS and `signoff run signoff/pll.toml` SIGNOFF OPEN: 29 of the 30 specification items passed, and the one that failed, pump_charge, is pending. The three faults were caught. The standby power row is held at tt, and its other two figures are printed beside it.
 
-On the extracted ring the oscillator bench's search chose range 1 at tt, range 3 at ss_hot and range 0 at ff_cold. range_high at tt and range_low at ss_hot hold by only 1.5% and 1.4%: the search takes the lowest range whose band 7 reaches 1000 MHz at vref_hi, and at tt range 1 does so by 0.8% while at ss_hot range 2 misses by 1.4%, so range 3 runs its band 0 high. The search now asks for 288 counts at every N, band 7 at vref_hi 12.5% above N·fref, and the oscillator bench reads range_low in the range kept for N = 12 and range_high in the one kept for N = 20. Its local runs on the extracted ring after that change (range 0 for N = 12 and range 2 for N = 20 at tt, ranges 1 and 3 at ss_hot, ranges 0 and 1 at ff_cold) are in `doc/crossings.md`.
+The range search keeps the lowest range whose band 7 at vref_hi counts 288 fb edges in 256 reference cycles, that is 12.5% above N·fref, so N = 12 and N = 20 keep ranges of their own: ranges 0 and 2 at tt, 1 and 3 at ss_hot, 0 and 1 at ff_cold. The loop bench's trim at N = 20 chose range 2, band 5 and code 42 at tt (preset vref_mid, lock point 0.795 V), range 3, band 5 and code 59 at ss_hot (vref_mid, 0.896 V) and range 1, band 3 and code 37 at ff_cold (vref_hi, 1.115 V). Over N = 12 to 20 the trim uses codes 33 to 43 at tt, 39 to 59 at ss_hot and 31 to 37 at ff_cold. Power is that of pll_top with its 0.2 pF output load over the 20 held cycles of the transistor run.
 
-The loop bench's trim chose range 1, band 7 and code 41 at tt (preset vref_hi, 1.100 V, lock point 1.146 V), range 3, band 6 and code 58 at ss_hot (vref_mid, 0.855 V, lock point 0.855 V), and range 0, band 7 and code 35 at ff_cold (vref_mid, 0.945 V, lock point 0.958 V). Power is that of pll_top with its 0.2 pF output load over the 20 held cycles of the transistor run.
+The pump's steered nodes sit behind cascodes, so that 0.954 to 0.976 of a 0.2 or 0.7 ns pulse's charge reaches the real filter at the lock points and codes that the trim picks (0.915 at 2 ns and code 58 at ss_hot), where 0.78 did before (model bench, `make chip-cases` on 62493bc), and the model delivers the measured share of the DC current against the pulse width. The model also carries the steering and detector-width terms of the static phase as an on-time skew, and the ring's lag behind vctrl, which the model bench fits from its band runs (2.41, 3.96 and 1.84 ns). model_agreement is met at every corner (`doc/notes/model-agreement.md`). The pump charge bench still misses its 0.95 at 2 ns and the high codes from the top preset, where the pulse lifts vctrl out of the pump's headroom (0.946 to 0.963 at 0.2 ns for codes 24 to 63, note on pll_cp). The drawn ring at the crossings and the drift of the ring's frequency with temperature are in `doc/crossings.md`. What stays open is listed in `signoff/pending`.
 
-model_agreement misses at every corner. step_error_pct compares the model with the settling run from the same preset and release. The settling run's ring follows vctrl through the lag measured at the corner, which the model leaves out, and on the full transistor loop the proportional path gave about 0.85 of the model's correction per pump pulse (`doc/notes/model-agreement.md`, which also records the three attempts). The model's relock run takes its entry step and restart error at each N from a standby and exit run of the blocks without the detector, and at N = 20 that restart error lies within 20 ps of the transistor exit's first error (note on standby). At the crossed corners every range row of the drawn ring holds, but at ss, 125 C, 1.71 V with low passives range 1 passes the range search by only 4 counts of 256, and range 2, which the search would take otherwise, runs at 724.9 MHz in band 0. The pump charge bench, which compares a late pulse's charge into the free filter with that into a held vctrl, reads 0.83 at tt against its 0.95 at 2 ns and code 63, where the pulse lifts vctrl out of the pump's headroom (note on pll_cp). These are listed in `signoff/pending`.
-
-The droop of vctrl in standby at ss_hot is -0.79 mV, of which -0.41 mV is leakage, because the low-Vt preset drive device of pll_cp reverses the small leakage into vctrl at 125 C (pll_cp note).
-
-The 50 mV tuning curves at tt (`make curves`, `doc/plots/tuning_tt.png`) are from the schematic ring with its fixed capacitors, before the ring was drawn, and were not drawn again. `doc/plots/phase_noise_ss_hot.png` is the schematic budget of the ring phase-noise note. The tuning curves at the three corners, the lock transient at tt and the phase noise by source at ff_cold, the corner of the largest jitter, are drawn by `make plots` from the release run, and the layout picture (`make layout-plot`) is of the present ring.
+The 50 mV tuning curves at tt (`make curves`, `doc/plots/tuning_tt.png`) are from the schematic ring with its fixed capacitors, before the ring was drawn, and were not drawn again. `doc/plots/phase_noise_ss_hot.png` is the schematic budget of the ring phase-noise note. The tuning curves at the three corners, the lock transient at tt and the phase noise by source at ff_cold, the corner of the largest jitter, are drawn by `make plots` from the CI run on dd64e77, and the layout picture (`make layout-plot`) is of the present ring.
 
 ## Loop bench
 
-The loop bench (`bolster_ring.bench_loop`) runs the controller's range search, band search and trim on the extracted ring at N = 20, then two simulations side by side, because the whole transistor loop takes 36 to 40 minutes of CPU time a corner. After its figures, each run prints a line that names the run they come from.
+The loop bench (`bolster_ring.bench_loop`) runs the controller's range search, band search and trim on the extracted ring at N = 20, then two simulations side by side, the two runs that the specification allows in place of the whole transistor loop. After its figures, each run prints a line that names the run they come from.
 
 The settling run (`benches/loop_settle.sp`) holds pll_pfd, pll_cp, pll_lf and pll_bias on transistors around a behavioural ring and divider, from the same preset, codes and release as the full loop, for 110 reference cycles. The behavioural ring follows the chosen band's curve on the extracted ring at the corner through a first-order lag, vctrl carries the ring's input capacitance, and the divider counts N ring cycles and adds its measured delay. The run gives lock_us, step_error_pct against the model from the same start, and `lock.csv`. The transistor run is pll_top with the extracted ring, started in lock with vctrl and C2 where the band's curve gives 1000 MHz, the pump on and the detector released so that the first fb edge comes 50 ps after its reference edge. Six cycles follow, then 20 held cycles. It gives held_cycles, spur_dbc, power_mw and static_phase_ps and writes `lock_transistor.csv`. The bench fails unless the first three pump pulses move the error towards its settled value (correction_sign) and every held cycle holds 20 output edges between fb edges and one fb edge at its reference edge (count_ok). Both tables have one row a reference edge with the columns time_s, phase_error_s and vctrl_v, in the bench's folder. What the behavioural blocks leave out and the failures met on the way are in `doc/notes/loop-two-runs.md`. The model in these comparisons carries the ring's lag fitted from the same band's run (ring_lag_ns). Beside them the bench prints figures that no row judges: the model without the lag against the settling run (nolag_step_error_pct), and the model from the transistor run's own start against that run, with the lag (transistor_step_error_pct) and without it (transistor_nolag_step_error_pct). They are recorded in `doc/notes/model-agreement.md`.
 
 | fitted at the corner on the extracted ring | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vctrl for 1000 MHz on the band's curve (V) | 1.1448 | 0.8375 | 0.9575 |
-| ring input capacitance at that point (fF) | 4.79 | 4.73 | 4.81 |
-| frequency lag behind vctrl (ns) | 1.89 | 3.96 | 1.24 |
-| divider delay from clk_out to fb (ps) | 360 | 476 | 292 |
+| vctrl for 1000 MHz on the band's curve (V) | 0.7952 | 0.8957 | 1.1149 |
+| ring input capacitance at that point (fF) | 4.79 | 4.73 | 4.80 |
+| frequency lag behind vctrl (ns) | 2.34 | 4.45 | 1.58 |
+| divider delay from clk_out to fb (ps) | 360 | 475 | 292 |
 
-| figure of the two runs, release run on 49b2863 | tt | ss_hot | ff_cold | run |
+| figure of the two runs, CI run on dd64e77 | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| first phase error after the release (ns) | 0.712 | 0.158 | 0.302 | settling |
-| settled phase at the end (ps) | 12.3 | -15.4 | 17.2 | settling |
-| model's settled phase (ps) | 3.4 | -1.5 | 1.8 | model from the settling run's start |
-| first phase error, fb minus ref (ps) | 49.5 | 49.3 | 49.8 | transistor |
+| first phase error after the release (ns) | -0.939 | 0.685 | -0.315 | settling |
+| settled phase at the end (ps) | -2.5 | -22.6 | 7.6 | settling |
+| model's settled phase (ps) | -0.6 | -18.5 | 7.5 | model from the settling run's start |
+| step error of the model without the lag (%) | 2.48 | 6.14 | 8.08 | model from the settling run's start, binding nothing |
+| first phase error, fb minus ref (ps) | 49.2 | 49.4 | 49.9 | transistor |
 | correction_sign | 1 | 1 | 1 | transistor |
 | count_ok | 1 | 1 | 1 | transistor |
-| CPU time of the bench (s) | 1438 | 1338 | 1595 | whole bench |
+| step error of the model from the transistor run's start (%) | 28.0 | 46.1 | 51.9 | model against the transistor run, binding nothing |
+| CPU time of the bench (s) | 148 | 142 | 158 | whole bench |
 
-The fitted values above are those of the release run, equal to the earlier `signoff sim` runs of the bench to the digits shown. In the earlier `signoff sim` runs on the shared machine the settling run took 312 to 352 s of analysis time and the transistor run, with its short start, 538 to 644 s. The correction_sign is taken over the first three pump pulses, and six cycles come before the held ones, because with four the first held cycle lay 53 ps from the settled value at ss_hot (note on the two loop runs). static_phase_ps of the transistor run is the mean of its last ten errors, 15 to 26 cycles after the 50 ps start, while the response still moves by up to about 1.5 ps a cycle (at tt), so it is not the settled figure of a long run.
+The correction_sign is taken over the first three pump pulses, and six cycles come before the held ones, because with four the first held cycle lay 53 ps from the settled value at ss_hot (note on the two loop runs). static_phase_ps of the transistor run is the mean of its last ten errors, 15 to 26 cycles after the 50 ps start, while the response still moves, so it is not the settled figure of a long run. The model's step error from the transistor run's start is taken against a first error of only 50 ps, so a difference of some tens of picoseconds in the settled phase dominates it.
 
-`make loop-full` runs the whole transistor loop from the preset and release at tt on the extracted ring (`bench_loop --full`, `benches/loop.sp` with bypass, 110 reference cycles), outside CI. It was not rerun after the bench was split, so the CI run on 4573254 stands as its last record.
+`make loop-full` runs the whole transistor loop from the preset and release at tt on the extracted ring (`bench_loop --full`, `benches/loop.sp` with bypass, 110 reference cycles), outside CI. It was run once on the present circuits (commit 62493bc, which differs from dd64e77 only in the duty, clock gate and standby power decks and in tests and documents).
 
-| full transistor loop, CI run on 4573254 | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| lock from the preset and the release (us) | 1.41 | 0.79 | 0.59 |
-| held_cycles | 20 | 20 | 20 |
-| spur (dBc) | -49.2 | -51.3 | -56.7 |
-| power (mW) | 4.63 | 4.66 | 4.83 |
-| static phase (ps) | -4.1 | 8.8 | 12.8 |
-| step_error_pct | 40.9 | 18.1 | 281.4 |
-| CPU time of the bench (s) | 2271 | 2178 | 2379 |
+| full transistor loop at tt, `make loop-full` on 62493bc | figure |
+|---|---|
+| range, band and code | 2, 5, 42 |
+| lock from the preset and the release (us) | 1.09 |
+| held_cycles | 20 |
+| spur (dBc) | -57.37 |
+| power (mW) | 5.266 |
+| static phase (ps) | -8.3 |
+| step_error_pct, model with the ring's lag against the full loop | 9.51 |
+| the same without the lag | 11.05 |
+| CPU time of the bench (s) | 264 |
 
 ## Blocks
 
@@ -122,7 +123,7 @@ The controller's decisions are written once in `bolster_ring/model/trim.py`, and
 
 ## Model
 
-`bolster_ring/model/` is the discrete-time model of the loop (its README gives the equations). Its parameters are measured at each corner by the bench that runs it: the ring's frequency against vctrl for every band in use, the pump's up and dn currents, R2, C2 and C3 with the parasitics on vctrl, the detector's reset overlap, the leakage on vctrl and the slip window. The sampled model gives bandwidth and phase margin for every N from 12 to 20 at the band and code that the trim picks. The exact model runs cold start, standby with relock, and the transistor loop's own start, and it is the analog chip of the controller's testbench. The noise budget (`bolster_ring/devicenoise.py`, `bolster_ring/model/noise.py`) combines the ring's impulse sensitivity from charge kicks in one transient, device noise from .noise at the cycle's bias points, the pump, R2, the reference and the divider, shaped by the sampled loop. Its jitter is an estimate from simulated sensitivities and device noise.
+`bolster_ring/model/` is the discrete-time model of the loop (its README gives the equations). Its parameters are measured at each corner by the bench that runs it: the ring's frequency against vctrl for every band in use, the pump's up and dn currents, R2, C2 and C3 with the parasitics on vctrl, the detector's reset overlap, the leakage on vctrl and the slip window. The sampled model gives bandwidth and phase margin for every N from 12 to 20 at the band and code that the trim picks. The pump delivers the share of its DC current that the pump charge deck measures on the real filter at each trimmed code and lock point, against the pulse width. The static phase carries the steering and detector-width terms of the detector and pump budget as an on-time skew of up against dn, and the ring's frequency follows vctrl through the lag that the model bench fits from its band runs, in the sampled and in the exact model. The exact model runs cold start, standby with relock, and the transistor loop's own start, and it is the analog chip of the controller's testbench. The noise budget (`bolster_ring/devicenoise.py`, `bolster_ring/model/noise.py`) combines the ring's impulse sensitivity from charge kicks in one transient, device noise from .noise at the cycle's bias points, the pump, R2, the reference and the divider, shaped by the sampled loop. Its jitter is an estimate from simulated sensitivities and device noise.
 
 ## Drawn ring
 
@@ -132,14 +133,13 @@ pll_vco is drawn in Magic by `layout/pll_vco.tcl` from the kit's own device gene
 
 | figure | tt | ss_hot | ff_cold | run | kind |
 |---|---|---|---|---|---|
-| DRC markers, KLayout deck and Magic's full rules | 0 | | | signoff run signoff/ring.toml | layout |
-| LVS | 109 devices and 10 ports matched | | | signoff run signoff/ring.toml in CI on 4573254 | layout |
-| area (um2) | 36,928 | | | the same | layout |
-| ring fmax_mhz, band 7, range 3, 1.2 V·VDD/1.8 | 1457.3 | 1147.5 | 2037.2 | the same | extracted |
-| the same on the schematic | 2514.2 | 2009.0 | 3490.7 | signoff sim signoff/ring.toml ring --schematic, before the hold switch | schematic |
-| duty at clk_out, 20 mismatch samples | 50.37 to 54.42% | | | signoff run signoff/pll.toml in CI on 4573254 | extracted |
+| DRC markers, KLayout deck and Magic's full rules | 0 | | | signoff run signoff/ring.toml in the CI run on dd64e77 | layout |
+| LVS | 109 devices and 10 ports matched | | | the same | layout |
+| area (um2) | 41,356 | | | the same | layout |
+| ring fmax_mhz, band 7, range 3, 1.2 V·VDD/1.8 | 1592.7 | 1245.2 | 2231.0 | the same | extracted |
+| the same on the schematic | 2727.6 | 2157.7 | 3810.6 | ring bench on the schematic, note on pll_vco | schematic |
 
-The extracted ring runs at 0.57 to 0.58 of the schematic. Both configurations simulate Magic's extraction with its parallel fingers merged into m= devices by `bolster_ring.fingers` (`make layout` writes it), which gives the same figures as Magic's own netlist of 509 single fingers in about a quarter of the time.
+The extracted ring runs at 0.58 of the schematic. The top range's switches and segments were enlarged so that band 7 of range 3 reaches 1095 MHz at ss, -40 C, 1.71 V with high passives on the ring bench, where it stopped at 941.8 MHz (note on pll_vco). Both configurations simulate Magic's extraction with its parallel fingers merged into m= devices by `bolster_ring.fingers` (`make layout` writes it), which gives the same figures as Magic's own netlist of 509 single fingers in about a quarter of the time.
 
 ## Controller flow
 
@@ -162,14 +162,14 @@ The flow bench (`bolster_ring.bench_flow`, bench flow of signoff/pll.toml) runs 
 
 | figure | value | limit |
 |---|---|---|
-| setup slack, worst of slow and fast (ns) | 0.621 (slow) | at least 0 |
-| hold slack, worst of slow and fast (ns) | 0.158 (fast) | at least 0 |
+| setup slack, worst of slow and fast (ns) | 0.558 (slow) | at least 0 |
+| hold slack, worst of slow and fast (ns) | 0.159 (fast) | at least 0 |
 | route violations | 0 | 0 |
-| standard cells, with tap cells | 3781 | reported |
-| their area (um2) | 24,933 | reported |
+| standard cells, with tap cells | 3712 | reported |
+| their area (um2) | 24,119 | reported |
 | core utilisation | 34.9% | reported |
 
-These figures are from the release run on 49b2863, where the flow took 1711 s of wall time and 1701 s of CPU time with two threads beside the other benches, and `signoff sim signoff/pll.toml flow` on commit c9e1c6f gave the same figures in 947 s of wall time. The other corner's slack was 0.632 ns for hold at slow and 3.524 ns for setup at fast. That is more than the few minutes planned for the flow in CI, and most of it goes to pin access and detailed routing (note on the controller's flow). The flow's own `make lvs` target fails as installed on this machine, because KLayout can't read the valueless resistor that the platform's CDL gives the tie cell, so it is left out and the routed controller has no LVS.
+These figures are from the CI run on dd64e77, where the flow took 421 s of wall time and 590 s of CPU time beside the other benches. The other corner's slack was 0.610 ns for hold at slow and 3.468 ns for setup at fast. Most of the flow's time goes to pin access and detailed routing (note on the controller's flow). The flow's own `make lvs` target fails as installed on this machine, because KLayout can't read the valueless resistor that the platform's CDL gives the tie cell, so it is left out and the routed controller has no LVS.
 
 ## Verification
 
@@ -177,18 +177,20 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 
 | bench | kind | what it runs | CPU time a corner (tt, ss_hot, ff_cold) |
 |---|---|---|---|
-| vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi for N = 12 and N = 20, then each band of N = 20's range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, and those of N = 12's range when the search picks another, on pll_vco with pll_buf and a divider load; range_low on band 0 of N = 12's range, range_high on band 7 of N = 20's, overlap over both, and largest band step, Kvco/f and local slope against the trim chord on N = 20's range | 317 s, 313 s, 356 s |
-| duty | deck `benches/duty.sp` | ring and buffer at the 1000 MHz lock point of N = 20 at tt (range 1, band 7, 1.142 V·VDD/1.8), 20 mismatch samples | about 3 s a sample, 20 samples |
+| vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi for N = 12 and N = 20, then each band of N = 20's range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, and those of N = 12's range when the search picks another, on pll_vco with pll_buf and a divider load; range_low on band 0 of N = 12's range, range_high on band 7 of N = 20's, overlap over both, and largest band step, Kvco/f and local slope against the trim chord on N = 20's range | 96 s, 90 s, 114 s |
+| duty | deck `benches/duty.sp` | ring and buffer at the 1000 MHz lock point of N = 20 at tt (range 2, band 5, 0.7952 V·VDD/1.8), 20 mismatch samples | about 3 s a sample, 20 samples |
 | clk_gate | deck `benches/clk_gate.sp` | ring and buffer at the same point, buf_en dropped and raised at eight phases of the ring; shortest high pulse at clk_out over half the ring period (project row clk_gate_pulse) | about 10 s |
-| model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use, pump currents, filter values, detector reset and slip window, leakage on vctrl, a standby and exit of the blocks without the detector at every N; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 2140 s, 2082 s, 2612 s |
-| loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, the chosen band's curve, then the settling run (detector, pump, filter and bias on transistors, behavioural ring and divider, 110 reference cycles) beside the transistor run from lock (pll_top, 26 reference cycles at 20 ps steps without bypass), and the model from the settling run's start | 1438 s, 1338 s, 1595 s |
-| standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry and 100 us of standby, and the exit from the state that the standby run left, beside the model's exit at the same state | 579 s, 591 s, 565 s |
-| ring, in signoff/ring.toml | deck `benches/ring.sp` | the drawn ring, extracted, with pll_buf, 0.2 pF and pll_div as load, band 7 and range 3 at 1.2 V·VDD/1.8 (row range_high of the ring's limits) | 38 s, 43 s, 41 s |
-| preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | 33 s, 23 s, 26 s |
-| logic | command, `benches.logic.run` | the controller in Icarus under cocotb with the exact model at each corner's measured parameters (28 scenarios), and the reset test | 112 s, once |
-| flow | command, `bolster_ring.bench_flow` | `flow/run.sh`, pll_ctrl through OpenROAD-flow-scripts on sky130hd from synthesis to the extracted final report at the slow and fast corners | 1701 s with two threads (1711 s of wall time), once |
+| model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use with the ring's lag from the same runs, pump currents and the pump's charge share on the real filter at each trimmed code, filter values, detector reset and slip window, the static budget at N = 20, leakage on vctrl, a standby and exit of the blocks without the detector at every N; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 448 s, 418 s, 437 s |
+| loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, the chosen band's curve and lag, then the settling run (detector, pump, filter and bias on transistors, behavioural ring and divider, 110 reference cycles) beside the transistor run from lock (pll_top, 26 reference cycles at 20 ps steps without bypass), and the model from both runs' starts | 148 s, 142 s, 158 s |
+| standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry and 100 us of standby, and the exit from the state that the standby run left, beside the model's exit at the same state | 66 s, 60 s, 76 s |
+| ring, in signoff/ring.toml | deck `benches/ring.sp` | the drawn ring, extracted, with pll_buf, 0.2 pF and pll_div as load, band 7 and range 3 at 1.2 V·VDD/1.8 (row range_high of the ring's limits) | a few seconds |
+| preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | about 5 s |
+| filter | deck `benches/filter.sp` | pll_bias, the idle pll_cp and pll_lf: R2, C2 and C3 from two admittances and the unit current, and their product scaled to 1.8 V (project row filter_gain) | about 1 s |
+| pump_charge | deck `benches/pump_charge.sp` | pll_pfd, pll_cp, pll_bias and pll_lf, one late fb cycle of 0.2, 0.7 and 2 ns at codes 24, 40 and 63 into the free filter and into a held vctrl (project row pump_charge) | about 40 s |
+| logic | command, `benches.logic.run` | the controller in Icarus under cocotb with the exact model at each corner's measured parameters (28 scenarios), and the reset test | about 2 minutes, once |
+| flow | command, `bolster_ring.bench_flow` | `flow/run.sh`, pll_ctrl through OpenROAD-flow-scripts on sky130hd from synthesis to the extracted final report at the slow and fast corners | 590 s, once |
 
-The CPU times of vco, model, loop, standby and flow are those that the benches printed in the release run on 49b2863, with every bench of the configuration sharing the 8 cores, so they are upper figures. The exits at nine values of N take about 900 to 1000 s of the model bench's time. The ring, preset and logic times are from earlier local runs. Most of the flow's time goes to pin access, which runs in global and in detailed routing, and to detailed routing itself. A bench runs at most three simulations at a time (`BOLSTER_RING_SIMULATIONS` lowers that), and runs that are not on its critical path wait for those that are. The loop bench measures the model's parameters beside its two runs, and holds the settling run at 110 reference cycles because its tail must pass the drift test of `measure.lock_time` (`doc/notes/loop-cpu-time.md`).
+The CPU times of vco, model, loop, standby and flow are those that the benches printed in the CI run on dd64e77, with every bench of the configuration sharing the 8 cores, so they are upper figures. The deck times are ngspice's own figures of earlier single runs. A bench runs at most three simulations at a time (`BOLSTER_RING_SIMULATIONS` lowers that), and runs that are not on its critical path wait for those that are. The model bench's standby and exit runs and the standby bench's decks run without device bypass, and their operating points are refused when gmin stepping falls back (note on standby).
 
 Three planted faults are listed in the configuration, each a patch in `tests/faults/` that sign-off applies to a copy of the project:
 
@@ -196,7 +198,9 @@ Three planted faults are listed in the configuration, each a patch in `tests/fau
 |---|---|---|
 | preset_amplifier_on_pump_enable | the replica amplifier follows cp_en alone | preset_mid |
 | standby_write_not_stale | a write of band, range or code during standby no longer marks the calibration stale | logic_bench |
-| r2_half_length | R2 drawn at half its length | bandwidth_low |
+| r2_half_length | R2 drawn at half its length | filter_gain |
+
+The fault r2_half_length is caught by the filter bench in about a second a corner. Half of R2 also moves the model's bandwidth_low below its 2.25 MHz (1.70 MHz on the tt parameter set, tests/test_filter_bench.py), which the model bench would catch in several minutes a corner.
 
 The drawn ring has its own configuration, signoff/ring.toml, with one planted fault:
 

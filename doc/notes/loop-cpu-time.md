@@ -77,3 +77,7 @@ The loop bench now runs the settling run with a behavioural ring and divider bes
 | whole bench before, the full loop in the CI run on 4573254 | 2271 | 2178 | 2379 |
 
 The bench is about 0.51 to 0.53 of its former CPU time, above the 12 minutes a corner that would bring the whole CI near its 30 minutes. The settling run holds 110 reference cycles at steps of up to 100 ps, and the transistor run 26 reference cycles (24 in the runs at tt and ff_cold) at 20 ps without bypass, which alone took 530 to 650 s. The rest is the range search, band search and trim, the band's curve and the model's block runs. The transistor run could be shortened only by holding fewer cycles, and lock_held needs 20 held cycles.
+
+## The whole loop on the present circuits
+
+On the present circuits and this machine the whole transistor loop (`python -m bolster_ring.bench_loop --full --local CORNER --extracted`, `benches/loop.sp` with bypass, 110 reference cycles) took 358 s of analysis time at tt, 413 s at ss_hot and 446 s at ff_cold, the last two beside a CI run on all eight cores. That is below the 30 minutes a corner beyond which the specification lets the two runs stand in. At tt the run settles: lock 1.09 us, 20 held cycles, spur -57.37 dBc, power 5.266 mW, static phase -8.3 ps and step_error_pct 9.51% against the model with the ring's lag (11.05% without it), with 264 s of CPU time for the whole bench (`make loop-full` on 62493bc). At ss_hot and ff_cold lock_time refused the run, because its last ten errors still drifted by -14 ps and +62 ps over ten cycles, beyond a fifth of the 50 ps band. The loop bench in CI therefore keeps the settling run and the transistor run from lock, and the whole loop is listed in signoff/pending. A longer run without bypass, about 1.5 times as costly a cycle, is the next step.
