@@ -27,8 +27,8 @@ Every figure below is from the clean-clone CI run on commit dd64e77 (`.ci/run`, 
 | range_high of the drawn ring, band 7, range 3 (MHz) | at least 1000 | 1592.4 | 1245.1 | 2231.1 | ring | extracted ring |
 | band_overlap over the accepted lock window | at least 10% | 41.7% | 23.1% | 48.0% | vco | extracted ring |
 | largest band step at 0.9 V·VDD/1.8, N = 20's range | 17% (plan) | 10.8% | 10.4% | 11.6% | vco | extracted ring |
-| duty at the N = 20 lock point, 20 mismatch samples | 45 to 55% | DUTY | | | duty | extracted ring |
-| clk_gate_pulse, shortest high pulse over the half period, project row | at least 0.9 | GATE | | | clk_gate | extracted ring |
+| duty at the N = 20 lock point, 20 mismatch samples | 45 to 55% | 48.25 to 51.03%, mean 49.75% | | | duty | extracted ring |
+| clk_gate_pulse, shortest high pulse over the half period, project row | at least 0.9 | 1.072 | 1.067 | 1.084 | clk_gate | extracted ring |
 | bandwidth_low, lowest over N = 12 to 20 (MHz) | at least 2.25 | 2.949 | 2.777 | 2.956 | model | model |
 | bandwidth_high, highest over N = 12 to 20 (MHz) | at most 3.75 | 3.043 | 2.970 | 3.083 | model | model |
 | phase_margin, lowest (degrees) | at least 55 | 67.80 | 67.07 | 66.23 | model | model |
@@ -83,11 +83,11 @@ The settling run (`benches/loop_settle.sp`) holds pll_pfd, pll_cp, pll_lf and pl
 | correction_sign | 1 | 1 | 1 | transistor |
 | count_ok | 1 | 1 | 1 | transistor |
 | step error of the model from the transistor run's start (%) | 28.0 | 46.1 | 51.9 | model against the transistor run, binding nothing |
-| CPU time of the bench (s) | 148 | 142 | 158 | whole bench |
+| CPU time of the bench (s) | 152 | 136 | 160 | whole bench |
 
 The correction_sign is taken over the first three pump pulses, and six cycles come before the held ones, because with four the first held cycle lay 53 ps from the settled value at ss_hot (note on the two loop runs). static_phase_ps of the transistor run is the mean of its last ten errors, 15 to 26 cycles after the 50 ps start, while the response still moves, so it is not the settled figure of a long run. The model's step error from the transistor run's start is taken against a first error of only 50 ps, so a difference of some tens of picoseconds in the settled phase dominates it.
 
-`make loop-full` runs the whole transistor loop from the preset and release at tt on the extracted ring (`bench_loop --full`, `benches/loop.sp` with bypass, 110 reference cycles), outside CI. It was run once on the present circuits (commit 62493bc, which differs from dd64e77 only in the duty, clock gate and standby power decks and in tests and documents).
+`make loop-full` runs the whole transistor loop from the preset and release at tt on the extracted ring (`bench_loop --full`, `benches/loop.sp` with bypass, 110 reference cycles), outside CI. It was run once on the present circuits (commit 62493bc, which differs from dd64e77 only in the duty, clock gate and standby power decks and in tests and documents). It took 264 s of CPU time, well below the 30 minutes a corner beyond which the specification lets the two runs stand in, but at ss_hot and ff_cold the same run is refused by lock_time, because its last ten cycles still drift, so the loop bench keeps the two runs in CI and the whole loop is listed in signoff/pending (note on loop run time).
 
 | full transistor loop at tt, `make loop-full` on 62493bc | figure |
 |---|---|
@@ -109,7 +109,7 @@ The correction_sign is taken over the first three pump pulses, and six cycles co
 | pll_cp | circuits/pll_cp.spice | up upb dn dnb en preset0 preset1 code0..code5 iref vref_lo vref_mid vref_hi vctrl vdd vss |
 | pll_lf | circuits/pll_lf.spice | vctrl vss |
 | pll_vco | circuits/pll_vco.spice | vctrl band0 band1 band2 range0 range1 en ring vdd vss |
-| pll_buf | circuits/pll_buf.spice | ring en clk_out clk_div vdd vss |
+| pll_buf | circuits/pll_buf.spice | ring en clk_out clk_div vdd vss (en passes a latch pair, so gating never cuts a pulse) |
 | pll_div | circuits/pll_div.spice | clk_div n0..n4 rstb fb vdd vss |
 | pll_bias | circuits/pll_bias.spice | en iref vref_lo vref_mid vref_hi vdd vss |
 | pll_top | circuits/pll_top.spice | ref clk_out fb slip band0..2 range0 range1 code0..5 n0..4 preset0 preset1 pfd_rstb cp_en vco_en buf_en div_rstb bias_en vdd vss |
@@ -169,7 +169,7 @@ The flow bench (`bolster_ring.bench_flow`, bench flow of signoff/pll.toml) runs 
 | their area (um2) | 24,119 | reported |
 | core utilisation | 34.9% | reported |
 
-These figures are from the CI run on dd64e77, where the flow took 421 s of wall time and 590 s of CPU time beside the other benches. The other corner's slack was 0.610 ns for hold at slow and 3.468 ns for setup at fast. Most of the flow's time goes to pin access and detailed routing (note on the controller's flow). The flow's own `make lvs` target fails as installed on this machine, because KLayout can't read the valueless resistor that the platform's CDL gives the tie cell, so it is left out and the routed controller has no LVS.
+These figures are from the CI run on dd64e77, where the flow took 445 s of wall time and 604 s of CPU time beside the other benches. The other corner's slack was 0.610 ns for hold at slow and 3.468 ns for setup at fast. Most of the flow's time goes to pin access and detailed routing (note on the controller's flow). The flow's own `make lvs` target fails as installed on this machine, because KLayout can't read the valueless resistor that the platform's CDL gives the tie cell, so it is left out and the routed controller has no LVS.
 
 ## Verification
 
@@ -177,18 +177,18 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 
 | bench | kind | what it runs | CPU time a corner (tt, ss_hot, ff_cold) |
 |---|---|---|---|
-| vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi for N = 12 and N = 20, then each band of N = 20's range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, and those of N = 12's range when the search picks another, on pll_vco with pll_buf and a divider load; range_low on band 0 of N = 12's range, range_high on band 7 of N = 20's, overlap over both, and largest band step, Kvco/f and local slope against the trim chord on N = 20's range | 96 s, 90 s, 114 s |
+| vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi for N = 12 and N = 20, then each band of N = 20's range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, and those of N = 12's range when the search picks another, on pll_vco with pll_buf and a divider load; range_low on band 0 of N = 12's range, range_high on band 7 of N = 20's, overlap over both, and largest band step, Kvco/f and local slope against the trim chord on N = 20's range | 101 s, 93 s, 118 s |
 | duty | deck `benches/duty.sp` | ring and buffer at the 1000 MHz lock point of N = 20 at tt (range 2, band 5, 0.7952 V·VDD/1.8), 20 mismatch samples | about 3 s a sample, 20 samples |
 | clk_gate | deck `benches/clk_gate.sp` | ring and buffer at the same point, buf_en dropped and raised at eight phases of the ring; shortest high pulse at clk_out over half the ring period (project row clk_gate_pulse) | about 10 s |
-| model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use with the ring's lag from the same runs, pump currents and the pump's charge share on the real filter at each trimmed code, filter values, detector reset and slip window, the static budget at N = 20, leakage on vctrl, a standby and exit of the blocks without the detector at every N; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 448 s, 418 s, 437 s |
-| loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, the chosen band's curve and lag, then the settling run (detector, pump, filter and bias on transistors, behavioural ring and divider, 110 reference cycles) beside the transistor run from lock (pll_top, 26 reference cycles at 20 ps steps without bypass), and the model from both runs' starts | 148 s, 142 s, 158 s |
-| standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry and 100 us of standby, and the exit from the state that the standby run left, beside the model's exit at the same state | 66 s, 60 s, 76 s |
+| model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use with the ring's lag from the same runs, pump currents and the pump's charge share on the real filter at each trimmed code, filter values, detector reset and slip window, the static budget at N = 20, leakage on vctrl, a standby and exit of the blocks without the detector at every N; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 445 s, 417 s, 436 s |
+| loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, the chosen band's curve and lag, then the settling run (detector, pump, filter and bias on transistors, behavioural ring and divider, 110 reference cycles) beside the transistor run from lock (pll_top, 26 reference cycles at 20 ps steps without bypass), and the model from both runs' starts | 152 s, 136 s, 160 s |
+| standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry and 100 us of standby, and the exit from the state that the standby run left, beside the model's exit at the same state | 67 s, 57 s, 96 s |
 | ring, in signoff/ring.toml | deck `benches/ring.sp` | the drawn ring, extracted, with pll_buf, 0.2 pF and pll_div as load, band 7 and range 3 at 1.2 V·VDD/1.8 (row range_high of the ring's limits) | a few seconds |
 | preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | about 5 s |
 | filter | deck `benches/filter.sp` | pll_bias, the idle pll_cp and pll_lf: R2, C2 and C3 from two admittances and the unit current, and their product scaled to 1.8 V (project row filter_gain) | about 1 s |
 | pump_charge | deck `benches/pump_charge.sp` | pll_pfd, pll_cp, pll_bias and pll_lf, one late fb cycle of 0.2, 0.7 and 2 ns at codes 24, 40 and 63 into the free filter and into a held vctrl (project row pump_charge) | about 40 s |
 | logic | command, `benches.logic.run` | the controller in Icarus under cocotb with the exact model at each corner's measured parameters (28 scenarios), and the reset test | about 2 minutes, once |
-| flow | command, `bolster_ring.bench_flow` | `flow/run.sh`, pll_ctrl through OpenROAD-flow-scripts on sky130hd from synthesis to the extracted final report at the slow and fast corners | 590 s, once |
+| flow | command, `bolster_ring.bench_flow` | `flow/run.sh`, pll_ctrl through OpenROAD-flow-scripts on sky130hd from synthesis to the extracted final report at the slow and fast corners | 604 s, once |
 
 The CPU times of vco, model, loop, standby and flow are those that the benches printed in the CI run on dd64e77, with every bench of the configuration sharing the 8 cores, so they are upper figures. The deck times are ngspice's own figures of earlier single runs. A bench runs at most three simulations at a time (`BOLSTER_RING_SIMULATIONS` lowers that), and runs that are not on its critical path wait for those that are. The model bench's standby and exit runs and the standby bench's decks run without device bypass, and their operating points are refused when gmin stepping falls back (note on standby).
 
@@ -225,13 +225,13 @@ On a machine with the project's tools (ngspice 45, Icarus Verilog, Magic, Yosys,
 | `make logic` | the controller's logic bench outside sign-off |
 | `make flow` | the controller through OpenROAD-flow-scripts on sky130hd, into `build/flow` |
 | `make curves` | the 50 mV tuning curves at tt and `doc/plots/tuning_tt.png` |
-| `make chip-cases` | the model bench at tt, ss_hot and ff_cold, writing `tests/cases/chip_CORNER.json` for the logic bench |
+| `make chip-cases` | the model bench at tt, ss_hot and ff_cold on the drawn ring, writing `tests/cases/chip_CORNER.json` for the logic bench |
 | `make crossings` | each block's shortest bench, the ring bench and the oscillator bench at the crossed corners on the drawn ring, and the transistor loop at N = 12 at ff_cold |
 | `make plots RUN=NAME` | the tuning curves, the lock transient at tt and the phase noise by source at the corner of the largest jitter in `doc/plots/`, from the last sign-off run |
 | `make datasheet RUN=NAME` | the electrical characteristics of `doc/datasheet.md` from the reports of the last sign-off run |
 | `make loop-full` | the whole transistor loop from the preset and release at tt on the extracted ring, 110 reference cycles, outside CI |
 
-CI runs `.ci/run`, which calls `make test`. A clean-clone run on commit e586831, cloned beside the locked limits so that the lock check applied and run with an empty HOME, exited 0 after 4137 s (69 minutes) on the 8 cores: pytest (530 tests), the layout, signoff/ring.toml (SIGNOFF PASS) and signoff/pll.toml with 2374 s for the specification check and 1584 s for the three faults (SIGNOFF OPEN, 26 of 27 items passed, and model_agreement, which is pending, failed). Its figures equal those of the release run to the last printed digit. The release run shared the machine with the first 19 minutes of that run. That is beyond the 30 minutes that the CI budget allows. The specification check is set by the flow bench (16 minutes alone, 28 under load) and the model bench, whose exit runs at nine values of N take about 900 to 1000 s of CPU time a corner, and the r2_half_length fault runs the model bench again at every corner. The loop bench now runs the two runs that the specification allows in place of the whole transistor loop, which had taken 36 to 40 minutes of CPU time a corner (the loop bench section above). The earlier clean-clone runs on 4573254 and 8499448 took 57 and 52 minutes with the whole loop and without the flow and the exit runs.
+CI runs `.ci/run`, which calls `make test`. The clean-clone run on commit dd64e77, cloned beside the locked limits so that the lock check applied and run with an empty HOME, exited 0 after 829 s (14 minutes) on the 8 cores: pytest (669 tests), the layout, signoff/ring.toml (SIGNOFF PASS) and signoff/pll.toml with 658 s for the specification check and 57 s for the three faults (SIGNOFF OPEN, 29 of 30 items passed, and pump_charge, which is pending, failed). The whole transistor loop ran at ss_hot and ff_cold outside CI beside the first 12 minutes of it. The earlier clean-clone run on 2606f69, with the same circuits but the duty and clock gate decks at the former lock point, took 764 s on an otherwise idle machine. The CI budget is 45 minutes.
 
 ## Documents
 

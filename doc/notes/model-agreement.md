@@ -94,3 +94,18 @@ The second attempt makes the lag a parameter that every model run uses. The mode
 The loop bench figures come from `signoff sim signoff/pll.toml loop --corner CORNER`, and the model bench's lag from `python -m bolster_ring.bench_model --local CORNER --extracted --dir build/runs/model_CORNER --write-parameters tests/cases/chip_CORNER.json`. The row model_agreement is met at every corner, at ss_hot by 0.62 points. Without the lag ss_hot misses by 2.6 points. The two benches read the same band's lag from different steps (0.2 V steps and a 10 ns wait on the model grid, 0.1 V steps and a 7 ns wait on the curve grid) and differ by 0.2 to 0.6 ns. On a synthetic clock the method reads a 4 ns lag as 3.54 ns on the model grid, because part of the tail is left in the window. The figure of ss_hot is therefore the least certain, and a run of the loop bench's model with the model bench's 3.32 ns was not made.
 
 In the sampled model the lag moves the bandwidth by about 0.7% and the lowest margin by 0.34 to 1.73 degrees (table in the model README). This is well below atan(2π·fc·τ) (1.7 to 3.8 degrees at these lags), because a pump pulse's spike on vctrl is integrated by the ring within the same reference cycle whether or not it arrives a few nanoseconds late, and the sampled loop loses only the part that passes the next edge. Far below the reference, where the spike is small, the loss approaches atan(2π·fc·τ) (`tests/test_model_linear.py`).
+
+## On the present ring and range target
+
+The clean-clone CI run on dd64e77 has the ring with its larger top range, the buffer with its clock gate and the range target of 12.5% above N·fref, so the trim at N = 20 keeps range 2, band 5 at tt, range 3, band 5 at ss_hot and range 1, band 3 at ff_cold. The settling run's first errors there are -0.939, 0.685 and -0.315 ns, larger than before, and the row is met with room at every corner.
+
+| loop bench, CI run on dd64e77 | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ring_lag_ns, loop bench's fit | 2.344 | 4.445 | 1.578 |
+| step_error_pct, model with the lag (row) | 2.666 | 5.753 | 8.805 |
+| nolag_step_error_pct | 2.478 | 6.138 | 8.084 |
+| settle_first_error_ns | -0.939 | 0.685 | -0.315 |
+| settled phase of the settling run and of the model (ps) | -2.5, -0.6 | -22.6, -18.5 | 7.6, 7.5 |
+| transistor_step_error_pct, with the lag | 28.04 | 46.14 | 51.87 |
+
+The whole transistor loop at tt (`make loop-full` on 62493bc) gave step_error_pct 9.51% with the lag and 11.05% without it. At ss_hot and ff_cold the whole loop's last cycles did not pass the drift test of lock_time (note on loop run time).
