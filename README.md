@@ -18,7 +18,7 @@ bolster-ring is a clock generator IP for SKY130 at 1.8 V. It is an integer-N cha
 
 ## Results
 
-Every figure below is from the clean-clone CI run on commit dd64e77 (`.ci/run`, which calls `make test`, with an empty HOME, cloned beside the locked limits so that the lock check applied). pll_vco is simulated from its drawn and extracted layout (capacitance only) in every bench, and the other blocks from their schematics, so the kind column says extracted ring where the ring takes part, model where the figure comes from the discrete-time model on those block simulations, and schematic where the ring is not in the bench. The duty row has mismatch samples at tt only, as the locked row asks. No release run (`signoff run --release`) was made on this commit.
+Every figure below is from the clean-clone CI run on commit dd64e77 (`.ci/run`, which calls `make test`, with an empty HOME, cloned beside the locked limits so that the lock check applied). pll_vco is simulated from its drawn and extracted layout (capacitance only) in every bench, and the other blocks from their schematics, so the kind column says extracted ring where the ring takes part, model where the figure comes from the discrete-time model on those block simulations, and schematic where the ring is not in the bench. The duty row has mismatch samples at tt only, as the locked row asks. `signoff run --release signoff/pll.toml` on the same clone ended SIGNOFF FAIL, because the pending project row pump_charge may not stand at a release, with the other 29 items passed and the three faults caught.
 
 | row | limit | tt | ss_hot | ff_cold | bench | kind |
 |---|---|---|---|---|---|---|
