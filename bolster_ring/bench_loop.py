@@ -498,26 +498,23 @@ def two_runs(corner, start, n):
     fit = ring_fit(corner, start, workdir / "model" / "ring")
     v_lock = behaviour.lock_voltage(fit["vctrl"], fit["freq"], n * FREF)
 
-    # pump charge and static terms at the lock point, filter and detector for the model, behind the critical runs
-    background = concurrent.futures.ThreadPoolExecutor(8)
-    started = blocks.start_detector(background, corner, workdir / "model")
-    started.update(blocks.start_pump_and_filter(background, corner, workdir / "model", {start["code"]},
-                                                (start["range"], start["band"], start["code"]),
-                                                {start["code"]: v_lock}))
-    started.update(blocks.start_static(background, corner, workdir / "model", v_lock, start["code"]))
     c_ring = ring_input(corner, start, v_lock, workdir / "ring_input")
     print(f"ring_lock_v = {v_lock:.5g}")
     print(f"ring_input_ff = {1e15 * c_ring:.4g}")
     print(f"ring_lag_ns = {1e9 * fit['lag']:.4g}")
     print(f"divider_delay_ps = {1e12 * fit['delay']:.4g}")
 
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    # the model's block runs at the lock point take the slots that the two runs leave
+    code = start["code"]
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        measured = pool.submit(spice.in_background, blocks.loop_parameters, corner, workdir / "model", fit["ring"],
+                               {code}, (start["range"], start["band"], code), {code: v_lock}, (v_lock, code),
+                               fit["lag"])
         settle = pool.submit(settling_run, corner, start, n, fit, c_ring, workdir / "settle")
         locked = pool.submit(transistor_from_lock, corner, start, n, v_lock, workdir / "lock")
         settle_table, t_close = settle.result()
         lock_table, t_pfd, t_fine = locked.result()
-    model = blocks.assemble(corner, fit["ring"], started, fit["lag"])
-    background.shutdown()
+        model = measured.result()
     (workdir / "model" / "parameters.json").write_text(model.to_json("bolster_ring.bench_loop") + "\n")
 
     # settling run
