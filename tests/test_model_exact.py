@@ -19,9 +19,9 @@ STEPS = {
 }
 
 
-def locked(up_share, dn_share):
-    # the exact loop settled at N = 16 with unequal pump halves, stopped on a falling reference edge
-    params = synthetic_loop.parameters(pump=synthetic_loop.pump(up_share=up_share, dn_share=dn_share, slope=0.0))
+def settle(params, halves=1201):
+    # the exact loop at N = 16 from its lock point, stopped on a falling reference edge, with the curve's
+    # own slope there
     calibration = trim.calibrate_ring(params.ring, params.presets, N)
     range_, band, code = calibration["range_"], calibration["band"], calibration["code"]
     v = lock_point(params.ring, range_, band, N * params.fref)
@@ -29,15 +29,20 @@ def locked(up_share, dn_share):
     chip = Chip(params)
     chip.preload(v, v, closed)
     chip.divider = 0.5 * N
-    for _ in range(1201):
+    for _ in range(halves):
         chip.half(closed)
-
-    # the linear model with the curve's own slope at the lock point
     curve = chip.curve
     slope = curve.lines[curve.interval(v)][1]
+    network = loop_filter.loop_filter(params.r2, params.c2, params.c3)
+    return chip, closed, code, v, slope, network
+
+
+def locked(up_share, dn_share):
+    # the exact loop settled at N = 16 with unequal pump halves, stopped on a falling reference edge
+    params = synthetic_loop.parameters(pump=synthetic_loop.pump(up_share=up_share, dn_share=dn_share, slope=0.0))
+    chip, closed, code, v, slope, network = settle(params)
     i_up, i_dn = params.pump.currents(code, v)
     share, _ = params.pump.charge_share(code)
-    network = loop_filter.loop_filter(params.r2, params.c2, params.c3)
     model = discrete.sampled_loop(network, 1 / params.fref, slope / N, i_up, i_dn, params.t_reset, params.i_leak,
                                   share)
     swapped = discrete.sampled_loop(network, 1 / params.fref, slope / N, i_dn, i_up, params.t_reset, params.i_leak,
@@ -86,16 +91,8 @@ def test_exact_loop_settles_to_the_static_phase_error():
 
 
 def settled(params, halves=1201):
-    # the exact loop at N = 16 from its lock point, and the last error it sees
-    calibration = trim.calibrate_ring(params.ring, params.presets, N)
-    range_, band, code = calibration["range_"], calibration["band"], calibration["code"]
-    v = lock_point(params.ring, range_, band, N * params.fref)
-    closed = transient.loop_controls(range_, band, code, N)
-    chip = Chip(params)
-    chip.preload(v, v, closed)
-    chip.divider = 0.5 * N
-    for _ in range(halves):
-        chip.half(closed)
+    # the last error of the settled loop and the pump's currents where it stopped
+    chip, _, code, _, _, _ = settle(params, halves)
     return chip.errors[-1][1], params.pump.currents(code, chip.vctrl)
 
 
@@ -115,19 +112,8 @@ def test_settled_phase_moves_by_the_steering_offset(halves, skew):
 def test_exact_loop_follows_the_linear_model_with_a_charge_share():
     pump = synthetic_loop.pump(up_share=1.1, dn_share=0.9, slope=0.0, charge=(0.78, 0.77, 0.76))
     params = synthetic_loop.parameters(pump=pump, skew=15e-12)
-    calibration = trim.calibrate_ring(params.ring, params.presets, N)
-    range_, band, code = calibration["range_"], calibration["band"], calibration["code"]
-    v = lock_point(params.ring, range_, band, N * params.fref)
-    closed = transient.loop_controls(range_, band, code, N)
-    chip = Chip(params)
-    chip.preload(v, v, closed)
-    chip.divider = 0.5 * N
-    for _ in range(1201):
-        chip.half(closed)
-    curve = chip.curve
-    slope = curve.lines[curve.interval(v)][1]
+    chip, closed, code, v, slope, network = settle(params)
     i_up, i_dn = params.pump.currents(code, v)
-    network = loop_filter.loop_filter(params.r2, params.c2, params.c3)
     model = discrete.sampled_loop(network, 1 / params.fref, slope / N, i_up, i_dn, params.t_reset, params.i_leak,
                                   0.78, 15e-12)
     whole = discrete.sampled_loop(network, 1 / params.fref, slope / N, i_up, i_dn, params.t_reset, params.i_leak,
