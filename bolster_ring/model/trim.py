@@ -201,3 +201,48 @@ def calibrate_ring(ring, presets, n, fref=FREF):
 
 def trim_codes(ring, presets, fref=FREF, dividers=DIVIDERS):
     return {n: calibrate_ring(ring, presets, n, fref)["code"] for n in dividers}
+
+
+# Loss of lock. A loop that lost lock and has not locked again after this many 64-cycle lock windows
+# (20.5 us, ten times the relock limit) has left its band, so the controller searches again.
+LOSS_WINDOWS = 16
+
+# Drift tracking in standby. Every TRACK_PERIOD_CYCLES of standby the ring wakes for TRACK_WAKE_CYCLES,
+# the divider is released on a falling reference edge and the fb count is sampled TRACK_COUNT_CYCLES later
+# on a falling edge. If the count has not reached TRACK_COUNT_CYCLES the ring is slow and the pump gives
+# one up pulse, else one down pulse. A pulse lasts TRACK_PULSE_CYCLES ring cycles: the divider is released
+# at N + TRACK_PULSE_CYCLES (up) or N - TRACK_PULSE_CYCLES (down) on a rising edge, and the detector and
+# pump are enabled for the one cycle from the next falling edge, so the pulse runs between that cycle's
+# reference edge and its fb edge.
+TRACK_PERIOD_CYCLES = 8192
+TRACK_WAKE_CYCLES = 4
+TRACK_COUNT_CYCLES = 32
+TRACK_PULSE_CYCLES = 2
+
+
+def track_direction(fb_count, window=TRACK_COUNT_CYCLES):
+    # +1 asks for an up pulse, -1 for a down pulse
+    if fb_count < 0 or window < 1:
+        raise ValueError(f"track_direction: bad fb count {fb_count!r} or window {window!r}")
+    return 1 if fb_count < window else -1
+
+
+def track_ratio(n, direction):
+    if direction not in (1, -1):
+        raise ValueError(f"track_ratio: direction must be +1 or -1, got {direction!r}")
+    return n + direction * TRACK_PULSE_CYCLES
+
+
+def track_step(n, k_target=K_TARGET, c_total=C2 + C3):
+    # Nominal move of the lock point for one pulse, in the controller's units of ChordScale * (TRIM_CYCLES
+    # - count_lo) against d. The trim holds code * d near K_TARGET, so the move in those units is the same
+    # for every band: code * I_UNIT * TRACK_PULSE_CYCLES / (N fref) of charge on the filter, over 0.4 V / 4.
+    volts_times_d = k_target * I_UNIT * TRACK_PULSE_CYCLES / (n * FREF * c_total)
+    return round(4 * volts_times_d / (VREF_HI - VREF_LO))
+
+
+def track_stale(count_lo, d, pulses, n):
+    # pulses is the net number of up pulses since the calibration; the tracked lock point must stay in
+    # the window that the trim accepted
+    offset = 4 * (TRIM_CYCLES - count_lo) + pulses * track_step(n)
+    return not (-d <= offset <= 5 * d)
