@@ -31,9 +31,9 @@ In the controller the preset stays 00 through the wait, and vref_hi is applied a
 
 These are from `signoff sim signoff/pll.toml bias_settle` at each corner on commit e6a048b, schematic. The CPU time is that of the whole command.
 
-The 2 us wait ends before vctrl settles at every corner. The amplifier's tail lines start in series behind iref. The pamp line, a quarter of the unit current on the PMOS tail's gate, must come down first, because vcasn is fed from pamp and opens the cascode of the pline generator. Only then does the namp line charge its 6.4 pF of gate from about 1 uA. vctrl passes 0.5 V 1.9 to 2.6 us after bias_en, when the PMOS half starts, and settles once the NMOS half is up. As the amplifier starts, its inputs kick vref_mid to 1.30 to 1.61 V, and iref follows vref_mid through the reference amplifier (peaks of 4.8 to 7.4 uA). iref therefore settles for good only 0.3 to 0.6 us before vctrl, although it first comes within 1% 0.65 to 0.75 us after bias_en (waveforms of the same deck at the three corners, schematic).
+The 2 us wait ends before vctrl settles at every corner. The amplifier's tail lines start in series behind iref. The pamp line, a quarter of the unit current on the PMOS tail's gate, must come down first, because vcasn is fed from pamp and opens the cascode of the pline generator. Only then does the namp line charge the NMOS tail's gate, about 6 pF, from about 1 uA. vctrl passes 0.5 V 1.9 to 2.6 us after bias_en, when the PMOS half starts, and settles once the NMOS half is up. As the amplifier starts, its inputs kick vref_mid to 1.30 to 1.61 V, and iref follows vref_mid through the reference amplifier (peaks of 4.8 to 7.4 uA). iref therefore settles for good only 0.3 to 0.6 us before vctrl, although it first comes within 1% 0.65 to 0.75 us after bias_en (waveforms of the same deck at the three corners, schematic).
 
-The code matters, because the selected source and sink arrays hang on the iref and pline lines that the start passes through. The table gives bias_settle_us for the codes at the ends of the trim's range and at the crossings. Every figure is from the deck on commit e6a048b with the code changed, run outside sign-off on a corner from `bolster_ring.corner.local`, schematic. Moving bias_en to 0.2 or 5 us after the supply ramp gave 5.89 and 5.82 us at ss_hot and code 40.
+The code matters, because the selected source and sink arrays hang on the iref and pline lines that the start passes through. The table gives bias_settle_us for the codes at the ends of the trim's range and at the crossings. Every figure is from the deck on commit e6a048b with the code changed, run outside sign-off on a corner from `bolster_ring.corner.local`, schematic. The same deck with bias_en 0.2 or 5 us after the supply ramp, and its run 4 us longer, gave 5.89 and 5.82 us at ss_hot and code 40.
 
 | corner | code 31 | code 40 | code 63 |
 |---|---|---|---|
