@@ -100,8 +100,8 @@ def expected(lags=LAGS):
     }
 
 
-def with_enable(time):
-    return spice.set_params(DECK.read_text(), {"t_en": time, "code": 40}, DECK)
+def with_enable(time, code=40):
+    return spice.set_params(DECK.read_text(), {"t_en": time, "code": code}, DECK)
 
 
 # known lags
@@ -158,6 +158,11 @@ def test_vctrl_settled_before_the_edge_fails(tmp_path):
 def test_settling_in_the_last_microseconds_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="vctrl settled too late"):
         run_deck(tmp_path, tau_vctrl=2e-6)
+
+
+def test_other_code_on_the_pins_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="vctrl settled too late"):
+        run_deck(tmp_path, with_enable("2u", code=24))
 
 
 def test_bias_en_that_never_rises_fails(tmp_path):
