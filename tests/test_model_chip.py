@@ -53,11 +53,20 @@ def test_divider_held_or_ring_stopped_gives_no_fb():
     chip = Chip(quiet_parameters())
     chip.preload(0.9, 0.9, RUNNING)
     assert edges(chip, RUNNING, 20) == []
-    for stopped in (dict(vco_en=False), dict(buf_en=False), dict(bias_en=False)):
+    for stopped in (dict(vco_en=False), dict(bias_en=False)):
         chip = Chip(quiet_parameters())
         chip.preload(0.9, 0.9, RUNNING)
         assert edges(chip, dataclasses.replace(RUNNING, div_rstb=True, **stopped), 20) == []
 
+
+
+def test_divider_counts_with_the_buffer_off():
+    counted = []
+    for buffer in (True, False):
+        chip = Chip(quiet_parameters())
+        chip.preload(0.9, 0.9, RUNNING)
+        counted.append(edges(chip, dataclasses.replace(RUNNING, div_rstb=True, buf_en=buffer), 20))
+    assert len(counted[0]) >= 9 and counted[1] == counted[0]
 
 def test_fb_times_lie_within_their_half():
     chip = Chip(quiet_parameters())

@@ -251,7 +251,8 @@ class Chip:
             self.share_at, self.share_index = [], 0
             self.slip = False
         self.curve = self._curve(controls.range_, controls.band)
-        self.ring_running = self.bias_ready and controls.vco_en and controls.buf_en
+        # clk_div is gated by the ring and the divider's reset only, so a drift count runs with the buffer off
+        self.ring_running = self.bias_ready and controls.vco_en
         if not controls.div_rstb:
             self.divider_running = False
             self.divider = 0.0
