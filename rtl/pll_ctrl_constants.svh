@@ -27,3 +27,28 @@ localparam int PresetMidMultiple = 3;
 // divide ratio
 localparam int unsigned NMin = 12;
 localparam int unsigned NMax = 20;
+
+// lock windows after a loss of lock before a new search
+localparam int unsigned LossWindows = 16;
+
+// drift tracking in standby
+localparam int unsigned TrackPeriodCycles = 8192;
+localparam int unsigned TrackWakeCycles = 4;
+localparam int unsigned TrackCountCycles = 32;
+localparam int unsigned TrackPulseCycles = 2;
+
+// move of the tracked lock point for one pulse, in the units of ChordScale * (TrimCycles - count_lo)
+function automatic int unsigned track_step(input logic [4:0] n);
+  case (n)
+    5'd12: track_step = 31;
+    5'd13: track_step = 29;
+    5'd14: track_step = 27;
+    5'd15: track_step = 25;
+    5'd16: track_step = 23;
+    5'd17: track_step = 22;
+    5'd18: track_step = 21;
+    5'd19: track_step = 20;
+    5'd20: track_step = 19;
+    default: track_step = 0;
+  endcase
+endfunction

@@ -63,7 +63,8 @@ def test_pump_code_by_subtraction(d, expected):
 def test_disagreement_is_reported():
     rules = dict(rtl_constants.integer_rules(), lock_high=4)
     found = rtl_constants.disagreements(rules, [2048 - 375], [300])
-    assert found == [("lock_point_ok", 2048 - 375, 300)]
+    assert found[0] == ("lock_point_ok", 2048 - 375, 300)
+    assert {kind for kind, *_ in found} == {"lock_point_ok", "track_stale"}
 
 
 def test_controller_constants_from_the_rtl():
@@ -90,3 +91,36 @@ def test_missing_or_garbled_controller_constant_fails(tmp_path, text, message):
         rtl_constants.controller_constant("RingStartCycles", source)
     with pytest.raises(ValueError, match="missing"):
         rtl_constants.controller_constant("RingStartCycles", tmp_path / "none.sv")
+
+
+def test_tracking_constants_in_the_header():
+    text = rtl_constants.header_text()
+    assert f"localparam int unsigned LossWindows = {trim.LOSS_WINDOWS};" in text
+    assert "localparam int unsigned TrackPeriodCycles = 8192;" in text
+    assert "localparam int unsigned TrackCountCycles = 32;" in text
+    assert "localparam int unsigned TrackPulseCycles = 2;" in text
+    assert "    5'd12: track_step = 31;" in text
+    assert "    5'd20: track_step = 19;" in text
+    assert "    default: track_step = 0;" in text
+
+
+@pytest.mark.parametrize("count_lo, d, pulses, n, stale", [
+    (2048, 300, 78, 20, False),
+    (2048, 300, 79, 20, True),
+    (2048, 300, -15, 20, False),
+    (2048, 300, -16, 20, True),
+    (2048 - 375, 300, 0, 12, False),  # 1.2 V
+    (2048 - 375, 300, 1, 12, True),
+    (2048 + 75, 300, -1, 12, True),   # 0.6 V
+])
+def test_track_stale_on_known_points(count_lo, d, pulses, n, stale):
+    rules = rtl_constants.integer_rules()
+    steps = rtl_constants.track_steps()
+    assert rtl_constants.track_stale(rules, steps, count_lo, d, pulses, n) == stale
+    assert trim.track_stale(count_lo, d, pulses, n) == stale
+
+
+def test_a_wrong_step_is_reported():
+    rules = rtl_constants.integer_rules()
+    steps = {**rtl_constants.track_steps(), 20: 18}
+    assert rtl_constants.track_stale(rules, steps, 2048, 300, 79, 20) != trim.track_stale(2048, 300, 79, 20)

@@ -201,3 +201,60 @@ def test_range_search_keeps_the_top_range_when_none_reaches():
     range_, steps = trim.range_search(lambda trial: 900e6, 20)
     assert range_ == trim.RANGES - 1
     assert len(steps) == trim.RANGES
+
+
+# drift tracking in standby
+
+def test_track_direction_by_the_count():
+    # the 32nd fb edge before the sampling edge means a fast ring and a down pulse
+    assert trim.TRACK_COUNT_CYCLES == 32
+    assert trim.track_direction(31) == 1
+    assert trim.track_direction(32) == -1
+    assert trim.track_direction(0) == 1
+    assert trim.track_direction(40) == -1
+    assert trim.track_direction(15, window=16) == 1
+    assert trim.track_direction(16, window=16) == -1
+
+
+@pytest.mark.parametrize("count, window", [(-1, 32), (31, 0)])
+def test_track_direction_refuses_bad_inputs(count, window):
+    with pytest.raises(ValueError):
+        trim.track_direction(count, window)
+
+
+def test_track_ratio_both_ways():
+    assert trim.TRACK_PULSE_CYCLES == 2
+    assert trim.track_ratio(20, 1) == 22
+    assert trim.track_ratio(20, -1) == 18
+    assert trim.track_ratio(12, -1) == 10
+    for direction in (0, 2, -2):
+        with pytest.raises(ValueError):
+            trim.track_ratio(16, direction)
+
+
+def test_track_step_by_hand():
+    # 9819 * 4 uA * 2 / (N * 50 MHz * 42 pF) is 1.870 V counts at N = 20, 3.117 at N = 12, times 4 / 0.4 V
+    assert trim.track_step(20) == 19
+    assert trim.track_step(12) == 31
+    assert trim.track_step(16, k_target=2 * trim.K_TARGET) == 2 * trim.track_step(16) + 1
+    with pytest.raises(ValueError):
+        trim.track_step(0)
+
+
+def test_track_stale_at_both_edges():
+    # count_lo 2048 and d 300 put the lock point at 0.7 V, offset 0, window -300 to 1500
+    assert not trim.track_stale(2048, 300, 0, 20)
+    assert not trim.track_stale(2048, 300, 78, 20)
+    assert trim.track_stale(2048, 300, 79, 20)
+    assert not trim.track_stale(2048, 300, -15, 20)
+    assert trim.track_stale(2048, 300, -16, 20)
+
+    # a larger step leaves sooner
+    assert trim.track_stale(2048, 300, 49, 12)
+    assert not trim.track_stale(2048, 300, 48, 12)
+
+
+def test_track_stale_without_a_chord():
+    # a calibration whose d is zero or negative has no window, so tracking stops at the first pulse
+    assert trim.track_stale(2048, 0, 1, 20)
+    assert trim.track_stale(2100, -5, 0, 20)

@@ -78,9 +78,20 @@ def pump_code(d):
     return quotient, False
 
 
-def disagreements(rules, counts, differences):
+def track_stale(rules, steps, count_lo, d, pulses, n):
+    # the tracked lock point against the window, as the controller sums it
+    offset = rules["scale"] * (trim.TRIM_CYCLES - count_lo) + pulses * steps[n]
+    return not rules["lock_low"] * d <= offset <= rules["lock_high"] * d
+
+
+def track_steps():
+    return {n: trim.track_step(n) for n in N_VALUES}
+
+
+def disagreements(rules, counts, differences, pulses=range(-40, 41, 10)):
     # every point where the controller's integer rules and trim.py part company
     found = []
+    steps = track_steps()
     for count_lo in counts:
         for d in differences:
             if lock_point_ok(rules, count_lo, d) != trim.lock_point_ok(count_lo, d):
@@ -90,6 +101,12 @@ def disagreements(rules, counts, differences):
     for d in differences:
         if pump_code(d) != trim.pump_code(d):
             found.append(("pump_code", None, d))
+    for count_lo in counts:
+        for d in differences[::37]:
+            for count in pulses:
+                for n in (min(N_VALUES), max(N_VALUES)):
+                    if track_stale(rules, steps, count_lo, d, count, n) != trim.track_stale(count_lo, d, count, n):
+                        found.append(("track_stale", count_lo, d))
     return found
 
 
@@ -129,6 +146,23 @@ def header_text():
         "// divide ratio",
         f"localparam int unsigned NMin = {min(N_VALUES)};",
         f"localparam int unsigned NMax = {max(N_VALUES)};",
+        "",
+        "// lock windows after a loss of lock before a new search",
+        f"localparam int unsigned LossWindows = {trim.LOSS_WINDOWS};",
+        "",
+        "// drift tracking in standby",
+        f"localparam int unsigned TrackPeriodCycles = {trim.TRACK_PERIOD_CYCLES};",
+        f"localparam int unsigned TrackWakeCycles = {trim.TRACK_WAKE_CYCLES};",
+        f"localparam int unsigned TrackCountCycles = {trim.TRACK_COUNT_CYCLES};",
+        f"localparam int unsigned TrackPulseCycles = {trim.TRACK_PULSE_CYCLES};",
+        "",
+        "// move of the tracked lock point for one pulse, in the units of ChordScale * (TrimCycles - count_lo)",
+        "function automatic int unsigned track_step(input logic [4:0] n);",
+        "  case (n)",
+        *(f"    5'd{n}: track_step = {step};" for n, step in track_steps().items()),
+        "    default: track_step = 0;",
+        "  endcase",
+        "endfunction",
         "",
     ]
     return "\n".join(lines)

@@ -203,8 +203,11 @@ def trim_codes(ring, presets, fref=FREF, dividers=DIVIDERS):
     return {n: calibrate_ring(ring, presets, n, fref)["code"] for n in dividers}
 
 
-# Loss of lock. A loop that lost lock and has not locked again after this many 64-cycle lock windows
-# (20.5 us, ten times the relock limit) has left its band, so the controller searches again.
+# Loss of lock. A loop that lost lock but stays in its band locks again within about five 64-cycle lock
+# windows, four exact ones after a pull-in of a microsecond or so (297 cycles after the loss in the logic
+# bench's short_upset). One that has not locked again after LOSS_WINDOWS windows has left its band, so the
+# controller searches again. 16 windows (20.5 us) leave more than three times that recovery, and cost
+# little beside the search that follows.
 LOSS_WINDOWS = 16
 
 # Drift tracking in standby. Every TRACK_PERIOD_CYCLES of standby the ring wakes for TRACK_WAKE_CYCLES,
@@ -234,6 +237,8 @@ def track_ratio(n, direction):
 
 
 def track_step(n, k_target=K_TARGET, c_total=C2 + C3):
+    if n < 1:
+        raise ValueError(f"track_step: bad divide ratio {n!r}")
     # Nominal move of the lock point for one pulse, in the controller's units of ChordScale * (TRIM_CYCLES
     # - count_lo) against d. The trim holds code * d near K_TARGET, so the move in those units is the same
     # for every band: code * I_UNIT * TRACK_PULSE_CYCLES / (N fref) of charge on the filter, over 0.4 V / 4.
