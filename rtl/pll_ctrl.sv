@@ -45,6 +45,12 @@ module pll_ctrl (
   localparam int unsigned IgnoreBits = $clog2(SlipIgnoreCycles + 3);
   localparam int unsigned WideBits  = CountBits + 6;
   localparam int unsigned AccBits   = $clog2(2 * KTarget + 2 ** CountBits) + 1;
+  localparam int unsigned LossBits  = $clog2(LossWindows);
+  localparam int unsigned DriftTimerBits = $clog2(TrackPeriodCycles);
+
+  // Tracking stops at the first pulse that leaves the lock window (6 d wide with d below 2^14, at least
+  // 19 a pulse), so the net pulse count never reaches the limits of its 15 bits.
+  localparam int unsigned PulseBits = CountBits + 1;
 
   localparam logic [2:0] AddrN       = 3'd0;
   localparam logic [2:0] AddrBand    = 3'd1;
@@ -58,7 +64,7 @@ module pll_ctrl (
   localparam logic [1:0] PresetMid  = 2'b10;
   localparam logic [1:0] PresetHi   = 2'b11;
 
-  typedef enum logic [3:0] {
+  typedef enum logic [4:0] {
     StBias,
     StRange,
     StBand,
@@ -69,7 +75,13 @@ module pll_ctrl (
     StRelease,
     StTrack,
     StStandby,
-    StWake
+    StWake,
+    StPark,
+    StDriftWake,
+    StDriftCount,
+    StDriftRatio,
+    StDriftRelease,
+    StDriftPulse
   } state_e;
 
   typedef enum logic [1:0] {
@@ -106,7 +118,10 @@ module pll_ctrl (
   assign in_standby     = standby_active | (state_q == StStandby);
 
   // The sequencer parks in StStandby before its clock stops, so every output is already safe.
-  assign clock_enable = !(standby_active && state_q == StStandby);
+  // The drift timer gives it the clock back for one burst.
+  logic drift_due;
+
+  assign clock_enable = !(standby_active && state_q == StStandby && !drift_due);
 
   // bias start-up
   logic                          bias_en_q, bias_ready_q;
@@ -131,7 +146,7 @@ module pll_ctrl (
   logic [2:0] band_q;
   logic [1:0] range_q;
   logic [5:0] code_q;
-  logic       n_refused_q, recalibrate_q;
+  logic       n_refused_q, recalibrate_q, track_bit_q;
 
   logic       n_write, n_accept, band_write, range_write, code_write, standby_write;
   logic       seq_band_load, seq_range_load, seq_code_load, search_start;
@@ -153,6 +168,7 @@ module pll_ctrl (
       range_q       <= '0;
       code_q        <= 6'(CodeDefault);
       standby_bit_q <= 1'b0;
+      track_bit_q   <= 1'b0;
       n_refused_q   <= 1'b0;
       recalibrate_q <= 1'b0;
     end else begin
@@ -182,6 +198,7 @@ module pll_ctrl (
       end
 
       if (standby_write) begin
+        track_bit_q   <= reg_wdata_i[1];
         standby_bit_q <= reg_wdata_i[0];
       end
 
@@ -280,9 +297,16 @@ module pll_ctrl (
   logic                       band_error_q, band_error_d;
   logic                       calibrated_q, calibrated_d;
   logic                       ring_en_q, ring_en_d;
+  logic                       buf_en_q, buf_en_d;
   logic                       div_run_q, div_run_d;
+  logic                       div_count_q, div_count_d;
   logic                       close_q, close_d;
   logic [1:0]                 preset_q, preset_d;
+  logic                       locked_once_q, locked_once_d;
+  logic [LossBits-1:0]        loss_windows_q, loss_windows_d;
+  logic                       drift_up_q, drift_up_d;
+  logic                       drift_ratio_q, drift_ratio_d;
+  logic signed [PulseBits-1:0] pulses_q, pulses_d;
 
   // sequencer
   logic [CountBits-1:0]      window_count;
@@ -296,6 +320,8 @@ module pll_ctrl (
   logic                      lock_point_ok, step_up, counted_slip;
   logic [4:0]                slips;
   logic signed [CountBits:0] lock_error;
+  logic signed [WideBits+1:0] drift_offset;
+  logic                      drift_state, drift_stale;
 
   function automatic logic [CountBits-1:0] distance(input logic [CountBits-1:0] count);
     distance = (count >= SearchCycles) ? count - SearchCycles : SearchCycles - count;
@@ -333,9 +359,16 @@ module pll_ctrl (
     band_error_d    = band_error_q;
     calibrated_d    = calibrated_q;
     ring_en_d       = ring_en_q;
+    buf_en_d        = buf_en_q;
     div_run_d       = div_run_q;
+    div_count_d     = div_count_q;
     close_d         = close_q;
     preset_d        = preset_q;
+    locked_once_d   = locked_once_q;
+    loss_windows_d  = loss_windows_q;
+    drift_up_d      = drift_up_q;
+    drift_ratio_d   = drift_ratio_q;
+    pulses_d        = pulses_q;
 
     seq_band_load   = 1'b0;
     seq_band        = band_q;
@@ -369,6 +402,13 @@ module pll_ctrl (
     step_up       = offset > LockHighMultiple * chord_d;
     chosen_offset = ChordScale * ($signed(WideBits'(TrimCycles)) - $signed({1'b0, chosen_lo_q}));
 
+    // tracked lock point, as trim.track_stale judges it
+    drift_offset = (WideBits + 2)'(chosen_offset) + pulses_q * $signed(7'(track_step(n_q)));
+    drift_stale  = (drift_offset < LockLowMultiple * chosen_d_q) ||
+                   (drift_offset > LockHighMultiple * chosen_d_q);
+    drift_state  = (state_q == StDriftWake) || (state_q == StDriftCount) || (state_q == StDriftRatio) ||
+                   (state_q == StDriftRelease) || (state_q == StDriftPulse);
+
     // settle, then count one window
     unique case (meas_q)
       MeasSettle: begin
@@ -391,15 +431,14 @@ module pll_ctrl (
       default: ;
     endcase
 
-    if (standby_active && state_q != StStandby) begin
-      // standby entry
-      state_d   = StStandby;
-      meas_d    = MeasIdle;
-      ring_en_d = 1'b0;
-      div_run_d = 1'b0;
-      close_d   = 1'b0;
-      preset_d  = PresetLoop;
-      lock_d    = 1'b0;
+    if (state_q == StPark) begin
+      // The ring, buffer and divider stop half a cycle after the detector and the pump, so an fb edge
+      // that lags its reference edge still ends that cycle's up pulse.
+      state_d       = StStandby;
+      ring_en_d     = 1'b0;
+      buf_en_d      = 1'b0;
+      div_run_d     = 1'b0;
+      drift_ratio_d = 1'b0;
     end else if (state_q == StStandby) begin
       if (!standby_active) begin
         if (recalibrate_q || !calibrated_q) begin
@@ -407,9 +446,73 @@ module pll_ctrl (
         end else begin
           state_d   = StWake;
           ring_en_d = 1'b1;
+          buf_en_d  = 1'b1;
           timer_d   = TimerBits'(RingStartCycles - 1);
         end
+      end else if (drift_due) begin
+        // drift burst: the ring alone, clk_out stays quiet
+        state_d   = StDriftWake;
+        ring_en_d = 1'b1;
+        timer_d   = TimerBits'(TrackWakeCycles - 1);
       end
+    end else if (drift_state && !standby_active && state_q != StDriftPulse) begin
+      // an exit parks at once, unless the pulse is under way
+      state_d     = StPark;
+      div_count_d = 1'b0;
+    end else if (drift_state) begin
+      unique case (state_q)
+        StDriftWake: begin
+          if (timer_q == '0) begin
+            state_d     = StDriftCount;
+            div_count_d = 1'b1;
+            start_d     = fb_count;
+            timer_d     = TimerBits'(TrackCountCycles + 2);
+          end else begin
+            timer_d = timer_q - 1'b1;
+          end
+        end
+
+        // The divider runs at N from a falling edge, and the count holds the fb edges up to the sample
+        // of the falling edge TrackCountCycles later, which reaches the sequencer 2.5 cycles after it.
+        StDriftCount: begin
+          if (timer_q == '0) begin
+            state_d     = StDriftRatio;
+            div_count_d = 1'b0;
+            drift_up_d  = window_count < TrackCountCycles;
+          end else begin
+            timer_d = timer_q - 1'b1;
+          end
+        end
+
+        // the divider has been in reset for half a cycle
+        StDriftRatio: begin
+          state_d       = StDriftRelease;
+          drift_ratio_d = 1'b1;
+        end
+
+        StDriftRelease: begin
+          state_d   = StDriftPulse;
+          div_run_d = 1'b1;
+          close_d   = 1'b1;
+          pulses_d  = drift_up_q ? pulses_q + 1'b1 : pulses_q - 1'b1;
+        end
+
+        // the pulse runs from this edge's reference edge to its fb edge
+        default: begin
+          state_d = StPark;
+          close_d = 1'b0;
+          if (drift_stale) begin
+            calibrated_d = 1'b0;
+          end
+        end
+      endcase
+    end else if (standby_active) begin
+      // standby entry: the detector and the pump stop on the next falling edge
+      state_d  = StPark;
+      meas_d   = MeasIdle;
+      close_d  = 1'b0;
+      preset_d = PresetLoop;
+      lock_d   = 1'b0;
     end else if (recalibrate_q) begin
       restart = 1'b1;
     end else begin
@@ -418,6 +521,7 @@ module pll_ctrl (
           if (bias_ready_q) begin
             state_d        = StRange;
             ring_en_d      = 1'b1;
+            buf_en_d       = 1'b1;
             div_run_d      = 1'b1;
             preset_d       = PresetHi;
             range_trial_d  = '0;
@@ -631,6 +735,7 @@ module pll_ctrl (
           window_open_d = 1'b0;
           streak_d      = '0;
           slip_count_d  = '0;
+          loss_windows_d = '0;
           // the synchroniser's two cycles are ignored as well
           slip_ignore_d = fast_q ? IgnoreBits'(SlipIgnoreCycles + 2) : '0;
         end
@@ -673,12 +778,24 @@ module pll_ctrl (
             end else if (lock_error == 0 && slips == '0) begin
               streak_d = streak_q + 1'b1;
               if (streak_q + 1 >= (fast_q ? 1 : LockWindows)) begin
-                lock_d   = 1'b1;
-                fast_d   = 1'b0;
-                streak_d = '0;
+                lock_d        = 1'b1;
+                fast_d        = 1'b0;
+                streak_d      = '0;
+                locked_once_d = 1'b1;
               end
             end else begin
               streak_d = '0;
+            end
+
+            // lasting loss of lock
+            if (lock_d) begin
+              loss_windows_d = '0;
+            end else if (locked_once_q) begin
+              if (loss_windows_q == LossBits'(LossWindows - 1)) begin
+                restart = 1'b1;
+              end else begin
+                loss_windows_d = loss_windows_q + 1'b1;
+              end
             end
           end else begin
             timer_d = timer_q - 1'b1;
@@ -723,6 +840,9 @@ module pll_ctrl (
       cal_error_d  = 1'b0;
       band_error_d = 1'b0;
       calibrated_d = 1'b0;
+      locked_once_d  = 1'b0;
+      loss_windows_d = '0;
+      pulses_d       = '0;
     end
 
     if (!clock_enable) begin
@@ -764,9 +884,16 @@ module pll_ctrl (
       band_error_q    <= 1'b0;
       calibrated_q    <= 1'b0;
       ring_en_q       <= 1'b0;
+      buf_en_q        <= 1'b0;
       div_run_q       <= 1'b0;
+      div_count_q     <= 1'b0;
       close_q         <= 1'b0;
       preset_q        <= PresetLoop;
+      locked_once_q   <= 1'b0;
+      loss_windows_q  <= '0;
+      drift_up_q      <= 1'b0;
+      drift_ratio_q   <= 1'b0;
+      pulses_q        <= '0;
     end else if (clock_enable) begin
       state_q         <= state_d;
       meas_q          <= meas_d;
@@ -797,26 +924,61 @@ module pll_ctrl (
       band_error_q    <= band_error_d;
       calibrated_q    <= calibrated_d;
       ring_en_q       <= ring_en_d;
+      buf_en_q        <= buf_en_d;
       div_run_q       <= div_run_d;
+      div_count_q     <= div_count_d;
       close_q         <= close_d;
       preset_q        <= preset_d;
+      locked_once_q   <= locked_once_d;
+      loss_windows_q  <= loss_windows_d;
+      drift_up_q      <= drift_up_d;
+      drift_ratio_q   <= drift_ratio_d;
+      pulses_q        <= pulses_d;
     end
   end
 
-  // Falling-edge outputs stay on the free clock, so the pump and the PFD turn off on the
-  // falling edge after standby entry although the sequencer's clock has stopped by then.
-  logic       loop_closed_q;
+  // Drift timer, on the free clock, counting the cycles parked in standby. A burst keeps the ring and
+  // divider on for 43 cycles, so one every TrackPeriodCycles adds at most about 28 uW, and its one pulse
+  // still follows about 14 MHz of drift a millisecond, far more than the ring drifts with temperature.
+  // The count compares the phase of the 32nd fb edge with a falling edge, so it resolves time, and over
+  // 32 cycles a restart error of 1 ns biases it by less than one pulse's step.
+  logic                      drift_enabled;
+  logic [DriftTimerBits-1:0] drift_timer_q;
+
+  assign drift_enabled = track_bit_q && calibrated_q && !recalibrate_q;
+  assign drift_due     = drift_enabled && state_q == StStandby &&
+                         drift_timer_q == DriftTimerBits'(TrackPeriodCycles - 1);
+
+  always_ff @(posedge clk_ref_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      drift_timer_q <= '0;
+    end else if (!drift_enabled || state_q != StStandby || drift_due) begin
+      drift_timer_q <= '0;
+    end else begin
+      drift_timer_q <= drift_timer_q + 1'b1;
+    end
+  end
+
+  // outputs launched on the falling edge
+  logic       loop_closed_q, div_count_out_q;
   logic [1:0] preset_out_q;
 
   always_ff @(negedge clk_ref_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      loop_closed_q <= 1'b0;
-      preset_out_q  <= PresetLoop;
+      loop_closed_q   <= 1'b0;
+      preset_out_q    <= PresetLoop;
+      div_count_out_q <= 1'b0;
     end else begin
-      loop_closed_q <= close_q;
-      preset_out_q  <= preset_q;
+      loop_closed_q   <= close_q;
+      preset_out_q    <= preset_q;
+      div_count_out_q <= div_count_q;
     end
   end
+
+  // divide ratio of a drift pulse
+  logic [4:0] drift_n;
+
+  assign drift_n = drift_up_q ? n_q + 5'(TrackPulseCycles) : n_q - 5'(TrackPulseCycles);
 
   // register read
   always_comb begin
@@ -825,7 +987,7 @@ module pll_ctrl (
       AddrBand:    reg_rdata_o = {5'b00000, band_q};
       AddrRange:   reg_rdata_o = {6'b000000, range_q};
       AddrCode:    reg_rdata_o = {2'b00, code_q};
-      AddrStandby: reg_rdata_o = {7'b0000000, standby_bit_q};
+      AddrStandby: reg_rdata_o = {6'b000000, track_bit_q, standby_bit_q};
       AddrStatus:  reg_rdata_o = {4'b0000, n_refused_q, band_error_q, cal_error_q, lock_q};
       default:     reg_rdata_o = '0;
     endcase
@@ -834,13 +996,13 @@ module pll_ctrl (
   assign band_o       = band_q;
   assign range_o      = range_q;
   assign code_o       = code_q;
-  assign n_o          = n_q;
+  assign n_o          = drift_ratio_q ? drift_n : n_q;
   assign preset_o     = preset_out_q;
   assign pfd_rstb_o   = loop_closed_q;
   assign cp_en_o      = loop_closed_q;
   assign vco_en_o     = ring_en_q;
-  assign buf_en_o     = ring_en_q;
-  assign div_rstb_o   = div_run_q;
+  assign buf_en_o     = buf_en_q;
+  assign div_rstb_o   = div_run_q | div_count_out_q;
   assign bias_en_o    = bias_en_q;
   assign lock_o       = lock_q;
   assign cal_error_o  = cal_error_q;
