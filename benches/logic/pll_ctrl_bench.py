@@ -30,17 +30,39 @@ SLIP_SETUP_PS = 500
 # The divider's first fb edge after a release comes this much late, the worst restart error of the plan.
 RESTART_ERROR = 3e-9
 
+# A drift burst releases the divider with the ring already running, so its restart error is the divider's
+# latency and part of a ring period. 0.5 ns lies within the first errors of -0.19 to 0.82 ns that the
+# standby bench measured after an exit on transistors, while the plan's 3 ns would exceed the two ring
+# cycles of a down pulse at 1000 MHz and turn it into an up pulse.
+DRIFT_RESTART_ERROR = 0.5e-9
+
+# ring drift per tracking period in the drift scenarios, far faster than any die warms, so that a few
+# periods show what a long standby would
+DRIFT_SLOWER = (-0.002, -0.002, -0.002)
+DRIFT_FASTER = (0.0012, 0.0012, 0.0012)
+DRIFT_STALE_STEP = -0.003
+
+# scale of the ring's curves that leaves the chosen band of the tt cold start without a lock point
+LEFT_BAND_SCALE = 0.85
+
+# fb late at the standby entry, as after an exit or a loss of lock
+FB_LAG = 1e-9
+
 ADDR_N, ADDR_BAND, ADDR_RANGE, ADDR_CODE, ADDR_STANDBY, ADDR_STATUS = range(6)
+STANDBY_BIT, TRACK_BIT = 1, 2
 LOOP, LO, MID, HI = range(4)
 PRESET = {"lo": LO, "mid": MID, "hi": HI}
-STATES = ("bias", "range", "band", "trim_lo", "trim_hi", "code", "hold", "release", "track", "standby", "wake")
+STATES = ("bias", "range", "band", "trim_lo", "trim_hi", "code", "hold", "release", "track", "standby", "wake",
+          "park", "drift_wake", "drift_count", "drift_ratio", "drift_release", "drift_pulse")
 STATE = {name: index for index, name in enumerate(STATES)}
 MEAS_COUNT = 2
 MEASURING = {STATE[name] for name in ("range", "band", "trim_lo", "trim_hi", "track")}
+DRIFT_STATES = {STATE[name] for name in ("drift_wake", "drift_count", "drift_ratio", "drift_release", "drift_pulse")}
 
 BIAS_CYCLES = 100
 HOLD_CYCLES = 150
 LOCK_CYCLES = 64
+LOCK_SLIPS = 8
 SLIP_IGNORE_CYCLES = 24
 
 # budgets in reference cycles, well above the longest legal sequence
@@ -167,6 +189,8 @@ class Bench:
         self.lock_windows = []
         self.chip_slips = []
         self.fb_times = []
+        self.charges = {}
+        self.ring_frequencies = {}
         self.watchers = []
         self._force_slip = False
         self.mask_slip = False
@@ -263,6 +287,7 @@ class Bench:
                 bias_en=sample.bias_en == 1, n=max(sample.n, 1))
             half = self.chip.half(controls)
             self.chip_slips.append(bool(half.slip))
+            self.note_filter(sample)
             edges = [now_ps + max(1, round(t * 1e12)) for t in half.fb]
             if self.dropped_fb and edges:
                 edges.pop(0)
@@ -408,6 +433,13 @@ class Bench:
         self.restored = checkpoint
         self.figure("resumed_at", checkpoint.waypoint)
         cocotb.start_soon(self.drive(checkpoint.sample.rising))
+
+    def note_filter(self, sample):
+        # charge on the filter at the end of every half, and the ring's frequency there in bursts
+        chip = self.chip
+        self.charges[sample.half] = chip.params.c2 * chip.v_c2 + chip.params.c3 * chip.vctrl
+        if sample.state in DRIFT_STATES or sample.state == STATE["park"]:
+            self.ring_frequencies[sample.half] = float(chip.curve(chip.v_ring))
 
     def check_restored(self, sample):
         checkpoint = self.restored
@@ -1027,21 +1059,42 @@ async def n_refused(dut):
     return bench
 
 
-async def enter_standby(bench, through):
+async def enter_standby(bench, through, tracking=False):
+    request_half = len(bench.samples)
     if through == "pin":
         bench.request_standby(1)
     else:
-        await bench.write(ADDR_STANDBY, 1)
-    await bench.until(state_is("standby"), 6, "standby entry")
+        await bench.write(ADDR_STANDBY, STANDBY_BIT | (TRACK_BIT if tracking else 0))
+    if await bench.until(state_is("standby"), 6, "standby entry") is not None:
+        check_entry(bench, request_half)
 
 
-async def leave_standby(bench, through):
+async def leave_standby(bench, through, tracking=False):
     exit_half = len(bench.samples)
     if through == "pin":
         bench.request_standby(0)
     else:
-        await bench.write(ADDR_STANDBY, 0)
+        await bench.write(ADDR_STANDBY, TRACK_BIT if tracking else 0)
     return exit_half
+
+
+def check_entry(bench, request_half):
+    # detector, pump and preset off on a falling edge, ring, buffer and divider on the next rising edge
+    samples = bench.samples
+    parks = [half for half in range(request_half, len(samples)) if samples[half].state == STATE["park"]]
+    if not bench.check(parks and parks[0] + 2 < len(samples), "no park state at the standby entry"):
+        return
+    park = parks[0]
+    before, pump_off, ring_off = samples[park], samples[park + 1], samples[park + 2]
+    bench.check(before.rising, "park state entered on a falling edge")
+    bench.check(pump_off.cp_en == 0 and pump_off.pfd_rstb == 0 and pump_off.preset == LOOP,
+                "pump, detector or preset still on at the falling edge of the entry")
+    bench.check((pump_off.vco_en, pump_off.buf_en, pump_off.div_rstb) == (before.vco_en, before.buf_en,
+                                                                          before.div_rstb),
+                "ring, buffer or divider changed with the pump at the entry")
+    bench.check(ring_off.vco_en == 0 and ring_off.buf_en == 0 and ring_off.div_rstb == 0
+                and ring_off.state == STATE["standby"],
+                "ring, buffer or divider not off on the rising edge after the pump at the entry")
 
 
 async def standby_when_locked(dut, name, through):
@@ -1231,4 +1284,327 @@ async def slips_in_a_window(dut):
         relocked = await bench.until(lambda s: s.lock == 1, 8 * LOCK_CYCLES, "lock again after the slips")
         if relocked is not None:
             bench.figure("relock_cycles", (relocked.half - slipped) / 2)
+    return bench
+
+
+@scenario
+async def standby_with_fb_late(dut):
+    # Standby comes in the first cycles after an exit, while fb lags its reference edge by about 1 ns. The
+    # detector must stop before the divider so that this fb edge still ends the up pulse.
+    bench = await start_at(dut, "standby_with_fb_late", "closed")
+    await calibrate_and_lock(bench, 20, bench.reset_half, 0)
+    await enter_standby(bench, "pin")
+    await bench.cycles(10)
+    bench.chip.restart_error = FB_LAG
+
+    # The bit is written on the rising edge after the divider's release, so the sequencer sees it on the
+    # loop's first reference edge, whose fb edge is the divider's first.
+    exit_half = await leave_standby(bench, "pin")
+    released = await bench.until(lambda s: s.half > exit_half and s.div_rstb == 1, 20, "divider release at the exit")
+    if released is None:
+        return bench
+    request_half = len(bench.samples)
+    await enter_standby(bench, "register")
+    samples = bench.samples
+    parks = [half for half in range(request_half, len(samples)) if samples[half].state == STATE["park"]]
+    if not parks:
+        return bench
+    park = parks[0]
+
+    # the last reference edge that the detector sees is the one of the park state
+    chip = bench.chip
+    half_period = 0.5 / bench.params.fref
+    compared = [(up_time, error) for up_time, error in chip.errors if up_time > (park - 1) * half_period]
+    if not bench.check(len(compared) == 1 and abs(compared[0][0] - park * half_period) < 1e-12,
+                       f"detector comparisons {compared} after the entry, expected one at the park state's edge"):
+        return bench
+    error = compared[0][1]
+    bench.figure("entry_phase_error_ns", round(1e9 * error, 3))
+    bench.check(0.5 * FB_LAG < error < 1.5 * FB_LAG, f"fb lagged by {1e9 * error:.3f} ns at the entry, "
+                                                     f"expected about {1e9 * FB_LAG:.1f} ns")
+    edge_ps = samples[park].time_ps + 1e12 * error
+    bench.check(any(abs(time - edge_ps) <= 2 for time in bench.fb_times),
+                "the fb edge that ended the entry's up pulse never reached fb_i")
+    bench.check(not chip.up and not chip.dn, "detector left set after the entry")
+
+    # the charge of that one pulse, where a swallowed fb edge would leave up on until the falling edge
+    step = bench.charges[park + 1] - bench.charges[park - 1]
+    pulse = chip._pump(bench.last.code)[0](chip.vctrl) * error
+    bench.figure("entry_step_mv", round(1e3 * step / (chip.params.c2 + chip.params.c3), 3))
+    bench.check(0.7 < step / pulse < 1.3, f"entry moved {1e15 * step:.1f} fC against {1e15 * pulse:.1f} fC "
+                                          "of the lagging fb edge's up pulse")
+    return bench
+
+
+# loss of lock
+
+@scenario
+async def lasting_loss_of_lock(dut):
+    # the ring's curve moves out of the band, so the loop cannot lock again until a new search
+    bench = await start_at(dut, "lasting_loss_of_lock", "closed")
+    await calibrate_and_lock(bench, 20, bench.reset_half, 0)
+    last = bench.last
+    band = LEFT_BAND_SCALE * np.asarray(bench.params.ring.curve(last.range_, last.band))
+    bench.check(band.max() < 20 * bench.params.fref or band.min() > 20 * bench.params.fref,
+                f"a scale of {LEFT_BAND_SCALE} leaves 1000 MHz inside band {last.band}")
+    bench.inject(frequency_scale=LEFT_BAND_SCALE)
+    lost = await bench.until(lambda s: s.lock == 0, 3 * LOCK_CYCLES, "loss of lock")
+    if lost is None:
+        return bench
+    search = await bench.until(state_is("bias", "range"), (trim.LOSS_WINDOWS + 3) * LOCK_CYCLES,
+                               "new search after a lasting loss of lock")
+    if search is None:
+        return bench
+    cycles = (search.half - lost.half) / 2
+    bench.figure("loss_to_search_cycles", cycles)
+    bench.check((trim.LOSS_WINDOWS - 1) * LOCK_CYCLES < cycles <= (trim.LOSS_WINDOWS + 1) * LOCK_CYCLES,
+                f"search {cycles} cycles after the loss of lock, expected {trim.LOSS_WINDOWS} windows")
+    bench.check(not bench.rises("lock", lost.half, search.half), "lock declared outside the band")
+    await recalibrated(bench, 20, lost.half)
+    return bench
+
+
+@scenario
+async def short_upset(dut):
+    # eight forced slips drop lock while the ring's curve steps by 1%, which the loop follows, so lock
+    # returns and no search follows
+    bench = await start_at(dut, "short_upset", "closed")
+    await calibrate_and_lock(bench, 20, bench.reset_half, 0)
+    held = codes_of(bench.last)
+    await bench.until(lambda s: value_of(bench.ctrl.timer_q) == 50, 2 * LOCK_CYCLES, "window start")
+    upset_half = len(bench.samples)
+    bench.inject(frequency_scale=1.01)
+    bench.force_slip = True
+    await bench.cycles(LOCK_SLIPS)
+    bench.force_slip = False
+    lost = await bench.until(lambda s: s.lock == 0, LOCK_CYCLES, "loss of lock at the slips")
+    if lost is None:
+        return bench
+    relocked = await bench.until(lambda s: s.lock == 1, trim.LOSS_WINDOWS * LOCK_CYCLES, "lock after the upset")
+    if relocked is None:
+        return bench
+    bench.figure("relock_cycles", (relocked.half - lost.half) / 2)
+    await bench.cycles((trim.LOSS_WINDOWS + 2) * LOCK_CYCLES - (len(bench.samples) - lost.half) // 2)
+    bench.check(not any(s.state in (STATE["bias"], STATE["range"]) for s in bench.samples[upset_half:]),
+                "a search followed an upset that the loop recovered from")
+    bench.check(bench.last.lock == 1, "lock not held after the upset")
+    bench.check(codes_of(bench.last) == held, "codes changed after the upset")
+    return bench
+
+
+# drift tracking in standby
+
+def pin_changes(bench, field, start, stop, rising_to):
+    return [half for half, old, new in bench.changes(field, start, stop) if (old, new) == (1 - rising_to, rising_to)]
+
+
+def check_burst(bench, wake, n):
+    # One burst from the ring's wake: the pin order and timing, the count and the direction that trim.py
+    # gives for it. Returns (direction, release half), or None when the burst cannot be read.
+    samples = bench.samples
+    stops = [half for half in range(wake + 1, len(samples)) if samples[half].vco_en == 0]
+    if not bench.check(stops, "burst never ended"):
+        return None
+    stop = stops[0]
+    parked = wake
+    while parked > 0 and samples[parked - 1].state == STATE["standby"]:
+        parked -= 1
+    bench.check((wake - parked) == 2 * trim.TRACK_PERIOD_CYCLES,
+                f"burst after {(wake - parked) / 2} cycles parked, expected {trim.TRACK_PERIOD_CYCLES}")
+    bench.check(samples[wake].rising and samples[wake].state == STATE["drift_wake"], "burst woke on a falling edge")
+    burst = samples[wake:stop + 1]
+    bench.check(all(s.buf_en == 0 and s.preset == LOOP and s.bias_en == 1 and s.lock == 0 for s in burst),
+                "buffer, preset, bias or lock off its standby level in a burst")
+
+    span = (wake, stop + 1)
+    divider_on = pin_changes(bench, "div_rstb", *span, 1)
+    divider_off = pin_changes(bench, "div_rstb", *span, 0)
+    closes = pin_changes(bench, "cp_en", *span, 1)
+    opens = pin_changes(bench, "cp_en", *span, 0)
+    ratios = bench.changes("n", *span)
+    if not bench.check(len(divider_on) == 2 and len(divider_off) == 2 and divider_off[1] == stop
+                       and len(closes) == 1 and len(opens) == 1 and len(ratios) == 2,
+                       f"burst pins: divider on {divider_on}, off {divider_off}, pump on {closes}, off {opens}, "
+                       f"n {ratios}"):
+        return None
+    count_start, release = divider_on
+    sampled = count_start + 2 * trim.TRACK_COUNT_CYCLES
+
+    # count from a falling edge at N, sampled on the falling edge TRACK_COUNT_CYCLES later
+    bench.check(count_start - wake == 2 * trim.TRACK_WAKE_CYCLES + 1 and not samples[count_start].rising,
+                f"divider released {(count_start - wake) / 2} cycles after the ring, expected "
+                f"{trim.TRACK_WAKE_CYCLES + 0.5} on a falling edge")
+    bench.check(all(s.n == n for s in samples[wake:divider_off[0] + 1]), "n changed during the count")
+    bench.check(divider_off[0] > sampled, "divider reset before the count was sampled")
+    count = sum(1 for t in bench.fb_times if samples[count_start].time_ps <= t < samples[sampled].time_ps)
+    direction = trim.track_direction(count)
+    ratio = trim.track_ratio(n, direction)
+
+    # pulse at the ratio: reset, ratio, release on a rising edge, detector and pump for one cycle
+    (set_half, old, new), (back_half, back_old, back_new) = ratios
+    bench.check((old, new, back_old, back_new) == (n, ratio, ratio, n),
+                f"n went {old}, {new}, {back_new} for a count of {count}, trim.py gives the ratio {ratio}")
+    bench.check(divider_off[0] < set_half < release and samples[set_half].rising and samples[release].rising,
+                "ratio not set with the divider in reset, or divider released on a falling edge")
+    bench.check(closes[0] == release + 1 and opens[0] == closes[0] + 2,
+                f"pump on {(closes[0] - release) / 2} cycles after the release for {(opens[0] - closes[0]) / 2}")
+    bench.check(all(samples[half].pfd_rstb == samples[half].cp_en for half in range(wake, stop + 1)),
+                "detector reset and pump enable part company in a burst")
+    bench.check(stop == opens[0] + 1 and back_half == stop and samples[stop].state == STATE["standby"],
+                "ring, divider and n not back at their standby levels on the rising edge after the pump")
+    bench.figure("counts", bench.figures.get("counts", "") + f"{count} ")
+    return direction, release
+
+
+def check_pulse(bench, direction, release, restart_error):
+    # The divider counts the changed ratio from its release, and the detector and the pump turn the
+    # reference edge and that fb edge into charge on the filter.
+    samples = bench.samples
+    chip = bench.chip
+    ratio = samples[release].n
+    frequency = bench.ring_frequencies[release]
+    release_ps = samples[release].time_ps
+    edges = [t for t in bench.fb_times if t > release_ps]
+    if not bench.check(edges, "no fb edge after the pulse's release"):
+        return
+    expected_ps = release_ps + 1e12 * (restart_error + ratio / frequency)
+    # a tenth of a ring period, as the up pulse speeds the ring before its fb edge
+    bench.check(abs(edges[0] - expected_ps) < 0.1e12 / frequency,
+                f"fb edge {edges[0] - release_ps} ps after the release at ratio {ratio}, expected "
+                f"{expected_ps - release_ps:.0f} ps")
+
+    half_period = 0.5 / bench.params.fref
+    reference = release + 2
+    compared = [error for up_time, error in chip.errors if abs(up_time - reference * half_period) < 1e-12]
+    if not bench.check(len(compared) == 1, "detector saw no pulse at the reference edge after the release"):
+        return
+    error = compared[0]
+    bench.check((error > 0) == (direction > 0), f"pulse of {1e9 * error:.3f} ns for a direction of {direction}")
+    bench.check(abs(1e12 * error - (edges[0] - samples[reference].time_ps)) <= 2,
+                "the pulse did not end at the divider's fb edge")
+    step = bench.charges[reference + 1] - bench.charges[release]
+    up, down = chip._pump(samples[release].code)[:2]
+    pulse = (up if direction > 0 else down)(chip.vctrl) * error
+    bench.check(0.7 < step / pulse < 1.3, f"pulse moved {1e15 * step:.1f} fC against {1e15 * pulse:.1f} fC of "
+                                          "pump current over its width")
+    return step / (chip.params.c2 + chip.params.c3)
+
+
+async def drift_bursts(bench, steps, n, restart_error):
+    # one burst for each step of the ring's scale, applied in standby before it
+    results = []
+    for step in steps:
+        bench.inject(frequency_scale=bench.chip.frequency_scale * (1 + step))
+        wake = await bench.until(state_is("drift_wake"), trim.TRACK_PERIOD_CYCLES + 100, "drift burst")
+        if wake is None:
+            return results
+        if await bench.until(state_is("standby"), 60, "end of a drift burst") is None:
+            return results
+        burst = check_burst(bench, wake.half, n)
+        if burst is None:
+            return results
+        direction, release = burst
+        moved = check_pulse(bench, direction, release, restart_error)
+        results.append((direction, moved, bench.ring_frequencies[release] / (n * bench.params.fref) - 1))
+    return results
+
+
+def signs(results):
+    return "".join("+" if direction > 0 else "-" for direction, *_ in results)
+
+
+@scenario
+async def drift_tracked(dut):
+    # The ring slows, then speeds up, over a standby with tracking on. Each pulse follows its count, the
+    # pulses follow the drift, and the exit, in the middle of a burst, relocks fast.
+    bench = await start_at(dut, "drift_tracked", "closed")
+    await calibrate_and_lock(bench, 20, bench.reset_half, 0)
+    held = codes_of(bench.last)
+    bench.chip.restart_error = DRIFT_RESTART_ERROR
+    await bench.write(ADDR_STANDBY, TRACK_BIT)
+    bench.check(await bench.read(ADDR_STANDBY) == TRACK_BIT, "tracking bit does not read back")
+    await enter_standby(bench, "pin")
+
+    slower = await drift_bursts(bench, DRIFT_SLOWER, 20, DRIFT_RESTART_ERROR)
+    faster = await drift_bursts(bench, DRIFT_FASTER, 20, DRIFT_RESTART_ERROR)
+    bench.figure("pulses", signs(slower) + signs(faster))
+    bench.figure("ring_error_pct", " ".join(f"{100 * error:+.3f}" for *_, error in slower + faster))
+    bench.figure("pulse_mv", " ".join(f"{1e3 * moved:+.2f}" for _, moved, _ in slower + faster if moved))
+    bench.check(len(slower) == len(DRIFT_SLOWER) and all(direction > 0 for direction, *_ in slower),
+                f"pulses {signs(slower)} while the ring slowed, expected every one up")
+    bench.check(len(faster) == len(DRIFT_FASTER) and all(direction < 0 for direction, *_ in faster),
+                f"pulses {signs(faster)} while the ring sped up, expected every one down")
+    net = len(slower) - len(faster)
+    bench.check(value_of(bench.ctrl.pulses_q) == net, f"controller counts {value_of(bench.ctrl.pulses_q)} net "
+                                                       f"pulses, expected {net}")
+
+    if await bench.until(state_is("drift_count"), trim.TRACK_PERIOD_CYCLES + 100, "burst before the exit") is None:
+        return bench
+    exit_half = await leave_standby(bench, "pin")
+    await fast_exit(bench, exit_half)
+    bench.check(codes_of(bench.last) == held, "codes changed over a tracked standby")
+    await bench.cycles(2 * LOCK_CYCLES)
+    check_locked_frequency(bench, 20)
+    return bench
+
+
+@scenario
+async def drift_stale(dut):
+    # A lock point 0.02 V below the top of the window, then a ring that slows. A few up pulses take the
+    # tracked point out of the window, which marks the calibration stale and stops tracking, and the exit
+    # searches again.
+    params, _ = parameter_set("tt")
+    range_ = trim_on_table(params, 20)["range"]
+    params = bent_bands(params, range_, 5, 6, (832e6, 902e6, 972e6), (990e6, 1110e6, 1230e6))
+    bench = await cold_start(dut, "drift_stale", params, 20)
+    if await calibrate_and_lock(bench, 20, bench.reset_half, 0) is None:
+        return bench
+    calibration = trim_on_counts(calibration_measurements(bench, 0), 20, params.fref)
+    count_lo, d = calibration["count_lo"], calibration["d"]
+    bench.figure("lock_point_v", round(trim.lock_point(count_lo, count_lo + d), 3))
+    bench.figure("count_lo", count_lo)
+    bench.figure("d", d)
+    bench.chip.restart_error = DRIFT_RESTART_ERROR
+    await enter_standby(bench, "register", tracking=True)
+
+    pulses = 0
+    while not trim.track_stale(count_lo, d, pulses, 20) and abs(pulses) < 8:
+        results = await drift_bursts(bench, (DRIFT_STALE_STEP,), 20, DRIFT_RESTART_ERROR)
+        if not bench.check(results and results[0][0] > 0, f"burst gave {signs(results)} while the ring slowed"):
+            return bench
+        pulses += 1
+        bench.check(value_of(bench.ctrl.calibrated_q) == int(not trim.track_stale(count_lo, d, pulses, 20)),
+                    f"calibration mark {value_of(bench.ctrl.calibrated_q)} after {pulses} pulses")
+    bench.figure("pulses_to_stale", pulses)
+    bench.check(pulses <= 4, f"stale only after {pulses} pulses")
+
+    # no burst after the stale mark
+    stale_half = len(bench.samples)
+    await bench.cycles(trim.TRACK_PERIOD_CYCLES * 5 // 4)
+    bench.check(all(s.vco_en == 0 and s.state == STATE["standby"] for s in bench.samples[stale_half:]),
+                "tracking went on after the calibration was marked stale")
+    exit_half = await leave_standby(bench, "register", tracking=True)
+    await recalibrated(bench, 20, exit_half)
+    return bench
+
+
+@scenario
+async def standby_long_without_tracking(dut):
+    # with the tracking bit clear, every pin keeps its standby level for longer than a tracking period
+    bench = await start_at(dut, "standby_long_without_tracking", "closed")
+    await calibrate_and_lock(bench, 20, bench.reset_half, 0)
+    held = codes_of(bench.last)
+    await enter_standby(bench, "register")
+    start = len(bench.samples)
+    bench.inject(frequency_scale=0.99)
+    await check_standby(bench, held)
+    await bench.cycles(trim.TRACK_PERIOD_CYCLES * 5 // 4)
+    moved = [s.half for s in bench.samples[start:] if (s.cp_en, s.pfd_rstb, s.vco_en, s.buf_en, s.div_rstb, s.bias_en,
+                                                      s.preset, s.n, s.state) != (0, 0, 0, 0, 0, 1, LOOP, 20,
+                                                                                   STATE["standby"])]
+    bench.figure("standby_cycles", (len(bench.samples) - start) / 2)
+    bench.check(not moved, f"a pin left its standby level at half {moved[:1]}")
+    bench.check(value_of(bench.ctrl.drift_timer_q) == 0, "drift timer ran with tracking off")
+    exit_half = await leave_standby(bench, "register")
+    await fast_exit(bench, exit_half)
     return bench

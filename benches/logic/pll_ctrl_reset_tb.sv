@@ -89,6 +89,11 @@ module pll_ctrl_reset_tb;
 
   always @(clk_ref) if (checking) #1 sample_outputs();
 
+  // drift bursts, for the log
+  int bursts = 0;
+
+  always @(posedge vco_en) if (!buf_en) bursts++;
+
   task automatic write(input logic [2:0] address, input logic [7:0] value);
     @(negedge clk_ref);
     reg_we    = 1'b1;
@@ -135,6 +140,15 @@ module pll_ctrl_reset_tb;
     standby_req = 1'b0;
     slip = 1'b0;
 
+    // a calibration to its end, then a tracked standby long enough for drift bursts
+    repeat (16000) @(posedge clk_ref);
+    write(3'd4, 8'd3);
+    repeat (2 * 8192 + 200) @(posedge clk_ref);
+    standby_req = 1'b1;
+    write(3'd4, 8'd2);
+    repeat (100) @(posedge clk_ref);
+    standby_req = 1'b0;
+
     // asynchronous reset in mid-cycle
     #7 rst_n = 1'b0;
     #0.5 sample_outputs();
@@ -146,6 +160,7 @@ module pll_ctrl_reset_tb;
       if (unknown[i]) $display("unknown after reset: %s", output_name(i));
     end
     $display("samples = %0d", samples);
+    $display("drift_bursts = %0d", bursts);
     $display("unknown_outputs = %0d", $countones(unknown));
     $finish;
   end
