@@ -48,10 +48,6 @@ module pll_ctrl (
   localparam int unsigned LossBits  = $clog2(LossWindows);
   localparam int unsigned DriftTimerBits = $clog2(TrackPeriodCycles);
 
-  // Tracking stops at the first pulse that leaves the lock window (6 d wide with d below 2^14, at least
-  // 19 a pulse), so the net pulse count never reaches the limits of its 15 bits.
-  localparam int unsigned PulseBits = CountBits + 1;
-
   localparam logic [2:0] AddrN       = 3'd0;
   localparam logic [2:0] AddrBand    = 3'd1;
   localparam logic [2:0] AddrRange   = 3'd2;
@@ -306,7 +302,7 @@ module pll_ctrl (
   logic [LossBits-1:0]        loss_windows_q, loss_windows_d;
   logic                       drift_up_q, drift_up_d;
   logic                       drift_ratio_q, drift_ratio_d;
-  logic signed [PulseBits-1:0] pulses_q, pulses_d;
+  logic signed [WideBits-1:0] tracked_q, tracked_d;
 
   // sequencer
   logic [CountBits-1:0]      window_count;
@@ -320,8 +316,7 @@ module pll_ctrl (
   logic                      lock_point_ok, step_up, counted_slip;
   logic [4:0]                slips;
   logic signed [CountBits:0] lock_error;
-  logic signed [WideBits+1:0] drift_offset;
-  logic                      drift_state, drift_stale;
+  logic                      drift_state, drift_stale, in_window;
 
   function automatic logic [CountBits-1:0] distance(input logic [CountBits-1:0] count);
     distance = (count >= SearchCycles) ? count - SearchCycles : SearchCycles - count;
@@ -368,7 +363,7 @@ module pll_ctrl (
     loss_windows_d  = loss_windows_q;
     drift_up_d      = drift_up_q;
     drift_ratio_d   = drift_ratio_q;
-    pulses_d        = pulses_q;
+    tracked_d       = tracked_q;
 
     seq_band_load   = 1'b0;
     seq_band        = band_q;
@@ -394,20 +389,22 @@ module pll_ctrl (
     lock_error      = '0;
 
     // trim arithmetic
-    trim_d        = $signed({1'b0, window_count}) - $signed({1'b0, count_lo_q});
-    offset        = ChordScale * ($signed(WideBits'(TrimCycles)) - $signed({1'b0, count_lo_q}));
-    chord_d       = WideBits'(trim_d);
-    lock_point_ok = (trim_d >= $signed(DFloor)) && (offset >= LockLowMultiple * chord_d) &&
-                    (offset <= LockHighMultiple * chord_d);
-    step_up       = offset > LockHighMultiple * chord_d;
+    drift_state   = (state_q == StDriftWake) || (state_q == StDriftCount) || (state_q == StDriftRatio) ||
+                    (state_q == StDriftRelease) || (state_q == StDriftPulse);
     chosen_offset = ChordScale * ($signed(WideBits'(TrimCycles)) - $signed({1'b0, chosen_lo_q}));
+    trim_d        = $signed({1'b0, window_count}) - $signed({1'b0, count_lo_q});
 
-    // tracked lock point, as trim.track_stale judges it
-    drift_offset = (WideBits + 2)'(chosen_offset) + pulses_q * $signed(7'(track_step(n_q)));
-    drift_stale  = (drift_offset < LockLowMultiple * chosen_d_q) ||
-                   (drift_offset > LockHighMultiple * chosen_d_q);
-    drift_state  = (state_q == StDriftWake) || (state_q == StDriftCount) || (state_q == StDriftRatio) ||
-                   (state_q == StDriftRelease) || (state_q == StDriftPulse);
+    // In a drift burst the trim's window test judges the tracked lock point, as trim.track_stale does.
+    // tracked_q starts from the calibration's offset and moves by track_step(N) with every pulse, which
+    // needs no multiplier because N cannot change without voiding the calibration. Tracking stops at the
+    // first pulse that leaves the window, so it stays within one step of it.
+    offset        = drift_state ? tracked_q :
+                                  ChordScale * ($signed(WideBits'(TrimCycles)) - $signed({1'b0, count_lo_q}));
+    chord_d       = drift_state ? WideBits'(chosen_d_q) : WideBits'(trim_d);
+    in_window     = (offset >= LockLowMultiple * chord_d) && (offset <= LockHighMultiple * chord_d);
+    lock_point_ok = (trim_d >= $signed(DFloor)) && in_window;
+    step_up       = offset > LockHighMultiple * chord_d;
+    drift_stale   = !in_window;
 
     // settle, then count one window
     unique case (meas_q)
@@ -494,7 +491,8 @@ module pll_ctrl (
           state_d   = StDriftPulse;
           div_run_d = 1'b1;
           close_d   = 1'b1;
-          pulses_d  = drift_up_q ? pulses_q + 1'b1 : pulses_q - 1'b1;
+          tracked_d = drift_up_q ? tracked_q + WideBits'(track_step(n_q)) :
+                                   tracked_q - WideBits'(track_step(n_q));
         end
 
         // the pulse runs from this edge's reference edge to its fb edge
@@ -736,6 +734,9 @@ module pll_ctrl (
           streak_d      = '0;
           slip_count_d  = '0;
           loss_windows_d = '0;
+          if (!fast_q) begin
+            tracked_d = chosen_offset;
+          end
           // the synchroniser's two cycles are ignored as well
           slip_ignore_d = fast_q ? IgnoreBits'(SlipIgnoreCycles + 2) : '0;
         end
@@ -842,7 +843,7 @@ module pll_ctrl (
       calibrated_d = 1'b0;
       locked_once_d  = 1'b0;
       loss_windows_d = '0;
-      pulses_d       = '0;
+      tracked_d      = '0;
     end
 
     if (!clock_enable) begin
@@ -893,7 +894,7 @@ module pll_ctrl (
       loss_windows_q  <= '0;
       drift_up_q      <= 1'b0;
       drift_ratio_q   <= 1'b0;
-      pulses_q        <= '0;
+      tracked_q       <= '0;
     end else if (clock_enable) begin
       state_q         <= state_d;
       meas_q          <= meas_d;
@@ -933,7 +934,7 @@ module pll_ctrl (
       loss_windows_q  <= loss_windows_d;
       drift_up_q      <= drift_up_d;
       drift_ratio_q   <= drift_ratio_d;
-      pulses_q        <= pulses_d;
+      tracked_q       <= tracked_d;
     end
   end
 

@@ -125,6 +125,14 @@ def value_of(handle):
     return number(handle._handle.get_signal_val_binstr())
 
 
+def signed_value_of(handle):
+    bits = handle._handle.get_signal_val_binstr()
+    value = number(bits)
+    if value < 0:
+        raise ValueError(f"{handle._name} reads {bits}, not a number")
+    return value - (1 << len(bits)) if bits[0] == "1" else value
+
+
 def signal_handles(ctrl):
     # every signal of the controller and its fb counter, constants left out
     found = {}
@@ -1509,6 +1517,14 @@ async def drift_bursts(bench, steps, n, restart_error):
     return results
 
 
+def check_tracked(bench, net, n):
+    # the controller's tracked lock point, the trim's offset moved by track_step(N) for each net pulse
+    calibration = trim_on_counts(calibration_measurements(bench, 0), n, bench.params.fref)
+    expected = 4 * (trim.TRIM_CYCLES - calibration["count_lo"]) + net * trim.track_step(n)
+    tracked = signed_value_of(bench.ctrl.tracked_q)
+    bench.check(tracked == expected, f"tracked lock point {tracked} after {net} net pulses, expected {expected}")
+
+
 def signs(results):
     return "".join("+" if direction > 0 else "-" for direction, *_ in results)
 
@@ -1534,9 +1550,7 @@ async def drift_tracked(dut):
                 f"pulses {signs(slower)} while the ring slowed, expected every one up")
     bench.check(len(faster) == len(DRIFT_FASTER) and all(direction < 0 for direction, *_ in faster),
                 f"pulses {signs(faster)} while the ring sped up, expected every one down")
-    net = len(slower) - len(faster)
-    bench.check(value_of(bench.ctrl.pulses_q) == net, f"controller counts {value_of(bench.ctrl.pulses_q)} net "
-                                                       f"pulses, expected {net}")
+    check_tracked(bench, sum(direction for direction, *_ in slower + faster), 20)
 
     if await bench.until(state_is("drift_count"), trim.TRACK_PERIOD_CYCLES + 100, "burst before the exit") is None:
         return bench
@@ -1573,6 +1587,7 @@ async def drift_stale(dut):
         if not bench.check(results and results[0][0] > 0, f"burst gave {signs(results)} while the ring slowed"):
             return bench
         pulses += 1
+        check_tracked(bench, pulses, 20)
         bench.check(value_of(bench.ctrl.calibrated_q) == int(not trim.track_stale(count_lo, d, pulses, 20)),
                     f"calibration mark {value_of(bench.ctrl.calibrated_q)} after {pulses} pulses")
     bench.figure("pulses_to_stale", pulses)
