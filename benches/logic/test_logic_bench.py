@@ -120,3 +120,118 @@ def test_waypoints_follow_the_sequence():
         assert [waypoint for waypoint, predicate in bench.WAYPOINTS.items() if predicate(reached)] == [name]
     assert bench.WAYPOINTS["closed"](sample._replace(cp_en=1))
     assert not bench.WAYPOINTS["closed"](sample)
+
+
+def test_signed_value_of_a_bit_string():
+    class Handle:
+        _name = "pulses_q"
+
+        def __init__(self, bits):
+            self._handle = type("raw", (), {"get_signal_val_binstr": lambda _, bits=bits: bits})()
+
+    assert bench.signed_value_of(Handle("000000000000011")) == 3
+    assert bench.signed_value_of(Handle("111111111111110")) == -2
+    assert bench.signed_value_of(Handle("10")) == -2
+    with pytest.raises(ValueError):
+        bench.signed_value_of(Handle("1x0"))
+
+
+# drift bursts
+
+class Quiet:
+    def error(self, *args):
+        pass
+
+
+def fake_bench(params=None, restart_error=bench.DRIFT_RESTART_ERROR):
+    fake = object.__new__(bench.Bench)
+    fake.dut = type("dut", (), {"_log": Quiet()})()
+    fake.name = "synthetic"
+    fake.samples, fake.fb_times, fake.charges, fake.ring_frequencies = [], [], {}, {}
+    fake.checks, fake.failures, fake.figures = 0, [], {}
+    if params is not None:
+        fake.params = params
+        fake.chip = bench.chip_model.Chip(params, restart_error=restart_error)
+    return fake
+
+
+def burst_samples(n=20, ratio=22, parked=bench.trim.TRACK_PERIOD_CYCLES, late_pump=False):
+    # the controller's pins over a parked standby and one burst, a Sample a half as the bench reads them
+    standby = dict(band=5, range_=2, code=43, n=n, preset=0, pfd_rstb=0, cp_en=0, vco_en=0, buf_en=0, div_rstb=0,
+                   bias_en=1, lock=0, cal_error=0, band_error=0, state=bench.STATE["standby"])
+    wake = 2 * parked
+    events = {0: dict(state=bench.STATE["drift_wake"], vco_en=1), 9: dict(state=bench.STATE["drift_count"], div_rstb=1),
+              78: dict(state=bench.STATE["drift_ratio"]), 79: dict(div_rstb=0),
+              80: dict(state=bench.STATE["drift_release"], n=ratio),
+              82: dict(state=bench.STATE["drift_pulse"], div_rstb=1), 83 + late_pump: dict(pfd_rstb=1, cp_en=1),
+              84: dict(state=bench.STATE["park"]), 85: dict(pfd_rstb=0, cp_en=0),
+              86: dict(state=bench.STATE["standby"], vco_en=0, div_rstb=0, n=n)}
+    levels = dict(standby)
+    samples = []
+    for half in range(wake + 100):
+        levels.update(events.get(half - wake, {}))
+        samples.append(bench.Sample(half, half % 2 == 0, **levels, time_ps=10_000 * half))
+    return samples, wake
+
+
+def count_edges(fake, wake, count, offset_ps):
+    start = fake.samples[wake + 9].time_ps
+    fake.fb_times = [start + 20_000 * k + offset_ps for k in range(1, count + 1)]
+
+
+@pytest.mark.parametrize("count, offset_ps, ratio, direction", [(31, 300, 22, 1), (32, -300, 18, -1)])
+def test_check_burst_reads_a_burst(count, offset_ps, ratio, direction):
+    fake = fake_bench()
+    fake.samples, wake = burst_samples(ratio=ratio)
+    count_edges(fake, wake, count, offset_ps)
+    assert bench.check_burst(fake, wake, 20) == (direction, wake + 82)
+    assert fake.failures == []
+    assert fake.figures["counts"] == f"{count} "
+
+
+@pytest.mark.parametrize("change", ["wrong_ratio", "late_pump", "short_park"])
+def test_check_burst_catches_a_wrong_burst(change):
+    fake = fake_bench()
+    fake.samples, wake = burst_samples(ratio=18 if change == "wrong_ratio" else 22, late_pump=change == "late_pump",
+                                       parked=bench.trim.TRACK_PERIOD_CYCLES - (change == "short_park"))
+    count_edges(fake, wake, 31, 300)
+    bench.check_burst(fake, wake, 20)
+    assert len(fake.failures) == 1
+
+
+def drive_chip(fake):
+    # the chip model under the burst's pins, as the bench's closed loop runs it
+    for sample in fake.samples:
+        controls = bench.chip_model.Controls(range_=sample.range_, band=sample.band, code=sample.code,
+                                             preset=sample.preset, pfd_rstb=bool(sample.pfd_rstb),
+                                             cp_en=bool(sample.cp_en), vco_en=bool(sample.vco_en),
+                                             buf_en=bool(sample.buf_en), div_rstb=bool(sample.div_rstb),
+                                             bias_en=True, n=sample.n)
+        half = fake.chip.half(controls)
+        fake.fb_times.extend(sample.time_ps + max(1, round(t * 1e12)) for t in half.fb)
+        fake.note_filter(sample)
+
+
+@pytest.mark.parametrize("ratio, sign", [(22, 1), (18, -1)])
+def test_pulse_reaches_the_filter(ratio, sign):
+    params, _ = bench.parameter_set("tt")
+    fake = fake_bench(params)
+    fake.samples, wake = burst_samples(ratio=ratio, parked=40)
+    fake.chip.preload(0.8, 0.8, bench.chip_model.Controls(range_=2, band=5, code=43, bias_en=True, n=20))
+    drive_chip(fake)
+    moved = bench.check_pulse(fake, sign, wake + 82, bench.DRIFT_RESTART_ERROR)
+    assert fake.failures == []
+    # about 10 mV up and 6 mV down for 2.5 and 1.5 ns of 165 uA on 42 pF
+    assert 1e3 * moved == pytest.approx(9.8 if sign > 0 else -6.0, abs=0.5)
+
+
+def test_pulse_check_catches_a_divider_that_ignores_the_ratio():
+    params, _ = bench.parameter_set("tt")
+    fake = fake_bench(params)
+    fake.samples, wake = burst_samples(ratio=22, parked=40)
+    fake.chip.preload(0.8, 0.8, bench.chip_model.Controls(range_=2, band=5, code=43, bias_en=True, n=20))
+    fake.samples = [s._replace(n=20) for s in fake.samples]
+    drive_chip(fake)
+    fake.samples = [s._replace(n=22) if s.state == bench.STATE["drift_pulse"] else s for s in fake.samples]
+    bench.check_pulse(fake, 1, wake + 82, bench.DRIFT_RESTART_ERROR)
+    assert any("ratio 22" in failure for failure in fake.failures)
