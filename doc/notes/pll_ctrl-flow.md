@@ -23,3 +23,18 @@ The core utilisation was then lowered from 40% to 30%, which did not shorten det
 ## LVS
 
 The flow's `make lvs` stops in KLayout with "Can't find a value for a R, C or L device", at the resistor that the platform's CDL gives the tie cell (conb_1). It is left out of the script.
+
+## Area of the drift tracking's stale test
+
+The first drift tracking (0d0806b) counted the net pulses in 15 bits, multiplied the count by the step for N and judged the sum with a second copy of the lock window test. The routed design held 5265 cells in 33,406 um2, with 0.539 ns of setup slack at the slow corner, 0.158 ns of hold slack at the fast corner and no route violation. The flow's synthesis stage, run alone on variants of the controller, showed that the stale test was most of the growth:
+
+| controller | synthesized area (um2) |
+|---|---|
+| before the park step, the lasting loss of lock and the drift tracking (b8c3b73) | 21,101 |
+| 0d0806b with the stale test removed | 22,703 |
+| 0d0806b, net pulses times the step, a second window test | 29,512 |
+| the step summed with each pulse, a second window test | 26,570 |
+| the step summed, the trim's own window test shared | 25,357 |
+| the sum loaded with the trim's offset at the release, the trim's window test shared (49df1f5) | 24,514 |
+
+The controller now keeps the tracked lock point itself, loaded with the trim's offset at the release that follows a search and moved by the step with each pulse, and judges it with the trim's window test, which is idle in standby. The routed design on 49df1f5 (`make flow`) has 4312 cells in 28,192 um2 at 34.9% utilisation, 0.430 ns of setup slack at the slow corner and 3.396 ns at the fast, 0.575 and 0.140 ns of hold slack, and no route violation. The worst setup path is still the fb counter's, whose minimum period is 4.57 ns of its 5 ns. The flow took 575 s of wall time and 1009 s of CPU time on the shared machine.
