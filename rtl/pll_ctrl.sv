@@ -30,7 +30,9 @@ module pll_ctrl (
   `include "pll_ctrl_constants.svh"
 
   // sequence timing in reference cycles
-  localparam int unsigned BiasCycles       = 100;
+  // The bias wait is 10 us: vctrl reaches vref_mid through the preset 5.85 us after bias_en at ss_hot and
+  // 8.08 us at ss, -40 C with code 63 (benches/bias_settle.sp).
+  localparam int unsigned BiasCycles       = 500;
   localparam int unsigned SettleCycles     = 150;
   localparam int unsigned HoldCycles       = 150;
   localparam int unsigned RingStartCycles  = 2;

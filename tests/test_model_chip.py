@@ -10,7 +10,7 @@ from cases import synthetic_loop
 from bolster_ring.model import chip as chip_model
 from bolster_ring.model import transient, trim
 from bolster_ring.model.figures import lock_point
-from bolster_ring.model.chip import Chip, Controls
+from bolster_ring.model.chip import BIAS_SETTLE_ESTIMATE, Chip, Controls
 from bolster_ring.model.parameters import LoopParameters, ParameterError
 
 FREF = 50e6
@@ -82,10 +82,10 @@ def test_fb_times_lie_within_their_half():
 def test_nothing_runs_before_the_bias_settles():
     chip = Chip(quiet_parameters())
     controls = dataclasses.replace(RUNNING, div_rstb=True)
-    early = edges(chip, controls, 198)
+    early = edges(chip, controls, chip.bias_halves - 2)
     assert early == [] and not chip.bias_ready
     late = edges(chip, controls, 40)
-    assert late and late[0] >= 2e-6
+    assert late and late[0] >= BIAS_SETTLE_ESTIMATE
 
 
 def test_bias_off_means_no_preset():

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from cases import synthetic_loop
 
-from bolster_ring.model import figures, linear, transient, trim
+from bolster_ring.model import figures, linear, rtl_constants, transient, trim
 from bolster_ring.model.parameters import LoopParameters, ParameterError, Pump, Ring
 
 DIVIDERS = list(trim.DIVIDERS)
@@ -45,7 +45,7 @@ def test_settling_refuses_short_or_garbled_input(errors):
 def test_calibration_time():
     calibration = {"range_steps": [(0, 1), (1, 2)], "band_steps": [(4, 1), (2, 1), (3, 1), (4, 1)],
                    "tried": [{}, {}]}
-    expected = 2e-6 + (6 * 256 + 4 * 2048) / 50e6
+    expected = (rtl_constants.controller_constant("BiasCycles") + 6 * 256 + 4 * 2048) / 50e6
     assert transient.calibration_time(calibration, 50e6) == pytest.approx(expected)
 
 

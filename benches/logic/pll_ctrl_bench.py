@@ -1,6 +1,7 @@
 import copy
 import dataclasses
 import json
+import math
 import os
 import pathlib
 import random
@@ -59,7 +60,7 @@ MEAS_COUNT = 2
 MEASURING = {STATE[name] for name in ("range", "band", "trim_lo", "trim_hi", "track")}
 DRIFT_STATES = {STATE[name] for name in ("drift_wake", "drift_count", "drift_ratio", "drift_release", "drift_pulse")}
 
-BIAS_CYCLES = 100
+BIAS_CYCLES = math.ceil(chip_model.BIAS_SETTLE_ESTIMATE * trim.FREF)
 HOLD_CYCLES = 150
 LOCK_CYCLES = 64
 LOCK_SLIPS = 8
@@ -668,7 +669,7 @@ def check_calibration(bench, n, start_index=0, expect_table=True):
 # sequences
 
 def check_bias_wait(bench, start_half=None):
-    # no ring and no count before bias_ready, 2 us after bias_en rose
+    # no ring and no count before the chip model's bias has settled
     start = bench.reset_half if start_half is None else start_half
     bias = bench.rises("bias_en", start)
     ring = bench.rises("vco_en", start)

@@ -8,11 +8,12 @@ from scipy.optimize import brentq
 from bolster_ring.model import filter as loop_filter
 from bolster_ring.model.parameters import LoopParameters, ParameterError
 
-# The preset amplifier and the bias are not measured by a block bench. The slew and the bias time are the
-# plan's figures, and the amplifier's 100 ohm output resistance in closed loop is assumed.
+# The preset amplifier is not measured by a block bench. Its slew is the plan's figure, and its 100 ohm
+# output resistance in closed loop is assumed. The bias time is the slowest corner of the bias_settle deck
+# (5.85 us at ss_hot, schematic), which the model bench does not run.
 PRESET_SLEW_ESTIMATE = 80e-6
 PRESET_GM_ESTIMATE = 10e-3
-BIAS_SETTLE_ESTIMATE = 2e-6
+BIAS_SETTLE_ESTIMATE = 5.9e-6
 RAIL_CONDUCTANCE = 10e-3
 BOUNDARY = 1e-9
 

@@ -12,8 +12,8 @@ DRIFT_LIMIT = 0.1e-12
 CHUNK_CYCLES = 100
 MAX_CYCLES = 3000
 STANDBY = 100e-6
-BIAS_WAIT = 2e-6
 HOLD_CYCLES = rtl_constants.controller_constant("HoldCycles")
+BIAS_WAIT = rtl_constants.controller_constant("BiasCycles") / trim.FREF
 RING_START_CYCLES = rtl_constants.controller_constant("RingStartCycles")
 
 # The restart error of a run without a measured one is the top of the plan's range. The model bench takes

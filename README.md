@@ -109,7 +109,7 @@ The correction_sign is taken over the first three pump pulses, and six cycles co
 | pll_cp | circuits/pll_cp.spice | up upb dn dnb en preset0 preset1 code0..code5 iref vref_lo vref_mid vref_hi vctrl vdd vss |
 | pll_lf | circuits/pll_lf.spice | vctrl vss |
 | pll_vco | circuits/pll_vco.spice | vctrl band0 band1 band2 range0 range1 en ring vdd vss |
-| pll_buf | circuits/pll_buf.spice | ring en clk_out clk_div vdd vss (en passes a latch pair, so gating never cuts a pulse) |
+| pll_buf | circuits/pll_buf.spice | ring en clk_out clk_div vdd vss (en gates clk_out alone through a latch pair, so gating never cuts a pulse, and clk_div runs with the ring) |
 | pll_div | circuits/pll_div.spice | clk_div n0..n4 rstb fb vdd vss |
 | pll_bias | circuits/pll_bias.spice | en iref vref_lo vref_mid vref_hi vdd vss |
 | pll_top | circuits/pll_top.spice | ref clk_out fb slip band0..2 range0 range1 code0..5 n0..4 preset0 preset1 pfd_rstb cp_en vco_en buf_en div_rstb bias_en vdd vss |

@@ -67,7 +67,7 @@ The benches drive ref from 50 ohm with 200 ps edges. Sign-off is run at the thre
 | pfd_rstb | input | low holds the detector and its slip flop in reset |
 | cp_en | input | pump enable. Low switches both current sources off |
 | vco_en | input | ring enable. Low parks the ring and keeps its gate lines charged |
-| buf_en | input | buffer enable. Low holds clk_out and clk_div low |
+| buf_en | input | output enable. Low holds clk_out low, and the gate takes it only while the ring is low, so clk_out stops and starts with whole pulses. clk_div runs whenever the ring runs |
 | div_rstb | input | low resets the divider at once. A release takes effect on a rising clk_div edge |
 | bias_en | input | starts the bias, the pump reference and the preset ladder |
 | vdd, vss | supply | 1.8 V supply and ground |
@@ -110,7 +110,7 @@ The replica amplifier of the pump is on only while a preset is selected, so pres
 | 1 | band | 2:0 | read, write | 0 | band in use. A write forces it until the sequencer next sets it. |
 | 2 | range | 1:0 | read, write | 0 | range in use. A write forces it until the sequencer next sets it. |
 | 3 | code | 5:0 | read, write | 31 | pump code. A write forces it until the sequencer next sets it. |
-| 4 | standby | 0 | read, write | 0 | standby request, ORed with standby_req_i |
+| 4 | standby | 1:0 | read, write | 0 | bit 0 standby request, ORed with standby_req_i; bit 1 drift tracking in standby |
 | 5 | status | 3:0 | read | 0 | bit 0 lock, bit 1 cal_error, bit 2 band_error, bit 3 n_refused |
 
 cal_error and band_error describe the last calibration and are cleared when a new search starts. n_refused is cleared by the next accepted write of n.
@@ -121,7 +121,7 @@ The times below are counted from the controller's constants at 50 MHz (20 ns a c
 
 ### Start-up
 
-bias_en rises on the first rising edge of clk_ref_i after rst_ni is released. After 100 cycles (2 us) the controller sets bias_ready, which stays set while bias_en is high. Every search waits for bias_ready, so the first count is never taken on a settling bias. The controller then enables the ring, the buffer and the divider and starts the calibration with the pump off and the PFD in reset.
+bias_en rises on the first rising edge of clk_ref_i after rst_ni is released. After 500 cycles (10 us) the controller sets bias_ready, which stays set while bias_en is high. Every search waits for bias_ready, so the first count is never taken on a settling bias. On transistors vctrl reaches vref_mid through the preset 4.2 to 5.9 us after bias_en at the three corners (row bias_settle_us) and 8.1 us at ss, -40 C with code 63, and the wait keeps 1.9 us over that slowest case. The controller then enables the ring, the buffer and the divider and starts the calibration with the pump off and the PFD in reset.
 
 ### Calibration
 
@@ -134,14 +134,14 @@ fb is counted by a free-running Gray counter on fb itself, which the reference d
 
 | step | counts | reference cycles | time |
 |---|---|---|---|
-| bias wait | | 100 | 2.0 us |
+| bias wait | | 500 | 10.0 us |
 | range search | 1 to 4 of 256 | 406 to 1624 | 8.1 to 32.5 us |
 | band search | 3 to 5 of 256 | 1218 to 2030 | 24.4 to 40.6 us |
 | pump trim | 2 of 2048, 4 with a band step | 4396 or 8792 | 87.9 or 175.8 us |
 | pump code | one cycle a step of the division | code + 1, at most 65 | at most 1.3 us |
 | preset hold | | 151 | 3.0 us |
 | release and lock detection | 4 windows of 64 | at least 260 | at least 5.2 us |
-| reset to lock flag | | about 6530 to 13100 | about 131 to 262 us |
+| reset to lock flag | | about 6930 to 13500 | about 139 to 270 us |
 
 The logic bench, which closes the controller around the exact model at each corner's measured parameters, declared lock 321.5 cycles (6.4 us) after the release at every corner, because the first window after the release is not exact while the loop pulls in. Its cold start at N = 20 reached the lock flag 132.6 us after reset at tt, 148.9 us at ss_hot and 140.6 us at ff_cold (`python -m benches.logic.run` on the RTL of b7517cc). The cold_start row of the electrical characteristics comes from the model, which places the count windows back to back without the 150 settling cycles before each count, so it leaves out 3 us for every count taken.
 
@@ -149,7 +149,7 @@ The logic bench, which closes the controller around the exact model at each corn
 
 After the code is set, the divider is held in reset and the preset nearest the estimated lock point (vref_lo, vref_mid or vref_hi) is applied for 150 cycles (3 us, more than five R2·C2), so that C2 has left the last trim preset. The divider is released on a rising clk_ref_i edge, so its first fb edge comes N ring cycles later. The PFD reset is released and cp_en rises together on the falling edge 1.5 cycles after the divider, when the preset returns to 00. The loop therefore closes with a frequency error of at most about 0.1 V of Kvco and a known phase error.
 
-Lock is declared after four consecutive 64-cycle windows with exactly 64 fb edges and no slip. It is lost after one window off by two edges or more, or at the eighth slip in a window. slip passes through two flops before it is counted. The sequence always reaches the release, also after cal_error or band_error, so the controller never waits on the analog blocks. The controller does not search again after a loss of lock. At a held vctrl the ring runs 5 to 23% faster at 125 C than at -40 C, more than one band's control window spans, so a part calibrated near one end of the temperature range can lose lock at the other. A write of n then restarts the calibration.
+Lock is declared after four consecutive 64-cycle windows with exactly 64 fb edges and no slip. It is lost after one window off by two edges or more, or at the eighth slip in a window. slip passes through two flops before it is counted. The sequence always reaches the release, also after cal_error or band_error, so the controller never waits on the analog blocks. A loss of lock that has not recovered after 16 windows (20.5 us) starts a new range search, band search and trim, as a write of n does. A loop that stays in its band locks again well within that, so only a ring that has drifted out of its band is searched again, which can happen because at a held vctrl the ring runs 5 to 23% faster at 125 C than at -40 C. The count of windows runs only once lock has been declared since the last search, so a calibration that never locks stays at its release.
 
 ### Standby
 
@@ -157,9 +157,9 @@ Standby is entered while standby_req_i or the standby bit is high, and left when
 
 | phase | event | edge | cycles after the previous event |
 |---|---|---|---|
-| entry | request seen by the sequencer | rising | 2 from the pin, 0 from the bit |
-| entry | vco_en, buf_en and div_rstb low, lock cleared | rising | 1 |
+| entry | request seen by the sequencer, lock cleared | rising | 2 from the pin, 0 from the bit |
 | entry | cp_en and pfd_rstb low, preset 00 | falling | 0.5 |
+| entry | vco_en, buf_en and div_rstb low | rising | 0.5 |
 | hold | bias_en high, every code held, the sequencer's clock stopped | | for the length of standby |
 | exit | request removal seen by the sequencer | rising | 2 from the pin, 0 from the bit |
 | exit | vco_en and buf_en high | rising | 1 |
@@ -167,11 +167,31 @@ Standby is entered while standby_req_i or the standby bit is high, and left when
 | exit | pfd_rstb and cp_en high, slip synchroniser released | falling | 1.5 |
 | exit | lock asserted after one exact window with no slip | | 65.5 in the logic bench |
 
-In standby the ring, the buffer and the divider are gated off, the pump is off, the PFD is held in reset and vctrl floats on the filter, so the charge on C2 carries the lock point through standby. The bias stays on. The sequencer's flops stop with their codes, while the wake detector, the bias counter, the register write path and the falling-edge output flops keep the clock. Slip is ignored for the first 24 cycles after an exit release (26 with the synchroniser), because the relock takes up to about 17 cycles to stay within the slip window. The exit release puts the lock flag about 1.4 us after the request is removed at the pin. The phase error settles within 50 ps in the time given by the relock row.
+The detector and the pump stop first, so an fb edge that lags its reference edge when standby comes still ends that cycle's up pulse. Stopping the divider first would swallow that edge and leave up on for about 10 ns. In standby the ring, the buffer and the divider are gated off, the pump is off, the PFD is held in reset and vctrl floats on the filter, so the charge on C2 carries the lock point through standby. The bias stays on. The sequencer's flops stop with their codes, while the wake detector, the bias counter, the register write path, the drift timer and the falling-edge output flops keep the clock. Slip is ignored for the first 24 cycles after an exit release (26 with the synchroniser), because the relock takes up to about 17 cycles to stay within the slip window. The exit release puts the lock flag about 1.4 us after the request is removed at the pin. The phase error settles within 50 ps in the time given by the relock row.
+
+### Drift tracking in standby
+
+With bit 1 of the standby register set, the controller follows the ring's drift through a long standby, so that the exit stays fast. Every 8192 cycles (163.8 us) of standby it wakes the ring for a burst of 43 cycles (0.86 us). buf_en stays low, so clk_out stays quiet, while clk_div runs from the ring alone. The burst counts fb against the reference and gives the filter one pump pulse of about two ring cycles towards the lock point.
+
+| event | edge | cycles after vco_en rises |
+|---|---|---|
+| vco_en high, buf_en stays low | rising | 0 |
+| div_rstb high, divider at N | falling | 4.5 |
+| fb count sampled, 32 cycles after the release | falling | 36.5 |
+| div_rstb low | falling | 39.5 |
+| n set to N + 2 for a count below 32, else N - 2 | rising | 40 |
+| div_rstb high | rising | 41 |
+| pfd_rstb and cp_en high for one cycle | falling | 41.5 |
+| pfd_rstb and cp_en low | falling | 42.5 |
+| vco_en and div_rstb low, n back at N | rising | 43 |
+
+The divider released at N + 2 gives its first fb edge about two ring cycles after the next reference edge, and at N - 2 about two ring cycles before it, so the detector makes one up or one down pulse of that width. The count compares the 32nd fb edge after the release with the falling edge on which it is sampled, so it resolves time rather than one count in 32. One pulse moves the ring by about 2.3 MHz at every band and N, because the trim holds Ip·Kvco/N constant, so one pulse a period follows about 14 MHz of drift a millisecond, a die that warms by about 10 K a millisecond. The period and the burst length are set so that the bursts add little to the standby power (standby_power row).
+
+The controller moves the lock point that the trim estimated by a nominal step with every pulse. When the tracked point leaves the accepted window of 0.6 to 1.2 V, it marks the calibration stale and stops tracking, and the exit then searches again. An up pulse lasts two ring cycles plus the divider's restart error and a down pulse two ring cycles less it, so at a steady ring the net pulse count drifts by a few tenths of a pulse a burst. A standby of some tens of milliseconds can therefore be marked stale without any drift, and its exit then searches again. An exit requested during a burst parks the burst first, unless its pulse is under way, which ends one cycle later.
 
 ### Restarts and stale calibration
 
-Every accepted write of n restarts the sequence from the range search, locked or not. A standby entered before the first release after a search, or a write of n, band, range or code during standby, marks the calibration stale. The exit then starts a new search instead of the fast relock. bias_ready stays set, so such a search begins without the bias wait.
+Every accepted write of n restarts the sequence from the range search, locked or not, and so does a loss of lock that lasts 16 windows. A standby entered before the first release after a search, a write of n, band, range or code during standby, or a tracked lock point outside the window marks the calibration stale. The exit then starts a new search instead of the fast relock. bias_ready stays set, so such a search begins without the bias wait.
 
 ## Electrical characteristics
 

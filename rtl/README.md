@@ -6,7 +6,7 @@ fb is counted by a free-running Gray counter (`pll_ctrl_gray_counter.sv`) on fb 
 
 ## Sequence
 
-After reset, bias_en rises and bias_ready follows 100 cycles (2 us) later. Every search waits for bias_ready. With the ring and divider running, each count below is preceded by 150 cycles of settling:
+After reset, bias_en rises and bias_ready follows 500 cycles (10 us) later, the settling of vctrl through the preset after bias_en (5.85 us at ss_hot and 8.08 us at ss, -40 C with code 63, benches/bias_settle.sp) with margin. Every search waits for bias_ready. With the ring and divider running, each count below is preceded by 150 cycles of settling:
 
 1. Range search in band 7 at vref_hi: ranges 0 to 3 are counted over 256 cycles and the first whose count reaches RangeTarget (288, so that band 7 runs at least 12.5% above N·fref) is kept, else range 3.
 2. Band search at vref_mid: a binary search over the bands with 256-cycle counts, then the neighbour on the other side of 256, keeping the count nearer 256.
