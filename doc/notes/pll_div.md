@@ -22,7 +22,7 @@ The fix widens the evaluation and output devices of bits 1 to 3, the pull-up of 
 
 The drift tracking burst in standby counts at N and nudges at N - 2 and N + 2, so the divider must also divide by 10, 11, 21 and 22. benches/div.sp was run at every ratio from 10 to 22, each at the clk_div frequencies where it is used (N times 50 MHz for the count ratio N and for the nudge ratios N ± 2 of N = 12 to 20, which is 600 MHz for 10 and 1000 MHz for 22), at tt, ss_hot and ff_cold, with nval, fin_mhz and advance set in scratch copies (schematic). Each ratio divided exactly over its first three fb periods at every point, 162 runs in all.
 
-The first fb edge came on clk_div edge N after the release in every run where the release crossed mid-supply 0.5 periods before a clock edge. With the release 0.15 periods after a source clock edge (advance 0.85), it came on edge N - 1 in 18 runs at tt and ss_hot from 800 MHz up. In those runs rstb crossed mid-supply 1 to 22 ps after a clk_div rising edge, and that edge was counted as the first. A finer sweep at N = 20 and 1000 MHz puts the edge of that window near 20 ps.
+The first fb edge came on clk_div edge N after the release in every run where the release crossed mid-supply 0.5 periods before a clock edge. With the release 0.15 periods after a source clock edge (advance 0.85), it came on edge N - 1 in 18 runs at tt and ss_hot from 800 MHz up. In those runs rstb crossed mid-supply 1 to 22 ps after a clk_div rising edge, and that edge was counted as the first. With a finer sweep of the release at N = 20 and 1000 MHz, the window ends between 16 and 28 ps at tt, 22 and 37 ps at ss_hot and 1 and 23 ps at ff_cold.
 
 | corner | rstb after the clk_div edge, counted as the first edge (ps) | rstb after the clk_div edge, not counted (ps) |
 |---|---|---|
@@ -30,4 +30,4 @@ The first fb edge came on clk_div edge N after the release in every run where th
 | ss_hot | 0.8, 4.1, 10.6, 21.8 | 36.9, 46.8 |
 | ff_cold | 0.7 | 23.0, 31.0 |
 
-This is the recovery window of the first synchronizer flop, about 20 ps wide, and not the 150 ps early edge described above. A release that falls inside it is resolved to either edge. The tracking burst releases the divider asynchronously to the ring, so about 2% of the releases at 1000 MHz give a first fb edge one ring cycle early. The count then reads its last edge one ring cycle earlier, and the nudge pulse is one ring cycle shorter (up) or longer (down). The divider was left as it is.
+This is the recovery window of the first synchronizer flop, some 20 to 35 ps wide, and not the 150 ps early edge described above. A release that falls inside it is resolved to either edge. The tracking burst releases the divider asynchronously to the ring, so 2 to 4% of the releases at 1000 MHz give a first fb edge one ring cycle early. The count then reads its last edge one ring cycle earlier, and the nudge pulse is one ring cycle shorter (up) or longer (down). The divider was left as it is.
