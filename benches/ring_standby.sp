@@ -1,5 +1,5 @@
 ring, buffer, divider and pump from the lock point into 100 us of standby
-.param vlock=0.9 b0=1 b1=1 b2=1 r0=0 r1=0 n0=0 n1=0 n2=1 n3=0 n4=1 c0=1 c1=0 c2=0 c3=1 c4=0 c5=1 vga=1.1 vgx=1.1 vvb=0.6 t_ring_off=50.35n t_pump_off=60.35n t_stop=100.065u
+.param vlock=0.9 b0=1 b1=1 b2=1 r0=0 r1=0 n0=0 n1=0 n2=1 n3=0 n4=1 c0=1 c1=0 c2=0 c3=1 c4=0 c5=1 vga=1.1 vgx=1.1 vvb=0.6 t_ring_off=50.35n t_pump_off=40.35n t_stop=100.065u
 
 vdd vdd 0 {vdd}
 
@@ -45,8 +45,8 @@ xup upb 0 0 vdd vdd up sky130_fd_sc_hd__inv_2
 xdn_b 0 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_2
 xdn dnb 0 0 vdd vdd dn sky130_fd_sc_hd__inv_2
 
-* ring and buffer stop on a rising reference edge, the pump on the next falling one, the divider is held
-* in reset
+* park order: the pump stops on a falling reference edge, the ring and buffer on the next rising one, and
+* the divider is held in reset
 vring ring_d 0 pwl(0 {vdd} {t_ring_off} {vdd} {t_ring_off+200p} 0)
 vpump pump_d 0 pwl(0 {vdd} {t_pump_off} {vdd} {t_pump_off+200p} 0)
 voff off_d 0 0
@@ -87,9 +87,9 @@ cw_fb fb 0 10f
 .option method=trap klu bypass=0 noopiter itl1=1000
 .tran 100p {t_stop} 0 20n
 
-* vctrl 1 us after the pump-off edge against its start, as the standby bench takes the entry step
+* vctrl 1 us after the ring-off edge against its start
 .meas tran v_start find v(vctrl) at=0
-.meas tran v_entry find v(vctrl) at={t_pump_off+1u}
+.meas tran v_entry find v(vctrl) at={t_ring_off+1u}
 .meas tran entry_step_mv param='1000*(v_entry-v_start)'
 
 .control

@@ -1,14 +1,14 @@
 bolster-ring standby entry from the lock point and 100 us of standby
-.param vlock=0.9 b0=1 b1=1 b2=1 r0=0 r1=0 c0=0 c1=1 c2=0 c3=0 c4=0 c5=1 n0=0 n1=0 n2=1 n3=0 n4=1 vga=1.1 vgx=1.1 vvb=0.6 t_ring_off=50.35n t_pump_off=60.35n t_stop=100.065u
+.param vlock=0.9 b0=1 b1=1 b2=1 r0=0 r1=0 c0=0 c1=1 c2=0 c3=0 c4=0 c5=1 n0=0 n1=0 n2=1 n3=0 n4=1 vga=1.1 vgx=1.1 vvb=0.6 t_ring_off=50.35n t_pump_off=40.35n t_stop=100.065u t_ref=10n ref_pulses=3 div_on=0 t_div=10.35n pfd_on=0 t_pfd=20.35n
 
 vdd vdd 0 {vdd}
 vsense vdd vdd_pll 0
 
 * reference from 50 ohm with 200 ps edges
-* Its last edge is the falling one that stops the pump, and it stays low through standby so that the step
-* can grow. Its only load is the detector's input stage, which is held in reset and reaches no node on the
-* control side. Its switching power belongs to the power run.
-vref ref_source 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n 3)
+* It stops low after its last pulse, which follows the entry, so that the step can grow. Its only load is
+* the detector's input stage, which is then held in reset and reaches no node on the control side. Its
+* switching power belongs to the power run.
+vref ref_source 0 pulse(0 {vdd} {t_ref} 200p 200p 9.8n 20n {ref_pulses})
 rref ref_source ref 50
 
 * codes held by the controller
@@ -45,18 +45,22 @@ rn2 n2_d n2 1k
 rn3 n3_d n3 1k
 rn4 n4_d n4 1k
 
-* entry as the controller makes it from lock
-* The ring, buffer and divider stop on a rising reference edge, the pump on the next falling one. The
-* detector is held in reset throughout, because the divider gives no fb here.
+* entry in the park order
+* The detector and pump stop on a falling reference edge, the ring, buffer and divider on the next rising
+* one. With div_on and pfd_on the divider runs from t_div and the detector from t_pfd, so that fb can lag
+* the reference when the entry comes. Otherwise the detector is held in reset throughout and the divider
+* gives no fb.
 von on_d 0 {vdd}
 voff off_d 0 0
 vring ring_d 0 pwl(0 {vdd} {t_ring_off} {vdd} {t_ring_off+200p} 0)
 vpump pump_d 0 pwl(0 {vdd} {t_pump_off} {vdd} {t_pump_off+200p} 0)
+vdiv div_d 0 pwl(0 0 {t_div} 0 {t_div+200p} {div_on*vdd} {t_ring_off} {div_on*vdd} {t_ring_off+200p} 0)
+vpfd pfd_d 0 pwl(0 0 {t_pfd} 0 {t_pfd+200p} {pfd_on*vdd} {t_pump_off} {pfd_on*vdd} {t_pump_off+200p} 0)
 ren_bias on_d bias_en 1k
 ren_vco ring_d vco_en 1k
 ren_buf ring_d buf_en 1k
-rdiv off_d div_rstb 1k
-rpfd off_d pfd_rstb 1k
+rdiv div_d div_rstb 1k
+rpfd pfd_d pfd_rstb 1k
 rcp pump_d cp_en 1k
 rp0 off_d preset0 1k
 rp1 off_d preset1 1k
@@ -82,16 +86,17 @@ xslip_in slip 0 0 vdd vdd slip_in sky130_fd_sc_hd__inv_1
 * nodes (gxf, the ring's parked nodes, the pump's amplifier) and moved the restart error by up to 0.6 ns.
 .option method=trap klu bypass=0 noopiter itl1=1000
 
-* The ring is off after the first 50 ns, so the step is allowed to grow to 20 ns. The end state is written
-* for the exit run, which starts from it.
+* The ring is off after the first 50 ns or so, so the step is allowed to grow to 20 ns. The end state is
+* written for the exit and burst runs, which start from it.
 .tran 100p {t_stop} 0 20n
-.save v(ref) v(xtop.vctrl) v(xtop.xlf.nz) v(xtop.xcp.dump) v(xtop.xvco.ga) v(xtop.xvco.gx) v(xtop.xvco.gxf) i(vsense)
+.save v(ref) v(fb) v(xtop.up) v(xtop.dn) v(xtop.vctrl) v(xtop.xlf.nz) v(xtop.xcp.dump) v(xtop.xvco.ga) v(xtop.xvco.gx)
++ v(xtop.xvco.gxf) i(vsense)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata standby.dat v(ref) v(xtop.vctrl) v(xtop.xlf.nz) v(xtop.xcp.dump) v(xtop.xvco.ga) v(xtop.xvco.gx) v(xtop.xvco.gxf) i(vsense)
+wrdata standby.dat v(ref) v(fb) v(xtop.up) v(xtop.dn) v(xtop.vctrl) v(xtop.xlf.nz) v(xtop.xcp.dump) v(xtop.xvco.ga) v(xtop.xvco.gx) v(xtop.xvco.gxf) i(vsense)
 wrnodev standby.ic
 rusage all
 quit

@@ -14,8 +14,8 @@ CLOCK_TO_OUT = bench_loop.CLOCK_TO_OUT
 STANDBY = 100e-6
 RING_START_CYCLES = rtl_constants.controller_constant("RingStartCycles")
 
-# entry: the reference rises at 10 ns and every 20 ns after it, the ring stops on the third rising edge and
-# the pump on the falling edge after it
+# entry in the park order: the reference rises at 10 ns and every 20 ns after it, the detector and pump stop
+# on the falling edge before the third rising edge and the ring, buffer and divider on that edge
 REF_DELAY = 10e-9
 ENTRY_EDGE = 2
 ENTRY_SETTLE = 1e-6
@@ -31,12 +31,12 @@ def bits(value, width):
 
 
 def standby_times(standby=STANDBY):
-    # ring off, pump off, and the end of a standby run, EXIT_REF_DELAY before the first rising reference edge
+    # pump off, ring off, and the end of a standby run, EXIT_REF_DELAY before the first rising reference edge
     # that follows the standby, where the exit run starts
     t_ring_off = REF_DELAY + ENTRY_EDGE / FREF + CLOCK_TO_OUT
-    t_pump_off = t_ring_off + 0.5 / FREF
-    edge = math.ceil((t_pump_off + standby - REF_DELAY) * FREF - 1e-6)
-    return t_ring_off, t_pump_off, REF_DELAY + edge / FREF - EXIT_REF_DELAY
+    t_pump_off = t_ring_off - 0.5 / FREF
+    edge = math.ceil((t_ring_off + standby - REF_DELAY) * FREF - 1e-6)
+    return t_pump_off, t_ring_off, REF_DELAY + edge / FREF - EXIT_REF_DELAY
 
 
 def exit_times():
@@ -79,7 +79,7 @@ def restart_decks(state, n, bias, standby=STANDBY):
              **{f"r{index}": bit for index, bit in enumerate(bits(state["range"], 2))},
              **{f"n{index}": bit for index, bit in enumerate(bits(n, 5))},
              **{f"c{index}": bit for index, bit in enumerate(bits(state["code"], 6))}}
-    t_ring_off, t_pump_off, t_end = standby_times(standby)
+    t_pump_off, t_ring_off, t_end = standby_times(standby)
     asleep = spice.set_params(STANDBY_DECK.read_text(), {
         "vlock": f"{state['lock_point']:.5f}", **codes, "vga": f"{bias['ring_ga']:.6f}",
         "vgx": f"{bias['ring_gx']:.6f}", "vvb": f"{bias['ring_vb']:.6f}", "t_ring_off": f"{t_ring_off:.5e}",
@@ -113,7 +113,7 @@ def fb_offsets(t, ref, fb, release, level, period, n):
 
 def restart(corner, workdir, state, n, standby=STANDBY):
     # Standby and exit of pll_top's blocks without the detector, from the lock point with the controller's
-    # timing. The entry step is vctrl 1 us after the pump-off edge. The restart error is fb's second edge
+    # timing. The entry step is vctrl 1 us after the ring-off edge. The restart error is fb's second edge
     # after the divider's release, which the detector compares first.
     workdir.mkdir(parents=True, exist_ok=True)
     for stale in ("ring_standby.ic", "ring_restart.dat"):

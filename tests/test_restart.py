@@ -30,13 +30,25 @@ def exit_waves(first, second, release=45.35e-9):
 
 # timing
 
+def test_entry_parks_the_pump_before_the_ring():
+    t_pump_off, t_ring_off, _ = restart.standby_times()
+    assert t_ring_off - t_pump_off == pytest.approx(0.5 * PERIOD)
+    # the pump on a falling reference edge, the ring on the next rising one
+    assert (t_pump_off - restart.CLOCK_TO_OUT - restart.REF_DELAY) * FREF == pytest.approx(1.5)
+    assert (t_ring_off - restart.CLOCK_TO_OUT - restart.REF_DELAY) * FREF == pytest.approx(2.0)
+
+
 def test_standby_ends_before_a_reference_edge():
-    t_ring_off, t_pump_off, t_end = restart.standby_times()
-    assert t_pump_off - t_ring_off == pytest.approx(0.5 * PERIOD)
-    assert t_end >= t_pump_off + restart.STANDBY
+    _, t_ring_off, t_end = restart.standby_times()
+    assert t_end >= t_ring_off + restart.STANDBY
     edge = (t_end + restart.EXIT_REF_DELAY - restart.REF_DELAY) * FREF
     assert edge == pytest.approx(round(edge), abs=1e-6)
-    assert t_end - (t_pump_off + restart.STANDBY) < PERIOD
+    assert t_end - (t_ring_off + restart.STANDBY) < PERIOD
+
+
+def test_model_entry_step_is_read_after_the_ring_stops():
+    text = restart.STANDBY_DECK.read_text()
+    assert ".meas tran v_entry find v(vctrl) at={t_ring_off+1u}" in text
 
 
 def test_exit_follows_the_controller():
@@ -90,7 +102,7 @@ def test_decks_carry_the_codes_and_times():
     asleep, woken = restart.restart_decks(state, 20, bias)
     codes = "b0=1 b1=0 b2=1 r0=1 r1=0 n0=0 n1=0 n2=1 n3=0 n4=1 c0=0 c1=1 c2=0 c3=0 c4=0 c5=1"
     assert f".param vlock=1.07350 {codes} vga=1.150110 vgx=1.125090 vvb=0.623345 t_ring_off=5.03500e-08 " \
-           "t_pump_off=6.03500e-08 t_stop=1.000650e-04\n" in asleep
+           "t_pump_off=4.03500e-08 t_stop=1.000650e-04\n" in asleep
     assert f".param {codes} t_ring_on=5.35000e-09 t_div=4.53500e-08 t_pfd=7.53500e-08 t_stop=8.83500e-08\n" in woken
     assert "vlock=1.07350 b0=1 b1=0 b2=1 r0=1 r1=0\n" in restart.ring_deck(1, 5, 1.0735)
 
