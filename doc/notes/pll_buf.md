@@ -1,18 +1,18 @@
 # pll_buf: clock gate and duty cycle
 
-pll_buf takes the ring node through one inverter, the first stage, which is the only load that the buffer puts on the ring. A second inverter gives clk, a copy of ring, and clkb. The enable passes a master latch open while clk is high and a slave latch open while clk is low, so enl changes only just after a falling edge of clk. A NAND of clk and enl drives the gate node, from which a tapered chain of three inverters drives clk_out and one inverter drives clk_div.
+pll_buf takes the ring node through one inverter, the first stage, which is the only load that the buffer puts on the ring. A second inverter gives clk, a copy of ring, and a third gives clkb. The enable passes a master latch open while clk is high and a slave latch open while clk is low, so enl changes only just after a falling edge of clk. A NAND of clk and enl drives the gate node, from which a tapered chain of three inverters drives clk_out. The divider tap is one inverter on clkb, so clk_div follows the ring whatever the enable, and only clk_out is gated.
 
 | port | direction | function |
 |---|---|---|
 | ring | in | ring node of pll_vco |
-| en | in | buf_en from the controller, asynchronous to ring |
+| en | in | buf_en from the controller, asynchronous to ring, gates clk_out |
 | clk_out | out | output clock, 0.2 pF load |
-| clk_div | out | clock of pll_div |
+| clk_div | out | clock of pll_div, running whenever the ring runs |
 | vdd, vss | supply | 1.8 V |
 
 ## Gating
 
-Because enl can only change while clk is low, clk_out and clk_div stop after a whole high pulse and start with a whole one, whatever the phase of en. The output stops or starts 0.5 to 1.5 ring cycles after en crosses mid-supply, since the master holds an en that arrives while clk is high until the next falling edge.
+Because enl can only change while clk is low, clk_out stops after a whole high pulse and starts with a whole one, whatever the phase of en. The output stops or starts 0.5 to 1.5 ring cycles after en crosses mid-supply, since the master holds an en that arrives while clk is high until the next falling edge.
 
 The slave latch alone does not suffice. In the first latched version the slave was clocked by ring and the NAND took ring directly. An en that rose 60 ps before a rising edge of ring was still passing the latch as the NAND opened, and the first pulse was 80 ps short (pulse_share 0.86 at tt, on an earlier form of the deck with its events at fixed times). The master holds such an en out of the slave for the whole high phase.
 
@@ -26,7 +26,7 @@ Figures from `signoff sim signoff/pll.toml clk_gate` (extracted ring, pll_buf an
 | ss_hot | 655.4 | 0.479 | 1.047 |
 | ff_cold | 1378.2 | 0.711 | 1.083 |
 
-In pll_top, vco_en and buf_en are the same controller output, so the ring is parked as the buffer stops. The same deck with vco_en driven from buf_en read 1.044 at tt and 1.038 at ss_hot. The last pulses then grow longer as the ring's bias collapses, which is no runt. That variant is not kept as a bench.
+On a standby entry the controller drops vco_en and buf_en on the same edge, so the ring is parked as the buffer stops. The same deck with vco_en driven from buf_en read 1.044 at tt and 1.038 at ss_hot. The last pulses then grow longer as the ring's bias collapses, which is no runt. That variant is not kept as a bench.
 
 ## Duty cycle
 
@@ -81,3 +81,33 @@ The buffer adds two inverter delays between the ring node and both of its output
 | model_agreement, step_error_pct | 2.441 | 2.675 | same |
 
 The enable flop and the second inverter toggle with the ring, which adds 0.12 mW at 1000 MHz. restart_error_share stays within its limit of 0.2.
+
+## Divider tap on the ungated clock
+
+The drift tracking burst in standby runs the ring and the divider for a count and a nudge while clk_out stays quiet, so clk_div must not pass the gate. The tap's inverter (xd_p, xd_n) now takes clkb instead of the gate node, which keeps clk_div in phase with the ring, and the divider is held by div_rstb alone. The clkb inverter was doubled to 1.68/0.84 um so that its edges keep their rate with the tap's 3.5 um of gate on clkb, and clkb's wire load was raised from 2 to 3 fF. The master and slave latches and the gate of clk_out are unchanged.
+
+The edges were compared on a scratch copy of the duty testbench with buf_en dropped from 30 to 45 ns, at tt on the extracted ring (range 2, band 5, 0.7952 V), with the previous buffer from commit b8c3b73 beside the present one.
+
+| figure at tt | tap on the gate node | tap on clkb |
+|---|---|---|
+| ring frequency (MHz) | 1000.70 | 1000.70 |
+| ring rise to clk_div rise (ps) | 231.5 | 239.9 |
+| ring rise to clk_out rise (ps) | 315.8 | 310.7 |
+| clk_div rise and fall, 10 to 90% (ps) | 124.6, 99.0 | 123.7, 98.2 |
+| clk_div duty cycle | 50.03% | 49.27% |
+| rising edges while buf_en is low, clk_div and clk_out (13 ring cycles) | 0, 0 | 13, 0 |
+
+clk_div now leads clk_out by 71 ps instead of 84 ps, because the gate node no longer carries the tap. The shared blocks were run again at tt on the extracted ring with the present buffer.
+
+| figure at tt | before (CI run on dd64e77) | tap on clkb | run |
+|---|---|---|---|
+| duty_pct over 20 samples | 48.25 to 51.03%, mean 49.75% | 47.80 to 50.63%, mean 49.27%, sigma 0.70 points | `signoff sim signoff/pll.toml duty --corner tt` |
+| clk_gate_pulse | 1.072 | 1.063 | `signoff sim signoff/pll.toml clk_gate --corner tt` |
+| divider_delay_ps | 360 | 373.3 | `bolster_ring.bench_loop --local tt --extracted` |
+| lock_us, step_error_pct | 1.03, 2.666 | 1.03, 2.416 | same |
+| held_cycles, count_ok | 20, 1 | 20, 1 | same |
+| spur_dbc | -52.41 | -55.34 | same |
+| power_mw | 5.268 | 5.281 | same |
+| static_phase_ps | -16.0 | -16.94 | same |
+
+The loop bench times fb from clk_out, so its divider delay grows by the 13 ps that clk_div has moved towards clk_out. The loop bench's CPU time was 557 s with other benches sharing the machine.
