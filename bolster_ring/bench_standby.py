@@ -202,8 +202,9 @@ def burst_parts(n=N_DIV, direction=1):
 
 
 def fb_count(t, fb, ref, release, sample, level):
-    # fb edges from the divider's release to the sampling falling edge of the reference nearest sample, and
-    # the last of them against that edge
+    # fb edges from the divider's release to the sampling falling edge of the reference nearest sample, the
+    # last of them against that edge, and the next one projected by their mean period, since the divider's
+    # reset at the sample can swallow it
     falls = measure.crossings(t, ref, level, rising=False)
     near = falls[np.abs(falls - sample) < 0.25 / FREF]
     if near.size != 1:
@@ -211,9 +212,11 @@ def fb_count(t, fb, ref, release, sample, level):
                          f"{sample:.4g} s, expected one")
     edges = measure.crossings(t, fb, level)
     counted = edges[(edges > release) & (edges < near[0])]
-    if counted.size == 0:
-        raise ValueError("fb_count: no fb edge between the release and the sampling edge")
-    return int(counted.size), float(counted[-1] - near[0])
+    if counted.size < 2:
+        raise ValueError(f"fb_count: {counted.size} fb edges between the release and the sampling edge, "
+                         "need two")
+    period = (counted[-1] - counted[0]) / (counted.size - 1)
+    return int(counted.size), float(counted[-1] - near[0]), float(counted[-1] + period - near[0])
 
 
 def pulse_width(t, v, level, start, stop):
@@ -416,13 +419,15 @@ def main():
     # held entry and 100 us of standby
     held = table_with(run_dir / "standby.dat", ("time", "v(xtop.vctrl)", "v(xtop.xvco.ga)", "v(xtop.xvco.gx)",
                                                 "v(xtop.xvco.gxf)"))
-    t_pump_off, t_ring_off, _ = restart.standby_times()
+    _, t_ring_off, _ = restart.standby_times()
     t_end = t_ring_off + STANDBY
     droop_v = droop(held["time"], held["v(xtop.vctrl)"], 0.0, t_end)
     held_entry_v = droop(held["time"], held["v(xtop.vctrl)"], 0.0, t_ring_off + ENTRY_SETTLE)
-    ga_v = droop(held["time"], held["v(xtop.xvco.ga)"], t_pump_off, t_end)
-    gx_v = droop(held["time"], held["v(xtop.xvco.gx)"], t_pump_off, t_end)
-    gxf_v = droop(held["time"], held["v(xtop.xvco.gxf)"], t_pump_off, t_end)
+    # the gate lines step as the ring stops, so their drift is taken from half a cycle after that
+    asleep = t_ring_off + 0.5 / FREF
+    ga_v = droop(held["time"], held["v(xtop.xvco.ga)"], asleep, t_end)
+    gx_v = droop(held["time"], held["v(xtop.xvco.gx)"], asleep, t_end)
+    gxf_v = droop(held["time"], held["v(xtop.xvco.gxf)"], asleep, t_end)
 
     # entry from a lagging fb
     lagged = table_with(workdir / "entry" / "standby.dat", ("time", "v(ref)", "v(fb)", "v(xtop.vctrl)",
@@ -448,8 +453,8 @@ def main():
     count = table_with(workdir / "burst" / "count" / "burst.dat", keys)
     counted = parts[1]["count"]
     sample = parts[1]["sample"]
-    fb_edges, last_edge = fb_count(count["time"], count["v(fb)"], count["v(ref)"], counted["t_div_on"], sample,
-                                   level)
+    fb_edges, last_edge, next_edge = fb_count(count["time"], count["v(fb)"], count["v(ref)"], counted["t_div_on"],
+                                              sample, level)
     counting = window_frequency(count["time"], count["v(xtop.clk_div)"], level, counted["t_div_on"], sample)
     waking = window_frequency(count["time"], count["v(xtop.clk_div)"], level, counted["t_div_on"] - 1 / FREF,
                               counted["t_div_on"])
@@ -496,6 +501,7 @@ def main():
     print(f"restart_error_share = {error_share(error, model_error):.4g}")
     print(f"track_fb_count = {fb_edges}")
     print(f"track_last_edge_ns = {1e9 * last_edge:.4g}")
+    print(f"track_next_edge_ns = {1e9 * next_edge:.4g}")
     print(f"track_frequency_error_pct = {100 * (counting / (N_DIV * FREF) - 1):.3g}")
     print(f"track_wake_frequency_error_pct = {100 * (waking / counting - 1):.3g}")
     print(f"track_running_power_mw = {1e3 * running_w:.4g}")

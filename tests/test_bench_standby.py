@@ -317,14 +317,24 @@ def count_waves(fb_period, release=95.35e-9, sample=735e-9, delay=0.7e-9):
     (40e-9, 15, 95.35e-9 + 0.7e-9 + 15 * 40e-9 - 735e-9)])
 def test_fb_count_over_the_window(fb_period, count, last):
     t, fb, ref, release, sample = count_waves(fb_period)
-    found, edge = bench_standby.fb_count(t, fb, ref, release, sample, LEVEL)
+    found, edge, following = bench_standby.fb_count(t, fb, ref, release, sample, LEVEL)
     assert found == count
     assert edge == pytest.approx(last, abs=20e-12)
+    assert following == pytest.approx(last + fb_period, abs=20e-12)
+
+
+def test_fb_count_projects_a_swallowed_edge():
+    # the divider's reset after the sample leaves no edge after it, and the projection still finds it
+    t, fb, ref, release, sample = count_waves(20.1e-9)
+    fb = np.where(t > 736e-9, 0.0, fb)
+    _, edge, following = bench_standby.fb_count(t, fb, ref, release, sample, LEVEL)
+    assert following - edge == pytest.approx(20.1e-9, abs=20e-12)
+    assert following > 0 > edge
 
 
 def test_fb_count_without_fb_or_sampling_edge_fails():
     t, fb, ref, release, sample = count_waves(20e-9)
-    with pytest.raises(ValueError, match="no fb edge"):
+    with pytest.raises(ValueError, match="0 fb edges"):
         bench_standby.fb_count(t, np.zeros_like(t), ref, release, sample, LEVEL)
     with pytest.raises(ValueError, match="falling reference edges"):
         bench_standby.fb_count(t, fb, np.zeros_like(t), release, sample, LEVEL)
