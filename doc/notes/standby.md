@@ -1,55 +1,152 @@
 # Standby
 
-In standby the controller keeps the bias and every code, switches the pump off, holds the detector and the divider in reset and gates the ring and the buffer. vctrl then floats on the filter, and the charge on C2 carries the lock point through standby. On exit the ring is enabled first, the divider is released on a rising reference edge two cycles later, and the detector and pump are released on the falling edge 1.5 cycles after that.
+In standby the controller keeps the bias and every code, switches the pump off, holds the detector and the divider in reset and gates the ring and the buffer. vctrl then floats on the filter, and the charge on C2 carries the lock point through standby. The entry goes in the park order: the detector and the pump stop on a falling reference edge, and the ring, buffer and divider on the next rising edge, so that the divider's reset can never swallow an fb edge while up is set. On exit the ring is enabled first, the divider is released on a rising reference edge two cycles later, and the detector and pump are released on the falling edge 1.5 cycles after that.
 
-| pll_top pin | standby level |
-|---|---|
-| bias_en | high |
-| cp_en | low |
-| pfd_rstb | low, detector in reset |
-| vco_en, buf_en | low |
-| div_rstb | low, divider in reset |
-| preset1, preset0 | 00, no preset, so the replica amplifier is off |
-| band, range, code, n | held at their calibrated values |
+| pll_top pin | standby level | entry |
+|---|---|---|
+| bias_en | high | stays high |
+| pfd_rstb | low, detector in reset | falls on a falling reference edge |
+| cp_en | low | falls with pfd_rstb |
+| vco_en, buf_en | low | fall on the next rising reference edge |
+| div_rstb | low, divider in reset | falls with vco_en |
+| preset1, preset0 | 00, no preset, so the replica amplifier is off | held |
+| band, range, code, n | held at their calibrated values | held |
+
+## Drift tracking burst
+
+Every TRACK_PERIOD_CYCLES (8192) reference cycles of standby the controller wakes the ring for a short count at N and nudges C2 by one pump pulse towards it. The constants are those of the model's trim module. The burst keeps buf_en low throughout, so clk_out stays quiet while the ring and the divider run (note on pll_buf).
+
+| step | reference edge | pins |
+|---|---|---|
+| wake | falling edge 0 | vco_en rises, buf_en stays low |
+| count | falling edge TRACK_WAKE_CYCLES (4) later | div_rstb rises at ratio N |
+| sample | falling edge TRACK_COUNT_CYCLES (32) later | the fb count is taken, div_rstb falls, n is set to N + 2 if the count is below 32, else to N - 2 |
+| nudge | a later rising edge | div_rstb rises at the nudge ratio |
+| pulse | the next falling edge | pfd_rstb and cp_en rise for one cycle |
+| park | the falling edge one cycle later | pfd_rstb and cp_en fall |
+| stop | the next rising edge | vco_en and div_rstb fall, n returns to N |
+
+The pulse lies between the reference edge of that cycle and the first fb edge of the nudge ratio, so it lasts TRACK_PULSE_CYCLES (2) ring cycles with the ring on its frequency, up for N + 2 and down for N - 2.
 
 ## Bench
 
-The `standby` bench (`bolster_ring.bench_standby`) runs the controller's range search, band search and trim at N = 20 on the ring, and finds the lock point on the chosen band's curve over the model's control grid. An operating point of pll_vco alone at that point (benches/standby_ring_op.sp) gives the running values of the ring's gate lines ga, gx and gxf and of its reference vb. The bench then runs pll_top on transistors in three decks, with every control pin driven from 1 kOhm with 200 ps edges and the reference from 50 ohm:
+The `standby` bench (`bolster_ring.bench_standby`) runs the controller's range search, band search and trim at N = 20 on the ring, and finds the lock point on the chosen band's curve over the model's control grid. An operating point of pll_vco alone at that point (benches/standby_ring_op.sp) gives the running values of the ring's gate lines ga, gx and gxf and of its reference vb, and the admittance of vctrl in pll_top at that point (benches/loopfilter.sp) gives C2 and C3 with every parasitic. The bench then runs pll_top on transistors, with every control pin driven from 1 kOhm with 200 ps edges and the reference from 50 ohm.
 
 | deck | run |
 |---|---|
 | benches/standby_power.sp | operating point at the standby levels with vctrl, C2 and the dump node at the lock point, then 1.2 us with the reference running. The power is the mean over the last 40 reference cycles, and the run is refused if its two halves differ by more than 1%. |
-| benches/standby.sp | the ring running at the lock point for 50 ns with the pump enabled, its gate lines started at their running values, then the entry as the controller makes it (ring, buffer and divider off on a rising edge, pump off on the next falling edge) and 100 us of standby. |
-| benches/standby_exit.sp | the exit from the node voltages that the standby run left, up to the second reference edge after the detector's release, at 20 ps steps. |
+| benches/standby.sp, held entry | the ring running at the lock point for 50 ns with the pump enabled and the detector in reset, its gate lines started at their running values, then the entry in the park order and 100 us of standby. |
+| benches/standby.sp, lagging entry | the same start with the divider released at 10.35 ns, then the detector released on the falling edge before the reference edge that leads the first fb edge by 1 ns, then the entry in the park order on the next falling and rising edges, and 1 us after it. A first short run of the same deck with the detector held finds the fb edge. |
+| benches/standby_exit.sp | the exit from the node voltages that the held standby run left, up to the second reference edge after the detector's release, at 20 ps steps. |
+| benches/track_burst.sp, count | one burst's wake and count from the same node voltages, at 20 ps steps, up to 5 ns before the rising edge after the sample. |
+| benches/track_burst.sp, nudge | the nudge at N + 2 and, in a second run, at N - 2, from the node voltages that the count left, on the next rising edge, up to 5 ns after the stop, at 20 ps steps. |
+| benches/track_burst.sp, tail | each nudge's end state at the standby levels without the reference, until 1 us after the stop. |
 
-Behind these runs the bench makes the model's exit at the same state (`bolster_ring.restart`, described in the model's README). It is the same standby and exit on pll_bias, pll_cp, pll_lf, pll_vco, pll_buf and pll_div without the detector (benches/ring_standby.sp and benches/ring_restart.sp), and the model bench runs it at every N.
+Behind these runs the bench makes the model's exit at the same state (`bolster_ring.restart`, described in the model's README). It is the same standby and exit on pll_bias, pll_cp, pll_lf, pll_vco, pll_buf and pll_div without the detector (benches/ring_standby.sp and benches/ring_restart.sp), with the same park order, and the model bench runs it at every N.
 
-The gate lines are started at their running values because gmin stepping on the whole of pll_top with the ring enabled ended at ff_cold on a false state, with the ring's enable inverter at mid-rail and 0.76 A drawn from the supply, and gxf would need about 1 us to recover from it through its low-pass. The reference stops low after the entry in the standby run, because its only load is the detector's input stage, which is held in reset. That lets the step grow to 20 ns over the 100 us. Its switching power is counted in the power run.
+The gate lines are started at their running values because gmin stepping on the whole of pll_top with the ring enabled ended at ff_cold on a false state, with the ring's enable inverter at mid-rail and 0.76 A drawn from the supply, and gxf would need about 1 us to recover from it through its low-pass. The reference stops low after the entry in the standby runs and in the burst's tail, because its only load is then the detector's input stage, which is held in reset. That lets the step grow to 20 ns. Its switching power is counted in the power run. Each burst part starts from the previous part's node voltages as the exit run does, by an operating point with those nodes held, so the ring runs on from the count into the nudge.
 
-droop_mv is vctrl 100 us after the pump-off edge minus the lock point. entry_step_mv is the part that is already there 1 us after that edge, and leak_droop_mv the rest. restart_cycles counts the clk_div rising edges from the divider's release up to the first fb edge. first_error_ns is fb minus ref at the first reference edge after the detector's release. model_first_error_ns is the restart error of the model's exit, the second fb edge after the divider's release against the reference edge two periods after the release edge, which is the same comparison without the detector. model_entry_step_mv is that run's vctrl 1 us after the pump-off edge against the lock point. restart_error_share is |first_error_ns - model_first_error_ns| / |model_first_error_ns|. release_frequency_error_pct is the ring's frequency over the 20 ns before the detector's release against 1000 MHz. The drifts of ga, gx and gxf are taken over the 100 us from the pump-off edge. The project rows restart_count (exactly 20) and restart_error (at most 0.2) hold the last two.
+The stored voltage is (c2·v_c2 + c3·vctrl)/(c2 + c3), with v_c2 on the node between R2 and C2. Charge that moves between C3 and C2 through R2 leaves it alone, so it can be read while a pump pulse is still spreading onto C2.
+
+| figure | definition |
+|---|---|
+| untracked_power_uw | supply power of the power run |
+| power_uw | untracked_power_uw plus the costlier burst's energy every 8192 reference cycles (locked row standby_power, at most 100 uW at tt) |
+| droop_mv | vctrl 100 us after the ring-off edge of the held entry minus the lock point |
+| held_entry_step_mv | the part of it that is there 1 us after the ring-off edge, and leak_droop_mv the rest |
+| entry_lag_ns | fb minus ref at the last reference edge before the park edge of the lagging entry |
+| entry_step_mv | stored voltage 1 us after the ring-off edge of the lagging entry minus the stored voltage 0.5 ns before its park edge (project row standby_entry_step, within ±1 mV) |
+| ga, gx and gxf drift | from half a cycle after the ring-off edge to 100 us after it, since the lines step as the ring stops |
+| release_frequency_error_pct | the ring's frequency over the 20 ns before the detector's release, against 1000 MHz |
+| restart_cycles | clk_div rising edges from the divider's release up to the first fb edge (project row restart_count, exactly 20) |
+| first_error_ns | fb minus ref at the first reference edge after the detector's release |
+| model_first_error_ns | the restart error of the model's exit, the second fb edge after the divider's release against the reference edge two periods after the release edge, which is the same comparison without the detector |
+| model_entry_step_mv | vctrl of the model's standby run 1 us after its ring-off edge against the lock point |
+| restart_error_share | \|first_error_ns - model_first_error_ns\| / \|model_first_error_ns\| (project row restart_error, at most 0.2) |
+| track_fb_count | fb edges from the count's release to the sampling edge |
+| track_last_edge_ns | the last of them minus the sampling edge |
+| track_next_edge_ns | the next fb edge, projected by the window's mean fb period because the divider's reset at the sample can swallow it, minus the sampling edge |
+| track_frequency_error_pct | the ring over the count window against N times 50 MHz |
+| track_wake_frequency_error_pct | the ring over the reference cycle before the count's release against the count window |
+| track_running_power_mw | supply power over the count window above the untracked standby power |
+| track_up_up_width_ns, track_up_dn_width_ns | high time of up and of dn in the up nudge, and the same for the down nudge |
+| track_up_step_mv, track_down_step_mv | stored voltage 1 us after the stop minus the stored voltage 0.5 ns before the wake |
+| track_up_energy_nj, track_down_energy_nj | supply energy above the untracked standby power from 0.5 ns before the wake to 5 ns after the stop |
 
 ## Results
 
-The figures are from `python -m bolster_ring.bench_standby --local CORNER --extracted` on the cascoded pump, with the extracted ring (capacitance only) and the other blocks from their schematics. The standby and exit runs go without device bypass, as described under the restart error below. `signoff sim signoff/pll.toml standby --corner CORNER` gave the same figures to the last printed digit, with restart_error, restart_count and standby_power met at the three corners. The model's figures are from the exit of the blocks without the detector.
+The figures are from `signoff sim signoff/pll.toml standby --corner CORNER`, with the extracted ring (capacitance only) and the other blocks from their schematics, on the buffer whose divider tap runs on the ungated clock (note on pll_buf). The rows standby_power, restart_count, restart_error and standby_entry_step were met at the three corners. The model's figures are from the exit of the blocks without the detector.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| range, band and code from the trim | 1, 7, 42 | 3, 6, 60 | 0, 7, 36 |
-| lock point of N = 20 (V) | 1.144 | 0.844 | 0.957 |
-| standby power (uW), limit 100 at tt | 50.99 | 45.26 | 62.46 |
-| droop of vctrl over 100 us (mV) | +0.38 | +0.21 | +0.10 |
-| of which at the entry (mV) | +0.52 | +0.30 | +0.25 |
-| of which during standby (mV) | -0.14 | -0.09 | -0.14 |
-| entry step of the model's exit (mV) | +0.51 | +0.30 | +0.25 |
-| drift of ga, gx and gxf (mV) | 1.2, 6.6, 0.04 | 43.0, 120.0, 0.54 | 0.7, 4.4, 0.04 |
-| ring frequency error before the detector's release | +0.60% | -0.36% | +0.74% |
+| range, band and code from the trim | 2, 5, 42 | 3, 5, 59 | 1, 3, 37 |
+| lock point of N = 20 (V) | 0.7984 | 0.9004 | 1.1136 |
+| C2 and C3 at the lock point (pF) | 40.92, 1.028 | 45.90, 1.079 | 36.20, 0.899 |
+| standby power without tracking (uW) | 50.87 | 45.29 | 62.37 |
+| standby power with a burst every 8192 cycles (uW), limit 100 at tt | 66.61 | 61.30 | 80.32 |
+| droop of vctrl over 100 us (mV) | +0.078 | +0.230 | +0.207 |
+| of which at the held entry (mV) | +0.167 | +0.332 | +0.366 |
+| of which during standby (mV) | -0.089 | -0.102 | -0.159 |
+| entry step of the model's exit (mV) | +0.167 | +0.331 | +0.366 |
+| drift of ga, gx and gxf (mV) | 1.17, 6.44, 0.02 | 39.2, 119.9, 0.49 | 0.71, 4.18, 0.03 |
+| fb behind ref at the lagging entry (ns) | 1.013 | 1.004 | 0.992 |
+| entry_step_mv, stored voltage, limit ±1 | +0.533 | +0.716 | +0.722 |
+| ring frequency error before the detector's release | +0.645% | -0.408% | +0.656% |
 | restart_cycles | 20 | 20 | 20 |
-| first_error_ns | 0.0807 | 0.816 | -0.191 |
-| model_first_error_ns | 0.0808 | 0.815 | -0.188 |
-| restart_error_share, limit 0.2 | 0.0009 | 0.0014 | 0.016 |
-| CPU time of the bench (s) | 57 | 53 | 68 |
+| first_error_ns | -0.3452 | 0.6444 | 0.2961 |
+| model_first_error_ns | -0.3376 | 0.6444 | 0.2976 |
+| restart_error_share, limit 0.2 | 0.022 | 0.00004 | 0.0052 |
+| fb edges in the count window, of 32 | 32 | 31 | 32 |
+| last and next fb edge against the sampling edge (ns) | -1.41, +18.55 | -18.66, +1.36 | -1.27, +18.70 |
+| ring over the count window against 1000 MHz | +0.324% | -0.110% | +0.239% |
+| ring in the cycle before the count against the window | +0.288% | -0.283% | +0.391% |
+| running power of the ring and divider in the count (mW) | 3.334 | 3.398 | 3.800 |
+| up nudge, high time of up and dn (ns) | 3.026, 0.523 | 3.016, 0.687 | 2.133, 0.406 |
+| down nudge, high time of up and dn (ns) | 0.513, 1.998 | 0.675, 2.348 | 0.396, 2.679 |
+| stored voltage step of the up and down burst (mV) | +9.84, -5.87 | +8.55, -6.29 | +8.44, -11.39 |
+| energy of the up and down burst above standby (nJ) | 2.579, 2.571 | 2.623, 2.615 | 2.941, 2.933 |
+| CPU time of the bench (s) | 656 | 608 | 625 |
 
-Before the cascoded pump, the same bench under `signoff sim signoff/pll.toml standby` (with bypass) read a standby power of 47.02, 42.69 and 56.96 uW, a droop of +0.44, -0.26 and +0.14 mV and shares of 0.052, 0.046 and 0.007 at tt, ss_hot and ff_cold, and took 573, 544 and 601 s of CPU time on the shared machine.
+The model's exit parks the pump first as well, so the entry steps and restart errors that the model bench takes at every N now come from the park order. The model bench was not run again.
+
+## Entry from a lagging fb
+
+In the park order the detector is already in reset when the ring-off edge comes, so a late fb edge that the divider's reset cuts off sets nothing. entry_step_mv stays within 0.72 mV at the three corners with fb 1 ns late.
+
+The same lagging start was run in the former order as well, with the ring, buffer and divider stopped on the rising edge after the pulse and the pump on the falling edge after that (scratch copies of the bench's entry run at tt, the same stored voltage and instants).
+
+| lag of fb at the entry | former order (mV) | park order (mV) |
+|---|---|---|
+| 1 ns | +3.96 | +0.533 |
+| 2 ns | +36.4 | +0.821 |
+
+With a 2 ns lag the divider's reset swallowed the fb edge, up stayed on for 10.4 ns until pfd_rstb fell, and C2 stepped by 36 mV, inside the 15 to 40 mV that review V2 estimated. With a 1 ns lag the fb edge was not swallowed. It came 0.62 ns after div_rstb began to fall, as a pulse of 0.36 ns, and reset the detector, so the former order gave an ordinary pump pulse of 1.4 ns (4 mV) where the park order gives none. The divider's reset therefore swallows an fb edge only when fb lags by more than about 1 ns at tt, not by more than the controller's clock-to-output as V2 assumed.
+
+The stored voltage is not quite constant between a pulse and the park edge. In scratch runs of the same start with the detector reset on the park edge while the pump stays enabled and the ring runs on, it still rose by 0.24 mV at tt, 0.29 mV at ss_hot and 0.20 mV at ff_cold while vctrl and C2 came together (45 to 67 mV apart at the park edge), and then stayed within 0.01 mV. That part of entry_step_mv comes from the pulse before the park edge, either as charge still reaching the filter or as a C3 that differs from the small-signal value at these swings. The entry itself accounts for the rest, 0.29, 0.42 and 0.52 mV, a little more than the held entry's 0.17, 0.33 and 0.37 mV.
+
+## Drift tracking burst
+
+The burst runs from the node voltages that the 100 us standby left, with the pins as in the table at the top. The bench releases the nudge on the rising edge right after the sample. The ring's first clk_div edge comes 2.1 to 2.6 ns after vco_en rises, and it is within 0.7% of its frequency from the second reference cycle on (5.4% slow in the first cycle at ss_hot). Its frequency then still moves, by 0.5% at tt and ff_cold and 0.4% at ss_hot, with a time constant of about 300 ns, as gx and gxf return to their running values. After the 4 wake cycles the count window therefore reads the ring about 0.1% away from its settled frequency at tt (the window's mean is +0.32%, its last cycles +0.2%). That is a third of the 0.3% of frequency that one pulse moves, so TRACK_WAKE_CYCLES = 4 is long enough for the count. Part of the tail is the start of the bench, whose gate lines run only 50 ns before the entry (restart section below).
+
+The fb edges trail the window's edges by the controller's clock-to-output, the divider's latency and the ring's phase at the release, 0.27 to 0.66 ns in these runs, so a ring exactly on its frequency counts 31. The count reaches 32 only with the ring 0.04 to 0.10% fast, and the tracked lock point settles there, within the dither of one pulse. In the three runs the sampling edge fell 1.3 to 1.4 ns from the nearest fb edge, with the ring 0.1 to 0.3% off. A release inside the divider's recovery window moves every fb edge by one ring cycle (note on pll_div).
+
+Each pulse lasts the two ring cycles plus an offset e, which is the controller's clock-to-output, the divider's latency and the time from the release to the next clk_div edge, less one ring period. Up pulses therefore last 2 ns + e and down pulses 2 ns - e. The net high time of up less dn was 2.50 and 1.49 ns at tt (e = +0.51 ns), 2.33 and 1.67 ns at ss_hot (+0.33 ns) and 1.73 and 2.28 ns at ff_cold (-0.27 ns). The steps follow it at 3.9, 3.7 and 4.9 mV/ns, that is 165, 174 and 183 uA of trimmed pump current on C2 + C3. The ring's phase at the release varies from burst to burst, so e spreads over one ring period, and up and down steps are unequal by up to about half of a step.
+
+The burst costs 2.6 nJ at tt and ss_hot and 2.9 nJ at ff_cold, nearly all of it the 36 cycles of ring and divider from the wake to the sample, at 3.3 to 3.8 mW. Every further reference cycle of running adds 67 to 76 pJ. Every 8192 cycles the bursts add 15.7, 16.0 and 18.0 uW to the standby power, which stays within its 100 uW at tt with 33 uW to spare. The tail after the stop is run without the reference and its energy is left out. In a first run of the bench at tt (`python -m bolster_ring.bench_standby --local tt --extracted`), whose tail ran with the reference, it added 0.8 pJ.
+
+## CPU time
+
+The count is the longest run, 37 reference cycles of pll_top with the ring running at 20 ps steps: 255 to 301 s of the 608 to 656 s of the bench, at about 0.4 s a nanosecond, which is the rate of the exit run. Without the burst the bench takes about 290 s on this machine. The figures are from runs with two simulations at a time while other benches shared the 8 cores.
+
+Coarser steps do not serve the count. The count run at tt was repeated from the same state at other steps (scratch copies of the bench's deck):
+
+| largest step | CPU time (s) | ring over the window against 1000 MHz | fb edges | last edge against the sample (ns) |
+|---|---|---|---|---|
+| 40 ps | 141 | -0.078% | 31 | -19.56 |
+| 20 ps (bench) | 301 | +0.324% | 32 | -1.41 |
+| 10 ps | 410 | +0.428% | 32 | -2.15 |
+
+The ring's frequency moves with the square of the step, so the bench's run lies about 0.13% below the converged ring, which moves the last edge by about 0.85 ns over the window. That is of the size of the count's threshold, so near the threshold the bench's count decides within its own numerical error. The energy agreed within 0.3 pJ at every step.
 
 ## Power by block
 
