@@ -14,7 +14,7 @@ In standby the controller keeps the bias and every code, switches the pump off, 
 
 ## Drift tracking burst
 
-Every TRACK_PERIOD_CYCLES (8192) reference cycles of standby the controller wakes the ring for a short count at N and nudges C2 by one pump pulse towards it. The constants are those of the model's trim module. The burst keeps buf_en low throughout, so clk_out stays quiet while the ring and the divider run (note on pll_buf).
+Every TRACK_PERIOD_CYCLES (8192) reference cycles of standby the controller wakes the ring for a short count of fb at N and nudges C2 by one pump pulse in the direction that the count asks for. The constants are those of the model's trim module. The burst keeps buf_en low throughout, so clk_out stays quiet while the ring and the divider run (note on pll_buf).
 
 | step | reference edge | pins |
 |---|---|---|
@@ -88,7 +88,7 @@ The figures are from `signoff sim signoff/pll.toml standby --corner CORNER`, wit
 | of which at the held entry (mV) | +0.167 | +0.332 | +0.366 |
 | of which during standby (mV) | -0.089 | -0.102 | -0.159 |
 | entry step of the model's exit (mV) | +0.167 | +0.331 | +0.366 |
-| drift of ga, gx and gxf (mV) | 1.17, 6.44, 0.02 | 39.2, 119.9, 0.49 | 0.71, 4.18, 0.03 |
+| drift of ga, gx and gxf (mV) | 1.17, 6.43, 0.02 | 39.2, 119.9, 0.49 | 0.71, 4.18, 0.03 |
 | fb behind ref at the lagging entry (ns) | 1.013 | 1.004 | 0.992 |
 | entry_step_mv, stored voltage, limit ±1 | +0.533 | +0.716 | +0.722 |
 | ring frequency error before the detector's release | +0.645% | -0.408% | +0.656% |
@@ -97,7 +97,7 @@ The figures are from `signoff sim signoff/pll.toml standby --corner CORNER`, wit
 | model_first_error_ns | -0.3376 | 0.6444 | 0.2976 |
 | restart_error_share, limit 0.2 | 0.022 | 0.00004 | 0.0052 |
 | fb edges in the count window, of 32 | 32 | 31 | 32 |
-| last and next fb edge against the sampling edge (ns) | -1.41, +18.55 | -18.66, +1.36 | -1.27, +18.70 |
+| last and next fb edge against the sampling edge (ns) | -1.41, +18.53 | -18.66, +1.37 | -1.27, +18.69 |
 | ring over the count window against 1000 MHz | +0.324% | -0.110% | +0.239% |
 | ring in the cycle before the count against the window | +0.288% | -0.283% | +0.391% |
 | running power of the ring and divider in the count (mW) | 3.334 | 3.398 | 3.800 |
@@ -105,7 +105,7 @@ The figures are from `signoff sim signoff/pll.toml standby --corner CORNER`, wit
 | down nudge, high time of up and dn (ns) | 0.513, 1.998 | 0.675, 2.348 | 0.396, 2.679 |
 | stored voltage step of the up and down burst (mV) | +9.84, -5.87 | +8.55, -6.29 | +8.44, -11.39 |
 | energy of the up and down burst above standby (nJ) | 2.579, 2.571 | 2.623, 2.615 | 2.941, 2.933 |
-| CPU time of the bench (s) | 656 | 608 | 625 |
+| CPU time of the bench (s) | 610 | 567 | 756 |
 
 The model's exit parks the pump first as well, so the entry steps and restart errors that the model bench takes at every N now come from the park order. The model bench was not run again.
 
@@ -136,7 +136,7 @@ The burst costs 2.6 nJ at tt and ss_hot and 2.9 nJ at ff_cold, nearly all of it 
 
 ## CPU time
 
-The count is the longest run, 37 reference cycles of pll_top with the ring running at 20 ps steps: 255 to 301 s of the 608 to 656 s of the bench, at about 0.4 s a nanosecond, which is the rate of the exit run. Without the burst the bench takes about 290 s on this machine. The figures are from runs with two simulations at a time while other benches shared the 8 cores.
+The count is the longest run, 37 reference cycles of pll_top with the ring running at 20 ps steps: 251 to 300 s of the 567 to 756 s of the bench, at about 0.35 to 0.4 s a nanosecond, which is the rate of the exit run. Without the burst the bench takes about 290 s on this machine. The figures are from runs with two simulations at a time while other benches shared the 8 cores, and the same bench at the same corner took up to 130 s more or less from one run to the next.
 
 Coarser steps do not serve the count. The count run at tt was repeated from the same state at other steps (scratch copies of the bench's deck):
 
