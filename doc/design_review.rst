@@ -295,12 +295,18 @@ The release run on 49b2863 was read block by block, and the pump was run on the 
      - A cascode (56/0.5 um PMOS, 17/0.5 um NMOS) between each array and its switches, with its gate switched to the rail in standby in place of the guard. The model bench measures each trimmed code's charge share on the real filter at its lock point with the pump charge bench, and the exact and sampled models deliver that share of the DC current, against the pulse width. K_TARGET takes the design share of 0.97. The 2 ns pulses of the high codes from the top preset still lose 13 to 21% to the pump's headroom, so the project row pump_charge is pending with four attempts (note on pll_cp).
      - bench pump_charge (project row pump_charge, pending); model bench figures share_used_min and share_used_max; model_agreement at three corners; tests/test_pump.py::test_charge_shares_known_answer, tests/test_model_discrete.py::test_sampled_loop_delivers_the_share_of_the_dc_current, tests/test_model_exact.py::test_a_late_fb_delivers_the_measured_charge_of_its_width
      - partly, the row pump_charge is missed at 2 ns and high codes and is listed in signoff/pending
+   * - V2
+     - Standby entry stopped the ring and divider on the rising edge and the detector and pump only on the next falling edge. When standby came while fb lagged, the divider's reset could swallow that cycle's fb edge and leave up on until the pump stopped, about 10 ns, stepping C2 by an estimated 15 to 40 mV against the model's entry step of 0.07 to 0.47 mV.
+     - medium
+     - A park state: pfd_rstb, cp_en and the preset fall on a falling reference edge, and vco_en, buf_en and div_rstb on the next rising edge. From fb 1 ns late the stored voltage on the filter steps by 0.533, 0.716 and 0.722 mV at tt, ss_hot and ff_cold. The former order, run from the same start at tt, gave 3.96 mV at 1 ns and 36.4 mV at 2 ns, where the reset swallowed the fb edge and up stayed on for 10.4 ns, so the edge is swallowed only beyond about 1 ns of lag at tt, not beyond the controller's clock-to-output (note on standby). The model's exit parks the pump first as well, so its entry step comes from the park order.
+     - bench standby (project row standby_entry_step) at three corners; logic bench scenario standby_with_fb_late and the entry order checked at every standby
+     - yes
    * - V3
      - The range search kept the lowest range whose band 7 at vref_hi reached 1000 MHz for every N. At ss, 125 C, 1.71 V with low passives range 1 reached 994.1 MHz, range 2 was kept, and its band 0 ran at 681.7 MHz, so N = 12 and 13 had no band. At tt range 1 was kept with 0.8% to spare and N = 20 locked at 1.146 V, about 5% of frequency below the window's top.
      - high
-     - The search keeps the lowest range whose band 7 at vref_hi counts 288 of 256, N·fref·1.125 (trim.RANGE_MARGIN, generated into the controller as RangeTarget). The oscillator bench reads range_low on band 0 of N = 12's range and range_high on band 7 of N = 20's. The drawn ring runs 5 to 23% faster at 125 C than at -40 C at a held vctrl in the ranges that N = 20 uses, more than one band's window, so no target keeps a lock point inside the window over temperature. The new search after a lasting loss of lock is not built and stands in signoff/pending as drift_research (crossed corners document).
-     - bench vco at tt, ss_hot, ff_cold and the four crossings (crossed corners document); python -m bolster_ring.drift; logic bench; tests/test_trim.py::test_range_search_follows_n, tests/test_bench_vco.py::test_overlap_is_the_worst_of_both_ranges_in_either_order
-     - partly, the search after a lasting loss of lock is listed in signoff/pending
+     - The search keeps the lowest range whose band 7 at vref_hi counts 288 of 256, N·fref·1.125 (trim.RANGE_MARGIN, generated into the controller as RangeTarget). The oscillator bench reads range_low on band 0 of N = 12's range and range_high on band 7 of N = 20's. The drawn ring runs 5 to 23% faster at 125 C than at -40 C at a held vctrl, and a calibrated band's lock point moves by 0.24 to 0.74 V over that range, about as much as the accepted window is wide, so no range margin or band choice keeps it inside the window (drift_margin_v of the model bench, note on drift). A loss of lock that lasts 16 lock windows (20.5 us) now starts a new range search, band search and trim, and drift tracking in standby marks the calibration stale when the tracked lock point leaves the window, so the exit searches again.
+     - bench vco at tt, ss_hot, ff_cold and the four crossings (crossed corners document); model bench (project row drift_margin_v, calibration at one end of -40 to 125 C and a ramp of 100 C a millisecond to the other); logic bench scenarios lasting_loss_of_lock, short_upset and drift_stale; tests/test_trim.py::test_range_search_follows_n, tests/test_bench_vco.py::test_overlap_is_the_worst_of_both_ranges_in_either_order
+     - partly, drift_margin_v is missed at every corner and listed in signoff/pending
    * - V4
      - pll_buf gated clk_out by a NAND of ring and en with no latch. buf_en falls asynchronously to the ring, so a standby entry while ring was high cut the high pulse short. The clock gate bench reads a shortest pulse of 0.575, 0.479 and 0.711 of the ring's half period at tt, ss_hot and ff_cold.
      - medium
@@ -318,6 +324,12 @@ The release run on 49b2863 was read block by block, and the pump was run on the 
      - low
      - The model bench runs the budget of benches/pfd_cp.sp at the N = 20 lock point and code, and the model carries the steering and detector-width charge as an on-time skew of up against dn (detector.on_time_skew), in the exact model's up half and in the sampled model's static error.
      - model bench figures skew_ps and static_*_ps at three corners; loop bench figures model_static_phase_ps against settle_static_phase_ps; tests/test_model_exact.py::test_settled_phase_moves_by_the_steering_offset, tests/test_model_discrete.py::test_static_phase_error_of_an_on_time_skew, tests/test_detector.py::test_on_time_skew_gives_the_phase_of_steering_and_widths
+     - yes
+   * - V7
+     - The controller waited a fixed 2 us (BiasCycles) for the bias, while the preset amplifier's tail line settles 3 to 4 us after bias_en by hand, and no bench started from bias_en with the pump attached.
+     - low
+     - benches/bias_settle.sp starts pll_bias, pll_cp (cp_en low, mid preset, code 40) and pll_lf from 0 V and gives the time for vctrl to stay within 5 mV of vref_mid after bias_en: 4.97, 5.85 and 4.19 us at tt, ss_hot and ff_cold, 6.81 us at ss, -40 C and 8.08 us there with code 63. BiasCycles is 500 (10 us), which keeps 1.9 us over the slowest case found, and the model's cold start takes it (note on pll_bias).
+     - bench bias_settle (project row bias_settle_us, at most the controller's 10 us) at three corners; tests/test_bias_settle_deck.py::test_limit_is_the_controller_bias_wait
      - yes
    * - V8
      - The clean-clone CI took 69 minutes. The fault r2_half_length reran the model bench, the longest, at every corner, and the model bench's nine exit runs took 900 to 1000 s of CPU time a corner on the machine of that run.
