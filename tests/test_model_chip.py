@@ -305,3 +305,65 @@ def test_lag_in_the_parameter_file():
     data = json.loads(params.to_json())
     del data["ring_lag"]
     assert LoopParameters.from_json(json.dumps(data)).ring_lag == 0.0
+
+
+# fast path and a drifting ring
+
+ASLEEP = dataclasses.replace(RUNNING, vco_en=False, buf_en=False)
+
+
+@pytest.mark.parametrize("lag", [0.0, 2.4e-9])
+def test_sleep_matches_plain_halves(lag):
+    params = synthetic_loop.parameters(i_leak=-2e-9, ring_lag=lag)
+    plain, fast = Chip(params), Chip(params)
+    for chip in (plain, fast):
+        chip.preload(0.9, 0.95, RUNNING)
+    for _ in range(3000):
+        plain.half(ASLEEP)
+    fast.sleep(3000, ASLEEP)
+    assert fast.halves == plain.halves == 3000
+    assert fast.x == pytest.approx(plain.x, abs=1e-12)
+
+    # the charge moves by the leakage alone
+    stored = (params.c2 * fast.v_c2 + params.c3 * fast.vctrl) / (params.c2 + params.c3)
+    start = (params.c2 * 0.9 + params.c3 * 0.95) / (params.c2 + params.c3)
+    assert stored - start == pytest.approx(-2e-9 * 30e-6 / (params.c2 + params.c3), rel=1e-9)
+
+
+@pytest.mark.parametrize("changes", [dict(pfd_rstb=True), dict(preset=2), dict(vco_en=True, buf_en=True,
+                                                                              div_rstb=True)])
+def test_sleep_refuses_controls_that_make_events(changes):
+    chip = Chip(quiet_parameters())
+    chip.preload(0.9, 0.9, RUNNING)
+    with pytest.raises(ValueError):
+        chip.sleep(10, dataclasses.replace(ASLEEP, **changes))
+
+
+@pytest.mark.parametrize("halves", [-1, 2.5, True])
+def test_sleep_refuses_a_bad_length(halves):
+    chip = Chip(quiet_parameters())
+    chip.preload(0.9, 0.9, RUNNING)
+    with pytest.raises(ValueError):
+        chip.sleep(halves, ASLEEP)
+
+
+@pytest.mark.parametrize("scale", [1.05, 0.95])
+def test_retune_moves_the_ring_to_the_new_curve(scale):
+    params = quiet_parameters()
+    chip = Chip(params)
+    chip.preload(0.9, 0.9, RUNNING)
+    edges(chip, RUNNING, 2)
+    chip.retune(dataclasses.replace(params.ring, freq=scale * params.ring.freq))
+    release = chip.time
+    times = edges(chip, dataclasses.replace(RUNNING, div_rstb=True), 12)
+    period = 16 / (scale * float(params.ring.frequency(1, 4, 0.9)))
+    assert times[0] - release == pytest.approx(period, abs=1e-15)
+    assert times[1] - times[0] == pytest.approx(period, abs=1e-15)
+
+
+def test_retune_refuses_another_shape():
+    chip = Chip(quiet_parameters())
+    with pytest.raises(ParameterError):
+        chip.retune(synthetic_loop.ring(scales=(1.0, 1.1)))
+    with pytest.raises(ParameterError):
+        chip.retune("ring")

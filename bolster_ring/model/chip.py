@@ -6,7 +6,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from bolster_ring.model import filter as loop_filter
-from bolster_ring.model.parameters import LoopParameters, ParameterError
+from bolster_ring.model.parameters import LoopParameters, ParameterError, Ring
 
 # The preset amplifier and the bias are not measured by a block bench. The slew and the bias time are the
 # plan's figures, and the amplifier's 100 ohm output resistance in closed loop is assumed.
@@ -302,6 +302,32 @@ class Chip:
                 conductance += gm
             boundaries.extend(value for value in (lower, upper) if abs(v - value) > BOUNDARY)
         return self._modes(conductance), [b * current for b in self.b], boundaries
+
+    def retune(self, ring):
+        # the ring's curves from here on, for a ring that drifts during a run
+        if not isinstance(ring, Ring) or ring.freq.shape != self.params.ring.freq.shape:
+            raise ParameterError("Chip.retune: needs a Ring of the same ranges, bands and control points")
+        self.params = dataclasses.replace(self.params, ring=ring)
+        self._curves = {}
+        self.curve = self._curve(self.controls.range_, self.controls.band)
+
+    def sleep(self, halves, controls):
+        # Whole halves with the loop idle, in one closed-form step of the filter that only the leakage drives.
+        # The controls must leave the detector in reset, the preset off and the divider without a running ring,
+        # so that nothing happens within the stretch.
+        if isinstance(halves, bool) or not isinstance(halves, int) or halves < 0:
+            raise ValueError(f"Chip.sleep: halves must be a whole number, got {halves!r}")
+        self._apply(controls)
+        if self.controls.pfd_rstb or self.controls.preset or (self.ring_running and self.controls.div_rstb):
+            raise ValueError("Chip.sleep: the detector, the preset or a counting divider is on")
+        duration = halves * 0.5 * self.period
+        modes, drive, _ = self._drive()
+        trajectory = modes.trajectory(self.x, drive)
+        ring = loop_filter.Lagged(trajectory, self.x[2], self.lag) if self.lag else trajectory
+        self.x = trajectory.state(duration) + ([ring.voltage(duration)] if self.lag else [])
+        self.vctrl_low = min(self.vctrl_low, self.x[1])
+        self.vctrl_high = max(self.vctrl_high, self.x[1])
+        self.halves += halves
 
     # phase detector
     def _ref_edge(self, t):
