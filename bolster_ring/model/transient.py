@@ -77,6 +77,17 @@ def release(chip, closed, preset=0):
     return run_until_settled(chip, closed, start)
 
 
+def locked_chip(params, closed, v, restart_error=0.0):
+    # The loop in lock at v. The divider counts from a rising edge and the detector closes on the falling edge
+    # 1.5 cycles later, so that the first edges that it compares come together.
+    held = dataclasses.replace(closed, pfd_rstb=False, cp_en=False)
+    chip = Chip(params, restart_error=restart_error)
+    chip.preload(v, v, held)
+    for _ in range(3):
+        chip.half(held)
+    return chip
+
+
 def calibration_time(calibration, fref):
     searches = len(calibration["range_steps"]) + len(calibration["band_steps"])
     trims = 2 * len(calibration["tried"])
@@ -116,27 +127,41 @@ def stored_voltage(chip):
     return (c2 * chip.v_c2 + c3 * chip.vctrl) / (c2 + c3)
 
 
-def relock(chip, closed, standby=STANDBY, restart_error=RESTART_ERROR_ESTIMATE, entry_step=0.0):
-    # standby with the pump tristated and the ring, divider and detector off, then the exit
+def asleep_controls(closed):
+    # pump tristated and the ring, divider and detector off, every code held
+    return dataclasses.replace(closed, pfd_rstb=False, cp_en=False, vco_en=False, buf_en=False, div_rstb=False)
+
+
+def enter_standby(chip, closed, entry_step=0.0):
+    # Standby from the next rising edge. The entry step is charge that the pump puts on vctrl as it switches
+    # off. It is placed on C3, so that it spreads onto C2 through R2 as it does on the chip. Returns the stored
+    # voltage before the step.
     if chip.halves % 2:
         chip.half(closed)
-    asleep = dataclasses.replace(closed, pfd_rstb=False, cp_en=False, vco_en=False, buf_en=False, div_rstb=False)
     entry = stored_voltage(chip)
-
-    # The entry step is charge that the pump puts on vctrl as it switches off. It is placed on C3, so that
-    # it spreads onto C2 through R2 as it does on the chip.
     c2, c3 = chip.params.c2, chip.params.c3
     chip.x = [chip.x[0], chip.x[1] + entry_step * (c2 + c3) / c3, *chip.x[2:]]
+    return entry
+
+
+def exit_standby(chip, closed, restart_error=RESTART_ERROR_ESTIMATE):
+    # the ring enabled RING_START_CYCLES before the divider's release, then the release and the lock
+    ring_on = dataclasses.replace(asleep_controls(closed), vco_en=True, buf_en=True)
+    for _ in range(2 * RING_START_CYCLES):
+        chip.half(ring_on)
+    chip.restart_error = restart_error
+    lock = release(chip, closed)
+    return {"time": RING_START_CYCLES / chip.params.fref + lock["lock_time"], "lock": lock}
+
+
+def relock(chip, closed, standby=STANDBY, restart_error=RESTART_ERROR_ESTIMATE, entry_step=0.0):
+    entry = enter_standby(chip, closed, entry_step)
+    asleep = asleep_controls(closed)
     for _ in range(round(standby * 2 * chip.params.fref)):
         chip.half(asleep)
     droop = stored_voltage(chip) - entry
 
     start = chip.time
-    ring_on = dataclasses.replace(asleep, vco_en=True, buf_en=True)
-    for _ in range(2 * RING_START_CYCLES):
-        chip.half(ring_on)
-    chip.restart_error = restart_error
-    lock = release(chip, closed)
-    lead = RING_START_CYCLES / chip.params.fref
-    return {"time": lead + lock["lock_time"], "droop": droop, "lock": lock, "start": start,
+    woken = exit_standby(chip, closed, restart_error)
+    return {"time": woken["time"], "droop": droop, "lock": woken["lock"], "start": start,
             "restart_error": restart_error, "entry_step": entry_step, "ring_start_cycles": RING_START_CYCLES}

@@ -60,10 +60,10 @@ RANGE_MARGIN = Fraction(1, 8)
 RANGE_TARGET = math.ceil(SEARCH_CYCLES * (1 + RANGE_MARGIN))
 
 
-def range_search(freq_at, n, fref=FREF):
+def range_search(freq_at, n, fref=FREF, target=None):
     # lowest ring current whose top band at vref_hi reaches N·fref·(1 + m), counted at fb
     steps = []
-    target = RANGE_TARGET
+    target = RANGE_TARGET if target is None else target
     for trial in range(RANGES):
         value = count(freq_at(trial), n, SEARCH_CYCLES, fref)
         steps.append((trial, value))
@@ -174,7 +174,7 @@ def calibrate(freq_at_lo, freq_at_hi, band, n, fref=FREF, k_target=K_TARGET, d_f
 DIVIDERS = range(12, 21)
 
 
-def calibrate_ring(ring, presets, n, fref=FREF):
+def calibrate_ring(ring, presets, n, fref=FREF, range_target=None):
     # the controller's whole calibration on a ring's curves: range search at vref_hi in the top band,
     # band search at vref_mid, then the trim at vref_lo and vref_hi
     ranges = ring.freq.shape[0]
@@ -190,7 +190,7 @@ def calibrate_ring(ring, presets, n, fref=FREF):
             raise ValueError(f"calibrate_ring: the search reached range {trial} but the ring has {ranges}")
         return ring.top_frequency(trial, vhi)
 
-    range_, range_steps = range_search(top, n, fref)
+    range_, range_steps = range_search(top, n, fref, range_target)
     band, band_steps = band_search(lambda trial: at(range_, trial, vmid), n, fref)
     result = calibrate(lambda trial: at(range_, trial, vlo), lambda trial: at(range_, trial, vhi), band, n, fref)
     result.update(range_=range_, range_steps=range_steps, band_steps=band_steps)
