@@ -1,0 +1,167 @@
+import dataclasses
+
+from bolster_ring.model import temperature, transient, trim
+from bolster_ring.model.chip import Chip
+
+STANDBY = 10e-3
+RAMP = (27, 125)
+LOSS_CYCLES = trim.LOSS_WINDOWS * 64
+
+# halves of a burst from its rising edge: wake on the falling edge, TRACK_WAKE_CYCLES to the divider's release
+# on a falling edge, TRACK_COUNT_CYCLES of count to the sample, the pulse's release on the next rising edge,
+# the detector and pump for the cycle from the falling edge after it, and sleep from the rising edge after that
+WAKE = 1
+RELEASE = WAKE + 2 * trim.TRACK_WAKE_CYCLES
+SAMPLE = RELEASE + 2 * trim.TRACK_COUNT_CYCLES
+PULSE_RELEASE = SAMPLE + 1
+PUMP_ON = PULSE_RELEASE + 1
+PUMP_OFF = PUMP_ON + 2
+BURST_HALVES = PUMP_OFF + 1
+BURST_CYCLES = BURST_HALVES // 2
+
+
+def burst_controls(asleep, half, n, direction=None):
+    # the controls of one half of a burst; direction is that of the pulse, once the count has given it
+    if half < WAKE or half >= BURST_HALVES:
+        return asleep
+    awake = dataclasses.replace(asleep, vco_en=True, buf_en=True)
+    if RELEASE <= half < SAMPLE:
+        return dataclasses.replace(awake, div_rstb=True, n=n)
+    if half < PULSE_RELEASE:
+        return awake
+    if direction is None:
+        raise ValueError("burst_controls: the pulse needs the count's direction")
+    pulsing = dataclasses.replace(awake, div_rstb=True, n=trim.track_ratio(n, direction))
+    if PUMP_ON <= half < PUMP_OFF:
+        return dataclasses.replace(pulsing, pfd_rstb=True, cp_en=True)
+    return pulsing
+
+
+def burst(chip, asleep, n):
+    # one burst from a rising edge; returns the fb count and the pulse's direction
+    if chip.halves % 2:
+        raise ValueError("burst: must start on a rising reference edge")
+    count, direction = 0, None
+    for half in range(BURST_HALVES):
+        edges = chip.half(burst_controls(asleep, half, n, direction)).fb
+        if RELEASE <= half < SAMPLE:
+            count += len(edges)
+        if half == SAMPLE - 1:
+            direction = trim.track_direction(count)
+    return count, direction
+
+
+def standby(chip, closed, calibration, n, rings=None, ramp=RAMP, duration=STANDBY, tracking=True,
+            fast=True):
+    # Standby of duration from the next rising edge with the ring's curve moving linearly over ramp. Every
+    # TRACK_PERIOD_CYCLES a burst runs until the tracking marks the calibration stale. The asleep stretches take
+    # the fast path unless fast is False.
+    asleep = transient.asleep_controls(closed)
+    start = chip.time
+    total = round(duration * chip.params.fref)
+    period = trim.TRACK_PERIOD_CYCLES
+    bursts, pulses, stale_after = [], 0, None
+
+    def temp_at(time):
+        share = min(max((time - start) / duration, 0.0), 1.0)
+        return ramp[0] + share * (ramp[1] - ramp[0])
+
+    def asleep_for(cycles):
+        if fast:
+            chip.sleep(2 * cycles, asleep)
+        else:
+            for _ in range(2 * cycles):
+                chip.half(asleep)
+
+    done = 0
+    while tracking and stale_after is None and (done // period + 1) * period + BURST_CYCLES <= total:
+        asleep_for((done // period + 1) * period - done)
+        done = round((chip.time - start) * chip.params.fref)
+        if rings is not None:
+            chip.retune(rings.at(temp_at(chip.time)))
+        count, direction = burst(chip, asleep, n)
+        pulses += direction
+        bursts.append({"time": chip.time - start, "count": count, "direction": direction,
+                       "v": transient.stored_voltage(chip)})
+        if trim.track_stale(calibration["count_lo"], calibration["d"], pulses, n):
+            stale_after = len(bursts)
+        done = round((chip.time - start) * chip.params.fref)
+    asleep_for(total - done)
+    if rings is not None:
+        chip.retune(rings.at(ramp[1]))
+    return {"bursts": bursts, "pulses": pulses, "stale_after": stale_after}
+
+
+def search_time(params, rings, n, temp):
+    # a new range and band search, trim, preset and lock at temp, with the bias already settled
+    start = transient.cold_start(dataclasses.replace(params, ring=rings.at(temp)), n)
+    return start["time"] - transient.BIAS_WAIT
+
+
+def relock_after(params, rings, n, exit_=None, tracking=True, ramp=RAMP, duration=STANDBY, settle_cycles=100):
+    # Calibration and lock at ramp[0], standby while the ring drifts to ramp[1], then the exit. exit_ holds the
+    # entry step and restart error of a simulated exit at N, which the bursts' releases take as well.
+    exit_ = exit_ or {"entry_step": 0.0, "restart_error": transient.RESTART_ERROR_ESTIMATE}
+    ring = rings.at(ramp[0])
+    calibration = trim.calibrate_ring(ring, params.presets, n, params.fref)
+    range_, band = calibration["range_"], calibration["band"]
+    closed = transient.loop_controls(range_, band, calibration["code"], n)
+    v, inside = temperature.lock_point(ring.vctrl, ring.curve(range_, band), n * params.fref)
+    if not inside:
+        raise ValueError(f"relock_after: N = {n} has no lock point on its band's curve at {ramp[0]} C")
+    chip = transient.locked_chip(dataclasses.replace(params, ring=ring), closed, v)
+    for _ in range(2 * settle_cycles):
+        chip.half(closed)
+
+    transient.enter_standby(chip, closed, exit_["entry_step"])
+    chip.restart_error = exit_["restart_error"]
+    held = standby(chip, closed, calibration, n, rings, ramp, duration, tracking)
+    result = {"n": n, "range": range_, "band": band, "code": calibration["code"], "lock_point": v,
+              "v_exit": transient.stored_voltage(chip), "tracking": tracking, **held}
+    if held["stale_after"] is not None:
+        return {**result, "path": "stale", "time": search_time(params, rings, n, ramp[1])}
+    try:
+        woken = transient.exit_standby(chip, closed, exit_["restart_error"])
+    except transient.Unsettled:
+        # the controller searches again after LOSS_WINDOWS lock windows without lock
+        return {**result, "path": "lost", "time": LOSS_CYCLES / params.fref + search_time(params, rings, n, ramp[1])}
+    return {**result, "path": "relock", "time": woken["time"], "first_error": float(woken["lock"]["errors"][0])}
+
+
+def least_room(params, rings, ramp=RAMP, dividers=trim.DIVIDERS):
+    # the N whose lock point ends nearest an edge of the window, on the band calibrated at the ramp's start
+    edges = temperature.window(params.vdd)
+    start = rings.at(ramp[0])
+    room = {}
+    for n in dividers:
+        calibration = trim.calibrate_ring(start, params.presets, n, params.fref)
+        curve = rings.curve(calibration["range_"], calibration["band"], ramp[1])
+        room[n] = temperature.window_distance(temperature.lock_point(rings.vctrl, curve, n * params.fref)[0], edges)
+    return min(room, key=room.get), room
+
+
+def print_relocks(runs):
+    # runs: {n: (tracked, untracked)}
+    print(f"drift tracking: {STANDBY * 1e3:g} ms of standby while the ring drifts from {RAMP[0]} to {RAMP[1]} C, "
+          f"a burst every {trim.TRACK_PERIOD_CYCLES} reference cycles")
+    print(f"{'N':>3} {'range':>5} {'band':>4} {'bursts':>6} {'pulses':>6} {'stale':>5} {'tracked':>8} {'us':>8} "
+          f"{'untracked':>9} {'us':>8}")
+    for n, (on, off) in runs.items():
+        stale = "-" if on["stale_after"] is None else str(on["stale_after"])
+        print(f"{n:>3} {on['range']:>5} {on['band']:>4} {len(on['bursts']):>6} {on['pulses']:>6} {stale:>5} "
+              f"{on['path']:>8} {on['time'] * 1e6:8.3f} {off['path']:>9} {off['time'] * 1e6:8.3f}")
+    for n, (on, off) in runs.items():
+        for run, label in ((on, "tracked"), (off, "untracked")):
+            if run["path"] == "stale":
+                print(f"N = {n} {label}: the tracking marked the calibration stale after burst {run['stale_after']}, "
+                      f"so the exit searches again and the relock is the search")
+            elif run["path"] == "lost":
+                print(f"N = {n} {label}: the exit did not lock, so the controller searches again after "
+                      f"{trim.LOSS_WINDOWS} lock windows")
+    if 20 in runs:
+        print(f"track_relock_n20_us = {runs[20][0]['time'] * 1e6:.4g}")
+        print(f"untracked_relock_n20_us = {runs[20][1]['time'] * 1e6:.4g}")
+    slowest = max(runs, key=lambda n: runs[n][0]["time"])
+    print(f"track_relock_n = {slowest}")
+    print(f"track_relock_us = {runs[slowest][0]['time'] * 1e6:.4g}")
+    print(f"untracked_relock_us = {runs[slowest][1]['time'] * 1e6:.4g}")

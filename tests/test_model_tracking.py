@@ -1,0 +1,158 @@
+import dataclasses
+
+import pytest
+from cases import synthetic_loop
+
+from bolster_ring.model import temperature, tracking, transient, trim
+from bolster_ring.model.parameters import Ring
+
+N = 16
+FREF = 50e6
+T = 1 / FREF
+
+
+def base_ring():
+    ring = synthetic_loop.ring()
+    return Ring(ring.vctrl, ring.freq, tuple(ring.freq[:, -1, -1]))
+
+
+def drifting(hot):
+    ring = base_ring()
+    return temperature.Drifting({27: ring, 125: Ring(ring.vctrl, hot * ring.freq, tuple(hot * f for f in ring.top))})
+
+
+def asleep_chip(params, restart_error=0.3e-9):
+    # N = 16 locked at its lock point, then asleep from a rising edge
+    calibration = trim.calibrate_ring(params.ring, params.presets, N, params.fref)
+    closed = transient.loop_controls(calibration["range_"], calibration["band"], calibration["code"], N)
+    v, _ = temperature.lock_point(params.ring.vctrl, params.ring.curve(closed.range_, closed.band), N * FREF)
+    chip = transient.locked_chip(params, closed, v)
+    for _ in range(200):
+        chip.half(closed)
+    transient.enter_standby(chip, closed)
+    chip.restart_error = restart_error
+    return chip, closed, calibration
+
+
+def test_burst_halves_fall_on_the_controller_edges():
+    # even halves start on a rising reference edge, odd ones on a falling edge
+    assert tracking.WAKE == 1
+    assert tracking.RELEASE == 1 + 2 * trim.TRACK_WAKE_CYCLES and tracking.RELEASE % 2 == 1
+    assert tracking.SAMPLE - tracking.RELEASE == 2 * trim.TRACK_COUNT_CYCLES and tracking.SAMPLE % 2 == 1
+    assert tracking.PULSE_RELEASE == tracking.SAMPLE + 1 and tracking.PULSE_RELEASE % 2 == 0
+    assert tracking.PUMP_ON == tracking.PULSE_RELEASE + 1 and tracking.PUMP_OFF - tracking.PUMP_ON == 2
+    assert tracking.BURST_HALVES % 2 == 0
+
+
+def test_burst_controls_follow_the_sequence():
+    asleep = transient.asleep_controls(transient.loop_controls(1, 4, 31, N))
+    controls = [tracking.burst_controls(asleep, half, N, -1) for half in range(tracking.BURST_HALVES + 1)]
+    assert controls[0] == asleep and controls[-1] == asleep
+    assert all(c.vco_en and c.buf_en for c in controls[1:-1])
+    counting = [half for half, c in enumerate(controls) if c.div_rstb and c.n == N]
+    assert counting == list(range(tracking.RELEASE, tracking.SAMPLE))
+    pulsing = [half for half, c in enumerate(controls) if c.div_rstb and c.n == N - trim.TRACK_PULSE_CYCLES]
+    assert pulsing == list(range(tracking.PULSE_RELEASE, tracking.BURST_HALVES))
+    pumping = [half for half, c in enumerate(controls) if c.pfd_rstb or c.cp_en]
+    assert pumping == [tracking.PUMP_ON, tracking.PUMP_ON + 1]
+    assert all(c.pfd_rstb and c.cp_en for c in controls if c.pfd_rstb or c.cp_en)
+
+
+def test_burst_controls_need_the_direction_for_the_pulse():
+    asleep = transient.asleep_controls(transient.loop_controls(1, 4, 31, N))
+    tracking.burst_controls(asleep, tracking.SAMPLE - 1, N)
+    with pytest.raises(ValueError):
+        tracking.burst_controls(asleep, tracking.PULSE_RELEASE, N)
+
+
+@pytest.mark.parametrize("scale, direction", [(0.99, 1), (1.01, -1), (0.995, 1), (1.005, -1)])
+def test_burst_counts_and_pulses_towards_the_reference(scale, direction):
+    # a long ring lag keeps the ring's frequency through the pulse's spike on vctrl, so the pulse lasts its
+    # nominal width
+    params = synthetic_loop.parameters(i_leak=0.0, skew=0.0, ring_lag=100e-9)
+    chip, closed, _ = asleep_chip(params)
+    chip.retune(Ring(params.ring.vctrl, scale * params.ring.freq))
+    before = transient.stored_voltage(chip)
+    f = scale * float(params.ring.frequency(closed.range_, closed.band, chip.v_ring))
+    count, found = tracking.burst(chip, transient.asleep_controls(closed), N)
+
+    # the count misses one edge for a ring slower than N fref by more than the restart delay allows
+    assert found == direction
+    assert count == (31 if direction > 0 else 32)
+
+    # one pulse of about TRACK_PULSE_CYCLES ring cycles, the restart delay added to fb
+    ratio = N + direction * trim.TRACK_PULSE_CYCLES
+    width = abs(ratio / f + chip.restart_error - T)
+    i_up, i_dn = params.pump.currents(closed.code, before)
+    current = 0.97 * (i_up if direction > 0 else i_dn)
+    chip.sleep(200, transient.asleep_controls(closed))
+    moved = transient.stored_voltage(chip) - before
+    overlap = 0.97 * (i_up - i_dn) * params.t_reset
+    assert moved == pytest.approx(direction * current * width / (params.c2 + params.c3)
+                                  + overlap / (params.c2 + params.c3), rel=0.03)
+
+
+def test_burst_must_start_on_a_rising_edge():
+    params = synthetic_loop.parameters()
+    chip, closed, _ = asleep_chip(params)
+    chip.half(transient.asleep_controls(closed))
+    with pytest.raises(ValueError):
+        tracking.burst(chip, transient.asleep_controls(closed), N)
+
+
+def test_fast_standby_matches_plain_halves():
+    # one burst and the stretch around it, with the ring drifting 3% over the standby
+    params = synthetic_loop.parameters(i_leak=-2e-9, ring_lag=2e-9)
+    rings = drifting(1.03)
+    duration = (trim.TRACK_PERIOD_CYCLES + tracking.BURST_CYCLES + 500) * T
+    results = []
+    for fast in (True, False):
+        chip, closed, calibration = asleep_chip(dataclasses.replace(params, ring=rings.at(27)))
+        held = tracking.standby(chip, closed, calibration, N, rings, duration=duration, fast=fast)
+        results.append((chip.x, chip.halves, held["bursts"]))
+    (fast_x, fast_halves, fast_bursts), (plain_x, plain_halves, plain_bursts) = results
+    assert fast_halves == plain_halves
+    assert len(fast_bursts) == len(plain_bursts) == 1
+    assert fast_bursts[0]["count"] == plain_bursts[0]["count"]
+    assert fast_x == pytest.approx(plain_x, abs=1e-9)
+
+
+def test_bursts_come_every_period():
+    params = synthetic_loop.parameters(i_leak=0.0)
+    chip, closed, calibration = asleep_chip(params)
+    held = tracking.standby(chip, closed, calibration, N, duration=4 * trim.TRACK_PERIOD_CYCLES * T)
+    times = [burst["time"] for burst in held["bursts"]]
+    assert times == pytest.approx([k * trim.TRACK_PERIOD_CYCLES * T + tracking.BURST_CYCLES * T for k in (1, 2, 3)],
+                                  abs=1e-12)
+
+
+def test_tracking_follows_a_slow_drift_and_relocks_fast():
+    params = synthetic_loop.parameters()
+    rings = drifting(1.02)
+    exit_ = {"entry_step": 0.2e-3, "restart_error": 0.3e-9}
+    on = tracking.relock_after(params, rings, N, exit_, tracking=True)
+    off = tracking.relock_after(params, rings, N, exit_, tracking=False)
+    assert on["path"] == "relock" and on["stale_after"] is None
+    assert len(on["bursts"]) == 61
+    assert off["pulses"] == 0 and not off["bursts"]
+
+    # 2% of frequency is about 0.05 V of vctrl, which the tracking takes off before the exit
+    lock = temperature.lock_point(rings.vctrl, rings.curve(on["range"], on["band"], 125), N * FREF)[0]
+    assert abs(on["v_exit"] - lock) < 0.015 < abs(off["v_exit"] - lock)
+    assert on["time"] < off["time"]
+
+
+def test_a_drift_beyond_the_window_marks_the_calibration_stale():
+    params = synthetic_loop.parameters()
+    rings = drifting(1.25)
+    on = tracking.relock_after(params, rings, N, tracking=True)
+    assert on["path"] == "stale" and on["stale_after"] == len(on["bursts"])
+    assert on["time"] == pytest.approx(tracking.search_time(params, rings, N, 125))
+    assert on["time"] > 50e-6
+
+
+def test_least_room_is_the_n_nearest_an_edge():
+    params = synthetic_loop.parameters()
+    worst, room = tracking.least_room(params, drifting(1.04))
+    assert worst == min(room, key=room.get) and set(room) == set(trim.DIVIDERS)
+    assert len(set(round(value, 6) for value in room.values())) > 3
