@@ -1,12 +1,14 @@
 import argparse
 import concurrent.futures
 import pathlib
+import resource
 
-from bolster_ring import blocks, devicenoise, restart, spice
+from bolster_ring import blocks, devicenoise, drift, restart, spice
 from bolster_ring import corner as corners
-from bolster_ring.model import figures, linear, noise, transient, trim
+from bolster_ring.model import figures, linear, noise, temperature, tracking, transient, trim
 
 JITTER_N = 20
+TRACK_N = 20
 
 
 def noise_point(ring, calibration, fref=blocks.FREF):
@@ -183,11 +185,77 @@ def report(params, result, budget, exits, lags=None):
         print(line)
 
 
+def cpu_split():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime, children.ru_utime + children.ru_stime
+
+
+def print_temperatures(found):
+    print(f"drift rings at {', '.join(f'{temp} C' for temp in found.rings)}, the corner's own at "
+          f"{found.corner_temp} C")
+    if found.references is None:
+        print("drift rings: every band of every range measured at each temperature")
+    else:
+        for range_, band in found.references.items():
+            print(f"drift rings: range {range_} measured in band {band} at the other temperatures, its other bands "
+                  "scaled by that band's ratio at each control point")
+    if found.extra_ranges:
+        print(f"drift rings: ranges {', '.join(map(str, found.extra_ranges))} measured at the corner for the drift "
+              "alone")
+
+
+def full_ramps(params, rings, n=TRACK_N):
+    # the exact model over the whole ramp in both directions, against the static lock points
+    for name, (start, stop) in temperature.directions(rings).items():
+        run = temperature.drift_run(params, rings, n, start, stop, tail=None)
+        if run["exact"] is None:
+            print(f"drift full ramp {name} at N = {n}: the lock point leaves the measured curve, no exact run")
+            continue
+        print(f"drift_full_{name}_cycles = {run['exact']['cycles']}")
+        print(f"drift_full_{name}_exact_static_max_mv = {run['exact']['largest_difference'] * 1e3:.3g}")
+        print(f"drift_full_{name}_least_v = {run['least']['distance']:.4g}")
+
+
+def drift_and_tracking(corner, params, exits, workdir, every_band=False, full=False):
+    # the ring at the three temperatures, the margin after calibration at either end and the relock after a long
+    # standby with and without drift tracking; every simulation and model run here is counted as added time
+    own_before, children_before = cpu_split()
+    found = drift.measure_temperatures(corner, workdir, params.ring, every_band=every_band)
+    own_simulated, children_after = cpu_split()
+    print_temperatures(found)
+    rings = temperature.Drifting(found.rings)
+
+    margins = temperature.drift_margins(params, rings)
+    temperature.print_margins(margins)
+    if full:
+        full_ramps(params, rings)
+
+    worst, _ = tracking.least_room(params, rings)
+    runs = {}
+    for n in sorted({TRACK_N, worst}):
+        runs[n] = tuple(tracking.relock_after(params, rings, n, exits.get(n), tracking=on) for on in (True, False))
+    missing = [n for n in runs if n not in exits]
+    if missing:
+        print(f"drift tracking at N = {', '.join(map(str, missing))} uses the plan's restart error and no entry "
+              "step, since no exit was simulated there")
+    tracking.print_relocks(runs)
+
+    own_after, _ = cpu_split()
+    print(f"drift_sim_cpu_s = {children_after - children_before:.0f}")
+    print(f"drift_model_cpu_s = {own_after - own_simulated:.0f}")
+    print(f"drift_cpu_s = {own_after + children_after - own_before - children_before:.0f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="block measurements at a corner and the loop model on them")
     corners.add_arguments(parser)
     parser.add_argument("--write-parameters", help="also write the measured parameter set to this JSON file")
     parser.add_argument("--plot", help="PNG of the phase noise by source")
+    parser.add_argument("--drift-every-band", action="store_true",
+                        help="measure every band of every range at the other temperatures, not one band a range")
+    parser.add_argument("--full-ramp", action="store_true",
+                        help=f"also run the exact model over the whole temperature ramp at N = {TRACK_N}")
     args = parser.parse_args()
     corner = corners.from_arguments(parser, args)
 
@@ -211,6 +279,7 @@ def main():
         from bolster_ring import plots
         plots.phase_noise(budget.budget, args.plot, f"bench_model at {corner.name}, N = {JITTER_N}, band {row['band']}, "
                           "schematic blocks")
+    drift_and_tracking(corner, params, exits, corner.directory / "drift", args.drift_every_band, args.full_ramp)
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 

@@ -119,3 +119,39 @@ def test_lag_reaches_the_model_figures():
     lagged = figures.figures(dataclasses.replace(params, ring_lag=4e-9), dividers=[20])
     assert lagged["pm_min_deg"] < bare["pm_min_deg"] - 1
     assert lagged["per_n"][20]["first_error_ps"] != bare["per_n"][20]["first_error_ps"]
+
+
+# drift and tracking
+
+def drift_rings(cold, hot):
+    from bolster_ring import drift
+    from bolster_ring.model.parameters import Ring
+
+    ring = synthetic_loop.ring()
+    ring = Ring(ring.vctrl, ring.freq, tuple(ring.freq[:, -1, -1]))
+    rings = {temp: Ring(ring.vctrl, scale * ring.freq, tuple(scale * f for f in ring.top))
+             for temp, scale in ((-40, cold), (27, 1.0), (125, hot))}
+    return drift.Temperatures(27, rings, {0: 5, 1: 4}, ())
+
+
+@pytest.mark.parametrize("cold, hot", [(0.97, 1.03), (0.9, 1.12)])
+def test_drift_phase_prints_its_figures(monkeypatch, capsys, tmp_path, cold, hot):
+    from bolster_ring.model import temperature
+
+    monkeypatch.setattr(bench_model.drift, "measure_temperatures", lambda *args, **kwargs: drift_rings(cold, hot))
+    params = synthetic_loop.parameters()
+    exits = {20: {"entry_step": 0.2e-3, "restart_error": 0.3e-9}}
+    bench_model.drift_and_tracking(None, params, exits, tmp_path)
+    out = capsys.readouterr().out
+    figures_printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+
+    expected = temperature.drift_margins(params, temperature.Drifting(drift_rings(cold, hot).rings))
+    assert float(figures_printed["drift_margin_v"]) == pytest.approx(expected["margin_v"], abs=1e-4)
+    for name in ("warming", "cooling"):
+        assert int(figures_printed[f"drift_{name}_worst_n"]) == expected["directions"][name]["worst_n"]
+    assert "range 0 measured in band 5 at the other temperatures" in out
+    assert float(figures_printed["track_relock_us"]) > 0 and float(figures_printed["untracked_relock_us"]) > 0
+    assert "drift_cpu_s" in figures_printed
+    if hot > 1.1:
+        assert float(figures_printed["drift_margin_v"]) < 0
+        assert "marked the calibration stale" in out or "did not lock" in out
