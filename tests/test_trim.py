@@ -197,6 +197,13 @@ def test_range_search_follows_n():
     assert steps == [(0, 179), (1, 256), (2, 289)]
 
 
+@pytest.mark.parametrize("target, expected", [(256, 1), (289, 2), (290, 3), (None, 2)])
+def test_range_search_takes_another_target(target, expected):
+    # counts of 179, 256, 289 and 358 at N = 20
+    tops = [700e6, 1.0e9, 1.13e9, 1.4e9]
+    assert trim.range_search(lambda trial: tops[trial], 20, target=target)[0] == expected
+
+
 def test_range_search_keeps_the_top_range_when_none_reaches():
     range_, steps = trim.range_search(lambda trial: 900e6, 20)
     assert range_ == trim.RANGES - 1
