@@ -196,3 +196,68 @@ def test_ramp_temperatures_hold_the_measured_ones():
     assert temps[0] == 125 and temps[-1] == -40 and 27 in temps
     assert all(b < a for a, b in zip(temps, temps[1:]))
     assert max(a - b for a, b in zip(temps, temps[1:])) <= 10
+
+
+# trial calibrations and the offline margins
+
+def test_trial_calibration_with_the_controller_settings_is_the_controller_calibration():
+    ring = rings().at(27)
+    for n in trim.DIVIDERS:
+        ours = temperature.trial_calibration(ring, (0.7, 0.9, 1.1), n)
+        theirs = trim.calibrate_ring(ring, (0.7, 0.9, 1.1), n)
+        assert (ours["range_"], ours["band"], ours["code"]) == (theirs["range_"], theirs["band"], theirs["code"])
+
+
+def test_trial_calibration_in_a_narrower_window():
+    ring = rings().at(27)
+    moved = 0
+    for n in trim.DIVIDERS:
+        plain = temperature.trial_calibration(ring, (0.7, 0.9, 1.1), n)
+        trial = temperature.trial_calibration(ring, (0.7, 0.9, 1.1), n, accepted=(0.7, 1.04))
+        assert 0.7 <= trial["lock_point"] <= 1.04 or (trial["band_error"] and trial["band"] == plain["band"])
+        moved += trial["band"] != plain["band"]
+    assert moved
+
+
+def test_centred_trial_calibration_takes_the_band_nearest_the_middle():
+    ring = rings().at(27)
+    moved = 0
+    for n in trim.DIVIDERS:
+        plain = temperature.trial_calibration(ring, (0.7, 0.9, 1.1), n)
+        trial = temperature.trial_calibration(ring, (0.7, 0.9, 1.1), n, centred=True)
+        assert abs(trial["lock_point"] - 0.9) <= abs(plain["lock_point"] - 0.9) + 1e-12
+        moved += trial["band"] != plain["band"]
+    assert moved
+
+
+def test_a_higher_range_target_moves_n_to_a_faster_range():
+    ring = rings().at(27)
+    plain = [temperature.trial_calibration(ring, (0.7, 0.9, 1.1), n)["range_"] for n in trim.DIVIDERS]
+    higher = [temperature.trial_calibration(ring, (0.7, 0.9, 1.1), n, range_target=384)["range_"]
+              for n in trim.DIVIDERS]
+    assert all(b >= a for a, b in zip(plain, higher)) and higher != plain
+
+
+def test_scaled_rings_match_a_ring_whose_bands_drift_alike():
+    drifting = rings(cold=0.93, hot=1.06)
+    scaled = temperature.scaled_from(drifting, 27, {0: 5, 1: 2, 2: 7, 3: 0})
+    assert np.allclose(scaled.freq, drifting.freq, rtol=1e-12)
+
+
+def test_offline_margins_from_a_file(tmp_path, capsys):
+    path = tmp_path / "rings.json"
+    path.write_text(rings(cold=0.95, hot=1.04).to_json("test", vdd=1.8, own_temp=27))
+    temperature.main([str(path), "--range-margin", "1/4"])
+    out = capsys.readouterr().out
+    margin = float(out.split("drift_margin_v = ")[1].split()[0])
+    params = synthetic_loop.parameters()
+    expected = temperature.drift_margins(params, rings(cold=0.95, hot=1.04), settings={"range_target": 320},
+                                         exact=False)
+    assert margin == pytest.approx(expected["margin_v"], abs=1e-4)
+
+
+def test_offline_margins_need_the_supply(tmp_path):
+    path = tmp_path / "rings.json"
+    path.write_text(rings().to_json("test"))
+    with pytest.raises(SystemExit):
+        temperature.main([str(path)])

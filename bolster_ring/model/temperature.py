@@ -152,11 +152,48 @@ def exact_ramp(params, rings, closed, target, begin, stop, rate=RAMP_RATE):
     return samples, chip
 
 
-def drift_run(params, rings, n, start, stop, tail=EXACT_TAIL, rate=RAMP_RATE, range_target=None):
+def trial_calibration(ring, presets, n, fref=trim.FREF, range_target=None, accepted=None, centred=False):
+    # The controller's calibration with other settings, for trials on measured curves: another range target, a
+    # narrower accepted window for the estimated lock point (in volts at 1.8 V), or the band among the searched
+    # one and its neighbours whose estimated lock point lies nearest the middle of the window.
+    if accepted is None and not centred:
+        return trim.calibrate_ring(ring, presets, n, fref, range_target=range_target)
+    vlo, vmid, vhi = presets
+    range_ = trim.range_search(lambda trial: ring.top_frequency(trial, vhi), n, fref, range_target)[0]
+    band = trim.band_search(lambda trial: float(ring.frequency(range_, trial, vmid)), n, fref)[0]
+
+    def estimate(trial):
+        count_lo = trim.count(float(ring.frequency(range_, trial, vlo)), n, trim.TRIM_CYCLES, fref)
+        count_hi = trim.count(float(ring.frequency(range_, trial, vhi)), n, trim.TRIM_CYCLES, fref)
+        d = count_hi - count_lo
+        point = trim.lock_point(count_lo, count_hi) if d >= trim.D_FLOOR else None
+        return {"band": trial, "count_lo": count_lo, "d": d, "lock_point": point}
+
+    low, high = accepted or trim.LOCK_WINDOW
+    middle = 0.5 * (low + high)
+    chosen, band_error = estimate(band), False
+    if centred:
+        trials = [estimate(trial) for trial in (band - 1, band, band + 1) if 0 <= trial < trim.BANDS]
+        trials = [trial for trial in trials if trial["lock_point"] is not None]
+        if trials:
+            chosen = min(trials, key=lambda trial: abs(trial["lock_point"] - middle))
+    elif chosen["lock_point"] is not None and not low <= chosen["lock_point"] <= high:
+        neighbour = band + 1 if chosen["lock_point"] > high else band - 1
+        other = estimate(neighbour) if 0 <= neighbour < trim.BANDS else None
+        if other is not None and other["lock_point"] is not None and low <= other["lock_point"] <= high:
+            chosen = other
+        else:
+            band_error = True
+    code, cal_error = trim.pump_code(chosen["d"])
+    return {**chosen, "range_": range_, "code": code, "cal_error": cal_error, "band_error": band_error}
+
+
+def drift_run(params, rings, n, start, stop, tail=EXACT_TAIL, rate=RAMP_RATE, settings=None, exact=True):
     # Calibration at start on that temperature's curves, then the ramp to stop with the loop locked: static lock
-    # points on the interpolated curve up to the last tail seconds, which the exact model runs.
+    # points on the interpolated curve up to the last tail seconds, which the exact model runs (the whole ramp
+    # for a tail of None, none without exact). settings are those of trial_calibration.
     edges = window(params.vdd)
-    calibration = trim.calibrate_ring(rings.at(start), params.presets, n, params.fref, range_target=range_target)
+    calibration = trial_calibration(rings.at(start), params.presets, n, params.fref, **(settings or {}))
     range_, band, code = calibration["range_"], calibration["band"], calibration["code"]
     target = n * params.fref
     sign = 1 if stop > start else -1
@@ -172,6 +209,9 @@ def drift_run(params, rings, n, start, stop, tail=EXACT_TAIL, rate=RAMP_RATE, ra
               "v_start": static[0]["v"], "v_stop": static[-1]["v"],
               "beyond_curve": [row["temp"] for row in static if not row["inside"]]}
     later = [row for row in static if sign * (row["temp"] - exact_from) >= 0]
+    if not exact:
+        result.update(least=least(static), exact=None)
+        return result
     if not all(row["inside"] for row in later):
         # the exact model can't follow a lock point beyond its measured curve
         result.update(least=least(static), exact=None)
@@ -200,11 +240,11 @@ def directions(rings):
     return {"warming": (cold, hot), "cooling": (hot, cold)}
 
 
-def drift_margins(params, rings, dividers=trim.DIVIDERS, tail=EXACT_TAIL, range_target=None):
+def drift_margins(params, rings, dividers=trim.DIVIDERS, tail=EXACT_TAIL, settings=None, exact=True):
     # every N in both directions; the margin is the least distance over them, and each direction keeps its worst N
     found = {"directions": {}}
     for name, (start, stop) in directions(rings).items():
-        runs = {n: drift_run(params, rings, n, start, stop, tail, range_target=range_target) for n in dividers}
+        runs = {n: drift_run(params, rings, n, start, stop, tail, settings=settings, exact=exact) for n in dividers}
         worst = min(runs, key=lambda n: runs[n]["least"]["distance"])
         found["directions"][name] = {"start": start, "stop": stop, "runs": runs, "worst_n": worst,
                                      "margin_v": runs[worst]["least"]["distance"]}
@@ -214,7 +254,7 @@ def drift_margins(params, rings, dividers=trim.DIVIDERS, tail=EXACT_TAIL, range_
     found["largest_difference"] = max((run["largest_difference"] for run in exact), default=math.nan)
     found["largest_error"] = max((run["largest_error"] for run in exact), default=math.nan)
     found["static_only"] = [(name, n) for name, direction in found["directions"].items()
-                            for n, run in direction["runs"].items() if run["exact"] is None]
+                            for n, run in direction["runs"].items() if run["exact"] is None and exact]
     return found
 
 
@@ -239,3 +279,56 @@ def print_margins(found):
     print(f"drift_exact_static_max_mv = {found['largest_difference'] * 1e3:.3g}")
     print(f"drift_exact_error_max_ps = {found['largest_error'] * 1e12:.3g}")
     print(f"drift_margin_v = {found['margin_v']:.4g}")
+
+
+def scaled_from(rings, own, references):
+    # rings at the other temperatures rebuilt from one band a range, as the model bench measures them
+    base = rings.rings[rings.temps.index(own)]
+    built = {}
+    for temp, ring in zip(rings.temps, rings.rings):
+        if temp == own:
+            built[temp] = ring
+            continue
+        freq = np.full(base.freq.shape, np.nan)
+        for range_, band in references.items():
+            freq[range_] = base.freq[range_] * (ring.freq[range_, band] / base.freq[range_, band])
+        built[temp] = Ring(base.vctrl, freq, ring.top)
+    return Drifting(built)
+
+
+def main(argv=None):
+    import argparse
+    import types
+    from fractions import Fraction
+
+    parser = argparse.ArgumentParser(description="static drift margins on a set of rings from bolster_ring.drift "
+                                                 "--rings, with trial calibration settings")
+    parser.add_argument("rings")
+    parser.add_argument("--range-margin", type=Fraction, help="m of the range target N·fref·(1 + m), as a fraction")
+    parser.add_argument("--accepted", type=float, nargs=2, metavar=("LOW", "HIGH"),
+                        help="narrower window for the trim's estimated lock point, in V at 1.8 V")
+    parser.add_argument("--centred", action="store_true", help="the band whose estimated lock point is nearest "
+                        "the window's middle, among the searched one and its neighbours")
+    parser.add_argument("--scaled", action="store_true", help="the other temperatures' bands scaled from the "
+                        "band of each range that the model bench measures")
+    args = parser.parse_args(argv)
+    with open(args.rings) as handle:
+        rings, fields = Drifting.from_json(handle.read(), args.rings)
+    vdd = fields.get("vdd")
+    if not isinstance(vdd, (int, float)) or not 1.0 < vdd < 2.5:
+        parser.error(f"{args.rings}: no supply")
+    params = types.SimpleNamespace(vdd=vdd, fref=trim.FREF, presets=tuple(vdd * share / 18 for share in (7, 9, 11)))
+    if args.scaled:
+        from bolster_ring import drift
+        own = fields.get("own_temp", 27)
+        references = drift.reference_bands(rings.at(own), params.presets, range(trim.RANGES))
+        rings = scaled_from(rings, own, references)
+    settings = {"accepted": args.accepted, "centred": args.centred}
+    if args.range_margin is not None:
+        settings["range_target"] = math.ceil(trim.SEARCH_CYCLES * (1 + args.range_margin))
+    found = drift_margins(params, rings, settings=settings, exact=False)
+    print_margins(found)
+
+
+if __name__ == "__main__":
+    main()
