@@ -197,9 +197,9 @@ def print_temperatures(found):
     if found.references is None:
         print("drift rings: every band of every range measured at each temperature")
     else:
-        for range_, band in found.references.items():
-            print(f"drift rings: range {range_} measured in band {band} at the other temperatures, its other bands "
-                  "scaled by that band's ratio at each control point")
+        for range_, (low, high) in found.references.items():
+            print(f"drift rings: range {range_} measured in bands {low} and {high} at the other temperatures, its "
+                  "other bands scaled by their ratios at each control point, linear in the band")
     if found.extra_ranges:
         print(f"drift rings: ranges {', '.join(map(str, found.extra_ranges))} measured at the corner for the drift "
               "alone")

@@ -1,5 +1,4 @@
 import argparse
-import collections
 import concurrent.futures
 import dataclasses
 import math
@@ -10,7 +9,7 @@ import numpy as np
 
 from bolster_ring import blocks, oscillator, spice
 from bolster_ring import corner as corners
-from bolster_ring.model import trim
+from bolster_ring.model import temperature, trim
 from bolster_ring.model.parameters import Ring
 
 # each process at its sign-off supply and passives, over the specification's temperature range
@@ -76,42 +75,16 @@ def ranges_in_use(top, dividers=trim.DIVIDERS):
     return {trim.range_search(lambda trial: top[trial], n)[0] for n in dividers}
 
 
-def reference_bands(ring, presets, ranges, dividers=trim.DIVIDERS):
-    # per range, the band that the calibration picks for the most N (the higher on a tie), else the middle one
-    picked = collections.defaultdict(list)
-    for n in dividers:
-        calibration = trim.calibrate_ring(ring, presets, n)
-        picked[calibration["range_"]].append(calibration["band"])
-    references = {}
-    for range_ in sorted(ranges):
-        bands = picked.get(range_)
-        references[range_] = max(set(bands), key=lambda band: (bands.count(band), band)) if bands else trim.BANDS // 2
-    return references
-
-
-def scaled_ring(ring, references, measured, top=()):
-    # Every band of each range takes the ratio of the measured reference band to the same band of ring at each
-    # control point. measured holds {range: curve}, and a range without one is left unmeasured.
-    freq = np.full(ring.freq.shape, np.nan)
-    for range_, curve in measured.items():
-        curve = np.asarray(curve, dtype=float)
-        base = ring.curve(range_, references[range_])
-        if curve.shape != base.shape or not np.all(np.isfinite(curve)) or np.any(curve <= 0):
-            raise ValueError(f"scaled_ring: range {range_} needs {base.size} positive frequencies, got {curve!r}")
-        freq[range_] = ring.freq[range_] * (curve / base)
-    return Ring(ring.vctrl, freq, top)
-
-
 @dataclasses.dataclass
 class Temperatures:
     corner_temp: float
     rings: dict          # {temp: Ring}, the corner's own among them
-    references: dict     # {range: band} measured at the other temperatures, or None where every band was
+    references: dict     # {range: (band, band)} measured at the other temperatures, or None where every band was
     extra_ranges: tuple  # ranges measured at the corner's temperature for the drift alone
 
 
 def measure_temperatures(corner, workdir, ring, temps=TEMPERATURES, every_band=False):
-    # The top band of every range at each other temperature, then one reference band of each range that some N
+    # The top band of every range at each other temperature, then two reference bands of each range that some N
     # uses at some temperature, from which the other bands are scaled. every_band measures them all instead.
     workdir = pathlib.Path(workdir)
     value = header_temperature(pathlib.Path(corner.header).read_text())
@@ -142,13 +115,12 @@ def measure_temperatures(corner, workdir, ring, temps=TEMPERATURES, every_band=F
         if every_band:
             return blocks.ring_curves(where, where.directory / "ring", {r: list(range(trim.BANDS)) for r in used},
                                       blocks.MODEL_GRID, tops[temp])
-        curves = {}
-        for range_ in sorted(used):
-            curves[range_] = oscillator.band_curves(where, range_, [references[range_]], ring.vctrl,
-                                                    where.directory / "ring" / f"range{range_}", tops[temp][range_])[0]
-        return scaled_ring(ring, references, curves, tops[temp])
+        curves = {range_: oscillator.band_curves(where, range_, list(references[range_]), ring.vctrl,
+                                                 where.directory / "ring" / f"range{range_}", tops[temp][range_])
+                  for range_ in sorted(used)}
+        return temperature.scaled_ring(ring, references, curves, tops[temp])
 
-    references = None if every_band else reference_bands(ring, corner.presets(), used)
+    references = None if every_band else temperature.reference_bands(ring, corner.presets(), used)
     with concurrent.futures.ThreadPoolExecutor(max(1, len(others))) as pool:
         rings = dict(zip(others, pool.map(spice.carried(measure_at), others)))
     rings[own] = ring
@@ -171,8 +143,6 @@ def band_spread(rings, own):
 
 def write_rings(name, directory, extracted, output):
     # every band of every range at the three temperatures, at a corner's process, supply and passives
-    from bolster_ring.model.temperature import Drifting
-
     directory = pathlib.Path(directory).resolve()
     corner = corners.local(name, directory / "own", extracted)
     ring = blocks.model_ring(corner, corner.directory / "ring", every_range=True)
@@ -180,7 +150,7 @@ def write_rings(name, directory, extracted, output):
     kind = "the drawn ring extracted" if extracted else "the schematic ring"
     made_by = (f"python -m bolster_ring.drift --rings {name}{' --extracted' if extracted else ''} --output FILE, "
                f"from oscillator runs of {kind} at {', '.join(str(temp) for temp in found.rings)} C")
-    pathlib.Path(output).write_text(Drifting(found.rings).to_json(made_by, corner=name, vdd=corner.vdd,
+    pathlib.Path(output).write_text(temperature.Drifting(found.rings).to_json(made_by, corner=name, vdd=corner.vdd,
                                                                   own_temp=found.corner_temp) + "\n")
     for (temp, range_), spread in band_spread(found.rings, found.corner_temp).items():
         print(f"{name} range {range_} at {temp} C: ratio to {found.corner_temp} C spreads {spread:.2f}% over the bands")

@@ -131,7 +131,7 @@ def drift_rings(cold, hot):
     ring = Ring(ring.vctrl, ring.freq, tuple(ring.freq[:, -1, -1]))
     rings = {temp: Ring(ring.vctrl, scale * ring.freq, tuple(scale * f for f in ring.top))
              for temp, scale in ((-40, cold), (27, 1.0), (125, hot))}
-    return drift.Temperatures(27, rings, {0: 5, 1: 4}, ())
+    return drift.Temperatures(27, rings, {0: (4, 7), 1: (3, 6)}, ())
 
 
 @pytest.mark.parametrize("cold, hot", [(0.97, 1.03), (0.9, 1.12)])
@@ -149,7 +149,7 @@ def test_drift_phase_prints_its_figures(monkeypatch, capsys, tmp_path, cold, hot
     assert float(figures_printed["drift_margin_v"]) == pytest.approx(expected["margin_v"], abs=1e-4)
     for name in ("warming", "cooling"):
         assert int(figures_printed[f"drift_{name}_worst_n"]) == expected["directions"][name]["worst_n"]
-    assert "range 0 measured in band 5 at the other temperatures" in out
+    assert "range 0 measured in bands 4 and 7 at the other temperatures" in out
     assert float(figures_printed["track_relock_us"]) > 0 and float(figures_printed["untracked_relock_us"]) > 0
     assert "drift_cpu_s" in figures_printed
     if hot > 1.1:

@@ -35,7 +35,7 @@ from cases import synthetic_loop
 
 from bolster_ring import corner as corners
 from bolster_ring import spice
-from bolster_ring.model import trim
+from bolster_ring.model import temperature, trim
 from bolster_ring.model.parameters import Ring
 
 HEADER = "* run at tt\n.include models.spice\n.option seed=1\n.temp 27\n.param vdd=1.8\n"
@@ -72,32 +72,43 @@ def test_corner_at_temperature_keeps_everything_but_the_temperature(tmp_path):
     assert text.splitlines()[1:] == drift.header_at(HEADER, -40).splitlines()
 
 
-def test_reference_band_is_the_one_most_n_pick():
+def test_reference_bands_bracket_the_bands_that_the_calibration_picks():
     ring = synthetic_loop.ring()
     picked = {}
     for n in trim.DIVIDERS:
         calibration = trim.calibrate_ring(ring, (0.7, 0.9, 1.1), n)
         picked.setdefault(calibration["range_"], []).append(calibration["band"])
-    references = drift.reference_bands(ring, (0.7, 0.9, 1.1), {0, 1, 3})
+    references = temperature.reference_bands(ring, (0.7, 0.9, 1.1), {0, 1, 3})
     for range_, bands in picked.items():
-        best = max(bands.count(band) for band in bands)
-        assert references[range_] == max(band for band in bands if bands.count(band) == best)
-    assert references[3] == trim.BANDS // 2 and 3 not in picked
+        assert references[range_] == (max(min(bands) - 1, 0), min(max(bands) + 1, trim.BANDS - 1))
+    assert references[3] == (3, 5) and 3 not in picked
 
 
-def test_scaled_ring_takes_the_reference_ratio_at_each_point():
+def test_scaled_ring_interpolates_the_ratio_between_the_reference_bands():
+    # 1.02 in band 2 and 1.08 in band 5 give 1.04 in band 3 and 1.10 in band 6, at every point
     ring = synthetic_loop.ring()
-    ratio = np.linspace(0.9, 1.1, ring.vctrl.size)
-    scaled = drift.scaled_ring(ring, {1: 5}, {1: ring.curve(1, 5) * ratio}, (1, 2, 3, 4))
-    assert np.allclose(scaled.freq[1], ring.freq[1] * ratio, rtol=1e-12)
+    tilt = np.linspace(0.99, 1.01, ring.vctrl.size)
+    measured = {1: (ring.curve(1, 2) * 1.02 * tilt, ring.curve(1, 5) * 1.08 * tilt)}
+    scaled = temperature.scaled_ring(ring, {1: (2, 5)}, measured, (1, 2, 3, 4))
+    for band, ratio in ((0, 0.98), (2, 1.02), (3, 1.04), (5, 1.08), (6, 1.10), (7, 1.12)):
+        assert np.allclose(scaled.freq[1, band], ring.freq[1, band] * ratio * tilt, rtol=1e-12)
     assert np.isnan(scaled.freq[[0, 2, 3]]).all() and scaled.top == (1, 2, 3, 4)
 
 
 @pytest.mark.parametrize("curve", [np.full(3, 1e9), np.full(synthetic_loop.VCTRL.size, np.nan),
                                    -np.ones(synthetic_loop.VCTRL.size)])
 def test_scaled_ring_refuses_a_garbled_curve(curve):
+    ring = synthetic_loop.ring()
     with pytest.raises(ValueError):
-        drift.scaled_ring(synthetic_loop.ring(), {1: 5}, {1: curve})
+        temperature.scaled_ring(ring, {1: (4, 6)}, {1: (ring.curve(1, 4), curve)})
+
+
+def test_scaled_ring_needs_two_bands():
+    ring = synthetic_loop.ring()
+    with pytest.raises(ValueError):
+        temperature.scaled_ring(ring, {1: (5, 5)}, {1: (ring.curve(1, 5), ring.curve(1, 5))})
+    with pytest.raises(ValueError):
+        temperature.scaled_ring(ring, {1: (4, 6)}, {1: (ring.curve(1, 4),)})
 
 
 @pytest.fixture
@@ -147,7 +158,7 @@ def test_other_temperatures_measure_one_band_a_range(runs, tmp_path, own):
     others = sorted({-40, 27, 125} - {own})
     assert sorted(temp for kind, temp, *_ in made if kind == "tops") == others
     bands = [entry for entry in made if entry[0] == "band"]
-    assert all(len(entry[3]) == 1 for entry in bands)
+    assert all(len(entry[3]) == 2 for entry in bands)
     assert sorted({entry[1] for entry in bands}) == others
     assert found.corner_temp == own and list(found.rings) == [-40, 27, 125]
     for temp, scale in ((-40, 0.9), (27, 1.0), (125, 1.1)):

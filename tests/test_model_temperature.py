@@ -240,7 +240,7 @@ def test_a_higher_range_target_moves_n_to_a_faster_range():
 
 def test_scaled_rings_match_a_ring_whose_bands_drift_alike():
     drifting = rings(cold=0.93, hot=1.06)
-    scaled = temperature.scaled_from(drifting, 27, {0: 5, 1: 2, 2: 7, 3: 0})
+    scaled = temperature.scaled_from(drifting, 27, {0: (4, 6), 1: (2, 7), 2: (0, 7), 3: (3, 5)})
     assert np.allclose(scaled.freq, drifting.freq, rtol=1e-12)
 
 

@@ -1,4 +1,5 @@
 import bisect
+import collections
 import dataclasses
 import json
 import math
@@ -82,6 +83,43 @@ class Drifting:
         except (json.JSONDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
             raise ParameterError(f"{source}: not a set of rings by temperature ({error})") from None
         return cls({int(temp) if temp.is_integer() else temp: ring for temp, ring in rings.items()}), data
+
+
+def reference_bands(ring, presets, ranges, dividers=trim.DIVIDERS):
+    # Per range, the band below the lowest and the band above the highest that the calibration picks for some N,
+    # or the middle bands of a range that none picks. The drift of a band changes with its capacitance by up to
+    # 6% across a range at 125 C, smoothly, so the other bands are interpolated between these two.
+    picked = collections.defaultdict(list)
+    for n in dividers:
+        calibration = trim.calibrate_ring(ring, presets, n)
+        picked[calibration["range_"]].append(calibration["band"])
+    references = {}
+    for range_ in sorted(ranges):
+        bands = picked.get(range_, [trim.BANDS // 2])
+        low, high = max(min(bands) - 1, 0), min(max(bands) + 1, trim.BANDS - 1)
+        references[range_] = (low, high)
+    return references
+
+
+def scaled_ring(ring, references, measured, top=()):
+    # Every band of each range takes the ratio to ring at each control point that the two measured reference
+    # bands give, linear in the band between them and carried on beyond them. measured holds
+    # {range: (curve of the lower band, curve of the upper one)}, and a range without one is left unmeasured.
+    freq = np.full(ring.freq.shape, np.nan)
+    for range_, curves in measured.items():
+        (low, high), ratios = references[range_], []
+        for band, curve in zip((low, high), curves):
+            curve = np.asarray(curve, dtype=float)
+            base = ring.curve(range_, band)
+            if curve.shape != base.shape or not np.all(np.isfinite(curve)) or np.any(curve <= 0):
+                raise ValueError(f"scaled_ring: range {range_} band {band} needs {base.size} positive frequencies, "
+                                 f"got {curve!r}")
+            ratios.append(curve / base)
+        if len(ratios) != 2 or not low < high:
+            raise ValueError(f"scaled_ring: range {range_} needs two reference bands, got {references[range_]}")
+        weights = (np.arange(ring.freq.shape[1]) - low) / (high - low)
+        freq[range_] = ring.freq[range_] * (ratios[0] + weights[:, None] * (ratios[1] - ratios[0]))
+    return Ring(ring.vctrl, freq, top)
 
 
 def window(vdd):
@@ -282,17 +320,12 @@ def print_margins(found):
 
 
 def scaled_from(rings, own, references):
-    # rings at the other temperatures rebuilt from one band a range, as the model bench measures them
+    # rings at the other temperatures rebuilt from two bands a range, as the model bench measures them
     base = rings.rings[rings.temps.index(own)]
     built = {}
     for temp, ring in zip(rings.temps, rings.rings):
-        if temp == own:
-            built[temp] = ring
-            continue
-        freq = np.full(base.freq.shape, np.nan)
-        for range_, band in references.items():
-            freq[range_] = base.freq[range_] * (ring.freq[range_, band] / base.freq[range_, band])
-        built[temp] = Ring(base.vctrl, freq, ring.top)
+        measured = {range_: tuple(ring.curve(range_, band) for band in bands) for range_, bands in references.items()}
+        built[temp] = ring if temp == own else scaled_ring(base, references, measured, ring.top)
     return Drifting(built)
 
 
@@ -319,9 +352,8 @@ def main(argv=None):
         parser.error(f"{args.rings}: no supply")
     params = types.SimpleNamespace(vdd=vdd, fref=trim.FREF, presets=tuple(vdd * share / 18 for share in (7, 9, 11)))
     if args.scaled:
-        from bolster_ring import drift
         own = fields.get("own_temp", 27)
-        references = drift.reference_bands(rings.at(own), params.presets, range(trim.RANGES))
+        references = reference_bands(rings.at(own), params.presets, range(trim.RANGES))
         rings = scaled_from(rings, own, references)
     settings = {"accepted": args.accepted, "centred": args.centred}
     if args.range_margin is not None:
