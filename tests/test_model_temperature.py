@@ -261,3 +261,28 @@ def test_offline_margins_need_the_supply(tmp_path):
     path.write_text(rings().to_json("test"))
     with pytest.raises(SystemExit):
         temperature.main([str(path)])
+
+
+@pytest.mark.parametrize("prefer, sign", [("high", 1), ("low", -1)])
+def test_trial_calibration_can_prefer_one_side(prefer, sign):
+    ring = rings().at(27)
+    moved = 0
+    for n in trim.DIVIDERS:
+        plain = temperature.trial_calibration(ring, (0.7, 0.9, 1.1), n)
+        trial = temperature.trial_calibration(ring, (0.7, 0.9, 1.1), n, prefer=prefer)
+        assert sign * (trial["lock_point"] - plain["lock_point"]) >= -1e-12
+        assert 0.6 <= trial["lock_point"] <= 1.2
+        moved += trial["band"] != plain["band"]
+    assert moved
+
+
+def test_a_calibration_against_the_drift_starts_high_when_warming_speeds_the_ring():
+    params = synthetic_loop.parameters()
+    drifting = linear_rings(1.04, cold=0.96)
+    for n in (13, 16, 19):
+        plain = temperature.drift_run(params, drifting, n, -40, 125, exact=False)
+        trial = temperature.drift_run(params, drifting, n, -40, 125, exact=False, settings={"against_drift": True})
+        assert trial["v_start"] >= plain["v_start"] - 1e-12
+        back = temperature.drift_run(params, drifting, n, 125, -40, exact=False, settings={"against_drift": True})
+        plain_back = temperature.drift_run(params, drifting, n, 125, -40, exact=False)
+        assert back["v_start"] <= plain_back["v_start"] + 1e-12

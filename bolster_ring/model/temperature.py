@@ -190,11 +190,13 @@ def exact_ramp(params, rings, closed, target, begin, stop, rate=RAMP_RATE):
     return samples, chip
 
 
-def trial_calibration(ring, presets, n, fref=trim.FREF, range_target=None, accepted=None, centred=False):
+def trial_calibration(ring, presets, n, fref=trim.FREF, range_target=None, accepted=None, centred=False,
+                      prefer=None):
     # The controller's calibration with other settings, for trials on measured curves: another range target, a
-    # narrower accepted window for the estimated lock point (in volts at 1.8 V), or the band among the searched
-    # one and its neighbours whose estimated lock point lies nearest the middle of the window.
-    if accepted is None and not centred:
+    # narrower accepted window for the estimated lock point (in volts at 1.8 V), the band among the searched one
+    # and its neighbours whose estimated lock point lies nearest the middle of the window, or the one with the
+    # highest or lowest estimate inside the window (prefer "high" or "low").
+    if accepted is None and not centred and prefer is None:
         return trim.calibrate_ring(ring, presets, n, fref, range_target=range_target)
     vlo, vmid, vhi = presets
     range_ = trim.range_search(lambda trial: ring.top_frequency(trial, vhi), n, fref, range_target)[0]
@@ -210,9 +212,13 @@ def trial_calibration(ring, presets, n, fref=trim.FREF, range_target=None, accep
     low, high = accepted or trim.LOCK_WINDOW
     middle = 0.5 * (low + high)
     chosen, band_error = estimate(band), False
-    if centred:
+    if centred or prefer:
         trials = [estimate(trial) for trial in (band - 1, band, band + 1) if 0 <= trial < trim.BANDS]
         trials = [trial for trial in trials if trial["lock_point"] is not None]
+        if prefer:
+            sign = {"high": 1, "low": -1}[prefer]
+            inside = [trial for trial in trials if low <= trial["lock_point"] <= high]
+            trials = [max(inside or trials, key=lambda trial: sign * trial["lock_point"])] if trials else []
         if trials:
             chosen = min(trials, key=lambda trial: abs(trial["lock_point"] - middle))
     elif chosen["lock_point"] is not None and not low <= chosen["lock_point"] <= high:
@@ -231,7 +237,14 @@ def drift_run(params, rings, n, start, stop, tail=EXACT_TAIL, rate=RAMP_RATE, se
     # points on the interpolated curve up to the last tail seconds, which the exact model runs (the whole ramp
     # for a tail of None, none without exact). settings are those of trial_calibration.
     edges = window(params.vdd)
-    calibration = trial_calibration(rings.at(start), params.presets, n, params.fref, **(settings or {}))
+    settings = dict(settings or {})
+    if settings.pop("against_drift", False):
+        # A trial that knows where the die will go: a ring that runs faster there pulls the lock point down, so
+        # the calibration starts it high, and the reverse.
+        plain = trial_calibration(rings.at(start), params.presets, n, params.fref, **settings)
+        curves = [rings.curve(plain["range_"], plain["band"], temp) for temp in (start, stop)]
+        settings["prefer"] = "high" if np.mean(curves[1] / curves[0]) > 1 else "low"
+    calibration = trial_calibration(rings.at(start), params.presets, n, params.fref, **settings)
     range_, band, code = calibration["range_"], calibration["band"], calibration["code"]
     target = n * params.fref
     sign = 1 if stop > start else -1
@@ -342,6 +355,8 @@ def main(argv=None):
                         help="narrower window for the trim's estimated lock point, in V at 1.8 V")
     parser.add_argument("--centred", action="store_true", help="the band whose estimated lock point is nearest "
                         "the window's middle, among the searched one and its neighbours")
+    parser.add_argument("--against-drift", action="store_true", help="a calibration that knows the ramp's "
+                        "direction and starts the lock point at the edge away from the drift")
     parser.add_argument("--scaled", action="store_true", help="the other temperatures' bands scaled from the "
                         "band of each range that the model bench measures")
     args = parser.parse_args(argv)
@@ -355,7 +370,7 @@ def main(argv=None):
         own = fields.get("own_temp", 27)
         references = reference_bands(rings.at(own), params.presets, range(trim.RANGES))
         rings = scaled_from(rings, own, references)
-    settings = {"accepted": args.accepted, "centred": args.centred}
+    settings = {"accepted": args.accepted, "centred": args.centred, "against_drift": args.against_drift}
     if args.range_margin is not None:
         settings["range_target"] = math.ceil(trim.SEARCH_CYCLES * (1 + args.range_margin))
     found = drift_margins(params, rings, settings=settings, exact=False)
