@@ -115,12 +115,13 @@ def measure_temperatures(corner, workdir, ring, temps=TEMPERATURES, every_band=F
         if every_band:
             return blocks.ring_curves(where, where.directory / "ring", {r: list(range(trim.BANDS)) for r in used},
                                       blocks.MODEL_GRID, tops[temp])
-        curves = {range_: oscillator.band_curves(where, range_, list(references[range_]), ring.vctrl,
+        curves = {range_: oscillator.band_curves(where, range_, list(references[range_]), ring.vctrl[list(points)],
                                                  where.directory / "ring" / f"range{range_}", tops[temp][range_])
                   for range_ in sorted(used)}
-        return temperature.scaled_ring(ring, references, curves, tops[temp])
+        return temperature.scaled_ring(ring, references, curves, tops[temp], points)
 
     references = None if every_band else temperature.reference_bands(ring, corner.presets(), used)
+    points = temperature.preset_points(ring, corner.presets())
     with concurrent.futures.ThreadPoolExecutor(max(1, len(others))) as pool:
         rings = dict(zip(others, pool.map(spice.carried(measure_at), others)))
     rings[own] = ring

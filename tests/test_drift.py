@@ -95,6 +95,17 @@ def test_scaled_ring_interpolates_the_ratio_between_the_reference_bands():
     assert np.isnan(scaled.freq[[0, 2, 3]]).all() and scaled.top == (1, 2, 3, 4)
 
 
+def test_scaled_ring_from_three_points_carries_a_straight_ratio_to_the_ends():
+    ring = synthetic_loop.ring()
+    points = temperature.preset_points(ring, (0.7, 0.9, 1.1))
+    tilt = 1.05 + 0.1 * (ring.vctrl - 0.9)
+    measured = {2: tuple(ring.curve(2, band)[list(points)] * tilt[list(points)] for band in (3, 6))}
+    scaled = temperature.scaled_ring(ring, {2: (3, 6)}, measured, points=points)
+    assert np.allclose(scaled.freq[2], ring.freq[2] * tilt, rtol=1e-12)
+    with pytest.raises(ValueError):
+        temperature.scaled_ring(ring, {2: (3, 6)}, measured, points=(3, 2, 1))
+
+
 @pytest.mark.parametrize("curve", [np.full(3, 1e9), np.full(synthetic_loop.VCTRL.size, np.nan),
                                    -np.ones(synthetic_loop.VCTRL.size)])
 def test_scaled_ring_refuses_a_garbled_curve(curve):
@@ -127,8 +138,9 @@ def runs(monkeypatch):
 
     def band_curves(where, range_, bands, points, workdir, f_top=None):
         made.append(("band", temp_of(where), range_, tuple(bands)))
-        assert np.allclose(points, ring.vctrl)
-        return np.array([scale[temp_of(where)] * ring.curve(range_, band) for band in bands])
+        assert np.allclose(points, (0.7, 0.9, 1.1))
+        index = [int(np.argmin(abs(ring.vctrl - v))) for v in points]
+        return np.array([scale[temp_of(where)] * ring.curve(range_, band)[index] for band in bands])
 
     def ring_curves(where, workdir, curves, grid, top):
         made.append(("ring", temp_of(where), tuple(sorted(curves))))

@@ -240,8 +240,21 @@ def test_a_higher_range_target_moves_n_to_a_faster_range():
 
 def test_scaled_rings_match_a_ring_whose_bands_drift_alike():
     drifting = rings(cold=0.93, hot=1.06)
-    scaled = temperature.scaled_from(drifting, 27, {0: (4, 6), 1: (2, 7), 2: (0, 7), 3: (3, 5)})
+    points = temperature.preset_points(drifting.at(27), (0.7, 0.9, 1.1))
+    scaled = temperature.scaled_from(drifting, 27, {0: (4, 6), 1: (2, 7), 2: (0, 7), 3: (3, 5)}, points)
     assert np.allclose(scaled.freq, drifting.freq, rtol=1e-12)
+
+
+def test_preset_points_lie_on_the_grid():
+    ring = synthetic_loop.ring()
+    assert ring.vctrl[list(temperature.preset_points(ring, (0.7, 0.9, 1.1)))] == pytest.approx([0.7, 0.9, 1.1])
+    with pytest.raises(ValueError):
+        temperature.preset_points(ring, (0.71, 0.9, 1.1))
+
+
+def test_extended_is_linear_beyond_the_points():
+    x = np.array([0.5, 0.6, 0.7, 0.9, 1.1, 1.3])
+    assert temperature.extended(x, [0.7, 0.9, 1.1], [1.0, 2.0, 2.5]) == pytest.approx([0.0, 0.5, 1.0, 2.0, 2.5, 3.0])
 
 
 def test_offline_margins_from_a_file(tmp_path, capsys):

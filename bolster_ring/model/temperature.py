@@ -101,20 +101,43 @@ def reference_bands(ring, presets, ranges, dividers=trim.DIVIDERS):
     return references
 
 
-def scaled_ring(ring, references, measured, top=()):
-    # Every band of each range takes the ratio to ring at each control point that the two measured reference
-    # bands give, linear in the band between them and carried on beyond them. measured holds
-    # {range: (curve of the lower band, curve of the upper one)}, and a range without one is left unmeasured.
+def extended(x, points, values):
+    # values at points, linear between them and carried on along the outer two at either end
+    points, values = np.asarray(points, dtype=float), np.asarray(values, dtype=float)
+    result = np.interp(x, points, values)
+    below, above = x < points[0], x > points[-1]
+    result[below] = values[0] + (x[below] - points[0]) * (values[1] - values[0]) / (points[1] - points[0])
+    result[above] = values[-1] + (x[above] - points[-1]) * (values[-1] - values[-2]) / (points[-1] - points[-2])
+    return result
+
+
+def preset_points(ring, presets):
+    # Indices of the presets on the ring's control grid. The reference bands are measured there, since every
+    # calibration reads those points, and their ratio is carried on to the grid's ends.
+    index = [int(np.argmin(np.abs(ring.vctrl - preset))) for preset in presets]
+    if any(abs(ring.vctrl[i] - preset) > 1e-9 for i, preset in zip(index, presets)):
+        raise ValueError(f"preset_points: the presets {presets} are not on the control grid {ring.vctrl}")
+    return tuple(index)
+
+
+def scaled_ring(ring, references, measured, top=(), points=None):
+    # Every band of each range takes the ratio to ring that the two measured reference bands give, linear in the
+    # band between them and carried on beyond them. measured holds {range: (curve of the lower band, curve of
+    # the upper one)} on the control points of ring at the indices points (every one by default), and the ratio
+    # is carried on linearly in vctrl to the others. A range without curves is left unmeasured.
+    index = np.arange(ring.vctrl.size) if points is None else np.asarray(points)
+    if index.size < 2 or np.any(np.diff(index) <= 0) or index[0] < 0 or index[-1] >= ring.vctrl.size:
+        raise ValueError(f"scaled_ring: bad control points {points!r}")
     freq = np.full(ring.freq.shape, np.nan)
     for range_, curves in measured.items():
         (low, high), ratios = references[range_], []
         for band, curve in zip((low, high), curves):
             curve = np.asarray(curve, dtype=float)
-            base = ring.curve(range_, band)
+            base = ring.curve(range_, band)[index]
             if curve.shape != base.shape or not np.all(np.isfinite(curve)) or np.any(curve <= 0):
                 raise ValueError(f"scaled_ring: range {range_} band {band} needs {base.size} positive frequencies, "
                                  f"got {curve!r}")
-            ratios.append(curve / base)
+            ratios.append(extended(ring.vctrl, ring.vctrl[index], curve / base))
         if len(ratios) != 2 or not low < high:
             raise ValueError(f"scaled_ring: range {range_} needs two reference bands, got {references[range_]}")
         weights = (np.arange(ring.freq.shape[1]) - low) / (high - low)
@@ -332,13 +355,15 @@ def print_margins(found):
     print(f"drift_margin_v = {found['margin_v']:.4g}")
 
 
-def scaled_from(rings, own, references):
-    # rings at the other temperatures rebuilt from two bands a range, as the model bench measures them
+def scaled_from(rings, own, references, points):
+    # rings at the other temperatures rebuilt from two bands a range at the given control points, as the model
+    # bench measures them
     base = rings.rings[rings.temps.index(own)]
     built = {}
     for temp, ring in zip(rings.temps, rings.rings):
-        measured = {range_: tuple(ring.curve(range_, band) for band in bands) for range_, bands in references.items()}
-        built[temp] = ring if temp == own else scaled_ring(base, references, measured, ring.top)
+        measured = {range_: tuple(ring.curve(range_, band)[list(points)] for band in bands)
+                    for range_, bands in references.items()}
+        built[temp] = ring if temp == own else scaled_ring(base, references, measured, ring.top, points)
     return Drifting(built)
 
 
@@ -369,7 +394,7 @@ def main(argv=None):
     if args.scaled:
         own = fields.get("own_temp", 27)
         references = reference_bands(rings.at(own), params.presets, range(trim.RANGES))
-        rings = scaled_from(rings, own, references)
+        rings = scaled_from(rings, own, references, preset_points(rings.at(own), params.presets))
     settings = {"accepted": args.accepted, "centred": args.centred, "against_drift": args.against_drift}
     if args.range_margin is not None:
         settings["range_target"] = math.ceil(trim.SEARCH_CYCLES * (1 + args.range_margin))
