@@ -205,16 +205,21 @@ def print_temperatures(found):
               "alone")
 
 
-def full_ramps(params, rings, n=TRACK_N):
-    # the exact model over the whole ramp in both directions, against the static lock points
-    for name, (start, stop) in temperature.directions(rings).items():
-        run = temperature.drift_run(params, rings, n, start, stop, tail=None)
-        if run["exact"] is None:
-            print(f"drift full ramp {name} at N = {n}: the lock point leaves the measured curve, no exact run")
+def full_ramps(params, rings, margins):
+    # The exact model over the whole ramp in each direction, against the static lock points, at N = 20 or, where
+    # its lock point leaves the measured curve, at the N of least margin whose lock point stays on it.
+    for name, direction in margins["directions"].items():
+        on_curve = {n: run for n, run in direction["runs"].items() if run["exact"] is not None}
+        if not on_curve:
+            print(f"drift full ramp {name}: every N leaves the measured curve, no exact run")
             continue
+        n = TRACK_N if TRACK_N in on_curve else min(on_curve, key=lambda n: on_curve[n]["least"]["distance"])
+        run = temperature.drift_run(params, rings, n, direction["start"], direction["stop"], tail=None)
+        print(f"drift_full_{name}_n = {n}")
         print(f"drift_full_{name}_cycles = {run['exact']['cycles']}")
         print(f"drift_full_{name}_exact_static_max_mv = {run['exact']['largest_difference'] * 1e3:.3g}")
         print(f"drift_full_{name}_least_v = {run['least']['distance']:.4g}")
+        print(f"drift_tail_{name}_least_v = {on_curve[n]['least']['distance']:.4g}")
 
 
 def drift_and_tracking(corner, params, exits, workdir, every_band=False, full=False):
@@ -229,7 +234,7 @@ def drift_and_tracking(corner, params, exits, workdir, every_band=False, full=Fa
     margins = temperature.drift_margins(params, rings)
     temperature.print_margins(margins)
     if full:
-        full_ramps(params, rings)
+        full_ramps(params, rings, margins)
 
     worst, _ = tracking.least_room(params, rings)
     runs = {}
