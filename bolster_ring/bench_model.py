@@ -233,8 +233,12 @@ def drift_and_tracking(corner, params, exits, workdir, every_band=False, full=Fa
 
     margins = temperature.drift_margins(params, rings)
     temperature.print_margins(margins)
+    extra = 0.0
     if full:
+        before = cpu_split()[0]
         full_ramps(params, rings, margins)
+        extra = cpu_split()[0] - before
+        print(f"drift_full_cpu_s = {extra:.0f}")
 
     worst, _ = tracking.least_room(params, rings)
     runs = {}
@@ -246,7 +250,8 @@ def drift_and_tracking(corner, params, exits, workdir, every_band=False, full=Fa
               "step, since no exit was simulated there")
     tracking.print_relocks(runs)
 
-    own_after, _ = cpu_split()
+    # the full ramps are a check outside sign-off, so they are left out of the added time
+    own_after = cpu_split()[0] - extra
     print(f"drift_sim_cpu_s = {children_after - children_before:.0f}")
     print(f"drift_model_cpu_s = {own_after - own_simulated:.0f}")
     print(f"drift_cpu_s = {own_after + children_after - own_before - children_before:.0f}")
