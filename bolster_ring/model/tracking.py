@@ -116,8 +116,9 @@ def relock_after(params, rings, n, exit_=None, tracking=True, ramp=RAMP, duratio
     transient.enter_standby(chip, closed, exit_["entry_step"])
     chip.restart_error = exit_["restart_error"]
     held = standby(chip, closed, calibration, n, rings, ramp, duration, tracking)
+    end, _ = temperature.lock_point(rings.vctrl, rings.curve(range_, band, ramp[1]), n * params.fref)
     result = {"n": n, "range": range_, "band": band, "code": calibration["code"], "lock_point": v,
-              "v_exit": transient.stored_voltage(chip), "tracking": tracking, **held}
+              "lock_point_end": end, "v_exit": transient.stored_voltage(chip), "tracking": tracking, **held}
     if held["stale_after"] is not None:
         return {**result, "path": "stale", "time": search_time(params, rings, n, ramp[1])}
     try:
@@ -143,13 +144,15 @@ def least_room(params, rings, ramp=RAMP, dividers=trim.DIVIDERS):
 def print_relocks(runs):
     # runs: {n: (tracked, untracked)}
     print(f"drift tracking: {STANDBY * 1e3:g} ms of standby while the ring drifts from {RAMP[0]} to {RAMP[1]} C, "
-          f"a burst every {trim.TRACK_PERIOD_CYCLES} reference cycles")
-    print(f"{'N':>3} {'range':>5} {'band':>4} {'bursts':>6} {'pulses':>6} {'stale':>5} {'tracked':>8} {'us':>8} "
-          f"{'untracked':>9} {'us':>8}")
+          f"a burst every {trim.TRACK_PERIOD_CYCLES} reference cycles; lock V at {RAMP[0]} C and hot V at "
+          f"{RAMP[1]} C on the calibrated band, exit V the stored voltage at the exit")
+    print(f"{'N':>3} {'range':>5} {'band':>4} {'lock V':>6} {'hot V':>6} {'bursts':>6} {'pulses':>6} {'stale':>5} "
+          f"{'exit V':>6} {'tracked':>8} {'us':>8} {'exit V':>6} {'untracked':>9} {'us':>8}")
     for n, (on, off) in runs.items():
         stale = "-" if on["stale_after"] is None else str(on["stale_after"])
-        print(f"{n:>3} {on['range']:>5} {on['band']:>4} {len(on['bursts']):>6} {on['pulses']:>6} {stale:>5} "
-              f"{on['path']:>8} {on['time'] * 1e6:8.3f} {off['path']:>9} {off['time'] * 1e6:8.3f}")
+        print(f"{n:>3} {on['range']:>5} {on['band']:>4} {on['lock_point']:6.3f} {on['lock_point_end']:6.3f} "
+              f"{len(on['bursts']):>6} {on['pulses']:>6} {stale:>5} {on['v_exit']:6.3f} {on['path']:>8} "
+              f"{on['time'] * 1e6:8.3f} {off['v_exit']:6.3f} {off['path']:>9} {off['time'] * 1e6:8.3f}")
     for n, (on, off) in runs.items():
         for run, label in ((on, "tracked"), (off, "untracked")):
             if run["path"] == "stale":
