@@ -304,7 +304,7 @@ def drift_run(params, rings, n, start, stop, tail=EXACT_TAIL, rate=RAMP_RATE, se
         "from": exact_from, "cycles": len(samples) - 1,
         "largest_difference": max(abs(row["difference"]) for row in exact),
         "largest_error": max(errors) if errors else math.nan,
-        "samples": exact})
+        "estimated_codes": sorted(chip.estimated_codes), "samples": exact})
     return result
 
 
@@ -350,6 +350,11 @@ def print_margins(found):
         print(f"drift_{name}_worst_n = {direction['worst_n']}")
     for name, n in found["static_only"]:
         print(f"drift {name} N = {n}: static lock points only, since the lock point leaves the measured curve")
+    estimated = sorted({code for direction in found["directions"].values() for run in direction["runs"].values()
+                        if run["exact"] for code in run["exact"]["estimated_codes"]})
+    if estimated:
+        print(f"drift: pump codes {', '.join(map(str, estimated))} were not measured and are interpolated in the "
+              "exact runs")
     print(f"drift_exact_static_max_mv = {found['largest_difference'] * 1e3:.3g}")
     print(f"drift_exact_error_max_ps = {found['largest_error'] * 1e12:.3g}")
     print(f"drift_margin_v = {found['margin_v']:.4g}")
