@@ -1,5 +1,7 @@
 import dataclasses
 
+import numpy as np
+
 from bolster_ring.model import temperature, transient, trim
 from bolster_ring.model.chip import Chip
 
@@ -117,7 +119,10 @@ def relock_after(params, rings, n, exit_=None, tracking=True, ramp=RAMP, duratio
     chip.restart_error = exit_["restart_error"]
     held = standby(chip, closed, calibration, n, rings, ramp, duration, tracking)
     end, _ = temperature.lock_point(rings.vctrl, rings.curve(range_, band, ramp[1]), n * params.fref)
+    # the move of the lock point for one pulse as the stale test counts it, in volts at this supply
+    nominal = trim.track_step(n) * (trim.VREF_HI - trim.VREF_LO) / (4 * calibration["d"]) * params.vdd / 1.8
     result = {"n": n, "range": range_, "band": band, "code": calibration["code"], "lock_point": v,
+              "nominal_step": nominal,
               "lock_point_end": end, "v_exit": transient.stored_voltage(chip), "tracking": tracking, **held}
     if held["stale_after"] is not None:
         return {**result, "path": "stale", "time": search_time(params, rings, n, ramp[1])}
@@ -153,6 +158,16 @@ def print_relocks(runs):
         print(f"{n:>3} {on['range']:>5} {on['band']:>4} {on['lock_point']:6.3f} {on['lock_point_end']:6.3f} "
               f"{len(on['bursts']):>6} {on['pulses']:>6} {stale:>5} {on['v_exit']:6.3f} {on['path']:>8} "
               f"{on['time'] * 1e6:8.3f} {off['v_exit']:6.3f} {off['path']:>9} {off['time'] * 1e6:8.3f}")
+    for n, (on, _) in runs.items():
+        bursts = on["bursts"]
+        steps = {direction: [after["v"] - before["v"] for before, after in zip(bursts, bursts[1:])
+                             if after["direction"] == direction] for direction in (1, -1)}
+        if steps[1] and steps[-1]:
+            print(f"N = {n} tracked: an up pulse moves the stored voltage by {1e3 * np.mean(steps[1]):.2f} mV and a "
+                  f"down pulse by {1e3 * np.mean(steps[-1]):.2f} mV, against {1e3 * on['nominal_step']:.2f} mV for "
+                  "the step that the stale test counts")
+        if on["stale_after"] is not None:
+            print(f"N = {n} tracked: marked stale at a stored voltage of {bursts[-1]['v']:.3f} V")
     for n, (on, off) in runs.items():
         for run, label in ((on, "tracked"), (off, "untracked")):
             if run["path"] == "stale":
