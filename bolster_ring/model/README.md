@@ -115,6 +115,8 @@ The slip level is sampled slip_window after the earlier of ref and fb and is hig
 
 A call costs about 20 to 30 us of CPU time in standby and 50 to 100 us with the ring running.
 
+`sleep(halves, controls)` advances whole halves in one closed-form step of the filter, which the leakage alone drives, for the long idle stretches of a standby. It refuses controls under which anything could happen within the stretch: the detector out of reset, a preset, or a divider that counts a running ring. Over 3000 halves it agrees with plain halves within 1e-12 V, with and without the ring's lag (`tests/test_model_chip.py`). `retune(ring)` puts another set of ring curves in force from the next half on, for a ring that drifts during a run.
+
 ## Figures of the model bench
 
 `figures.figures(params)` runs, for every N from 12 to 20, the controller's calibration (range search for the lowest range whose band 7 at vref_hi counts at least 288 of 256, that is N·fref·(1 + m) with the margin m = 1/8 of `trim.RANGE_MARGIN`, band search with its neighbour, trim with its lock-point check and band step, pump code) on the ring's curves at the presets, as `trim.calibrate_ring` does. At the lock point of the chosen band it builds the sampled loop with the local Kvco and the pump currents there, and it runs the exact cold start and the relock after 100 us of standby. `trim.trim_codes(ring, presets)` gives the codes that the trim picks from the ring alone, so that the pump and its charge share can be measured at those codes first. Each code's charge runs start at the mean lock point of the N that pick it. The trim's K_TARGET is set so that the design point's bandwidth comes from the delivered current, the DC current times `trim.DESIGN_SHARE`.
@@ -151,3 +153,46 @@ Figures of `figures()` on the synthetic parameter set `tests/cases/synthetic_loo
 | 20 | 5 | 34 | 1.018 | 3.06 | 68.5 | -2.2 | 0.86 | 118.8 |
 
 Over both pump currents the bandwidth spans 2.97 to 3.14 MHz and the lowest margin is 68.4°. During the first pump pulses after a release, vctrl rises by up to about 0.3 V above C2 (Ip·R2 charging C3), and at N = 14, 18 and 20 it reaches 1.34 to 1.39 V, beyond the synthetic curves' 1.3 V. Curves measured up to about 1.5 V would cover these pulses. The whole call takes about 3 s of CPU time. Run it with one OpenBLAS thread (OPENBLAS_NUM_THREADS=1), because its matrices are 2 by 2 and further threads only spin.
+
+## Drift with temperature
+
+At a held vctrl the ring runs faster hot, so the lock point of a part that was calibrated at one temperature moves as the die warms or cools. `temperature.Drifting` holds the ring's curves at -40, 27 and 125 C and is linear in temperature between them. The model bench measures them at the corner's own process, supply and passives, in a copy of the corner's header with only its `.temp` card changed (`drift.corner_at_temperature`). The corner's own temperature takes the curves that the bench has already measured. At each of the other two the bench runs the range search's transient (band 7 at vref_hi in every range) and, in every range that some N uses at some temperature, two reference bands at the three presets. These are the band below the lowest and the band above the highest that the corner's calibration picks in that range. Every other band of the range takes the ratio of the reference bands to the corner's curves, linear in the band between them, and the ratio is carried on linearly in vctrl from the presets to 0.5 and 1.3 V·VDD/1.8. A range that some N uses only at another temperature is measured whole at the corner's temperature first. `--drift-every-band` measures every band instead, and `python -m bolster_ring.drift --rings CORNER --output FILE` writes every band of every range at the three temperatures to a file.
+
+The ring's drift changes with the band, smoothly and in one direction across a range, most in range 0 and least in the top ranges. One reference band a range therefore misjudged the margin of single N by tenths of a volt against every band measured, and two bands at the three presets come within a few hundredths (note on drift, where the runs and figures are).
+
+`temperature.drift_run(params, rings, n, start, stop)` runs the controller's calibration (`trim.calibrate_ring`) on the curves at `start`, then moves the die to `stop` at 100 C a millisecond with the loop locked. Along the ramp it takes the static lock point of the calibrated band on the interpolated curve every 0.5 C and at the measured temperatures. The last 10 us of the ramp run in the exact model, started in lock at the static lock point there, with the ring's curve moved every 10 reference cycles, and the stored voltage (the charge-weighted mean of C2 and C3) at each rising reference edge stands for vctrl. A steady ramp this slow leaves the loop a lag of a few tens of microvolts, so the exact model and the static lock points agree to a fraction of a millivolt, which a run of the exact model over a whole ramp shows (note on drift). A lock point beyond the measured curve is carried on along the curve's end segment and marked, and the exact model is not run there, because its curve is flat beyond the measured points.
+
+The margin of a run is the least distance of vctrl from the nearer edge of the accepted window (0.6 to 1.2 V·VDD/1.8) over the ramp, negative outside it. `drift_margins` runs every N calibrated at -40 C and warmed to 125 C, and calibrated at 125 C and cooled to -40 C, and keeps for each direction its least margin and worst N.
+
+| printed by the model bench | meaning |
+|---|---|
+| `drift_margin_v` | least margin over every N and both directions (project row drift_margin_v, at least 0) |
+| `drift_warming_margin_v`, `drift_warming_worst_n` | calibrated at -40 C and warmed to 125 C |
+| `drift_cooling_margin_v`, `drift_cooling_worst_n` | calibrated at 125 C and cooled to -40 C |
+| `drift_exact_static_max_mv` | largest difference of the exact model's stored voltage from the static lock point over every tail |
+| `drift_full_*` | with `--full-ramp`, the exact model over the whole ramp at N = 20, or at the N of least margin whose lock point stays on the measured curve |
+| `drift_sim_cpu_s`, `drift_model_cpu_s`, `drift_cpu_s` | CPU time that the drift and tracking runs add to the bench, without the full ramps |
+
+`python -m bolster_ring.model.temperature FILE` prints the same margins from a file of rings, with static lock points only, and takes trial settings of the calibration: another range margin (`--range-margin 1/4`), a narrower accepted window for the trim's estimated lock point (`--accepted 0.7 1.1`), the band nearest the middle of the window among the searched one and its neighbours (`--centred`), and a calibration that knows where the die will go and starts the lock point at the edge away from the drift (`--against-drift`). `--scaled` rebuilds the file's other temperatures from two bands a range as the bench measures them.
+
+## Drift tracking in standby
+
+`tracking.standby` holds the chip in standby from a rising edge while the ring's curve moves linearly in time over the ramp (27 to 125 C over 10 ms by default). Every `trim.TRACK_PERIOD_CYCLES` of standby a burst drives the chip with the controller's controls half by half, and the stretches between bursts take `Chip.sleep`. The burst follows the tracking sequence at the end of `trim.py`, with the halves counted from the burst's rising edge:
+
+| halves | controls |
+|---|---|
+| 0 | asleep |
+| 1 to 8 | ring and buffer on, from the falling edge, for `TRACK_WAKE_CYCLES` |
+| 9 to 72 | divider released at N on the falling edge, fb counted for `TRACK_COUNT_CYCLES` |
+| 73 | divider held from the sampling falling edge; the count gives the direction (`trim.track_direction`) |
+| 74 | divider released at `trim.track_ratio` on the rising edge |
+| 75, 76 | detector and pump on for the one cycle from the falling edge |
+| 77 | detector and pump off |
+| 78 on | asleep |
+
+The up pulse runs from the reference edge to fb, about `TRACK_PULSE_CYCLES` ring cycles after it, and the down pulse from fb to the reference edge. The divider's releases take the chip's restart error, so a delay of fb widens the up pulse and narrows the down pulse by that much. After each burst the net count of up pulses goes to `trim.track_stale`, and once it marks the calibration stale the bursts stop. The fast path and plain halves agree within 1e-9 V over a stretch of one burst with a drifting ring and the ring's lag (`tests/test_model_tracking.py`).
+
+`tracking.relock_after(params, rings, n, exit_)` calibrates at 27 C and starts in lock, enters standby with the entry step of the simulated exit at N (`transient.enter_standby`), holds the standby with or without tracking, moves the ring to 125 C and exits as the relock does (`transient.exit_standby`, with that exit's restart error). If the tracking marked the calibration stale, the exit searches again and the relock is the search at 125 C (`tracking.search_time`: the calibration's count windows, the hold at the nearest preset, the release and the lock, with the bias already settled). If the exit does not lock within 3000 reference cycles, the controller searches again after `trim.LOSS_WINDOWS` lock windows, and the relock is those windows and the search.
+
+The model bench runs it at N = 20 and at the N whose lock point ends nearest an edge of the window on the band calibrated at 27 C (`tracking.least_room`), with tracking and without. It prints a table of both, then `track_relock_us` and `untracked_relock_us` at the slower of the two N (project row track_relock_us, at most 1 us), `track_relock_n`, and the same at N = 20 (`track_relock_n20_us`, `untracked_relock_n20_us`).
+
