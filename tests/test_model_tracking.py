@@ -36,23 +36,29 @@ def asleep_chip(params, restart_error=0.3e-9):
 
 def test_burst_halves_fall_on_the_controller_edges():
     # even halves start on a rising reference edge, odd ones on a falling edge
-    assert tracking.WAKE == 1
+    assert tracking.WAKE == 0
     assert tracking.RELEASE == 1 + 2 * trim.TRACK_WAKE_CYCLES and tracking.RELEASE % 2 == 1
     assert tracking.SAMPLE - tracking.RELEASE == 2 * trim.TRACK_COUNT_CYCLES and tracking.SAMPLE % 2 == 1
-    assert tracking.PULSE_RELEASE == tracking.SAMPLE + 1 and tracking.PULSE_RELEASE % 2 == 0
+    assert tracking.DECIDE == tracking.SAMPLE + 5 and tracking.DECIDE % 2 == 0
+    assert tracking.HOLD % 2 == 1 and tracking.RATIO % 2 == 0 and tracking.PULSE_RELEASE == tracking.RATIO + 2
     assert tracking.PUMP_ON == tracking.PULSE_RELEASE + 1 and tracking.PUMP_OFF - tracking.PUMP_ON == 2
     assert tracking.BURST_HALVES % 2 == 0
+
+    # the ring and divider run for 43 cycles, as the controller counts a burst
+    assert tracking.BURST_CYCLES == 43
 
 
 def test_burst_controls_follow_the_sequence():
     asleep = transient.asleep_controls(transient.loop_controls(1, 4, 31, N))
     controls = [tracking.burst_controls(asleep, half, N, -1) for half in range(tracking.BURST_HALVES + 1)]
-    assert controls[0] == asleep and controls[-1] == asleep
-    assert all(c.vco_en and c.buf_en for c in controls[1:-1])
+    assert controls[-1] == asleep
+    assert all(c.vco_en and c.buf_en for c in controls[:-1])
     counting = [half for half, c in enumerate(controls) if c.div_rstb and c.n == N]
-    assert counting == list(range(tracking.RELEASE, tracking.SAMPLE))
-    pulsing = [half for half, c in enumerate(controls) if c.div_rstb and c.n == N - trim.TRACK_PULSE_CYCLES]
-    assert pulsing == list(range(tracking.PULSE_RELEASE, tracking.BURST_HALVES))
+    assert counting == list(range(tracking.RELEASE, tracking.HOLD))
+    ratio = [half for half, c in enumerate(controls) if c.n == N - trim.TRACK_PULSE_CYCLES]
+    assert ratio == list(range(tracking.RATIO, tracking.BURST_HALVES))
+    released = [half for half, c in enumerate(controls) if c.div_rstb and c.n != N]
+    assert released == list(range(tracking.PULSE_RELEASE, tracking.BURST_HALVES))
     pumping = [half for half, c in enumerate(controls) if c.pfd_rstb or c.cp_en]
     assert pumping == [tracking.PUMP_ON, tracking.PUMP_ON + 1]
     assert all(c.pfd_rstb and c.cp_en for c in controls if c.pfd_rstb or c.cp_en)
@@ -60,9 +66,9 @@ def test_burst_controls_follow_the_sequence():
 
 def test_burst_controls_need_the_direction_for_the_pulse():
     asleep = transient.asleep_controls(transient.loop_controls(1, 4, 31, N))
-    tracking.burst_controls(asleep, tracking.SAMPLE - 1, N)
+    tracking.burst_controls(asleep, tracking.HOLD, N)
     with pytest.raises(ValueError):
-        tracking.burst_controls(asleep, tracking.PULSE_RELEASE, N)
+        tracking.burst_controls(asleep, tracking.RATIO, N)
 
 
 @pytest.mark.parametrize("scale, direction", [(0.99, 1), (1.01, -1), (0.995, 1), (1.005, -1)])
@@ -104,7 +110,7 @@ def test_fast_standby_matches_plain_halves():
     # one burst and the stretch around it, with the ring drifting 3% over the standby
     params = synthetic_loop.parameters(i_leak=-2e-9, ring_lag=2e-9)
     rings = drifting(1.03)
-    duration = (trim.TRACK_PERIOD_CYCLES + tracking.BURST_CYCLES + 500) * T
+    duration = (trim.TRACK_PERIOD_CYCLES + tracking.BURST_CYCLES + tracking.PARK_CYCLES + 500) * T
     results = []
     for fast in (True, False):
         chip, closed, calibration = asleep_chip(dataclasses.replace(params, ring=rings.at(27)))
@@ -121,9 +127,11 @@ def test_bursts_come_every_period():
     params = synthetic_loop.parameters(i_leak=0.0)
     chip, closed, calibration = asleep_chip(params)
     held = tracking.standby(chip, closed, calibration, N, duration=4 * trim.TRACK_PERIOD_CYCLES * T)
+
+    # each burst ends 8192 asleep cycles, its own 43 and the park before it after the last one's park
     times = [burst["time"] for burst in held["bursts"]]
-    assert times == pytest.approx([k * trim.TRACK_PERIOD_CYCLES * T + tracking.BURST_CYCLES * T for k in (1, 2, 3)],
-                                  abs=1e-12)
+    every = trim.TRACK_PERIOD_CYCLES + tracking.BURST_CYCLES + tracking.PARK_CYCLES
+    assert times == pytest.approx([(k * every) * T for k in (1, 2, 3)], abs=1e-12)
 
 
 def test_tracking_follows_a_slow_drift_and_relocks_fast():
@@ -133,7 +141,7 @@ def test_tracking_follows_a_slow_drift_and_relocks_fast():
     on = tracking.relock_after(params, rings, N, exit_, tracking=True)
     off = tracking.relock_after(params, rings, N, exit_, tracking=False)
     assert on["path"] == "relock" and on["stale_after"] is None
-    assert len(on["bursts"]) == 61
+    assert len(on["bursts"]) == 60
     assert off["pulses"] == 0 and not off["bursts"]
 
     # 2% of frequency is about 0.05 V of vctrl, which the tracking takes off before the exit

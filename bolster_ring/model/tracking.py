@@ -9,31 +9,43 @@ STANDBY = 10e-3
 RAMP = (27, 125)
 LOSS_CYCLES = trim.LOSS_WINDOWS * 64
 
-# halves of a burst from its rising edge: wake on the falling edge, TRACK_WAKE_CYCLES to the divider's release
-# on a falling edge, TRACK_COUNT_CYCLES of count to the sample, the pulse's release on the next rising edge,
-# the detector and pump for the cycle from the falling edge after it, and sleep from the rising edge after that
-WAKE = 1
-RELEASE = WAKE + 2 * trim.TRACK_WAKE_CYCLES
+# Halves of a burst from the rising edge where the controller leaves standby for it. The ring wakes on that edge
+# and the divider runs at N from the falling edge TRACK_WAKE_CYCLES later. The count holds the fb edges up to
+# the sample of the falling edge TRACK_COUNT_CYCLES after that, which reaches the sequencer 2.5 cycles later.
+# The divider stops on the next falling edge, takes the pulse's ratio on the rising edge after it and starts
+# again on the next one, and the detector and pump run for the cycle from the falling edge after that. The
+# ring stops on the rising edge after the pump, and the controller parks for one cycle.
+WAKE = 0
+RELEASE = WAKE + 2 * trim.TRACK_WAKE_CYCLES + 1
 SAMPLE = RELEASE + 2 * trim.TRACK_COUNT_CYCLES
-PULSE_RELEASE = SAMPLE + 1
+DECIDE = SAMPLE + 5
+HOLD = DECIDE + 1
+RATIO = HOLD + 1
+PULSE_RELEASE = RATIO + 2
 PUMP_ON = PULSE_RELEASE + 1
 PUMP_OFF = PUMP_ON + 2
 BURST_HALVES = PUMP_OFF + 1
 BURST_CYCLES = BURST_HALVES // 2
+PARK_CYCLES = 1
 
 
 def burst_controls(asleep, half, n, direction=None):
-    # the controls of one half of a burst; direction is that of the pulse, once the count has given it
+    # The controls of one half of a burst; direction is that of the pulse, from DECIDE on. buf_en rises with
+    # vco_en, though the controller keeps clk_out quiet, so that a chip model that runs the ring only with both
+    # still counts.
     if half < WAKE or half >= BURST_HALVES:
         return asleep
     awake = dataclasses.replace(asleep, vco_en=True, buf_en=True)
-    if RELEASE <= half < SAMPLE:
+    if RELEASE <= half < HOLD:
         return dataclasses.replace(awake, div_rstb=True, n=n)
-    if half < PULSE_RELEASE:
+    if half < RATIO:
         return awake
     if direction is None:
         raise ValueError("burst_controls: the pulse needs the count's direction")
-    pulsing = dataclasses.replace(awake, div_rstb=True, n=trim.track_ratio(n, direction))
+    ratio = trim.track_ratio(n, direction)
+    if half < PULSE_RELEASE:
+        return dataclasses.replace(awake, n=ratio)
+    pulsing = dataclasses.replace(awake, div_rstb=True, n=ratio)
     if PUMP_ON <= half < PUMP_OFF:
         return dataclasses.replace(pulsing, pfd_rstb=True, cp_en=True)
     return pulsing
@@ -48,16 +60,17 @@ def burst(chip, asleep, n):
         edges = chip.half(burst_controls(asleep, half, n, direction)).fb
         if RELEASE <= half < SAMPLE:
             count += len(edges)
-        if half == SAMPLE - 1:
+        if half == DECIDE - 1:
             direction = trim.track_direction(count)
     return count, direction
 
 
 def standby(chip, closed, calibration, n, rings=None, ramp=RAMP, duration=STANDBY, tracking=True,
             fast=True):
-    # Standby of duration from the next rising edge with the ring's curve moving linearly over ramp. Every
-    # TRACK_PERIOD_CYCLES a burst runs until the tracking marks the calibration stale. The asleep stretches take
-    # the fast path unless fast is False.
+    # Standby of duration from the next rising edge with the ring's curve moving linearly over ramp. A burst
+    # runs after every TRACK_PERIOD_CYCLES asleep, counted from the park that begins the standby and from each
+    # burst's own park, until the tracking marks the calibration stale. The asleep stretches take the fast path
+    # unless fast is False.
     asleep = transient.asleep_controls(closed)
     start = chip.time
     total = round(duration * chip.params.fref)
@@ -75,10 +88,11 @@ def standby(chip, closed, calibration, n, rings=None, ramp=RAMP, duration=STANDB
             for _ in range(2 * cycles):
                 chip.half(asleep)
 
-    done = 0
-    while tracking and stale_after is None and (done // period + 1) * period + BURST_CYCLES <= total:
-        asleep_for((done // period + 1) * period - done)
-        done = round((chip.time - start) * chip.params.fref)
+    # the standby itself begins with the park
+    asleep_for(PARK_CYCLES)
+    done = PARK_CYCLES
+    while tracking and stale_after is None and done + period + BURST_CYCLES + PARK_CYCLES <= total:
+        asleep_for(period)
         if rings is not None:
             chip.retune(rings.at(temp_at(chip.time)))
         count, direction = burst(chip, asleep, n)
@@ -87,6 +101,7 @@ def standby(chip, closed, calibration, n, rings=None, ramp=RAMP, duration=STANDB
                        "v": transient.stored_voltage(chip)})
         if trim.track_stale(calibration["count_lo"], calibration["d"], pulses, n):
             stale_after = len(bursts)
+        asleep_for(PARK_CYCLES)
         done = round((chip.time - start) * chip.params.fref)
     asleep_for(total - done)
     if rings is not None:

@@ -177,18 +177,20 @@ The margin of a run is the least distance of vctrl from the nearer edge of the a
 
 ## Drift tracking in standby
 
-`tracking.standby` holds the chip in standby from a rising edge while the ring's curve moves linearly in time over the ramp (27 to 125 C over 10 ms by default). Every `trim.TRACK_PERIOD_CYCLES` of standby a burst drives the chip with the controller's controls half by half, and the stretches between bursts take `Chip.sleep`. The burst follows the tracking sequence at the end of `trim.py`, with the halves counted from the burst's rising edge:
+`tracking.standby` holds the chip in standby from a rising edge while the ring's curve moves linearly in time over the ramp (27 to 125 C over 10 ms by default). After a park of one cycle, and after each burst's own park, `trim.TRACK_PERIOD_CYCLES` pass asleep before the next burst, as the controller's drift timer counts them, and the stretches between bursts take `Chip.sleep`. A burst drives the chip with the controller's controls half by half, as rtl/pll_ctrl.sv makes them, with the halves counted from the rising edge where the controller leaves standby for it:
 
 | halves | controls |
 |---|---|
-| 0 | asleep |
-| 1 to 8 | ring and buffer on, from the falling edge, for `TRACK_WAKE_CYCLES` |
-| 9 to 72 | divider released at N on the falling edge, fb counted for `TRACK_COUNT_CYCLES` |
-| 73 | divider held from the sampling falling edge; the count gives the direction (`trim.track_direction`) |
-| 74 | divider released at `trim.track_ratio` on the rising edge |
-| 75, 76 | detector and pump on for the one cycle from the falling edge |
-| 77 | detector and pump off |
-| 78 on | asleep |
+| 0 to 8 | ring on from the rising edge, for `TRACK_WAKE_CYCLES` |
+| 9 to 78 | divider at N from the falling edge; the fb edges up to the sample on the falling edge at half 73 make the count, which reaches the sequencer at half 78 and gives the direction (`trim.track_direction`) |
+| 79 | divider held from the falling edge |
+| 80, 81 | divide ratio `trim.track_ratio`, divider still held |
+| 82 | divider released on the rising edge |
+| 83, 84 | detector and pump on for the one cycle from the falling edge |
+| 85 | detector and pump off |
+| 86 | ring and divider off, and the controller parks for one cycle |
+
+The controller keeps buf_en low in a burst, so that clk_out stays quiet. The model raises it with vco_en, so that a chip model that runs the ring only with both still counts, and the model has no clk_out to disturb.
 
 The up pulse runs from the reference edge to fb, about `TRACK_PULSE_CYCLES` ring cycles after it, and the down pulse from fb to the reference edge. The divider's releases take the chip's restart error, so a delay of fb widens the up pulse and narrows the down pulse by that much. After each burst the net count of up pulses goes to `trim.track_stale`, and once it marks the calibration stale the bursts stop. The fast path and plain halves agree within 1e-9 V over a stretch of one burst with a drifting ring and the ring's lag (`tests/test_model_tracking.py`).
 
