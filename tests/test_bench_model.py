@@ -155,3 +155,21 @@ def test_drift_phase_prints_its_figures(monkeypatch, capsys, tmp_path, cold, hot
     if hot > 1.1:
         assert float(figures_printed["drift_margin_v"]) < 0
         assert "marked the calibration stale" in out or "did not lock" in out
+
+
+def test_full_ramps_run_n20_or_the_worst_n_on_the_curve(capsys):
+    from bolster_ring.model import temperature
+
+    # a span of 4 C keeps the whole ramps at 2000 reference cycles
+    params = synthetic_loop.parameters()
+    measured = drift_rings(0.99, 1.01).rings
+    rings = temperature.Drifting({-40: measured[-40], -38: measured[27], -36: measured[125]})
+    margins = temperature.drift_margins(params, rings, dividers=[16, 20], tail=1e-6)
+    margins["directions"]["cooling"]["runs"][20]["exact"] = None
+    bench_model.full_ramps(params, rings, margins)
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert out["drift_full_warming_n"] == "20" and out["drift_full_cooling_n"] == "16"
+    for name in ("warming", "cooling"):
+        assert float(out[f"drift_full_{name}_exact_static_max_mv"]) < 1.0
+        assert float(out[f"drift_full_{name}_least_v"]) == pytest.approx(float(out[f"drift_tail_{name}_least_v"]),
+                                                                          abs=1e-4)
