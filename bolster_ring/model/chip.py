@@ -6,7 +6,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from bolster_ring.model import filter as loop_filter
-from bolster_ring.model.parameters import LoopParameters, ParameterError, Ring
+from bolster_ring.model.parameters import LoopParameters, ParameterError
 
 # The preset amplifier and the bias are not measured by a block bench. The slew and the bias time are the
 # plan's figures, and the amplifier's 100 ohm output resistance in closed loop is assumed.
@@ -305,7 +305,7 @@ class Chip:
 
     def retune(self, ring):
         # the ring's curves from here on, for a ring that drifts during a run
-        if not isinstance(ring, Ring) or ring.freq.shape != self.params.ring.freq.shape:
+        if not isinstance(ring, type(self.params.ring)) or ring.freq.shape != self.params.ring.freq.shape:
             raise ParameterError("Chip.retune: needs a Ring of the same ranges, bands and control points")
         self.params = dataclasses.replace(self.params, ring=ring)
         self._curves = {}
