@@ -355,8 +355,11 @@ def print_margins(found):
     if estimated:
         print(f"drift: pump codes {', '.join(map(str, estimated))} were not measured and are interpolated in the "
               "exact runs")
-    print(f"drift_exact_static_max_mv = {found['largest_difference'] * 1e3:.3g}")
-    print(f"drift_exact_error_max_ps = {found['largest_error'] * 1e12:.3g}")
+    if math.isnan(found["largest_difference"]):
+        print("drift: no exact tail, since every lock point leaves the measured curve or none was run")
+    else:
+        print(f"drift_exact_static_max_mv = {found['largest_difference'] * 1e3:.3g}")
+        print(f"drift_exact_error_max_ps = {found['largest_error'] * 1e12:.3g}")
     print(f"drift_margin_v = {found['margin_v']:.4g}")
 
 
