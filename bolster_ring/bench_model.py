@@ -224,7 +224,7 @@ def full_ramps(params, rings, margins):
 
 def drift_and_tracking(corner, params, exits, workdir, every_band=False, full=False):
     # the ring at the three temperatures, the margin after calibration at either end and the relock after a long
-    # standby with and without drift tracking; every simulation and model run here is counted as added time
+    # standby with and without drift tracking, with the CPU time that they add
     own_before, children_before = cpu_split()
     found = drift.measure_temperatures(corner, workdir, params.ring, every_band=every_band)
     own_simulated, children_after = cpu_split()
@@ -263,7 +263,7 @@ def main():
     parser.add_argument("--write-parameters", help="also write the measured parameter set to this JSON file")
     parser.add_argument("--plot", help="PNG of the phase noise by source")
     parser.add_argument("--drift-every-band", action="store_true",
-                        help="measure every band of every range at the other temperatures, not one band a range")
+                        help="measure every band of every range at the other temperatures, not two bands a range")
     parser.add_argument("--full-ramp", action="store_true",
                         help=f"also run the exact model over the whole temperature ramp at N = {TRACK_N}")
     args = parser.parse_args()
