@@ -1,12 +1,14 @@
 import argparse
 import concurrent.futures
 import pathlib
+import resource
 
-from bolster_ring import blocks, devicenoise, restart, spice
+from bolster_ring import blocks, devicenoise, drift, restart, spice
 from bolster_ring import corner as corners
-from bolster_ring.model import figures, linear, noise, transient, trim
+from bolster_ring.model import figures, linear, noise, temperature, tracking, transient, trim
 
 JITTER_N = 20
+TRACK_N = 20
 
 
 def noise_point(ring, calibration, fref=blocks.FREF):
@@ -183,11 +185,87 @@ def report(params, result, budget, exits, lags=None):
         print(line)
 
 
+def cpu_split():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime, children.ru_utime + children.ru_stime
+
+
+def print_temperatures(found):
+    print(f"drift rings at {', '.join(f'{temp} C' for temp in found.rings)}, the corner's own at "
+          f"{found.corner_temp} C")
+    if found.references is None:
+        print("drift rings: every band of every range measured at each temperature")
+    else:
+        for range_, (low, high) in found.references.items():
+            print(f"drift rings: range {range_} measured in bands {low} and {high} at the other temperatures, its "
+                  "other bands scaled by their ratios at each control point, linear in the band")
+    if found.extra_ranges:
+        print(f"drift rings: ranges {', '.join(map(str, found.extra_ranges))} measured at the corner for the drift "
+              "alone")
+
+
+def full_ramps(params, rings, margins):
+    # The exact model over the whole ramp in each direction, against the static lock points, at N = 20 or, where
+    # its lock point leaves the measured curve, at the N of least margin whose lock point stays on it.
+    for name, direction in margins["directions"].items():
+        on_curve = {n: run for n, run in direction["runs"].items() if run["exact"] is not None}
+        if not on_curve:
+            print(f"drift full ramp {name}: every N leaves the measured curve, no exact run")
+            continue
+        n = TRACK_N if TRACK_N in on_curve else min(on_curve, key=lambda n: on_curve[n]["least"]["distance"])
+        run = temperature.drift_run(params, rings, n, direction["start"], direction["stop"], tail=None)
+        print(f"drift_full_{name}_n = {n}")
+        print(f"drift_full_{name}_cycles = {run['exact']['cycles']}")
+        print(f"drift_full_{name}_exact_static_max_mv = {run['exact']['largest_difference'] * 1e3:.3g}")
+        print(f"drift_full_{name}_least_v = {run['least']['distance']:.4g}")
+        print(f"drift_tail_{name}_least_v = {on_curve[n]['least']['distance']:.4g}")
+
+
+def drift_and_tracking(corner, params, exits, workdir, every_band=False, full=False):
+    # the ring at the three temperatures, the margin after calibration at either end and the relock after a long
+    # standby with and without drift tracking, with the CPU time that they add
+    own_before, children_before = cpu_split()
+    found = drift.measure_temperatures(corner, workdir, params.ring, every_band=every_band)
+    own_simulated, children_after = cpu_split()
+    print_temperatures(found)
+    rings = temperature.Drifting(found.rings)
+
+    margins = temperature.drift_margins(params, rings)
+    temperature.print_margins(margins)
+    extra = 0.0
+    if full:
+        before = cpu_split()[0]
+        full_ramps(params, rings, margins)
+        extra = cpu_split()[0] - before
+        print(f"drift_full_cpu_s = {extra:.0f}")
+
+    worst, _ = tracking.least_room(params, rings)
+    runs = {}
+    for n in sorted({TRACK_N, worst}):
+        runs[n] = tuple(tracking.relock_after(params, rings, n, exits.get(n), tracking=on) for on in (True, False))
+    missing = [n for n in runs if n not in exits]
+    if missing:
+        print(f"drift tracking at N = {', '.join(map(str, missing))} uses the plan's restart error and no entry "
+              "step, since no exit was simulated there")
+    tracking.print_relocks(runs)
+
+    # the full ramps are a check outside sign-off, so they are left out of the added time
+    own_after = cpu_split()[0] - extra
+    print(f"drift_sim_cpu_s = {children_after - children_before:.0f}")
+    print(f"drift_model_cpu_s = {own_after - own_simulated:.0f}")
+    print(f"drift_cpu_s = {own_after + children_after - own_before - children_before:.0f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="block measurements at a corner and the loop model on them")
     corners.add_arguments(parser)
     parser.add_argument("--write-parameters", help="also write the measured parameter set to this JSON file")
     parser.add_argument("--plot", help="PNG of the phase noise by source")
+    parser.add_argument("--drift-every-band", action="store_true",
+                        help="measure every band of every range at the other temperatures, not two bands a range")
+    parser.add_argument("--full-ramp", action="store_true",
+                        help=f"also run the exact model over the whole temperature ramp at N = {TRACK_N}")
     args = parser.parse_args()
     corner = corners.from_arguments(parser, args)
 
@@ -211,6 +289,7 @@ def main():
         from bolster_ring import plots
         plots.phase_noise(budget.budget, args.plot, f"bench_model at {corner.name}, N = {JITTER_N}, band {row['band']}, "
                           "schematic blocks")
+    drift_and_tracking(corner, params, exits, corner.directory / "drift", args.drift_every_band, args.full_ramp)
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 

@@ -119,3 +119,57 @@ def test_lag_reaches_the_model_figures():
     lagged = figures.figures(dataclasses.replace(params, ring_lag=4e-9), dividers=[20])
     assert lagged["pm_min_deg"] < bare["pm_min_deg"] - 1
     assert lagged["per_n"][20]["first_error_ps"] != bare["per_n"][20]["first_error_ps"]
+
+
+# drift and tracking
+
+def drift_rings(cold, hot):
+    from bolster_ring import drift
+    from bolster_ring.model.parameters import Ring
+
+    ring = synthetic_loop.ring()
+    ring = Ring(ring.vctrl, ring.freq, tuple(ring.freq[:, -1, -1]))
+    rings = {temp: Ring(ring.vctrl, scale * ring.freq, tuple(scale * f for f in ring.top))
+             for temp, scale in ((-40, cold), (27, 1.0), (125, hot))}
+    return drift.Temperatures(27, rings, {0: (4, 7), 1: (3, 6)}, ())
+
+
+@pytest.mark.parametrize("cold, hot", [(0.97, 1.03), (0.9, 1.12)])
+def test_drift_phase_prints_its_figures(monkeypatch, capsys, tmp_path, cold, hot):
+    from bolster_ring.model import temperature
+
+    monkeypatch.setattr(bench_model.drift, "measure_temperatures", lambda *args, **kwargs: drift_rings(cold, hot))
+    params = synthetic_loop.parameters()
+    exits = {20: {"entry_step": 0.2e-3, "restart_error": 0.3e-9}}
+    bench_model.drift_and_tracking(None, params, exits, tmp_path)
+    out = capsys.readouterr().out
+    figures_printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+
+    expected = temperature.drift_margins(params, temperature.Drifting(drift_rings(cold, hot).rings))
+    assert float(figures_printed["drift_margin_v"]) == pytest.approx(expected["margin_v"], abs=1e-4)
+    for name in ("warming", "cooling"):
+        assert int(figures_printed[f"drift_{name}_worst_n"]) == expected["directions"][name]["worst_n"]
+    assert "range 0 measured in bands 4 and 7 at the other temperatures" in out
+    assert float(figures_printed["track_relock_us"]) > 0 and float(figures_printed["untracked_relock_us"]) > 0
+    assert "drift_cpu_s" in figures_printed
+    if hot > 1.1:
+        assert float(figures_printed["drift_margin_v"]) < 0
+        assert "marked the calibration stale" in out or "did not lock" in out
+
+
+def test_full_ramps_run_n20_or_the_worst_n_on_the_curve(capsys):
+    from bolster_ring.model import temperature
+
+    # a span of 4 C keeps the whole ramps at 2000 reference cycles
+    params = synthetic_loop.parameters()
+    measured = drift_rings(0.99, 1.01).rings
+    rings = temperature.Drifting({-40: measured[-40], -38: measured[27], -36: measured[125]})
+    margins = temperature.drift_margins(params, rings, dividers=[16, 20], tail=1e-6)
+    margins["directions"]["cooling"]["runs"][20]["exact"] = None
+    bench_model.full_ramps(params, rings, margins)
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert out["drift_full_warming_n"] == "20" and out["drift_full_cooling_n"] == "16"
+    for name in ("warming", "cooling"):
+        assert float(out[f"drift_full_{name}_exact_static_max_mv"]) < 1.0
+        assert float(out[f"drift_full_{name}_least_v"]) == pytest.approx(float(out[f"drift_tail_{name}_least_v"]),
+                                                                          abs=1e-4)
