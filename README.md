@@ -180,10 +180,11 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 | vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi for N = 12 and N = 20, then each band of N = 20's range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, and those of N = 12's range when the search picks another, on pll_vco with pll_buf and a divider load; range_low on band 0 of N = 12's range, range_high on band 7 of N = 20's, overlap over both, and largest band step, Kvco/f and local slope against the trim chord on N = 20's range | 101 s, 93 s, 118 s |
 | duty | deck `benches/duty.sp` | ring and buffer at the 1000 MHz lock point of N = 20 at tt (range 2, band 5, 0.7952 V·VDD/1.8), 20 mismatch samples | about 3 s a sample, 20 samples |
 | clk_gate | deck `benches/clk_gate.sp` | ring and buffer at the same point, buf_en dropped and raised at eight phases of the ring; shortest high pulse at clk_out over half the ring period (project row clk_gate_pulse) | about 10 s |
-| model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use with the ring's lag from the same runs, pump currents and the pump's charge share on the real filter at each trimmed code, filter values, detector reset and slip window, the static budget at N = 20, leakage on vctrl, a standby and exit of the blocks without the detector at every N; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20 | 445 s, 417 s, 436 s |
+| model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use with the ring's lag from the same runs, pump currents and the pump's charge share on the real filter at each trimmed code, filter values, detector reset and slip window, the static budget at N = 20, leakage on vctrl, a standby and exit of the blocks without the detector at every N; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20; the range search and two reference bands a range at the other two of -40, 27 and 125 C, the drift margin after calibration at one end and a ramp to the other, and the relock after 10 ms of drifting standby with and without drift tracking | 445 s, 417 s, 436 s |
 | loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, the chosen band's curve and lag, then the settling run (detector, pump, filter and bias on transistors, behavioural ring and divider, 110 reference cycles) beside the transistor run from lock (pll_top, 26 reference cycles at 20 ps steps without bypass), and the model from both runs' starts | 152 s, 136 s, 160 s |
-| standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry and 100 us of standby, and the exit from the state that the standby run left, beside the model's exit at the same state | 67 s, 57 s, 96 s |
+| standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry in the park order and 100 us of standby, an entry with fb 1 ns late (project row standby_entry_step), the exit from the state that the standby run left beside the model's exit at the same state, and one drift tracking burst from that state with an up and a down pulse, whose energy every 8192 cycles joins the standby power | 67 s, 57 s, 96 s |
 | ring, in signoff/ring.toml | deck `benches/ring.sp` | the drawn ring, extracted, with pll_buf, 0.2 pF and pll_div as load, band 7 and range 3 at 1.2 V·VDD/1.8 (row range_high of the ring's limits) | a few seconds |
+| bias_settle | deck `benches/bias_settle.sp` | pll_bias, pll_cp (cp_en low, mid preset, code 40) and pll_lf from 0 V with bias_en rising: time for vctrl to stay within 5 mV of vref_mid (project row bias_settle_us, at most the controller's 10 us wait) | about 12 s |
 | preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | about 5 s |
 | filter | deck `benches/filter.sp` | pll_bias, the idle pll_cp and pll_lf: R2, C2 and C3 from two admittances and the unit current, and their product scaled to 1.8 V (project row filter_gain) | about 1 s |
 | pump_charge | deck `benches/pump_charge.sp` | pll_pfd, pll_cp, pll_bias and pll_lf, one late fb cycle of 0.2, 0.7 and 2 ns at codes 24, 40 and 63 into the free filter and into a held vctrl (project row pump_charge) | about 40 s |
