@@ -116,10 +116,10 @@ module pll_ctrl (
   assign in_standby     = standby_active | (state_q == StStandby);
 
   // The sequencer parks in StStandby before its clock stops, so every output is already safe.
-  // The drift timer gives it the clock back for one burst.
-  logic drift_due;
+  // The drift timer gives it the clock back for one burst, and a stale burst for a calibration.
+  logic drift_due, quiet_q;
 
-  assign clock_enable = !(standby_active && state_q == StStandby && !drift_due);
+  assign clock_enable = !(standby_active && state_q == StStandby && !drift_due && !quiet_q);
 
   // bias start-up
   logic                          bias_en_q, bias_ready_q;
@@ -294,6 +294,7 @@ module pll_ctrl (
   logic                       cal_error_q, cal_error_d;
   logic                       band_error_q, band_error_d;
   logic                       calibrated_q, calibrated_d;
+  logic                       quiet_d;
   logic                       ring_en_q, ring_en_d;
   logic                       buf_en_q, buf_en_d;
   logic                       div_run_q, div_run_d;
@@ -355,6 +356,7 @@ module pll_ctrl (
     cal_error_d     = cal_error_q;
     band_error_d    = band_error_q;
     calibrated_d    = calibrated_q;
+    quiet_d         = quiet_q;
     ring_en_d       = ring_en_q;
     buf_en_d        = buf_en_q;
     div_run_d       = div_run_q;
@@ -448,6 +450,11 @@ module pll_ctrl (
           buf_en_d  = 1'b1;
           timer_d   = TimerBits'(RingStartCycles - 1);
         end
+      end else if (quiet_q && !recalibrate_q) begin
+        // calibration in standby, with clk_out quiet
+        restart = 1'b1;
+      end else if (quiet_q) begin
+        quiet_d = 1'b0;
       end else if (drift_due) begin
         // drift burst: the ring alone, clk_out stays quiet
         state_d   = StDriftWake;
@@ -497,18 +504,21 @@ module pll_ctrl (
                                    tracked_q - WideBits'(track_step(n_q));
         end
 
-        // the pulse runs from this edge's reference edge to its fb edge
+        // The pulse runs from this edge's reference edge to its fb edge. A tracked point that has left the
+        // window is calibrated again in standby once the burst has parked, so that the exit stays fast.
         default: begin
           state_d = StPark;
           close_d = 1'b0;
           if (drift_stale) begin
             calibrated_d = 1'b0;
+            quiet_d      = track_bit_q;
           end
         end
       endcase
-    end else if (standby_active) begin
+    end else if (standby_active && !(quiet_q && !recalibrate_q)) begin
       // standby entry: the detector and the pump stop on the next falling edge
       state_d  = StPark;
+      quiet_d  = 1'b0;
       meas_d   = MeasIdle;
       close_d  = 1'b0;
       preset_d = PresetLoop;
@@ -707,7 +717,14 @@ module pll_ctrl (
         end
 
         StHold: begin
-          if (timer_q == '0) begin
+          if (timer_q == '0 && quiet_q && standby_active) begin
+            // a calibration in standby parks instead of releasing, and tracking goes on from its result
+            state_d      = StPark;
+            preset_d     = PresetLoop;
+            calibrated_d = !(cal_error_q || band_error_q);
+            tracked_d    = chosen_offset;
+            quiet_d      = 1'b0;
+          end else if (timer_q == '0) begin
             state_d   = StRelease;
             div_run_d = 1'b1;
           end else begin
@@ -848,6 +865,15 @@ module pll_ctrl (
       tracked_d      = '0;
     end
 
+    // An exit during a calibration in standby lets it go on to its release with the buffer on.
+    if (quiet_q && !standby_active) begin
+      quiet_d  = 1'b0;
+      buf_en_d = ring_en_d;
+    end
+    if (quiet_d) begin
+      buf_en_d = 1'b0;
+    end
+
     if (!clock_enable) begin
       seq_band_load  = 1'b0;
       seq_range_load = 1'b0;
@@ -886,6 +912,7 @@ module pll_ctrl (
       cal_error_q     <= 1'b0;
       band_error_q    <= 1'b0;
       calibrated_q    <= 1'b0;
+      quiet_q         <= 1'b0;
       ring_en_q       <= 1'b0;
       buf_en_q        <= 1'b0;
       div_run_q       <= 1'b0;
@@ -926,6 +953,7 @@ module pll_ctrl (
       cal_error_q     <= cal_error_d;
       band_error_q    <= band_error_d;
       calibrated_q    <= calibrated_d;
+      quiet_q         <= quiet_d;
       ring_en_q       <= ring_en_d;
       buf_en_q        <= buf_en_d;
       div_run_q       <= div_run_d;

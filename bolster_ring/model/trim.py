@@ -248,6 +248,11 @@ def track_step(n, k_target=K_TARGET, c_total=C2 + C3):
 
 def track_stale(count_lo, d, pulses, n):
     # pulses is the net number of up pulses since the calibration; the tracked lock point must stay in
-    # the window that the trim accepted
+    # the window that the trim accepted.
+    # When this is true at the end of a burst, the controller calibrates again in standby on the curves of
+    # that moment (range search, band search, trim and code, with the pump off and clk_out quiet). It then
+    # holds the preset nearest the new lock point for HoldCycles, parks instead of releasing, and tracks on
+    # from the new count_lo and d with pulses back at 0. A calibration in standby that ends with cal_error
+    # or band_error leaves the calibration stale and stops tracking, so the exit searches again.
     offset = 4 * (TRIM_CYCLES - count_lo) + pulses * track_step(n)
     return not (-d <= offset <= 5 * d)
