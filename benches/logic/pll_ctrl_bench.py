@@ -1563,17 +1563,33 @@ async def drift_tracked(dut):
     return bench
 
 
-@scenario
-async def drift_stale(dut):
-    # A lock point 0.02 V below the top of the window, then a ring that slows. A few up pulses take the
-    # tracked point out of the window, which marks the calibration stale and stops tracking, and the exit
-    # searches again.
-    params, _ = parameter_set("tt")
-    range_ = trim_on_table(params, 20)["range"]
-    params = bent_bands(params, range_, 5, 6, (832e6, 902e6, 972e6), (990e6, 1110e6, 1230e6))
-    bench = await cold_start(dut, "drift_stale", params, 20)
-    if await calibrate_and_lock(bench, 20, bench.reset_half, 0) is None:
-        return bench
+def check_calibration_in_standby(bench, wake, start_half, expected_preset):
+    # From the stale burst's wake on, the buffer stays off. The search from start_half holds the nearest
+    # preset with the ring on and the divider in reset, then parks in the entry's order instead of a
+    # release. Returns the half of the park, or None.
+    samples = bench.samples
+    parks = [half for half in range(start_half, len(samples)) if samples[half].state == STATE["park"]]
+    if not bench.check(parks, "calibration in standby never parked"):
+        return None
+    park = parks[0]
+    held = park
+    while held > start_half and samples[held - 1].preset == expected_preset and samples[held - 1].div_rstb == 0 \
+            and samples[held - 1].vco_en == 1:
+        held -= 1
+    hold = (park + 1 - held) / 2
+    bench.figure("preset_hold_cycles", hold)
+    bench.check(hold >= HOLD_CYCLES, f"preset {expected_preset} held {hold} cycles before the park, trim.py gives "
+                                     "the preset of the new lock point")
+    bench.check(not any(s.cp_en or s.pfd_rstb for s in samples[start_half:park + 3]),
+                "pump or detector on during the calibration in standby")
+    bench.check(not any(s.buf_en for s in samples[wake:]), "buffer on during the calibration in standby")
+    check_entry(bench, park)
+    return park
+
+
+async def track_until_stale(bench, params, step):
+    # bursts with the ring slowed by step before each, up to the one whose pulse makes trim.track_stale true;
+    # returns (count_lo, d, pulses, wake half of the last burst)
     calibration = trim_on_counts(calibration_measurements(bench, 0), 20, params.fref)
     count_lo, d = calibration["count_lo"], calibration["d"]
     bench.figure("lock_point_v", round(trim.lock_point(count_lo, count_lo + d), 3))
@@ -1582,25 +1598,153 @@ async def drift_stale(dut):
     bench.chip.restart_error = DRIFT_RESTART_ERROR
     await enter_standby(bench, "register", tracking=True)
 
-    pulses = 0
+    pulses, wake = 0, None
     while not trim.track_stale(count_lo, d, pulses, 20) and abs(pulses) < 8:
-        results = await drift_bursts(bench, (DRIFT_STALE_STEP,), 20, DRIFT_RESTART_ERROR)
+        wake = len(bench.samples)
+        results = await drift_bursts(bench, (step,), 20, DRIFT_RESTART_ERROR)
         if not bench.check(results and results[0][0] > 0, f"burst gave {signs(results)} while the ring slowed"):
-            return bench
+            return None
         pulses += 1
-        check_tracked(bench, pulses, 20)
-        bench.check(value_of(bench.ctrl.calibrated_q) == int(not trim.track_stale(count_lo, d, pulses, 20)),
+        stale = trim.track_stale(count_lo, d, pulses, 20)
+        if not stale:
+            check_tracked(bench, pulses, 20)
+        bench.check(value_of(bench.ctrl.calibrated_q) == int(not stale),
                     f"calibration mark {value_of(bench.ctrl.calibrated_q)} after {pulses} pulses")
     bench.figure("pulses_to_stale", pulses)
     bench.check(pulses <= 4, f"stale only after {pulses} pulses")
+    return count_lo, d, pulses, wake
 
-    # no burst after the stale mark
-    stale_half = len(bench.samples)
+
+def stale_parameters():
+    # bands 5 and 6 redrawn so that the trim's lock point at N = 20 lies 0.021 V below the top of the window
+    params, _ = parameter_set("tt")
+    range_ = trim_on_table(params, 20)["range"]
+    return bent_bands(params, range_, 5, 6, (832e6, 902e6, 972e6), (990e6, 1110e6, 1230e6))
+
+
+@scenario
+async def drift_stale(dut):
+    # A lock point 0.021 V below the top of the window, then a ring that slows. A few up pulses take the
+    # tracked point out of the window, and the controller calibrates again in standby with clk_out quiet,
+    # parks at the new band, tracks on from there, and the exit relocks fast.
+    params = stale_parameters()
+    bench = await cold_start(dut, "drift_stale", params, 20)
+    if await calibrate_and_lock(bench, 20, bench.reset_half, 0) is None:
+        return bench
+    before = codes_of(bench.last)
+    stale = await track_until_stale(bench, params, DRIFT_STALE_STEP)
+    if stale is None:
+        return bench
+    *_, wake = stale
+
+    # the search follows the stale burst's park
+    start_measurement = len(bench.measurements)
+    search = await bench.until(state_is("bias"), 8, "calibration in standby after the stale burst")
+    if search is None:
+        return bench
+    parked = await bench.until(state_is("park"), CALIBRATION_LIMIT, "park after the calibration in standby")
+    if parked is None:
+        return bench
+    await bench.cycles(2)
+    result = check_calibration(bench, 20, start_measurement)
+    if result is None:
+        return bench
+    park = check_calibration_in_standby(bench, wake, search.half, nearest_preset_of(result))
+    if park is None:
+        return bench
+    bench.figure("calibration_in_standby_cycles", (park - search.half) / 2)
+    bench.figure("band_before", before["band"])
+    bench.check(bench.last.band != before["band"], f"band {bench.last.band} unchanged by the calibration in standby")
+    bench.check(value_of(bench.ctrl.calibrated_q) == 1, "calibration in standby not marked fresh")
+    check_tracked(bench, 0, 20)
+    held = codes_of(bench.last)
+    await check_standby(bench, held)
+
+    # tracking goes on from the new calibration, a period after the park
+    results = await drift_bursts(bench, (0.0,), 20, DRIFT_RESTART_ERROR)
+    if not bench.check(len(results) == 1, "no burst after the calibration in standby"):
+        return bench
+    check_tracked(bench, results[0][0], 20)
+    bench.check(not any(s.buf_en for s in bench.samples[wake:]), "buffer on in standby")
+
+    exit_half = await leave_standby(bench, "register", tracking=True)
+    await fast_exit(bench, exit_half)
+    bench.check(codes_of(bench.last) == held, "codes changed between the calibration in standby and the exit")
+    await bench.cycles(2 * LOCK_CYCLES)
+    check_locked_frequency(bench, 20)
+    return bench
+
+
+@scenario
+async def drift_stale_fb_dead(dut):
+    # As drift_stale, but fb is dead during the calibration in standby, which ends with cal_error. The
+    # calibration stays stale, tracking stops, and the exit searches again.
+    params = stale_parameters()
+    bench = await cold_start(dut, "drift_stale_fb_dead", params, 20)
+    if await calibrate_and_lock(bench, 20, bench.reset_half, 0) is None:
+        return bench
+    stale = await track_until_stale(bench, params, DRIFT_STALE_STEP)
+    if stale is None:
+        return bench
+    *_, wake = stale
+
+    bench.inject(fb_dead=True)
+    start_measurement = len(bench.measurements)
+    search = await bench.until(state_is("bias"), 8, "calibration in standby after the stale burst")
+    if search is None:
+        return bench
+    if await bench.until(state_is("park"), CALIBRATION_LIMIT, "park after the calibration in standby") is None:
+        return bench
+    await bench.cycles(2)
+    result = check_calibration(bench, 20, start_measurement)
+    bench.check(bench.last.cal_error == 1, "no cal_error from a calibration in standby with a dead fb")
+    bench.figure("cal_error_in_standby", bench.last.cal_error)
+    if result is not None:
+        check_calibration_in_standby(bench, wake, search.half, nearest_preset_of(result))
+    bench.check(value_of(bench.ctrl.calibrated_q) == 0, "failed calibration in standby marked fresh")
+
+    # no burst after the failed calibration
+    parked_half = len(bench.samples)
     await bench.cycles(trim.TRACK_PERIOD_CYCLES * 5 // 4)
-    bench.check(all(s.vco_en == 0 and s.state == STATE["standby"] for s in bench.samples[stale_half:]),
-                "tracking went on after the calibration was marked stale")
+    bench.check(all(s.vco_en == 0 and s.state == STATE["standby"] for s in bench.samples[parked_half:]),
+                "tracking went on after a failed calibration in standby")
+    bench.inject(fb_dead=False)
     exit_half = await leave_standby(bench, "register", tracking=True)
     await recalibrated(bench, 20, exit_half)
+    bench.check(bench.last.cal_error == 0, "cal_error not cleared by the search after the exit")
+    return bench
+
+
+@scenario
+async def drift_stale_exit_in_search(dut):
+    # As drift_stale, but the exit is requested during the band search in standby. The search goes on to
+    # an ordinary release with the buffer on from the exit, and the loop locks after four windows.
+    params = stale_parameters()
+    bench = await cold_start(dut, "drift_stale_exit_in_search", params, 20)
+    if await calibrate_and_lock(bench, 20, bench.reset_half, 0) is None:
+        return bench
+    stale = await track_until_stale(bench, params, DRIFT_STALE_STEP)
+    if stale is None:
+        return bench
+    *_, wake = stale
+
+    start_measurement = len(bench.measurements)
+    search = await bench.until(state_is("bias"), 8, "calibration in standby after the stale burst")
+    if search is None:
+        return bench
+    if await bench.until(state_is("band"), CALIBRATION_LIMIT, "band search in standby") is None:
+        return bench
+    await bench.cycles(100)
+    exit_half = await leave_standby(bench, "register", tracking=True)
+    await calibrate_and_lock(bench, 20, search.half, start_measurement)
+    samples = bench.samples
+    buffer_on = bench.rises("buf_en", wake)
+    if bench.check(len(buffer_on) == 1, f"buffer switched on {len(buffer_on)} times after the stale burst"):
+        # the request passes the synchroniser and the register, so the buffer follows within four cycles
+        bench.figure("buffer_after_exit_cycles", (buffer_on[0] - exit_half) / 2)
+        bench.check(0 < buffer_on[0] - exit_half <= 8 and all(s.buf_en for s in samples[buffer_on[0]:]),
+                    f"buffer on {(buffer_on[0] - exit_half) / 2} cycles after the exit, or off again")
+    bench.check(not any(s.state == STATE["park"] for s in samples[search.half:]), "search parked after the exit")
     return bench
 
 

@@ -235,3 +235,51 @@ def test_pulse_check_catches_a_divider_that_ignores_the_ratio():
     fake.samples = [s._replace(n=22) if s.state == bench.STATE["drift_pulse"] else s for s in fake.samples]
     bench.check_pulse(fake, 1, wake + 82, bench.DRIFT_RESTART_ERROR)
     assert any("ratio 22" in failure for failure in fake.failures)
+
+
+def standby_calibration_samples(hold=151, preset=bench.MID):
+    # a stale burst's park, a search with the ring on and the buffer off, the nearest preset held, and a park
+    levels = dict(band=6, range_=2, code=20, n=20, preset=0, pfd_rstb=0, cp_en=0, vco_en=0, buf_en=0, div_rstb=0,
+                  bias_en=1, lock=0, cal_error=0, band_error=0, state=bench.STATE["standby"])
+    search, held = 10, 41
+    park = held + 2 * hold - 1
+    events = {search: dict(state=bench.STATE["bias"]), search + 2: dict(state=bench.STATE["range"], vco_en=1, div_rstb=1),
+              search + 3: dict(preset=bench.HI), held - 1: dict(state=bench.STATE["hold"], div_rstb=0),
+              held: dict(preset=preset), park: dict(state=bench.STATE["park"]), park + 1: dict(preset=bench.LOOP),
+              park + 2: dict(state=bench.STATE["standby"], vco_en=0)}
+    samples = []
+    for half in range(park + 20):
+        levels.update(events.get(half, {}))
+        samples.append(bench.Sample(half, half % 2 == 0, **levels, time_ps=10_000 * half))
+    return samples, search, park
+
+
+def test_calibration_in_standby_reads_a_hold_and_park():
+    fake = fake_bench()
+    fake.samples, search, park = standby_calibration_samples()
+    assert bench.check_calibration_in_standby(fake, 0, search, bench.MID) == park
+    assert fake.failures == []
+    assert fake.figures["preset_hold_cycles"] == 151
+
+
+@pytest.mark.parametrize("change", ["short_hold", "wrong_preset", "buffer", "pump", "ring_off_late"])
+def test_calibration_in_standby_catches_a_wrong_sequence(change):
+    fake = fake_bench()
+    fake.samples, search, park = standby_calibration_samples(hold=149 if change == "short_hold" else 151)
+    expected = bench.LO if change == "wrong_preset" else bench.MID
+    if change == "buffer":
+        fake.samples[5] = fake.samples[5]._replace(buf_en=1)
+    if change == "pump":
+        fake.samples[park + 1] = fake.samples[park + 1]._replace(cp_en=1, pfd_rstb=1)
+    if change == "ring_off_late":
+        fake.samples[park + 2] = fake.samples[park + 2]._replace(vco_en=1)
+    bench.check_calibration_in_standby(fake, 0, search, expected)
+    assert len(fake.failures) >= 1
+
+
+def test_calibration_in_standby_without_a_park_fails():
+    fake = fake_bench()
+    fake.samples, search, park = standby_calibration_samples()
+    fake.samples = fake.samples[:park]
+    assert bench.check_calibration_in_standby(fake, 0, search, bench.MID) is None
+    assert len(fake.failures) == 1
