@@ -1668,7 +1668,9 @@ async def drift_stale(dut):
     bench.check(not any(s.buf_en for s in bench.samples[wake:]), "buffer on in standby")
 
     exit_half = await leave_standby(bench, "register", tracking=True)
-    await fast_exit(bench, exit_half)
+    locked = await fast_exit(bench, exit_half)
+    if locked is not None:
+        bench.figure("exit_to_lock_cycles", (locked.half - exit_half) / 2)
     bench.check(codes_of(bench.last) == held, "codes changed between the calibration in standby and the exit")
     await bench.cycles(2 * LOCK_CYCLES)
     check_locked_frequency(bench, 20)
