@@ -167,7 +167,7 @@ Standby is entered while standby_req_i or the standby bit is high, and left when
 | exit | pfd_rstb and cp_en high, slip synchroniser released | falling | 1.5 |
 | exit | lock asserted after one exact window with no slip | | 65.5 in the logic bench |
 
-The detector and the pump stop first, so an fb edge that lags its reference edge when standby comes still ends that cycle's up pulse. Stopping the divider first would swallow that edge and leave up on for about 10 ns. In standby the ring, the buffer and the divider are gated off, the pump is off, the PFD is held in reset and vctrl floats on the filter, so the charge on C2 carries the lock point through standby. The bias stays on. The sequencer's flops stop with their codes, while the wake detector, the bias counter, the register write path, the drift timer and the falling-edge output flops keep the clock. Slip is ignored for the first 24 cycles after an exit release (26 with the synchroniser), because the relock takes up to about 17 cycles to stay within the slip window. The exit release puts the lock flag about 1.4 us after the request is removed at the pin. The phase error settles within 50 ps in the time given by the relock row.
+The detector and the pump stop first, so an fb edge that lags its reference edge when standby comes still ends that cycle's up pulse. Stopping the divider first would swallow that edge and leave up on for about 10 ns. In standby the ring, the buffer and the divider are gated off, the pump is off, the PFD is held in reset and vctrl floats on the filter, so the charge on C2 carries the lock point through standby. The bias stays on. The sequencer's flops stop with their codes, while the wake detector, the bias counter, the register write path, the drift timer and the falling-edge output flops keep the clock. The sequencer's clock runs again only for a drift burst or a calibration in standby (below). Slip is ignored for the first 24 cycles after an exit release (26 with the synchroniser), because the relock takes up to about 17 cycles to stay within the slip window. The exit release puts the lock flag about 1.4 us after the request is removed at the pin. The phase error settles within 50 ps in the time given by the relock row.
 
 ### Drift tracking in standby
 
@@ -187,11 +187,17 @@ With bit 1 of the standby register set, the controller follows the ring's drift 
 
 The divider released at N + 2 gives its first fb edge about two ring cycles after the next reference edge, and at N - 2 about two ring cycles before it, so the detector makes one up or one down pulse of that width. The count compares the 32nd fb edge after the release with the falling edge on which it is sampled, so it resolves time rather than one count in 32. One pulse moves the ring by about 2.3 MHz at every band and N, because the trim holds Ip·Kvco/N constant, so one pulse a period follows about 14 MHz of drift a millisecond, a die that warms by about 10 K a millisecond. The period and the burst length are set so that the bursts add little to the standby power (standby_power row).
 
-The controller moves the lock point that the trim estimated by a nominal step with every pulse. When the tracked point leaves the accepted window of 0.6 to 1.2 V, it marks the calibration stale and stops tracking, and the exit then searches again. An up pulse lasts two ring cycles plus the divider's restart error and a down pulse two ring cycles less it, so at a steady ring the net pulse count drifts by a few tenths of a pulse a burst. A standby of some tens of milliseconds can therefore be marked stale without any drift, and its exit then searches again. An exit requested during a burst parks the burst first, unless its pulse is under way, which ends one cycle later.
+The controller moves the lock point that the trim estimated by a nominal step with every pulse. An up pulse lasts two ring cycles plus the divider's restart error and a down pulse two ring cycles less it, so at a steady ring the net pulse count drifts by a few tenths of a pulse a burst. An exit requested during a burst parks the burst first, unless its pulse is under way, which ends one cycle later.
+
+At a held vctrl the ring moves by 5 to 23% between 27 and 125 °C, about as much as one band's window, so a long standby on a warming die can take the tracked point out of the accepted window of 0.6 to 1.2 V. The pulse drift above can do the same over some tens of milliseconds without any drift of the ring. The controller then calibrates again in standby. After the burst has parked, it runs the range search, the band search, the trim and the code exactly as after a write of n, with the pump off, the PFD in reset and buf_en low, so clk_out stays quiet. It holds the preset nearest the new lock point for 150 cycles with the divider in reset, and then parks instead of releasing, in the order of a standby entry. The new codes are kept, tracking goes on from the new lock point, and the exit is the fast relock.
+
+A calibration in standby lasts about 6600 to 12,700 cycles (132 to 253 us), depending on the ranges tried and on a band step. In the logic bench's drift_stale scenario (chip model at tt, N = 20, run on c903622) it took 7411 cycles (148 us) and moved the band from 5 to 6, and the loop locked 70.5 cycles (1.4 us) after the standby request was removed, where the same scenario on 6f58634 searched at the exit and locked 7735.5 cycles (155 us) after it. The ring and divider draw 3.3 to 3.8 mW during the calibration, 67 to 76 pJ a reference cycle (standby bench's drift burst, extracted ring, tt to ff_cold), so one calibration of 148 us costs about 0.5 uJ by estimate, the energy of about 10 ms of standby at tt.
+
+A calibration in standby that ends with cal_error or band_error leaves the calibration stale, so tracking stops and the exit searches again. If the standby request is removed during the calibration, buf_en rises and the sequence goes on to an ordinary release and lock.
 
 ### Restarts and stale calibration
 
-Every accepted write of n restarts the sequence from the range search, locked or not, and so does a loss of lock that lasts 16 windows. A standby entered before the first release after a search, a write of n, band, range or code during standby, or a tracked lock point outside the window marks the calibration stale. The exit then starts a new search instead of the fast relock. bias_ready stays set, so such a search begins without the bias wait.
+Every accepted write of n restarts the sequence from the range search, locked or not, and so does a loss of lock that lasts 16 windows. A standby entered before the first release after a search, a write of n, band, range or code during standby, or a calibration in standby that ended with cal_error or band_error marks the calibration stale. The exit then starts a new search instead of the fast relock. bias_ready stays set, so such a search begins without the bias wait.
 
 ## Electrical characteristics
 

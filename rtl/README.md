@@ -20,13 +20,13 @@ A loss of lock that has not recovered after LossWindows (16) windows starts a ne
 
 ## Standby
 
-Standby is entered while standby_req_i or the standby bit is high. On the rising edge where the sequencer sees the request, it clears lock and enters its park state, and pfd_rstb, cp_en and the preset fall on the following falling edge. vco_en, buf_en and div_rstb fall on the next rising edge, and the sequencer then stops, so its flops hold every code and the lock windows. Stopping the detector first lets an fb edge that lags its reference edge still end that cycle's up pulse, where a divider reset first would swallow it and leave up on until the pump stops. Only the standby_req synchroniser, the bias counter, the register write path, the drift timer and the falling-edge output flops keep the clock. The gate is an enable on the sequencer's flops, so no latch is needed.
+Standby is entered while standby_req_i or the standby bit is high. On the rising edge where the sequencer sees the request, it clears lock and enters its park state, and pfd_rstb, cp_en and the preset fall on the following falling edge. vco_en, buf_en and div_rstb fall on the next rising edge, and the sequencer then stops, so its flops hold every code and the lock windows. Stopping the detector first lets an fb edge that lags its reference edge still end that cycle's up pulse, where a divider reset first would swallow it and leave up on until the pump stops. Only the standby_req synchroniser, the bias counter, the register write path, the drift timer and the falling-edge output flops keep the clock, except during a drift burst or a calibration in standby (below). The gate is an enable on the sequencer's flops, so no latch is needed.
 
-On exit the ring is enabled first, the divider is released on a rising edge two cycles later, and pfd_rstb and cp_en rise on the falling edge 1.5 cycles after that. The slip synchroniser is cleared up to the release, slip is ignored for the first 24 reference cycles after it (the measured slip window is 0.25 to 0.71 ns, and the relock takes up to about 17 cycles to stay inside it), and lock follows one exact window with no slip. A standby entered before the first release after a search, a write of N, band, range or code during standby, or a tracked lock point that has left the window (below) makes the exit start a new search instead. An exit requested during a drift burst parks the burst first, unless its pulse is under way, which ends one cycle later.
+On exit the ring is enabled first, the divider is released on a rising edge two cycles later, and pfd_rstb and cp_en rise on the falling edge 1.5 cycles after that. The slip synchroniser is cleared up to the release, slip is ignored for the first 24 reference cycles after it (the measured slip window is 0.25 to 0.71 ns, and the relock takes up to about 17 cycles to stay inside it), and lock follows one exact window with no slip. A standby entered before the first release after a search, a write of N, band, range or code during standby, or a calibration in standby that ended with cal_error or band_error (below) makes the exit start a new search instead. An exit requested during a drift burst parks the burst first, unless its pulse is under way, which ends one cycle later.
 
 ## Drift tracking
 
-With bit 1 of the standby register set, the controller follows the ring's drift during a long standby, so that the exit stays fast. After every TrackPeriodCycles (8192) cycles parked in standby it wakes the ring for a burst that counts fb against the reference and gives the filter one pump pulse towards the lock point. buf_en stays low, so clk_out is quiet, while clk_div runs from the ring alone. Tracking needs a calibration that has reached its release, and it stops once a write in standby or the stale rule below has voided the calibration.
+With bit 1 of the standby register set, the controller follows the ring's drift during a long standby, so that the exit stays fast. After every TrackPeriodCycles (8192) cycles parked in standby it wakes the ring for a burst that counts fb against the reference and gives the filter one pump pulse towards the lock point. buf_en stays low, so clk_out is quiet, while clk_div runs from the ring alone. Tracking needs a calibration that has reached its release or a calibration in standby, and it stops once a write in standby or a failed calibration in standby has voided it.
 
 | event | edge | cycles after vco_en rises |
 |---|---|---|
@@ -46,9 +46,17 @@ The count compares the 32nd fb edge after the release with the falling edge on w
 
 Because the trim holds Ip·Kvco/N constant, one nominal pulse moves the ring by about 2.3 MHz at every band and N (0.23% at 1000 MHz, 0.38% at 600 MHz). One pulse every 8235 cycles (164.7 us) therefore follows about 14 MHz of drift a millisecond. At a held vctrl the ring moves by at most 23% between -40 and 125 °C, about 0.14% a kelvin, so tracking keeps up with a die that warms by 10 K a millisecond. A burst keeps the ring and divider on for 43 cycles (0.86 us). pll_top drew 5.27 mW at 1000 MHz at tt with its buffer and 0.2 pF load (loop bench transistor run on the extracted ring, CI run on dd64e77), so a burst costs at most 4.5 nJ, and the bursts add at most 28 uW to the 50.9 uW of standby power at tt (standby bench, same run), below the specification's 100 uW. These are estimates by hand, because the standby bench runs with tracking off.
 
-The controller keeps the lock point that the trim estimated, in the units in which the window runs from -d to 5d, and moves it by trim.track_step(N) with every pulse (19 at N = 20 to 31 at N = 12). Since N cannot change without voiding the calibration, that is the net pulse count since the calibration times the step. At the end of every burst the trim's own window test judges the tracked point, as trim.track_stale does. A point outside the window marks the calibration stale, which stops tracking and makes the exit search again.
+The controller keeps the lock point that the trim estimated, in the units in which the window runs from -d to 5d, and moves it by trim.track_step(N) with every pulse (19 at N = 20 to 31 at N = 12). Since N cannot change without voiding the calibration, that is the net pulse count since the calibration times the step. At the end of every burst the trim's own window test judges the tracked point, as trim.track_stale does. A point outside the window starts a calibration in standby.
 
-The pulses are not exactly equal. An up pulse lasts two ring cycles plus e and a down pulse two ring cycles less e, and a down pulse keeps its sign only while e stays below two ring periods (2 ns at 1000 MHz). The tracking loop still settles where the count's decision changes, but at a steady ring it gives more short pulses than long ones, so the net pulse count drifts by about e/(2 ring periods) a burst, towards the side of the short pulses. On average e is the controller's clock-to-output and the divider's delay (292 to 475 ps in the loop bench's fits) less half a ring period, a few tenths of a nanosecond. At 0.2 to 0.5 ns that is 0.1 to 0.25 pulses a burst at 1000 MHz, so a standby of some tens of milliseconds or more can be marked stale with no drift at all, and its exit then searches again. The same error can hide a real drift towards the side of the long pulses. A ring that has left its band that way fails the fast relock, and the lasting loss of lock searches again after LossWindows windows.
+The pulses are not exactly equal. An up pulse lasts two ring cycles plus e and a down pulse two ring cycles less e, and a down pulse keeps its sign only while e stays below two ring periods (2 ns at 1000 MHz). The tracking loop still settles where the count's decision changes, but at a steady ring it gives more short pulses than long ones, so the net pulse count drifts by about e/(2 ring periods) a burst, towards the side of the short pulses. On average e is the controller's clock-to-output and the divider's delay (292 to 475 ps in the loop bench's fits) less half a ring period, a few tenths of a nanosecond. At 0.2 to 0.5 ns that is 0.1 to 0.25 pulses a burst at 1000 MHz, so a standby of some tens of milliseconds or more can reach the edge of the window with no drift at all, and it then calibrates again in standby. The same error can hide a real drift towards the side of the long pulses. A ring that has left its band that way fails the fast relock, and the lasting loss of lock searches again after LossWindows windows.
+
+### Calibration in standby
+
+The ring moves by 5 to 23% between 27 and 125 °C at a held vctrl, about as much as the window of one band, so a long standby on a warming die can carry the tracked point out of the window. When a burst's stale test fails with tracking on, the burst parks as usual, and on the next rising edge the sequencer starts the whole calibration of the Sequence section (range search, band search, trim and code, exactly as after a write of N) with the pump off and the detector in reset. buf_en stays low throughout, so clk_out stays quiet, and the sequencer's clock runs until it parks again. After the code the preset nearest the new lock point is held for HoldCycles with the divider in reset, as before a release. The sequencer then parks instead of releasing: the preset returns to 00 on a falling edge, and vco_en and div_rstb fall on the next rising edge. The new band, range, code and trim counts are kept, the tracked point is loaded with the new trim's offset (a net pulse count of 0), and the next burst follows TrackPeriodCycles later. The calibration is fresh, so the exit is the fast relock, from vctrl at the preset.
+
+In the logic bench's drift_stale (chip model at tt, N = 20, on c903622) the calibration in standby took 7411 cycles (148 us, three ranges, one trimmed band), moved the band from 5 to 6, and the exit locked 70.5 cycles after the request was removed. The same scenario on 6f58634, where the stale point made the exit search, locked 7735.5 cycles after the exit. A calibration lasts from about 6600 cycles (132 us, range 0 and no band step) to about 12,700 (253 us, range 3 and a band step). The ring and divider then run as in a search with the buffer off, at 67 to 76 pJ a reference cycle (the standby bench's drift burst, transistors with the extracted ring, tt to ff_cold) or 3.3 to 3.8 mW, so one calibration costs about 0.5 uJ at 148 us, as much as about 10 ms of the 50.9 uW standby power. These energies are estimates by hand from those figures.
+
+A calibration in standby that ends with cal_error or band_error still parks, but leaves the calibration stale, so tracking stops and the exit searches again. A write of N, band, range or code during it parks the sequencer at once in the entry's order and voids the calibration as in any standby. If the standby request is removed during it, buf_en rises on the next rising edge where the ring is on and the sequence goes on to an ordinary release and lock.
 
 ## Ports
 

@@ -32,7 +32,9 @@ Every standby entered through the bench's entry helper checks the order of the p
 | lasting_loss_of_lock | the ring's curves scaled by 0.85, which leaves 1000 MHz outside the locked band. A new search starts 16 lock windows after the loss of lock, and the loop locks again at the search's result. |
 | short_upset | eight forced slips in a window while the curves step by 1%. Lock returns, and no search follows over 18 windows. |
 | drift_tracked | tracking on, the ring 0.2% slower before each of three bursts and then 0.12% faster before each of three more. Every pulse follows its own count, the first three are up and the last three down, and an exit requested during the count of the next burst parks it and relocks in one window. |
-| drift_stale | bands 5 and 6 redrawn so that the trim's lock point is 1.179 V, then the ring 0.3% slower before each burst. The controller marks the calibration stale at the pulse where trim.track_stale says so, no burst follows over 1.25 periods, and the exit searches again. |
+| drift_stale | bands 5 and 6 redrawn so that the trim's lock point is 1.179 V, then the ring 0.3% slower before each burst. At the pulse where trim.track_stale says so, the controller calibrates again in standby with buf_en low throughout, holds the new nearest preset, parks in the entry's order, and picks a new band whose counts and codes match trim.py. The next burst comes a tracking period after that park and tracks from the new trim's offset, and the exit relocks in one window. |
+| drift_stale_fb_dead | as drift_stale, with fb dead during the calibration in standby. It ends with cal_error, the calibration stays stale, no burst follows over 1.25 periods, and the exit searches again and locks. |
+| drift_stale_exit_in_search | as drift_stale, with the exit requested during the band search in standby. buf_en rises within four cycles and stays high, and the search goes on to an ordinary release and lock. |
 | standby_long_without_tracking | tracking off and the ring 1% slower, for 1.25 tracking periods. Every pin keeps its standby level and the drift timer stays at zero. |
 
 For each burst the bench checks the timing of the pins against the controller's sequence (rtl/README.md), counts the fb edges that it drove between the divider's release and the sampling edge, and requires the ratio that trim.track_direction and trim.track_ratio give for that count. It then checks in the chip model that the first fb edge after the pulse's release comes the restart error plus the new ratio's ring cycles after it, that the detector's comparison at the next reference edge has the pulse's sign and ends at that fb edge, and that the charge on the filter moves by the pump current times that width, within 30%.

@@ -25,3 +25,9 @@ The entry now goes through a park state. pfd_rstb, cp_en and the preset fall on 
 # pll_ctrl: drift pulses of unequal width
 
 A drift pulse starts from the divider's release, so the divider's restart error e lengthens an up pulse and shortens a down pulse by the same amount. The tracking loop still settles where the count's decision changes, but at a steady ring it gives more short pulses than long ones, and the net pulse count that the stale rule uses moves by about e/(2 ring periods) a burst. A logic bench run of twelve bursts at a steady ring at tt on the controller of 0d0806b (e = 0.5 ns, N = 20, a scenario not kept in the bench) gave the pulses +--+-+--+-+- and a net count of -2, while the ring stayed within -0.07% and +0.35% of 1000 MHz. Nothing in the controller can tell that error from a real drift, so it stays, and rtl/README.md gives its effect on a long standby.
+
+# pll_ctrl: stale drift tracking made the exit search
+
+In the first drift tracking a burst that took the tracked lock point out of the window only marked the calibration stale and stopped tracking, so the exit searched again. The ring moves by 5 to 23% between 27 and 125 °C at a held vctrl, about as much as one band's window, so a standby on a warming die can reach that point, and the exit then took a whole search instead of the fast relock. The logic bench's drift_stale on 6f58634, run on a copy that also recorded the time from the exit to lock, reached the stale point after four pulses and locked 7735.5 cycles (155 us) after the exit.
+
+The controller now calibrates again in standby when a burst finds the point out of the window, with buf_en low, and parks at the new codes after the preset hold. The same scenario on c903622 moved the band from 5 to 6 in a calibration of 7411 cycles in standby and locked 70.5 cycles after the exit.
