@@ -38,3 +38,7 @@ The first drift tracking (0d0806b) counted the net pulses in 15 bits, multiplied
 | the sum loaded with the trim's offset at the release, the trim's window test shared (49df1f5) | 24,514 |
 
 The controller now keeps the tracked lock point itself, loaded with the trim's offset at the release that follows a search and moved by the step with each pulse, and judges it with the trim's window test, which is idle in standby. The routed design on 49df1f5 (`make flow`) has 4312 cells in 28,192 um2 at 34.9% utilisation, 0.430 ns of setup slack at the slow corner and 3.396 ns at the fast, 0.575 and 0.140 ns of hold slack, and no route violation. The worst setup path is still the fb counter's, whose minimum period is 4.57 ns of its 5 ns. The flow took 575 s of wall time and 1009 s of CPU time on the shared machine.
+
+## Calibration in standby
+
+The calibration in standby adds one flop and reuses the whole search, so it costs little area. The routed design on f9b16f1 (`make flow`) has 4367 cells in 28,838 um2 at 35.0% utilisation, 0.494 ns of setup slack at the slow corner and 3.435 ns at the fast, 0.632 and 0.149 ns of hold slack, no negative slack and no route violation. The flow took 570 s of wall time on the shared machine.
