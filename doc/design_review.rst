@@ -304,8 +304,8 @@ The release run on 49b2863 was read block by block, and the pump was run on the 
    * - V3
      - The range search kept the lowest range whose band 7 at vref_hi reached 1000 MHz for every N. At ss, 125 C, 1.71 V with low passives range 1 reached 994.1 MHz, range 2 was kept, and its band 0 ran at 681.7 MHz, so N = 12 and 13 had no band. At tt range 1 was kept with 0.8% to spare and N = 20 locked at 1.146 V, about 5% of frequency below the window's top.
      - high
-     - The search keeps the lowest range whose band 7 at vref_hi counts 288 of 256, N·fref·1.125 (trim.RANGE_MARGIN, generated into the controller as RangeTarget). The oscillator bench reads range_low on band 0 of N = 12's range and range_high on band 7 of N = 20's. The drawn ring runs 5 to 23% faster at 125 C than at -40 C at a held vctrl, and a calibrated band's lock point moves by 0.24 to 0.74 V over that range, about as much as the accepted window is wide, so no range margin or band choice keeps it inside the window (drift_margin_v of the model bench, note on drift). A loss of lock that lasts 16 lock windows (20.5 us) now starts a new range search, band search and trim, and drift tracking in standby marks the calibration stale when the tracked lock point leaves the window, so the exit searches again.
-     - bench vco at tt, ss_hot, ff_cold and the four crossings (crossed corners document); model bench (project row drift_margin_v, calibration at one end of -40 to 125 C and a ramp of 100 C a millisecond to the other); logic bench scenarios lasting_loss_of_lock, short_upset and drift_stale; tests/test_trim.py::test_range_search_follows_n, tests/test_bench_vco.py::test_overlap_is_the_worst_of_both_ranges_in_either_order
+     - The search keeps the lowest range whose band 7 at vref_hi counts 288 of 256, N·fref·1.125 (trim.RANGE_MARGIN, generated into the controller as RangeTarget). The oscillator bench reads range_low on band 0 of N = 12's range and range_high on band 7 of N = 20's. The drawn ring runs 5 to 23% faster at 125 C than at -40 C at a held vctrl, and a calibrated band's lock point moves by 0.24 to 0.74 V over that range, about as much as the accepted window is wide, so no range margin or band choice keeps it inside the window (drift_margin_v of the model bench, note on drift). A loss of lock that lasts 16 lock windows (20.5 us) now starts a new range search, band search and trim, and when drift tracking in standby finds the tracked lock point outside the window, the controller calibrates again in standby with clk_out quiet, so the exit stays the fast relock.
+     - bench vco at tt, ss_hot, ff_cold and the four crossings (crossed corners document); model bench (project row drift_margin_v, calibration at one end of -40 to 125 C and a ramp of 100 C a millisecond to the other); logic bench scenarios lasting_loss_of_lock, short_upset, drift_stale (calibration in standby), drift_stale_fb_dead and drift_stale_exit_in_search; model bench (project row track_relock_us); tests/test_trim.py::test_range_search_follows_n, tests/test_bench_vco.py::test_overlap_is_the_worst_of_both_ranges_in_either_order
      - partly, drift_margin_v is missed at every corner and listed in signoff/pending
    * - V4
      - pll_buf gated clk_out by a NAND of ring and en with no latch. buf_en falls asynchronously to the ring, so a standby entry while ring was high cut the high pulse short. The clock gate bench reads a shortest pulse of 0.575, 0.479 and 0.711 of the ring's half period at tt, ss_hot and ff_cold.
