@@ -1,5 +1,6 @@
 import dataclasses
 
+import numpy as np
 import pytest
 from cases import synthetic_loop
 
@@ -52,7 +53,7 @@ def test_burst_controls_follow_the_sequence():
     asleep = transient.asleep_controls(transient.loop_controls(1, 4, 31, N))
     controls = [tracking.burst_controls(asleep, half, N, -1) for half in range(tracking.BURST_HALVES + 1)]
     assert controls[-1] == asleep
-    assert all(c.vco_en and c.buf_en for c in controls[:-1])
+    assert all(c.vco_en and not c.buf_en for c in controls[:-1])
     counting = [half for half, c in enumerate(controls) if c.div_rstb and c.n == N]
     assert counting == list(range(tracking.RELEASE, tracking.HOLD))
     ratio = [half for half, c in enumerate(controls) if c.n == N - trim.TRACK_PULSE_CYCLES]
@@ -150,13 +151,73 @@ def test_tracking_follows_a_slow_drift_and_relocks_fast():
     assert on["time"] < off["time"]
 
 
-def test_a_drift_beyond_the_window_marks_the_calibration_stale():
+def stepped(hot, flat=False):
+    # the ring moves to its hot curves within the first 0.1 ms and stays there; a flat ring has no gain
+    ring = base_ring()
+    freq = hot * ring.freq
+    if flat:
+        freq = np.repeat(freq[:, :, [8]], ring.vctrl.size, axis=2)
+    hot_ring = Ring(ring.vctrl, freq, tuple(hot * f for f in ring.top))
+    return temperature.Drifting({27: ring, 28: hot_ring, 124: hot_ring, 125: Ring(ring.vctrl, hot * ring.freq,
+                                                                                  tuple(hot * f for f in ring.top))})
+
+
+def test_a_lock_point_that_leaves_the_window_calibrates_again_in_standby():
+    # 22% faster puts N = 16 at 0.536 V on band 6, and the 3 ns restart delay leaves every pulse too short to
+    # follow, so each burst asks for a down pulse until the count leaves the window
     params = synthetic_loop.parameters()
-    rings = drifting(1.25)
+    rings = stepped(1.22)
     on = tracking.relock_after(params, rings, N, tracking=True)
-    assert on["path"] == "stale" and on["stale_after"] == len(on["bursts"])
+    start = trim.calibrate_ring(rings.at(27), params.presets, N, FREF)
+    assert (on["range"], on["band"]) == (start["range_"], start["band"]) == (0, 6)
+    assert all(burst["direction"] == -1 for burst in on["bursts"][:57])
+    expected = (4 * (trim.TRIM_CYCLES - start["count_lo"]) + start["d"]) // trim.track_step(N) + 1
+    assert expected == 57
+
+    # one calibration after that burst, to the band below, held at the preset nearest its lock point
+    assert len(on["recalibrations"]) == 1
+    run = on["recalibrations"][0]
+    hot = trim.calibrate_ring(rings.at(100), params.presets, N, FREF)
+    assert run["after"] == expected and not run["failed"]
+    assert (run["range"], run["band"], run["code"]) == (0, 5, hot["code"])
+    assert (on["range_end"], on["band_end"]) == (0, 5)
+    assert run["preset"] == "mid" and run["estimate"] == pytest.approx(hot["lock_point"])
+    assert run["v"] == pytest.approx(params.presets[1], abs=1e-3)
+    assert run["cycles"] == transient.calibration_cycles(hot) + transient.HOLD_CYCLES == 5526
+
+    # the bursts go on with a fresh count and the exit relocks on the new band
+    assert on["stale_after"] is None and len(on["bursts"]) == 60
+    assert on["pulses"] == sum(burst["direction"] for burst in on["bursts"][57:])
+    assert on["path"] == "relock" and on["time"] < 2e-6
+    lock = temperature.lock_point(rings.vctrl, rings.curve(0, 5, 125), N * FREF)[0]
+    assert on["lock_point_end"] == pytest.approx(lock)
+
+
+def test_without_tracking_there_is_no_calibration_in_standby():
+    params = synthetic_loop.parameters()
+    off = tracking.relock_after(params, stepped(1.22), N, tracking=False)
+    assert not off["bursts"] and not off["recalibrations"] and off["stale_after"] is None
+    assert (off["range_end"], off["band_end"]) == (off["range"], off["band"]) == (0, 6)
+    assert off["path"] != "stale"
+
+
+def test_a_calibration_that_fails_in_standby_leaves_it_stale():
+    # a ring without gain has no trim, so the calibration ends with cal_error and the exit searches again
+    params = synthetic_loop.parameters()
+    rings = stepped(1.22, flat=True)
+    on = tracking.relock_after(params, rings, N, tracking=True)
+    assert len(on["recalibrations"]) == 1 and on["recalibrations"][0]["failed"]
+    assert on["path"] == "stale" and on["stale_after"] == len(on["bursts"]) == 57
     assert on["time"] == pytest.approx(tracking.search_time(params, rings, N, 125))
     assert on["time"] > 50e-6
+
+
+def test_a_calibration_in_standby_must_start_on_a_rising_edge():
+    params = synthetic_loop.parameters()
+    chip, closed, _ = asleep_chip(params)
+    chip.half(transient.asleep_controls(closed))
+    with pytest.raises(ValueError):
+        tracking.recalibrate(chip, closed, N)
 
 
 def test_least_room_is_the_n_nearest_an_edge():

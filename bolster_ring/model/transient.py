@@ -88,10 +88,15 @@ def locked_chip(params, closed, v, restart_error=0.0):
     return chip
 
 
-def calibration_time(calibration, fref):
+def calibration_cycles(calibration):
+    # the count windows of the range and band searches and the trim, back to back
     searches = len(calibration["range_steps"]) + len(calibration["band_steps"])
     trims = 2 * len(calibration["tried"])
-    return BIAS_WAIT + (searches * trim.SEARCH_CYCLES + trims * trim.TRIM_CYCLES) / fref
+    return searches * trim.SEARCH_CYCLES + trims * trim.TRIM_CYCLES
+
+
+def calibration_time(calibration, fref):
+    return BIAS_WAIT + calibration_cycles(calibration) / fref
 
 
 def start_from_preset(params, closed, preset, hold_cycles=HOLD_CYCLES, restart_error=RESTART_ERROR_ESTIMATE,
