@@ -154,7 +154,10 @@ def test_drift_phase_prints_its_figures(monkeypatch, capsys, tmp_path, cold, hot
     assert "drift_cpu_s" in figures_printed
     if hot > 1.1:
         assert float(figures_printed["drift_margin_v"]) < 0
-        assert "marked the calibration stale" in out or "did not lock" in out
+        assert "calibrated again after burst" in out or "did not lock" in out
+    recalibrations = out.count("calibrated again after burst")
+    assert int(figures_printed["track_recalibrations"]) == recalibrations
+    assert int(figures_printed["track_recalibration_ring_cycles"]) >= recalibrations * 5000
 
 
 def test_full_ramps_run_n20_or_the_worst_n_on_the_curve(capsys):
