@@ -81,21 +81,41 @@ A part that leaves its band therefore relies on the controller's search after a 
 
 ## Drift tracking in standby
 
-The tracking test runs at N = 20 and at the N whose lock point ends nearest an edge of the window on the band calibrated at 27 C. The bursts follow the controller's sequence, with the restart error of the bench's simulated exit at that N on every divider release.
+The tracking test runs at N = 20 and at the N whose lock point ends nearest an edge of the window on the band calibrated at 27 C. The bursts follow the controller's sequence with buf_en low, with the restart error of the bench's simulated exit at that N on every divider release. When a burst's stale test finds the tracked lock point outside the window, the controller calibrates the ring again in standby (range search, band search, trim and code on the ring as it is), holds the preset nearest the new lock point for `HoldCycles`, parks with the new codes and goes on tracking from a pulse count of 0. The exit is then the fast relock on the new band. Only a calibration that fails leaves the calibration stale, and the exit then searches again.
+
+| figure | tt |
+|---|---|
+| N with the least room at 125 C | 13 |
+| track_relock_us (us), project row, at most 1, the slower N | 0.50, N = 13 |
+| untracked_relock_us (us), the same N | 132.2, did not lock |
+| N = 20 with and without tracking (us) | 0.40, 0.70 |
+| calibrations in standby | 1, N = 13 after burst 28 at 72.2 C, band 6 to band 5 of range 0 |
+| lock point of N = 20 at 27 C and 125 C on its band (V) | 0.798, 0.544 |
+| stored voltage at the exit of N = 20, with and without tracking (V) | 0.540, 0.799 |
+
+Model, `python -m bolster_ring.bench_model --local tt --extracted --dir build/runs/model_tt` (extracted ring, other blocks schematic). ss_hot and ff_cold have not been run with the calibration in standby. A burst comes every 8236 reference cycles (the 8192 asleep, the burst's 43 and the park), 60 in 10 ms. At N = 13 the stale test failed after burst 28, the calibration in standby moved the part to band 5 with an estimated lock point of 0.954 V and held it at the mid preset, and the exit found the stored voltage at 0.819 V against a lock point of 0.814 V on that band at 125 C and relocked in 0.50 us. Without tracking the same exit did not lock and searched again. N = 20 needed no calibration in standby and relocked in 0.40 us, although its lock point ended at 0.544 V, below the window, for the reason given under the width of the tracking pulse.
+
+A calibration in standby keeps the ring running for its count windows and the hold, 5526 reference cycles (110.5 us) in the run above (five search windows, one trim and the hold), against 43 cycles a burst. The bench prints their number and their running cycles over the tracked runs for the standby energy.
+
+### Stale calibration without a search in standby
+
+Before the controller calibrated in standby, the bursts stopped once the stale test failed and the exit searched again. In five of the six runs (model bench at tt, ss_hot and ff_cold, extracted ring, other blocks schematic) the lock point at 125 C lay below the accepted window, so the relock was the search:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | N with the least room at 125 C | 13 | 13 | 20 |
-| track_relock_us (us), project row, at most 1, the slower N | 111.7, N = 13, stale after 28 bursts (missed) | 126.2, N = 20, stale after 27 bursts (missed) | 110.8, N = 20, stale after 42 bursts (missed) |
+| track_relock_us (us), the slower N | 111.7, N = 13, stale after 28 bursts | 126.2, N = 20, stale after 27 bursts | 110.8, N = 20, stale after 42 bursts |
 | untracked_relock_us (us), the same N | 132.2, did not lock | 3.36 | 131.3, did not lock |
 | N = 20 with tracking (us) | 0.36 | 126.2, stale | 110.8, stale |
 | N = 20 without tracking (us) | 0.68 | 3.36 | 131.3, did not lock |
 | lock point of N = 20 at 27 C and 125 C on its band (V) | 0.798, 0.543 | 0.804, 0.488 | 0.822, 0.525 |
 | stored voltage at the exit of N = 20, with and without tracking (V) | 0.541, 0.798 | 0.662, 0.779 | 0.628, 0.823 |
 
-Same runs as above. A burst comes every 8236 reference cycles (the 8192 asleep, the burst's 43 and the park), 60 in 10 ms. Where the tracking holds the calibration, it follows the lock point within a few millivolts: at tt, N = 20 ends at 0.541 V against 0.543 V and relocks in 0.36 us against 0.68 us without it. In the other five runs the lock point at 125 C lies below the accepted window, the tracking marks the calibration stale, and the exit searches again (110.8 to 126.2 us). The ring's drift from 27 to 125 C alone moves the lock point of these N out of the window, for the reasons of the drift margin above.
+The ring's drift from 27 to 125 C alone moves the lock point of these N out of the window, for the reasons of the drift margin above. The fix is the calibration in standby, which the tt run above tests.
 
-The model shows two faults of the tracking as it stands, both from the width of its pulse. The pulse lasts `TRACK_PULSE_CYCLES` ring cycles plus the divider's restart delay for an up pulse and minus it for a down pulse, and that delay (-0.85 to +0.86 ns in the exit runs of the three corners) is a large share of two ring cycles (1.7 to 3.3 ns). An up and a down pulse therefore move the stored voltage by different amounts, while the stale test counts every pulse as one nominal step:
+### Width of the tracking pulse
+
+The pulse lasts `TRACK_PULSE_CYCLES` ring cycles plus the divider's restart delay for an up pulse and minus it for a down pulse, and that delay (-0.85 to +0.86 ns in the exit runs of the three corners) is a large share of two ring cycles (1.7 to 3.3 ns). An up and a down pulse therefore move the stored voltage by different amounts, while the stale test counts every pulse as one nominal step (runs of the table above):
 
 | run | up pulse (mV) | down pulse (mV) | step that the stale test counts (mV) | restart delay at that N (ns) |
 |---|---|---|---|---|
@@ -104,9 +124,9 @@ The model shows two faults of the tracking as it stands, both from the width of 
 | ss_hot, N = 13 | +5.83 | -8.21 | 9.95 | -0.34 |
 | ff_cold, N = 20 | +10.63 | -8.23 | 7.44 | +0.30 |
 
-The count of pulses then strays from the lock point by tens of millivolts over a long standby. At tt, N = 20 ended at 0.541 V, outside the window that starts at 0.6 V, without being marked stale, and N = 13 was marked stale at 0.631 V, still inside it. At ss_hot, N = 20 took 27 down pulses in a row without catching up with the drift, because its restart delay of +0.66 ns leaves a down pulse of about two thirds of its width, and the stale test stopped it at 0.676 V. The exit without tracking relocked there in 3.36 us, and with tracking it searched for 126.2 us. The second fault is that the stale test stops at the edge of the accepted window, while the loop itself can relock some way beyond it, as this run shows.
+The count of pulses then strays from the lock point by tens of millivolts over a long standby. At tt, N = 20 ended at 0.541 V, outside the window that starts at 0.6 V, without being marked stale, and N = 13 was marked stale at 0.631 V, still inside it. At ss_hot, N = 20 took 27 down pulses in a row without catching up with the drift, because its restart delay of +0.66 ns leaves a down pulse of about two thirds of its width. The calibration in standby does not remove this fault, it only changes what a false stale test costs (a calibration in standby instead of a search at the exit). A pulse whose width does not depend on the divider's delay (for example the same restart path for both directions and a pulse timed against a second reference edge), or a stale test that counts up and down pulses with their own weights, would remove it.
 
-A pulse whose width does not depend on the divider's delay (for example the same restart path for both directions and a pulse timed against a second reference edge), or a stale test that counts up and down pulses with their own weights, would remove the first fault. Whether a lock point outside the accepted window should void the calibration in standby is a choice of the controller, and the model's figures above give both outcomes.
+A calibration in standby leaves vctrl at the nearest preset, up to 0.1 V·VDD/1.8 from the trim's estimated lock point, while the pulse count starts from that estimate. The bursts that carry vctrl from the preset to the lock point therefore move the tracked lock point away from the estimate by about the same amount, and the tracked point can stray by up to that distance until the next calibration. A pulse count preset to the distance from the preset to the estimate, in track steps, would start the tracked point where vctrl is.
 
 ## Runs and added time
 
