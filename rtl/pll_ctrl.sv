@@ -722,7 +722,10 @@ module pll_ctrl (
             state_d      = StPark;
             preset_d     = PresetLoop;
             calibrated_d = !(cal_error_q || band_error_q);
-            tracked_d    = chosen_offset;
+            // vctrl is left at the preset, not at the lock point, so tracking starts from the preset
+            tracked_d    = (preset_q == PresetLo)  ? '0 :
+                           (preset_q == PresetMid) ? (ChordScale / 2) * WideBits'(chosen_d_q) :
+                                                     ChordScale * WideBits'(chosen_d_q);
             quiet_d      = 1'b0;
           end else if (timer_q == '0) begin
             state_d   = StRelease;

@@ -265,3 +265,23 @@ def test_track_stale_without_a_chord():
     # a calibration whose d is zero or negative has no window, so tracking stops at the first pulse
     assert trim.track_stale(2048, 0, 1, 20)
     assert trim.track_stale(2100, -5, 0, 20)
+
+
+def test_preset_offset_puts_the_presets_on_the_window_scale():
+    d = 200
+    assert [trim.preset_offset(name, d) for name in ("lo", "mid", "hi")] == [0, 400, 800]
+    # the presets sit inside the window that the trim accepts, -d to 5 d
+    assert all(not trim.track_stale(0, d, 0, 20, trim.preset_offset(name, d)) for name in ("lo", "mid", "hi"))
+    with pytest.raises(ValueError):
+        trim.preset_offset("top", d)
+
+
+def test_track_stale_starts_from_a_given_offset():
+    d, n = 200, 20
+    step = trim.track_step(n)
+    # from the top preset, the pulses that cross 5 d are counted from 4 d, not from the trim's estimate
+    up = -(-d // step)
+    assert not trim.track_stale(trim.TRIM_CYCLES, d, up - 1, n, start=4 * d)
+    assert trim.track_stale(trim.TRIM_CYCLES, d, up, n, start=4 * d)
+    # with no start the trim's estimate (here 0) is the origin and the same pulses stay inside
+    assert not trim.track_stale(trim.TRIM_CYCLES, d, up, n)

@@ -1518,10 +1518,11 @@ async def drift_bursts(bench, steps, n, restart_error):
     return results
 
 
-def check_tracked(bench, net, n):
-    # the controller's tracked lock point, the trim's offset moved by track_step(N) for each net pulse
+def check_tracked(bench, net, n, start=None):
+    # the controller's tracked lock point, the trim's offset (or start) moved by track_step(N) for each net pulse
     calibration = trim_on_counts(calibration_measurements(bench, 0), n, bench.params.fref)
-    expected = 4 * (trim.TRIM_CYCLES - calibration["count_lo"]) + net * trim.track_step(n)
+    origin = 4 * (trim.TRIM_CYCLES - calibration["count_lo"]) if start is None else start
+    expected = origin + net * trim.track_step(n)
     tracked = signed_value_of(bench.ctrl.tracked_q)
     bench.check(tracked == expected, f"tracked lock point {tracked} after {net} net pulses, expected {expected}")
 
@@ -1656,7 +1657,8 @@ async def drift_stale(dut):
     bench.figure("band_before", before["band"])
     bench.check(bench.last.band != before["band"], f"band {bench.last.band} unchanged by the calibration in standby")
     bench.check(value_of(bench.ctrl.calibrated_q) == 1, "calibration in standby not marked fresh")
-    check_tracked(bench, 0, 20)
+    preset_start = trim.preset_offset(trim.nearest_preset(result["count_lo"], result["d"]), result["d"])
+    check_tracked(bench, 0, 20, preset_start)
     held = codes_of(bench.last)
     await check_standby(bench, held)
 
@@ -1664,7 +1666,7 @@ async def drift_stale(dut):
     results = await drift_bursts(bench, (0.0,), 20, DRIFT_RESTART_ERROR)
     if not bench.check(len(results) == 1, "no burst after the calibration in standby"):
         return bench
-    check_tracked(bench, results[0][0], 20)
+    check_tracked(bench, results[0][0], 20, preset_start)
     bench.check(not any(s.buf_en for s in bench.samples[wake:]), "buffer on in standby")
 
     exit_half = await leave_standby(bench, "register", tracking=True)

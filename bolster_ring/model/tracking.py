@@ -107,6 +107,7 @@ def standby(chip, closed, calibration, n, rings=None, ramp=RAMP, duration=STANDB
     total = round(duration * chip.params.fref)
     period = trim.TRACK_PERIOD_CYCLES
     bursts, recalibrations, pulses, stale_after = [], [], 0, None
+    start_offset = None
 
     def temp_at(time):
         share = min(max((time - start) / duration, 0.0), 1.0)
@@ -128,7 +129,7 @@ def standby(chip, closed, calibration, n, rings=None, ramp=RAMP, duration=STANDB
             chip.retune(rings.at(temp_at(chip.time)))
         count, direction = burst(chip, asleep, n)
         pulses += direction
-        stale = trim.track_stale(calibration["count_lo"], calibration["d"], pulses, n)
+        stale = trim.track_stale(calibration["count_lo"], calibration["d"], pulses, n, start_offset)
         bursts.append({"time": chip.time - start, "count": count, "direction": direction,
                        "v": transient.stored_voltage(chip), "stale": stale})
         if stale:
@@ -140,6 +141,8 @@ def standby(chip, closed, calibration, n, rings=None, ramp=RAMP, duration=STANDB
                                    "estimate": calibration["lock_point"], "cycles": cycles,
                                    "v": transient.stored_voltage(chip), "failed": failed(calibration)})
             pulses = 0
+            if not failed(calibration):
+                start_offset = trim.preset_offset(calibration["preset"], calibration["d"])
             if failed(calibration):
                 stale_after = len(bursts)
         asleep_for(PARK_CYCLES)

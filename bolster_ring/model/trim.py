@@ -246,13 +246,22 @@ def track_step(n, k_target=K_TARGET, c_total=C2 + C3):
     return round(4 * volts_times_d / (VREF_HI - VREF_LO))
 
 
-def track_stale(count_lo, d, pulses, n):
+def preset_offset(preset, d):
+    # vref_lo, vref_mid and vref_hi in the units of the window test
+    shares = {"lo": 0, "mid": 2, "hi": 4}
+    if preset not in shares:
+        raise ValueError(f"preset_offset: preset must be lo, mid or hi, got {preset!r}")
+    return shares[preset] * d
+
+
+def track_stale(count_lo, d, pulses, n, start=None):
     # pulses is the net number of up pulses since the calibration; the tracked lock point must stay in
     # the window that the trim accepted.
     # When this is true at the end of a burst, the controller calibrates again in standby on the curves of
     # that moment (range search, band search, trim and code, with the pump off and clk_out quiet). It then
-    # holds the preset nearest the new lock point for HoldCycles, parks instead of releasing, and tracks on
-    # from the new count_lo and d with pulses back at 0. A calibration in standby that ends with cal_error
-    # or band_error leaves the calibration stale and stops tracking, so the exit searches again.
-    offset = 4 * (TRIM_CYCLES - count_lo) + pulses * track_step(n)
+    # holds the preset nearest the new lock point for HoldCycles and parks instead of releasing. vctrl is
+    # then at that preset rather than at the lock point, so tracking goes on from the preset's offset
+    # (start, preset_offset) with pulses back at 0. A calibration in standby that ends with cal_error or
+    # band_error leaves the calibration stale and stops tracking, so the exit searches again.
+    offset = (4 * (TRIM_CYCLES - count_lo) if start is None else start) + pulses * track_step(n)
     return not (-d <= offset <= 5 * d)

@@ -189,7 +189,7 @@ The divider released at N + 2 gives its first fb edge about two ring cycles afte
 
 The controller moves the lock point that the trim estimated by a nominal step with every pulse. An up pulse lasts two ring cycles plus the divider's restart error and a down pulse two ring cycles less it, so at a steady ring the net pulse count drifts by a few tenths of a pulse a burst. An exit requested during a burst parks the burst first, unless its pulse is under way, which ends one cycle later.
 
-At a held vctrl the ring moves by 5 to 23% between 27 and 125 °C, about as much as one band's window, so a long standby on a warming die can take the tracked point out of the accepted window of 0.6 to 1.2 V. The pulse drift above can do the same over some tens of milliseconds without any drift of the ring. The controller then calibrates again in standby. After the burst has parked, it runs the range search, the band search, the trim and the code exactly as after a write of n, with the pump off, the PFD in reset and buf_en low, so clk_out stays quiet. It holds the preset nearest the new lock point for 150 cycles with the divider in reset, and then parks instead of releasing, in the order of a standby entry. The new codes are kept, tracking goes on from the new lock point, and the exit is the fast relock.
+At a held vctrl the ring moves by 5 to 23% between 27 and 125 °C, about as much as one band's window, so a long standby on a warming die can take the tracked point out of the accepted window of 0.6 to 1.2 V. The pulse drift above can do the same over some tens of milliseconds without any drift of the ring. The controller then calibrates again in standby. After the burst has parked, it runs the range search, the band search, the trim and the code exactly as after a write of n, with the pump off, the PFD in reset and buf_en low, so clk_out stays quiet. It holds the preset nearest the new lock point for 150 cycles with the divider in reset, and then parks instead of releasing, in the order of a standby entry. The new codes are kept, tracking goes on from the preset that was held, where vctrl is left, and the exit is the fast relock.
 
 A calibration in standby lasts about 6600 to 12,700 cycles (132 to 253 us), depending on the ranges tried and on a band step. In the logic bench's drift_stale scenario (chip model at tt, N = 20, run on c903622) it took 7411 cycles (148 us) and moved the band from 5 to 6, and the loop locked 70.5 cycles (1.4 us) after the standby request was removed, where the same scenario on 6f58634 searched at the exit and locked 7735.5 cycles (155 us) after it. The ring and divider draw 3.3 to 3.8 mW during the calibration, 67 to 76 pJ a reference cycle (standby bench's drift burst, extracted ring, tt to ff_cold), so one calibration of 148 us costs about 0.5 uJ by estimate, the energy of about 10 ms of standby at tt.
 

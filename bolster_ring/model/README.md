@@ -192,7 +192,7 @@ The margin of a run is the least distance of vctrl from the nearer edge of the a
 
 buf_en stays low through a burst, as the controller keeps it, so that clk_out stays quiet. The divider runs from the ring whatever buf_en is, in `Chip` as on the chip.
 
-The up pulse runs from the reference edge to fb, about `TRACK_PULSE_CYCLES` ring cycles after it, and the down pulse from fb to the reference edge. The divider's releases take the chip's restart error, so a delay of fb widens the up pulse and narrows the down pulse by that much. After each burst the net count of up pulses goes to `trim.track_stale`. When it finds the tracked lock point outside the window, `tracking.recalibrate` runs the controller's calibration (`trim.calibrate_ring`) on the ring's curves at the die temperature of that moment, with the pump off and the detector in reset. The count windows are not stepped, because the presets hold vctrl through them, and the filter is set to vref_hi where the trim leaves it. The chip then holds the preset nearest the new lock point for `HoldCycles` through its own preset path, parks with the new range, band and code, and the bursts go on every `TRACK_PERIOD_CYCLES` with a pulse count of 0. Only a calibration that ends with band_error, cal_error or no lock-point estimate leaves the calibration stale, and the bursts then stop. The calibration in standby takes the count windows and the hold, with the ring running throughout, and adds nothing to the relock. A standby that ends during one lasts until it is done. The fast path and plain halves agree within 1e-9 V over a stretch of one burst with a drifting ring and the ring's lag (`tests/test_model_tracking.py`).
+The up pulse runs from the reference edge to fb, about `TRACK_PULSE_CYCLES` ring cycles after it, and the down pulse from fb to the reference edge. The divider's releases take the chip's restart error, so a delay of fb widens the up pulse and narrows the down pulse by that much. After each burst the net count of up pulses goes to `trim.track_stale`. When it finds the tracked lock point outside the window, `tracking.recalibrate` runs the controller's calibration (`trim.calibrate_ring`) on the ring's curves at the die temperature of that moment, with the pump off and the detector in reset. The count windows are not stepped, because the presets hold vctrl through them, and the filter is set to vref_hi where the trim leaves it. The chip then holds the preset nearest the new lock point for `HoldCycles` through its own preset path, parks with the new range, band and code, and the bursts go on every `TRACK_PERIOD_CYCLES` with a pulse count of 0 from the offset of the preset that was held (`trim.preset_offset`), where vctrl is left. Only a calibration that ends with band_error, cal_error or no lock-point estimate leaves the calibration stale, and the bursts then stop. The calibration in standby takes the count windows and the hold, with the ring running throughout, and adds nothing to the relock. A standby that ends during one lasts until it is done. The fast path and plain halves agree within 1e-9 V over a stretch of one burst with a drifting ring and the ring's lag (`tests/test_model_tracking.py`).
 
 `tracking.relock_after(params, rings, n, exit_)` calibrates at 27 C and starts in lock, enters standby with the entry step of the simulated exit at N (`transient.enter_standby`), holds the standby with or without tracking, moves the ring to 125 C and exits as the relock does (`transient.exit_standby`, with that exit's restart error). The exit takes the range, band and code of the last calibration. If a calibration in standby failed, the exit searches again and the relock is the search at 125 C (`tracking.search_time`: the calibration's count windows, the hold at the nearest preset, the release and the lock, with the bias already settled). If the exit does not lock within 3000 reference cycles, the controller searches again after `trim.LOSS_WINDOWS` lock windows, and the relock is those windows and the search.
 

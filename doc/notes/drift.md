@@ -126,7 +126,7 @@ The pulse lasts `TRACK_PULSE_CYCLES` ring cycles plus the divider's restart dela
 
 The count of pulses then strays from the lock point by tens of millivolts over a long standby. At tt, N = 20 ended at 0.541 V, outside the window that starts at 0.6 V, without being marked stale, and N = 13 was marked stale at 0.631 V, still inside it. At ss_hot, N = 20 took 27 down pulses in a row without catching up with the drift, because its restart delay of +0.66 ns leaves a down pulse of about two thirds of its width. The calibration in standby does not remove this fault, it only changes what a false stale test costs (a calibration in standby instead of a search at the exit). A pulse whose width does not depend on the divider's delay (for example the same restart path for both directions and a pulse timed against a second reference edge), or a stale test that counts up and down pulses with their own weights, would remove it.
 
-A calibration in standby leaves vctrl at the nearest preset, up to 0.1 V·VDD/1.8 from the trim's estimated lock point, while the pulse count starts from that estimate. The bursts that carry vctrl from the preset to the lock point therefore move the tracked lock point away from the estimate by about the same amount, and the tracked point can stray by up to that distance until the next calibration. A pulse count preset to the distance from the preset to the estimate, in track steps, would start the tracked point where vctrl is.
+A calibration in standby leaves vctrl at the nearest preset, up to 0.1 V·VDD/1.8 from the trim's estimated lock point. In the first version of the calibration in standby the pulse count started from that estimate, so the bursts that carried vctrl from the preset to the lock point moved the tracked point away from the estimate by about the same amount. The controller and the model now start the tracked point at the preset's offset (`trim.preset_offset`, 0, 2d or 4d), where vctrl is. The tt figures above were run before that change.
 
 ## Runs and added time
 
