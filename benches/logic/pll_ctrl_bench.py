@@ -1623,26 +1623,38 @@ def stale_parameters():
     return bent_bands(params, range_, 5, 6, (832e6, 902e6, 972e6), (990e6, 1110e6, 1230e6))
 
 
+async def stale_search(dut, name, fb_dead=False):
+    # calibrated and locked at N = 20, tracked in standby up to the burst that leaves the window, then the
+    # start of the calibration in standby; None in place of the rest where a step failed
+    params = stale_parameters()
+    bench = await cold_start(dut, name, params, 20)
+    if await calibrate_and_lock(bench, 20, bench.reset_half, 0) is None:
+        return bench, None
+    before = codes_of(bench.last)
+    stale = await track_until_stale(bench, params, DRIFT_STALE_STEP)
+    if stale is None:
+        return bench, None
+    *_, wake = stale
+
+    if fb_dead:
+        bench.inject(fb_dead=True)
+    start_measurement = len(bench.measurements)
+    search = await bench.until(state_is("bias"), 8, "calibration in standby after the stale burst")
+    if search is None:
+        return bench, None
+    return bench, (before, wake, start_measurement, search)
+
+
 @scenario
 async def drift_stale(dut):
     # A lock point 0.021 V below the top of the window, then a ring that slows. A few up pulses take the
     # tracked point out of the window, and the controller calibrates again in standby with clk_out quiet,
     # parks at the new band, tracks on from there, and the exit relocks fast.
-    params = stale_parameters()
-    bench = await cold_start(dut, "drift_stale", params, 20)
-    if await calibrate_and_lock(bench, 20, bench.reset_half, 0) is None:
-        return bench
-    before = codes_of(bench.last)
-    stale = await track_until_stale(bench, params, DRIFT_STALE_STEP)
-    if stale is None:
-        return bench
-    *_, wake = stale
-
     # the search follows the stale burst's park
-    start_measurement = len(bench.measurements)
-    search = await bench.until(state_is("bias"), 8, "calibration in standby after the stale burst")
-    if search is None:
+    bench, started = await stale_search(dut, "drift_stale")
+    if started is None:
         return bench
+    before, wake, start_measurement, search = started
     parked = await bench.until(state_is("park"), CALIBRATION_LIMIT, "park after the calibration in standby")
     if parked is None:
         return bench
@@ -1683,20 +1695,10 @@ async def drift_stale(dut):
 async def drift_stale_fb_dead(dut):
     # As drift_stale, but fb is dead during the calibration in standby, which ends with cal_error. The
     # calibration stays stale, tracking stops, and the exit searches again.
-    params = stale_parameters()
-    bench = await cold_start(dut, "drift_stale_fb_dead", params, 20)
-    if await calibrate_and_lock(bench, 20, bench.reset_half, 0) is None:
+    bench, started = await stale_search(dut, "drift_stale_fb_dead", fb_dead=True)
+    if started is None:
         return bench
-    stale = await track_until_stale(bench, params, DRIFT_STALE_STEP)
-    if stale is None:
-        return bench
-    *_, wake = stale
-
-    bench.inject(fb_dead=True)
-    start_measurement = len(bench.measurements)
-    search = await bench.until(state_is("bias"), 8, "calibration in standby after the stale burst")
-    if search is None:
-        return bench
+    _, wake, start_measurement, search = started
     if await bench.until(state_is("park"), CALIBRATION_LIMIT, "park after the calibration in standby") is None:
         return bench
     await bench.cycles(2)
@@ -1723,19 +1725,10 @@ async def drift_stale_fb_dead(dut):
 async def drift_stale_exit_in_search(dut):
     # As drift_stale, but the exit is requested during the band search in standby. The search goes on to
     # an ordinary release with the buffer on from the exit, and the loop locks after four windows.
-    params = stale_parameters()
-    bench = await cold_start(dut, "drift_stale_exit_in_search", params, 20)
-    if await calibrate_and_lock(bench, 20, bench.reset_half, 0) is None:
+    bench, started = await stale_search(dut, "drift_stale_exit_in_search")
+    if started is None:
         return bench
-    stale = await track_until_stale(bench, params, DRIFT_STALE_STEP)
-    if stale is None:
-        return bench
-    *_, wake = stale
-
-    start_measurement = len(bench.measurements)
-    search = await bench.until(state_is("bias"), 8, "calibration in standby after the stale burst")
-    if search is None:
-        return bench
+    _, wake, start_measurement, search = started
     if await bench.until(state_is("band"), CALIBRATION_LIMIT, "band search in standby") is None:
         return bench
     await bench.cycles(100)
