@@ -78,7 +78,7 @@ The drift was measured with `python -m bolster_ring.drift --extracted --dir buil
 | ff | 2 | 1720.7 | 1819.5 | 1809.8 | 5.4% | 5.4% |
 | ff | 3 | 2064.4 | 2137.7 | 2067.4 | 3.4% | 3.4% |
 
-The ring runs faster hot at every process, so a part that cools after calibration needs room up and one that warms needs room down. The margin of the range search covers the worst fall from 27 C to -40 C (11.6%) only where N = 20 sits in band 7 of a range that just meets its target. Elsewhere the band search puts the lock point within half a band step of vref_mid, and the room is what the band overlap leaves. At tt a part calibrated at 27 C and cooled to -40 C needs 8.0% of room up and has 4.8%. A part calibrated at ss_hot and cooled to -40 C needs 17.8% and has 6.0%, and one calibrated at ff_cold and warmed to 125 C needs 10.1% down and has 7.6%. The swing over the whole temperature range (5 to 23% in the ranges that N = 20 uses) exceeds the 12 to 20% that one band spans over the window. No range target holds the lock point inside the window over that swing. The part depends on a new search after a lasting loss of lock, which the controller does not have yet (listed in signoff/pending as drift_research).
+The ring runs faster hot at every process, so a part that cools after calibration needs room up and one that warms needs room down. The margin of the range search covers the worst fall from 27 C to -40 C (11.6%) only where N = 20 sits in band 7 of a range that just meets its target. Elsewhere the band search puts the lock point within half a band step of vref_mid, and the room is what the band overlap leaves. At tt a part calibrated at 27 C and cooled to -40 C needs 8.0% of room up and has 4.8%. A part calibrated at ss_hot and cooled to -40 C needs 17.8% and has 6.0%, and one calibrated at ff_cold and warmed to 125 C needs 10.1% down and has 7.6%. The swing over the whole temperature range (5 to 23% in the ranges that N = 20 uses) exceeds the 12 to 20% that one band spans over the window. No range target holds the lock point inside the window over that swing. The part depends on the controller's new search after a lasting loss of lock, and in standby on its drift tracking and calibration in standby. The model bench's drift margin (project row drift_margin_v, note on drift) measures the same on the present ring and is missed at every corner.
 
 ## Drawn ring
 
