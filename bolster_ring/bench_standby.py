@@ -42,6 +42,10 @@ ENTRY_BEFORE = 0.5e-9
 BURST_LEAD = restart.EXIT_REF_DELAY
 NUDGE_AFTER = 5e-9
 
+# The burst runs at tt alone, where the standby power row binds. Its count is the longest run of the bench,
+# and at ss_hot and ff_cold it would add about 700 s of CPU time to CI.
+BURST_CORNERS = ("tt",)
+
 
 def settled_power(t, current, vdd, start, stop, flat=POWER_FLAT):
     # mean supply power over [start, stop], refused when its two halves differ by more than flat
@@ -404,7 +408,8 @@ def main():
         if not (run_dir / "standby.ic").is_file():
             raise spice.SimulationError(f"{run_dir}: the standby run wrote no end state")
         exit_run = pool.submit(spice.run, exit_deck, run_dir, corner.header, corner.netlist, [TOP], "exit")
-        parts = burst_chain(corner, workdir / "burst", state, run_dir / "standby.ic")
+        parts = (burst_chain(corner, workdir / "burst", state, run_dir / "standby.ic")
+                 if corner.name in BURST_CORNERS else None)
         restart.settled_start(exit_run.result(), run_dir / "exit")
         restart.settled_start(power_run.result(), workdir / "power" / "power")
         lag_times = lag_run.result()
@@ -448,43 +453,45 @@ def main():
     model_error = model_exit["restart_error"]
 
     # burst: the count, then each nudge with its tail
-    keys = ("time", "v(ref)", "v(fb)", "v(xtop.clk_div)", "v(xtop.up)", "v(xtop.dn)", "v(xtop.vctrl)",
-            "v(xtop.xlf.nz)", "i(vsense)")
-    count = table_with(workdir / "burst" / "count" / "burst.dat", keys)
-    counted = parts[1]["count"]
-    sample = parts[1]["sample"]
-    fb_edges, last_edge, next_edge = fb_count(count["time"], count["v(fb)"], count["v(ref)"], counted["t_div_on"],
-                                              sample, level)
-    counting = window_frequency(count["time"], count["v(xtop.clk_div)"], level, counted["t_div_on"], sample)
-    waking = window_frequency(count["time"], count["v(xtop.clk_div)"], level, counted["t_div_on"] - 1 / FREF,
-                              counted["t_div_on"])
-    running_w = supply_energy(count["time"], count["i(vsense)"], corner.vdd, counted["t_div_on"], sample,
-                              power_w) / (sample - counted["t_div_on"])
-    before = counted["t_vco_on"] - ENTRY_BEFORE
-    count_j = supply_energy(count["time"], count["i(vsense)"], corner.vdd, before, counted["t_stop"], power_w)
-    start_v = stored_voltage(count["time"], count["v(xtop.vctrl)"], count["v(xtop.xlf.nz)"], c2, c3, before)
-    # The tail runs without the reference, so its supply energy is not held against the standby power and is
-    # left out. With the reference running it added below 1 pJ at tt.
-    nudges = {}
-    for direction, name in ((1, "up"), (-1, "down")):
-        part = parts[direction]
-        nudge = table_with(workdir / "burst" / name / "burst.dat", keys)
-        tail = table_with(workdir / "burst" / f"{name}_tail" / "burst.dat", keys)
-        window = (part["nudge"]["t_pfd_on"], part["nudge"]["t_pfd_off"])
-        energy = count_j + supply_energy(nudge["time"], nudge["i(vsense)"], corner.vdd, 0.0,
-                                         part["nudge"]["t_stop"], power_w)
-        nudges[name] = {
-            "up_ns": pulse_width(nudge["time"], nudge["v(xtop.up)"], level, *window),
-            "dn_ns": pulse_width(nudge["time"], nudge["v(xtop.dn)"], level, *window),
-            "step": stored_voltage(tail["time"], tail["v(xtop.vctrl)"], tail["v(xtop.xlf.nz)"], c2, c3,
-                                   part["settled"]) - start_v,
-            "energy": energy}
+    if parts is not None:
+        keys = ("time", "v(ref)", "v(fb)", "v(xtop.clk_div)", "v(xtop.up)", "v(xtop.dn)", "v(xtop.vctrl)",
+                "v(xtop.xlf.nz)", "i(vsense)")
+        count = table_with(workdir / "burst" / "count" / "burst.dat", keys)
+        counted = parts[1]["count"]
+        sample = parts[1]["sample"]
+        fb_edges, last_edge, next_edge = fb_count(count["time"], count["v(fb)"], count["v(ref)"], counted["t_div_on"],
+                                                  sample, level)
+        counting = window_frequency(count["time"], count["v(xtop.clk_div)"], level, counted["t_div_on"], sample)
+        waking = window_frequency(count["time"], count["v(xtop.clk_div)"], level, counted["t_div_on"] - 1 / FREF,
+                                  counted["t_div_on"])
+        running_w = supply_energy(count["time"], count["i(vsense)"], corner.vdd, counted["t_div_on"], sample,
+                                  power_w) / (sample - counted["t_div_on"])
+        before = counted["t_vco_on"] - ENTRY_BEFORE
+        count_j = supply_energy(count["time"], count["i(vsense)"], corner.vdd, before, counted["t_stop"], power_w)
+        start_v = stored_voltage(count["time"], count["v(xtop.vctrl)"], count["v(xtop.xlf.nz)"], c2, c3, before)
+        # The tail runs without the reference, so its supply energy is not held against the standby power and is
+        # left out. With the reference running it added below 1 pJ at tt.
+        nudges = {}
+        for direction, name in ((1, "up"), (-1, "down")):
+            part = parts[direction]
+            nudge = table_with(workdir / "burst" / name / "burst.dat", keys)
+            tail = table_with(workdir / "burst" / f"{name}_tail" / "burst.dat", keys)
+            window = (part["nudge"]["t_pfd_on"], part["nudge"]["t_pfd_off"])
+            energy = count_j + supply_energy(nudge["time"], nudge["i(vsense)"], corner.vdd, 0.0,
+                                             part["nudge"]["t_stop"], power_w)
+            nudges[name] = {
+                "up_ns": pulse_width(nudge["time"], nudge["v(xtop.up)"], level, *window),
+                "dn_ns": pulse_width(nudge["time"], nudge["v(xtop.dn)"], level, *window),
+                "step": stored_voltage(tail["time"], tail["v(xtop.vctrl)"], tail["v(xtop.xlf.nz)"], c2, c3,
+                                       part["settled"]) - start_v,
+                "energy": energy}
 
     print("transistor figures; the model's restart error is from the exit of the blocks without the detector")
     print(f"c2_pf = {1e12 * c2:.4g}")
     print(f"c3_pf = {1e12 * c3:.4g}")
     print(f"untracked_power_uw = {1e6 * power_w:.4g}")
-    print(f"power_uw = {1e6 * tracked_power(power_w, [one['energy'] for one in nudges.values()]):.4g}")
+    if parts is not None:
+        print(f"power_uw = {1e6 * tracked_power(power_w, [one['energy'] for one in nudges.values()]):.4g}")
     print(f"droop_mv = {1e3 * droop_v:.4g}")
     print(f"held_entry_step_mv = {1e3 * held_entry_v:.4g}")
     print(f"leak_droop_mv = {1e3 * (droop_v - held_entry_v):.4g}")
@@ -499,17 +506,18 @@ def main():
     print(f"model_entry_step_mv = {1e3 * model_exit['entry_step']:.4g}")
     print(f"model_first_error_ns = {1e9 * model_error:.4g}")
     print(f"restart_error_share = {error_share(error, model_error):.4g}")
-    print(f"track_fb_count = {fb_edges}")
-    print(f"track_last_edge_ns = {1e9 * last_edge:.4g}")
-    print(f"track_next_edge_ns = {1e9 * next_edge:.4g}")
-    print(f"track_frequency_error_pct = {100 * (counting / (N_DIV * FREF) - 1):.3g}")
-    print(f"track_wake_frequency_error_pct = {100 * (waking / counting - 1):.3g}")
-    print(f"track_running_power_mw = {1e3 * running_w:.4g}")
-    for name, result in nudges.items():
-        print(f"track_{name}_up_width_ns = {1e9 * result['up_ns']:.4g}")
-        print(f"track_{name}_dn_width_ns = {1e9 * result['dn_ns']:.4g}")
-        print(f"track_{name}_step_mv = {1e3 * result['step']:.4g}")
-        print(f"track_{name}_energy_nj = {1e9 * result['energy']:.4g}")
+    if parts is not None:
+        print(f"track_fb_count = {fb_edges}")
+        print(f"track_last_edge_ns = {1e9 * last_edge:.4g}")
+        print(f"track_next_edge_ns = {1e9 * next_edge:.4g}")
+        print(f"track_frequency_error_pct = {100 * (counting / (N_DIV * FREF) - 1):.3g}")
+        print(f"track_wake_frequency_error_pct = {100 * (waking / counting - 1):.3g}")
+        print(f"track_running_power_mw = {1e3 * running_w:.4g}")
+        for name, result in nudges.items():
+            print(f"track_{name}_up_width_ns = {1e9 * result['up_ns']:.4g}")
+            print(f"track_{name}_dn_width_ns = {1e9 * result['dn_ns']:.4g}")
+            print(f"track_{name}_step_mv = {1e3 * result['step']:.4g}")
+            print(f"track_{name}_energy_nj = {1e9 * result['energy']:.4g}")
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 

@@ -136,7 +136,7 @@ The burst costs 2.6 nJ at tt and ss_hot and 2.9 nJ at ff_cold, nearly all of it 
 
 ## CPU time
 
-The count is the longest run, 37 reference cycles of pll_top with the ring running at 20 ps steps: 251 to 300 s of the 567 to 756 s of the bench, at about 0.35 to 0.4 s a nanosecond, which is the rate of the exit run. Without the burst the bench takes about 290 s on this machine. The figures are from runs with two simulations at a time while other benches shared the 8 cores, and the same bench at the same corner took up to 130 s more or less from one run to the next.
+The count is the longest run, 37 reference cycles of pll_top with the ring running at 20 ps steps: 251 to 300 s of the 567 to 756 s of the bench, at about 0.35 to 0.4 s a nanosecond, which is the rate of the exit run. Without the burst the bench takes about 290 s on this machine. The bench therefore runs the burst at tt alone (BURST_CORNERS), where the standby power row binds, and prints the untracked standby power at ss_hot and ff_cold. The burst figures at ss_hot and ff_cold in the table above are from the runs named there, before that change. The figures are from runs with two simulations at a time while other benches shared the 8 cores, and the same bench at the same corner took up to 130 s more or less from one run to the next.
 
 Coarser steps do not serve the count. The count run at tt was repeated from the same state at other steps (scratch copies of the bench's deck):
 
