@@ -18,47 +18,53 @@ bolster-ring is a clock generator IP for SKY130 at 1.8 V. It is an integer-N cha
 
 ## Results
 
-Every figure below is from the clean-clone CI run on commit dd64e77 (`.ci/run`, which calls `make test`, with an empty HOME, cloned beside the locked limits so that the lock check applied). pll_vco is simulated from its drawn and extracted layout (capacitance only) in every bench, and the other blocks from their schematics, so the kind column says extracted ring where the ring takes part, model where the figure comes from the discrete-time model on those block simulations, and schematic where the ring is not in the bench. The duty row has mismatch samples at tt only, as the locked row asks. `signoff run --release signoff/pll.toml` on the same clone ended SIGNOFF FAIL, because the pending project row pump_charge may not stand at a release, with the other 29 items passed and the three faults caught.
+Every figure below is from the clean-clone CI run on commit 344bfe6 (`.ci/run`, which calls `make test`, with an empty HOME, cloned beside the locked limits so that the lock check applied). pll_vco is simulated from its drawn and extracted layout (capacitance only) in every bench, and the other blocks from their schematics, so the kind column says extracted ring where the ring takes part, model where the figure comes from the discrete-time model on those block simulations, and schematic where the ring is not in the bench. The duty row has mismatch samples at tt only, as the locked row asks. No release run (`signoff run --release`) was made on this commit. Two pending project rows, pump_charge and drift_margin_v, may not stand at a release.
 
 | row | limit | tt | ss_hot | ff_cold | bench | kind |
 |---|---|---|---|---|---|---|
-| range_low, band 0 of N = 12's range at 0.6 V·VDD/1.8 (MHz) | at most 600 | 377.3 | 384.6 | 535.3 | vco | extracted ring |
+| range_low, band 0 of N = 12's range at 0.6 V·VDD/1.8 (MHz) | at most 600 | 377.4 | 384.6 | 535.2 | vco | extracted ring |
 | range_high, band 7 of N = 20's range at 1.2 V·VDD/1.8 (MHz) | at least 1000 | 1306 | 1244 | 1436 | vco | extracted ring |
-| range_high of the drawn ring, band 7, range 3 (MHz) | at least 1000 | 1592.4 | 1245.1 | 2231.1 | ring | extracted ring |
-| band_overlap over the accepted lock window | at least 10% | 41.7% | 23.1% | 48.0% | vco | extracted ring |
-| largest band step at 0.9 V·VDD/1.8, N = 20's range | 17% (plan) | 10.8% | 10.4% | 11.6% | vco | extracted ring |
-| duty at the N = 20 lock point, 20 mismatch samples | 45 to 55% | 48.25 to 51.03%, mean 49.75% | | | duty | extracted ring |
-| clk_gate_pulse, shortest high pulse over the half period, project row | at least 0.9 | 1.072 | 1.067 | 1.084 | clk_gate | extracted ring |
-| bandwidth_low, lowest over N = 12 to 20 (MHz) | at least 2.25 | 2.949 | 2.777 | 2.956 | model | model |
-| bandwidth_high, highest over N = 12 to 20 (MHz) | at most 3.75 | 3.043 | 2.970 | 3.083 | model | model |
-| phase_margin, lowest (degrees) | at least 55 | 67.80 | 67.07 | 66.23 | model | model |
-| jitter, 10 kHz to 25 MHz at N = 20 (ps rms) | at most 12, stretch 9 | 5.011 | 4.585 | 5.039 | model | model, estimate from simulated device noise and ISF |
-| relock after 100 us of standby, slowest N (us) | at most 2, stretch 1 | 0.52 | 0.54 | 0.46 | model | model, with the entry step and restart error of a simulated exit at each N |
-| cold_start, search, trim, preset and lock (us) | reported | 123.9 | 129.3 | 118.4 | model | model |
-| lock from the preset and the release (us) | at most 2 | 1.03 | 0.890 | 0.590 | loop, settling run | schematic detector, pump, filter and bias, behavioural ring and divider fitted to the extracted ring |
-| model_agreement, step_error_pct | at most 20% | 2.666 | 5.753 | 8.805 | loop, settling run | settling run and model |
+| range_high of the drawn ring, band 7, range 3 (MHz) | at least 1000 | 1593 | 1245 | 2231 | ring | extracted ring |
+| band_overlap over the accepted lock window | at least 10% | 41.8% | 23.1% | 48.0% | vco | extracted ring |
+| duty at the N = 20 lock point, 20 mismatch samples | 45 to 55% | 47.80 to 50.63% | | | duty | extracted ring |
+| clk_gate_pulse, shortest high pulse over the half period, project row | at least 0.9 | 1.063 | 1.061 | 1.069 | clk_gate | extracted ring |
+| bandwidth_low, lowest over N = 12 to 20 (MHz) | at least 2.25 | 2.950 | 2.777 | 2.965 | model | model |
+| bandwidth_high, highest over N = 12 to 20 (MHz) | at most 3.75 | 3.045 | 2.975 | 3.064 | model | model |
+| phase_margin, lowest (degrees) | at least 55 | 67.81 | 67.06 | 66.24 | model | model |
+| jitter, 10 kHz to 25 MHz at N = 20 (ps rms) | at most 12, stretch 9 | 5.012 | 4.585 | 5.037 | model | model, estimate from simulated device noise and ISF |
+| relock after 100 us of standby, slowest N (us) | at most 2, stretch 1 | 0.50 | 0.54 | 0.46 | model | model, with the entry step and restart error of a simulated exit at each N |
+| cold_start, bias wait, search, trim, preset and lock (us) | reported | 131.9 | 137.3 | 126.4 | model | model |
+| lock from the preset and the release (us) | at most 2 | 1.03 | 0.890 | 0.570 | loop, settling run | schematic detector, pump, filter and bias, behavioural ring and divider fitted to the extracted ring |
+| model_agreement, step_error_pct | at most 20% | 2.416 | 5.742 | 8.903 | loop, settling run | settling run and model |
 | lock_held, cycles in lock with the right count | at least 20 | 20 | 20 | 20 | loop, transistor run | extracted ring |
-| spur (dBc) | at most -35 | -52.41 | -66.79 | -49.92 | loop, transistor run | extracted ring |
-| power in lock at 1000 MHz (mW) | at most 14 at tt | 5.268 | | | loop, transistor run | extracted ring |
-| static_phase, fb minus ref (ps) | reported | -16.0 | -28.07 | -4.065 | loop, transistor run | extracted ring |
-| standby_power (uW) | at most 100 at tt | 50.87 | 45.29 | 62.37 | standby | extracted ring |
+| spur (dBc) | at most -35 | -55.34 | -66.62 | -50.23 | loop, transistor run | extracted ring |
+| power in lock at 1000 MHz (mW) | at most 14 at tt | 5.281 | | | loop, transistor run | extracted ring |
+| static_phase, fb minus ref (ps) | reported | -16.94 | -28.32 | -2.243 | loop, transistor run | extracted ring |
+| standby_power with a drift tracking burst every 8192 cycles (uW) | at most 100 at tt | 66.61 | | | standby | extracted ring |
+| standby power without tracking (uW) | reported | 50.87 | 45.29 | 62.37 | standby | extracted ring |
+| standby_entry_step, stored voltage from an entry with fb 1 ns late (mV), project row | -1 to 1 | 0.533 | 0.716 | 0.722 | standby | extracted ring |
 | restart_count, clk_div cycles from the divider's release to the first fb edge after a standby exit | exactly 20, project row | 20 | 20 | 20 | standby | extracted ring |
-| first phase error after a standby exit, transistors and model (ns) | reported | -0.3401, -0.3408 | 0.6558, 0.6559 | 0.3043, 0.3044 | standby | extracted ring and model |
-| restart_error, share against the model's exit, project row | at most 0.2 | 0.0022 | 0.0001 | 0.0004 | standby | extracted ring and model |
-| C2 error after 3 us of preset mid, lo, hi (mV), project rows | within 5 | -0.69, 1.44, -2.47 | -2.62, 2.46, -3.43 | -0.66, 1.14, -2.41 | preset | schematic |
+| restart_error, share against the model's exit, project row | at most 0.2 | 0.0225 | 0.00004 | 0.0052 | standby | extracted ring and model |
+| track_relock_us, relock after 10 ms of standby drifting as from 27 to 125 C, tracking on, project row | at most 1 | 0.50 | 0.96 | 0.16 | model | model |
+| the same with tracking off (us) | reported | 132.2 | 3.36 | 131.2 | model | model |
+| drift_margin_v, lock point against the window after calibration at one end of -40 to 125 C and a ramp to the other (V), project row | at least 0 | -0.410 (missed) | -0.538 (missed) | -0.303 (missed) | model | model |
+| bias_settle_us, vctrl within 5 mV of vref_mid after bias_en, project row | at most 10 | 4.969 | 5.854 | 4.189 | bias_settle | schematic |
+| C2 error after 3 us of preset mid, lo, hi (mV), project rows | within 5 | -0.69, 1.45, -2.47 | -2.62, 2.46, -3.43 | -0.66, 1.14, -2.41 | preset | schematic |
 | filter_gain, unit current times R2 at 1.8 V (mV), project row | 24.9 to 41.5 | 33.25 | 33.21 | 33.30 | filter | schematic |
 | pump_charge, least free over held charge, project row | at least 0.95 | 0.829 (missed) | 0.843 (missed) | 0.792 (missed) | pump_charge | schematic |
-| logic_bench failures, logic_scenarios, logic_reset unknown outputs | 0, at least 6, 0 | 0, 28, 0 | | | logic | RTL in Icarus with the model |
-| setup_slack and hold_slack, worst of the slow and fast corners with the 5% derate (ns) | at least 0 | 0.558, 0.159 | | | flow | routed controller |
+| logic_bench failures, logic_scenarios, logic_reset unknown outputs | 0, at least 6, 0 | 0, 36, 0 | | | logic | RTL in Icarus with the model |
+| setup_slack and hold_slack, worst of the slow and fast corners with the 5% derate (ns) | at least 0 | 0.488, 0.157 | | | flow | routed controller |
 | route_violations | 0 | 0 | | | flow | routed controller |
 
-`signoff run signoff/ring.toml` ended SIGNOFF PASS and `signoff run signoff/pll.toml` SIGNOFF OPEN: 29 of the 30 specification items passed, and the one that failed, pump_charge, is pending. The three faults were caught. The standby power row is held at tt, and its other two figures are printed beside it.
+`signoff run signoff/ring.toml` ended SIGNOFF PASS and `signoff run signoff/pll.toml` SIGNOFF OPEN: 32 of the 34 specification items passed, and the two that failed, pump_charge and drift_margin_v, are pending. The three faults were caught. The standby power row is held at tt with the drift tracking bursts, and the untracked figures are printed beside it.
 
-The range search keeps the lowest range whose band 7 at vref_hi counts 288 fb edges in 256 reference cycles, that is 12.5% above N·fref, so N = 12 and N = 20 keep ranges of their own: ranges 0 and 2 at tt, 1 and 3 at ss_hot, 0 and 1 at ff_cold. The loop bench's trim at N = 20 chose range 2, band 5 and code 42 at tt (preset vref_mid, lock point 0.795 V), range 3, band 5 and code 59 at ss_hot (vref_mid, 0.896 V) and range 1, band 3 and code 37 at ff_cold (vref_hi, 1.115 V). Over N = 12 to 20 the trim uses codes 33 to 43 at tt, 39 to 59 at ss_hot and 31 to 37 at ff_cold. Power is that of pll_top with its 0.2 pF output load over the 20 held cycles of the transistor run.
+The range search keeps the lowest range whose band 7 at vref_hi counts 288 fb edges in 256 reference cycles, that is 12.5% above N·fref, so N = 12 and N = 20 keep ranges of their own. The loop bench's trim at N = 20 chose range 2, band 5 and code 42 at tt, range 3, band 5 and code 59 at ss_hot and range 1, band 3 and code 37 at ff_cold. Power is that of pll_top with its 0.2 pF output load over the 20 held cycles of the transistor run.
 
-The pump's steered nodes sit behind cascodes, so that 0.954 to 0.976 of a 0.2 or 0.7 ns pulse's charge reaches the real filter at the lock points and codes that the trim picks (0.915 at 2 ns and code 58 at ss_hot), where 0.78 did before (model bench, `make chip-cases` on 62493bc), and the model delivers the measured share of the DC current against the pulse width. The model also carries the steering and detector-width terms of the static phase as an on-time skew, and the ring's lag behind vctrl, which the model bench fits from its band runs (2.41, 3.96 and 1.84 ns). model_agreement is met at every corner (`doc/notes/model-agreement.md`). The pump charge bench still misses its 0.95 at 2 ns and the high codes from the top preset, where the pulse lifts vctrl out of the pump's headroom (0.946 to 0.963 at 0.2 ns for codes 24 to 63, note on pll_cp). The drawn ring at the crossings and the drift of the ring's frequency with temperature are in `doc/crossings.md`. What stays open is listed in `signoff/pending`.
+The pump's steered nodes sit behind cascodes, so that 0.954 to 0.976 of a 0.2 or 0.7 ns pulse's charge reaches the real filter at the lock points and codes that the trim picks, and the model delivers the measured share of the DC current against the pulse width, with the steering and detector-width terms of the static phase and the ring's lag behind vctrl (`doc/notes/model-agreement.md`). The pump charge bench still misses its 0.95 at 2 ns and the high codes from the top preset, where the pulse lifts vctrl out of the pump's headroom (note on pll_cp).
 
-The 50 mV tuning curves at tt (`make curves`, `doc/plots/tuning_tt.png`) are from the schematic ring with its fixed capacitors, before the ring was drawn, and were not drawn again. `doc/plots/phase_noise_ss_hot.png` is the schematic budget of the ring phase-noise note. The tuning curves at the three corners, the lock transient at tt and the phase noise by source at ff_cold, the corner of the largest jitter, are drawn by `make plots` from the CI run on dd64e77, and the layout picture (`make layout-plot`) is of the present ring.
+The controller's mode changes are built on the same circuits. Standby is entered in a park order, the detector and pump first on a falling edge and the ring, buffer and divider on the next rising edge, so that an fb edge that lags its reference edge is never swallowed (the former order stepped the filter by 36 mV from a 2 ns lag at tt, note on standby). A loss of lock that lasts 16 lock windows starts a new search. The bias wait is 500 reference cycles, from the bias settling deck's slowest cases (note on pll_bias). With bit 1 of the standby register set, the controller wakes the ring and divider every 8192 cycles for a 43-cycle burst with clk_out quiet, compares the 32nd fb edge with a reference edge and gives one pump pulse of about two ring cycles towards the lock point. When the tracked lock point leaves the window it calibrates again in standby, so the exit stays fast (rtl/README.md, note on drift). One burst costs 2.58 nJ at tt. The drift margin after calibration is missed at every corner, because the ring runs 5 to 23% faster hot at a held vctrl and a calibrated band's lock point moves by about as much as the whole window between -40 and 125 C. No range margin or band choice of the calibration holds it (note on drift). A locked part that leaves its band is searched again, and in standby it is calibrated again.
+
+The 50 mV tuning curves at tt (`make curves`, `doc/plots/tuning_tt.png`) are from the schematic ring with its fixed capacitors, before the ring was drawn, and were not drawn again. `doc/plots/phase_noise_ss_hot.png` is the schematic budget of the ring phase-noise note. The tuning curves at the three corners, the lock transient at tt and the phase noise by source at ff_cold, the corner of the largest jitter, are drawn by `make plots` from the CI run on 344bfe6, and the layout picture (`make layout-plot`) is of the present ring.
 
 ## Loop bench
 
@@ -66,24 +72,24 @@ The loop bench (`bolster_ring.bench_loop`) runs the controller's range search, b
 
 The settling run (`benches/loop_settle.sp`) holds pll_pfd, pll_cp, pll_lf and pll_bias on transistors around a behavioural ring and divider, from the same preset, codes and release as the full loop, for 110 reference cycles. The behavioural ring follows the chosen band's curve on the extracted ring at the corner through a first-order lag, vctrl carries the ring's input capacitance, and the divider counts N ring cycles and adds its measured delay. The run gives lock_us, step_error_pct against the model from the same start, and `lock.csv`. The transistor run is pll_top with the extracted ring, started in lock with vctrl and C2 where the band's curve gives 1000 MHz, the pump on and the detector released so that the first fb edge comes 50 ps after its reference edge. Six cycles follow, then 20 held cycles. It gives held_cycles, spur_dbc, power_mw and static_phase_ps and writes `lock_transistor.csv`. The bench fails unless the first three pump pulses move the error towards its settled value (correction_sign) and every held cycle holds 20 output edges between fb edges and one fb edge at its reference edge (count_ok). Both tables have one row a reference edge with the columns time_s, phase_error_s and vctrl_v, in the bench's folder. What the behavioural blocks leave out and the failures met on the way are in `doc/notes/loop-two-runs.md`. The model in these comparisons carries the ring's lag fitted from the same band's run (ring_lag_ns). Beside them the bench prints figures that no row judges: the model without the lag against the settling run (nolag_step_error_pct), and the model from the transistor run's own start against that run, with the lag (transistor_step_error_pct) and without it (transistor_nolag_step_error_pct). They are recorded in `doc/notes/model-agreement.md`.
 
-| fitted at the corner on the extracted ring | tt | ss_hot | ff_cold |
+| fitted at the corner on the extracted ring, CI run on 344bfe6 | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | vctrl for 1000 MHz on the band's curve (V) | 0.7952 | 0.8957 | 1.1149 |
 | ring input capacitance at that point (fF) | 4.79 | 4.73 | 4.80 |
-| frequency lag behind vctrl (ns) | 2.34 | 4.45 | 1.58 |
-| divider delay from clk_out to fb (ps) | 360 | 475 | 292 |
+| frequency lag behind vctrl (ns) | 2.34 | 4.43 | 1.54 |
+| divider delay from clk_out to fb (ps) | 373 | 494 | 303 |
 
-| figure of the two runs, CI run on dd64e77 | tt | ss_hot | ff_cold | run |
+| figure of the two runs, CI run on 344bfe6 | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| first phase error after the release (ns) | -0.939 | 0.685 | -0.315 | settling |
-| settled phase at the end (ps) | -2.5 | -22.6 | 7.6 | settling |
-| model's settled phase (ps) | -0.6 | -18.5 | 7.5 | model from the settling run's start |
-| step error of the model without the lag (%) | 2.48 | 6.14 | 8.08 | model from the settling run's start, binding nothing |
-| first phase error, fb minus ref (ps) | 49.2 | 49.4 | 49.9 | transistor |
+| first phase error after the release (ns) | -0.928 | 0.704 | -0.311 | settling |
+| settled phase at the end (ps) | -2.6 | -22.4 | 7.6 | settling |
+| model's settled phase (ps) | -0.4 | -18.5 | 7.5 | model from the settling run's start |
+| step error of the model without the lag (%) | 2.74 | 6.17 | 8.10 | model from the settling run's start, binding nothing |
+| first phase error, fb minus ref (ps) | 49.3 | 49.8 | 50.1 | transistor |
 | correction_sign | 1 | 1 | 1 | transistor |
 | count_ok | 1 | 1 | 1 | transistor |
-| step error of the model from the transistor run's start (%) | 28.0 | 46.1 | 51.9 | model against the transistor run, binding nothing |
-| CPU time of the bench (s) | 152 | 136 | 160 | whole bench |
+| step error of the model from the transistor run's start (%) | 29.3 | 45.4 | 47.6 | model against the transistor run, binding nothing |
+| CPU time of the bench (s) | 940 | 844 | 1025 | whole bench, on a loaded machine |
 
 The correction_sign is taken over the first three pump pulses, and six cycles come before the held ones, because with four the first held cycle lay 53 ps from the settled value at ss_hot (note on the two loop runs). static_phase_ps of the transistor run is the mean of its last ten errors, 15 to 26 cycles after the 50 ps start, while the response still moves, so it is not the settled figure of a long run. The model's step error from the transistor run's start is taken against a first error of only 50 ps, so a difference of some tens of picoseconds in the settled phase dominates it.
 
@@ -133,7 +139,7 @@ pll_vco is drawn in Magic by `layout/pll_vco.tcl` from the kit's own device gene
 
 | figure | tt | ss_hot | ff_cold | run | kind |
 |---|---|---|---|---|---|
-| DRC markers, KLayout deck and Magic's full rules | 0 | | | signoff run signoff/ring.toml in the CI run on dd64e77 | layout |
+| DRC markers, KLayout deck and Magic's full rules | 0 | | | signoff run signoff/ring.toml in the CI run on 344bfe6 | layout |
 | LVS | 109 devices and 10 ports matched | | | the same | layout |
 | area (um2) | 41,356 | | | the same | layout |
 | ring fmax_mhz, band 7, range 3, 1.2 V·VDD/1.8 | 1592.7 | 1245.2 | 2231.0 | the same | extracted |
@@ -162,14 +168,14 @@ The flow bench (`bolster_ring.bench_flow`, bench flow of signoff/pll.toml) runs 
 
 | figure | value | limit |
 |---|---|---|
-| setup slack, worst of slow and fast (ns) | 0.558 (slow) | at least 0 |
-| hold slack, worst of slow and fast (ns) | 0.159 (fast) | at least 0 |
+| setup slack, worst of slow and fast (ns) | 0.488 (slow) | at least 0 |
+| hold slack, worst of slow and fast (ns) | 0.157 (fast) | at least 0 |
 | route violations | 0 | 0 |
-| standard cells, with tap cells | 3712 | reported |
-| their area (um2) | 24,119 | reported |
-| core utilisation | 34.9% | reported |
+| standard cells, with tap cells | 4564 | reported |
+| their area (um2) | 29,435 | reported |
+| core utilisation | 34.6% | reported |
 
-These figures are from the CI run on dd64e77, where the flow took 445 s of wall time and 604 s of CPU time beside the other benches. The other corner's slack was 0.610 ns for hold at slow and 3.468 ns for setup at fast. Most of the flow's time goes to pin access and detailed routing (note on the controller's flow). The flow's own `make lvs` target fails as installed on this machine, because KLayout can't read the valueless resistor that the platform's CDL gives the tie cell, so it is left out and the routed controller has no LVS.
+These figures are from the CI run on 344bfe6, where the flow took 1211 s of wall time and 1064 s of CPU time beside the other benches on a loaded machine. The other corner's slack was 0.583 ns for hold at slow and 3.432 ns for setup at fast. The controller grew from 3712 cells with the park step, the search after a lasting loss of lock, drift tracking and the calibration in standby. Most of the flow's time goes to pin access and detailed routing (note on the controller's flow). The flow's own `make lvs` target fails as installed on this machine, because KLayout can't read the valueless resistor that the platform's CDL gives the tie cell, so it is left out and the routed controller has no LVS.
 
 ## Verification
 
@@ -188,7 +194,7 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 | preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | about 5 s |
 | filter | deck `benches/filter.sp` | pll_bias, the idle pll_cp and pll_lf: R2, C2 and C3 from two admittances and the unit current, and their product scaled to 1.8 V (project row filter_gain) | about 1 s |
 | pump_charge | deck `benches/pump_charge.sp` | pll_pfd, pll_cp, pll_bias and pll_lf, one late fb cycle of 0.2, 0.7 and 2 ns at codes 24, 40 and 63 into the free filter and into a held vctrl (project row pump_charge) | about 40 s |
-| logic | command, `benches.logic.run` | the controller in Icarus under cocotb with the exact model at each corner's measured parameters (28 scenarios), and the reset test | about 2 minutes, once |
+| logic | command, `benches.logic.run` | the controller in Icarus under cocotb with the exact model at each corner's measured parameters (36 scenarios, among them the park step, losses of lock, drift tracking and the calibration in standby), and the reset test | about 2 minutes, once |
 | flow | command, `bolster_ring.bench_flow` | `flow/run.sh`, pll_ctrl through OpenROAD-flow-scripts on sky130hd from synthesis to the extracted final report at the slow and fast corners | 604 s, once |
 
 The CPU times of vco, model, loop, standby and flow are those that the benches printed in the CI run on dd64e77, with every bench of the configuration sharing the 8 cores, so they are upper figures. The deck times are ngspice's own figures of earlier single runs. A bench runs at most three simulations at a time (`BOLSTER_RING_SIMULATIONS` lowers that), and runs that are not on its critical path wait for those that are. The model bench's standby and exit runs and the standby bench's decks run without device bypass, and their operating points are refused when gmin stepping falls back (note on standby).
