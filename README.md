@@ -188,7 +188,7 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 | clk_gate | deck `benches/clk_gate.sp` | ring and buffer at the same point, buf_en dropped and raised at eight phases of the ring; shortest high pulse at clk_out over half the ring period (project row clk_gate_pulse) | about 10 s |
 | model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use with the ring's lag from the same runs, pump currents and the pump's charge share on the real filter at each trimmed code, filter values, detector reset and slip window, the static budget at N = 20, leakage on vctrl, a standby and exit of the blocks without the detector at every N; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20; the range search and two reference bands a range at the other two of -40, 27 and 125 C, the drift margin after calibration at one end and a ramp to the other, and the relock after 10 ms of drifting standby with and without drift tracking | 445 s, 417 s, 436 s |
 | loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, the chosen band's curve and lag, then the settling run (detector, pump, filter and bias on transistors, behavioural ring and divider, 110 reference cycles) beside the transistor run from lock (pll_top, 26 reference cycles at 20 ps steps without bypass), and the model from both runs' starts | 152 s, 136 s, 160 s |
-| standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry in the park order and 100 us of standby, an entry with fb 1 ns late (project row standby_entry_step), the exit from the state that the standby run left beside the model's exit at the same state, and one drift tracking burst from that state with an up and a down pulse, whose energy every 8192 cycles joins the standby power | 67 s, 57 s, 96 s |
+| standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry in the park order and 100 us of standby, an entry with fb 1 ns late (project row standby_entry_step), the exit from the state that the standby run left beside the model's exit at the same state, and at tt, where the standby power row binds, one drift tracking burst from that state with an up and a down pulse, whose energy every 8192 cycles joins the standby power (the burst is not run at ss_hot and ff_cold, to keep CI within its budget) | 67 s, 57 s, 96 s |
 | ring, in signoff/ring.toml | deck `benches/ring.sp` | the drawn ring, extracted, with pll_buf, 0.2 pF and pll_div as load, band 7 and range 3 at 1.2 V·VDD/1.8 (row range_high of the ring's limits) | a few seconds |
 | bias_settle | deck `benches/bias_settle.sp` | pll_bias, pll_cp (cp_en low, mid preset, code 40) and pll_lf from 0 V with bias_en rising: time for vctrl to stay within 5 mV of vref_mid (project row bias_settle_us, at most the controller's 10 us wait) | about 12 s |
 | preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | about 5 s |
