@@ -136,7 +136,7 @@ Besides the figures below, the model bench prints the share of each code that th
 
 The relock applies the entry step to vctrl as charge on C3, holds 100 us of standby and then enables the ring RingStartCycles reference cycles (two) before the divider release, as rtl/pll_ctrl.sv declares it. The first count starts late by the restart error. `figures()` takes the entry step and the restart error of each N from its `exits` argument, which the model bench fills from a standby and exit run of the blocks at that N (below). Without it the relock uses 3 ns and no step, and `relock_us` is listed among the estimates. The cold start counts the 2 us bias wait and every count window of the calibration back to back, then simulates the 150-cycle hold at the nearest preset from vref_hi, the release and the lock. It is an estimate until the controller's own overhead cycles are counted.
 
-The exit run (`bolster_ring.restart`) takes pll_bias, pll_cp, pll_lf, pll_vco, pll_buf and pll_div at the band, range, code and lock point that the trim gives for N. The ring runs for 50 ns from an operating point, then enters standby with the controller's timing and stays there for 100 us (benches/ring_standby.sp). The exit run starts from that end state, enables the ring, releases the divider two reference cycles later and enables the pump 1.5 cycles after that (benches/ring_restart.sp). The entry step is vctrl 1 us after the pump-off edge against the lock point. The restart error is the second fb edge after the divider's release against the reference edge two periods after the release edge, which is the edge that the detector compares first. Only the detector is left out, so the restart error holds the controller's 0.35 ns clock-to-output, the divider's latency, the ring's phase at the release and the drift of a ring that restarts off its frequency.
+The exit run (`bolster_ring.restart`) takes pll_bias, pll_cp, pll_lf, pll_vco, pll_buf and pll_div at the band, range, code and lock point that the trim gives for N. The ring runs for 50 ns from an operating point, then enters standby in the controller's park order (pump first on a falling edge, ring and divider on the next rising edge) and stays there for 100 us (benches/ring_standby.sp). The exit run starts from that end state, enables the ring, releases the divider two reference cycles later and enables the pump 1.5 cycles after that (benches/ring_restart.sp). The entry step is vctrl 1 us after the ring-off edge against the lock point. The restart error is the second fb edge after the divider's release against the reference edge two periods after the release edge, which is the edge that the detector compares first. Only the detector is left out, so the restart error holds the controller's 0.35 ns clock-to-output, the divider's latency, the ring's phase at the release and the drift of a ring that restarts off its frequency.
 
 Figures of `figures()` on the synthetic parameter set `tests/cases/synthetic_loop.py` (model, not a corner, with a charge share of 0.97 at every width and no skew), without exits and so with the 3 ns restart error:
 
