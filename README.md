@@ -183,21 +183,21 @@ Sign-off is the `signoff` command, which this project needs on the machine; it i
 
 | bench | kind | what it runs | CPU time a corner (tt, ss_hot, ff_cold) |
 |---|---|---|---|
-| vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi for N = 12 and N = 20, then each band of N = 20's range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, and those of N = 12's range when the search picks another, on pll_vco with pll_buf and a divider load; range_low on band 0 of N = 12's range, range_high on band 7 of N = 20's, overlap over both, and largest band step, Kvco/f and local slope against the trim chord on N = 20's range | 101 s, 93 s, 118 s |
+| vco | command, `bolster_ring.bench_vco` | range search on band 7 at vref_hi for N = 12 and N = 20, then each band of N = 20's range in its own transient with vctrl stepped over 0.6 to 1.2 V·VDD/1.8, and those of N = 12's range when the search picks another, on pll_vco with pll_buf and a divider load; range_low on band 0 of N = 12's range, range_high on band 7 of N = 20's, overlap over both, and largest band step, Kvco/f and local slope against the trim chord on N = 20's range | 418 s, 389 s, 518 s |
 | duty | deck `benches/duty.sp` | ring and buffer at the 1000 MHz lock point of N = 20 at tt (range 2, band 5, 0.7952 V·VDD/1.8), 20 mismatch samples | about 3 s a sample, 20 samples |
 | clk_gate | deck `benches/clk_gate.sp` | ring and buffer at the same point, buf_en dropped and raised at eight phases of the ring; shortest high pulse at clk_out over half the ring period (project row clk_gate_pulse) | about 10 s |
-| model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use with the ring's lag from the same runs, pump currents and the pump's charge share on the real filter at each trimmed code, filter values, detector reset and slip window, the static budget at N = 20, leakage on vctrl, a standby and exit of the blocks without the detector at every N; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20; the range search and two reference bands a range at the other two of -40, 27 and 125 C, the drift margin after calibration at one end and a ramp to the other, and the relock after 10 ms of drifting standby with and without drift tracking | 445 s, 417 s, 436 s |
-| loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, the chosen band's curve and lag, then the settling run (detector, pump, filter and bias on transistors, behavioural ring and divider, 110 reference cycles) beside the transistor run from lock (pll_top, 26 reference cycles at 20 ps steps without bypass), and the model from both runs' starts | 152 s, 136 s, 160 s |
-| standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry in the park order and 100 us of standby, an entry with fb 1 ns late (project row standby_entry_step), the exit from the state that the standby run left beside the model's exit at the same state, and at tt, where the standby power row binds, one drift tracking burst from that state with an up and a down pulse, whose energy every 8192 cycles joins the standby power (the burst is not run at ss_hot and ff_cold, to keep CI within its budget) | 67 s, 57 s, 96 s |
+| model | command, `bolster_ring.bench_model` | range search and every band of the ranges in use with the ring's lag from the same runs, pump currents and the pump's charge share on the real filter at each trimmed code, filter values, detector reset and slip window, the static budget at N = 20, leakage on vctrl, a standby and exit of the blocks without the detector at every N; bandwidth, margin, relock and cold start from the model for N = 12 to 20; the noise budget at N = 20; the range search and two reference bands a range at the other two of -40, 27 and 125 C, the drift margin after calibration at one end and a ramp to the other, and the relock after 10 ms of drifting standby with and without drift tracking | 2521 s, 2394 s, 2490 s |
+| loop | command, `bolster_ring.bench_loop` | range search, band search and trim on the ring, the chosen band's curve and lag, then the settling run (detector, pump, filter and bias on transistors, behavioural ring and divider, 110 reference cycles) beside the transistor run from lock (pll_top, 26 reference cycles at 20 ps steps without bypass), and the model from both runs' starts | 1016 s, 903 s, 1068 s |
+| standby | command, `bolster_ring.bench_standby` | range search, band search and trim at N = 20, then pll_top at the lock point with the controller's standby levels: supply power with the reference running, the entry in the park order and 100 us of standby, an entry with fb 1 ns late (project row standby_entry_step), the exit from the state that the standby run left beside the model's exit at the same state, and at tt, where the standby power row binds, one drift tracking burst from that state with an up and a down pulse, whose energy every 8192 cycles joins the standby power (the burst is not run at ss_hot and ff_cold, to keep CI within its budget) | 1024 s with the burst, 389 s, 494 s |
 | ring, in signoff/ring.toml | deck `benches/ring.sp` | the drawn ring, extracted, with pll_buf, 0.2 pF and pll_div as load, band 7 and range 3 at 1.2 V·VDD/1.8 (row range_high of the ring's limits) | a few seconds |
 | bias_settle | deck `benches/bias_settle.sp` | pll_bias, pll_cp (cp_en low, mid preset, code 40) and pll_lf from 0 V with bias_en rising: time for vctrl to stay within 5 mV of vref_mid (project row bias_settle_us, at most the controller's 10 us wait) | about 12 s |
 | preset | deck `benches/preset.sp` | pll_bias, pll_cp and pll_lf with cp_en low, presets mid, lo and hi for 3 us each from 0 V (project rows preset_mid, preset_lo, preset_hi) | about 5 s |
 | filter | deck `benches/filter.sp` | pll_bias, the idle pll_cp and pll_lf: R2, C2 and C3 from two admittances and the unit current, and their product scaled to 1.8 V (project row filter_gain) | about 1 s |
 | pump_charge | deck `benches/pump_charge.sp` | pll_pfd, pll_cp, pll_bias and pll_lf, one late fb cycle of 0.2, 0.7 and 2 ns at codes 24, 40 and 63 into the free filter and into a held vctrl (project row pump_charge) | about 40 s |
 | logic | command, `benches.logic.run` | the controller in Icarus under cocotb with the exact model at each corner's measured parameters (36 scenarios, among them the park step, losses of lock, drift tracking and the calibration in standby), and the reset test | about 2 minutes, once |
-| flow | command, `bolster_ring.bench_flow` | `flow/run.sh`, pll_ctrl through OpenROAD-flow-scripts on sky130hd from synthesis to the extracted final report at the slow and fast corners | 604 s, once |
+| flow | command, `bolster_ring.bench_flow` | `flow/run.sh`, pll_ctrl through OpenROAD-flow-scripts on sky130hd from synthesis to the extracted final report at the slow and fast corners | 1049 s, once |
 
-The CPU times of vco, model, loop, standby and flow are those that the benches printed in the CI run on dd64e77, with every bench of the configuration sharing the 8 cores, so they are upper figures. The deck times are ngspice's own figures of earlier single runs. A bench runs at most three simulations at a time (`BOLSTER_RING_SIMULATIONS` lowers that), and runs that are not on its critical path wait for those that are. The model bench's standby and exit runs and the standby bench's decks run without device bypass, and their operating points are refused when gmin stepping falls back (note on standby).
+The CPU times of vco, model, loop, standby and flow are those that the benches printed in the CI run on 8ccce0b, with every bench of the configuration sharing the 8 cores at a load of 16 to 20 runnable processes, so they are upper figures. In the CI run on dd64e77, on a less loaded machine, the model bench printed 445 s at tt for the same work less the drift runs (about 150 s here). The deck times are ngspice's own figures of earlier single runs. A bench runs at most three simulations at a time (`BOLSTER_RING_SIMULATIONS` lowers that), and runs that are not on its critical path wait for those that are. The model bench's standby and exit runs and the standby bench's decks run without device bypass, and their operating points are refused when gmin stepping falls back (note on standby).
 
 Three planted faults are listed in the configuration, each a patch in `tests/faults/` that sign-off applies to a copy of the project:
 
@@ -238,7 +238,7 @@ On a machine with the project's tools (ngspice 45, Icarus Verilog, Magic, Yosys,
 | `make datasheet RUN=NAME` | the electrical characteristics of `doc/datasheet.md` from the reports of the last sign-off run |
 | `make loop-full` | the whole transistor loop from the preset and release at tt on the extracted ring, 110 reference cycles, outside CI |
 
-CI runs `.ci/run`, which calls `make test`. The clean-clone run on commit dd64e77, cloned beside the locked limits so that the lock check applied and run with an empty HOME, exited 0 after 829 s (14 minutes) on the 8 cores: pytest (669 tests), the layout, signoff/ring.toml (SIGNOFF PASS) and signoff/pll.toml with 658 s for the specification check and 57 s for the three faults (SIGNOFF OPEN, 29 of 30 items passed, and pump_charge, which is pending, failed). The whole transistor loop ran at ss_hot and ff_cold outside CI beside the first 12 minutes of it. The earlier clean-clone run on 2606f69, with the same circuits but the duty and clock gate decks at the former lock point, took 764 s on an otherwise idle machine. The CI budget is 45 minutes.
+CI runs `.ci/run`, which calls `make test`. The clean-clone run on commit 8ccce0b, cloned beside the locked limits so that the lock check applied and run with an empty HOME, exited 0 after 2443 s (41 minutes) on the 8 cores: pytest (879 tests), the layout, signoff/ring.toml (SIGNOFF PASS) and signoff/pll.toml with 2059 s for the specification check and 93 s for the three faults (SIGNOFF OPEN, 32 of 34 items passed, and pump_charge and drift_margin_v, which are pending, failed). The run on 344bfe6, whose figures the tables give and which still ran the drift tracking burst at every corner, took 2499 s. The model bench, about 2400 to 2500 s of CPU time a corner there, sets the specification check's time. The CI budget is 45 minutes.
 
 ## Documents
 
