@@ -257,7 +257,7 @@ def model_track(params, start, n, first_error, duration):
     # The model from the bench's own start: preset held from the same voltage, the same release, and a
     # restart delay that gives the run's first error. It runs on past its lock for as long as the run.
     closed = transient.loop_controls(start["range"], start["band"], start["code"], n)
-    preset = {"lo": 1, "mid": 2, "hi": 3}[start["preset"]]
+    preset = transient.PRESET_PINS[start["preset"]]
 
     def run(restart):
         return transient.start_from_preset(params, closed, preset, hold_cycles=RELEASE_EDGE,

@@ -87,7 +87,7 @@ def recalibrate(chip, closed, n):
         return calibration, closed, windows
 
     closed = transient.loop_controls(calibration["range_"], calibration["band"], calibration["code"], n)
-    preset = {"lo": 1, "mid": 2, "hi": 3}[calibration["preset"]]
+    preset = transient.PRESET_PINS[calibration["preset"]]
     hold = dataclasses.replace(transient.asleep_controls(closed), vco_en=True, preset=preset)
     for _ in range(2 * transient.HOLD_CYCLES):
         chip.half(hold)
@@ -141,10 +141,10 @@ def standby(chip, closed, calibration, n, rings=None, ramp=RAMP, duration=STANDB
                                    "estimate": calibration["lock_point"], "cycles": cycles,
                                    "v": transient.stored_voltage(chip), "failed": failed(calibration)})
             pulses = 0
-            if not failed(calibration):
-                start_offset = trim.preset_offset(calibration["preset"], calibration["d"])
             if failed(calibration):
                 stale_after = len(bursts)
+            else:
+                start_offset = trim.preset_offset(calibration["preset"], calibration["d"])
         asleep_for(PARK_CYCLES)
         done = round((chip.time - start) * chip.params.fref)
     asleep_for(max(total - done, 0))

@@ -14,6 +14,9 @@ MAX_CYCLES = 3000
 STANDBY = 100e-6
 HOLD_CYCLES = rtl_constants.controller_constant("HoldCycles")
 BIAS_WAIT = rtl_constants.controller_constant("BiasCycles") / trim.FREF
+
+# preset pins of the trim's named presets
+PRESET_PINS = {"lo": 1, "mid": 2, "hi": 3}
 RING_START_CYCLES = rtl_constants.controller_constant("RingStartCycles")
 
 # The restart error of a run without a measured one is the top of the plan's range. The model bench takes
@@ -120,7 +123,7 @@ def cold_start(params, n, restart_error=RESTART_ERROR_ESTIMATE):
     if calibration["lock_point"] is None:
         raise ValueError(f"cold_start: no lock-point estimate at N = {n} (d = {calibration['d']})")
     closed = loop_controls(calibration["range_"], calibration["band"], calibration["code"], n)
-    preset = {"lo": 1, "mid": 2, "hi": 3}[calibration["preset"]]
+    preset = PRESET_PINS[calibration["preset"]]
     start = start_from_preset(params, closed, preset, restart_error=restart_error)
     before = calibration_time(calibration, params.fref) + start["release"]
     return {**start, "closed": closed, "calibration": calibration, "time": before + start["lock"]["lock_time"]}
