@@ -814,7 +814,7 @@ def frozen_snapshot(ctrl):
 
 
 async def check_standby(bench, held):
-    # everything off but the bias, codes held, lock cleared, sequencer clock stopped
+    # everything off but the bias, codes held, lock cleared, sequencer held by its enable
     await bench.cycles(4)
     first = frozen_snapshot(bench.ctrl)
     await bench.cycles(40)

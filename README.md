@@ -40,8 +40,8 @@ Every figure below is from the clean-clone CI run on commit 344bfe6 (`.ci/run`, 
 | spur (dBc) | at most -35 | -55.34 | -66.62 | -50.23 | loop, transistor run | extracted ring |
 | power in lock at 1000 MHz (mW) | at most 14 at tt | 5.281 | | | loop, transistor run | extracted ring |
 | static_phase, fb minus ref (ps) | reported | -16.94 | -28.32 | -2.243 | loop, transistor run | extracted ring |
-| standby_power with a drift tracking burst every 8192 cycles (uW) | at most 100 at tt | 66.61 | | | standby | extracted ring |
-| standby power without tracking (uW) | reported | 50.87 | 45.29 | 62.37 | standby | extracted ring |
+| standby_power with a drift tracking burst every 8192 cycles (uW): that of pll_top, leaving out pll_ctrl, whose clock keeps running in standby | at most 100 at tt | 66.61 | | | standby | extracted ring |
+| standby power without tracking (uW): that of pll_top, leaving out pll_ctrl, whose clock keeps running in standby | reported | 50.87 | 45.29 | 62.37 | standby | extracted ring |
 | standby_entry_step, stored voltage from an entry with fb 1 ns late (mV), project row | -1 to 1 | 0.533 | 0.716 | 0.722 | standby | extracted ring |
 | restart_count, clk_div cycles from the divider's release to the first fb edge after a standby exit | exactly 20, project row | 20 | 20 | 20 | standby | extracted ring |
 | restart_error, share against the model's exit, project row | at most 0.2 | 0.0225 | 0.00004 | 0.0052 | standby | extracted ring and model |
@@ -56,7 +56,7 @@ Every figure below is from the clean-clone CI run on commit 344bfe6 (`.ci/run`, 
 | setup_slack and hold_slack, worst of the slow and fast corners with the 5% derate (ns) | at least 0 | 0.488, 0.157 | | | flow | routed controller |
 | route_violations | 0 | 0 | | | flow | routed controller |
 
-`signoff run signoff/ring.toml` ended SIGNOFF PASS and `signoff run signoff/pll.toml` SIGNOFF OPEN: 32 of the 34 specification items passed, and the two that failed, pump_charge and drift_margin_v, are pending. The three faults were caught. The standby power row is held at tt with the drift tracking bursts, and the untracked figures are printed beside it.
+`signoff run signoff/ring.toml` ended SIGNOFF PASS and `signoff run signoff/pll.toml` SIGNOFF OPEN: 32 of the 34 specification items passed, and the two that failed, pump_charge and drift_margin_v, are pending. The three faults were caught. The standby power row is held at tt with the drift tracking bursts, and the untracked figures are printed beside it. Standby power is that of pll_top. It leaves out pll_ctrl, whose clock keeps running in standby.
 
 The range search keeps the lowest range whose band 7 at vref_hi counts 288 fb edges in 256 reference cycles, that is 12.5% above N·fref, so N = 12 and N = 20 keep ranges of their own. The loop bench's trim at N = 20 chose range 2, band 5 and code 42 at tt, range 3, band 5 and code 59 at ss_hot and range 1, band 3 and code 37 at ff_cold. Power is that of pll_top with its 0.2 pF output load over the 20 held cycles of the transistor run.
 

@@ -1,6 +1,6 @@
 # bolster-ring clock generator datasheet
 
-bolster-ring is an integer-N charge-pump PLL for SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 12 to 20 and gives 600 to 1000 MHz at clk_out. The oscillator is a three-stage current-starved ring with four ranges of starving current and eight switched MIM capacitor bands in each. A SystemVerilog controller (pll_ctrl) running on the reference clock starts the bias, selects the range and band by counting the divider output, trims the pump current so that the loop bandwidth stays near 3 MHz for every band and N, presets the loop filter and closes the loop. A standby state keeps every code and the charge on the filter, so the loop relocks in about a microsecond.
+bolster-ring is an integer-N charge-pump PLL for SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 12 to 20 and gives 600 to 1000 MHz at clk_out. The oscillator is a three-stage current-starved ring with four ranges of starving current and eight switched MIM capacitor bands in each. A SystemVerilog controller (pll_ctrl) running on the reference clock starts the bias, selects the range and band by counting the divider output, trims the pump current so that the loop bandwidth stays near 3 MHz for every band and N, presets the loop filter and closes the loop. A standby state keeps every code and the charge on the filter, so the loop relocks within the relock row's figures at the sign-off corners.
 
 ```
             +---------+ up/dn +--------+ vctrl +------------------+  ring  +--------+ clk_out
@@ -66,7 +66,7 @@ The benches drive ref from 50 ohm with 200 ps edges. Sign-off is run at the thre
 | preset0, preset1 | input | preset1 and preset0 select the loop (00), vref_lo (01), vref_mid (10) or vref_hi (11) |
 | pfd_rstb | input | low holds the detector and its slip flop in reset |
 | cp_en | input | pump enable. Low switches both current sources off |
-| vco_en | input | ring enable. Low parks the ring and keeps its gate lines charged |
+| vco_en | input | ring enable. Low parks the ring and keeps its gate lines charged, although on a fast die at 125 C they leak towards the rails within a 100 us standby |
 | buf_en | input | output enable. Low holds clk_out low, and the gate takes it only while the ring is low, so clk_out stops and starts with whole pulses. clk_div runs whenever the ring runs |
 | div_rstb | input | low resets the divider at once. A release takes effect on a rising clk_div edge |
 | bias_en | input | starts the bias, the pump reference and the preset ladder |
@@ -160,14 +160,14 @@ Standby is entered while standby_req_i or the standby bit is high, and left when
 | entry | request seen by the sequencer, lock cleared | rising | 2 from the pin, 0 from the bit |
 | entry | cp_en and pfd_rstb low, preset 00 | falling | 0.5 |
 | entry | vco_en, buf_en and div_rstb low | rising | 0.5 |
-| hold | bias_en high, every code held, the sequencer's clock stopped | | for the length of standby |
+| hold | bias_en high, every code held, the sequencer held by an enable while every flop on clk_ref_i keeps its clock | | for the length of standby |
 | exit | request removal seen by the sequencer | rising | 2 from the pin, 0 from the bit |
 | exit | vco_en and buf_en high | rising | 1 |
 | exit | div_rstb high | rising | 2 |
 | exit | pfd_rstb and cp_en high, slip synchroniser released | falling | 1.5 |
 | exit | lock asserted after one exact window with no slip | | 65.5 in the logic bench |
 
-The detector and the pump stop first, so an fb edge that lags its reference edge when standby comes still ends that cycle's up pulse. Stopping the divider first would swallow that edge and leave up on for about 10 ns. In standby the ring, the buffer and the divider are gated off, the pump is off, the PFD is held in reset and vctrl floats on the filter, so the charge on C2 carries the lock point through standby. The bias stays on. The sequencer's flops stop with their codes, while the wake detector, the bias counter, the register write path, the drift timer and the falling-edge output flops keep the clock. The sequencer's clock runs again only for a drift burst or a calibration in standby (below). Slip is ignored for the first 24 cycles after an exit release (26 with the synchroniser), because the relock takes up to about 17 cycles to stay within the slip window. The exit release puts the lock flag about 1.4 us after the request is removed at the pin. The phase error settles within 50 ps in the time given by the relock row.
+The detector and the pump stop first, so an fb edge that lags its reference edge when standby comes still ends that cycle's up pulse. Stopping the divider first would swallow that edge and leave up on for about 10 ns. In standby the ring, the buffer and the divider are gated off, the pump is off, the PFD is held in reset and vctrl floats on the filter, so the charge on C2 carries the lock point through standby. The bias stays on. The sequencer holds its codes through an enable, so every flop of pll_ctrl on clk_ref_i keeps taking its edges in standby and the controller's clock power goes on. The wake detector, the bias counter, the register write path, the drift timer and the falling-edge output flops keep working, and the sequencer's enable returns only for a drift burst or a calibration in standby (below). Slip is ignored for the first 24 cycles after an exit release (26 with the synchroniser), because the relock takes up to about 17 cycles to stay within the slip window. The exit release puts the lock flag about 1.4 us after the request is removed at the pin. The phase error settles within 50 ps in the time given by the relock row. This holds at the sign-off corners. On a fast die at 125 C the parked gate lines leak, the ring restarts far below its frequency, and the relock after a 100 us standby is much slower (note on pll_vco).
 
 ### Drift tracking in standby
 
@@ -211,6 +211,8 @@ The table below lists every row of the locked limits of the loop and of the draw
 | digital | the controller's RTL in Icarus, or its OpenROAD flow |
 
 The jitter row is an estimate from simulated sensitivities and device noise, because ngspice devices are silent in transient. A figure marked missed is outside its limit. Rows that hold at one corner, and mismatch rows, which are run at tt only, leave the other corners empty. A row whose figure is missing at a corner that it covers is shown as not run and never as met.
+
+Standby power is that of pll_top. It leaves out pll_ctrl, whose clock keeps running in standby. static_phase is read 15 to 26 cycles after the transistor run's 50 ps start, before the response settles. The whole transistor loop at tt settled at -8.3 ps (make loop-full on 62493bc, extracted ring).
 
 <!-- electrical characteristics, generated by python -m bolster_ring.datasheet -->
 

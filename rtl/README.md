@@ -20,7 +20,7 @@ A loss of lock that has not recovered after LossWindows (16) windows starts a ne
 
 ## Standby
 
-Standby is entered while standby_req_i or the standby bit is high. On the rising edge where the sequencer sees the request, it clears lock and enters its park state, and pfd_rstb, cp_en and the preset fall on the following falling edge. vco_en, buf_en and div_rstb fall on the next rising edge, and the sequencer then stops, so its flops hold every code and the lock windows. Stopping the detector first lets an fb edge that lags its reference edge still end that cycle's up pulse, where a divider reset first would swallow it and leave up on until the pump stops. Only the standby_req synchroniser, the bias counter, the register write path, the drift timer and the falling-edge output flops keep the clock, except during a drift burst or a calibration in standby (below). The gate is an enable on the sequencer's flops, so no latch is needed.
+Standby is entered while standby_req_i or the standby bit is high. On the rising edge where the sequencer sees the request, it clears lock and enters its park state, and pfd_rstb, cp_en and the preset fall on the following falling edge. vco_en, buf_en and div_rstb fall on the next rising edge, and the sequencer then holds, so its flops keep every code and the lock windows. Stopping the detector first lets an fb edge that lags its reference edge still end that cycle's up pulse, where a divider reset first would swallow it and leave up on until the pump stops. Only the standby_req synchroniser, the bias counter, the register write path, the drift timer and the falling-edge output flops keep working, except during a drift burst or a calibration in standby (below). The hold is an enable on the sequencer's flops, so no latch is needed, and every flop on clk_ref_i keeps taking its edges in standby, so the controller's clock power goes on.
 
 On exit the ring is enabled first, the divider is released on a rising edge two cycles later, and pfd_rstb and cp_en rise on the falling edge 1.5 cycles after that. The slip synchroniser is cleared up to the release, slip is ignored for the first 24 reference cycles after it (the measured slip window is 0.25 to 0.71 ns, and the relock takes up to about 17 cycles to stay inside it), and lock follows one exact window with no slip. A standby entered before the first release after a search, a write of N, band, range or code during standby, or a calibration in standby that ended with cal_error or band_error (below) makes the exit start a new search instead. An exit requested during a drift burst parks the burst first, unless its pulse is under way, which ends one cycle later.
 
@@ -52,7 +52,7 @@ The pulses are not exactly equal. An up pulse lasts two ring cycles plus e and a
 
 ### Calibration in standby
 
-The ring moves by 5 to 23% between 27 and 125 °C at a held vctrl, about as much as the window of one band, so a long standby on a warming die can carry the tracked point out of the window. When a burst's stale test fails with tracking on, the burst parks as usual, and on the next rising edge the sequencer starts the whole calibration of the Sequence section (range search, band search, trim and code, exactly as after a write of N) with the pump off and the detector in reset. buf_en stays low throughout, so clk_out stays quiet, and the sequencer's clock runs until it parks again. After the code the preset nearest the new lock point is held for HoldCycles with the divider in reset, as before a release. The sequencer then parks instead of releasing: the preset returns to 00 on a falling edge, and vco_en and div_rstb fall on the next rising edge. The new band, range, code and trim counts are kept, the tracked point is loaded with the offset of the preset that was held (0, 2d or 4d for vref_lo, vref_mid and vref_hi, trim.preset_offset), because vctrl is left there and not at the new lock point, and the next burst follows TrackPeriodCycles later. The calibration is fresh, so the exit is the fast relock, from vctrl at the preset.
+The ring moves by 5 to 23% between 27 and 125 °C at a held vctrl, about as much as the window of one band, so a long standby on a warming die can carry the tracked point out of the window. When a burst's stale test fails with tracking on, the burst parks as usual, and on the next rising edge the sequencer starts the whole calibration of the Sequence section (range search, band search, trim and code, exactly as after a write of N) with the pump off and the detector in reset. buf_en stays low throughout, so clk_out stays quiet, and the sequencer's enable stays on until it parks again. After the code the preset nearest the new lock point is held for HoldCycles with the divider in reset, as before a release. The sequencer then parks instead of releasing: the preset returns to 00 on a falling edge, and vco_en and div_rstb fall on the next rising edge. The new band, range, code and trim counts are kept, the tracked point is loaded with the offset of the preset that was held (0, 2d or 4d for vref_lo, vref_mid and vref_hi, trim.preset_offset), because vctrl is left there and not at the new lock point, and the next burst follows TrackPeriodCycles later. The calibration is fresh, so the exit is the fast relock, from vctrl at the preset.
 
 In the logic bench's drift_stale (chip model at tt, N = 20, on c903622) the calibration in standby took 7411 cycles (148 us, three ranges, one trimmed band), moved the band from 5 to 6, and the exit locked 70.5 cycles after the request was removed. The same scenario on 6f58634, where the stale point made the exit search, locked 7735.5 cycles after the exit. A calibration lasts from about 6600 cycles (132 us, range 0 and no band step) to about 12,700 (253 us, range 3 and a band step). The ring and divider then run as in a search with the buffer off, at 67 to 76 pJ a reference cycle (the standby bench's drift burst, transistors with the extracted ring, tt to ff_cold) or 3.3 to 3.8 mW, so one calibration costs about 0.5 uJ at 148 us, as much as about 10 ms of the 50.9 uW standby power. These energies are estimates by hand from those figures.
 

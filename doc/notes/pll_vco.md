@@ -9,7 +9,7 @@ The reference current is therefore proportional to vctrl + 1.77 V·VDD/1.8, and 
 
 The starving mirror's diode and the pbias sink are nfet_01v8_lvt, 1 um long, and carry about 0.4 of a stage's current. The stage starving devices are nfet_01v8_lvt at 0.5 um and pfet_01v8_lvt at 0.35 um, and the switching devices stay at 0.15 um for speed. Because the diode is twice as long as the stage devices, its width was set from the simulated stage current rather than from the ratio of sizes. The PMOS side is sized to centre the duty cycle at clk_out.
 
-With en low the resistors and the copies' drains are cut off, the amplifier output stages lose their supplies, the third-of-supply divider is opened at both ends, the starving gates are clamped and the ring is parked. The gate lines ga, gx and gxf keep their charge, so the ring restarts near its old frequency.
+With en low the resistors and the copies' drains are cut off, the amplifier output stages lose their supplies, the third-of-supply divider is opened at both ends, the starving gates are clamped and the ring is parked. The gate lines ga, gx and gxf keep their charge, so at the sign-off corners the ring restarts near its old frequency. On a fast die at 125 C they leak towards the rails within a 100 us standby (Restart after standby, below).
 
 ## Measured figures
 
@@ -67,7 +67,9 @@ The ratio of that point between ff_hot_low_supply and tt rose from 1.36 to 1.51.
 
 ## Restart after standby
 
-Measured on the oscillator deck with en low for 1 us (scratch run, schematic): the first clk_out edge comes 4 to 7 ns after en rises, and the frequency is within 1% of its value before the standby after 20 ns at tt, 25 ns at ss_hot and 18 ns at ff, 125 C, 1.71 V. Most of that time is the charging of the PMOS starving gates from the clamped state. The held gate lines drift by about 1 mV/us at ss_hot and by 13 mV/us (ga) and 22 mV/us (gx) at ff, 125 C, 1.71 V, where leakage through the switched-off output stages dominates. A 100 us standby at 125 C therefore leaves the amplifiers to pull the gate lines back at wake, which was not simulated. These runs were made on the ring before the noise redesign and were not repeated on the present one, whose gxf follows gx through the 100 kOhm filter. The standby bench now runs the whole entry, 100 us of standby and the exit on pll_top. It found gxf carrying gx's step and drift through that filter into a 100 ns tail after the exit, which led to the hold switch xx_hold described in the note on standby.
+Measured on the oscillator deck with en low for 1 us (scratch run, schematic): the first clk_out edge comes 4 to 7 ns after en rises, and the frequency is within 1% of its value before the standby after 20 ns at tt, 25 ns at ss_hot and 18 ns at ff, 125 C, 1.71 V. Most of that time is the charging of the PMOS starving gates from the clamped state. The held gate lines drift by about 1 mV/us at ss_hot and by 13 mV/us (ga) and 22 mV/us (gx) at ff, 125 C, 1.71 V, where leakage through the switched-off output stages dominates. A 100 us standby at 125 C therefore leaves the amplifiers to pull the gate lines back at wake. These runs were made on the ring before the noise redesign and were not repeated on the present one, whose gxf follows gx through the 100 kOhm filter. The standby bench now runs the whole entry, 100 us of standby and the exit on pll_top. It found gxf carrying gx's step and drift through that filter into a 100 ns tail after the exit, which led to the hold switch xx_hold described in the note on standby.
+
+On a fast die at 125 C that case fails. After a 100 us standby the ring restarts far below its frequency, and the relock is much slower than at the sign-off corners. The standby bench at ff, 125 C, 1.71 V with low passives (`bench_standby --local ff_hot_low_supply --extracted` on 570faa9, scratch run, extracted ring) found ga 421 mV, gx 275 mV and gxf 286 mV higher at the end of the standby than half a cycle after the ring stopped, where the same bench at tt reads 1.2, 6.4 and 0.02 mV; vctrl moved by 0.37 mV. The ring then gave 53 rising clk_div edges in the 120 ns after its enable, where 1000 MHz gives 120, the first fb edge came 1.67 ns late, and the bench's model exit of the blocks without the detector stopped with fewer fb edges after the release than it needs. The same exit deck continued to 3 us from the state that each standby run left (scratch runs, 1208 and 1174 s of analysis time) gave errors of up to 9.1 ns, drove vctrl to 1.57 V, and stayed within 50 ps of its settled error 1.98 us after the ring's enable, against 0.32 us at tt by the same count. The relock row binds at the three sign-off corners, where it holds. The gate lines' leak at ff and 125 C is not repaired, and its path in the present ring was not traced.
 
 ## Supply collapse in standby
 
